@@ -1,0 +1,254 @@
+"""The Vupe transistor lane: PRBS7 at 2 Gb/s from d0/d1 through pads and 15 mm of package trace into
+both slicers, at one corner, in ngspice.
+
+Usage:   python3 -m vupe.lane                 (as signoff's command bench `lane`: reads SIGNOFF_HEADER,
+                                               SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER)
+Purpose: write the corner's whole transistor deck, run it, compare both slicers' decisions with the bits
+         sent after one latency alignment, and print the figures of blocks.md (bench `lane`):
+         errors, bits, eye_width_ui, eye_height_mv, energy_pj_per_bit.
+
+The deck (every block of the data path and of the forwarded-clock path is a transistor subcircuit):
+  - supplies: vddl (the data lane: vupe_tx and vupe_rx, measured for energy), vddc (the clock lane:
+    its vupe_tx and vupe_fcrx), vddb (bench drivers and neighbours);
+  - the 1 GHz half-rate clock: two complementary pulse sources with 40 ps edges, each through a chain
+    of kit inverters (sg13g2_inv_4 -> sg13g2_inv_16), which is the source impedance ck/ckb see;
+  - d0/d1: the PRBS7 split into even (d0) and odd (d1) bits, PWL edges of 40 ps launched 100 ps after
+    the clock source rises, each through a kit buffer (sg13g2_buf_4), as the 8:1 serialiser would;
+  - the data lane: vupe_tx -> channel_15mm (victim line) -> vupe_rx, the codes pins tied by kit tie cells;
+  - two neighbours: PRBS7 with other seeds through kit buffers and vupe_txdrv into the two neighbour
+    lines, ending in vupe_pad: they are bench sources, not IP;
+  - the forwarded clock: a vupe_tx with d0 tied high and d1 low (1010) -> its own channel_15mm (its
+    neighbour lines held low by vupe_txdrv) -> vupe_fcrx -> ckin of vupe_rx;
+  - the slicers' outputs loaded by a kit inverter each (the deserialiser's input).
+"""
+
+from __future__ import annotations
+
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+from vupe import measure, prbs
+
+UI = 500e-12                 # unit interval, s (2 Gb/s)
+T_CK = 2 * UI                # half-rate clock period, s (1 GHz)
+T_EDGE = 40e-12              # 10-90 % edge of the bench's pulse and PWL sources, s
+T_LAUNCH = 100e-12           # d0/d1 launch after the clock source's rising edge, s
+T_CK0 = 200e-12              # first rising edge of the clock source, s
+T_SETTLE = 12e-9             # decisions before this are not compared (reference and line settling), s
+T_HOLD = 0.5 * T_CK          # a decision is read this long after its slicer's rising clock edge, s
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CODES_FILE = ROOT / "bench" / "codes.toml"
+AGGRESSOR_SEEDS = (0x2D, 0x5A)   # the neighbours' PRBS7 seeds: other phases of the same sequence
+VICTIM_SEED = 0x7F
+LEVELS = ["spice/vupe_tx.spice", "spice/vupe_rx.spice", "spice/vupe_fcrx.spice", "bench/channel.spice"]
+
+
+def load_codes(corner: str, path: pathlib.Path = CODES_FILE) -> dict:
+    """The pulse-width, deskew and trim codes for a corner, from bench/codes.toml."""
+    data = tomllib.loads(path.read_text())
+    table = data.get(corner, data.get("default"))
+    if table is None:
+        raise KeyError(f"{path.name}: no codes for corner {corner} and no default")
+    codes = {k: int(table[k]) for k in ("pw", "deskew", "trim_even", "trim_odd")}
+    limits = {"pw": 15, "deskew": 63, "trim_even": 31, "trim_odd": 31}
+    for k, v in codes.items():
+        if not 0 <= v <= limits[k]:
+            raise ValueError(f"code {k} = {v} outside 0..{limits[k]}")
+    return codes
+
+
+def code_ties(prefix: str, code: int, width: int, supply: str, tag: str) -> list[str]:
+    """Kit tie cells driving the pins prefix0..prefix{width-1} with the binary code (bit 0 first)."""
+    lines = []
+    for b in range(width):
+        cell = "sg13g2_tiehi" if (code >> b) & 1 else "sg13g2_tielo"
+        lines.append(f"xtie_{tag}{b} {prefix}{b} {supply} 0 {cell}")
+    return lines
+
+
+def pwl(name: str, node: str, levels: np.ndarray, t_first: float, period: float, vdd: float) -> str:
+    """A PWL voltage source holding levels[n] from t_first + n*period, with T_EDGE edges."""
+    pts = [(0.0, levels[0] * vdd)]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            t = t_first + n * period
+            pts.append((t, levels[n - 1] * vdd))
+            pts.append((t + T_EDGE, levels[n] * vdd))
+    body = " ".join(f"{t:.4e} {v:.4f}" for t, v in pts)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: dict,
+               nbits: int, wrfile: str) -> np.ndarray:
+    """Write the lane deck; return the bits sent (bit 2n on d0 and bit 2n+1 on d1 in clock cycle n)."""
+    ncyc = nbits // 2
+    sent = prbs.prbs7(2 * ncyc, seed=VICTIM_SEED)
+    t_data = T_CK0 + T_LAUNCH                       # first d0/d1 launch, s
+    t_stop = T_CK0 + (ncyc + 8) * T_CK              # room for the path's latency, s
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed for the bench drivers")
+    stdcells = pathlib.Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    L = [f"* Vupe lane: PRBS7, {2 * ncyc} bits at 2 Gb/s, codes {codes}",
+         f".include {header}", f".include {netlist}", f".include {stdcells}"]
+    for f in LEVELS:
+        L.append(f".include {ROOT / f}")
+    L += ["", "* ---- Sources ----",
+          f"vddl vddl 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}",
+          f"vck ckraw 0 pulse(0 {vdd} {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
+          f"vckb ckbraw 0 pulse({vdd} 0 {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
+          "xckd1 ck1 ckraw vddb 0 sg13g2_inv_4", "xckd2 ck ck1 vddb 0 sg13g2_inv_16",
+          "xckbd1 ckb1 ckbraw vddb 0 sg13g2_inv_4", "xckbd2 ckb ckb1 vddb 0 sg13g2_inv_16",
+          pwl("vd0", "d0raw", sent[0::2], t_data, T_CK, vdd),
+          pwl("vd1", "d1raw", sent[1::2], t_data, T_CK, vdd),
+          "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4"]
+    for k, seed in enumerate(AGGRESSOR_SEEDS, start=1):
+        agg = prbs.prbs7(2 * ncyc, seed=seed)
+        # The neighbours' bits change near the victim's UI boundaries at its driver (about 300 ps
+        # after the clock edge that launched them into the serialiser).
+        L += [pwl(f"vn{k}", f"n{k}raw", agg, T_CK0 + 3 * UI + 300e-12, UI, vdd),
+              f"xn{k}b n{k}in n{k}raw vddb 0 sg13g2_buf_4",
+              f"xn{k}drv n{k}in n{k}tx vddb 0 vupe_txdrv", f"xn{k}ptx n{k}tx vddb 0 vupe_pad",
+              f"xn{k}prx n{k}rx vddb 0 vupe_pad"]
+    L += ["", "* ---- Circuit: data lane ----",
+          "xtxd d0 d1 ck ckb pw0 pw1 pw2 pw3 padtx vddl 0 vupe_tx"]
+    L += code_ties("pw", codes["pw"], 4, "vddl", "pwd")
+    L += ["xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
+          "xrx padrx ckin k0 k1 k2 k3 k4 k5 te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 qe qo vddl 0 vupe_rx"]
+    L += code_ties("k", codes["deskew"], 6, "vddl", "k")
+    L += code_ties("te", codes["trim_even"], 5, "vddl", "te")
+    L += code_ties("to", codes["trim_odd"], 5, "vddl", "to")
+    L += ["xqel qeload qe vddb 0 sg13g2_inv_1", "xqol qoload qo vddb 0 sg13g2_inv_1"]
+    L += ["", "* ---- Circuit: forwarded-clock lane ----",
+          "xtiec1 c_hi vddc 0 sg13g2_tiehi", "xtiec0 c_lo vddc 0 sg13g2_tielo",
+          "xtxc c_hi c_lo ck ckb cpw0 cpw1 cpw2 cpw3 padtxc vddc 0 vupe_tx"]
+    L += code_ties("cpw", codes["pw"], 4, "vddc", "pwc")
+    L += ["xchc padtxc padrxc c1tx c1rx c2tx c2rx 0 channel_15mm",
+          "xtiecq cq_lo vddb 0 sg13g2_tielo"]
+    for k in (1, 2):
+        L += [f"xc{k}drv cq_lo c{k}tx vddb 0 vupe_txdrv", f"xc{k}ptx c{k}tx vddb 0 vupe_pad",
+              f"xc{k}prx c{k}rx vddb 0 vupe_pad"]
+    L += ["xfc padrxc ckin ckinb vddc 0 vupe_fcrx", "xckbl ckinbload ckinb vddc 0 sg13g2_inv_1"]
+    L += ["", "* ---- Analysis ----",
+          ".save v(padrx) v(xrx.vref) v(xrx.cke) v(xrx.cko) v(qe) v(qo) i(vddl) v(ckin) v(padtx) v(ck)",
+          ".control",
+          f"tran 1p {t_stop:.4e} 0 4p",
+          "set wr_singlescale", "set wr_vecnames",
+          f"wrdata {wrfile} v(padrx) v(xrx.vref) v(xrx.cke) v(xrx.cko) v(qe) v(qo) i(vddl) v(ckin) v(padtx)",
+          "quit", ".endc", ".end"]
+    path.write_text("\n".join(L) + "\n")
+    return sent
+
+
+def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> None:
+    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line."""
+    with log.open("w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
+                            stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation interrupted" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if rc != 0 or bad:
+        raise RuntimeError(f"ngspice failed (exit {rc}) on {deck.name}: {bad[:3]}")
+
+
+def rising_edges(t: np.ndarray, v: np.ndarray, vth: float) -> np.ndarray:
+    """Times where v rises through vth, by linear interpolation between samples, s."""
+    above = v > vth
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (vth - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def analyse(w: dict, sent: np.ndarray, vdd: float, report=None) -> dict:
+    """Decisions of both slicers, one latency alignment, eye at rxin and the data lane's energy.
+    report(r), if given, sees errors and bits before the eye is measured (a closed eye raises)."""
+    t = w["time"]
+    # Each slicer decides at its clock's rising edge and holds q for one clock period.
+    te = rising_edges(t, w["v(xrx.cke)"], vdd / 2)
+    to = rising_edges(t, w["v(xrx.cko)"], vdd / 2)
+    te = te[(te > T_SETTLE) & (te + T_HOLD < t[-1])]
+    to = to[(to > T_SETTLE) & (to + T_HOLD < t[-1])]
+    if len(te) < 10 or len(to) < 10:
+        raise RuntimeError(f"too few slicer clock edges after settling: {len(te)} even, {len(to)} odd")
+    qe = measure.logic_bits(t, w["v(qe)"], te + T_HOLD, vdd)
+    qo = measure.logic_bits(t, w["v(qo)"], to + T_HOLD, vdd)
+    t_dec = np.concatenate([te, to])
+    order = np.argsort(t_dec)
+    t_dec = t_dec[order]
+    got = np.concatenate([qe, qo])[order]          # received stream, in time order, both slicers
+    if np.any(np.diff(t_dec) < 0.5 * UI):
+        raise RuntimeError("even and odd decisions are not interleaved one UI apart")
+    # got[k] is compared with sent[k + lag]: lag is the sent bit that the first kept decision carries.
+    max_lag = min(len(sent) - 1, int(T_SETTLE / UI) + 40)
+    lag, errors, bits = measure.align(got, sent, max_lag)
+    # The compared bits' span at the slicers: from half a UI before the first compared decision.
+    t0 = t_dec[0] - UI / 2
+    t1 = t0 + bits * UI
+    r = {"errors": errors, "bits": bits, "lag": lag, "decisions": len(got), "sent": len(sent)}
+    if report:
+        report(r)
+    d = w["v(padrx)"] - w["v(xrx.vref)"]           # slicer input against its reference, V
+    eye = measure.eye(t, d, UI, t0, t1)
+    energy = measure.energy_pj_per_bit(t, w["i(vddl)"], vdd, t0, t1, bits)
+    # Where the even slicer's clock edge falls in the folded eye (for the deskew code), from the centre.
+    phase = ((te[0] - t0) % UI) - eye["centre_s"]
+    phase = (phase + UI / 2) % UI - UI / 2
+    r.update(eye_width_ui=eye["width_ui"], eye_height_mv=eye["height_mv"], energy_pj_per_bit=energy,
+             clock_from_centre_ps=phase * 1e12)
+    return r
+
+
+def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, codes: dict,
+             nbits: int, tag: str = "lane", report=None) -> dict:
+    """Write and run one lane deck in workdir; return the analysed figures."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{tag}.sp"
+    wr = f"{tag}.wr"
+    sent = write_deck(deck, header, netlist, vdd, codes, nbits, wr)
+    run_ngspice(deck, workdir / f"{tag}.log")
+    names = ["v(padrx)", "v(xrx.vref)", "v(xrx.cke)", "v(xrx.cko)", "v(qe)", "v(qo)", "i(vddl)"]
+    w = measure.read_wrdata(workdir / wr, names)
+    return analyse(w, sent, vdd, report)
+
+
+def signoff_env() -> tuple[str, str, pathlib.Path, float, str]:
+    """The corner as signoff hands it to a command bench; a missing variable is an error."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset "
+                           "(use `signoff sim signoff/vupe.toml lane --corner tt`)")
+    e = os.environ
+    return (e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"], pathlib.Path(e["SIGNOFF_DIR"]),
+            float(e["SIGNOFF_VDD"]), e["SIGNOFF_CORNER"])
+
+
+NBITS = 320   # bits sent; the first ~24 (settling) and the last (latency) are not compared
+
+
+def main() -> int:
+    header, netlist, workdir, vdd, corner = signoff_env()
+    codes = load_codes(corner)
+    print(f"lane at {corner}: vdd {vdd} V, codes {codes}")
+    def report(r):
+        print(f"bits simulated: {r['sent']} sent, {r['decisions']} decisions after "
+              f"{T_SETTLE * 1e9:.0f} ns of settling, {r['bits']} compared at a latency of {r['lag']} bits")
+        print(f"errors = {r['errors']}")
+        print(f"bits = {r['bits']}", flush=True)
+
+    r = simulate(workdir, header, netlist, vdd, codes, NBITS, report=report)
+    print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre")
+    for k in ("eye_width_ui", "eye_height_mv", "energy_pj_per_bit"):
+        print(f"{k} = {r[k]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+# Vupe
+
+Vupe is a die-to-die data slice at 2 Gb/s per lane in IHP SG13G2 CMOS at 1.2 V. One data lane and its
+forwarded clock cross about 15 mm of narrow package trace. The transmitter serialises two 1 Gb/s bits on
+a 1 GHz half-rate clock. It shapes each bit by pulse-width pre-emphasis: the bit for a programmable
+fraction of the UI, then its complement. A source-terminated driver of about 50 ohm sends the result.
+At the far end the line is unterminated: two StrongARM slicers with offset trim sample it, one on each
+edge of the forwarded clock, against a mid-supply reference. Each lane has its own deskew line.
+Everything is hand-written SPICE on the kit's devices. The channel is the bench's own RLGC model.
+
+```
+ TX die                                                              RX die
+ d0,d1 (1 Gb/s each)                        15 mm trace                        vref
+   |      pw[3:0]                      (bench: RLGC, 2 neighbours)     [refdiv]--+-------------+
+   v         v                                                                   v             v
+ [txmux]--q,qb-->[pwgen]--out-->[txdrv]-->[pad]=========================[pad]--rxin-->[slicer E] [slicer O]--> qe, qo
+   ^ ck,ckb         ^ ck,ckb                                                          ^ cke      ^ cko   ^ te/to[4:0]
+ 1 GHz ------------+--------------------------------+                                 |          |
+                                                    v                          k[5:0] |          |
+ 1,0 -->[txmux]-->[pwgen]-->[txdrv]-->[pad]=========================[pad]-->[clkrx]-->[deskew]---+
+        forwarded clock lane: the same build as a data lane, sending 1010 (a 1 GHz clock)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Where a figure says "schematic", it comes from the transistor netlists with the kit's junction areas
+and estimated wire loads (cparasitic), with no layout drawn or extracted. No model figure exists yet.
+The lane's bits are few: a few hundred bits in ngspice prove no low error rate. ngspice's devices are
+silent in transient, so those bits carry no device noise.
+
+## Commands
+
+    make lane      # the transistor lane at tt: PRBS7 through pads and channel, prints its figures
+    make test      # the project's tests (pytest); the test command CI runs
+
+Other targets: `make` lists them. `make signoff` runs `signoff run` on every configuration in
+signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in runs/sweep/.
+`make channel` makes the channel's S21, its vector fit and docs/channel_loss.png.
+
+## Tools it needs
+
+- `signoff`, the sign-off command on this machine (`signoff help`). It supplies each corner's models
+  and the cells' netlists to every bench, and holds each figure to the specification's limits in
+  signoff/vupe.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+  everything that failed is on the pending list, signoff/pending, which CI prints.
+- ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its OSDI models and standard cells). The benches
+  take the kit's standard cells as bench drivers.
+- Python 3.11 with the packages in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, pytest).
+  `.ci/run` installs them.
+
+## Layout of the repository
+
+- spice/: one leaf block a file (vupe_txmux, vupe_pwgen, vupe_txdrv, vupe_pad, vupe_clkrx,
+  vupe_deskew, vupe_slicer, vupe_refdiv). The levels vupe_tx, vupe_rx and vupe_fcrx are included by
+  the lane's deck.
+- bench/: the block benches (plain ngspice decks), the channel model (channel.spice), and the lane's
+  codes (codes.toml, written by `make sweep`).
+- vupe/: the lane (lane.py), the code sweep (sweep.py), the PRBS and the measurements (prbs.py,
+  measure.py), and the channel's S21 and vector fit (channel.py).
+- tests/: pytest tests of the measurements and the channel. tests/cases/ holds inputs the project
+  writes; tests/fixtures/ holds files from elsewhere.
+- docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
+- signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, unchanged) and the
+  pending list.
