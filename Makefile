@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help lane sweep test channel signoff bench-%
+.PHONY: help lane sweep test channel signoff eye-plot bench-%
 
 help:
 	@echo "make lane      the transistor lane at tt: PRBS7 through pads and channel, prints its figures"
@@ -13,6 +13,7 @@ help:
 	@echo "make signoff   signoff run on every configuration in signoff/"
 	@echo "make sweep     short pulse-width and deskew code sweep on the lane at tt (records runs/sweep/)"
 	@echo "make channel   the channel's S21, vector fit and loss plot (docs/channel_loss.png)"
+	@echo "make eye-plot  the lane at tt, then its eye at the slicer input to docs/eye_tt.png"
 	@echo "make bench-X   one bench X (pad, channel, pwgen, deskew, slicer, lane) at tt"
 
 lane:
@@ -32,3 +33,7 @@ channel:
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
+
+eye-plot:
+	$(SIGNOFF) sim signoff/vupe.toml lane --corner tt
+	$(PYTHON) -m vupe.eyeplot build/signoff/vupe.sim.lane/spec/lane/tt docs/eye_tt.png

@@ -1,6 +1,6 @@
 vupe deskew bench: delay from in to cke over the 64 codes of vupe_deskew
 * Usage: signoff sim CONFIG deskew --corner tt|slow|fast (signoff supplies the models, the
-*   temperature, {vdd} and the cells vupe_deskew and vupe_slicer).
+*   temperature, {vdd} and the cells vupe_deskew, vupe_slicer and vupe_refdiv).
 * Purpose: the deskew rows. For each code 0..63 the delay from in to cke at vdd/2 is measured on
 *   a rising and on a falling edge; the deck prints
 *     range_ui    = min over the two edges of (delay(63) - delay(0)) / UI
@@ -11,21 +11,17 @@ vupe deskew bench: delay from in to cke over the 64 codes of vupe_deskew
 *   as the forwarded-clock receiver's output would drive it. Each code bit comes from a DC source
 *   through a kit inverter (inv_1), so the source holds the complement of the bit; a .control loop
 *   alters those sources for each code and reruns the transient.
-* Loads: cke and cko each drive the clock pin of one slicer. Until vupe_slicer exists the deck
-*   loads each with a stand-in of about 15 fF (a kit inv_2 input plus 8 fF of wiring); the
-*   commented block puts two vupe_slicer instances there instead (in and ref at vdd/2 from a
-*   kit-resistor divider with kit decoupling, trim pins at code 16 through kit inverters).
+* Loads: cke and cko each drive the clock pin of one vupe_slicer (in and ref at vdd/2 from
+*   vupe_refdiv, trim pins at code 16 through kit inverters) and 4 fF of wire.
 
 * ---------------------------------------------------------------- Sources
 .param tper = 1n          $ clock period (half-rate clock of the 2 Gb/s lane)
 .param tedge = 40p        $ source edges, 10-90 %
 .param tstart = 200p      $ first rising edge of the source
-.param tstop = 4.2n       $ the second falling edge of in (1.75 ns) plus the longest delay at slow
+.param tstop = 4.6n       $ the second falling edge of in (1.75 ns) plus the longest delay at slow
 .param tmax = 5p          $ largest time step (about 10 points on each edge)
 .param ui = 500p          $ unit interval
-.param rdiv_l = 10u       $ rppd divider arms (w 1 um, l 10 um), about 3.6 kohm each at tt
-.param cdec_w = 20u       $ decoupling cap_cmim at the divider's midpoint, 20 x 20 um (about 0.6 pF)
-.param cwire = 8f         $ stand-in slicer clock load: wiring estimate beside a kit inv_2 input
+.param cwire = 4f         $ wire from the deskew line to each slicer's clock pin (as in vupe_rx)
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -53,20 +49,16 @@ xk5 k5 c5 vdd 0 sg13g2_inv_1
 
 xdut in k0 k1 k2 k3 k4 k5 cke cko vdd 0 vupe_deskew
 
-* loads: stand-in for the clock pin of each slicer (vupe_slicer is not written yet): a kit inv_2
-* input (about 6.7 fF over a full swing at tt) plus 8 fF of estimated wiring, about 15 fF in all.
-* When vupe_slicer exists, replace the four stand-in lines with the block below.
-xle qeb cke vdd 0 sg13g2_inv_2
+* loads: the clock pins of the even (cke) and odd (cko) slicers, with vupe_rx's wire estimate
+* (4 fF each, deskew to slicer clock pin). Both slicers see in = ref = vdd/2 from vupe_refdiv (a
+* kit-resistor divider with kit decoupling); trim code 16 (t4 high, t0..t3 low) from kit inverters.
+xref mid vdd 0 vupe_refdiv
+xtlo tlo vdd vdd 0 sg13g2_inv_1
+xthi thi 0 vdd 0 sg13g2_inv_1
+xse mid mid cke tlo tlo tlo tlo thi qe qeb vdd 0 vupe_slicer
+xso mid mid cko tlo tlo tlo tlo thi qo qob vdd 0 vupe_slicer
 xce cke 0 cparasitic c={cwire}
-xlo qob cko vdd 0 sg13g2_inv_2
 xco cko 0 cparasitic c={cwire}
-* xrt vdd mid 0 rppd w=1u l={rdiv_l}
-* xrb mid 0 0 rppd w=1u l={rdiv_l}
-* xcd mid 0 cap_cmim w={cdec_w} l={cdec_w}
-* xtlo tlo vdd vdd 0 sg13g2_inv_1
-* xthi thi 0 vdd 0 sg13g2_inv_1
-* xse mid mid cke tlo tlo tlo tlo thi qe qeb vdd 0 vupe_slicer
-* xso mid mid cko tlo tlo tlo tlo thi qo qob vdd 0 vupe_slicer
 
 * ---------------------------------------------------------------- Analysis
 * the settings as vectors for the .control block

@@ -11,8 +11,8 @@ vupe slicer bench: offset-trim search and trimmed input-referred offset of vupe_
 * Stimulus, in words:
 *   in  - a DC source (vcm + vd) behind a 52 ohm kit poly resistor (the driver's source termination
 *         seen through the trace) and 150 fF of kit MIM capacitance at the node (the pad's load).
-*   ref - a DC source vcm behind 5 kohm of kit poly resistor (the Thevenin resistance of a
-*         mid-supply divider) with 2 pF of kit MIM decoupling, as the reference divider gives.
+*   ref - a DC source vcm behind 8 kohm of kit poly resistor with 7.8 pF of kit MIM decoupling:
+*         the Thevenin resistance and the decoupling of the lane's mid-supply divider.
 *   clk - a 1 GHz pulse, 40 ps edges, high 500 ps at mid-swing, through two kit inverters.
 *   t0..t4 - DC levels (0 or vdd) through kit buffers; t4 is the MSB.
 *   q, qb - loaded by a kit flip-flop's D input (q) and a kit inverter (qb), the next stage.
@@ -20,11 +20,14 @@ vupe slicer bench: offset-trim search and trimmed input-referred offset of vupe_
 *   keep the bit if the majority of the q samples is 1 (the threshold is still below the input,
 *   and a larger code raises it), else clear it. Offset: bisection on vd, nbis clocks a trial,
 *   q of the last clock, until the bracket is narrower than res.
+* Limits of the method (hand runs): the trial history moves the threshold by up to about 1 mV
+*   (decision memory 0.3..0.8 mV; at slow, |vd| below about 1.5 mV does not finish within a high
+*   phase and the latch keeps the previous decision). tstep 2p and 5p gave the same thresholds.
 
 .param vcm = {vdd/2}
 .param tper = 1n tck_r = 40p tck_hi = 500p tdck = 100p
 .param rin_w = 5u rin_l = 1u cin_w = 10u cin_l = 10u
-.param rref_w = 0.5u rref_l = 9.6u cref_w = 36u cref_l = 36u
+.param rref_w = 0.5u rref_l = 15.4u cref_w = 72u cref_l = 72u
 .param tstep = 5p tpre = 50p
 .param ncyc = 4 nbis = 2
 .param span_trim = 40m res_trim = 0.1m span_raw = 160m res_raw = 0.5m

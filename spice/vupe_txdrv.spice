@@ -10,7 +10,9 @@
 *   xp1/xn1 .. xp7/xn7: pre-driver, seven inverters tapered by about 1.77 a stage (n1 .. n7).
 *   xpo, xno: last stage, pull-up and pull-down switches, gates together on n7.
 *   xru (dp to pad), xrd (dn to pad): rppd series resistors that set the output impedance.
-*   xcpn6, xcpn7, xcpdp, xcpdn: estimated wiring on the long nets of the wide last stages (n6, n7, dp, dn).
+*   cwn6, cwn7, cwdp, cwdn: estimated wiring on the long nets of the wide last stages (n6, n7, dp, dn),
+*     written as the kit's parasitic-capacitance model is (a capacitor times the corner's cap_cpara),
+*     since signoff's cell reader does not take the kit's cparasitic subcircuit inside a cell.
 * Sizes (figures from scratch ngspice runs of this schematic at tt, slow and fast; estimated wiring
 *   only, not extracted; no mismatch runs):
 *   xru, xrd rppd w=5u l=0.5u: 40 ohm each at tt (contact heads 14 ohm + body); rppd moves only
@@ -57,8 +59,8 @@ xpo dp n7 vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
 xno dn n7 vss vss sg13_lv_nmos w=72u l=0.13u ng=18
 xru dp pad vss rppd w=5u l=0.5u
 xrd dn pad vss rppd w=5u l=0.5u
-xcpn6 n6 vss cparasitic c=5f
-xcpn7 n7 vss cparasitic c=10f
-xcpdp dp vss cparasitic c=10f
-xcpdn dn vss cparasitic c=10f
+cwn6 n6 vss c={5f*cap_cpara}
+cwn7 n7 vss c={10f*cap_cpara}
+cwdp dp vss c={10f*cap_cpara}
+cwdn dn vss c={10f*cap_cpara}
 .ends vupe_txdrv

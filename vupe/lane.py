@@ -39,7 +39,7 @@ T_CK = 2 * UI                # half-rate clock period, s (1 GHz)
 T_EDGE = 40e-12              # 10-90 % edge of the bench's pulse and PWL sources, s
 T_LAUNCH = 100e-12           # d0/d1 launch after the clock source's rising edge, s
 T_CK0 = 200e-12              # first rising edge of the clock source, s
-T_SETTLE = 12e-9             # decisions before this are not compared (reference and line settling), s
+T_SETTLE = 6e-9              # decisions before this are not compared (line and clock path settling), s
 T_HOLD = 0.5 * T_CK          # a decision is read this long after its slicer's rising clock edge, s
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -90,7 +90,7 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     ncyc = nbits // 2
     sent = prbs.prbs7(2 * ncyc, seed=VICTIM_SEED)
     t_data = T_CK0 + T_LAUNCH                       # first d0/d1 launch, s
-    t_stop = T_CK0 + (ncyc + 8) * T_CK              # room for the path's latency, s
+    t_stop = T_CK0 + (ncyc + 6) * T_CK              # room for the path's latency, s
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed for the bench drivers")
@@ -138,7 +138,9 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     L += ["", "* ---- Analysis ----",
           ".save v(padrx) v(xrx.vref) v(xrx.cke) v(xrx.cko) v(qe) v(qo) i(vddl) v(ckin) v(padtx) v(ck)",
           ".control",
-          f"tran 1p {t_stop:.4e} 0 4p",
+          # 10 ps largest step: the truncation-error control shortens it on every edge; against a 4 ps
+          # cap it halved the steps and moved the eye's width and height by under 1 % (64-bit run, tt).
+          f"tran 5p {t_stop:.4e} 0 10p",
           "set wr_singlescale", "set wr_vecnames",
           f"wrdata {wrfile} v(padrx) v(xrx.vref) v(xrx.cke) v(xrx.cko) v(qe) v(qo) i(vddl) v(ckin) v(padtx)",
           "quit", ".endc", ".end"]
@@ -186,7 +188,11 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, report=None) -> dict:
     if np.any(np.diff(t_dec) < 0.5 * UI):
         raise RuntimeError("even and odd decisions are not interleaved one UI apart")
     # got[k] is compared with sent[k + lag]: lag is the sent bit that the first kept decision carries.
-    max_lag = min(len(sent) - 1, int(T_SETTLE / UI) + 40)
+    # The path is causal: the first kept decision carries a bit sent before T_SETTLE, so the lag is at
+    # most the bits launched by then. Every lag is scored over len(sent) - max_lag bits.
+    max_lag = int((T_SETTLE - T_CK0) / UI) + 1
+    if len(sent) - max_lag < 32 or len(got) < 32:
+        raise RuntimeError(f"too few bits to align: {len(sent)} sent, {len(got)} decisions")
     lag, errors, bits = measure.align(got, sent, max_lag)
     # The compared bits' span at the slicers: from half a UI before the first compared decision.
     t0 = t_dec[0] - UI / 2
@@ -201,7 +207,7 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, report=None) -> dict:
     phase = ((te[0] - t0) % UI) - eye["centre_s"]
     phase = (phase + UI / 2) % UI - UI / 2
     r.update(eye_width_ui=eye["width_ui"], eye_height_mv=eye["height_mv"], energy_pj_per_bit=energy,
-             clock_from_centre_ps=phase * 1e12)
+             clock_from_centre_ps=phase * 1e12, centre_ps=eye["centre_s"] * 1e12, t0=t0)
     return r
 
 
@@ -230,7 +236,7 @@ def signoff_env() -> tuple[str, str, pathlib.Path, float, str]:
             float(e["SIGNOFF_VDD"]), e["SIGNOFF_CORNER"])
 
 
-NBITS = 320   # bits sent; the first ~24 (settling) and the last (latency) are not compared
+NBITS = 290   # bits sent; the first ~10 (settling) and the last few (latency) are not compared
 
 
 def main() -> int:

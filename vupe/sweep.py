@@ -2,7 +2,7 @@
 
 Usage:   make sweep    (runs `signoff sim bench/sweep.toml sweep --corner tt`, which calls this module)
 Purpose: choose the codes the lane runs with until the training logic finds them on the model:
-  1. pulse width: the lane at each code in PW_CODES (deskew at mid-range), 96 bits each; the code with
+  1. pulse width: the lane at each code in PW_CODES (deskew as in codes.toml), 96 bits each; the code with
      the widest eye at the slicer input (blocks.md, bench lane: width at vref, both UIs folded) wins;
   2. deskew: at that pulse width, the lane at each code in DESKEW_CODES; the even slicer's clock edge
      is measured against the eye's centre, unwrapped over the codes (the forwarded clock's phase
@@ -26,8 +26,8 @@ import numpy as np
 
 from vupe import lane
 
-PW_CODES = list(range(2, 15, 2))         # pulse-width codes tried (of 0..15)
-DESKEW_CODES = list(range(0, 64, 8)) + [63]
+PW_CODES = [4, 6, 8, 10, 12]             # pulse-width codes tried (of 0..15)
+DESKEW_CODES = list(range(0, 64, 9))  # deskew codes tried: 0, 9, .., 63, about 100 ps apart at tt
 NBITS = 96                               # bits sent per sweep run (about 70 compared)
 
 
@@ -75,10 +75,10 @@ def main() -> int:
 
     jobs = []
     for pw in PW_CODES:
-        c = dict(base, pw=pw, deskew=32)
+        c = dict(base, pw=pw)
         jobs.append((str(workdir / f"pw{pw:02d}"), header, netlist, vdd, c, f"pw{pw:02d}"))
     res = run_all(jobs, workers)
-    lines += ["", "## pulse width (deskew 32)"] + [fmt(*r) for r in res]
+    lines += ["", f"## pulse width (deskew {base['deskew']})"] + [fmt(*r) for r in res]
     ok = [(r["eye_width_ui"], c["pw"]) for _, c, r in res if "failed" not in r]
     if not ok:
         print("\n".join(lines))

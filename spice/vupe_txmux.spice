@@ -1,0 +1,107 @@
+* vupe_txmux: 2:1 CMOS serialiser on the 1 GHz half-rate clock
+* Function: q = d0 while ck is high, d1 while ck is low; qb = not q. In each clock cycle the even bit d0
+*   goes out first (ck high) and the odd bit d1 of the same cycle follows (ck low).
+* Operation (the 8:1 serialiser launches d0/d1 together shortly after ck rises, so both are stable
+*   around ck's falling edge):
+*   - both bits are captured at ck's falling edge by latches transparent while ck is high (xd0a, xd1a);
+*   - d0: xd0b, transparent while ck is low, holds it through the next ck-high phase, while it is
+*     selected; its output changes only while ck is low (d1 selected);
+*   - d1: xd1b (transparent while ck is low) then xd1c (transparent while ck is high) hold it through
+*     the ck-low phase after that, so it leaves one UI after d0 of the same cycle; xd1c's output
+*     changes only while ck is high (d0 selected). Without xd1b/xd1c the odd bit would leave one UI
+*     before the even bit of its cycle (the lane then saw every pair swapped).
+*   - the mux: transmission gates selected by ck/ckb from inverted copies of the two held bits into mq
+*     (and from true copies into mqb), then output inverters: every q edge is timed by a clock edge.
+* Topology: each latch is a static C2MOS latch: a clocked inverter (devices 1/2: data PMOS/NMOS on the
+*   rails, clock PMOS/NMOS next to the output node x) driving an inverter (3) and a weak clocked
+*   feedback inverter (4/5) that holds x while the latch is opaque.
+*   xpz*/xnz*: inverters making the complements the mux selects; xnq*/xpq*, xnb*/xpb*: the two
+*   transmission-gate muxes into mq and mqb; xnoq/xpoq, xnob/xpob: output inverters for q and qb.
+* Sizes (tt, 1.2 V, 25 C; schematic with the kit's junction areas, no extraction):
+*   latch clocked inverters P 1u / N 0.6u L 0.13u: each drives one inverter of the same size, a
+*     fan-out of about 2 that settles x in about 40 ps at tt, well inside the 500 ps phase even at ss;
+*     P/N 1.7 balances their rise and fall.
+*   feedback inverters 0.3u / 0.3u: weak enough (about a quarter of the forward drive) that the
+*     clocked inverter overwrites x without a fight, strong enough to hold it through a 500 ps phase.
+*   mux gates N 1u / P 1.5u: each drives the output inverter (2u/3u, about 8 fF) plus the other
+*     gate's junctions; about 35 ps from the clock edge to mq at tt.
+*   output inverters N 2u / P 3u: q and qb each drive the pulse-width generator's data inputs and a
+*     3 fF wire; the two paths are built alike so that q and qb cross within a few ps.
+* Ports: d0 d1 (data in, full-swing CMOS), ck ckb (1 GHz half-rate clock and complement), q qb (out),
+*   vdd vss
+.subckt vupe_txmux d0 d1 ck ckb q qb vdd vss
+* xd0a: d0, transparent while ck is high (captures at ck falling)
+xp01 a0_t1 d0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp02 a0_x ckb a0_t1 vdd sg13_lv_pmos w=1u l=0.13u
+xn02 a0_x ck a0_t2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn01 a0_t2 d0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp03 a0_y a0_x vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn03 a0_y a0_x vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp04 a0_t3 a0_y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp05 a0_x ck a0_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xn05 a0_x ckb a0_t4 vss sg13_lv_nmos w=0.3u l=0.13u
+xn04 a0_t4 a0_y vss vss sg13_lv_nmos w=0.3u l=0.13u
+* xd0b: a0_y, transparent while ck is low (holds d0 through the next ck-high phase)
+xp11 b0_t1 a0_y vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp12 b0_x ck b0_t1 vdd sg13_lv_pmos w=1u l=0.13u
+xn12 b0_x ckb b0_t2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn11 b0_t2 a0_y vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp13 b0_y b0_x vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn13 b0_y b0_x vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp14 b0_t3 b0_y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp15 b0_x ckb b0_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xn15 b0_x ck b0_t4 vss sg13_lv_nmos w=0.3u l=0.13u
+xn14 b0_t4 b0_y vss vss sg13_lv_nmos w=0.3u l=0.13u
+* xd1a: d1, transparent while ck is high (captures at ck falling, with d0)
+xp21 a1_t1 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp22 a1_x ckb a1_t1 vdd sg13_lv_pmos w=1u l=0.13u
+xn22 a1_x ck a1_t2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn21 a1_t2 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp23 a1_y a1_x vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn23 a1_y a1_x vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp24 a1_t3 a1_y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp25 a1_x ck a1_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xn25 a1_x ckb a1_t4 vss sg13_lv_nmos w=0.3u l=0.13u
+xn24 a1_t4 a1_y vss vss sg13_lv_nmos w=0.3u l=0.13u
+* xd1b: a1_y, transparent while ck is low
+xp31 b1_t1 a1_y vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp32 b1_x ck b1_t1 vdd sg13_lv_pmos w=1u l=0.13u
+xn32 b1_x ckb b1_t2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn31 b1_t2 a1_y vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp33 b1_y b1_x vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn33 b1_y b1_x vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp34 b1_t3 b1_y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp35 b1_x ckb b1_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xn35 b1_x ck b1_t4 vss sg13_lv_nmos w=0.3u l=0.13u
+xn34 b1_t4 b1_y vss vss sg13_lv_nmos w=0.3u l=0.13u
+* xd1c: b1_y, transparent while ck is high (holds d1 through the ck-low phase after d0 left)
+xp41 c1_t1 b1_y vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp42 c1_x ckb c1_t1 vdd sg13_lv_pmos w=1u l=0.13u
+xn42 c1_x ck c1_t2 vss sg13_lv_nmos w=0.6u l=0.13u
+xn41 c1_t2 b1_y vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp43 c1_y c1_x vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn43 c1_y c1_x vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp44 c1_t3 c1_y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xp45 c1_x ck c1_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xn45 c1_x ckb c1_t4 vss sg13_lv_nmos w=0.3u l=0.13u
+xn44 c1_t4 c1_y vss vss sg13_lv_nmos w=0.3u l=0.13u
+* complements of the held bits
+xpz1 b0_z b0_y vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnz1 b0_z b0_y vss vss sg13_lv_nmos w=0.6u l=0.13u
+xpz2 c1_z c1_y vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnz2 c1_z c1_y vss vss sg13_lv_nmos w=0.6u l=0.13u
+* mux into mq (inverted data: q = not mq) and into mqb (true data)
+xnq1 mq ck b0_z vss sg13_lv_nmos w=1u l=0.13u
+xpq1 mq ckb b0_z vdd sg13_lv_pmos w=1.5u l=0.13u
+xnq2 mq ckb c1_z vss sg13_lv_nmos w=1u l=0.13u
+xpq2 mq ck c1_z vdd sg13_lv_pmos w=1.5u l=0.13u
+xnb1 mqb ck b0_y vss sg13_lv_nmos w=1u l=0.13u
+xpb1 mqb ckb b0_y vdd sg13_lv_pmos w=1.5u l=0.13u
+xnb2 mqb ckb c1_y vss sg13_lv_nmos w=1u l=0.13u
+xpb2 mqb ck c1_y vdd sg13_lv_pmos w=1.5u l=0.13u
+* output inverters
+xnoq q mq vss vss sg13_lv_nmos w=2u l=0.13u
+xpoq q mq vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnob qb mqb vss vss sg13_lv_nmos w=2u l=0.13u
+xpob qb mqb vdd vdd sg13_lv_pmos w=3u l=0.13u
+.ends vupe_txmux

@@ -23,12 +23,30 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
+areas and estimated wire loads, no layout. They come from `signoff sim signoff/vupe.toml BENCH --corner C`
+runs of 2026-12-19 (the lane: `make lane`), unless the row says otherwise.
 
-Where a figure says "schematic", it comes from the transistor netlists with the kit's junction areas
-and estimated wire loads (cparasitic), with no layout drawn or extracted. No model figure exists yet.
-The lane's bits are few: a few hundred bits in ngspice prove no low error rate. ngspice's devices are
-silent in transient, so those bits carry no device noise.
+| Figure (specification's limit) | tt | slow | fast | Source, run |
+|---|---|---|---|---|
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | not yet run in full | not yet run in full | schematic, lane bench (290 bits sent) |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.728 UI | not yet run in full | not yet run in full | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 638 mV | not yet run in full | not yet run in full | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 2.85 pJ/bit | | | schematic, lane bench |
+| Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench |
+| Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench |
+| Pad and ESD capacitance (150..165 fF, tt) | 157 fF | 170 fF | 145 fF | schematic, pad bench |
+| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 2.8 mV | 3.2 mV | 3.9 mV | schematic, slicer bench (16-sample runs during design) |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.9 ps, 10.2 ps | not recorded here yet | not recorded here yet | schematic, deskew bench (run during design, tt) |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not measured | not measured | not measured | the bench is not in the configuration yet |
+| Model eye opening at 1e-12, training time, logic and flow rows | not built | | | |
+
+Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
+(`make eye-plot`, lane bench at tt, schematic, 283 bits). The channel's loss: docs/channel_loss.png
+(`make channel`, bench model).
+
+No model figure exists yet. The lane's bits are few: a few hundred bits in ngspice prove no low error
+rate, and ngspice's devices are silent in transient, so those bits carry no device noise.
 
 ## Commands
 
