@@ -7,10 +7,10 @@
 *   kp<b> = vdd: the NMOS capacitor inverts while the node is above its threshold and the PMOS
 *   capacitor while it is below vdd - |Vtp|, so the node sees the gate capacitance over the whole
 *   swing, on rising and falling edges alike. With bit b clear, kn<b> = vdd and kp<b> = 0: no
-*   channel can form, and only overlap and depletion capacitance remain (about a third of the on
-*   value, part of the code-0 delay). The codes are static: the lines carry only the channel
+*   channel can form, and only overlap and depletion capacitance remain (estimated from the code-0
+*   delay at roughly a third of the on value). The codes are static: the lines carry only the channel
 *   charge that each edge moves.
-* Topology: 
+* Topology:
 *   - code drivers (xd<b>a/b/c): k<b> -> kx<b> (1u/2u, light pin load) -> kp<b> (16u/32u)
 *     -> kn<b> (16u/32u), one set a bit.
 *   - delay stages xn<s>/xp<s>, s = 1..17, identical inverters; loads xcn<s>_<b>/xcp<s>_<b>
@@ -26,10 +26,10 @@
 *     inverter's delay) pass s17 to b; xxn1/xxp1, xxn2/xxp2 are a weak cross-coupled pair that
 *     holds a and b complementary and pulls their crossings together.
 *   - output drivers xone/xope (cke = not b) and xono/xopo (cko = not a).
-* Sizes (bench deskew, stand-in slicer clock loads of about 15 fF, codes 0..63 at each corner):
-*   - stage inverters 2u/4u (ng=2), L 0.13u: with a unit of two 0.53u x 1.0u gates they give
-*     a step of about 12 ps at tt, 8.8 ps mean at fast (range 1.11 UI >= 1) and 14.9 ps mean at
-*     slow (largest 15.9 ps < 20). P:N = 2 keeps a unit's rising and falling weight within 0.5 ps.
+* Sizes (bench deskew: cke and cko on the clock pins of two vupe_slicer, codes 0..63 each corner):
+*   - stage inverters 2u/4u (ng=2), L 0.13u: with a unit of two 0.53u x 1.0u gates they give a
+*     mean step of 11.2 ps at tt, 8.8 ps at fast (range 1.11 UI >= 1) and 14.9 ps at slow
+*     (largest 15.7 ps <= 20). P:N = 2 keeps a unit's rising and falling weight within 0.7 ps.
 *   - sixteen loaded stages of at most 4 units: with eight stages of 8 units the nodes at slow
 *     did not settle in a half period, and the delay of an edge depended on the previous one.
 *   - MOS gate capacitors, not cap_cmim: a unit's step moved 1.8x from fast to slow as MOS
@@ -38,11 +38,14 @@
 *   - unit L 1.0u rather than 0.5u at the same area: less overlap capacitance, so less of the
 *     code-0 delay is spent on loads that are switched off.
 *   - line drivers 16u/32u: with 4u/8u the lines bounced under the channel charge, and a unit's
-*     weight depended on its bit (the 15 -> 16 step was 15.1 ps against 12.6 ps mean at tt).
+*     weight depended on its bit (the 15 -> 16 step was 15.1 ps against 12.7 ps mean at tt).
 *   - splitter 2u/4u, cross-coupled pair 0.5u/1u, output drivers 3u/6u (ng=2): cke and cko edges
-*     about 45 ps (10-90 %) into 15 fF, cke-cko crossing skew within 6 ps, full swing.
-* Measured in the deskew bench (tt, slow, fast, 64 codes each): see the bench's log; the delay
-*   in -> cke is about 0.75 ns at code 0 and 1.55 ns at code 63 at tt.
+*     30-58 ps (10-90 %) into a slicer clock pin, full swing; cko crosses within 9.3 ps of cke;
+*     cke's duty is 0.3-1.1 % above that of in (codes 0 and 63, each corner).
+* Measured in the deskew bench (64 codes each corner), delay in -> cke at vdd/2, rising / falling:
+*   tt   code 0  721 / 730 ps, code 63 1428 / 1438 ps: range 1.41 UI, steps 10.2 .. 11.9 ps
+*   slow code 0 1021 / 1030 ps, code 63 1957 / 1966 ps: range 1.87 UI, steps 13.5 .. 15.7 ps
+*   fast code 0  526 / 529 ps, code 63 1083 / 1087 ps: range 1.11 UI, steps 7.9 .. 9.4 ps
 * Load on in: one 2u/4u inverter input; k<b>: one 1u/2u inverter input.
 * Ports: in (clock in), k0..k5 (code in, static), cke cko (clock out), vdd vss
 .subckt vupe_deskew in k0 k1 k2 k3 k4 k5 cke cko vdd vss
