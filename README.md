@@ -37,7 +37,7 @@ runs of 2026-12-19 (the lane: `make lane`), unless the row says otherwise.
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | 170 fF | 145 fF | schematic, pad bench |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 2.8 mV | 3.2 mV | 3.9 mV | schematic, slicer bench (16-sample runs during design) |
-| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.9 ps, 10.2 ps | not recorded here yet | not recorded here yet | schematic, deskew bench (run during design, tt) |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.9 ps, 10.2 ps | 1.87 UI, 15.7 ps, 13.5 ps | 1.11 UI, 9.4 ps, 7.9 ps | schematic, deskew bench, loaded by two slicers |
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not measured | not measured | not measured | the bench is not in the configuration yet |
 | Model eye opening at 1e-12, training time, logic and flow rows | not built | | | |
 
