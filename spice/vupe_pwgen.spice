@@ -28,10 +28,11 @@
 *   qd, fc/fd: q -> qb1 -> qbd0); *qdl*: the six-inverter delay to qbd; *awb*: the AOI22; *sa*/*sb*/
 *   *spg*: phase splitter; *ta*/*tb*: the tristate mux; *o1*/*o2*: output inverters.
 * Sizes (schematic with the kit's junction areas; no extraction; first cut):
-*   - RC stage: driver N 2u / P 3u, rppd w=0.5u l=10u (about 2.6 kohm; the kit's poly resistor moves
-*     about +-5 % over the corners against about +-30 % for a gate), cap unit cap_cmim 1.2u x 1.2u
-*     (about 2.2 fF): the unit step of the switched bank is the RC of one unit, about 6 ps a unit on
-*     the first stage;
+*   - RC stage: driver N 2u / P 3u, rppd w=0.5u l=10u (20 squares of the kit's poly resistor, which
+*     moved about +-5 % over the corners in the driver's runs, where gate delays move about +-30 %),
+*     cap unit cap_cmim 1.2u x 1.2u (about 2.2 fF of area capacitance): the unit step of the switched
+*     bank is set by that resistor and one unit (not measured by itself: the pulse-width bench below
+*     has not yet been run against this serialiser);
 *   - early bank 1, 2, 4, 8 units behind CMOS switches N 0.5u / P 0.75u (m = the units), so the
 *     switch's resistance scales with its capacitance and each unit's step is alike;
 *   - late paths carry 10, 6, 6 fixed units on their three stages and the same switches, held off,
@@ -40,8 +41,9 @@
 *   - AOI22 3u (pull-up split in two halves so either input pair sees the same stack); splitter
 *     last stages N 4u / P 6u; mux N 2.5u / P 7.5u; output N 1.5u / P 4.5u then N 4u / P 8u, which
 *     drives vupe_txdrv's input (about 10 fF) and 3 fF of wire.
-* Measured: see the pulse-width bench (bench/pwgen.sp) for PW against the code at each corner, and
-*   the lane (vupe/lane.py) for the eye it gives through the channel.
+* Measured: only through the lane (vupe/lane.py): at code 8 the lane had no error in 283 bits at tt
+*   and 284 at slow, with the eye at the slicer input 0.728 / 0.769 UI wide. PW against the code at
+*   each corner (bench/pwgen.sp) is not yet measured on this netlist.
 * Ports: q qb (data and complement from vupe_txmux), ck ckb (1 GHz half-rate clock), pw0..pw3 (code,
 *   static), out (to vupe_txdrv), vdd vss
 .subckt vupe_pwgen q qb ck ckb pw0 pw1 pw2 pw3 out vdd vss
