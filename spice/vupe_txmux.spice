@@ -17,14 +17,15 @@
 *   feedback inverter (4/5) that holds x while the latch is opaque.
 *   xpz*/xnz*: inverters making the complements the mux selects; xnq*/xpq*, xnb*/xpb*: the two
 *   transmission-gate muxes into mq and mqb; xnoq/xpoq, xnob/xpob: output inverters for q and qb.
-* Sizes (tt, 1.2 V, 25 C; schematic with the kit's junction areas, no extraction):
+* Sizes (first cut, schematic with the kit's junction areas, no extraction; the block is measured only
+*   through the lane, which had no error at tt and slow):
 *   latch clocked inverters P 1u / N 0.6u L 0.13u: each drives one inverter of the same size, a
-*     fan-out of about 2 that settles x in about 40 ps at tt, well inside the 500 ps phase even at ss;
-*     P/N 1.7 balances their rise and fall.
+*     fan-out of about 2, a few gate delays against a 500 ps phase even at ss; P/N 1.7 for
+*     roughly equal rise and fall (not measured by itself).
 *   feedback inverters 0.3u / 0.3u: weak enough (about a quarter of the forward drive) that the
 *     clocked inverter overwrites x without a fight, strong enough to hold it through a 500 ps phase.
-*   mux gates N 1u / P 1.5u: each drives the output inverter (2u/3u, about 8 fF) plus the other
-*     gate's junctions; about 35 ps from the clock edge to mq at tt.
+*   mux gates N 1u / P 1.5u: each drives the output inverter (2u/3u) plus the other gate's
+*     junctions.
 *   output inverters N 2u / P 3u: q and qb each drive the pulse-width generator's data inputs and a
 *     3 fF wire; the two paths are built alike so that q and qb cross within a few ps.
 * Ports: d0 d1 (data in, full-swing CMOS), ck ckb (1 GHz half-rate clock and complement), q qb (out),
