@@ -52,9 +52,9 @@ vdd vdd 0 {vdd}
 * clock sources: sa falls (ck rises) at tck0, sb is its complement
 vsa sa 0 pulse({vdd} 0 {tck0} {tedge} {tedge} {tper/2-tedge} {tper})
 vsb sb 0 pulse(0 {vdd} {tck0} {tedge} {tedge} {tper/2-tedge} {tper})
-* data sources, one 8-cycle pattern each: d0 = 0 0 0 1 0 0 1 0, d1 = 1 1 1 1 0 1 0 1
+* data sources, one 8-cycle pattern each: d0 = 0 0 0 1 0 0 1 0, d1 = 1 1 1 0 1 0 1 1
 vd0s d0s 0 pwl(0 {0} 3n {0} 3.04n {vdd} 4n {vdd} 4.04n {0} 6n {0} 6.04n {vdd} 7n {vdd} 7.04n {0} 8n {0}) r=0 td={tck0+dlaunch}
-vd1s d1s 0 pwl(0 {vdd} 4n {vdd} 4.04n {0} 5n {0} 5.04n {vdd} 6n {vdd} 6.04n {0} 7n {0} 7.04n {vdd} 8n {vdd}) r=0 td={tck0+dlaunch}
+vd1s d1s 0 pwl(0 {vdd} 3n {vdd} 3.04n {0} 4n {0} 4.04n {vdd} 5n {vdd} 5.04n {0} 6n {0} 6.04n {vdd} 8n {vdd}) r=0 td={tck0+dlaunch}
 * code sources: vcN holds not(pwN), the kit inverter restores pwN (start at code 0: all at vdd)
 vc0 c0 0 {vdd}
 vc1 c1 0 {vdd}
@@ -77,12 +77,10 @@ xcwq q 0 cparasitic c={cwire}
 xcwqb qb 0 cparasitic c={cwire}
 xcwo out 0 cparasitic c={cwire}
 
-* load of out: stand-in for vupe_txdrv (not written yet), a kit inv_4 input. When
-* spice/vupe_txdrv.spice exists, replace the line below with the block after it.
-xload outb out vdd 0 sg13g2_inv_4
-* xdrv out pad vdd 0 vupe_txdrv
-* xpad pad vdd 0 vupe_pad
-* xcpad pad 0 cparasitic c={cpad}
+* load of out: the driver, its pad and about 1 pF for the trace it sees
+xdrv out pad vdd 0 vupe_txdrv
+xpad pad vdd 0 vupe_pad
+xcpad pad 0 cparasitic c={cpad}
 
 * ---------------------------------------------------------------- Analysis
 .csparam tstop_v = {tstop}

@@ -29,10 +29,10 @@ runs of 2026-12-19 (the lane: `make lane`), unless the row says otherwise.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | not recorded here yet (the run did not finish in this session) | schematic, lane bench (290 bits sent) |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.728 UI | 0.769 UI | not recorded here yet | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 638 mV | 501 mV | not recorded here yet | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 2.85 pJ/bit | 2.37 pJ/bit | not recorded here yet | schematic, lane bench |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench (290 bits sent) |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.728 UI | 0.769 UI | 0.793 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 638 mV | 501 mV | 570 mV | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 2.85 pJ/bit | 2.37 pJ/bit | 3.50 pJ/bit | schematic, lane bench |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | 170 fF | 145 fF | schematic, pad bench |
@@ -89,5 +89,5 @@ signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in 
   cell (it stops with "has no .subckt cparasitic"). Inside vupe_txdrv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- The lane costs about 25 to 35 CPU minutes a corner in ngspice (about 1300 PSP device instances); a
+- The lane costs about 25 to 40 CPU minutes a corner in ngspice (about 1300 PSP device instances); a
   whole `signoff run` takes longer than the 30 minutes CI aims at.
