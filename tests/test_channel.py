@@ -19,7 +19,13 @@ SPICE = ROOT / "bench" / "channel.spice"
 
 LOSS_MIN, LOSS_MAX = 8.0, 8.5           # the locked channel_loss row, dB
 FEXT_MIN, FEXT_MAX = -30.0, -29.0       # the locked channel_fext row, dB
-PULSE_TOL = 0.05                        # pulse responses agree within 5 % of the IFFT peak
+# Pulse responses against the IFFT, in parts of the IFFT's peak. Measured (this test's functions on the
+# pinned packages of requirements.txt): ladder 0.46 %, fit 1.65 %. Each tolerance is the measured
+# figure with a stated margin: the ladder's about 2x (ngspice's time steps), the fit's 1.5x (the
+# fit's poles move with scikit-rf's version). Measured on copies with a deliberate change: the fit's
+# T line 2 ps long gives 3.7 %, a 53 ohm ladder load 4.9 %; both passed the 5 % used before.
+LADDER_TOL = 0.010                      # ladder (ngspice) against the IFFT, 1.0 % of the peak
+FIT_TOL = 0.025                         # fit + T line (ngspice) against the IFFT, 2.5 % of the peak
 
 
 @pytest.fixture(scope="module")
@@ -131,9 +137,24 @@ def test_bench_deck_picks_the_stronger_neighbour_in_both_orders(work):
 
 # ---- known answers of the pulse code ----
 
-def test_pulse_spectrum_area_and_delay():
-    """Vs(0) = area of the trapezoid = width x 1 V; a pure delay is a linear phase."""
+def test_pulse_spectrum_area_and_linear_phase():
+    """Vs(0) = area of the trapezoid = width x 1 V. Vs(f) against a direct Fourier integral of the
+    trapezoid in time (magnitude and phase). Its phase is linear, -2 pi f t_c with t_c = start +
+    edge/2 + width/2 = 100 + 25 + 250 = 375 ps, below 2 GHz where both sincs are positive; a start
+    later by tau multiplies it by exp(-j 2 pi f tau), a pure delay."""
     assert math.isclose(abs(ch.pulse_spectrum(np.array([0.0]))[0]), ch.PULSE_WIDTH, rel_tol=1e-12)
+    dt = 0.01e-12                                               # s
+    t = np.arange(0.0, 1e-9 + dt / 2, dt)
+    v = ch.trapezoid(t)                                         # V, zero outside 100..650 ps
+    fq = np.array([0.3e9, 1.1e9, 2.7e9, 7.3e9])
+    direct = np.array([np.trapezoid(v * np.exp(-2j * np.pi * x * t), t) for x in fq])   # V s
+    assert np.allclose(ch.pulse_spectrum(fq), direct, rtol=0, atol=1e-6 * ch.PULSE_WIDTH)
+    f = np.linspace(0.05e9, 1.95e9, 39)
+    vs = ch.pulse_spectrum(f)
+    assert np.allclose(vs / np.abs(vs), np.exp(-2j * np.pi * f * 375e-12), rtol=0, atol=1e-12)
+    tau = 137e-12
+    assert np.allclose(ch.pulse_spectrum(f, start=ch.PULSE_DELAY + tau), vs * np.exp(-2j * np.pi * f * tau),
+                       rtol=0, atol=1e-12 * ch.PULSE_WIDTH)
 
 
 def test_pulse_from_pure_delay_is_the_shifted_pulse():
@@ -164,6 +185,117 @@ def test_pulse_from_single_pole_matches_analytic():
     assert np.max(np.abs(v - expect)) < 0.005 * np.max(expect)
 
 
+# ---- known answers of the lane view and the 50 % delay ----
+
+def _y_stamp(nf, *branches):
+    """Nodal Y (nf, 6, 6) of resistors between ports: (port a, port b, ohm)."""
+    y = np.zeros((nf, 6, 6), complex)
+    for a, b, r in branches:
+        y[:, a, a] += 1 / r
+        y[:, b, b] += 1 / r
+        y[:, a, b] -= 1 / r
+        y[:, b, a] -= 1 / r
+    return y
+
+
+def test_lane_view_dc_open_far_end_and_quiet_terminations():
+    """At DC the pads carry nothing and the open far ends no current. 20 ohm vin-vout, 30 ohm
+    n1in-n1out, 40 ohm n2in-n2out, and 100 ohm from vin to n1in; 1 V behind 50 ohm at vin, 50 ohm
+    at n1in and n2in: V(n1in) = V(vin) 50/150, (1 - V(vin))/50 = V(vin)/150, so V(vin) = 0.75 V,
+    V(n1in) = 0.25 V; each far end at its near end's voltage, the n2 trace at 0. (Far ends
+    terminated in 50 ohm would give V(vout) = 0.75 x 50/70 V.)"""
+    f = np.array([0.0])
+    s = ch.y_to_s(_y_stamp(1, (ch.VIN, ch.VOUT, 20.0), (ch.N1IN, ch.N1OUT, 30.0),
+                           (ch.N2IN, ch.N2OUT, 40.0), (ch.VIN, ch.N1IN, 100.0)))
+    v = ch.lane_view(s, f)[0]
+    expect = {ch.VIN: 0.75, ch.VOUT: 0.75, ch.N1IN: 0.25, ch.N1OUT: 0.25, ch.N2IN: 0.0, ch.N2OUT: 0.0}
+    for port, value in expect.items():
+        assert abs(v[port] - value) < 1e-12, (ch.PORTS[port], v[port])
+
+
+def test_lane_view_pads_known_answer():
+    """One trace of series R with c_pad at both ends, no coupling: Vs behind r_src, then c_pad, R,
+    c_pad at the open far end. With Yc = j w c_pad, the near end's load is Yn = Yc + Yc/(1 + R Yc)
+    (the far pad through R): V(near) = Vs (1/r_src)/(1/r_src + Yn), V(far) = V(near)/(1 + R Yc).
+    The victim (20 ohm) driven at vin, then n1 (60 ohm) driven at n1in: the driven trace gets the
+    answer, the others 0. At 5 GHz a 150 fF pad is 212 ohm; doubled, V(far) moves by 0.35 of Vs."""
+    f = np.array([0.0, 0.5e9, 2e9, 5e9])
+    s = ch.y_to_s(_y_stamp(f.size, (ch.VIN, ch.VOUT, 20.0), (ch.N1IN, ch.N1OUT, 60.0),
+                           (ch.N2IN, ch.N2OUT, 20.0)))
+    w = 2 * np.pi * f
+
+    def by_hand(r, c, r_src=50.0):
+        yc = 1j * w * c                                         # S
+        near = (1 / r_src) / (1 / r_src + yc + yc / (1 + r * yc))
+        return near, near / (1 + r * yc)
+
+    for drive, near_p, far_p, r in ((ch.VIN, ch.VIN, ch.VOUT, 20.0), (ch.N1IN, ch.N1IN, ch.N1OUT, 60.0)):
+        v = ch.lane_view(s, f, drive=drive)
+        near, far = by_hand(r, 150e-15)
+        assert np.allclose(v[:, near_p], near, rtol=1e-9, atol=1e-12)
+        assert np.allclose(v[:, far_p], far, rtol=1e-9, atol=1e-12)
+        others = [p for p in range(6) if p not in (near_p, far_p)]
+        assert np.max(np.abs(v[:, others])) < 1e-12
+    assert abs(by_hand(20.0, 300e-15)[1][-1] - by_hand(20.0, 150e-15)[1][-1]) > 0.3
+    v = ch.lane_view(s, f, r_src=25.0, c_pad=300e-15)           # the arguments are the ones used
+    near, far = by_hand(20.0, 300e-15, r_src=25.0)
+    assert np.allclose(v[:, ch.VOUT], far, rtol=1e-9, atol=1e-12)
+
+
+def test_lane_view_of_the_ladder_at_dc(sweep):
+    """The bench's ladder in the lane view: at DC the open far end is at the source's 1 V."""
+    f, s = sweep
+    v = ch.lane_view(s, f)
+    assert abs(v[0, ch.VOUT] - 1.0) < 1e-9 and abs(v[0, ch.VIN] - 1.0) < 1e-9
+    assert abs(v[0, ch.N1OUT]) < 1e-9
+
+
+@pytest.mark.parametrize("bad", ["f_short", "s_short", "four_ports", "nan", "far_drive", "r_src_0"])
+def test_lane_view_garbled_raises(sweep, bad):
+    f, s = sweep
+    args = {"f_short": (s, f[:1]), "s_short": (s[:5], f), "four_ports": (s[:, :4, :4], f),
+            "nan": (np.where(np.arange(f.size)[:, None, None] == 3, np.nan, s), f)}
+    kw = {"far_drive": {"drive": ch.VOUT}, "r_src_0": {"r_src": 0.0}}
+    with pytest.raises(ValueError):
+        ch.lane_view(*args.get(bad, (s, f)), **kw.get(bad, {}))
+
+
+def test_delay_50_known_answers():
+    """h = a exp(-j w tau): the step is the source's, tau later, whatever a (0.5 between 50 ohm ports,
+    1 at an open end). h = 0.5/(1 + j w T), T = 100 ps: the 50 ps ramp's response is
+    y(x) = r(x) - r(x - e), r(x) = (x - T (1 - exp(-x/T)))/e for x > 0, with x from the ramp's start;
+    y = 1/2 at x50, and the delay is x50 - e/2 = 70.53 ps (a step would give T ln 2 = 69.3 ps).
+    The answer is the first 1 ps grid point past the crossing: late by 0 to 1 ps."""
+    from scipy.optimize import brentq
+
+    f = ch.frequencies()
+    jw = 2j * np.pi * f
+    big_t, e = 100e-12, ch.PULSE_EDGE
+
+    def r(x):
+        x = np.maximum(x, 0.0)
+        return (x - big_t * (1 - np.exp(-x / big_t))) / e
+
+    rc = brentq(lambda x: r(x) - r(x - e) - 0.5, 0.0, 1e-9) - e / 2
+    assert rc == pytest.approx(70.53e-12, abs=0.01e-12)
+    for h, expect in ((0.5 * np.exp(-jw * 300e-12), 300e-12), (1.0 * np.exp(-jw * 300e-12), 300e-12),
+                      (0.5 * np.exp(-jw * 1234e-12), 1234e-12), (0.5 / (1 + jw * big_t), rc),
+                      (0.5 * np.exp(-jw * 300e-12) / (1 + jw * big_t), 300e-12 + rc)):
+        d = ch.delay_50(f, h)
+        assert expect - 1e-15 <= d <= expect + ch.T_STEP + 1e-15, (d, expect)
+
+
+def test_delay_50_garbled_raises():
+    f = ch.frequencies()
+    h = 0.5 * np.exp(-2j * np.pi * f * 300e-12)
+    with pytest.raises(ch.ChannelError):                        # no step at all
+        ch.delay_50(f, np.zeros(f.size))
+    for bad_f, bad_h in ((f, h[:5]), (f, np.array([0.5])), (f, np.where(f == f[3], np.nan, h)),
+                         (f + ch.DF, h)):                       # short, one value, not finite, f not from 0
+        with pytest.raises(ValueError):
+            ch.delay_50(bad_f, bad_h)
+
+
 # ---- the fit and the transients against the IFFT ----
 
 @pytest.fixture(scope="module")
@@ -182,15 +314,15 @@ def test_fit_is_passive_and_close(fit, sweep):
 
 def test_pulse_responses_agree_with_ifft(fit, sweep, work):
     """Ladder (ngspice) and fit + T line (ngspice), 500 ps pulse between 50 ohm ports, against the
-    inverse FFT of the ladder's S21: within 5 % of the peak at every time point."""
+    inverse FFT of the ladder's S21: within LADDER_TOL and FIT_TOL of the peak at every time point."""
     f, s = sweep
     t, v_ladder = ch.ladder_pulse(SPICE, work / "tran_ladder")
     _, v_fit = ch.fit_pulse(fit.spice, work / "tran_fit")
     v_ifft = ch.pulse_from_s21(f, s[:, ch.VOUT, ch.VIN], t)
     peak = np.max(np.abs(v_ifft))
     assert peak > 0.1                                            # about 0.21 V for 1 V at the source
-    assert np.max(np.abs(v_ladder - v_ifft)) < PULSE_TOL * peak
-    assert np.max(np.abs(v_fit - v_ifft)) < PULSE_TOL * peak
+    assert np.max(np.abs(v_ladder - v_ifft)) < LADDER_TOL * peak
+    assert np.max(np.abs(v_fit - v_ifft)) < FIT_TOL * peak
 
 
 # ---- missing or garbled inputs must raise ----

@@ -30,6 +30,21 @@ def test_prbs7_first_bits_by_hand():
     assert bits.tolist() == expected
 
 
+def test_prbs7_seed_bit_order_by_hand():
+    # Seed 0x01: seed bit 0 is stage 1 is b[-1], so b[-1] = 1 and b[-7..-2] = 0. (Seed 0x7F reads the
+    # same in both bit orders; 0x01 does not: read the other way round, b[-7] = 1 and b0 = 1.)
+    # b0..b4 = 0 (b[n-6], b[n-7] both from the zero stages)
+    # b5  = b-1 ^ b-2 = 1    b6  = b0 ^ b-1 = 1
+    # b7  = b1 ^ b0 = 0      b8  = b2 ^ b1 = 0      b9  = b3 ^ b2 = 0      b10 = b4 ^ b3 = 0
+    # b11 = b5 ^ b4 = 1      b12 = b6 ^ b5 = 0      b13 = b7 ^ b6 = 1
+    # b14 = b8 ^ b7 = 0      b15 = b9 ^ b8 = 0
+    expected = [0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 1, 0, 0]
+    assert prbs7(16, seed=0x01).tolist() == expected
+    # seed 0x40 (stage 7 alone) is the other reading of 0x01: b[-7] = 1, so b0 = b-6 ^ b-7 = 1 and
+    # b1..b5 = 0, b6 = b0 ^ b-1 = 1, b7 = b1 ^ b0 = 1
+    assert prbs7(8, seed=0x40).tolist() == [1, 0, 0, 0, 0, 0, 1, 1]
+
+
 def test_prbs7_period_and_balance():
     bits = prbs7(3 * 127)
     one = bits[:127]
@@ -143,13 +158,22 @@ def test_sample_nonuniform():
 
 
 def test_logic_bits():
-    t = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
-    v = np.array([0.0, 1.2, 0.0, 1.2])  # V
-    # v(0.49 ns) = 0.588 V < 0.6 V, v(0.51 ns) = 0.612 V > 0.6 V, v(1.5 ns) = 0.6 V is not above
-    bits = logic_bits(t, v, np.array([0.49, 0.51, 1.0, 1.5, 2.0, 2.7]) * 1e-9, 1.2)
+    u = 2.0 ** -30  # s, about 0.93 ns: a power of 2, so that every time and level below is exact
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * u
+    v = np.array([0.0, 1.2, 0.6, 0.0, 1.2])  # V; 0.6 is 1.2 / 2 to the last bit (halving is exact)
+    at = np.array([0.49, 0.51, 1.0, 2.0, 3.0, 3.5, 3.75]) * u
+    # v there: 0.588 < 0.6, 0.612 > 0.6, 1.2, 0.6 exactly (a grid point), 0, 0.6 exactly (half-way
+    # from 0 to 1.2 on a power-of-2 step), 0.9 (above vdd/2, below vdd)
+    assert sample(t, v, at[[3, 5]]).tolist() == [1.2 / 2, 1.2 / 2]  # the two samples on the threshold
+    bits = logic_bits(t, v, at, 1.2)
     assert bits.dtype == np.uint8
-    assert bits.tolist() == [0, 1, 1, 0, 0, 1]
-    assert logic_bits(t, v, [0.51e-9], 2.4).tolist() == [0]  # threshold is vdd/2, not vdd/4
+    assert bits.tolist() == [0, 1, 1, 0, 0, 0, 1]  # exactly vdd/2 is not above it: 0
+    assert logic_bits(t, v, [0.51 * u], 2.4).tolist() == [0]  # threshold is vdd/2, not vdd/4
+    for vdd in (0.0, -1.2):
+        with pytest.raises(ValueError):
+            logic_bits(t, v, [u], vdd)
+    with pytest.raises(ValueError):  # a time outside the waveform
+        logic_bits(t, v, [4.5 * u], 1.2)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -273,10 +297,10 @@ def test_eye_gap_wraps_round_the_fold():
     assert e["height_mv"] == pytest.approx(400.0, abs=1e-6)
 
 
-def _zigzag(phases, nui=12, amp=0.1):
+def _zigzag(phases, nui=12, amp=0.1, ui=UI):
     """d crossing 0 at the given phases (s) in every UI, with peaks of +-amp (V) straight between,
     each peak half-way between two crossings. Three crossings a UI: the sign flips UI to UI."""
-    tc = np.sort(np.concatenate([np.asarray(phases) + n * UI for n in range(-1, nui + 1)]))
+    tc = np.sort(np.concatenate([np.asarray(phases) + n * ui for n in range(-1, nui + 1)]))
     tm = (tc[:-1] + tc[1:]) / 2  # s, peaks
     sign = np.where(np.arange(tm.size) % 2 == 0, 1.0, -1.0)
     t = np.concatenate((tc, tm))
@@ -297,6 +321,54 @@ def test_eye_picks_the_widest_gap(phases_ps, width_ui, centre_ps):
     assert e["width_ui"] == pytest.approx(width_ui, abs=1e-9)
     assert e["centre_s"] == pytest.approx(centre_ps * PS, abs=1e-18)
     assert e["height_mv"] == pytest.approx(200.0, abs=1e-6)  # peaks of +-100 mV at the centre
+
+
+def _with_dip(t, d, tn, level, flat=10 * PS, ramp=10 * PS):
+    """d with a flat-bottomed dip to `level` (V) centred on tn (s): straight ramps of `ramp` from
+    the waveform's own value, flat for `flat` at the level. It must stay on one side of 0."""
+    a, b = tn - flat / 2 - ramp, tn + flat / 2 + ramp
+    keep = (t <= a) | (t >= b)
+    tt = np.concatenate((t[keep], [a, tn - flat / 2, tn + flat / 2, b]))
+    dd = np.concatenate((d[keep], [np.interp(a, t, d), level, level, np.interp(b, t, d)]))
+    order = np.argsort(tt)
+    return tt[order], dd[order]
+
+
+def test_eye_height_takes_the_last_centre_sample_and_nothing_past_t1():
+    # The NRZ signal above, window from 2 UI to t1 = 380 UI + 250 ps. Its centre samples are at
+    # n UI + 265 ps, n = 2..379; bits 379 and 380 are ones at 350 mV (PRBS7 bits 125, 126).
+    # The last sample in the window, 379 UI + 265 ps, is dipped to 120 mV: height 120 - (-150)
+    # = 270 mV. The next one, 380 UI + 265 ps, 15 ps past t1, is dipped to 20 mV and must not
+    # count (it would give 170 mV). Without the last sample, or over part of the window, 400 mV.
+    # The dips stay above 0 and lie where every edge is over: the crossings are unchanged.
+    t, d = _nrz(seed=5)
+    t, d = _with_dip(t, d, 379 * UI + 265 * PS, 0.120)
+    t, d = _with_dip(t, d, 380 * UI + 265 * PS, 0.020)
+    t1 = 380 * UI + 250 * PS  # the second dip starts at 380 UI + 250 ps + 5 ps, past t1
+    e = eye(t, d, UI, 2 * UI, t1)
+    assert e["width_ui"] == pytest.approx(0.9, abs=1e-9)
+    assert e["centre_s"] == pytest.approx(265 * PS, abs=1e-18)
+    assert e["height_mv"] == pytest.approx(270.0, abs=1e-6)
+    # the window to 380 UI + 280 ps holds the second dip's sample: 20 - (-150) = 170 mV
+    assert eye(t, d, UI, 2 * UI, 380 * UI + 280 * PS)["height_mv"] == pytest.approx(170.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("phases32, width32, centre32, other32", [
+    ((0, 14, 18), 14, 7.0, 25.0),   # gaps 14 4 14: the first and the one through the fold tie
+    ((0, 14, 28), 14, 7.0, 21.0),   # gaps 14 14 4: the first and the second
+    ((0, 2, 17), 15, 9.5, 24.5),    # gaps 2 15 15: the second and the one through the fold
+])
+def test_eye_tie_goes_to_the_earliest_gap(phases32, width32, centre32, other32):
+    # UI = 2^-31 s (about 466 ps), phases in 32nds of it, peaks of 125 mV: every time, level,
+    # crossing and gap is exact in binary, so the two widest gaps tie exactly and the rule decides:
+    # the centre of the gap that starts at the earlier phase, not the later one's (other32).
+    # The window starts on a crossing (phase 0), so that its first value is a grid point's.
+    ui = 2.0 ** -31  # s
+    t, d = _zigzag(np.array(phases32) * ui / 32, amp=0.125, ui=ui)
+    e = eye(t, d, ui, 0.0, 10 * ui)
+    assert e["width_ui"] == width32 / 32
+    assert e["centre_s"] == centre32 * ui / 32 != other32 * ui / 32
+    assert e["height_mv"] == pytest.approx(250.0, abs=1e-9)  # both centres are peaks of +-125 mV
 
 
 def test_eye_raises():

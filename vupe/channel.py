@@ -231,8 +231,17 @@ def lane_view(s: np.ndarray, f: np.ndarray, r_src: float = Z0, c_pad: float = 15
     """V(port)/Vs for every port (nf, 6) with the lane's ends instead of 50 ohm ports: a source
     Vs behind r_src at `drive`, r_src at the other near ends (quiet source-terminated drivers),
     c_pad at every port and no resistor at the far ends (unterminated receivers). Ideal c_pad:
-    an estimate for the lane designer, not the kit's pad."""
-    w = 2 * np.pi * np.asarray(f, float)
+    an estimate for the lane designer, not the kit's pad.
+    Raises ValueError unless s is (nf, 6, 6) and finite for the nf frequencies f, drive is a near
+    end, r_src > 0 and c_pad >= 0."""
+    f = np.asarray(f, float)
+    s = np.asarray(s, complex)
+    if f.ndim != 1 or s.shape != (f.size, 6, 6) or not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise ValueError(f"lane_view needs S (nf, 6, 6) for nf frequencies, got S {s.shape} and f {f.shape}")
+    if drive not in (VIN, N1IN, N2IN) or not r_src > 0 or not c_pad >= 0:
+        raise ValueError(f"lane_view: drive {drive!r} must be a near end (0..2), r_src {r_src!r} > 0, "
+                         f"c_pad {c_pad!r} >= 0")
+    w = 2 * np.pi * f
     y = s_to_y(s).copy()
     for p in range(6):
         y[:, p, p] += 1j * w * c_pad + (1 / r_src if p in (VIN, N1IN, N2IN) else 0)
@@ -409,7 +418,12 @@ def pulse_from_s21(f: np.ndarray, s21: np.ndarray, t: np.ndarray, width: float =
 
 def delay_50(f: np.ndarray, h: np.ndarray) -> float:
     """50 % step delay, s, of a transfer h = v(out)/Vs (0, df, ... grid): an 8 ns step by inverse FFT
-    (the pulse code with S21 = 2 h), first crossing of h(0)/2, less the source's 50 % time."""
+    (the pulse code with S21 = 2 h), first crossing of h(0)/2, less the source's 50 % time.
+    The crossing is the first T_STEP grid point above it: the answer is late by up to T_STEP.
+    Raises ValueError unless h is 1-D, finite and one value a frequency of f."""
+    h = np.asarray(h, complex)
+    if h.ndim != 1 or h.size != np.asarray(f).size or not np.all(np.isfinite(h)):
+        raise ValueError(f"delay_50 needs one finite h a frequency, got h {h.shape} for f {np.shape(f)}")
     t = np.arange(0, 10e-9, T_STEP)
     v = pulse_from_s21(f, 2 * h, t, width=8e-9)
     above = np.nonzero(v > 0.5 * h[0].real)[0]
