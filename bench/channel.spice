@@ -14,12 +14,18 @@
 * Values per mm and the reason for each:
 *   R0 = 9.14 ohm: sets the loss, 8.25 dB at 1 GHz between 50 ohm ports (the specification's 8 dB,
 *     centred in the bench's 8.0..8.5 dB window); a narrow trace of about 1.9 um^2 of copper, 137 ohm
-*     for 15 mm, so the trace is resistance-dominated: R0 is 4.5x omega*L0 at 1 GHz.
-*   L0 = 0.32 nH, C = Cinf + sum(Cd) + 2 Cm = 128 fF: Z0 = sqrt(L0/C) = 50 ohm, delay sqrt(L0 C) =
-*     6.4 ps/mm (effective permittivity 3.7, an organic build-up dielectric); above 100 GHz, with
-*     only Cinf + 2 Cm = 118 fF left, 52 ohm and a front delay of 6.15 ps/mm, 92 ps for 15 mm.
+*     for 15 mm, so the trace is resistance-dominated: at 1 GHz the series impedance a millimetre is
+*     9.81 + j3.26 ohm (R0 and the skin branches against L0 and the branches' internal inductance),
+*     R about 3.0 times omega*L.
+*   L0 = 0.32 nH, C = Cinf + sum(Cd) + 2 Cm = 128 fF: sqrt(L0/C) = 50 ohm and sqrt(L0 C) = 6.4 ps/mm
+*     (effective permittivity 3.7, an organic build-up dielectric) hold only where omega*L dominates
+*     R, far above 1 GHz: above 100 GHz, with only Cinf + 2 Cm = 118 fF left, 52 ohm and a front delay
+*     of 6.15 ps/mm, 92 ps for 15 mm. At 1 GHz the line is RC-like: Z0 = sqrt(Z/Y) = 94 - j67 ohm
+*     (115 ohm in magnitude) and the phase delay 11.5 ps/mm, 173 ps for 15 mm (series_z and shunt_y
+*     of vupe/channel.py with these values).
 *   Skin branches (0.68 ohm, 0.195 nH; 2.8 ohm, 0.105 nH; 18.3 ohm, 0.053 nH; corners 0.55, 4.2 and
-*     55 GHz): a least-squares fit, within 7 % from 10 MHz to 30 GHz, of Zs = 2 ohm * (sqrt(j f/1 GHz +
+*     55 GHz): a least-squares fit, within 8.2 % in magnitude from 10 MHz to 30 GHz (the worst at
+*     30 GHz; vupe/channel.py's series_z against the target), of Zs = 2 ohm * (sqrt(j f/1 GHz +
 *     0.2) - sqrt(0.2)): R rises as sqrt(f) above 0.2 GHz (mostly the return plane's crowding; the
 *     trace itself, about 2 um x 1 um, is thinner than two skin depths below about 17 GHz), +0.67 ohm
 *     at 1 GHz, +3.6 at 10 GHz; below 0.2 GHz the branches add 0.35 nH of internal inductance.
