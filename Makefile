@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help lane sweep test channel signoff eye-plot bench-%
+.PHONY: help lane sweep test channel signoff eye-plot bench-% rtl-test reset-test
 
 help:
 	@echo "make lane      the transistor lane at tt: PRBS7 through pads and channel, prints its figures"
@@ -15,6 +15,8 @@ help:
 	@echo "make channel   the channel's S21, vector fit and loss plot (docs/channel_loss.png)"
 	@echo "make eye-plot  the lane at tt, then its eye at the slicer input to docs/eye_tt.png"
 	@echo "make bench-X   one bench X (pad, channel, pwgen, deskew, slicer, lane) at tt"
+	@echo "make rtl-test  the logic's fast checks: PRBS, checker, sequencer, Yosys read_slang and synth, reset test"
+	@echo "make reset-test  the reset test of vupe_link in Icarus (prints reset_unknown_bits)"
 
 lane:
 	$(SIGNOFF) sim signoff/vupe.toml lane --corner tt
@@ -37,3 +39,9 @@ signoff:
 eye-plot:
 	$(SIGNOFF) sim signoff/vupe.toml lane --corner tt
 	$(PYTHON) -m vupe.eyeplot build/signoff/vupe.sim.lane/spec/lane/tt docs/eye_tt.png
+
+rtl-test:
+	$(PYTHON) -m pytest -q tests/test_rtl.py
+
+reset-test:
+	$(PYTHON) tests/logic/reset_bench.py

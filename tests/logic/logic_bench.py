@@ -1,0 +1,114 @@
+"""The logic bench: vupe_link in Icarus, closed around the model, and its reset test.
+
+Usage:   python3 tests/logic/logic_bench.py PARAMS [--model MODULE] [--workdir DIR]
+           PARAMS  one corner's model run (JSON, the model's interface), e.g. the committed tt run in
+                   tests/cases/
+           MODULE  the module serving load_params and StatEye (default vupe.model)
+           DIR     build and run folder (default $SIGNOFF_DIR, else build/logic/bench)
+Purpose: figures of blocks.md's logic row, printed as `name = value`:
+           failures            failed checks of the self-checking bench (tests/logic/link_bench.py)
+           lanes_up            lanes trained and checked, of 16
+           bad_lane_down       1 when the lane with its offset beyond the trim range ended down
+           train_time_us       reset release to the last lane done, us (words of 8 ns)
+           reset_unknown_bits  output bits X or Z after reset (tests/logic/tb_reset.sv)
+         and a table of each lane's codes and margins. Exits non-zero when a compile, the reset test or
+         the simulation fails to run (a failed check is counted in `failures`, not an exit code).
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import pathlib
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import reset_bench  # noqa: E402
+import vupe_rtl  # noqa: E402
+
+
+def run_bench(params: pathlib.Path, model: str, workdir: pathlib.Path) -> dict:
+    """Build vupe_link with cocotb's Icarus runner and run link_bench; returns its result JSON."""
+    from cocotb_tools.runner import get_results, get_runner
+    vupe_rtl.require("iverilog")
+    result = workdir / "logic_result.json"
+    if result.exists():
+        result.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=vupe_rtl.RTL_FILES, hdl_toplevel="vupe_link", build_args=["-g2012"],
+                 build_dir=workdir / "sim_build", timescale=("1ns", "1ps"), always=True,
+                 log_file=workdir / "build.log")
+    # cocotb hands the simulator's Python this process's sys.path (not PYTHONPATH from extra_env)
+    for path in (str(HERE), str(vupe_rtl.ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    xml = runner.test(test_module="link_bench", hdl_toplevel="vupe_link", test_dir=workdir,
+                      build_dir=workdir / "sim_build", results_xml=str(workdir / "results.xml"),
+                      log_file=workdir / "sim.log",
+                      extra_env={"VUPE_LOGIC_PARAMS": str(params.resolve()), "VUPE_LOGIC_MODEL": model,
+                                 "VUPE_LOGIC_RESULT": str(result)})
+    ntests, nfailed = get_results(xml)
+    if ntests != 1 or nfailed != 0 or not result.exists():
+        log = (workdir / "sim.log").read_text() if (workdir / "sim.log").exists() else ""
+        raise vupe_rtl.ToolError(f"the logic bench did not finish ({ntests} tests, {nfailed} failed); "
+                                 f"the end of {workdir / 'sim.log'}:\n{log[-3000:]}")
+    return json.loads(result.read_text())
+
+
+def lane_table(res: dict) -> str:
+    rows = ["lane  state cause  te  to   k  off_e_mv off_o_mv res_e_mv res_o_mv  ber_even  ber_odd  "
+            "open_ui centre_steps"]
+    for r in res["lanes"]:
+        def f(key, fmt):
+            v = r.get(key)
+            return format(v, fmt) if v is not None else "-"
+        rows.append(f"{r['lane']:4d} {r['state']:6d} {r['cause']:5d} {r['te']:3d} {r['to']:3d} {r['k']:3d} "
+                    f"{r['offset_even_mv']:9.2f}{r['offset_odd_mv']:9.2f} {f('residual_even_mv', '8.2f')} "
+                    f"{f('residual_odd_mv', '8.2f')} {f('ber_even', '9.1e')} {f('ber_odd', '8.1e')} "
+                    f"{f('open_ui', '8.3f')} {f('centre_error_steps', '+8.2f')}")
+    return "\n".join(rows)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("params", type=pathlib.Path)
+    ap.add_argument("--model", default="vupe.model")
+    ap.add_argument("--workdir", type=pathlib.Path, default=None)
+    a = ap.parse_args(argv)
+    if a.workdir is not None:
+        workdir = a.workdir
+    elif os.environ.get("SIGNOFF_DIR"):
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        workdir = vupe_rtl.ROOT / "build" / "logic" / "bench"
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not a.params.is_file():
+        print(f"no model run at {a.params}", file=sys.stderr)
+        return 1
+    t0 = time.time()
+    try:
+        n_unknown, _, _ = reset_bench.run(workdir / "reset")
+        res = run_bench(a.params, a.model, workdir / "bench")
+    except (vupe_rtl.ToolError, ValueError, OSError) as exc:
+        print(f"logic bench failed to run: {exc}", file=sys.stderr)
+        return 1
+    print(f"model run: {a.params}; pulse-width code {res['pw_code']} (openings at 1e-12, UI: "
+          + ", ".join(f"{c}: {float(v):.3f}" for c, v in sorted(res["openings_ui"].items(), key=lambda x: int(x[0])))
+          + f"); offsets drawn with seed {res['offset_seed']}, lane {res['bad_lane']} beyond the trim range")
+    print(lane_table(res))
+    for msg in res["findings"]:
+        print(f"FAILED: {msg}")
+    print(f"training: {res['train_words']} words from reset release; bench run {time.time() - t0:.0f} s")
+    print(f"failures = {res['failures']}")
+    print(f"lanes_up = {res['lanes_up']}")
+    print(f"bad_lane_down = {res['bad_lane_down']}")
+    print(f"train_time_us = {res['train_time_us']:.3f}")
+    print(f"reset_unknown_bits = {n_unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
