@@ -5,10 +5,12 @@
 *   on vref (pad open) for the offset calibration; cal = 0 in mission mode.
 * Topology: xpad vupe_pad, xref vupe_refdiv (vref), xsw vupe_rxsw (pad -> rxin), xdsk vupe_deskew,
 *   xse/xso vupe_slicer.
-* Wire loads (estimated, cparasitic): pad 4 fF (pad to the switch, about 40 um of Metal3), rxin 8 fF
-*   (switch to both slicers' inputs), vref 8 fF (divider to the switch and both slicers), cke/cko 4 fF
-*   each (deskew to each slicer's clock pin, about 40 um of Metal2), ckin 10 fF (from the
-*   forwarded-clock receiver across the lane).
+* Wire loads (estimated, cparasitic, at the kit's OpenROAD platform's layer capacitance, setRC.tcl:
+*   Metal2 0.17 fF/um, Metal3 0.18): pad 7 fF (pad to the switch, about 40 um of Metal3), rxin 9 fF
+*   (switch to both slicers' inputs, about 50 um of Metal3), vref 8 fF (divider to the switch and
+*   both slicers, about 45 um of Metal3), cke/cko 7 fF each (deskew to each slicer's clock pin,
+*   about 40 um of Metal2), ckin 10 fF (from the forwarded-clock receiver across the lane, about
+*   55 um of Metal3).
 * Next stage: qe and qo are taken by the deserialiser's first flops on the next rising edge of cke and
 *   cko (the slicer holds q for one clock period; its header gives the window at each corner), so cke
 *   and cko leave the level as ports too.
@@ -22,10 +24,10 @@ xsw pad vref cal rxin vdd vss vupe_rxsw
 xdsk ckin k0 k1 k2 k3 k4 k5 cke cko vdd vss vupe_deskew
 xse rxin vref cke te0 te1 te2 te3 te4 qe qeb vdd vss vupe_slicer
 xso rxin vref cko to0 to1 to2 to3 to4 qo qob vdd vss vupe_slicer
-xcwpad pad vss cparasitic c=4f
-xcwrx rxin vss cparasitic c=8f
+xcwpad pad vss cparasitic c=7f
+xcwrx rxin vss cparasitic c=9f
 xcwref vref vss cparasitic c=8f
-xcwcke cke vss cparasitic c=4f
-xcwcko cko vss cparasitic c=4f
+xcwcke cke vss cparasitic c=7f
+xcwcko cko vss cparasitic c=7f
 xcwck ckin vss cparasitic c=10f
 .ends vupe_rx
