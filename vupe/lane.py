@@ -150,14 +150,15 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
               f"xc{k}prx c{k}rx vddb 0 vupe_pad"]
     L += ["xfc padrxc ckin ckinb vddc 0 vupe_fcrx"]
     L += ["", "* ---- Analysis ----",
-          ".save v(padrx) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) v(ckin) v(padtx) v(ck)",
+          ".save v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) v(ckin) "
+          "v(padtx) v(ck)",
           ".control",
           # 10 ps largest step: the truncation-error control shortens it on every edge; against a 4 ps
           # cap it halved the steps and moved the eye's width and height by under 1 % (64-bit run, tt).
           f"tran 5p {t_stop:.4e} 0 10p",
           "set wr_singlescale", "set wr_vecnames",
-          f"wrdata {wrfile} v(padrx) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) v(ckin) "
-          "v(padtx)",
+          f"wrdata {wrfile} v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) "
+          "v(ckin) v(padtx)",
           "quit", ".endc", ".end"]
     path.write_text("\n".join(L) + "\n")
     return sent
@@ -222,7 +223,7 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, corner: str, report=None) -> 
              cke_duty_pct=duty * 100, cke_cko_ps=spacing * 1e12)
     if report:
         report(r)
-    d = w["v(padrx)"] - w["v(xrx.vref)"]           # slicer input against its reference, V
+    d = w["v(xrx.rxin)"] - w["v(xrx.vref)"]        # slicer input (after the input switch) against vref, V
     eye = measure.eye(t, d, UI, t0, t1)
     energy = measure.energy_pj_per_bit(t, w["i(vddl)"], vdd, t0, t1, bits)
     # Where the even slicer's clock edge falls in the folded eye (for the deskew code), from the centre.
@@ -241,7 +242,8 @@ def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corne
     wr = f"{tag}.wr"
     sent = write_deck(deck, header, netlist, vdd, codes, nbits, wr)
     run_ngspice(deck, workdir / f"{tag}.log")
-    names = ["v(padrx)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)", "i(vddl)"]
+    names = ["v(xrx.rxin)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)",
+             "i(vddl)"]
     w = measure.read_wrdata(workdir / wr, names)
     return analyse(w, sent, vdd, corner, report)
 
