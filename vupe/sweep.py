@@ -2,20 +2,16 @@
 
 Usage:   make sweep    (runs `signoff sim bench/sweep.toml sweep --corner tt`, which calls this module)
 Purpose: choose the codes the lane runs with until the training logic finds them on the model:
-  1. pulse width: the lane at each code in PW_CODES (deskew as in codes.toml), NBITS bits each, all in
-     parallel; the code with the widest eye at the slicer input (blocks.md, bench lane: width at vref,
-     both UIs folded) wins;
-  2. deskew: that run also gives where the even slicer's clock edge falls against the eye's centre; the
-     centre is predicted a whole number of codes away with the deskew line's nominal step
-     (NOMINAL_STEP_PS, only to place the probes), and the lane runs at three codes around it
-     (PROBE_SPREAD apart, in parallel); the code nearest the centre is taken by interpolation of the
-     three measured phases, unwrapped (the pair of slicers repeats every UI), and run once more to
-     check it unless it was one of the probes;
+  1. pulse width: the lane at each code in PW_CODES (deskew as in codes.toml), 96 bits each; the code with
+     the widest eye at the slicer input (blocks.md, bench lane: width at vref, both UIs folded) wins;
+  2. deskew: at that pulse width, the lane at each code in DESKEW_CODES; the even slicer's clock edge
+     is measured against the eye's centre, unwrapped over the codes (the forwarded clock's phase
+     repeats every UI for the pair of slicers) and the code nearest the centre is taken by
+     interpolation, then run once more to check it;
   3. trim: the lane has no mismatch, so both slicers keep code 16 (no trim); the slicer bench's search
      finds the code per mismatch sample.
 Each run is a folder of its own under the signoff run folder; the record (a table of every run) goes
-to runs/sweep/CORNER-STAMP/sweep.txt and the chosen codes to bench/codes.toml. A failed or timed-out
-sweep leaves no codes; its signoff log says why.
+to runs/sweep/CORNER-STAMP/sweep.txt and the chosen codes to bench/codes.toml.
 """
 
 from __future__ import annotations
@@ -30,17 +26,15 @@ import numpy as np
 
 from vupe import lane
 
-PW_CODES = [4, 6, 8, 10, 12, 14]         # pulse-width codes tried (of 0..15)
-NOMINAL_STEP_PS = 11.0                   # deskew step at tt (bench deskew), only to place the probes
-PROBE_SPREAD = 6                         # codes between the three deskew probes (about 66 ps at tt)
+PW_CODES = [4, 6, 8, 10, 12]             # pulse-width codes tried (of 0..15)
+DESKEW_CODES = list(range(0, 64, 9))  # deskew codes tried: 0, 9, .., 63, about 100 ps apart at tt
 NBITS = 96                               # bits sent per sweep run (about 70 compared)
 
 
 def _one(args):
-    workdir, header, netlist, vdd, corner, codes, tag = args
+    workdir, header, netlist, vdd, codes, tag = args
     try:
-        return tag, codes, lane.simulate(pathlib.Path(workdir), header, netlist, vdd, corner, codes, NBITS,
-                                         tag)
+        return tag, codes, lane.simulate(pathlib.Path(workdir), header, netlist, vdd, codes, NBITS, tag)
     except Exception as exc:  # a failed run is recorded as failed, never as a figure
         return tag, codes, {"failed": str(exc)}
 
@@ -69,24 +63,6 @@ def choose_deskew(codes: list[int], phase_ps: list[float]) -> int:
     return int(fine[np.argmin(np.abs(wrapped))])
 
 
-def probe_codes(k0: int, phase_ps: float, step_ps: float = NOMINAL_STEP_PS,
-                spread: int = PROBE_SPREAD) -> list[int]:
-    """Three deskew codes around the predicted centre: the clock edge at k0 lies phase_ps from the eye's
-    centre (wrapped to +-UI/2; positive = late), so the centre is near k0 - phase_ps / step_ps; whole
-    UIs of codes (UI / step) are added or taken away until all three probes lie in 0..63."""
-    ui_codes = lane.UI * 1e12 / step_ps
-    k = k0 - phase_ps / step_ps
-    while k - spread < 0:
-        k += ui_codes
-    while k + spread > 63:
-        k -= ui_codes
-    if k - spread < 0:
-        raise ValueError(f"a UI is {ui_codes:.1f} codes: three probes {spread} apart do not fit in 0..63")
-    kc = int(round(k))
-    kc = min(max(kc, spread), 63 - spread)
-    return [kc - spread, kc, kc + spread]
-
-
 def main() -> int:
     header, netlist, workdir, vdd, corner = lane.signoff_env()
     base = lane.load_codes(corner)
@@ -95,36 +71,26 @@ def main() -> int:
     record = lane.ROOT / "runs" / "sweep" / f"{corner}-{stamp}"
     record.mkdir(parents=True, exist_ok=False)
     lines = [f"# Code sweep on the transistor lane (schematic), corner {corner}, vdd {vdd} V, "
-             f"{NBITS} bits a run, made by vupe/sweep.py ({stamp}); written after each stage, so a sweep "
-             "that stops early leaves what it reached"]
-
-    def save():
-        (record / "sweep.txt").write_text("\n".join(lines) + "\n")
-    save()
+             f"{NBITS} bits a run, made by vupe/sweep.py ({stamp})"]
 
     jobs = []
     for pw in PW_CODES:
         c = dict(base, pw=pw)
-        jobs.append((str(workdir / f"pw{pw:02d}"), header, netlist, vdd, corner, c, f"pw{pw:02d}"))
+        jobs.append((str(workdir / f"pw{pw:02d}"), header, netlist, vdd, c, f"pw{pw:02d}"))
     res = run_all(jobs, workers)
     lines += ["", f"## pulse width (deskew {base['deskew']})"] + [fmt(*r) for r in res]
-    save()
     ok = [(r["eye_width_ui"], c["pw"]) for _, c, r in res if "failed" not in r]
     if not ok:
         print("\n".join(lines))
         raise RuntimeError("every pulse-width run failed")
     pw_best = max(ok)[1]
 
-    best = [r for _, c, r in res if "failed" not in r and c["pw"] == pw_best][0]
-    probes = probe_codes(base["deskew"], best["clock_from_centre_ps"])
     jobs = []
-    for k in probes:
+    for k in DESKEW_CODES:
         c = dict(base, pw=pw_best, deskew=k)
-        jobs.append((str(workdir / f"dk{k:02d}"), header, netlist, vdd, corner, c, f"dk{k:02d}"))
+        jobs.append((str(workdir / f"dk{k:02d}"), header, netlist, vdd, c, f"dk{k:02d}"))
     res = run_all(jobs, workers)
-    lines += ["", f"## deskew (pw {pw_best}; clock edge {best['clock_from_centre_ps']:+.1f} ps from the "
-              f"centre at deskew {base['deskew']}; probes {probes})"] + [fmt(*r) for r in res]
-    save()
+    lines += ["", f"## deskew (pw {pw_best})"] + [fmt(*r) for r in res]
     good = [(c["deskew"], r["clock_from_centre_ps"]) for _, c, r in res if "failed" not in r]
     if len(good) < 2:
         print("\n".join(lines))
@@ -132,12 +98,9 @@ def main() -> int:
     dk_best = choose_deskew([g[0] for g in good], [g[1] for g in good])
 
     final = dict(base, pw=pw_best, deskew=dk_best)
-    done = [r for r in res if r[1]["deskew"] == dk_best and "failed" not in r[2]]
-    if not done:
-        done = run_all([(str(workdir / "final"), header, netlist, vdd, corner, final, "final")], 1)
-    res = done
+    res = run_all([(str(workdir / "final"), header, netlist, vdd, final, "final")], 1)
     lines += ["", "## chosen codes, checked"] + [fmt(*r) for r in res]
-    save()
+    (record / "sweep.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
     lane.CODES_FILE.write_text(

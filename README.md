@@ -39,7 +39,10 @@ runs of 2026-12-19 (the lane: `make lane`), unless the row says otherwise.
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 2.8 mV | 3.2 mV | 3.9 mV | schematic, slicer bench (16-sample runs during design) |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.9 ps, 10.2 ps | 1.87 UI, 15.7 ps, 13.5 ps | 1.11 UI, 9.4 ps, 7.9 ps | schematic, deskew bench, loaded by two slicers |
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not measured | not measured | not measured | the bench is not in the configuration yet |
-| Model eye opening at 1e-12, training time, logic and flow rows | not built | | | |
+| Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, in the `.ci/run` of 2026-12-19 |
+| Model eye opening at 1e-12 (>= 0.30 UI, slow), model agreement (<= 20 %) | not measured | | | the model (vupe/model.py) is written and tested; its block runs at each corner are not yet in the configuration |
+| Logic bench around the model, training time (<= 100 us) | not measured | | | written (tests/logic/); it waits for a committed typical-corner model run |
+| OpenROAD flow rows | not built | | | |
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (`make eye-plot`, lane bench at tt, schematic, 283 bits). The channel's loss: docs/channel_loss.png
@@ -54,8 +57,10 @@ rate, and ngspice's devices are silent in transient, so those bits carry no devi
     make test      # the project's tests (pytest); the test command CI runs
 
 Other targets: `make` lists them. `make signoff` runs `signoff run` on every configuration in
-signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in runs/sweep/.
-`make channel` makes the channel's S21, its vector fit and docs/channel_loss.png.
+signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in runs/sweep/, failures
+too (the codes in use still come from the hand runs: see signoff/pending). `make channel` makes the
+channel's S21, its vector fit and docs/channel_loss.png. `make rtl-test` runs the logic's fast checks
+(PRBS, checker, sequencer, Yosys read_slang and synth, reset test); `make reset-test` the reset test.
 
 ## Tools it needs
 
@@ -65,8 +70,10 @@ signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in 
   everything that failed is on the pending list, signoff/pending, which CI prints.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its OSDI models and standard cells). The benches
   take the kit's standard cells as bench drivers.
-- Python 3.11 with the packages in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, pytest).
-  `.ci/run` installs them.
+- Icarus Verilog 13 and Yosys with its built-in read_slang, for the logic (`.ci/run` installs Icarus
+  from Debian's packages where it is missing).
+- Python 3.11 with the packages in requirements.txt (NumPy, SciPy, scikit-rf, Matplotlib, pytest,
+  cocotb). `.ci/run` installs them.
 
 ## Layout of the repository
 
@@ -76,12 +83,18 @@ signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in 
 - bench/: the block benches (plain ngspice decks), the channel model (channel.spice), and the lane's
   codes (codes.toml, written by `make sweep`).
 - vupe/: the lane (lane.py), the code sweep (sweep.py), the PRBS and the measurements (prbs.py,
-  measure.py), and the channel's S21 and vector fit (channel.py).
-- tests/: pytest tests of the measurements and the channel. tests/cases/ holds inputs the project
-  writes; tests/fixtures/ holds files from elsewhere.
+  measure.py), the channel's S21 and vector fit (channel.py), and the statistical-eye model
+  (model.py: exact amplitude distribution over all patterns, crossing-time jitter, both UIs of the
+  half-rate clock, two aggressors; no corner figure yet).
+- rtl/: the training logic vupe_link for 16 lanes (SystemVerilog; its header holds the register map
+  and the training-time arithmetic: 9,196 words, 73.6 us, at the reset settings).
+- tests/: pytest tests of the measurements, the channel, the model and the logic; tests/logic/ the
+  logic's benches (reset test, RTL checks, the bench around the model); tests/faults/ the planted
+  faults. tests/cases/ holds inputs the project writes; tests/fixtures/ holds files from elsewhere.
+- runs/: records of longer runs (runs/sweep/).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
-- signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, unchanged) and the
-  pending list.
+- signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
+  unchanged) and the pending list.
 
 ## Notes on the tools
 
