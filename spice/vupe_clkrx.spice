@@ -22,11 +22,15 @@
 *   - output drivers xo1n/xo1p (ck = not pa, in phase with in) and xo2n/xo2p (ckb = not pb).
 * Sizes (scratch bench: 1 GHz sine through 50 ohm into vupe_pad, vref from vupe_refdiv, ck into a
 *   vupe_deskew at code 0, ckb into a second vupe_deskew as the equal dummy, 10 fF of wire each):
-*   - amplifier pairs NMOS 8u, PMOS 16u, tails NMOS 16u, PMOS 32u, all L 0.13u (ng=2): at half
+*   - amplifier pairs NMOS 8u, PMOS 16u, tails NMOS 16u, PMOS 32u, all L 0.13u (ng=2; xpta ng=4): at half
 *     these widths the amplifier's gain at 1 GHz at slow was 5.1 (phase -98 deg, ac run), and with
 *     +-100 mV at the pad and a 15 mV offset between the pad's mean and vref ck did not toggle at
 *     slow; at these widths the gain at 1 GHz at slow is 7.1 (DC gain 14.5) and it toggles.
-*     P:N = 2 in pairs and tails puts the balanced output near vdd/2 (0.61 V at tt).
+*     P:N = 2 in pairs and tails puts the balanced output near vdd/2 (0.61 V at tt). Fingers: every
+*     device 8 um a finger (xpta ng=4), inside the kit model's 10 um range for one finger. The
+*     figures below were taken with xpta at ng=2 (16 um a finger); with ng=4 the same bench at
+*     0.2 V amplitude gives pad -> ck 327 / 501 / 220 ps and ck duty 50.0 / 47.9 / 50.5 % at tt /
+*     slow / fast (scratch run of this netlist, 12 ns transient).
 *   - xi0 2u/4u: P:N = 2 as in the amplifier, so its threshold sits within about 10 mV of the
 *     amplifier's balanced output at tt, slow and fast (DC run of the same ratio at 1u/2u: +9, +11,
 *     +5 mV); 2u/4u rather than 1u/2u so that it flips the splitter's latch on the narrow pulses of
@@ -46,7 +50,7 @@
 * Ports: in (clock from the pad), vref (reference in), ck ckb (full-swing clock out), vdd vss.
 *   ckb must see the same load as ck (the level above gives it an equal dummy).
 .subckt vupe_clkrx in vref ck ckb vdd vss
-xpta spa nba vdd vdd sg13_lv_pmos w=32u l=0.13u ng=2
+xpta spa nba vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4
 xp1a nba in spa vdd sg13_lv_pmos w=16u l=0.13u ng=2
 xp2a oa vref spa vdd sg13_lv_pmos w=16u l=0.13u ng=2
 xn1a nba in sna vss sg13_lv_nmos w=8u l=0.13u ng=2

@@ -26,10 +26,11 @@
 *     inverter's delay) pass s17 to b; xxn1/xxp1, xxn2/xxp2 are a weak cross-coupled pair that
 *     holds a and b complementary and pulls their crossings together.
 *   - output drivers xone/xope (cke = not b) and xono/xopo (cko = not a).
-* Sizes (bench deskew: cke and cko on the clock pins of two vupe_slicer, codes 0..63 each corner):
+* Sizes (bench deskew: cke and cko on the clock pins of two vupe_slicer, 16.7..18.8 fF each over
+*   the corners, plus 7 fF of wire; codes 0..63 each corner):
 *   - stage inverters 2u/4u (ng=2), L 0.13u: with a unit of two 0.53u x 1.0u gates they give a
 *     mean step of 11.2 ps at tt, 8.8 ps at fast (range 1.11 UI >= 1) and 14.9 ps at slow
-*     (largest 15.7 ps <= 20). P:N = 2 keeps a unit's rising and falling weight within 0.7 ps.
+*     (largest 15.8 ps <= 20). P:N = 2 keeps a unit's rising and falling weight within 0.7 ps.
 *   - sixteen loaded stages of at most 4 units: with eight stages of 8 units the nodes at slow
 *     did not settle in a half period, and the delay of an edge depended on the previous one.
 *   - MOS gate capacitors, not cap_cmim: a unit's step moved 1.8x from fast to slow as MOS
@@ -40,12 +41,16 @@
 *   - line drivers 16u/32u: with 4u/8u the lines bounced under the channel charge, and a unit's
 *     weight depended on its bit (the 15 -> 16 step was 15.1 ps against 12.7 ps mean at tt).
 *   - splitter 2u/4u, cross-coupled pair 0.5u/1u, output drivers 3u/6u (ng=2): cke and cko edges
-*     30-58 ps (10-90 %) into a slicer clock pin, full swing; cko crosses within 9.3 ps of cke;
-*     cke's duty is 0.3-1.1 % above that of in (codes 0 and 63, each corner).
-* Measured in the deskew bench (64 codes each corner), delay in -> cke at vdd/2, rising / falling:
-*   tt   code 0  721 / 730 ps, code 63 1428 / 1438 ps: range 1.41 UI, steps 10.2 .. 11.9 ps
-*   slow code 0 1021 / 1030 ps, code 63 1957 / 1966 ps: range 1.87 UI, steps 13.5 .. 15.7 ps
-*   fast code 0  526 / 529 ps, code 63 1083 / 1087 ps: range 1.11 UI, steps 7.9 .. 9.4 ps
+*     27-66 ps (10-90 %, cke 34-66, cko 27-54; scratch runs, codes 0 and 63) into a slicer clock
+*     pin, full swing. Bench deskew: cko rises after cke by 507.0 ps tt, 506.1 ps slow, 501.8 ps
+*     fast at code 0 (half a period + 7.0, 6.1, 1.8 ps; worst over the codes +8.3, +7.1, +2.2 ps);
+*     cke's duty at code 0 is 51.2, 51.2, 50.5 % (worst 51.3, 51.3, 50.5 %), 0.3..1.0 % above
+*     that of in (50.3, 50.3, 50.1 %).
+* Measured in the deskew bench (signoff sim, 64 codes each corner, one rising and one falling
+*   edge a code), delay in -> cke at vdd/2, rising / falling:
+*   tt   code 0  728 / 738 ps, code 63 1435 / 1446 ps: range 1.41 UI, steps 10.2 .. 11.8 ps
+*   slow code 0 1031 / 1040 ps, code 63 1967 / 1977 ps: range 1.87 UI, steps 13.6 .. 15.8 ps
+*   fast code 0  533 / 536 ps, code 63 1089 / 1092 ps: range 1.11 UI, steps 7.9 .. 9.5 ps
 * Load on in: one 2u/4u inverter input; k<b>: one 1u/2u inverter input.
 * Ports: in (clock in), k0..k5 (code in, static), cke cko (clock out), vdd vss
 .subckt vupe_deskew in k0 k1 k2 k3 k4 k5 cke cko vdd vss

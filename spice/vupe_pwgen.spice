@@ -28,11 +28,15 @@
 *   qd, fc/fd: q -> qb1 -> qbd0); *qdl*: the six-inverter delay to qbd; *awb*: the AOI22; *sa*/*sb*/
 *   *spg*: phase splitter; *ta*/*tb*: the tristate mux; *o1*/*o2*: output inverters.
 * Sizes (schematic with the kit's junction areas; no extraction; first cut):
-*   - RC stage: driver N 2u / P 3u, rppd w=0.5u l=10u (20 squares of the kit's poly resistor, which
-*     moved about +-5 % over the corners in the driver's runs, where gate delays move about +-30 %),
-*     cap unit cap_cmim 1.2u x 1.2u (about 2.2 fF of area capacitance): the unit step of the switched
-*     bank is set by that resistor and one unit (not measured by itself: the pulse-width bench below
-*     has not yet been run against this serialiser);
+*   - RC stage: driver N 2u / P 3u, rppd w=0.5u l=10u (20 squares of the kit's poly resistor), cap
+*     unit cap_cmim 1.2u x 1.2u (about 2.2 fF of area capacitance): the unit step of the switched
+*     bank is set by that resistor and one unit. The premise that the RC stages move about +-5 % was
+*     wrong: 20 squares of rppd move about +11 / -10 % (rsh 286 wcs / 234 bcs against 260, +170 ppm/K;
+*     the heads are under 3 % of it) and cap_cmim +-10 % on top, so R times C alone moves about
+*     +22 / -19 %; and delta is not R times C alone: the drivers' on-resistance, the restoring
+*     inverters' thresholds and their lag on a slow node (50 to 190 ps a stage, growing with the RC
+*     and with the corner's gate delay, docs/failures/pwgen-restore-lag.md) do not cancel between the
+*     two paths. Measured delta at code 0 moves 1.72 times from fast (181-195 ps) to slow (311-337 ps);
 *   - early bank 1, 2, 4, 8 units behind CMOS switches N 0.5u / P 0.75u (m = the units), so the
 *     switch's resistance scales with its capacitance and each unit's step is alike;
 *   - late paths carry 10, 6, 6 fixed units on their three stages and the same switches, held off,
@@ -41,9 +45,15 @@
 *   - AOI22 3u (pull-up split in two halves so either input pair sees the same stack); splitter
 *     last stages N 4u / P 6u; mux N 2.5u / P 7.5u; output N 1.5u / P 4.5u then N 4u / P 8u, which
 *     drives vupe_txdrv's input (about 10 fF) and 3 fF of wire.
-* Measured: only through the lane (vupe/lane.py): at code 8 the lane had no error in 283 bits at tt
-*   and 284 at slow, with the eye at the slicer input 0.728 / 0.769 UI wide. PW against the code at
-*   each corner (bench/pwgen.sp) is not yet measured on this netlist.
+* Measured: through the lane (vupe/lane.py): at code 8 the lane had no error in 283 bits at tt and 284
+*   at slow, with the eye at the slicer input 0.728 / 0.769 UI wide. On its bench (bench/pwgen.sp,
+*   schematic, the lane's loads) it misses the pulse-width rows: code 0 at 52.7 % (tt), 63.7 % (fast,
+*   over 55), 37.8 % (slow); the '0' notch lost from code 14 at tt and from code 11 at fast; codes 14
+*   and 15 not measurable at slow; largest step 6.1 % (tt), 4.55 % (fast), 5.1 % (slow); a '1' pulse
+*   2.9 to 5.1 % UI longer than a '0' at code 0 (signoff/pending). A redesign with delta as R times C
+*   (one ramp a phase, switched bottom-plate bank, window gated by an early path through the same
+*   restoring chain, two window-clocked latches in place of the four flip-flops, 108 devices) met the
+*   fast corner's shape but not slow: docs/failures/pwgen-*.md.
 * Ports: q qb (data and complement from vupe_txmux), ck ckb (1 GHz half-rate clock), pw0..pw3 (code,
 *   static), out (to vupe_txdrv), vdd vss
 .subckt vupe_pwgen q qb ck ckb pw0 pw1 pw2 pw3 out vdd vss

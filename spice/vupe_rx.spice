@@ -1,22 +1,33 @@
 * vupe_rx: one receive data lane of the Vupe slice (a level, .included by benches, never a listed cell)
-* Function: pad -> two StrongARM slicers against a mid-supply reference; the even slicer samples on
-*   cke's rising edge, the odd one on cko's rising edge (cko = not cke); the forwarded clock ckin
-*   reaches them through this lane's deskew line (code k0..k5).
-* Topology: xpad vupe_pad, xref vupe_refdiv (vref), xdsk vupe_deskew, xse/xso vupe_slicer.
-* Wire loads (estimated, cparasitic): rxin 10 fF (pad to both slicers' inputs, about 80 um of Metal3),
-*   vref 8 fF (divider to both slicers), cke/cko 4 fF each (deskew to each slicer's clock pin, about
-*   40 um of Metal2), ckin 10 fF (from the forwarded-clock receiver across the lane).
-* Ports: pad (from the package trace), ckin (restored forwarded clock), k0..k5 (deskew code, k5 MSB),
-*   te0..te4 / to0..to4 (trim codes of the even and odd slicers, t4 MSB), qe qo (decisions), vdd vss
-.subckt vupe_rx pad ckin k0 k1 k2 k3 k4 k5 te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 qe qo vdd vss
+* Function: pad -> input switch -> two StrongARM slicers against a mid-supply reference; the even slicer
+*   samples on cke's rising edge, the odd one on cko's rising edge (cko = not cke); the forwarded clock
+*   ckin reaches them through this lane's deskew line (code k0..k5). cal = 1 puts both slicers' inputs
+*   on vref (pad open) for the offset calibration; cal = 0 in mission mode.
+* Topology: xpad vupe_pad, xref vupe_refdiv (vref), xsw vupe_rxsw (pad -> rxin), xdsk vupe_deskew,
+*   xse/xso vupe_slicer.
+* Wire loads (estimated, cparasitic, at the kit's OpenROAD platform's layer capacitance, setRC.tcl:
+*   Metal2 0.17 fF/um, Metal3 0.18): pad 7 fF (pad to the switch, about 40 um of Metal3), rxin 9 fF
+*   (switch to both slicers' inputs, about 50 um of Metal3), vref 8 fF (divider to the switch and
+*   both slicers, about 45 um of Metal3), cke/cko 7 fF each (deskew to each slicer's clock pin,
+*   about 40 um of Metal2), ckin 10 fF (from the forwarded-clock receiver across the lane, about
+*   55 um of Metal3).
+* Next stage: qe and qo are taken by the deserialiser's first flops on the next rising edge of cke and
+*   cko (the slicer holds q for one clock period; its header gives the window at each corner), so cke
+*   and cko leave the level as ports too.
+* Ports: pad (from the package trace), ckin (restored forwarded clock), cal (1 = calibrate), k0..k5
+*   (deskew code, k5 MSB), te0..te4 / to0..to4 (trim codes of the even and odd slicers, t4 MSB), qe qo
+*   (decisions), cke cko (the slicers' clocks, for the deserialiser), vdd vss
+.subckt vupe_rx pad ckin cal k0 k1 k2 k3 k4 k5 te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 qe qo cke cko vdd vss
 xpad pad vdd vss vupe_pad
 xref vref vdd vss vupe_refdiv
+xsw pad vref cal rxin vdd vss vupe_rxsw
 xdsk ckin k0 k1 k2 k3 k4 k5 cke cko vdd vss vupe_deskew
-xse pad vref cke te0 te1 te2 te3 te4 qe qeb vdd vss vupe_slicer
-xso pad vref cko to0 to1 to2 to3 to4 qo qob vdd vss vupe_slicer
-xcwrx pad vss cparasitic c=10f
+xse rxin vref cke te0 te1 te2 te3 te4 qe qeb vdd vss vupe_slicer
+xso rxin vref cko to0 to1 to2 to3 to4 qo qob vdd vss vupe_slicer
+xcwpad pad vss cparasitic c=7f
+xcwrx rxin vss cparasitic c=9f
 xcwref vref vss cparasitic c=8f
-xcwcke cke vss cparasitic c=4f
-xcwcko cko vss cparasitic c=4f
+xcwcke cke vss cparasitic c=7f
+xcwcko cko vss cparasitic c=7f
 xcwck ckin vss cparasitic c=10f
 .ends vupe_rx

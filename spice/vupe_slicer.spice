@@ -33,58 +33,106 @@
 *   xmlqd/xmlqu/xmlpd/xmlpu: output latch after Nikolic et al., "Improved Sense-Amplifier-Based
 *     Flip-Flop: Design and Measurements" (set/reset drive of both outputs at once); xmk*: keeper.
 *   xmoq*: output inverters, q = not qn, qb = not pn.
-* Sizes (L = 0.13 um unless stated; numbers from hand runs of this netlist, and from signoff's
-*   16-sample mismatch runs of bench slicer at tt, slow and fast):
-*   xminp/xminn W=8u (4 fingers): at in = ref = vdd/2 the pair is in moderate inversion (a kit
-*     NMOS gives about 11 uA/um at Vgs 0.57 V, slow), so width buys discharge current: in a draft
-*     4u -> 8u took the slow-corner decision of a 10 mV input from 510 ps to 350 ps. Untrimmed offset,
-*     16 mismatch samples: sigma 4.7 (tt), 4.7 (slow), 5.0 (fast) mV, worst 9.8 mV.
-*   xmtail W=4u (4 fingers): half the pair; cs falls to about 30 mV in evaluation; clk pin load
-*     stays near 10 fF (charge per edge / vdd: 10.2 tt, 9.3 slow, 10.9 fast fF) against a 15 fF budget.
+*   cw*: estimated wiring of a compact layout (no layout exists): every inner net, from a stated
+*     length at 0.17 fF/um, the Metal2 figure of the kit's OpenROAD platform (setRC.tcl,
+*     1.69e-4 pF/um; Metal3 1.83e-4), written c={C*cap_cpara} as the kit's cparasitic is.
+*     x and y carry the most (6.8 fF each: the pair's drains, the cross-coupled sources, the reset
+*     drain and the trim array, 40 um); op/on 3.4 fF (20 um); the lengths are on the lines below.
+* Sizes (L = 0.13 um unless stated). "Scratch" figures are hand ngspice runs of this schematic in
+*   the bench slicer's circuit (in through 50 ohm + 150 fF, ref through 8 kohm + 7.8 pF, code 16,
+*   no mismatch, clk 50 % to node 50 %); "bench" figures name their signoff sim run.
+*   The wiring above changed three sizes; the rest are as before it:
+*   xminp/xminn W=16u (4 fingers): with the wiring and the 8u pair, a 20 mV decision at slow took
+*     sa/sb 440/489 ps (q 538/690 ps), against 337/374 ps without the wiring: the end of the
+*     500 ps high phase. With x/y fully reset (below) the 8u pair no longer finished (sa 508 ps).
+*     Scratch, slow, 20 mV, sa/sb: pair 10u tail 6u 413/459 ps; 12u/8u 360/396 ps; 16u/6u
+*     349/376 ps; 16u/8u 326/349 ps. The wider pair also lowers the mismatch sigma (4.1..4.2 mV,
+*     bench below, against 4.7..5.0 mV with 8u) and the decision memory (10u/6u: -9.5 mV;
+*     16u/6u: -2.5 mV at slow, scratch).
+*   xmtail W=6u (4 fingers): 8u gained 23..27 ps at slow (above) for about 3 fF more on clk
+*     (scratch, 12u pair).
+*     clk pin load (charge over an edge / vdd, scratch, rising / falling): 17.8 / 17.2 fF tt,
+*     16.7 / 16.0 fF slow, 18.8 / 18.2 fF fast (10.7 fF tt before the wiring and resizing).
 *   xmnp/xmnn, xmpp/xmpn W=1u: in a draft 2u each slowed the slow-corner decision (386 vs 350 ps
 *     at 10 mV) by their own load on op/on; 0.7u/0.6u gained nothing.
-*   xmrop/xmron W=0.8u, xmrx/xmry W=0.45u: op/on and x/y back at vdd within the 500 ps low
-*     phase; the x/y width also sets the decision memory (threshold after a +50 mV decision minus
-*     after a -50 mV one, a positive value favours a change of decision): 0.3u gave +9.8 mV,
-*     0.5u -1.6 mV, 1.0u -3.0 mV at slow (ref through 5 kohm and 2 pF); 0.45u with 0.8u on
-*     op/on gives +0.82 (tt), +0.29 (slow), +0.59 (fast) mV (ref through 8 kohm and 7.8 pF,
-*     as in bench slicer).
-*   Trim cells W=0.15u L=0.25u: LSB (mean step, code 0 to 31, no mismatch) 2.3 mV tt, 1.6 mV slow,
-*     3.0 mV fast; range -34.7..+37.0 mV tt, -25.3..+24.1 mV slow, -44.6..+49.7 mV fast, i.e.
-*     +-5 sigma of the untrimmed offset or more at every corner, and the LSB keeps the
-*     residual after the search (about one LSB) well under 12 mV. L = 0.2u gave only
-*     -22.8..+20.8 mV at slow (4.4 sigma). In a draft the trim cells added about 70 ps to the
-*     slow-corner decision.
+*   xmrop/xmron W=0.8u: op/on back at vdd within the low phase (within 1 mV at the next edge,
+*     scratch, slow).
+*   xmrx/xmry W=1.5u: with the wiring on x/y, 0.45u no longer recharged them in the 500 ps low
+*     phase: at slow, code 0, y stood 0.31 V below vdd at the next rising edge, by an amount set
+*     by the trim code and the last decision; the trim range collapsed (pair 10u: -7.7..+6.2 mV,
+*     code 0..31) and the decision memory reached -16.8 mV (8u pair). 1.0u left y 40 mV short
+*     (range -15.7..+17.6 mV, 16u pair); 1.5u leaves x/y within 10 mV of vdd (scratch, slow).
+*     Full reset costs speed: the decision now starts from vdd (pair 10u: +65..75 ps at slow).
+*     Decision memory (threshold after a +50 mV decision minus after a -50 mV one, a positive
+*     value favours a change of decision; scratch): +0.16 mV tt, -2.5 mV slow, +0.39 mV fast.
+*   Trim cells W=0.15u L=0.25u: threshold at code 0 / 16 / 31 (scratch, no mismatch):
+*     tt -20.8 / +1.7 / +23.9 mV, LSB (mean step) 1.44 mV; slow -18.9 / +1.8 / +19.6 mV, LSB
+*     1.24 mV; fast -25.0 / +2.9 / +30.8 mV, LSB 1.80 mV. The wiring and the wider pair add
+*     fixed capacitance on x/y, so range and LSB are smaller than before them (tt -34.9 mV at
+*     code 0 then); see the bench figures below for the range against the mismatch.
+*     L = 0.2u gave only -22.8..+20.8 mV at slow (4.4 sigma) before the wiring.
 *   xmtb*/xmtp* 0.3u/0.5u per cell of the line: the MSB line (16 cells) gets m = 16.
 *   xmsa/xmsb 0.5u/0.8u: a small, fixed load on op/on.
 *   xmlqd/xmlpd 0.6u, xmlqu/xmlpu 0.8u; keeper 0.15u, L = 0.3u, weak enough to be overridden.
 *   xmoq* 0.5u/0.8u: drive a flip-flop's D input (the bench loads q with sg13g2_dfrbpq_1).
-* Timing (hand runs, clk 50 % to q/qb 50 %, input alternating +-vd around ref, code 16):
-*   20 mV: tt q rise 295 / fall 331 ps; slow 414 / 470 ps; fast 204 / 222 ps.
-*   200 mV: tt 175 / 303 ps; slow 243 / 431 ps; fast 129 / 200 ps (the falling decision is
-*     slower: in is then far below vdd/2 and only the ref side conducts). The core (sa)
-*     resolves 20 mV in 335 ps at slow, inside the 500 ps high phase; q then holds until the
-*     next decision, one period later.
-* Kickback (hand run, in through 52 ohm + 150 fF, ref through 8 kohm + 7.8 pF): in 7.8 mV pp,
-*   ref 0.9 mV pp at tt.
-* Not covered: |in - ref| of about 1.5 mV or less is not resolved by the end of the high phase
-*   at slow (metastability; the latch then keeps the last decision). No layout, no wire loads.
+* Kickback (scratch, in - ref = +20 mV held, code 16): in 12.0 mV pp, ref 1.7 mV pp at tt
+*   (8.2 / 1.4 slow, 17.5 / 2.2 fast); 6.3 / 0.9 mV pp at tt before the resizing.
+* Bench figures: signoff sim signoff/vupe.toml slicer --corner C --samples 16 (schematic, one
+*   mismatch sample a run, trim searched as the logic does, clk-to-q at the code kept; ranges are
+*   min..max over the 16 samples):
+*          untrimmed offset (code 16)  trimmed |offset|  trim    clk-to-q (clk 50 % to q 50 %), ps
+*          mV                          worst, mV         code    20 mV rise/fall    200 mV rise/fall
+*   tt     -7.3..+8.3, sigma 4.14      1.13              10..21  290..305/312..326  195..205/278..292
+*   slow   -8.3..+7.7, sigma 4.17      1.60              9..23   420..447/453..478  278..294/406..430
+*   fast   -6.1..+9.5, sigma 4.16      1.45              10..19  200..208/211..219  141..148/186..194
+*   (the falling decision is slower: in is then below vdd/2 and the pair's total current lower).
+*   The one-code comparison after the successive approximation moved the code in 3 of 16 samples
+*   at slow and at fast: worst |residual| 1.76 -> 1.13 mV tt, 1.60 -> 1.60 slow, 2.07 -> 1.45 fast;
+*   mean 0.55 -> 0.45 mV slow, 1.17 -> 0.83 mV fast (the residual still falls below zero at fast,
+*   where the LSB is nine times the modelled noise).
+*   Trim range against the mismatch: the code-16 threshold to code 0 / 31 (scratch above) is
+*   -22.5 / +22.2 mV tt (5.4 sigma), -20.7 / +17.9 mV slow (4.3 sigma on the positive side),
+*   -27.9 / +27.9 mV fast (6.7 sigma); the wiring and resizing took the slow range from about
+*   5 sigma to 4.3 sigma. q's 20-80 % transition into the flip-flop's D: 17..22 ps tt,
+*   23..30 ps slow, 13..17 ps fast (bench, 20 mV).
+* Where the next stage takes q: q changes once a period, after each rising clk edge, and holds
+*   until after the next. Per corner, q is valid from the latest settling after its decision edge
+*   (20 mV input, the largest clk-to-q above) until the earliest change after the next rising
+*   edge (200 mV input, the smallest clk-to-q), a period (1000 ps) later:
+*     tt   326 ps .. 1000 + 195 ps;  slow 478 ps .. 1000 + 278 ps;  fast 219 ps .. 1000 + 141 ps.
+*   A deserialiser flip-flop (sg13g2_dfrbpq_1) on the next rising edge of the slicer's own clk,
+*   with no skew between the two clocks, has setup margin = 1000 - latest - t_setup and hold
+*   margin = smallest clk-to-q - t_hold. The kit's Liberty (sg13g2_stdcell_*.lib, D pin,
+*   setup_rising / hold_rising tables at their smallest transitions, 18.6 ps on D and CLK, close
+*   to the 13..30 ps of q and the 21..36 ps of the bench's clk, 20-80 %, scratch):
+*     slow (1.08 V, 125 C): setup 191 ps (D rising) / 179 ps (D falling), hold -98 / -49 ps;
+*     fast (1.32 V, -40 C): setup 76 / 69 ps, hold -42 / -22 ps;
+*     typical (1.20 V, 25 C): setup 112 / 112 ps, hold -59 / -34 ps.
+*   Margins, taking the larger setup and the larger hold of the two D edges:
+*     slow: setup 1000 - 478 - 191 = 331 ps, hold 278 + 49 = 327 ps (slow Liberty);
+*     fast: setup 1000 - 219 - 76 = 705 ps, hold 141 + 22 = 163 ps (fast Liberty);
+*     tt:   setup 1000 - 326 - 112 = 562 ps, hold 195 + 34 = 229 ps (typical Liberty).
+*   The Liberty corners lie beyond the slice's (1.14 V, 105 C; 1.26 V, -20 C); the flip-flop was
+*   not characterised at the slice's corners. The worst setup margin is slow, the worst hold fast.
+* Not covered: at slow, |in - ref| of about 2 mV does not resolve within the high phase (scratch,
+*   code 16: 2 mV gave no q edge, 3 mV gave q at 580 / 537 ps, 5 mV at 534 / 517 ps); the latch
+*   then keeps the last decision. No layout: the wiring is estimated, not extracted.
 * Ports: in ref (analog in, near vdd/2), clk (full-swing clock in), t0..t4 (static trim code in,
 *   t4 the MSB), q qb (CMOS out), vdd vss
 .subckt vupe_slicer in ref clk t0 t1 t2 t3 t4 q qb vdd vss
 
 * -- StrongARM core: tail, input pair, cross-coupled pairs, clk-low reset of op/on and x/y --
-xmtail cs clk vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xminp x in cs vss sg13_lv_nmos w=8u l=0.13u ng=4
-xminn y ref cs vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmtail cs clk vss vss sg13_lv_nmos w=6u l=0.13u ng=4
+xminp x in cs vss sg13_lv_nmos w=16u l=0.13u ng=4
+xminn y ref cs vss sg13_lv_nmos w=16u l=0.13u ng=4
 xmnp op on x vss sg13_lv_nmos w=1u l=0.13u
 xmnn on op y vss sg13_lv_nmos w=1u l=0.13u
 xmpp op on vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmpn on op vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmrop op clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xmron on clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xmrx x clk vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xmry y clk vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xmrx x clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmry y clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 
 * -- trim code drivers: tbK = not tK (in-side lines), tpK = not tbK (ref-side lines), sized 2^K --
 xmtbn0 tb0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
@@ -202,4 +250,33 @@ xmoqn q qn vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmoqp q qn vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xmoqbn qb pn vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmoqbp qb pn vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* -- estimated wiring: the kit's cparasitic equation (c * cap_cpara) as plain capacitors, since
+*    signoff's cell reader refuses cparasitic inside a listed cell; 0.17 fF/um, length in brackets --
+* x, y: input-pair drain, cross-coupled NMOS source, reset drain and the 33-cell trim array (40 um)
+cwx x vss c={6.8f*cap_cpara}
+cwy y vss c={6.8f*cap_cpara}
+* op, on: cross-coupled drains and gates, reset drain, isolation and latch PMOS gates (20 um)
+cwop op vss c={3.4f*cap_cpara}
+cwon on vss c={3.4f*cap_cpara}
+* cs: tail drain to the pair's sources (8 um); sa, sb: to the latch pull-downs (8 um);
+* qn, pn: latch to keeper and output inverter (8 um)
+cwcs cs vss c={1.4f*cap_cpara}
+cwsa sa vss c={1.4f*cap_cpara}
+cwsb sb vss c={1.4f*cap_cpara}
+cwqn qn vss c={1.4f*cap_cpara}
+cwpn pn vss c={1.4f*cap_cpara}
+* trim lines: 5 um from the driver plus about 0.6 um a cell (bit 0..4: 6, 6, 8, 10, 15 um);
+* fixed lines 6 um
+cwtb0 tb0 vss c={1.0f*cap_cpara}
+cwtp0 tp0 vss c={1.0f*cap_cpara}
+cwtb1 tb1 vss c={1.0f*cap_cpara}
+cwtp1 tp1 vss c={1.0f*cap_cpara}
+cwtb2 tb2 vss c={1.4f*cap_cpara}
+cwtp2 tp2 vss c={1.4f*cap_cpara}
+cwtb3 tb3 vss c={1.7f*cap_cpara}
+cwtp3 tp3 vss c={1.7f*cap_cpara}
+cwtb4 tb4 vss c={2.6f*cap_cpara}
+cwtp4 tp4 vss c={2.6f*cap_cpara}
+cwtfh tfh vss c={1.0f*cap_cpara}
+cwtfl tfl vss c={1.0f*cap_cpara}
 .ends vupe_slicer

@@ -3,9 +3,11 @@
 *   driver -> pad. The forwarded-clock transmitter is this level with d0 tied high and d1 low (1010).
 * Topology: xmux vupe_txmux (retimed on ck/ckb), xpw vupe_pwgen (code pw0..pw3), xdrv vupe_txdrv,
 *   xpad vupe_pad at the driver's output.
-* Wire loads (estimated, cparasitic): q/qb 3 fF each (about 30 um of Metal2 between the mux and the
-*   pulse-width generator at about 0.1 fF/um); out 3 fF (the same length to the driver's pre-driver);
-*   pad 15 fF (the driver's output strap and the pad's redistribution, about 100 um of wide Metal5).
+* Wire loads (estimated, cparasitic, at the kit's OpenROAD platform's layer capacitance, setRC.tcl:
+*   Metal2 0.17 fF/um, Metal3 0.18, Metal5 0.086 at its minimum width): q/qb 5 fF each (about 30 um
+*   of Metal2 between the mux and the pulse-width generator); out 5 fF (the same length to the
+*   driver's pre-driver); pad 15 fF (the driver's output strap and the pad's redistribution, about
+*   100 um of wide Metal5).
 * Ports: d0 d1 (data in, even and odd bit), ck ckb (1 GHz half-rate clock), pw0..pw3 (code, pw3 MSB),
 *   pad (to the package trace), vdd vss
 .subckt vupe_tx d0 d1 ck ckb pw0 pw1 pw2 pw3 pad vdd vss
@@ -13,8 +15,8 @@ xmux d0 d1 ck ckb q qb vdd vss vupe_txmux
 xpw q qb ck ckb pw0 pw1 pw2 pw3 out vdd vss vupe_pwgen
 xdrv out pad vdd vss vupe_txdrv
 xpad pad vdd vss vupe_pad
-xcwq q vss cparasitic c=3f
-xcwqb qb vss cparasitic c=3f
-xcwout out vss cparasitic c=3f
+xcwq q vss cparasitic c=5f
+xcwqb qb vss cparasitic c=5f
+xcwout out vss cparasitic c=5f
 xcwpad pad vss cparasitic c=15f
 .ends vupe_tx

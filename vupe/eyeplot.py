@@ -14,7 +14,7 @@ import time
 
 import numpy as np
 
-from vupe import lane, measure, prbs
+from vupe import lane, measure, prbs, timing
 
 
 def main(argv: list[str]) -> int:
@@ -24,19 +24,21 @@ def main(argv: list[str]) -> int:
     run, out = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     deck = (run / "lane.sp").read_text()
     vdd = float(deck.split("vddl vddl 0 ")[1].split()[0])
-    names = ["v(padrx)", "v(xrx.vref)", "v(xrx.cke)", "v(xrx.cko)", "v(qe)", "v(qo)", "i(vddl)"]
+    names = ["v(xrx.rxin)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)",
+             "i(vddl)"]
     w = measure.read_wrdata(run / "lane.wr", names)
     nbits = int(deck.split("PRBS7, ")[1].split()[0])
     sent = prbs.prbs7(nbits, seed=lane.VICTIM_SEED)
-    r = lane.analyse(w, sent, vdd)
+    corner = run.name            # signoff's run folder is named after the corner
+    r = lane.analyse(w, sent, vdd, corner)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     t = w["time"]
-    d = w["v(padrx)"] - w["v(xrx.vref)"]
-    te = lane.rising_edges(t, w["v(xrx.cke)"], vdd / 2)
+    d = w["v(xrx.rxin)"] - w["v(xrx.vref)"]
+    te = timing.crossings(t, w["v(cke)"], vdd / 2, +1)
     te = te[te > lane.T_SETTLE]
     t0 = r["t0"]
     t1 = t0 + r["bits"] * lane.UI

@@ -19,7 +19,8 @@ The deck (every block of the data path and of the forwarded-clock path is a tran
     lines, ending in vupe_pad: they are bench sources, not IP;
   - the forwarded clock: a vupe_tx with d0 tied high and d1 low (1010) -> its own channel_15mm (its
     neighbour lines held low by vupe_txdrv) -> vupe_fcrx -> ckin of vupe_rx;
-  - the slicers' outputs loaded by a kit inverter each (the deserialiser's input).
+  - the slicers' outputs loaded by the deserialiser's first flops, a kit sg13g2_dfrbpq_1 each, clocked by
+    the lane's own cke (even) and cko (odd) on their next rising edge; cal tied low (mission mode).
 """
 
 from __future__ import annotations
@@ -32,7 +33,7 @@ import tomllib
 
 import numpy as np
 
-from vupe import measure, prbs
+from vupe import measure, prbs, timing
 
 UI = 500e-12                 # unit interval, s (2 Gb/s)
 T_CK = 2 * UI                # half-rate clock period, s (1 GHz)
@@ -40,7 +41,16 @@ T_EDGE = 40e-12              # 10-90 % edge of the bench's pulse and PWL sources
 T_LAUNCH = 100e-12           # d0/d1 launch after the clock source's rising edge, s
 T_CK0 = 200e-12              # first rising edge of the clock source, s
 T_SETTLE = 6e-9              # decisions before this are not compared (line and clock path settling), s
-T_HOLD = 0.5 * T_CK          # a decision is read this long after its slicer's rising clock edge, s
+# The deserialiser's first flops (kit sg13g2_dfrbpq_1, one a slicer) take each slicer's q on the NEXT
+# rising edge of that slicer's own clock (cke for the even slicer, cko for the odd one), one period after
+# the decision; the lane reads the flops' Q half a period after that capture.
+T_READ = 1.5 * T_CK          # a decision is read from its flop this long after its slicer's clock edge, s
+# The flop's setup and hold for the read margins, from the kit's Liberty tables of sg13g2_dfrbpq_1 (pin D,
+# setup_rising / hold_rising between the 18.6 ps and 516 ps transitions of D and CLK): at 100 ps edges the
+# setup is 0.23 ns in the slow Liberty (1.08 V, 125 C), 0.14 ns typical, 0.10 ns fast, rounded up here;
+# the hold is at most 0.095 ns slow, 0.070 typical, 0.057 fast anywhere up to 516 ps transitions.
+T_SETUP = {"tt": 0.20e-9, "slow": 0.30e-9, "fast": 0.15e-9}
+T_HOLD = {"tt": 0.07e-9, "slow": 0.10e-9, "fast": 0.06e-9}
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CODES_FILE = ROOT / "bench" / "codes.toml"
@@ -120,11 +130,15 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
           "xtxd d0 d1 ck ckb pw0 pw1 pw2 pw3 padtx vddl 0 vupe_tx"]
     L += code_ties("pw", codes["pw"], 4, "vddl", "pwd")
     L += ["xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
-          "xrx padrx ckin k0 k1 k2 k3 k4 k5 te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 qe qo vddl 0 vupe_rx"]
+          "xrx padrx ckin cal k0 k1 k2 k3 k4 k5 te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 qe qo cke cko "
+          "vddl 0 vupe_rx",
+          "xtiecal cal vddl 0 sg13g2_tielo"]
     L += code_ties("k", codes["deskew"], 6, "vddl", "k")
     L += code_ties("te", codes["trim_even"], 5, "vddl", "te")
     L += code_ties("to", codes["trim_odd"], 5, "vddl", "to")
-    L += ["xqel qeload qe vddb 0 sg13g2_inv_1", "xqol qoload qo vddb 0 sg13g2_inv_1"]
+    # the deserialiser's first flops (RESET_B tied high), on the lane's supply as the deserialiser is
+    L += ["xtiers rstb vddl 0 sg13g2_tiehi",
+          "xqef qef cke qe rstb vddl 0 sg13g2_dfrbpq_1", "xqof qof cko qo rstb vddl 0 sg13g2_dfrbpq_1"]
     L += ["", "* ---- Circuit: forwarded-clock lane ----",
           "xtiec1 c_hi vddc 0 sg13g2_tiehi", "xtiec0 c_lo vddc 0 sg13g2_tielo",
           "xtxc c_hi c_lo ck ckb cpw0 cpw1 cpw2 cpw3 padtxc vddc 0 vupe_tx"]
@@ -134,15 +148,17 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     for k in (1, 2):
         L += [f"xc{k}drv cq_lo c{k}tx vddb 0 vupe_txdrv", f"xc{k}ptx c{k}tx vddb 0 vupe_pad",
               f"xc{k}prx c{k}rx vddb 0 vupe_pad"]
-    L += ["xfc padrxc ckin ckinb vddc 0 vupe_fcrx", "xckbl ckinbload ckinb vddc 0 sg13g2_inv_1"]
+    L += ["xfc padrxc ckin ckinb vddc 0 vupe_fcrx"]
     L += ["", "* ---- Analysis ----",
-          ".save v(padrx) v(xrx.vref) v(xrx.cke) v(xrx.cko) v(qe) v(qo) i(vddl) v(ckin) v(padtx) v(ck)",
+          ".save v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) v(ckin) "
+          "v(padtx) v(ck)",
           ".control",
           # 10 ps largest step: the truncation-error control shortens it on every edge; against a 4 ps
           # cap it halved the steps and moved the eye's width and height by under 1 % (64-bit run, tt).
           f"tran 5p {t_stop:.4e} 0 10p",
           "set wr_singlescale", "set wr_vecnames",
-          f"wrdata {wrfile} v(padrx) v(xrx.vref) v(xrx.cke) v(xrx.cko) v(qe) v(qo) i(vddl) v(ckin) v(padtx)",
+          f"wrdata {wrfile} v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) "
+          "v(ckin) v(padtx)",
           "quit", ".endc", ".end"]
     path.write_text("\n".join(L) + "\n")
     return sent
@@ -161,26 +177,22 @@ def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> None:
         raise RuntimeError(f"ngspice failed (exit {rc}) on {deck.name}: {bad[:3]}")
 
 
-def rising_edges(t: np.ndarray, v: np.ndarray, vth: float) -> np.ndarray:
-    """Times where v rises through vth, by linear interpolation between samples, s."""
-    above = v > vth
-    k = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[k] + (vth - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
-def analyse(w: dict, sent: np.ndarray, vdd: float, report=None) -> dict:
-    """Decisions of both slicers, one latency alignment, eye at rxin and the data lane's energy.
+def analyse(w: dict, sent: np.ndarray, vdd: float, corner: str, report=None) -> dict:
+    """Decisions of both slicers as their deserialiser flops take them, one latency alignment, the read
+    margins, the receive clock's duty, the eye at rxin and the data lane's energy.
     report(r), if given, sees errors and bits before the eye is measured (a closed eye raises)."""
     t = w["time"]
-    # Each slicer decides at its clock's rising edge and holds q for one clock period.
-    te = rising_edges(t, w["v(xrx.cke)"], vdd / 2)
-    to = rising_edges(t, w["v(xrx.cko)"], vdd / 2)
-    te = te[(te > T_SETTLE) & (te + T_HOLD < t[-1])]
-    to = to[(to > T_SETTLE) & (to + T_HOLD < t[-1])]
+    vh = vdd / 2
+    # Each slicer decides at its clock's rising edge; its flop takes q one period later and the lane
+    # reads the flop's Q half a period after that (T_READ after the decision edge).
+    te = timing.crossings(t, w["v(cke)"], vh, +1)
+    to = timing.crossings(t, w["v(cko)"], vh, +1)
+    te = te[(te > T_SETTLE) & (te + T_READ < t[-1])]
+    to = to[(to > T_SETTLE) & (to + T_READ < t[-1])]
     if len(te) < 10 or len(to) < 10:
         raise RuntimeError(f"too few slicer clock edges after settling: {len(te)} even, {len(to)} odd")
-    qe = measure.logic_bits(t, w["v(qe)"], te + T_HOLD, vdd)
-    qo = measure.logic_bits(t, w["v(qo)"], to + T_HOLD, vdd)
+    qe = measure.logic_bits(t, w["v(qef)"], te + T_READ, vdd)
+    qo = measure.logic_bits(t, w["v(qof)"], to + T_READ, vdd)
     t_dec = np.concatenate([te, to])
     order = np.argsort(t_dec)
     t_dec = t_dec[order]
@@ -198,9 +210,20 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, report=None) -> dict:
     t0 = t_dec[0] - UI / 2
     t1 = t0 + bits * UI
     r = {"errors": errors, "bits": bits, "lag": lag, "decisions": len(got), "sent": len(sent)}
+    # Read margins of the flops: q settles at the latest `settle` after its decision edge and first
+    # changes at the earliest `change` after it; the flop on the next edge needs
+    #   setup margin = T_CK - settle - t_setup,  hold margin = change - t_hold.
+    settle_e, change_e = timing.decision_timing(t, w["v(qe)"], vh, te, T_CK)
+    settle_o, change_o = timing.decision_timing(t, w["v(qo)"], vh, to, T_CK)
+    settle, change = max(settle_e, settle_o), min(change_e, change_o)
+    duty, spacing = timing.duty_and_spacing(t, w["v(cke)"], w["v(cko)"], vh, T_SETTLE)
+    r.update(q_settle_ps=settle * 1e12, q_change_ps=change * 1e12,
+             setup_margin_ps=(T_CK - settle - T_SETUP[corner]) * 1e12,
+             hold_margin_ps=(change - T_HOLD[corner]) * 1e12,
+             cke_duty_pct=duty * 100, cke_cko_ps=spacing * 1e12)
     if report:
         report(r)
-    d = w["v(padrx)"] - w["v(xrx.vref)"]           # slicer input against its reference, V
+    d = w["v(xrx.rxin)"] - w["v(xrx.vref)"]        # slicer input (after the input switch) against vref, V
     eye = measure.eye(t, d, UI, t0, t1)
     energy = measure.energy_pj_per_bit(t, w["i(vddl)"], vdd, t0, t1, bits)
     # Where the even slicer's clock edge falls in the folded eye (for the deskew code), from the centre.
@@ -211,7 +234,7 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, report=None) -> dict:
     return r
 
 
-def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, codes: dict,
+def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corner: str, codes: dict,
              nbits: int, tag: str = "lane", report=None) -> dict:
     """Write and run one lane deck in workdir; return the analysed figures."""
     workdir.mkdir(parents=True, exist_ok=True)
@@ -219,9 +242,10 @@ def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, codes
     wr = f"{tag}.wr"
     sent = write_deck(deck, header, netlist, vdd, codes, nbits, wr)
     run_ngspice(deck, workdir / f"{tag}.log")
-    names = ["v(padrx)", "v(xrx.vref)", "v(xrx.cke)", "v(xrx.cko)", "v(qe)", "v(qo)", "i(vddl)"]
+    names = ["v(xrx.rxin)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)",
+             "i(vddl)"]
     w = measure.read_wrdata(workdir / wr, names)
-    return analyse(w, sent, vdd, report)
+    return analyse(w, sent, vdd, corner, report)
 
 
 def signoff_env() -> tuple[str, str, pathlib.Path, float, str]:
@@ -246,10 +270,17 @@ def main() -> int:
     def report(r):
         print(f"bits simulated: {r['sent']} sent, {r['decisions']} decisions after "
               f"{T_SETTLE * 1e9:.0f} ns of settling, {r['bits']} compared at a latency of {r['lag']} bits")
+        print(f"q is read from the deserialiser's flops (kit sg13g2_dfrbpq_1), which take it on the next "
+              f"rising edge of the slicer's own clock; setup {T_SETUP[corner] * 1e12:.0f} ps, hold "
+              f"{T_HOLD[corner] * 1e12:.0f} ps (the kit's Liberty, rounded up)")
+        print(f"q settles at most {r['q_settle_ps']:.1f} ps and first changes at least "
+              f"{r['q_change_ps']:.1f} ps after its clock edge")
+        for k in ("setup_margin_ps", "hold_margin_ps", "cke_duty_pct", "cke_cko_ps"):
+            print(f"{k} = {r[k]:.6g}")
         print(f"errors = {r['errors']}")
         print(f"bits = {r['bits']}", flush=True)
 
-    r = simulate(workdir, header, netlist, vdd, codes, NBITS, report=report)
+    r = simulate(workdir, header, netlist, vdd, corner, codes, NBITS, report=report)
     print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre")
     for k in ("eye_width_ui", "eye_height_mv", "energy_pj_per_bit"):
         print(f"{k} = {r[k]:.6g}")
