@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help lane sweep test channel signoff eye-plot bench-% rtl-test reset-test
+.PHONY: help lane sweep test channel signoff eye-plot bench-% rtl-test reset-test model-tt training-trace logic bathtub
 
 help:
 	@echo "make lane      the transistor lane at tt: PRBS7 through pads and channel, prints its figures"
@@ -17,6 +17,10 @@ help:
 	@echo "make bench-X   one bench X (pad, channel, pwgen, deskew, slicer, lane) at tt"
 	@echo "make rtl-test  the logic's fast checks: PRBS, checker, sequencer, Yosys read_slang and synth, reset test"
 	@echo "make reset-test  the reset test of vupe_link in Icarus (prints reset_unknown_bits)"
+	@echo "make model-tt  the model bench at tt (block runs and statistical eye), its parameters to tests/cases/model_tt.json"
+	@echo "make logic     the logic bench: vupe_link in Icarus around the tt model run, 16 lanes, and the reset test"
+	@echo "make training-trace  the logic bench, then its training trace to docs/training_trace.png"
+	@echo "make bathtub   the model bench at slow, then its bathtub (BER against phase) to docs/bathtub_slow.png"
 
 lane:
 	$(SIGNOFF) sim signoff/vupe.toml lane --corner tt
@@ -39,6 +43,23 @@ signoff:
 eye-plot:
 	$(SIGNOFF) sim signoff/vupe.toml lane --corner tt
 	$(PYTHON) -m vupe.eyeplot build/signoff/vupe.sim.lane/spec/lane/tt docs/eye_tt.png
+
+# The model's block runs at tt; the run's parameter file becomes the logic bench's case (a generated file
+# that says so). signoff sim exits non-zero for the rows this one bench leaves unmeasured, so its status is
+# not taken: the copy checks the run's parameter file (signoff empties the run folder first).
+model-tt:
+	-$(SIGNOFF) sim bench/model.toml model --corner tt
+	$(PYTHON) -m vupe.blocks --copy-case build/signoff/modelrun.sim.model/spec/model/tt/model_params.json tests/cases/model_tt.json
+
+logic:
+	$(PYTHON) tests/logic/logic_bench.py tests/cases/model_tt.json --workdir build/logic/run
+
+training-trace: logic
+	$(PYTHON) tests/logic/trace_plot.py build/logic/run/bench/logic_result.json docs/training_trace.png
+
+bathtub:
+	-$(SIGNOFF) sim bench/model.toml model --corner slow
+	$(PYTHON) -m vupe.bathtub build/signoff/modelrun.sim.model/spec/model/slow/model_params.json docs/bathtub_slow.png
 
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_rtl.py

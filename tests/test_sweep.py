@@ -79,3 +79,19 @@ def test_codes_out_of_range_fail(tmp_path):
     sweep.write_codes(path, "default", dict(pw=16, deskew=18, trim_even=16, trim_odd=16, source="x"))
     with pytest.raises(ValueError):
         lane.load_codes("tt", path)
+
+
+@pytest.mark.parametrize("text, rc, fails", [
+    ("Circuit: lane\nNo. of Data Rows : 1000\n", 0, False),
+    ("Circuit: lane\nError: unknown subckt: vupe_rxsw\n", 0, True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0, True),
+    ("Circuit: lane\n", 1, True),
+])
+def test_check_ngspice_fails_on_errors_and_exit_codes(tmp_path, text, rc, fails):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    if fails:
+        with pytest.raises(RuntimeError):
+            lane.check_ngspice(tmp_path / "run.sp", rc, log)
+    else:
+        lane.check_ngspice(tmp_path / "run.sp", rc, log)

@@ -169,6 +169,12 @@ def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> None:
     with log.open("w") as fh:
         rc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
                             stderr=subprocess.STDOUT).returncode
+    check_ngspice(deck, rc, log)
+
+
+def check_ngspice(deck: pathlib.Path, rc: int, log: pathlib.Path) -> None:
+    """A run of deck failed if ngspice exited non-zero or its log holds an error line, an interrupted
+    simulation or a time step too small: raise RuntimeError with the first such lines."""
     text = log.read_text(errors="replace")
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation interrupted" in ln.lower()

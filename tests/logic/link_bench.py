@@ -65,6 +65,8 @@ HOLD_WORDS = 256             # words after training in which nothing may move
 CENTRE_TOL_STEPS = 2.0       # deskew centring tolerance, codes
 BER_LINK = 1e-12             # the rate the chosen codes must reach in the model
 POLL_WORDS = 128
+TRACE_EVERY = 4              # words between the samples of the training trace (lanes TRACE_LANES)
+TRACE_LANES = (0, BAD_LANE)  # a lane that comes up and the one beyond the trim range
 
 # Register map (vupe_link.sv's header)
 A_ID, A_CTRL, A_PW, A_COUNTS, A_SUMMARY = 0x000, 0x004, 0x008, 0x00C, 0x028
@@ -159,6 +161,7 @@ class Link:
         self.hold_snap = None
         self.hold_moved = []
         self.unknown_seen = 0
+        self.trace = {l: [] for l in TRACE_LANES}   # [words from release, k, te, to, cal, up]
 
     async def run(self):
         d = self.dut
@@ -188,6 +191,10 @@ class Link:
                             self.tx_bad.add(l)
                         if field(up, l, 1) and self.up_cycle[l] is None:
                             self.up_cycle[l] = self.cycle
+                if self.release is not None and (self.cycle - self.release) % TRACE_EVERY == 0:
+                    for l in TRACE_LANES:
+                        self.trace[l].append([self.cycle - self.release, field(k, l, 6), field(te, l, 5),
+                                              field(to, l, 5), field(cal, l, 1), field(up, l, 1)])
                 snap = (k, te, to, cal, up)
                 if self.hold_from is not None and self.cycle >= self.hold_from:
                     if self.hold_snap is None:
@@ -379,5 +386,7 @@ async def link_bench(dut):
         "unknown_bits_cocotb": unknown_during + unknown_after,
         "offset_seed": OFFSET_SEED,
         "bad_lane": BAD_LANE,
+        "trace_columns": ["words", "k", "te", "to", "cal", "up"],
+        "trace": {str(l): link.trace[l] for l in TRACE_LANES},
     }
     out_path.write_text(json.dumps(result, indent=1, default=float))

@@ -84,6 +84,7 @@ def main(argv=None) -> int:
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     else:
         workdir = vupe_rtl.ROOT / "build" / "logic" / "bench"
+    workdir = workdir.resolve()          # the simulator runs in its own folder: every path absolute
     workdir.mkdir(parents=True, exist_ok=True)
     if not a.params.is_file():
         print(f"no model run at {a.params}", file=sys.stderr)

@@ -1,0 +1,588 @@
+"""Known answers for vupe.blocks' reductions and decks (no ngspice): each synthetic waveform is built from
+bit responses and backgrounds chosen here, laid out on the decks' own schedules, so the reduction must give
+them back; the numbers are set so that a factor of 2, a swapped UI, a swapped edge or sign or a shifted time
+base would miss them, a worst is picked in both orders, and a missing or garbled input must fail. The deck
+tests read the decks' text: the derived receive and transmit levels, the slicer clocks' sources, the
+streams the decks send."""
+
+import json
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from vupe import blocks, lane, model, prbs
+
+PS = 1e-12
+UI = blocks.UI
+DT = blocks.DT_S
+T_CK = blocks.T_CK
+
+
+def bump(tau, start, width, height, undershoot=0.0):
+    """A smooth bit response: zero before `start`, a raised-cosine lobe of `width` and `height`, then
+    an opposite lobe of `undershoot` * height over the next `width` (V); zero after."""
+    tau = np.asarray(tau, dtype=float)
+    x = (tau - start) / width
+    main = np.where((x > 0) & (x < 1), height * np.sin(np.pi * np.clip(x, 0, 1)) ** 2, 0.0)
+    tail = np.where((x > 1) & (x < 2), -undershoot * height * np.sin(np.pi * np.clip(x - 1, 0, 1)) ** 2, 0.0)
+    return main + tail
+
+
+# Two responses that differ in shape, height and latency, so that a swapped UI misses by far more than
+# the tolerance: the even one 1.00 V high with a 20 % undershoot, the odd one 0.70 V with none.
+def P0(tau):
+    return bump(tau, 1.10e-9, 0.60e-9, 1.00, 0.20)
+
+
+def P1(tau):
+    return bump(tau, 1.25e-9, 0.70e-9, 0.70)
+
+
+# Backgrounds: periodic over the clock period (a ripple of the pulse-width pre-emphasis and the
+# slicers' kickback), different in zeros and in ones and not mirror images of each other.
+def BG(t, bg):
+    ph = 2 * np.pi * (t - 0.123e-9) / T_CK
+    return (-0.55 + 0.08 * np.sin(ph) + 0.03 * np.cos(2 * ph)) if bg == 0 else \
+        (0.57 + 0.05 * np.sin(ph + 0.7) - 0.02 * np.sin(3 * ph))
+
+
+def synth_pulse(sched, rec, p, even_part=0.0, dt=1 * PS):
+    """y(t) for a pulse schedule: each segment's background, plus +p_u for an isolated one and -p_u for
+    an isolated zero (p = {0: P0, 1: P1}); even_part adds a * |p_u| to both (a nonlinearity that one
+    minus zero removes). The background switches halfway between a segment's last record end and the
+    next segment's background window."""
+    ev = sched["events"]
+    t = np.arange(0, float(blocks.t_bit(sched["n"])) + 1e-9, dt)
+    # segments: pairs of events; segment s spans from its switch time to the next's
+    seg_bg = [0 if ev[2 * s]["kind"] == "one" else 1 for s in range(len(ev) // 2)]
+    switch = [0.0]
+    for s in range(1, len(seg_bg)):
+        end_prev = float(blocks.t_bit(ev[2 * s - 1]["k"])) + rec * UI
+        win_next = float(blocks.t_bit(ev[2 * s]["bg_k"])) - blocks.BG_END_S - blocks.BG_PERIODS * T_CK
+        assert end_prev < win_next, "the schedule leaves no room for a clean switch"
+        switch.append((end_prev + win_next) / 2)
+    switch.append(np.inf)
+    y = np.zeros_like(t)
+    for s, bg in enumerate(seg_bg):
+        m = (t >= switch[s]) & (t < switch[s + 1])
+        y[m] = BG(t[m], bg)
+    for e in ev:
+        tau = t - float(blocks.t_bit(e["k"]))
+        r = p[e["ui"]](tau)
+        y += (r if e["kind"] == "one" else -r) + even_part * np.abs(r)
+    return t, y
+
+
+SCHED = dict(settle=9, settle_code=11, gap=5, tail=5, rec=7)   # tighter than the decks: the overlap
+
+
+def test_pulse_reduction_gives_both_uis_back():
+    s = blocks.pulse_schedule([3, 4], **SCHED)
+    t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: P1}, even_part=0.05)
+    pulses, table, pre = blocks.reduce_pulses(t, y, s, SCHED["rec"])
+    tau = np.arange(int(round(SCHED["rec"] * UI / DT))) * DT
+    assert sorted(pulses) == [3, 4]
+    for code in (3, 4):
+        # one minus zero: (r_one - r_zero) / 2 = p exactly; the even part (5 %) cancels
+        np.testing.assert_allclose(pulses[code]["ui0"], P0(tau), atol=2e-4)
+        np.testing.assert_allclose(pulses[code]["ui1"], P1(tau), atol=2e-4)
+    # the table's asymmetry is the even part: max |r_one + r_zero| / max |p| = 2 * 0.05
+    for code, u, peak, asym in table:
+        assert peak == pytest.approx(1.0 if u == 0 else 0.7, rel=1e-3)
+        assert asym == pytest.approx(0.10, rel=0.02)
+
+
+def test_pulse_reduction_catches_a_swapped_ui():
+    s = blocks.pulse_schedule([5], **SCHED)
+    t, y = synth_pulse(s, SCHED["rec"], {0: P1, 1: P0})      # the odd response sent in the even UI
+    pulses, _, _ = blocks.reduce_pulses(t, y, s, SCHED["rec"])
+    tau = np.arange(pulses[5]["ui0"].size) * DT
+    assert np.max(np.abs(pulses[5]["ui0"] - P0(tau))) > 0.2   # far outside the 2e-4 V of the test above
+
+
+def test_pulse_reduction_catches_a_swapped_sign():
+    s = blocks.pulse_schedule([5], **SCHED)
+    t, y = synth_pulse(s, SCHED["rec"], {0: lambda x: -P0(x), 1: lambda x: -P1(x)})
+    with pytest.raises(ValueError, match="wrong sign"):
+        blocks.reduce_pulses(t, y, s, SCHED["rec"])
+
+
+def test_pulse_reduction_needs_the_overlap_subtracted():
+    # this odd response (1.25 to 2.7 ns) still runs when the segment's second record starts 5 UI
+    # (2.5 ns) later: without subtracting the first record, the second's lead would carry its tail
+    s = blocks.pulse_schedule([2], **SCHED)
+    long1 = lambda x: bump(x, 1.25e-9, 1.45e-9, 0.7)         # noqa: E731
+    t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: long1})
+    pulses, _, _ = blocks.reduce_pulses(t, y, s, SCHED["rec"])
+    tau = np.arange(pulses[2]["ui0"].size) * DT
+    np.testing.assert_allclose(pulses[2]["ui0"], P0(tau), atol=2e-4)
+    lead = blocks.BG_END_S + blocks.BG_PERIODS * T_CK
+    evs = [dict(t0=float(blocks.t_bit(e["k"])), bg_t=float(blocks.t_bit(e["bg_k"])) - lead, prev=None)
+           for e in s["events"]]
+    plain = blocks.event_records(t, y, evs, tau.size)
+    i = next(i for i, e in enumerate(s["events"]) if e["prev"] is not None and e["ui"] == 0)
+    assert np.max(np.abs(plain[i] - P0(tau) * (1 if s["events"][i]["kind"] == "one" else -1))) > 0.05
+
+
+def test_pulse_reduction_fails_on_a_short_record_or_an_unsettled_step():
+    s = blocks.pulse_schedule([1], **SCHED)
+    t, y = synth_pulse(s, SCHED["rec"], {0: lambda x: bump(x, 1.1e-9, 2.2e-9, 1.0), 1: P1})
+    with pytest.raises(ValueError, match="last UI"):
+        blocks.reduce_pulses(t, y, s, SCHED["rec"])
+    t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: P1})
+    y = y + 0.2 * np.exp(-t / 3e-9)                          # a slow drift: the step has not settled
+    with pytest.raises(ValueError, match="lead|last UI"):
+        blocks.reduce_pulses(t, y, s, SCHED["rec"])
+
+
+def test_pulse_schedule_holds_every_kind_once_and_its_constraints():
+    s = blocks.pulse_schedule(list(range(16)), **blocks.PULSE_SCHEDULE["slow"])
+    kinds = {(e["code"], e["ui"], e["kind"]) for e in s["events"]}
+    assert len(kinds) == len(s["events"]) == 64
+    assert s["step_codes"] == list(range(16)) and s["steps"][0] == 0
+    for e in s["events"]:
+        flip = s["bits"][e["k"]]
+        assert flip == (1 if e["kind"] == "one" else 0)
+        assert e["ui"] == e["k"] % 2
+        nb = s["bits"][e["k"] - 2:e["k"] + 3].tolist()         # isolated: its neighbours are the background
+        assert nb.count(flip) == 1
+    with pytest.raises(ValueError):
+        blocks.pulse_schedule([0], settle=6, settle_code=8, gap=4, tail=5, rec=7)
+
+
+def synth_xtalk(sched, rec, q, dt=1 * PS):
+    t = np.arange(0, float(blocks.t_neighbour(sched["n"])) + 1e-9, dt)
+    y = 0.004 * np.sin(2 * np.pi * t / T_CK)                # the slicers' kickback, periodic
+    for e in sched["events"]:
+        r = q[e["nb"]](t - float(blocks.t_neighbour(e["j"])))
+        y += r if e["kind"] == "one" else -r
+    return t, y
+
+
+def test_xtalk_reduction_on_the_neighbours_time_base():
+    s = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE)
+    q1 = lambda x: bump(x, 0.35e-9, 0.3e-9, 0.040, 0.5)     # noqa: E731
+    q2 = lambda x: bump(x, 0.45e-9, 0.4e-9, -0.025, 0.3)    # noqa: E731
+    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["rec"], {"n1": q1, "n2": q2})
+    got, margins = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["rec"])
+    tau = np.arange(got["n1"].size) * DT
+    np.testing.assert_allclose(got["n1"], q1(tau), atol=1e-5)
+    np.testing.assert_allclose(got["n2"], q2(tau), atol=1e-5)
+    assert margins["last_ui"] < 1e-3                          # the lobes end within the records
+    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["rec"], {"n1": q2, "n2": q1})   # swapped neighbours
+    got, _ = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["rec"])
+    assert np.max(np.abs(got["n1"] - q1(tau))) > 0.02
+    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["rec"], {"n1": q1, "n2": lambda x: bump(x, 0.45e-9, 2.4e-9, 0.03)})
+    with pytest.raises(ValueError, match="last UI"):             # a response longer than its record
+        blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["rec"])
+
+
+def test_xtalk_lag_is_the_lanes_launch(tmp_path, monkeypatch):
+    # the lane's deck: neighbour 1's PWL changes first at t_first + n UI, n its first change of level
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "lane.sp"
+    lane.write_deck(deck, "h.spice", "n.spice", 1.2, dict(pw=8, deskew=12, trim_even=16, trim_odd=16), 40, "x.wr")
+    line = next(ln for ln in deck.read_text().splitlines() if ln.startswith("vn1 "))
+    t1 = float(line.split("pwl(")[1].split()[2])                # the first point after t = 0
+    agg = prbs.prbs7(40, seed=lane.AGGRESSOR_SEEDS[0])
+    n = int(np.flatnonzero(agg[1:] != agg[:-1])[0]) + 1
+    assert t1 - n * UI == pytest.approx(blocks.T_NEIGHBOUR - blocks.T_EDGE / 2, abs=1e-15)
+    # victim bit 0 is sent in the source UI 2 UI after the first: lag = 3 UI + 300 ps - 2 UI
+    assert blocks.XTALK_LAG_S == pytest.approx(800 * PS, abs=1e-15)
+
+
+def square(t, phase, duty=0.5, vdd=1.2, edge=30 * PS):
+    """A clock crossing vdd/2 upwards at T_REF + phase + n T_CK, straight edges of `edge`."""
+    x = np.mod(t - blocks.T_REF - phase + edge / 2, T_CK)    # edge/2 at each rising crossing
+    return np.interp(x, [0, edge, duty * T_CK, duty * T_CK + edge, T_CK], [0, vdd, vdd, 0, 0])
+
+
+def test_clock_phase_across_the_wrap():
+    t = np.arange(0, 12e-9, 1 * PS)
+    for phase in (0.321e-9, 0.004e-9, 0.997e-9):
+        v = square(t, phase)
+        got, spread = blocks.clock_phase(t, v, 0.6, 2e-9, "test")
+        assert abs(np.mod(got - phase + T_CK / 2, T_CK) - T_CK / 2) < 0.2 * PS
+        assert spread < 0.2 * PS
+    with pytest.raises(ValueError):
+        blocks.clock_phase(t, np.zeros_like(t), 0.6, 2e-9, "flat")
+
+
+def test_deskew_delays_and_sample_instants():
+    # slots as the sweep has them: the next code steps once cke has risen, in's falling edge still in the line
+    d_true = np.array([700, 712, 725, 736]) * PS
+    starts = blocks.deskew_slots(list(range(4)), lambda c: blocks.T_DSK_RISE + d_true[c] + 0.2e-9)
+    t = np.arange(0, starts[-1] + 2e-9, 1 * PS)
+    vin = np.zeros_like(t)
+    cke = np.zeros_like(t)
+    for a, d in zip(starts[:-1], d_true):
+        r = a + blocks.T_DSK_RISE
+        vin += 1.2 * ((t > r) & (t < r + UI))
+        cke += 1.2 * ((t > r + d) & (t < r + UI + d + 10 * PS))      # falls after the next code step
+    got = blocks.deskew_delays(t, vin, cke, 1.2, starts)
+    np.testing.assert_allclose(got, d_true, atol=1.5 * PS)
+    # a slot too short for the delay: cke's rising edge leaves it
+    late = np.concatenate([np.zeros(300), cke[:-300]])       # 300 ps later
+    with pytest.raises(ValueError, match="slot"):
+        blocks.deskew_delays(t, vin, late, 1.2, starts)
+    with pytest.raises(ValueError, match="slot 2"):             # a slot whose in pulse is missing
+        blocks.deskew_delays(t, np.where((t > starts[2]) & (t < starts[3]), 0.0, vin), cke, 1.2, starts)
+    d64 = 700 * PS + 11 * PS * np.arange(64)
+    s = blocks.sample_instants(0.4285e-9, 18, d64)
+    assert s[18] == pytest.approx(0.4285e-9)
+    assert s[0] == pytest.approx(0.4285e-9 - 18 * 11 * PS) and s[63] == pytest.approx(0.4285e-9 + 45 * 11 * PS)
+    with pytest.raises(ValueError):
+        blocks.sample_instants(0.4e-9, 18, d64[:63])
+    with pytest.raises(ValueError):
+        blocks.sample_instants(0.4e-9, 18, np.where(np.arange(64) == 5, np.nan, d64))
+    with pytest.raises(ValueError):
+        blocks.sample_instants(0.4e-9, 64, d64)
+
+
+def test_trim_figures():
+    got = blocks.trim_figures({0: -34.6e-3, 16: 0.6e-3, 31: 37.0e-3})
+    assert got["trim_lsb_v"] == pytest.approx(71.6e-3 / 31)
+    assert got["trim_min_v"] == pytest.approx(-35.2e-3)
+    assert got["trim_max_v"] == pytest.approx(36.4e-3)
+    with pytest.raises(ValueError):
+        blocks.trim_figures({0: -34.6e-3, 31: 37.0e-3})
+    with pytest.raises(ValueError):
+        blocks.trim_figures({0: 37.0e-3, 16: 0.0, 31: -34.6e-3})       # a trim that lowers the threshold
+    with pytest.raises(ValueError):
+        blocks.trim_figures({0: float("nan"), 16: 0.0, 31: 37.0e-3})
+
+
+def test_parse_figures():
+    text = "noise\nthr_c0_v = -0.0345801\nthr_c16_v = 0.000585938\n"
+    assert blocks.parse_figures(text, ["thr_c0_v", "thr_c16_v"]) == {"thr_c0_v": -0.0345801,
+                                                                    "thr_c16_v": 0.000585938}
+    with pytest.raises(ValueError):
+        blocks.parse_figures(text, ["thr_c0_v", "thr_c31_v"])
+    with pytest.raises(ValueError):
+        blocks.parse_figures("thr_c0_v = abc\n", ["thr_c0_v"])
+
+
+def test_params_dict_is_the_models_file():
+    tau = np.arange(3500) * DT
+    pulses = {c: {"ui0": P0(tau), "ui1": P1(tau)} for c in range(16)}
+    xt = {"n1": bump(tau, 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau, 0.4e-9, 0.3e-9, 0.02)}
+    trim = blocks.trim_figures({0: -34.6e-3, 16: 0.6e-3, 31: 37.0e-3})
+    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test")
+    p = model.check_params(json.loads(json.dumps(d)))
+    np.testing.assert_allclose(p["pulse"][7]["ui1"], P1(tau), atol=1e-7)
+    assert p["xtalk_lag_s"] == blocks.XTALK_LAG_S and "generated" in d["generated_by"]
+    bad = json.loads(json.dumps(d))
+    bad["pulse"]["3"]["ui0"][10] = "x"
+    with pytest.raises(ValueError):
+        model.check_params(bad)
+    with pytest.raises(ValueError):                           # a garbled response does not reach the file
+        blocks.params_dict("tt", 1.2, {0: {"ui0": P0(tau), "ui1": P1(tau)[:100]}}, xt,
+                           0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test")
+
+
+def test_event_records_reject_a_bad_prev():
+    t = np.arange(0, 10e-9, 1 * PS)
+    y = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        blocks.event_records(t, y, [dict(t0=2e-9, bg_t=1e-9, prev=0)], 100)
+    with pytest.raises(ValueError):                           # a record beyond the waveform
+        blocks.event_records(t, y, [dict(t0=9.9e-9, bg_t=1e-9, prev=None)], 1000)
+
+
+def _pwl(deck_text, name):
+    """(times, values) of the PWL source `name` in a deck."""
+    line = next(ln for ln in deck_text.splitlines() if ln.startswith(name + " "))
+    nums = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(nums[0::2]), np.array(nums[1::2])
+
+
+def test_pulse_deck_sends_its_schedule(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "p.sp"
+    sched = blocks.PULSE_SCHEDULE["tt"]
+    clocks = dict(cke_rise=0.60e-9, cke_fall=0.11e-9, cko_rise=0.10e-9, cko_fall=0.61e-9)
+    chains = {"cke": dict(rise=122e-12, fall=127e-12), "cko": dict(rise=121e-12, fall=128e-12)}
+    s = blocks.write_pulse_deck(deck, "h.spice", "n.spice", 1.2, [6, 7], clocks, chains, lane.LEVELS, sched)
+    text = deck.read_text()
+    bits = s["bits"] if s["n"] % 2 == 0 else np.append(s["bits"], s["bits"][-1])
+    # d0 carries the even stream bits, d1 the odd ones, each held from T_CK0 + T_LAUNCH + n T_CK
+    for src, part in (("vd0", bits[0::2]), ("vd1", bits[1::2])):
+        tt, vv = _pwl(text, src)
+        mid = blocks.T_CK0 + blocks.T_LAUNCH + (np.arange(part.size) + 0.5) * T_CK
+        np.testing.assert_allclose(np.interp(mid, tt, vv), 1.2 * part)
+    # the code pins: each source holds the complement of its bit; code 6 (0110) before the step at the
+    # second code's first stream bit, 7 (0111) after it
+    k = s["steps"][1]
+    for b in range(4):
+        tt, vv = _pwl(text, f"vcpw{b}")
+        before, after = np.interp([float(blocks.t_bit(k)) - 0.2e-9, float(blocks.t_bit(k)) + 0.2e-9], tt, vv)
+        assert before == pytest.approx(1.2 * (1 - (6 >> b & 1)))
+        assert after == pytest.approx(1.2 * (1 - (7 >> b & 1)))
+    # the transient covers the last record
+    t_stop = float(text.split("tran 5p ")[1].split()[0])
+    assert t_stop >= float(blocks.t_bit(s["events"][-1]["k"])) + sched["rec"] * UI
+    assert "vupe_rx_data" in text and "vupe_deskew" not in text and "sg13g2_tielo" in text and " ideal" not in text
+    assert "vupe_rx.spice" not in text                        # the whole level is not included
+    assert text.count(" sin(") == 2 and "vscke " in text and "vscko " in text   # the slicers' clocks: sines
+
+
+def test_duty_and_spacing_and_the_rx_level():
+    t = np.arange(0, 8e-9, 1 * PS)
+    ck, ckn = square(t, 0.3e-9, duty=0.45), square(t, 0.3e-9 + 0.47e-9, duty=0.55)
+    duty, gap = blocks.duty_and_spacing(t, ck, ckn, 0.6, 1e-9)
+    assert duty == pytest.approx(0.45, abs=1e-3) and gap == pytest.approx(0.47e-9, abs=1 * PS)
+    with pytest.raises(ValueError):
+        blocks.duty_and_spacing(t, ck, ckn, 0.6, 6e-9)
+    rx = blocks.rx_level(lane.LEVELS)                           # the repository's receive level
+    assert rx["ports"][0] == "pad" and rx["vin"].startswith("v(") and rx["ck_wire"].endswith("f")
+    with pytest.raises(ValueError):
+        blocks.rx_level(["spice/vupe_tx.spice"])
+
+
+def test_pulse_reduction_with_the_odd_ui_first():
+    # tt's order: each segment's first event in the odd UI, the second (even) at gap = rec
+    sched = dict(settle=10, settle_code=12, gap=7, tail=8, rec=7, first=(1, 1))
+    s = blocks.pulse_schedule([9, 10], **sched)
+    assert [e["ui"] for e in s["events"] if e["prev"] is None] == [1, 1, 1, 1]
+    t, y = synth_pulse(s, sched["rec"], {0: P0, 1: P1}, even_part=0.03)
+    pulses, table, m = blocks.reduce_pulses(t, y, s, sched["rec"])
+    tau = np.arange(int(round(sched["rec"] * UI / DT))) * DT
+    for code in (9, 10):
+        np.testing.assert_allclose(pulses[code]["ui0"], P0(tau), atol=2e-4)
+        np.testing.assert_allclose(pulses[code]["ui1"], P1(tau), atol=2e-4)
+    assert m["last_ui"] < 1e-3 and m["bg"] < 1e-3
+
+
+def test_pulse_margins_are_the_worst_record_in_either_order():
+    sched = dict(settle=10, settle_code=12, gap=9, tail=9, rec=7)
+    s = blocks.pulse_schedule([4], **sched)
+    # a tail of 0.5 % of the peak in the last UI of one UI's response and 0.2 % in the other's, both ways
+    def tailed(p, level, height):
+        return lambda x: p(x) + level * height * np.where((x > 3.05e-9) & (x < 3.45e-9),
+                                                          np.sin(np.pi * (x - 3.05e-9) / 0.4e-9) ** 2, 0.0)
+    for a, b in ((0.005, 0.002), (0.002, 0.005)):
+        t, y = synth_pulse(s, sched["rec"], {0: tailed(P0, a, 1.0), 1: tailed(P1, b, 0.7)})
+        _, _, m = blocks.reduce_pulses(t, y, s, sched["rec"])
+        assert m["last_ui"] == pytest.approx(0.005, rel=0.02)
+
+
+def _body(path):
+    text = pathlib.Path(path).read_text()
+    m = re.search(r"^\.subckt\s+vupe_rx\s.*?$(.*?)^\.ends", text, re.M | re.S)
+    return [ln.strip() for ln in m.group(1).splitlines() if ln.strip() and not ln.strip().startswith("*")]
+
+
+def test_rx_data_level_is_vupe_rx_without_its_deskew_line(tmp_path):
+    lvl = blocks.rx_data_level(lane.LEVELS)
+    whole = _body(blocks.ROOT / "spice/vupe_rx.spice")
+    cut = [ln for ln in whole if ln.split()[-1] == "vupe_deskew" or " ckin " in f" {ln} "]
+    assert len(cut) == 2                                      # the line and ckin's wire estimate
+    assert lvl["lines"][1:-1] == [ln for ln in whole if ln not in cut]
+    assert lvl["lines"][0].split()[1] == "vupe_rx_data" and lvl["lines"][-1] == ".ends vupe_rx_data"
+    assert "ckin" not in lvl["ports"] and not any(p.startswith("k") for p in lvl["ports"])
+    assert {"cke", "cko", "cal", "pad"} <= set(lvl["ports"])
+    assert lvl["vin"] == "v(xrx.rxin)" and lvl["ck_wire"] == "7f"
+    # a level without a deskew line, or whose slicers sit on other clocks, is not the one this bench cuts
+    text = (blocks.ROOT / "spice/vupe_rx.spice").read_text()
+    bad = tmp_path / "vupe_rx.spice"
+    bad.write_text(re.sub(r"(?m)^xdsk .*$", "", text))
+    with pytest.raises(ValueError, match="vupe_deskew"):
+        blocks.rx_data_level([str(bad)])
+    bad.write_text(text.replace("xse rxin vref cke", "xse rxin vref ckx"))
+    with pytest.raises(ValueError):
+        blocks.rx_data_level([str(bad)])
+
+
+def test_tx_quiet_level_is_vupe_tx_output_network():
+    lvl = blocks.tx_quiet_level(lane.LEVELS)
+    assert lvl["ports"] == ["pad", "vdd", "vss"]
+    body = lvl["lines"][1:-1]
+    cells = sorted(ln.split()[-1] if "=" not in ln.split()[-1] else ln.split()[-2] for ln in body)
+    assert cells == ["cparasitic", "cparasitic", "sg13g2_tielo", "vupe_pad", "vupe_txdrv"]
+    assert any(ln.startswith("xtielo out ") for ln in body)    # the driver's input held low
+    assert not any(" q " in f" {ln} " or " qb " in f" {ln} " for ln in body)
+
+
+def _source_crossings(line, t):
+    """The rising and falling crossings of vdd/2 = 0.6 V of a deck's sin() source line, s."""
+    vo, va, f, td, theta, phase = [float(x) for x in line.split("sin(")[1].rstrip(")").split()]
+    assert td == 0 and theta == 0
+    v = vo + va * np.sin(2 * np.pi * f * t + np.radians(phase))
+    return blocks.crossings(t, v, 0.6, +1), blocks.crossings(t, v, 0.6, -1), (vo, va, f)
+
+
+def _pulse_crossings(line, t):
+    """The rising and falling crossings of vdd/2 = 0.6 V of a deck's pulse() source line, s."""
+    v1, v2, td, tr, tf, pw, per = [float(x) for x in line.split("pulse(")[1].rstrip(")").split()]
+    x = np.mod(t - td, per)
+    v = np.interp(x, [0, tr, tr + pw, tr + pw + tf, per], [v1, v2, v2, v1, v1])
+    return blocks.crossings(t, v, 0.6, +1), blocks.crossings(t, v, 0.6, -1), (v1, v2, per)
+
+
+@pytest.mark.parametrize("shape", ["sine", "pulse"])
+def test_slicer_clock_leads_by_the_chain(shape):
+    T_REF, T_CK = blocks.T_REF, blocks.T_CK
+    chain = dict(rise=62e-12, fall=67.5e-12)
+    t = np.arange(0, 4e-9, 0.01 * PS)
+    cross = _source_crossings if shape == "sine" else _pulse_crossings
+    lines = blocks.slicer_clock("cke", 1.2, 600.8e-12, 109.2e-12, chain, "scke", shape)
+    assert f" {'sin' if shape == 'sine' else 'pulse'}(" in lines[0]
+    up, down, _ = cross(lines[0], t)
+    # the source's crossings lead the wanted instants by the chain's delays, each edge by its own
+    np.testing.assert_allclose(np.mod(up + chain["rise"] - T_REF, T_CK), 600.8e-12, atol=0.01 * PS)
+    np.testing.assert_allclose(np.mod(down + chain["fall"] - T_REF, T_CK), 109.2e-12, atol=0.01 * PS)   # the wrap
+    assert lines[1].split()[-1] == "sg13g2_inv_2" and lines[2].split()[:2] == ["xscke2", "cke"]
+    # the probe's own source: no lead, crossing at T_REF + n T_CK rising and half a period later falling
+    up, down, _ = cross(blocks.slicer_clock("ckp", 1.2, 0.0, T_CK / 2, blocks.PROBE, "p", shape)[0], t)
+    np.testing.assert_allclose(np.mod(up - T_REF + T_CK / 4, T_CK) - T_CK / 4, 0.0, atol=0.01 * PS)
+    np.testing.assert_allclose(np.mod(down - T_REF, T_CK), T_CK / 2, atol=0.01 * PS)
+    with pytest.raises(ValueError):                           # rising and falling at once: not a clock
+        blocks.slicer_clock("cke", 1.2, 100e-12, 105e-12, dict(rise=0.0, fall=0.0), "x", shape)
+    with pytest.raises(ValueError):
+        blocks.slicer_clock("cke", 1.2, 100e-12, 600e-12, chain, "x", "square")
+
+
+def _clock(t, rise, fall):
+    """A clock of straight 30 ps edges crossing 0.6 V rising at T_REF + rise and falling at T_REF + fall (mod T_CK)."""
+    T_REF, T_CK, e = blocks.T_REF, blocks.T_CK, 30 * PS
+    x = np.mod(t - T_REF - rise + e / 2, T_CK)
+    hi = np.mod(fall - rise, T_CK)
+    return np.interp(x, [0, e, hi, hi + e, T_CK], [0, 1.2, 1.2, 0, 0])
+
+
+def test_chain_delays_and_clock_instants():
+    t = np.arange(0, 9e-9, 1 * PS)
+    got = blocks.chain_delays(t, _clock(t, 62e-12, blocks.T_CK / 2 + 67.5e-12), 0.6)
+    assert got["rise"] == pytest.approx(62e-12, abs=0.2 * PS) and got["fall"] == pytest.approx(67.5e-12, abs=0.2 * PS)
+    with pytest.raises(ValueError):
+        blocks.chain_delays(t, np.zeros_like(t), 0.6)
+    wobbly = _clock(t, 62e-12, blocks.T_CK / 2 + 67.5e-12) + 0.3 * np.sin(2 * np.pi * t / 7.3e-9)
+    with pytest.raises(ValueError, match="spreads"):
+        blocks.chain_delays(t, wobbly, 0.6)
+    waves = {"cke": _clock(t, 600.8e-12, 109.2e-12), "cko": _clock(t, 103.8e-12, 606.3e-12)}
+    inst, spread = blocks.clock_instants(t, waves, 0.6, 2e-9, "test")
+    want = dict(cke_rise=600.8e-12, cke_fall=109.2e-12, cko_rise=103.8e-12, cko_fall=606.3e-12)
+    assert blocks.clock_error(inst, want) < 0.2 * PS and spread < 0.2 * PS
+
+
+def test_clock_error_is_the_worst_edge_in_either_order_and_across_the_wrap():
+    want = dict(cke_rise=600e-12, cke_fall=100e-12, cko_rise=100e-12, cko_fall=600e-12)
+    a = dict(want, cke_rise=601e-12, cko_fall=603e-12)
+    b = dict(want, cke_rise=603e-12, cko_fall=601e-12)
+    assert blocks.clock_error(a, want) == pytest.approx(3e-12)
+    assert blocks.clock_error(b, want) == pytest.approx(3e-12)
+    w0 = dict(want, cke_fall=0.5e-12)
+    assert blocks.clock_error(dict(w0, cke_fall=blocks.T_CK - 0.5e-12), w0) == pytest.approx(1e-12)
+
+
+def test_run_jobs_follows_dependencies_and_stops_on_a_failure():
+    seen = []
+    def job(name, value, fail=False):
+        def f(done):
+            seen.append(name)
+            if fail:
+                raise RuntimeError(f"{name} failed")
+            return value + sum(v for v in done.values() if isinstance(v, int))
+        return f
+    got = blocks.run_jobs({"a": ((), job("a", 1)), "b": (("a",), job("b", 10)), "c": (("a", "b"), job("c", 100))}, 2)
+    assert got == {"a": 1, "b": 11, "c": 112} and seen == ["a", "b", "c"]
+    seen.clear()
+    with pytest.raises(RuntimeError, match="x failed"):
+        blocks.run_jobs({"x": ((), job("x", 1, fail=True)), "y": (("x",), job("y", 2))}, 2)
+    assert seen == ["x"]                                      # y, which needs x, never ran
+    with pytest.raises(ValueError):
+        blocks.run_jobs({"a": (("nobody",), job("a", 1))}, 2)
+
+
+def test_copy_case_says_it_is_generated(tmp_path):
+    tau = np.arange(3500) * DT
+    pulses = {c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)}
+    xt = {"n1": bump(tau, 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau, 0.4e-9, 0.3e-9, 0.02)}
+    trim = blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3})
+    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.508, trim, 4.14e-3, "the run")
+    src, dst = tmp_path / "model_params.json", tmp_path / "cases" / "model_tt.json"
+    src.write_text(json.dumps(d))
+    got = blocks.copy_case(src, dst)
+    p = model.load_params(dst)
+    assert p["provenance"].startswith("generated by `make model-tt`") and p["provenance"].endswith("the run")
+    assert "make model-tt" in got["generated_by"]
+    np.testing.assert_allclose(p["pulse"][4]["ui1"], P1(tau), atol=1e-7)
+    bad = json.loads(json.dumps(d))
+    del bad["xtalk"]["n2"]
+    src.write_text(json.dumps(bad))
+    with pytest.raises(ValueError):                           # a garbled run is not copied
+        blocks.copy_case(src, tmp_path / "other.json")
+    assert not (tmp_path / "other.json").exists()
+    with pytest.raises(ValueError):
+        blocks.copy_case(tmp_path / "missing.json", tmp_path / "other.json")
+
+
+def test_code_groups_cover_every_code_once_larger_last():
+    for n, g in ((16, 3), (16, 4), (5, 3), (2, 3)):
+        parts = blocks.code_groups(list(range(n)), g)
+        assert [c for p in parts for c in p] == list(range(n))
+        sizes = [len(p) for p in parts]
+        assert sizes == sorted(sizes) and max(sizes) - min(sizes) <= 1 and len(parts) == min(n, g)
+    assert blocks.code_groups(list(range(16)), 3) == [[0, 1, 2, 3, 4], [5, 6, 7, 8, 9], list(range(10, 16))]
+
+
+def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    clocks = dict(cke_rise=0.60e-9, cke_fall=0.11e-9, cko_rise=0.10e-9, cko_fall=0.61e-9)
+    chains = {"cke": dict(rise=62e-12, fall=67e-12), "cko": dict(rise=62e-12, fall=67e-12)}
+    s = blocks.write_xtalk_deck(tmp_path / "x.sp", "h.spice", "n.spice", 1.2, clocks, chains, lane.LEVELS)
+    text = (tmp_path / "x.sp").read_text()
+    assert "vupe_tx_quiet" in text and "vupe_rx_data" in text and "vupe_pwgen" not in text
+    assert " sin(" not in text and "vscke sckes 0 pulse(" in text            # trapezoid slicer clocks here
+    for k in (1, 2):                                          # each neighbour's stream from T_NEIGHBOUR
+        tt, vv = _pwl(text, f"vn{k}")
+        mid = blocks.T_NEIGHBOUR + (np.arange(s["n"]) + 0.5) * UI
+        np.testing.assert_allclose(np.interp(mid, tt, vv), 1.2 * s[f"n{k}"])
+    blocks.write_fclane_deck(tmp_path / "f.sp", "h.spice", "n.spice", 1.2, 6, 18, lane.LEVELS)
+    text = (tmp_path / "f.sp").read_text()
+    assert "vupe_fcrx" in text and " vupe_rx" in text and "vsckp_sine sckp_sines 0 sin(" in text
+    assert "vsckp_pulse sckp_pulses 0 pulse(" in text and sum(ln.endswith(" vupe_slicer") for ln in text.splitlines()) == 2
+    ties = [ln for ln in text.splitlines() if ln.startswith("xtie_k")]
+    assert [ln.split()[-1] for ln in ties] == [("sg13g2_tiehi" if 18 >> b & 1 else "sg13g2_tielo") for b in range(6)]
+
+
+def test_calibrated_chains_solve_a_chain_whose_delays_follow_the_high_time():
+    # a chain whose delays are straight lines in the source's high time H (what a sine's offset does):
+    T = blocks.T_CK
+    true = {"cke": dict(rise=(153e-12, -0.10), fall=(161e-12, 0.035)), "cko": dict(rise=(150e-12, 0.08),
+                                                                                 fall=(163e-12, -0.02))}
+    def delays(n, h):
+        return {e: a + k * (h - T / 2) for e, (a, k) in true[n].items()}
+    want = dict(cke_rise=582.6e-12, cke_fall=11.2e-12, cko_rise=4.4e-12, cko_fall=589.9e-12)   # duty 43 / 58 %
+    probe = {n: delays(n, T / 2) for n in ("cke", "cko")}         # the probe: H = T/2
+    got = {}
+    for n in ("cke", "cko"):                                    # where the probe's delays put the edges
+        p = probe[n]
+        h0 = np.mod((want[f"{n}_fall"] - p["fall"]) - (want[f"{n}_rise"] - p["rise"]), T)
+        d = delays(n, h0)
+        got[f"{n}_rise"] = np.mod(want[f"{n}_rise"] - p["rise"] + d["rise"], T)
+        got[f"{n}_fall"] = np.mod(want[f"{n}_fall"] - p["fall"] + d["fall"], T)
+    c = blocks.calibrated_chains(got, want, probe)
+    for n in ("cke", "cko"):                                    # the fixed point: these delays at their own H
+        h = np.mod((want[f"{n}_fall"] - c[n]["fall"]) - (want[f"{n}_rise"] - c[n]["rise"]), T)
+        for e in ("rise", "fall"):
+            assert c[n][e] == pytest.approx(delays(n, h)[e], abs=1e-16)
+    assert abs(c["cke"]["rise"] - probe["cke"]["rise"]) > 5e-12    # a real move, not the probe's delays
+    # at a high time of T/2 (within 2 ps) the misses are added
+    want2 = dict(cke_rise=600e-12, cke_fall=100e-12 + 8e-12, cko_rise=100e-12 + 8e-12, cko_fall=600e-12)
+    flat = {n: dict(rise=150e-12, fall=158e-12) for n in ("cke", "cko")}
+    got2 = dict(want2, cke_rise=603e-12, cko_fall=T + 0.5e-12)                # cko's fall across the wrap
+    c2 = blocks.calibrated_chains(got2, {**want2, "cko_fall": 0.0}, flat)
+    assert c2["cke"]["rise"] == pytest.approx(153e-12) and c2["cko"]["fall"] == pytest.approx(158.5e-12)
+
+
+def test_clkcal_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    clocks = dict(cke_rise=0.60e-9, cke_fall=0.03e-9, cko_rise=0.02e-9, cko_fall=0.61e-9)   # duty 43 %
+    chains = {"cke": dict(rise=153e-12, fall=161e-12), "cko": dict(rise=153e-12, fall=161e-12)}
+    blocks.write_clkcal_deck(tmp_path / "c.sp", "h.spice", "n.spice", 1.14, clocks, chains, lane.LEVELS)
+    text = (tmp_path / "c.sp").read_text()
+    assert text.count(" sin(") == 2 and sum(ln.endswith(" vupe_slicer") for ln in text.splitlines()) == 2
+    assert "xwcke cke 0 cparasitic c=7f" in text and "wrdata clkcal.wr v(cke) v(cko)" in text

@@ -1,0 +1,1423 @@
+"""The model's block runs at one corner: short transistor decks of the blocks whose waveforms reduce to the
+parameter file of vupe/model.py, then the model on that file (signoff's command bench `model`).
+
+Usage:   python3 -m vupe.blocks      (as signoff's command bench `model`: reads SIGNOFF_HEADER,
+                                      SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER)
+         from vupe import blocks
+         p, code, widths = blocks.run_model(folder, header, netlist, vdd, corner)   # the lane's call
+         (p as model.load_params returns it, the widest code, {code: eye_opening_ui}); blocks.run(...)
+         alone gives p
+Purpose: every number of the parameter file from a simulation of this run (benches share no results
+         and write no cache), written to FOLDER/model_params.json; then the statistical eye of every
+         pulse-width code and the figures eye_opening_ui (the widest code's opening at 1e-12, an
+         estimate) and pw_code. Everything is schematic: the kit's junction areas and the levels' estimated
+         wire loads, no layout.
+
+Time base (the contract's): t = 0 is the start of a UI at the transmitter's clock source, the source's
+crossing of vdd/2 (T_CK0 + T_EDGE/2 + n UI; rising for an even UI, ck high). Stream bit k of the data
+lane (bit 2n on d0 and bit 2n+1 on d1 in clock cycle n, launched T_LAUNCH after the source's rising edge
+n, as vupe/lane.py sends them) is serialised in the UI that starts at
+    t_bit(k) = T_CK0 + T_EDGE/2 + (k + UI_OF_BIT) UI,     UI_OF_BIT = 2
+(vupe_txmux captures d0 and d1 at ck's falling edge of cycle n and sends d0 while ck is high in cycle
+n + 1, d1 while it is low). Every pulse response is sampled from t_bit(k) of its bit.
+
+The decks. Bench sources reach the IP only through kit cells (buffers, inverters, tie cells); every deck
+runs one ngspice transient on one thread, with the lane's 10 ps largest step (8 ps in the deskew decks)
+and KLU as the linear solver (the same equations as ngspice's default solver: identical iteration and
+time-point counts, identical records to 0.01 mV, 14 % less time, scratch runs at tt).
+  fclane  the forwarded-clock lane as the lane has it: vupe_tx sending 1010 (d0 tied high, d1 low) ->
+          channel_15mm (neighbours held low through vupe_txdrv, padded) -> vupe_fcrx -> ckin of a whole
+          vupe_rx at the lane's deskew code (its pad held low by a vupe_txdrv). Gives cke's and cko's
+          rising and falling instants (mod 2 UI) and cke's duty. Beside it, the probes: a copy of each
+          bench slicer-clock chain (a sine or a trapezoid source -> sg13g2_inv_2 -> sg13g2_inv_4) into one
+          vupe_slicer's clock pin and cke's wire estimate, whose rising and falling delays let the pulse and
+          crosstalk decks put their slicer clocks' edges where the forwarded clock puts cke's and cko's
+          (slicer_clock: why two shapes).
+  clkcal  the pulse decks' two slicer clocks (sines through the probe's chain, each into the same load) at
+          the fclane's instants: a sine's offset sets its duty and moves where the inverters switch (7.7 ps
+          at slow, where cke's duty is 43 %), so each edge's delay is solved from the probe and this run
+          (calibrated_chains; 0.4 ps left at slow, scratch run).
+  pulse   the data path of the specification's list, the blocks the bit crosses and the loads it sees:
+          vupe_tx -> channel_15mm (quiet neighbours: vupe_txdrv held low, vupe_pad at both ends) -> vupe_rx
+          without its deskew line (rx_data_level: the receiving vupe_pad, vupe_refdiv for vref, vupe_rxsw,
+          both vupe_slicer's inputs on rxin and every wire estimate of vupe_rx), the slicers clocked by two
+          bench clocks (sine sources through kit inverters) at the fclane's cke and cko instants, their q on
+          the deserialiser's first flops (kit sg13g2_dfrbpq_1) as in the lane. The deskew line (178
+          transistors) and the clock receiver only set where the slicers sample; left out, the deck has
+          754 transistors instead of 992 and ran 35 % faster (scratch runs, tt). The transmitter's clock
+          and d0/d1 are the lane's (pulse and PWL sources, kit inverters and buffers). The code pins are stepped
+          by PWL sources through kit inverters; for each code an isolated one in zeros and an isolated
+          zero in ones, in the even and in the odd UI (pulse_schedule).
+  xtalk   each neighbour alone sends an isolated one (in zeros) and an isolated zero (in ones) through its
+          bench driver as in the lane (kit buffer -> vupe_txdrv -> vupe_pad), launched as the lane launches
+          its neighbours; the victim quiet: vupe_tx's output network with its driver's input tied low
+          (tx_quiet_level: vupe_txdrv, vupe_pad and vupe_tx's wire estimates on them), its far end the
+          pulse deck's receive side, the slicer clocks from trapezoid sources.
+  dskpilot, deskew  a vupe_deskew driven by kit inverters (in) and kit inverters on its code pins, loaded as
+          in vupe_rx (cke and cko each on one vupe_slicer's clock pin and the level's wire estimate, 10 fF on
+          in). A code a slot: the code steps, in rises T_DSK_RISE later and falls 500 ps after that (as at
+          1 GHz); the next code steps once cke's rising edge is out. The pilot (codes 0 and 63, generous
+          slots) sizes the sweep's slots; the sweep steps all 64 codes in one transient.
+  slicer  a vupe_slicer, in = vdd/2 + vd through the lane's source impedance (the slicer bench's kit rppd
+          and kit MIM, about 50 ohm and 150 fF: the driver and the pad), ref from vupe_refdiv; the
+          threshold by bisection on vd at trim codes 0, 16 and 31 (no mismatch in this run), one transient
+          a trial, q read after its second decision as the slicer bench reads it.
+
+Reductions (the formulas are beside the code below):
+  bit response of an event (stream bit k flipped against its background, isolated):
+      r(tau) = y(t_bit(k) + tau) - bg(t_bit(k) + tau) [- r_prev(tau + t_bit(k) - t_bit(k_prev))]
+    with y = v(rxin) - v(vref), bg the mean of BG_PERIODS clock periods (2 UI each) that end BG_END_S before
+    the segment's first event, repeated with that period, and r_prev the record of the isolated bit before
+    it in the same background where the two overlap (the model's superposition of bits);
+  one minus zero:  p(tau) = (r_one(tau) - r_zero(tau)) / 2
+    r_one: an isolated one in zeros against the zeros background (+p for a linear lane), r_zero: an isolated
+    zero in ones against the ones background (-p); the mean keeps the even-order part of the lane's
+    nonlinearity out of p (the log gives max |r_one + r_zero| / max |p|); crosstalk the same on each
+    neighbour's time base (neighbour bit j from T_NEIGHBOUR + j UI);
+  slicer clocks: each bench clock's source leads the fclane's instant by its chain's delay, edge by edge:
+      source crossing = instant - d (rising and falling apart), mod 2 UI,
+    d the probe's (trapezoids) or the clkcal's solution (sines, calibrated_chains);
+  sampling instants: sample_s[c] = s_k + (d(c) - d(k)), s_k the fclane's cke rising instant at the lane's
+    deskew code k (mod 2 UI), d(c) the deskew sweep's in -> cke rising delay at code c (the approximation:
+    the delay against code does not depend on whether kit inverters or the clock receiver drive the line);
+  cke_duty: the fclane's cke, mean(fall - rise) / mean period;
+  trim: trim_lsb_v = (v_t(31) - v_t(0)) / 31, trim_min_v = v_t(0) - v_t(16), trim_max_v = v_t(31) - v_t(16),
+    v_t(c) the threshold (in - ref at which q flips) at trim code c; v_t(16) is the untrimmed offset of this
+    run (no mismatch), logged.
+Checks that fail the run: a background window that its next 150 ps do not repeat within 2 % of the event's
+peak (the step before it has not settled), a record whose last UI is not within 1 % of its peak (the
+model's own check), a crosstalk record not quiet over its first 150 ps, a record of the wrong sign, a
+slicer clock of a pulse or crosstalk deck more than CLOCK_TOL_S off the fclane's instant, a deskew slot
+without its one in -> cke rising edge, a trim threshold at the edge of its bracket, the forwarded clock not
+steady; and the model's load_params on the file written.
+What the records leave out: the part of a bit's effect at rxin that starts before its UI at the source (at
+tt an odd-UI bit moves rxin by up to 15 mV in the UI before its own, from vupe_tx; the log gives each
+deck's level over the first 200 ps of its records).
+
+Cost: the pulse decks are most of it, 1.7 to 2.1 CPU s a simulated UI (every transistor evaluated at each
+of about 64 time points a UI, about 4 Newton iterations each), about 50 UI a code; their schedules
+(PULSE_SCHEDULE) are set per corner from the responses' latency and length at that corner. The log gives
+each deck's CPU time (ngspice's own, from the operating system) and the total, and the machine's load, on
+which the CPU time depends (docs/failures/model-block-runs.md: the runs made and their costs).
+"""
+
+from __future__ import annotations
+
+import concurrent.futures as cf
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from vupe import lane, measure, model
+
+UI = lane.UI                  # s, 2 Gb/s
+T_CK = lane.T_CK              # s, the half-rate clock's period
+T_EDGE = lane.T_EDGE          # s, 10-90 % edges of the bench's sources
+T_CK0 = lane.T_CK0            # s, the first rising edge of the clock source
+T_LAUNCH = lane.T_LAUNCH      # s, d0/d1 launch after the source's rising edge
+T_REF = T_CK0 + T_EDGE / 2    # s, t = 0 of the time base: the source's first crossing of vdd/2
+UI_OF_BIT = 2                 # stream bit k is serialised in the source's UI k + 2 (module docstring)
+# The lane launches its neighbours' bits 3 UI + 300 ps after the clock source's first rising edge, so that
+# they change near the victim's UI boundaries at its driver (vupe/lane.py, write_deck); neighbour bit j
+# starts (its PWL edge's middle) at T_NEIGHBOUR + j UI. The crosstalk deck launches them the same way.
+T_NEIGHBOUR = T_CK0 + 3 * UI + 300e-12 + T_EDGE / 2
+XTALK_LAG_S = T_NEIGHBOUR - (T_REF + UI_OF_BIT * UI)   # neighbour bit 0 against victim bit 0's UI start
+
+DT_S = 2e-12                  # sample step of every response in the parameter file, s (250 a UI)
+TMAX = 10e-12                 # largest transient step, s (as the lane: 10 ps against 4 ps moved its eye < 1 %;
+                              # 20 ps took more time points, 4399 against 4251 on a pulse deck at tt, and moved
+                              # a record's last UI from 0.13 % to 1.2 % of its peak, scratch runs)
+PW_CODES = list(range(16))
+N_DESKEW = 64
+TRIM_CODES = (0, 16, 31)
+DECKS_AT_ONCE = 3             # decks (ngspice processes, one thread each) run side by side: the lane's corners
+                              # and other benches share the cores in CI
+PULSE_GROUPS = 3              # pulse decks the codes are split into
+SOLVER = ".options klu"       # the linear solver of every deck (module docstring)
+# Input-referred noise for decisions at in = ref: an assumption, 1 mV (ngspice's devices are silent in
+# transient, and no bench of this run measures it)
+NOISE_SIGMA_V = 1e-3
+# The untrimmed offset's mismatch sigma is a figure of the slicer bench's 16-sample mismatch run, which this
+# run does not repeat (benches share no results, and the block runs draw no mismatch): typed in from
+# vupe_slicer's header (bench slicer, 16 mismatch samples, schematic: sigma 4.14 mV tt, 4.17 slow, 4.16 fast)
+OFFSET_SIGMA_V = {"tt": 4.14e-3, "slow": 4.17e-3, "fast": 4.16e-3}
+
+QUIET_FRACTION = 0.01         # a record's last UI must stay within 1 % of its peak (the model's own check)
+BG_FRACTION = 0.02            # the 150 ps after a background window must repeat it within 2 % of the event's
+                              # peak (1 % failed at fast, code 7: 11.2 mV on a 1110 mV peak, where the zeros
+                              # background's own periods differed by 12 mV, scratch run)
+LEAD_X_S = 0.15e-9            # s: each crosstalk record's first 150 ps must be quiet: the record starts before
+                              # the response, so nothing of it falls before the model's t = 0. At fast the
+                              # far-end response begins about 190 ps after its bit's UI start (1.28 mV of a
+                              # 100.9 mV peak at 198 ps, 0.02 mV over the first 150 ps; bench model, fast):
+                              # 200 ps, the figure once given for the neighbour's driver alone, is too long
+CLOCK_TOL_S = 2e-12           # s: a pulse or crosstalk deck's slicer clock edges against the fclane's instants
+
+# Pulse deck schedules (pulse_schedule), in UIs of the stream, by corner; a corner without its own takes
+# the slow one. What sets them, from this deck's records (bench model runs, schematic; each UI's largest
+# |r| / peak from t_bit on; "latency": the UIs from t_bit in which a response is still near zero):
+#   tt    code 6: 1.4, 0.9, 62, 100, 4.0, 0.8, 0.13 % in UI 0..6; codes 0 and 1 end later (UI 6 up to 0.95 %).
+#         An odd-UI bit reaches rxin in the UI before its own (up to 1.5 %), an even-UI bit in its own UI 0
+#         (up to 1.4 %): latency -1 (odd), 0 (even). A background step is 32 % off its new background 3 UI
+#         after it, 3 to 4 % after 4, 0.3 % after 5; a code step 7 -> 8 (every code bit) 54 % after 3 UI,
+#         24 % after 4, 1 % after 5.
+#   fast  code 6: 0.1 to 0.2, 2.0 to 2.6, 100, 82, 2.0 to 2.6, 0.6 to 1.1, 0.4 to 0.6 %: latency 1. A
+#         background step (code 7, ones to zeros) 4.1 % one UI after it arrives, 1.8 % after 2, 1.0 % after
+#         3, 0.3 % after 4; a code step 0.35 % 4 UI after it.
+#   slow  code 6: 0.05, 0.05, 0.04, 90, 100, 24, 2.4, 0.27 % in UI 0..7: latency 3. Codes 0 to 4 reach rxin
+#         earlier and end later: code 4 (records of 10 UI, nothing near, scratch run) 1.6, 2.3, 3.1 % in UI
+#         0..2 and up to 1.15 % in the UI before its own (latency -1), 1.4 to 1.6, 1.0 to 1.1, 0.44 to 0.72,
+#         0.17 to 0.32 % in UI 6..9 (gap 5, tail 5, rec 8 put code 2's last UI at 1.22 %; gap 7, tail 7
+#         code 3's at 1.03 %). A background step 2.6 % 5 UI after it, 0.35 % after 6, 0.07 % after 7.
+# So: rec, the record, ends where its last UI is within 1 % (7 UI at fast, 8 at tt, 9 at slow); the second
+# event of a segment comes `gap` UIs after the first (odd: the other UI), its effect after the first's
+# record:  gap >= rec - latency of the second;  the next step `tail` UIs after the second event:
+# tail >= rec - latency of the step (its first bit's, and the precursor of an odd bit after it);  the first
+# event `settle` UIs after a background step and `settle_code` after a code step, so that the background
+# window (BG_PERIODS * 2 UI ending BG_END_S before it) starts where the step is within about 0.3 %.
+# first = (u_zeros, u_ones): the UI of each segment's first event, chosen so that the parity of the steps
+# adds the fewest UIs (and at tt so that every second event and every step is even, latency 0). At tt the
+# record is 8 UI: with 7 (gap 7) code 2's last UI reached 1.01 % in one run and 0.68 % in another (the
+# tails of codes 0 to 2, 0.6 to 0.95 %, and about 0.3 % of numerical noise, slicer_clock); settle 9 and
+# settle_code 9 failed (a code step 6 -> 7 left 1.15 % in the window, a record's last UI 1.24 %). Where a
+# record still overlaps the one before it in its segment, reduce_pulses subtracts the earlier record; it
+# checks every record and fails the run if one is not quiet.
+PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=11, gap=7, tail=7, rec=7, first=(0, 0)),
+                  "tt": dict(settle=10, settle_code=12, gap=9, tail=8, rec=8, first=(1, 1)),
+                  "slow": dict(settle=12, settle_code=14, gap=11, tail=10, rec=9, first=(0, 1))}
+# The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first
+# event, and the stretch after it up to BG_CHECK_S before t_bit, which must repeat it within BG_FRACTION of
+# the event's peak (the step before has settled, the background is periodic). An odd-UI bit reaches rxin
+# from about 0.2 ns before its t_bit at tt, so the window ends before that.
+BG_PERIODS = 2
+BG_END_S = 0.4e-9
+BG_CHECK_S = 0.25e-9
+PRECURSOR_S = 0.2e-9          # s: each record's level over its first 200 ps is logged (a bit's effect
+                              # before its UI starts, which the contract's time base cannot hold)
+# Crosstalk deck schedule (xtalk_schedule), in UIs of the neighbour: its response peaks in its first two UIs
+# and is within 0.32 % of its 93 mV peak in its sixth; a neighbour's step is within 0.3 mV of its new
+# background 4 UI after it and within 0.01 mV after 5 (scratch run, tt), so the background window (the
+# BG_PERIODS periods before the event) starts 4 UI after the step.
+XTALK_SCHEDULE = dict(settle=8, tail=6, rec=6)
+
+ROOT = lane.ROOT
+
+
+# ---------------------------------------------------------------------------------------------------
+# Stimulus and levels
+
+
+def t_bit(k):
+    """Start of stream bit k's UI at the transmitter's clock source, s (the simulation's time)."""
+    return T_REF + (np.asarray(k, dtype=float) + UI_OF_BIT) * UI
+
+
+def t_neighbour(j):
+    """Start of neighbour bit j's UI (its PWL edge's middle), s."""
+    return T_NEIGHBOUR + np.asarray(j, dtype=float) * UI
+
+
+def code_sources(prefix: str, times: list[float], codes: list[int], width: int, vdd: float,
+                 supply: str, tag: str) -> list[str]:
+    """Pins prefix0..prefix{width-1} carrying codes[i] from times[i] on (codes[0] from t = 0), each bit
+    from a PWL source holding its complement through a kit inverter (sg13g2_inv_1), T_EDGE edges."""
+    lines = []
+    for b in range(width):
+        pts = [(0.0, vdd * (1 - (codes[0] >> b & 1)))]
+        for t, prev, new in zip(times[1:], codes[:-1], codes[1:]):
+            a, z = vdd * (1 - (prev >> b & 1)), vdd * (1 - (new >> b & 1))
+            if a != z:
+                pts += [(t, a), (t + T_EDGE, z)]
+        body = " ".join(f"{t:.5e} {v:.4f}" for t, v in pts)
+        lines += [f"v{tag}{b} {tag}{b}s 0 pwl({body})",
+                  f"x{tag}{b} {prefix}{b} {tag}{b}s {supply} 0 sg13g2_inv_1"]
+    return lines
+
+
+def _level_path(levels: list[str], name: str) -> pathlib.Path:
+    for f in levels:
+        p = pathlib.Path(f) if pathlib.Path(f).is_absolute() else ROOT / f
+        if p.name == name:
+            return p
+    raise ValueError(f"no {name} among the levels {levels}")
+
+
+def _includes(header: str, netlist: str, levels: list[str]) -> list[str]:
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed for the bench drivers")
+    std = pathlib.Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return [f".include {header}", f".include {netlist}", f".include {std}"] + \
+        [f".include {pathlib.Path(f) if pathlib.Path(f).is_absolute() else ROOT / f}" for f in levels]
+
+
+def _clock_sources(vdd: float) -> list[str]:
+    """The transmitter's 1 GHz half-rate clock exactly as vupe/lane.py makes it."""
+    return [f"vck ckraw 0 pulse(0 {vdd} {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
+            f"vckb ckbraw 0 pulse({vdd} 0 {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
+            "xckd1 ck1 ckraw vddb 0 sg13g2_inv_4", "xckd2 ck ck1 vddb 0 sg13g2_inv_16",
+            "xckbd1 ckb1 ckbraw vddb 0 sg13g2_inv_4", "xckbd2 ckb ckb1 vddb 0 sg13g2_inv_16"]
+
+
+def _quiet_neighbours(tag: str, nets: list[tuple[str, str]]) -> list[str]:
+    """Neighbour lines held low: inputs tied low into vupe_txdrv at the near end, vupe_pad at both ends
+    (as vupe/lane.py holds the forwarded clock's neighbours). nets: (near, far) of each line."""
+    lines = [f"xtie{tag}q {tag}q_lo vddb 0 sg13g2_tielo"]
+    for k, (near, far) in enumerate(nets, start=1):
+        lines += [f"x{tag}{k}drv {tag}q_lo {near} vddb 0 vupe_txdrv",
+                  f"x{tag}{k}ptx {near} vddb 0 vupe_pad", f"x{tag}{k}prx {far} vddb 0 vupe_pad"]
+    return lines
+
+
+def slicer_clock(node: str, vdd: float, rise: float, fall: float, chain: dict, tag: str, shape: str) -> list[str]:
+    """A slicer clock on `node` from a bench source through two kit inverters (sg13g2_inv_2 -> sg13g2_inv_4,
+    the size of vupe_deskew's output drivers), crossing vdd/2 rising at T_REF + rise and falling at T_REF +
+    fall (mod T_CK) once the chain's delays are chain["rise"], chain["fall"] (the source's crossing of
+    vdd/2 to the node's, s; the probe's for this shape). The source's crossings lead by those delays,
+        r_s = T_REF + (rise - d_rise) mod T_CK,   f_s = r_s + H,   H = ((fall - d_fall) - (rise - d_rise)) mod T_CK
+    shape "pulse": a trapezoid of T_EDGE edges (delay r_s - T_EDGE/2, high for H - T_EDGE);
+    shape "sine":  v_s(t) = vdd/2 + b + (vdd/2) sin(w (t - r_s) + theta),  w = 2 pi / T_CK, which crosses vdd/2
+    at w (t - r_s) + theta = theta (rising) and pi - theta (falling):  theta = (pi - w H) / 2,  b = -(vdd/2) sin(theta).
+    Why two shapes: a trapezoid's four corners a period are breakpoints, where ngspice shortens its step;
+    beside the transmitter's own clock they cost the pulse deck about a quarter of its Newton iterations (324
+    against 249 a UI, tt), so the pulse decks take sines. Where nothing else sets breakpoints every period
+    (the crosstalk deck) the corners keep the time steps alike from period to period: with sines its
+    background repeated within 0.7 mV of a 101 mV response at fast, with trapezoids within 0.04 mV (scratch
+    runs). In the pulse decks the sines cost about 0.3 % of a record's peak in its last UI (PULSE_SCHEDULE,
+    tt); 200-ps trapezoids cost as many iterations as 40-ps ones (6471 against 6346 on 12 ns, scratch)."""
+    r_s = T_REF + float(np.mod(rise - chain["rise"], T_CK))
+    high = float(np.mod((fall - chain["fall"]) - (rise - chain["rise"]), T_CK))
+    if not 0.3 * T_CK < high < 0.7 * T_CK:
+        raise ValueError(f"slicer clock {node}: high for {high * 1e12:.1f} ps of {T_CK * 1e12:.0f}, not a clock")
+    if shape == "pulse":
+        src = f"pulse(0 {vdd} {r_s - T_EDGE / 2:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {high - T_EDGE:.6e} {T_CK:.4e})"
+    elif shape == "sine":
+        w = 2 * math.pi / T_CK
+        theta = (math.pi - w * high) / 2
+        amp = vdd / 2
+        phase_deg = math.degrees(theta - w * r_s)              # v_s = offset + amp sin(w t + phase)
+        src = f"sin({amp - amp * math.sin(theta):.6f} {amp:.6f} {1 / T_CK:.6e} 0 0 {phase_deg:.6f})"
+    else:
+        raise ValueError(f"slicer clock {node}: shape {shape!r} is not 'pulse' or 'sine'")
+    return [f"v{tag} {tag}s 0 {src}",
+            f"x{tag}1 {tag}1 {tag}s vddb 0 sg13g2_inv_2", f"x{tag}2 {node} {tag}1 vddb 0 sg13g2_inv_4"]
+
+
+def _instances(body: str):
+    """(line, name, nets, cell) of each instance line of a subcircuit body: nets the tokens between the
+    name and the cell (the last token that is not a parameter)."""
+    out = []
+    for line in body.splitlines():
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        toks = s.split()
+        plain = [x for x in toks[1:] if "=" not in x]
+        out.append((s, toks[0], plain[:-1], plain[-1].lower()))
+    return out
+
+
+def derived_level(path: pathlib.Path, name: str, new_name: str, drop: set[str], extra: list[str] = ()) -> dict:
+    """A bench level derived from one of the IP's levels: the .subckt `name` of `path` without its instances
+    of the subcircuits in `drop`, without the wire estimates (cparasitic) on nets that only those used, and
+    without the ports that nothing left uses; `extra` lines (instances on the level's nets) added. Every
+    other line is the level's own, so the derived level follows its wire estimates. Returns dict(lines
+    (.subckt new_name .. .ends), ports, kept (the instances' names), dropped)."""
+    text = pathlib.Path(path).read_text()
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"{path}: no .subckt {name}")
+    ports = m.group(1).split()
+    insts = _instances(m.group(2))
+    gone = [i for i in insts if i[3] in drop]
+    if {i[3] for i in gone} != set(drop):
+        raise ValueError(f"{path}: {name} has no instance of {sorted(set(drop) - {i[3] for i in gone})}")
+    rest = [i for i in insts if i[3] not in drop]
+    used = {n for i in rest if i[3] != "cparasitic" for n in i[2]} | \
+        {n for ln in extra for n in [x for x in ln.split()[1:] if "=" not in x][:-1]}
+    kept = [i for i in rest if i[3] != "cparasitic" or i[2][0] in used]
+    new_ports = [p for p in ports if p in used]
+    lines = [f".subckt {new_name} {' '.join(new_ports)}", *[i[0] for i in kept], *extra, f".ends {new_name}"]
+    return dict(lines=lines, ports=new_ports, kept=[i[1] for i in kept],
+                dropped=[i[1] for i in insts if i not in kept])
+
+
+def rx_data_level(levels: list[str]) -> dict:
+    """vupe_rx without its deskew line (the level vupe_rx_data): the receiving pad, vupe_refdiv, vupe_rxsw and
+    both slicers with every wire estimate of vupe_rx but ckin's; the slicers' clocks cke and cko become its
+    ports, driven by the bench. Returns derived_level's dict with vin (the vector of the net the slicers
+    sample in a deck whose instance is xrx) and ck_wire (cke's wire estimate, the probe's load)."""
+    path = _level_path(levels, "vupe_rx.spice")
+    lvl = derived_level(path, "vupe_rx", "vupe_rx_data", {"vupe_deskew"})
+    need = ["pad", "cal", *(f"te{b}" for b in range(5)), *(f"to{b}" for b in range(5)), "qe", "qo", "cke", "cko",
+            "vdd", "vss"]
+    if sorted(lvl["ports"]) != sorted(need):
+        raise ValueError(f"{path}: vupe_rx without its deskew line has the ports {lvl['ports']}, not {need}")
+    body = "\n".join(lvl["lines"])
+    slicer = re.search(r"^x\w+\s+(\S+)\s+vref\s+cke\s", body, re.M | re.I)
+    wire = re.search(r"^x\w+\s+cke\s+vss\s+cparasitic\s+c=(\S+)", body, re.M | re.I)
+    if not (slicer and wire):
+        raise ValueError(f"{path}: vupe_rx's even slicer on cke or cke's wire not found")
+    return dict(lvl, vin=f"v(xrx.{slicer.group(1)})", ck_wire=wire.group(1))
+
+
+def tx_quiet_level(levels: list[str]) -> dict:
+    """vupe_tx's output network with its driver's input tied low by a kit tie cell (the level vupe_tx_quiet):
+    vupe_txdrv, vupe_pad and vupe_tx's wire estimates on them, without the serialiser and the pulse-width
+    generator: the quiet victim of the crosstalk deck."""
+    path = _level_path(levels, "vupe_tx.spice")
+    drv = re.search(r"^x\w+\s+(\S+)\s+\S+\s+vdd\s+vss\s+vupe_txdrv", path.read_text(), re.M | re.I)
+    if not drv:
+        raise ValueError(f"{path}: vupe_tx has no vupe_txdrv")
+    lvl = derived_level(path, "vupe_tx", "vupe_tx_quiet", {"vupe_txmux", "vupe_pwgen"},
+                        [f"xtielo {drv.group(1)} vdd vss sg13g2_tielo"])
+    if lvl["ports"] != ["pad", "vdd", "vss"]:
+        raise ValueError(f"{path}: vupe_tx's output network has the ports {lvl['ports']}, not pad vdd vss")
+    return lvl
+
+
+def rx_level(levels: list[str]) -> dict:
+    """The whole vupe_rx as the levels define it (the fclane's receiving lane): its ports (the .subckt line),
+    the net its slicers sample (their first pin) and the wire estimate on cke. Returns dict(ports, vin, cke,
+    cko, ck_wire): vin/cke/cko the vectors a deck with the instance xrx on padrx saves."""
+    path = _level_path(levels, "vupe_rx.spice")
+    text = path.read_text()
+    head = re.search(r"^\.subckt\s+vupe_rx\s+(.*)$", text, re.M | re.I)
+    slicer = re.search(r"^x\w+\s+(\S+)\s+vref\s+cke\s", text, re.M | re.I)
+    wire = re.search(r"^x\w+\s+cke\s+vss\s+cparasitic\s+c=(\S+)", text, re.M | re.I)
+    if not (head and slicer and wire):
+        raise ValueError(f"{path}: vupe_rx's ports, its even slicer on cke or cke's wire not found")
+    ports = head.group(1).split()
+    need = ["pad", "ckin", "cal", *(f"k{b}" for b in range(6)), *(f"te{b}" for b in range(5)),
+            *(f"to{b}" for b in range(5)), "qe", "qo", "cke", "cko", "vdd", "vss"]
+    if ports != need:
+        raise ValueError(f"{path}: vupe_rx's ports {ports} are not the ones this bench drives ({need})")
+    return dict(ports=ports, vin=f"v(xrx.{slicer.group(1)})", cke="v(cke)", cko="v(cko)", ck_wire=wire.group(1))
+
+
+def _rx(pad: str, deskew: int, supply: str, rx: dict) -> list[str]:
+    """The whole vupe_rx in mission mode (cal low), deskew code from kit tie cells, both trims at 16; the
+    slicers' outputs on the deserialiser's first flops as in the lane."""
+    net = {"pad": pad, "vdd": supply, "vss": "0"}
+    return [f"xrx {' '.join(net.get(x, x) for x in rx['ports'])} vupe_rx",
+            f"xtiecal cal {supply} 0 sg13g2_tielo",
+            *lane.code_ties("k", deskew, 6, supply, "k"),
+            *lane.code_ties("te", 16, 5, supply, "te"), *lane.code_ties("to", 16, 5, supply, "to"),
+            f"xtiers rstb {supply} 0 sg13g2_tiehi",
+            f"xqef qef cke qe rstb {supply} 0 sg13g2_dfrbpq_1", f"xqof qof cko qo rstb {supply} 0 sg13g2_dfrbpq_1"]
+
+
+def _rx_data(pad: str, supply: str, vdd: float, rx: dict, clocks: dict, chains: dict, shape: str) -> list[str]:
+    """The receive side of the pulse and crosstalk decks: vupe_rx_data on `pad` in mission mode (cal low),
+    both trims at code 16 from two kit tie cells, the slicers' q on the deserialiser's first flops (kit
+    sg13g2_dfrbpq_1) clocked by cke and cko, and cke, cko from bench clocks at the instants `clocks`
+    (cke_rise, cke_fall, cko_rise, cko_fall: s after T_REF, mod T_CK) from sources of `shape` through chains
+    of the delays chains["cke"], chains["cko"] (each {rise, fall}, s)."""
+    net = {"pad": pad, "cal": "tlo", "qe": "qe", "qo": "qo", "cke": "cke", "cko": "cko", "vdd": supply, "vss": "0"}
+    net.update({f"{s}{b}": ("thi" if (16 >> b) & 1 else "tlo") for s in ("te", "to") for b in range(5)})
+    return [*rx["lines"],
+            f"xtlo tlo {supply} 0 sg13g2_tielo", f"xthi thi {supply} 0 sg13g2_tiehi",
+            f"xrx {' '.join(net[p] for p in rx['ports'])} vupe_rx_data",
+            f"xqef qef cke qe thi {supply} 0 sg13g2_dfrbpq_1", f"xqof qof cko qo thi {supply} 0 sg13g2_dfrbpq_1",
+            *slicer_clock("cke", vdd, clocks["cke_rise"], clocks["cke_fall"], chains["cke"], "scke", shape),
+            *slicer_clock("cko", vdd, clocks["cko_rise"], clocks["cko_fall"], chains["cko"], "scko", shape)]
+
+
+def _analysis(t_stop: float, wrfile: str, vectors: list[str], tmax: float = TMAX) -> list[str]:
+    return ["", "* ---- Analysis ----", SOLVER, ".save " + " ".join(vectors), ".control",
+            f"tran 5p {t_stop:.5e} 0 {tmax:.3e}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {wrfile} " + " ".join(vectors), "rusage", "rusage totiter traniter tranpoints", "quit",
+            ".endc", ".end"]
+
+
+# ---------------------------------------------------------------------------------------------------
+# Schedules
+
+
+def pulse_schedule(codes, settle, settle_code, gap, tail, rec, first=(0, 1)):
+    """The pulse deck's bit stream, code steps and events, in stream bits (UIs).
+
+    For each code two segments, one in each background (zeros, ones); the order alternates from code to
+    code, so that the next code starts in the background the last one ended in and a code step never
+    coincides with a background step. A segment is
+        step (of the background or of the code) .. `settle` UIs .. event e1 .. `gap` UIs (odd) .. event
+        e2 .. `tail` UIs .. the next step
+    with e1 in the UI first[0] (0 even, 1 odd) in the zeros background and in first[1] in the ones
+    background, e2 in the other UI, so that each UI has one record of each kind; after a code step
+    `settle_code` UIs instead of `settle` (and one more where the parity asks for it). An event flips one
+    bit against its background: an isolated one in zeros, an isolated zero in ones. Its record is `rec` UIs
+    from t_bit; both events of a segment are measured against the background that ends BG_END_S before
+    e1's t_bit (PULSE_SCHEDULE: what sets the numbers). Where e2's record still overlaps e1's, reduce_pulses
+    subtracts e1's record.
+    Returns dict(bits, steps, step_codes, events, n): bits[k] the stream; steps the stream indices where
+    the code changes and step_codes the code from there on (step 0 at k = 0); events a list of
+    dict(code, ui, kind, k, prev, bg_k): prev the index in `events` of the segment's first event for its
+    second one (else None), bg_k the stream bit whose t_bit the background window ends BG_END_S before."""
+    if gap % 2 == 0:
+        raise ValueError(f"gap must be odd (e1 and e2 in different UIs), got {gap}")
+    need = BG_PERIODS * 2 + math.ceil(BG_END_S / UI)
+    if min(settle, settle_code) < need + 1:
+        raise ValueError(f"settle {settle} / settle_code {settle_code} UI leave no room for the background "
+                         f"window ({need} UI) after the step")
+    if set(first) - {0, 1} or len(first) != 2:
+        raise ValueError(f"first must be two UIs (0 or 1), got {first!r}")
+    bits, events, steps, step_codes = [], [], [0], [codes[0]]
+    bg = 0
+    for n, code in enumerate(codes):
+        if n:
+            steps.append(len(bits))
+            step_codes.append(code)
+        for seg in range(2):
+            if seg:
+                bg = 1 - bg                                   # the background step inside a code
+            first_ui = first[bg]
+            start = len(bits)
+            wait = settle_code if (n and not seg) else settle
+            k1 = start + wait + ((start + wait) % 2 != first_ui)
+            k2 = k1 + gap
+            bits += [bg] * (k2 + tail - start)
+            bits[k1] = bits[k2] = 1 - bg
+            kind = "one" if bg == 0 else "zero"
+            events.append(dict(code=code, ui=k1 % 2, kind=kind, k=k1, prev=None, bg_k=k1))
+            events.append(dict(code=code, ui=k2 % 2, kind=kind, k=k2, prev=len(events) - 1, bg_k=k1))
+    bits += [bits[-1]] * max(0, int(math.ceil(events[-1]["k"] + rec)) + 1 - len(bits))   # the last record
+    return dict(bits=np.array(bits, dtype=np.uint8), steps=steps, step_codes=step_codes, events=events,
+                n=len(bits))
+
+
+def xtalk_schedule(settle, tail, rec):
+    """The crosstalk deck's neighbour streams: n1 then n2, each a segment in zeros with an isolated one
+    and a segment in ones with an isolated zero (`settle` UIs after the step, the event, `tail` UIs), the
+    other neighbour holding its level (n1 stays high while n2 runs). Each record is `rec` UIs from the
+    neighbour bit's UI start, against the background of the BG_PERIODS clock periods before that start.
+    Returns dict(n1=bits, n2=bits, events=[dict(nb, kind, j, bg_j)], n)."""
+    if settle < BG_PERIODS * 2 + 1:
+        raise ValueError(f"settle {settle} UI leaves no room for the background window after the step")
+    streams = {"n1": [], "n2": []}
+    events = []
+    for nb in ("n1", "n2"):
+        other = "n2" if nb == "n1" else "n1"
+        for bg in (0, 1):
+            start = len(streams[nb])
+            j = start + settle
+            for _ in range(settle + tail):
+                streams[nb].append(bg)
+                streams[other].append(streams[other][-1] if streams[other] else 0)
+            streams[nb][j] = 1 - bg
+            events.append(dict(nb=nb, kind="one" if bg == 0 else "zero", j=j, bg_j=j))
+    return dict(n1=np.array(streams["n1"], dtype=np.uint8), n2=np.array(streams["n2"], dtype=np.uint8),
+                events=events, n=len(streams["n1"]))
+
+
+# ---------------------------------------------------------------------------------------------------
+# Decks
+
+
+def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: list[int],
+                     clocks: dict, chains: dict, levels: list[str], sched: dict, wrfile: str = "pulse.wr",
+                     tmax: float = TMAX) -> dict:
+    """The pulse deck for the given pulse-width codes (one transient; module docstring); returns its
+    schedule. clocks: the slicers' instants (s after T_REF, mod T_CK: cke_rise, cke_fall, cko_rise,
+    cko_fall), chains: the sine chains' delays for cke and cko (clkcal)."""
+    s = pulse_schedule(codes, **sched)
+    bits = s["bits"] if s["n"] % 2 == 0 else np.append(s["bits"], s["bits"][-1])
+    t_data = T_CK0 + T_LAUNCH
+    times = [0.0] + [float(t_bit(k)) for k in s["steps"][1:]]
+    t_stop = float(t_bit(s["n"]))
+    rx = rx_data_level(levels)
+    L = [f"* Vupe model block run: pulse responses of pulse-width codes {codes}, {s['n']} bits at 2 Gb/s",
+         *_includes(header, netlist, [f for f in levels if pathlib.Path(f).name != "vupe_rx.spice"]),
+         "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddb vddb 0 {vdd}", *_clock_sources(vdd),
+         lane.pwl("vd0", "d0raw", bits[0::2], t_data, T_CK, vdd),
+         lane.pwl("vd1", "d1raw", bits[1::2], t_data, T_CK, vdd),
+         "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4",
+         *code_sources("pw", times, s["step_codes"], 4, vdd, "vddb", "cpw"),
+         "", "* ---- Circuit: vupe_tx -> channel (quiet neighbours) -> vupe_rx without its deskew line ----",
+         "xtxd d0 d1 ck ckb pw0 pw1 pw2 pw3 padtx vddl 0 vupe_tx",
+         "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
+         *_quiet_neighbours("n", [("n1tx", "n1rx"), ("n2tx", "n2rx")]),
+         *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "sine")]
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"], tmax)
+    path.write_text("\n".join(L) + "\n")
+    return s
+
+
+# The forwarded-clock lane's ckin is measured after T_SETTLE_FC, cke and cko a longest deskew delay later
+# (T_FC_LINE: 1.97 ns at slow, code 63, bench deskew), over N_FC_CYCLES periods. ckin's phase is steady within
+# 0.1 ps from 4.7 ns on at tt (scratch run); at slow it moved 8 ps between 5.5 and 6.5 ns and is steady within
+# 1 ps from 7.5 ns on (bench model, slow): a corner without its own figure takes the slow one.
+T_SETTLE_FC = {"tt": 5e-9, "fast": 5e-9, "slow": 7.5e-9}
+T_FC_LINE = 2.2e-9
+N_FC_CYCLES = 4               # clock periods measured (duty_and_spacing needs 4 rising edges)
+PROBE = {"rise": 0.0, "fall": 0.0}   # the probe's own source has no lead: its crossings are T_REF + n T_CK
+                                     # (rising) and T_REF + T_CK/2 + n T_CK (falling)
+PROBE_SHAPES = ("sine", "pulse")     # the slicer-clock sources probed: sines for the pulse decks, trapezoids
+                                     # for the crosstalk deck (slicer_clock)
+
+
+def fc_settle(corner: str) -> float:
+    """When the forwarded-clock lane's ckin is steady at this corner, s (T_SETTLE_FC)."""
+    return T_SETTLE_FC.get(corner, T_SETTLE_FC["slow"])
+
+
+def write_fclane_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, pw: int, deskew: int,
+                      levels: list[str], wrfile: str = "fclane.wr", settle: float = T_SETTLE_FC["tt"]) -> None:
+    """The forwarded-clock lane into a whole vupe_rx at deskew code `deskew`, and the probe of the bench's
+    slicer-clock chain (module docstring)."""
+    t_stop = settle + T_FC_LINE + (N_FC_CYCLES + 0.6) * T_CK
+    rx = rx_level(levels)
+    L = [f"* Vupe model block run: forwarded-clock lane (1010, pulse-width code {pw}) into vupe_rx at "
+         f"deskew code {deskew}; the probes of the slicer-clock chains", *_includes(header, netlist, levels),
+         "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}",
+         *_clock_sources(vdd),
+         "", "* ---- Circuit: forwarded-clock lane (as vupe/lane.py) ----",
+         "xtiec1 c_hi vddc 0 sg13g2_tiehi", "xtiec0 c_lo vddc 0 sg13g2_tielo",
+         "xtxc c_hi c_lo ck ckb cpw0 cpw1 cpw2 cpw3 padtxc vddc 0 vupe_tx",
+         *lane.code_ties("cpw", pw, 4, "vddc", "pwc"),
+         "xchc padtxc padrxc c1tx c1rx c2tx c2rx 0 channel_15mm",
+         *_quiet_neighbours("c", [("c1tx", "c1rx"), ("c2tx", "c2rx")]),
+         "xfc padrxc ckin ckinb vddc 0 vupe_fcrx",
+         "", "* ---- Circuit: the receiving lane, its pad held low by a vupe_txdrv ----",
+         "xtied dq_lo vddb 0 sg13g2_tielo", "xdq dq_lo padrx vddb 0 vupe_txdrv",
+         *_rx("padrx", deskew, "vddl", rx),
+         "", "* ---- The probes: each slicer-clock chain into one vupe_slicer's clock pin and cke's wire ----",
+         "xpref pref vddb 0 vupe_refdiv", "xptlo ptlo vddb 0 sg13g2_tielo", "xpthi pthi vddb 0 sg13g2_tiehi"]
+    for shape in PROBE_SHAPES:
+        n = f"ckp_{shape}"
+        L += [*slicer_clock(n, vdd, 0.0, T_CK / 2, PROBE, f"s{n}", shape), *_clock_load(n, rx, n)]
+    L += _analysis(t_stop, wrfile, ["v(ckin)", rx["cke"], rx["cko"], *(f"v(ckp_{x})" for x in PROBE_SHAPES),
+                                    "v(padrxc)"])
+    path.write_text("\n".join(L) + "\n")
+
+
+def write_xtalk_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, clocks: dict, chains: dict,
+                     levels: list[str], sched: dict = None, wrfile: str = "xtalk.wr") -> dict:
+    """Each neighbour alone switching through its bench driver, the victim quiet (module docstring); chains:
+    the trapezoid chain's delays for cke and cko (the probe's)."""
+    s = xtalk_schedule(**(sched or XTALK_SCHEDULE))
+    t_stop = T_NEIGHBOUR + s["n"] * UI
+    rx = rx_data_level(levels)
+    tx = tx_quiet_level(levels)
+    L = [f"* Vupe model block run: far-end crosstalk of each neighbour, {s['n']} neighbour bits",
+         *_includes(header, netlist, [f for f in levels if pathlib.Path(f).name not in ("vupe_rx.spice",
+                                                                                     "vupe_tx.spice")]),
+         "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddb vddb 0 {vdd}"]
+    for k in (1, 2):
+        # launched as vupe/lane.py launches its neighbours: bit j from T_NEIGHBOUR - T_EDGE/2 + j UI
+        L += [lane.pwl(f"vn{k}", f"n{k}raw", s[f"n{k}"], T_NEIGHBOUR - T_EDGE / 2, UI, vdd),
+              f"xn{k}b n{k}in n{k}raw vddb 0 sg13g2_buf_4",
+              f"xn{k}drv n{k}in n{k}tx vddb 0 vupe_txdrv", f"xn{k}ptx n{k}tx vddb 0 vupe_pad",
+              f"xn{k}prx n{k}rx vddb 0 vupe_pad"]
+    L += ["", "* ---- Circuit: the victim quiet (vupe_tx's output network held low) -> channel -> receive side ----",
+          *tx["lines"], "xtxq padtx vddl 0 vupe_tx_quiet",
+          "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
+          *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "pulse")]
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
+    path.write_text("\n".join(L) + "\n")
+    return s
+
+
+T_CAL = 2e-9                  # s: the clkcal deck's clocks are measured after this, over N_FC_CYCLES periods
+
+
+def _clock_load(node: str, rx: dict, tag: str) -> list[str]:
+    """A slicer clock's load as in vupe_rx: one vupe_slicer's clock pin (its input held low, ref from the
+    vupe_refdiv on net pref, trim 16 from the tie cells on ptlo/pthi, q on a kit flip-flop) and cke's wire."""
+    return [f"xw{tag} {node} 0 cparasitic c={rx['ck_wire']}",
+            f"xsl_{tag} ptlo pref {node} ptlo ptlo ptlo ptlo pthi q{tag} qb{tag} vddb 0 vupe_slicer",
+            f"xff_{tag} f{tag} {node} q{tag} pthi vddb 0 sg13g2_dfrbpq_1"]
+
+
+def write_clkcal_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, clocks: dict, chains: dict,
+                      levels: list[str], wrfile: str = "clkcal.wr") -> None:
+    """The pulse decks' two slicer clocks (sine sources through kit inverters, slicer_clock) at the fclane's
+    instants with the probe's delays, each into the load it has there: how far their edges land from the
+    instants (a sine's offset, which sets the duty, moves where the inverter switches)."""
+    rx = rx_level(levels)
+    L = ["* Vupe model block run: the pulse decks' slicer clocks against the forwarded clock's instants",
+         *_includes(header, netlist, []), "", f"vddb vddb 0 {vdd}",
+         "xpref pref vddb 0 vupe_refdiv", "xptlo ptlo vddb 0 sg13g2_tielo", "xpthi pthi vddb 0 sg13g2_tiehi"]
+    for n in ("cke", "cko"):
+        L += [*slicer_clock(n, vdd, clocks[f"{n}_rise"], clocks[f"{n}_fall"], chains[n], f"s{n}", "sine"),
+              *_clock_load(n, rx, n)]
+    L += _analysis(T_CAL + (N_FC_CYCLES + 0.6) * T_CK, wrfile, ["v(cke)", "v(cko)"])
+    path.write_text("\n".join(L) + "\n")
+
+
+def calibrated_chains(got: dict, want: dict, probe: dict) -> dict:
+    """The sine chains' delays for cke and cko from the probe's (a sine of high time T_CK/2: delays p_rise,
+    p_fall) and the clkcal run (the same chain, delays p, put the edges at `got` against `want`). A sine's
+    offset sets its high time H, and moves where the inverters switch: each edge's delay is taken as a
+    straight line in H through the two runs,
+        D_e(H) = p_e + s_e (H - T_CK/2),   s_e = (got_e - want_e) / (H0 - T_CK/2),   e = rise, fall
+    with H0 = ((F - p_fall) - (R - p_rise)) mod T_CK the clkcal run's high time (R, F the wanted instants);
+    the source that puts both edges at R and F has H = H0 - (s_fall - s_rise)(H - T_CK/2), so
+        H* = (H0 + (s_fall - s_rise) T_CK/2) / (1 + s_fall - s_rise),   d_e = D_e(H*).
+    Where H0 is within 2 ps of T_CK/2 the slopes are not defined and the misses are added: d_e = p_e +
+    (got_e - want_e). Misses are taken within half a period."""
+    out = {}
+    for n in ("cke", "cko"):
+        miss = {e: float(np.mod(got[f"{n}_{e}"] - want[f"{n}_{e}"] + T_CK / 2, T_CK) - T_CK / 2)
+                for e in ("rise", "fall")}
+        p = probe[n]
+        h0 = float(np.mod((want[f"{n}_fall"] - p["fall"]) - (want[f"{n}_rise"] - p["rise"]), T_CK))
+        if abs(h0 - T_CK / 2) < 2e-12:
+            out[n] = {e: p[e] + miss[e] for e in ("rise", "fall")}
+            continue
+        slope = {e: miss[e] / (h0 - T_CK / 2) for e in ("rise", "fall")}
+        k = slope["fall"] - slope["rise"]
+        h = (h0 + k * T_CK / 2) / (1 + k)
+        out[n] = {e: p[e] + slope[e] * (h - T_CK / 2) for e in ("rise", "fall")}
+    return out
+
+
+def deskew_slots(codes: list[int], slot) -> list[float]:
+    """Start times of each code's slot, s: the first at T_CK0, then slot(code) each."""
+    starts, t = [], T_CK0
+    for c in codes:
+        starts.append(t)
+        t += slot(c)
+    return starts + [t]
+
+
+T_DSK_RISE = 500e-12          # s: in's rising edge this long after the code step, the fall 500 ps later: the
+                              # code lines settle (code 63 at tt: 1317 ps at 100 ps, 1434.78 at 400 ps, 1434.85
+                              # at 1.2 ns, scratch runs; 500 ps leaves margin for the slow corner)
+TMAX_DSK = 8e-12              # s: against 5 ps the deskew line's delays moved 0.7..0.9 ps; at 20 ps they moved
+                              # 4.2..7.7 ps and the steps spread from 10.3..11.8 to 8.7..12.2 ps (scratch runs, tt)
+DESKEW_PILOT_SLOT = 3.2e-9    # s a code in the pilot: longer than 500 ps + the slowest delay (2 ns, slow) + 500 ps
+DESKEW_MARGIN = 0.2e-9        # s added to each sweep slot beyond T_DSK_RISE + the pilot's delay (the delay's
+                              # bow against code)
+
+
+def write_deskew_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: list[int],
+                      starts: list[float], wrfile: str, ck_wire: str) -> None:
+    """vupe_deskew through kit inverters, loaded as in vupe_rx, one clock pulse a code: the code steps at
+    starts[i] (kit inverters on the code pins), in rises T_DSK_RISE later and falls UI after that; the next
+    slot starts once cke has risen (the falling edge may still be in the line: only the rising edge, which
+    sets the sampling instant, is measured)."""
+    pts = [(0.0, 0.0)]
+    for t in starts[:-1]:
+        r = t + T_DSK_RISE
+        pts += [(r, 0.0), (r + T_EDGE, vdd), (r + UI, vdd), (r + UI + T_EDGE, 0.0)]
+    body = " ".join(f"{t:.5e} {v:.4f}" for t, v in pts)
+    L = [f"* Vupe model block run: deskew delay of codes {codes[0]}..{codes[-1]} ({len(codes)} codes), "
+         "one clock pulse a code", *_includes(header, netlist, []),
+         "", "* ---- Sources ----", f"vdd vdd 0 {vdd}", f"vsrc src 0 pwl({body})",
+         *code_sources("k", starts[:-1], codes, 6, vdd, "vdd", "ck"),
+         "", "* ---- Circuit ----",
+         "* in: source -> inv_4 -> inv_4 (a full-swing clock as the clock receiver gives), 10 fF of wire",
+         "xb1 srcb src vdd 0 sg13g2_inv_4", "xb2 in srcb vdd 0 sg13g2_inv_4", "xcin in 0 cparasitic c=10f",
+         "xdut in k0 k1 k2 k3 k4 k5 cke cko vdd 0 vupe_deskew",
+         "* loads as in vupe_rx: each output on one vupe_slicer's clock pin and its wire; the slicers'",
+         "* inputs held low (a steady decision), ref from vupe_refdiv, trim code 16 from kit tie cells",
+         "xref mid vdd 0 vupe_refdiv", "xtin slo vdd 0 sg13g2_tielo", "xtih shi vdd 0 sg13g2_tiehi",
+         "xse slo mid cke slo slo slo slo shi qe qeb vdd 0 vupe_slicer",
+         "xso slo mid cko slo slo slo slo shi qo qob vdd 0 vupe_slicer",
+         f"xce cke 0 cparasitic c={ck_wire}", f"xco cko 0 cparasitic c={ck_wire}"]
+    L += _analysis(starts[-1], wrfile, ["v(in)", "v(cke)", "v(cko)"], TMAX_DSK)
+    path.write_text("\n".join(L) + "\n")
+
+
+SLICER_SEARCH = {0: (-80e-3, -5e-3), 16: (-10e-3, 10e-3), 31: (5e-3, 80e-3)}   # V: vd brackets (vupe_slicer's
+# header, no mismatch: codes 0 / 16 / 31 at -20.8 / +1.7 / +23.9 mV tt, -18.9 / +1.8 / +19.6 slow,
+# -25.0 / +2.9 / +30.8 fast); a threshold at a bracket's edge fails the run
+SLICER_RES = 0.2e-3           # V: bisection stops when the bracket is narrower (each threshold to 0.1 mV)
+
+
+def _slicer_bench_source():
+    """The slicer bench's source impedance of in (bench/slicer.sp: .param rin_w, rin_l, cin_w, cin_l)."""
+    text = (ROOT / "bench" / "slicer.sp").read_text()
+    got = {k: re.search(rf"\b{k}\s*=\s*(\S+)", text) for k in ("rin_w", "rin_l", "cin_w", "cin_l")}
+    if not all(got.values()):
+        raise ValueError("bench/slicer.sp: rin_w, rin_l, cin_w or cin_l not found")
+    return {k: m.group(1) for k, m in got.items()}
+
+
+def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float) -> None:
+    """vupe_slicer thresholds at trim codes 0, 16, 31 by bisection on vd (in = vdd/2 + vd); prints
+    thr_cC_v (V) and thr_cC_in_range (0/1) for each code."""
+    src = _slicer_bench_source()
+    L = [f"* Vupe model block run: vupe_slicer threshold at trim codes {list(TRIM_CODES)} by bisection",
+         *_includes(header, netlist, []), SOLVER,
+         ".param tper = 1n tdck = 100p tck_r = 40p tck_hi = 500p tstep = 5p tpre = 50p nbis = 2",
+         ".csparam tper = {tper}", ".csparam tdck = {tdck}", ".csparam tstep = {tstep}",
+         ".csparam tpre = {tpre}", ".csparam nbis = {nbis}",
+         "* output points at multiples of tstep, so that q is read at exactly tpre before a clock edge",
+         ".option interp",
+         "", "* ---- Sources ----", f"vdd vdd 0 {vdd}", f"vin vin_s 0 {vdd / 2}",
+         "vck ck_s 0 pulse(0 {vdd} {tdck} {tck_r} {tck_r} {tck_hi - tck_r} {tper})",
+         *[f"vtc{b} tc{b} 0 0" for b in range(5)],
+         "", "* ---- Circuit ----",
+         "* in: the lane's source impedance as the slicer bench has it (a kit rppd, about 50 ohm, and",
+         "* about 150 fF of kit MIM)",
+         f"xrin vin_s in 0 rppd w={src['rin_w']} l={src['rin_l']}",
+         f"xcin in 0 cap_cmim w={src['cin_w']} l={src['cin_l']}",
+         "xref ref vdd 0 vupe_refdiv",
+         "xck1 ck_b ck_s vdd 0 sg13g2_inv_2", "xck2 clk ck_b vdd 0 sg13g2_inv_4",
+         *[f"xtb{b} t{b} tc{b} vdd 0 sg13g2_buf_1" for b in range(5)],
+         "xdut in ref clk t0 t1 t2 t3 t4 q qb vdd 0 vupe_slicer",
+         "* next stage as in the slicer bench: a kit flip-flop on q, a kit inverter on qb",
+         "xff q_r ck_b q vdd vdd 0 sg13g2_dfrbpq_1", "xlqb qb_l qb vdd 0 sg13g2_inv_1",
+         "", "* ---- Analysis ----", ".control", "op", "let vdd0 = v(vdd)", "let vcm0 = v(ref)",
+         "set s_vdd = \"$&vdd0\"", "set s_vcm = \"$&vcm0\"", "destroy all", "setplot const",
+         "let vddv = $s_vdd", "let vcm = $s_vcm", "let vh = vddv/2", "let tstop_bis = tdck + nbis*tper"]
+    for code in TRIM_CODES:
+        lo, hi = SLICER_SEARCH[code]
+        for b in range(5):
+            L.append(f"alter vtc{b} dc = {vdd if (code >> b) & 1 else 0.0}")
+        L += [f"let lo = {lo}", f"let hi = {hi}", f"while hi - lo gt {SLICER_RES}",
+              "  let mid = (lo + hi)/2", "  let vinv = vcm + mid", "  alter vin dc = $&vinv",
+              "  tran $&tstep $&tstop_bis",
+              "  let ts = tdck + nbis*tper - tpre",
+              "  let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)",
+              "  let qhi = vecmax((v(q) gt vh)*win)", "  set s_qhi = \"$&qhi\"", "  destroy all",
+              "  setplot const", "  let qhic = $s_qhi",
+              "  if qhic gt 0.5", "    let hi = mid", "  else", "    let lo = mid", "  end", "end",
+              f"let thr{code} = (lo + hi)/2",
+              f"let inr{code} = (lo gt {lo + 2 * SLICER_RES})*(hi lt {hi - 2 * SLICER_RES})",
+              f"echo \"thr_c{code}_v = $&thr{code}\"", f"echo \"thr_c{code}_in_range = $&inr{code}\""]
+    L += ["rusage", "quit", ".endc", ".end"]
+    path.write_text("\n".join(L) + "\n")
+
+
+# ---------------------------------------------------------------------------------------------------
+# Reductions
+
+
+def background(t, y, t_a, period=T_CK, dt=DT_S, periods=BG_PERIODS):
+    """A background's template: y over one period from t_a, sampled every dt, the mean of `periods`
+    consecutive periods (V):  tpl(x) = mean_m y(t_a + m period + x),  m = 0 .. periods - 1."""
+    x = dt * np.arange(int(round(period / dt)))
+    return np.mean([measure.sample(t, y, t_a + m * period + x) for m in range(periods)], axis=0)
+
+
+def against_background(t, y, times, t_a, tpl, period=T_CK, dt=DT_S):
+    """y(times) - bg(times), bg the template tpl (from t_a) repeated with its period (V):
+        bg(x) = tpl((x - t_a) mod period), straight lines between its samples."""
+    phase = np.mod(np.asarray(times) - t_a, period)
+    return measure.sample(t, y, times) - np.interp(phase, dt * np.arange(tpl.size), tpl, period=period)
+
+
+def event_records(t, y, events, n, dt=DT_S):
+    """The record of each event: n samples every dt from its t0, against the background of the clock
+    period from its bg_t, minus the record of the event `prev` (an index into events, earlier in the
+    list) where the two overlap (zero outside prev's own record):
+        r_e(tau) = y(t0 + tau) - bg(t0 + tau) - r_prev(tau + t0 - t0_prev)
+    events: dicts with t0, bg_t (s) and prev (int or None). Returns a list of arrays (V)."""
+    out = []
+    for i, e in enumerate(events):
+        times = e["t0"] + dt * np.arange(n)
+        r = against_background(t, y, times, e["bg_t"], background(t, y, e["bg_t"], dt=dt), dt=dt)
+        if e["prev"] is not None:
+            if not 0 <= e["prev"] < i:
+                raise ValueError(f"event {i}: prev {e['prev']!r} is not an earlier event")
+            m = int(round((e["t0"] - events[e["prev"]]["t0"]) / dt))
+            if m <= 0:
+                raise ValueError(f"event {i} does not start after its prev")
+            if m < n:
+                r = r.copy()
+                r[:n - m] -= out[e["prev"]][m:]
+        out.append(r)
+    return out
+
+
+def check_record(r, lead, what, dt=DT_S, lead_fraction=QUIET_FRACTION):
+    """A record must be quiet over its lead check (the slice `lead` of sample indices: |r| <=
+    lead_fraction * max |r|) and over its last UI (|r| <= QUIET_FRACTION * max |r|); ValueError naming
+    `what` otherwise. Returns the two fractions (max |r| over each part / max |r|)."""
+    peak = float(np.max(np.abs(r)))
+    if peak == 0:
+        raise ValueError(f"{what}: no response")
+    ui_n = int(round(UI / dt))
+    got = []
+    for name, part, frac in (("lead", r[lead], lead_fraction), ("last UI", r[-ui_n:], QUIET_FRACTION)):
+        worst = float(np.max(np.abs(part))) if part.size else 0.0
+        if worst > frac * peak:
+            raise ValueError(f"{what}: {worst * 1e3:.2f} mV over its {name} against a peak of {peak * 1e3:.1f} "
+                             f"mV (> {frac:.0%}): the schedule is too short for this corner")
+        got.append(worst / peak)
+    return tuple(got)
+
+
+def one_minus_zero(r_one, r_zero):
+    """p = (r_one - r_zero) / 2: r_one the isolated one against its zeros background, r_zero the
+    isolated zero against its ones background (V)."""
+    r_one, r_zero = np.asarray(r_one, dtype=float), np.asarray(r_zero, dtype=float)
+    if r_one.shape != r_zero.shape:
+        raise ValueError(f"records of unequal length {r_one.shape} and {r_zero.shape}")
+    return (r_one - r_zero) / 2
+
+
+def reduce_pulses(t, y, sched, rec, dt=DT_S):
+    """The pulse deck's waveform y = v(rxin) - v(vref) (V) at the times t (s) to the bit responses
+    {code: {"ui0": p, "ui1": p}} of its schedule (pulse_schedule), rec UIs each, a table of (code, ui,
+    peak_v, asym): asym = max |r_one + r_zero| / max |p|, the part of the two records that is not one
+    minus zero (the lane's nonlinearity), and the records' margins: dict(pre_v, the largest record level over
+    its first PRECURSOR_S (V); last_ui and bg, the largest last-UI level and background-repeat error as
+    fractions of their records' peaks)."""
+    n = int(round(rec * UI / dt))
+    evs = [dict(t0=float(t_bit(e["k"])), bg_t=float(t_bit(e["bg_k"])) - BG_END_S - BG_PERIODS * T_CK,
+                prev=e["prev"]) for e in sched["events"]]
+    recs = event_records(t, y, evs, n, dt)
+    got, pre, last, bgs = {}, [], [], []
+    for e, ev, r in zip(sched["events"], evs, recs):
+        what = f"pulse code {e['code']} ui{e['ui']} isolated {e['kind']} (stream bit {e['k']})"
+        # the background check (a segment's first event): y over [t_bit - BG_END_S, t_bit - BG_CHECK_S)
+        # against the window just before it; the second event's record is checked over its last UI
+        gap = np.zeros(0)
+        if e["prev"] is None:
+            ck = ev["t0"] - BG_END_S + dt * np.arange(int(round((BG_END_S - BG_CHECK_S) / dt)))
+            gap = against_background(t, y, ck, ev["bg_t"], background(t, y, ev["bg_t"], dt=dt), dt=dt)
+        lead, tail = check_record(np.concatenate([gap, r]), slice(0, gap.size), what, dt, BG_FRACTION)
+        last.append(tail)
+        bgs.append(lead)
+        pre.append(float(np.max(np.abs(r[:int(round(PRECURSOR_S / dt))]))))
+        if (e["kind"] == "one") != (np.max(r) > -np.min(r)):
+            raise ValueError(f"{what}: its record's larger excursion has the wrong sign")
+        key = (e["code"], e["ui"], e["kind"])
+        if key in got:
+            raise ValueError(f"two records of {key}")
+        got[key] = r
+    pulses, table = {}, []
+    for code in sorted({e["code"] for e in sched["events"]}):
+        pulses[code] = {}
+        for u in (0, 1):
+            try:
+                r1, r0 = got[(code, u, "one")], got[(code, u, "zero")]
+            except KeyError:
+                raise ValueError(f"pulse code {code} ui{u}: the schedule lacks a record") from None
+            p = one_minus_zero(r1, r0)
+            pulses[code][f"ui{u}"] = p
+            table.append((code, u, float(np.max(p)), float(np.max(np.abs(r1 + r0)) / np.max(np.abs(p)))))
+    return pulses, table, dict(pre_v=max(pre), last_ui=max(last), bg=max(bgs))
+
+
+def reduce_xtalk(t, y, sched, rec, dt=DT_S):
+    """The crosstalk deck's y (V) at t (s) to ({"n1": q, "n2": q}, dict(last_ui)): q = (r_one - r_zero) / 2
+    on each neighbour's time base, rec UIs each, the background the BG_PERIODS clock periods before each
+    event; last_ui the largest last-UI level of a record as a fraction of its peak."""
+    n = int(round(rec * UI / dt))
+    evs = [dict(t0=float(t_neighbour(e["j"])), bg_t=float(t_neighbour(e["bg_j"])) - BG_PERIODS * T_CK,
+                prev=None) for e in sched["events"]]
+    recs = event_records(t, y, evs, n, dt)
+    lead = slice(0, int(round(LEAD_X_S / dt)))
+    got, last = {}, []
+    for e, r in zip(sched["events"], recs):
+        what = f"crosstalk {e['nb']} isolated {e['kind']} (neighbour bit {e['j']})"
+        last.append(check_record(r, lead, what, dt)[1])
+        got[(e["nb"], e["kind"])] = r
+    out = {}
+    for nb in ("n1", "n2"):
+        try:
+            out[nb] = one_minus_zero(got[(nb, "one")], got[(nb, "zero")])
+        except KeyError:
+            raise ValueError(f"crosstalk {nb}: the schedule lacks a record") from None
+    return out, dict(last_ui=max(last))
+
+
+def crossings(t, v, vth, direction):
+    """Times where v crosses vth (direction +1 rising, -1 falling), straight lines between samples:
+        t_x = t_k + (vth - v_k) (t_k+1 - t_k) / (v_k+1 - v_k)     (s)"""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("crossings needs two equal 1-D arrays of finite samples, two or more")
+    above = v > vth
+    k = np.flatnonzero((~above[:-1] & above[1:]) if direction > 0 else (above[:-1] & ~above[1:]))
+    return t[k] + (vth - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def duty_and_spacing(t, ck, ckn, vth, t_from):
+    """cke's duty, mean(fall - rise) / mean period, and the mean delay from its rising edge to the next
+    rising edge of its complement ckn (s), over the edges after t_from; ValueError for fewer than four."""
+    r = crossings(t, ck, vth, +1)
+    r = r[r > t_from]
+    f, rn = crossings(t, ck, vth, -1), crossings(t, ckn, vth, +1)
+    if r.size < 4:
+        raise ValueError(f"duty: {r.size} rising edges after {t_from * 1e9:.1f} ns, need 4")
+    highs, gaps = [], []
+    for a in r[:-1]:
+        nf, nr = f[f > a], rn[rn > a]
+        if nf.size == 0 or nr.size == 0:
+            raise ValueError("duty: a rising edge without a falling edge or a complement edge after it")
+        highs.append(nf[0] - a)
+        gaps.append(nr[0] - a)
+    return float(np.mean(highs) / np.mean(np.diff(r))), float(np.mean(gaps))
+
+
+def clock_phase(t, v, vth, t_from, what, direction=+1):
+    """Mean phase of v's crossings of vth (direction +1 rising, -1 falling) after t_from against T_REF, mod
+    T_CK, s, and their spread (max - min, s): phases (x - T_REF) mod T_CK unwrapped about the first."""
+    x = crossings(t, v, vth, direction)
+    x = x[x > t_from]
+    if x.size < 3:
+        raise ValueError(f"{what}: {x.size} {'rising' if direction > 0 else 'falling'} edges after "
+                         f"{t_from * 1e9:.1f} ns, need 3")
+    ph = np.mod(x - T_REF, T_CK)
+    ph = ph[0] + np.mod(ph - ph[0] + T_CK / 2, T_CK) - T_CK / 2       # unwrapped about the first
+    return float(np.mod(np.mean(ph), T_CK)), float(np.max(ph) - np.min(ph))
+
+
+def clock_instants(t, waves, vth, t_from, what):
+    """The rising and falling instants (s after T_REF, mod T_CK) of the slicer clocks in waves ({"cke": v,
+    "cko": v}) after t_from, and the largest spread of any of them (s)."""
+    out, spread = {}, 0.0
+    for name, v in waves.items():
+        for edge, direction in (("rise", +1), ("fall", -1)):
+            out[f"{name}_{edge}"], sp = clock_phase(t, v, vth, t_from, f"{what} {name}", direction)
+            spread = max(spread, sp)
+    return out, spread
+
+
+def chain_delays(t, v, vth, t_from=2e-9):
+    """The probe's delays, s: its source crosses vdd/2 rising at T_REF + n T_CK and falling at T_REF + T_CK/2
+    + n T_CK, so  d_rise = phase of its output's rising crossings,  d_fall = phase of its falling ones - T_CK/2
+    (both taken within (-T_CK/4, 3 T_CK/4)); ValueError for edges that spread by more than 1 ps."""
+    out = {}
+    for edge, direction, origin in (("rise", +1, 0.0), ("fall", -1, T_CK / 2)):
+        ph, spread = clock_phase(t, v, vth, t_from, f"probe {edge}", direction)
+        if spread > 1e-12:
+            raise ValueError(f"probe: its {edge} delay spreads by {spread * 1e12:.2f} ps")
+        out[edge] = float(np.mod(ph - origin + T_CK / 4, T_CK) - T_CK / 4)
+    return out
+
+
+def clock_error(got, want):
+    """The largest difference between the instants `got` and `want` (same keys, s mod T_CK), s."""
+    return max(abs(float(np.mod(got[k] - want[k] + T_CK / 2, T_CK) - T_CK / 2)) for k in want)
+
+
+def deskew_delays(t, vin, cke, vdd, starts):
+    """In -> cke delay of the rising edge in each slot [starts[i], starts[i+1]) (s): in's one rising crossing
+    of vdd/2 in the slot and cke's one rising crossing after it inside the slot (the slot held the code until
+    the edge was out). ValueError for a slot without exactly those edges."""
+    vh = vdd / 2
+    ir = crossings(t, vin, vh, +1)
+    cr = crossings(t, cke, vh, +1)
+    out = []
+    for i, (a, b) in enumerate(zip(starts[:-1], starts[1:])):
+        r = ir[(ir > a) & (ir < b)]
+        if r.size != 1:
+            raise ValueError(f"deskew slot {i}: {r.size} rising edges at in, expected 1")
+        c = cr[(cr > r[0]) & (cr < b)]
+        if c.size != 1:
+            raise ValueError(f"deskew slot {i}: cke has {c.size} rising edges after in's inside the slot, "
+                             "expected 1 (a slot shorter than the delay?)")
+        out.append(float(c[0] - r[0]))
+    return np.array(out)
+
+
+def sample_instants(s_k, k, delays):
+    """sample_s[c] = s_k + (d(c) - d(k)), s: the even slicer's instant at the lane's deskew code k (the
+    forwarded-clock lane's cke) plus the deskew sweep's delay against code."""
+    d = np.asarray(delays, dtype=float)
+    if d.ndim != 1 or d.size != N_DESKEW or not np.all(np.isfinite(d)):
+        raise ValueError(f"deskew delays: expected {N_DESKEW} finite values, got shape {d.shape}")
+    if isinstance(k, bool) or not isinstance(k, (int, np.integer)) or not 0 <= k < N_DESKEW:
+        raise ValueError(f"deskew code {k!r} is not 0..{N_DESKEW - 1}")
+    return float(s_k) + (d - d[k])
+
+
+def trim_figures(thr):
+    """{code: threshold (V)} at codes 0, 16, 31 to the trim keys of the parameter file:
+        trim_lsb_v = (v_t(31) - v_t(0)) / 31,  trim_min_v = v_t(0) - v_t(16),  trim_max_v = v_t(31) - v_t(16)"""
+    missing = [c for c in TRIM_CODES if c not in thr]
+    if missing:
+        raise ValueError(f"trim thresholds missing at codes {missing}")
+    v = {c: float(thr[c]) for c in TRIM_CODES}
+    if not all(math.isfinite(x) for x in v.values()):
+        raise ValueError(f"trim thresholds not finite: {v}")
+    lsb = (v[31] - v[0]) / 31
+    if not lsb > 0:
+        raise ValueError(f"trim: threshold at code 31 ({v[31] * 1e3:.2f} mV) is not above code 0's "
+                         f"({v[0] * 1e3:.2f} mV): the trim does not raise the threshold")
+    return {"trim_lsb_v": lsb, "trim_min_v": v[0] - v[16], "trim_max_v": v[31] - v[16]}
+
+
+def parse_figures(text, names):
+    """The `name = number` lines of an ngspice log for the given names (the last of each); ValueError
+    for one missing or not a finite number."""
+    out = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                out[parts[0].strip()] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                raise ValueError(f"figure {parts[0].strip()}: {parts[1].strip()!r} is not a number") from None
+    missing = [n for n in names if n not in out]
+    if missing or not all(math.isfinite(out[n]) for n in names):
+        raise ValueError(f"figures missing or not finite: {missing or out}")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------
+# Runs
+
+
+
+
+# ---------------------------------------------------------------------------------------------------
+# Runs
+
+
+def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> float:
+    """ngspice in batch mode in the deck's folder; a non-zero exit or an error line raises (the criteria of
+    vupe/lane.py's run_ngspice). Returns the process's CPU time (user + system), s."""
+    with log.open("w") as fh:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    lane.check_ngspice(deck, rc, log)
+    return usage.ru_utime + usage.ru_stime
+
+
+class _Deck:
+    """One deck in its own folder: write it, run ngspice, read its wrdata file and log."""
+
+    def __init__(self, folder: pathlib.Path, name: str):
+        self.dir = pathlib.Path(folder) / name
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.deck = self.dir / f"{name}.sp"
+        self.log = self.dir / f"{name}.log"
+        self.wr = f"{name}.wr"
+        self.cpu_s = float("nan")
+        self.wall_s = float("nan")
+
+    def run(self):
+        t0 = time.monotonic()
+        self.cpu_s = run_ngspice(self.deck, self.log)
+        self.wall_s = time.monotonic() - t0
+        return self
+
+    @property
+    def text(self):
+        return self.log.read_text(errors="replace")
+
+    @property
+    def iterations(self) -> int:
+        """ngspice's count of its Newton iterations (its `rusage` line; 0 where absent): a measure of the
+        deck's cost that the machine's load does not move."""
+        m = re.search(r"^Total iterations = (\d+)", self.text, re.M) if self.log.exists() else None
+        return int(m.group(1)) if m else 0
+
+    def waves(self, names):
+        return measure.read_wrdata(self.dir / self.wr, names)
+
+
+def run_jobs(jobs: dict, workers: int) -> dict:
+    """Run jobs = {name: (deps, f)}, each f(done) once every job named in deps is done (done: name ->
+    result), `workers` at a time, the ready ones in the order given; returns name -> result. After the first
+    failure no job starts; the running ones finish, then that failure is raised."""
+    for name, (deps, _) in jobs.items():
+        if set(deps) - set(jobs) or name in deps:
+            raise ValueError(f"job {name}: unknown dependencies {sorted(set(deps) - set(jobs))}")
+    done, running, failed = {}, {}, None
+    with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        while len(done) < len(jobs):
+            if failed is None:
+                for name, (deps, f) in jobs.items():
+                    if len(running) >= workers:
+                        break
+                    if name not in done and name not in running.values() and all(d in done for d in deps):
+                        running[ex.submit(f, dict(done))] = name
+            if not running:
+                break
+            finished, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
+            for fut in finished:
+                name = running.pop(fut)
+                try:
+                    done[name] = fut.result()
+                except Exception as err:          # noqa: BLE001  (re-raised below, the first one)
+                    failed = failed or err
+                    done[name] = None
+    if failed is not None:
+        raise failed
+    if len(done) < len(jobs):
+        raise ValueError(f"jobs never ready: {sorted(set(jobs) - set(done))}")
+    return done
+
+
+PILOT_STARTS = deskew_slots([0, 63], lambda c: DESKEW_PILOT_SLOT)
+
+
+def code_groups(codes: list[int], groups: int) -> list[list[int]]:
+    """The codes in `groups` consecutive groups, one a pulse deck, the larger groups last: the first pulse
+    decks start when the fclane deck ends, the last one when the deskew sweep ends, and the high codes cost
+    less a UI (fast: 1.7 CPU s a UI for codes 11..15, 2.1 for codes 0..5; bench model)."""
+    g = max(1, min(groups, len(codes)))
+    sizes = [len(codes) // g + (i >= g - len(codes) % g) for i in range(g)]
+    starts = np.cumsum([0] + sizes)
+    return [[int(c) for c in codes[a:b]] for a, b in zip(starts[:-1], starts[1:])]
+
+
+def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
+        workers: int = DECKS_AT_ONCE, codes: list[int] = None, groups: int = PULSE_GROUPS, log=print) -> dict:
+    """The block runs at one corner in `folder` (one sub-folder a deck, every deck simulated here);
+    writes folder/model_params.json and returns the parameters as model.load_params returns them. A
+    failed simulation, or a reduction that finds a record unclean, raises. workers: decks run side by side;
+    groups: pulse decks the codes are split into."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = list(levels or lane.LEVELS)
+    codes = list(PW_CODES if codes is None else codes)
+    lane_codes = lane.load_codes(corner)
+    k_lane = lane_codes["deskew"]
+    sched = PULSE_SCHEDULE.get(corner, PULSE_SCHEDULE["slow"])
+    parts = code_groups(codes, groups)
+    decks = {}
+    t_start = time.monotonic()
+
+    def deck(name):
+        decks[name] = _Deck(folder, name)
+        return decks[name]
+
+    def fclane(done):
+        d = deck("fclane")
+        write_fclane_deck(d.deck, header, netlist, vdd, lane_codes["pw"], k_lane, levels, d.wr, fc_settle(corner))
+        return reduce_fclane(d.run(), vdd, levels, k_lane, fc_settle(corner), log)
+
+    def pilot(done):
+        d = deck("dskpilot")
+        write_deskew_deck(d.deck, header, netlist, vdd, [0, 63], PILOT_STARTS, d.wr, rx_level(levels)["ck_wire"])
+        w = d.run().waves(["v(in)", "v(cke)"])
+        return deskew_delays(w["time"], w["v(in)"], w["v(cke)"], vdd, PILOT_STARTS)
+
+    def sweep(done):
+        d0, d63 = done["dskpilot"]
+        starts = deskew_slots(list(range(N_DESKEW)), lambda c: T_DSK_RISE + d0 + (d63 - d0) * c / 63 + DESKEW_MARGIN)
+        d = deck("deskew")
+        write_deskew_deck(d.deck, header, netlist, vdd, list(range(N_DESKEW)), starts, d.wr,
+                          rx_level(levels)["ck_wire"])
+        w = d.run().waves(["v(in)", "v(cke)"])
+        return deskew_delays(w["time"], w["v(in)"], w["v(cke)"], vdd, starts)
+
+    def slicer(done):
+        d = deck("slicer")
+        write_slicer_deck(d.deck, header, netlist, vdd)
+        return reduce_slicer(d.run().text, log)
+
+    def clkcal(done):
+        fc = done["fclane"]
+        probe = {n: fc["chain"]["sine"] for n in ("cke", "cko")}
+        d = deck("clkcal")
+        write_clkcal_deck(d.deck, header, netlist, vdd, fc["clocks"], probe, levels, d.wr)
+        w = d.run().waves(["v(cke)", "v(cko)"])
+        got, _ = clock_instants(w["time"], {"cke": w["v(cke)"], "cko": w["v(cko)"]}, vdd / 2, T_CAL, "clkcal")
+        log(f"clkcal: the sine slicer clocks with the probe's delays land {clock_error(got, fc['clocks']) * 1e12:.2f} "
+            "ps from the forwarded clock's instants at most; corrected")
+        return calibrated_chains(got, fc["clocks"], probe)
+
+    def pulse(g, part):
+        def job(done):
+            fc = done["fclane"]
+            d = deck(f"pulse{g}")
+            s = write_pulse_deck(d.deck, header, netlist, vdd, part, fc["clocks"], done["clkcal"], levels, sched,
+                                 d.wr)
+            return reduce_pulse_deck(d.run(), s, sched, fc, vdd, levels, log)
+        return job
+
+    def xtalk(done):
+        fc = done["fclane"]
+        d = deck("xtalk")
+        chains = {n: fc["chain"]["pulse"] for n in ("cke", "cko")}
+        s = write_xtalk_deck(d.deck, header, netlist, vdd, fc["clocks"], chains, levels, XTALK_SCHEDULE, d.wr)
+        return reduce_xtalk_deck(d.run(), s, fc, vdd, levels, log)
+
+    jobs = {"fclane": ((), fclane), "dskpilot": ((), pilot), "slicer": ((), slicer),
+            "deskew": (("dskpilot",), sweep)}
+    jobs["clkcal"] = (("fclane",), clkcal)
+    jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part)) for g, part in enumerate(parts)})
+    jobs["xtalk"] = (("fclane", "clkcal"), xtalk)             # after clkcal only so that the pulse decks, the
+                                                              # longest, take the free places first
+    done = run_jobs(jobs, workers)
+
+    fc = done["fclane"]
+    pulses, table = {}, []
+    for g in range(len(parts)):
+        pulses.update(done[f"pulse{g}"]["pulses"])
+        table += done[f"pulse{g}"]["table"]
+    for code, u, peak, asym in table:
+        log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
+    xt = done["xtalk"]["xtalk"]
+    log("crosstalk: " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV" for j, q in xt.items()))
+    delays = done["deskew"]
+    sample_s = sample_instants(fc["s_k"], k_lane, delays)
+    steps = np.diff(delays)
+    d_pilot = done["dskpilot"]
+    log(f"deskew: in -> cke {delays[0] * 1e12:.1f} ps at code 0, {delays[-1] * 1e12:.1f} ps at 63 (pilot "
+        f"{d_pilot[0] * 1e12:.1f}, {d_pilot[1] * 1e12:.1f}); range {(delays[-1] - delays[0]) / UI:.3f} UI, steps "
+        f"{np.min(steps) * 1e12:.2f} .. {np.max(steps) * 1e12:.2f} ps; sample_s {sample_s[0] * 1e12:.1f} ps at "
+        f"code 0, {sample_s[k_lane] * 1e12:.1f} ps at the lane's code {k_lane}")
+    trim = done["slicer"]
+    cpu = sum(d.cpu_s for d in decks.values())
+    wall = time.monotonic() - t_start
+    log("decks, CPU s (wall s, thousands of Newton iterations): "
+        + ", ".join(f"{d.name} {d.cpu_s:.0f} ({d.wall_s:.0f}, {d.iterations / 1e3:.1f})" for d in decks.values()))
+    log(f"block runs: {cpu / 60:.1f} CPU min in {len(decks)} decks, {wall / 60:.1f} min of wall time with "
+        f"{workers} side by side")
+    offset = OFFSET_SIGMA_V.get(corner, max(OFFSET_SIGMA_V.values()))
+    stamp = time.strftime("%Y-%m-%d", time.gmtime())
+    names = ", ".join(f"pulse{g}" for g in range(len(parts)))
+    prov = (f"vupe/blocks.py (bench model) at corner {corner}, {vdd} V, {stamp}, schematic netlists with the "
+            f"kit's junction areas and estimated wire loads, no layout. pulse: decks {names} (vupe_tx -> "
+            f"channel_15mm, quiet neighbours -> vupe_rx without its deskew line: vupe_pad, vupe_refdiv, "
+            f"vupe_rxsw, both vupe_slicer; slicer clocks from sine sources through kit inverters at the instants "
+            f"of deck fclane, trapezoids in deck xtalk), "
+            f"one minus zero = (isolated one in zeros - isolated zero in ones) / 2, each against its background; "
+            f"xtalk: deck xtalk (each neighbour alone through kit buffer -> vupe_txdrv -> vupe_pad, the victim's "
+            f"vupe_txdrv held low); sample_s: deck fclane (forwarded-clock lane into vupe_rx at deskew code "
+            f"{k_lane}) plus deck deskew (vupe_deskew from kit inverters, slicer loads, 64 codes in one "
+            f"transient); cke_duty: deck fclane; trim: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
+            f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
+            f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
+            f"assumption of {NOISE_SIGMA_V * 1e3:g} mV (ngspice's devices are silent in transient). Block runs "
+            f"{cpu / 60:.1f} CPU min.")
+    raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov)
+    path = folder / "model_params.json"
+    path.write_text(json.dumps(raw, indent=1) + "\n")
+    log(f"parameter file: {path}")
+    return model.load_params(path)
+
+
+def reduce_fclane(d: _Deck, vdd: float, levels: list[str], k_lane: int, settle: float, log=print) -> dict:
+    """The forwarded-clock lane's instants (cke and cko rising and falling at the lane's deskew code), cke's
+    duty and the probe's chain delays. Returns dict(clocks, chain, s_k, duty, spacing)."""
+    vh = vdd / 2
+    rx = rx_level(levels)
+    w = d.waves(["v(ckin)", rx["cke"], rx["cko"], *(f"v(ckp_{x})" for x in PROBE_SHAPES)])
+    _, ckin_spread = clock_phase(w["time"], w["v(ckin)"], vh, settle, "fclane ckin")
+    clocks, spread = clock_instants(w["time"], {"cke": w[rx["cke"]], "cko": w[rx["cko"]]}, vh, settle + T_FC_LINE,
+                                    "fclane")
+    if max(ckin_spread, spread) > 5e-12:
+        raise ValueError(f"fclane: the forwarded clock has not settled after {settle * 1e9:.1f} ns (edge "
+                         f"phases spread {ckin_spread * 1e12:.1f} ps at ckin, {spread * 1e12:.1f} at cke/cko)")
+    duty, spacing = duty_and_spacing(w["time"], w[rx["cke"]], w[rx["cko"]], vh, settle + T_FC_LINE)
+    chain = {x: chain_delays(w["time"], w[f"v(ckp_{x})"], vh) for x in PROBE_SHAPES}
+    log(f"fclane at deskew code {k_lane}: cke rises {clocks['cke_rise'] * 1e12:.1f} ps and falls "
+        f"{clocks['cke_fall'] * 1e12:.1f} ps, cko {clocks['cko_rise'] * 1e12:.1f} / {clocks['cko_fall'] * 1e12:.1f} ps "
+        f"after a source UI start (mod 2 UI; spread {spread * 1e12:.2f} ps); cke duty {duty:.4f}, cke -> cko "
+        f"{spacing * 1e12:.1f} ps; the slicer-clock chains' delays (rising / falling) "
+        + ", ".join(f"{x} {c['rise'] * 1e12:.1f} / {c['fall'] * 1e12:.1f} ps" for x, c in chain.items()))
+    return dict(clocks=clocks, chain=chain, s_k=clocks["cke_rise"], duty=duty, spacing=spacing)
+
+
+def _clock_check(d: _Deck, w: dict, t_from: float, fc: dict, vdd: float, log) -> float:
+    """The slicer clocks of a pulse or crosstalk deck against the fclane's instants; ValueError if off by
+    more than CLOCK_TOL_S. Returns the largest difference, s."""
+    got, _ = clock_instants(w["time"], {"cke": w["v(cke)"], "cko": w["v(cko)"]}, vdd / 2, t_from, d.name)
+    err = clock_error(got, fc["clocks"])
+    if err > CLOCK_TOL_S:
+        raise ValueError(f"{d.name}: its slicer clocks are {err * 1e12:.2f} ps off the forwarded clock's instants "
+                         f"(> {CLOCK_TOL_S * 1e12:.0f} ps)")
+    return err
+
+
+def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
+    rx = rx_data_level(levels)
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
+    err = _clock_check(d, w, 2e-9, fc, vdd, log)
+    p, table, m = reduce_pulses(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, sched["rec"])
+    log(f"{d.name}: codes {sorted(p)}, {s['n']} bits; records' last UI within {m['last_ui']:.2%} of their "
+        f"peaks, background repeats within {m['bg']:.2%}; records reach {m['pre_v'] * 1e3:.1f} mV over their "
+        f"first {PRECURSOR_S * 1e12:.0f} ps; slicer clocks within {err * 1e12:.2f} ps of the fclane's")
+    return dict(pulses=p, table=table, margins=m)
+
+
+def reduce_xtalk_deck(d: _Deck, s: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
+    rx = rx_data_level(levels)
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
+    err = _clock_check(d, w, 2e-9, fc, vdd, log)
+    xt, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, XTALK_SCHEDULE["rec"])
+    log(f"{d.name}: {s['n']} neighbour bits; records' last UI within {m['last_ui']:.2%} of their peaks; slicer "
+        f"clocks within {err * 1e12:.2f} ps of the fclane's")
+    return dict(xtalk=xt, margins=m)
+
+
+def reduce_slicer(text: str, log=print) -> dict:
+    names = [f"thr_c{c}_v" for c in TRIM_CODES] + [f"thr_c{c}_in_range" for c in TRIM_CODES]
+    thr = parse_figures(text, names)
+    for c in TRIM_CODES:
+        if thr[f"thr_c{c}_in_range"] != 1:
+            raise ValueError(f"slicer: the threshold at trim code {c} is at the edge of its search bracket "
+                             f"{SLICER_SEARCH[c]} V")
+    trim = trim_figures({c: thr[f"thr_c{c}_v"] for c in TRIM_CODES})
+    log("slicer: thresholds " + ", ".join(f"code {c} {thr[f'thr_c{c}_v'] * 1e3:+.2f} mV" for c in TRIM_CODES)
+        + f" (code 16: the untrimmed offset, no mismatch); trim LSB {trim['trim_lsb_v'] * 1e3:.3f} mV, range "
+        f"{trim['trim_min_v'] * 1e3:+.2f} .. {trim['trim_max_v'] * 1e3:+.2f} mV about code 16")
+    return trim
+
+
+def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sigma_v, provenance):
+    """The parameter file's contents (JSON types; the contract's keys and "generated_by")."""
+    r7 = lambda a: [round(float(x), 7) for x in a]             # noqa: E731  (0.1 uV, 0.1 fs)
+    d = {"generated_by": "vupe/blocks.py (signoff's bench model; `make model-tt` copies the tt run to "
+                         "tests/cases/model_tt.json): generated, do not edit",
+         "corner": corner, "vdd": float(vdd), "ui_s": UI, "dt_s": DT_S,
+         "pulse": {str(c): {u: r7(v[u]) for u in ("ui0", "ui1")} for c, v in sorted(pulses.items())},
+         "xtalk": {j: r7(xtalk[j]) for j in ("n1", "n2")}, "xtalk_lag_s": XTALK_LAG_S,
+         "sample_s": [float(x) for x in sample_s], "cke_duty": float(cke_duty),
+         "trim_lsb_v": trim["trim_lsb_v"], "trim_min_v": trim["trim_min_v"], "trim_max_v": trim["trim_max_v"],
+         "offset_sigma_v": float(offset_sigma_v), "noise_sigma_v": NOISE_SIGMA_V, "provenance": provenance}
+    model.check_params(json.loads(json.dumps(d)), "block runs")
+    return d
+
+
+def run_model(folder, header: str, netlist: str, vdd: float, corner: str, **kw):
+    """The block runs in `folder`, then the model: returns (params, pw_code, {code: opening_ui}), the
+    opening the figure eye_opening_ui of each code (model.eye_opening_ui: 1e-12, the specification's
+    jitter, the slicer's residual offset)."""
+    p = run(folder, header, netlist, vdd, corner, **kw)
+    code, widths = model.best_pw_code(p)
+    return p, code, widths
+
+
+CASE_NOTE = ("generated by `make model-tt` (signoff sim bench/model.toml model --corner tt, then this copy of "
+             "the run's model_params.json): do not edit, regenerate")
+
+
+def copy_case(src, dst) -> dict:
+    """The tests' copy of a run's parameter file: src validated by model.load_params, written to dst with
+    generated_by and the start of provenance saying how it is made (CASE_NOTE); returns the copy."""
+    model.load_params(src)                                     # a garbled or missing run raises here
+    d = json.loads(pathlib.Path(src).read_text())
+    d["generated_by"] = CASE_NOTE
+    d["provenance"] = f"{CASE_NOTE}. The run: {d['provenance']}"
+    model.check_params(json.loads(json.dumps(d)), str(dst))
+    pathlib.Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(dst).write_text(json.dumps(d, indent=1) + "\n")
+    return d
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--copy-case"]:
+        if len(argv) != 3:
+            print("usage: python3 -m vupe.blocks --copy-case RUN/model_params.json tests/cases/model_tt.json",
+                  file=sys.stderr)
+            return 2
+        copy_case(argv[1], argv[2])
+        print(f"{argv[2]}: copied from {argv[1]}")
+        return 0
+    if argv:
+        print("usage: python3 -m vupe.blocks   (as signoff's bench model), or --copy-case SRC DST", file=sys.stderr)
+        return 2
+    header, netlist, workdir, vdd, corner = lane.signoff_env()
+    load = os.getloadavg()[0]
+    print(f"model block runs at {corner}: vdd {vdd} V, folder {workdir} (schematic; machine load {load:.1f} on "
+          f"{os.cpu_count()} cores)", flush=True)
+    run(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
+    print(f"machine load at the end {os.getloadavg()[0]:.1f}", flush=True)
+    return model.main([str(pathlib.Path(workdir) / "model_params.json")])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

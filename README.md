@@ -43,8 +43,8 @@ runs of 2026-12-19 (the lane: `make lane`), unless the row says otherwise.
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.6 ps | 1.11 UI, 9.5 ps, 7.9 ps | schematic, deskew bench, loaded by two slicers (figures in vupe_deskew's header) |
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the generator as built misses the rows on its bench; three redesigns recorded (signoff/pending) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic |
-| Model eye opening at 1e-12 (>= 0.30 UI, slow), model agreement (<= 20 %) | not measured | | | the model (vupe/model.py) is written and tested; its block runs at each corner are not yet in the configuration |
-| Logic bench around the model, training time (<= 100 us) | not measured | | | written (tests/logic/); it waits for a committed typical-corner model run |
+| Model eye opening at 1e-12 (>= 0.30 UI, slow), model agreement (<= 20 %) | 0.526 UI (code 9) | not measured | not measured | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step, both neighbours, no voltage noise) of the tt block runs, `make model-tt` of 2026-12-19; slow and fast: the block runs do not yet pass there (signoff/pending); model agreement: the lane does not yet run the model |
+| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json, bench logic; training trace docs/training_trace.png (`make training-trace`) |
 | OpenROAD flow rows | not built | | | |
 
 The lane figures are from `signoff sim signoff/vupe.toml lane --corner C` runs of 2026-12-19 on the
@@ -73,7 +73,8 @@ Not met or not built, with reasons: signoff/pending. The eye at the slicer input
 (`make eye-plot`, lane bench at tt, schematic, 283 bits). The channel's loss: docs/channel_loss.png
 (`make channel`, bench model).
 
-No model figure exists yet. The lane's bits are few: a few hundred bits in ngspice prove no low error
+The model's figures are estimates: the rate 1e-12 is far below what any simulation here counts, and
+they rest on the jitter and offset named in the table. The lane's bits are few: a few hundred bits in ngspice prove no low error
 rate, and ngspice's devices are silent in transient, so those bits carry no device noise.
 
 ## Commands
@@ -86,6 +87,8 @@ signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in 
 too, and it writes its corner's table of bench/codes.toml. `make channel` makes the
 channel's S21, its vector fit and docs/channel_loss.png. `make rtl-test` runs the logic's fast checks
 (PRBS, checker, sequencer, Yosys read_slang and synth, reset test); `make reset-test` the reset test.
+`make model-tt` runs the model's block runs at tt and regenerates tests/cases/model_tt.json; `make logic`
+runs the logic bench on it and `make training-trace` draws docs/training_trace.png from that run.
 
 ## Tools it needs
 
@@ -110,7 +113,8 @@ channel's S21, its vector fit and docs/channel_loss.png. `make rtl-test` runs th
 - vupe/: the lane (lane.py), the code sweep (sweep.py), the PRBS and the measurements (prbs.py,
   measure.py; timing.py: clock edges, duty, when q settles against the flop that takes it), the channel's S21 and vector fit (channel.py), and the statistical-eye model
   (model.py: exact amplitude distribution over all patterns, crossing-time jitter, both UIs of the
-  half-rate clock, two aggressors; no corner figure yet).
+  half-rate clock, two aggressors), its block runs at a corner (blocks.py: short transistor decks
+  reduced to the model's parameter file) and the bathtub plot (bathtub.py).
 - rtl/: the training logic vupe_link for 16 lanes (SystemVerilog; its header holds the register map
   and the training-time arithmetic: 9,196 words, 73.6 us, at the reset settings).
 - tests/: pytest tests of the measurements, the channel, the model and the logic; tests/logic/ the
