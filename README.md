@@ -131,5 +131,7 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   cell (it stops with "has no .subckt cparasitic"). Inside vupe_txdrv, vupe_slicer and vupe_rxsw the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- The lane costs about 25 to 40 CPU minutes a corner in ngspice (about 1300 PSP device instances); a
-  whole `signoff run` takes longer than the 30 minutes CI aims at.
+- The lane costs about 20 to 30 CPU minutes a corner in ngspice (about 1300 PSP device instances); the
+  slicer bench's 48 mismatch runs cost about as much again. The whole `.ci/run` on a clean clone of
+  2026-12-19 took 39 minutes (169 CPU minutes), longer than the 30 minutes CI aims at; the model's block
+  runs, once in the configuration, add about 27 CPU minutes a corner.
