@@ -48,8 +48,8 @@ the machine's load, which the log now prints):
 - The deskew sweep's slots no longer wait for cke's falling edge (only the rising edge, which sets the
   sampling instant, is measured): 114 ns instead of 146 at tt. Its 8 ps largest step stays (at 20 ps the
   delays moved by 4 to 8 ps).
-- The crosstalk record's quiet lead was 200 ps: at fast the far-end response begins about 190 ps after its
-  bit's UI start (1.28 mV of a 100.9 mV peak at 198 ps, 0.02 mV over the first 150 ps), so the lead is now
+- The crosstalk record's quiet start (the stretch before its response that must stay under 1 % of the peak) was 200 ps: at fast the far-end response begins about 190 ps after its
+  bit's UI start (1.28 mV of a 100.9 mV peak at 198 ps, 0.02 mV over the first 150 ps), so that stretch is now
   150 ps; the check is the same (1 % of the peak).
 
 Cause: the method the specification asks for (an isolated one in zeros and an isolated zero in ones, in
