@@ -5,16 +5,15 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help lane sweep test channel signoff eye-plot bench-% rtl-test reset-test model-tt training-trace logic bathtub
+.PHONY: help lane test channel signoff eye-plot bench-% rtl-test reset-test model-tt training-trace logic bathtub
 
 help:
-	@echo "make lane      the transistor lane at tt: PRBS7 through pads and channel, prints its figures"
+	@echo "make lane      the lane at tt: block runs and model, training logic, PRBS7 through the transistors on its codes"
 	@echo "make test      the project's tests (pytest)"
 	@echo "make signoff   signoff run on every configuration in signoff/"
-	@echo "make sweep     short pulse-width and deskew code sweep on the lane at tt (records runs/sweep/)"
 	@echo "make channel   the channel's S21, vector fit and loss plot (docs/channel_loss.png)"
 	@echo "make eye-plot  the lane at tt, then its eye at the slicer input to docs/eye_tt.png"
-	@echo "make bench-X   one bench X (pad, channel, pwgen, deskew, slicer, lane) at tt"
+	@echo "make bench-X   one bench X (pad, channel, pwgen, deskew, slicer, model, lane) at tt"
 	@echo "make rtl-test  the logic's fast checks: PRBS, checker, sequencer, Yosys read_slang and synth, reset test"
 	@echo "make reset-test  the reset test of vupe_link in Icarus (prints reset_unknown_bits)"
 	@echo "make model-tt  the model bench at tt (block runs and statistical eye), its parameters to tests/cases/model_tt.json"
@@ -27,9 +26,6 @@ lane:
 
 bench-%:
 	$(SIGNOFF) sim signoff/vupe.toml $* --corner tt
-
-sweep:
-	$(SIGNOFF) sim bench/sweep.toml sweep --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -48,8 +44,8 @@ eye-plot:
 # that says so). signoff sim exits non-zero for the rows this one bench leaves unmeasured, so its status is
 # not taken: the copy checks the run's parameter file (signoff empties the run folder first).
 model-tt:
-	-$(SIGNOFF) sim bench/model.toml model --corner tt
-	$(PYTHON) -m vupe.blocks --copy-case build/signoff/modelrun.sim.model/spec/model/tt/model_params.json tests/cases/model_tt.json
+	-$(SIGNOFF) sim signoff/vupe.toml model --corner tt
+	$(PYTHON) -m vupe.blocks --copy-case build/signoff/vupe.sim.model/spec/model/tt/model_params.json tests/cases/model_tt.json
 
 logic:
 	$(PYTHON) tests/logic/logic_bench.py tests/cases/model_tt.json --workdir build/logic/run
@@ -58,8 +54,8 @@ training-trace: logic
 	$(PYTHON) tests/logic/trace_plot.py build/logic/run/bench/logic_result.json docs/training_trace.png
 
 bathtub:
-	-$(SIGNOFF) sim bench/model.toml model --corner slow
-	$(PYTHON) -m vupe.bathtub build/signoff/modelrun.sim.model/spec/model/slow/model_params.json docs/bathtub_slow.png
+	-$(SIGNOFF) sim signoff/vupe.toml model --corner slow
+	$(PYTHON) -m vupe.bathtub build/signoff/vupe.sim.model/spec/model/slow/model_params.json docs/bathtub_slow.png
 
 rtl-test:
 	$(PYTHON) -m pytest -q tests/test_rtl.py

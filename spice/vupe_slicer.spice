@@ -95,6 +95,12 @@
 *   -27.9 / +27.9 mV fast (6.7 sigma); the wiring and resizing took the slow range from about
 *   5 sigma to 4.3 sigma. q's 20-80 % transition into the flip-flop's D: 17..22 ps tt,
 *   23..30 ps slow, 13..17 ps fast (bench, 20 mV).
+* When it decides: not at clk's vdd/2 crossing but later, once the tail has pulled cs down and the
+*   pair has integrated in - ref. A +-100 mV step at in through the lane's source impedance flips the
+*   decision when in crosses ref 62 / 51 ps (rising / falling step) after clk's crossing at fast,
+*   98 / 73 ps at tt and 143 / 98 ps at slow (deck aperture of vupe/blocks.py, scratch signoff sim
+*   runs of 2026-12-19). The model's sampling instants add the mean of the two; a deskew code must
+*   put clk's crossing that much before the eye's centre.
 * Where the next stage takes q: q changes once a period, after each rising clk edge, and holds
 *   until after the next. Per corner, q is valid from the latest settling after its decision edge
 *   (20 mV input, the largest clk-to-q above) until the earliest change after the next rising

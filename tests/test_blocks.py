@@ -162,21 +162,21 @@ def synth_xtalk(sched, rec, q, dt=1 * PS):
 
 
 def test_xtalk_reduction_on_the_neighbours_time_base():
-    s = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE)
+    s = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE["tt"])
     q1 = lambda x: bump(x, 0.35e-9, 0.3e-9, 0.040, 0.5)     # noqa: E731
     q2 = lambda x: bump(x, 0.45e-9, 0.4e-9, -0.025, 0.3)    # noqa: E731
-    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["rec"], {"n1": q1, "n2": q2})
-    got, margins = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["rec"])
+    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["tt"]["rec"], {"n1": q1, "n2": q2})
+    got, margins = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["tt"]["rec"])
     tau = np.arange(got["n1"].size) * DT
     np.testing.assert_allclose(got["n1"], q1(tau), atol=1e-5)
     np.testing.assert_allclose(got["n2"], q2(tau), atol=1e-5)
     assert margins["last_ui"] < 1e-3                          # the lobes end within the records
-    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["rec"], {"n1": q2, "n2": q1})   # swapped neighbours
-    got, _ = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["rec"])
+    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["tt"]["rec"], {"n1": q2, "n2": q1})   # swapped neighbours
+    got, _ = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["tt"]["rec"])
     assert np.max(np.abs(got["n1"] - q1(tau))) > 0.02
-    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["rec"], {"n1": q1, "n2": lambda x: bump(x, 0.45e-9, 2.4e-9, 0.03)})
+    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["tt"]["rec"], {"n1": q1, "n2": lambda x: bump(x, 0.45e-9, 2.4e-9, 0.03)})
     with pytest.raises(ValueError, match="last UI"):             # a response longer than its record
-        blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["rec"])
+        blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["tt"]["rec"])
 
 
 def test_xtalk_lag_is_the_lanes_launch(tmp_path, monkeypatch):
@@ -269,9 +269,11 @@ def test_params_dict_is_the_models_file():
     pulses = {c: {"ui0": P0(tau), "ui1": P1(tau)} for c in range(16)}
     xt = {"n1": bump(tau, 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau, 0.4e-9, 0.3e-9, 0.02)}
     trim = blocks.trim_figures({0: -34.6e-3, 16: 0.6e-3, 31: 37.0e-3})
-    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test")
+    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test",
+                           1.5e-3, 80e-12)
     p = model.check_params(json.loads(json.dumps(d)))
     np.testing.assert_allclose(p["pulse"][7]["ui1"], P1(tau), atol=1e-7)
+    assert p["offset_v"] == 1.5e-3 and p["slicer_lag_s"] == 80e-12
     assert p["xtalk_lag_s"] == blocks.XTALK_LAG_S and "generated" in d["generated_by"]
     bad = json.loads(json.dumps(d))
     bad["pulse"]["3"]["ui0"][10] = "x"
@@ -279,7 +281,8 @@ def test_params_dict_is_the_models_file():
         model.check_params(bad)
     with pytest.raises(ValueError):                           # a garbled response does not reach the file
         blocks.params_dict("tt", 1.2, {0: {"ui0": P0(tau), "ui1": P1(tau)[:100]}}, xt,
-                           0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test")
+                           0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test",
+                           1.5e-3, 80e-12)
 
 
 def test_event_records_reject_a_bad_prev():
@@ -501,7 +504,8 @@ def test_copy_case_says_it_is_generated(tmp_path):
     pulses = {c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)}
     xt = {"n1": bump(tau, 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau, 0.4e-9, 0.3e-9, 0.02)}
     trim = blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3})
-    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.508, trim, 4.14e-3, "the run")
+    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.508, trim, 4.14e-3, "the run",
+                           1.6e-3, 85e-12)
     src, dst = tmp_path / "model_params.json", tmp_path / "cases" / "model_tt.json"
     src.write_text(json.dumps(d))
     got = blocks.copy_case(src, dst)
@@ -532,7 +536,8 @@ def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     clocks = dict(cke_rise=0.60e-9, cke_fall=0.11e-9, cko_rise=0.10e-9, cko_fall=0.61e-9)
     chains = {"cke": dict(rise=62e-12, fall=67e-12), "cko": dict(rise=62e-12, fall=67e-12)}
-    s = blocks.write_xtalk_deck(tmp_path / "x.sp", "h.spice", "n.spice", 1.2, clocks, chains, lane.LEVELS)
+    s = blocks.write_xtalk_deck(tmp_path / "x.sp", "h.spice", "n.spice", 1.2, clocks, chains, lane.LEVELS,
+                                blocks.XTALK_SCHEDULE["slow"])
     text = (tmp_path / "x.sp").read_text()
     assert "vupe_tx_quiet" in text and "vupe_rx_data" in text and "vupe_pwgen" not in text
     assert " sin(" not in text and "vscke sckes 0 pulse(" in text            # trapezoid slicer clocks here
@@ -586,3 +591,38 @@ def test_clkcal_deck(tmp_path, monkeypatch):
     text = (tmp_path / "c.sp").read_text()
     assert text.count(" sin(") == 2 and sum(ln.endswith(" vupe_slicer") for ln in text.splitlines()) == 2
     assert "xwcke cke 0 cparasitic c=7f" in text and "wrdata clkcal.wr v(cke) v(cko)" in text
+
+
+APERTURE_LOG = """tck2                =  1.179645e-09
+ap_rise_s = 9.8234E-11
+ap_rise_in_range = 1
+tin                 =  1.277640e-09
+ap_fall_s = 7.332E-11
+ap_fall_in_range = 1
+"""
+
+
+def test_aperture_lag_is_the_mean_of_both_steps():
+    assert blocks.reduce_aperture(APERTURE_LOG, log=lambda s: None) == pytest.approx(85.777e-12)
+    swapped = APERTURE_LOG.replace("9.8234E-11", "X").replace("7.332E-11", "9.8234E-11").replace("X", "7.332E-11")
+    assert blocks.reduce_aperture(swapped, log=lambda s: None) == pytest.approx(85.777e-12)
+    for bad in (APERTURE_LOG.replace("ap_fall_in_range = 1", "ap_fall_in_range = 0"),   # flip at a bracket edge
+                APERTURE_LOG.replace("ap_rise_s = 9.8234E-11\n", ""),                  # a figure missing
+                APERTURE_LOG.replace("9.8234E-11", "nan"),                             # garbled
+                APERTURE_LOG.replace("9.8234E-11", "-9.8234E-11").replace("7.332E-11", "-7.332E-11")):  # sign
+        with pytest.raises(ValueError):
+            blocks.reduce_aperture(bad, log=lambda s: None)
+
+
+def test_moved_clock_shifts_every_instant_by_the_second_runs_cke():
+    raw = {"sample_s": [0.1e-9 + 12e-12 * c for c in range(64)], "cke_duty": 0.50, "provenance": "run."}
+    first = {"pw": 8, "s_k": 0.30e-9, "duty": 0.50}
+    again = {"pw": 5, "s_k": 0.25e-9, "duty": 0.47}
+    out = blocks.moved_clock(raw, first, again, 5)
+    np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) - 50e-12, atol=1e-18)
+    assert out["cke_duty"] == 0.47 and "code 5" in out["provenance"] and raw["cke_duty"] == 0.50
+    # across the period's end: cke at 1.98 ns against 0.03 ns is 50 ps earlier, not 1.95 ns later
+    out = blocks.moved_clock(raw, {"pw": 8, "s_k": 0.03e-9, "duty": 0.5}, {"pw": 9, "s_k": 1.98e-9, "duty": 0.5}, 9)
+    np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) - 50e-12, atol=1e-18)
+    out = blocks.moved_clock(raw, {"pw": 8, "s_k": 1.98e-9, "duty": 0.5}, {"pw": 9, "s_k": 0.03e-9, "duty": 0.5}, 9)
+    np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) + 50e-12, atol=1e-18)

@@ -48,7 +48,8 @@ def raw(pulses, q1=None, q2=None, lag=0.0, n_t=4000):
             "xtalk": {"n1": list(map(float, q1)), "n2": list(map(float, q2))}, "xtalk_lag_s": lag,
             "sample_s": list(800 * PS + 10 * PS * np.arange(64)), "cke_duty": 0.48,
             "trim_lsb_v": 2e-3, "trim_min_v": -31e-3, "trim_max_v": 29e-3, "offset_sigma_v": 8e-3,
-            "noise_sigma_v": 1e-3, "provenance": "tests/test_model.py: synthetic pulses, not corner data"}
+            "noise_sigma_v": 1e-3, "offset_v": 1.5e-3, "slicer_lag_s": 60e-12,
+            "provenance": "tests/test_model.py: synthetic pulses, not corner data"}
 
 
 def params(*a, **k):
@@ -447,8 +448,11 @@ def _mutations():
         return f
     cases = {f"missing {k}": drop(k) for k in
              ("corner", "vdd", "ui_s", "dt_s", "pulse", "xtalk", "xtalk_lag_s", "sample_s", "cke_duty",
-              "trim_lsb_v", "trim_min_v", "trim_max_v", "offset_sigma_v", "noise_sigma_v", "provenance")}
+              "trim_lsb_v", "trim_min_v", "trim_max_v", "offset_sigma_v", "noise_sigma_v", "offset_v",
+              "slicer_lag_s", "provenance")}
     cases.update({
+        "offset_v of 60 mV": setp(["offset_v"], 0.06),
+        "slicer_lag_s of 2 UI": setp(["slicer_lag_s"], 1e-9),
         "missing ui1": lambda d: d["pulse"]["8"].pop("ui1"),
         "missing n2": lambda d: d["xtalk"].pop("n2"),
         "empty pulse": setp(["pulse"], {}),

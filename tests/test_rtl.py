@@ -6,10 +6,10 @@
   (tests/logic/tb_lane_seq.sv, whose header defines it);
 - Yosys read_slang + synth -top vupe_link with no error or warning, and its ports against the reset test;
 - the reset test at 0 unknown output bits;
-- the logic bench's lane stimulus (tests/logic/lane_stim.py) on vupe.model with an ideal pulse: trim
+- the logic bench's lane stimulus (vupe/lanestim.py) on vupe.model with an ideal pulse: trim
   shifts, bit offsets across the UI, decisions under cal, latency and the one-bit slip, the open
   interval against its closed form, garbled inputs.
-A missing tool fails (vupe_rtl.ToolError); nothing is skipped. Whole file: about 95 s here, 70 s of
+A missing tool fails (vupe.rtl.ToolError); nothing is skipped. Whole file: about 95 s here, 70 s of
 it Yosys's synthesis of the 16 lanes.
 """
 
@@ -22,15 +22,12 @@ import pytest
 from scipy.optimize import brentq
 from scipy.special import ndtr
 
-from vupe import model
+from vupe import lanestim, model, rtl
 from vupe.prbs import prbs7
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "logic"))
-import lane_stim  # noqa: E402
+BENCH = pathlib.Path(__file__).resolve().parent / "logic"     # the logic's benches
+sys.path.insert(0, str(BENCH))
 import reset_bench  # noqa: E402
-import vupe_rtl  # noqa: E402
-
-BENCH = vupe_rtl.BENCH_DIR
 
 
 def words_of(bits):
@@ -53,9 +50,9 @@ def test_prbs_gen_matches_python(tmp_path, seed):
     # reversed seed or a reversed word would miss; 40 words span five PRBS periods.
     nwords = 40
     out = tmp_path / "gen.vvp"
-    vupe_rtl.iverilog(out, [BENCH / "tb_prbs_gen.sv"], top="tb_prbs_gen",
+    rtl.iverilog(out, [BENCH / "tb_prbs_gen.sv"], top="tb_prbs_gen",
                       params={"tb_prbs_gen.SEED": seed, "tb_prbs_gen.NWORDS": nwords})
-    text = vupe_rtl.vvp(out)
+    text = rtl.vvp(out)
     got = [int(l.split()[1], 16) for l in text.splitlines() if l.startswith("word ")]
     assert len(got) == nwords
     assert got == words_of(prbs7(16 * nwords, seed=seed))
@@ -72,9 +69,9 @@ def checker_run(tmp_path, words, cntbits=24):
     vec = tmp_path / "vec.hex"
     vec.write_text("".join(f"{w:04x}\n" for w in words))
     out = tmp_path / f"chk{cntbits}.vvp"
-    vupe_rtl.iverilog(out, [BENCH / "tb_prbs_chk.sv"], top="tb_prbs_chk",
+    rtl.iverilog(out, [BENCH / "tb_prbs_chk.sv"], top="tb_prbs_chk",
                       params={"tb_prbs_chk.CNTBITS": cntbits})
-    figs = vupe_rtl.figures(vupe_rtl.vvp(out, [f"+vec={vec}", f"+n={len(words)}"]))
+    figs = rtl.figures(rtl.vvp(out, [f"+vec={vec}", f"+n={len(words)}"]))
     return int(figs["errors"]), int(figs["checked"])
 
 
@@ -131,12 +128,12 @@ SHORT = ["+dslog2=2", "+cklog2=6"]   # 4 words a deskew code, 64 check words: th
 @pytest.fixture(scope="module")
 def lane_tb(tmp_path_factory):
     out = tmp_path_factory.mktemp("lane") / "lane.vvp"
-    vupe_rtl.iverilog(out, [BENCH / "tb_lane_seq.sv"], top="tb_lane_seq")
+    rtl.iverilog(out, [BENCH / "tb_lane_seq.sv"], top="tb_lane_seq")
     return out
 
 
 def lane_run(lane_tb, *args):
-    figs = vupe_rtl.figures(vupe_rtl.vvp(lane_tb, SHORT + list(args)))
+    figs = rtl.figures(rtl.vvp(lane_tb, SHORT + list(args)))
     return {k: int(v) for k, v in figs.items()}
 
 
@@ -221,7 +218,7 @@ def test_seq_timeout(lane_tb, args, fail_state, time_words):
 
 def test_seq_training_time_as_in_the_header(lane_tb):
     # vupe_link.sv's header: 287 + 4801 + 11 + 4097 = 9196 words at the reset counts
-    figs = vupe_rtl.figures(vupe_rtl.vvp(lane_tb, ["+x0e=20.3", "+x0o=9.7"]))
+    figs = rtl.figures(rtl.vvp(lane_tb, ["+x0e=20.3", "+x0o=9.7"]))
     assert int(figs["time_words"]) == 9196
     assert (int(figs["state"]), int(figs["te"]), int(figs["to"]), int(figs["k"])) == (ST_UP, 20, 10, 25)
 
@@ -232,7 +229,7 @@ def test_seq_training_time_as_in_the_header(lane_tb):
 def test_reset_test_and_synthesis(tmp_path):
     n, outputs, _ = reset_bench.run(tmp_path / "reset")
     assert n == 0
-    log, ports = vupe_rtl.yosys_synth(tmp_path / "yosys")
+    log, ports = rtl.yosys_synth(tmp_path / "yosys")
     assert "Build succeeded: 0 errors, 0 warnings" in log          # read_slang
     warnings = [l for l in log.splitlines() if l.startswith("Warning:")]
     assert warnings == []                                          # synth (ABC's notes excepted)
@@ -244,7 +241,7 @@ def test_reset_test_and_synthesis(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------------
-# The logic bench's lane stimulus (tests/logic/lane_stim.py) on vupe.model, with an ideal pulse
+# The logic bench's lane stimulus (vupe/lanestim.py) on vupe.model, with an ideal pulse
 
 PS = 1e-12
 UI = 500 * PS
@@ -263,7 +260,7 @@ def stim_params(**over):
          "xtalk": {"n1": bump.tolist(), "n2": bump.tolist()}, "xtalk_lag_s": 0.0,
          "sample_s": [CENTRE + (k - K_CENTRE) * 10 * PS for k in range(64)], "cke_duty": 0.5,
          "trim_lsb_v": 2e-3, "trim_min_v": -30e-3, "trim_max_v": 36e-3, "offset_sigma_v": 5e-3,
-         "noise_sigma_v": 1e-3, "provenance": "tests/test_rtl.py: an ideal pulse, not corner data"}
+         "noise_sigma_v": 1e-3, "offset_v": 0.0, "slicer_lag_s": 0.0, "provenance": "tests/test_rtl.py: an ideal pulse, not corner data"}
     d.update(over)
     return model.check_params(d)
 
@@ -276,25 +273,25 @@ def stim_eye():
 
 def make_stim(stim_eye, offsets=(0.0, 0.0), seed=3):
     p, eye = stim_eye
-    return lane_stim.LaneStimulus(p, {8: eye}, offsets, np.random.default_rng(seed))
+    return lanestim.LaneStimulus(p, {8: eye}, offsets, np.random.default_rng(seed))
 
 
 def test_trim_shift_known_points():
     p = {"trim_min_v": -30e-3, "trim_max_v": 36e-3}      # unequal halves: a swap would show
-    assert lane_stim.trim_shift_v(p, 16) == 0.0
-    assert lane_stim.trim_shift_v(p, 0) == pytest.approx(-30e-3)
-    assert lane_stim.trim_shift_v(p, 31) == pytest.approx(36e-3)
-    assert lane_stim.trim_shift_v(p, 8) == pytest.approx(-15e-3)
-    assert lane_stim.trim_shift_v(p, 26) == pytest.approx(24e-3)
-    assert lane_stim.trim_step_v(p, 16) == pytest.approx(2.4e-3)      # the upper half's step
-    assert lane_stim.trim_step_v(p, 5) == pytest.approx(1.875e-3)
+    assert lanestim.trim_shift_v(p, 16) == 0.0
+    assert lanestim.trim_shift_v(p, 0) == pytest.approx(-30e-3)
+    assert lanestim.trim_shift_v(p, 31) == pytest.approx(36e-3)
+    assert lanestim.trim_shift_v(p, 8) == pytest.approx(-15e-3)
+    assert lanestim.trim_shift_v(p, 26) == pytest.approx(24e-3)
+    assert lanestim.trim_step_v(p, 16) == pytest.approx(2.4e-3)      # the upper half's step
+    assert lanestim.trim_step_v(p, 5) == pytest.approx(1.875e-3)
     with pytest.raises(ValueError):
-        lane_stim.trim_shift_v(p, 32)
+        lanestim.trim_shift_v(p, 32)
 
 
 def test_stim_bit_offsets_across_the_ui(stim_eye):
     st = make_stim(stim_eye)
-    c0, c1 = lane_stim.eye_centres_s(stim_eye[1], UI)
+    c0, c1 = lanestim.eye_centres_s(stim_eye[1], UI)
     assert c0 == pytest.approx(CENTRE, abs=1 * PS)
     assert c1 == pytest.approx(CENTRE + UI, abs=1 * PS)
     for shift, offset in ((0, 0), (UI, 1), (-UI, -1), (2 * UI, 2), (3 * UI, 3)):
@@ -323,7 +320,7 @@ def test_stim_data_latency_and_slip(stim_eye):
     st = make_stim(stim_eye)
     tx = words_of(prbs7(16 * 40, seed=0x35))
     got = [st.word(w, 0, K_CENTRE, 16, 16, 8) for w in tx]
-    lat = lane_stim.DATA_LATENCY
+    lat = lanestim.DATA_LATENCY
     assert got[lat + 2:] == tx[2:len(tx) - lat]           # the centre: the stream, 2 words late
     # 50 codes later the even slicer samples one UI later and decides the next bit: one bit early
     st = make_stim(stim_eye)
@@ -353,9 +350,9 @@ def test_stim_garbled_inputs_fail(stim_eye):
     bad = dict(p)
     bad["sample_s"] = p["sample_s"][:63]
     with pytest.raises(ValueError):
-        lane_stim.LaneStimulus(bad, {8: eye}, (0.0, 0.0), np.random.default_rng(1))
+        lanestim.LaneStimulus(bad, {8: eye}, (0.0, 0.0), np.random.default_rng(1))
     with pytest.raises(ValueError):
-        lane_stim.LaneStimulus(p, {}, (0.0, 0.0), np.random.default_rng(1))
+        lanestim.LaneStimulus(p, {}, (0.0, 0.0), np.random.default_rng(1))
     st = make_stim(stim_eye)
     with pytest.raises(ValueError):
         for _ in range(4):

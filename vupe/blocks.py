@@ -7,6 +7,8 @@ Usage:   python3 -m vupe.blocks      (as signoff's command bench `model`: reads 
          p, code, widths = blocks.run_model(folder, header, netlist, vdd, corner)   # the lane's call
          (p as model.load_params returns it, the widest code, {code: eye_opening_ui}); blocks.run(...)
          alone gives p
+         python3 -m vupe.blocks --copy-case RUN/model_params.json tests/cases/model_tt.json
+                                     (`make model-tt`: the tests' copy of a run, saying it is generated)
 Purpose: every number of the parameter file from a simulation of this run (benches share no results
          and write no cache), written to FOLDER/model_params.json; then the statistical eye of every
          pulse-width code and the figures eye_opening_ui (the widest code's opening at 1e-12, an
@@ -22,12 +24,14 @@ n, as vupe/lane.py sends them) is serialised in the UI that starts at
 n + 1, d1 while it is low). Every pulse response is sampled from t_bit(k) of its bit.
 
 The decks. Bench sources reach the IP only through kit cells (buffers, inverters, tie cells); every deck
-runs one ngspice transient on one thread, with the lane's 10 ps largest step (8 ps in the deskew decks)
+is one ngspice process on one thread (one transient; the slicer deck one a trial), DECKS_AT_ONCE of them
+side by side, with the lane's 10 ps largest step (8 ps in the deskew decks)
 and KLU as the linear solver (the same equations as ngspice's default solver: identical iteration and
 time-point counts, identical records to 0.01 mV, 14 % less time, scratch runs at tt).
   fclane  the forwarded-clock lane as the lane has it: vupe_tx sending 1010 (d0 tied high, d1 low) ->
           channel_15mm (neighbours held low through vupe_txdrv, padded) -> vupe_fcrx -> ckin of a whole
-          vupe_rx at the lane's deskew code (its pad held low by a vupe_txdrv). Gives cke's and cko's
+          vupe_rx at deskew code K_FC (its pad held low by a vupe_txdrv), the clock's transmitter at
+          pulse-width code FC_PW, then again at the code picked (run_model). Gives cke's and cko's
           rising and falling instants (mod 2 UI) and cke's duty. Beside it, the probes: a copy of each
           bench slicer-clock chain (a sine or a trapezoid source -> sg13g2_inv_2 -> sg13g2_inv_4) into one
           vupe_slicer's clock pin and cke's wire estimate, whose rising and falling delays let the pulse and
@@ -52,7 +56,7 @@ time-point counts, identical records to 0.01 mV, 14 % less time, scratch runs at
           bench driver as in the lane (kit buffer -> vupe_txdrv -> vupe_pad), launched as the lane launches
           its neighbours; the victim quiet: vupe_tx's output network with its driver's input tied low
           (tx_quiet_level: vupe_txdrv, vupe_pad and vupe_tx's wire estimates on them), its far end the
-          pulse deck's receive side, the slicer clocks from trapezoid sources.
+          pulse deck's receive side, the slicer clocks from trapezoid sources; a 5 ps largest step (TMAX_X).
   dskpilot, deskew  a vupe_deskew driven by kit inverters (in) and kit inverters on its code pins, loaded as
           in vupe_rx (cke and cko each on one vupe_slicer's clock pin and the level's wire estimate, 10 fF on
           in). A code a slot: the code steps, in rises T_DSK_RISE later and falls 500 ps after that (as at
@@ -62,6 +66,12 @@ time-point counts, identical records to 0.01 mV, 14 % less time, scratch runs at
           and kit MIM, about 50 ohm and 150 fF: the driver and the pad), ref from vupe_refdiv; the
           threshold by bisection on vd at trim codes 0, 16 and 31 (no mismatch in this run), one transient
           a trial, q read after its second decision as the slicer bench reads it.
+  aperture  the same slicer and source at trim code 16: in steps by +-APERTURE_STEP_V about ref (a rising
+          and a falling step) near the second clock edge; the step's time by bisection to where the second
+          decision flips, one transient a trial. The slicer's aperture lag is the time from its clock
+          pin's vdd/2 crossing to in's crossing of ref at that flip (the instant it decides on; in the lane
+          about 60 ps at fast, docs/failures/lane-fast-one-error-receive-redesign.md), the mean of the two
+          steps.
 
 Reductions (the formulas are beside the code below):
   bit response of an event (stream bit k flipped against its background, isolated):
@@ -77,9 +87,16 @@ Reductions (the formulas are beside the code below):
   slicer clocks: each bench clock's source leads the fclane's instant by its chain's delay, edge by edge:
       source crossing = instant - d (rising and falling apart), mod 2 UI,
     d the probe's (trapezoids) or the clkcal's solution (sines, calibrated_chains);
-  sampling instants: sample_s[c] = s_k + (d(c) - d(k)), s_k the fclane's cke rising instant at the lane's
-    deskew code k (mod 2 UI), d(c) the deskew sweep's in -> cke rising delay at code c (the approximation:
-    the delay against code does not depend on whether kit inverters or the clock receiver drive the line);
+  sampling instants: sample_s[c] = s_k + (d(c) - d(k)) + lag, s_k the fclane's cke rising instant at its
+    deskew code k = K_FC (mod 2 UI), d(c) the deskew sweep's in -> cke rising delay at code c (the
+    approximation: the delay against code does not depend on whether kit inverters or the clock receiver
+    drive the line), lag the aperture deck's (slicer_lag_s). The forwarded clock's transmitter is a
+    vupe_tx on the same pulse-width code as the data (one register): its 1010 leaves edges PW after each
+    UI's start, so the clock's phase moves with the code. run_model runs the fclane deck first at FC_PW,
+    picks the code, and runs it again at that code (sample_s and cke_duty of the file are the second
+    run's; the pulse decks' slicer clocks stay at the first run's instants, which move only where their
+    kickback falls in a record);
+  offset_v: v_t(16) of the slicer deck, the slicer's own threshold against ref at trim code 16;
   cke_duty: the fclane's cke, mean(fall - rise) / mean period;
   trim: trim_lsb_v = (v_t(31) - v_t(0)) / 31, trim_min_v = v_t(0) - v_t(16), trim_max_v = v_t(31) - v_t(16),
     v_t(c) the threshold (in - ref at which q flips) at trim code c; v_t(16) is the untrimmed offset of this
@@ -94,11 +111,12 @@ What the records leave out: the part of a bit's effect at rxin that starts befor
 tt an odd-UI bit moves rxin by up to 15 mV in the UI before its own, from vupe_tx; the log gives each
 deck's level over the first 200 ps of its records).
 
-Cost: the pulse decks are most of it, 1.7 to 2.1 CPU s a simulated UI (every transistor evaluated at each
-of about 64 time points a UI, about 4 Newton iterations each), about 50 UI a code; their schedules
+Cost: the pulse decks are about 80 % of it, 1.3 to 2 CPU s a simulated UI (754 transistors evaluated at each
+of about 64 time points a UI, about 4 Newton iterations each), 58 to 69 UI a code; their schedules
 (PULSE_SCHEDULE) are set per corner from the responses' latency and length at that corner. The log gives
-each deck's CPU time (ngspice's own, from the operating system) and the total, and the machine's load, on
-which the CPU time depends (docs/failures/model-block-runs.md: the runs made and their costs).
+each deck's CPU time (the operating system's count for its ngspice process), its Newton iterations (which
+the machine's load does not move) and the total, and the machine's load, on which the CPU time depends
+(docs/failures/model-block-runs.md: the runs made and their costs).
 """
 
 from __future__ import annotations
@@ -168,15 +186,18 @@ CLOCK_TOL_S = 2e-12           # s: a pulse or crosstalk deck's slicer clock edge
 #         (up to 1.4 %): latency -1 (odd), 0 (even). A background step is 32 % off its new background 3 UI
 #         after it, 3 to 4 % after 4, 0.3 % after 5; a code step 7 -> 8 (every code bit) 54 % after 3 UI,
 #         24 % after 4, 1 % after 5.
-#   fast  code 6: 0.1 to 0.2, 2.0 to 2.6, 100, 82, 2.0 to 2.6, 0.6 to 1.1, 0.4 to 0.6 %: latency 1. A
-#         background step (code 7, ones to zeros) 4.1 % one UI after it arrives, 1.8 % after 2, 1.0 % after
-#         3, 0.3 % after 4; a code step 0.35 % 4 UI after it.
+#   fast  code 6: 0.1 to 0.2, 2.0 to 2.6, 100, 82, 2.0 to 2.6, 0.6 to 1.1, 0.4 to 0.6 %: latency 1; but code
+#         7 reaches rxin in the UI before its own (up to 0.8 %) and ends later (alone, records of 10 UI:
+#         0.8 to 1.4, 0.3 to 0.95, 0.15 to 0.38 % in UI 5..7, scratch run): gap 7 and tail 7 put its last UI
+#         at 1.46 %, gap 9 and tail 8 with records of 7 UI at 1.30 %. A background step (code 7, ones to
+#         zeros) 4.1 % one UI after it arrives, 1.8 % after 2, 1.0 % after 3, 0.3 % after 4; a code step
+#         6 -> 7 0.6 % 6 UI after it.
 #   slow  code 6: 0.05, 0.05, 0.04, 90, 100, 24, 2.4, 0.27 % in UI 0..7: latency 3. Codes 0 to 4 reach rxin
 #         earlier and end later: code 4 (records of 10 UI, nothing near, scratch run) 1.6, 2.3, 3.1 % in UI
 #         0..2 and up to 1.15 % in the UI before its own (latency -1), 1.4 to 1.6, 1.0 to 1.1, 0.44 to 0.72,
 #         0.17 to 0.32 % in UI 6..9 (gap 5, tail 5, rec 8 put code 2's last UI at 1.22 %; gap 7, tail 7
 #         code 3's at 1.03 %). A background step 2.6 % 5 UI after it, 0.35 % after 6, 0.07 % after 7.
-# So: rec, the record, ends where its last UI is within 1 % (7 UI at fast, 8 at tt, 9 at slow); the second
+# So: rec, the record, ends where its last UI is within 1 % (8 UI at tt and fast, 9 at slow); the second
 # event of a segment comes `gap` UIs after the first (odd: the other UI), its effect after the first's
 # record:  gap >= rec - latency of the second;  the next step `tail` UIs after the second event:
 # tail >= rec - latency of the step (its first bit's, and the precursor of an odd bit after it);  the first
@@ -189,7 +210,7 @@ CLOCK_TOL_S = 2e-12           # s: a pulse or crosstalk deck's slicer clock edge
 # settle_code 9 failed (a code step 6 -> 7 left 1.15 % in the window, a record's last UI 1.24 %). Where a
 # record still overlaps the one before it in its segment, reduce_pulses subtracts the earlier record; it
 # checks every record and fails the run if one is not quiet.
-PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=11, gap=7, tail=7, rec=7, first=(0, 0)),
+PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, first=(0, 0)),
                   "tt": dict(settle=10, settle_code=12, gap=9, tail=8, rec=8, first=(1, 1)),
                   "slow": dict(settle=12, settle_code=14, gap=11, tail=10, rec=9, first=(0, 1))}
 # The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first
@@ -201,11 +222,14 @@ BG_END_S = 0.4e-9
 BG_CHECK_S = 0.25e-9
 PRECURSOR_S = 0.2e-9          # s: each record's level over its first 200 ps is logged (a bit's effect
                               # before its UI starts, which the contract's time base cannot hold)
-# Crosstalk deck schedule (xtalk_schedule), in UIs of the neighbour: its response peaks in its first two UIs
-# and is within 0.32 % of its 93 mV peak in its sixth; a neighbour's step is within 0.3 mV of its new
-# background 4 UI after it and within 0.01 mV after 5 (scratch run, tt), so the background window (the
-# BG_PERIODS periods before the event) starts 4 UI after the step.
-XTALK_SCHEDULE = dict(settle=8, tail=6, rec=6)
+# Crosstalk deck schedules (xtalk_schedule), in UIs of the neighbour, by corner (a corner without its own
+# takes the slow one). At tt the response peaks in its first two UIs and is within 0.32 % of its 93 mV peak
+# in its sixth; a neighbour's step is within 0.3 mV of its new background 4 UI after it and within 0.01 mV
+# after 5 (scratch run), so the background window (the BG_PERIODS periods before the event) starts 4 UI
+# after the step. At slow it is longer: 1.5, 100, 71, 45, 8.4, 1.1 % of its 86 mV peak in UI 0..5, and the
+# step still 0.56 mV off 4 UI after it (bench model, slow: rec 6 failed at 1.1 %).
+XTALK_SCHEDULE = {"tt": dict(settle=8, tail=6, rec=6), "fast": dict(settle=8, tail=6, rec=6),
+                  "slow": dict(settle=10, tail=7, rec=7)}
 
 ROOT = lane.ROOT
 
@@ -562,6 +586,13 @@ PROBE_SHAPES = ("sine", "pulse")     # the slicer-clock sources probed: sines fo
                                      # for the crosstalk deck (slicer_clock)
 
 
+# The forwarded-clock lane's codes in the first fclane run: the deskew code of its cke instant (K_FC, the
+# middle of the line; sample_s moves by the deskew sweep's delays from it) and the pulse-width code of its
+# transmitter (FC_PW; run_model runs the deck again at the code it picks, module docstring)
+K_FC = 32
+FC_PW = 8
+
+
 def fc_settle(corner: str) -> float:
     """When the forwarded-clock lane's ckin is steady at this corner, s (T_SETTLE_FC)."""
     return T_SETTLE_FC.get(corner, T_SETTLE_FC["slow"])
@@ -597,11 +628,17 @@ def write_fclane_deck(path: pathlib.Path, header: str, netlist: str, vdd: float,
     path.write_text("\n".join(L) + "\n")
 
 
+TMAX_X = 5e-12                # s: the crosstalk deck's largest step. At 10 ps (the lane's) the step noise where a
+                              # slicer clock edge met a neighbour source's corner (the fclane's cke 3 ps from it, tt,
+                              # code 32) left 1.06 mV in a record's first 150 ps against a 93.6 mV peak (1.1 %, bench
+                              # lane); at 5 ps 0.34 mV (scratch rerun of that deck, 94 CPU s against 83)
+
+
 def write_xtalk_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, clocks: dict, chains: dict,
-                     levels: list[str], sched: dict = None, wrfile: str = "xtalk.wr") -> dict:
+                     levels: list[str], sched: dict, wrfile: str = "xtalk.wr") -> dict:
     """Each neighbour alone switching through its bench driver, the victim quiet (module docstring); chains:
     the trapezoid chain's delays for cke and cko (the probe's)."""
-    s = xtalk_schedule(**(sched or XTALK_SCHEDULE))
+    s = xtalk_schedule(**sched)
     t_stop = T_NEIGHBOUR + s["n"] * UI
     rx = rx_data_level(levels)
     tx = tx_quiet_level(levels)
@@ -619,7 +656,7 @@ def write_xtalk_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
           *tx["lines"], "xtxq padtx vddl 0 vupe_tx_quiet",
           "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
           *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "pulse")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"], TMAX_X)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -784,8 +821,84 @@ def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float)
               f"let thr{code} = (lo + hi)/2",
               f"let inr{code} = (lo gt {lo + 2 * SLICER_RES})*(hi lt {hi - 2 * SLICER_RES})",
               f"echo \"thr_c{code}_v = $&thr{code}\"", f"echo \"thr_c{code}_in_range = $&inr{code}\""]
-    L += ["rusage", "quit", ".endc", ".end"]
+    L += ["rusage", "rusage totiter", "quit", ".endc", ".end"]
     path.write_text("\n".join(L) + "\n")
+
+
+APERTURE_STEP_V = 0.10        # V: in steps from ref - 100 mV to ref + 100 mV (and back): about the lane's
+                              # rxin a UI after a transition at slow (the eye's half height is 230 mV there)
+APERTURE_SEARCH = (1.0e-9, 1.5e-9)     # s: the step's start (source) bracket about the second clock edge
+                              # (clk crosses vdd/2 at 1.18 ns at tt; the flip came at a start of 1.24 to 1.26 ns)
+APERTURE_RES = 1e-12          # s: bisection stops when the bracket is narrower
+APERTURE_EDGE = 10e-12        # s: the step source's 0-100 % edge (in, behind the source's RC, is slower)
+
+
+def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: float) -> None:
+    """vupe_slicer's aperture lag: in steps through the lane's source impedance by +-APERTURE_STEP_V about
+    ref near the second clock edge; bisection on the step's time to where the second decision flips, for
+    a rising and a falling step; prints ap_rise_s and ap_fall_s (in's crossing of ref at the flip after
+    clk's second rising vdd/2 crossing, s) and ap_rise_in_range, ap_fall_in_range (0/1)."""
+    src = _slicer_bench_source()
+    lo, hi = APERTURE_SEARCH
+    L = ["* Vupe model block run: vupe_slicer aperture lag (decision instant after its clock pin's crossing)",
+         *_includes(header, netlist, []), SOLVER,
+         ".param tper = 1n tdck = 100p tck_r = 40p tck_hi = 500p tstep = 5p tpre = 50p nbis = 2",
+         ".csparam tper = {tper}", ".csparam tdck = {tdck}", ".csparam tstep = {tstep}",
+         ".csparam tpre = {tpre}", ".csparam nbis = {nbis}", ".option interp",
+         "", "* ---- Sources ----", f"vdd vdd 0 {vdd}",
+         f"vin vin_s 0 pulse({vdd / 2} {vdd / 2} 1n {APERTURE_EDGE} {APERTURE_EDGE} 3n 10n)",
+         "vck ck_s 0 pulse(0 {vdd} {tdck} {tck_r} {tck_r} {tck_hi - tck_r} {tper})",
+         "", "* ---- Circuit (as the slicer deck, trim code 16 from kit tie cells) ----",
+         f"xrin vin_s in 0 rppd w={src['rin_w']} l={src['rin_l']}",
+         f"xcin in 0 cap_cmim w={src['cin_w']} l={src['cin_l']}",
+         "xref ref vdd 0 vupe_refdiv",
+         "xck1 ck_b ck_s vdd 0 sg13g2_inv_2", "xck2 clk ck_b vdd 0 sg13g2_inv_4",
+         "xtlo tlo vdd 0 sg13g2_tielo", "xthi thi vdd 0 sg13g2_tiehi",
+         "xdut in ref clk tlo tlo tlo tlo thi q qb vdd 0 vupe_slicer",
+         "xff q_r ck_b q vdd vdd 0 sg13g2_dfrbpq_1", "xlqb qb_l qb vdd 0 sg13g2_inv_1",
+         "", "* ---- Analysis ----", ".control", "op", "let vcm0 = v(ref)", "set s_vcm = \"$&vcm0\"",
+         "destroy all", "setplot const", f"let vddv = {vdd}", "let vcm = $s_vcm", "let vh = vddv/2",
+         f"let vlo = vcm - {APERTURE_STEP_V}", f"let vhi = vcm + {APERTURE_STEP_V}",
+         "let tstop_ap = tdck + nbis*tper"]
+    for name, v1, v2, early_q in (("rise", "vlo", "vhi", 1), ("fall", "vhi", "vlo", 0)):
+        # a step early enough reaches the second decision (q = early_q); a late one does not
+        L += [f"let lo = {lo}", f"let hi = {hi}", f"while hi - lo gt {APERTURE_RES}",
+              "  let mid = (lo + hi)/2",
+              f"  alter @vin[pulse] = [ $&{v1} $&{v2} $&mid {APERTURE_EDGE} {APERTURE_EDGE} 3n 10n ]",
+              "  tran $&tstep $&tstop_ap",
+              "  let ts = tdck + nbis*tper - tpre",
+              "  let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)",
+              "  let qhi = vecmax((v(q) gt vh)*win)", "  set s_qhi = \"$&qhi\"", "  destroy all",
+              "  setplot const", "  let qhic = $s_qhi",
+              f"  if qhic eq {early_q}", "    let lo = mid", "  else", "    let hi = mid", "  end", "end",
+              f"let inr_{name} = (lo gt {lo + 2 * APERTURE_RES})*(hi lt {hi - 2 * APERTURE_RES})",
+              "let mid = (lo + hi)/2",
+              f"alter @vin[pulse] = [ $&{v1} $&{v2} $&mid {APERTURE_EDGE} {APERTURE_EDGE} 3n 10n ]",
+              "tran $&tstep $&tstop_ap",
+              "meas tran tck2 when v(clk)=$&vh rise=2",
+              f"meas tran tin when v(in)=$&vcm {name}=1",
+              f"let ap_{name} = tin - tck2", f"set s_ap = \"$&ap_{name}\"", "destroy all", "setplot const",
+              f"let ap_{name} = $s_ap",
+              f"echo \"ap_{name}_s = $&ap_{name}\"", f"echo \"ap_{name}_in_range = $&inr_{name}\""]
+    L += ["rusage", "rusage totiter", "quit", ".endc", ".end"]
+    path.write_text("\n".join(L) + "\n")
+
+
+def reduce_aperture(text: str, log=print) -> float:
+    """The slicer's aperture lag (s): the mean of the rising and the falling step's; ValueError for a
+    flip at the edge of the bracket or a lag outside 0..250 ps."""
+    names = ["ap_rise_s", "ap_fall_s", "ap_rise_in_range", "ap_fall_in_range"]
+    a = parse_figures(text, names)
+    for e in ("rise", "fall"):
+        if a[f"ap_{e}_in_range"] != 1:
+            raise ValueError(f"aperture: the {e} step's flip is at the edge of its bracket {APERTURE_SEARCH} s")
+    lag = (a["ap_rise_s"] + a["ap_fall_s"]) / 2
+    if not 0.0 < lag < 250e-12:
+        raise ValueError(f"aperture: lag {lag * 1e12:.1f} ps outside 0..250 ps")
+    log(f"aperture: the slicer decides on in {a['ap_rise_s'] * 1e12:.1f} ps (rising step) and "
+        f"{a['ap_fall_s'] * 1e12:.1f} ps (falling) after its clock pin's vdd/2 crossing (steps of "
+        f"+-{APERTURE_STEP_V * 1e3:.0f} mV about ref); lag {lag * 1e12:.1f} ps")
+    return lag
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -1015,7 +1128,7 @@ def deskew_delays(t, vin, cke, vdd, starts):
 
 
 def sample_instants(s_k, k, delays):
-    """sample_s[c] = s_k + (d(c) - d(k)), s: the even slicer's instant at the lane's deskew code k (the
+    """sample_s[c] = s_k + (d(c) - d(k)), s: the even slicer's instant at deskew code k (the
     forwarded-clock lane's cke) plus the deskew sweep's delay against code."""
     d = np.asarray(delays, dtype=float)
     if d.ndim != 1 or d.size != N_DESKEW or not np.all(np.isfinite(d)):
@@ -1160,18 +1273,20 @@ def code_groups(codes: list[int], groups: int) -> list[list[int]]:
 
 
 def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
-        workers: int = DECKS_AT_ONCE, codes: list[int] = None, groups: int = PULSE_GROUPS, log=print) -> dict:
+        workers: int = DECKS_AT_ONCE, codes: list[int] = None, groups: int = PULSE_GROUPS, fc_pw: int = None,
+        log=print) -> dict:
     """The block runs at one corner in `folder` (one sub-folder a deck, every deck simulated here);
     writes folder/model_params.json and returns the parameters as model.load_params returns them. A
     failed simulation, or a reduction that finds a record unclean, raises. workers: decks run side by side;
-    groups: pulse decks the codes are split into."""
+    groups: pulse decks the codes are split into; fc_pw: the forwarded clock's pulse-width code (FC_PW)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     levels = list(levels or lane.LEVELS)
     codes = list(PW_CODES if codes is None else codes)
-    lane_codes = lane.load_codes(corner)
-    k_lane = lane_codes["deskew"]
+    fc_pw = FC_PW if fc_pw is None else int(fc_pw)
+    k_lane = K_FC
     sched = PULSE_SCHEDULE.get(corner, PULSE_SCHEDULE["slow"])
+    xsched = XTALK_SCHEDULE.get(corner, XTALK_SCHEDULE["slow"])
     parts = code_groups(codes, groups)
     decks = {}
     t_start = time.monotonic()
@@ -1182,7 +1297,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
 
     def fclane(done):
         d = deck("fclane")
-        write_fclane_deck(d.deck, header, netlist, vdd, lane_codes["pw"], k_lane, levels, d.wr, fc_settle(corner))
+        write_fclane_deck(d.deck, header, netlist, vdd, fc_pw, k_lane, levels, d.wr, fc_settle(corner))
         return reduce_fclane(d.run(), vdd, levels, k_lane, fc_settle(corner), log)
 
     def pilot(done):
@@ -1204,6 +1319,11 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         d = deck("slicer")
         write_slicer_deck(d.deck, header, netlist, vdd)
         return reduce_slicer(d.run().text, log)
+
+    def aperture(done):
+        d = deck("aperture")
+        write_aperture_deck(d.deck, header, netlist, vdd)
+        return reduce_aperture(d.run().text, log)
 
     def clkcal(done):
         fc = done["fclane"]
@@ -1229,11 +1349,11 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         fc = done["fclane"]
         d = deck("xtalk")
         chains = {n: fc["chain"]["pulse"] for n in ("cke", "cko")}
-        s = write_xtalk_deck(d.deck, header, netlist, vdd, fc["clocks"], chains, levels, XTALK_SCHEDULE, d.wr)
-        return reduce_xtalk_deck(d.run(), s, fc, vdd, levels, log)
+        s = write_xtalk_deck(d.deck, header, netlist, vdd, fc["clocks"], chains, levels, xsched, d.wr)
+        return reduce_xtalk_deck(d.run(), s, xsched, fc, vdd, levels, log)
 
     jobs = {"fclane": ((), fclane), "dskpilot": ((), pilot), "slicer": ((), slicer),
-            "deskew": (("dskpilot",), sweep)}
+            "deskew": (("dskpilot",), sweep), "aperture": ((), aperture)}
     jobs["clkcal"] = (("fclane",), clkcal)
     jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part)) for g, part in enumerate(parts)})
     jobs["xtalk"] = (("fclane", "clkcal"), xtalk)             # after clkcal only so that the pulse decks, the
@@ -1250,14 +1370,16 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     xt = done["xtalk"]["xtalk"]
     log("crosstalk: " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV" for j, q in xt.items()))
     delays = done["deskew"]
-    sample_s = sample_instants(fc["s_k"], k_lane, delays)
+    lag = done["aperture"]
+    sample_s = sample_instants(fc["s_k"], k_lane, delays) + lag
     steps = np.diff(delays)
     d_pilot = done["dskpilot"]
     log(f"deskew: in -> cke {delays[0] * 1e12:.1f} ps at code 0, {delays[-1] * 1e12:.1f} ps at 63 (pilot "
         f"{d_pilot[0] * 1e12:.1f}, {d_pilot[1] * 1e12:.1f}); range {(delays[-1] - delays[0]) / UI:.3f} UI, steps "
-        f"{np.min(steps) * 1e12:.2f} .. {np.max(steps) * 1e12:.2f} ps; sample_s {sample_s[0] * 1e12:.1f} ps at "
-        f"code 0, {sample_s[k_lane] * 1e12:.1f} ps at the lane's code {k_lane}")
-    trim = done["slicer"]
+        f"{np.min(steps) * 1e12:.2f} .. {np.max(steps) * 1e12:.2f} ps; sample_s (with the slicer's {lag * 1e12:.1f} "
+        f"ps lag) {sample_s[0] * 1e12:.1f} ps at code 0, {sample_s[k_lane] * 1e12:.1f} ps at the fclane's code "
+        f"{k_lane}")
+    trim, offset_v = done["slicer"]
     cpu = sum(d.cpu_s for d in decks.values())
     wall = time.monotonic() - t_start
     log("decks, CPU s (wall s, thousands of Newton iterations): "
@@ -1274,22 +1396,26 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
             f"of deck fclane, trapezoids in deck xtalk), "
             f"one minus zero = (isolated one in zeros - isolated zero in ones) / 2, each against its background; "
             f"xtalk: deck xtalk (each neighbour alone through kit buffer -> vupe_txdrv -> vupe_pad, the victim's "
-            f"vupe_txdrv held low); sample_s: deck fclane (forwarded-clock lane into vupe_rx at deskew code "
-            f"{k_lane}) plus deck deskew (vupe_deskew from kit inverters, slicer loads, 64 codes in one "
-            f"transient); cke_duty: deck fclane; trim: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
+            f"vupe_txdrv held low); sample_s: deck fclane (forwarded-clock lane at pulse-width code {fc_pw} into "
+            f"vupe_rx at deskew code {k_lane}) plus deck deskew (vupe_deskew from kit inverters, slicer loads, 64 "
+            f"codes in one transient) plus deck aperture (the slicer's lag after its clock pin's crossing); "
+            f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
             f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
             f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
             f"assumption of {NOISE_SIGMA_V * 1e3:g} mV (ngspice's devices are silent in transient). Block runs "
             f"{cpu / 60:.1f} CPU min.")
-    raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov)
+    raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov, offset_v, lag)
     path = folder / "model_params.json"
     path.write_text(json.dumps(raw, indent=1) + "\n")
+    # what run_model needs to move sample_s to another code's forwarded clock (this run's own record)
+    (folder / "fclane.json").write_text(json.dumps({"pw": fc_pw, "deskew": k_lane, "s_k": fc["s_k"],
+                                                    "duty": fc["duty"], "cpu_s": cpu}) + "\n")
     log(f"parameter file: {path}")
     return model.load_params(path)
 
 
 def reduce_fclane(d: _Deck, vdd: float, levels: list[str], k_lane: int, settle: float, log=print) -> dict:
-    """The forwarded-clock lane's instants (cke and cko rising and falling at the lane's deskew code), cke's
+    """The forwarded-clock lane's instants (cke and cko rising and falling at its deskew code), cke's
     duty and the probe's chain delays. Returns dict(clocks, chain, s_k, duty, spacing)."""
     vh = vdd / 2
     rx = rx_level(levels)
@@ -1332,17 +1458,19 @@ def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, leve
     return dict(pulses=p, table=table, margins=m)
 
 
-def reduce_xtalk_deck(d: _Deck, s: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
+def reduce_xtalk_deck(d: _Deck, s: dict, xsched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
     rx = rx_data_level(levels)
     w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
-    xt, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, XTALK_SCHEDULE["rec"])
+    xt, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, xsched["rec"])
     log(f"{d.name}: {s['n']} neighbour bits; records' last UI within {m['last_ui']:.2%} of their peaks; slicer "
         f"clocks within {err * 1e12:.2f} ps of the fclane's")
     return dict(xtalk=xt, margins=m)
 
 
-def reduce_slicer(text: str, log=print) -> dict:
+def reduce_slicer(text: str, log=print) -> tuple[dict, float]:
+    """The trim keys of the parameter file (trim_figures) and the untrimmed offset v_t(16), V, from the
+    slicer deck's log; ValueError for a threshold missing or at the edge of its bracket."""
     names = [f"thr_c{c}_v" for c in TRIM_CODES] + [f"thr_c{c}_in_range" for c in TRIM_CODES]
     thr = parse_figures(text, names)
     for c in TRIM_CODES:
@@ -1353,10 +1481,11 @@ def reduce_slicer(text: str, log=print) -> dict:
     log("slicer: thresholds " + ", ".join(f"code {c} {thr[f'thr_c{c}_v'] * 1e3:+.2f} mV" for c in TRIM_CODES)
         + f" (code 16: the untrimmed offset, no mismatch); trim LSB {trim['trim_lsb_v'] * 1e3:.3f} mV, range "
         f"{trim['trim_min_v'] * 1e3:+.2f} .. {trim['trim_max_v'] * 1e3:+.2f} mV about code 16")
-    return trim
+    return trim, float(thr["thr_c16_v"])
 
 
-def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sigma_v, provenance):
+def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sigma_v, provenance, offset_v,
+                slicer_lag_s):
     """The parameter file's contents (JSON types; the contract's keys and "generated_by")."""
     r7 = lambda a: [round(float(x), 7) for x in a]             # noqa: E731  (0.1 uV, 0.1 fs)
     d = {"generated_by": "vupe/blocks.py (signoff's bench model; `make model-tt` copies the tt run to "
@@ -1366,21 +1495,61 @@ def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sig
          "xtalk": {j: r7(xtalk[j]) for j in ("n1", "n2")}, "xtalk_lag_s": XTALK_LAG_S,
          "sample_s": [float(x) for x in sample_s], "cke_duty": float(cke_duty),
          "trim_lsb_v": trim["trim_lsb_v"], "trim_min_v": trim["trim_min_v"], "trim_max_v": trim["trim_max_v"],
-         "offset_sigma_v": float(offset_sigma_v), "noise_sigma_v": NOISE_SIGMA_V, "provenance": provenance}
+         "offset_sigma_v": float(offset_sigma_v), "noise_sigma_v": NOISE_SIGMA_V, "offset_v": float(offset_v),
+         "slicer_lag_s": float(slicer_lag_s), "provenance": provenance}
     model.check_params(json.loads(json.dumps(d)), "block runs")
     return d
 
 
-def run_model(folder, header: str, netlist: str, vdd: float, corner: str, **kw):
+def fclane_at(folder, header: str, netlist: str, vdd: float, corner: str, pw: int, levels: list[str] = None,
+              log=print) -> dict:
+    """The fclane deck alone at pulse-width code pw (deck fclane_pwN in folder): reduce_fclane's dict and
+    the deck's CPU s (key cpu_s)."""
+    levels = list(levels or lane.LEVELS)
+    d = _Deck(pathlib.Path(folder), f"fclane_pw{pw}")
+    write_fclane_deck(d.deck, header, netlist, vdd, pw, K_FC, levels, d.wr, fc_settle(corner))
+    fc = reduce_fclane(d.run(), vdd, levels, K_FC, fc_settle(corner), log)
+    fc["cpu_s"] = d.cpu_s
+    return fc
+
+
+def moved_clock(raw: dict, first: dict, again: dict, pw: int) -> dict:
+    """The parameter file with sample_s and cke_duty of the forwarded clock at code pw: every instant moved
+    by the second fclane run's cke against the first's (wrapped into half a period either way: instants are
+    taken mod 2 UI), cke_duty the second's; provenance says so."""
+    shift = float(np.mod(again["s_k"] - first["s_k"] + T_CK / 2, T_CK) - T_CK / 2)
+    out = dict(raw)
+    out["sample_s"] = [float(x) + shift for x in raw["sample_s"]]
+    out["cke_duty"] = float(again["duty"])
+    out["provenance"] = (f"{raw['provenance']} sample_s and cke_duty then taken at pulse-width code {pw} (deck "
+                         f"fclane_pw{pw}: the forwarded clock's cke {shift * 1e12:+.1f} ps against code "
+                         f"{first['pw']}, duty {again['duty']:.4f} against {first['duty']:.4f}).")
+    return out
+
+
+def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=print, **kw):
     """The block runs in `folder`, then the model: returns (params, pw_code, {code: opening_ui}), the
     opening the figure eye_opening_ui of each code (model.eye_opening_ui: 1e-12, the specification's
-    jitter, the slicer's residual offset)."""
-    p = run(folder, header, netlist, vdd, corner, **kw)
+    jitter, the slicer's residual offset). When the code picked is not the first fclane run's, the fclane
+    deck runs again at it and the parameter file takes its sample_s and cke_duty (moved_clock); the openings
+    do not depend on them."""
+    folder = pathlib.Path(folder)
+    p = run(folder, header, netlist, vdd, corner, log=log, **kw)
     code, widths = model.best_pw_code(p)
+    first = json.loads((folder / "fclane.json").read_text())
+    if code != first["pw"]:
+        again = fclane_at(folder, header, netlist, vdd, corner, code, kw.get("levels"), log)
+        path = folder / "model_params.json"
+        raw = moved_clock(json.loads(path.read_text()), first, again, code)
+        model.check_params(json.loads(json.dumps(raw)), "block runs")
+        path.write_text(json.dumps(raw, indent=1) + "\n")
+        log(f"fclane at pulse-width code {code}: cke moved {raw['sample_s'][0] * 1e12 - p['sample_s'][0] * 1e12:+.1f} "
+            f"ps against code {first['pw']}, duty {again['duty']:.4f}; deck {again['cpu_s'] / 60:.1f} CPU min")
+        p = model.load_params(path)
     return p, code, widths
 
 
-CASE_NOTE = ("generated by `make model-tt` (signoff sim bench/model.toml model --corner tt, then this copy of "
+CASE_NOTE = ("generated by `make model-tt` (signoff sim signoff/vupe.toml model --corner tt, then this copy of "
              "the run's model_params.json): do not edit, regenerate")
 
 
@@ -1414,7 +1583,7 @@ def main(argv=None) -> int:
     load = os.getloadavg()[0]
     print(f"model block runs at {corner}: vdd {vdd} V, folder {workdir} (schematic; machine load {load:.1f} on "
           f"{os.cpu_count()} cores)", flush=True)
-    run(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
+    run_model(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
     print(f"machine load at the end {os.getloadavg()[0]:.1f}", flush=True)
     return model.main([str(pathlib.Path(workdir) / "model_params.json")])
 

@@ -3,9 +3,18 @@ both slicers, at one corner, in ngspice.
 
 Usage:   python3 -m vupe.lane                 (as signoff's command bench `lane`: reads SIGNOFF_HEADER,
                                                SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER)
-Purpose: write the corner's whole transistor deck, run it, compare both slicers' decisions with the bits
-         sent after one latency alignment, and print the figures of blocks.md (bench `lane`):
-         errors, bits, eye_width_ui, eye_height_mv, energy_pj_per_bit.
+Purpose: at one corner, in this order (benches share no results: everything below is simulated here):
+         1. the model's block runs and the statistical eye (vupe/blocks.py, as the bench `model`): the
+            pulse-width code with the widest opening at 1e-12 (the register setting);
+         2. the real training logic (vupe_link in Icarus, vupe/train.py) trains lane 0 on this corner's
+            model, its slicers' untrimmed offsets the block runs' (offset_v), and gives the deskew and
+            trim codes it found;
+         3. the whole transistor deck on those codes: both slicers' decisions against the bits sent after
+            one latency alignment, and the figures of blocks.md (bench `lane`): errors, bits,
+            eye_width_ui, eye_height_mv, energy_pj_per_bit;
+         4. eye_width_error_pct: the model's eye width of the same victim and neighbour bits (jitter and
+            noise off, the same pulse-width code, over the same span of bits) against the transistors',
+            |model - transistor| / transistor in %.
 
 The deck (every block of the data path and of the forwarded-clock path is a transistor subcircuit):
   - supplies: vddl (the data lane: vupe_tx and vupe_rx, measured for energy), vddc (the clock lane:
@@ -20,7 +29,9 @@ The deck (every block of the data path and of the forwarded-clock path is a tran
   - the forwarded clock: a vupe_tx with d0 tied high and d1 low (1010) -> its own channel_15mm (its
     neighbour lines held low by vupe_txdrv) -> vupe_fcrx -> ckin of vupe_rx;
   - the slicers' outputs loaded by the deserialiser's first flops, a kit sg13g2_dfrbpq_1 each, clocked by
-    the lane's own cke (even) and cko (odd) on their next rising edge; cal tied low (mission mode).
+    the lane's own cke (even) and cko (odd) on their next rising edge, on the bench supply vddb (the
+    deserialiser is the next stage, not the data lane: its 0.05 mA stays out of the energy); cal tied
+    low (mission mode).
 """
 
 from __future__ import annotations
@@ -29,7 +40,6 @@ import os
 import pathlib
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
@@ -53,24 +63,24 @@ T_SETUP = {"tt": 0.20e-9, "slow": 0.30e-9, "fast": 0.15e-9}
 T_HOLD = {"tt": 0.07e-9, "slow": 0.10e-9, "fast": 0.06e-9}
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CODES_FILE = ROOT / "bench" / "codes.toml"
 AGGRESSOR_SEEDS = (0x2D, 0x5A)   # the neighbours' PRBS7 seeds: other phases of the same sequence
 VICTIM_SEED = 0x7F
 LEVELS = ["spice/vupe_tx.spice", "spice/vupe_rx.spice", "spice/vupe_fcrx.spice", "bench/channel.spice"]
 
 
-def load_codes(corner: str, path: pathlib.Path = CODES_FILE) -> dict:
-    """The pulse-width, deskew and trim codes for a corner, from bench/codes.toml."""
-    data = tomllib.loads(path.read_text())
-    table = data.get(corner, data.get("default"))
-    if table is None:
-        raise KeyError(f"{path.name}: no codes for corner {corner} and no default")
-    codes = {k: int(table[k]) for k in ("pw", "deskew", "trim_even", "trim_odd")}
-    limits = {"pw": 15, "deskew": 63, "trim_even": 31, "trim_odd": 31}
-    for k, v in codes.items():
-        if not 0 <= v <= limits[k]:
-            raise ValueError(f"code {k} = {v} outside 0..{limits[k]}")
-    return codes
+CODE_LIMITS = {"pw": 15, "deskew": 63, "trim_even": 31, "trim_odd": 31}
+
+
+def check_codes(codes: dict) -> dict:
+    """The four codes of the lane deck as ints, each within its range; ValueError otherwise."""
+    missing = [k for k in CODE_LIMITS if k not in codes]
+    if missing:
+        raise ValueError(f"codes missing: {missing}")
+    out = {k: int(codes[k]) for k in CODE_LIMITS}
+    for k, v in out.items():
+        if not 0 <= v <= CODE_LIMITS[k] or v != codes[k]:
+            raise ValueError(f"code {k} = {codes[k]!r} is not an integer in 0..{CODE_LIMITS[k]}")
+    return out
 
 
 def code_ties(prefix: str, code: int, width: int, supply: str, tag: str) -> list[str]:
@@ -136,9 +146,10 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     L += code_ties("k", codes["deskew"], 6, "vddl", "k")
     L += code_ties("te", codes["trim_even"], 5, "vddl", "te")
     L += code_ties("to", codes["trim_odd"], 5, "vddl", "to")
-    # the deserialiser's first flops (RESET_B tied high), on the lane's supply as the deserialiser is
-    L += ["xtiers rstb vddl 0 sg13g2_tiehi",
-          "xqef qef cke qe rstb vddl 0 sg13g2_dfrbpq_1", "xqof qof cko qo rstb vddl 0 sg13g2_dfrbpq_1"]
+    # the deserialiser's first flops (RESET_B tied high), the next stage: on the bench supply, so that the
+    # data lane's supply vddl carries the lane alone
+    L += ["xtiers rstb vddb 0 sg13g2_tiehi",
+          "xqef qef cke qe rstb vddb 0 sg13g2_dfrbpq_1", "xqof qof cko qo rstb vddb 0 sg13g2_dfrbpq_1"]
     L += ["", "* ---- Circuit: forwarded-clock lane ----",
           "xtiec1 c_hi vddc 0 sg13g2_tiehi", "xtiec0 c_lo vddc 0 sg13g2_tielo",
           "xtxc c_hi c_lo ck ckb cpw0 cpw1 cpw2 cpw3 padtxc vddc 0 vupe_tx"]
@@ -236,7 +247,7 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, corner: str, report=None) -> 
     phase = ((te[0] - t0) % UI) - eye["centre_s"]
     phase = (phase + UI / 2) % UI - UI / 2
     r.update(eye_width_ui=eye["width_ui"], eye_height_mv=eye["height_mv"], energy_pj_per_bit=energy,
-             clock_from_centre_ps=phase * 1e12, centre_ps=eye["centre_s"] * 1e12, t0=t0)
+             clock_from_centre_ps=phase * 1e12, centre_ps=eye["centre_s"] * 1e12, t0=t0, t1=t1)
     return r
 
 
@@ -246,12 +257,39 @@ def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corne
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{tag}.sp"
     wr = f"{tag}.wr"
-    sent = write_deck(deck, header, netlist, vdd, codes, nbits, wr)
+    sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr)
     run_ngspice(deck, workdir / f"{tag}.log")
     names = ["v(xrx.rxin)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)",
              "i(vddl)"]
     w = measure.read_wrdata(workdir / wr, names)
-    return analyse(w, sent, vdd, corner, report)
+    r = analyse(w, sent, vdd, corner, report)
+    r["sent_bits"] = sent
+    return r
+
+
+# The lane deck's time base against the model's: stream bit 0 is serialised in the UI that starts at
+# T_BIT0 (the clock source's first crossing of vdd/2, then UI_OF_BIT UIs; vupe/blocks.py's t_bit), the
+# model's t = 0 for that bit.
+UI_OF_BIT = 2
+T_BIT0 = T_CK0 + T_EDGE / 2 + UI_OF_BIT * UI
+
+
+def model_width_error_pct(p: dict, pw: int, r: dict) -> tuple[float, dict]:
+    """eye_width_error_pct: the model's jitter-off eye of the lane's own victim and neighbour bits at code
+    pw (model.pattern_eye) over the lane's compared span, moved to the model's time base (t - T_BIT0) and
+    cut to where the model has every bit that reaches v(t), against the transistor eye's width:
+    100 |model - lane| / lane. Returns (the figure, the model's eye dict)."""
+    from vupe import model
+    ncyc = len(r["sent_bits"]) // 2
+    agg = [prbs.prbs7(2 * ncyc, seed=s) for s in AGGRESSOR_SEEDS]
+    span = model.pattern_eye(p, pw, r["sent_bits"], *agg)          # the widest span the model allows
+    t0 = max(r["t0"] - T_BIT0, span["t0_s"])
+    t1 = min(r["t1"] - T_BIT0, span["t1_s"])
+    m = model.pattern_eye(p, pw, r["sent_bits"], *agg, window_s=(t0, t1))
+    lane_w = float(r["eye_width_ui"])
+    if not lane_w > 0:
+        raise ValueError(f"the transistor eye's width is {lane_w!r}: no error to take")
+    return 100.0 * abs(m["width_ui"] - lane_w) / lane_w, m
 
 
 def signoff_env() -> tuple[str, str, pathlib.Path, float, str]:
@@ -270,9 +308,42 @@ NBITS = 290   # bits sent; the first ~10 (settling) and the last few (latency) a
 
 
 def main() -> int:
+    from vupe import blocks
     header, netlist, workdir, vdd, corner = signoff_env()
-    codes = load_codes(corner)
-    print(f"lane at {corner}: vdd {vdd} V, codes {codes}")
+    workdir = workdir.resolve()
+    say = lambda s: print(s, flush=True)                                   # noqa: E731
+    say(f"lane at {corner}: vdd {vdd} V; 1. the model's block runs (schematic)")
+    p, pw, widths = blocks.run_model(workdir / "model", header, netlist, vdd, corner, log=say)
+    return on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say)
+
+
+def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) -> int:
+    """Steps 2 to 4 of the bench on the block runs' parameters p (their file in workdir/model) and the
+    pulse-width code pw they picked: the training, the transistor deck on its codes, the model's eye of
+    the same bits. Prints the figures."""
+    from vupe import model, train
+    workdir = pathlib.Path(workdir)
+    eye = model.StatEye(p, pw)
+    say(f"model: pulse-width code {pw}, opening {widths[pw]:.4f} UI at 1e-12 ({eye.assumes(model.residual_offset_v(p))}); "
+        "openings " + ", ".join(f"{c}: {w:.3f}" for c, w in sorted(widths.items())))
+    offsets = (p["offset_v"], p["offset_v"])
+    say(f"2. vupe_link (Icarus) trains lane 0 on this model, its slicers' untrimmed offset {p['offset_v'] * 1e3:+.2f} mV "
+        f"(the block runs' slicer at trim code 16, no mismatch)")
+    # UI_CODES, the deskew codes in one UI, as firmware programs it from the corner's deskew line
+    ui_codes = int(round(63 * p["ui_s"] / (p["sample_s"][63] - p["sample_s"][0])))
+    t = train.train_lane(workdir / "model" / "model_params.json", pw, offsets, workdir / "train",
+                         ui_codes=ui_codes)
+    for msg in t["findings"]:
+        say(f"training: {msg}")
+    if not t["up"]:
+        raise RuntimeError(f"the logic left lane 0 down (state {t['state']}, cause {t['cause']}) on this corner's "
+                           "model: no codes to run the lane on")
+    codes = check_codes({k: t[k] for k in CODE_LIMITS})
+    say(f"codes the logic found (UI_CODES {ui_codes}): pulse width {codes['pw']} (PW register), deskew {codes['deskew']}, trims "
+        f"{codes['trim_even']} (even) / {codes['trim_odd']} (odd), after {t['train_words']} words "
+        f"({t['train_us']:.1f} us); the model gives BER {t['ber_even']:.1e} / {t['ber_odd']:.1e} there and "
+        f"the code {t['centre_error_steps']:+.2f} deskew steps from its eye's middle")
+    say(f"3. the transistor lane on those codes, {NBITS} bits")
     def report(r):
         print(f"bits simulated: {r['sent']} sent, {r['decisions']} decisions after "
               f"{T_SETTLE * 1e9:.0f} ns of settling, {r['bits']} compared at a latency of {r['lag']} bits")
@@ -286,10 +357,17 @@ def main() -> int:
         print(f"errors = {r['errors']}")
         print(f"bits = {r['bits']}", flush=True)
 
-    r = simulate(workdir, header, netlist, vdd, corner, codes, NBITS, report=report)
-    print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre")
+    r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report)
+    lag = p["slicer_lag_s"] * 1e12
+    print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre; with the slicer's "
+          f"aperture lag ({lag:.1f} ps, block runs) it decides {r['clock_from_centre_ps'] + lag:+.1f} ps from it")
     for k in ("eye_width_ui", "eye_height_mv", "energy_pj_per_bit"):
         print(f"{k} = {r[k]:.6g}")
+    err, m = model_width_error_pct(p, codes["pw"], r)
+    print(f"4. the model's eye of the same bits (jitter and noise off, code {codes['pw']}): width "
+          f"{m['width_ui']:.4f} UI, height {m['height_mv']:.1f} mV over {(m['t1_s'] - m['t0_s']) / UI:.0f} UI; "
+          f"the transistors' {r['eye_width_ui']:.4f} UI, {r['eye_height_mv']:.1f} mV")
+    print(f"eye_width_error_pct = {err:.4g}")
     return 0
 
 

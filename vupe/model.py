@@ -162,6 +162,10 @@ def check_params(d: dict, where: str = "params") -> dict:
     p["trim_max_v"] = _number(d, "trim_max_v", where)
     p["offset_sigma_v"] = _number(d, "offset_sigma_v", where, 0.0)
     p["noise_sigma_v"] = _number(d, "noise_sigma_v", where, 0.0)
+    # the slicer's own threshold at trim code 16 against vref (no mismatch), V, and its aperture lag: the
+    # instant it decides on, after its clock's vdd/2 crossing, s (sample_s already holds it)
+    p["offset_v"] = _number(d, "offset_v", where, -0.05, 0.05)
+    p["slicer_lag_s"] = _number(d, "slicer_lag_s", where, -p["ui_s"], p["ui_s"])
     if p["trim_min_v"] == p["trim_max_v"]:
         raise ValueError(f"{where}: trim_min_v = trim_max_v: the trim moves nothing")
     if "sample_s" not in d:
@@ -471,7 +475,8 @@ class StatEye:
 
 def sampling_instants(p, deskew_code):
     """(even, odd) slicers' sampling instants for a deskew code, s on the file's time base:
-    even = sample_s[code] (cke's rising edge), odd = even + cke_duty * 2 ui_s (cko's rising edge)."""
+    even = sample_s[code] (cke's rising edge at the slicer's clock pin plus the slicer's aperture lag,
+    slicer_lag_s), odd = even + cke_duty * 2 ui_s (cko's rising edge, the same lag)."""
     if isinstance(deskew_code, bool) or not isinstance(deskew_code, (int, np.integer)) \
             or not 0 <= deskew_code < N_DESKEW:
         raise ValueError(f"deskew code {deskew_code!r} is not 0..{N_DESKEW - 1}")

@@ -16,7 +16,7 @@ What the test does:
      its threshold stays below ref, so calibration must leave that lane down.
   3. Reset: rst_n asserted with no clock, every output checked for X/Z; released; checked again.
   4. APB: PW, then CTRL start on all lanes; every clock each lane's LaneStimulus turns the logic's
-     tx_word, cal, k, te, to, pw into rx_word (lane_stim.py). SUMMARY is read every 128 words until
+     tx_word, cal, k, te, to, pw into rx_word (vupe/lanestim.py). SUMMARY is read every 128 words until
      every lane is up or down, or MAX_WORDS words after reset.
   5. Checks, each failure counted in `failures`:
      - tx_word of every lane is vupe.prbs.prbs7 with the lane's seed (0x7F xor lane) from reset on;
@@ -43,20 +43,16 @@ import json
 import math
 import os
 import pathlib
-import sys
 
 import cocotb
 import numpy as np
-from cocotb.clock import Clock
-from cocotb.triggers import Event, FallingEdge, Timer
+from cocotb.triggers import FallingEdge
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from lane_stim import LaneStimulus, trim_shift_v, trim_step_v  # noqa: E402
+from vupe.apb import (A_COUNTS, A_CTRL, A_ID, A_LANE, A_PW, A_SUMMARY, CAUSE_NONE, CAUSE_RAIL, CLK_NS,
+                      NUM_LANES, ST_DOWN, ST_UP, Bus, PinLoop, field, reset_and_release)
+from vupe.lanestim import LaneStimulus, trim_shift_v, trim_step_v
+from vupe.prbs import prbs7
 
-from vupe.prbs import prbs7  # noqa: E402
-
-NUM_LANES = 16
-CLK_NS = 8.0                 # 125 MHz word clock
 OFFSET_SEED = 20261219       # the slicer offsets' draw
 NOISE_SEED = 1219            # each lane's decisions: default_rng([NOISE_SEED, lane])
 BAD_LANE = 5                 # the lane whose even slicer's offset lies beyond the trim range
@@ -67,25 +63,6 @@ BER_LINK = 1e-12             # the rate the chosen codes must reach in the model
 POLL_WORDS = 128
 TRACE_EVERY = 4              # words between the samples of the training trace (lanes TRACE_LANES)
 TRACE_LANES = (0, BAD_LANE)  # a lane that comes up and the one beyond the trim range
-
-# Register map (vupe_link.sv's header)
-A_ID, A_CTRL, A_PW, A_COUNTS, A_SUMMARY = 0x000, 0x004, 0x008, 0x00C, 0x028
-A_LANE = 0x100
-ST_UP, ST_DOWN, CAUSE_NONE, CAUSE_RAIL = 14, 15, 0, 1
-
-OUTPUTS = ("prdata", "pready", "pslverr", "tx_word", "k", "te", "to", "cal", "lane_up", "pw")
-
-
-def field(x: int, lane: int, width: int) -> int:
-    return (x >> (lane * width)) & ((1 << width) - 1)
-
-
-def unknown_bits(dut) -> int:
-    n = 0
-    for name in OUTPUTS:
-        s = str(getattr(dut, name).value)
-        n += sum(1 for ch in s if ch not in "01")
-    return n
 
 
 def prbs_words(seed: int, nwords: int) -> list[int]:
@@ -98,112 +75,47 @@ def pget(p, key):
     return p[key] if isinstance(p, dict) else getattr(p, key)
 
 
-class Bus:
-    """APB3 master serviced once a clock by the lane loop (pready is 1: setup, access, done)."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        self.queue = []
-        self.phase = "idle"
-        self.op = None
-
-    async def write(self, addr: int, data: int):
-        ev = Event()
-        self.queue.append({"w": True, "a": addr, "d": data, "ev": ev})
-        await ev.wait()
-
-    async def read(self, addr: int) -> tuple[int, int]:
-        ev = Event()
-        op = {"w": False, "a": addr, "d": 0, "ev": ev}
-        self.queue.append(op)
-        await ev.wait()
-        return op["r"], op["err"]
-
-    def service(self):
-        """Called at every falling clock edge."""
-        d = self.dut
-        if self.phase == "access":        # the access completed at the last rising edge
-            if not self.op["w"]:
-                self.op["r"] = int(d.prdata.value)
-                self.op["err"] = int(d.pslverr.value)
-            self.op["ev"].set()
-            self.phase, self.op = "idle", None
-            d.psel.value = 0
-            d.penable.value = 0
-            d.pwrite.value = 0
-        elif self.phase == "setup":
-            d.penable.value = 1
-            self.phase = "access"
-            return
-        if self.phase == "idle" and self.queue:
-            self.op = self.queue.pop(0)
-            d.psel.value = 1
-            d.penable.value = 0
-            d.pwrite.value = 1 if self.op["w"] else 0
-            d.paddr.value = self.op["a"]
-            d.pwdata.value = self.op["d"]
-            self.phase = "setup"
-
-
-class Link:
+class Link(PinLoop):
     """Runs the lanes' stimuli once a clock and records what the checks need."""
 
     def __init__(self, dut, stims, bus):
-        self.dut, self.stims, self.bus = dut, stims, bus
-        self.cycle = 0
-        self.release = None          # the clock (falling edge) at which rst_n rises
-        self.release_now = False
+        super().__init__(dut, bus)
+        self.stims = stims
         self.up_cycle = [None] * NUM_LANES
         self.tx_expect = [prbs_words(0x7F ^ l, 127) for l in range(NUM_LANES)]  # the period: 127 words
         self.tx_bad = set()
-        self.unknown_after = 0
         self.hold_from = None
         self.hold_snap = None
         self.hold_moved = []
-        self.unknown_seen = 0
         self.trace = {l: [] for l in TRACE_LANES}   # [words from release, k, te, to, cal, up]
 
-    async def run(self):
-        d = self.dut
-        while True:
-            await FallingEdge(d.clk)
-            self.cycle += 1
-            if self.release_now:
-                d.rst_n.value = 1
-                self.release, self.release_now = self.cycle, False
-            vals = {n: getattr(d, n).value for n in ("tx_word", "k", "te", "to", "cal", "lane_up", "pw")}
-            if not all(v.is_resolvable for v in vals.values()):
-                self.unknown_seen += 1
-                rx = 0
-            else:
-                tx, k, te, to = (int(vals[n]) for n in ("tx_word", "k", "te", "to"))
-                cal, up, pw = int(vals["cal"]), int(vals["lane_up"]), int(vals["pw"])
-                rx = 0
-                for l, st in enumerate(self.stims):
-                    w = st.word(field(tx, l, 16), field(cal, l, 1), field(k, l, 6), field(te, l, 5),
-                                field(to, l, 5), pw)
-                    rx |= w << (16 * l)
-                    if self.release is not None:
-                        # the synchroniser releases the logic on the 2nd rising edge after rst_n
-                        # rises; the first word comes out on the 3rd, seen at this loop's 3rd edge
-                        n = self.cycle - self.release - 3
-                        if n >= 0 and field(tx, l, 16) != self.tx_expect[l][n % 127]:
-                            self.tx_bad.add(l)
-                        if field(up, l, 1) and self.up_cycle[l] is None:
-                            self.up_cycle[l] = self.cycle
-                if self.release is not None and (self.cycle - self.release) % TRACE_EVERY == 0:
-                    for l in TRACE_LANES:
-                        self.trace[l].append([self.cycle - self.release, field(k, l, 6), field(te, l, 5),
-                                              field(to, l, 5), field(cal, l, 1), field(up, l, 1)])
-                snap = (k, te, to, cal, up)
-                if self.hold_from is not None and self.cycle >= self.hold_from:
-                    if self.hold_snap is None:
-                        self.hold_snap = snap
-                    elif snap != self.hold_snap:
-                        self.hold_moved.append(self.cycle)
-                        self.hold_snap = snap
-            d.rx_word.value = rx
-            self.bus.service()
+    def serve(self, pins: dict) -> int:
+        tx, k, te, to, cal, up, pw = (pins[n] for n in ("tx_word", "k", "te", "to", "cal", "lane_up", "pw"))
+        rx = 0
+        for l, st in enumerate(self.stims):
+            w = st.word(field(tx, l, 16), field(cal, l, 1), field(k, l, 6), field(te, l, 5),
+                        field(to, l, 5), pw)
+            rx |= w << (16 * l)
+            if self.release is not None:
+                # the synchroniser releases the logic on the 2nd rising edge after rst_n
+                # rises; the first word comes out on the 3rd, seen at this loop's 3rd edge
+                n = self.cycle - self.release - 3
+                if n >= 0 and field(tx, l, 16) != self.tx_expect[l][n % 127]:
+                    self.tx_bad.add(l)
+                if field(up, l, 1) and self.up_cycle[l] is None:
+                    self.up_cycle[l] = self.cycle
+        if self.release is not None and (self.cycle - self.release) % TRACE_EVERY == 0:
+            for l in TRACE_LANES:
+                self.trace[l].append([self.cycle - self.release, field(k, l, 6), field(te, l, 5),
+                                      field(to, l, 5), field(cal, l, 1), field(up, l, 1)])
+        snap = (k, te, to, cal, up)
+        if self.hold_from is not None and self.cycle >= self.hold_from:
+            if self.hold_snap is None:
+                self.hold_snap = snap
+            elif snap != self.hold_snap:
+                self.hold_moved.append(self.cycle)
+                self.hold_snap = snap
+        return rx
 
 
 @cocotb.test()
@@ -235,21 +147,9 @@ async def link_bench(dut):
                           np.random.default_rng([NOISE_SEED, l])) for l in range(NUM_LANES)]
 
     # ---- 3. reset ----
-    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "rx_word"):
-        getattr(dut, name).value = 0
-    dut.rst_n.value = 0
-    await Timer(1, unit="ns")
-    unknown_during = unknown_bits(dut)
     bus = Bus(dut)
     link = Link(dut, stims, bus)
-    cocotb.start_soon(Clock(dut.clk, CLK_NS, unit="ns").start())
-    cocotb.start_soon(link.run())
-    for _ in range(5):
-        await FallingEdge(dut.clk)
-    link.release_now = True              # the loop raises rst_n at its next falling edge
-    for _ in range(6):
-        await FallingEdge(dut.clk)
-    unknown_after = unknown_bits(dut)
+    unknown_during, unknown_after = await reset_and_release(dut, link)
     if unknown_during or unknown_after:
         fails.append(f"unknown output bits: {unknown_during} during reset, {unknown_after} after")
 

@@ -25,37 +25,21 @@ import sys
 import time
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
+ROOT = HERE.parents[1]
+for _path in (str(HERE), str(ROOT)):      # reset_bench and link_bench here, the package vupe at the root
+    if _path not in sys.path:
+        sys.path.insert(0, _path)
 import reset_bench  # noqa: E402
-import vupe_rtl  # noqa: E402
+
+from vupe import rtl  # noqa: E402
 
 
 def run_bench(params: pathlib.Path, model: str, workdir: pathlib.Path) -> dict:
     """Build vupe_link with cocotb's Icarus runner and run link_bench; returns its result JSON."""
-    from cocotb_tools.runner import get_results, get_runner
-    vupe_rtl.require("iverilog")
     result = workdir / "logic_result.json"
-    if result.exists():
-        result.unlink()
-    runner = get_runner("icarus")
-    runner.build(sources=vupe_rtl.RTL_FILES, hdl_toplevel="vupe_link", build_args=["-g2012"],
-                 build_dir=workdir / "sim_build", timescale=("1ns", "1ps"), always=True,
-                 log_file=workdir / "build.log")
-    # cocotb hands the simulator's Python this process's sys.path (not PYTHONPATH from extra_env)
-    for path in (str(HERE), str(vupe_rtl.ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    xml = runner.test(test_module="link_bench", hdl_toplevel="vupe_link", test_dir=workdir,
-                      build_dir=workdir / "sim_build", results_xml=str(workdir / "results.xml"),
-                      log_file=workdir / "sim.log",
-                      extra_env={"VUPE_LOGIC_PARAMS": str(params.resolve()), "VUPE_LOGIC_MODEL": model,
-                                 "VUPE_LOGIC_RESULT": str(result)})
-    ntests, nfailed = get_results(xml)
-    if ntests != 1 or nfailed != 0 or not result.exists():
-        log = (workdir / "sim.log").read_text() if (workdir / "sim.log").exists() else ""
-        raise vupe_rtl.ToolError(f"the logic bench did not finish ({ntests} tests, {nfailed} failed); "
-                                 f"the end of {workdir / 'sim.log'}:\n{log[-3000:]}")
-    return json.loads(result.read_text())
+    return rtl.cocotb_run("link_bench", workdir, result, paths=[HERE], what="the logic bench",
+                          extra_env={"VUPE_LOGIC_PARAMS": str(params.resolve()), "VUPE_LOGIC_MODEL": model,
+                                     "VUPE_LOGIC_RESULT": str(result)})
 
 
 def lane_table(res: dict) -> str:
@@ -83,7 +67,7 @@ def main(argv=None) -> int:
     elif os.environ.get("SIGNOFF_DIR"):
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     else:
-        workdir = vupe_rtl.ROOT / "build" / "logic" / "bench"
+        workdir = rtl.ROOT / "build" / "logic" / "bench"
     workdir = workdir.resolve()          # the simulator runs in its own folder: every path absolute
     workdir.mkdir(parents=True, exist_ok=True)
     if not a.params.is_file():
@@ -93,7 +77,7 @@ def main(argv=None) -> int:
     try:
         n_unknown, _, _ = reset_bench.run(workdir / "reset")
         res = run_bench(a.params, a.model, workdir / "bench")
-    except (vupe_rtl.ToolError, ValueError, OSError) as exc:
+    except (rtl.ToolError, ValueError, OSError) as exc:
         print(f"logic bench failed to run: {exc}", file=sys.stderr)
         return 1
     print(f"model run: {a.params}; pulse-width code {res['pw_code']} (openings at 1e-12, UI: "

@@ -13,19 +13,21 @@ import os
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import vupe_rtl  # noqa: E402
+BENCH_DIR = pathlib.Path(__file__).resolve().parent
+if str(BENCH_DIR.parents[1]) not in sys.path:     # the package vupe at the project root
+    sys.path.insert(0, str(BENCH_DIR.parents[1]))
+from vupe import rtl  # noqa: E402
 
 
 def run(workdir: pathlib.Path) -> tuple[int, dict[str, int], str]:
     """Compile and run the reset test in `workdir`: (unknown bits, {output: width}, output text)."""
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "tb_reset.vvp"
-    vupe_rtl.iverilog(out, [vupe_rtl.BENCH_DIR / "tb_reset.sv"], top="tb_reset")
-    text = vupe_rtl.vvp(out)
-    figs = vupe_rtl.figures(text)
+    rtl.iverilog(out, [BENCH_DIR / "tb_reset.sv"], top="tb_reset")
+    text = rtl.vvp(out)
+    figs = rtl.figures(text)
     if "reset_unknown_bits" not in figs:
-        raise vupe_rtl.ToolError(f"the reset test printed no reset_unknown_bits:\n{text}")
+        raise rtl.ToolError(f"the reset test printed no reset_unknown_bits:\n{text}")
     outputs = {}
     for line in text.splitlines():
         parts = line.split()
@@ -40,10 +42,10 @@ def main(argv: list[str]) -> int:
     elif os.environ.get("SIGNOFF_DIR"):
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "reset"
     else:
-        workdir = vupe_rtl.ROOT / "build" / "logic" / "reset"
+        workdir = rtl.ROOT / "build" / "logic" / "reset"
     try:
         n, _, text = run(workdir)
-    except vupe_rtl.ToolError as exc:
+    except rtl.ToolError as exc:
         print(f"reset test failed to run: {exc}", file=sys.stderr)
         return 1
     sys.stdout.write(text)

@@ -1,6 +1,6 @@
-"""Shared helpers of the logic's benches: the RTL file list and the Icarus and Yosys runs.
+"""The logic's RTL file list and its Icarus and Yosys runs, for the logic benches and the lane training.
 
-Every helper raises when a tool is missing or a compile or run fails, so a check that can't run fails.
+Every function raises when a tool is missing or a compile or run fails, so a check that can't run fails.
 """
 
 from __future__ import annotations
@@ -10,10 +10,10 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL_DIR = ROOT / "rtl"
-BENCH_DIR = ROOT / "tests" / "logic"
 
 # The design's files in compile order (the package first); one module a file.
 RTL_FILES = [RTL_DIR / f for f in (
@@ -101,3 +101,31 @@ def yosys_synth(workdir: pathlib.Path) -> tuple[str, dict]:
     mod = json.loads(ports_json.read_text())["modules"]["vupe_link"]
     ports = {name: (p["direction"], len(p["bits"])) for name, p in mod["ports"].items()}
     return text, ports
+
+
+def cocotb_run(test_module: str, workdir: pathlib.Path, result: pathlib.Path, extra_env: dict,
+               paths=(), what: str = "the bench") -> dict:
+    """Build vupe_link (RTL_FILES) with cocotb's Icarus runner in workdir and run the one cocotb test of
+    `test_module`, which writes its figures to `result` (JSON); returns them. `paths` go on sys.path first,
+    with ROOT: cocotb hands the simulator's Python this process's sys.path (not PYTHONPATH from extra_env).
+    ToolError when Icarus is missing, the build fails, the test did not pass or wrote no result."""
+    from cocotb_tools.runner import get_results, get_runner
+    require("iverilog")
+    if result.exists():
+        result.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=RTL_FILES, hdl_toplevel="vupe_link", build_args=["-g2012"],
+                 build_dir=workdir / "sim_build", timescale=("1ns", "1ps"), always=True,
+                 log_file=workdir / "build.log")
+    for path in (*map(str, paths), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    xml = runner.test(test_module=test_module, hdl_toplevel="vupe_link", test_dir=workdir,
+                      build_dir=workdir / "sim_build", results_xml=str(workdir / "results.xml"),
+                      log_file=workdir / "sim.log", extra_env=extra_env)
+    ntests, nfailed = get_results(xml)
+    if ntests != 1 or nfailed != 0 or not result.exists():
+        log = (workdir / "sim.log").read_text() if (workdir / "sim.log").exists() else ""
+        raise ToolError(f"{what} did not finish ({ntests} tests, {nfailed} failed); "
+                        f"the end of {workdir / 'sim.log'}:\n{log[-3000:]}")
+    return json.loads(result.read_text())

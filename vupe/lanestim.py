@@ -1,4 +1,5 @@
-"""One lane's analog side for the logic bench: the slicers' decisions drawn from the statistical eye.
+"""The model's analog side of one lane, for the logic bench and the lane bench's training: the slicers'
+decisions drawn from the statistical eye.
 
 The class LaneStimulus turns, once a word, what vupe_link drives into a lane (tx_word, cal, k, te, to,
 pw) into the lane's rx_word, the way the slice would decide it according to the model:

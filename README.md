@@ -83,12 +83,12 @@ rate, and ngspice's devices are silent in transient, so those bits carry no devi
     make test      # the project's tests (pytest); the test command CI runs
 
 Other targets: `make` lists them. `make signoff` runs `signoff run` on every configuration in
-signoff/. `make sweep` runs the short code sweep at tt; each run is recorded in runs/sweep/, failures
-too, and it writes its corner's table of bench/codes.toml. `make channel` makes the
+signoff/. `make channel` makes the
 channel's S21, its vector fit and docs/channel_loss.png. `make rtl-test` runs the logic's fast checks
 (PRBS, checker, sequencer, Yosys read_slang and synth, reset test); `make reset-test` the reset test.
 `make model-tt` runs the model's block runs at tt and regenerates tests/cases/model_tt.json; `make logic`
-runs the logic bench on it and `make training-trace` draws docs/training_trace.png from that run.
+runs the logic bench on it and `make training-trace` draws docs/training_trace.png from that run;
+`make bathtub` runs the model bench at slow and draws docs/bathtub_slow.png.
 
 ## Tools it needs
 
@@ -108,19 +108,23 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 - spice/: one leaf block a file (vupe_txmux, vupe_pwgen, vupe_txdrv, vupe_pad, vupe_clkrx,
   vupe_deskew, vupe_slicer, vupe_refdiv, vupe_rxsw). The levels vupe_tx, vupe_rx and vupe_fcrx are included by
   the lane's deck.
-- bench/: the block benches (plain ngspice decks), the channel model (channel.spice), and the lane's
-  codes (codes.toml, written by `make sweep`).
-- vupe/: the lane (lane.py), the code sweep (sweep.py), the PRBS and the measurements (prbs.py,
+- bench/: the block benches (plain ngspice decks) and the channel model (channel.spice).
+- vupe/: the lane (lane.py), the PRBS and the measurements (prbs.py,
   measure.py; timing.py: clock edges, duty, when q settles against the flop that takes it), the channel's S21 and vector fit (channel.py), and the statistical-eye model
   (model.py: exact amplitude distribution over all patterns, crossing-time jitter, both UIs of the
   half-rate clock, two aggressors), its block runs at a corner (blocks.py: short transistor decks
-  reduced to the model's parameter file) and the bathtub plot (bathtub.py).
+  reduced to the model's parameter file) and the bathtub plot (bathtub.py); the training logic's run
+  on one lane of a corner's model (train.py, train_bench.py: vupe_link in Icarus through cocotb), the
+  model's analog side of a lane that both logic benches use (lanestim.py), the APB master and register
+  map of those benches (apb.py) and the RTL file list and tool runs (rtl.py).
 - rtl/: the training logic vupe_link for 16 lanes (SystemVerilog; its header holds the register map
   and the training-time arithmetic: 9,196 words, 73.6 us, at the reset settings).
 - tests/: pytest tests of the measurements, the channel, the model and the logic; tests/logic/ the
   logic's benches (reset test, RTL checks, the bench around the model); tests/faults/ the planted
   faults. tests/cases/ holds inputs the project writes; tests/fixtures/ holds files from elsewhere.
-- runs/: records of longer runs (runs/sweep/).
+- runs/: records of longer runs (runs/sweep/: the code sweeps on the transistor lane that chose the
+  codes before the training logic did; vupe/sweep.py, which made them, is retired with its codes
+  file and stays in the history).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.

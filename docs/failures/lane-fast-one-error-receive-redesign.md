@@ -28,3 +28,12 @@ sweep's rule, applied to a lane run at that corner): fast takes deskew 2 (138 ps
 fast, the deskew bench's mean step), slow keeps 18 (+10.7 ps). The runs are recorded in
 runs/sweep/corners-20261219.txt. The slicer's sampling lag behind its clock's crossing is not yet a
 figure of any bench; the model's sampling instants (the clock's crossing) leave it out too.
+
+Since then: the codes come from the training logic on each corner's model (bench `lane`), and the
+model's block runs measure the lag (deck aperture in vupe/blocks.py: a +-100 mV step through the
+lane's source impedance, timed by bisection to where the decision flips), against the clock pin's
+vdd/2 crossing: 62 ps for a rising step and 51 ps for a falling one at fast (56 ps on average, beside
+the 55 to 65 ps read above from the lane's own decisions), 98 / 73 ps at tt (86), 143 / 98 ps at slow
+(120); scratch `signoff sim` runs of the bench model and the bench lane, 2026-12-19. The model's
+sampling instants (sample_s) include it. The lag depends on the step's amplitude and slope, which the
+deck fixes.

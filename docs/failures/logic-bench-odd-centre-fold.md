@@ -1,7 +1,8 @@
 # logic bench: the odd slicer read the wrong bit, so no deskew code was open
 
-Tried: tests/logic/lane_stim.py tells which bit a slicer decides from the eye centres
-eye.centre_s(0) and eye.centre_s(1), nearest centre wins, the bit offset counted from c0.
+Tried: vupe/lanestim.py (the logic bench's lane stimulus) tells which bit a slicer decides from
+the eye centres eye.centre_s(0) and eye.centre_s(1), nearest centre wins, the bit offset counted
+from c0.
 
 Seen (the bench's plumbing run on a throw-away eye kept outside the project, not a model run):
 every lane went down with "no open deskew code"; at the eye's middle the even slicer read bit
