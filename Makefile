@@ -38,7 +38,7 @@ signoff:
 
 eye-plot:
 	$(SIGNOFF) sim signoff/vupe.toml lane --corner tt
-	$(PYTHON) -m vupe.eyeplot build/signoff/vupe.sim.lane/spec/lane/tt docs/eye_tt.png
+	$(PYTHON) -m vupe.eyeplot build/signoff/vupe.sim.lane/spec/lane/tt/lane docs/eye_tt.png
 
 # The model's block runs at tt; the run's parameter file becomes the logic bench's case (a generated file
 # that says so). signoff sim exits non-zero for the rows this one bench leaves unmeasured, so its status is

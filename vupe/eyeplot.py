@@ -1,9 +1,12 @@
 """Plot the lane's eye at the slicer input from a finished lane run.
 
-Usage:   make eye-plot      (runs the lane at tt, then `python3 -m vupe.eyeplot RUNDIR docs/eye_tt.png`)
+Usage:   make eye-plot      (runs the lane bench at tt, then `python3 -m vupe.eyeplot RUNDIR/lane
+                            docs/eye_tt.png`, RUNDIR the bench's corner folder, named after the corner)
 Purpose: the folded eye of v(rxin) - v(vref) over the compared bits (both UIs folded onto one UI),
-         with the eye's width at vref and its height at the centre as the lane measured them, and
-         where the even slicer's clock edge falls. The title names the run and its source (schematic).
+         with the eye's width at vref and its height at the centre as the lane measured them, where
+         the even slicer's clock edge falls and, from the run's block runs (RUNDIR/model), the instant
+         it decides on (the edge plus the slicer's aperture lag). The title names the run and its
+         source (schematic).
 """
 
 from __future__ import annotations
@@ -14,7 +17,7 @@ import time
 
 import numpy as np
 
-from vupe import lane, measure, prbs, timing
+from vupe import lane, measure, model, prbs, timing
 
 
 def main(argv: list[str]) -> int:
@@ -29,8 +32,11 @@ def main(argv: list[str]) -> int:
     w = measure.read_wrdata(run / "lane.wr", names)
     nbits = int(deck.split("PRBS7, ")[1].split()[0])
     sent = prbs.prbs7(nbits, seed=lane.VICTIM_SEED)
-    corner = run.name            # signoff's run folder is named after the corner
+    corner = run.parent.name     # the bench's corner folder, named after the corner, holds lane/ and model/
+    if corner not in lane.T_SETUP:
+        raise ValueError(f"{run}: its folder's parent {corner!r} is not a corner (tt, slow, fast)")
     r = lane.analyse(w, sent, vdd, corner)
+    lag_ps = model.load_params(run.parent / "model" / "model_params.json")["slicer_lag_s"] * 1e12
 
     import matplotlib
     matplotlib.use("Agg")
@@ -53,16 +59,17 @@ def main(argv: list[str]) -> int:
     c = r["centre_ps"]
     ax.axvline(c, color="k", ls=":", lw=0.8)
     ax.axvline(c + r["clock_from_centre_ps"], color="tab:red", lw=0.8)
+    ax.axvline(c + r["clock_from_centre_ps"] + lag_ps, color="tab:red", lw=0.8, ls="--")
     ax.axhline(0, color="gray", lw=0.5)
     ax.set_xlim(-0.25 * ui_ps, 1.25 * ui_ps)
     ax.set_xlabel("time in the UI (ps), both UIs folded")
     ax.set_ylabel("v(rxin) - v(vref) (mV)")
-    corner = run.name
     ax.set_title(f"lane eye at the slicer input, {corner}, schematic (transistor lane), "
                  f"{r['bits']} bits\nwidth {r['eye_width_ui']:.3f} UI at vref, height "
-                 f"{r['eye_height_mv']:.0f} mV at the centre (dotted); red: even slicer's clock",
+                 f"{r['eye_height_mv']:.0f} mV at the centre (dotted); red: even slicer's clock edge,\n"
+                 f"dashed: the instant it decides on ({lag_ps:.0f} ps later, the block runs' aperture lag)",
                  fontsize=8)
-    fig.text(0.99, 0.01, f"made by `make eye-plot` (vupe/eyeplot.py) on {time.strftime('%Y-%m-%d')}",
+    fig.text(0.99, 0.01, f"made by vupe/eyeplot.py (`make eye-plot`) on {time.strftime('%Y-%m-%d')}",
              ha="right", fontsize=6, color="gray")
     fig.tight_layout()
     fig.savefig(out)

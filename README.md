@@ -25,17 +25,30 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 ## Results
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
-areas and estimated wire loads, no layout. They come from `signoff sim signoff/vupe.toml BENCH --corner C`
-runs of 2026-12-19 (the lane: `make lane`), unless the row says otherwise.
+areas and estimated wire loads, no layout. Runs of 2026-12-19, each named in its row.
+
+The lane bench (vupe/lane.py) at each corner: the model's block runs and the statistical eye pick the
+pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model, the slicers'
+offsets being the block runs' own (no mismatch), with UI_CODES set from the block runs' deskew line;
+the transistor lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the model's eye
+of the same bits (jitter and noise off) is compared with the transistors'. Lane figures below: the
+bench's steps 2 to 4 (vupe.lane's `on_model`) run by hand on the parameter file of that corner's block
+runs (tt: the bench lane's own, `signoff sim signoff/vupe.toml lane --corner tt`; slow and fast:
+`signoff sim ... model --corner C`, slow's with the crosstalk deck still at a 10 ps step), the same
+code as the bench; CI's `signoff run` runs the whole bench at each corner.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench (290 bits sent); codes pw 6, deskew 18 (tt, slow), deskew 2 (fast) |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.676 UI | 0.735 UI | 0.840 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 611 mV | 466 mV | 511 mV | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 4.55 pJ/bit | 2.57 pJ/bit | 5.09 pJ/bit | schematic, lane bench (see below) |
-| Where q is read: latest settling after its clock edge; flop setup / hold margin | 297 ps; 503 / 109 ps | 493 ps; 207 / 155 ps | 191 ps; 659 / 69 ps | schematic, lane bench: kit sg13g2_dfrbpq_1 on the next rising edge of the slicer's own clock, setup 200 / 300 / 150 ps and hold 70 / 100 / 60 ps (the kit's Liberty, rounded up) |
-| cke duty; cke rising to cko rising | 51.0 %; 504 ps | 42.3 %; 416 ps | 51.3 %; 510 ps | schematic, lane bench (no limit: the model's input) |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 10, 57, 15 / 15 | 5, 43, 16 / 16 | 5, 52, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57 |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.693 UI | 0.702 UI | 0.836 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 668 mV | 456 mV | 480 mV | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 3.08 pJ/bit | 2.70 pJ/bit | 5.43 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
+| Model eye opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.518 UI (code 10) | 0.538 UI (code 5) | 0.664 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step, both neighbours, no voltage noise) of the corner's block runs: tt the lane bench's, slow and fast the model bench's |
+| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 1.9 % (0.707 / 0.693 UI) | 4.0 % (0.731 / 0.702 UI) | 2.3 % (0.855 / 0.836 UI) | model and schematic, lane bench |
+| Where the even slicer decides: its clock edge, and edge plus the slicer's aperture lag, from the eye's centre | -68.9 ps, +16.9 ps (lag 85.8 ps) | -136.7 ps, -16.3 ps (lag 120.4 ps) | -65.2 ps, -8.8 ps (lag 56.3 ps) | schematic, lane bench; the lag from the block runs' aperture deck (no limit) |
+| Where q is read: latest settling after its clock edge; flop setup / hold margin | 291 ps; 509 / 109 ps | 443 ps; 257 / 158 ps | 194 ps; 656 / 69 ps | schematic, lane bench: kit sg13g2_dfrbpq_1 on the next rising edge of the slicer's own clock, setup 200 / 300 / 150 ps and hold 70 / 100 / 60 ps (the kit's Liberty, rounded up) |
+| cke duty; cke rising to cko rising | 45.2 %; 446 ps | 47.2 %; 465 ps | 51.3 %; 510 ps | schematic, lane bench (no limit: the model's input) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | 170 fF | 145 fF | schematic, pad bench |
@@ -43,25 +56,22 @@ runs of 2026-12-19 (the lane: `make lane`), unless the row says otherwise.
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.6 ps | 1.11 UI, 9.5 ps, 7.9 ps | schematic, deskew bench, loaded by two slicers (figures in vupe_deskew's header) |
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the generator as built misses the rows on its bench; three redesigns recorded (signoff/pending) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic |
-| Model eye opening at 1e-12 (>= 0.30 UI, slow), model agreement (<= 20 %) | 0.526 UI (code 9) | not measured | not measured | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step, both neighbours, no voltage noise) of the tt block runs, `make model-tt` of 2026-12-19; slow and fast: the block runs do not yet pass there (signoff/pending); model agreement: the lane does not yet run the model |
-| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json, bench logic; training trace docs/training_trace.png (`make training-trace`) |
-| OpenROAD flow rows | not built | | | |
+| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-19), bench logic; training trace docs/training_trace.png (`make training-trace`) |
+| Faults: the sequencer's cal register without its reset value; vupe_rxsw's gate A PMOS on calb | caught by reset_known | caught at slow (model bench) | | signoff's fault check; the second seen before planting on a copy: the block runs stop at their record check (a pulse record at code 5 holds 20.7 mV over its first stretch against a 648 mV peak), so the bench prints no opening |
+| OpenROAD flow rows, margin scan | not built | | | |
 
-The lane figures are from `signoff sim signoff/vupe.toml lane --corner C` runs of 2026-12-19 on the
-design as committed (runs/sweep/corners-20261219.txt holds slow and fast); CI's `signoff run` repeats
-them. Codes: `make sweep` at tt chose pulse width 6 and deskew 18; at fast the same deskew code put the
-even slicer's clock edge 138 ps after the eye's centre and gave 1 error in 283 bits, so fast takes
-deskew 2 by the sweep's rule (docs/failures/lane-fast-one-error-receive-redesign.md). The slicers
-sample about 55 to 65 ps after their clock's vdd/2 crossing (read from the decisions at fast); no bench
-measures that lag yet. At slow the odd slicer's clock rises 416 ps after the even one's, not 500: cke's
-duty there is 42.3 % in the lane against 51 % in the deskew bench, so the distortion comes from the
-forwarded clock's receiver, and the odd slicer samples 84 ps earlier in its UI than the even one.
-The data lane's energy rose from 2.85 pJ/bit (tt, pulse-width code 8) on the earlier receive side to
-4.55 (code 6). The code, not the receive side, moved it: a scratch run of the tt lane deck with the
-transmitter, the receive side and the deserialiser's flops on separate supplies (25 ns averaged,
-2026-12-19) gave the transmitter 6.29 mA at code 6 against 3.80 mA at code 8, the receive side
-1.15 mA and the flops 0.05 mA at both: a shorter pulse leaves a longer complement, which swings the
-line further every UI. The sweep chose code 6 for its eye (0.746 against 0.726 UI at code 8, 89 bits).
+The pulse-width code is the model's, not the energy's: at tt it picks code 10 (0.518 UI against 0.509
+at code 6, the sweep's earlier choice), which also costs less (3.08 pJ/bit against 4.55 at code 6 in
+the earlier lane runs, whose figure held the deserialiser's flops, about 0.03 pJ/bit: a shorter pulse leaves a longer complement, which swings the line further every
+UI; the transmitter drew 6.29 mA at code 6 against 3.80 mA at code 8, scratch run on split supplies).
+At slow and fast it picks code 5. The forwarded clock's transmitter takes the same code (one PW
+register), and its 1010 puts the clock's edges PW after each UI's start: from code 8 to code 5 cke
+moved 100 ps at slow and 34 ps at fast, so the block runs run the forwarded clock again at the code
+picked. The slicers decide 56 to 120 ps after their clock's vdd/2 crossing (the aperture lag); the
+model's sampling instants include it, and with it the logic's deskew code puts the decision within
+17 ps of the transistor eye's centre at every corner. cke's duty is 45 to 51 % and depends on the
+pulse-width code (at slow 47.5 % at code 8 and 47.0 % at code 5 in the block runs' forwarded clock,
+47.2 % in the lane at code 5, 42.3 % at code 6 in the earlier lane); the cause is not analysed yet.
 
 What the lane sees of the channel (vupe/channel.py's NumPy cascade of bench/channel.spice, `make
 channel`, bench model): between 50 ohm ports the trace loses 8.25 dB at 1 GHz, of which 7.5 dB is the
@@ -70,8 +80,9 @@ into the open receiver, with 150 fF at each end, it is -1.3 dB at 0.5 GHz, -3.5 
 near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18.9 dB at 1 GHz.
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
-(`make eye-plot`, lane bench at tt, schematic, 283 bits). The channel's loss: docs/channel_loss.png
-(`make channel`, bench model).
+(vupe/eyeplot.py on the tt lane run of the table, schematic, 283 bits). The bathtub at slow:
+docs/bathtub_slow.png (vupe/bathtub.py on the slow model bench run of the table, model estimate). The
+channel's loss: docs/channel_loss.png (`make channel`, bench model).
 
 The model's figures are estimates: the rate 1e-12 is far below what any simulation here counts, and
 they rest on the jitter and offset named in the table. The lane's bits are few: a few hundred bits in ngspice prove no low error
@@ -79,7 +90,7 @@ rate, and ngspice's devices are silent in transient, so those bits carry no devi
 
 ## Commands
 
-    make lane      # the transistor lane at tt: PRBS7 through pads and channel, prints its figures
+    make lane      # the lane bench at tt: block runs and model, the logic's training, the transistor lane on its codes
     make test      # the project's tests (pytest); the test command CI runs
 
 Other targets: `make` lists them. `make signoff` runs `signoff run` on every configuration in
@@ -135,7 +146,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   cell (it stops with "has no .subckt cparasitic"). Inside vupe_txdrv, vupe_slicer and vupe_rxsw the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- The lane costs about 20 to 30 CPU minutes a corner in ngspice (about 1300 PSP device instances); the
-  slicer bench's 48 mismatch runs cost about as much again. The whole `.ci/run` on a clean clone of
-  2026-12-19 took 39 minutes (169 CPU minutes), longer than the 30 minutes CI aims at; the model's block
-  runs, once in the configuration, add about 27 CPU minutes a corner.
+- The lane deck costs about 20 to 35 CPU minutes a corner in ngspice (about 1300 PSP device instances);
+  the slicer bench's 48 mismatch runs cost about as much again. The whole `.ci/run` on a clean clone
+  took 39 minutes (169 CPU minutes) before the model's block runs joined it; the lane bench now runs
+  them first and the bench model runs them again (benches share no results), about 40 to 50 CPU
+  minutes a corner each on a loaded machine (docs/failures/model-block-runs.md), and the circuit fault
+  reruns the model bench at slow, so the run takes longer than the 30 minutes CI aims at.
