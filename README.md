@@ -57,7 +57,7 @@ code as the bench; CI's `signoff run` runs the whole bench at each corner.
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the generator as built misses the rows on its bench; three redesigns recorded (signoff/pending) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-19), bench logic; training trace docs/training_trace.png (`make training-trace`) |
-| Faults: the sequencer's cal register without its reset value; vupe_rxsw's gate A PMOS on calb | caught by reset_known | caught at slow (model bench) | | signoff's fault check; the second seen before planting on a copy: the block runs stop at their record check (a pulse record at code 5 holds 20.7 mV over its first stretch against a 648 mV peak), so the bench prints no opening |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known (CI) | the second: eye_opening_1e12 0.0724 UI at slow (a copy run; in the configuration); the third: not caught as signoff counts it | | signoff's fault check; the third stops the model bench at slow at its record check (a pulse record at code 5 holds 20.7 mV over its first stretch against a 648 mV peak), so the row has no figure rather than a failing one (CI of 2026-12-19): a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 The pulse-width code is the model's, not the energy's: at tt it picks code 10 (0.518 UI against 0.509
@@ -147,8 +147,10 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
 - The lane deck costs about 20 to 35 CPU minutes a corner in ngspice (about 1300 PSP device instances);
-  the slicer bench's 48 mismatch runs cost about as much again. The whole `.ci/run` on a clean clone
-  took 39 minutes (169 CPU minutes) before the model's block runs joined it; the lane bench now runs
-  them first and the bench model runs them again (benches share no results), about 40 to 50 CPU
-  minutes a corner each on a loaded machine (docs/failures/model-block-runs.md), and the circuit fault
-  reruns the model bench at slow, so the run takes longer than the 30 minutes CI aims at.
+  the slicer bench's 48 mismatch runs cost about as much again. The lane bench runs the model's block
+  runs first and the bench model runs them again (benches share no results), about 40 to 50 CPU
+  minutes a corner each on a loaded machine (docs/failures/model-block-runs.md). The whole `.ci/run` on
+  a clean clone of 2026-12-19 (commit d994066, with the rxsw fault still in the configuration) took
+  85 minutes (486 CPU minutes): tests 2 minutes, signoff's spec rows 67.5 minutes (the fast lane bench
+  the longest, about 75 minutes with its block runs), the fault check 15 minutes (its rerun of the
+  model bench at slow). That is far over the 30 minutes CI aims at and under the 120 it may take.
