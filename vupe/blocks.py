@@ -828,7 +828,7 @@ def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float)
 APERTURE_STEP_V = 0.10        # V: in steps from ref - 100 mV to ref + 100 mV (and back): about the lane's
                               # rxin a UI after a transition at slow (the eye's half height is 230 mV there)
 APERTURE_SEARCH = (1.0e-9, 1.5e-9)     # s: the step's start (source) bracket about the second clock edge
-                              # (clk crosses vdd/2 at 1.18 ns at tt; the flip came at a start of 1.24 to 1.26 ns)
+                              # (clk crosses vdd/2 at 1.18 ns at tt; in crossed ref at the flip at 1.25 to 1.28 ns)
 APERTURE_RES = 1e-12          # s: bisection stops when the bracket is narrower
 APERTURE_EDGE = 10e-12        # s: the step source's 0-100 % edge (in, behind the source's RC, is slower)
 

@@ -342,7 +342,8 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
     say(f"codes the logic found (UI_CODES {ui_codes}): pulse width {codes['pw']} (PW register), deskew {codes['deskew']}, trims "
         f"{codes['trim_even']} (even) / {codes['trim_odd']} (odd), after {t['train_words']} words "
         f"({t['train_us']:.1f} us); the model gives BER {t['ber_even']:.1e} / {t['ber_odd']:.1e} there and "
-        f"the code {t['centre_error_steps']:+.2f} deskew steps from its eye's middle")
+        + ("the code is not open at the scan's edge rate" if t["centre_error_steps"] is None else
+           f"the code {t['centre_error_steps']:+.2f} deskew steps from its eye's middle"))
     say(f"3. the transistor lane on those codes, {NBITS} bits")
     def report(r):
         print(f"bits simulated: {r['sent']} sent, {r['decisions']} decisions after "
