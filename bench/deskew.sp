@@ -27,16 +27,17 @@ vupe deskew bench: delay from in to cke over the 64 codes of vupe_deskew, all co
 *   tcode = 500 ps lets the code lines settle after a change (16u/32u line drivers behind a
 *   1u/2u input inverter): with 150 ps the rising edge of code 4 (three bits changing) came
 *   5 ps early at tt (scratch run, codes 0..7); 400 ps and 500 ps agreed with the earlier bench
-*   of one transient a code within 0.1 ps at tt.
+*   of one transient a code within 0.1 ps at tt. (These comparisons, and those below, were run
+*   before vupe_deskew carried its estimated wiring, up to 27 fF on a code line; not rerun since.)
 *   tmax = 8 ps: against 5 ps (scratch, tt, codes 0..7) every delay was 0.7..0.9 ps longer and
 *   every step within 0.1 ps; 20 ps moved steps by 1 ps and is not used.
 *   Against the earlier bench (one transient a code, the second edges of a running 1 GHz clock,
 *   tmax 5 ps; scratch runs with this deck's loads at codes 0, 3, 4, 31, 32, 63), this deck's
 *   delays were 0.0..0.7 ps longer at slow and 0.3..1.3 ps longer at fast, the steps 3 -> 4 and
 *   31 -> 32 within 0.25 ps, cke's duty within 0.03 % and the cke-to-cko spacing within 0.35 ps.
-* Cost (signoff sim, the three corners at once on 8 shared cores): 7.5 min wall (fast 5.8, tt
-*   6.7, slow 7.5 min) and 20 min of CPU for the three beside light other load; 13.4 min wall
-*   beside heavy load. The earlier bench took about 20 min a corner.
+* Cost (signoff sim, one corner a command, on 8 cores shared with other heavy runs, 2026-12-20,
+*   with vupe_deskew's wiring): tt 7.9 min wall and 6.8 min of CPU, slow 9.4 and 8.3, fast 7.1 and
+*   6.5. The earlier bench took about 20 min a corner.
 * Loads: cke and cko each drive the clock pin of one vupe_slicer (in and ref at vdd/2 from
 *   vupe_refdiv, trim pins at code 16 through kit inverters) and 7 fF of wire.
 

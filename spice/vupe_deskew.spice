@@ -7,16 +7,15 @@
 *   kp<b> = vdd: the NMOS capacitor inverts while the node is above its threshold and the PMOS
 *   capacitor while it is below vdd - |Vtp|, so the node sees the gate capacitance over the whole
 *   swing, on rising and falling edges alike. With bit b clear, kn<b> = vdd and kp<b> = 0: no
-*   channel can form, and only overlap and depletion capacitance remain (estimated from the code-0
-*   delay at roughly a third of the on value). The codes are static: the lines carry only the channel
-*   charge that each edge moves.
+*   channel can form, and only overlap and depletion capacitance remain. The codes are static: the
+*   lines carry only the channel charge that each edge moves.
 * Topology:
 *   - code drivers (xd<b>a/b/c): k<b> -> kx<b> (1u/2u, light pin load) -> kp<b> (16u/32u)
 *     -> kn<b> (16u/32u), one set a bit.
 *   - delay stages xn<s>/xp<s>, s = 1..17, identical inverters; loads xcn<s>_<b>/xcp<s>_<b>
 *     (m = units of bit b on stage s). The 63 units are spread evenly: k5 2 units on every
-*     loaded stage, k4 1 on every stage, k3 1 on s1,2,5,6,9,10,13,14, k2 1 on s3,4,11,12,
-*     k1 1 on s7,8, k0 a half unit on s15 and one on s16. Every stage then holds 4 units at
+*     loaded stage, k4 1 on every loaded stage, k3 1 on s1,2,5,6,9,10,13,14, k2 1 on s3,4,11,12,
+*     k1 1 on s7,8, k0 a half unit on each of s15 and s16. Every stage then holds 4 units at
 *     code 63 (s15, s16 3.5), and every code moves the loads of neighbouring stages of both edge
 *     senses, so the delay is close to linear in the code and the 31 -> 32 and 15 -> 16 carries
 *     stay monotonic (each stage's share follows its own load, which changes by at most one unit
@@ -26,31 +25,50 @@
 *     inverter's delay) pass s17 to b; xxn1/xxp1, xxn2/xxp2 are a weak cross-coupled pair that
 *     holds a and b complementary and pulls their crossings together.
 *   - output drivers xone/xope (cke = not b) and xono/xopo (cko = not a).
-* Sizes (bench deskew: cke and cko on the clock pins of two vupe_slicer, 16.7..18.8 fF each over
-*   the corners, plus 7 fF of wire; codes 0..63 each corner):
+*   - cw*: estimated wiring, written as the kit's parasitic-capacitance model is (a capacitor times
+*     the corner's cap_cpara), since signoff's cell reader does not take the kit's cparasitic
+*     subcircuit inside a cell. Floorplan (no layout exists): the six code-line driver sets in a
+*     column about 10 um wide at the left; the 17 stages in one row at a 6 um pitch (each stage's
+*     inverter and its up to eight unit gates, N units in one row and P units in the other, about
+*     100 um in all); the splitter and output drivers at the right end. Lengths at the kit's
+*     OpenROAD platform's figures (setRC.tcl: Metal2 0.169 fF/um, Metal3 0.183 fF/um):
+*     s1..s17 1.4 fF each (about 8 um of Metal2: the stage's drains, its unit gates and the next
+*     stage's gate); a, b 0.9 fF (5 um); kx0..kx5 0.5 fF (3 um, inside a driver set); the code
+*     lines kn<b>/kp<b> in Metal3 along the row from the driver column to the farthest stage that
+*     bit loads, plus a 3 um drop into each loaded stage: k5 and k4 27 fF each (103 um + 16 drops),
+*     k3 21 fF (91 um + 8), k2 16.5 fF (79 um + 4), k1 11 fF (55 um + 2), k0 19.6 fF (103 um + 2).
+*     The ports' nets (in, cke, cko, k0..k5) are the level above's (vupe_rx: 7 fF on cke and cko).
+* Sizes (bench deskew: cke and cko on the clock pins of two vupe_slicer, 16.0..18.8 fF each over
+*   the corners in vupe_slicer's header, plus 7 fF of wire; codes 0..63 each corner):
 *   - stage inverters 2u/4u (ng=2), L 0.13u: with a unit of two 0.53u x 1.0u gates they give a
 *     mean step of 11.2 ps at tt, 8.8 ps at fast (range 1.11 UI >= 1) and 14.9 ps at slow
-*     (largest 15.8 ps <= 20). P:N = 2 keeps a unit's rising and falling weight within 0.7 ps.
+*     (largest 15.8 ps <= 20). P:N = 2 keeps the rising and the falling step of each code within
+*     0.6 ps of each other (bench, every corner).
 *   - sixteen loaded stages of at most 4 units: with eight stages of 8 units the nodes at slow
 *     did not settle in a half period, and the delay of an edge depended on the previous one.
-*   - MOS gate capacitors, not cap_cmim: a unit's step moved 1.8x from fast to slow as MOS
-*     capacitance against 2.5x as a cap_cmim behind an NMOS switch (the switch and the MIM
-*     corner, +-10 %, both widen it), which left no room under the 20 ps step at slow.
+*   - MOS gate capacitors, not cap_cmim: the mean step moves 1.7x from fast to slow as MOS
+*     capacitance (bench), against 2.5x as a cap_cmim behind an NMOS switch in an earlier scratch
+*     run (the switch and the MIM corner, +-10 %, both widen it), which left no room under the
+*     20 ps step at slow.
 *   - unit L 1.0u rather than 0.5u at the same area: less overlap capacitance, so less of the
 *     code-0 delay is spent on loads that are switched off.
 *   - line drivers 16u/32u: with 4u/8u the lines bounced under the channel charge, and a unit's
 *     weight depended on its bit (the 15 -> 16 step was 15.1 ps against 12.7 ps mean at tt).
 *   - splitter 2u/4u, cross-coupled pair 0.5u/1u, output drivers 3u/6u (ng=2): cke and cko edges
-*     27-66 ps (10-90 %, cke 34-66, cko 27-54; scratch runs, codes 0 and 63) into a slicer clock
-*     pin, full swing. Bench deskew: cko rises after cke by 507.0 ps tt, 506.1 ps slow, 501.8 ps
-*     fast at code 0 (half a period + 7.0, 6.1, 1.8 ps; worst over the codes +8.3, +7.1, +2.2 ps);
-*     cke's duty at code 0 is 51.2, 51.2, 50.5 % (worst 51.3, 51.3, 50.5 %), 0.3..1.0 % above
-*     that of in (50.3, 50.3, 50.1 %).
-* Measured in the deskew bench (signoff sim, 64 codes each corner, one rising and one falling
-*   edge a code), delay in -> cke at vdd/2, rising / falling:
-*   tt   code 0  728 / 738 ps, code 63 1435 / 1446 ps: range 1.41 UI, steps 10.2 .. 11.8 ps
-*   slow code 0 1031 / 1040 ps, code 63 1967 / 1977 ps: range 1.87 UI, steps 13.6 .. 15.8 ps
-*   fast code 0  533 / 536 ps, code 63 1089 / 1092 ps: range 1.11 UI, steps 7.9 .. 9.5 ps
+*     28-73 ps (10-90 %, cke 36-73, cko 28-59; scratch runs of the bench's circuit at codes 0
+*     and 63, 2026-12-20) into a slicer clock pin, full swing. Bench deskew: cko rises after cke
+*     by 507.4 ps tt, 506.7 ps slow, 502.1 ps fast at code 0 (half a period + 7.4, 6.7, 2.1 ps;
+*     worst over the codes +8.8, +7.5, +2.4 ps); cke's duty at code 0 is 51.2, 51.3, 50.5 %
+*     (worst 51.4, 51.4, 50.5 %), 0.4..1.2 % above that of in (50.2, 50.3, 50.1 %).
+* Measured in the deskew bench with the wiring above (signoff sim signoff/vupe.toml deskew, one run
+*   a corner, 2026-12-20; 64 codes, one rising and one falling edge a code), delay in -> cke at
+*   vdd/2, rising / falling:
+*   tt   code 0  765 / 775 ps, code 63 1472 / 1482 ps: range 1.41 UI, steps 9.9 .. 11.8 ps
+*   slow code 0 1089 / 1099 ps, code 63 2025 / 2035 ps: range 1.87 UI, steps 13.6 .. 15.8 ps
+*   fast code 0  556 / 559 ps, code 63 1112 / 1115 ps: range 1.11 UI, steps 7.7 .. 9.4 ps
+*   The wiring added 36 / 58 / 23 ps at code 0 (tt / slow / fast) and moved no row: before it the
+*   same bench gave 1.41 / 1.87 / 1.11 UI, largest steps 11.8 / 15.8 / 9.5 ps, smallest
+*   10.2 / 13.6 / 7.9 ps (tt: a run of 2026-12-20 before the wiring; slow, fast: 2026-12-19).
 * Load on in: one 2u/4u inverter input; k<b>: one 1u/2u inverter input.
 * Ports: in (clock in), k0..k5 (code in, static), cke cko (clock out), vdd vss
 .subckt vupe_deskew in k0 k1 k2 k3 k4 k5 cke cko vdd vss
@@ -258,4 +276,43 @@ xone cke b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xope cke b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xono cko a vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xopo cko a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* estimated wiring (floorplan above): the kit's cparasitic equation (c * cap_cpara) as plain
+* capacitors, since signoff's cell reader does not take the cparasitic subcircuit inside a cell
+cws1 s1 vss c={1.4f*cap_cpara}
+cws2 s2 vss c={1.4f*cap_cpara}
+cws3 s3 vss c={1.4f*cap_cpara}
+cws4 s4 vss c={1.4f*cap_cpara}
+cws5 s5 vss c={1.4f*cap_cpara}
+cws6 s6 vss c={1.4f*cap_cpara}
+cws7 s7 vss c={1.4f*cap_cpara}
+cws8 s8 vss c={1.4f*cap_cpara}
+cws9 s9 vss c={1.4f*cap_cpara}
+cws10 s10 vss c={1.4f*cap_cpara}
+cws11 s11 vss c={1.4f*cap_cpara}
+cws12 s12 vss c={1.4f*cap_cpara}
+cws13 s13 vss c={1.4f*cap_cpara}
+cws14 s14 vss c={1.4f*cap_cpara}
+cws15 s15 vss c={1.4f*cap_cpara}
+cws16 s16 vss c={1.4f*cap_cpara}
+cws17 s17 vss c={1.4f*cap_cpara}
+cwa a vss c={0.9f*cap_cpara}
+cwb b vss c={0.9f*cap_cpara}
+cwkx0 kx0 vss c={0.5f*cap_cpara}
+cwkx1 kx1 vss c={0.5f*cap_cpara}
+cwkx2 kx2 vss c={0.5f*cap_cpara}
+cwkx3 kx3 vss c={0.5f*cap_cpara}
+cwkx4 kx4 vss c={0.5f*cap_cpara}
+cwkx5 kx5 vss c={0.5f*cap_cpara}
+cwkn5 kn5 vss c={27f*cap_cpara}
+cwkp5 kp5 vss c={27f*cap_cpara}
+cwkn4 kn4 vss c={27f*cap_cpara}
+cwkp4 kp4 vss c={27f*cap_cpara}
+cwkn3 kn3 vss c={21f*cap_cpara}
+cwkp3 kp3 vss c={21f*cap_cpara}
+cwkn2 kn2 vss c={16.5f*cap_cpara}
+cwkp2 kp2 vss c={16.5f*cap_cpara}
+cwkn1 kn1 vss c={11f*cap_cpara}
+cwkp1 kp1 vss c={11f*cap_cpara}
+cwkn0 kn0 vss c={19.6f*cap_cpara}
+cwkp0 kp0 vss c={19.6f*cap_cpara}
 .ends vupe_deskew

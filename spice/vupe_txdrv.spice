@@ -1,121 +1,138 @@
 * vupe_txdrv: single-ended source-terminated (about 50 ohm) pad driver for the 15 mm trace
-* Function: pad follows in (eight inversions, non-inverting). The output impedance, about 50 ohm in
-*   both states, is set mainly by two kit poly resistors in series with the last stage's drains, so
-*   the driver back-terminates the unterminated trace.
-* Operation: in (a full-swing CMOS signal from the pulse-width generator) runs through a tapered chain
-*   of seven inverters into the last stage. With pad high, xpo is on and pad sees xru + Ron(xpo) to vdd;
-*   with pad low, xno is on and pad sees xrd + Ron(xno) to vss. During an edge both halves conduct
-*   briefly; xru + xrd (80 ohm) limit that crowbar current to under vdd / 80 = 15 mA.
+* Function: pad follows in (ten inversions, non-inverting). The output impedance, about 50 ohm in
+*   both states, is set by kit poly resistors in series with the last stage's drains: at tt they
+*   carry 45.5 of the 50.7 ohm pulling up and of the 50.0 ohm pulling down (90 %), the last stage's
+*   on-resistance 5.2 / 4.6 ohm (run Z below). The driver back-terminates the unterminated trace.
+* Operation: in (a full-swing CMOS signal from the pulse-width generator) runs through a tapered
+*   chain of nine inverters into the last stage. With pad high, xpo is on and pad sees the chain
+*   xru1..xru5 + Ron(xpo) to vdd; with pad low, xno is on and pad sees xrd1..xrd5 + Ron(xno) to vss.
+*   During an edge both halves conduct briefly; the two chains (91 ohm at tt) hold that crowbar
+*   current under vdd / 91 ohm = 13 mA.
 * Topology:
-*   xp1/xn1 .. xp7/xn7: pre-driver, seven inverters tapered by about 1.77 a stage (n1 .. n7).
-*   xpo, xno: last stage, pull-up and pull-down switches, gates together on n7.
-*   xru (dp to pad), xrd (dn to pad): rppd series resistors that set the output impedance.
-*   cwn6, cwn7, cwdp, cwdn: estimated wiring on the long nets of the wide last stages (n6, n7, dp, dn),
-*     written as the kit's parasitic-capacitance model is (a capacitor times the corner's cap_cpara),
-*     since signoff's cell reader does not take the kit's cparasitic subcircuit inside a cell.
-* Sizes (figures from scratch ngspice runs of this schematic at tt, slow and fast; estimated wiring
-*   only, not extracted; no mismatch runs):
-*   xru, xrd rppd w=5u l=0.5u: 40.0 ohm each at tt, of which 14.0 ohm are the two contact heads (the
-*     kit's rz = 35e-6/w ohm a head, -950 ppm/K, moved by no corner) and 26.0 ohm the body (rsh 260
-*     ohm/sq tt, 286 wcs, 234 bcs; +170 ppm/K). l=0.5u is the shortest body the layout rules allow
-*     (SG13G2 Layout Rules, Section 6.3 Rppd, Rppd.e), so the heads have their largest share: the
-*     resistor moves only 37.8 ohm (fast) .. 41.9 ohm (slow), -5 / +5 %, where a body alone moves
-*     -11 / +12 % (rsil moved -25 / +40 % with the 105 C slow corner, so it is not used). The kit gives
-*     the heads' figure as a target only (SG13G2 Process Specification, Section 2.8 Rppd, RCRPPD
-*     35 ohm*um, no min or max): 14 of the 40 ohm rest on a figure with no stated tolerance.
-*     A body-dominated resistor widens the spread instead (docs/failures/txdrv-body-resistor.md):
-*     w=15u l=2.04u, 40.0 ohm at tt, gave 59.0 / 57.3 ohm at slow and 44.2 / 44.7 ohm at fast.
-*   xno w=72u, xpo w=200u (L 0.13u): Ron about 10 ohm each at tt near vds = 0 (NMOS 730 ohm*um,
-*     PMOS 1970 ohm*um), about 1/5 of the total; PMOS/NMOS 2.8 matches the two states within 2 ohm.
-*     Run: output impedance, pad held at 0.75 vdd (high) / 0.25 vdd (low), 1 MHz ac, and the rppd
-*     alone: tt 50.9 / 49.7 ohm (rppd 40.0), slow 57.2 / 55.6 ohm (41.9), fast 45.5 / 46.0 ohm (37.8)
-*     (high / low). The MOS part is 11.0 / 9.7, 15.2 / 13.6 and 7.7 / 8.2 ohm: of the 11.7 ohm
-*     spread the last stage's on-resistance carries 7.5 ohm and the resistor 4.1.
-*   What the spread costs the eye. It is not the source's reflection that matters: at 1 GHz the
-*     trace's impedance is 115 ohm at -35 deg (bench/channel.spice's RLGC values, neighbours at
-*     ground; 57 ohm at 20 GHz, 53 ohm at 100 GHz), so |Gamma| at the source is 0.53 / 0.50 / 0.46 for
-*     45.5 / 50 / 57.2 ohm, none of them a match, and the echo comes back to it attenuated to 0.20.
-*     The source resistance sits in series with the trace's RC low-pass (137 ohm, 1.92 pF): a linear
-*     model of the same line with the pads (172 fF near, 197 fF far) gives a far-end gain at 1 GHz of
-*     0.671 / 0.650 / 0.618 for 45.5 / 50 / 57.2 ohm. A lower impedance gives the better eye here.
-*     Runs, A as drawn against B with xru / xrd resized so that the output impedance is 50.0 ohm at
-*     that corner (1 MHz ac run above; slow w=6.10u / 5.835u, fast w=4.472u / 4.526u):
-*     - the lane's deck (vupe/lane.py's, with the corner's signoff header: the whole transistor lane,
-*       active neighbours, pulse-width code 8), 130 bits sent, 124 compared at slow and 123 at fast,
-*       every vupe_txdrv in it resized for B:
-*       slow: A 0 errors, eye 0.776 UI / 501 mV; B 0 errors, 0.809 UI / 521 mV. The spread costs
-*       16 ps (3.2 % of the UI) and 20 mV at slow: 18 % of the eye-width margin over the
-*       specification's 0.60 UI and 6 % of the height margin over its 180 mV.
-*       fast: A 0 errors, 0.795 UI / 571 mV; B 0 errors, 0.772 UI / 553 mV: there the low
-*       impedance gains 11.7 ps and 18 mV.
-*       The body-dominated resistor (w=15u l=2.04u) at slow: 0 errors, 0.769 UI / 494 mV, a
-*       further 3.7 ps and 6.6 mV below A.
-*     - a driver deck (sg13g2_buf_4 -> driver -> vupe_pad + 15 fF -> channel_15mm, both neighbours
-*       held low by vupe_txdrv and padded at both ends -> vupe_pad + 40 fF; NRZ PRBS7, 270 bits;
-*       eye at the far pad against vdd/2 over 260 UI, vupe/measure.py's eye): slow A 0.910 UI /
-*       759 mV, B 0.928 UI / 800 mV (8.7 ps, 41 mV); fast A 0.956 UI / 922 mV, B 0.949 UI /
-*       893 mV (the low impedance gains 3.8 ps and 28 mV); tt A 0.941 UI / 843 mV. A 2 ps cap on
-*       the step in place of 10 ps moved the slow pair by under 0.1 ps and 0.1 mV.
-*     So the spread's cost is measurable at slow, and the netlist is unchanged: a body-dominated
-*     resistor makes it larger, and a lower impedance at every corner or a wider last stage (a
-*     smaller MOS share, with a retapered pre-driver) were not tried.
-*   Current in xru / xrd (0 V sense sources in a scratch copy of this netlist), over 264 UI of PRBS7
-*     through the lane's own transmit path (vupe_txmux -> vupe_pwgen at code 8 -> this driver ->
-*     vupe_pad + 15 fF -> channel_15mm -> vupe_pad + 40 fF): every edge charges or discharges the
-*     trace's 1.92 pF and two pads of about 160 fF each through one of the two resistors. At fast
-*     (the largest): peak 17.1 mA, rms 3.10 mA, mean 1.40 mA in xrd, i.e. 3.43, 0.62 and 0.28 mA
-*     per um of width (xru: 15.2, 2.99, 1.39 mA). At code 8 the complement pulses at in are 10 to
-*     60 ps long and none reaches pad, so the driver deck above gave the same at fast (17.1,
-*     3.12 mA), 14.0 mA peak and 2.87 mA rms at tt and 11.0 and 2.59 mA at slow. With a pulse-width
-*     stand-in of 55 % (the specification's shortest; bit then complement as a PWL through
-*     sg13g2_buf_4 in the driver deck, two edges in each UI of repeated bits), fast: peak 16.3 mA,
-*     rms 4.38 mA, mean 2.85 mA (3.25, 0.88, 0.57 mA/um).
-*     The kit's limit for rppd is 1.2 mA/um (SG13G2 Process Specification, Section 2.8 Rppd, Max.
-*     Current Density IMRPPD, for 11 years at 105 C); the document does not say whether it holds
-*     for the mean, the rms or the peak current. The mean and rms stay under it (0.88 mA/um at
-*     worst, 73 %); the peak, on edges of about 100 ps, is 2.9 times it. w=15u would hold even the
-*     peak (1.16 mA/um at fast, driver deck) at the eye's cost above; not done. The heads' contacts
-*     (Section 2.15 Maximum Current Densities, JMAXCNT 0.3 mA a contact, electromigration): the
-*     mean of 1.40 mA (2.85 mA at 55 %) needs at least 5 (10) contacts on each head and the rms
-*     3.10 mA (4.38 mA) 11 (15); one row across a 5 um head holds 14 (SG13G2 Layout Rules, Section
-*     5.14 Cont, Cnt.a, Cnt.b, Cnt.d), so the 55 % case's rms needs two rows. No layout exists yet.
-*   Pre-driver taper 1.77 (not the usual 3 to 4): with seven stages of 1.77 a 125 ps pulse at in
-*     still reaches 0.90 of the swing at pad in the slow corner (0.99 tt, 1.00 fast; 120 ps: 0.76
-*     slow); a taper of 3.8 (three stages) swallowed it entirely at slow and reached only 0.74 at tt,
-*     a taper of 2.2 (five stages) reached 0.10 at slow. The price is delay (below).
-*   Run: into vupe_pad + 50 ohm to vdd/2 || 1 pF, in from two kit inv_2 (40 ps source edges):
-*     in->pad delay at vdd/2, rise / fall: tt 259 / 255 ps, slow 352 / 345 ps, fast 197 / 195 ps;
-*     pad 10-90 %, rise / fall: tt 72 / 75 ps, slow 81 / 84 ps, fast 66 / 70 ps. An ideal 50 ohm
-*     step source into the same load gives 64 ps (25 ohm * 1.16 pF), so the edge is within 10 ps
-*     of what that load allows.
-*   xp1/xn1 w=3.5u/1.5u: input capacitance 9.9 fF at tt (charge over a full swing; 9.5 slow,
-*     10.4 fast; 7.6 fF small signal at in = 0), small enough for a pulse-width generator's output inverter.
-*   PMOS/NMOS about 2.33 in the pre-driver: rise and fall delays at pad within 5 ps at tt.
-*   Estimated wiring: 5 fF on n6, 10 fF on n7, 10 fF on dp and on dn (the last stage spans about
-*     50 um of fingers); not extracted.
+*   xp1/xn1 .. xp9/xn9: pre-driver, nine inverters tapered by about 1.68 a stage (n1 .. n9).
+*   xpo, xno: last stage, pull-up and pull-down switches, gates together on n9.
+*   xru1..xru5 (dp to pad, joints u1..u4), xrd1..xrd5 (dn to pad, joints d1..d4): five rppd
+*     segments in series on each side, joined by metal straps across their heads.
+*   cw*: estimated wiring (below), written as the kit's parasitic-capacitance model is (a capacitor
+*     times the corner's cap_cpara), since signoff's cell reader does not take the kit's cparasitic
+*     subcircuit inside a cell.
+* Runs (scratch ngspice decks of this netlist, 2026-12-20, corners as signoff's headers; estimated
+*   wiring only, not extracted; no mismatch runs):
+*   Z: in held at vdd (pull-up) or 0 (pull-down), pad forced by a DC source; large-signal
+*      R = (vdd - vdd/2) / I (pull-up) and (vdd/2) / I (pull-down) at pad = vdd/2, each part from
+*      the voltages at dp / dn; small-signal Z = 1/Y at 1 MHz, pad at vdd/2.
+*   T: PRBS7 NRZ at 2 Gb/s (270 bits; currents over the last 262 UI, the eye over 259) from
+*      sg13g2_buf_4 into in, pad on vupe_pad + 15 fF (vupe_tx's wire) into bench/channel.spice's
+*      channel_15mm, far end open on a vupe_pad, neighbours 50 ohm at the near end and a vupe_pad
+*      at the far end; 0 V sense sources in a copy of this netlist in series with each resistor
+*      chain; the driver on its own supply.
+*   P: in from two kit inv_2 (40 ps source edges) into vupe_pad + 50 ohm to vdd/2 || 1 pF; a
+*      125 ps pulse of each sense after a long run.
+*   C: in driven by a 40 ps ramp from an ideal source (charge over the swing / vdd) and at 1 MHz.
+* Sizes:
+*   xru*, xrd* rppd w=22u l=0.5u, five in series a side: 45.5 ohm a chain at tt, 47.7 slow, 43.0
+*     fast (run Z; -5.4 / +5.0 %). The width is the kit's current density: SG13G2 Process
+*     Specification, Section 2.8 Rppd, Max. Current Density IMRPPD, 1.2 mA/um (11 years at 105 C;
+*     the document does not say whether it holds for the mean, the rms or the peak, so the peak is
+*     held to it). Run T, xrd (the larger) / xru: peak 20.0 / 17.9 mA at fast, 17.2 / 15.1 tt,
+*     14.4 / 12.7 slow: 0.91 mA/um at fast (76 % of the limit), 0.78 tt, 0.66 slow; rms 3.46 mA at fast
+*     (0.16 mA/um), mean of |i| 1.57 mA (0.071 mA/um). The peak comes at the edges, when the chain
+*     alone stands between a rail and the near end's capacitance. Series segments keep the contact
+*     heads' share: a segment is 2 rz + rsh l / w (the kit's rz = 35e-6/w ohm a head, moved by no
+*     corner, -950 ppm/K; rsh 260 ohm/sq tt, 286 wcs, 234 bcs, +170 ppm/K), so at the shortest body
+*     the layout rules allow (SG13G2 Layout Rules, Section 6.3 Rppd, Rppd.e, 0.5 um) the heads are
+*     35 % of it at any width, and N segments of width N w in series have the resistance of one
+*     segment of width w and carry the current on N times its width. One wide segment would be
+*     body-dominated and would widen the spread (docs/failures/txdrv-body-resistor.md). The heads'
+*     figure is a target only (SG13G2 Process Specification, Section 2.8 Rppd, RCRPPD 35 ohm*um, no
+*     min or max): 15.9 of the 45.5 ohm rest on it. Contacts (Section 2.15 Maximum Current
+*     Densities, JMAXCNT 0.3 mA a contact): the rms 3.46 mA needs 12 on each head (17 for the
+*     5.04 mA of the 55 % stand-in below); a row across a 22 um head holds 64 (SG13G2 Layout
+*     Rules, Section 5.14 Cont: Cnt.a 0.16 um, Cnt.b 0.18 um, Cnt.d 0.07 um). No layout exists yet.
+*   xpo w=400u (80 fingers), xno w=144u (36 fingers), L 0.13u: Ron 5.2 / 4.6 ohm at tt (pull-up /
+*     pull-down, run Z, large-signal), 7.1 / 6.2 slow, 3.7 / 3.9 fast: the MOS carry 10 % of the
+*     impedance. PMOS/NMOS 2.8 matches the two states within 0.7 ohm (tt) and 1.0 ohm (slow).
+*   Output impedance, run Z, pull-up / pull-down:
+*     large-signal at mid-swing: tt 50.7 / 50.0, slow 54.9 / 53.9, fast 46.7 / 46.9 ohm;
+*     small-signal at mid-swing: tt 50.9 / 50.3, slow 55.4 / 54.6, fast 46.9 / 47.1 ohm.
+*     Spread over the corners: 8.5 ohm small-signal (46.9 .. 55.4), 8.2 ohm large-signal, of which
+*     the resistors carry 4.7 ohm and the MOS 3.8 (small-signal; 3.4 large-signal). The earlier
+*     build (one rppd w=5u l=0.5u a side, a last stage of half this width, seven pre-driver
+*     stages; the same runs) gave 45.6 .. 57.4 ohm large-signal and 46.2 .. 61.3 ohm small-signal,
+*     its MOS carrying 7.7 ohm of the large-signal spread, and a peak of 3.40 mA/um in its
+*     resistor at fast (2.8 times the limit; docs/failures/txdrv-rppd-current-density.md).
+*   What the spread costs: the source resistance sits in series with the trace's RC low-pass
+*     (137 ohm, 1.92 pF), so a lower impedance gives the better eye. Run T, eye at the far pad
+*     against vdd/2 (vupe/measure.py's eye): tt 0.956 UI / 848 mV, slow 0.930 UI / 775 mV, fast
+*     0.966 UI / 921 mV (the earlier build, the same run: 0.945 / 858, 0.915 / 774, 0.959 / 936).
+*   Pre-driver taper 1.68 over nine stages (P/N about 2.33): a 125 ps pulse at in (the complement
+*     part at the longest pulse-width code) reaches 0.94 of the swing at pad at slow for either
+*     sense (run P; 1.00 tt, 1.01 fast). Seven stages at 1.95 into the same last stage reached
+*     0.34 at slow for a high pulse (docs/failures/txdrv-taper.md). The price is delay:
+*     in -> pad at vdd/2, rise / fall (run P): tt 311 / 310 ps, slow 421 / 418 ps, fast 237 / 238
+*     ps; pad 10-90 %, rise / fall: tt 75 / 88 ps, slow 81 / 93 ps, fast 71 / 83 ps (the falling
+*     edge is the slower; not analysed).
+*   xp1/xn1 w=3.5u/1.5u: input capacitance 9.9 fF at tt (run C, charge over a full swing; 9.5
+*     slow, 10.4 fast; 7.6 fF small signal at in = 0, tt), the load the pulse-width generator's
+*     output inverter sees.
+*   Supply current, run T (the driver's own supply, mean): 3.18 mA tt, 2.95 mA slow, 3.42 mA fast
+*     (the earlier build 2.11 / 1.96 / 2.26 mA): the wider last stage and its pre-driver.
+*   Run T with a pulse-width stand-in of 55 % (each UI the bit for 0.55 UI, then its complement, as
+*     the PWL into the same buffer: two edges in a UI of repeated bits): peak 19.3 mA at fast
+*     (0.88 mA/um), rms 5.04 mA (0.23 mA/um), mean of |i| 3.29 mA; supply current 8.15 mA tt,
+*     7.42 mA slow, 8.91 mA fast (the earlier build 4.99 mA tt, 5.47 mA fast): 3.2 mA more at tt,
+*     about 1.9 pJ a bit at 2 Gb/s, from the driver alone.
+*   Estimated wiring (Metal2 at 0.169 fF/um, the kit's OpenROAD platform's setRC.tcl), from a
+*     floorplan of the last stage as two PMOS rows of 40 fingers and one NMOS row of 36, at about
+*     1.25 um a finger (50 um a row), the pre-driver beside it and the two resistor chains between
+*     the last stage and the pad: dp 17 fF (the drain strap along both PMOS rows, about 100 um),
+*     dn 10 fF (one row, about 55 um), n9 19 fF (the last stage's gates, about 110 um), n8 10 fF
+*     (stage 9, 46 + 20 fingers, about 60 um), n7 5 fF (about 30 um), u1..u4 and d1..d4 3.7 fF
+*     each (a strap across a 22 um head); not extracted.
 * Ports: in (CMOS in, about 10 fF), pad (to vupe_pad and the trace: about 50 ohm source),
 *   vdd, vss. pad swing into the unterminated trace is rail to rail after the trace settles.
 .subckt vupe_txdrv in pad vdd vss
 xp1 n1 in vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1
 xn1 n1 in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2
-xn2 n2 n1 vss vss sg13_lv_nmos w=2.65u l=0.13u ng=1
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2
-xn3 n3 n2 vss vss sg13_lv_nmos w=4.7u l=0.13u ng=1
-xp4 n4 n3 vdd vdd sg13_lv_pmos w=19.4u l=0.13u ng=4
-xn4 n4 n3 vss vss sg13_lv_nmos w=8.3u l=0.13u ng=2
-xp5 n5 n4 vdd vdd sg13_lv_pmos w=34.4u l=0.13u ng=8
-xn5 n5 n4 vss vss sg13_lv_nmos w=14.7u l=0.13u ng=4
-xp6 n6 n5 vdd vdd sg13_lv_pmos w=61u l=0.13u ng=12
-xn6 n6 n5 vss vss sg13_lv_nmos w=26u l=0.13u ng=6
-xp7 n7 n6 vdd vdd sg13_lv_pmos w=108u l=0.13u ng=22
-xn7 n7 n6 vss vss sg13_lv_nmos w=46u l=0.13u ng=12
-xpo dp n7 vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
-xno dn n7 vss vss sg13_lv_nmos w=72u l=0.13u ng=18
-xru dp pad vss rppd w=5u l=0.5u
-xrd dn pad vss rppd w=5u l=0.5u
-cwn6 n6 vss c={5f*cap_cpara}
-cwn7 n7 vss c={10f*cap_cpara}
-cwdp dp vss c={10f*cap_cpara}
+xp2 n2 n1 vdd vdd sg13_lv_pmos w=5.9u l=0.13u ng=2
+xn2 n2 n1 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=9.9u l=0.13u ng=2
+xn3 n3 n2 vss vss sg13_lv_nmos w=4.25u l=0.13u ng=1
+xp4 n4 n3 vdd vdd sg13_lv_pmos w=16.7u l=0.13u ng=4
+xn4 n4 n3 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2
+xp5 n5 n4 vdd vdd sg13_lv_pmos w=28.2u l=0.13u ng=6
+xn5 n5 n4 vss vss sg13_lv_nmos w=12.1u l=0.13u ng=3
+xp6 n6 n5 vdd vdd sg13_lv_pmos w=47.4u l=0.13u ng=10
+xn6 n6 n5 vss vss sg13_lv_nmos w=20.3u l=0.13u ng=5
+xp7 n7 n6 vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xn7 n7 n6 vss vss sg13_lv_nmos w=34.2u l=0.13u ng=8
+xp8 n8 n7 vdd vdd sg13_lv_pmos w=134.5u l=0.13u ng=28
+xn8 n8 n7 vss vss sg13_lv_nmos w=57.6u l=0.13u ng=12
+xp9 n9 n8 vdd vdd sg13_lv_pmos w=226.5u l=0.13u ng=46
+xn9 n9 n8 vss vss sg13_lv_nmos w=97u l=0.13u ng=20
+xpo dp n9 vdd vdd sg13_lv_pmos w=400u l=0.13u ng=80
+xno dn n9 vss vss sg13_lv_nmos w=144u l=0.13u ng=36
+xru1 dp u1 vss rppd w=22u l=0.5u
+xru2 u1 u2 vss rppd w=22u l=0.5u
+xru3 u2 u3 vss rppd w=22u l=0.5u
+xru4 u3 u4 vss rppd w=22u l=0.5u
+xru5 u4 pad vss rppd w=22u l=0.5u
+xrd1 dn d1 vss rppd w=22u l=0.5u
+xrd2 d1 d2 vss rppd w=22u l=0.5u
+xrd3 d2 d3 vss rppd w=22u l=0.5u
+xrd4 d3 d4 vss rppd w=22u l=0.5u
+xrd5 d4 pad vss rppd w=22u l=0.5u
+cwn7 n7 vss c={5f*cap_cpara}
+cwn8 n8 vss c={10f*cap_cpara}
+cwn9 n9 vss c={19f*cap_cpara}
+cwdp dp vss c={17f*cap_cpara}
 cwdn dn vss c={10f*cap_cpara}
+cwu1 u1 vss c={3.7f*cap_cpara}
+cwd1 d1 vss c={3.7f*cap_cpara}
+cwu2 u2 vss c={3.7f*cap_cpara}
+cwd2 d2 vss c={3.7f*cap_cpara}
+cwu3 u3 vss c={3.7f*cap_cpara}
+cwd3 d3 vss c={3.7f*cap_cpara}
+cwu4 u4 vss c={3.7f*cap_cpara}
+cwd4 d4 vss c={3.7f*cap_cpara}
 .ends vupe_txdrv

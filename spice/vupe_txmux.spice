@@ -17,17 +17,36 @@
 *   feedback inverter (4/5) that holds x while the latch is opaque.
 *   xpz*/xnz*: inverters making the complements the mux selects; xnq*/xpq*, xnb*/xpb*: the two
 *   transmission-gate muxes into mq and mqb; xnoq/xpoq, xnob/xpob: output inverters for q and qb.
-* Sizes (first cut, schematic with the kit's junction areas, no extraction; the block is measured only
-*   through the lane, which had no error at tt and slow):
-*   latch clocked inverters P 1u / N 0.6u L 0.13u: each drives one inverter of the same size, a
-*     fan-out of about 2, a few gate delays against a 500 ps phase even at ss; P/N 1.7 for
-*     roughly equal rise and fall (not measured by itself).
-*   feedback inverters 0.3u / 0.3u: weak enough (about a quarter of the forward drive) that the
-*     clocked inverter overwrites x without a fight, strong enough to hold it through a 500 ps phase.
+* Wiring: cw* are estimated wire loads, written as the kit's parasitic-capacitance model is (a
+*   capacitor times the corner's cap_cpara), since signoff's cell reader does not take the kit's
+*   cparasitic subcircuit inside a cell. Floorplan (no layout exists): the five latches, the two
+*   complement inverters, the two muxes and the output inverters in one row about 35 um long, ck and
+*   ckb along it. Lengths at the kit's OpenROAD platform's Metal2 figure (setRC.tcl, 0.169 fF/um):
+*   each latch's x 0.5 fF (3 um) and y 0.9 fF (5 um, to the next latch), b0_y and c1_y 1.7 fF
+*   (10 um: the complement inverter and a mux), b0_z, c1_z, mq, mqb 0.9 fF (5 um), ck and ckb 6 fF
+*   each (the clock lines along the row to the 20 clocked latch gates and 8 mux gates, about
+*   35 um). q and qb outside the cell are the level above's (vupe_tx: 5 fF each).
+* Sizes (schematic with the kit's junction areas and the wiring above, no extraction):
+*   latch clocked inverters P 1u / N 0.6u L 0.13u: each drives one inverter of the same size
+*     through its two-device stack, a fan-out of about 2, a few gate delays against a 500 ps phase
+*     even at slow; P/N 1.7 for roughly equal rise and fall (not measured by itself).
+*   feedback inverters 0.3u / 0.3u: 0.3 (P) and 0.5 (N) of the clocked inverter's widths, stacked
+*     alike, so the clocked inverter overwrites x without a fight; they hold x through a 500 ps phase.
 *   mux gates N 1u / P 1.5u: each drives the output inverter (2u/3u) plus the other gate's
 *     junctions.
-*   output inverters N 2u / P 3u: q and qb each drive the pulse-width generator's data inputs and a
-*     3 fF wire; the two paths are built alike so that q and qb cross within a few ps.
+*   output inverters N 2u / P 3u: q and qb each drive the pulse-width generator's data inputs (two
+*     latch inputs of 0.75u/0.5u each) and vupe_tx's 5 fF wire; the two paths are built alike.
+* Run (scratch ngspice deck of this netlist, 2026-12-20, corners as signoff's headers): d0/d1 the
+*   first 80 bits of PRBS7 in pairs, each through a kit sg13g2_buf_1, changing 100 ps after the
+*   clock source rises; ck and ckb from a 1 GHz pulse through kit cells (ck two inv_2, ckb an
+*   inv_2 and a buf_2); q and qb each on 5 fF and two 0.75u/0.5u inverter inputs; 40 clock cycles.
+*   q carried d0 then d1 of every cycle, 78 of 78 bits compared, qb = not q at every sample, at
+*   tt, slow and fast. Clock edge (vdd/2) to q (vdd/2): tt 148..174 ps, slow 211..247 ps, fast
+*   105..123 ps, over both edges and both bits. q and qb do not cross together: qb's crossing
+*   minus q's is -58..+4 ps at tt (q falling -58..-8, rising -40..+4), -81..+3 ps at slow,
+*   -40..+3 ps at fast, data-dependent; the pulse-width generator retimes both on its own clock
+*   taps. Supply current 68 uA tt, 64 uA slow, 72 uA fast. The lane bench (which includes this
+*   block) ran on this netlist before its wiring was added, not since.
 * Ports: d0 d1 (data in, full-swing CMOS), ck ckb (1 GHz half-rate clock and complement), q qb (out),
 *   vdd vss
 .subckt vupe_txmux d0 d1 ck ckb q qb vdd vss
@@ -105,4 +124,22 @@ xnoq q mq vss vss sg13_lv_nmos w=2u l=0.13u
 xpoq q mq vdd vdd sg13_lv_pmos w=3u l=0.13u
 xnob qb mqb vss vss sg13_lv_nmos w=2u l=0.13u
 xpob qb mqb vdd vdd sg13_lv_pmos w=3u l=0.13u
+* estimated wiring (floorplan in the header): the kit's cparasitic equation (c * cap_cpara) as plain
+* capacitors, since signoff's cell reader does not take the cparasitic subcircuit inside a cell
+cwa0x a0_x vss c={0.5f*cap_cpara}
+cwb0x b0_x vss c={0.5f*cap_cpara}
+cwa1x a1_x vss c={0.5f*cap_cpara}
+cwb1x b1_x vss c={0.5f*cap_cpara}
+cwc1x c1_x vss c={0.5f*cap_cpara}
+cwa0y a0_y vss c={0.9f*cap_cpara}
+cwa1y a1_y vss c={0.9f*cap_cpara}
+cwb1y b1_y vss c={0.9f*cap_cpara}
+cwb0y b0_y vss c={1.7f*cap_cpara}
+cwc1y c1_y vss c={1.7f*cap_cpara}
+cwb0z b0_z vss c={0.9f*cap_cpara}
+cwc1z c1_z vss c={0.9f*cap_cpara}
+cwmq mq vss c={0.9f*cap_cpara}
+cwmqb mqb vss c={0.9f*cap_cpara}
+cwck ck vss c={6f*cap_cpara}
+cwckb ckb vss c={6f*cap_cpara}
 .ends vupe_txmux

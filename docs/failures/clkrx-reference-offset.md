@@ -16,3 +16,9 @@ inverter was not settled within the 12 ns runs and was not pursued.
 
 Open: derive the clock receiver's vref from the pad (low-pass) in the level above, or find a
 faster offset-free second stage.
+
+Tried since (2026-12-20, in the forwarded-clock lane as the lane has it): vref from the pad in five
+forms, all worse than the divider (the note "clkrx: vref taken from the pad's own mean made the
+duty worse"), and the amplifier's output sliced about its own mean, which follows the pad's mean
+much less but leaves the slow corner high (the note "clkrx: slicing the amplifier's output about
+its own mean"). Still open.

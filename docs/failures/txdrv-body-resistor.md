@@ -29,10 +29,15 @@ and the MOS rise. At l=0.5u, the shortest body that the layout rules allow (SG13
 Section 6.3 Rppd, Rppd.e), the heads have their largest share, and the resistor moves only
 37.8 .. 41.9 ohm from fast to slow. The spread comes mostly from the last stage's on-resistance
 (7.7 .. 15.2 ohm in the high state). A lower impedance gave the better eye at slow and at fast
-(the A/B runs in the driver's header), since the source resistance sits in series with the trace's
+(A/B runs of the earlier driver with its resistors resized for 50.0 ohm at each corner, in
+the A/B eye deck above: the slow eye rose from 0.910 UI / 759 mV to 0.928 UI / 800 mV, the fast eye
+fell from 0.956 UI / 922 mV to 0.949 UI / 893 mV), since the source resistance sits in series with the trace's
 RC low-pass (137 ohm, 1.92 pF).
 
-Fix: none needed in the netlist. The resistor stays w=5u l=0.5u. The heads carry a figure that the
-kit gives as a target only (SG13G2 Process Specification, Section 2.8 Rppd, RCRPPD), and the
-driver's header says so. The remaining lever on the spread is the MOS's share (a wider last stage
-and a retapered pre-driver). It was not tried.
+Fix: the resistor is not made body-dominated. The spread was first left as it was (one w=5u l=0.5u
+segment a side). Later, sized to the kit's current density (docs/failures/txdrv-rppd-current-density.md),
+each side became five segments of w=22u l=0.5u in series, which keeps the heads' share of l=0.5u (35 %)
+at 4.4 times the width, and the last stage was doubled so that its on-resistance carries 10 % of the
+impedance: 46.7 .. 54.9 ohm large-signal at mid-swing over the corners (8.2 ohm of spread, the
+resistor 4.7 of it). The heads still carry a figure that the kit gives as a target only (SG13G2 Process
+Specification, Section 2.8 Rppd, RCRPPD), and the driver's header says so.
