@@ -2,8 +2,9 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 * Usage:   signoff sim CONFIG slicer --corner tt --samples 16   (also --corner slow, fast)
 *          One run is one mismatch sample; signoff draws the kit's mismatch models and seeds them.
 *          This deck sets no seed: the noise source below draws from the same seeded generator,
-*          so a run repeats. The code changes between transients by `alter` of DC sources only,
-*          so the circuit is never re-parsed and the sample's mismatch is kept.
+*          so a run repeats. The code and vd change by `alter` of the sources' values between
+*          transients and by their pulse edges inside one (the comparison's and the offset search's
+*          windows), so the circuit is never re-parsed and the sample's mismatch is kept.
 * Purpose: figure trimmed_offset_mv = |input-referred offset| of the slicer after the trim code
 *          has been searched as the link logic's calibration does it (successive approximation,
 *          majority vote over ncyc clocks with in equal to ref, then a one-code comparison). Also
@@ -42,9 +43,30 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   (2) comparison: clock c and then c+1 ncyc times each with vd = 0 and keep the code whose
 *   ones-count is nearer ncyc/2 (the code whose threshold is nearer the input); on a tie, and
 *   for c = 31, keep c. Without noise every clock of c gives 1 and every clock of c+1 gives 0,
-*   a tie, and the search is the plain successive approximation.
+*   a tie, and the search is the plain successive approximation. One transient of 2 ncyc
+*   clocks: the code steps from c to c+1 tsw before the (ncyc+1)th edge, in the low phase, as
+*   the logic steps it between two trials while the slicer keeps clocking.
 *   Offset: bisection on vd, noise off, nbis clocks a trial, q of the last clock, until the
-*   bracket is narrower than res.
+*   bracket is narrower than res: at the code kept (bracket +-span_trim), at code 16 (+-span_raw)
+*   and at the successive approximation's code when the comparison moved it (+-span_trim). The
+*   three bisections run side by side: a transient holds one trial of each still open, one after
+*   the other, each a window of nbis clocks at its own code and vd (both step tsw before the
+*   window's first edge). The read decision follows a decision at the same code and vd, as in a
+*   transient of its own; the window's first decision follows the previous window's last one
+*   instead of the operating point. The brackets are half the earlier ones (40 and 160 mV) and
+*   end on the same grid (0.078 and 0.31 mV): one trial fewer at the code kept, two at code 16.
+* Time steps: the largest step is tmax = 20 ps in the search (votes), tmax_bis = 10 ps in the
+*   offset bisections and tmax_tcq = 5 ps in the clk-to-q transients (it was 5 ps everywhere: the
+*   print step, as ngspice caps the step at it when no largest step is given). q is read as its
+*   largest sample within +-tmax of the reading instant (it is flat there; a window without a time
+*   point withholds the figure). No `.option interp`: with a largest step above the print step its
+*   interpolated output was wrong (clk at 3.0 V, op at 6.7 V where the transient's own points were
+*   right; scratch runs, tt). Scratch runs of the bench's samples at tt (same seeds): sample 1 gave
+*   every code, ones-count and threshold the same with 5, 10 and 20 ps everywhere; sample 7's
+*   threshold at the code kept was -0.430 mV with 5 ps and with 20 / 10 ps (search / offsets), but
+*   +0.039 mV with 20 ps in the offsets too, hence 10 ps there. At 20 ps clk-to-q moved by up to
+*   1.6 ps and q's 20-80 % times read 23.0 / 26.5 ps against 18.2 / 21.1 ps (the step is as long as
+*   the edge), hence 5 ps there.
 * Noise: signoise = 0.2 mV rms is the input-referred noise of the input pair over the
 *   integration phase, sigma = sqrt(S / (2 T)) (white noise integrated over a window T):
 *   S, the pair's input-referred white noise density at 1 GHz, from a .noise run of the input
@@ -55,6 +77,13 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   0.23 mV; fast 2.54, 91 ps: 0.19 mV. One value serves the three corners; it leaves out the
 *   latch's own noise. A noise set too low makes the comparison tie more often (the plain
 *   search); the comparison can only choose between c and c+1.
+* Cost: 16 samples at tt took 46.2 CPU min with one transient a trial and every step capped at
+*   5 ps, 19.1 CPU min as now (signoff sim, 2026-12-20, the machine shared, so within some 10 %);
+*   slow 17.3, fast 16.3 CPU min as now. Where it goes: about 0.5 CPU s an operating point and
+*   0.7 / 0.95 / 1.6 CPU s a simulated ns at 20 / 10 / 5 ps (tt, scratch); the search's 56 clocks,
+*   the offsets' 34 to 52 and clk-to-q's 10. A ramp of vd through the threshold instead of a
+*   bisection was not taken: at the bisection's 0.078 mV it needs 512 clocks over +-20 mV, the
+*   bisection 18 (two a trial).
 * Limits of the method: the trial history moves the threshold (decision memory, up to 2.5 mV
 *   at slow, see vupe_slicer's header), and at slow an input within about 2 mV of the threshold
 *   does not resolve within a high phase, so the latch keeps the previous decision: near its
@@ -62,20 +91,24 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   5p gave the same thresholds (hand runs before the wiring was added; not repeated).
 
 .param vcm = {vdd/2}
-.param tper = 1n tck_r = 40p tck_hi = 500p tdck = 100p tin = 700p
+.param tper = 1n tck_r = 40p tck_hi = 500p tdck = 100p tin = 700p tsw = 450p
 .param rin_w = 5u rin_l = 0.7u cin_w = 10u cin_l = 10u
 .param rref_w = 0.5u rref_l = 15.4u cref_w = 72u cref_l = 72u
-.param tstep = 5p tpre = 50p
+.param tstep = 5p tmax = 20p tmax_bis = 10p tmax_tcq = 5p tpre = 50p
 .param ncyc = 8 nbis = 2
 .param signoise = 0.2m
-.param span_trim = 40m res_trim = 0.1m span_raw = 160m res_raw = 0.5m
+.param span_trim = 20m res_trim = 0.1m span_raw = 40m res_raw = 0.5m
 .param vd_small = 20m vd_large = 200m
 
 * Settings that the .control block reads as vectors
 .csparam tstep = {tstep}
+.csparam tmax = {tmax}
+.csparam tmax_tcq = {tmax_tcq}
+.csparam tmax_bis = {tmax_bis}
 .csparam tper = {tper}
 .csparam tdck = {tdck}
 .csparam tin = {tin}
+.csparam tsw = {tsw}
 .csparam tpre = {tpre}
 .csparam ncyc = {ncyc}
 .csparam nbis = {nbis}
@@ -88,21 +121,24 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 .csparam vd_large = {vd_large}
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option interp
 .save v(q) v(qb) v(clk) v(vdd) v(ref) v(in)
 
 * ---- Sources ----
 vdd vdd 0 {vdd}
 vin vin_a 0 {vcm}
 vnz vin_b vin_a dc 0 trrandom(2 {tper} 0 {signoise} 0)
-vtog vin_s vin_b dc 0 pulse(0 0 {tdck + tin} 40p 40p {tper - 40p} {2*tper})
+vtog vin_w1 vin_b dc 0 pulse(0 0 {tdck + tin} 40p 40p {tper - 40p} {2*tper})
+* the offset search's windows: vd of window 1 until its end, of windows 2 and 3 from their starts
+vw1 vin_w2 vin_w1 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
+vw2 vin_w3 vin_w2 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
+vw3 vin_s vin_w3 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
 vref vref_s 0 {vcm}
 vck ck_s 0 pulse(0 {vdd} {tdck} {tck_r} {tck_r} {tck_hi - tck_r} {tper})
-vtc0 tc0 0 0
-vtc1 tc1 0 0
-vtc2 tc2 0 0
-vtc3 tc3 0 0
-vtc4 tc4 0 0
+vtc0 tc0 0 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
+vtc1 tc1 0 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
+vtc2 tc2 0 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
+vtc3 tc3 0 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
+vtc4 tc4 0 dc 0 pulse(0 0 1u 40p 40p 1u 2u)
 
 * ---- Circuit ----
 * in: source termination and pad load
@@ -141,147 +177,245 @@ let vh = $s_vh
 let vddv = $s_vdd
 let vcm = $s_vcm
 let tstop_sar = tdck + ncyc*tper
-let tstop_bis = tdck + nbis*tper
+let tstop_cmp = tdck + 2*ncyc*tper
 let tnz = tdck + tin
+let tfar = 1u
+let tfar2 = 2u
+let tedge = 40p
+let rdok = 1
 
-* (1) trim search by successive approximation from the MSB, in = ref, noise on
+* (1) trim search by successive approximation from the MSB, in = ref, noise on: one transient a bit
+*     (the next bit's trial depends on this one's vote)
 alter vin dc = $&vcm
 let code = 0
 foreach wb 16 8 4 2 1
   let trial = code + $wb
   foreach kb 0 1 2 3 4
     let lvl = vddv*(floor(trial/2^$kb) - 2*floor(trial/2^($kb + 1)))
-    alter vtc$kb dc = $&lvl
+    alter vtc$kb pulse = [ $&lvl $&lvl $&tfar $&tedge $&tedge $&tfar $&tfar2 ]
   end
-  tran $&tstep $&tstop_sar
-  * ones = number of clocks whose q, sampled tpre before the next rising edge, is 1
+  tran $&tstep $&tstop_sar 0 $&tmax
+  * ones = number of clocks whose q, sampled tpre before the next rising edge, is 1 (q is flat there: it
+  * changes only after the next edge; the window of +-tmax holds at least one time point, rd checks it)
+  let rd = 1
   let ones = 0
   let kk = 1
   while kk le ncyc
     let ts = tdck + kk*tper - tpre
-    let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)
+    let win = (time gt ts - tmax)*(time lt ts + tmax)
+    let rd = rd*vecmax(win)
     let ones = ones + vecmax((v(q) gt vh)*win)
     let kk = kk + 1
   end
   set s_ones = "$&ones"
+  set s_rd = "$&rd"
   destroy all
   setplot const
   let onesc = $s_ones
+  let rdok = rdok*$s_rd
   if onesc gt ncyc/2
     let code = trial
   end
 end
 let code_sar = code
 
-* (2) one-code comparison: ones-counts of code_sar and code_sar + 1, noise on; nearer ncyc/2 wins,
-*     a tie keeps code_sar
+* (2) one-code comparison, noise on, in one transient of 2 ncyc clocks: code_sar for the first ncyc,
+*     code_sar + 1 for the next ncyc (the code steps tsw before the first of them, in the low phase, as
+*     the logic steps it between its trials); nearer ncyc/2 wins, a tie keeps code_sar
 let ones_sar = -1
 let ones_next = -1
 if code_sar lt 31
-  foreach pass 1 2
-    let ucode = code_sar + $pass - 1
-    foreach kb 0 1 2 3 4
-      let lvl = vddv*(floor(ucode/2^$kb) - 2*floor(ucode/2^($kb + 1)))
-      alter vtc$kb dc = $&lvl
-    end
-    tran $&tstep $&tstop_sar
-    let ones = 0
-    let kk = 1
-    while kk le ncyc
-      let ts = tdck + kk*tper - tpre
-      let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)
-      let ones = ones + vecmax((v(q) gt vh)*win)
-      let kk = kk + 1
-    end
-    set s_ones = "$&ones"
-    destroy all
-    setplot const
-    if $pass eq 1
-      let ones_sar = $s_ones
-    else
-      let ones_next = $s_ones
-    end
+  let tcs = tdck + ncyc*tper - tsw
+  let cnext = code_sar + 1
+  foreach kb 0 1 2 3 4
+    let la = vddv*(floor(code_sar/2^$kb) - 2*floor(code_sar/2^($kb + 1)))
+    let lb = vddv*(floor(cnext/2^$kb) - 2*floor(cnext/2^($kb + 1)))
+    alter vtc$kb pulse = [ $&la $&lb $&tcs $&tedge $&tedge $&tfar $&tfar2 ]
   end
+  tran $&tstep $&tstop_cmp 0 $&tmax
+  let rd = 1
+  let ones1 = 0
+  let ones2 = 0
+  let kk = 1
+  while kk le 2*ncyc
+    let ts = tdck + kk*tper - tpre
+    let win = (time gt ts - tmax)*(time lt ts + tmax)
+    let rd = rd*vecmax(win)
+    if kk le ncyc
+      let ones1 = ones1 + vecmax((v(q) gt vh)*win)
+    else
+      let ones2 = ones2 + vecmax((v(q) gt vh)*win)
+    end
+    let kk = kk + 1
+  end
+  set s_o1 = "$&ones1"
+  set s_o2 = "$&ones2"
+  set s_rd = "$&rd"
+  destroy all
+  setplot const
+  let rdok = rdok*$s_rd
+  let ones_sar = $s_o1
+  let ones_next = $s_o2
   if abs(ones_next - ncyc/2) lt abs(ones_sar - ncyc/2)
     let code = code_sar + 1
   end
 end
 
-* (3) input-referred offsets, noise off: pass 1 the code kept, pass 2 code 16 (no trim),
-*     pass 3 the successive approximation's code when the comparison moved it
+* (3) input-referred offsets, noise off, by bisection on vd: pass 1 the code kept, pass 2 code 16
+*     (no trim), pass 3 the successive approximation's code when the comparison moved it. The passes
+*     run side by side: each transient holds one trial of every pass still open, a window of nbis
+*     clocks each at that pass's code and vd (both step tsw before the window's first edge, in the
+*     low phase), q read after the window's last decision
 alter @vnz[trrandom] = [ 2 $&tper 0 0 0 ]
-foreach pass 1 2 3
-  let dopass = 1
-  if $pass eq 1
-    let ucode = code
-    let span = span_trim
-    let res = res_trim
-  end
-  if $pass eq 2
-    let ucode = 16
-    let span = span_raw
-    let res = res_raw
-  end
-  if $pass eq 3
-    let ucode = code_sar
-    let span = span_trim
-    let res = res_trim
-    if code_sar eq code
-      let dopass = 0
-    end
-  end
-  if dopass eq 1
-    foreach kb 0 1 2 3 4
-      let lvl = vddv*(floor(ucode/2^$kb) - 2*floor(ucode/2^($kb + 1)))
-      alter vtc$kb dc = $&lvl
-    end
-    let lo = -span
-    let hi = span
-    while hi - lo gt res
-      let mid = (lo + hi)/2
-      let vinv = vcm + mid
-      alter vin dc = $&vinv
-      tran $&tstep $&tstop_bis
-      let ts = tdck + nbis*tper - tpre
-      let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)
-      let qhi = vecmax((v(q) gt vh)*win)
-      set s_qhi = "$&qhi"
-      destroy all
-      setplot const
-      let qhic = $s_qhi
-      if qhic gt 0.5
-        let hi = mid
-      else
-        let lo = mid
+let ucode1 = code
+let ucode2 = 16
+let ucode3 = code_sar
+let lo1 = -span_trim
+let hi1 = span_trim
+let lo2 = -span_raw
+let hi2 = span_raw
+let lo3 = -span_trim
+let hi3 = span_trim
+let res1 = res_trim
+let res2 = res_raw
+let res3 = res_trim
+let open1 = 1
+let open2 = 1
+let open3 = code_sar ne code
+while open1 + open2 + open3 gt 0
+  * the windows of this transient: w1..w3 the passes in them, in order; nw of them
+  let nw = 0
+  let wp1 = 0
+  let wp2 = 0
+  let wp3 = 0
+  foreach p 1 2 3
+    if open$p
+      let nw = nw + 1
+      if nw eq 1
+        let wp1 = $p
+      end
+      if nw eq 2
+        let wp2 = $p
+      end
+      if nw eq 3
+        let wp3 = $p
       end
     end
-    if $pass eq 1
-      let off_trim = (lo + hi)/2
-      let trim_lo = lo
-      let trim_hi = hi
+  end
+  * codes and vd of each window (a window not used repeats the last one)
+  let c1 = 0
+  let c2 = 0
+  let c3 = 0
+  let m1 = 0
+  let m2 = 0
+  let m3 = 0
+  foreach w 1 2 3
+    let pw = wp$w
+    if pw eq 0
+      let pw = wp1
+      if nw ge 2
+        let pw = wp2
+      end
     end
-    if $pass eq 2
-      let off_raw = (lo + hi)/2
-      let raw_lo = lo
-      let raw_hi = hi
+    foreach p 1 2 3
+      if pw eq $p
+        let c$w = ucode$p
+        let m$w = (lo$p + hi$p)/2
+      end
     end
-    if $pass eq 3
-      let off_sar = (lo + hi)/2
+  end
+  let t2 = tdck + nbis*tper - tsw
+  let t3 = tdck + 2*nbis*tper - tsw
+  let len2 = t3 - t2 - tedge
+  foreach kb 0 1 2 3 4
+    let b1 = floor(c1/2^$kb) - 2*floor(c1/2^($kb + 1))
+    let b2 = floor(c2/2^$kb) - 2*floor(c2/2^($kb + 1))
+    let b3 = floor(c3/2^$kb) - 2*floor(c3/2^($kb + 1))
+    * the bit's levels b1, b2, b3 over the three windows as one pulse: at most two changes, and two only
+    * when window 3 returns to window 1's level
+    let la = vddv*b1
+    let lb = vddv*(1 - b1)
+    let td = tfar
+    let wd = tfar
+    if b2 ne b1
+      let td = t2
+      if b3 eq b1
+        let wd = len2
+      end
+    else
+      if b3 ne b1
+        let td = t3
+      end
+    end
+    alter vtc$kb pulse = [ $&la $&lb $&td $&tedge $&tedge $&wd $&tfar2 ]
+  end
+  let vinv = vcm + m1
+  alter vin dc = $&vinv
+  let d2 = m2 - m1
+  let d3 = m3 - m2
+  alter @vw1[pulse] = [ 0 0 $&tfar $&tedge $&tedge $&tfar $&tfar2 ]
+  alter @vw2[pulse] = [ 0 $&d2 $&t2 $&tedge $&tedge $&tfar $&tfar2 ]
+  alter @vw3[pulse] = [ 0 $&d3 $&t3 $&tedge $&tedge $&tfar $&tfar2 ]
+  let tstop_bis = tdck + nw*nbis*tper
+  tran $&tstep $&tstop_bis 0 $&tmax_bis
+  let rd = 1
+  foreach w 1 2 3
+    let ts = tdck + $w*nbis*tper - tpre
+    let win = (time gt ts - tmax_bis)*(time lt ts + tmax_bis)
+    if $w le nw
+      let rd = rd*vecmax(win)
+    end
+    let qw$w = vecmax((v(q) gt vh)*win)
+  end
+  set s_q1 = "$&qw1"
+  set s_q2 = "$&qw2"
+  set s_q3 = "$&qw3"
+  set s_rd = "$&rd"
+  destroy all
+  setplot const
+  let rdok = rdok*$s_rd
+  let qv1 = $s_q1
+  let qv2 = $s_q2
+  let qv3 = $s_q3
+  foreach w 1 2 3
+    foreach p 1 2 3
+      if (wp$w eq $p) and ($w le nw)
+        let mid = (lo$p + hi$p)/2
+        if qv$w gt 0.5
+          let hi$p = mid
+        else
+          let lo$p = mid
+        end
+        if hi$p - lo$p le res$p
+          let open$p = 0
+        end
+      end
     end
   end
 end
+let off_trim = (lo1 + hi1)/2
+let trim_lo = lo1
+let trim_hi = hi1
+let off_raw = (lo2 + hi2)/2
+let raw_lo = lo2
+let raw_hi = hi2
+let off_sar = (lo3 + hi3)/2
 if code_sar eq code
   let off_sar = off_trim
 end
+alter vin dc = $&vcm
+alter @vw2[pulse] = [ 0 0 $&tfar $&tedge $&tedge $&tfar $&tfar2 ]
+alter @vw3[pulse] = [ 0 0 $&tfar $&tedge $&tedge $&tfar $&tfar2 ]
 
 * (4) clk-to-q at the code kept, noise off, in = ref -+ vd alternating: decisions at rising edges
 *     2 and 4 are +vd (q rises), at 3 and 5 -vd (q falls); edges 4 and 5 are measured
 foreach kb 0 1 2 3 4
   let lvl = vddv*(floor(code/2^$kb) - 2*floor(code/2^($kb + 1)))
-  alter vtc$kb dc = $&lvl
+  alter vtc$kb pulse = [ $&lvl $&lvl $&tfar $&tedge $&tedge $&tfar $&tfar2 ]
 end
-alter vin dc = $&vcm
-let tstop_tcq = tdck + 4*tper + 0.9*tper
+* ends 50 ps short of the next whole ns: the noise source (off here) keeps a breakpoint every tper, and
+* one at the stop time itself failed two of 16 fast samples (timestep too small at 5.0 ns)
+let tstop_tcq = tdck + 4*tper + 0.85*tper
 let tpw = tper - 40p
 let tper2 = 2*tper
 let v20 = 0.4*vh
@@ -295,7 +429,7 @@ foreach pass 1 2
   end
   let vlo = -vdt
   alter @vtog[pulse] = [ $&vlo $&vdt $&tnz 40p 40p $&tpw $&tper2 ]
-  tran $&tstep $&tstop_tcq
+  tran $&tstep $&tstop_tcq 0 $&tmax_tcq
   let c4 = -1
   let c5 = -1
   meas tran c4 when v(clk)=$&vh rise=4
@@ -357,7 +491,11 @@ echo "untrimmed_in_range = $&raw_in_range"
 echo "sar_offset_signed_mv = $&sar_offset_signed_mv"
 echo "trimmed_offset_signed_mv = $&trimmed_offset_signed_mv"
 echo "trimmed_in_range = $&trim_in_range"
-echo "trimmed_offset_mv = $&trimmed_offset_mv"
+if rdok eq 1
+  echo "trimmed_offset_mv = $&trimmed_offset_mv"
+else
+  echo "slicer bench: a q reading window held no time point; trimmed_offset_mv not printed"
+end
 if tcq_ok eq 1
   echo "tcq_r20_ps = $&tcq_r20_ps"
   echo "tcq_f20_ps = $&tcq_f20_ps"

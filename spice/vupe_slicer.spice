@@ -79,33 +79,45 @@
 *   (8.2 / 1.4 slow, 17.5 / 2.2 fast); 6.3 / 0.9 mV pp at tt before the resizing.
 * Bench figures: signoff sim signoff/vupe.toml slicer --corner C --samples 16 (schematic, one
 *   mismatch sample a run, trim searched as the logic does, clk-to-q at the code kept; ranges are
-*   min..max over the 16 samples):
+*   min..max over the 16 samples; the bench as of 2026-12-20, runs of that day):
 *          untrimmed offset (code 16)  trimmed |offset|  trim    clk-to-q (clk 50 % to q 50 %), ps
 *          mV                          worst, mV         code    20 mV rise/fall    200 mV rise/fall
-*   tt     -7.3..+8.3, sigma 4.14      1.13              10..21  290..305/312..326  195..205/278..292
-*   slow   -8.3..+7.7, sigma 4.17      1.60              9..23   420..447/453..478  278..294/406..430
-*   fast   -6.1..+9.5, sigma 4.16      1.45              10..19  200..208/211..219  141..148/186..194
+*   tt     -7.3..+8.6, sigma 4.15      1.29              10..21  290..305/312..326  195..205/279..293
+*   slow   -7.3..+7.3, sigma 3.94      1.60              9..23   420..444/455..481  278..295/408..432
+*   fast   -5.8..+9.8, sigma 4.21      1.45              10..19  200..208/211..219  141..148/186..194
 *   (the falling decision is slower: in is then below vdd/2 and the pair's total current lower).
-*   The one-code comparison after the successive approximation moved the code in 3 of 16 samples
-*   at slow and at fast: worst |residual| 1.76 -> 1.13 mV tt, 1.60 -> 1.60 slow, 2.07 -> 1.45 fast;
-*   mean 0.55 -> 0.45 mV slow, 1.17 -> 0.83 mV fast (the residual still falls below zero at fast,
-*   where the LSB is nine times the modelled noise).
+*   The one-code comparison after the successive approximation moved the code in 4 of 16 samples
+*   at tt, 2 at slow and 2 at fast: worst |residual| 1.52 -> 1.29 mV tt, 1.60 -> 1.60 slow,
+*   1.52 -> 1.45 mV fast; mean |residual| 0.51 mV tt, 0.83 slow, 0.84 fast. At slow the code c+1 is
+*   counted right after c's eight clocks, and an input within about 2 mV of the threshold that does
+*   not resolve keeps the previous decision, so c+1 counted 8 of 8 in 9 of 16 samples (a tie: c kept).
+*   The bench before 2026-12-20 (one transient a trial) gave worst 1.13 / 1.60 / 1.45 mV and
+*   untrimmed sigma 4.14 / 4.17 / 4.16 mV at tt / slow / fast.
 *   Trim range against the mismatch: the code-16 threshold to code 0 / 31 (scratch above) is
-*   -22.5 / +22.2 mV tt (5.4 sigma), -20.7 / +17.9 mV slow (4.3 sigma on the positive side),
-*   -27.9 / +27.9 mV fast (6.7 sigma); the wiring and resizing took the slow range from about
-*   5 sigma to 4.3 sigma. q's 20-80 % transition into the flip-flop's D: 17..22 ps tt,
-*   23..30 ps slow, 13..17 ps fast (bench, 20 mV).
+*   -22.5 / +22.2 mV tt (5.4 sigma), -20.7 / +17.9 mV slow (4.5 sigma on the positive side),
+*   -27.9 / +27.9 mV fast (6.6 sigma); the wiring and resizing took the slow range from about
+*   5 sigma to 4.3 sigma. q's 20-80 % transition into the flip-flop's D: 17..21 ps tt,
+*   23..30 ps slow, 13..16 ps fast (bench, 20 mV).
 * When it decides: not at clk's vdd/2 crossing but later, once the tail has pulled cs down and the
 *   pair has integrated in - ref. A +-100 mV step at in through the lane's source impedance flips the
 *   decision when in crosses ref 62 / 51 ps (rising / falling step) after clk's crossing at fast,
 *   98 / 73 ps at tt and 143 / 98 ps at slow (deck aperture of vupe/blocks.py, scratch signoff sim
 *   runs of 2026-12-19). The model's sampling instants add the mean of the two; a deskew code must
 *   put clk's crossing that much before the eye's centre.
+*   The split between the polarities is the input stage's, not the latch's: in swings against a ref
+*   held at DC and the pair's current rises faster than linearly in its gate drive, so a large swing
+*   favours q = 1 (a rising step may cross later, a falling one must cross earlier). It grows with the
+*   step while the mean holds: +-20 / 50 / 100 mV steps, rising / falling, 84.4 / 88.0, 90.4 / 80.8,
+*   98.2 / 73.3 ps at tt and 119.3 / 116.4, 131.2 / 110.0, 143.0 / 97.7 ps at slow (means 86.2, 85.6,
+*   85.8 and 117.9, 120.6, 120.4 ps); the flip-flop and the inverter swapped between q and qb moved
+*   neither lag by 0.1 ps (scratch runs of the aperture deck, 2026-12-20). No size or load of this
+*   topology balances it (a differential input or a complementary pair would): the model must take
+*   each polarity's lag at the lane's swing.
 * Where the next stage takes q: q changes once a period, after each rising clk edge, and holds
 *   until after the next. Per corner, q is valid from the latest settling after its decision edge
 *   (20 mV input, the largest clk-to-q above) until the earliest change after the next rising
 *   edge (200 mV input, the smallest clk-to-q), a period (1000 ps) later:
-*     tt   326 ps .. 1000 + 195 ps;  slow 478 ps .. 1000 + 278 ps;  fast 219 ps .. 1000 + 141 ps.
+*     tt   326 ps .. 1000 + 194 ps;  slow 481 ps .. 1000 + 277 ps;  fast 219 ps .. 1000 + 140 ps.
 *   A deserialiser flip-flop (sg13g2_dfrbpq_1) on the next rising edge of the slicer's own clk,
 *   with no skew between the two clocks, has setup margin = 1000 - latest - t_setup and hold
 *   margin = smallest clk-to-q - t_hold. The kit's Liberty (sg13g2_stdcell_*.lib, D pin,
@@ -115,9 +127,9 @@
 *     fast (1.32 V, -40 C): setup 76 / 69 ps, hold -42 / -22 ps;
 *     typical (1.20 V, 25 C): setup 112 / 112 ps, hold -59 / -34 ps.
 *   Margins, taking the larger setup and the larger hold of the two D edges:
-*     slow: setup 1000 - 478 - 191 = 331 ps, hold 278 + 49 = 327 ps (slow Liberty);
-*     fast: setup 1000 - 219 - 76 = 705 ps, hold 141 + 22 = 163 ps (fast Liberty);
-*     tt:   setup 1000 - 326 - 112 = 562 ps, hold 195 + 34 = 229 ps (typical Liberty).
+*     slow: setup 1000 - 481 - 191 = 328 ps, hold 277 + 49 = 326 ps (slow Liberty);
+*     fast: setup 1000 - 219 - 76 = 705 ps, hold 140 + 22 = 162 ps (fast Liberty);
+*     tt:   setup 1000 - 326 - 112 = 562 ps, hold 194 + 34 = 228 ps (typical Liberty).
 *   The Liberty corners lie beyond the slice's (1.14 V, 105 C; 1.26 V, -20 C); the flip-flop was
 *   not characterised at the slice's corners. The worst setup margin is slow, the worst hold fast.
 * Not covered: at slow, |in - ref| of about 2 mV does not resolve within the high phase (scratch,
