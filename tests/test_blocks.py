@@ -549,8 +549,22 @@ def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
     text = (tmp_path / "f.sp").read_text()
     assert "vupe_fcrx" in text and " vupe_rx" in text and "vsckp_sine sckp_sines 0 sin(" in text
     assert "vsckp_pulse sckp_pulses 0 pulse(" in text and sum(ln.endswith(" vupe_slicer") for ln in text.splitlines()) == 2
-    ties = [ln for ln in text.splitlines() if ln.startswith("xtie_k")]
-    assert [ln.split()[-1] for ln in ties] == [("sg13g2_tiehi" if 18 >> b & 1 else "sg13g2_tielo") for b in range(6)]
+    # the deskew code 18 and the trims 16 on the receiving lane's pins, each from its own kit tie cell
+    cells = {ln.split()[1]: (ln.split()[2], ln.split()[-1]) for ln in text.splitlines()
+             if ln.split()[-1:] in (["sg13g2_tiehi"], ["sg13g2_tielo"])}
+    rx = next(ln.split() for ln in text.splitlines() if ln.startswith("xrx "))
+    ports = blocks.rx_level(lane.LEVELS)["ports"]
+    pin = dict(zip(ports, rx[1:-1]))
+    for name, code, width in (("k", 18, 6), ("te", 16, 5), ("to", 16, 5)):
+        got = [cells[pin[f"{name}{b}"]] for b in range(width)]
+        assert got == [("vddl", "sg13g2_tiehi" if code >> b & 1 else "sg13g2_tielo") for b in range(width)]
+    assert cells[pin["cal"]] == ("vddl", "sg13g2_tielo")
+    # the clock's transmitter: 1010 (d0 high, d1 low) at pulse-width code 6, on its own supply
+    tx = next(ln.split() for ln in text.splitlines() if ln.startswith("xtxc "))
+    assert [cells[n] for n in tx[1:3]] == [("vddc", "sg13g2_tiehi"), ("vddc", "sg13g2_tielo")]
+    assert [cells[n][1] for n in tx[5:9]] == ["sg13g2_tiehi" if 6 >> b & 1 else "sg13g2_tielo" for b in range(4)]
+    pins = [pin[f"{n}{b}"] for n, w in (("k", 6), ("te", 5), ("to", 5)) for b in range(w)] + [pin["cal"]]
+    assert len(set(pins)) == len(pins)                        # a tie cell a pin, as a register bit drives it
 
 
 def test_calibrated_chains_solve_a_chain_whose_delays_follow_the_high_time():
@@ -626,3 +640,39 @@ def test_moved_clock_shifts_every_instant_by_the_second_runs_cke():
     np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) - 50e-12, atol=1e-18)
     out = blocks.moved_clock(raw, {"pw": 8, "s_k": 1.98e-9, "duty": 0.5}, {"pw": 9, "s_k": 0.03e-9, "duty": 0.5}, 9)
     np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) + 50e-12, atol=1e-18)
+
+
+def test_pulse_plan_gives_each_code_its_schedule_once():
+    tt = blocks.pulse_plan("tt", list(range(16)), blocks.PULSE_GROUPS)
+    assert sorted(c for part, _ in tt for c in part) == list(range(16))
+    short = blocks.PULSE_SCHEDULE_CODES["tt"][0][1]
+    for part, sched in tt:
+        want = short if part[0] >= 8 else blocks.PULSE_SCHEDULE["tt"]
+        assert sched is want and all((c >= 8) == (part[0] >= 8) for c in part)   # a deck holds one schedule
+    assert len(tt) == blocks.PULSE_GROUPS
+    # the codes' schedule takes fewer UIs (48 a code against 58), the others keep the corner's
+    n = {id(s): blocks.pulse_schedule(p, **s)["n"] / len(p) for p, s in tt}
+    assert n[id(short)] < n[id(blocks.PULSE_SCHEDULE["tt"])] - 7
+    for corner in ("slow", "fast", "ss_unknown"):             # no codes' entry: the corner's schedule for all
+        plan = blocks.pulse_plan(corner, list(range(16)), 3)
+        assert {id(s) for _, s in plan} == {id(blocks.PULSE_SCHEDULE.get(corner, blocks.PULSE_SCHEDULE["slow"]))}
+    assert blocks.pulse_schedule_of("tt", 7) is blocks.PULSE_SCHEDULE["tt"]
+    assert blocks.pulse_schedule_of("tt", 8) is short
+    assert blocks.pulse_plan("tt", [3, 9], 4) == [([3], blocks.PULSE_SCHEDULE["tt"]), ([9], short)]
+
+
+def test_pulse_reduction_on_the_short_schedule_overlapping_records():
+    # the tt schedule of codes 8..15: gap 7 < rec 8, so each segment's second record starts inside the first's
+    # (the first's last UI is the second's UI 0, where a response of latency 2 is still at rest); responses that
+    # start 2.2 and 2.5 UI after t_bit, each in its own UI, come back whole
+    sched = blocks.PULSE_SCHEDULE_CODES["tt"][0][1]
+    s = blocks.pulse_schedule([8, 9], **sched)
+    assert sched["gap"] < sched["rec"]
+    late1 = lambda x: bump(x, 1.25e-9, 1.20e-9, 0.7)         # noqa: E731
+    t, y = synth_pulse(s, sched["rec"], {0: P0, 1: late1}, even_part=0.03)
+    pulses, _, m = blocks.reduce_pulses(t, y, s, sched["rec"])
+    tau = np.arange(pulses[8]["ui0"].size) * DT
+    for code in (8, 9):
+        np.testing.assert_allclose(pulses[code]["ui0"], P0(tau), atol=2e-4)
+        np.testing.assert_allclose(pulses[code]["ui1"], late1(tau), atol=2e-4)
+    assert m["last_ui"] < 1e-3

@@ -3,6 +3,8 @@ figure eye_width_error_pct (the model's eye of the lane's bits against the trans
 itself runs in the bench `lane`, not here. Whole file: about 2 s.
 """
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -81,3 +83,77 @@ def test_width_error_refuses_bad_input():
         bad = _lane_result(p, 0.8)
         del bad["sent_bits"]
         lane.model_width_error_pct(p, 8, bad)
+
+
+def test_ties_a_cell_a_pin():
+    t = lane.Ties()
+    nets = t.code(10, 4, "vddl")                             # 10 = 0b1010, bit 0 first
+    assert len(set(nets)) == 4
+    c = t.net(1, "vddc")
+    cells = {ln.split()[1]: (ln.split()[2], ln.split()[-1]) for ln in t.lines()}
+    assert [cells[n] for n in nets] == [("vddl", "sg13g2_tielo"), ("vddl", "sg13g2_tiehi"),
+                                        ("vddl", "sg13g2_tielo"), ("vddl", "sg13g2_tiehi")]
+    assert cells[c] == ("vddc", "sg13g2_tiehi") and len(cells) == 5
+    assert [ln.split()[0] for ln in t.lines()] == [f"x{n}" for n in nets + [c]]
+    for bad in (lambda: t.code(16, 4, "vddl"), lambda: t.code(-1, 4, "vddl"), lambda: t.net(2, "vddl")):
+        with pytest.raises(ValueError):
+            bad()
+
+
+def _tx_level(tmp_path, ports):
+    f = tmp_path / "vupe_tx.spice"
+    f.write_text(f"* a test level\n.subckt vupe_tx {' '.join(ports)}\n.ends vupe_tx\n")
+    return [str(f)]
+
+
+TX_NETS = dict(d0="a0", d1="a1", ck="ck", ckb="ckb", pw0="p0", pw1="p1", pw2="p2", pw3="p3", pad="padtx", vdd="vddl")
+
+
+def test_tx_line_follows_the_levels_ports(tmp_path):
+    bias, lines = lane.tx_bias("vddl")                       # the project's vupe_tx: no bias pins yet
+    assert (bias, lines) == ({}, [])
+    assert lane.tx_line("xtxd", TX_NETS, bias) == "xtxd a0 a1 ck ckb p0 p1 p2 p3 padtx vddl 0 vupe_tx"
+    with pytest.raises(ValueError):
+        lane.tx_line("xtxd", {k: v for k, v in TX_NETS.items() if k != "pw2"}, bias)     # a port without a net
+    # the level with vbn vbp after pw3 (vupe_pwdll's bias): the bias block and the pins, in the level's order
+    lv = _tx_level(tmp_path, lane.TX_PINS[:8] + ["vbn", "vbp"] + lane.TX_PINS[8:])
+    with pytest.raises(ValueError, match="lock deck"):
+        lane.tx_bias("vddl", levels=lv)                       # no long deck waits for the loop to lock
+    bias, lines = lane.tx_bias("vddl", levels=lv, ic={"vbn": 0.512, "vbp": 0.634})
+    assert lines == ["xpwdll ck ckb vbn vbp vddl 0 vupe_pwdll", ".ic v(vbn)=0.512000 v(vbp)=0.634000"]
+    assert lane.tx_line("xtxd", TX_NETS, bias, lv) == "xtxd a0 a1 ck ckb p0 p1 p2 p3 vbn vbp padtx vddl 0 vupe_tx"
+    with pytest.raises(ValueError):
+        lane.tx_bias("vddl", levels=_tx_level(tmp_path, lane.TX_PINS[:8] + ["vb"] + lane.TX_PINS[8:]))
+
+
+def test_ngspice_counts(tmp_path):
+    log = tmp_path / "x.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nTotal iterations = 14193\n\nTransient iterations = 13785\n"
+                   "Transient timepoints = 3539\n")
+    assert lane.ngspice_counts(log) == {"iterations": 14193, "tran_iterations": 13785, "timepoints": 3539}
+    log.write_text("Total iterations = 12\n")
+    assert lane.ngspice_counts(log) == {"iterations": 12}
+
+
+def test_lane_deck_codes_and_ties(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    codes = {"pw": 10, "deskew": 57, "trim_even": 15, "trim_odd": 17}
+    lane.write_deck(tmp_path / "l.sp", "h.spice", "n.spice", 1.2, codes, 40, "l.wr")
+    text = (tmp_path / "l.sp").read_text()
+    lines = text.splitlines()
+    assert lane.SOLVER in lines
+    cells = {ln.split()[1]: (ln.split()[2], ln.split()[-1]) for ln in lines
+             if ln.split()[-1:] in (["sg13g2_tiehi"], ["sg13g2_tielo"])}
+    assert len(cells) == 29                                   # a cell a pin (the flops share their reset)
+    rx = next(ln.split() for ln in lines if ln.startswith("xrx "))
+    pin = dict(zip(lane.level_ports("vupe_rx"), rx[1:-1]))
+    for name, width, code in (("k", 6, 57), ("te", 5, 15), ("to", 5, 17)):
+        assert [cells[pin[f"{name}{b}"]] for b in range(width)] == \
+            [("vddl", "sg13g2_tiehi" if code >> b & 1 else "sg13g2_tielo") for b in range(width)]
+    assert cells[pin["cal"]] == ("vddl", "sg13g2_tielo")
+    for tx, supply, d in (("xtxd", "vddl", None), ("xtxc", "vddc", ("sg13g2_tiehi", "sg13g2_tielo"))):
+        t = next(ln.split() for ln in lines if ln.startswith(tx + " "))
+        assert [cells[n] for n in t[5:9]] == [(supply, "sg13g2_tiehi" if 10 >> b & 1 else "sg13g2_tielo")
+                                              for b in range(4)]
+        if d:
+            assert tuple(cells[n][1] for n in t[1:3]) == d        # the clock lane sends 1010

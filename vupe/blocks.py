@@ -27,7 +27,9 @@ The decks. Bench sources reach the IP only through kit cells (buffers, inverters
 is one ngspice process on one thread (one transient; the slicer deck one a trial), DECKS_AT_ONCE of them
 side by side, with the lane's 10 ps largest step (8 ps in the deskew decks)
 and KLU as the linear solver (the same equations as ngspice's default solver: identical iteration and
-time-point counts, identical records to 0.01 mV, 14 % less time, scratch runs at tt).
+time-point counts, identical records to 0.01 mV, 14 % less time, scratch runs at tt). The transmitters' clock, the vupe_tx instance lines and
+their bias block are written in one place each (lane.clock_sources, lane.tx_line, lane.tx_bias), and the static
+pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
   fclane  the forwarded-clock lane as the lane has it: vupe_tx sending 1010 (d0 tied high, d1 low) ->
           channel_15mm (neighbours held low through vupe_txdrv, padded) -> vupe_fcrx -> ckin of a whole
           vupe_rx at deskew code K_FC (its pad held low by a vupe_txdrv), the clock's transmitter at
@@ -111,9 +113,12 @@ What the records leave out: the part of a bit's effect at rxin that starts befor
 tt an odd-UI bit moves rxin by up to 15 mV in the UI before its own, from vupe_tx; the log gives each
 deck's level over the first 200 ps of its records).
 
-Cost: the pulse decks are about 80 % of it, 1.3 to 2 CPU s a simulated UI (754 transistors evaluated at each
-of about 64 time points a UI, about 4 Newton iterations each), 58 to 69 UI a code; their schedules
-(PULSE_SCHEDULE) are set per corner from the responses' latency and length at that corner. The log gives
+Cost: the pulse decks are about 75 % of it, 1.3 to 2.5 CPU s a simulated UI (702 MOS instances evaluated at
+each of about 62 time points a UI, about 4 Newton iterations each), 48 to 69 UI a code; their schedules
+(PULSE_SCHEDULE, PULSE_SCHEDULE_CODES) are set per corner, and per code where read, from the responses'
+latency and length. Of a pulse deck, the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
+thirds of the CPU time and sets the time steps, the receive side (the slicers, their flops and clocks) a third
+(a code-8 deck without the receive side: 88 against 131 CPU s, 3474 against 3539 time points, scratch). The log gives
 each deck's CPU time (the operating system's count for its ngspice process), its Newton iterations (which
 the machine's load does not move) and the total, and the machine's load, on which the CPU time depends
 (docs/failures/model-block-runs.md: the runs made and their costs).
@@ -157,7 +162,7 @@ N_DESKEW = 64
 TRIM_CODES = (0, 16, 31)
 DECKS_AT_ONCE = 3             # decks (ngspice processes, one thread each) run side by side: the lane's corners
                               # and other benches share the cores in CI
-PULSE_GROUPS = 3              # pulse decks the codes are split into
+PULSE_GROUPS = 4              # pulse decks the codes are split into (pulse_plan: by schedule, then by UIs)
 SOLVER = ".options klu"       # the linear solver of every deck (module docstring)
 # Input-referred noise for decisions at in = ref: an assumption, 1 mV (ngspice's devices are silent in
 # transient, and no bench of this run measures it)
@@ -213,6 +218,15 @@ CLOCK_TOL_S = 2e-12           # s: a pulse or crosstalk deck's slicer clock edge
 PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, first=(0, 0)),
                   "tt": dict(settle=10, settle_code=12, gap=9, tail=8, rec=8, first=(1, 1)),
                   "slow": dict(settle=12, settle_code=14, gap=11, tail=10, rec=9, first=(0, 1))}
+# Codes whose responses allow a shorter schedule at a corner (pulse_schedule_of, pulse_plan): [(codes,
+# schedule)]. At tt codes 8 to 15 are still within 0.07 % of their peaks in the UI before their own and in
+# their UIs 0 and 1 (latency 2), and within 0.4 % in UI 6 and 0.06 % in UI 7 (bench model, tt, 2026-12-20,
+# the records of each event); codes 0 to 7 reach 0.5 to 4.8 % in the UI before their own or in UI 0 and up
+# to 1.2 % in UI 6 (code 2), and keep the corner's schedule. So for 8 to 15, rec 8 as before, and
+#   gap >= rec - latency = 6 (odd: 7),  tail >= rec - latency = 6:  48 UI a code against 58.
+# The corners without an entry keep PULSE_SCHEDULE for every code (their latencies were not read per code).
+PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code=12, gap=7, tail=6, rec=8,
+                                                            first=(1, 1)))]}
 # The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first
 # event, and the stretch after it up to BG_CHECK_S before t_bit, which must repeat it within BG_FRACTION of
 # the event's peak (the step before has settled, the background is periodic). An odd-UI bit reaches rxin
@@ -283,11 +297,8 @@ def _includes(header: str, netlist: str, levels: list[str]) -> list[str]:
 
 
 def _clock_sources(vdd: float) -> list[str]:
-    """The transmitter's 1 GHz half-rate clock exactly as vupe/lane.py makes it."""
-    return [f"vck ckraw 0 pulse(0 {vdd} {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
-            f"vckb ckbraw 0 pulse({vdd} 0 {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
-            "xckd1 ck1 ckraw vddb 0 sg13g2_inv_4", "xckd2 ck ck1 vddb 0 sg13g2_inv_16",
-            "xckbd1 ckb1 ckbraw vddb 0 sg13g2_inv_4", "xckbd2 ckb ckb1 vddb 0 sg13g2_inv_16"]
+    """The transmitter's 1 GHz half-rate clock exactly as vupe/lane.py makes it (lane.clock_sources)."""
+    return lane.clock_sources(vdd)
 
 
 def _quiet_neighbours(tag: str, nets: list[tuple[str, str]]) -> list[str]:
@@ -426,16 +437,15 @@ def rx_level(levels: list[str]) -> dict:
     return dict(ports=ports, vin=f"v(xrx.{slicer.group(1)})", cke="v(cke)", cko="v(cko)", ck_wire=wire.group(1))
 
 
-def _rx(pad: str, deskew: int, supply: str, rx: dict) -> list[str]:
-    """The whole vupe_rx in mission mode (cal low), deskew code from kit tie cells, both trims at 16; the
-    slicers' outputs on the deserialiser's first flops as in the lane."""
-    net = {"pad": pad, "vdd": supply, "vss": "0"}
+def _rx(pad: str, deskew: int, supply: str, rx: dict, ties: "lane.Ties") -> list[str]:
+    """The whole vupe_rx in mission mode (cal low), deskew code and both trims at 16 from kit tie cells, one a
+    pin (ties); the slicers' outputs on the deserialiser's first flops as in the lane."""
+    net = {"pad": pad, "vdd": supply, "vss": "0", "cal": ties.net(0, supply)}
+    net.update({f"k{b}": n for b, n in enumerate(ties.code(deskew, 6, supply))})
+    net.update({f"{s}{b}": n for s in ("te", "to") for b, n in enumerate(ties.code(16, 5, supply))})
+    hi = ties.net(1, supply)
     return [f"xrx {' '.join(net.get(x, x) for x in rx['ports'])} vupe_rx",
-            f"xtiecal cal {supply} 0 sg13g2_tielo",
-            *lane.code_ties("k", deskew, 6, supply, "k"),
-            *lane.code_ties("te", 16, 5, supply, "te"), *lane.code_ties("to", 16, 5, supply, "to"),
-            f"xtiers rstb {supply} 0 sg13g2_tiehi",
-            f"xqef qef cke qe rstb {supply} 0 sg13g2_dfrbpq_1", f"xqof qof cko qo rstb {supply} 0 sg13g2_dfrbpq_1"]
+            f"xqef qef cke qe {hi} {supply} 0 sg13g2_dfrbpq_1", f"xqof qof cko qo {hi} {supply} 0 sg13g2_dfrbpq_1"]
 
 
 def _rx_data(pad: str, supply: str, vdd: float, rx: dict, clocks: dict, chains: dict, shape: str) -> list[str]:
@@ -556,6 +566,7 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
     times = [0.0] + [float(t_bit(k)) for k in s["steps"][1:]]
     t_stop = float(t_bit(s["n"]))
     rx = rx_data_level(levels)
+    bias, bias_lines = lane.tx_bias("vddl", levels=levels)
     L = [f"* Vupe model block run: pulse responses of pulse-width codes {codes}, {s['n']} bits at 2 Gb/s",
          *_includes(header, netlist, [f for f in levels if pathlib.Path(f).name != "vupe_rx.spice"]),
          "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddb vddb 0 {vdd}", *_clock_sources(vdd),
@@ -564,7 +575,9 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
          "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4",
          *code_sources("pw", times, s["step_codes"], 4, vdd, "vddb", "cpw"),
          "", "* ---- Circuit: vupe_tx -> channel (quiet neighbours) -> vupe_rx without its deskew line ----",
-         "xtxd d0 d1 ck ckb pw0 pw1 pw2 pw3 padtx vddl 0 vupe_tx",
+         *bias_lines,
+         lane.tx_line("xtxd", dict(d0="d0", d1="d1", ck="ck", ckb="ckb", pad="padtx", vdd="vddl",
+                                   **{f"pw{b}": f"pw{b}" for b in range(4)}), bias, levels),
          "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
          *_quiet_neighbours("n", [("n1tx", "n1rx"), ("n2tx", "n2rx")]),
          *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "sine")]
@@ -604,25 +617,29 @@ def write_fclane_deck(path: pathlib.Path, header: str, netlist: str, vdd: float,
     slicer-clock chain (module docstring)."""
     t_stop = settle + T_FC_LINE + (N_FC_CYCLES + 0.6) * T_CK
     rx = rx_level(levels)
+    ties = lane.Ties()
+    bias, bias_lines = lane.tx_bias("vddc", levels=levels)
     L = [f"* Vupe model block run: forwarded-clock lane (1010, pulse-width code {pw}) into vupe_rx at "
          f"deskew code {deskew}; the probes of the slicer-clock chains", *_includes(header, netlist, levels),
          "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}",
          *_clock_sources(vdd),
          "", "* ---- Circuit: forwarded-clock lane (as vupe/lane.py) ----",
-         "xtiec1 c_hi vddc 0 sg13g2_tiehi", "xtiec0 c_lo vddc 0 sg13g2_tielo",
-         "xtxc c_hi c_lo ck ckb cpw0 cpw1 cpw2 cpw3 padtxc vddc 0 vupe_tx",
-         *lane.code_ties("cpw", pw, 4, "vddc", "pwc"),
+         *bias_lines,
+         lane.tx_line("xtxc", dict(d0=ties.net(1, "vddc"), d1=ties.net(0, "vddc"), ck="ck", ckb="ckb", pad="padtxc",
+                                   vdd="vddc", **{f"pw{b}": n for b, n in enumerate(ties.code(pw, 4, "vddc"))}),
+                      bias, levels),
          "xchc padtxc padrxc c1tx c1rx c2tx c2rx 0 channel_15mm",
          *_quiet_neighbours("c", [("c1tx", "c1rx"), ("c2tx", "c2rx")]),
          "xfc padrxc ckin ckinb vddc 0 vupe_fcrx",
          "", "* ---- Circuit: the receiving lane, its pad held low by a vupe_txdrv ----",
          "xtied dq_lo vddb 0 sg13g2_tielo", "xdq dq_lo padrx vddb 0 vupe_txdrv",
-         *_rx("padrx", deskew, "vddl", rx),
+         *_rx("padrx", deskew, "vddl", rx, ties),
          "", "* ---- The probes: each slicer-clock chain into one vupe_slicer's clock pin and cke's wire ----",
          "xpref pref vddb 0 vupe_refdiv", "xptlo ptlo vddb 0 sg13g2_tielo", "xpthi pthi vddb 0 sg13g2_tiehi"]
     for shape in PROBE_SHAPES:
         n = f"ckp_{shape}"
         L += [*slicer_clock(n, vdd, 0.0, T_CK / 2, PROBE, f"s{n}", shape), *_clock_load(n, rx, n)]
+    L += ["", "* ---- static pins (kit tie cells, one a pin) ----", *ties.lines()]
     L += _analysis(t_stop, wrfile, ["v(ckin)", rx["cke"], rx["cko"], *(f"v(ckp_{x})" for x in PROBE_SHAPES),
                                     "v(padrxc)"])
     path.write_text("\n".join(L) + "\n")
@@ -1182,14 +1199,8 @@ def parse_figures(text, names):
 
 
 def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> float:
-    """ngspice in batch mode in the deck's folder; a non-zero exit or an error line raises (the criteria of
-    vupe/lane.py's run_ngspice). Returns the process's CPU time (user + system), s."""
-    with log.open("w") as fh:
-        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = rc = os.waitstatus_to_exitcode(status)
-    lane.check_ngspice(deck, rc, log)
-    return usage.ru_utime + usage.ru_stime
+    """ngspice in batch mode in the deck's folder (vupe/lane.py's run_ngspice); returns its CPU time, s."""
+    return lane.run_ngspice(deck, log)
 
 
 class _Deck:
@@ -1272,22 +1283,53 @@ def code_groups(codes: list[int], groups: int) -> list[list[int]]:
     return [[int(c) for c in codes[a:b]] for a, b in zip(starts[:-1], starts[1:])]
 
 
+def pulse_schedule_of(corner: str, code: int) -> dict:
+    """The pulse deck schedule of one code at a corner: PULSE_SCHEDULE_CODES where it names the code, else the
+    corner's PULSE_SCHEDULE (a corner without its own takes the slow one)."""
+    for codes, sched in PULSE_SCHEDULE_CODES.get(corner, ()):
+        if code in codes:
+            return sched
+    return PULSE_SCHEDULE.get(corner, PULSE_SCHEDULE["slow"])
+
+
+def pulse_plan(corner: str, codes: list[int], groups: int) -> list[tuple[list[int], dict]]:
+    """The pulse decks: (codes, schedule) each. The codes that share a schedule (pulse_schedule_of) are split
+    into consecutive decks (code_groups), each set's number of decks in proportion to the UIs its schedule
+    takes (at least one a set), `groups` in all where the sets allow; sets in the order of their first code."""
+    sets: list[tuple[dict, list[int]]] = []
+    for c in codes:
+        s = pulse_schedule_of(corner, c)
+        for sched, members in sets:
+            if sched is s:
+                members.append(c)
+                break
+        else:
+            sets.append((s, [c]))
+    uis = [pulse_schedule(members, **sched)["n"] for sched, members in sets]
+    out = []
+    for (sched, members), n in zip(sets, uis):
+        k = max(1, int(round(groups * n / sum(uis))))
+        out += [(part, sched) for part in code_groups(members, k)]
+    return out
+
+
 def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
         workers: int = DECKS_AT_ONCE, codes: list[int] = None, groups: int = PULSE_GROUPS, fc_pw: int = None,
         log=print) -> dict:
     """The block runs at one corner in `folder` (one sub-folder a deck, every deck simulated here);
     writes folder/model_params.json and returns the parameters as model.load_params returns them. A
     failed simulation, or a reduction that finds a record unclean, raises. workers: decks run side by side;
-    groups: pulse decks the codes are split into; fc_pw: the forwarded clock's pulse-width code (FC_PW)."""
+    groups: pulse decks the codes are split into (pulse_plan: by schedule, then by UIs); fc_pw: the forwarded
+    clock's pulse-width code (FC_PW)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     levels = list(levels or lane.LEVELS)
     codes = list(PW_CODES if codes is None else codes)
     fc_pw = FC_PW if fc_pw is None else int(fc_pw)
     k_lane = K_FC
-    sched = PULSE_SCHEDULE.get(corner, PULSE_SCHEDULE["slow"])
+    plan = pulse_plan(corner, codes, groups)
+    parts = [p for p, _ in plan]
     xsched = XTALK_SCHEDULE.get(corner, XTALK_SCHEDULE["slow"])
-    parts = code_groups(codes, groups)
     decks = {}
     t_start = time.monotonic()
 
@@ -1336,7 +1378,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
             "ps from the forwarded clock's instants at most; corrected")
         return calibrated_chains(got, fc["clocks"], probe)
 
-    def pulse(g, part):
+    def pulse(g, part, sched):
         def job(done):
             fc = done["fclane"]
             d = deck(f"pulse{g}")
@@ -1355,7 +1397,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     jobs = {"fclane": ((), fclane), "dskpilot": ((), pilot), "slicer": ((), slicer),
             "deskew": (("dskpilot",), sweep), "aperture": ((), aperture)}
     jobs["clkcal"] = (("fclane",), clkcal)
-    jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part)) for g, part in enumerate(parts)})
+    jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part, sched)) for g, (part, sched) in enumerate(plan)})
     jobs["xtalk"] = (("fclane", "clkcal"), xtalk)             # after clkcal only so that the pulse decks, the
                                                               # longest, take the free places first
     done = run_jobs(jobs, workers)
@@ -1544,7 +1586,8 @@ def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=pr
         model.check_params(json.loads(json.dumps(raw)), "block runs")
         path.write_text(json.dumps(raw, indent=1) + "\n")
         log(f"fclane at pulse-width code {code}: cke moved {raw['sample_s'][0] * 1e12 - p['sample_s'][0] * 1e12:+.1f} "
-            f"ps against code {first['pw']}, duty {again['duty']:.4f}; deck {again['cpu_s'] / 60:.1f} CPU min")
+            f"ps against code {first['pw']}, duty {again['duty']:.4f}; deck {again['cpu_s'] / 60:.1f} CPU min; block "
+            f"runs in all {(first['cpu_s'] + again['cpu_s']) / 60:.1f} CPU min")
         p = model.load_params(path)
     return p, code, widths
 

@@ -31,13 +31,20 @@ The deck (every block of the data path and of the forwarded-clock path is a tran
   - the slicers' outputs loaded by the deserialiser's first flops, a kit sg13g2_dfrbpq_1 each, clocked by
     the lane's own cke (even) and cko (odd) on their next rising edge, on the bench supply vddb (the
     deserialiser is the next stage, not the data lane: its 0.05 mA stays out of the energy); cal tied
-    low (mission mode).
+    low (mission mode);
+  - static pins (codes, cal, the clock lane's 1 and 0, the flops' reset) from kit tie cells, one a pin (Ties).
+Cost (the deck is the bench's longest single run): ngspice with KLU as its linear solver (SOLVER): the same
+time points and waveforms to 0.2 uV, 15 % less CPU time (scratch runs at tt); the log gives the deck's CPU time, time
+points and Newton iterations (docs/failures/model-block-runs.md: the runs and their costs). The transmitters'
+clock, the vupe_tx instance lines and their bias block are written in one place each (clock_sources, tx_line,
+tx_bias), which the block runs share.
 """
 
 from __future__ import annotations
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -65,6 +72,8 @@ T_HOLD = {"tt": 0.07e-9, "slow": 0.10e-9, "fast": 0.06e-9}
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 AGGRESSOR_SEEDS = (0x2D, 0x5A)   # the neighbours' PRBS7 seeds: other phases of the same sequence
 VICTIM_SEED = 0x7F
+# The linear solver of the lane deck: KLU (the same equations as ngspice's default solver; block runs and lane)
+SOLVER = ".options klu"
 LEVELS = ["spice/vupe_tx.spice", "spice/vupe_rx.spice", "spice/vupe_fcrx.spice", "bench/channel.spice"]
 
 
@@ -84,12 +93,99 @@ def check_codes(codes: dict) -> dict:
 
 
 def code_ties(prefix: str, code: int, width: int, supply: str, tag: str) -> list[str]:
-    """Kit tie cells driving the pins prefix0..prefix{width-1} with the binary code (bit 0 first)."""
+    """Kit tie cells driving the pins prefix0..prefix{width-1} with the binary code (bit 0 first), one cell a
+    pin (the slicer bench's and others' form; the lane and the block runs take Ties)."""
     lines = []
     for b in range(width):
         cell = "sg13g2_tiehi" if (code >> b) & 1 else "sg13g2_tielo"
         lines.append(f"xtie_{tag}{b} {prefix}{b} {supply} 0 {cell}")
     return lines
+
+
+class Ties:
+    """Static pins of a deck from kit tie cells, one cell a pin, as each bit of a register drives its own pin;
+    the one place a deck writes them (the lane, the block runs' fclane). One cell of each kind a supply for
+    all of the lane's pins (6 in place of 29, 92 MOS fewer) coupled the pins through the shared nets: the
+    code pins are gates of switches on swinging nodes (the pulse-width bank, the deskew line, the trim
+    lines), and the lane's waveforms moved by up to 24 mV at the slicer input and 80 mV at the pad (about a
+    ps of edge) against one cell a pin, its eye by 1 % (scratch runs at tt, 60 and 290 bits): not kept.
+    net(value, supply) gives a pin its net and cell, code(...) the nets of a code's pins, lines() the cells."""
+
+    def __init__(self, tag: str = "tie"):
+        self.tag = tag
+        self.cells: list[tuple[str, int, str]] = []
+
+    def net(self, value: int, supply: str) -> str:
+        if value not in (0, 1):
+            raise ValueError(f"tie value {value!r} is not 0 or 1")
+        name = f"{self.tag}{len(self.cells)}{'hi' if value else 'lo'}"
+        self.cells.append((name, int(value), supply))
+        return name
+
+    def code(self, code: int, width: int, supply: str) -> list[str]:
+        """The nets of pins 0..width-1 carrying the binary code (bit 0 first), a cell each."""
+        if not 0 <= int(code) < 2 ** width:
+            raise ValueError(f"code {code!r} does not fit {width} bits")
+        return [self.net((int(code) >> b) & 1, supply) for b in range(width)]
+
+    def lines(self) -> list[str]:
+        return [f"x{net} {net} {supply} 0 {'sg13g2_tiehi' if value else 'sg13g2_tielo'}"
+                for net, value, supply in self.cells]
+
+
+TX_PINS = ["d0", "d1", "ck", "ckb", "pw0", "pw1", "pw2", "pw3", "pad", "vdd", "vss"]
+
+
+def level_ports(name: str, levels: list[str] = None) -> list[str]:
+    """The ports of the level `name` (its .subckt line in the level file of that name)."""
+    for f in levels or LEVELS:
+        p = pathlib.Path(f) if pathlib.Path(f).is_absolute() else ROOT / f
+        if p.name == f"{name}.spice":
+            m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", p.read_text(), re.M | re.I)
+            if not m:
+                raise ValueError(f"{p}: no .subckt {name}")
+            return m.group(1).split()
+    raise ValueError(f"no level {name} among {levels or LEVELS}")
+
+
+def tx_bias(supply: str, ck: str = "ck", ckb: str = "ckb", levels: list[str] = None, ic: dict = None):
+    """The transmitters' bias block of a deck, the one place it is written: (nets for tx_line, lines). vupe_tx
+    has no bias pins today: ({}, []). When it gains vbn vbp after pw3 (blocks.md: one vupe_pwdll a slice, on the
+    transmit clock, biasing every vupe_tx), this writes one vupe_pwdll on ck/ckb and, with ic = {"vbn": V,
+    "vbp": V} from a short lock deck of the loop, a .ic of its bias nodes (the loop stays closed in the long
+    deck, which shows it stays locked); without ic it fails: no long deck waits for the loop to lock."""
+    ports = level_ports("vupe_tx", levels)
+    if ports == TX_PINS:
+        return {}, []
+    if ports != TX_PINS[:8] + ["vbn", "vbp"] + TX_PINS[8:]:
+        raise ValueError(f"vupe_tx has the ports {ports}: tx_bias knows {TX_PINS} and that with vbn vbp after pw3")
+    if not ic or set(ic) != {"vbn", "vbp"}:
+        raise ValueError("vupe_tx takes vbn vbp from vupe_pwdll: a long deck needs the loop's lock deck first "
+                         "(tx_bias ic = its bias voltages), which is not written yet")
+    return {"vbn": "vbn", "vbp": "vbp"}, [f"xpwdll {ck} {ckb} vbn vbp {supply} 0 vupe_pwdll",
+                                          f".ic v(vbn)={ic['vbn']:.6f} v(vbp)={ic['vbp']:.6f}"]
+
+
+def tx_line(name: str, nets: dict, bias: dict, levels: list[str] = None) -> str:
+    """The one place a vupe_tx instance is written (the lane's two, the block runs' fclane and pulse decks):
+    each port of the level's .subckt line by name from nets (d0 d1 ck ckb pw0..pw3 pad vdd, vss = 0) and
+    bias (tx_bias: vbn vbp once vupe_tx has them); a port neither gives fails."""
+    have = dict(nets, vss=nets.get("vss", "0"), **bias)
+    ports = level_ports("vupe_tx", levels)
+    missing = [p for p in ports if p not in have]
+    if missing:
+        raise ValueError(f"vupe_tx instance {name}: no net for its ports {missing}")
+    return f"{name} {' '.join(have[p] for p in ports)} vupe_tx"
+
+
+def clock_sources(vdd: float) -> list[str]:
+    """The transmitters' 1 GHz half-rate clock, ck and ckb on the bench supply vddb, the one place it is written
+    (the lane and the block runs' decks): two complementary pulse sources of T_EDGE edges from T_CK0, each
+    through kit inverters (sg13g2_inv_4 -> sg13g2_inv_16), which are the source impedance ck/ckb see."""
+    return [f"vck ckraw 0 pulse(0 {vdd} {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
+            f"vckb ckbraw 0 pulse({vdd} 0 {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
+            "xckd1 ck1 ckraw vddb 0 sg13g2_inv_4", "xckd2 ck ck1 vddb 0 sg13g2_inv_16",
+            "xckbd1 ckb1 ckbraw vddb 0 sg13g2_inv_4", "xckbd2 ckb ckb1 vddb 0 sg13g2_inv_16"]
 
 
 def pwl(name: str, node: str, levels: np.ndarray, t_first: float, period: float, vdd: float) -> str:
@@ -121,10 +217,7 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
         L.append(f".include {ROOT / f}")
     L += ["", "* ---- Sources ----",
           f"vddl vddl 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}",
-          f"vck ckraw 0 pulse(0 {vdd} {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
-          f"vckb ckbraw 0 pulse({vdd} 0 {T_CK0:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {UI - T_EDGE:.4e} {T_CK:.4e})",
-          "xckd1 ck1 ckraw vddb 0 sg13g2_inv_4", "xckd2 ck ck1 vddb 0 sg13g2_inv_16",
-          "xckbd1 ckb1 ckbraw vddb 0 sg13g2_inv_4", "xckbd2 ckb ckb1 vddb 0 sg13g2_inv_16",
+          *clock_sources(vdd),
           pwl("vd0", "d0raw", sent[0::2], t_data, T_CK, vdd),
           pwl("vd1", "d1raw", sent[1::2], t_data, T_CK, vdd),
           "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4"]
@@ -136,51 +229,70 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
               f"xn{k}b n{k}in n{k}raw vddb 0 sg13g2_buf_4",
               f"xn{k}drv n{k}in n{k}tx vddb 0 vupe_txdrv", f"xn{k}ptx n{k}tx vddb 0 vupe_pad",
               f"xn{k}prx n{k}rx vddb 0 vupe_pad"]
+    ties = Ties()
+    bias, bias_lines = tx_bias("vddl")
+    pw = {f"pw{b}": n for b, n in enumerate(ties.code(codes["pw"], 4, "vddl"))}
+    cpw = {f"pw{b}": n for b, n in enumerate(ties.code(codes["pw"], 4, "vddc"))}
+    k = ties.code(codes["deskew"], 6, "vddl")
+    te = ties.code(codes["trim_even"], 5, "vddl")
+    to = ties.code(codes["trim_odd"], 5, "vddl")
+    L += ["", "* ---- Circuit: the transmitters' bias ----", *bias_lines]
     L += ["", "* ---- Circuit: data lane ----",
-          "xtxd d0 d1 ck ckb pw0 pw1 pw2 pw3 padtx vddl 0 vupe_tx"]
-    L += code_ties("pw", codes["pw"], 4, "vddl", "pwd")
+          tx_line("xtxd", dict(d0="d0", d1="d1", ck="ck", ckb="ckb", pad="padtx", vdd="vddl", **pw), bias)]
     L += ["xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
-          "xrx padrx ckin cal k0 k1 k2 k3 k4 k5 te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 qe qo cke cko "
-          "vddl 0 vupe_rx",
-          "xtiecal cal vddl 0 sg13g2_tielo"]
-    L += code_ties("k", codes["deskew"], 6, "vddl", "k")
-    L += code_ties("te", codes["trim_even"], 5, "vddl", "te")
-    L += code_ties("to", codes["trim_odd"], 5, "vddl", "to")
+          f"xrx padrx ckin {ties.net(0, 'vddl')} {' '.join(k)} {' '.join(te)} {' '.join(to)} qe qo cke cko "
+          "vddl 0 vupe_rx"]
     # the deserialiser's first flops (RESET_B tied high), the next stage: on the bench supply, so that the
     # data lane's supply vddl carries the lane alone
-    L += ["xtiers rstb vddb 0 sg13g2_tiehi",
-          "xqef qef cke qe rstb vddb 0 sg13g2_dfrbpq_1", "xqof qof cko qo rstb vddb 0 sg13g2_dfrbpq_1"]
+    rstb = ties.net(1, "vddb")
+    L += [f"xqef qef cke qe {rstb} vddb 0 sg13g2_dfrbpq_1", f"xqof qof cko qo {rstb} vddb 0 sg13g2_dfrbpq_1"]
     L += ["", "* ---- Circuit: forwarded-clock lane ----",
-          "xtiec1 c_hi vddc 0 sg13g2_tiehi", "xtiec0 c_lo vddc 0 sg13g2_tielo",
-          "xtxc c_hi c_lo ck ckb cpw0 cpw1 cpw2 cpw3 padtxc vddc 0 vupe_tx"]
-    L += code_ties("cpw", codes["pw"], 4, "vddc", "pwc")
-    L += ["xchc padtxc padrxc c1tx c1rx c2tx c2rx 0 channel_15mm",
-          "xtiecq cq_lo vddb 0 sg13g2_tielo"]
-    for k in (1, 2):
-        L += [f"xc{k}drv cq_lo c{k}tx vddb 0 vupe_txdrv", f"xc{k}ptx c{k}tx vddb 0 vupe_pad",
-              f"xc{k}prx c{k}rx vddb 0 vupe_pad"]
+          tx_line("xtxc", dict(d0=ties.net(1, "vddc"), d1=ties.net(0, "vddc"), ck="ck", ckb="ckb", pad="padtxc",
+                               vdd="vddc", **cpw), bias)]
+    L += ["xchc padtxc padrxc c1tx c1rx c2tx c2rx 0 channel_15mm"]
+    cq_lo = ties.net(0, "vddb")
+    for k_ in (1, 2):
+        L += [f"xc{k_}drv {cq_lo} c{k_}tx vddb 0 vupe_txdrv", f"xc{k_}ptx c{k_}tx vddb 0 vupe_pad",
+              f"xc{k_}prx c{k_}rx vddb 0 vupe_pad"]
     L += ["xfc padrxc ckin ckinb vddc 0 vupe_fcrx"]
+    L += ["", "* ---- Circuit: static pins (kit tie cells, one a pin) ----", *ties.lines()]
     L += ["", "* ---- Analysis ----",
           ".save v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) v(ckin) "
           "v(padtx) v(ck)",
-          ".control",
+          SOLVER, ".control",
           # 10 ps largest step: the truncation-error control shortens it on every edge; against a 4 ps
           # cap it halved the steps and moved the eye's width and height by under 1 % (64-bit run, tt).
           f"tran 5p {t_stop:.4e} 0 10p",
           "set wr_singlescale", "set wr_vecnames",
           f"wrdata {wrfile} v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) "
           "v(ckin) v(padtx)",
-          "quit", ".endc", ".end"]
+          "rusage totiter traniter tranpoints", "quit", ".endc", ".end"]
     path.write_text("\n".join(L) + "\n")
     return sent
 
 
-def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> None:
-    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line."""
+def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> float:
+    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line. Returns the
+    process's CPU time (user + system, the operating system's count), s."""
     with log.open("w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = rc = os.waitstatus_to_exitcode(status)
     check_ngspice(deck, rc, log)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice_counts(log: pathlib.Path) -> dict:
+    """ngspice's own counts of a run from its log (its rusage lines): iterations, transient iterations and
+    time points; a count that is absent is left out."""
+    text = log.read_text(errors="replace")
+    out = {}
+    for key, pat in (("iterations", "Total iterations"), ("tran_iterations", "Transient iterations"),
+                     ("timepoints", "Transient timepoints")):
+        m = re.search(rf"^{pat} = (\d+)", text, re.M)
+        if m:
+            out[key] = int(m.group(1))
+    return out
 
 
 def check_ngspice(deck: pathlib.Path, rc: int, log: pathlib.Path) -> None:
@@ -258,7 +370,10 @@ def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corne
     deck = workdir / f"{tag}.sp"
     wr = f"{tag}.wr"
     sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr)
-    run_ngspice(deck, workdir / f"{tag}.log")
+    cpu = run_ngspice(deck, workdir / f"{tag}.log")
+    n = ngspice_counts(workdir / f"{tag}.log")
+    print(f"lane deck: {cpu / 60:.1f} CPU min, {n.get('timepoints', 0)} time points, "
+          f"{n.get('iterations', 0)} Newton iterations", flush=True)
     names = ["v(xrx.rxin)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)",
              "i(vddl)"]
     w = measure.read_wrdata(workdir / wr, names)

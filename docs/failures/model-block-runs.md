@@ -105,3 +105,85 @@ deserialiser flops as the slicers' load in the pulse decks (8 % of their transis
 the slicers' next stage, so they stay), sine sources for the transmitter's clock (about 15 % of the pulse
 decks' iterations by the slicer clocks' figure; it is the lane's stimulus, so it stays), fewer codes (the
 specification asks for each).
+
+## Second pass at the cost (2026-12-20): levers on a budget of the whole CI
+
+Aim: the block runs at about 15 CPU minutes a corner and the lane deck 30 % cheaper, measured at tt, so that
+the whole CI fits about 200 CPU minutes. Every record, background check, code, bit and sample stays.
+
+Where the time went (bench model at tt, `signoff sim signoff/vupe.toml model --corner tt`, the baseline of
+this pass; schematic; three decks side by side, the machine's one-minute load 8 to 12 on eight cores):
+51.6 CPU min of ngspice (52.3 min of the whole command, 26.1 min of wall time): pulse decks 741 + 739 + 805
+CPU s (76 %), deskew 299, fclane 117 and again at the code picked 108, xtalk 117, slicer 81, aperture 58,
+dskpilot 18, clkcal 11. eye_opening_ui 0.5177, pw_code 10.
+
+A pulse deck of one code (code 8, 57 bits, scratch runs of the baseline's netlist and clock instants):
+144 CPU s, 3539 time points (62 a UI), 14195 Newton iterations (4.0 a time point); by parts:
+- without the receive side (vupe_rx_data, the flops and the slicer clocks out, a capacitor on the pad: a
+  scratch cost probe, not a deck of the run): 88 against 131 CPU s (both with the merged cells, not kept: below),
+  3474 against 3539 time points: the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
+  thirds of a pulse deck and sets its time steps; the receive side one third.
+- the near-end pad's records settle within a UI of the slicer input's (code 8: 1.1 % in UI 5 and 0.12 % in
+  UI 6 at padtx against 2.3 % and 0.18 % at padrx): a receive side run once, with a linear network in its
+  place in the decks of each code, would save at most a third of the pulse decks less its own run and the
+  check of its linear transfer; not built in this pass.
+- sine sources for the transmitter's clock through the same kit inverters (no breakpoints): 118 against
+  131 CPU s, 13165 against 14193 iterations, but the response moved 66 ps and kept 6 % of its peak in
+  shape after that shift (the inverters switch off a slower input): the lane's stimulus, not kept.
+
+Kept (each measured before and after on the baseline's own netlist, scratch runs at tt):
+- Shorter schedules where the responses allow (PULSE_SCHEDULE_CODES): at tt codes 8 to 15 stay within 0.07 %
+  of their peaks in the UI before their own and in their UIs 0 and 1, and within 0.4 % in UI 6 (the
+  baseline's records); gap 7 and tail 6 in place of 9 and 8: 48 UI a code against 58 (864 UI at tt against
+  925); the records of those codes came back within 1.4 mV (0.13 % of the peak) of the baseline's, their
+  last UIs within 0.05 % and the backgrounds within 0.05 % (two scratch decks, 432 and 415 CPU s for four
+  codes each). Codes 0 to 7 keep the corner's schedule (up to 4.8 % in the UI before their own or in UI 0,
+  up to 1.2 % in UI 6), and slow and fast keep theirs for every code (not read per code at those corners).
+- KLU in the lane deck (60 bits, tt, the same netlist and codes as the lane bench's tt run: pulse width 10,
+  deskew 57, trims 15 / 15): 5638 time points either way, 21935 against 22042 Newton iterations, waveforms
+  equal to 0.2 uV at the slicer input and 0.01 mV anywhere saved, 317 against 375 CPU s (15 % less).
+Tried and not kept:
+- Identical parallel MOS as one: vupe_slicer's trim array has one unit cell a line so that each draws its
+  own mismatch; a copy of the cells' netlist with each set of 2^K cells on the same four nets as one instance
+  of m = 2^K (which the kit hands to PSP as its multiplier), used where the corner draws no mismatch, gave
+  records equal to 2 nV, the same iterations and 9 to 41 % less CPU a deck (pulse, code 8: 131 against
+  144 s; deskew 213 against 299; the lane deck 375 against 463 s, 60 bits side by side). Not kept: the decks
+  would simulate a netlist derived from the one the sign-off command supplies, not that netlist.
+- One kit tie cell of each kind a supply for all the static pins (29 cells, 116 MOS, in the lane; 28 in the
+  fclane deck): the code pins are gates of switches on swinging nodes (the pulse-width bank, the deskew line,
+  the trim lines, the input switch), and shared nets couple them. The lane's waveforms moved by up to 24 mV
+  at the slicer input and 80 mV at the pad (about a ps of edge) against a cell a pin, its eye from 0.6931 to
+  0.7005 UI and 668.1 to 672.5 mV, the even clock's edge 2 ps (scratch, 290 bits: 25.8 CPU min against 34.6,
+  with the merge and KLU); the fclane deck (with the merge) ran in 97 against 117 CPU s, its instants 0.2 ps
+  off. A register bit drives each pin on the die: a cell a pin stays.
+- The sine clock above; the receive side run once (above, not built).
+
+State (bench model at tt, `signoff sim signoff/vupe.toml model --corner tt`, schematic, three decks side by
+side; the machine's one-minute load 8 to 12 on eight cores through both runs, 0.9 and 6.6 at their starts;
+CPU: the ngspice processes as the log gives them, s). The second run is of the tree at its time, whose
+vupe_txmux, vupe_deskew, vupe_clkrx and vupe_refdiv had gained wire estimates since the first (the fclane's
+cke 116 ps later): its figures moved with them, and what this pass moved is in the scratch comparisons above.
+
+| deck | before | after | |
+|---|---|---|---|
+| pulse | 741 + 739 + 805 (925 UI, 224 k iterations) | 540 + 559 + 417 + 438 (864 UI, 226 k) | 2285 -> 1954 |
+| deskew | 299 | 180 | |
+| fclane, and again at the code picked | 117 + 108 | 91 + (not run: the model step stopped first) | |
+| xtalk | 117 | 86 | |
+| slicer, aperture | 81, 58 | 43, 27 | |
+| dskpilot, clkcal | 18, 11 | 10, 5 | |
+| block runs | 49.8 + 1.8 CPU min, 23.1 min of wall time | 39.9 CPU min (about 41.5 with the second fclane), 20.7 min | |
+| figures | eye_opening_ui 0.5177, pw_code 10 | 0.5164, pw_code 9: the first run's model on the second run's file (the tree's model now needs params version 2, which vupe/blocks.py does not write yet, and the command stopped there) | |
+
+Lane deck (scratch, 290 bits, tt, the lane bench's tt codes, the baseline's netlist): 34.6 CPU min before
+(errors 0 of 283, eye 0.6931 UI and 668.1 mV, 3.08 pJ/bit), 25.9 CPU min after (25027 time points, 95009
+Newton iterations; the same figures to the fourth digit: 0.6931 UI, 668.1 mV, 3.08 pJ/bit, setup and hold
+margins 509.1 / 109.2 ps); the two ran at different times on a machine of load 8 to 9, so the 19 % of the
+side-by-side runs above is the figure to take.
+
+Not met: about 15 CPU minutes a corner, and 30 % off the lane deck (19 %). What is left is the transmitter in every pulse deck (two thirds of
+their time, vupe_pwgen 296 of its 378 MOS) and the 16 codes of isolated bits it carries; the receive side
+run once would take at most a third of the pulse decks off. The lean pulse-width generator (about 100 MOS)
+with its bias loop is the next lever; the lane deck and the decks of vupe_tx take its bias block in one
+place (vupe/lane.py, tx_bias), which fails until the loop's lock deck is written.
+
