@@ -1,7 +1,8 @@
 """Known answers for vupe.model, the statistical eye: each pulse here is built so that its eye can be
 worked out by hand (or by a seeded bit-by-bit Monte Carlo), and the tolerances are set so that a factor
 of 2 in the jitter, jitter summed instead of in quadrature, a swapped sign of the threshold offset, a
-wrong UI or a wrong crosstalk amplitude would miss them. Whole file: about 10 s on this machine.
+wrong UI or a wrong crosstalk amplitude would miss them. Whole file: about 60 s on this machine (the
+neighbours' worst-phase searches).
 
 Conventions (vupe.model's docstring): a bit response p is one minus zero, so a bit contributes
 +-p/2 about vref; a trapezoid `trap(t0, edge, a)` of height 2a is a bit response with no ISI whose
@@ -10,6 +11,7 @@ cursor is a. The jitter of the specification: RJ 4 ps rms on data and on clock, 
 
 import json
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -35,21 +37,43 @@ def trap(t, t0, edge, a):
     return 2 * a * (r(t - t0) - r(t - t0 - UI))
 
 
-def raw(pulses, q1=None, q2=None, lag=0.0, n_t=4000):
+PW_S = 0.6 * UI                      # every code's pulse width in the synthetic files, s
+
+
+def raw(pulses, q1=None, q2=None, lag=0.0, n_t=4000, duty=0.48, version=2, cal=1.5e-3, mission=1.5e-3,
+        lsb=2e-3):
     """A parameter file's contents (JSON types) for pulses {code: (ui0, ui1)}; quiet-ish neighbours by
-    default (a 1 mV bump: the file needs settled, non-zero responses)."""
+    default (a 1 mV bump: the file needs settled, non-zero responses). Version 2 (the default) adds every
+    code's pulse width PW_S and the slicers' thresholds under cal and in mission mode (cal, mission: one
+    for both slicers, or (even, odd)), the records starting at the bit's UI start."""
     tq = np.arange(n_t) * DT
     bump = trap(tq, 100 * PS, 50 * PS, 0.5e-3)
     q1 = bump if q1 is None else q1
     q2 = bump if q2 is None else q2
-    return {"corner": "test", "vdd": 1.2, "ui_s": UI, "dt_s": DT,
-            "pulse": {str(c): {"ui0": list(map(float, a)), "ui1": list(map(float, b))}
-                      for c, (a, b) in pulses.items()},
-            "xtalk": {"n1": list(map(float, q1)), "n2": list(map(float, q2))}, "xtalk_lag_s": lag,
-            "sample_s": list(800 * PS + 10 * PS * np.arange(64)), "cke_duty": 0.48,
-            "trim_lsb_v": 2e-3, "trim_min_v": -31e-3, "trim_max_v": 29e-3, "offset_sigma_v": 8e-3,
-            "noise_sigma_v": 1e-3, "offset_v": 1.5e-3, "slicer_lag_s": 60e-12,
-            "provenance": "tests/test_model.py: synthetic pulses, not corner data"}
+    d = {"corner": "test", "vdd": 1.2, "ui_s": UI, "dt_s": DT,
+         "pulse": {str(c): {"ui0": list(map(float, a)), "ui1": list(map(float, b))}
+                   for c, (a, b) in pulses.items()},
+         "xtalk": {"n1": list(map(float, q1)), "n2": list(map(float, q2))}, "xtalk_lag_s": lag,
+         "sample_s": list(800 * PS + 10 * PS * np.arange(64)), "cke_duty": duty,
+         "trim_lsb_v": lsb, "trim_min_v": -31e-3, "trim_max_v": 29e-3, "offset_sigma_v": 8e-3,
+         "noise_sigma_v": 1e-3, "offset_v": 1.5e-3, "slicer_lag_s": 60e-12,
+         "provenance": "tests/test_model.py: synthetic pulses, not corner data"}
+    if version >= 2:
+        pair = lambda x: dict(zip(("even", "odd"), (x, x) if np.ndim(x) == 0 else x))   # noqa: E731
+        d.update(params_version=version, pw_s={str(c): PW_S for c in pulses}, pulse_t0_s=0.0,
+                 offset_cal_v=pair(cal), offset_mission_v=pair(mission),
+                 xtalk_step={j: list(map(float, step_of(q))) for j, q in (("n1", q1), ("n2", q2))})
+    return d
+
+
+def step_of(q):
+    """The step response whose NRZ bit is q: S(t) = sum_k q(t - k UI), over the record (q settled)."""
+    steps = int(round(UI / DT))
+    s = np.array(q, dtype=float)
+    for k in range(1, int(np.ceil(s.size / steps))):
+        s[k * steps:] += np.asarray(q, dtype=float)[:s.size - k * steps]
+    return s
+    return d
 
 
 def params(*a, **k):
@@ -177,7 +201,7 @@ def rect_params():
 @pytest.fixture(scope="module")
 def rect_eye_off(rect_params):
     """The rectangle crosstalk case with the jitter off."""
-    return model.StatEye(rect_params, 8, 0.0, 0.0, 0.0)
+    return model.StatEye(rect_params, 8, 0.0, 0.0, 0.0, neighbours="nrz", lags_s=LAG_X)
 
 
 def crossing_opening(shifts, probs, ber=1e-12, sigma=SIGMA, dj=DJ):
@@ -197,7 +221,7 @@ def test_rectangle_crosstalk_closed_form(rect_params):
     p = rect_params
     d = EDGE_X * X / A                                                   # 10 ps
     expected = crossing_opening([-d, 0.0, d], [0.25, 0.5, 0.25])
-    eye = model.StatEye(p, 8)
+    eye = model.StatEye(p, 8, neighbours="nrz", lags_s=LAG_X)
     for ui in (0, 1):
         assert abs(eye.width_ui(ui) - expected) < 0.001, (ui, eye.width_ui(ui), expected)
     quiet = model.StatEye(p, 8, xtalk=False)
@@ -205,15 +229,16 @@ def test_rectangle_crosstalk_closed_form(rect_params):
     assert quiet.opening_ui() - eye.opening_ui() > 0.01
     # neighbours of unequal strength, n1 +-X and n2 +-X/2: four Diracs at +-0.25 d and +-0.75 d
     half = model.check_params(raw({8: (VICTIM_X, VICTIM_X)}, RECT_Q, RECT_Q / 2, lag=LAG_X, n_t=3000))
-    e2 = model.StatEye(half, 8)
+    e2 = model.StatEye(half, 8, neighbours="nrz", lags_s=LAG_X)
     expected2 = crossing_opening([-0.75 * d, -0.25 * d, 0.25 * d, 0.75 * d], [0.25] * 4)
     assert abs(e2.opening_ui() - expected2) < 0.001
 
 
 def test_threshold_offset_closed_form():
     # A threshold vt moves the crossings of rising transitions later and of falling ones earlier, each by
-    # EDGE_X vt / (2 A): two Diracs at +-5 ps for vt = 30 mV, either sign of vt.
-    p = params({8: (VICTIM_X, VICTIM_X)})
+    # EDGE_X vt / (2 A): two Diracs at +-5 ps for vt = 30 mV, either sign of vt. (cke's duty 1/2: the
+    # joint opening of the figure is each UI's own.)
+    p = params({8: (VICTIM_X, VICTIM_X)}, duty=0.5)
     eye = model.StatEye(p, 8, xtalk=False)
     s = EDGE_X * 0.03 / (2 * A)
     expected = crossing_opening([-s, s], [0.5, 0.5])
@@ -257,8 +282,12 @@ def test_first_order_cursors_closed_form():
     p_even = np.where(t <= UI, 2 * (1 - np.exp(-t / tau)), 2 * (np.exp(UI / tau) - 1) * np.exp(-t / tau))
     q = 0.2 * (t[:3000] / (100 * PS)) * np.exp(-t[:3000] / (100 * PS))        # an alpha-shaped FEXT
     lag = 70 * PS
-    p = params({5: (p_even, 0.8 * p_even)}, q, -0.5 * q, lag=lag, n_t=3000)
-    eye = model.StatEye(p, 5)
+    p = params({5: (p_even, 0.8 * p_even)}, q, -0.5 * q, lag=lag, n_t=3000, version=1)
+    eye = model.StatEye(p, 5, neighbours="nrz", lags_s=lag)
+    # this q, narrower than a UI and of one sign, is no NRZ bit's response: the step response it implies
+    # (its UI-spaced sums) depends on the phase and never settles, and a version 2 file refuses it
+    with pytest.raises(ValueError, match="xtalk_step n1: not settled"):
+        params({5: (p_even, 0.8 * p_even)}, q, -0.5 * q, lag=lag, n_t=3000)
 
     def h(m):                                                                # closed form above
         if m == 0:
@@ -346,8 +375,8 @@ def test_statistical_eye_against_monte_carlo():
     # Each rate is held both ways, ones and zeros apart: with the offset, ones fail near 2x the rate and
     # zeros near none, so a swapped sign of the offset fails; a factor 2 in the jitter moves these
     # points by 20 ps, rates by decades.
-    p = params({3: (MC_P0, MC_P1)}, MC_Q1, MC_Q2, lag=MC_LAG, n_t=MC_TQ.size)
-    eye = model.StatEye(p, 3)
+    p = params({3: (MC_P0, MC_P1)}, MC_Q1, MC_Q2, lag=MC_LAG, n_t=MC_TQ.size, version=1)
+    eye = model.StatEye(p, 3, neighbours="nrz", lags_s=MC_LAG)
     rng = np.random.default_rng(20261219)
     for u in (0, 1):
         for rate, n in ((1e-3, 200_000), (1e-4, 1_000_000)):
@@ -480,6 +509,31 @@ def _mutations():
         "pulse below vref": lambda d: [d["pulse"]["8"].__setitem__(u, [-x for x in d["pulse"]["8"][u]])
                                        for u in ("ui0", "ui1")],
         "all-zero n1": lambda d: d["xtalk"].__setitem__("n1", [0.0] * len(d["xtalk"]["n1"])),
+        # version 2 and the keys it needs
+        "params_version 3": setp(["params_version"], 3),
+        "params_version text": setp(["params_version"], "2"),
+        "params_version bool": setp(["params_version"], True),
+        "missing pw_s": drop("pw_s"),
+        "pw_s without code 8": lambda d: d["pw_s"].pop("8"),
+        "pw_s of a UI": setp(["pw_s", "8"], UI),
+        "pw_s text": setp(["pw_s", "8"], "300p"),
+        "pw_s for a code without pulses": setp(["pw_s", "9"], PW_S),
+        "missing offset_cal_v": drop("offset_cal_v"),
+        "missing offset_mission_v": drop("offset_mission_v"),
+        "offset_cal_v without odd": lambda d: d["offset_cal_v"].pop("odd"),
+        "offset_mission_v of 60 mV": setp(["offset_mission_v", "even"], 0.06),
+        "offset_mission_v NaN": setp(["offset_mission_v", "odd"], float("nan")),
+        "missing pulse_t0_s": drop("pulse_t0_s"),
+        "pulse_t0_s after the UI start": setp(["pulse_t0_s"], 10e-12),
+        "pulse not at rest at t = 0": lambda d: d["pulse"]["8"]["ui1"].__setitem__(0, 0.05),
+        "xtalk not at rest at t = 0": lambda d: d["xtalk"]["n2"].__setitem__(0, 0.5e-3),
+        "a rising lag alone": setp(["slicer_lag_rise_s"], 70e-12),
+        "missing xtalk_step": drop("xtalk_step"),
+        "xtalk_step without n2": lambda d: d["xtalk_step"].pop("n2"),
+        "xtalk_step n1 shorter": lambda d: d["xtalk_step"].__setitem__("n1", d["xtalk_step"]["n1"][:-1]),
+        "xtalk_step not settled": lambda d: d["xtalk_step"]["n1"].__setitem__(-100, 1.0),
+        "xtalk_step not at rest": lambda d: d["xtalk_step"]["n2"].__setitem__(0, 0.5e-3),
+        "a falling lag of 2 UI": lambda d: d.update(slicer_lag_rise_s=70e-12, slicer_lag_fall_s=1e-9),
     })
     return cases
 
@@ -508,6 +562,12 @@ def test_missing_empty_or_unreadable_file_fails(tmp_path):
     good.write_text(json.dumps(raw({8: (IDEAL, IDEAL)})))
     p = model.load_params(good)
     assert sorted(p["pulse"]) == [8] and p["pulse"][8]["ui0"].dtype == np.float64
+    assert p["params_version"] == 2 and p["pw_s"] == {8: PW_S}
+    # a version 1 file: the version 2 keys are not asked for, and a record is checked at its end only
+    d = raw({8: (IDEAL, IDEAL)}, version=1)
+    d["pulse"]["8"]["ui1"][0] = 0.05
+    good.write_text(json.dumps(d))
+    assert model.load_params(good)["params_version"] == 1
 
 
 def test_stat_eye_refuses_bad_arguments():
@@ -542,8 +602,295 @@ def test_command_prints_estimates(tmp_path, capsys):
     assert model.main([str(path)]) == 0
     out = capsys.readouterr().out
     assert "estimate" in out and "RJ 4 ps rms on data and 4 ps rms on clock" in out
-    assert "DJ 20 ps pp dual Dirac" in out and "residual offset 2.00 mV" in out and "no voltage noise" in out
+    assert "DJ 20 ps pp dual Dirac" in out and "residual offsets 2.00 / 2.00 mV" in out and "no voltage noise" in out
+    assert "each UI on its own: even" in out and "neighbours' worst lags" in out   # the extras
+    assert "pulse-width shaped" in out
     lines = dict(ln.split(" = ") for ln in out.splitlines() if " = " in ln)
     assert lines["pw_code"] == "9"
     assert abs(float(lines["eye_opening_ui"]) - model.eye_opening_ui(model.load_params(path), 9)) < 1e-4
     assert model.main([]) == 2
+    path.write_text(json.dumps(raw({3: (ISI, ISI), 9: (IDEAL, IDEAL)}, version=1)))
+    assert model.main([str(path)]) == 0                         # a version 1 file: NRZ neighbours, said
+    out = capsys.readouterr().out
+    assert model.V1_SHORT in out and "NRZ bits as recorded" in out and "pulse-width shaped" not in out.split("\n", 1)[1]
+    p1 = model.load_params(path)
+    assert model.residual_offsets_v(p1) == (p1["trim_lsb_v"], p1["trim_lsb_v"])
+    lines = dict(ln.split(" = ") for ln in out.splitlines() if " = " in ln)
+    assert abs(float(lines["eye_opening_ui"]) - model.eye_opening_ui(p1, int(lines["pw_code"]), neighbours="nrz")) < 1e-4
+
+
+# ---------------------------------------------------------------------------------------------------
+# The lane's opening: both slicers on one deskew code, the odd one cke's duty after the even one
+
+
+W_IDEAL = (UI - DJ - 2 * SIGMA * -float(ndtri(4e-12))) / UI     # each UI's own opening, ideal pulse
+
+
+def edge_x(shifts, probs):
+    """Distance from a crossing's middle to where BER = 1e-12 at one edge, s (crossing_opening's)."""
+    return (1 - crossing_opening(shifts, probs)) * UI / 2
+
+
+H_TAIL = 0.05                   # V: a cursor of one UI on the crossings 2 UI after its bit moves them 5 ps
+TAIL = trap(T, T0 + 1.5 * UI, EDGE, H_TAIL)    # from the middle of the UI after the bit's to the next middle
+S_TAIL = H_TAIL * EDGE / (2 * A)               # 5 ps
+
+
+def test_joint_opening_is_the_overlap_both_orders():
+    # Half-rate: the even eye runs from an odd-to-even crossing to an even-to-odd one, the odd eye from
+    # that one to the next odd-to-even one. An odd bit's tail (TAIL: flat over the boundary 2 UI after
+    # its UI starts, an even-to-odd one) moves the even-to-odd crossings by +-5 ps: the even eye loses
+    # x2 at its right edge, the odd eye x2 at its left, both x0 at the other (x0: a clean crossing's),
+    # so each is UI - x0 - x2 wide and the odd eye lies x2 - x0 (4.2 ps) later than one UI after the
+    # even one. With cke's duty 1/2 the even instants at which both are open are the overlap,
+    # UI - 2 x2. The tail on the even bit instead: the same widths, the odd eye that much earlier.
+    x0, x2 = edge_x([0.0], [1.0]), edge_x([-S_TAIL, S_TAIL], [0.5, 0.5])
+    for pulses, late in (((IDEAL, IDEAL + TAIL), True), ((IDEAL + TAIL, IDEAL), False)):
+        eye = model.StatEye(params({8: pulses}, duty=0.5), 8, xtalk=False)
+        for u in (0, 1):
+            assert abs(eye.width_ui(u) - (UI - x0 - x2) / UI) < 0.001, (u, eye.width_ui(u))
+        assert abs(eye.joint_opening_ui() - (UI - 2 * x2) / UI) < 0.001, (late, eye.joint_opening_ui())
+        left, right = eye.joint_interval()
+        e0, e1 = eye.open_interval(0)
+        o0, o1 = (x - UI for x in eye.open_interval(1))          # the odd eye at the even slicer's instants
+        assert abs(left - max(e0, o0)) < 0.5 * PS and abs(right - min(e1, o1)) < 0.5 * PS
+        offset = (o0 + o1) / 2 - (e0 + e1) / 2
+        assert abs(offset - (x2 - x0) * (1 if late else -1)) < 0.5 * PS, offset
+        assert eye.opening_ui() > eye.joint_opening_ui() + 0.006   # the worse UI alone misses the cut
+
+
+def test_joint_opening_follows_the_measured_duty():
+    # Both pulses ideal: a duty of 0.5 + e puts the odd slicer 2 e UI off its eye; either way the overlap
+    # shrinks by 2 e UI (e = 0.02: 0.04 UI). With the odd eye 4.2 ps late (the tail of the test above), a
+    # duty that puts the odd slicer 4.2 ps later follows it: the overlap is each eye's whole width; the
+    # duty as far the other way cuts twice the offset more.
+    for duty in (0.48, 0.52):
+        eye = model.StatEye(params({8: (IDEAL, IDEAL)}, duty=duty), 8, xtalk=False)
+        assert abs(eye.joint_opening_ui() - (W_IDEAL - 0.04)) < 0.001, (duty, eye.joint_opening_ui())
+        assert abs(eye.joint_opening_ui(duty=0.5) - W_IDEAL) < 0.001        # the duty given overrides
+    x0, x2 = edge_x([0.0], [1.0]), edge_x([-S_TAIL, S_TAIL], [0.5, 0.5])
+    e = (x2 - x0) / (2 * UI)
+    for duty, want in ((0.5 + e, UI - x0 - x2), (0.5 - e, UI - 3 * x2 + x0)):
+        eye = model.StatEye(params({8: (IDEAL, IDEAL + TAIL)}, duty=duty), 8, xtalk=False)
+        assert abs(eye.joint_opening_ui() - want / UI) < 0.001, (duty, eye.joint_opening_ui(), want / UI)
+
+
+def test_the_figure_is_the_joint_opening_and_picks_by_it():
+    # Code 3: a large odd tail (10 ps: each UI loses about 10 ps at one edge, the lane about 20); code 9:
+    # a symmetric post-cursor on both UIs that costs each UI, and the lane, about 14 ps. Each UI on its
+    # own would pick 3, the lane picks 9; swapped, 3.
+    big_tail = trap(T, T0 + 1.5 * UI, EDGE, 2 * H_TAIL)
+    post = trap(T, T0 + 0.5 * UI, EDGE, 0.0) + trap(T, T0 + 1.5 * UI, EDGE, 0.07) \
+        + trap(T, T0 + 0.5 * UI, EDGE, 0.07)
+    for codes, lane_pick in (((3, 9), 9), ((9, 3), 3)):
+        pulses = {codes[0]: (IDEAL, IDEAL + big_tail), codes[1]: (IDEAL + post, IDEAL + post)}
+        p = params(pulses, duty=0.5)
+        tail_code, post_code = codes
+        per_ui = {c: model.StatEye(p, c, xtalk=False).opening_ui(threshold_v=2e-3) for c in codes}
+        assert per_ui[tail_code] > per_ui[post_code] + 0.003, per_ui
+        code, widths = model.best_pw_code(p, xtalk=False)
+        assert code == lane_pick and widths[post_code] > widths[tail_code] + 0.003, widths
+        assert abs(widths[post_code] - per_ui[post_code]) < 0.001          # aligned UIs: joint = each
+
+
+# ---------------------------------------------------------------------------------------------------
+# Neighbours: pulse-width shaped, at their worst phase within the lane-to-lane skew
+
+
+def flat_bump(t, t0, b):
+    """A flat-topped bump: 20 ps rise from t0, 30 ps flat at b, 20 ps fall (70 ps in all)."""
+    r = lambda x: np.clip(x / (20 * PS), 0.0, 1.0)                   # noqa: E731
+    return b * (r(t - t0) - r(t - t0 - 50 * PS))
+
+
+B = 0.03                        # V, the bump's height: a crossing of the ideal pulse moves B / (2 A / EDGE) = 3 ps
+T_B = 100 * PS                  # the bump's start in its record; its flat top's middle at T_B + 35 ps
+BUMP_Q = flat_bump(TQ, T_B, B) - flat_bump(TQ, T_B + UI, B)          # an NRZ bit: an edge at 0 and at UI
+T_CROSS = T0 + EDGE / 2         # the ideal pulse's crossings, + n UI
+LAG_W = T_CROSS - (T_B + 35 * PS) + UI     # 432.3 ps: the bump's flat top on the victim's crossings
+
+
+def test_neighbour_response_is_the_shaped_bit():
+    # From a step response S the superposition gives S(t) - 2 S(t - pw) + S(t - UI): with S the flat bump
+    # (a far-end step: back to 0), bumps at 0, -2 at pw and at UI; pw off the sample grid, by straight
+    # lines.
+    for pw in (PW_S, 301.5 * PS):
+        d = raw({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size)
+        d["pw_s"]["8"] = pw
+        d["xtalk_step"]["n1"] = list(map(float, flat_bump(TQ, T_B, B)))
+        h = model.neighbour_response(model.check_params(d), "n1", 8)
+        t = np.arange(h.size) * DT
+        want = flat_bump(t, T_B, B) - 2 * flat_bump(t - pw, T_B, B) + flat_bump(t, T_B + UI, B)
+        assert h.size == TQ.size + UI / DT and np.max(np.abs(h - want)) < 1e-4 * B
+    # a step that stays up at 2 X (20 ps edge from 0): +2 X for pw, -2 X to the UI's end, then 0
+    d = raw({8: (IDEAL, IDEAL)}, RECT_Q, RECT_Q, n_t=TQ.size)
+    d["xtalk_step"]["n2"] = list(map(float, 2 * X * np.clip(TQ / (20 * PS), 0, 1)))
+    h = model.neighbour_response(model.check_params(d), "n2", 8)
+    assert abs(h[int(150 * PS / DT)] - 2 * X) < 1e-12 and abs(h[int(400 * PS / DT)] + 2 * X) < 1e-12
+    assert np.max(np.abs(h[int(UI / DT) + 30:])) < 1e-12                # settled after the UI
+    # a version 1 file records neither the pulse width nor the step
+    with pytest.raises(ValueError, match="version 2"):
+        model.neighbour_response(params({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size, version=1), "n1", 8)
+
+
+def bump_eye(nominal, neighbours="nrz", **kw):
+    p = params({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, lag=nominal, n_t=TQ.size, duty=0.5)
+    return model.StatEye(p, 8, neighbours=neighbours, **kw)
+
+
+D_B = B * EDGE / (2 * A)        # 3 ps: one neighbour's bump on a crossing moves it by this
+BOTH = crossing_opening([-2 * D_B, -D_B, 0.0, D_B, 2 * D_B], np.array([1, 4, 6, 4, 1]) / 16)
+
+
+def test_worst_phase_is_found_both_orders():
+    # NRZ neighbours: an edge of neighbour bit k puts (b_k - b_(k-1))/2 = -1, 0, +1 (1/4, 1/2, 1/4) times
+    # the bump on the victim; both bumps' flat tops on the victim's crossings (lag LAG_W) move them by
+    # -6..+6 ps, binomially (BOTH, 0.7792 UI); elsewhere they miss the crossings (0.8052 UI). The file's lag
+    # 60 ps before LAG_W or 60 ps after: the search finds LAG_W for both neighbours, either way, within
+    # the flat top less the crossings' own moves (+-9 ps: the grid's LAG_W and LAG_W +- 10 ps at most).
+    quiet = crossing_opening([0.0], [1.0])
+    for nominal in (LAG_W - 60 * PS, LAG_W + 60 * PS):
+        eye = bump_eye(nominal)
+        assert all(abs(x - LAG_W) < 10.5 * PS for x in eye.lags_s), (nominal, eye.lags_s)
+        assert abs(eye.joint_opening_ui() - BOTH) < 0.001, eye.joint_opening_ui()
+        nominal_eye = bump_eye(nominal, lags_s=nominal)
+        assert abs(nominal_eye.joint_opening_ui() - quiet) < 0.001
+        # the scan holds both lags alike and each alone
+        assert any(l1 != l2 for l1, l2, _ in eye.lag_scan)
+        assert min(w for _, _, w in eye.lag_scan) == pytest.approx(
+            eye.joint_opening_ui(thresholds_v=model.residual_offsets_v(eye.p)), abs=1e-6)
+
+
+def test_worst_phase_stays_within_the_lane_to_lane_skew():
+    # The bumps' worst lag half a UI from the file's: outside +-0.25 UI, so the search does not reach it
+    # and the eye is the quiet one; given that lag, the eye is BOTH's.
+    eye = bump_eye(LAG_W + 0.5 * UI)
+    assert all(abs(x - (LAG_W + 0.5 * UI)) <= 0.25 * UI + 1e-15 for x in eye.lags_s)
+    assert abs(eye.joint_opening_ui() - crossing_opening([0.0], [1.0])) < 0.001
+    assert abs(bump_eye(LAG_W + 0.5 * UI, lags_s=LAG_W).joint_opening_ui() - BOTH) < 0.001
+    # one neighbour on the crossings, the other away: -3..+3 ps (1/4, 1/2, 1/4)
+    one = bump_eye(LAG_W, lags_s=(LAG_W, LAG_W + 200 * PS)).joint_opening_ui()
+    assert abs(one - crossing_opening([-D_B, 0.0, D_B], [0.25, 0.5, 0.25])) < 0.001
+
+
+def test_shaped_neighbours_have_an_edge_at_pw():
+    # Shaped at the code's PW (300 ps), a neighbour bit k puts -b_k = -1 or +1 (1/2 each) times the bump
+    # on the victim PW after its UI start, whatever the bits around it. With that edge on the crossings
+    # (lag LAG_W - PW) both neighbours move them by -6, 0, +6 ps (1/4, 1/2, 1/4): narrower than the NRZ
+    # neighbours' worst; the NRZ neighbours at that lag miss the crossings.
+    lag = LAG_W - PW_S
+    shaped = bump_eye(lag, neighbours="pw", lags_s=lag)
+    want = crossing_opening([-2 * D_B, 0.0, 2 * D_B], [0.25, 0.5, 0.25])
+    assert abs(shaped.joint_opening_ui() - want) < 0.001, shaped.joint_opening_ui()
+    assert want < BOTH - 0.003
+    assert abs(bump_eye(lag, lags_s=lag).joint_opening_ui() - crossing_opening([0.0], [1.0])) < 0.001
+    # the default neighbours of a version 2 file are the shaped ones, at their worst phase
+    eye = bump_eye(lag, neighbours=None)
+    assert eye.neighbours == "pw" and abs(eye.joint_opening_ui() - want) < 0.001
+    assert "pulse-width shaped" in eye.assumes()
+
+
+# ---------------------------------------------------------------------------------------------------
+# The slicers' residual offset: mission mode after the trim found under cal
+
+
+EDGE_L = 200 * PS               # a slow edge: a threshold vt moves the crossings by EDGE_L vt / (2 A)
+SLOW = trap(T, T0, EDGE_L, A)
+
+
+def test_residual_offsets_mission_after_cal_both_orders():
+    p = params({8: (IDEAL, IDEAL)}, cal=(1.5e-3, -0.5e-3), mission=(2.5e-3, -2.0e-3))
+    assert model.residual_offsets_v(p) == pytest.approx((3.0e-3, 3.5e-3))        # lsb 2 mV + |shift|
+    p = params({8: (IDEAL, IDEAL)}, cal=(2.5e-3, -2.0e-3), mission=(1.5e-3, -0.5e-3))
+    assert model.residual_offsets_v(p) == pytest.approx((3.0e-3, 3.5e-3))
+    assert model.residual_offset_v(p) == pytest.approx(3.5e-3)
+    assert model.residual_offsets_v(params({8: (IDEAL, IDEAL)}, version=1)) == (2e-3, 2e-3)
+
+
+def test_residual_offset_of_half_an_lsb_and_of_one_tell_apart():
+    # The figure at a residual of LSB (12 mV) and of LSB/2 on the slow edge: crossings at +-4 ps and
+    # +-2 ps (two Diracs, as a threshold offset moves them), 0.008 UI apart; half an LSB of trim step plus
+    # half an LSB between mission and cal is one LSB again.
+    lsb = 12e-3
+
+    def figure(**k):
+        return model.eye_opening_ui(params({8: (SLOW, SLOW)}, duty=0.5, **k), 8, xtalk=False)
+
+    one, half = figure(lsb=lsb), figure(lsb=lsb / 2)
+    for got, vt in ((one, lsb), (half, lsb / 2)):
+        s = EDGE_L * vt / (2 * A)
+        assert abs(got - crossing_opening([-s, s], [0.5, 0.5])) < 0.001, (vt, got)
+    assert half - one > 0.006
+    assert abs(figure(lsb=lsb / 2, cal=0.0, mission=lsb / 2) - one) < 2e-4
+    # the even and the odd slicer apart: the worse one sets the lane's opening
+    assert abs(figure(lsb=lsb / 2, cal=(0.0, 0.0), mission=(0.0, lsb / 2)) - one) < 0.001
+
+
+def test_a_version_1_figure_takes_the_nrz_records():
+    p = params({8: (IDEAL, IDEAL)}, version=1)
+    # no pulse width or step recorded: the figure takes the neighbours' NRZ records and one trim step
+    assert model.eye_opening_ui(p, 8) == model.eye_opening_ui(p, 8, neighbours="nrz",
+                                                              offset_v=(p["trim_lsb_v"], p["trim_lsb_v"]))
+    with pytest.raises(ValueError, match="version"):
+        model.eye_opening_ui(p, 8, offset_v=2e-3, neighbours="pw")   # the shaped neighbours need pw_s
+    assert model.eye_opening_ui(p, 8, offset_v=2e-3, neighbours="nrz") > 0.7   # said explicitly: runs
+    assert model.StatEye(p, 8).neighbours == "nrz"               # a version 1 eye: its records as they are
+
+
+# ---------------------------------------------------------------------------------------------------
+# A lag per polarity
+
+
+def test_lag_per_polarity_closes_both_edges_by_the_difference():
+    # The slicer decides a rising input at slicer_lag_s + 10 ps and a falling one at - 10 ps: at the
+    # left edge a one (rising into it) is seen 10 ps later and a zero 10 ps earlier, at the right edge the
+    # other way round, so for ones and zeros alike it is two Diracs at +-10 ps, as a threshold offset is
+    # (0.0378 UI narrower than W_IDEAL); the other order the same width; the centre stays.
+    lag = 60e-12
+    base = model.StatEye(params({8: (IDEAL, IDEAL)}, duty=0.5), 8, xtalk=False)
+    want = crossing_opening([-10 * PS, 10 * PS], [0.5, 0.5])
+    for rise, fall in ((lag + 10 * PS, lag - 10 * PS), (lag - 10 * PS, lag + 10 * PS)):
+        eye = model.StatEye(params({8: (IDEAL, IDEAL)}, duty=0.5), 8, xtalk=False, polarity_lags_s=(rise, fall))
+        for u in (0, 1):
+            assert abs(eye.width_ui(u) - want) < 0.001, (rise, fall, eye.width_ui(u))
+            assert abs(eye.centre_s(u) - base.centre_s(u)) < 0.5 * PS
+        assert abs(eye.joint_opening_ui() - want) < 0.001
+        left = eye.open_interval(0)[0]
+        ones, zeros = eye.ber(left, 0.0, 0, bit=1), eye.ber(left, 0.0, 0, bit=0)
+        assert (ones < zeros) == (rise > fall)                # the later polarity is the safer at the left
+    # the file's keys do the same
+    d = raw({8: (IDEAL, IDEAL)}, duty=0.5)
+    d.update(slicer_lag_rise_s=lag + 10 * PS, slicer_lag_fall_s=lag - 10 * PS)
+    eye = model.StatEye(model.check_params(d), 8, xtalk=False)
+    assert eye.polarity_lags_s == pytest.approx((lag + 10 * PS, lag - 10 * PS))
+    assert abs(eye.width_ui(0) - want) < 0.001
+    assert abs(base.width_ui(0) - W_IDEAL) < 0.001
+
+
+# ---------------------------------------------------------------------------------------------------
+# Records that start before their bit's UI (version 2's pulse_t0_s)
+
+
+def test_records_may_start_before_the_ui():
+    # The ideal pulse recorded from -100 ps: the same eye. A pulse that starts 20 ps before its UI (which a
+    # record from 0 cannot hold): its centre 57.3 ps earlier than the ideal's.
+    d = raw({8: (IDEAL, IDEAL)}, duty=0.5)
+    early = np.concatenate([np.zeros(100), IDEAL[:-100]])
+    d["pulse"]["8"] = {"ui0": early.tolist(), "ui1": early.tolist()}
+    d["pulse_t0_s"] = -100 * PS
+    p = model.check_params(d)
+    eye = model.StatEye(p, 8, xtalk=False)
+    ideal = model.StatEye(params({8: (IDEAL, IDEAL)}, duty=0.5), 8, xtalk=False)
+    assert abs(eye.joint_opening_ui() - ideal.joint_opening_ui()) < 0.001
+    assert abs(eye.centre_s(0) - ideal.centre_s(0)) < 0.5 * PS
+    r, r0 = model.pattern_eye(p, 8, prbs7(300)), model.pattern_eye(params({8: (IDEAL, IDEAL)}), 8, prbs7(300))
+    assert abs(r["width_ui"] - r0["width_ui"]) < 1e-3
+    pre = trap(T, 80 * PS, EDGE, A)                            # drawn from -100 ps: starts at -20 ps
+    d["pulse"]["8"] = {"ui0": pre.tolist(), "ui1": pre.tolist()}
+    eye = model.StatEye(model.check_params(d), 8, xtalk=False)
+    assert abs(eye.centre_s(0) - (-20 * PS + EDGE / 2 + UI / 2)) < 0.5 * PS
+
+
+def test_the_committed_tt_run_still_loads():
+    p = model.load_params(pathlib.Path(__file__).parent / "cases" / "model_tt.json")
+    assert p["params_version"] == 1 and "pw_s" not in p and p["pulse_t0_s"] == 0.0

@@ -1,7 +1,9 @@
 """vupe.train on an ideal pulse: lane 0 of the real RTL trained in Icarus, and its codes checked.
 
 The parameter file is tests/test_rtl.py's ideal pulse (a trapezoid bit response with no ISI, the even
-eye's centre at deskew code 5, 10 ps a code), written as JSON for vupe.model.load_params. A missing
+eye's centre at deskew code 5, 10 ps a code), as a version 2 file (the neighbours pulse-width shaped at
+their worst phase, the slicers' mission-mode thresholds 1 mV from those under cal), written as JSON for
+vupe.model.load_params. A missing
 tool or a failed run raises and fails; nothing is skipped. Whole file: about 40 s here, nearly all
 of it the simulation of 9,200 words.
 """
@@ -39,6 +41,12 @@ def ideal_params() -> dict:
         "offset_v": 0.0,                  # the slicer's own threshold at trim code 16 (no mismatch)
         "slicer_lag_s": 0.0,              # the slicer's aperture lag (sample_s holds it)
         "provenance": "tests/test_train.py: an ideal pulse, not corner data",
+        # version 2: the neighbours' pulse width, and the slicers' thresholds under cal (the offsets the
+        # lane is trained with) and in mission mode (1 mV either way from them)
+        "params_version": 2, "pw_s": {str(c): 300 * PS for c in (8, PW)}, "pulse_t0_s": 0.0,
+        "xtalk_step": {j: (1e-3 * np.clip((t - 100 * PS) / (50 * PS), 0, 1)).tolist() for j in ("n1", "n2")},
+        "offset_cal_v": dict(zip(("even", "odd"), OFFSETS_V)),
+        "offset_mission_v": {"even": OFFSETS_V[0] + 1e-3, "odd": OFFSETS_V[1] - 1e-3},
     }
 
 
@@ -58,7 +66,7 @@ def test_train_lane_up_with_its_codes(trained):
     for offset, code in zip(OFFSETS_V, (res["trim_even"], res["trim_odd"])):
         residual = offset + lanestim.trim_shift_v(p, code)
         assert abs(residual) <= lanestim.trim_step_v(p, code) + 1e-15, (offset, code)
-    assert res["ber_even"] <= 1e-12 and res["ber_odd"] <= 1e-12, res
+    assert res["ber_even"] <= 1e-12 and res["ber_odd"] <= 1e-12, res     # at the mission-mode thresholds
     assert 0 < res["train_words"] < train.MAX_WORDS
     assert res["train_us"] == pytest.approx(res["train_words"] * 8e-3)
     # With UI_CODES written as this set's 50 codes a UI, the centre lands within the centring tolerance

@@ -1,15 +1,16 @@
-"""The statistical eye's bathtub at one corner: BER against the sampling phase, both UIs.
+"""The statistical eye's bathtub at one corner: each slicer's BER against the lane's deskew instant.
 
 Usage:   make bathtub    (the model bench at slow, then
                           python3 -m vupe.bathtub build/signoff/vupe.sim.model/spec/model/slow/model_params.json
                           docs/bathtub_slow.png)
 Purpose: for the pulse-width code with the widest opening (best_pw_code, the register setting), the
-         model's BER of the even and the odd slicer against where it samples, one UI either side of
-         that UI's eye centre at 1e-12 (each slicer's curve drawn about its own centre, whose place
-         after the UI's start at the transmitter's clock source the legend gives), with the slicer's
-         threshold at its residual offset after trim (one trim step); the 1e-12 line and the opening
-         there. An estimate: 4 ps rms RJ on data and 4 ps rms on clock, 20 ps pp
-         DJ as dual Dirac, both neighbours as independent aggressors, no voltage noise.
+         model's BER of the even and the odd slicer against the even slicer's sampling instant (one
+         deskew code moves both; the odd slicer samples cke's measured duty times 2 UI later), one UI
+         either side of the middle of the lane's open interval at 1e-12; each slicer's threshold at its
+         residual offset in mission mode after the trim found under cal; the 1e-12 line and the lane's
+         opening there (both slicers at or below it), which is the figure eye_opening_ui. The neighbours
+         are pulse-width shaped at that code and at their worst phase within the lane-to-lane skew. An
+         estimate: 4 ps rms RJ on data and 4 ps rms on clock, 20 ps pp DJ as dual Dirac, no voltage noise.
 """
 
 from __future__ import annotations
@@ -24,15 +25,21 @@ from vupe import model
 FLOOR = 1e-18          # the plot's lowest BER
 
 
-def bathtub(p, code, ui, n=401, threshold_v=None):
-    """(x_s, ber, eye, centre_s): n phases from one UI before to one UI after UI ui's eye centre at 1e-12
-    (x from the centre, s), the BER of that UI's slicer at each, the StatEye and the centre (s, the
-    file's time base, mod 2 UI)."""
-    thr = model.residual_offset_v(p) if threshold_v is None else threshold_v
-    eye = model.StatEye(p, code)
-    c = eye.centre_s(ui, threshold_v=thr)
+def bathtub(p, code, n=401, thresholds_v=None, **kw):
+    """(x_s, ber_even, ber_odd, eye, centre_s): n even-slicer instants from one UI before to one UI after
+    the middle of the lane's open interval at 1e-12 (x from it, s), each slicer's BER there (the odd one
+    at x + cke_duty 2 ui), the figure's StatEye and that middle (s, the file's time base). thresholds_v:
+    (even, odd), default residual_offsets_v; kw: StatEye's keywords."""
+    f = model.figures(p, code, offset_v=thresholds_v, **kw)   # the figure's thresholds
+    thr = model.residual_offsets_v(p) if thresholds_v is None else tuple(thresholds_v)
+    eye = f["eye"]
+    iv = eye.joint_interval(model.BER_TARGET, thr)
+    if iv is None:
+        raise ValueError(f"code {code}: the lane is closed at 1e-12, no middle to draw about")
+    c = (iv[0] + iv[1]) / 2
     x = np.linspace(-p["ui_s"], p["ui_s"], n)
-    return x, np.maximum(eye.ber(c + x, thr, ui), FLOOR), eye, c
+    odd = c + x + p["cke_duty"] * 2 * p["ui_s"]
+    return (x, np.maximum(eye.ber(c + x, thr[0], 0), FLOOR), np.maximum(eye.ber(odd, thr[1], 1), FLOOR), eye, c)
 
 
 def main(argv: list[str]) -> int:
@@ -45,24 +52,23 @@ def main(argv: list[str]) -> int:
 
     p = model.load_params(argv[1])
     code, widths = model.best_pw_code(p)
+    thr = model.residual_offsets_v(p)
+    x, b_even, b_odd, eye, c = bathtub(p, code)
     fig, ax = plt.subplots(figsize=(7.0, 3.6))
-    ui_ps = p["ui_s"] * 1e12
-    for ui in (0, 1):
-        x, b, eye, c = bathtub(p, code, ui)
-        # the slicer of UI ui decides the bit whose UI starts at ui * UI: its centre after that start
-        after = (c - ui * p["ui_s"] + p["ui_s"]) % (2 * p["ui_s"]) - p["ui_s"]      # within a UI either way
-        ax.semilogy(x * 1e12, b, label=f"UI{ui} ({'even' if ui == 0 else 'odd'} slicer): "
-                    f"{eye.width_ui(ui, threshold_v=model.residual_offset_v(p)):.3f} UI open at 1e-12, centre "
-                    f"{after * 1e12:+.0f} ps from its UI's start at the transmitter")
+    for ui, b in ((0, b_even), (1, b_odd)):
+        ax.semilogy(x * 1e12, b, label=f"{'even' if ui == 0 else 'odd'} slicer (UI{ui}): its own eye "
+                    f"{eye.width_ui(ui, threshold_v=thr[ui]):.3f} UI at 1e-12, threshold {thr[ui] * 1e3:.2f} mV")
     ax.axhline(1e-12, color="k", lw=0.8, ls="--")
     ax.set_ylim(FLOOR, 1)
-    ax.set_xlim(-ui_ps, ui_ps)
-    ax.set_xlabel("sampling phase from the eye's centre at 1e-12 (ps)")
+    ax.set_xlim(-p["ui_s"] * 1e12, p["ui_s"] * 1e12)
+    ax.set_xlabel(f"even slicer's instant from the lane's middle at 1e-12 (ps); odd slicer "
+                  f"{p['cke_duty'] * 2 * p['ui_s'] * 1e12:.0f} ps later")
     ax.set_ylabel("BER (estimate)")
     ax.legend(fontsize=7, loc="center")
+    lags = "/".join(f"{x * 1e12:.0f}" for x in eye.lags_s)
     ax.set_title(f"statistical eye at {p['corner']} (model of schematic block runs), pulse-width code {code}: "
-                 f"opening {widths[code]:.3f} UI at 1e-12\nRJ 4 + 4 ps rms, DJ 20 ps pp, residual offset "
-                 f"{model.residual_offset_v(p) * 1e3:.2f} mV, both neighbours", fontsize=8)
+                 f"lane opening {widths[code]:.3f} UI at 1e-12\nRJ 4 + 4 ps rms, DJ 20 ps pp, both neighbours "
+                 f"pulse-width shaped at their worst lags ({lags} ps)", fontsize=8)
     fig.text(0.99, 0.005, "made by `make bathtub` (vupe/bathtub.py)", ha="right", fontsize=7, color="0.4")
     fig.tight_layout()
     out = pathlib.Path(argv[2])

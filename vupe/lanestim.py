@@ -7,15 +7,23 @@ pw) into the lane's rx_word, the way the slice would decide it according to the 
 - cal = 1 (both slicers see in = ref): each decision is 1 with probability
       P(q = 1) = Phi(-thr / noise_sigma_v),   thr = offset + shift(trim code)   (V, against vref)
   i.e. the slicer decides in - ref = 0 against its threshold thr with Gaussian input-referred noise;
-  shift(code) is the trim's threshold shift, linear from trim_min_v at code 0 to 0 at code 16 and
-  from 0 to trim_max_v at code 31 (a larger code raises the threshold).
+  offset is the slicer's threshold at trim code 16 under cal, shift(code) the trim's threshold shift,
+  linear from trim_min_v at code 0 to 0 at code 16 and from 0 to trim_max_v at code 31 (a larger code
+  raises the threshold).
 - cal = 0 (PRBS through the link): the even slicer samples at t = sample_s[k], the odd one at
   t + cke_duty * 2 * ui_s (the model's time base, t = 0 = start of the even UI at the transmitter's
-  clock source). Each slicer decides the bit whose eye centre is nearest its instant: an even bit's
-  eye centre is at c0 + 2 j ui_s, an odd bit's at c1 + 2 j ui_s (c0, c1 = eye.centre_s(0 and 1) at
-  CENTRE_BER, both on that time base, as the model's ber takes t for both UIs). It is wrong with
-  probability eye.ber(t, thr, ui) of that bit's UI (the model's rate for that phase, trim and
-  pulse-width code), drawn independently for every bit.
+  clock source): one deskew code moves both, the odd one cke's measured duty after the even one, as
+  the model's lane opening (joint_interval) has them. Each slicer decides against its mission-mode
+  threshold, thr + mission shift (the file's offset_mission_v - offset_cal_v of that slicer, version 2;
+  a version 1 file records one threshold for both modes, shift 0), so a trim found under cal leaves the
+  mission-mode residual the model's figure assumes. Each slicer decides the bit whose eye centre is
+  nearest its instant: an even bit's eye centre is at c0 + 2 j ui_s, an odd bit's at c1 + 2 j ui_s
+  (c0, c1 = eye.centre_s(0 and 1) at CENTRE_BER, both on that time base, as the model's ber takes t
+  for both UIs). It is wrong with probability eye.ber(t, thr, ui) of that bit's UI (the model's rate
+  for that phase, trim and pulse-width code), drawn independently for every bit. The eyes are the
+  model's StatEye as the figure builds it: neighbours pulse-width shaped at the eye's code (version 2)
+  and at their worst phase within the lane-to-lane skew (StatEye's default), so the lane the logic
+  trains on is the lane whose opening the figure gives.
   As k moves the instant across a UI boundary, the slicer decides the next bit: the received stream
   slips by one bit, as the half-rate clock does.
 - latency: the received stream is the transmitted one DATA_LATENCY words late, and a code acts
@@ -85,17 +93,28 @@ class LaneStimulus:
     """The analog side of one lane on the model (see the module's text).
 
     params: the model run's parameters (model.load_params); eyes: {pw code: StatEye-like};
-    offset_v: (even, odd) input-referred offsets of the slicers, V (the threshold at trim code 16
-    against vref; q = 1 needs in - vref above it); rng: a numpy Generator for this lane's draws.
+    offset_v: (even, odd) input-referred offsets of the slicers under cal, V (the threshold at trim
+    code 16 against vref; q = 1 needs in - vref above it); rng: a numpy Generator for this lane's draws;
+    mission_shift_v: (even, odd) mission-mode threshold minus the one under cal, V (default: the file's
+    offset_mission_v - offset_cal_v, version 2; 0 for a version 1 file, which records one threshold).
     """
 
     def __init__(self, params: dict, eyes: dict, offset_v: tuple[float, float],
-                 rng: np.random.Generator):
+                 rng: np.random.Generator, mission_shift_v: tuple[float, float] | None = None):
         if not eyes:
             raise ValueError("no eye: at least one pulse-width code is needed")
         self.p = params
         self.eyes = dict(eyes)
         self.offset_v = (float(offset_v[0]), float(offset_v[1]))
+        if mission_shift_v is None:
+            if params.get("params_version", 1) >= 2:
+                mission_shift_v = tuple(params["offset_mission_v"][s] - params["offset_cal_v"][s]
+                                        for s in ("even", "odd"))
+            else:
+                mission_shift_v = (0.0, 0.0)
+        self.mission_shift_v = (float(mission_shift_v[0]), float(mission_shift_v[1]))
+        if not all(math.isfinite(x) for x in self.offset_v + self.mission_shift_v):
+            raise ValueError(f"offsets {offset_v!r} and mission shifts {mission_shift_v!r} must be finite, V")
         self.rng = rng
         self.ui = float(params["ui_s"])
         self.sample_s = np.asarray(params["sample_s"], dtype=float)
@@ -110,8 +129,12 @@ class LaneStimulus:
 
     # ---- the slicers ----
     def threshold_v(self, slicer: int, trim: int) -> float:
-        """Threshold of a slicer (0 even, 1 odd) at a trim code against vref, V."""
+        """Threshold of a slicer (0 even, 1 odd) at a trim code against vref under cal, V."""
         return self.offset_v[slicer] + trim_shift_v(self.p, trim)
+
+    def mission_threshold_v(self, slicer: int, trim: int) -> float:
+        """Threshold of a slicer at a trim code against vref in mission mode (cal = 0), V."""
+        return self.threshold_v(slicer, trim) + self.mission_shift_v[slicer]
 
     def p_one_cal(self, slicer: int, trim: int) -> float:
         """P(q = 1) under cal: in = ref against the threshold, with Gaussian noise."""
@@ -161,7 +184,7 @@ class LaneStimulus:
         key = (pw, k, slicer, trim)
         if key not in self._ber:
             t = self.sample_s[k] + (self.dt_odd if slicer else 0.0)
-            self._ber[key] = self.decision_at(pw, t, self.threshold_v(slicer, trim))
+            self._ber[key] = self.decision_at(pw, t, self.mission_threshold_v(slicer, trim))
         return self._ber[key]
 
     # ---- one word ----
@@ -195,14 +218,15 @@ class LaneStimulus:
     def open_interval_s(self, pw: int, k: int, te: int, to: int, ber_edge: float,
                         res_s: float = 0.25e-12) -> tuple[float, float] | None:
         """The interval of even-slicer instants around sample_s[k] in which both slicers (the odd one
-        cke_duty * 2 * ui_s later) decide with a BER at most ber_edge: (left, right), s, to res_s;
+        cke_duty * 2 * ui_s later, each at its mission-mode threshold) decide with a BER at most
+        ber_edge: (left, right), s, to res_s (the model's joint_interval, taken about k);
         None when sample_s[k] itself is outside. ValueError when the interval reaches a UI either side
         (no edge found)."""
         t0 = float(self.sample_s[k])
         n = int(round(self.ui / res_s))
         t = t0 + res_s * np.arange(-n, n + 1)
-        _, be = self.decide(pw, t, self.threshold_v(0, te))
-        _, bo = self.decide(pw, t + self.dt_odd, self.threshold_v(1, to))
+        _, be = self.decide(pw, t, self.mission_threshold_v(0, te))
+        _, bo = self.decide(pw, t + self.dt_odd, self.mission_threshold_v(1, to))
         ok = np.maximum(be, bo) <= ber_edge
         if not ok[n]:
             return None

@@ -5,20 +5,26 @@ Usage:   python3 -m vupe.model PARAMS.json      prints the corner's estimates (`
 
     p = model.load_params(path)          # validates; a missing, empty or garbled field raises ValueError
     eye = model.StatEye(p, pw_code, rj_data_s=4e-12, rj_clock_s=4e-12, dj_pp_s=20e-12, xtalk=True)
+                                         # neighbours at their worst phase (lags_s= fixes them)
     eye.ber(t_s, threshold_v, ui)        # P(one slicer's decision is wrong), sampling at t_s (mod 2 ui_s)
-    eye.opening_ui(ber=1e-12, threshold_v=0.0)   # total horizontal opening at that rate, UI, worse UI
-    eye.centre_s(ui, ber=1e-12)          # middle of the open interval at that rate, s (mod 2 ui_s)
+    eye.joint_interval(ber, (thr_even, thr_odd))    # the lane's open interval of even-slicer instants, s
+    eye.joint_opening_ui(ber, (thr_even, thr_odd))  # its width, UI: the lane's opening
+    eye.opening_ui(ber=1e-12, threshold_v=0.0)      # the worse UI's own opening, UI (an extra)
+    eye.centre_s(ui, ber=1e-12)          # middle of one UI's open interval at that rate, s (mod 2 ui_s)
     model.pattern_eye(p, pw_code, victim_bits, n1_bits, n2_bits)   # jitter-off eye of a finite pattern
-    model.eye_opening_ui(p, pw_code)     # the figure: opening at 1e-12 with the slicer's residual offset
+    model.eye_opening_ui(p, pw_code)     # the figure: the lane's opening at 1e-12 (version 2 files)
+    model.figures(p, pw_code)            # the figure and its extras (each UI's own, the worst lags)
     model.best_pw_code(p)                # the pulse-width code with the widest opening
+    model.residual_offsets_v(p)          # (even, odd) residual offsets in mission mode after trim, V
     model.sampling_instants(p, deskew_code)      # (even, odd) slicers' sampling instants, s
 
 What the model is (the specification's model paragraph; blocks.md, bench `model`):
 
   Signal. The slicer input against vref is the superposition of every bit's response,
       v(t) - vref = sum_n a_n c_n(t) + sum_j sum_k b_jk g_jk(t),    a_n, b_jk = +-1 (bit 1 / bit 0)
-  where c_n = p_u(t - n ui)/2 and g = q_j(t - lag - k ui)/2 are halves of the one-minus-zero bit
-  responses of the parameter file ("pulse" p_u for a bit in UI u, "xtalk" q_j for neighbour j): with the
+  where c_n = p_u(t - n ui)/2 and g = h_j(t - lag - k ui)/2 are halves of the one-minus-zero bit
+  responses ("pulse" p_u of the parameter file for a bit in UI u; h_j for neighbour j, its pulse-width
+  shaped bit formed from the file's NRZ record "xtalk" q_j, or q_j itself, below): with the
   levels of a one and of a zero symmetric about vref, v - vref = sum (bit - 1/2) p = sum a p / 2. What
   is not symmetric about vref is a threshold offset, and enters as threshold_v.
   Half-rate clock: a bit in the even UI (ck high) has the response "ui0", a bit in the odd UI "ui1";
@@ -27,9 +33,10 @@ What the model is (the specification's model paragraph; blocks.md, bench `model`
 
   Cursors. Sampling the bit of UI u at tau after its UI starts (t = u ui + tau on the file's time base),
       c_n(tau) = p_{(u+n) mod 2}(tau - n ui) / 2      bit n UIs after the decided one; c_0 the main cursor
-      g_jk(tau) = q_j(u ui + tau - lag - k ui) / 2    neighbour j's bit k
-  Every bit whose response reaches tau gives a cursor (the responses are zero before their t = 0 and
-  settled at their end, which load_params checks; between samples a response is the straight line).
+      g_jk(tau) = h_j(u ui + tau - lag_j - k ui) / 2  neighbour j's bit k
+  Every bit whose response reaches tau gives a cursor (the responses are zero before their first sample,
+  at t = pulse_t0_s (0 for version 1), and settled at their end, which load_params checks; between
+  samples a response is the straight line).
   Each UI's phases tau span a window of 2 ui centred on its pulse's peak, so that any t_s, taken mod
   2 ui, falls in it once: the slicer of UI u decides the bits sent in UI u, and sampling in the other
   UI's eye it decides them at the wrong time (BER near 1/2). Cursors under CURSOR_FLOOR of the main
@@ -63,8 +70,36 @@ What the model is (the specification's model paragraph; blocks.md, bench `model`
   with BER_0 the straight line between its grid samples and w the weight that J puts on the hat
   function of one grid step (_jitter_weights). Their tails at the eye's edges set the opening.
 
-  Opening. The open interval of UI u at a rate r is the widest run of phases with BER(tau) <= r; the
-  total horizontal opening is its width in UI, the worse of the two UIs.
+  Opening (the specification's model row). The lane has one deskew code for both slicers: the even
+  slicer samples at t (sample_s[code], its clock edge plus its aperture lag), the odd one at
+  t + cke_duty 2 ui (cke's measured duty; cko is its complement). The lane's open interval at a rate r
+  is the widest run of even-slicer instants t with
+      BER_even(t) <= r  and  BER_odd(t + cke_duty 2 ui) <= r,
+  each slicer at its threshold (joint_interval); the opening, the figure, is its width in UI. Each UI's
+  own open interval (the widest run of its phases with BER <= r) and width are printed as extras.
+  Thresholds: each slicer's residual offset in mission mode after the trim found under cal
+  (residual_offsets_v): one trim step plus the difference between its thresholds with cal = 0 and with
+  cal = 1 (version 2 files).
+
+  Neighbours. Lanes of the same slice on the same forwarded clock: PRBS with the same pulse-width
+  shaping as the victim at the lane's code (the bit for PW, then its complement), formed from each
+  neighbour's recorded step response by superposition (neighbour_response: an approximation, a linear
+  driver and channel; a version 1 file, which records neither PW nor the step, gives its NRZ records as
+  they are); their UIs start within the slice's lane-to-lane skew of the victim's, LANE_SKEW_UI either
+  side of the file's lag xtalk_lag_s. The figure takes the worst phase there: the narrowest lane opening
+  over the neighbours' lags on a grid of LAG_STEP_UI, both at one lag first, then each on its own with the
+  other held (coordinate rounds), since the two lanes' skews need not be equal: each alone can only make
+  it narrower or leave it. The phase enters only through the crosstalk cursors,
+      g_jk(tau) = h_j(u ui + tau - lag_j - k ui) / 2,
+  whose set repeats every UI in (tau - lag_j) (full-rate bits), so each neighbour's product spectrum is
+  built once over one UI of arguments and every lag on the phase grid is a shift of it.
+
+  Lag per polarity (optional, the file's slicer_lag_rise_s and slicer_lag_fall_s or polarity_lags_s):
+  the slicer decides a rising input at its instant plus d_rise and a falling one plus d_fall (d = that
+  polarity's lag minus slicer_lag_s, which sample_s holds). At an eye's left half a one is lost to a
+  rising crossing not yet made and a zero to a falling one, at its right half the other way round, so
+  P(0 | 1) is read d_rise later on the left and d_fall later on the right, P(1 | 0) the opposite: with
+  d_rise > d_fall both edges close, the opening by d_rise - d_fall (StatEye._jittered).
 
 Every figure printed is an estimate of the model and names the noise and jitter it assumes. All
 times are in s, voltages in V, unless a name says otherwise.
@@ -90,6 +125,16 @@ RJ_REACH = 12.0          # the Gaussian is followed to 12 sigma (Q(12) = 1.8e-33
 BER_TARGET = 1e-12       # the specification's rate for the opening
 N_DESKEW = 64            # deskew codes 0..63
 PW_CODES = range(16)     # pulse-width codes 0..15
+# The neighbours' phase: lanes of one slice on one forwarded clock, their edges within the slice's stated
+# lane-to-lane skew of the victim's (+-0.25 UI, the project's description); the opening is the worst over
+# that range, searched on a grid of LAG_STEP_UI (0.02 UI = 10 ps at 2 Gb/s; on the tt block runs of
+# 2026-12-19, codes 9 and 10, the figure at 0.04 and at 0.01 UI was the same to 0.0001 UI, and a full grid of
+# both neighbours' lags apart found none narrower than both at one lag; scratch runs)
+LANE_SKEW_UI = 0.25      # +- UI about the file's nominal lag xtalk_lag_s
+LAG_STEP_UI = 0.02       # UI, a multiple of the phase grid (ui / PHASES_PER_UI)
+LAG_ROUNDS = 3           # coordinate rounds of the independent search after the same-lag scan, at most
+LAG_NEAR = 3             # each round tries each neighbour's lag within this many grid steps of its last
+PARAMS_VERSION = 2       # the newest parameter-file version this model reads (check_params: what each needs)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -128,8 +173,9 @@ def _series(x, where, n=None):
     return a
 
 
-def _settled(r, ui_steps, where):
-    """A response must start from rest and end settled: |r| over its last UI <= SETTLED * max |r|."""
+def _settled(r, ui_steps, where, start=True):
+    """A response must start from rest and end settled: |r| at its first sample (t = 0, the model takes
+    it as zero before) and over its last UI within SETTLED * max |r| (start=False: the end alone)."""
     peak = float(np.max(np.abs(r)))
     if peak == 0:
         raise ValueError(f"{where}: all zero")
@@ -137,17 +183,56 @@ def _settled(r, ui_steps, where):
     if tail > SETTLED * peak:
         raise ValueError(f"{where}: not settled at its end ({tail:.3g} V in its last UI against a peak "
                          f"of {peak:.3g} V): a truncated response")
+    if start and abs(float(r[0])) > SETTLED * peak:
+        raise ValueError(f"{where}: does not start from rest ({float(r[0]):.3g} V at t = 0 against a peak "
+                         f"of {peak:.3g} V): the response began before its record")
+
+
+def _slicer_pair(d, key, where):
+    """d[key] as {"even": V, "odd": V}, each a finite threshold within +-50 mV of vref; ValueError if not."""
+    x = d.get(key)
+    if not isinstance(x, dict) or set(x) != {"even", "odd"}:
+        raise ValueError(f"{where}: {key!r} must hold exactly 'even' and 'odd'")
+    return {s: _number(x, s, f"{where}: {key}", -0.05, 0.05) for s in ("even", "odd")}
 
 
 def check_params(d: dict, where: str = "params") -> dict:
     """Validate a parsed parameter file (the contract's keys, SI units) and return it with every
     response as a float64 array and "pulse" keyed by int code. ValueError on any missing, empty or
     garbled field: a key missing, a number not finite or out of its range, a response that is not a
-    list of finite numbers, responses of one kind of unequal length, shorter than 4 UI or not settled,
-    "sample_s" not 64 values, a pulse code outside 0..15 or without both "ui0" and "ui1"."""
+    list of finite numbers, responses of one kind of unequal length, shorter than 4 UI, not settled over
+    their last UI or (version 2) not at rest at their first sample (both within SETTLED of the peak),
+    "sample_s" not 64 values, a pulse code outside 0..15 or without both "ui0" and "ui1".
+
+    Versions ("params_version"; a file without the key is version 1, as every file written before it):
+      1  the keys above; one slicer threshold (offset_v) for calibration and mission mode alike, the
+         neighbours' records NRZ bits with no pulse width known: the figure (eye_opening_ui) needs 2.
+      2  also, every one required:
+           pw_s              {code: s} for every pulse code: the width of a bit's own part of its UI
+                             (then its complement) at the transmitter's driver input, PW of that code
+                             (the pulse decks' own transmitter run)
+           xtalk_step        {"n1": [V], "n2": [V]}: each neighbour's step response at the victim's
+                             slicer input, half of a rising minus a falling step of its driver (the
+                             crosstalk deck), every dt_s from the step's UI start, at rest at t = 0 and
+                             settled to its last value over its last UI, at least 4 UI, both alike long
+                             (the pulse-width-shaped neighbours are formed from it: neighbour_response)
+           pulse_t0_s        s, -ui..0: the pulse records' first sample after their bit's UI start
+           offset_cal_v      {"even": V, "odd": V}: each slicer's threshold against vref at trim code 16
+                             with cal = 1 (both inputs on vref through the input switch), what the
+                             calibration trims
+           offset_mission_v  {"even": V, "odd": V}: the same with cal = 0 (input from the pad), where the
+                             lane decides
+         and every response must start from rest (|r(0)| <= SETTLED of its peak; version 1 files are
+         checked at their end only, as they were written).
+      any  optionally "slicer_lag_rise_s" and "slicer_lag_fall_s", both or neither: the slicer's aperture
+           lag for a rising and for a falling input step (StatEye: a lag per polarity)."""
     if not isinstance(d, dict):
         raise ValueError(f"{where}: not a JSON object")
     p = {}
+    version = d.get("params_version", 1)
+    if isinstance(version, bool) or not isinstance(version, int) or not 1 <= version <= PARAMS_VERSION:
+        raise ValueError(f"{where}: params_version {version!r} is not 1..{PARAMS_VERSION}")
+    p["params_version"] = version
     for key in ("corner", "provenance"):
         if not isinstance(d.get(key), str) or not d[key].strip():
             raise ValueError(f"{where}: {key!r} missing or empty")
@@ -166,6 +251,17 @@ def check_params(d: dict, where: str = "params") -> dict:
     # instant it decides on, after its clock's vdd/2 crossing, s (sample_s already holds it)
     p["offset_v"] = _number(d, "offset_v", where, -0.05, 0.05)
     p["slicer_lag_s"] = _number(d, "slicer_lag_s", where, -p["ui_s"], p["ui_s"])
+    lags = [k for k in ("slicer_lag_rise_s", "slicer_lag_fall_s") if k in d]
+    if len(lags) == 1:
+        raise ValueError(f"{where}: {lags[0]!r} without its other polarity: give both or neither")
+    for k in lags:
+        p[k] = _number(d, k, where, -p["ui_s"], p["ui_s"])
+    # the pulse records' first sample after their bit's UI start, s: 0 in version 1; version 2 may start
+    # them earlier, so that a bit's effect before its UI (an odd-UI bit's, at tt) is held
+    p["pulse_t0_s"] = _number(d, "pulse_t0_s", where, -p["ui_s"], 0.0) if version >= 2 else 0.0
+    if version >= 2:
+        p["offset_cal_v"] = _slicer_pair(d, "offset_cal_v", where)
+        p["offset_mission_v"] = _slicer_pair(d, "offset_mission_v", where)
     if p["trim_min_v"] == p["trim_max_v"]:
         raise ValueError(f"{where}: trim_min_v = trim_max_v: the trim moves nothing")
     if "sample_s" not in d:
@@ -183,6 +279,23 @@ def check_params(d: dict, where: str = "params") -> dict:
         if not isinstance(both, dict) or set(both) != {"ui0", "ui1"}:
             raise ValueError(f"{where}: pulse {code} must hold exactly 'ui0' and 'ui1'")
         p["pulse"][int(code)] = {u: _series(both[u], f"{where}: pulse {code} {u}") for u in ("ui0", "ui1")}
+    if version >= 2:
+        pw = d.get("pw_s")
+        if not isinstance(pw, dict) or set(pw) != {str(c) for c in p["pulse"]}:
+            raise ValueError(f"{where}: 'pw_s' must hold exactly the pulse codes "
+                             f"{sorted(p['pulse'])} (as strings)")
+        p["pw_s"] = {int(c): _number(pw, c, f"{where}: pw_s", 0.0, p["ui_s"], low_open=True) for c in pw}
+        xs = d.get("xtalk_step")
+        if not isinstance(xs, dict) or set(xs) != {"n1", "n2"}:
+            raise ValueError(f"{where}: 'xtalk_step' must hold exactly 'n1' and 'n2'")
+        p["xtalk_step"] = {j: _series(xs[j], f"{where}: xtalk_step {j}") for j in ("n1", "n2")}
+        if len({r.size for r in p["xtalk_step"].values()}) != 1 or p["xtalk_step"]["n1"].size < 4 * ui_steps:
+            raise ValueError(f"{where}: xtalk_step responses of unequal length or shorter than 4 UI")
+        for j, r in p["xtalk_step"].items():
+            _step_settled(r, ui_steps, f"{where}: xtalk_step {j}")
+        for c, w in p["pw_s"].items():
+            if w >= p["ui_s"]:
+                raise ValueError(f"{where}: pw_s {c} = {w!r} s leaves no complement in the UI")
     xt = d.get("xtalk")
     if not isinstance(xt, dict) or set(xt) != {"n1", "n2"}:
         raise ValueError(f"{where}: 'xtalk' must hold exactly 'n1' and 'n2'")
@@ -197,11 +310,11 @@ def check_params(d: dict, where: str = "params") -> dict:
             raise ValueError(f"{where}: {kind} responses shorter than 4 UI")
     for code, both in p["pulse"].items():
         for u, r in both.items():
-            _settled(r, ui_steps, f"{where}: pulse {code} {u}")
+            _settled(r, ui_steps, f"{where}: pulse {code} {u}", start=version >= 2)
             if np.max(r) <= 0:
                 raise ValueError(f"{where}: pulse {code} {u} never rises above vref (one minus zero)")
     for j, r in p["xtalk"].items():
-        _settled(r, ui_steps, f"{where}: xtalk {j}")
+        _settled(r, ui_steps, f"{where}: xtalk {j}", start=version >= 2)
     return p
 
 
@@ -260,21 +373,82 @@ def _jitter_weights(step, sigma, dj_pp):
 # The statistical eye
 
 
-def _response(r, dt, times):
-    """r (sampled every dt from t = 0) at the given times, straight lines between samples; 0 before
-    t = 0 (causal) and after its end (settled)."""
-    return np.interp(times, np.arange(r.size) * dt, r, left=0.0, right=0.0)
+def _response(r, dt, times, t0=0.0):
+    """r (sampled every dt from t = t0) at the given times, straight lines between samples; 0 before
+    t0 (causal) and after its end (settled)."""
+    return np.interp(times, t0 + np.arange(r.size) * dt, r, left=0.0, right=0.0)
+
+
+def neighbour_response(p, j, pw_code):
+    """Neighbour j's bit response with the lane's pulse-width shaping at pw_code, V: the bit for PW of
+    the UI, then its complement (an edge in most UIs), formed by superposition from the neighbour's step
+    response S_j (the file's "xtalk_step", version 2: half of a rising minus a falling step of the
+    neighbour's bench driver, the victim quiet). In units of the one-minus-zero swing a shaped bit is
+    u(t) - 2 u(t - pw) + u(t - ui), so
+        h(t) = S(t) - 2 S(t - pw) + S(t - ui)                                          V
+    with S = 0 before its record and at its last value after it (settled, which load_params checks),
+    sampled every dt_s from 0 for the length of the record plus one UI, and held to a record's check
+    (settled over its last UI). pw = pw_s[pw_code], the width at the transmitter's driver input.
+    An approximation, stated wherever it is used: a linear driver and channel (the neighbour's own
+    vupe_txdrv edges at 0, pw and ui taken as the bench driver's step, shifted), one width for a one and
+    for a zero. The NRZ bit record q = S(t) - S(t - ui) would give S = sum_k q(t - k ui) too, but that
+    sum gathers every record's small errors (on the tt block runs of 2026-12-19 the UI-spaced sums of
+    the 6 UI records still vary by 2.6 mV over a UI: the shaped bit's last UI at 2.7 % of its peak), so
+    the step is recorded. Needs a version 2 file (pw_s, xtalk_step)."""
+    if "pw_s" not in p or "xtalk_step" not in p:
+        raise ValueError(f"pulse-width-shaped neighbours need pw_s and xtalk_step (params version 2); this file "
+                         f"is version {p.get('params_version', 1)}: regenerate it")
+    if int(pw_code) not in p["pw_s"]:
+        raise ValueError(f"pw_s has no code {pw_code!r}")
+    s, dt, ui = p["xtalk_step"][j], p["dt_s"], p["ui_s"]
+    pw = p["pw_s"][int(pw_code)]
+    ui_steps = int(round(ui / dt))
+    t = np.arange(s.size + ui_steps) * dt                    # s
+
+    def step(x):                                             # S(x): 0 before, its last value after, V
+        return np.interp(x, np.arange(s.size) * dt, s, left=0.0, right=float(s[-1]))
+
+    h = step(t) - 2 * step(t - pw) + step(t - ui)            # V
+    _settled(h, ui_steps, f"neighbour {j} shaped at pulse-width code {pw_code} (pw {pw * 1e12:.1f} ps)",
+             start=False)
+    return h
+
+
+def _step_settled(r, ui_steps, where):
+    """A step response must start from rest (|r(0)| <= SETTLED of its largest |r|) and end settled: over its
+    last UI within SETTLED of that of its last value."""
+    peak = float(np.max(np.abs(r)))
+    if peak == 0:
+        raise ValueError(f"{where}: all zero")
+    if abs(float(r[0])) > SETTLED * peak:
+        raise ValueError(f"{where}: does not start from rest ({float(r[0]):.3g} V at t = 0 against {peak:.3g} V)")
+    wander = float(np.max(np.abs(r[-ui_steps:] - r[-1])))
+    if wander > SETTLED * peak:
+        raise ValueError(f"{where}: not settled at its end ({wander:.3g} V about its last value in its last UI "
+                         f"against {peak:.3g} V): a truncated step")
 
 
 class StatEye:
     """The statistical eye of one pulse-width code at one corner (module docstring: the equations).
 
-    Both UIs' amplitude distributions are built on construction, at every phase of a 2 ui window
-    centred on each UI's pulse peak (2 x 1000 phases x M voltage bins in single precision, about 16 MB
-    for M = 2048); ber(), opening_ui() and centre_s() then cost a convolution over the phases.
+    On construction: each UI's victim cursors and each neighbour's cursors (their product spectra:
+    the victim's at every phase of a 2 ui window centred on the UI's pulse peak, a neighbour's at every
+    phase of one UI, since its bits are full-rate, the set of its cursors repeats every UI); then, unless
+    lags_s is given, the neighbours' worst phase (_worst_shifts); then both UIs' amplitude distributions at
+    those lags (2 x 1000 phases x M voltage bins in single precision, about 16 MB for M = 2048; the
+    spectra, about 32 MB then, are dropped once the distributions are built).
+    ber(), opening_ui(), joint_interval() and centre_s() then cost a convolution over the phases.
+
+    Options: xtalk=False leaves the neighbours out; neighbours "pw" (pulse-width shaped at this code,
+    neighbour_response; the default for a version 2 file) or "nrz" (the file's records as they are; the
+    only choice for a version 1 file, which records no pulse width); lags_s a number (both neighbours) or
+    a pair (n1, n2), s on the file's time base, taken to the phase grid, else the worst phase;
+    polarity_lags_s (rise, fall): the slicer's aperture lag for a rising and for a falling input step, s
+    (default the file's slicer_lag_rise_s and slicer_lag_fall_s when it has them, else one lag).
     """
 
-    def __init__(self, p, pw_code, rj_data_s=4e-12, rj_clock_s=4e-12, dj_pp_s=20e-12, xtalk=True):
+    def __init__(self, p, pw_code, rj_data_s=4e-12, rj_clock_s=4e-12, dj_pp_s=20e-12, xtalk=True,
+                 neighbours=None, lags_s=None, polarity_lags_s=None, search_thresholds_v=None):
         if not isinstance(p, dict) or "pulse" not in p or not isinstance(p["pulse"], dict):
             raise ValueError("StatEye needs the parameters from load_params or check_params")
         if isinstance(pw_code, bool) or not isinstance(pw_code, (int, np.integer)) \
@@ -292,41 +466,89 @@ class StatEye:
         self.sigma_s = math.hypot(rj_data_s, rj_clock_s)   # data and clock RJ in quadrature, s
         self.step_s = self.ui_s / PHASES_PER_UI             # sampling-phase grid, s
         self._w = _jitter_weights(self.step_s, self.sigma_s, self.dj_pp_s)
-        self._half = [self._build(u) for u in (0, 1)]
+        version = p.get("params_version", 1)
+        if neighbours is None:
+            neighbours = "pw" if version >= 2 else "nrz"
+        if neighbours not in ("pw", "nrz"):
+            raise ValueError(f"neighbours must be 'pw' or 'nrz', got {neighbours!r}")
+        self.neighbours = neighbours
+        if polarity_lags_s is None and "slicer_lag_rise_s" in p:
+            polarity_lags_s = (p["slicer_lag_rise_s"], p["slicer_lag_fall_s"])
+        if polarity_lags_s is None:
+            self.polarity_lags_s = None
+            self._d_rise = self._d_fall = 0.0
+        else:
+            rise, fall = (float(x) for x in polarity_lags_s)
+            if not (math.isfinite(rise) and math.isfinite(fall)):
+                raise ValueError(f"polarity_lags_s = {polarity_lags_s!r} must be two finite numbers, s")
+            self.polarity_lags_s = (rise, fall)
+            # the sampling instants (sample_s) hold slicer_lag_s: each polarity decides this much after
+            self._d_rise, self._d_fall = rise - p["slicer_lag_s"], fall - p["slicer_lag_s"]
+        self.lag0_s = float(p["xtalk_lag_s"])               # the file's nominal neighbour lag, s
+        self._q = {}
+        if self.xtalk:
+            self._q = {j: (neighbour_response(p, j, self.pw_code) if neighbours == "pw" else p["xtalk"][j])
+                       for j in ("n1", "n2")}
+        self._tab = [self._tables(u) for u in (0, 1)]
+        self.lag_scan = []                                  # (lag n1 s, lag n2 s, joint opening UI)
+        if not self.xtalk:
+            shifts = (0, 0)
+        elif lags_s is None:
+            shifts = self._worst_shifts(search_thresholds_v)
+        else:
+            pair = (lags_s, lags_s) if np.ndim(lags_s) == 0 else tuple(lags_s)
+            if len(pair) != 2 or not all(math.isfinite(float(x)) for x in pair):
+                raise ValueError(f"lags_s = {lags_s!r} must be a number or two (n1, n2), s")
+            shifts = tuple(int(round((float(x) - self.lag0_s) / self.step_s)) for x in pair)
+        self.shifts = shifts
+        self.lags_s = tuple(self.lag0_s + d * self.step_s for d in shifts) if self.xtalk else None
+        self._half = [self._build(u, shifts) for u in (0, 1)]
+        for t in self._tab:                                 # the spectra serve the search and _build only
+            t["spectra"] = None
 
     # -- cursors ------------------------------------------------------------------------------------
 
-    def _cursor_matrix(self, u, tau):
-        """Main cursor c_0(tau), the other victim cursors and the crosstalk cursors at the phases tau
-        (s after the start of the decided bit's UI, u the UI): (c0, victim (n, len(tau)), n indices,
-        crosstalk (m, len(tau)))."""
-        p, ui, dt = self.p, self.ui_s, self.p["dt_s"]
+    def _victim(self, u, tau):
+        """Main cursor c_0(tau) and the other victim cursors at the phases tau (s after the start of the
+        decided bit's UI, u the UI): (c0, victim (n, len(tau)), n indices)."""
+        ui, dt = self.ui_s, self.p["dt_s"]
         pulses = self.p["pulse"][self.pw_code]
-        length = pulses["ui0"].size * dt                     # response length, s
+        t0 = self.p.get("pulse_t0_s", 0.0)                  # the records' first sample, s
+        length = t0 + pulses["ui0"].size * dt               # response end, s
         # c_n(tau) = p_{(u+n) mod 2}(tau - n ui) / 2, for every n with tau - n ui inside the response
-        n_all = np.arange(int(math.floor((tau[0] - length) / ui)), int(math.ceil(tau[-1] / ui)) + 1)
-        rows = {int(n): _response(pulses[f"ui{(u + n) % 2}"], dt, tau - n * ui) / 2 for n in n_all}
+        n_all = np.arange(int(math.floor((tau[0] - length) / ui)), int(math.ceil((tau[-1] - t0) / ui)) + 1)
+        rows = {int(n): _response(pulses[f"ui{(u + n) % 2}"], dt, tau - n * ui, t0) / 2 for n in n_all}
         c0 = rows.pop(0)
         ns = np.array(sorted(rows), dtype=int)
         victim = np.array([rows[n] for n in ns]).reshape(len(ns), tau.size)
+        return c0, victim, ns
+
+    def _neighbour(self, j, s):
+        """Neighbour j's cursors at the arguments s (s = u ui + tau - lag, one UI of them): every bit k of
+        its full-rate stream, g_jk = h_j(s - k ui) / 2, as rows (one a bit)."""
+        q, dt, ui = self._q[j], self.p["dt_s"], self.ui_s
+        length = q.size * dt
+        ks = np.arange(int(math.floor((s[0] - length) / ui)), int(math.ceil(s[-1] / ui)) + 1)
+        return np.array([_response(q, dt, s - k * ui) / 2 for k in ks]).reshape(len(ks), s.size)
+
+    def _cursor_matrix(self, u, tau, shifts=None):
+        """(c0, victim, n indices, crosstalk (m, len(tau))) at the phases tau, the neighbours at the
+        eye's lags (or lag0 + shifts phase steps)."""
+        c0, victim, ns = self._victim(u, tau)
         xt = []
         if self.xtalk:
-            t_abs = u * ui + tau                             # on the file's time base, s
-            lag = p["xtalk_lag_s"]
-            q_len = p["xtalk"]["n1"].size * dt
-            ks = np.arange(int(math.floor((t_abs[0] - lag - q_len) / ui)),
-                           int(math.ceil((t_abs[-1] - lag) / ui)) + 1)
-            for j in ("n1", "n2"):
-                # g_jk(tau) = q_j(u ui + tau - lag - k ui) / 2
-                xt += [_response(p["xtalk"][j], dt, t_abs - lag - k * ui) / 2 for k in ks]
-        xt = np.array(xt).reshape(len(xt), tau.size)
+            shifts = self.shifts if shifts is None else shifts
+            for j, d in zip(("n1", "n2"), shifts):
+                # g_jk(tau) = h_j(u ui + tau - lag - k ui) / 2
+                xt.append(self._neighbour(j, u * self.ui_s + tau - self.lag0_s - d * self.step_s))
+        xt = np.concatenate(xt) if xt else np.zeros((0, tau.size))
         return c0, victim, ns, xt
 
     def cursors(self, t_s, ui):
         """The cursors when the slicer of UI ui samples at t_s (the file's time base, mod 2 ui_s):
         (c0, n, c_n, g) with c0 the main cursor, c_n the victim's cursor of the bit n UIs after the
-        decided one (n != 0), g the crosstalk cursors (n1's then n2's). Halves of the bit responses: the
-        slicer input is sum a_n c_n + sum b g with a, b = +-1."""
+        decided one (n != 0), g the crosstalk cursors (n1's then n2's) at the eye's lags. Halves of the
+        bit responses: the slicer input is sum a_n c_n + sum b g with a, b = +-1."""
         tau = np.array([self._tau_of(t_s, ui)])
         c0, victim, ns, xt = self._cursor_matrix(ui, tau)
         return float(c0[0]), ns, victim[:, 0], xt[:, 0]
@@ -338,34 +560,47 @@ class StatEye:
 
     def _window_start(self, u):
         r = self.p["pulse"][self.pw_code][f"ui{u}"]
-        return float(np.argmax(r)) * self.p["dt_s"] - self.ui_s     # pulse peak - ui, s
+        t0 = self.p.get("pulse_t0_s", 0.0)
+        return t0 + float(np.argmax(r)) * self.p["dt_s"] - self.ui_s   # pulse peak - ui, s
 
     # -- amplitude distribution ---------------------------------------------------------------------
 
-    def _build(self, u):
-        """Distribution of X at every phase of UI u: F(x) = P(X < x) on the voltage grid's bin edges."""
-        tau = self._window_start(u) + self.step_s * np.arange(2 * PHASES_PER_UI)
-        c0, victim, _, xt = self._cursor_matrix(u, tau)
-        others = np.concatenate([victim, xt])
+    def _tables(self, u):
+        """UI u's cursors as product spectra on one voltage grid, for any neighbour lag on the phase grid:
+        the victim's V(tau_i) at the 2 PHASES_PER_UI phases tau_i, and each neighbour's N_j(s_m) at the
+        PHASES_PER_UI arguments s_m = u ui + tau_0 - lag0 + m step (one UI): a neighbour lagging lag0 +
+        d step is N_j(s_((i - d) mod P)) at phase i. Cursors under CURSOR_FLOOR of the main cursor's peak
+        (over the window) are left out of the spectra; their magnitudes sum to the slack."""
+        P = PHASES_PER_UI
+        tau = self._window_start(u) + self.step_s * np.arange(2 * P)
+        c0, victim, _ = self._victim(u, tau)
         peak = float(np.max(np.abs(c0)))
-        small = np.max(np.abs(others), axis=1) < CURSOR_FLOOR * peak
-        slack = np.sum(np.abs(others[small]), axis=0)        # s(tau): worst case of what is left out, V
-        kept = np.abs(others[~small])                        # two-point +-c: only |c| matters, V
-        span = float(np.max(np.sum(kept, axis=0))) if kept.size else 0.0   # max |X|, V
-        # dv: BINS_PER_CURSOR bins under the main cursor's peak; M bins hold +-(span + one bin a cursor)
+        groups = {"victim": victim}
+        if self.xtalk:
+            s = u * self.ui_s + tau[0] - self.lag0_s + self.step_s * np.arange(P)
+            for j in ("n1", "n2"):
+                groups[j] = self._neighbour(j, s)
+        kept, slack, span = {}, {}, 0.0
+        for g, rows in groups.items():
+            small = np.max(np.abs(rows), axis=1) < CURSOR_FLOOR * peak if rows.size else np.zeros(0, bool)
+            slack[g] = np.sum(np.abs(rows[small]), axis=0) if rows.size else np.zeros(rows.shape[1])
+            kept[g] = np.abs(rows[~small])                   # two-point +-c: only |c| matters, V
+            span += float(np.max(np.sum(kept[g], axis=0))) if kept[g].size else 0.0   # max |X|, V
+        n_kept = sum(len(k) for k in kept.values())
+        # dv: BINS_PER_CURSOR bins under the main cursor's peak; M bins hold +-(span + one bin a cursor),
+        # span the largest |X| at any phase and any lags
         dv = peak / BINS_PER_CURSOR
-        need = lambda dv: 2 * (span + (len(kept) + 2) * dv) / dv   # noqa: E731
+        need = lambda dv: 2 * (span + (n_kept + 2) * dv) / dv   # noqa: E731
         if need(dv) > MAX_BINS:
-            dv = 2 * span / (MAX_BINS - 2 * (len(kept) + 2))
+            dv = 2 * span / (MAX_BINS - 2 * (n_kept + 2))
         m = int(2 ** math.ceil(math.log2(max(need(dv), 64))))
         k = np.arange(m // 2 + 1, dtype=np.int64)
         cos_table = np.cos(2 * np.pi / m * np.arange(m))      # cos(2 pi i / m): exact arguments
-        # F is kept in single precision (half the memory; 6e-8 of each value, and F is only ever read
-        # in its lower tail or where the BER is large, never as 1 - F)
-        cdf = np.empty((tau.size, m + 1), dtype=np.float32)
-        for rows in np.array_split(np.arange(tau.size), max(1, tau.size // 200)):
-            spec = np.ones((rows.size, k.size))
-            for c in kept[:, rows]:
+        spectra = {}
+        for g, rows in kept.items():
+            n_ph = rows.shape[1] if rows.ndim == 2 and rows.size else groups[g].shape[1]
+            spec = np.ones((n_ph, k.size))
+            for c in rows:
                 if not c.any():
                     continue                                 # a cursor of 0 here: its factor is 1
                 a = np.floor(c / dv)                         # |c| = (a + f) dv
@@ -373,11 +608,52 @@ class StatEye:
                 ak = a.astype(np.int64)[:, None] * k         # w a dv = 2 pi a k / m
                 # DFT of the binned two-point distribution: (1 - f) cos(w a dv) + f cos(w (a + 1) dv)
                 spec *= (1 - f) * cos_table[ak & (m - 1)] + f * cos_table[(ak + k) & (m - 1)]
-            pmf = np.fft.fftshift(np.fft.irfft(spec, n=m, axis=1), axes=1)   # bin j at (j - m/2) dv
-            pmf = np.maximum(pmf, 0.0)                       # round-off below 0 is 0
-            cdf[rows, 0] = 0.0
-            cdf[rows, 1:] = np.cumsum(pmf, axis=1)           # F at the bin edges (j - m/2 + 1/2) dv
-        return dict(tau=tau, c0=c0, slack=slack, cdf=cdf, dv=dv, x0=-(m // 2 + 0.5) * dv)
+            spectra[g] = spec
+        # the eye's middle for the polarity split (_jittered): the middle of the run of phases about the
+        # main cursor's peak where it is above half that peak (the pulse's 50 % width)
+        above = c0 >= peak / 2
+        i_pk = int(np.argmax(np.abs(c0)))
+        lo, hi = i_pk, i_pk
+        while lo > 0 and above[lo - 1]:
+            lo -= 1
+        while hi < above.size - 1 and above[hi + 1]:
+            hi += 1
+        return dict(tau=tau, c0=c0, spectra=spectra, slack=slack, dv=dv, m=m, x0=-(m // 2 + 0.5) * dv,
+                    split=(lo + hi + 1) // 2)
+
+    def _cdf_rows(self, u, shifts, rows):
+        """F(x) = P(X < x) on the voltage grid's bin edges at the phases `rows` of UI u, the neighbours at
+        lag0 + shifts phase steps, and the slack there: (cdf (len(rows), m + 1), slack)."""
+        t = self._tab[u]
+        P = PHASES_PER_UI
+        spec = t["spectra"]["victim"][rows].copy()
+        slack = t["slack"]["victim"][rows].copy()
+        if self.xtalk:
+            for j, d in zip(("n1", "n2"), shifts):
+                idx = (rows - d) % P
+                spec *= t["spectra"][j][idx]
+                slack += t["slack"][j][idx]
+        raw = np.fft.irfft(spec, n=t["m"], axis=1)          # bin j at j dv (j < m/2), (j - m) dv above
+        half = t["m"] // 2
+        cdf = np.empty((rows.size, t["m"] + 1))
+        cdf[:, 0] = 0.0
+        cdf[:, 1:half + 1] = raw[:, half:]                   # bins -m/2 .. -1, then 0 .. m/2 - 1
+        cdf[:, half + 1:] = raw[:, :half]
+        np.maximum(cdf, 0.0, out=cdf)                        # round-off below 0 is 0
+        np.cumsum(cdf, axis=1, out=cdf)                      # F at the bin edges (j - m/2 + 1/2) dv
+        return cdf, slack
+
+    def _build(self, u, shifts):
+        """Distribution of X at every phase of UI u at the given lags: F on the voltage grid's bin edges.
+        F is kept in single precision (half the memory; 6e-8 of each value, and F is only ever read in its
+        lower tail or where the BER is large, never as 1 - F)."""
+        t = self._tab[u]
+        n = t["tau"].size
+        cdf = np.empty((n, t["m"] + 1), dtype=np.float32)
+        slack = np.empty(n)
+        for rows in np.array_split(np.arange(n), max(1, n // 200)):
+            cdf[rows], slack[rows] = self._cdf_rows(u, shifts, rows)
+        return dict(tau=t["tau"], c0=t["c0"], slack=slack, cdf=cdf, dv=t["dv"], x0=t["x0"])
 
     def _cdf(self, h, x):
         """F(x) = P(X < x) at each phase (x one value a phase), straight lines between bin edges."""
@@ -391,17 +667,40 @@ class StatEye:
 
     # -- error rates --------------------------------------------------------------------------------
 
-    def _curve(self, u, threshold_v, bit=None):
-        """BER(tau) of UI u on its phase grid, jitter included (module docstring)."""
-        h = self._half[u]
-        vt = float(threshold_v)
-        miss_one = self._cdf(h, vt - h["c0"] + h["slack"])    # P(0 | 1) = F(vt - c0 + s)
-        miss_zero = self._cdf(h, -vt - h["c0"] + h["slack"])  # P(1 | 0) = F(-vt - c0 + s)
+    def _misses(self, h, vt):
+        """P(0 | 1) = F(vt - c0 + s) and P(1 | 0) = F(-vt - c0 + s) at each phase of h, jitter off."""
+        return self._cdf(h, vt - h["c0"] + h["slack"]), self._cdf(h, -vt - h["c0"] + h["slack"])
+
+    def _jittered(self, miss_one, miss_zero, bit, tau, split):
+        """BER(tau) from the jitter-off misses: each polarity at its own instant (a lag per polarity),
+        then the jitter.
+          Polarity: at the eye's left half (tau before `split`, the middle of the main cursor's 50 %
+          width) a one is
+          lost to a rising crossing not yet made and a zero to a falling one, at its right half a one to
+          a falling crossing already made and a zero to a rising one; the slicer decides a rising input
+          at its instant + d_rise and a falling one at + d_fall (d = that polarity's lag - slicer_lag_s,
+          which the instants hold), so
+              P(0 | 1)(tau) = P_0(0 | 1)(tau + d_rise) left, (tau + d_fall) right
+              P(1 | 0)(tau) = P_0(1 | 0)(tau + d_fall) left, (tau + d_rise) right
+          (exact at the edges, where one crossing decides; where the halves meet the rate is far below
+          any rate asked of it). With d_rise > d_fall both edges close by their difference.
+          Jitter: BER(tau) = sum_i BER_0(tau_i) w(tau - tau_i); beyond the window BER_0 holds its end
+          values (module docstring)."""
+        if self._d_rise or self._d_fall:
+            left = np.arange(tau.size) < split
+            at = lambda f, d: np.interp(tau + d, tau, f)       # noqa: E731  (straight lines, ends held)
+            miss_one = np.where(left, at(miss_one, self._d_rise), at(miss_one, self._d_fall))
+            miss_zero = np.where(left, at(miss_zero, self._d_fall), at(miss_zero, self._d_rise))
         ber0 = {None: (miss_one + miss_zero) / 2, 1: miss_one, 0: miss_zero}[bit]
-        # BER(tau) = sum_i BER_0(tau_i) w(tau - tau_i); beyond the window BER_0 holds its end values
         n = self._w.size // 2
         padded = np.concatenate([np.full(n, ber0[0]), ber0, np.full(n, ber0[-1])])
         return np.convolve(padded, self._w, mode="valid")
+
+    def _curve(self, u, threshold_v, bit=None):
+        """BER(tau) of UI u on its phase grid, jitter included (module docstring)."""
+        h = self._half[u]
+        miss_one, miss_zero = self._misses(h, float(threshold_v))
+        return self._jittered(miss_one, miss_zero, bit, h["tau"], self._tab[u]["split"])
 
     def ber(self, t_s, threshold_v, ui, bit=None):
         """Probability that the slicer of UI ui (0 even, 1 odd) decides wrong when it samples at t_s
@@ -416,14 +715,9 @@ class StatEye:
         b = np.exp(np.interp(tau, h["tau"], log_b))
         return float(b) if np.ndim(b) == 0 else b
 
-    def open_interval(self, ui, ber=BER_TARGET, threshold_v=0.0):
-        """(t_left, t_right) of UI ui's widest run of phases with BER <= ber, on the file's time base
-        (t_left in [0, 2 ui_s)), edges where log BER crosses log ber; None if no phase is open."""
-        if not 0 < ber < 0.5:
-            raise ValueError(f"ber must be in (0, 0.5), got {ber!r}")
-        h = self._half[ui]
-        tau = h["tau"]
-        lb = np.log(np.maximum(self._curve(ui, threshold_v), 1e-300)) - math.log(ber)  # <= 0: open
+    def _widest_run(self, x, lb):
+        """(left, right) of the widest run of x (a grid of step_s) with lb <= 0, edges where lb crosses 0
+        on the straight line between a closed and an open point; None if none is open."""
         is_open = lb <= 0
         if not np.any(is_open):
             return None
@@ -431,24 +725,65 @@ class StatEye:
         starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1   # runs [a, b]
         lefts, rights = [], []
         for a, b in zip(starts, stops):
-            # edge between a closed and an open phase where lb = 0 on the straight line between them
-            left = tau[a] if a == 0 else tau[a - 1] + self.step_s * lb[a - 1] / (lb[a - 1] - lb[a])
-            right = tau[b] if b == tau.size - 1 else tau[b] + self.step_s * lb[b] / (lb[b] - lb[b + 1])
+            left = x[a] if a == 0 else x[a - 1] + self.step_s * lb[a - 1] / (lb[a - 1] - lb[a])
+            right = x[b] if b == x.size - 1 else x[b] + self.step_s * lb[b] / (lb[b] - lb[b + 1])
             lefts.append(left)
             rights.append(right)
         i = int(np.argmax(np.array(rights) - np.array(lefts)))   # the widest (a tie: the earliest)
-        shift = ui * self.ui_s
-        t_left = float(np.mod(lefts[i] + shift, 2 * self.ui_s))
-        return t_left, t_left + float(rights[i] - lefts[i])
+        return float(lefts[i]), float(rights[i])
+
+    def open_interval(self, ui, ber=BER_TARGET, threshold_v=0.0):
+        """(t_left, t_right) of UI ui's widest run of phases with BER <= ber, on the file's time base
+        (t_left in [0, 2 ui_s)), edges where log BER crosses log ber; None if no phase is open."""
+        if not 0 < ber < 0.5:
+            raise ValueError(f"ber must be in (0, 0.5), got {ber!r}")
+        h = self._half[ui]
+        lb = np.log(np.maximum(self._curve(ui, threshold_v), 1e-300)) - math.log(ber)  # <= 0: open
+        run = self._widest_run(h["tau"], lb)
+        if run is None:
+            return None
+        t_left = float(np.mod(run[0] + ui * self.ui_s, 2 * self.ui_s))
+        return t_left, t_left + (run[1] - run[0])
 
     def width_ui(self, ui, ber=BER_TARGET, threshold_v=0.0):
-        """Horizontal opening of UI ui at that rate, UI (0 if closed)."""
+        """Horizontal opening of UI ui on its own at that rate, UI (0 if closed)."""
         iv = self.open_interval(ui, ber, threshold_v)
         return 0.0 if iv is None else (iv[1] - iv[0]) / self.ui_s
 
     def opening_ui(self, ber=BER_TARGET, threshold_v=0.0):
-        """Total horizontal opening at that rate, UI: the worse of the two UIs."""
+        """The worse of the two UIs' own openings at that rate, UI (each slicer on its own instant; the
+        lane's figure is joint_opening_ui)."""
         return min(self.width_ui(0, ber, threshold_v), self.width_ui(1, ber, threshold_v))
+
+    def _joint_lb(self, curves, ber, duty):
+        """log BER - log ber of the worse slicer at each even-slicer instant of UI 0's grid: the even one
+        at t, the odd one at t + duty 2 ui (log BER a straight line between its grid phases)."""
+        t = self._tab[0]["tau"]                               # even instants, s (UI 0 starts at 0)
+        log_e = np.log(np.maximum(curves[0], 1e-300))
+        tau1 = self._tau_of(t + duty * 2 * self.ui_s, 1)
+        log_o = np.interp(tau1, self._tab[1]["tau"], np.log(np.maximum(curves[1], 1e-300)))
+        return t, np.maximum(log_e, log_o) - math.log(ber)
+
+    def joint_interval(self, ber=BER_TARGET, thresholds_v=(0.0, 0.0), duty=None):
+        """The lane's open interval at that rate: (t_left, t_right), s on the file's time base (t_left in
+        [0, 2 ui_s)), the widest run of even-slicer instants t at which both slicers reach ber, the even
+        one sampling at t with its threshold thresholds_v[0], the odd one at t + duty 2 ui_s (duty: cke's
+        measured duty, the file's cke_duty unless given) with thresholds_v[1]; None if closed."""
+        if not 0 < ber < 0.5:
+            raise ValueError(f"ber must be in (0, 0.5), got {ber!r}")
+        duty = self.p["cke_duty"] if duty is None else float(duty)
+        curves = [self._curve(u, thresholds_v[u]) for u in (0, 1)]
+        t, lb = self._joint_lb(curves, ber, duty)
+        run = self._widest_run(t, lb)
+        if run is None:
+            return None
+        t_left = float(np.mod(run[0], 2 * self.ui_s))
+        return t_left, t_left + (run[1] - run[0])
+
+    def joint_opening_ui(self, ber=BER_TARGET, thresholds_v=(0.0, 0.0), duty=None):
+        """The lane's opening at that rate, UI: the width of joint_interval (0 if closed)."""
+        iv = self.joint_interval(ber, thresholds_v, duty)
+        return 0.0 if iv is None else (iv[1] - iv[0]) / self.ui_s
 
     def centre_s(self, ui, ber=BER_TARGET, threshold_v=0.0):
         """Middle of UI ui's open interval at that rate, s on the file's time base, in [0, 2 ui_s).
@@ -459,14 +794,81 @@ class StatEye:
                              f"{threshold_v:+.4f} V): no centre")
         return float(np.mod((iv[0] + iv[1]) / 2, 2 * self.ui_s))
 
+    # -- the neighbours' worst phase ------------------------------------------------------------------
+
+    def _joint_at(self, shifts, thresholds_v, ber):
+        """Joint opening (UI) with the neighbours at lag0 + shifts phase steps (the search's evaluation:
+        the distributions are not kept)."""
+        curves = []
+        for u in (0, 1):
+            t = self._tab[u]
+            n = t["tau"].size
+            miss = [np.empty(n), np.empty(n)]
+            for rows in np.array_split(np.arange(n), max(1, n // 200)):
+                cdf, slack = self._cdf_rows(u, shifts, rows)
+                h = dict(cdf=cdf, c0=t["c0"][rows], slack=slack, dv=t["dv"], x0=t["x0"])
+                miss[0][rows], miss[1][rows] = self._misses(h, float(thresholds_v[u]))
+            curves.append(self._jittered(miss[0], miss[1], None, t["tau"], t["split"]))
+        t, lb = self._joint_lb(curves, ber, self.p["cke_duty"])
+        run = self._widest_run(t, lb)
+        return 0.0 if run is None else (run[1] - run[0]) / self.ui_s
+
+    def _worst_shifts(self, thresholds_v=None, ber=BER_TARGET):
+        """The neighbours' lags (in phase steps from lag0) with the narrowest joint opening, each within
+        +-LANE_SKEW_UI of lag0 on a grid of LAG_STEP_UI: first both at one lag (the whole grid), then each
+        on its own with the other held (the whole grid again), for up to LAG_ROUNDS rounds while the
+        opening still narrows; a tie keeps the lag found first. thresholds_v: the figure's (each slicer's
+        residual offset, residual_offsets_v). Records every lag pair tried in lag_scan."""
+        thr = residual_offsets_v(self.p) if thresholds_v is None else thresholds_v
+        P = PHASES_PER_UI
+        reach, step = int(round(LANE_SKEW_UI * P)), int(round(LAG_STEP_UI * P))
+        grid = sorted({0, reach, -reach} | {s * d for d in range(step, reach + 1, step) for s in (1, -1)})
+        seen = {}
+
+        def f(d1, d2):
+            if (d1, d2) not in seen:
+                seen[(d1, d2)] = self._joint_at((d1, d2), thr, ber)
+                self.lag_scan.append((self.lag0_s + d1 * self.step_s, self.lag0_s + d2 * self.step_s,
+                                      seen[(d1, d2)]))
+            return seen[(d1, d2)]
+
+        best = min(grid, key=lambda d: f(d, d))              # min keeps the first of a tie
+        d1 = d2 = best
+
+        def near(d):                                         # the grid within LAG_NEAR steps of d
+            i = grid.index(d)
+            return grid[max(0, i - LAG_NEAR):i + LAG_NEAR + 1]
+
+        for _ in range(LAG_ROUNDS):
+            n1 = min(near(d1), key=lambda d: (f(d, d2), d != d1))
+            n2 = min(near(d2), key=lambda d: (f(n1, d), d != d2))
+            if (n1, n2) == (d1, d2):
+                break
+            d1, d2 = n1, n2
+        return d1, d2
+
     def assumes(self, offset_v=None):
         """The noise and jitter an estimate of this eye assumes, in words."""
-        off = "" if offset_v is None else f", slicer residual offset {offset_v * 1e3:.2f} mV"
+        if offset_v is None:
+            off = ""
+        elif np.ndim(offset_v) == 0:
+            off = f", slicer residual offset {offset_v * 1e3:.2f} mV"
+        else:
+            off = f", slicer residual offsets {offset_v[0] * 1e3:.2f} / {offset_v[1] * 1e3:.2f} mV (even / odd)"
+        if not self.xtalk:
+            nb = "no crosstalk"
+        else:
+            kind = ("pulse-width shaped at the lane's code (superposed from the recorded step: an approximation)"
+                    if self.neighbours == "pw" else "NRZ bits as recorded")
+            nb = (f"both neighbours as independent PRBS aggressors, {kind}, lagging "
+                  f"{self.lags_s[0] * 1e12:.0f} / {self.lags_s[1] * 1e12:.0f} ps")
+        pol = ("" if self.polarity_lags_s is None else
+               f", slicer lag {self.polarity_lags_s[0] * 1e12:.1f} ps rising / "
+               f"{self.polarity_lags_s[1] * 1e12:.1f} ps falling")
         return (f"estimate of the statistical-eye model from {self.p['corner']} pulse responses: RJ "
                 f"{self.rj_data_s * 1e12:g} ps rms on data and "
                 f"{self.rj_clock_s * 1e12:g} ps rms on clock ({self.sigma_s * 1e12:.2f} ps combined), DJ "
-                f"{self.dj_pp_s * 1e12:g} ps pp dual Dirac{off}, no voltage noise, "
-                + ("both neighbours as independent aggressors" if self.xtalk else "no crosstalk"))
+                f"{self.dj_pp_s * 1e12:g} ps pp dual Dirac{off}{pol}, no voltage noise, " + nb)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -484,28 +886,77 @@ def sampling_instants(p, deskew_code):
     return even, even + p["cke_duty"] * 2 * p["ui_s"]
 
 
+def residual_offsets_v(p):
+    """(even, odd) slicers' residual offsets in mission mode after the trim found under cal, V:
+        version 2:  trim_lsb_v + |offset_mission_v[s] - offset_cal_v[s]|
+    The calibration sees the sign of decisions at in = ref with cal = 1 and stops at the code where it
+    changes, so the threshold under cal lies inside that step (one LSB is the worst it leaves inside the
+    trim range); in mission mode (cal = 0) the same trim code leaves the threshold the mission-mode
+    offset minus the calibration's away from that, either sign; the eye is even in the threshold (X is
+    symmetric), so the magnitudes add. Version 1 records one threshold for both modes (offset_v): one
+    LSB each."""
+    if p.get("params_version", 1) < 2:
+        return p["trim_lsb_v"], p["trim_lsb_v"]
+    return tuple(p["trim_lsb_v"] + abs(p["offset_mission_v"][s] - p["offset_cal_v"][s]) for s in ("even", "odd"))
+
+
 def residual_offset_v(p):
-    """The slicer's residual offset after trim, V: one trim step. The calibration only sees the sign
-    of decisions at in = ref, so it stops at the code where the sign changes and the offset lies
-    somewhere inside that step; one LSB is the worst it leaves inside the trim range."""
-    return p["trim_lsb_v"]
+    """The larger of the two slicers' residual offsets, V (residual_offsets_v): one figure to print."""
+    return max(residual_offsets_v(p))
 
 
-def eye_opening_ui(p, pw_code, ber=BER_TARGET, offset_v=None, **jitter):
-    """The figure eye_opening_ui (estimate): total horizontal opening at ber, worse UI, with the slicer's
-    threshold at its residual offset (residual_offset_v unless offset_v is given). jitter: the keywords
-    of StatEye (rj_data_s, rj_clock_s, dj_pp_s, xtalk)."""
-    off = residual_offset_v(p) if offset_v is None else offset_v
-    return StatEye(p, pw_code, **jitter).opening_ui(ber, threshold_v=off)
+V1_SHORT = ("note: a version 1 parameter file: the neighbours are NRZ bits as recorded, not pulse-width shaped, "
+            "and each slicer's residual offset is one trim step, with no mission-mode threshold; the opening is "
+            "the lane's (both slicers on one deskew code, neighbours at their worst lag), short of the "
+            "specification's definition in those two terms")
 
 
-def best_pw_code(p, ber=BER_TARGET, offset_v=None, codes=None, **jitter):
+def _figure_inputs(p, offset_v, kw):
+    """The thresholds (even, odd) and StatEye keywords of the figure: the neighbours pulse-width shaped
+    unless the caller says otherwise. A version 1 file records neither the pulse width nor the step nor
+    the mission-mode threshold: its figure takes the neighbours' NRZ records as they are and one trim
+    step of residual offset on each slicer (residual_offsets_v), short of the definition, which main
+    says (V1_SHORT)."""
+    kw = dict(kw)
+    v1 = p.get("params_version", 1) < 2
+    kw.setdefault("neighbours", "nrz" if v1 else "pw")
+    if offset_v is None:
+        thr = residual_offsets_v(p)
+    else:
+        thr = (offset_v, offset_v) if np.ndim(offset_v) == 0 else tuple(offset_v)
+    kw.setdefault("search_thresholds_v", thr)
+    return thr, kw
+
+
+def figures(p, pw_code, ber=BER_TARGET, offset_v=None, **kw):
+    """The figure of one code and its extras (estimates): dict(joint (the lane's opening at ber, UI), even,
+    odd (each UI's own opening at its slicer's threshold, UI), lags_s (the neighbours' worst lags, or
+    None), nominal (the joint opening with both at the file's lag, UI, or None), eye (the StatEye)).
+    The thresholds are residual_offsets_v (offset_v: one for both, or a pair); kw: StatEye's keywords."""
+    thr, kw = _figure_inputs(p, offset_v, kw)
+    eye = StatEye(p, pw_code, **kw)
+    nominal = [w for l1, l2, w in eye.lag_scan if l1 == l2 == eye.lag0_s]
+    return dict(joint=eye.joint_opening_ui(ber, thr), even=eye.width_ui(0, ber, thr[0]),
+                odd=eye.width_ui(1, ber, thr[1]), lags_s=eye.lags_s, nominal=nominal[0] if nominal else None,
+                eye=eye)
+
+
+def eye_opening_ui(p, pw_code, ber=BER_TARGET, offset_v=None, **kw):
+    """The figure eye_opening_ui (estimate): the lane's opening at ber, both slicers on one deskew code
+    (joint_opening_ui: the odd one cke_duty 2 ui after the even one), each slicer's threshold at its
+    residual offset (residual_offsets_v unless offset_v is given), the neighbours pulse-width shaped at
+    this code and at their worst phase within the lane-to-lane skew (StatEye). kw: StatEye's keywords
+    (rj_data_s, rj_clock_s, dj_pp_s, xtalk, neighbours, lags_s, polarity_lags_s)."""
+    return figures(p, pw_code, ber, offset_v, **kw)["joint"]
+
+
+def best_pw_code(p, ber=BER_TARGET, offset_v=None, codes=None, **kw):
     """The pulse-width code with the widest eye_opening_ui among `codes` (default: every code in the
     parameters); a tie goes to the lower code. Returns (code, {code: opening_ui})."""
     codes = sorted(p["pulse"]) if codes is None else [int(c) for c in codes]
     if not codes:
         raise ValueError("no pulse-width code to choose from")
-    widths = {c: eye_opening_ui(p, c, ber, offset_v, **jitter) for c in codes}
+    widths = {c: eye_opening_ui(p, c, ber, offset_v, **kw) for c in codes}
     return _widest(widths), widths
 
 
@@ -540,11 +991,12 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
     vb = bits_of(victim_bits, "victim_bits")
     agg = {j: bits_of(b, f"{j}_bits") for j, b in (("n1", n1_bits), ("n2", n2_bits)) if b is not None}
     pulses = p["pulse"][int(pw_code)]
-    p_len = pulses["ui0"].size * dt
+    p_t0 = p.get("pulse_t0_s", 0.0)                           # the records' first sample, s (<= 0)
+    p_len = p_t0 + pulses["ui0"].size * dt                    # response end, s
     lag = p["xtalk_lag_s"]
     q_len = p["xtalk"]["n1"].size * dt
     t0 = p_len if not agg else max(p_len, lag + q_len)
-    t1 = min([vb.size * ui] + [lag + b.size * ui for b in agg.values()])
+    t1 = min([vb.size * ui + p_t0] + [lag + b.size * ui for b in agg.values()])
     if window_s is not None:
         if not (t0 <= window_s[0] < window_s[1] <= t1):
             raise ValueError(f"window {window_s!r} s is outside the span [{t0!r}, {t1!r}] s where every "
@@ -557,10 +1009,13 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
     n = int(math.ceil(t1 / h)) + 1
     t = np.arange(n) * h
     v = np.zeros(n)
-    shapes = {u: _response(pulses[u], dt, t[:int(math.ceil(p_len / h))]) for u in ("ui0", "ui1")}
-    for k, b in enumerate(vb):                                # victim: (b - 1/2) p(t - k ui)
-        seg = shapes[f"ui{k % 2}"][:max(0, n - k * steps)]
-        v[k * steps:k * steps + seg.size] += (b - 0.5) * seg
+    # victim: (b - 1/2) p(t - k ui); p(i h - k ui) = ps[i - k steps], ps[m] = p(m h) for m = m_lo ..
+    mp = np.arange(int(math.floor(p_t0 / h)), int(math.ceil(p_len / h)) + 1)
+    shapes = {u: _response(pulses[u], dt, mp * h, p_t0) for u in ("ui0", "ui1")}
+    for k, b in enumerate(vb):
+        i = mp + k * steps
+        inside = (i >= 0) & (i < n)
+        v[i[inside]] += (b - 0.5) * shapes[f"ui{k % 2}"][inside]
     for j, bits in agg.items():                               # neighbours: (b - 1/2) q(t - lag - k ui)
         # q(i h - lag - k ui) = qs[i - k steps], qs[m] = q(m h - lag) for m = m_lo .. m_hi - 1
         m_lo = int(math.floor(lag / h))
@@ -580,22 +1035,27 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
 
 
 def main(argv=None) -> int:
-    """Print the corner's estimates: every code's opening (both UIs), the widest code and its opening."""
+    """Print the corner's estimates: every code's joint opening, each UI's own and the neighbours' worst
+    lags (extras), the widest code and its opening (the figure)."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: python3 -m vupe.model PARAMS.json", file=sys.stderr)
         return 2
     p = load_params(argv[0])
-    off = residual_offset_v(p)
+    thr = residual_offsets_v(p)
+    if p.get("params_version", 1) < 2:
+        print(V1_SHORT)
     widths = {}
     for code in sorted(p["pulse"]):
-        eye = StatEye(p, code)
+        f = figures(p, code)
         if not widths:
-            print(eye.assumes(off) + f"; BER {BER_TARGET:g}; from: {p['provenance']}")
-        w = [eye.width_ui(u, BER_TARGET, off) for u in (0, 1)]
-        widths[code] = min(w)                                  # = eye.opening_ui(BER_TARGET, off)
-        print(f"  pw code {code:2d}: opening {widths[code]:.4f} UI (even UI {w[0]:.4f}, odd UI {w[1]:.4f}), "
-              "estimate")
+            print(f["eye"].assumes(thr) + f"; BER {BER_TARGET:g}; lags searched over +-{LANE_SKEW_UI:g} UI of "
+                  f"{p['xtalk_lag_s'] * 1e12:.0f} ps in steps of {LAG_STEP_UI:g} UI; from: {p['provenance']}")
+        widths[code] = f["joint"]
+        nominal = "" if f["nominal"] is None else f", {f['nominal']:.4f} UI at the nominal lag"
+        print(f"  pw code {code:2d}: opening {f['joint']:.4f} UI, both slicers on one deskew code (each UI on its "
+              f"own: even {f['even']:.4f}, odd {f['odd']:.4f} UI); neighbours' worst lags "
+              f"{f['lags_s'][0] * 1e12:.0f} / {f['lags_s'][1] * 1e12:.0f} ps{nominal}; estimate")
     best = _widest(widths)
     print(f"pw_code = {best}")
     print(f"eye_opening_ui = {widths[best]:.4f}")

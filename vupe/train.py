@@ -21,8 +21,13 @@ What it does:
   2. Builds vupe_link (vupe.rtl.RTL_FILES) with cocotb's Icarus runner, as tests/logic/logic_bench.py
      does, and runs the cocotb test vupe/train_bench.py in it: lane 0's analog side is a
      vupe.lanestim.LaneStimulus on one StatEye for PW (RJ 4 ps rms data and clock, DJ 20 ps pp,
-     neighbours on) with the given offsets and decisions drawn from numpy's default_rng(seed)
-     (TRAIN_SEED unless given). Reset as the logic bench does, PW written, CTRL start on lane 0 only
+     neighbours on: pulse-width shaped at PW for a version 2 file, at their worst phase within the
+     lane-to-lane skew, as the model's figure has them) with the given offsets (the thresholds under
+     cal, which the logic trims; the lane decides at them plus the file's mission-mode shift) and
+     decisions drawn from numpy's default_rng(seed) (TRAIN_SEED unless given). Both slicers sit on the
+     one deskew code the logic scans, the odd one cke's duty after the even one, and the logic's scan
+     counts the errors of both (rtl/vupe_lane_seq.sv): it centres on the lane's joint eye.
+     Reset as the logic bench does, PW written, CTRL start on lane 0 only
      (CTRL [0] start, [31:16] the lanes it acts on: 0x00010001); the other 15 lanes are never started
      and see rx_word 0. SUMMARY is read every POLL_WORDS words until lane 0 is done, at most MAX_WORDS
      words after the start write.
@@ -69,7 +74,9 @@ def train_lane(params_path, pw_code: int, offsets_v: tuple[float, float], workdi
     """Train lane 0 of vupe_link in Icarus on the model run `params_path` (see the module's text).
 
     pw_code: the pulse-width code written to PW; offsets_v: (even, odd) the slicers' own untrimmed
-    offsets, V; workdir: build and run folder (created); seed: the seed of lane 0's decisions;
+    offsets under cal, V (for a version 2 file its offset_cal_v; in mission mode the lane adds the
+    file's offset_mission_v - offset_cal_v); workdir: build and run folder (created); seed: the seed of
+    lane 0's decisions;
     ui_codes: written to UI_CODES (deskew codes in one UI, 1..127) before the start when given, else the
     register keeps its reset value.
     Returns {"pw", "deskew", "trim_even", "trim_odd", "up" (0/1), "state", "cause", "errcnt",
