@@ -224,9 +224,15 @@ PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, 
 # the records of each event); codes 0 to 7 reach 0.5 to 4.8 % in the UI before their own or in UI 0 and up
 # to 1.2 % in UI 6 (code 2), and keep the corner's schedule. So for 8 to 15, rec 8 as before, and
 #   gap >= rec - latency = 6 (odd: 7),  tail >= rec - latency = 6:  48 UI a code against 58.
+# At slow codes 4 to 7 take records of 11 UI: with the resized driver and input switch (commits ec0b2fa,
+# 6902915) code 4's odd-UI isolated one held 11.6 mV against a 919 mV peak (1.27 %) over the ninth UI of
+# its record (lane bench, slow, clean-clone CI run of 141b0e5), where codes 0 to 3 and 8 to 11 stayed
+# within 0.39 % and 0.12 %; gap and tail grow with rec, keeping the corner's margins (gap - rec 2, tail - rec 1).
 # The corners without an entry keep PULSE_SCHEDULE for every code (their latencies were not read per code).
 PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code=12, gap=7, tail=6, rec=8,
-                                                            first=(1, 1)))]}
+                                                            first=(1, 1)))],
+                        "slow": [(tuple(range(4, 8)), dict(settle=12, settle_code=14, gap=13, tail=12, rec=11,
+                                                             first=(0, 1)))]}
 # The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first
 # event, and the stretch after it up to BG_CHECK_S before t_bit, which must repeat it within BG_FRACTION of
 # the event's peak (the step before has settled, the background is periodic). An odd-UI bit reaches rxin
