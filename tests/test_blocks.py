@@ -653,18 +653,9 @@ def test_pulse_plan_gives_each_code_its_schedule_once():
     # the codes' schedule takes fewer UIs (48 a code against 58), the others keep the corner's
     n = {id(s): blocks.pulse_schedule(p, **s)["n"] / len(p) for p, s in tt}
     assert n[id(short)] < n[id(blocks.PULSE_SCHEDULE["tt"])] - 7
-    for corner in ("fast", "ss_unknown"):                     # no codes' entry: the corner's schedule for all
+    for corner in ("slow", "fast", "ss_unknown"):             # no codes' entry: the corner's schedule for all
         plan = blocks.pulse_plan(corner, list(range(16)), 3)
         assert {id(s) for _, s in plan} == {id(blocks.PULSE_SCHEDULE.get(corner, blocks.PULSE_SCHEDULE["slow"]))}
-    slow = blocks.pulse_plan("slow", list(range(16)), blocks.PULSE_GROUPS)   # codes 4..7 on longer records
-    long = blocks.PULSE_SCHEDULE_CODES["slow"][0][1]
-    assert sorted(c for part, _ in slow for c in part) == list(range(16))
-    for part, sched in slow:
-        assert sched is (long if 4 <= part[0] <= 7 else blocks.PULSE_SCHEDULE["slow"])
-        assert all((4 <= c <= 7) == (4 <= part[0] <= 7) for c in part)
-    assert long["rec"] > blocks.PULSE_SCHEDULE["slow"]["rec"]
-    assert blocks.pulse_schedule_of("slow", 3) is blocks.PULSE_SCHEDULE["slow"]
-    assert blocks.pulse_schedule_of("slow", 4) is long
     assert blocks.pulse_schedule_of("tt", 7) is blocks.PULSE_SCHEDULE["tt"]
     assert blocks.pulse_schedule_of("tt", 8) is short
     assert blocks.pulse_plan("tt", [3, 9], 4) == [([3], blocks.PULSE_SCHEDULE["tt"]), ([9], short)]

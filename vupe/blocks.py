@@ -202,7 +202,7 @@ CLOCK_TOL_S = 2e-12           # s: a pulse or crosstalk deck's slicer clock edge
 #         0..2 and up to 1.15 % in the UI before its own (latency -1), 1.4 to 1.6, 1.0 to 1.1, 0.44 to 0.72,
 #         0.17 to 0.32 % in UI 6..9 (gap 5, tail 5, rec 8 put code 2's last UI at 1.22 %; gap 7, tail 7
 #         code 3's at 1.03 %). A background step 2.6 % 5 UI after it, 0.35 % after 6, 0.07 % after 7.
-# So: rec, the record, ends where its last UI is within 1 % (8 UI at tt and fast, 9 at slow); the second
+# So: rec, the record, ends where its last UI is within 1 % (8 UI at tt and fast, 11 at slow: below); the second
 # event of a segment comes `gap` UIs after the first (odd: the other UI), its effect after the first's
 # record:  gap >= rec - latency of the second;  the next step `tail` UIs after the second event:
 # tail >= rec - latency of the step (its first bit's, and the precursor of an odd bit after it);  the first
@@ -217,22 +217,21 @@ CLOCK_TOL_S = 2e-12           # s: a pulse or crosstalk deck's slicer clock edge
 # checks every record and fails the run if one is not quiet.
 PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, first=(0, 0)),
                   "tt": dict(settle=10, settle_code=12, gap=9, tail=8, rec=8, first=(1, 1)),
-                  "slow": dict(settle=12, settle_code=14, gap=11, tail=10, rec=9, first=(0, 1))}
+                  "slow": dict(settle=12, settle_code=14, gap=13, tail=12, rec=11, first=(0, 1))}
+# slow: records of 11 UI (9 before). With the resized driver and input switch (commits ec0b2fa, 6902915) code
+# 4's odd-UI isolated one held 11.6 mV against a 919 mV peak (1.27 %) over the ninth UI of its record (lane
+# bench, slow, clean-clone CI run of 141b0e5), where codes 0 to 3 and 8 to 11 stayed within 0.39 % and
+# 0.12 %; every code takes the longer record, since the model takes the responses of one length; gap and tail
+# grow with rec, keeping the corner's margins (gap - rec 2, tail - rec 1).
 # Codes whose responses allow a shorter schedule at a corner (pulse_schedule_of, pulse_plan): [(codes,
 # schedule)]. At tt codes 8 to 15 are still within 0.07 % of their peaks in the UI before their own and in
 # their UIs 0 and 1 (latency 2), and within 0.4 % in UI 6 and 0.06 % in UI 7 (bench model, tt, 2026-12-20,
 # the records of each event); codes 0 to 7 reach 0.5 to 4.8 % in the UI before their own or in UI 0 and up
 # to 1.2 % in UI 6 (code 2), and keep the corner's schedule. So for 8 to 15, rec 8 as before, and
 #   gap >= rec - latency = 6 (odd: 7),  tail >= rec - latency = 6:  48 UI a code against 58.
-# At slow codes 4 to 7 take records of 11 UI: with the resized driver and input switch (commits ec0b2fa,
-# 6902915) code 4's odd-UI isolated one held 11.6 mV against a 919 mV peak (1.27 %) over the ninth UI of
-# its record (lane bench, slow, clean-clone CI run of 141b0e5), where codes 0 to 3 and 8 to 11 stayed
-# within 0.39 % and 0.12 %; gap and tail grow with rec, keeping the corner's margins (gap - rec 2, tail - rec 1).
 # The corners without an entry keep PULSE_SCHEDULE for every code (their latencies were not read per code).
 PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code=12, gap=7, tail=6, rec=8,
-                                                            first=(1, 1)))],
-                        "slow": [(tuple(range(4, 8)), dict(settle=12, settle_code=14, gap=13, tail=12, rec=11,
-                                                             first=(0, 1)))]}
+                                                            first=(1, 1)))]}
 # The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first
 # event, and the stretch after it up to BG_CHECK_S before t_bit, which must repeat it within BG_FRACTION of
 # the event's peak (the step before has settled, the background is periodic). An odd-UI bit reaches rxin

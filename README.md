@@ -127,7 +127,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   reduced to the model's parameter file) and the bathtub plot (bathtub.py); the training logic's run
   on one lane of a corner's model (train.py, train_bench.py: vupe_link in Icarus through cocotb), the
   model's analog side of a lane that both logic benches use (lanestim.py), the APB master and register
-  map of those benches (apb.py) and the RTL file list and tool runs (rtl.py).
+  map of those benches (apb.py) and the RTL file list and tool runs (rtl.py); the receive front end's
+  offset thresholds with cal = 1 and cal = 0 (frontend.py: channel, pad, vupe_rxsw and both slicers on
+  complementary clocks; not yet run by a bench of the configuration).
 - rtl/: the training logic vupe_link for 16 lanes (SystemVerilog; its header holds the register map
   and the training-time arithmetic: 9,196 words, 73.6 us, at the reset settings).
 - tests/: pytest tests of the measurements, the channel, the model and the logic; tests/logic/ the
@@ -135,7 +137,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   faults. tests/cases/ holds inputs the project writes; tests/fixtures/ holds files from elsewhere.
 - runs/: records of longer runs (runs/sweep/: the code sweeps on the transistor lane that chose the
   codes before the training logic did; vupe/sweep.py, which made them, is retired with its codes
-  file and stays in the history).
+  file and stays in the history; runs/pwgen-dll-20261220/: the pulse-width generator referenced to the
+  clock period and its delay-locked bias vupe_pwdll, with their bench, as run on it at the three
+  corners: met at tt, not yet at fast and slow, and not yet in the slice).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.
@@ -143,7 +147,8 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 ## Notes on the tools
 
 - signoff's reader of the cells' netlists does not take the kit's `cparasitic` subcircuit inside a listed
-  cell (it stops with "has no .subckt cparasitic"). Inside vupe_txdrv, vupe_slicer and vupe_rxsw the estimated wire loads are
+  cell (it stops with "has no .subckt cparasitic"). Inside vupe_txdrv, vupe_slicer, vupe_rxsw, vupe_deskew,
+  vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
 - The lane deck costs about 20 to 35 CPU minutes a corner in ngspice (about 1300 PSP device instances);
