@@ -1578,8 +1578,9 @@ def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=pr
     """The block runs in `folder`, then the model: returns (params, pw_code, {code: opening_ui}), the
     opening the figure eye_opening_ui of each code (model.eye_opening_ui: 1e-12, the specification's
     jitter, the slicer's residual offset). When the code picked is not the first fclane run's, the fclane
-    deck runs again at it and the parameter file takes its sample_s and cke_duty (moved_clock); the openings
-    do not depend on them."""
+    deck runs again at it and the parameter file takes its sample_s and cke_duty (moved_clock). The lane's
+    opening depends on cke_duty (the odd slicer's instant), so the widest code at the moved clock may be
+    another; it is logged, and the code returned stays the first pick."""
     folder = pathlib.Path(folder)
     p = run(folder, header, netlist, vdd, corner, log=log, **kw)
     code, widths = model.best_pw_code(p)
@@ -1594,6 +1595,12 @@ def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=pr
             f"ps against code {first['pw']}, duty {again['duty']:.4f}; deck {again['cpu_s'] / 60:.1f} CPU min; block "
             f"runs in all {(first['cpu_s'] + again['cpu_s']) / 60:.1f} CPU min")
         p = model.load_params(path)
+        # the lane's opening depends on cke's duty (the odd slicer's instant), which the clock's code sets:
+        # the pick at the moved clock may differ; it is said, not run again (signoff/pending: model-code-clock)
+        again_code, again_widths = model.best_pw_code(p)
+        log(f"at code {code}'s forwarded clock the widest code is {again_code} ({again_widths[again_code]:.4f} UI; "
+            f"code {code} {again_widths[code]:.4f} UI); the lane takes code {code}, the pick at code "
+            f"{first['pw']}'s clock")
     return p, code, widths
 
 
