@@ -25,53 +25,57 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 ## Results
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
-areas and estimated wire loads, no layout. Runs of 2026-12-19, each named in its row.
+areas and estimated wire loads, no layout. The runs: the whole `.ci/run` on a clean clone of commit
+141b0e5 (2026-12-20, "CI run" below), and for the slow corner's lane and model, which stopped in that
+run (a pulse record at code 4 held 1.27 % of its peak over its last UI), the lane bench at slow on
+0397f7e (`signoff sim signoff/vupe.toml lane --corner slow`, records of 11 UI at slow, "slow lane run").
 
 The lane bench (vupe/lane.py) at each corner: the model's block runs and the statistical eye pick the
-pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model, the slicers'
-offsets being the block runs' own (no mismatch), with UI_CODES set from the block runs' deskew line;
-the transistor lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the model's eye
-of the same bits (jitter and noise off) is compared with the transistors'. Lane figures below: the
-bench's steps 2 to 4 (vupe.lane's `on_model`) run by hand on the parameter file of that corner's block
-runs (tt: the bench lane's own, `signoff sim signoff/vupe.toml lane --corner tt`; slow and fast:
-`signoff sim ... model --corner C`, slow's with the crosstalk deck still at a 10 ps step), the same
-code as the bench; CI's `signoff run` runs the whole bench at each corner.
+pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
+offsets the block runs' own, no mismatch; UI_CODES from the block runs' deskew line); the transistor
+lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the model's eye of the same
+bits (jitter and noise off) is compared with the transistors'.
+
+The model's figure is the lane's opening: both slicers on one deskew code, the odd one cke's measured
+duty after the even one, the range of deskew instants at which both reach 1e-12. The slice's lanes
+share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
+lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of the
+bench's nominal 800 ps. The block runs still record the neighbours as NRZ bits and one threshold for
+both calibration and mission mode (a parameter file of version 1), so the figure takes NRZ neighbours
+and one trim step of residual offset on each slicer (signoff/pending: model-pw-neighbours,
+model-mission-offset).
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 10, 57, 15 / 15 | 5, 43, 16 / 16 | 5, 52, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57 |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.693 UI | 0.702 UI | 0.836 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 668 mV | 456 mV | 480 mV | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 3.08 pJ/bit | 2.70 pJ/bit | 5.43 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model eye opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.518 UI (code 10) | 0.538 UI (code 5) | 0.664 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step, both neighbours, no voltage noise) of the corner's block runs: tt the lane bench's, slow and fast the model bench's |
-| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 1.9 % (0.707 / 0.693 UI) | 4.0 % (0.731 / 0.702 UI) | 2.3 % (0.855 / 0.836 UI) | model and schematic, lane bench |
-| Where the even slicer decides: its clock edge, and edge plus the slicer's aperture lag, from the eye's centre | -68.9 ps, +16.9 ps (lag 85.8 ps) | -136.7 ps, -16.3 ps (lag 120.4 ps) | -65.2 ps, -8.8 ps (lag 56.3 ps) | schematic, lane bench; the lag from the block runs' aperture deck (no limit) |
-| Where q is read: latest settling after its clock edge; flop setup / hold margin | 291 ps; 509 / 109 ps | 443 ps; 257 / 158 ps | 194 ps; 656 / 69 ps | schematic, lane bench: kit sg13g2_dfrbpq_1 on the next rising edge of the slicer's own clock, setup 200 / 300 / 150 ps and hold 70 / 100 / 60 ps (the kit's Liberty, rounded up) |
-| cke duty; cke rising to cko rising | 45.2 %; 446 ps | 47.2 %; 465 ps | 51.3 %; 510 ps | schematic, lane bench (no limit: the model's input) |
-| Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench |
-| Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench |
-| Pad and ESD capacitance (150..165 fF, tt) | 157 fF | 170 fF | 145 fF | schematic, pad bench |
-| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.13 mV | 1.60 mV | 1.45 mV | schematic, slicer bench (`signoff sim ... slicer --samples 16`, figures in vupe_slicer's header) |
-| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.6 ps | 1.11 UI, 9.5 ps, 7.9 ps | schematic, deskew bench, loaded by two slicers (figures in vupe_deskew's header) |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the generator as built misses the rows on its bench; three redesigns recorded (signoff/pending) |
-| Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic |
-| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-19), bench logic; training trace docs/training_trace.png (`make training-trace`) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known (CI) | the second: eye_opening_1e12 0.0724 UI at slow (a copy run; in the configuration); the third: not caught as signoff counts it | | signoff's fault check; the third stops the model bench at slow at its record check (a pulse record at code 5 holds 20.7 mV over its first stretch against a 648 mV peak), so the row has no figure rather than a failing one (CI of 2026-12-19): a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 51, 15 / 15 | {SLOW_CODES} | 4, 51, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / {SLOW_UI} / 57; CI run (slow: slow lane run) |
+| PRBS7 errors through pads and channel (0) | {TT_ERR} | {SLOW_ERR} | {FAST_ERR} | schematic, lane bench on those codes |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | {TT_W} | {SLOW_W} | {FAST_W} | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | {TT_H} | {SLOW_H} | {FAST_H} | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | {TT_E} | {SLOW_E} | {FAST_E} | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.464 UI (code 9) | {SLOW_M} | 0.533 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step on each slicer, both neighbours NRZ at their worst lag, no voltage noise), bench model; CI run (slow: the slow lane run's block runs) |
+| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | {TT_A} | {SLOW_A} | {FAST_A} | model and schematic, lane bench |
+| cke duty; cke rising to cko rising | {TT_D} | {SLOW_D} | {FAST_D} | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
+| Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
+| Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
+| Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
+| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench, CI run |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.8 ps, 9.9 ps | 1.87 UI, 15.8 ps, 13.6 ps | 1.11 UI, 9.4 ps, 7.7 ps | schematic, deskew bench, loaded by two slicers, CI run |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator (runs/pwgen-dll-20261220) meets them at tt on its bench, not at fast (code 15 at 70.6 %) or slow (edges lost), and is not yet in the slice (signoff/pending) |
+| Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
+| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-19), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow (in the configuration; {FAULT2}); the third: not caught as signoff counts it | | signoff's fault check; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
-The pulse-width code is the model's, not the energy's: at tt it picks code 10 (0.518 UI against 0.509
-at code 6, the sweep's earlier choice), which also costs less (3.08 pJ/bit against 4.55 at code 6 in
-the earlier lane runs, whose figure held the deserialiser's flops, about 0.03 pJ/bit: a shorter pulse leaves a longer complement, which swings the line further every
-UI; the transmitter drew 6.29 mA at code 6 against 3.80 mA at code 8, scratch run on split supplies).
-At slow and fast it picks code 5. The forwarded clock's transmitter takes the same code (one PW
-register), and its 1010 puts the clock's edges PW after each UI's start: from code 8 to code 5 cke
-moved 100 ps at slow and 34 ps at fast, so the block runs run the forwarded clock again at the code
-picked. The slicers decide 56 to 120 ps after their clock's vdd/2 crossing (the aperture lag); the
-model's sampling instants include it, and with it the logic's deskew code puts the decision within
-17 ps of the transistor eye's centre at every corner. cke's duty is 45 to 51 % and depends on the
-pulse-width code (at slow 47.5 % at code 8 and 47.0 % at code 5 in the block runs' forwarded clock,
-47.2 % in the lane at code 5, 42.3 % at code 6 in the earlier lane); the cause is not analysed yet.
+The slicer decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's vdd/2
+crossing at tt, 143.0 / 97.7 ps at slow, steps of +-100 mV; 84.4 / 88.0 ps at tt for +-20 mV): the
+input pair's current rises faster than linearly in a swing against a ref held at DC, so the split
+grows with the swing; the loads and the latch are symmetric, and swapping q's and qb's loads changed
+nothing (docs/failures/slicer-polarity-lag.md). The model can take a lag per polarity; the block runs
+record the mean (signoff/pending: slicer-polarity-lag). The calibration path now presents the kick as
+mission mode does: with gate B of vupe_rxsw at N 0.5u / P 1u the slicers' kick left the inputs 110 mV
+below vref under cal, and in the lane's front end the search ran both trims to code 0 at tt; with gate
+B at N 4u / P 6u the thresholds move by at most 1.2 mV between the modes at tt and fast and 3.1 mV at
+slow (vupe/frontend.py, scratch runs of 2026-12-20; vupe_rxsw's header has the table).
 
 What the lane sees of the channel (vupe/channel.py's NumPy cascade of bench/channel.spice, `make
 channel`, bench model): between 50 ohm ports the trace loses 8.25 dB at 1 GHz, of which 7.5 dB is the
@@ -80,9 +84,10 @@ into the open receiver, with 150 fF at each end, it is -1.3 dB at 0.5 GHz, -3.5 
 near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18.9 dB at 1 GHz.
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
-(vupe/eyeplot.py on the tt lane run of the table, schematic, 283 bits). The bathtub at slow:
-docs/bathtub_slow.png (vupe/bathtub.py on the slow model bench run of the table, model estimate). The
-channel's loss: docs/channel_loss.png (`make channel`, bench model).
+(vupe/eyeplot.py on the tt lane of the CI run, schematic, {TT_BITS} bits). The bathtub at slow:
+docs/bathtub_slow.png (vupe/bathtub.py on the slow lane run's parameter file, model estimate: both
+slicers against the lane's deskew instant). The channel's loss: docs/channel_loss.png (`make channel`,
+bench model).
 
 The model's figures are estimates: the rate 1e-12 is far below what any simulation here counts, and
 they rest on the jitter and offset named in the table. The lane's bits are few: a few hundred bits in ngspice prove no low error

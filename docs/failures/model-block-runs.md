@@ -187,3 +187,16 @@ run once would take at most a third of the pulse decks off. The lean pulse-width
 with its bias loop is the next lever; the lane deck and the decks of vupe_tx take its bias block in one
 place (vupe/lane.py, tx_bias), which fails until the loop's lock deck is written.
 
+
+## Slow: records of 11 UI after the driver and the input switch were resized
+
+Seen (the clean-clone CI run of commit 141b0e5, bench lane and bench model at slow): pulse deck pulse1
+(codes 4 to 7) stopped at its record check: code 4's odd-UI isolated one held 11.64 mV against a 919.3 mV
+peak (1.27 %) over the last UI of its 9 UI record; pulse0 (codes 0 to 3) and pulse2 (8 to 11) passed with
+their last UIs within 0.39 % and 0.12 % of their peaks. The resized vupe_txdrv (nine pre-driver stages, its
+in -> pad delay 259 to 311 ps at tt) and the resized gate B of vupe_rxsw (4 to 6 % less bandwidth) came in
+between this and the last run that passed.
+First fix, codes 4 to 7 alone on records of 11 UI: the parameter file refused responses of unequal
+length (the model takes the responses of one length), so the run stopped (bench lane at slow, commit
+34c191b). Fix: every code at slow on records of 11 UI, gap 13, tail 12 (the corner's margins kept),
+305 UI for four codes against 273.
