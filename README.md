@@ -48,13 +48,13 @@ model-mission-offset).
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
 | Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 51, 15 / 15 | {SLOW_CODES} | 4, 51, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / {SLOW_UI} / 57; CI run (slow: slow lane run) |
-| PRBS7 errors through pads and channel (0) | {TT_ERR} | {SLOW_ERR} | {FAST_ERR} | schematic, lane bench on those codes |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | {TT_W} | {SLOW_W} | {FAST_W} | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | {TT_H} | {SLOW_H} | {FAST_H} | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | {TT_E} | {SLOW_E} | {FAST_E} | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.464 UI (code 9) | {SLOW_M} | 0.533 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step on each slicer, both neighbours NRZ at their worst lag, no voltage noise), bench model; CI run (slow: the slow lane run's block runs) |
-| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | {TT_A} | {SLOW_A} | {FAST_A} | model and schematic, lane bench |
-| cke duty; cke rising to cko rising | {TT_D} | {SLOW_D} | {FAST_D} | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | {SLOW_ERR} | {FAST_ERR} | schematic, lane bench on those codes |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | {SLOW_W} | {FAST_W} | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 620 mV | {SLOW_H} | {FAST_H} | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.61 pJ/bit (stretch missed) | {SLOW_E} | {FAST_E} | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.464 UI (code 9; code 6, the lane's, 0.464 UI) | {SLOW_M} | 0.533 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step on each slicer, both neighbours NRZ at their worst lag, no voltage noise), bench model; CI run (slow: the slow lane run's block runs) |
+| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.6 % (0.687 / 0.663 UI) | {SLOW_A} | {FAST_A} | model and schematic, lane bench |
+| cke duty; cke rising to cko rising | 51.8 %; 512 ps | {SLOW_D} | {FAST_D} | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
@@ -65,6 +65,15 @@ model-mission-offset).
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-19), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`) |
 | Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow (in the configuration; {FAULT2}); the third: not caught as signoff counts it | | signoff's fault check; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
+
+Energy at tt is 6.61 pJ/bit against 3.08 in the runs of 2026-12-19: vupe_txdrv's resistors were widened
+4.4 times and its last stage doubled to hold the kit's rppd current density (its supply current with a
+55 % pulse-width stand-in rose from 4.99 to 8.15 mA at tt, scratch runs of the driver alone), and the
+model now picks code 6, whose shorter pulse leaves a longer complement that swings the line further
+every UI (the stretch row is printed and gates nothing). At tt the even slicer's clock edge is 104.6
+ps before the transistor eye's centre and, with its aperture lag of 85.8 ps, it decides 18.9 ps
+before it; q settles at most 290 ps after its clock edge (setup margin 510 ps, hold 109 ps at the
+kit's flop, CI run).
 
 The slicer decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's vdd/2
 crossing at tt, 143.0 / 97.7 ps at slow, steps of +-100 mV; 84.4 / 88.0 ps at tt for +-20 mV): the
@@ -84,7 +93,7 @@ into the open receiver, with 150 fF at each end, it is -1.3 dB at 0.5 GHz, -3.5 
 near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18.9 dB at 1 GHz.
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
-(vupe/eyeplot.py on the tt lane of the CI run, schematic, {TT_BITS} bits). The bathtub at slow:
+(vupe/eyeplot.py on the tt lane of the CI run, schematic, 283 bits). The bathtub at slow:
 docs/bathtub_slow.png (vupe/bathtub.py on the slow lane run's parameter file, model estimate: both
 slicers against the lane's deskew instant). The channel's loss: docs/channel_loss.png (`make channel`,
 bench model).
