@@ -47,14 +47,14 @@ model-mission-offset).
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 51, 15 / 15 | {SLOW_CODES} | 4, 51, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / {SLOW_UI} / 57; CI run (slow: slow lane run) |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | {SLOW_ERR} | {FAST_ERR} | schematic, lane bench on those codes |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | {SLOW_W} | {FAST_W} | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 620 mV | {SLOW_H} | {FAST_H} | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.61 pJ/bit (stretch missed) | {SLOW_E} | {FAST_E} | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.464 UI (code 9; code 6, the lane's, 0.464 UI) | {SLOW_M} | 0.533 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step on each slicer, both neighbours NRZ at their worst lag, no voltage noise), bench model; CI run (slow: the slow lane run's block runs) |
-| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.6 % (0.687 / 0.663 UI) | {SLOW_A} | {FAST_A} | model and schematic, lane bench |
-| cke duty; cke rising to cko rising | 51.8 %; 512 ps | {SLOW_D} | {FAST_D} | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 51, 15 / 15 | 6, 38, 16 / 16 | 4, 51, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; CI run (slow: slow lane run) |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | not yet: the slow lane run's transistor lane was still running when this table was written | 0 of 283 bits | schematic, lane bench on those codes |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | not yet (as above) | 0.799 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 620 mV | not yet (as above) | 475 mV | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.61 pJ/bit (stretch missed) | not yet (as above) | 7.65 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.464 UI (code 9; code 6, the lane's, 0.464 UI) | 0.325 UI (code 6; stretch missed) | 0.533 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step on each slicer, both neighbours NRZ at their worst lag, no voltage noise), bench model; CI run (slow: vupe.model on the slow lane run's parameter file, at the forwarded clock of code 6, cke duty 41.9 %; 0.455 UI at code 8's clock, 51.0 %) |
+| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.6 % (0.687 / 0.663 UI) | not yet (as above) | 4.8 % (0.838 / 0.799 UI) | model and schematic, lane bench |
+| cke duty; cke rising to cko rising | 51.8 %; 512 ps | 41.9 % at code 6 (the block runs' forwarded clock) | 51.8 %; 515 ps | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
@@ -63,7 +63,7 @@ model-mission-offset).
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator (runs/pwgen-dll-20261220) meets them at tt on its bench, not at fast (code 15 at 70.6 %) or slow (edges lost), and is not yet in the slice (signoff/pending) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-19), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow (in the configuration; {FAULT2}); the third: not caught as signoff counts it | | signoff's fault check; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow (in the configuration; not rerun on this netlist: the CI run stopped before its fault check); the third: not caught as signoff counts it | | signoff's fault check; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 Energy at tt is 6.61 pJ/bit against 3.08 in the runs of 2026-12-19: vupe_txdrv's resistors were widened
@@ -165,11 +165,19 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- The lane deck costs about 20 to 35 CPU minutes a corner in ngspice (about 1300 PSP device instances);
-  the slicer bench's 48 mismatch runs cost about as much again. The lane bench runs the model's block
-  runs first and the bench model runs them again (benches share no results), about 40 to 50 CPU
-  minutes a corner each on a loaded machine (docs/failures/model-block-runs.md). The whole `.ci/run` on
-  a clean clone of 2026-12-19 (commit d994066, with the rxsw fault still in the configuration) took
-  85 minutes (486 CPU minutes): tests 2 minutes, signoff's spec rows 67.5 minutes (the fast lane bench
-  the longest, about 75 minutes with its block runs), the fault check 15 minutes (its rerun of the
-  model bench at slow). That is far over the 30 minutes CI aims at and under the 120 it may take.
+- Cost, from the clean-clone CI run of 141b0e5 on eight cores (2026-12-20; the machine also carried a
+  helper's runs until 06:31 and the slow lane run's three decks from 06:53, so the CPU times are those of
+  a machine loaded 12 to 17 on 8 cores, about a third above a quiet one's): tests 3.5 minutes; bench lane
+  at tt block runs 48.5 CPU minutes (37.7 minutes of wall time, three decks side by side) and lane deck
+  30.3 CPU minutes, 80 minutes of wall time in all; at fast 59.7 and 39.4 CPU minutes, 93 minutes; bench
+  model at tt 48.7 CPU minutes (65 minutes of wall time), at fast 58.0 (69); the slow lane and model
+  benches stopped at the pulse record check (records of 9 UI then, 11 now: the slow lane run's block runs
+  took 59.2 CPU minutes, 24.7 minutes of wall time); bench slicer about 17 to 19 CPU minutes a corner (46
+  before the bench ran its offset bisections side by side; the bench's own runs); the logic bench 5.6
+  minutes of wall time. The run was stopped at its fault check, after the slow corner's failure; it had
+  taken 103 minutes. The whole `.ci/run` is therefore still far over its budget of 200 CPU minutes and
+  the 30 minutes CI aims at (signoff/pending: ci-budget): the block runs, run twice a corner and once more
+  for the fault, are about 60 % of it, and in each pulse deck vupe_pwgen is 296 of vupe_tx's 378 MOS
+  (docs/failures/model-block-runs.md). The block runs now run four decks side by side, one for each
+  pulse deck, so that the fault's rerun of the model bench at slow, which runs alone, does not wait for
+  its last pulse deck.
