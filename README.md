@@ -48,13 +48,13 @@ model-mission-offset).
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
 | Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 51, 15 / 15 | 6, 38, 16 / 16 | 4, 51, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; CI run (slow: slow lane run) |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | not yet: the slow lane run's transistor lane was still running when this table was written | 0 of 283 bits | schematic, lane bench on those codes |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | not yet (as above) | 0.799 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 620 mV | not yet (as above) | 475 mV | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.61 pJ/bit (stretch missed) | not yet (as above) | 7.65 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | 0.765 UI | 0.799 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 620 mV | 460 mV | 475 mV | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.61 pJ/bit (stretch missed) | 3.22 pJ/bit | 7.65 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
 | Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.464 UI (code 9; code 6, the lane's, 0.464 UI) | 0.325 UI (code 6; stretch missed) | 0.533 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step on each slicer, both neighbours NRZ at their worst lag, no voltage noise), bench model; CI run (slow: vupe.model on the slow lane run's parameter file, at the forwarded clock of code 6, cke duty 41.9 %; 0.455 UI at code 8's clock, 51.0 %) |
-| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.6 % (0.687 / 0.663 UI) | not yet (as above) | 4.8 % (0.838 / 0.799 UI) | model and schematic, lane bench |
-| cke duty; cke rising to cko rising | 51.8 %; 512 ps | 41.9 % at code 6 (the block runs' forwarded clock) | 51.8 %; 515 ps | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
+| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.6 % (0.687 / 0.663 UI) | 5.7 % (0.721 / 0.765 UI) | 4.8 % (0.838 / 0.799 UI) | model and schematic, lane bench |
+| cke duty; cke rising to cko rising | 51.8 %; 512 ps | 42.1 %; 415 ps | 51.8 %; 515 ps | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
