@@ -9,8 +9,9 @@ Usage:   python3 -m vupe.blocks      (as signoff's command bench `model`: reads 
          alone gives p
          python3 -m vupe.blocks --copy-case RUN/model_params.json tests/cases/model_tt.json
                                      (`make model-tt`: the tests' copy of a run, saying it is generated)
-Purpose: every number of the parameter file from a simulation of this run (benches share no results
-         and write no cache), written to FOLDER/model_params.json; then the statistical eye of every
+Purpose: every number of the parameter file from a simulation of these netlists, written to
+         FOLDER/model_params.json (the benches lane and model at one corner share one set of block runs:
+         shared_model, below); then the statistical eye of every
          pulse-width code and the figures eye_opening_ui (the widest code's opening at 1e-12, an
          estimate) and pw_code. Everything is schematic: the kit's junction areas and the levels' estimated
          wire loads, no layout.
@@ -127,6 +128,8 @@ the machine's load does not move) and the total, and the machine's load, on whic
 from __future__ import annotations
 
 import concurrent.futures as cf
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -171,7 +174,7 @@ SOLVER = ".options klu"       # the linear solver of every deck (module docstrin
 # transient, and no bench of this run measures it)
 NOISE_SIGMA_V = 1e-3
 # The untrimmed offset's mismatch sigma is a figure of the slicer bench's 16-sample mismatch run, which this
-# run does not repeat (benches share no results, and the block runs draw no mismatch): typed in from
+# run does not repeat (the block runs draw no mismatch): typed in from
 # vupe_slicer's header (bench slicer, 16 mismatch samples, schematic: sigma 4.14 mV tt, 4.17 slow, 4.16 fast)
 OFFSET_SIGMA_V = {"tt": 4.14e-3, "slow": 4.17e-3, "fast": 4.16e-3}
 
@@ -1607,6 +1610,86 @@ def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=pr
     return p, code, widths
 
 
+# The benches lane and model run the same block runs at a corner (the lane trains its logic on them,
+# the model bench reduces them to its figure). shared_model runs them once: the first bench to take the
+# folder's lock runs them, the other waits on the lock and takes their files. The folder is named by a
+# hash of everything the runs read (source_key), so a changed netlist, level, deck source or corner, or a
+# fault's patched copy, runs them afresh.
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SHARED = pathlib.Path("build") / "blockruns"
+KEY_FOLDERS = ("spice", "bench", "vupe")          # the levels, the benches' sources, the code of the decks
+KEY_ENV_SKIP = {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"}
+
+
+def source_key(header, netlist, corner: str, vdd: float, root=ROOT, env=None, extra: str = "") -> str:
+    """sha256 (hex) of what the block runs read: the header's text (models, temperature, seed, vdd), the
+    netlist's lines that are not comments (signoff heads each bench's copy with its own name), every file
+    under root's spice/, bench/ and vupe/ (path and bytes; __pycache__ left out), the corner, vdd, the
+    SIGNOFF_ variables but the three paths, and `extra` (the runs' options). A missing file raises."""
+    h = hashlib.sha256()
+    def put(tag, data: bytes):
+        h.update(f"{tag}\0{len(data)}\0".encode()); h.update(data)
+    put("header", pathlib.Path(header).read_bytes())
+    lines = pathlib.Path(netlist).read_text().splitlines()
+    put("netlist", "\n".join(l for l in lines if not l.lstrip().startswith("*")).encode())
+    root = pathlib.Path(root)
+    for folder in KEY_FOLDERS:
+        if not (root / folder).is_dir():
+            raise FileNotFoundError(f"{root / folder}: no such folder to key the block runs on")
+        for f in sorted((root / folder).rglob("*")):
+            if f.is_file() and "__pycache__" not in f.parts:
+                put(str(f.relative_to(root)), f.read_bytes())
+    env = os.environ if env is None else env
+    put("env", json.dumps(sorted((k, v) for k, v in env.items()
+                                 if k.startswith("SIGNOFF_") and k not in KEY_ENV_SKIP)).encode())
+    put("corner", f"{corner} {float(vdd)!r} {extra}".encode())
+    return h.hexdigest()
+
+
+def shared_model(folder, header: str, netlist: str, vdd: float, corner: str, log=print, root=ROOT,
+                 runner=None, **kw):
+    """run_model(folder, ...) once for both benches at a corner: returns what run_model returns, with
+    folder holding the parameter file (and the runs' other top-level .json files) either way. Under
+    root/build/blockruns/CORNER-KEY (source_key) it takes a lock; if the folder holds done.json, the
+    files it lists are copied into `folder` and its code and openings returned; else runner (default
+    run_model) runs in `folder`, and its .json files and done.json are written there. A done.json that
+    does not parse or lists a missing file raises; a failed run leaves no done.json, so the next bench
+    runs them again. The log says which it was."""
+    runner = runner or run_model
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    key = source_key(header, netlist, corner, vdd, root=root, extra=json.dumps(kw, sort_keys=True, default=str))
+    cache = pathlib.Path(root) / SHARED / f"{corner}-{key[:24]}"
+    cache.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    with open(cache / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)               # held until the runs are done, released on exit
+        waited = time.monotonic() - t0
+        done = cache / "done.json"
+        if done.exists():
+            d = json.loads(done.read_text())
+            for name in d["files"]:
+                (folder / name).write_bytes((cache / name).read_bytes())
+            p = model.load_params(folder / "model_params.json")
+            widths = {int(c): float(w) for c, w in d["widths"].items()}
+            log(f"block runs shared: taken from {cache} (run by {d['by']}, {d['cpu_min']:.1f} CPU min; "
+                f"waited {waited / 60:.1f} min for them), not run again")
+            return p, int(d["code"]), widths
+        log(f"block runs: run here, for both benches at {corner} ({cache})")
+        p, code, widths = runner(folder, header, netlist, vdd, corner, log=log, **kw)
+        files = sorted(f.name for f in folder.glob("*.json"))
+        if "model_params.json" not in files:
+            raise FileNotFoundError(f"{folder}: the block runs wrote no model_params.json")
+        for name in files:
+            (cache / name).write_bytes((folder / name).read_bytes())
+        cpu = sum(float(json.loads((folder / n).read_text()).get("cpu_s", 0.0)) for n in ("fclane.json",)
+                  if (folder / n).exists())
+        done.write_text(json.dumps({"by": str(folder), "files": files, "code": int(code),
+                                    "widths": {str(c): float(w) for c, w in widths.items()},
+                                    "cpu_min": cpu / 60}, indent=1) + "\n")
+        return p, code, widths
+
+
 CASE_NOTE = ("generated by `make model-tt` (signoff sim signoff/vupe.toml model --corner tt, then this copy of "
              "the run's model_params.json): do not edit, regenerate")
 
@@ -1641,7 +1724,7 @@ def main(argv=None) -> int:
     load = os.getloadavg()[0]
     print(f"model block runs at {corner}: vdd {vdd} V, folder {workdir} (schematic; machine load {load:.1f} on "
           f"{os.cpu_count()} cores)", flush=True)
-    run_model(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
+    shared_model(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
     print(f"machine load at the end {os.getloadavg()[0]:.1f}", flush=True)
     return model.main([str(pathlib.Path(workdir) / "model_params.json")])
 
