@@ -11,11 +11,15 @@
 //   for q = 1). Deskew codes 0..63, a larger code a later sampling instant. The analog codes (te, to, k,
 //   cal) move only in the sequencer's own states; outside training they are static, and only a CODES
 //   override write (taken while the lane is idle, up or down) changes them. pw is one register for all
-//   lanes, set by software (chosen from the statistical eye); it is not changed by training.
+//   data lanes, set by software (chosen from the statistical eye); it is not changed by training. The
+//   forwarded clock's transmitter has its own code, fc_pw (register FC_PW): the clock's pad waveform,
+//   and so cke's duty at the slicers, moves with its transmitter's code (at slow 41.9 % at code 6
+//   against 51.0 % at code 8 in the model's block runs of 2026-12-20), so the clock keeps one code
+//   while software moves the data lanes' pw; the model's block runs measure the clock at that code.
 //   All lanes train in parallel; training starts on a CTRL write (start bit), not by itself.
 //   Reset: rst_n asserts asynchronously and is released synchronously (vupe_rst_sync). After reset:
 //   tx_word 0 (the PRBS starts on the first clock edge), te = to = 16, k = 32, cal = 0, lane_up = 0,
-//   pw = 8, the lanes idle.
+//   pw = 8, fc_pw = 8, the lanes idle.
 //
 // Register port: APB3, 12-bit byte address, 32-bit data, no wait states (pready = 1); pslverr = 1 on an
 // address outside the map (reads 0). RW = read/write, RO = read-only (writes ignored), W1P = write 1
@@ -24,7 +28,7 @@
 //   0x004 CTRL      W1P [0] start training, [1] clear error counters, [2] resync checkers
 //                       (seed from the received word), on the lanes whose bit is set in [31:16].
 //                       Clear and resync act only on lanes that are idle, up or down.
-//   0x008 PW        RW  [3:0] pulse-width code for all lanes (reset 8)
+//   0x008 PW        RW  [3:0] pulse-width code for all data lanes (reset 8)
 //   0x00C COUNTS    RW  [3:0] log2 words a calibration vote (reset 5, at most 8)
 //                       [7:4] log2 words a deskew code (reset 6, at most 10)
 //                       [11:8] log2 words of the check (reset 12, at most 15)
@@ -38,6 +42,7 @@
 //   0x020 TO_LK     RW  [15:0] time-out of lock, words (reset 64)
 //   0x024 TO_CK     RW  [15:0] time-out of the check, words (reset 8192)
 //   0x028 SUMMARY   RO  [15:0] lane_up of lanes 15..0, [31:16] done (up or down) of lanes 15..0
+//   0x02C FC_PW     RW  [3:0] pulse-width code of the forwarded clock's transmitter (reset 8)
 //   0x100 + 16 L: lane L = 0..15
 //     +0x0 CODES    RW  [4:0] te, [12:8] to, [21:16] k (read: the codes on the pins; write: override)
 //     +0x4 STATUS   RO  [3:0] state, [4] done, [5] up, [8:6] cause (0 none, 1 trim at a rail,
@@ -89,7 +94,8 @@ module vupe_link
   output logic [NumLanes-1:0][4:0]      to,        // odd slicer trim
   output logic [NumLanes-1:0]           cal,       // slicer input switch to ref
   output logic [NumLanes-1:0]           lane_up,
-  output logic [3:0]                    pw         // pulse-width code, all lanes
+  output logic [3:0]                    pw,        // pulse-width code, all data lanes
+  output logic [3:0]                    fc_pw      // pulse-width code, the forwarded clock's transmitter
 );
 
   logic rst_sync_n;
@@ -129,6 +135,7 @@ module vupe_link
     .pready       (pready),
     .pslverr      (pslverr),
     .pw_o         (pw),
+    .fc_pw_o      (fc_pw),
     .n_oc_o       (n_oc),
     .n_ds_o       (n_ds),
     .n_ck_o       (n_ck),

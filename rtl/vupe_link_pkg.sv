@@ -45,6 +45,7 @@ package vupe_link_pkg;
   localparam logic [11:0] AddrToLk     = 12'h020;
   localparam logic [11:0] AddrToCk     = 12'h024;
   localparam logic [11:0] AddrSummary  = 12'h028;
+  localparam logic [11:0] AddrFcPw     = 12'h02C;
   localparam logic [3:0]  LaneRegion   = 4'h1;     // paddr[11:8]: per-lane registers
   localparam logic [1:0]  LaneCodes    = 2'd0;     // paddr[3:2] inside a lane's 16 bytes
   localparam logic [1:0]  LaneStatus   = 2'd1;
@@ -55,6 +56,9 @@ package vupe_link_pkg;
 
   // ---- Reset values and field limits ----
   localparam logic [3:0]  PwReset      = 4'd8;     // pulse-width code until software writes PW
+  localparam logic [3:0]  FcPwReset    = 4'd8;     // the forwarded clock's pulse-width code until software
+                                                   // writes FC_PW (vupe/blocks.py's FC_PW, the code its
+                                                   // block runs measure the clock at)
   localparam logic [3:0]  OcLog2Reset  = 4'd5;     // 32 words a vote (256 decisions a slicer)
   localparam logic [3:0]  DsLog2Reset  = 4'd6;     // 64 words a deskew code (1024 bits)
   localparam logic [3:0]  CkLog2Reset  = 4'd12;    // 4096 words of check (65536 bits)

@@ -23,6 +23,7 @@ module vupe_link_regs
   output logic                          pslverr,
   // settings
   output logic [3:0]                    pw_o,
+  output logic [3:0]                    fc_pw_o,     // the forwarded clock's transmitter
   output logic [15:0]                   n_oc_o,      // words a calibration vote, 2^COUNTS[3:0]
   output logic [15:0]                   n_ds_o,      // words a deskew code, 2^COUNTS[7:4]
   output logic [15:0]                   n_ck_o,      // words of the check, 2^COUNTS[11:8]
@@ -83,6 +84,7 @@ module vupe_link_regs
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pw_o        <= PwReset;
+      fc_pw_o     <= FcPwReset;
       oc_log2_q   <= OcLog2Reset;
       ds_log2_q   <= DsLog2Reset;
       ck_log2_q   <= CkLog2Reset;
@@ -115,6 +117,7 @@ module vupe_link_regs
             if (pwdata[2]) resync_o <= pwdata[31:16];
           end
           AddrPw:      pw_o <= pwdata[3:0];
+          AddrFcPw:    fc_pw_o <= pwdata[3:0];
           AddrCounts: begin
             oc_log2_q <= (pwdata[3:0]  > OcLog2Max) ? OcLog2Max : pwdata[3:0];
             ds_log2_q <= (pwdata[7:4]  > DsLog2Max) ? DsLog2Max : pwdata[7:4];
@@ -159,6 +162,7 @@ module vupe_link_regs
       AddrToLk:    prdata = {16'd0, to_lk_o};
       AddrToCk:    prdata = {16'd0, to_ck_o};
       AddrSummary: prdata = {done, up_i};
+      AddrFcPw:    prdata = {28'd0, fc_pw_o};
       default: begin
         if (lane_hit) begin
           unique case (lreg)

@@ -628,20 +628,6 @@ def test_aperture_lag_is_the_mean_of_both_steps():
             blocks.reduce_aperture(bad, log=lambda s: None)
 
 
-def test_moved_clock_shifts_every_instant_by_the_second_runs_cke():
-    raw = {"sample_s": [0.1e-9 + 12e-12 * c for c in range(64)], "cke_duty": 0.50, "provenance": "run."}
-    first = {"pw": 8, "s_k": 0.30e-9, "duty": 0.50}
-    again = {"pw": 5, "s_k": 0.25e-9, "duty": 0.47}
-    out = blocks.moved_clock(raw, first, again, 5)
-    np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) - 50e-12, atol=1e-18)
-    assert out["cke_duty"] == 0.47 and "code 5" in out["provenance"] and raw["cke_duty"] == 0.50
-    # across the period's end: cke at 1.98 ns against 0.03 ns is 50 ps earlier, not 1.95 ns later
-    out = blocks.moved_clock(raw, {"pw": 8, "s_k": 0.03e-9, "duty": 0.5}, {"pw": 9, "s_k": 1.98e-9, "duty": 0.5}, 9)
-    np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) - 50e-12, atol=1e-18)
-    out = blocks.moved_clock(raw, {"pw": 8, "s_k": 1.98e-9, "duty": 0.5}, {"pw": 9, "s_k": 0.03e-9, "duty": 0.5}, 9)
-    np.testing.assert_allclose(out["sample_s"], np.array(raw["sample_s"]) + 50e-12, atol=1e-18)
-
-
 def test_pulse_plan_gives_each_code_its_schedule_once():
     tt = blocks.pulse_plan("tt", list(range(16)), blocks.PULSE_GROUPS)
     assert sorted(c for part, _ in tt for c in part) == list(range(16))

@@ -151,9 +151,11 @@ def test_lane_deck_codes_and_ties(tmp_path, monkeypatch):
         assert [cells[pin[f"{name}{b}"]] for b in range(width)] == \
             [("vddl", "sg13g2_tiehi" if code >> b & 1 else "sg13g2_tielo") for b in range(width)]
     assert cells[pin["cal"]] == ("vddl", "sg13g2_tielo")
-    for tx, supply, d in (("xtxd", "vddl", None), ("xtxc", "vddc", ("sg13g2_tiehi", "sg13g2_tielo"))):
+    # the data lane on PW (10), the forwarded clock on its own code FC_PW (8): a swap or one code for both fails
+    assert lane.FC_PW != codes["pw"]
+    for tx, supply, d, pw in (("xtxd", "vddl", None, 10), ("xtxc", "vddc", ("sg13g2_tiehi", "sg13g2_tielo"), lane.FC_PW)):
         t = next(ln.split() for ln in lines if ln.startswith(tx + " "))
-        assert [cells[n] for n in t[5:9]] == [(supply, "sg13g2_tiehi" if 10 >> b & 1 else "sg13g2_tielo")
+        assert [cells[n] for n in t[5:9]] == [(supply, "sg13g2_tiehi" if pw >> b & 1 else "sg13g2_tielo")
                                               for b in range(4)]
         if d:
             assert tuple(cells[n][1] for n in t[1:3]) == d        # the clock lane sends 1010

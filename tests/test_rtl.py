@@ -357,3 +357,20 @@ def test_stim_garbled_inputs_fail(stim_eye):
     with pytest.raises(ValueError):
         for _ in range(4):
             st.word(0, 0, 10, 16, 16, 9)                  # no eye for pulse-width code 9
+
+
+# ---------------------------------------------------------------------------------------------------
+# The forwarded clock's code: one value in the RTL, the register map's copy and the block runs
+
+def _localparam(name: str) -> int:
+    text = (pathlib.Path(rtl.__file__).resolve().parents[1] / "rtl" / "vupe_link_pkg.sv").read_text()
+    m = __import__("re").search(rf"localparam\s+logic\s+\[[^]]+\]\s+{name}\s*=\s*\d+'([hd])([0-9A-Fa-f]+);", text)
+    assert m, f"no localparam {name} in vupe_link_pkg.sv"
+    return int(m.group(2), 16 if m.group(1) == "h" else 10)
+
+
+def test_forwarded_clock_code_is_the_same_everywhere():
+    from vupe import apb, blocks
+    assert _localparam("AddrFcPw") == apb.A_FC_PW == 0x02C
+    assert _localparam("FcPwReset") == apb.FC_PW_RESET == blocks.FC_PW
+    assert _localparam("AddrPw") == apb.A_PW != apb.A_FC_PW

@@ -18,6 +18,8 @@ CLK_NS = 8.0                 # 125 MHz word clock
 # Register map (vupe_link.sv's header)
 A_ID, A_CTRL, A_PW, A_COUNTS, A_SUMMARY = 0x000, 0x004, 0x008, 0x00C, 0x028
 A_UI_CODES = 0x014          # deskew codes in one UI (reset 45)
+A_FC_PW = 0x02C             # the forwarded clock's pulse-width code (reset FC_PW_RESET)
+FC_PW_RESET = 8
 A_LANE = 0x100               # lane L's registers at A_LANE + LANE_STRIDE * L + one of the offsets below
 LANE_STRIDE = 16
 R_CODES, R_STATUS, R_ERRCNT, R_TIME = 0x0, 0x4, 0x8, 0xC
@@ -130,7 +132,7 @@ class PinLoop:
             self.bus.service()
 
 
-OUTPUTS = ("prdata", "pready", "pslverr", "tx_word", "k", "te", "to", "cal", "lane_up", "pw")
+OUTPUTS = ("prdata", "pready", "pslverr", "tx_word", "k", "te", "to", "cal", "lane_up", "pw", "fc_pw")
 INPUTS = ("psel", "penable", "pwrite", "paddr", "pwdata", "rx_word")
 
 

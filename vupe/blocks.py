@@ -34,7 +34,7 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
   fclane  the forwarded-clock lane as the lane has it: vupe_tx sending 1010 (d0 tied high, d1 low) ->
           channel_15mm (neighbours held low through vupe_txdrv, padded) -> vupe_fcrx -> ckin of a whole
           vupe_rx at deskew code K_FC (its pad held low by a vupe_txdrv), the clock's transmitter at
-          pulse-width code FC_PW, then again at the code picked (run_model). Gives cke's and cko's
+          pulse-width code FC_PW (the forwarded clock's own register at its reset). Gives cke's and cko's
           rising and falling instants (mod 2 UI) and cke's duty. Beside it, the probes: a copy of each
           bench slicer-clock chain (a sine or a trapezoid source -> sg13g2_inv_2 -> sg13g2_inv_4) into one
           vupe_slicer's clock pin and cke's wire estimate, whose rising and falling delays let the pulse and
@@ -94,11 +94,11 @@ Reductions (the formulas are beside the code below):
     deskew code k = K_FC (mod 2 UI), d(c) the deskew sweep's in -> cke rising delay at code c (the
     approximation: the delay against code does not depend on whether kit inverters or the clock receiver
     drive the line), lag the aperture deck's (slicer_lag_s). The forwarded clock's transmitter is a
-    vupe_tx on the same pulse-width code as the data (one register): its 1010 leaves edges PW after each
-    UI's start, so the clock's phase moves with the code. run_model runs the fclane deck first at FC_PW,
-    picks the code, and runs it again at that code (sample_s and cke_duty of the file are the second
-    run's; the pulse decks' slicer clocks stay at the first run's instants, which move only where their
-    kickback falls in a record);
+    vupe_tx on its own pulse-width code (vupe_link's register FC_PW, reset FC_PW = 8, which nothing
+    moves), not the data lanes' PW: its 1010 leaves edges PW after each UI's start and its pad waveform
+    and cke's duty move with its code (at slow cke's duty was 41.9 % at code 6 and 51.0 % at code 8 in
+    the block runs of 2026-12-20, when the clock took the data's code), so the fclane deck runs at FC_PW
+    once and every pulse-width code of the data is judged on that clock, as the lane has it;
   offset_v: v_t(16) of the slicer deck, the slicer's own threshold against ref at trim code 16;
   cke_duty: the fclane's cke, mean(fall - rise) / mean period;
   trim: trim_lsb_v = (v_t(31) - v_t(0)) / 31, trim_min_v = v_t(0) - v_t(16), trim_max_v = v_t(31) - v_t(16),
@@ -610,11 +610,11 @@ PROBE_SHAPES = ("sine", "pulse")     # the slicer-clock sources probed: sines fo
                                      # for the crosstalk deck (slicer_clock)
 
 
-# The forwarded-clock lane's codes in the first fclane run: the deskew code of its cke instant (K_FC, the
-# middle of the line; sample_s moves by the deskew sweep's delays from it) and the pulse-width code of its
-# transmitter (FC_PW; run_model runs the deck again at the code it picks, module docstring)
+# The forwarded-clock lane's codes in the fclane run: the deskew code of its cke instant (K_FC, the middle
+# of the line; sample_s moves by the deskew sweep's delays from it) and the pulse-width code of its
+# transmitter (FC_PW, vupe_link's register FC_PW at its reset value: lane.FC_PW, module docstring)
 K_FC = 32
-FC_PW = 8
+FC_PW = lane.FC_PW
 
 
 def fc_settle(corner: str) -> float:
@@ -1554,59 +1554,14 @@ def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sig
     return d
 
 
-def fclane_at(folder, header: str, netlist: str, vdd: float, corner: str, pw: int, levels: list[str] = None,
-              log=print) -> dict:
-    """The fclane deck alone at pulse-width code pw (deck fclane_pwN in folder): reduce_fclane's dict and
-    the deck's CPU s (key cpu_s)."""
-    levels = list(levels or lane.LEVELS)
-    d = _Deck(pathlib.Path(folder), f"fclane_pw{pw}")
-    write_fclane_deck(d.deck, header, netlist, vdd, pw, K_FC, levels, d.wr, fc_settle(corner))
-    fc = reduce_fclane(d.run(), vdd, levels, K_FC, fc_settle(corner), log)
-    fc["cpu_s"] = d.cpu_s
-    return fc
-
-
-def moved_clock(raw: dict, first: dict, again: dict, pw: int) -> dict:
-    """The parameter file with sample_s and cke_duty of the forwarded clock at code pw: every instant moved
-    by the second fclane run's cke against the first's (wrapped into half a period either way: instants are
-    taken mod 2 UI), cke_duty the second's; provenance says so."""
-    shift = float(np.mod(again["s_k"] - first["s_k"] + T_CK / 2, T_CK) - T_CK / 2)
-    out = dict(raw)
-    out["sample_s"] = [float(x) + shift for x in raw["sample_s"]]
-    out["cke_duty"] = float(again["duty"])
-    out["provenance"] = (f"{raw['provenance']} sample_s and cke_duty then taken at pulse-width code {pw} (deck "
-                         f"fclane_pw{pw}: the forwarded clock's cke {shift * 1e12:+.1f} ps against code "
-                         f"{first['pw']}, duty {again['duty']:.4f} against {first['duty']:.4f}).")
-    return out
-
-
 def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=print, **kw):
     """The block runs in `folder`, then the model: returns (params, pw_code, {code: opening_ui}), the
     opening the figure eye_opening_ui of each code (model.eye_opening_ui: 1e-12, the specification's
-    jitter, the slicer's residual offset). When the code picked is not the first fclane run's, the fclane
-    deck runs again at it and the parameter file takes its sample_s and cke_duty (moved_clock). The lane's
-    opening depends on cke_duty (the odd slicer's instant), so the widest code at the moved clock may be
-    another; it is logged, and the code returned stays the first pick."""
+    jitter, the slicer's residual offset), every code on the forwarded clock at its own code FC_PW, as
+    the lane has it."""
     folder = pathlib.Path(folder)
     p = run(folder, header, netlist, vdd, corner, log=log, **kw)
     code, widths = model.best_pw_code(p)
-    first = json.loads((folder / "fclane.json").read_text())
-    if code != first["pw"]:
-        again = fclane_at(folder, header, netlist, vdd, corner, code, kw.get("levels"), log)
-        path = folder / "model_params.json"
-        raw = moved_clock(json.loads(path.read_text()), first, again, code)
-        model.check_params(json.loads(json.dumps(raw)), "block runs")
-        path.write_text(json.dumps(raw, indent=1) + "\n")
-        log(f"fclane at pulse-width code {code}: cke moved {raw['sample_s'][0] * 1e12 - p['sample_s'][0] * 1e12:+.1f} "
-            f"ps against code {first['pw']}, duty {again['duty']:.4f}; deck {again['cpu_s'] / 60:.1f} CPU min; block "
-            f"runs in all {(first['cpu_s'] + again['cpu_s']) / 60:.1f} CPU min")
-        p = model.load_params(path)
-        # the lane's opening depends on cke's duty (the odd slicer's instant), which the clock's code sets:
-        # the pick at the moved clock may differ; it is said, not run again (signoff/pending: model-code-clock)
-        again_code, again_widths = model.best_pw_code(p)
-        log(f"at code {code}'s forwarded clock the widest code is {again_code} ({again_widths[again_code]:.4f} UI; "
-            f"code {code} {again_widths[code]:.4f} UI); the lane takes code {code}, the pick at code "
-            f"{first['pw']}'s clock")
     return p, code, widths
 
 

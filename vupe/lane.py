@@ -28,7 +28,8 @@ The deck (every block of the data path and of the forwarded-clock path is a tran
   - the data lane: vupe_tx -> channel_15mm (victim line) -> vupe_rx, the codes pins tied by kit tie cells;
   - two neighbours: PRBS7 with other seeds through kit buffers and vupe_txdrv into the two neighbour
     lines, ending in vupe_pad: they are bench sources, not IP;
-  - the forwarded clock: a vupe_tx with d0 tied high and d1 low (1010) -> its own channel_15mm (its
+  - the forwarded clock: a vupe_tx with d0 tied high and d1 low (1010), on its own pulse-width code FC_PW
+    (vupe_link's FC_PW register at its reset; the data lane is on PW) -> its own channel_15mm (its
     neighbour lines held low by vupe_txdrv) -> vupe_fcrx -> ckin of vupe_rx;
   - the slicers' outputs loaded by the deserialiser's first flops, a kit sg13g2_dfrbpq_1 each, clocked by
     the lane's own cke (even) and cko (odd) on their next rising edge, on the bench supply vddb (the
@@ -72,6 +73,9 @@ T_SETUP = {"tt": 0.20e-9, "slow": 0.30e-9, "fast": 0.15e-9}
 T_HOLD = {"tt": 0.07e-9, "slow": 0.10e-9, "fast": 0.06e-9}
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+# The forwarded clock's transmitter's pulse-width code: vupe_link's register FC_PW at its reset value
+# (FcPwReset), which nothing moves; the data lanes' code is PW, chosen from the statistical eye.
+FC_PW = 8
 AGGRESSOR_SEEDS = (0x2D, 0x5A)   # the neighbours' PRBS7 seeds: other phases of the same sequence
 VICTIM_SEED = 0x7F
 # The linear solver of the lane deck: KLU (the same equations as ngspice's default solver; block runs and lane)
@@ -213,7 +217,7 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed for the bench drivers")
     stdcells = pathlib.Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    L = [f"* Vupe lane: PRBS7, {2 * ncyc} bits at 2 Gb/s, codes {codes}",
+    L = [f"* Vupe lane: PRBS7, {2 * ncyc} bits at 2 Gb/s, codes {codes}, the forwarded clock on code {FC_PW}",
          f".include {header}", f".include {netlist}", f".include {stdcells}"]
     for f in LEVELS:
         L.append(f".include {ROOT / f}")
@@ -234,7 +238,7 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     ties = Ties()
     bias, bias_lines = tx_bias("vddl")
     pw = {f"pw{b}": n for b, n in enumerate(ties.code(codes["pw"], 4, "vddl"))}
-    cpw = {f"pw{b}": n for b, n in enumerate(ties.code(codes["pw"], 4, "vddc"))}
+    cpw = {f"pw{b}": n for b, n in enumerate(ties.code(FC_PW, 4, "vddc"))}      # FC_PW, not PW
     k = ties.code(codes["deskew"], 6, "vddl")
     te = ties.code(codes["trim_even"], 5, "vddl")
     to = ties.code(codes["trim_odd"], 5, "vddl")

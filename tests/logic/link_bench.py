@@ -48,7 +48,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from vupe.apb import (A_COUNTS, A_CTRL, A_ID, A_LANE, A_PW, A_SUMMARY, CAUSE_NONE, CAUSE_RAIL, CLK_NS,
+from vupe.apb import (A_COUNTS, A_CTRL, A_FC_PW, A_ID, A_LANE, A_PW, A_SUMMARY, FC_PW_RESET, CAUSE_NONE, CAUSE_RAIL, CLK_NS,
                       NUM_LANES, ST_DOWN, ST_UP, Bus, PinLoop, field, reset_and_release)
 from vupe.lanestim import LaneStimulus, trim_shift_v, trim_step_v
 from vupe.prbs import prbs7
@@ -181,6 +181,11 @@ async def link_bench(dut):
     regs_pw, _ = await bus.read(A_PW)
     if regs_pw != pw_best:
         fails.append(f"PW reads {regs_pw}, written {pw_best}")
+    # the forwarded clock keeps its own code (its reset value) while PW moves the data lanes'
+    regs_fc, _ = await bus.read(A_FC_PW)
+    if regs_fc != FC_PW_RESET or int(dut.fc_pw.value) != FC_PW_RESET:
+        fails.append(f"FC_PW reads {regs_fc} and the pin fc_pw {int(dut.fc_pw.value)} after PW = {pw_best}, "
+                     f"not its reset value {FC_PW_RESET}")
     ports = {n: int(getattr(dut, n).value) for n in ("k", "te", "to", "lane_up", "cal")}
     for l in range(NUM_LANES):
         codes_r, _ = await bus.read(A_LANE + 16 * l + 0x0)

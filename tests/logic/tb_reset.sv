@@ -29,13 +29,14 @@ module tb_reset;
   logic [NumLanes-1:0]            cal;
   logic [NumLanes-1:0]            lane_up;
   logic [3:0]                     pw;
+  logic [3:0]                     fc_pw;
 
   vupe_link dut (
     .clk(clk), .rst_n(rst_n),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .tx_word(tx_word), .rx_word(rx_word), .k(k), .te(te), .to(to), .cal(cal), .lane_up(lane_up),
-    .pw(pw)
+    .pw(pw), .fc_pw(fc_pw)
   );
 
   function automatic int unknown_bits(input logic [1023:0] v, input int width);
@@ -57,6 +58,7 @@ module tb_reset;
     n += unknown_bits(cal, $bits(cal));
     n += unknown_bits(lane_up, $bits(lane_up));
     n += unknown_bits(pw, $bits(pw));
+    n += unknown_bits(fc_pw, $bits(fc_pw));
     if (list) begin
       $display("output prdata %0d", $bits(prdata));
       $display("output pready %0d", $bits(pready));
@@ -68,6 +70,7 @@ module tb_reset;
       $display("output cal %0d", $bits(cal));
       $display("output lane_up %0d", $bits(lane_up));
       $display("output pw %0d", $bits(pw));
+      $display("output fc_pw %0d", $bits(fc_pw));
     end
     return n;
   endfunction
