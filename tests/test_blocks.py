@@ -12,10 +12,16 @@ import re
 import numpy as np
 import pytest
 
-from vupe import blocks, lane, model, prbs
+from vupe import blocks, frontend, lane, model, prbs
 
 PS = 1e-12
 UI = blocks.UI
+# a front-end deck's log (vupe.frontend's figures), thresholds unequal in every slicer, mode and code (mV)
+FE_LOG = "\n".join(["fe_code_e = 21", "fe_code_o = 20", "fe_reads_ok = 1", "fe_dc_ok = 1"] + [
+    f"thr_{s}_{m}_{c}_{k} = {v}" for (s, m, c), mv in {
+        ("e", "cal", "c16"): 1.90, ("e", "mis", "c16"): -5.70, ("e", "cal", "ccal"): 0.30, ("e", "mis", "ccal"): -7.10,
+        ("o", "cal", "c16"): 2.20, ("o", "mis", "c16"): -4.90, ("o", "cal", "ccal"): -0.40, ("o", "mis", "ccal"): -6.20,
+    }.items() for k, v in (("v", mv * 1e-3), ("in_range", 1))]) + "\n"
 DT = blocks.DT_S
 T_CK = blocks.T_CK
 
@@ -82,7 +88,7 @@ def test_pulse_reduction_gives_both_uis_back():
     s = blocks.pulse_schedule([3, 4], **SCHED)
     t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: P1}, even_part=0.05)
     pulses, table, pre = blocks.reduce_pulses(t, y, s, SCHED["rec"])
-    tau = np.arange(int(round(SCHED["rec"] * UI / DT))) * DT
+    tau = blocks.PULSE_T0_S + np.arange(int(round((SCHED["rec"] * UI - blocks.PULSE_T0_S) / DT))) * DT
     assert sorted(pulses) == [3, 4]
     for code in (3, 4):
         # one minus zero: (r_one - r_zero) / 2 = p exactly; the even part (5 %) cancels
@@ -98,7 +104,7 @@ def test_pulse_reduction_catches_a_swapped_ui():
     s = blocks.pulse_schedule([5], **SCHED)
     t, y = synth_pulse(s, SCHED["rec"], {0: P1, 1: P0})      # the odd response sent in the even UI
     pulses, _, _ = blocks.reduce_pulses(t, y, s, SCHED["rec"])
-    tau = np.arange(pulses[5]["ui0"].size) * DT
+    tau = blocks.PULSE_T0_S + np.arange(pulses[5]["ui0"].size) * DT
     assert np.max(np.abs(pulses[5]["ui0"] - P0(tau))) > 0.2   # far outside the 2e-4 V of the test above
 
 
@@ -116,11 +122,11 @@ def test_pulse_reduction_needs_the_overlap_subtracted():
     long1 = lambda x: bump(x, 1.25e-9, 1.45e-9, 0.7)         # noqa: E731
     t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: long1})
     pulses, _, _ = blocks.reduce_pulses(t, y, s, SCHED["rec"])
-    tau = np.arange(pulses[2]["ui0"].size) * DT
+    tau = blocks.PULSE_T0_S + np.arange(pulses[2]["ui0"].size) * DT
     np.testing.assert_allclose(pulses[2]["ui0"], P0(tau), atol=2e-4)
     lead = blocks.BG_END_S + blocks.BG_PERIODS * T_CK
-    evs = [dict(t0=float(blocks.t_bit(e["k"])), bg_t=float(blocks.t_bit(e["bg_k"])) - lead, prev=None)
-           for e in s["events"]]
+    evs = [dict(t0=float(blocks.t_bit(e["k"])) + blocks.PULSE_T0_S, bg_t=float(blocks.t_bit(e["bg_k"])) - lead,
+                prev=None) for e in s["events"]]
     plain = blocks.event_records(t, y, evs, tau.size)
     i = next(i for i, e in enumerate(s["events"]) if e["prev"] is not None and e["ui"] == 0)
     assert np.max(np.abs(plain[i] - P0(tau) * (1 if s["events"][i]["kind"] == "one" else -1))) > 0.05
@@ -135,6 +141,108 @@ def test_pulse_reduction_fails_on_a_short_record_or_an_unsettled_step():
     y = y + 0.2 * np.exp(-t / 3e-9)                          # a slow drift: the step has not settled
     with pytest.raises(ValueError, match="lead|last UI"):
         blocks.reduce_pulses(t, y, s, SCHED["rec"])
+
+
+def test_pulse_records_start_before_their_ui():
+    # the odd bit reaches rxin from 150 ps before its UI starts: the records, from PULSE_T0_S = -200 ps, hold it
+    # (a schedule whose gap and tail leave room for a bit that starts a UI early: gap >= rec + 1)
+    early1 = lambda x: P1(x) + bump(x, -0.15e-9, 0.25e-9, 0.03)   # noqa: E731
+    sched = dict(SCHED, gap=9, tail=9)
+    s = blocks.pulse_schedule([3, 4], **sched)
+    t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: early1})
+    pulses, _, m = blocks.reduce_pulses(t, y, s, SCHED["rec"])
+    tau = blocks.PULSE_T0_S + np.arange(pulses[3]["ui1"].size) * DT
+    assert tau[0] == pytest.approx(-0.2e-9) and pulses[3]["ui1"].size == 1850
+    np.testing.assert_allclose(pulses[3]["ui1"], early1(tau), atol=2e-4)
+    np.testing.assert_allclose(pulses[4]["ui0"], P0(tau), atol=2e-4)
+    assert m["pre_v"] == pytest.approx(0.03, rel=0.01) and m["first"] < 1e-3
+    # records from the UI start (t0 = 0) would cut it: the record is not at rest at its first sample
+    with pytest.raises(ValueError, match="first sample"):
+        blocks.reduce_pulses(t, y, s, SCHED["rec"], t0=0.0)
+    plain, _, _ = blocks.reduce_pulses(*synth_pulse(s, SCHED["rec"], {0: P0, 1: P1}), s, SCHED["rec"], t0=0.0)
+    assert plain[3]["ui1"].size == 1750
+    # a bit that starts before its record (from -300 ps) fails, as does a t0 off the grid or after the UI start
+    earlier1 = lambda x: P1(x) + bump(x, -0.30e-9, 0.25e-9, 0.03)   # noqa: E731
+    t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: earlier1})
+    with pytest.raises(ValueError, match="first sample|lead"):
+        blocks.reduce_pulses(t, y, s, SCHED["rec"])
+    for t0 in (0.1e-9, -0.2011e-9, -0.6e-9):
+        with pytest.raises(ValueError):
+            blocks.reduce_pulses(t, y, s, SCHED["rec"], t0=t0)
+
+
+def synth_driver(sched, pw_of, vdd=1.2, delay=150 * PS, edge=20 * PS, dt=1 * PS, skew=3 * PS, level_skew=4 * PS,
+                 invert=False, flat_codes=()):
+    """v(t) at the driver's input for a pulse schedule: stream bit k from t_bit(k) + delay for its code's
+    width pw_of(code) (+skew in an odd UI, -skew in an even one; +level_skew for a one, -level_skew for a
+    zero), then its complement to the UI's end; straight edges of `edge` centred on each instant. invert:
+    the complement first (the bit's part swapped); flat_codes: codes whose notch is lost (the bit all UI)."""
+    bits = sched["bits"]
+    codes = np.zeros(bits.size, dtype=int)
+    for k, c in zip(sched["steps"], sched["step_codes"]):
+        codes[k:] = c
+    level, pts = 1 - int(bits[0]), []
+    for k in range(bits.size):
+        b = int(bits[k])
+        start = float(blocks.t_bit(k)) + delay
+        w = pw_of(codes[k]) + (skew if k % 2 else -skew) + (level_skew if b else -level_skew)
+        parts = [(start, b)] if codes[k] in flat_codes else [(start, b), (start + w, 1 - b)]
+        for tx, z in parts:
+            z = 1 - z if invert else z
+            if z != level:
+                pts += [(tx - edge / 2, level), (tx + edge / 2, z)]
+                level = z
+    t = np.arange(0, float(blocks.t_bit(bits.size)), dt)
+    tp, vp = zip(*pts)
+    return t, vdd * np.interp(t, tp, vp)
+
+
+def test_pulse_width_at_the_driver_input():
+    pw_of = lambda c: 180e-12 + 9e-12 * c                     # noqa: E731
+    s = blocks.pulse_schedule([3, 4, 12], **SCHED)
+    t, v = synth_driver(s, pw_of)
+    got, table = blocks.reduce_pw(t, v, s, 1.2)
+    assert sorted(got) == [3, 4, 12]
+    for c in (3, 4, 12):
+        assert got[c] == pytest.approx(pw_of(c), abs=0.2e-12)   # even and odd UIs alike, both backgrounds
+    for c, w, w0, w1, reach in table:
+        assert w0 == pytest.approx(pw_of(c) - 4e-12, abs=0.2e-12) and w1 == pytest.approx(pw_of(c) + 4e-12, abs=0.2e-12)
+        assert reach == pytest.approx(1.0)
+    blocks.check_pw_order(got)
+    # the complement's part measured instead: UI - pw, which shrinks with the code
+    t, inv = synth_driver(s, pw_of, invert=True, level_skew=0.0)
+    swapped, _ = blocks.reduce_pw(t, inv, s, 1.2)
+    assert swapped[3] == pytest.approx(UI - pw_of(3), abs=0.2e-12)
+    with pytest.raises(ValueError, match="not longer"):
+        blocks.check_pw_order(swapped)
+    # a notch lost at code 12 (the bit all UI): NRZ, a whole UI; the other codes as they were
+    t, lost = synth_driver(s, pw_of, flat_codes=(12,))
+    got, table = blocks.reduce_pw(t, lost, s, 1.2)
+    assert got[12] == pytest.approx(UI, abs=1e-15) and got[4] == pytest.approx(pw_of(4), abs=0.2e-12)
+    assert dict((c, r) for c, *_, r in table)[12] == pytest.approx(0.0, abs=1e-12)
+    # a record stuck at the complement's level, a garbled one, one on another supply
+    with pytest.raises(ValueError, match="bit's level"):
+        blocks.reduce_pw(t, np.full_like(t, 1.2), s, 1.2)
+    with pytest.raises(ValueError, match="finite"):
+        blocks.reduce_pw(t, np.where(t > 5e-9, np.nan, v), s, 1.2)
+    with pytest.raises(ValueError):
+        blocks.reduce_pw(t, v + 0.3, s, 1.2)
+
+
+def test_pulse_width_of_a_notch_below_half_the_supply():
+    # a runt notch (a triangle 60 ps wide at its base, 0.6 of vdd high, in each UI): its equivalent width,
+    # 0.6 * 60 / 2 = 18 ps of complement, so pw = UI - 18 ps in both backgrounds
+    s = blocks.pulse_schedule([9], **SCHED)
+    t = np.arange(0, float(blocks.t_bit(s["n"])), 1 * PS)
+    v = np.zeros_like(t)
+    for k, b in enumerate(s["bits"]):
+        a = float(blocks.t_bit(k)) + 150 * PS                 # the bit's UI at the driver's input
+        m = (t >= a) & (t < a + UI)
+        tri = 0.6 * np.clip(1 - np.abs(t[m] - (a + UI - 30 * PS)) / (30 * PS), 0, 1)
+        v[m] = 1.2 * (b + (tri if b == 0 else -tri))
+    got, table = blocks.reduce_pw(t, v, s, 1.2)
+    assert got[9] == pytest.approx(UI - 18e-12, abs=0.3e-12)          # sampled every DT_S (2 ps)
+    assert table[0][4] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_pulse_schedule_holds_every_kind_once_and_its_constraints():
@@ -152,31 +260,116 @@ def test_pulse_schedule_holds_every_kind_once_and_its_constraints():
         blocks.pulse_schedule([0], settle=6, settle_code=8, gap=4, tail=5, rec=7)
 
 
-def synth_xtalk(sched, rec, q, dt=1 * PS):
+def synth_xtalk(sched, step, dt=1 * PS, extra=None):
+    """y(t) of the crosstalk deck from each neighbour's step response step[nb] (a rising step gives +S, a
+    falling one -S), superposed over every transition of its stream, plus the slicers' kickback (periodic).
+    extra: {nb: g} adds +g at that neighbour's step up and -g at its step down (the schedule's steps, not
+    its isolated bits: a step that its bits do not show)."""
     t = np.arange(0, float(blocks.t_neighbour(sched["n"])) + 1e-9, dt)
-    y = 0.004 * np.sin(2 * np.pi * t / T_CK)                # the slicers' kickback, periodic
-    for e in sched["events"]:
-        r = q[e["nb"]](t - float(blocks.t_neighbour(e["j"])))
-        y += r if e["kind"] == "one" else -r
+    y = 0.004 * np.sin(2 * np.pi * t / T_CK)
+    steps = {(e["nb"], e["j"]) for e in sched.get("steps", [])}
+    for nb in ("n1", "n2"):
+        bits = sched[nb].astype(float)
+        for j in np.flatnonzero(np.diff(bits)) + 1:
+            sign = bits[j] - bits[j - 1]
+            x = t - float(blocks.t_neighbour(j))
+            y += sign * step[nb](x)
+            if extra and nb in extra and (nb, j) in steps:
+                y += sign * extra[nb](x)
     return t, y
 
 
+# Two step responses unlike each other and each its own bit record q(t) = S(t) - S(t - UI): n1 a positive
+# lobe with a 50 % overshoot back, n2 a negative one settling to a small DC level (far-end coupling at DC)
+S1 = lambda x: bump(x, 0.35e-9, 0.3e-9, 0.040, 0.5)                         # noqa: E731
+S2 = lambda x: bump(x, 0.45e-9, 0.4e-9, -0.025, 0.3) + 0.002 * np.clip((x - 0.45e-9) / 0.8e-9, 0, 1)  # noqa: E731
+
+
 def test_xtalk_reduction_on_the_neighbours_time_base():
-    s = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE["tt"])
-    q1 = lambda x: bump(x, 0.35e-9, 0.3e-9, 0.040, 0.5)     # noqa: E731
-    q2 = lambda x: bump(x, 0.45e-9, 0.4e-9, -0.025, 0.3)    # noqa: E731
-    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["tt"]["rec"], {"n1": q1, "n2": q2})
-    got, margins = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["tt"]["rec"])
+    x = blocks.XTALK_SCHEDULE["tt"]
+    s = blocks.xtalk_schedule(**x)
+    t, y = synth_xtalk(s, {"n1": S1, "n2": S2})
+    got, steps, margins = blocks.reduce_xtalk(t, y, s, x["rec"], x["step"])
     tau = np.arange(got["n1"].size) * DT
-    np.testing.assert_allclose(got["n1"], q1(tau), atol=1e-5)
-    np.testing.assert_allclose(got["n2"], q2(tau), atol=1e-5)
-    assert margins["last_ui"] < 1e-3                          # the lobes end within the records
-    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["tt"]["rec"], {"n1": q2, "n2": q1})   # swapped neighbours
-    got, _ = blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["tt"]["rec"])
-    assert np.max(np.abs(got["n1"] - q1(tau))) > 0.02
-    t, y = synth_xtalk(s, blocks.XTALK_SCHEDULE["tt"]["rec"], {"n1": q1, "n2": lambda x: bump(x, 0.45e-9, 2.4e-9, 0.03)})
+    np.testing.assert_allclose(got["n1"], S1(tau) - S1(tau - UI), atol=1e-5)
+    np.testing.assert_allclose(got["n2"], S2(tau) - S2(tau - UI), atol=1e-5)
+    # the steps: (rise - fall) / 2 = S, step UIs long, on the same time base
+    ts = np.arange(steps["n1"].size) * DT
+    assert steps["n1"].size == int(round(x["step"] * UI / DT)) == 2000
+    np.testing.assert_allclose(steps["n1"], S1(ts), atol=1e-5)
+    np.testing.assert_allclose(steps["n2"], S2(ts), atol=1e-5)
+    assert steps["n2"][-1] == pytest.approx(0.002, abs=1e-5)   # its DC level, not forced to 0
+    assert margins["last_ui"] < 1e-3 and margins["step_last_ui"] < 1e-3 and margins["step_vs_bit"] < 1e-3
+    t, y = synth_xtalk(s, {"n1": S2, "n2": S1})                 # swapped neighbours
+    got, steps, _ = blocks.reduce_xtalk(t, y, s, x["rec"], x["step"])
+    assert np.max(np.abs(got["n1"] - (S1(tau) - S1(tau - UI)))) > 0.02
+    assert np.max(np.abs(steps["n1"] - S1(ts))) > 0.02
+    long2 = lambda x: bump(x, 0.45e-9, 2.4e-9, 0.03)          # noqa: E731
+    t, y = synth_xtalk(s, {"n1": S1, "n2": long2})
     with pytest.raises(ValueError, match="last UI"):             # a response longer than its record
-        blocks.reduce_xtalk(t, y, s, blocks.XTALK_SCHEDULE["tt"]["rec"])
+        blocks.reduce_xtalk(t, y, s, x["rec"], x["step"])
+    # without steps asked for, the bit records alone (and no step)
+    t, y = synth_xtalk(s, {"n1": S1, "n2": S2})
+    assert blocks.reduce_xtalk(t, y, s, x["rec"])[1] is None
+
+
+def test_xtalk_step_records_fail_when_unsettled_early_or_unlike_the_bits():
+    x = blocks.XTALK_SCHEDULE["tt"]
+    s = blocks.xtalk_schedule(**x)
+    # a step record settled to a DC level passes (a bit record's check would refuse it); one still moving
+    # over its last UI, or not quiet over its lead, fails
+    ts = np.arange(2000) * DT
+    lead = slice(0, int(round(blocks.LEAD_X_S / DT)))
+    assert blocks.check_step_record(S2(ts), lead, "dc")[1] < 1e-3
+    with pytest.raises(ValueError, match="last UI"):
+        blocks.check_record(S2(ts), lead, "dc as a bit")
+    ramp = S1(ts) + 0.004 * np.clip((ts - 3.0e-9) / 1.0e-9, 0, 1)     # 2 mV over the last UI, 5 % of the peak
+    with pytest.raises(ValueError, match="last UI"):
+        blocks.check_step_record(ramp, lead, "ramp")
+    with pytest.raises(ValueError, match="lead"):
+        blocks.check_step_record(S1(ts + 0.3e-9), lead, "early")       # the lobe begins inside the lead
+    for bad in (np.zeros(2000), np.full(2000, np.nan), S1(ts)[:400]):
+        with pytest.raises(ValueError):
+            blocks.check_step_record(bad, lead, "bad")
+    # steps that show what the bits do not: +g at a rise and -g at a fall (rise - fall keeps 2 g)
+    g = lambda x: bump(x, 1.2e-9, 0.3e-9, 0.02)               # noqa: E731
+    t, y = synth_xtalk(s, {"n1": S1, "n2": S2}, extra={"n1": g})
+    with pytest.raises(ValueError, match="disagree"):
+        blocks.reduce_xtalk(t, y, s, x["rec"], x["step"])
+    # a step record shorter than the bit records is refused
+    with pytest.raises(ValueError, match="shorter"):
+        blocks.reduce_xtalk(*synth_xtalk(s, {"n1": S1, "n2": S2}), s, x["rec"], x["rec"] - 1)
+
+
+def test_xtalk_schedule_steps_are_clean_and_each_kind_once():
+    for corner in ("tt", "slow"):
+        x = blocks.XTALK_SCHEDULE[corner]
+        s = blocks.xtalk_schedule(**x)
+        assert sorted((e["nb"], e["kind"]) for e in s["steps"]) == [("n1", "fall"), ("n1", "rise"),
+                                                                    ("n2", "fall"), ("n2", "rise")]
+        change = {nb: set((np.flatnonzero(np.diff(s[nb].astype(int))) + 1).tolist()) for nb in ("n1", "n2")}
+        for e in s["steps"]:
+            other = "n2" if e["nb"] == "n1" else "n1"
+            bits = s[e["nb"]]
+            assert (bits[e["j"] - 1], bits[e["j"]]) == ((0, 1) if e["kind"] == "rise" else (1, 0))
+            # nothing else changes over the step's record, and the other neighbour is low throughout
+            inside = set(range(e["j"] + 1, e["j"] + x["step"]))
+            assert not (change[e["nb"]] & inside) and not (change[other] & set(range(e["j"] - 1, e["j"] + x["step"])))
+            assert e["j"] + x["step"] < s["n"]
+            bit = s["events"][e["prev"]]
+            assert bit["nb"] == e["nb"] and bit["kind"] == ("one" if e["kind"] == "rise" else "zero")
+            assert e["j"] - bit["j"] == x["tail"] and e["bg_j"] == bit["bg_j"]
+    with pytest.raises(ValueError):
+        blocks.xtalk_schedule(settle=8, tail=6, rec=6, step=9)  # a step record past the next bit
+
+
+def test_step_against_bit():
+    tau = np.arange(3000) * DT
+    q = S1(tau[:1500]) - S1(tau[:1500] - UI)
+    assert blocks.step_against_bit(S1(tau), q) < 1e-12
+    assert blocks.step_against_bit(-S1(tau), q) == pytest.approx(2.0)          # a swapped sign
+    assert blocks.step_against_bit(2 * S1(tau), q) == pytest.approx(1.0)       # a factor of 2
+    assert blocks.step_against_bit(S1(tau - UI), q) > 0.5                      # a UI late
 
 
 def test_xtalk_lag_is_the_lanes_launch(tmp_path, monkeypatch):
@@ -264,25 +457,55 @@ def test_parse_figures():
         blocks.parse_figures("thr_c0_v = abc\n", ["thr_c0_v"])
 
 
+def v2_keys(codes, **over):
+    """The version 2 arguments of params_dict for the given codes (unequal everywhere: codes, slicers, modes,
+    polarities), with `over` replacing any of them."""
+    ts = np.arange(int(round(8 * UI / DT))) * DT
+    kw = dict(pw_s={c: 200e-12 + 10e-12 * c for c in codes}, xtalk_step={"n1": S1(ts), "n2": S2(ts)},
+              offset_cal_v={"even": -9.45e-3, "odd": -9.85e-3}, offset_mission_v={"even": -8.50e-3, "odd": -8.65e-3},
+              slicer_lags=dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12))
+    kw.update(over)
+    return kw
+
+
 def test_params_dict_is_the_models_file():
-    tau = np.arange(3500) * DT
+    tau = blocks.PULSE_T0_S + np.arange(3500) * DT
     pulses = {c: {"ui0": P0(tau), "ui1": P1(tau)} for c in range(16)}
-    xt = {"n1": bump(tau, 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau, 0.4e-9, 0.3e-9, 0.02)}
+    xt = {"n1": bump(tau - tau[0], 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau - tau[0], 0.4e-9, 0.3e-9, 0.02)}
     trim = blocks.trim_figures({0: -34.6e-3, 16: 0.6e-3, 31: 37.0e-3})
-    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test",
-                           1.5e-3, 80e-12)
+    args = ("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test", 1.5e-3, 85.75e-12)
+    d = blocks.params_dict(*args, **v2_keys(range(16)))
     p = model.check_params(json.loads(json.dumps(d)))
     np.testing.assert_allclose(p["pulse"][7]["ui1"], P1(tau), atol=1e-7)
-    assert p["offset_v"] == 1.5e-3 and p["slicer_lag_s"] == 80e-12
+    assert p["offset_v"] == 1.5e-3 and p["slicer_lag_s"] == 85.75e-12
     assert p["xtalk_lag_s"] == blocks.XTALK_LAG_S and "generated" in d["generated_by"]
+    # version 2: the width per code, the steps, the records' start, both modes' thresholds, each polarity's lag
+    assert p["params_version"] == 2 and p["pulse_t0_s"] == blocks.PULSE_T0_S == -0.2e-9
+    assert p["pw_s"][0] == pytest.approx(200e-12) and p["pw_s"][15] == pytest.approx(350e-12)
+    np.testing.assert_allclose(p["xtalk_step"]["n2"], S2(np.arange(2000) * DT), atol=1e-7)
+    assert p["offset_cal_v"] == {"even": -9.45e-3, "odd": -9.85e-3}
+    assert p["offset_mission_v"] == {"even": -8.50e-3, "odd": -8.65e-3}
+    assert (p["slicer_lag_rise_s"], p["slicer_lag_fall_s"]) == (98.2e-12, 73.3e-12)
+    res = model.residual_offsets_v(p)                         # one LSB + |mission - cal|, each slicer its own
+    assert res == (pytest.approx(trim["trim_lsb_v"] + 0.95e-3), pytest.approx(trim["trim_lsb_v"] + 1.20e-3))
     bad = json.loads(json.dumps(d))
     bad["pulse"]["3"]["ui0"][10] = "x"
     with pytest.raises(ValueError):
         model.check_params(bad)
     with pytest.raises(ValueError):                           # a garbled response does not reach the file
-        blocks.params_dict("tt", 1.2, {0: {"ui0": P0(tau), "ui1": P1(tau)[:100]}}, xt,
-                           0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test",
-                           1.5e-3, 80e-12)
+        blocks.params_dict("tt", 1.2, {0: {"ui0": P0(tau), "ui1": P1(tau)[:100]}}, *args[3:], **v2_keys([0]))
+    for over in (dict(pw_s={c: 200e-12 for c in range(15)}),                 # a code without its width
+                 dict(pw_s={c: 600e-12 for c in range(16)}),                 # wider than the UI
+                 dict(xtalk_step={"n1": S1(np.arange(900) * DT), "n2": S2(np.arange(900) * DT)}),   # < 4 UI
+                 dict(xtalk_step={"n1": S1(np.arange(2000) * DT)}),           # a neighbour missing
+                 dict(offset_cal_v={"even": -9.45e-3}),                       # a slicer missing
+                 dict(offset_mission_v={"even": -8.5e-3, "odd": float("nan")}),
+                 dict(slicer_lags=dict(rise=98.2e-12))):                      # a polarity missing
+        with pytest.raises(ValueError):
+            blocks.params_dict(*args, **v2_keys(range(16), **over))
+    late = {c: {"ui0": P0(tau + 1.5e-9), "ui1": P1(tau)} for c in range(16)}   # not at rest at its first sample
+    with pytest.raises(ValueError, match="rest"):
+        blocks.params_dict("tt", 1.2, late, *args[3:], **v2_keys(range(16)))
 
 
 def test_event_records_reject_a_bad_prev():
@@ -329,6 +552,10 @@ def test_pulse_deck_sends_its_schedule(tmp_path, monkeypatch):
     assert "vupe_rx_data" in text and "vupe_deskew" not in text and "sg13g2_tielo" in text and " ideal" not in text
     assert "vupe_rx.spice" not in text                        # the whole level is not included
     assert text.count(" sin(") == 2 and "vscke " in text and "vscko " in text   # the slicers' clocks: sines
+    # the driver's input (vupe_tx's net between vupe_pwgen and vupe_txdrv) is written for the pulse widths
+    assert blocks.tx_driver_input(lane.LEVELS) == "v(xtxd.out)"
+    assert "wrdata pulse.wr v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(xtxd.out)" in text.replace(
+        blocks.rx_data_level(lane.LEVELS)["vin"], "v(xrx.rxin)")
 
 
 def test_duty_and_spacing_and_the_rx_level():
@@ -351,7 +578,7 @@ def test_pulse_reduction_with_the_odd_ui_first():
     assert [e["ui"] for e in s["events"] if e["prev"] is None] == [1, 1, 1, 1]
     t, y = synth_pulse(s, sched["rec"], {0: P0, 1: P1}, even_part=0.03)
     pulses, table, m = blocks.reduce_pulses(t, y, s, sched["rec"])
-    tau = np.arange(int(round(sched["rec"] * UI / DT))) * DT
+    tau = blocks.PULSE_T0_S + np.arange(int(round((sched["rec"] * UI - blocks.PULSE_T0_S) / DT))) * DT
     for code in (9, 10):
         np.testing.assert_allclose(pulses[code]["ui0"], P0(tau), atol=2e-4)
         np.testing.assert_allclose(pulses[code]["ui1"], P1(tau), atol=2e-4)
@@ -505,7 +732,7 @@ def test_copy_case_says_it_is_generated(tmp_path):
     xt = {"n1": bump(tau, 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau, 0.4e-9, 0.3e-9, 0.02)}
     trim = blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3})
     d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.508, trim, 4.14e-3, "the run",
-                           1.6e-3, 85e-12)
+                           1.6e-3, 85e-12, **v2_keys((3, 4)))
     src, dst = tmp_path / "model_params.json", tmp_path / "cases" / "model_tt.json"
     src.write_text(json.dumps(d))
     got = blocks.copy_case(src, dst)
@@ -616,13 +843,19 @@ ap_fall_in_range = 1
 """
 
 
-def test_aperture_lag_is_the_mean_of_both_steps():
-    assert blocks.reduce_aperture(APERTURE_LOG, log=lambda s: None) == pytest.approx(85.777e-12)
+def test_aperture_lags_per_polarity_and_their_mean():
+    got = blocks.reduce_aperture(APERTURE_LOG, log=lambda s: None)
+    assert got["rise"] == pytest.approx(98.234e-12, abs=1e-16)
+    assert got["fall"] == pytest.approx(73.32e-12, abs=1e-16)
+    assert got["mean"] == pytest.approx(85.777e-12, abs=1e-16)
     swapped = APERTURE_LOG.replace("9.8234E-11", "X").replace("7.332E-11", "9.8234E-11").replace("X", "7.332E-11")
-    assert blocks.reduce_aperture(swapped, log=lambda s: None) == pytest.approx(85.777e-12)
+    got = blocks.reduce_aperture(swapped, log=lambda s: None)
+    assert (got["rise"], got["fall"]) == (pytest.approx(73.32e-12), pytest.approx(98.234e-12))   # each its own
+    assert got["mean"] == pytest.approx(85.777e-12)
     for bad in (APERTURE_LOG.replace("ap_fall_in_range = 1", "ap_fall_in_range = 0"),   # flip at a bracket edge
                 APERTURE_LOG.replace("ap_rise_s = 9.8234E-11\n", ""),                  # a figure missing
                 APERTURE_LOG.replace("9.8234E-11", "nan"),                             # garbled
+                APERTURE_LOG.replace("7.332E-11", "-7.332E-11"),                       # one polarity's sign
                 APERTURE_LOG.replace("9.8234E-11", "-9.8234E-11").replace("7.332E-11", "-7.332E-11")):  # sign
         with pytest.raises(ValueError):
             blocks.reduce_aperture(bad, log=lambda s: None)
@@ -657,8 +890,41 @@ def test_pulse_reduction_on_the_short_schedule_overlapping_records():
     late1 = lambda x: bump(x, 1.25e-9, 1.20e-9, 0.7)         # noqa: E731
     t, y = synth_pulse(s, sched["rec"], {0: P0, 1: late1}, even_part=0.03)
     pulses, _, m = blocks.reduce_pulses(t, y, s, sched["rec"])
-    tau = np.arange(pulses[8]["ui0"].size) * DT
+    tau = blocks.PULSE_T0_S + np.arange(pulses[8]["ui0"].size) * DT
     for code in (8, 9):
         np.testing.assert_allclose(pulses[code]["ui0"], P0(tau), atol=2e-4)
         np.testing.assert_allclose(pulses[code]["ui1"], late1(tau), atol=2e-4)
     assert m["last_ui"] < 1e-3
+
+
+def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
+    # the decks' results as run() takes them from run_jobs (no ngspice): the file carries each deck's own
+    tau = blocks.PULSE_T0_S + np.arange(3500) * DT
+    ts = np.arange(2000) * DT
+    fe = frontend.reduce_frontend(FE_LOG, log=lambda s: None)
+    fe["cpu_s"] = 300.0
+    d64 = 700 * PS + 11 * PS * np.arange(64)
+    done = {"fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=490 * PS),
+            "dskpilot": d64[[0, 63]], "deskew": d64, "clkcal": {},
+            "slicer": (blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3}), 1.6e-3),
+            "aperture": dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12), "frontend": fe,
+            "pulse0": dict(pulses={c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)},
+                           table=[(c, u, 1.0, 0.01) for c in (3, 4) for u in (0, 1)],
+                           pw={3: 207e-12, 4: 216e-12}, pw_table=[(3, 207e-12, 205e-12, 209e-12, 4e-12),
+                                                                   (4, 216e-12, 214e-12, 218e-12, 4e-12)]),
+            "xtalk": dict(xtalk={"n1": S1(tau - tau[0]) - S1(tau - tau[0] - UI), "n2": S2(ts[:1500]) - S2(ts[:1500] - UI)},
+                          step={"n1": S1(ts), "n2": S2(ts)}, margins={})}
+    done["xtalk"]["xtalk"]["n1"] = done["xtalk"]["xtalk"]["n1"][:1500]
+    monkeypatch.setattr(blocks, "run_jobs", lambda jobs, workers: done)
+    p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)
+    assert p["params_version"] == 2 and p["pw_s"] == {3: 207e-12, 4: 216e-12}
+    assert p["offset_cal_v"] == {"even": pytest.approx(1.90e-3), "odd": pytest.approx(2.20e-3)}
+    assert p["offset_mission_v"] == {"even": pytest.approx(-5.70e-3), "odd": pytest.approx(-4.90e-3)}
+    assert (p["slicer_lag_rise_s"], p["slicer_lag_fall_s"], p["slicer_lag_s"]) == (98.2e-12, 73.3e-12, 85.75e-12)
+    assert p["sample_s"][0] == pytest.approx(0.4e-9 - 32 * 11 * PS + 85.75e-12)   # the mean lag in the instants
+    np.testing.assert_allclose(p["xtalk_step"]["n1"], S1(ts), atol=1e-7)
+    assert p["pulse_t0_s"] == blocks.PULSE_T0_S and p["offset_v"] == 1.6e-3
+    assert json.loads((tmp_path / "model_params.json").read_text())["params_version"] == 2
+    done["pulse0"]["pw"] = {3: 216e-12, 4: 207e-12}           # widths that shrink with the code: refused
+    with pytest.raises(ValueError, match="not longer"):
+        blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)

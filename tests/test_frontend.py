@@ -7,7 +7,7 @@ import pathlib
 
 import pytest
 
-from vupe import frontend, lane
+from vupe import blocks, frontend, lane
 
 # thresholds (mV) chosen unequal everywhere: slicer, mode, code
 THR = {("e", "cal", "c16"): 1.90, ("e", "mis", "c16"): -5.70, ("e", "cal", "ccal"): 0.30,
@@ -111,3 +111,45 @@ def test_deck_text(tmp_path, monkeypatch):
     # every trial starts from the circuit's own state
     assert t.count("reset") == t.count("tran $&tstep")
     assert t.rstrip().endswith(".end")
+
+
+def test_the_model_files_offsets_are_the_thresholds_at_code_16():
+    # blocks.frontend_offsets: each slicer's threshold at trim code 16, cal = 1 for offset_cal_v and cal = 0
+    # for offset_mission_v, even on te / cke and odd on to / cko (THR: unequal in every key)
+    r = frontend.reduce_frontend(log_text(), log=lambda s: None)
+    cal, mission = blocks.frontend_offsets(r)
+    assert cal == {"even": pytest.approx(1.90e-3), "odd": pytest.approx(2.20e-3)}
+    assert mission == {"even": pytest.approx(-5.70e-3), "odd": pytest.approx(-4.90e-3)}
+    r["thr"]["o"]["mis"].pop("c16")
+    with pytest.raises(ValueError):
+        blocks.frontend_offsets(r)
+    with pytest.raises(ValueError):
+        blocks.frontend_offsets({})
+
+
+def test_the_deck_without_the_search():
+    # the thresholds at code 16 alone: no code figures and no ccal figures are read, none are needed
+    code16 = {k: v for k, v in THR.items() if k[2] == "c16"}
+    text = "\n".join(ln for ln in log_text(code16).splitlines() if not ln.startswith("fe_code_")) + "\n"
+    r = frontend.reduce_frontend(text, log=lambda s: None, search=False)
+    assert r["codes"] is None and r["residual"] is None and r["residual_v"] is None
+    assert r["shift"]["e"] == {"c16": pytest.approx(-7.60e-3)} and r["shift"]["o"] == {"c16": pytest.approx(-7.10e-3)}
+    assert r["shift_v"] == pytest.approx(-7.60e-3)
+    assert blocks.frontend_offsets(r) == blocks.frontend_offsets(frontend.reduce_frontend(log_text(), log=lambda s: None))
+    with pytest.raises(ValueError):                           # the full reduction needs what this deck leaves out
+        frontend.reduce_frontend(text, log=lambda s: None)
+    with pytest.raises(ValueError):
+        frontend.reduce_frontend(text.replace("thr_o_mis_c16_v", "thr_o_mis_c16_x"), log=lambda s: None, search=False)
+    assert frontend.figure_names(False) == [n for n in frontend.figure_names()
+                                            if not n.startswith("fe_code_") and "ccal" not in n]
+
+
+def test_deck_text_without_the_search(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    p = tmp_path / "fe.sp"
+    frontend.write_frontend_deck(p, "/h/header.spice", "/h/cells.spice", 1.14, search=False)
+    t = p.read_text()
+    for n in frontend.figure_names(False):
+        assert f'echo "{n} = ' in t
+    assert "fe_code_e" not in t and "ccal" not in t and "foreach wb" not in t
+    assert t.count("* thresholds, ") == 2 and t.rstrip().endswith(".end")

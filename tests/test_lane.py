@@ -159,3 +159,12 @@ def test_lane_deck_codes_and_ties(tmp_path, monkeypatch):
                                               for b in range(4)]
         if d:
             assert tuple(cells[n][1] for n in t[1:3]) == d        # the clock lane sends 1010
+
+
+def test_training_takes_the_thresholds_under_cal_of_a_version_2_file():
+    p = _params()                                             # version 1: its one threshold on both slicers
+    assert lane.training_offsets(p)[0] == (1e-3, 1e-3)
+    p2 = dict(p, params_version=2, offset_cal_v={"even": -9.45e-3, "odd": -9.85e-3},
+              offset_mission_v={"even": -8.50e-3, "odd": -8.65e-3})
+    offsets, where = lane.training_offsets(p2)
+    assert offsets == (-9.45e-3, -9.85e-3) and "cal = 1" in where    # not offset_v, not the mission-mode ones

@@ -515,7 +515,8 @@ def _mutations():
         "params_version bool": setp(["params_version"], True),
         "missing pw_s": drop("pw_s"),
         "pw_s without code 8": lambda d: d["pw_s"].pop("8"),
-        "pw_s of a UI": setp(["pw_s", "8"], UI),
+        "pw_s over a UI": setp(["pw_s", "8"], UI * 1.001),
+        "pw_s of 0": setp(["pw_s", "8"], 0.0),
         "pw_s text": setp(["pw_s", "8"], "300p"),
         "pw_s for a code without pulses": setp(["pw_s", "9"], PW_S),
         "missing offset_cal_v": drop("offset_cal_v"),
@@ -722,6 +723,13 @@ def test_neighbour_response_is_the_shaped_bit():
         t = np.arange(h.size) * DT
         want = flat_bump(t, T_B, B) - 2 * flat_bump(t - pw, T_B, B) + flat_bump(t, T_B + UI, B)
         assert h.size == TQ.size + UI / DT and np.max(np.abs(h - want)) < 1e-4 * B
+    # pw of a whole UI (a code whose notch never reaches the driver's input): the NRZ bit S(t) - S(t - UI)
+    d = raw({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size)
+    d["pw_s"]["8"] = UI
+    d["xtalk_step"]["n1"] = list(map(float, flat_bump(TQ, T_B, B)))
+    h = model.neighbour_response(model.check_params(d), "n1", 8)
+    t = np.arange(h.size) * DT
+    assert np.max(np.abs(h - (flat_bump(t, T_B, B) - flat_bump(t, T_B + UI, B)))) < 1e-4 * B
     # a step that stays up at 2 X (20 ps edge from 0): +2 X for pw, -2 X to the UI's end, then 0
     d = raw({8: (IDEAL, IDEAL)}, RECT_Q, RECT_Q, n_t=TQ.size)
     d["xtalk_step"]["n2"] = list(map(float, 2 * X * np.clip(TQ / (20 * PS), 0, 1)))

@@ -54,12 +54,19 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           754 transistors instead of 992 and ran 35 % faster (scratch runs, tt). The transmitter's clock
           and d0/d1 are the lane's (pulse and PWL sources, kit inverters and buffers). The code pins are stepped
           by PWL sources through kit inverters; for each code an isolated one in zeros and an isolated
-          zero in ones, in the even and in the odd UI (pulse_schedule).
+          zero in ones, in the even and in the odd UI (pulse_schedule). The deck also writes vupe_tx's
+          driver input (v(xtxd.out), vupe_pwgen's out), whose backgrounds give each code's pulse width.
   xtalk   each neighbour alone sends an isolated one (in zeros) and an isolated zero (in ones) through its
           bench driver as in the lane (kit buffer -> vupe_txdrv -> vupe_pad), launched as the lane launches
           its neighbours; the victim quiet: vupe_tx's output network with its driver's input tied low
           (tx_quiet_level: vupe_txdrv, vupe_pad and vupe_tx's wire estimates on them), its far end the
           pulse deck's receive side, the slicer clocks from trapezoid sources; a 5 ps largest step (TMAX_X).
+          Each neighbour also steps up once (into its ones segment) and down once (after it), each step
+          followed by `step` quiet UIs (xtalk_schedule): the neighbours' step responses, in the same transient.
+  frontend  vupe/frontend.py's deck (run_frontend): a DC level behind 50 ohm, vupe_pad, channel_15mm and
+          vupe_rx without its deskew line, both slicers clocked; each slicer's threshold at trim code 16
+          with cal = 1 and with cal = 0 (its search=False deck: no search of the code under cal, whose
+          bisections would double its trials).
   dskpilot, deskew  a vupe_deskew driven by kit inverters (in) and kit inverters on its code pins, loaded as
           in vupe_rx (cke and cko each on one vupe_slicer's clock pin and the level's wire estimate, 10 fF on
           in). A code a slot: the code steps, in rises T_DSK_RISE later and falls 500 ps after that (as at
@@ -73,12 +80,13 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           and a falling step) near the second clock edge; the step's time by bisection to where the second
           decision flips, one transient a trial. The slicer's aperture lag is the time from its clock
           pin's vdd/2 crossing to in's crossing of ref at that flip (the instant it decides on; in the lane
-          about 60 ps at fast, docs/failures/lane-fast-one-error-receive-redesign.md), the mean of the two
-          steps.
+          about 60 ps at fast, docs/failures/lane-fast-one-error-receive-redesign.md): each step's
+          (slicer_lag_rise_s, slicer_lag_fall_s) and their mean (slicer_lag_s, which sample_s holds).
 
 Reductions (the formulas are beside the code below):
   bit response of an event (stream bit k flipped against its background, isolated):
-      r(tau) = y(t_bit(k) + tau) - bg(t_bit(k) + tau) [- r_prev(tau + t_bit(k) - t_bit(k_prev))]
+      r(tau) = y(t_bit(k) + tau) - bg(t_bit(k) + tau) [- r_prev(tau + t_bit(k) - t_bit(k_prev))],
+      tau from PULSE_T0_S to rec UI
     with y = v(rxin) - v(vref), bg the mean of BG_PERIODS clock periods (2 UI each) that end BG_END_S before
     the segment's first event, repeated with that period, and r_prev the record of the isolated bit before
     it in the same background where the two overlap (the model's superposition of bits);
@@ -100,6 +108,16 @@ Reductions (the formulas are beside the code below):
     the block runs of 2026-12-20, when the clock took the data's code), so the fclane deck runs at FC_PW
     once and every pulse-width code of the data is judged on that clock, as the lane has it;
   offset_v: v_t(16) of the slicer deck, the slicer's own threshold against ref at trim code 16;
+  offset_cal_v, offset_mission_v: the frontend deck's thresholds of each slicer at trim code 16 with cal = 1
+    and with cal = 0 (frontend_offsets); the model's residual offset of a slicer is then trim_lsb_v +
+    |mission - cal| (model.residual_offsets_v), logged;
+  pw_s: at the driver's input over each code's background windows (repeated zeros and repeated ones, a
+    whole number of UIs): UI (1 - mean |v - v_bit| / vdd), the complement's share of the UI taken from the
+    UI (reduce_pw: the crossing-to-crossing width of a full-swing notch, the equivalent width of a notch that
+    does not reach vdd/2); the widths must grow from the lowest code to the highest (check_pw_order);
+  xtalk_step: S = (r_rise - r_fall) / 2 of each neighbour, r the record from the step's UI start against
+    the background of the segment before it, minus that segment's bit record where they overlap; S(t) -
+    S(t - UI) must agree with the bit record q within XSTEP_AGREE of its peak (step_against_bit);
   cke_duty: the fclane's cke, mean(fall - rise) / mean period;
   trim: trim_lsb_v = (v_t(31) - v_t(0)) / 31, trim_min_v = v_t(0) - v_t(16), trim_max_v = v_t(31) - v_t(16),
     v_t(c) the threshold (in - ref at which q flips) at trim code c; v_t(16) is the untrimmed offset of this
@@ -109,10 +127,12 @@ peak (the step before it has not settled), a record whose last UI is not within 
 model's own check), a crosstalk record not quiet over its first 150 ps, a record of the wrong sign, a
 slicer clock of a pulse or crosstalk deck more than CLOCK_TOL_S off the fclane's instant, a deskew slot
 without its one in -> cke rising edge, a trim threshold at the edge of its bracket, the forwarded clock not
-steady; and the model's load_params on the file written.
-What the records leave out: the part of a bit's effect at rxin that starts before its UI at the source (at
-tt an odd-UI bit moves rxin by up to 15 mV in the UI before its own, from vupe_tx; the log gives each
-deck's level over the first 200 ps of its records).
+steady, a pulse record not at rest at its first sample, a background window without its bit parts at the
+driver's input, a step record not quiet over its first 150 ps or not settled over its last UI, a step that
+its bit record does not show; and the model's load_params on the file written.
+The pulse records start PULSE_T0_S (-200 ps) before their bit's UI at the source (pulse_t0_s), so that a
+bit's effect before its UI (an odd-UI bit's, at tt, from vupe_tx) is in its record; a record not at rest
+at its first sample fails the run, and the log gives each deck's largest level before the UI start.
 
 Cost: the pulse decks are about 75 % of it, 1.3 to 2.5 CPU s a simulated UI (702 MOS instances evaluated at
 each of about 62 time points a UI, about 4 Newton iterations each), 48 to 69 UI a code; their schedules
@@ -122,7 +142,12 @@ thirds of the CPU time and sets the time steps, the receive side (the slicers, t
 (a code-8 deck without the receive side: 88 against 131 CPU s, 3474 against 3539 time points, scratch). The log gives
 each deck's CPU time (the operating system's count for its ngspice process), its Newton iterations (which
 the machine's load does not move) and the total, and the machine's load, on which the CPU time depends
-(docs/failures/model-block-runs.md: the runs made and their costs).
+(docs/failures/model-block-runs.md: the runs made and their costs). What the version 2 file adds, at tt
+(scratch runs of 2026-12-20, before and after): the frontend deck at its code-16 thresholds, 131 CPU s
+(the whole front-end deck with its search, 5 to 7 CPU min); 9 UI of steps in the xtalk deck (65 neighbour
+bits against 56: 25.1 against 22.0 thousand Newton iterations, 93 CPU s); the pulse decks' longer records
+and their driver's input cost no time points (64.7 / 66.9 / 48.0 / 46.7 thousand Newton iterations either
+way). The block runs took 40.5 CPU min before (machine load 7 to 9) and 39.0 after (load about 4).
 """
 
 from __future__ import annotations
@@ -245,16 +270,24 @@ PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code
 BG_PERIODS = 2
 BG_END_S = 0.4e-9
 BG_CHECK_S = 0.25e-9
-PRECURSOR_S = 0.2e-9          # s: each record's level over its first 200 ps is logged (a bit's effect
-                              # before its UI starts, which the contract's time base cannot hold)
+PULSE_T0_S = -0.2e-9          # s: each pulse record's first sample against its bit's UI start (the parameter
+                              # file's pulse_t0_s): an odd-UI bit reaches rxin from about 0.2 ns before its t_bit
+                              # at tt, which a record from t_bit would leave out; the background check ends
+                              # BG_CHECK_S before t_bit, so the record's lead and that check do not overlap
 # Crosstalk deck schedules (xtalk_schedule), in UIs of the neighbour, by corner (a corner without its own
 # takes the slow one). At tt the response peaks in its first two UIs and is within 0.32 % of its 93 mV peak
 # in its sixth; a neighbour's step is within 0.3 mV of its new background 4 UI after it and within 0.01 mV
 # after 5 (scratch run), so the background window (the BG_PERIODS periods before the event) starts 4 UI
 # after the step. At slow it is longer: 1.5, 100, 71, 45, 8.4, 1.1 % of its 86 mV peak in UI 0..5, and the
 # step still 0.56 mV off 4 UI after it (bench model, slow: rec 6 failed at 1.1 %).
-XTALK_SCHEDULE = {"tt": dict(settle=8, tail=6, rec=6), "fast": dict(settle=8, tail=6, rec=6),
-                  "slow": dict(settle=10, tail=7, rec=7)}
+# step: the neighbours' step records (xtalk_step), in UIs from the step, at most `settle` (a step record ends
+# where the next segment's isolated bit starts). The model forms the pulse-width-shaped neighbours from them
+# (model.neighbour_response) and takes them as settled to their last value after their end: 8 UI at tt and
+# fast, 10 at slow (each corner's settle), where the step is still 0.56 mV off 4 UI after it.
+XTALK_SCHEDULE = {"tt": dict(settle=8, tail=6, rec=6, step=8), "fast": dict(settle=8, tail=6, rec=6, step=8),
+                  "slow": dict(settle=10, tail=7, rec=7, step=10)}
+XSTEP_AGREE = 0.10            # a neighbour's step record S against its bit record q: S(t) - S(t - UI) must be
+                              # within this fraction of q's peak of q (the same lane, both one minus zero)
 
 ROOT = lane.ROOT
 
@@ -429,6 +462,16 @@ def tx_quiet_level(levels: list[str]) -> dict:
     return lvl
 
 
+def tx_driver_input(levels: list[str], inst: str = "xtxd") -> str:
+    """The vector of vupe_tx's driver input (vupe_txdrv's in, the pulse-width generator's out) in a deck
+    whose vupe_tx instance is `inst`: where the pulse width is measured (reduce_pw)."""
+    path = _level_path(levels, "vupe_tx.spice")
+    drv = re.search(r"^x\w+\s+(\S+)\s+\S+\s+vdd\s+vss\s+vupe_txdrv", path.read_text(), re.M | re.I)
+    if not drv:
+        raise ValueError(f"{path}: vupe_tx has no vupe_txdrv")
+    return f"v({inst}.{drv.group(1)})"
+
+
 def rx_level(levels: list[str]) -> dict:
     """The whole vupe_rx as the levels define it (the fclane's receiving lane): its ports (the .subckt line),
     the net its slicers sample (their first pin) and the wire estimate on cke. Returns dict(ports, vin, cke,
@@ -537,16 +580,24 @@ def pulse_schedule(codes, settle, settle_code, gap, tail, rec, first=(0, 1)):
                 n=len(bits))
 
 
-def xtalk_schedule(settle, tail, rec):
+def xtalk_schedule(settle, tail, rec, step):
     """The crosstalk deck's neighbour streams: n1 then n2, each a segment in zeros with an isolated one
     and a segment in ones with an isolated zero (`settle` UIs after the step, the event, `tail` UIs), the
-    other neighbour holding its level (n1 stays high while n2 runs). Each record is `rec` UIs from the
+    other neighbour held low; after its ones segment each neighbour steps back to zeros (n1 where n2's
+    zeros segment starts, n2 `step` UIs + 1 before the streams end). Each bit record is `rec` UIs from the
     neighbour bit's UI start, against the background of the BG_PERIODS clock periods before that start.
-    Returns dict(n1=bits, n2=bits, events=[dict(nb, kind, j, bg_j)], n)."""
+    Each neighbour steps up once (zeros to ones, where its ones segment starts) and down once: a step
+    record is `step` UIs (at most `settle`: it ends where the next isolated bit starts) from the step's
+    first UI, against the background of the segment before it (its window before that segment's isolated
+    bit) minus that bit's record where the two overlap (prev).
+    Returns dict(n1=bits, n2=bits, events=[dict(nb, kind, j, bg_j)], steps=[dict(nb, kind ("rise" or
+    "fall"), j, bg_j, prev (the index in events of the segment's isolated bit))], n)."""
     if settle < BG_PERIODS * 2 + 1:
         raise ValueError(f"settle {settle} UI leaves no room for the background window after the step")
+    if not 0 < step <= settle:
+        raise ValueError(f"step records of {step} UI: they must be 1 to settle ({settle}) UI long")
     streams = {"n1": [], "n2": []}
-    events = []
+    events, steps = [], []
     for nb in ("n1", "n2"):
         other = "n2" if nb == "n1" else "n1"
         for bg in (0, 1):
@@ -554,11 +605,20 @@ def xtalk_schedule(settle, tail, rec):
             j = start + settle
             for _ in range(settle + tail):
                 streams[nb].append(bg)
-                streams[other].append(streams[other][-1] if streams[other] else 0)
+                streams[other].append(0)
             streams[nb][j] = 1 - bg
             events.append(dict(nb=nb, kind="one" if bg == 0 else "zero", j=j, bg_j=j))
+            if bg == 1:            # the step up into this segment, against the zeros segment before it
+                prev = len(events) - 2
+                steps.append(dict(nb=nb, kind="rise", j=start, bg_j=events[prev]["bg_j"], prev=prev))
+        # the step down after the ones segment: where the next stream bit (0) starts
+        prev = len(events) - 1
+        steps.append(dict(nb=nb, kind="fall", j=len(streams[nb]), bg_j=events[prev]["bg_j"], prev=prev))
+    for _ in range(step + 1):                                # the last step's record, and a UI after it
+        for nb in ("n1", "n2"):
+            streams[nb].append(0)
     return dict(n1=np.array(streams["n1"], dtype=np.uint8), n2=np.array(streams["n2"], dtype=np.uint8),
-                events=events, n=len(streams["n1"]))
+                events=events, steps=steps, n=len(streams["n1"]))
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -592,7 +652,7 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
          "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
          *_quiet_neighbours("n", [("n1tx", "n1rx"), ("n2tx", "n2rx")]),
          *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "sine")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"], tmax)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels)], tmax)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -912,20 +972,21 @@ def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: floa
     path.write_text("\n".join(L) + "\n")
 
 
-def reduce_aperture(text: str, log=print) -> float:
-    """The slicer's aperture lag (s): the mean of the rising and the falling step's; ValueError for a
-    flip at the edge of the bracket or a lag outside 0..250 ps."""
+def reduce_aperture(text: str, log=print) -> dict:
+    """The slicer's aperture lags (s): dict(rise, the rising step's (in crossing ref upwards at the flip,
+    after the clock pin's vdd/2 crossing), fall, the falling step's, mean, their mean); ValueError for a flip
+    at the edge of the bracket or a lag outside 0..250 ps."""
     names = ["ap_rise_s", "ap_fall_s", "ap_rise_in_range", "ap_fall_in_range"]
     a = parse_figures(text, names)
     for e in ("rise", "fall"):
         if a[f"ap_{e}_in_range"] != 1:
             raise ValueError(f"aperture: the {e} step's flip is at the edge of its bracket {APERTURE_SEARCH} s")
-    lag = (a["ap_rise_s"] + a["ap_fall_s"]) / 2
-    if not 0.0 < lag < 250e-12:
-        raise ValueError(f"aperture: lag {lag * 1e12:.1f} ps outside 0..250 ps")
-    log(f"aperture: the slicer decides on in {a['ap_rise_s'] * 1e12:.1f} ps (rising step) and "
-        f"{a['ap_fall_s'] * 1e12:.1f} ps (falling) after its clock pin's vdd/2 crossing (steps of "
-        f"+-{APERTURE_STEP_V * 1e3:.0f} mV about ref); lag {lag * 1e12:.1f} ps")
+        if not 0.0 < a[f"ap_{e}_s"] < 250e-12:
+            raise ValueError(f"aperture: the {e} step's lag {a[f'ap_{e}_s'] * 1e12:.1f} ps is outside 0..250 ps")
+    lag = dict(rise=a["ap_rise_s"], fall=a["ap_fall_s"], mean=(a["ap_rise_s"] + a["ap_fall_s"]) / 2)
+    log(f"aperture: the slicer decides on in {lag['rise'] * 1e12:.1f} ps (rising step) and "
+        f"{lag['fall'] * 1e12:.1f} ps (falling) after its clock pin's vdd/2 crossing (steps of "
+        f"+-{APERTURE_STEP_V * 1e3:.0f} mV about ref); mean lag {lag['mean'] * 1e12:.1f} ps")
     return lag
 
 
@@ -970,16 +1031,22 @@ def event_records(t, y, events, n, dt=DT_S):
     return out
 
 
-def check_record(r, lead, what, dt=DT_S, lead_fraction=QUIET_FRACTION):
+def check_record(r, lead, what, dt=DT_S, lead_fraction=QUIET_FRACTION, step=False):
     """A record must be quiet over its lead check (the slice `lead` of sample indices: |r| <=
-    lead_fraction * max |r|) and over its last UI (|r| <= QUIET_FRACTION * max |r|); ValueError naming
-    `what` otherwise. Returns the two fractions (max |r| over each part / max |r|)."""
-    peak = float(np.max(np.abs(r)))
-    if peak == 0:
+    lead_fraction * max |r|) and over its last UI (|r| <= QUIET_FRACTION * max |r|; for a step record,
+    step=True, settled: |r - r_end| <= QUIET_FRACTION * max |r|, r_end its last sample, the model's check
+    of a step); ValueError naming `what` otherwise, and for a record without a finite response or shorter
+    than 2 UI. Returns the two fractions (max |r| over each part / max |r|)."""
+    r = np.asarray(r, dtype=float)
+    peak = float(np.max(np.abs(r))) if r.size else 0.0
+    if not peak > 0 or not np.all(np.isfinite(r)):
         raise ValueError(f"{what}: no response")
     ui_n = int(round(UI / dt))
+    if r.size < 2 * ui_n:
+        raise ValueError(f"{what}: {r.size} samples, shorter than 2 UI")
+    end = r[-1] if step else 0.0
     got = []
-    for name, part, frac in (("lead", r[lead], lead_fraction), ("last UI", r[-ui_n:], QUIET_FRACTION)):
+    for name, part, frac in (("lead", r[lead], lead_fraction), ("last UI", r[-ui_n:] - end, QUIET_FRACTION)):
         worst = float(np.max(np.abs(part))) if part.size else 0.0
         if worst > frac * peak:
             raise ValueError(f"{what}: {worst * 1e3:.2f} mV over its {name} against a peak of {peak * 1e3:.1f} "
@@ -997,30 +1064,40 @@ def one_minus_zero(r_one, r_zero):
     return (r_one - r_zero) / 2
 
 
-def reduce_pulses(t, y, sched, rec, dt=DT_S):
+def reduce_pulses(t, y, sched, rec, dt=DT_S, t0=PULSE_T0_S):
     """The pulse deck's waveform y = v(rxin) - v(vref) (V) at the times t (s) to the bit responses
-    {code: {"ui0": p, "ui1": p}} of its schedule (pulse_schedule), rec UIs each, a table of (code, ui,
-    peak_v, asym): asym = max |r_one + r_zero| / max |p|, the part of the two records that is not one
-    minus zero (the lane's nonlinearity), and the records' margins: dict(pre_v, the largest record level over
-    its first PRECURSOR_S (V); last_ui and bg, the largest last-UI level and background-repeat error as
-    fractions of their records' peaks)."""
-    n = int(round(rec * UI / dt))
-    evs = [dict(t0=float(t_bit(e["k"])), bg_t=float(t_bit(e["bg_k"])) - BG_END_S - BG_PERIODS * T_CK,
+    {code: {"ui0": p, "ui1": p}} of its schedule (pulse_schedule), each sampled every dt from t0 (s, <= 0)
+    after its bit's UI start to rec UIs after it, a table of (code, ui, peak_v, asym): asym = max |r_one +
+    r_zero| / max |p|, the part of the two records that is not one minus zero (the lane's nonlinearity), and
+    the records' margins: dict(pre_v, the largest record level before its bit's UI starts (V); first, the
+    largest level at a record's first sample; last_ui and bg, the largest last-UI level and background-repeat
+    error; first, last_ui and bg as fractions of their records' peaks). ValueError for a record that is not
+    at rest at its first sample (within QUIET_FRACTION of its peak: the model's check of version 2 files)."""
+    if not -UI <= t0 <= 0 or abs(t0 / dt - round(t0 / dt)) > 1e-6:
+        raise ValueError(f"pulse records from {t0!r} s: not a whole number of samples in -UI..0")
+    n = int(round((rec * UI - t0) / dt))
+    n_pre = int(round(-t0 / dt))
+    evs = [dict(t0=float(t_bit(e["k"])) + t0, bg_t=float(t_bit(e["bg_k"])) - BG_END_S - BG_PERIODS * T_CK,
                 prev=e["prev"]) for e in sched["events"]]
     recs = event_records(t, y, evs, n, dt)
-    got, pre, last, bgs = {}, [], [], []
+    got, pre, first, last, bgs = {}, [], [], [], []
     for e, ev, r in zip(sched["events"], evs, recs):
         what = f"pulse code {e['code']} ui{e['ui']} isolated {e['kind']} (stream bit {e['k']})"
         # the background check (a segment's first event): y over [t_bit - BG_END_S, t_bit - BG_CHECK_S)
         # against the window just before it; the second event's record is checked over its last UI
         gap = np.zeros(0)
         if e["prev"] is None:
-            ck = ev["t0"] - BG_END_S + dt * np.arange(int(round((BG_END_S - BG_CHECK_S) / dt)))
+            ck = float(t_bit(e["k"])) - BG_END_S + dt * np.arange(int(round((BG_END_S - BG_CHECK_S) / dt)))
             gap = against_background(t, y, ck, ev["bg_t"], background(t, y, ev["bg_t"], dt=dt), dt=dt)
         lead, tail = check_record(np.concatenate([gap, r]), slice(0, gap.size), what, dt, BG_FRACTION)
         last.append(tail)
         bgs.append(lead)
-        pre.append(float(np.max(np.abs(r[:int(round(PRECURSOR_S / dt))]))))
+        peak = float(np.max(np.abs(r)))
+        if abs(float(r[0])) > QUIET_FRACTION * peak:
+            raise ValueError(f"{what}: {float(r[0]) * 1e3:.2f} mV at its first sample ({t0 * 1e12:.0f} ps) against "
+                             f"a peak of {peak * 1e3:.1f} mV (> {QUIET_FRACTION:.0%}): it starts before its record")
+        first.append(abs(float(r[0])) / peak)
+        pre.append(float(np.max(np.abs(r[:n_pre]))) if n_pre else 0.0)
         if (e["kind"] == "one") != (np.max(r) > -np.min(r)):
             raise ValueError(f"{what}: its record's larger excursion has the wrong sign")
         key = (e["code"], e["ui"], e["kind"])
@@ -1038,13 +1115,90 @@ def reduce_pulses(t, y, sched, rec, dt=DT_S):
             p = one_minus_zero(r1, r0)
             pulses[code][f"ui{u}"] = p
             table.append((code, u, float(np.max(p)), float(np.max(np.abs(r1 + r0)) / np.max(np.abs(p)))))
-    return pulses, table, dict(pre_v=max(pre), last_ui=max(last), bg=max(bgs))
+    return pulses, table, dict(pre_v=max(pre), first=max(first), last_ui=max(last), bg=max(bgs))
 
 
-def reduce_xtalk(t, y, sched, rec, dt=DT_S):
-    """The crosstalk deck's y (V) at t (s) to ({"n1": q, "n2": q}, dict(last_ui)): q = (r_one - r_zero) / 2
-    on each neighbour's time base, rec UIs each, the background the BG_PERIODS clock periods before each
-    event; last_ui the largest last-UI level of a record as a fraction of its peak."""
+def reduce_pw(t, v, sched, vdd, dt=DT_S):
+    """The pulse width of each code of a pulse deck's schedule from v = v(driver input) (V) at the times t (s).
+    The pulse-width generator sends each bit for PW from its UI's start, then its complement; over each
+    segment's background window (BG_PERIODS clock periods ending BG_END_S before its first event: repeated
+    zeros for an isolated one, repeated ones for an isolated zero; a whole number of UIs, as many even as odd)
+    the complement's share of the time is the mean distance of v from the bit's level, so
+        pw = UI (1 - mean over the window of |v - v_bit| / vdd),   v_bit = 0 in zeros, vdd in ones
+    (the time from the data edge to the complement edge at vdd/2 for a full-swing notch with edges that are
+    alike either side of vdd/2; the notch's equivalent width where it does not reach vdd/2, as at code 8 at
+    tt in the pulse decks, scratch run of the block runs, 2026-12-20), pw_s[code] the mean of both backgrounds.
+    A code whose complement never leaves the bit's level (its notch lost) comes out at UI: NRZ, which the
+    model takes as such (model.neighbour_response). Returns ({code: pw_s}, table of (code, pw_s, pw in zeros,
+    pw in ones, reach: the complement's largest excursion as a fraction of vdd, the smaller background's)).
+    ValueError for a window not finite, one whose level never comes within 10 % of vdd of the bit's (a
+    garbled or swapped record), or a bit with no part of its UI."""
+    got, reach = {}, {}
+    for e in sched["events"]:
+        if e["prev"] is not None:
+            continue
+        t_b = float(t_bit(e["bg_k"])) - BG_END_S
+        t_a = t_b - BG_PERIODS * T_CK
+        level = 0 if e["kind"] == "one" else 1
+        what = f"pulse width, code {e['code']}, {'zeros' if level == 0 else 'ones'} (before stream bit {e['k']})"
+        x = measure.sample(t, v, t_a + dt * np.arange(int(round((t_b - t_a) / dt))))
+        if not np.all(np.isfinite(x)):
+            raise ValueError(f"{what}: the driver's input is not finite over its window")
+        c = np.abs(x - level * vdd) / vdd                      # the distance from the bit's level, 0..1
+        if np.min(c) > 0.1:
+            raise ValueError(f"{what}: the driver's input never reaches the bit's level ({'0' if level == 0 else 'vdd'}) "
+                             f"within 10 % of vdd over its window")
+        w = UI * (1.0 - float(np.mean(c)))                   # <= UI: c >= 0
+        if not w > 0:
+            raise ValueError(f"{what}: pulse width {w * 1e12:.1f} ps: the bit has no part of its UI")
+        got.setdefault(e["code"], {})[level] = w
+        reach[e["code"]] = min(reach.get(e["code"], 1.0), float(np.max(c)))
+    out, table = {}, []
+    for code in sorted({e["code"] for e in sched["events"]}):
+        both = got.get(code, {})
+        if set(both) != {0, 1}:
+            raise ValueError(f"pulse width, code {code}: the schedule lacks a background")
+        out[code] = (both[0] + both[1]) / 2
+        table.append((code, out[code], both[0], both[1], reach[code]))
+    return out, table
+
+
+def check_pw_order(pw_s: dict) -> None:
+    """The pulse widths must grow from the lowest code to the highest (blocks.md: a larger code a longer PW);
+    ValueError otherwise (the complement's part measured in place of the bit's would shrink). Adjacent codes
+    may step either way (the generator's monotonicity is its own bench's row)."""
+    codes = sorted(pw_s)
+    if len(codes) >= 2 and not pw_s[codes[-1]] > pw_s[codes[0]]:
+        raise ValueError(f"pulse width: code {codes[-1]} ({pw_s[codes[-1]] * 1e12:.1f} ps) is not longer than code "
+                         f"{codes[0]} ({pw_s[codes[0]] * 1e12:.1f} ps) at the driver's input")
+
+
+def check_step_record(r, lead, what, dt=DT_S):
+    """check_record of a step record (step=True): quiet over its lead, settled over its last UI."""
+    return check_record(r, lead, what, dt, step=True)
+
+
+def step_against_bit(step, q, dt=DT_S):
+    """How far a neighbour's step record S is from its bit record q: max |S(t) - S(t - UI) - q(t)| over q's
+    length (S before its record 0, after it its last value) / max |q|. For a linear lane an isolated one
+    in zeros is a step up and, a UI later, a step down, so the two records agree."""
+    step, q = np.asarray(step, dtype=float), np.asarray(q, dtype=float)
+    ui_n = int(round(UI / dt))
+    x = np.arange(q.size)
+    s_at = lambda i: np.where(i < 0, 0.0, step[np.clip(i, 0, step.size - 1)])   # noqa: E731
+    return float(np.max(np.abs(s_at(x) - s_at(x - ui_n) - q)) / np.max(np.abs(q)))
+
+
+def reduce_xtalk(t, y, sched, rec, step=None, dt=DT_S):
+    """The crosstalk deck's y (V) at t (s) to ({"n1": q, "n2": q}, {"n1": S, "n2": S}, dict(last_ui,
+    step_last_ui, step_vs_bit)) on each neighbour's time base:
+        q = (r_one - r_zero) / 2   rec UIs each, the background the BG_PERIODS clock periods before each bit;
+        S = (r_rise - r_fall) / 2  `step` UIs each (the schedule's steps), each step against the background
+                                   of the segment before it, minus that segment's bit record where they overlap
+    last_ui: the largest last-UI level of a bit record as a fraction of its peak; step_last_ui the same for the
+    step records about their last value; step_vs_bit: step_against_bit, the worse neighbour. A schedule without
+    steps (or step None) gives S = None. ValueError for a record not quiet over its first LEAD_X_S, not settled
+    over its last UI, or a step that does not agree with its bit record within XSTEP_AGREE."""
     n = int(round(rec * UI / dt))
     evs = [dict(t0=float(t_neighbour(e["j"])), bg_t=float(t_neighbour(e["bg_j"])) - BG_PERIODS * T_CK,
                 prev=None) for e in sched["events"]]
@@ -1061,7 +1215,45 @@ def reduce_xtalk(t, y, sched, rec, dt=DT_S):
             out[nb] = one_minus_zero(got[(nb, "one")], got[(nb, "zero")])
         except KeyError:
             raise ValueError(f"crosstalk {nb}: the schedule lacks a record") from None
-    return out, dict(last_ui=max(last))
+    margins = dict(last_ui=max(last))
+    if step is None or not sched.get("steps"):
+        return out, None, margins
+    ns = int(round(step * UI / dt))
+    if ns < n:
+        raise ValueError(f"step records of {step} UI are shorter than the bit records ({rec} UI)")
+    sgot, slast = {}, []
+    for e in sched["steps"]:
+        # r(tau) = y(t0 + tau) - bg(t0 + tau) - r_bit(tau + t0 - t0_bit), r_bit the segment's bit record (zero
+        # beyond its own rec UIs), bg that segment's background
+        if not 0 <= e["prev"] < len(evs):
+            raise ValueError(f"step {e!r}: prev is not a bit record of the schedule")
+        t0, bit = float(t_neighbour(e["j"])), evs[e["prev"]]
+        m = int(round((t0 - bit["t0"]) / dt))
+        if m <= 0:
+            raise ValueError(f"step at neighbour bit {e['j']} does not come after its segment's bit")
+        r = against_background(t, y, t0 + dt * np.arange(ns), bit["bg_t"],
+                               background(t, y, bit["bg_t"], dt=dt), dt=dt)
+        if m < n:
+            r[:n - m] -= recs[e["prev"]][m:]
+        what = f"crosstalk {e['nb']} step {'up' if e['kind'] == 'rise' else 'down'} (neighbour bit {e['j']})"
+        slast.append(check_step_record(r, lead, what, dt)[1])
+        if (e["nb"], e["kind"]) in sgot:
+            raise ValueError(f"two records of {what}")
+        sgot[(e["nb"], e["kind"])] = r
+    steps, agree = {}, []
+    for nb in ("n1", "n2"):
+        try:
+            steps[nb] = one_minus_zero(sgot[(nb, "rise")], sgot[(nb, "fall")])
+        except KeyError:
+            raise ValueError(f"crosstalk {nb}: the schedule lacks a step record") from None
+        check_step_record(steps[nb], lead, f"crosstalk {nb} step (rise - fall) / 2", dt)
+        a = step_against_bit(steps[nb], out[nb], dt)
+        if a > XSTEP_AGREE:
+            raise ValueError(f"crosstalk {nb}: its step record and its bit record disagree by {a:.1%} of the bit's "
+                             f"peak (> {XSTEP_AGREE:.0%}): S(t) - S(t - UI) is not q")
+        agree.append(a)
+    margins.update(step_last_ui=max(slast), step_vs_bit=max(agree))
+    return out, steps, margins
 
 
 def crossings(t, v, vth, direction):
@@ -1398,6 +1590,14 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
             return reduce_pulse_deck(d.run(), s, sched, fc, vdd, levels, log)
         return job
 
+    def front_end(done):
+        from vupe import frontend                             # frontend imports this module
+        t0 = time.monotonic()
+        r = frontend.run_frontend(folder, header, netlist, vdd, corner, levels, log, search=False)
+        d = decks["frontend"] = _Deck(folder, "frontend")    # its folder and log, for the cost lines
+        d.cpu_s, d.wall_s = r["cpu_s"], time.monotonic() - t0
+        return r
+
     def xtalk(done):
         fc = done["fclane"]
         d = deck("xtalk")
@@ -1409,21 +1609,36 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
             "deskew": (("dskpilot",), sweep), "aperture": ((), aperture)}
     jobs["clkcal"] = (("fclane",), clkcal)
     jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part, sched)) for g, (part, sched) in enumerate(plan)})
+    jobs["frontend"] = ((), front_end)                        # after the pulse decks in the order: it takes a
+                                                              # place that no pulse deck is ready for
     jobs["xtalk"] = (("fclane", "clkcal"), xtalk)             # after clkcal only so that the pulse decks, the
                                                               # longest, take the free places first
     done = run_jobs(jobs, workers)
 
     fc = done["fclane"]
-    pulses, table = {}, []
+    pulses, table, pw_s, pw_table = {}, [], {}, []
     for g in range(len(parts)):
         pulses.update(done[f"pulse{g}"]["pulses"])
         table += done[f"pulse{g}"]["table"]
+        pw_s.update(done[f"pulse{g}"]["pw"])
+        pw_table += done[f"pulse{g}"]["pw_table"]
     for code, u, peak, asym in table:
         log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
-    xt = done["xtalk"]["xtalk"]
-    log("crosstalk: " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV" for j, q in xt.items()))
+    check_pw_order(pw_s)
+    for code, w, w0, w1, reach in sorted(pw_table):
+        log(f"pulse width code {code:2d}: {w * 1e12:6.1f} ps ({w / UI:.1%} UI) at the driver's input; in zeros "
+            f"{w0 * 1e12:.1f}, in ones {w1 * 1e12:.1f} ps; the complement reaches {reach:.0%} of vdd"
+            + (" (below vdd/2: an equivalent width)" if 0.01 <= reach < 0.5 else "")
+            + (" (no notch: NRZ)" if reach < 0.01 else ""))
+    xt, xstep = done["xtalk"]["xtalk"], done["xtalk"]["step"]
+    log("crosstalk: " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV" for j, q in xt.items())
+        + "; steps " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV, {q[-1] * 1e3:+.2f} mV at "
+                                 "the end" for j, q in xstep.items()))
     delays = done["deskew"]
-    lag = done["aperture"]
+    lags = done["aperture"]
+    lag = lags["mean"]
+    fe = done["frontend"]
+    offset_cal, offset_mission = frontend_offsets(fe)
     sample_s = sample_instants(fc["s_k"], k_lane, delays) + lag
     steps = np.diff(delays)
     d_pilot = done["dskpilot"]
@@ -1447,17 +1662,29 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
             f"channel_15mm, quiet neighbours -> vupe_rx without its deskew line: vupe_pad, vupe_refdiv, "
             f"vupe_rxsw, both vupe_slicer; slicer clocks from sine sources through kit inverters at the instants "
             f"of deck fclane, trapezoids in deck xtalk), "
-            f"one minus zero = (isolated one in zeros - isolated zero in ones) / 2, each against its background; "
-            f"xtalk: deck xtalk (each neighbour alone through kit buffer -> vupe_txdrv -> vupe_pad, the victim's "
-            f"vupe_txdrv held low); sample_s: deck fclane (forwarded-clock lane at pulse-width code {fc_pw} into "
+            f"one minus zero = (isolated one in zeros - isolated zero in ones) / 2, each against its background, "
+            f"records from {PULSE_T0_S * 1e12:.0f} ps after their bit's UI start (pulse_t0_s); pw_s: the same decks, "
+            f"each code's bit parts at vupe_tx's driver input at vdd/2 over the backgrounds (zeros and ones, both "
+            f"UIs), their mean; xtalk: deck xtalk (each neighbour alone through kit buffer -> vupe_txdrv -> vupe_pad, "
+            f"the victim's vupe_txdrv held low); xtalk_step: deck xtalk, (step up - step down) / 2 of each "
+            f"neighbour, each against the background before it; sample_s: deck fclane (forwarded-clock lane at "
+            f"pulse-width code {fc_pw} into "
             f"vupe_rx at deskew code {k_lane}) plus deck deskew (vupe_deskew from kit inverters, slicer loads, 64 "
-            f"codes in one transient) plus deck aperture (the slicer's lag after its clock pin's crossing); "
+            f"codes in one transient) plus deck aperture (the slicer's lag after its clock pin's crossing, the mean "
+            f"of a rising and a falling step; slicer_lag_rise_s and slicer_lag_fall_s each step's); "
+            f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
+            f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
             f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
             f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
             f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
             f"assumption of {NOISE_SIGMA_V * 1e3:g} mV (ngspice's devices are silent in transient). Block runs "
             f"{cpu / 60:.1f} CPU min.")
-    raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov, offset_v, lag)
+    raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov, offset_v, lag,
+                      pw_s=pw_s, xtalk_step=xstep, offset_cal_v=offset_cal, offset_mission_v=offset_mission,
+                      slicer_lags=lags)
+    res = model.residual_offsets_v(model.check_params(json.loads(json.dumps(raw)), "block runs"))
+    log(f"slicer residual offsets in mission mode (the model's: one trim LSB + |mission - cal| at code 16): even "
+        f"{res[0] * 1e3:.2f} mV, odd {res[1] * 1e3:.2f} mV")
     path = folder / "model_params.json"
     path.write_text(json.dumps(raw, indent=1) + "\n")
     # what run_model needs to move sample_s to another code's forwarded clock (this run's own record)
@@ -1501,24 +1728,32 @@ def _clock_check(d: _Deck, w: dict, t_from: float, fc: dict, vdd: float, log) ->
 
 
 def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
+    """A pulse deck's records: the bit responses (reduce_pulses, from PULSE_T0_S) and the pulse width of each
+    code at the driver's input (reduce_pw). Returns dict(pulses, table, margins, pw, pw_table)."""
     rx = rx_data_level(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
+    drv = tx_driver_input(levels)
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     p, table, m = reduce_pulses(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, sched["rec"])
+    pw, pw_table = reduce_pw(w["time"], w[drv], s, vdd)
     log(f"{d.name}: codes {sorted(p)}, {s['n']} bits; records' last UI within {m['last_ui']:.2%} of their "
-        f"peaks, background repeats within {m['bg']:.2%}; records reach {m['pre_v'] * 1e3:.1f} mV over their "
-        f"first {PRECURSOR_S * 1e12:.0f} ps; slicer clocks within {err * 1e12:.2f} ps of the fclane's")
-    return dict(pulses=p, table=table, margins=m)
+        f"peaks, background repeats within {m['bg']:.2%}; records from {PULSE_T0_S * 1e12:.0f} ps reach "
+        f"{m['pre_v'] * 1e3:.1f} mV before their UI starts and {m['first']:.2%} of their peaks at their first "
+        f"sample; slicer clocks within {err * 1e12:.2f} ps of the fclane's")
+    return dict(pulses=p, table=table, margins=m, pw=pw, pw_table=pw_table)
 
 
 def reduce_xtalk_deck(d: _Deck, s: dict, xsched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
+    """The crosstalk deck's bit and step records (reduce_xtalk). Returns dict(xtalk, step, margins)."""
     rx = rx_data_level(levels)
     w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
-    xt, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, xsched["rec"])
-    log(f"{d.name}: {s['n']} neighbour bits; records' last UI within {m['last_ui']:.2%} of their peaks; slicer "
-        f"clocks within {err * 1e12:.2f} ps of the fclane's")
-    return dict(xtalk=xt, margins=m)
+    xt, st, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, xsched["rec"], xsched["step"])
+    log(f"{d.name}: {s['n']} neighbour bits; bit records' last UI within {m['last_ui']:.2%} of their peaks; step "
+        f"records ({xsched['step']} UI) settled within {m['step_last_ui']:.2%} over their last UI, S(t) - S(t - UI) "
+        f"within {m['step_vs_bit']:.2%} of the bit records' peaks of them; slicer clocks within {err * 1e12:.2f} ps "
+        "of the fclane's")
+    return dict(xtalk=xt, step=st, margins=m)
 
 
 def reduce_slicer(text: str, log=print) -> tuple[dict, float]:
@@ -1538,20 +1773,57 @@ def reduce_slicer(text: str, log=print) -> tuple[dict, float]:
 
 
 def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sigma_v, provenance, offset_v,
-                slicer_lag_s):
-    """The parameter file's contents (JSON types; the contract's keys and "generated_by")."""
+                slicer_lag_s, *, pw_s, xtalk_step, offset_cal_v, offset_mission_v, slicer_lags,
+                pulse_t0_s=PULSE_T0_S):
+    """The parameter file's contents, version 2 (JSON types; the contract's keys and "generated_by"):
+    pw_s {code: s}, xtalk_step {"n1", "n2"}: V, offset_cal_v and offset_mission_v {"even", "odd"}: V,
+    slicer_lags dict(rise, fall) (s) and pulse_t0_s (s) besides the version 1 keys (model.check_params)."""
     r7 = lambda a: [round(float(x), 7) for x in a]             # noqa: E731  (0.1 uV, 0.1 fs)
+    if not isinstance(xtalk_step, dict) or set(xtalk_step) != {"n1", "n2"}:
+        raise ValueError(f"xtalk_step must hold exactly 'n1' and 'n2', got {sorted(xtalk_step or ())}")
     d = {"generated_by": "vupe/blocks.py (signoff's bench model; `make model-tt` copies the tt run to "
                          "tests/cases/model_tt.json): generated, do not edit",
+         "params_version": 2,
          "corner": corner, "vdd": float(vdd), "ui_s": UI, "dt_s": DT_S,
          "pulse": {str(c): {u: r7(v[u]) for u in ("ui0", "ui1")} for c, v in sorted(pulses.items())},
+         "pulse_t0_s": float(pulse_t0_s),
+         "pw_s": {str(c): float(w) for c, w in sorted(pw_s.items())},
          "xtalk": {j: r7(xtalk[j]) for j in ("n1", "n2")}, "xtalk_lag_s": XTALK_LAG_S,
+         "xtalk_step": {j: r7(xtalk_step[j]) for j in ("n1", "n2")},
          "sample_s": [float(x) for x in sample_s], "cke_duty": float(cke_duty),
          "trim_lsb_v": trim["trim_lsb_v"], "trim_min_v": trim["trim_min_v"], "trim_max_v": trim["trim_max_v"],
          "offset_sigma_v": float(offset_sigma_v), "noise_sigma_v": NOISE_SIGMA_V, "offset_v": float(offset_v),
-         "slicer_lag_s": float(slicer_lag_s), "provenance": provenance}
+         "offset_cal_v": _slicer_pair(offset_cal_v, "offset_cal_v"),
+         "offset_mission_v": _slicer_pair(offset_mission_v, "offset_mission_v"),
+         "slicer_lag_s": float(slicer_lag_s), "slicer_lag_rise_s": _lag(slicer_lags, "rise"),
+         "slicer_lag_fall_s": _lag(slicer_lags, "fall"), "provenance": provenance}
     model.check_params(json.loads(json.dumps(d)), "block runs")
     return d
+
+
+def _lag(lags, edge: str) -> float:
+    """lags[edge] (s) of reduce_aperture's dict; ValueError if absent."""
+    if not isinstance(lags, dict) or edge not in lags:
+        raise ValueError(f"slicer_lags must hold 'rise' and 'fall', got {lags!r}")
+    return float(lags[edge])
+
+
+def _slicer_pair(x, what: str) -> dict:
+    """x as {"even": V, "odd": V} of floats; ValueError if it holds other keys."""
+    if not isinstance(x, dict) or set(x) != {"even", "odd"}:
+        raise ValueError(f"{what} must hold exactly 'even' and 'odd', got {x!r}")
+    return {k: float(x[k]) for k in ("even", "odd")}
+
+
+def frontend_offsets(fe: dict) -> tuple[dict, dict]:
+    """The parameter file's offset_cal_v and offset_mission_v from vupe.frontend's reduction: each slicer's
+    threshold against vref at trim code 16 with cal = 1 and with cal = 0 (V), {"even": V, "odd": V}."""
+    try:
+        thr = fe["thr"]
+        return tuple({name: float(thr[s][mode]["c16"]) for s, name in (("e", "even"), ("o", "odd"))}
+                     for mode in ("cal", "mis"))
+    except (KeyError, TypeError):
+        raise ValueError("front end: its reduction lacks a slicer's threshold at trim code 16 in a mode") from None
 
 
 def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=print, **kw):
@@ -1570,7 +1842,6 @@ def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=pr
 # folder's lock runs them, the other waits on the lock and takes their files. The folder is named by a
 # hash of everything the runs read (source_key), so a changed netlist, level, deck source or corner, or a
 # fault's patched copy, runs them afresh.
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 SHARED = pathlib.Path("build") / "blockruns"
 KEY_FOLDERS = ("spice", "bench", "vupe")          # the levels, the benches' sources, the code of the decks
 KEY_ENV_SKIP = {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"}

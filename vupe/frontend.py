@@ -47,7 +47,9 @@ Reduction (reduce_frontend):
   residual_X = thr(mission) at the code found under cal; residual_v = the larger |residual_X|.
 A threshold at the edge of its bracket, a missing or non-numeric figure, or a code outside 0..31 fails.
 Cost: 5 search trials and four bisections of 7 trials (8 to 9 where the two slicers part), each trial an
-operating point and 2.7 ns: 6.0 / 7.2 / 5.1 CPU min at tt / slow / fast (scratch runs, 2026-12-20).
+operating point and 2.7 ns: 6.0 / 7.2 / 5.1 CPU min at tt / slow / fast (scratch runs, 2026-12-20). With
+search=False (the model's block runs, vupe/blocks.py, which take the thresholds at code 16) the deck stops
+after the first two bisections.
 """
 
 from __future__ import annotations
@@ -168,10 +170,11 @@ def _bisection(mode: str, tag: str) -> list[str]:
 
 
 def write_frontend_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, levels: list[str] = None,
-                        span_v: float = None, res_v: float = None) -> None:
+                        span_v: float = None, res_v: float = None, search: bool = True) -> None:
     """The front-end deck (module docstring); prints fe_code_e, fe_code_o, fe_reads_ok, fe_dc_ok and, for X
     in e, o, M in cal, mis and C in c16, ccal: thr_X_M_C_v (V) and thr_X_M_C_in_range (0/1). span_v, res_v:
-    the bisection's bracket and resolution (SPAN_V, RES_V unless given)."""
+    the bisection's bracket and resolution (SPAN_V, RES_V unless given). search=False: the thresholds at
+    code 16 alone (no search, no fe_code_X, no ccal figures): two bisections, 14 trials or more against 33."""
     span_v = SPAN_V if span_v is None else float(span_v)
     res_v = RES_V if res_v is None else float(res_v)
     if not 0 < res_v < span_v:
@@ -229,7 +232,8 @@ def write_frontend_deck(path: pathlib.Path, header: str, netlist: str, vdd: floa
          "let vddv = $s_vdd", "let vcm = $s_vcm", "let e0 = $s_e0", "let vh = vddv/2", "let rdok = 1", "let dcok = 1",
          "let c16 = 16"]
     body = []
-    for mode, code in (("cal", "c16"), ("mis", "c16"), ("search", None), ("cal", "ccal"), ("mis", "ccal")):
+    steps = (("cal", "c16"), ("mis", "c16"), ("search", None), ("cal", "ccal"), ("mis", "ccal"))
+    for mode, code in (steps if search else steps[:2]):
         if mode == "search":
             body += ["* the code under cal: successive approximation from the MSB, in = ref, both slicers",
                      "alter vcal dc = $&vddv", "let code_e = 0", "let code_o = 0", "let zero = 0",
@@ -249,60 +253,64 @@ def write_frontend_deck(path: pathlib.Path, header: str, netlist: str, vdd: floa
     path.write_text(text + "\n" + "\n".join(["rusage", "rusage totiter", "quit", ".endc", ".end"]) + "\n")
 
 
-def figure_names() -> list[str]:
-    """Every figure the deck prints."""
-    return ["fe_code_e", "fe_code_o", "fe_reads_ok", "fe_dc_ok"] + [f"thr_{s}_{m}_{c}_{k}" for s in SLICERS for m in MODES for c in CODES
-                                         for k in ("v", "in_range")]
+def figure_names(search: bool = True) -> list[str]:
+    """Every figure the deck prints (search=False: the deck of the thresholds at code 16 alone)."""
+    codes = CODES if search else CODES[:1]
+    return (["fe_code_e", "fe_code_o"] if search else []) + ["fe_reads_ok", "fe_dc_ok"] + [
+        f"thr_{s}_{m}_{c}_{k}" for s in SLICERS for m in MODES for c in codes for k in ("v", "in_range")]
 
 
-def reduce_frontend(text: str, log=print) -> dict:
+def reduce_frontend(text: str, log=print, search: bool = True) -> dict:
     """The deck's log to the thresholds, the shifts between the modes and the mission-mode residual:
         shift[X][C] = thr(X, mission, C) - thr(X, cal, C)      (V; X = e, o; C = c16, ccal)
         residual[X] = thr(X, mission, ccal)                    (V; the trim found under cal, in mission mode)
         residual_v  = max over X of |residual[X]|
     Returns dict(codes {X: code}, thr {X: {M: {C: V}}}, shift, residual, residual_v, shift_v (the larger
-    |shift| at ccal)). ValueError for a missing or non-numeric figure, a threshold at the edge of its bracket
-    or a code outside 0..31."""
-    f = blocks.parse_figures(text, figure_names())
+    |shift| at ccal)). search=False (the deck of the thresholds at code 16 alone): C = c16 only, codes,
+    residual and residual_v None, shift_v the larger |shift| at code 16. ValueError for a missing or
+    non-numeric figure, a threshold at the edge of its bracket or a code outside 0..31."""
+    f = blocks.parse_figures(text, figure_names(search))
     if f["fe_reads_ok"] != 1:
         raise ValueError("front end: a q reading window held no time point of its transient")
     if f["fe_dc_ok"] != 1:
         raise ValueError("front end: a trial's operating point put in - ref more than 1 mV from the one asked for")
-    codes = {}
-    for s in SLICERS:
+    codes = {} if search else None
+    for s in (SLICERS if search else ()):
         c = f[f"fe_code_{s}"]
         if c != int(c) or not 0 <= c <= 31:
             raise ValueError(f"front end: the code found under cal for slicer {s} is {c!r}, not 0..31")
         codes[s] = int(c)
+    kept = CODES if search else CODES[:1]
     thr = {s: {m: {} for m in MODES} for s in SLICERS}
     for s in SLICERS:
         for m in MODES:
-            for c in CODES:
+            for c in kept:
                 if f[f"thr_{s}_{m}_{c}_in_range"] != 1:
                     raise ValueError(f"front end: slicer {s}'s threshold ({m}, {c}) is at the edge of its "
                                      "bisection's bracket")
                 thr[s][m][c] = f[f"thr_{s}_{m}_{c}_v"]
-    shift = {s: {c: thr[s]["mis"][c] - thr[s]["cal"][c] for c in CODES} for s in SLICERS}
-    residual = {s: thr[s]["mis"]["ccal"] for s in SLICERS}
+    shift = {s: {c: thr[s]["mis"][c] - thr[s]["cal"][c] for c in kept} for s in SLICERS}
+    residual = {s: thr[s]["mis"]["ccal"] for s in SLICERS} if search else None
     out = dict(codes=codes, thr=thr, shift=shift, residual=residual,
-               residual_v=max(abs(v) for v in residual.values()),
-               shift_v=max((shift[s]["ccal"] for s in SLICERS), key=abs))
+               residual_v=max(abs(v) for v in residual.values()) if search else None,
+               shift_v=max((shift[s][kept[-1]] for s in SLICERS), key=abs))
     for s, name in zip(SLICERS, ("even", "odd")):
+        found = (f"; code found under cal {codes[s]}: {thr[s]['cal']['ccal'] * 1e3:+.2f} mV (cal = 1), "
+                 f"{thr[s]['mis']['ccal'] * 1e3:+.2f} mV (cal = 0, the mission-mode residual), shift "
+                 f"{shift[s]['ccal'] * 1e3:+.2f} mV") if search else " (no search)"
         log(f"front end, {name} slicer: threshold at code 16 {thr[s]['cal']['c16'] * 1e3:+.2f} mV (cal = 1), "
-            f"{thr[s]['mis']['c16'] * 1e3:+.2f} mV (cal = 0), shift {shift[s]['c16'] * 1e3:+.2f} mV; code found "
-            f"under cal {codes[s]}: {thr[s]['cal']['ccal'] * 1e3:+.2f} mV (cal = 1), "
-            f"{thr[s]['mis']['ccal'] * 1e3:+.2f} mV (cal = 0, the mission-mode residual), shift "
-            f"{shift[s]['ccal'] * 1e3:+.2f} mV")
+            f"{thr[s]['mis']['c16'] * 1e3:+.2f} mV (cal = 0), shift {shift[s]['c16'] * 1e3:+.2f} mV" + found)
     return out
 
 
 def run_frontend(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
-                 log=print, span_v: float = None, res_v: float = None) -> dict:
+                 log=print, span_v: float = None, res_v: float = None, search: bool = True) -> dict:
     """The front-end deck in folder/frontend (written, simulated, reduced); reduce_frontend's dict with the
-    deck's CPU s (key cpu_s). A failed simulation raises."""
+    deck's CPU s (key cpu_s). search=False: the thresholds at code 16 alone (write_frontend_deck). A failed
+    simulation raises."""
     d = blocks._Deck(pathlib.Path(folder), "frontend")
-    write_frontend_deck(d.deck, header, netlist, vdd, levels, span_v, res_v)
-    r = reduce_frontend(d.run().text, log)
+    write_frontend_deck(d.deck, header, netlist, vdd, levels, span_v, res_v, search)
+    r = reduce_frontend(d.run().text, log, search)
     r["cpu_s"] = d.cpu_s
     log(f"front end at {corner}: {d.cpu_s / 60:.2f} CPU min, {d.iterations / 1e3:.1f} thousand Newton iterations")
     return r

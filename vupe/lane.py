@@ -9,7 +9,8 @@ Purpose: at one corner, in this order (everything below is simulated for these n
          1. the model's block runs and the statistical eye (vupe/blocks.py, as the bench `model`): the
             pulse-width code with the widest opening at 1e-12 (the register setting);
          2. the real training logic (vupe_link in Icarus, vupe/train.py) trains lane 0 on this corner's
-            model, its slicers' untrimmed offsets the block runs' (offset_v), and gives the deskew and
+            model, its slicers' untrimmed offsets the block runs' (offset_cal_v of a version 2 parameter file,
+            offset_v of a version 1 file: training_offsets), and gives the deskew and
             trim codes it found;
          3. the whole transistor deck on those codes: both slicers' decisions against the bits sent after
             one latency alignment, and the figures of blocks.md (bench `lane`): errors, bits,
@@ -438,6 +439,17 @@ def main() -> int:
     return on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say)
 
 
+def training_offsets(p: dict) -> tuple[tuple[float, float], str]:
+    """The slicers' untrimmed offsets (even, odd) the training takes, V, and where they come from: for a
+    version 2 parameter file the thresholds under cal at trim code 16 (offset_cal_v: what the calibration
+    trims; the training adds offset_mission_v - offset_cal_v in mission mode), for a version 1 file its one
+    threshold offset_v on both slicers."""
+    if p.get("params_version", 1) >= 2:
+        return ((float(p["offset_cal_v"]["even"]), float(p["offset_cal_v"]["odd"])),
+                "the block runs' front end at trim code 16 with cal = 1, no mismatch")
+    return (float(p["offset_v"]), float(p["offset_v"])), "the block runs' slicer at trim code 16, no mismatch"
+
+
 def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) -> int:
     """Steps 2 to 4 of the bench on the block runs' parameters p (their file in workdir/model) and the
     pulse-width code pw they picked: the training, the transistor deck on its codes, the model's eye of
@@ -447,9 +459,9 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
     eye = model.StatEye(p, pw)
     say(f"model: pulse-width code {pw}, opening {widths[pw]:.4f} UI at 1e-12 ({eye.assumes(model.residual_offset_v(p))}); "
         "openings " + ", ".join(f"{c}: {w:.3f}" for c, w in sorted(widths.items())))
-    offsets = (p["offset_v"], p["offset_v"])
-    say(f"2. vupe_link (Icarus) trains lane 0 on this model, its slicers' untrimmed offset {p['offset_v'] * 1e3:+.2f} mV "
-        f"(the block runs' slicer at trim code 16, no mismatch)")
+    offsets, where = training_offsets(p)
+    say(f"2. vupe_link (Icarus) trains lane 0 on this model, its slicers' untrimmed offsets {offsets[0] * 1e3:+.2f} / "
+        f"{offsets[1] * 1e3:+.2f} mV (even / odd; {where})")
     # UI_CODES, the deskew codes in one UI, as firmware programs it from the corner's deskew line
     ui_codes = int(round(63 * p["ui_s"] / (p["sample_s"][63] - p["sample_s"][0])))
     t = train.train_lane(workdir / "model" / "model_params.json", pw, offsets, workdir / "train",

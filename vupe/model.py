@@ -210,7 +210,8 @@ def check_params(d: dict, where: str = "params") -> dict:
       2  also, every one required:
            pw_s              {code: s} for every pulse code: the width of a bit's own part of its UI
                              (then its complement) at the transmitter's driver input, PW of that code
-                             (the pulse decks' own transmitter run)
+                             (the pulse decks' own transmitter run), in (0, ui_s]: ui_s for a code whose
+                             complement never reaches the driver's input (the bit for the whole UI, NRZ)
            xtalk_step        {"n1": [V], "n2": [V]}: each neighbour's step response at the victim's
                              slicer input, half of a rising minus a falling step of its driver (the
                              crosstalk deck), every dt_s from the step's UI start, at rest at t = 0 and
@@ -293,9 +294,6 @@ def check_params(d: dict, where: str = "params") -> dict:
             raise ValueError(f"{where}: xtalk_step responses of unequal length or shorter than 4 UI")
         for j, r in p["xtalk_step"].items():
             _step_settled(r, ui_steps, f"{where}: xtalk_step {j}")
-        for c, w in p["pw_s"].items():
-            if w >= p["ui_s"]:
-                raise ValueError(f"{where}: pw_s {c} = {w!r} s leaves no complement in the UI")
     xt = d.get("xtalk")
     if not isinstance(xt, dict) or set(xt) != {"n1", "n2"}:
         raise ValueError(f"{where}: 'xtalk' must hold exactly 'n1' and 'n2'")
@@ -388,7 +386,8 @@ def neighbour_response(p, j, pw_code):
         h(t) = S(t) - 2 S(t - pw) + S(t - ui)                                          V
     with S = 0 before its record and at its last value after it (settled, which load_params checks),
     sampled every dt_s from 0 for the length of the record plus one UI, and held to a record's check
-    (settled over its last UI). pw = pw_s[pw_code], the width at the transmitter's driver input.
+    (settled over its last UI). pw = pw_s[pw_code], the width at the transmitter's driver input; pw = ui
+    (no complement reaches the driver's input) gives the NRZ bit S(t) - S(t - ui).
     An approximation, stated wherever it is used: a linear driver and channel (the neighbour's own
     vupe_txdrv edges at 0, pw and ui taken as the bench driver's step, shifted), one width for a one and
     for a zero. The NRZ bit record q = S(t) - S(t - ui) would give S = sum_k q(t - k ui) too, but that
