@@ -901,4 +901,7 @@ def test_records_may_start_before_the_ui():
 
 def test_the_committed_tt_run_still_loads():
     p = model.load_params(pathlib.Path(__file__).parent / "cases" / "model_tt.json")
-    assert p["params_version"] == 1 and "pw_s" not in p and p["pulse_t0_s"] == 0.0
+    # `make model-tt` of 2026-12-20: a version 2 file, every code's width, records from before the UI
+    assert p["params_version"] == 2 and sorted(p["pw_s"]) == list(range(16))
+    assert -p["ui_s"] < p["pulse_t0_s"] < 0.0 and set(p["offset_cal_v"]) == set(p["offset_mission_v"]) == {"even", "odd"}
+    assert p["slicer_lag_rise_s"] > p["slicer_lag_fall_s"] > 0.0          # the slicer's polarity lag (rise later)

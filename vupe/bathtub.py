@@ -66,10 +66,10 @@ def main(argv: list[str]) -> int:
     ax.set_ylabel("BER (estimate)")
     ax.legend(fontsize=7, loc="center")
     lags = "/".join(f"{x * 1e12:.0f}" for x in eye.lags_s)
-    ax.set_title(f"statistical eye at {p['corner']} (model of schematic block runs), pulse-width code {code}: "
-                 f"lane opening {widths[code]:.3f} UI at 1e-12\nRJ 4 + 4 ps rms, DJ 20 ps pp, both neighbours "
+    ax.set_title(f"statistical eye at {p['corner']} (model of schematic block runs): pulse-width code {code}, "
+                 f"lane opening {widths[code]:.3f} UI at 1e-12\nRJ 4 + 4 ps rms, DJ 20 ps pp; both neighbours "
                  f"{'pulse-width shaped' if eye.neighbours == 'pw' else 'NRZ'} at their worst lags ({lags} ps)",
-                 fontsize=8)
+                 fontsize=7.5)
     fig.text(0.99, 0.005, "made by `make bathtub` (vupe/bathtub.py)", ha="right", fontsize=7, color="0.4")
     fig.tight_layout()
     out = pathlib.Path(argv[2])

@@ -40,10 +40,20 @@ The model's figure is the lane's opening: both slicers on one deskew code, the o
 duty after the even one, the range of deskew instants at which both reach 1e-12. The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
 lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of the
-bench's nominal 800 ps. The block runs still record the neighbours as NRZ bits and one threshold for
-both calibration and mission mode (a parameter file of version 1), so the figure takes NRZ neighbours
-and one trim step of residual offset on each slicer (signoff/pending: model-pw-neighbours,
-model-mission-offset).
+bench's nominal 800 ps. The block runs write a parameter file of version 2: the neighbours carry the
+lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
+neighbour's step response, xtalk_step); each slicer's residual offset is the mission-mode one after
+the trim found under cal (one trim step plus the threshold's move between cal = 1 and cal = 0 in a
+front end like the lane's, vupe/frontend.py); and the slicer's lag is taken for each polarity (the
+aperture deck's rising and falling steps). The lane deck's own neighbours are still NRZ bench sources
+at one lag (signoff/pending: lane-pw-neighbours); its agreement figure compares the model's eye of
+those same NRZ bits.
+
+The forwarded clock's transmitter has its own pulse-width code, vupe_link's register FC_PW (reset 8),
+which nothing moves; the data lanes' PW is the code chosen from the eye. With one register for both,
+cke's duty moved with the data's code (at slow 41.9 % at code 6 against 51.0 % at code 8 in the block
+runs of 2026-12-20) and took the slow opening from 0.455 to 0.325 UI; the block runs now measure the
+clock once, at FC_PW, and judge every data code on it, as the lane has it.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
@@ -79,8 +89,8 @@ The slicer decides a rising input later than a falling one (98.2 / 73.3 ps after
 crossing at tt, 143.0 / 97.7 ps at slow, steps of +-100 mV; 84.4 / 88.0 ps at tt for +-20 mV): the
 input pair's current rises faster than linearly in a swing against a ref held at DC, so the split
 grows with the swing; the loads and the latch are symmetric, and swapping q's and qb's loads changed
-nothing (docs/failures/slicer-polarity-lag.md). The model can take a lag per polarity; the block runs
-record the mean (signoff/pending: slicer-polarity-lag). The calibration path now presents the kick as
+nothing (docs/failures/slicer-polarity-lag.md). The block runs record both lags and the model takes
+each polarity's own. The calibration path now presents the kick as
 mission mode does: with gate B of vupe_rxsw at N 0.5u / P 1u the slicers' kick left the inputs 110 mV
 below vref under cal, and in the lane's front end the search ran both trims to code 0 at tt; with gate
 B at N 4u / P 6u the thresholds move by at most 1.2 mV between the modes at tt and fast and 3.1 mV at
