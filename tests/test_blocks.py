@@ -213,8 +213,13 @@ def test_pulse_width_at_the_driver_input():
     t, inv = synth_driver(s, pw_of, invert=True, level_skew=0.0)
     swapped, _ = blocks.reduce_pw(t, inv, s, 1.2)
     assert swapped[3] == pytest.approx(UI - pw_of(3), abs=0.2e-12)
-    with pytest.raises(ValueError, match="not longer"):
+    with pytest.raises(ValueError, match="shorter than code"):
         blocks.check_pw_order(swapped)
+    # a generator whose code pins are stuck: one width at every code is measured, not refused; a fall of
+    # 2 ps from the lowest code to the highest is refused
+    blocks.check_pw_order({0: 264.7e-12, 7: 264.7e-12, 15: 264.7e-12 - 0.5e-12})
+    with pytest.raises(ValueError, match="shorter than code"):
+        blocks.check_pw_order({0: 264.7e-12, 15: 262.7e-12})
     # a notch lost at code 12 (the bit all UI): NRZ, a whole UI; the other codes as they were
     t, lost = synth_driver(s, pw_of, flat_codes=(12,))
     got, table = blocks.reduce_pw(t, lost, s, 1.2)
@@ -926,5 +931,5 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
     assert p["pulse_t0_s"] == blocks.PULSE_T0_S and p["offset_v"] == 1.6e-3
     assert json.loads((tmp_path / "model_params.json").read_text())["params_version"] == 2
     done["pulse0"]["pw"] = {3: 216e-12, 4: 207e-12}           # widths that shrink with the code: refused
-    with pytest.raises(ValueError, match="not longer"):
+    with pytest.raises(ValueError, match="shorter than code"):
         blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)

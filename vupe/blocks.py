@@ -114,7 +114,7 @@ Reductions (the formulas are beside the code below):
   pw_s: at the driver's input over each code's background windows (repeated zeros and repeated ones, a
     whole number of UIs): UI (1 - mean |v - v_bit| / vdd), the complement's share of the UI taken from the
     UI (reduce_pw: the crossing-to-crossing width of a full-swing notch, the equivalent width of a notch that
-    does not reach vdd/2); the widths must grow from the lowest code to the highest (check_pw_order);
+    does not reach vdd/2); the highest code's width must not be shorter than the lowest's (check_pw_order);
   xtalk_step: S = (r_rise - r_fall) / 2 of each neighbour, r the record from the step's UI start against
     the background of the segment before it, minus that segment's bit record where they overlap; S(t) -
     S(t - UI) must agree with the bit record q within XSTEP_AGREE of its peak (step_against_bit);
@@ -1163,13 +1163,19 @@ def reduce_pw(t, v, sched, vdd, dt=DT_S):
     return out, table
 
 
+PW_ORDER_TOL_S = 1e-12    # widths of the lowest and highest codes this close count as one width
+
+
 def check_pw_order(pw_s: dict) -> None:
-    """The pulse widths must grow from the lowest code to the highest (blocks.md: a larger code a longer PW);
-    ValueError otherwise (the complement's part measured in place of the bit's would shrink). Adjacent codes
-    may step either way (the generator's monotonicity is its own bench's row)."""
+    """The highest code's pulse width must not be shorter than the lowest code's (blocks.md: a larger code a
+    longer PW): the complement's part measured in place of the bit's shrinks with the code (by about 100 ps
+    from code 0 to 15 on the generator as it is), and raises ValueError. Widths within PW_ORDER_TOL_S of
+    each other pass: a generator whose code does not move its width (code pins stuck) is measured as it
+    is, and its rows and the model judge it. Adjacent codes may step either way (the generator's
+    monotonicity is its own bench's row)."""
     codes = sorted(pw_s)
-    if len(codes) >= 2 and not pw_s[codes[-1]] > pw_s[codes[0]]:
-        raise ValueError(f"pulse width: code {codes[-1]} ({pw_s[codes[-1]] * 1e12:.1f} ps) is not longer than code "
+    if len(codes) >= 2 and pw_s[codes[-1]] < pw_s[codes[0]] - PW_ORDER_TOL_S:
+        raise ValueError(f"pulse width: code {codes[-1]} ({pw_s[codes[-1]] * 1e12:.1f} ps) is shorter than code "
                          f"{codes[0]} ({pw_s[codes[0]] * 1e12:.1f} ps) at the driver's input")
 
 
