@@ -25,10 +25,8 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 ## Results
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
-areas and estimated wire loads, no layout. The runs: the whole `.ci/run` on a clean clone of commit
-141b0e5 (2026-12-20, "CI run" below), and for the slow corner's lane and model, which stopped in that
-run (a pulse record at code 4 held 1.27 % of its peak over its last UI), the lane bench at slow on
-0397f7e (`signoff sim signoff/vupe.toml lane --corner slow`, records of 11 UI at slow, "slow lane run").
+areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
+9d47aac (2026-12-20, "CI run" below).
 
 The lane bench (vupe/lane.py) at each corner: the model's block runs and the statistical eye pick the
 pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
@@ -57,33 +55,35 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 51, 15 / 15 | 6, 38, 16 / 16 | 4, 51, 14 / 14 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; CI run (slow: slow lane run) |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | 0.765 UI | 0.799 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 620 mV | 460 mV | 475 mV | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.61 pJ/bit (stretch missed) | 3.22 pJ/bit | 7.65 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.464 UI (code 9; code 6, the lane's, 0.464 UI) | 0.325 UI (code 6; stretch missed) | 0.533 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, residual offset one trim step on each slicer, both neighbours NRZ at their worst lag, no voltage noise), bench model; CI run (slow: vupe.model on the slow lane run's parameter file, at the forwarded clock of code 6, cke duty 41.9 %; 0.455 UI at code 8's clock, 51.0 %) |
-| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.6 % (0.687 / 0.663 UI) | 5.7 % (0.721 / 0.765 UI) | 4.8 % (0.838 / 0.799 UI) | model and schematic, lane bench |
-| cke duty; cke rising to cko rising | 51.8 %; 512 ps | 42.1 %; 415 ps | 51.8 %; 515 ps | schematic, lane bench (no limit: the model's input; signoff/pending: cke-duty) |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 49, 22 / 23 | 4, 28, 18 / 21 | 4, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | 0.713 UI | 0.801 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 619 mV | 485 mV | 482 mV | schematic, lane bench |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.60 pJ/bit (stretch missed) | 5.60 pJ/bit | 7.61 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.486 UI (code 6) | 0.378 UI (code 4; stretch missed) | 0.545 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal, 2.39 / 2.64 mV at tt and 3.93 / 1.43 mV at slow, both neighbours pulse-width shaped at their worst lag, no voltage noise), bench model on the block runs it shares with the lane bench, CI run |
+| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.7 % (0.687 / 0.663 UI) | 2.1 % (0.728 / 0.713 UI) | 4.7 % (0.838 / 0.801 UI) | model and schematic, lane bench |
+| cke duty; cke rising to cko rising | 50.2 %; 496 ps | 48.0 %; 473 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench, CI run |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.8 ps, 9.9 ps | 1.87 UI, 15.8 ps, 13.6 ps | 1.11 UI, 9.4 ps, 7.7 ps | schematic, deskew bench, loaded by two slicers, CI run |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator (runs/pwgen-dll-20261220) meets them at tt on its bench, not at fast (code 15 at 70.6 %) or slow (edges lost), and is not yet in the slice (signoff/pending) |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator (runs/pwgen-dll-20261220) meets them at tt on its bench, not at fast (code 15 at 70.6 %) or slow (edges lost), and is not yet in the slice; a fifth attempt traced slow's failure to the generator's mux (docs/failures/pwgen-bank-mux-slew.md; signoff/pending). At the driver's input in the block runs the present generator's notch is lost from code 9 at tt and code 6 at slow |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
-| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-19), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow (in the configuration; not rerun on this netlist: the CI run stopped before its fault check); the third: not caught as signoff counts it | | signoff's fault check; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow, 0.0480 UI against 0.3776 (a patched copy of ef4c4d2 through signoff sim at slow; in the CI run of 9d47aac its model bench stopped at the block runs' pulse-width order check, which refused one width at every code, so signoff counted no catch; the check now refuses only widths that shrink with the code); the third: not caught as signoff counts it | | signoff's fault check, CI run; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
-Energy at tt is 6.61 pJ/bit against 3.08 in the runs of 2026-12-19: vupe_txdrv's resistors were widened
+Energy at tt is 6.60 pJ/bit against 3.08 in the runs of 2026-12-19: vupe_txdrv's resistors were widened
 4.4 times and its last stage doubled to hold the kit's rppd current density (its supply current with a
 55 % pulse-width stand-in rose from 4.99 to 8.15 mA at tt, scratch runs of the driver alone), and the
-model now picks code 6, whose shorter pulse leaves a longer complement that swings the line further
-every UI (the stretch row is printed and gates nothing). At tt the even slicer's clock edge is 104.6
-ps before the transistor eye's centre and, with its aperture lag of 85.8 ps, it decides 18.9 ps
-before it; q settles at most 290 ps after its clock edge (setup margin 510 ps, hold 109 ps at the
-kit's flop, CI run).
+model picks code 6, whose shorter pulse leaves a longer complement that swings the line further
+every UI (the stretch row is printed and gates nothing). At tt the even slicer's clock edge is 93.4 ps
+before the transistor eye's centre and, with its aperture lag of 85.8 ps, it decides 7.7 ps before
+it; q settles at most 283 ps after its clock edge (setup margin 517 ps, hold 110 ps at the kit's
+flop, CI run). The lanes' trims moved from 15 / 15 to 22 / 23 at tt: the training now starts from the
+front end's own thresholds under cal (-9.45 / -9.85 mV at trim code 16), where the slicer bench's lone
+slicer gives +1.64 mV.
 
 The slicer decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's vdd/2
 crossing at tt, 143.0 / 97.7 ps at slow, steps of +-100 mV; 84.4 / 88.0 ps at tt for +-20 mV): the
@@ -103,9 +103,11 @@ into the open receiver, with 150 fF at each end, it is -1.3 dB at 0.5 GHz, -3.5 
 near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18.9 dB at 1 GHz.
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
-(vupe/eyeplot.py on the tt lane of the CI run, schematic, 283 bits). The bathtub at slow:
-docs/bathtub_slow.png (vupe/bathtub.py on the slow lane run's parameter file, model estimate: both
-slicers against the lane's deskew instant). The channel's loss: docs/channel_loss.png (`make channel`,
+(vupe/eyeplot.py on a lane bench run at tt, `signoff sim signoff/vupe.toml lane --corner tt`, on the
+same netlists as the CI run, 2026-12-20, schematic, 283 bits: the same 0.663 UI and 619 mV as the
+CI run). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py on the parameter file of a model
+bench run at slow on those netlists, 2026-12-20, the CI run's 0.3776 UI; model estimate: both
+slicers against the lane's deskew instant, neighbours pulse-width shaped at their worst lag). The channel's loss: docs/channel_loss.png (`make channel`,
 bench model).
 
 The model's figures are estimates: the rate 1e-12 is far below what any simulation here counts, and
@@ -175,19 +177,21 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the clean-clone CI run of 141b0e5 on eight cores (2026-12-20; the machine also carried a
-  helper's runs until 06:31 and the slow lane run's three decks from 06:53, so the CPU times are those of
-  a machine loaded 12 to 17 on 8 cores, about a third above a quiet one's): tests 3.5 minutes; bench lane
-  at tt block runs 48.5 CPU minutes (37.7 minutes of wall time, three decks side by side) and lane deck
-  30.3 CPU minutes, 80 minutes of wall time in all; at fast 59.7 and 39.4 CPU minutes, 93 minutes; bench
-  model at tt 48.7 CPU minutes (65 minutes of wall time), at fast 58.0 (69); the slow lane and model
-  benches stopped at the pulse record check (records of 9 UI then, 11 now: the slow lane run's block runs
-  took 59.2 CPU minutes, 24.7 minutes of wall time); bench slicer about 17 to 19 CPU minutes a corner (46
-  before the bench ran its offset bisections side by side; the bench's own runs); the logic bench 5.6
-  minutes of wall time. The run was stopped at its fault check, after the slow corner's failure; it had
-  taken 103 minutes. The whole `.ci/run` is therefore still far over its budget of 200 CPU minutes and
-  the 30 minutes CI aims at (signoff/pending: ci-budget): the block runs, run twice a corner and once more
-  for the fault, are about 60 % of it, and in each pulse deck vupe_pwgen is 296 of vupe_tx's 378 MOS
-  (docs/failures/model-block-runs.md). The block runs now run four decks side by side, one for each
-  pulse deck, so that the fault's rerun of the model bench at slow, which runs alone, does not wait for
-  its last pulse deck.
+- Cost, from the CI run (a clean clone of 9d47aac on eight cores, 2026-12-20; a lane bench at fast ran
+  beside it for its first 40 minutes): tests 3.1 minutes; the spec rows 62.8 minutes of wall time, where
+  the run of 141b0e5 took 103. The benches lane and model at a corner share one set of block runs
+  (vupe/blocks.py, shared_model): the first of the two to start runs them and the other waits on a lock
+  and takes their files; the set is named by a hash of what the runs read (the header, the netlist's
+  device lines, every file of spice/, bench/ and vupe/, the corner), so a changed netlist, level, deck
+  source or corner, or a fault's patched copy, runs them afresh. Before, they ran twice a corner (48.5
+  and 48.7 CPU minutes at tt in the run of 141b0e5). Per bench in the CI run: bench lane at tt block runs
+  41.5 CPU minutes (24.6 minutes of wall time, four decks side by side, the machine loaded 12 to 18) and
+  lane deck 24.6, 52 minutes of wall time in all; at slow 48.7 and 21.9, 51 minutes; at fast 49.4 and
+  32.4, 62 minutes (the longest bench, over the 40 minutes the budget allows it); bench model 1 to 3
+  minutes a corner (it waited up to 2.4 minutes for the lane's block runs, then ran the model); bench
+  slicer 48 runs in 27 minutes of wall time; bench deskew three runs in 14 minutes; bench logic 2
+  minutes; channel and pad under a minute; the fault check's rerun of the model bench at slow (its
+  patched vupe_tx runs the block runs afresh) 14 minutes of wall time. The whole run: 353 CPU minutes (bash's
+  account of every process the run waited for, printed by `.ci/run`), 80 minutes of wall time: still over its budget
+  of 200 CPU minutes (signoff/pending: ci-budget). In each pulse deck vupe_pwgen is 296 of vupe_tx's
+  378 MOS (docs/failures/model-block-runs.md): the lean generator is the lever left.
