@@ -117,15 +117,15 @@ def test_pulse_reduction_catches_a_swapped_sign():
 
 def test_pulse_reduction_needs_the_overlap_subtracted():
     # this odd response (1.25 to 2.7 ns) still runs when the segment's second record starts 5 UI
-    # (2.5 ns) later: without subtracting the first record, the second's lead would carry its tail
+    # (2.5 ns) later: without subtracting the first record, the second's head would carry its tail
     s = blocks.pulse_schedule([2], **SCHED)
     long1 = lambda x: bump(x, 1.25e-9, 1.45e-9, 0.7)         # noqa: E731
     t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: long1})
     pulses, _, _ = blocks.reduce_pulses(t, y, s, SCHED["rec"])
     tau = blocks.PULSE_T0_S + np.arange(pulses[2]["ui0"].size) * DT
     np.testing.assert_allclose(pulses[2]["ui0"], P0(tau), atol=2e-4)
-    lead = blocks.BG_END_S + blocks.BG_PERIODS * T_CK
-    evs = [dict(t0=float(blocks.t_bit(e["k"])) + blocks.PULSE_T0_S, bg_t=float(blocks.t_bit(e["bg_k"])) - lead,
+    head = blocks.BG_END_S + blocks.BG_PERIODS * T_CK
+    evs = [dict(t0=float(blocks.t_bit(e["k"])) + blocks.PULSE_T0_S, bg_t=float(blocks.t_bit(e["bg_k"])) - head,
                 prev=None) for e in s["events"]]
     plain = blocks.event_records(t, y, evs, tau.size)
     i = next(i for i, e in enumerate(s["events"]) if e["prev"] is not None and e["ui"] == 0)
@@ -139,7 +139,7 @@ def test_pulse_reduction_fails_on_a_short_record_or_an_unsettled_step():
         blocks.reduce_pulses(t, y, s, SCHED["rec"])
     t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: P1})
     y = y + 0.2 * np.exp(-t / 3e-9)                          # a slow drift: the step has not settled
-    with pytest.raises(ValueError, match="lead|last UI"):
+    with pytest.raises(ValueError, match="head|last UI"):
         blocks.reduce_pulses(t, y, s, SCHED["rec"])
 
 
@@ -164,7 +164,7 @@ def test_pulse_records_start_before_their_ui():
     # a bit that starts before its record (from -300 ps) fails, as does a t0 off the grid or after the UI start
     earlier1 = lambda x: P1(x) + bump(x, -0.30e-9, 0.25e-9, 0.03)   # noqa: E731
     t, y = synth_pulse(s, SCHED["rec"], {0: P0, 1: earlier1})
-    with pytest.raises(ValueError, match="first sample|lead"):
+    with pytest.raises(ValueError, match="first sample|head"):
         blocks.reduce_pulses(t, y, s, SCHED["rec"])
     for t0 in (0.1e-9, -0.2011e-9, -0.6e-9):
         with pytest.raises(ValueError):
@@ -322,20 +322,20 @@ def test_xtalk_step_records_fail_when_unsettled_early_or_unlike_the_bits():
     x = blocks.XTALK_SCHEDULE["tt"]
     s = blocks.xtalk_schedule(**x)
     # a step record settled to a DC level passes (a bit record's check would refuse it); one still moving
-    # over its last UI, or not quiet over its lead, fails
+    # over its last UI, or not quiet over its head, fails
     ts = np.arange(2000) * DT
-    lead = slice(0, int(round(blocks.LEAD_X_S / DT)))
-    assert blocks.check_step_record(S2(ts), lead, "dc")[1] < 1e-3
+    head = slice(0, int(round(blocks.HEAD_X_S / DT)))
+    assert blocks.check_step_record(S2(ts), head, "dc")[1] < 1e-3
     with pytest.raises(ValueError, match="last UI"):
-        blocks.check_record(S2(ts), lead, "dc as a bit")
+        blocks.check_record(S2(ts), head, "dc as a bit")
     ramp = S1(ts) + 0.004 * np.clip((ts - 3.0e-9) / 1.0e-9, 0, 1)     # 2 mV over the last UI, 5 % of the peak
     with pytest.raises(ValueError, match="last UI"):
-        blocks.check_step_record(ramp, lead, "ramp")
-    with pytest.raises(ValueError, match="lead"):
-        blocks.check_step_record(S1(ts + 0.3e-9), lead, "early")       # the lobe begins inside the lead
+        blocks.check_step_record(ramp, head, "ramp")
+    with pytest.raises(ValueError, match="head"):
+        blocks.check_step_record(S1(ts + 0.3e-9), head, "early")       # the lobe begins inside the head
     for bad in (np.zeros(2000), np.full(2000, np.nan), S1(ts)[:400]):
         with pytest.raises(ValueError):
-            blocks.check_step_record(bad, lead, "bad")
+            blocks.check_step_record(bad, head, "bad")
     # steps that show what the bits do not: +g at a rise and -g at a fall (rise - fall keeps 2 g)
     g = lambda x: bump(x, 1.2e-9, 0.3e-9, 0.02)               # noqa: E731
     t, y = synth_xtalk(s, {"n1": S1, "n2": S2}, extra={"n1": g})
@@ -657,7 +657,7 @@ def _pulse_crossings(line, t):
 
 
 @pytest.mark.parametrize("shape", ["sine", "pulse"])
-def test_slicer_clock_leads_by_the_chain(shape):
+def test_slicer_clock_precedes_by_the_chain(shape):
     T_REF, T_CK = blocks.T_REF, blocks.T_CK
     chain = dict(rise=62e-12, fall=67.5e-12)
     t = np.arange(0, 4e-9, 0.01 * PS)
@@ -665,11 +665,11 @@ def test_slicer_clock_leads_by_the_chain(shape):
     lines = blocks.slicer_clock("cke", 1.2, 600.8e-12, 109.2e-12, chain, "scke", shape)
     assert f" {'sin' if shape == 'sine' else 'pulse'}(" in lines[0]
     up, down, _ = cross(lines[0], t)
-    # the source's crossings lead the wanted instants by the chain's delays, each edge by its own
+    # the source's crossings head the wanted instants by the chain's delays, each edge by its own
     np.testing.assert_allclose(np.mod(up + chain["rise"] - T_REF, T_CK), 600.8e-12, atol=0.01 * PS)
     np.testing.assert_allclose(np.mod(down + chain["fall"] - T_REF, T_CK), 109.2e-12, atol=0.01 * PS)   # the wrap
     assert lines[1].split()[-1] == "sg13g2_inv_2" and lines[2].split()[:2] == ["xscke2", "cke"]
-    # the probe's own source: no lead, crossing at T_REF + n T_CK rising and half a period later falling
+    # the probe's own source: no head, crossing at T_REF + n T_CK rising and half a period later falling
     up, down, _ = cross(blocks.slicer_clock("ckp", 1.2, 0.0, T_CK / 2, blocks.PROBE, "p", shape)[0], t)
     np.testing.assert_allclose(np.mod(up - T_REF + T_CK / 4, T_CK) - T_CK / 4, 0.0, atol=0.01 * PS)
     np.testing.assert_allclose(np.mod(down - T_REF, T_CK), T_CK / 2, atol=0.01 * PS)

@@ -95,7 +95,7 @@ Reductions (the formulas are beside the code below):
     zero in ones against the ones background (-p); the mean keeps the even-order part of the lane's
     nonlinearity out of p (the log gives max |r_one + r_zero| / max |p|); crosstalk the same on each
     neighbour's time base (neighbour bit j from T_NEIGHBOUR + j UI);
-  slicer clocks: each bench clock's source leads the fclane's instant by its chain's delay, edge by edge:
+  slicer clocks: each bench clock's source precedes the fclane's instant by its chain's delay, edge by edge:
       source crossing = instant - d (rising and falling apart), mod 2 UI,
     d the probe's (trapezoids) or the clkcal's solution (sines, calibrated_chains);
   sampling instants: sample_s[c] = s_k + (d(c) - d(k)) + lag, s_k the fclane's cke rising instant at its
@@ -207,7 +207,7 @@ QUIET_FRACTION = 0.01         # a record's last UI must stay within 1 % of its p
 BG_FRACTION = 0.02            # the 150 ps after a background window must repeat it within 2 % of the event's
                               # peak (1 % failed at fast, code 7: 11.2 mV on a 1110 mV peak, where the zeros
                               # background's own periods differed by 12 mV, scratch run)
-LEAD_X_S = 0.15e-9            # s: each crosstalk record's first 150 ps must be quiet: the record starts before
+HEAD_X_S = 0.15e-9            # s: each crosstalk record's first 150 ps must be quiet: the record starts before
                               # the response, so nothing of it falls before the model's t = 0. At fast the
                               # far-end response begins about 190 ps after its bit's UI start (1.28 mV of a
                               # 100.9 mV peak at 198 ps, 0.02 mV over the first 150 ps; bench model, fast):
@@ -273,7 +273,7 @@ BG_CHECK_S = 0.25e-9
 PULSE_T0_S = -0.2e-9          # s: each pulse record's first sample against its bit's UI start (the parameter
                               # file's pulse_t0_s): an odd-UI bit reaches rxin from about 0.2 ns before its t_bit
                               # at tt, which a record from t_bit would leave out; the background check ends
-                              # BG_CHECK_S before t_bit, so the record's lead and that check do not overlap
+                              # BG_CHECK_S before t_bit, so the record's head and that check do not overlap
 # Crosstalk deck schedules (xtalk_schedule), in UIs of the neighbour, by corner (a corner without its own
 # takes the slow one). At tt the response peaks in its first two UIs and is within 0.32 % of its 93 mV peak
 # in its sixth; a neighbour's step is within 0.3 mV of its new background 4 UI after it and within 0.01 mV
@@ -359,7 +359,7 @@ def slicer_clock(node: str, vdd: float, rise: float, fall: float, chain: dict, t
     """A slicer clock on `node` from a bench source through two kit inverters (sg13g2_inv_2 -> sg13g2_inv_4,
     the size of vupe_deskew's output drivers), crossing vdd/2 rising at T_REF + rise and falling at T_REF +
     fall (mod T_CK) once the chain's delays are chain["rise"], chain["fall"] (the source's crossing of
-    vdd/2 to the node's, s; the probe's for this shape). The source's crossings lead by those delays,
+    vdd/2 to the node's, s; the probe's for this shape). The source's crossings come that much earlier,
         r_s = T_REF + (rise - d_rise) mod T_CK,   f_s = r_s + H,   H = ((fall - d_fall) - (rise - d_rise)) mod T_CK
     shape "pulse": a trapezoid of T_EDGE edges (delay r_s - T_EDGE/2, high for H - T_EDGE);
     shape "sine":  v_s(t) = vdd/2 + b + (vdd/2) sin(w (t - r_s) + theta),  w = 2 pi / T_CK, which crosses vdd/2
@@ -664,7 +664,7 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
 T_SETTLE_FC = {"tt": 5e-9, "fast": 5e-9, "slow": 7.5e-9}
 T_FC_LINE = 2.2e-9
 N_FC_CYCLES = 4               # clock periods measured (duty_and_spacing needs 4 rising edges)
-PROBE = {"rise": 0.0, "fall": 0.0}   # the probe's own source has no lead: its crossings are T_REF + n T_CK
+PROBE = {"rise": 0.0, "fall": 0.0}   # the probe's own source has no advance: its crossings are T_REF + n T_CK
                                      # (rising) and T_REF + T_CK/2 + n T_CK (falling)
 PROBE_SHAPES = ("sine", "pulse")     # the slicer-clock sources probed: sines for the pulse decks, trapezoids
                                      # for the crosstalk deck (slicer_clock)
@@ -1031,9 +1031,9 @@ def event_records(t, y, events, n, dt=DT_S):
     return out
 
 
-def check_record(r, lead, what, dt=DT_S, lead_fraction=QUIET_FRACTION, step=False):
-    """A record must be quiet over its lead check (the slice `lead` of sample indices: |r| <=
-    lead_fraction * max |r|) and over its last UI (|r| <= QUIET_FRACTION * max |r|; for a step record,
+def check_record(r, head, what, dt=DT_S, head_fraction=QUIET_FRACTION, step=False):
+    """A record must be quiet over its head check (the slice `head` of sample indices: |r| <=
+    head_fraction * max |r|) and over its last UI (|r| <= QUIET_FRACTION * max |r|; for a step record,
     step=True, settled: |r - r_end| <= QUIET_FRACTION * max |r|, r_end its last sample, the model's check
     of a step); ValueError naming `what` otherwise, and for a record without a finite response or shorter
     than 2 UI. Returns the two fractions (max |r| over each part / max |r|)."""
@@ -1046,7 +1046,7 @@ def check_record(r, lead, what, dt=DT_S, lead_fraction=QUIET_FRACTION, step=Fals
         raise ValueError(f"{what}: {r.size} samples, shorter than 2 UI")
     end = r[-1] if step else 0.0
     got = []
-    for name, part, frac in (("lead", r[lead], lead_fraction), ("last UI", r[-ui_n:] - end, QUIET_FRACTION)):
+    for name, part, frac in (("head", r[head], head_fraction), ("last UI", r[-ui_n:] - end, QUIET_FRACTION)):
         worst = float(np.max(np.abs(part))) if part.size else 0.0
         if worst > frac * peak:
             raise ValueError(f"{what}: {worst * 1e3:.2f} mV over its {name} against a peak of {peak * 1e3:.1f} "
@@ -1089,9 +1089,9 @@ def reduce_pulses(t, y, sched, rec, dt=DT_S, t0=PULSE_T0_S):
         if e["prev"] is None:
             ck = float(t_bit(e["k"])) - BG_END_S + dt * np.arange(int(round((BG_END_S - BG_CHECK_S) / dt)))
             gap = against_background(t, y, ck, ev["bg_t"], background(t, y, ev["bg_t"], dt=dt), dt=dt)
-        lead, tail = check_record(np.concatenate([gap, r]), slice(0, gap.size), what, dt, BG_FRACTION)
+        head, tail = check_record(np.concatenate([gap, r]), slice(0, gap.size), what, dt, BG_FRACTION)
         last.append(tail)
-        bgs.append(lead)
+        bgs.append(head)
         peak = float(np.max(np.abs(r)))
         if abs(float(r[0])) > QUIET_FRACTION * peak:
             raise ValueError(f"{what}: {float(r[0]) * 1e3:.2f} mV at its first sample ({t0 * 1e12:.0f} ps) against "
@@ -1179,9 +1179,9 @@ def check_pw_order(pw_s: dict) -> None:
                          f"{codes[0]} ({pw_s[codes[0]] * 1e12:.1f} ps) at the driver's input")
 
 
-def check_step_record(r, lead, what, dt=DT_S):
-    """check_record of a step record (step=True): quiet over its lead, settled over its last UI."""
-    return check_record(r, lead, what, dt, step=True)
+def check_step_record(r, head, what, dt=DT_S):
+    """check_record of a step record (step=True): quiet over its head, settled over its last UI."""
+    return check_record(r, head, what, dt, step=True)
 
 
 def step_against_bit(step, q, dt=DT_S):
@@ -1203,17 +1203,17 @@ def reduce_xtalk(t, y, sched, rec, step=None, dt=DT_S):
                                    of the segment before it, minus that segment's bit record where they overlap
     last_ui: the largest last-UI level of a bit record as a fraction of its peak; step_last_ui the same for the
     step records about their last value; step_vs_bit: step_against_bit, the worse neighbour. A schedule without
-    steps (or step None) gives S = None. ValueError for a record not quiet over its first LEAD_X_S, not settled
+    steps (or step None) gives S = None. ValueError for a record not quiet over its first HEAD_X_S, not settled
     over its last UI, or a step that does not agree with its bit record within XSTEP_AGREE."""
     n = int(round(rec * UI / dt))
     evs = [dict(t0=float(t_neighbour(e["j"])), bg_t=float(t_neighbour(e["bg_j"])) - BG_PERIODS * T_CK,
                 prev=None) for e in sched["events"]]
     recs = event_records(t, y, evs, n, dt)
-    lead = slice(0, int(round(LEAD_X_S / dt)))
+    head = slice(0, int(round(HEAD_X_S / dt)))
     got, last = {}, []
     for e, r in zip(sched["events"], recs):
         what = f"crosstalk {e['nb']} isolated {e['kind']} (neighbour bit {e['j']})"
-        last.append(check_record(r, lead, what, dt)[1])
+        last.append(check_record(r, head, what, dt)[1])
         got[(e["nb"], e["kind"])] = r
     out = {}
     for nb in ("n1", "n2"):
@@ -1242,7 +1242,7 @@ def reduce_xtalk(t, y, sched, rec, step=None, dt=DT_S):
         if m < n:
             r[:n - m] -= recs[e["prev"]][m:]
         what = f"crosstalk {e['nb']} step {'up' if e['kind'] == 'rise' else 'down'} (neighbour bit {e['j']})"
-        slast.append(check_step_record(r, lead, what, dt)[1])
+        slast.append(check_step_record(r, head, what, dt)[1])
         if (e["nb"], e["kind"]) in sgot:
             raise ValueError(f"two records of {what}")
         sgot[(e["nb"], e["kind"])] = r
@@ -1252,7 +1252,7 @@ def reduce_xtalk(t, y, sched, rec, step=None, dt=DT_S):
             steps[nb] = one_minus_zero(sgot[(nb, "rise")], sgot[(nb, "fall")])
         except KeyError:
             raise ValueError(f"crosstalk {nb}: the schedule lacks a step record") from None
-        check_step_record(steps[nb], lead, f"crosstalk {nb} step (rise - fall) / 2", dt)
+        check_step_record(steps[nb], head, f"crosstalk {nb} step (rise - fall) / 2", dt)
         a = step_against_bit(steps[nb], out[nb], dt)
         if a > XSTEP_AGREE:
             raise ValueError(f"crosstalk {nb}: its step record and its bit record disagree by {a:.1%} of the bit's "
