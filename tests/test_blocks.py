@@ -408,25 +408,99 @@ def test_clock_phase_across_the_wrap():
         blocks.clock_phase(t, np.zeros_like(t), 0.6, 2e-9, "flat")
 
 
-def test_deskew_delays_and_sample_instants():
-    # slots as the sweep has them: the next code steps once cke has risen, in's falling edge still in the line
-    d_true = np.array([700, 712, 725, 736]) * PS
-    starts = blocks.deskew_slots(list(range(4)), lambda c: blocks.T_DSK_RISE + d_true[c] + 0.2e-9)
-    t = np.arange(0, starts[-1] + 2e-9, 1 * PS)
-    vin = np.zeros_like(t)
-    cke = np.zeros_like(t)
-    for a, d in zip(starts[:-1], d_true):
+def _deskew_waves(starts, rise, fall, cko_lag=15 * PS, step=1 * PS):
+    """in, cke and cko of a sweep: in high for UI from T_DSK_RISE after each slot's start, cke rising rise[c]
+    after in and falling fall[c] after in's fall, cko = not cke, its rise cko_lag after cke's fall."""
+    t = np.arange(0, starts[-1] + 0.5e-9, step)
+    vin, cke, cko = (np.zeros_like(t) for _ in range(3))
+    for a, r_, f_ in zip(starts[:-1], rise, fall):
         r = a + blocks.T_DSK_RISE
         vin += 1.2 * ((t > r) & (t < r + UI))
-        cke += 1.2 * ((t > r + d) & (t < r + UI + d + 10 * PS))      # falls after the next code step
-    got = blocks.deskew_delays(t, vin, cke, 1.2, starts)
-    np.testing.assert_allclose(got, d_true, atol=1.5 * PS)
-    # a slot too short for the delay: cke's rising edge leaves it
-    late = np.concatenate([np.zeros(300), cke[:-300]])       # 300 ps later
+        cke += 1.2 * ((t > r + r_) & (t < r + UI + f_))
+        cko += 1.2 * ((t > r + r_ + 20 * PS) & (t < r + UI + f_ + cko_lag))
+    return t, vin, cke, 1.2 - cko
+
+
+def test_deskew_edges_and_sample_instants():
+    # slots as the sweep has them: the next code steps once cke has fallen and cko has risen
+    rise = np.array([700, 712, 725, 736]) * PS
+    fall = np.array([690, 705, 716, 731]) * PS                  # a falling edge faster than the rising one
+    starts = blocks.deskew_slots(list(range(4)), lambda c: blocks.T_DSK_RISE + UI + fall[c] + 0.2e-9)
+    t, vin, cke, cko = _deskew_waves(starts, rise, fall)
+    e = blocks.deskew_edges(t, vin, cke, cko, 1.2, starts)
+    np.testing.assert_allclose(e["rise"], rise, atol=1.5 * PS)
+    np.testing.assert_allclose(e["fall"], fall, atol=1.5 * PS)          # not the rising delays: a swap fails
+    np.testing.assert_allclose(e["cko_rise"], fall + 15 * PS, atol=1.5 * PS)
+    np.testing.assert_allclose(e["in_high"], UI, atol=1.5 * PS)
+    np.testing.assert_allclose(e["cke_high"], UI + fall - rise, atol=1.5 * PS)
+    np.testing.assert_allclose(e["cke_cko"], UI + fall + 15 * PS - rise, atol=1.5 * PS)
+    # a slot too short for the fall: cke's falling edge leaves it
+    t2, vin2, cke2, cko2 = _deskew_waves(starts, rise, fall + 0.25e-9)
     with pytest.raises(ValueError, match="slot"):
-        blocks.deskew_delays(t, vin, late, 1.2, starts)
+        blocks.deskew_edges(t2, vin2, cke2, cko2, 1.2, starts)
     with pytest.raises(ValueError, match="slot 2"):             # a slot whose in pulse is missing
-        blocks.deskew_delays(t, np.where((t > starts[2]) & (t < starts[3]), 0.0, vin), cke, 1.2, starts)
+        blocks.deskew_edges(t, np.where((t > starts[2]) & (t < starts[3]), 0.0, vin), cke, cko, 1.2, starts)
+    with pytest.raises(ValueError, match="cko"):                # cko stuck low: no rising edge
+        blocks.deskew_edges(t, vin, cke, np.zeros_like(t), 1.2, starts)
+
+
+def _edges64(rise, fall, high=None, cko=None):
+    high = UI + fall - rise if high is None else high
+    return {"rise": rise, "fall": fall, "in_high": np.full(64, UI), "cke_high": high,
+            "cke_cko": high + 15 * PS if cko is None else cko}
+
+
+def test_deskew_figures_known_answer_both_edges():
+    c = np.arange(64)
+    rise = 700 * PS + 11 * PS * c                                   # range 693 ps = 1.386 UI, steps 11 ps
+    fall = 690 * PS + 10 * PS * c + 3 * PS * (c == 40)              # range 630 ps, steps 10 .. 13 ps (7 at 41)
+    f = blocks.deskew_figures(_edges64(rise, fall))
+    assert f["range_ui"] == pytest.approx(630 / 500)                # the smaller edge's range
+    assert f["max_step_ps"] == pytest.approx(13) and f["min_step_ps"] == pytest.approx(7)
+    # the edges the other way round: the same figures (each worst is over both)
+    g = blocks.deskew_figures(_edges64(fall, rise))
+    for k in ("range_ui", "max_step_ps", "min_step_ps"):
+        assert g[k] == pytest.approx(f[k])
+    # duty: high time over the 1 ns period, code 0 and the worst code either side of 50 %
+    high = np.full(64, 0.5e-9); high[0] = 0.51e-9; high[17] = 0.47e-9
+    f = blocks.deskew_figures(_edges64(rise, fall, high=high, cko=high + 7 * PS))
+    assert f["cke_duty_pct"] == pytest.approx(51.0) and f["in_duty_pct"] == pytest.approx(50.0)
+    assert f["cke_duty_worst_pct"] == pytest.approx(47.0) and f["worst_duty_code"] == 17
+    assert f["cke_cko_ps"] == pytest.approx(517.0) and f["cke_cko_dev_ps"] == pytest.approx(17.0)
+    assert f["cke_cko_dev_worst_ps"] == pytest.approx(-23.0) and f["worst_cko_code"] == 17
+    high[17] = 0.53e-9                                              # now the worst is above 50 %
+    f = blocks.deskew_figures(_edges64(rise, fall, high=high, cko=high + 7 * PS))
+    assert f["cke_duty_worst_pct"] == pytest.approx(53.0) and f["cke_cko_dev_worst_ps"] == pytest.approx(37.0)
+    for bad in (dict(rise=rise[:63]), dict(fall=np.where(c == 3, np.nan, fall)), dict(cke_cko=None)):
+        e = dict(_edges64(rise, fall), **bad)
+        if bad.get("cke_cko", 0) is None:
+            del e["cke_cko"]
+        with pytest.raises(ValueError):
+            blocks.deskew_figures(e)
+
+
+def test_print_deskew(tmp_path):
+    c = np.arange(64)
+    rise, fall = 700 * PS + 11 * PS * c, 690 * PS + 10 * PS * c
+    f = blocks.deskew_figures(_edges64(rise, fall))
+    d = {"figures": f, "rise_ps": list(rise * 1e12), "fall_ps": list(fall * 1e12), "provenance": "a test"}
+    (tmp_path / "deskew.json").write_text(json.dumps(d))
+    lines = []
+    assert blocks.print_deskew(tmp_path / "deskew.json", out=lines.append) == 0
+    assert lines[:3] == ["range_ui = 1.26", "max_step_ps = 11", "min_step_ps = 10"]
+    assert "code, in -> cke" in lines[-2] and lines[-1] == "from: a test"
+    for bad in (lambda d: d["figures"].pop("min_step_ps"), lambda d: d["figures"].__setitem__("range_ui", "x"),
+                lambda d: d.__setitem__("fall_ps", d["fall_ps"][:10]), lambda d: d.pop("provenance")):
+        dd = json.loads(json.dumps(d))
+        bad(dd)
+        (tmp_path / "bad.json").write_text(json.dumps(dd))
+        with pytest.raises((KeyError, ValueError)):
+            blocks.print_deskew(tmp_path / "bad.json", out=lambda s: None)
+    with pytest.raises(FileNotFoundError):
+        blocks.print_deskew(tmp_path / "none.json", out=lambda s: None)
+
+
+def test_sample_instants():
     d64 = 700 * PS + 11 * PS * np.arange(64)
     s = blocks.sample_instants(0.4285e-9, 18, d64)
     assert s[18] == pytest.approx(0.4285e-9)
@@ -877,9 +951,19 @@ def test_pulse_plan_gives_each_code_its_schedule_once():
     # the codes' schedule takes fewer UIs (48 a code against 58), the others keep the corner's
     n = {id(s): blocks.pulse_schedule(p, **s)["n"] / len(p) for p, s in tt}
     assert n[id(short)] < n[id(blocks.PULSE_SCHEDULE["tt"])] - 7
-    for corner in ("slow", "fast", "ss_unknown"):             # no codes' entry: the corner's schedule for all
-        plan = blocks.pulse_plan(corner, list(range(16)), 3)
-        assert {id(s) for _, s in plan} == {id(blocks.PULSE_SCHEDULE.get(corner, blocks.PULSE_SCHEDULE["slow"]))}
+    # slow: codes 5..15 on their own schedule (gap 9, tail 8), fast: 8..15 (gap 7, tail 6); 0..4 and 0..7 keep
+    # the corner's; a corner without entries takes slow's schedule for every code
+    for corner, first_short in (("slow", 5), ("fast", 8)):
+        own = blocks.PULSE_SCHEDULE_CODES[corner][0][1]
+        plan = blocks.pulse_plan(corner, list(range(16)), 4)
+        assert sorted(c for part, _ in plan for c in part) == list(range(16))
+        for part, sched in plan:
+            assert sched is (own if part[0] >= first_short else blocks.PULSE_SCHEDULE[corner])
+            assert all((c >= first_short) == (part[0] >= first_short) for c in part)
+        assert own["rec"] == blocks.PULSE_SCHEDULE[corner]["rec"]          # the model takes one record length
+        assert own["gap"] < blocks.PULSE_SCHEDULE[corner]["gap"] and own["tail"] < blocks.PULSE_SCHEDULE[corner]["tail"]
+    plan = blocks.pulse_plan("ss_unknown", list(range(16)), 3)
+    assert {id(s) for _, s in plan} == {id(blocks.PULSE_SCHEDULE["slow"])}
     assert blocks.pulse_schedule_of("tt", 7) is blocks.PULSE_SCHEDULE["tt"]
     assert blocks.pulse_schedule_of("tt", 8) is short
     assert blocks.pulse_plan("tt", [3, 9], 4) == [([3], blocks.PULSE_SCHEDULE["tt"]), ([9], short)]
@@ -909,8 +993,9 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
     fe = frontend.reduce_frontend(FE_LOG, log=lambda s: None)
     fe["cpu_s"] = 300.0
     d64 = 700 * PS + 11 * PS * np.arange(64)
+    edges = _edges64(d64, d64 - 10 * PS)
     done = {"fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=490 * PS),
-            "dskpilot": d64[[0, 63]], "deskew": d64, "clkcal": {},
+            "dskpilot": {k: v[[0, 63]] for k, v in edges.items()}, "deskew": edges, "clkcal": {},
             "slicer": (blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3}), 1.6e-3),
             "aperture": dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12), "frontend": fe,
             "pulse0": dict(pulses={c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)},
@@ -930,6 +1015,11 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
     np.testing.assert_allclose(p["xtalk_step"]["n1"], S1(ts), atol=1e-7)
     assert p["pulse_t0_s"] == blocks.PULSE_T0_S and p["offset_v"] == 1.6e-3
     assert json.loads((tmp_path / "model_params.json").read_text())["params_version"] == 2
+    # bench deskew's file from the same deck: both edges' delays, the figures of deskew_figures
+    dsk = json.loads((tmp_path / "deskew.json").read_text())
+    assert dsk["figures"] == blocks.deskew_figures(edges) and dsk["figures"]["range_ui"] == pytest.approx(693 / 500)
+    np.testing.assert_allclose(dsk["rise_ps"], d64 * 1e12)
+    np.testing.assert_allclose(dsk["fall_ps"], d64 * 1e12 - 10)
     done["pulse0"]["pw"] = {3: 216e-12, 4: 207e-12}           # widths that shrink with the code: refused
     with pytest.raises(ValueError, match="shorter than code"):
         blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)

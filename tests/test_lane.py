@@ -168,3 +168,72 @@ def test_training_takes_the_thresholds_under_cal_of_a_version_2_file():
               offset_mission_v={"even": -8.50e-3, "odd": -8.65e-3})
     offsets, where = lane.training_offsets(p2)
     assert offsets == (-9.45e-3, -9.85e-3) and "cal = 1" in where    # not offset_v, not the mission-mode ones
+
+
+def _pwl_points(line):
+    """(times, volts) of a PWL source line as pwl() and pwl_shaped() write it."""
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    x = np.array(body, dtype=float)
+    return x[0::2], x[1::2]
+
+
+def _crossings(line, vh):
+    t, v = _pwl_points(line)
+    out = []
+    for a, b, va, vb in zip(t[:-1], t[1:], v[:-1], v[1:]):
+        if (va - vh) * (vb - vh) < 0:
+            out.append(a + (vh - va) / (vb - va) * (b - a))
+    return np.array(out)
+
+
+def test_shaped_source_is_the_bit_then_its_complement():
+    # bits 0 0 1 1 0 1 with pw = 350 ps from t = 2 ns: an edge crossing at 2 ns + n UI + pw in every UI, and
+    # at 2 ns + n UI where bit n repeats bit n - 1 (UIs 1 and 3); each crossing T_EDGE / 2 after the edge's start
+    bits, pw, t1 = np.array([0, 0, 1, 1, 0, 1]), 350 * PS, 2e-9
+    line = lane.pwl_shaped("vn1", "n1raw", bits, t1, pw, 1.2)
+    want = sorted([t1 + n * UI + pw for n in range(6)] + [t1 + n * UI for n in (1, 3)])
+    got = _crossings(line, 0.6) - lane.T_EDGE / 2
+    assert np.allclose(got, want, atol=1e-15)
+    t, v = _pwl_points(line)
+    level = lambda x: np.interp(x, t, v)                                      # noqa: E731
+    for n, b in enumerate(bits):                                 # the bit after its UI's start, then not bit
+        assert level(t1 + n * UI + pw - 10 * PS) == pytest.approx(1.2 * b)
+        assert level(t1 + n * UI + pw + lane.T_EDGE + 10 * PS) == pytest.approx(1.2 * (1 - b))
+    # a whole UI is the NRZ source; widths that leave no room for an edge are refused
+    assert lane.pwl_shaped("vn1", "n1raw", bits, t1, UI, 1.2) == lane.pwl("vn1", "n1raw", bits, t1, UI, 1.2)
+    for bad in (UI - lane.T_EDGE / 2, lane.T_EDGE / 2, 0.0):
+        with pytest.raises(ValueError):
+            lane.pwl_shaped("vn1", "n1raw", bits, t1, bad, 1.2)
+
+
+def test_lane_deck_neighbours_at_their_lags(tmp_path, monkeypatch):
+    # NRZ neighbours by default at the nominal lag (800 ps): neighbour bit 0's UI from T_BIT0 + 800 ps (the
+    # crossing of vdd/2); shaped neighbours at lags of their own (900 / 700 ps: n1's and n2's, not swapped),
+    # their first crossing at pw
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    codes = {"pw": 10, "deskew": 57, "trim_even": 15, "trim_odd": 17}
+    lane.write_deck(tmp_path / "a.sp", "h.spice", "n.spice", 1.2, codes, 40, "a.wr")
+    src = {ln.split()[0]: ln for ln in (tmp_path / "a.sp").read_text().splitlines() if ln.startswith("vn")}
+    agg = prbs7(40, seed=lane.AGGRESSOR_SEEDS[0])
+    first = int(np.argmax(agg[1:] != agg[:-1])) + 1                         # n1's first bit change
+    assert _crossings(src["vn1"], 0.6)[0] == pytest.approx(lane.T_BIT0 + 800 * PS + first * UI)
+    pw = 330 * PS
+    lane.write_deck(tmp_path / "b.sp", "h.spice", "n.spice", 1.2, codes, 40, "b.wr",
+                    neighbours=dict(pw_s=pw, lags_s=(900 * PS, 700 * PS)))
+    src = {ln.split()[0]: ln for ln in (tmp_path / "b.sp").read_text().splitlines() if ln.startswith("vn")}
+    for name, lag in (("vn1", 900 * PS), ("vn2", 700 * PS)):
+        assert _crossings(src[name], 0.6)[0] == pytest.approx(lane.T_BIT0 + lag + pw)
+
+
+def test_width_error_with_shaped_neighbours():
+    # the model's eye takes the deck's shaped neighbours at the deck's lags; a deck whose neighbours are not
+    # the file's width at that code is refused
+    p = _params()
+    step = 30e-3 * np.clip((np.arange(4000) * PS - 100 * PS) / (50 * PS), 0, 1)
+    p2 = dict(p, params_version=2, pw_s={8: 300 * PS}, xtalk_step={"n1": step, "n2": step})
+    r = _lane_result(p2, 0.9)
+    e, m = lane.model_width_error_pct(p2, 8, r, dict(pw_s=300 * PS, lags_s=(800 * PS, 800 * PS)))
+    e0, m0 = lane.model_width_error_pct(p2, 8, r)
+    assert m["width_ui"] != m0["width_ui"]                 # the shaped neighbours are not the NRZ records
+    with pytest.raises(ValueError, match="not the same neighbours"):
+        lane.model_width_error_pct(p2, 8, r, dict(pw_s=310 * PS, lags_s=(800 * PS, 800 * PS)))

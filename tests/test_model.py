@@ -741,6 +741,41 @@ def test_neighbour_response_is_the_shaped_bit():
         model.neighbour_response(params({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size, version=1), "n1", 8)
 
 
+def test_pattern_eye_shaped_neighbours_at_their_lags():
+    # A shaped neighbour's bits superpose to a bump of +-1 B at pw after each of its UI starts (every UI)
+    # and of (b_k + b_(k-1) - 1) B at its UI starts: at LAG_PW the pw bumps' flat tops sit on the victim's
+    # crossings, so each neighbour moves them by +-D_B, both by -2, 0, +2 D_B: width 1 - 4 D_B / UI. The NRZ
+    # records at that lag put their bumps 300 ps from the crossings: width 1. One neighbour on, the other
+    # 150 ps off: 1 - 2 D_B / UI; with n2's step a third of n1's the lags' order shows.
+    lag_pw = T_CROSS - (T_B + 35 * PS) - PW_S + UI              # 132.3 ps
+    d = raw({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size)
+    d["xtalk_step"] = {"n1": list(map(float, flat_bump(TQ, T_B, B))), "n2": list(map(float, flat_bump(TQ, T_B, B / 3)))}
+    p = model.check_params(d)
+    v, n1, n2 = prbs7(400), prbs7(400, seed=0x2D), prbs7(400, seed=0x5A)
+    r = model.pattern_eye(p, 8, v, n1, n2, neighbours="pw", lags_s=lag_pw)
+    assert abs(r["width_ui"] - (1 - (D_B + D_B / 3) * 2 / UI)) < 1e-3
+    nrz = model.pattern_eye(p, 8, v, n1, n2, neighbours="nrz", lags_s=lag_pw)
+    assert abs(nrz["width_ui"] - 1.0) < 1e-3
+    one = model.pattern_eye(p, 8, v, n1, n2, neighbours="pw", lags_s=(lag_pw, lag_pw + 150 * PS))
+    other = model.pattern_eye(p, 8, v, n1, n2, neighbours="pw", lags_s=(lag_pw + 150 * PS, lag_pw))
+    assert abs(one["width_ui"] - (1 - 2 * D_B / UI)) < 1e-3
+    assert abs(other["width_ui"] - (1 - 2 * D_B / 3 / UI)) < 1e-3
+    # a pulse width of a whole UI is the NRZ bit: the shaped neighbours then give the records' eye
+    d1 = raw({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size)
+    d1["pw_s"]["8"] = UI
+    d1["xtalk_step"] = {j: list(map(float, flat_bump(TQ, T_B, B))) for j in ("n1", "n2")}
+    p1 = model.check_params(d1)
+    a = model.pattern_eye(p1, 8, v, n1, n2, neighbours="pw", lags_s=LAG_W)
+    b = model.pattern_eye(p1, 8, v, n1, n2, neighbours="nrz", lags_s=LAG_W)
+    assert abs(a["width_ui"] - b["width_ui"]) < 1e-3 and a["width_ui"] < 1 - 3 * D_B / UI
+    for bad in (dict(neighbours="shaped"), dict(lags_s=(1e-10,)), dict(lags_s=float("nan"))):
+        with pytest.raises(ValueError):
+            model.pattern_eye(p, 8, v, n1, n2, **bad)
+    with pytest.raises(ValueError, match="version 2"):          # a version 1 file has no shaped neighbours
+        model.pattern_eye(params({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size, version=1), 8, v, n1, n2,
+                          neighbours="pw")
+
+
 def bump_eye(nominal, neighbours="nrz", **kw):
     p = params({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, lag=nominal, n_t=TQ.size, duty=0.5)
     return model.StatEye(p, 8, neighbours=neighbours, **kw)

@@ -3,6 +3,8 @@ parameter file of vupe/model.py, then the model on that file (signoff's command 
 
 Usage:   python3 -m vupe.blocks      (as signoff's command bench `model`: reads SIGNOFF_HEADER,
                                       SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER)
+         python3 -m vupe.blocks --deskew   (bench `deskew`: the same block runs, shared, then the deskew
+                                      line's figures from their deck deskew)
          from vupe import blocks
          p, code, widths = blocks.run_model(folder, header, netlist, vdd, corner)   # the lane's call
          (p as model.load_params returns it, the widest code, {code: eye_opening_ui}); blocks.run(...)
@@ -70,8 +72,12 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
   dskpilot, deskew  a vupe_deskew driven by kit inverters (in) and kit inverters on its code pins, loaded as
           in vupe_rx (cke and cko each on one vupe_slicer's clock pin and the level's wire estimate, 10 fF on
           in). A code a slot: the code steps, in rises T_DSK_RISE later and falls 500 ps after that (as at
-          1 GHz); the next code steps once cke's rising edge is out. The pilot (codes 0 and 63, generous
-          slots) sizes the sweep's slots; the sweep steps all 64 codes in one transient.
+          1 GHz); the next code steps once cke's falling edge and cko's rising edge are out. The pilot (codes
+          0 and 63, generous slots) sizes the sweep's slots; the sweep steps all 64 codes in one transient.
+          Both edges of every code are measured (deskew_edges): the rising ones give sample_s, and both
+          give bench deskew's figures (deskew_figures), written to FOLDER/deskew.json, which
+          `python3 -m vupe.blocks --deskew` (signoff's bench deskew) prints after shared_model: the deskew
+          rows come from this deck, not from a second simulation of the same line.
   slicer  a vupe_slicer, in = vdd/2 + vd through the lane's source impedance (the slicer bench's kit rppd
           and kit MIM, about 50 ohm and 150 fF: the driver and the pad), ref from vupe_refdiv; the
           threshold by bisection on vd at trim codes 0, 16 and 31 (no mismatch in this run), one transient
@@ -260,9 +266,24 @@ PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, 
 # the records of each event); codes 0 to 7 reach 0.5 to 4.8 % in the UI before their own or in UI 0 and up
 # to 1.2 % in UI 6 (code 2), and keep the corner's schedule. So for 8 to 15, rec 8 as before, and
 #   gap >= rec - latency = 6 (odd: 7),  tail >= rec - latency = 6:  48 UI a code against 58.
-# The corners without an entry keep PULSE_SCHEDULE for every code (their latencies were not read per code).
+# At slow and fast, the same reading of each segment's first event (its record against its background from 3
+# UI before its bit's UI start, the largest |r| of each UI as a fraction of the record's peak; bench model,
+# block runs of e28f57d's parameter files, 2026-12-20):
+#   slow  codes 5 to 15: at most 0.14 % in UIs -3 to 2, 57 to 84 % in UI 3 (latency 3), at most 0.52 % from
+#         UI 7; codes 0 to 4 reach 0.87 to 1.81 % before UI 3 (code 4: 1.67 % in UI 1) and keep the corner's
+#         schedule. For 5 to 15, with the corner's rec 11: gap >= 11 - 3 = 8 (odd: 9), tail >= 8: 60 UI a
+#         code against 76;
+#   fast  codes 8 to 15: at most 0.05 % in UIs -3 to 1, 96 to 99 % in UI 2 (latency 2), 0.8 to 1.2 % in UI 5
+#         and at most 0.09 % from UI 6; codes 0 to 7 reach up to 0.3 to 0.8 % in UIs -1 and 1 and keep the corner's
+#         schedule. For 8 to 15, with rec 8: gap >= 8 - 2 = 6 (odd: 7), tail >= 6 (tt's short schedule): 50 UI
+#         a code against 60.
+# The settles stay the corner's: they are set by the steps, not by the records.
 PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code=12, gap=7, tail=6, rec=8,
-                                                            first=(1, 1)))]}
+                                                            first=(1, 1)))],
+                        "slow": [(tuple(range(5, 16)), dict(settle=12, settle_code=14, gap=9, tail=8, rec=11,
+                                                              first=(0, 1)))],
+                        "fast": [(tuple(range(8, 16)), dict(settle=12, settle_code=12, gap=7, tail=6, rec=8,
+                                                              first=(0, 0)))]}
 # The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first
 # event, and the stretch after it up to BG_CHECK_S before t_bit, which must repeat it within BG_FRACTION of
 # the event's peak (the step before has settled, the background is periodic). An odd-UI bit reaches rxin
@@ -826,8 +847,7 @@ def write_deskew_deck(path: pathlib.Path, header: str, netlist: str, vdd: float,
                       starts: list[float], wrfile: str, ck_wire: str) -> None:
     """vupe_deskew through kit inverters, loaded as in vupe_rx, one clock pulse a code: the code steps at
     starts[i] (kit inverters on the code pins), in rises T_DSK_RISE later and falls UI after that; the next
-    slot starts once cke has risen (the falling edge may still be in the line: only the rising edge, which
-    sets the sampling instant, is measured)."""
+    slot starts once both edges are out at cke and cko (run's sweep sizes the slots from the pilot)."""
     pts = [(0.0, 0.0)]
     for t in starts[:-1]:
         r = t + T_DSK_RISE
@@ -1333,24 +1353,88 @@ def clock_error(got, want):
     return max(abs(float(np.mod(got[k] - want[k] + T_CK / 2, T_CK) - T_CK / 2)) for k in want)
 
 
-def deskew_delays(t, vin, cke, vdd, starts):
-    """In -> cke delay of the rising edge in each slot [starts[i], starts[i+1]) (s): in's one rising crossing
-    of vdd/2 in the slot and cke's one rising crossing after it inside the slot (the slot held the code until
-    the edge was out). ValueError for a slot without exactly those edges."""
+def deskew_edges(t, vin, cke, cko, vdd, starts) -> dict:
+    """The deskew sweep's edges in each slot [starts[i], starts[i+1]) (one code a slot: in rises once and
+    falls once), at vdd/2, s, one value a slot:
+        rise = cke's rising crossing after in's - in's rising crossing      (the sampling edge's delay)
+        fall = cke's falling crossing after in's falling - in's falling crossing
+        cko_rise = cko's rising crossing after in's falling - in's falling crossing
+        in_high = in's falling - in's rising crossing;  cke_high = cke's falling - cke's rising crossing
+        cke_cko = cko's rising - cke's rising crossing (the odd slicer's sampling edge after the even one's)
+    ValueError for a slot without exactly one of each of those edges (a slot shorter than the delay)."""
     vh = vdd / 2
-    ir = crossings(t, vin, vh, +1)
-    cr = crossings(t, cke, vh, +1)
-    out = []
+    ed = {(n, d): crossings(t, v, vh, d) for n, v in (("in", vin), ("cke", cke), ("cko", cko)) for d in (+1, -1)}
+    out = {k: [] for k in ("rise", "fall", "cko_rise", "in_high", "cke_high", "cke_cko")}
+
+    def one(name, d, after, b, i, what):
+        x = ed[(name, d)]
+        x = x[(x > after) & (x < b)]
+        if x.size != 1:
+            raise ValueError(f"deskew slot {i}: {x.size} {what} of {name}, expected 1 (a slot shorter than the delay?)")
+        return float(x[0])
+
     for i, (a, b) in enumerate(zip(starts[:-1], starts[1:])):
-        r = ir[(ir > a) & (ir < b)]
-        if r.size != 1:
-            raise ValueError(f"deskew slot {i}: {r.size} rising edges at in, expected 1")
-        c = cr[(cr > r[0]) & (cr < b)]
-        if c.size != 1:
-            raise ValueError(f"deskew slot {i}: cke has {c.size} rising edges after in's inside the slot, "
-                             "expected 1 (a slot shorter than the delay?)")
-        out.append(float(c[0] - r[0]))
-    return np.array(out)
+        ir = one("in", +1, a, b, i, "rising crossings")
+        fi = one("in", -1, ir, b, i, "falling crossings after its rise")
+        cr = one("cke", +1, ir, b, i, "rising crossings after in's")
+        cf = one("cke", -1, fi, b, i, "falling crossings after in's")
+        kr = one("cko", +1, fi, b, i, "rising crossings after in's fall")
+        out["rise"].append(cr - ir)
+        out["fall"].append(cf - fi)
+        out["cko_rise"].append(kr - fi)
+        out["in_high"].append(fi - ir)
+        out["cke_high"].append(cf - cr)
+        out["cke_cko"].append(kr - cr)
+    return {k: np.array(v) for k, v in out.items()}
+
+
+def deskew_figures(e: dict) -> dict:
+    """Bench deskew's figures (blocks.md) from deskew_edges of the 64-code sweep:
+        range_ui    = min over the rising and falling edges of (delay(63) - delay(0)) / UI
+        max_step_ps = max over both edges and codes c = 1..63 of delay(c) - delay(c - 1)
+        min_step_ps = min over both edges and codes of the same
+    and, for the log (no row holds them): in_duty_pct and cke_duty_pct (high time / T_CK at code 0, in is
+    high for UI of each T_CK), cke_duty_worst_pct (the code's cke duty farthest from 50 %) and its
+    worst_duty_code, cke_cko_ps (cko's rise after cke's at code 0), cke_cko_dev_ps (cke_cko_ps - T_CK / 2),
+    cke_cko_dev_worst_ps (the deviation of largest magnitude over the codes, signed) and worst_cko_code.
+    ValueError unless every array has N_DESKEW finite values."""
+    for k in ("rise", "fall", "in_high", "cke_high", "cke_cko"):
+        x = np.asarray(e.get(k, []), dtype=float)
+        if x.shape != (N_DESKEW,) or not np.all(np.isfinite(x)):
+            raise ValueError(f"deskew {k}: expected {N_DESKEW} finite values, got shape {x.shape}")
+    rise, fall = np.asarray(e["rise"], dtype=float), np.asarray(e["fall"], dtype=float)
+    steps = np.concatenate([np.diff(rise), np.diff(fall)])
+    duty = np.asarray(e["cke_high"], dtype=float) / T_CK * 100
+    dev = np.asarray(e["cke_cko"], dtype=float) - T_CK / 2
+    wd, wc = int(np.argmax(np.abs(duty - 50))), int(np.argmax(np.abs(dev)))
+    return {"range_ui": float(min(rise[-1] - rise[0], fall[-1] - fall[0]) / UI),
+            "max_step_ps": float(np.max(steps) * 1e12), "min_step_ps": float(np.min(steps) * 1e12),
+            "in_duty_pct": float(e["in_high"][0] / T_CK * 100), "cke_duty_pct": float(duty[0]),
+            "cke_duty_worst_pct": float(duty[wd]), "worst_duty_code": wd,
+            "cke_cko_ps": float(e["cke_cko"][0] * 1e12), "cke_cko_dev_ps": float(dev[0] * 1e12),
+            "cke_cko_dev_worst_ps": float(dev[wc] * 1e12), "worst_cko_code": wc}
+
+
+DESKEW_FIGURES = ("range_ui", "max_step_ps", "min_step_ps")   # the rows' figures, printed first
+
+
+def print_deskew(path, out=print) -> int:
+    """Bench deskew's output from the block runs' deskew.json (written by run): the rows' figures, the log's
+    figures and the delay table, as "name = value" lines. A missing file or figure raises."""
+    d = json.loads(pathlib.Path(path).read_text())
+    fig = d["figures"]
+    for k in DESKEW_FIGURES + tuple(k for k in fig if k not in DESKEW_FIGURES):
+        v = fig[k]
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise ValueError(f"{path}: figure {k} is {v!r}")
+        out(f"{k} = {v:.6g}")
+    rise, fall = d["rise_ps"], d["fall_ps"]
+    if len(rise) != N_DESKEW or len(fall) != N_DESKEW:
+        raise ValueError(f"{path}: the delay table has {len(rise)} / {len(fall)} codes, not {N_DESKEW}")
+    out("code, in -> cke delay rising / falling (ps): " + ", ".join(
+        f"{c} {r:.1f}/{f:.1f}" for c, (r, f) in enumerate(zip(rise, fall))))
+    out(f"from: {d['provenance']}")
+    return 0
 
 
 def sample_instants(s_k, k, delays):
@@ -1554,17 +1638,21 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     def pilot(done):
         d = deck("dskpilot")
         write_deskew_deck(d.deck, header, netlist, vdd, [0, 63], PILOT_STARTS, d.wr, rx_level(levels)["ck_wire"])
-        w = d.run().waves(["v(in)", "v(cke)"])
-        return deskew_delays(w["time"], w["v(in)"], w["v(cke)"], vdd, PILOT_STARTS)
+        w = d.run().waves(["v(in)", "v(cke)", "v(cko)"])
+        return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, PILOT_STARTS)
 
     def sweep(done):
-        d0, d63 = done["dskpilot"]
-        starts = deskew_slots(list(range(N_DESKEW)), lambda c: T_DSK_RISE + d0 + (d63 - d0) * c / 63 + DESKEW_MARGIN)
+        # a slot: the code step, in's rise T_DSK_RISE later and its fall UI after that, the later of cke's
+        # fall and cko's rise (straight between the pilot's codes 0 and 63), DESKEW_MARGIN
+        e = done["dskpilot"]
+        late = np.maximum(e["fall"], e["cko_rise"])
+        starts = deskew_slots(list(range(N_DESKEW)),
+                              lambda c: T_DSK_RISE + UI + late[0] + (late[1] - late[0]) * c / 63 + DESKEW_MARGIN)
         d = deck("deskew")
         write_deskew_deck(d.deck, header, netlist, vdd, list(range(N_DESKEW)), starts, d.wr,
                           rx_level(levels)["ck_wire"])
-        w = d.run().waves(["v(in)", "v(cke)"])
-        return deskew_delays(w["time"], w["v(in)"], w["v(cke)"], vdd, starts)
+        w = d.run().waves(["v(in)", "v(cke)", "v(cko)"])
+        return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, starts)
 
     def slicer(done):
         d = deck("slicer")
@@ -1640,16 +1728,26 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     log("crosstalk: " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV" for j, q in xt.items())
         + "; steps " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV, {q[-1] * 1e3:+.2f} mV at "
                                  "the end" for j, q in xstep.items()))
-    delays = done["deskew"]
+    edges = done["deskew"]
+    delays = edges["rise"]
+    dsk = deskew_figures(edges)
+    (folder / "deskew.json").write_text(json.dumps({
+        "figures": dsk, "rise_ps": [float(x * 1e12) for x in edges["rise"]],
+        "fall_ps": [float(x * 1e12) for x in edges["fall"]],
+        "provenance": f"vupe/blocks.py, deck deskew (vupe_deskew from kit inverters, each output on one vupe_slicer's "
+                      f"clock pin and its wire, 64 codes in one transient, both edges) at corner {corner}, {vdd} V, "
+                      f"{time.strftime('%Y-%m-%d', time.gmtime())}, schematic"}, indent=1) + "\n")
     lags = done["aperture"]
     lag = lags["mean"]
     fe = done["frontend"]
     offset_cal, offset_mission = frontend_offsets(fe)
     sample_s = sample_instants(fc["s_k"], k_lane, delays) + lag
     steps = np.diff(delays)
-    d_pilot = done["dskpilot"]
+    d_pilot = done["dskpilot"]["rise"]
     log(f"deskew: in -> cke {delays[0] * 1e12:.1f} ps at code 0, {delays[-1] * 1e12:.1f} ps at 63 (pilot "
-        f"{d_pilot[0] * 1e12:.1f}, {d_pilot[1] * 1e12:.1f}); range {(delays[-1] - delays[0]) / UI:.3f} UI, steps "
+        f"{d_pilot[0] * 1e12:.1f}, {d_pilot[1] * 1e12:.1f}); falling {edges['fall'][0] * 1e12:.1f} / "
+        f"{edges['fall'][-1] * 1e12:.1f} ps; bench deskew's figures " + ", ".join(f"{k} {v:.4g}" for k, v in dsk.items())
+        + f"; rising edge: range {(delays[-1] - delays[0]) / UI:.3f} UI, steps "
         f"{np.min(steps) * 1e12:.2f} .. {np.max(steps) * 1e12:.2f} ps; sample_s (with the slicer's {lag * 1e12:.1f} "
         f"ps lag) {sample_s[0] * 1e12:.1f} ps at code 0, {sample_s[k_lane] * 1e12:.1f} ps at the fclane's code "
         f"{k_lane}")
@@ -1949,10 +2047,15 @@ def main(argv=None) -> int:
         copy_case(argv[1], argv[2])
         print(f"{argv[2]}: copied from {argv[1]}")
         return 0
-    if argv:
-        print("usage: python3 -m vupe.blocks   (as signoff's bench model), or --copy-case SRC DST", file=sys.stderr)
+    if argv not in ([], ["--deskew"]):
+        print("usage: python3 -m vupe.blocks [--deskew]   (as signoff's bench model, or bench deskew), or "
+              "--copy-case SRC DST", file=sys.stderr)
         return 2
     header, netlist, workdir, vdd, corner = lane.signoff_env()
+    if argv == ["--deskew"]:
+        print(f"deskew line at {corner}: vdd {vdd} V, from the block runs' deck deskew (schematic)", flush=True)
+        shared_model(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
+        return print_deskew(pathlib.Path(workdir) / "deskew.json")
     load = os.getloadavg()[0]
     print(f"model block runs at {corner}: vdd {vdd} V, folder {workdir} (schematic; machine load {load:.1f} on "
           f"{os.cpu_count()} cores)", flush=True)

@@ -16,7 +16,8 @@ Purpose: at one corner, in this order (everything below is simulated for these n
             one latency alignment, and the figures of blocks.md (bench `lane`): errors, bits,
             eye_width_ui, eye_height_mv, energy_pj_per_bit;
          4. eye_width_error_pct: the model's eye width of the same victim and neighbour bits (jitter and
-            noise off, the same pulse-width code, over the same span of bits) against the transistors',
+            noise off, the same pulse-width code, the neighbours pulse-width shaped at it and at the same
+            lags as the deck's, over the same span of bits) against the transistors',
             |model - transistor| / transistor in %.
 
 The deck (every block of the data path and of the forwarded-clock path is a transistor subcircuit):
@@ -28,7 +29,10 @@ The deck (every block of the data path and of the forwarded-clock path is a tran
     the clock source rises, each through a kit buffer (sg13g2_buf_4), as the 8:1 serialiser would;
   - the data lane: vupe_tx -> channel_15mm (victim line) -> vupe_rx, the codes pins tied by kit tie cells;
   - two neighbours: PRBS7 with other seeds through kit buffers and vupe_txdrv into the two neighbour
-    lines, ending in vupe_pad: they are bench sources, not IP;
+    lines, ending in vupe_pad: they are bench sources, not IP. They carry the lane's pulse-width shaping
+    at its code (each bit for pw_s of the block runs' file at that code, then its complement: pwl_shaped),
+    and each is at the model's worst lag for that code within the slice's lane-to-lane skew of +-0.25 UI
+    about the nominal NEIGHBOUR_LAG_S (model.StatEye's search), as the model's figure has them;
   - the forwarded clock: a vupe_tx with d0 tied high and d1 low (1010), on its own pulse-width code FC_PW
     (vupe_link's FC_PW register at its reset; the data lane is on PW) -> its own channel_15mm (its
     neighbour lines held low by vupe_txdrv) -> vupe_fcrx -> ckin of vupe_rx;
@@ -207,9 +211,40 @@ def pwl(name: str, node: str, levels: np.ndarray, t_first: float, period: float,
     return f"{name} {node} 0 pwl({body})"
 
 
+def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float, vdd: float) -> str:
+    """A PWL voltage source with the pulse-width shaping of vupe_pwgen: bit n from t_first + n UI for pw,
+    then its complement until the UI ends (an edge at pw in every UI, and one at the UI's start where the
+    bit repeats the one before it), T_EDGE edges, each edge's crossing of vdd/2 T_EDGE/2 after its start.
+    pw = UI is the NRZ source of pwl()."""
+    b = np.asarray(bits, dtype=int)
+    if abs(pw - UI) < 1e-15:
+        return pwl(name, node, b, t_first, UI, vdd)
+    if not T_EDGE <= pw <= UI - T_EDGE:
+        raise ValueError(f"pulse width {pw!r} s: the shaped source needs {T_EDGE:.1e} to {UI - T_EDGE:.3e} s "
+                         "(an edge's length from each UI boundary)")
+    level = int(b[0])
+    pts = [(0.0, level * vdd)]
+    for n, bit in enumerate(b):
+        t = t_first + n * UI
+        for t_edge, new in ((t, int(bit)), (t + pw, 1 - int(bit))):
+            if new != level:
+                pts += [(t_edge, level * vdd), (t_edge + T_EDGE, new * vdd)]
+                level = new
+    body = " ".join(f"{t:.4e} {v:.4f}" for t, v in pts)
+    return f"{name} {node} 0 pwl({body})"
+
+
+# The neighbours' nominal lag on the model's time base (vupe/blocks.py's XTALK_LAG_S, the parameter file's
+# xtalk_lag_s): neighbour bit k's UI starts this long after victim bit k's (T_BIT0 + k UI in this deck).
+NEIGHBOUR_LAG_S = UI + 300e-12
+
+
 def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: dict,
-               nbits: int, wrfile: str) -> np.ndarray:
-    """Write the lane deck; return the bits sent (bit 2n on d0 and bit 2n+1 on d1 in clock cycle n)."""
+               nbits: int, wrfile: str, neighbours: dict = None) -> np.ndarray:
+    """Write the lane deck; return the bits sent (bit 2n on d0 and bit 2n+1 on d1 in clock cycle n).
+    neighbours: dict(pw_s, lags_s=(n1, n2)), the neighbours' pulse width at their drivers' inputs and each
+    one's lag on the model's time base (the model's worst phase at the lane's code, on_model); None: NRZ
+    neighbours at NEIGHBOUR_LAG_S."""
     ncyc = nbits // 2
     sent = prbs.prbs7(2 * ncyc, seed=VICTIM_SEED)
     t_data = T_CK0 + T_LAUNCH                       # first d0/d1 launch, s
@@ -230,9 +265,15 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
           "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4"]
     for k, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         agg = prbs.prbs7(2 * ncyc, seed=seed)
-        # The neighbours' bits change near the victim's UI boundaries at its driver (about 300 ps
-        # after the clock edge that launched them into the serialiser).
-        L += [pwl(f"vn{k}", f"n{k}raw", agg, T_CK0 + 3 * UI + 300e-12, UI, vdd),
+        # Neighbour bit j's UI starts `lag` after victim bit j's (T_BIT0 + j UI): the source's edge starts
+        # T_EDGE/2 before its crossing. At the nominal lag the neighbours' bits change near the victim's UI
+        # boundaries at its driver (about 300 ps after the clock edge that launched them).
+        if neighbours is None:
+            src = pwl(f"vn{k}", f"n{k}raw", agg, T_BIT0 + NEIGHBOUR_LAG_S - T_EDGE / 2, UI, vdd)
+        else:
+            src = pwl_shaped(f"vn{k}", f"n{k}raw", agg, T_BIT0 + float(neighbours["lags_s"][k - 1]) - T_EDGE / 2,
+                             float(neighbours["pw_s"]), vdd)
+        L += [src,
               f"xn{k}b n{k}in n{k}raw vddb 0 sg13g2_buf_4",
               f"xn{k}drv n{k}in n{k}tx vddb 0 vupe_txdrv", f"xn{k}ptx n{k}tx vddb 0 vupe_pad",
               f"xn{k}prx n{k}rx vddb 0 vupe_pad"]
@@ -371,12 +412,13 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, corner: str, report=None) -> 
 
 
 def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corner: str, codes: dict,
-             nbits: int, tag: str = "lane", report=None) -> dict:
-    """Write and run one lane deck in workdir; return the analysed figures."""
+             nbits: int, tag: str = "lane", report=None, neighbours: dict = None) -> dict:
+    """Write and run one lane deck in workdir (neighbours as write_deck takes them); return the analysed
+    figures."""
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{tag}.sp"
     wr = f"{tag}.wr"
-    sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr)
+    sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr, neighbours)
     cpu = run_ngspice(deck, workdir / f"{tag}.log")
     n = ngspice_counts(workdir / f"{tag}.log")
     print(f"lane deck: {cpu / 60:.1f} CPU min, {n.get('timepoints', 0)} time points, "
@@ -396,18 +438,27 @@ UI_OF_BIT = 2
 T_BIT0 = T_CK0 + T_EDGE / 2 + UI_OF_BIT * UI
 
 
-def model_width_error_pct(p: dict, pw: int, r: dict) -> tuple[float, dict]:
+def model_width_error_pct(p: dict, pw: int, r: dict, neighbours: dict = None) -> tuple[float, dict]:
     """eye_width_error_pct: the model's jitter-off eye of the lane's own victim and neighbour bits at code
     pw (model.pattern_eye) over the lane's compared span, moved to the model's time base (t - T_BIT0) and
     cut to where the model has every bit that reaches v(t), against the transistor eye's width:
-    100 |model - lane| / lane. Returns (the figure, the model's eye dict)."""
+    100 |model - lane| / lane. neighbours as the deck had them (write_deck): dict(pw_s, lags_s) gives the
+    model's pulse-width-shaped neighbours at pw (neighbour_response) at those lags; the deck's pw_s must be
+    the file's at pw; None the file's NRZ records at its lag. Returns (the figure, the model's eye dict)."""
     from vupe import model
     ncyc = len(r["sent_bits"]) // 2
     agg = [prbs.prbs7(2 * ncyc, seed=s) for s in AGGRESSOR_SEEDS]
-    span = model.pattern_eye(p, pw, r["sent_bits"], *agg)          # the widest span the model allows
+    if neighbours is None:
+        kw = dict(neighbours="nrz")
+    else:
+        if abs(float(neighbours["pw_s"]) - float(p["pw_s"][int(pw)])) > 1e-15:
+            raise ValueError(f"the deck's neighbours are {neighbours['pw_s']!r} s wide, the file's code {pw} "
+                             f"{p['pw_s'][int(pw)]!r} s: not the same neighbours")
+        kw = dict(neighbours="pw", lags_s=tuple(neighbours["lags_s"]))
+    span = model.pattern_eye(p, pw, r["sent_bits"], *agg, **kw)    # the widest span the model allows
     t0 = max(r["t0"] - T_BIT0, span["t0_s"])
     t1 = min(r["t1"] - T_BIT0, span["t1_s"])
-    m = model.pattern_eye(p, pw, r["sent_bits"], *agg, window_s=(t0, t1))
+    m = model.pattern_eye(p, pw, r["sent_bits"], *agg, window_s=(t0, t1), **kw)
     lane_w = float(r["eye_width_ui"])
     if not lane_w > 0:
         raise ValueError(f"the transistor eye's width is {lane_w!r}: no error to take")
@@ -477,7 +528,14 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
         f"({t['train_us']:.1f} us); the model gives BER {t['ber_even']:.1e} / {t['ber_odd']:.1e} there and "
         + ("the code is not open at the scan's edge rate" if t["centre_error_steps"] is None else
            f"the code {t['centre_error_steps']:+.2f} deskew steps from its eye's middle"))
-    say(f"3. the transistor lane on those codes, {NBITS} bits")
+    # the neighbours: the lane's pulse-width shaping at its code, each at the model's worst phase for that code
+    # (within the slice's lane-to-lane skew of +-0.25 UI about the nominal lag, model.StatEye)
+    n_eye = eye if codes["pw"] == pw else model.StatEye(p, codes["pw"])
+    neighbours = dict(pw_s=float(p["pw_s"][codes["pw"]]), lags_s=tuple(float(x) for x in n_eye.lags_s))
+    say(f"3. the transistor lane on those codes, {NBITS} bits; the neighbours pulse-width shaped at code "
+        f"{codes['pw']} ({neighbours['pw_s'] * 1e12:.1f} ps at their drivers' inputs), at the model's worst "
+        f"lags {neighbours['lags_s'][0] * 1e12:.0f} / {neighbours['lags_s'][1] * 1e12:.0f} ps (nominal "
+        f"{NEIGHBOUR_LAG_S * 1e12:.0f} ps)")
     def report(r):
         print(f"bits simulated: {r['sent']} sent, {r['decisions']} decisions after "
               f"{T_SETTLE * 1e9:.0f} ns of settling, {r['bits']} compared at a latency of {r['lag']} bits")
@@ -491,14 +549,15 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
         print(f"errors = {r['errors']}")
         print(f"bits = {r['bits']}", flush=True)
 
-    r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report)
+    r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report, neighbours=neighbours)
     lag = p["slicer_lag_s"] * 1e12
     print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre; with the slicer's "
           f"aperture lag ({lag:.1f} ps, block runs) it decides {r['clock_from_centre_ps'] + lag:+.1f} ps from it")
     for k in ("eye_width_ui", "eye_height_mv", "energy_pj_per_bit"):
         print(f"{k} = {r[k]:.6g}")
-    err, m = model_width_error_pct(p, codes["pw"], r)
-    print(f"4. the model's eye of the same bits (jitter and noise off, code {codes['pw']}): width "
+    err, m = model_width_error_pct(p, codes["pw"], r, neighbours)
+    print(f"4. the model's eye of the same bits (jitter and noise off, code {codes['pw']}, the same shaped "
+          f"neighbours at the same lags): width "
           f"{m['width_ui']:.4f} UI, height {m['height_mv']:.1f} mV over {(m['t1_s'] - m['t0_s']) / UI:.0f} UI; "
           f"the transistors' {r['eye_width_ui']:.4f} UI, {r['eye_height_mv']:.1f} mV")
     print(f"eye_width_error_pct = {err:.4g}")

@@ -964,17 +964,20 @@ def _widest(widths):
     return max(sorted(widths), key=lambda c: (widths[c], -c))
 
 
-def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=None):
+def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=None, neighbours="nrz",
+                lags_s=None):
     """Jitter-off eye of a finite pattern at the slicer input (blocks.md, bench lane: at vref, both
     UIs folded, width as a fraction of the UI): the bit responses superposed,
         v(t) - vref = sum_k (b_k - 1/2) p_{k mod 2}(t - k ui)
-                    + sum_j sum_k (b_jk - 1/2) q_j(t - lag - k ui)
+                    + sum_j sum_k (b_jk - 1/2) q_j(t - lag_j - k ui)
     victim bit k in the UI that starts at k ui (k even: an even UI, "ui0"), neighbour bit k in the UI
-    that starts at xtalk_lag_s + k ui; a neighbour given as None is quiet. No jitter, no noise, no
-    offset. The eye is measured by vupe.measure.eye over window_s = (t0, t1), by default the whole
-    span where every bit that reaches v(t) was sent: t0 = max(pulse length, lag + xtalk length),
-    t1 = min(n_victim ui, lag + n_neighbour ui). Returns measure.eye's dict (width_ui, height_mv,
-    centre_s from t0) with t0_s and t1_s."""
+    that starts at lag_j + k ui; a neighbour given as None is quiet. q_j: the file's record of an NRZ bit
+    of the neighbour's bench driver (neighbours "nrz"), or its bit with the lane's pulse-width shaping at
+    pw_code (neighbours "pw": neighbour_response, a version 2 file). lags_s: a number (both) or a pair
+    (n1, n2), s, default the file's xtalk_lag_s. No jitter, no noise, no offset. The eye is measured by
+    vupe.measure.eye over window_s = (t0, t1), by default the whole span where every bit that reaches
+    v(t) was sent: t0 = max(pulse length, lag_j + q_j's length), t1 = min(n_victim ui, lag_j +
+    n_neighbour ui). Returns measure.eye's dict (width_ui, height_mv, centre_s from t0) with t0_s and t1_s."""
     if int(pw_code) not in p["pulse"]:
         raise ValueError(f"pulse-width code {pw_code!r} is not in the parameters")
     ui, dt = p["ui_s"], p["dt_s"]
@@ -992,10 +995,17 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
     pulses = p["pulse"][int(pw_code)]
     p_t0 = p.get("pulse_t0_s", 0.0)                           # the records' first sample, s (<= 0)
     p_len = p_t0 + pulses["ui0"].size * dt                    # response end, s
-    lag = p["xtalk_lag_s"]
-    q_len = p["xtalk"]["n1"].size * dt
-    t0 = p_len if not agg else max(p_len, lag + q_len)
-    t1 = min([vb.size * ui + p_t0] + [lag + b.size * ui for b in agg.values()])
+    if neighbours not in ("nrz", "pw"):
+        raise ValueError(f"neighbours must be 'nrz' or 'pw', got {neighbours!r}")
+    if lags_s is None:
+        lags_s = p["xtalk_lag_s"]
+    pair = (lags_s, lags_s) if np.ndim(lags_s) == 0 else tuple(lags_s)
+    if len(pair) != 2 or not all(math.isfinite(float(x)) for x in pair):
+        raise ValueError(f"lags_s = {lags_s!r} must be a number or two (n1, n2), s")
+    lag_of = {"n1": float(pair[0]), "n2": float(pair[1])}
+    resp = {j: (neighbour_response(p, j, pw_code) if neighbours == "pw" else p["xtalk"][j]) for j in agg}
+    t0 = max([p_len] + [lag_of[j] + resp[j].size * dt for j in agg])
+    t1 = min([vb.size * ui + p_t0] + [lag_of[j] + b.size * ui for j, b in agg.items()])
     if window_s is not None:
         if not (t0 <= window_s[0] < window_s[1] <= t1):
             raise ValueError(f"window {window_s!r} s is outside the span [{t0!r}, {t1!r}] s where every "
@@ -1017,9 +1027,10 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
         v[i[inside]] += (b - 0.5) * shapes[f"ui{k % 2}"][inside]
     for j, bits in agg.items():                               # neighbours: (b - 1/2) q(t - lag - k ui)
         # q(i h - lag - k ui) = qs[i - k steps], qs[m] = q(m h - lag) for m = m_lo .. m_hi - 1
+        lag, q_len = lag_of[j], resp[j].size * dt
         m_lo = int(math.floor(lag / h))
         m = np.arange(m_lo, int(math.ceil((lag + q_len) / h)) + 1)
-        qs = _response(p["xtalk"][j], dt, m * h - lag)
+        qs = _response(resp[j], dt, m * h - lag)
         for k, b in enumerate(bits):
             i = m + k * steps
             inside = (i >= 0) & (i < n)
