@@ -951,9 +951,10 @@ def test_pulse_plan_gives_each_code_its_schedule_once():
     # the codes' schedule takes fewer UIs (48 a code against 58), the others keep the corner's
     n = {id(s): blocks.pulse_schedule(p, **s)["n"] / len(p) for p, s in tt}
     assert n[id(short)] < n[id(blocks.PULSE_SCHEDULE["tt"])] - 7
-    # slow: codes 5..15 on their own schedule (gap 9, tail 8), fast: 8..15 (gap 7, tail 6); 0..4 and 0..7 keep
-    # the corner's; a corner without entries takes slow's schedule for every code
-    for corner, first_short in (("slow", 5), ("fast", 8)):
+    # fast: codes 8..15 on their own schedule (gap 7, tail 6), 0..7 keep the corner's; slow one schedule for every
+    # code (the fault check's bench); a corner without entries takes slow's schedule for every code
+    assert "slow" not in blocks.PULSE_SCHEDULE_CODES
+    for corner, first_short in (("fast", 8),):
         own = blocks.PULSE_SCHEDULE_CODES[corner][0][1]
         plan = blocks.pulse_plan(corner, list(range(16)), 4)
         assert sorted(c for part, _ in plan for c in part) == list(range(16))

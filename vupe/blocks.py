@@ -270,18 +270,19 @@ PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, 
 # UI before its bit's UI start, the largest |r| of each UI as a fraction of the record's peak; bench model,
 # block runs of e28f57d's parameter files, 2026-12-20):
 #   slow  codes 5 to 15: at most 0.14 % in UIs -3 to 2, 57 to 84 % in UI 3 (latency 3), at most 0.52 % from
-#         UI 7; codes 0 to 4 reach 0.87 to 1.81 % before UI 3 (code 4: 1.67 % in UI 1) and keep the corner's
-#         schedule. For 5 to 15, with the corner's rec 11: gap >= 11 - 3 = 8 (odd: 9), tail >= 8: 60 UI a
-#         code against 76;
+#         UI 7; codes 0 to 4 reach 0.87 to 1.81 % before UI 3 (code 4: 1.67 % in UI 1);
 #   fast  codes 8 to 15: at most 0.05 % in UIs -3 to 1, 96 to 99 % in UI 2 (latency 2), 0.8 to 1.2 % in UI 5
-#         and at most 0.09 % from UI 6; codes 0 to 7 reach up to 0.3 to 0.8 % in UIs -1 and 1 and keep the corner's
+#         and at most 0.09 % from UI 6; codes 0 to 7 reach up to 0.83 % in UIs -1 and 1 and keep the corner's
 #         schedule. For 8 to 15, with rec 8: gap >= 8 - 2 = 6 (odd: 7), tail >= 6 (tt's short schedule): 50 UI
 #         a code against 60.
-# The settles stay the corner's: they are set by the steps, not by the records.
+# slow keeps the corner's schedule for every code, though its codes 5 to 15 would allow gap 9 and tail 8 (60 UI
+# a code against 76; the model bench at slow gave 0.3808 UI against 0.3776 with it): the model bench at slow is
+# the one the fault check reruns (eye_opening_1e12 is slow's row), and a patched copy whose every code behaves as
+# code 0 (tests/faults/tx_pw_pins_tied_low.patch) put code 5's record 1.06 % off over its last UI on that short
+# schedule, so the bench stopped at its record check and gave no figure (CI run of e6f0025,
+# docs/failures/fault-short-schedule-crash.md). The settles stay the corner's: they are set by the steps.
 PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code=12, gap=7, tail=6, rec=8,
                                                             first=(1, 1)))],
-                        "slow": [(tuple(range(5, 16)), dict(settle=12, settle_code=14, gap=9, tail=8, rec=11,
-                                                              first=(0, 1)))],
                         "fast": [(tuple(range(8, 16)), dict(settle=12, settle_code=12, gap=7, tail=6, rec=8,
                                                               first=(0, 0)))]}
 # The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first

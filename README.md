@@ -26,7 +26,7 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-9d47aac (2026-12-20, "CI run" below).
+e6f0025 (2026-12-20, "CI run" below).
 
 The lane bench (vupe/lane.py) at each corner: the model's block runs and the statistical eye pick the
 pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
@@ -43,9 +43,10 @@ lane's pulse-width shaping (each code's width measured at the driver's input, pw
 neighbour's step response, xtalk_step); each slicer's residual offset is the mission-mode one after
 the trim found under cal (one trim step plus the threshold's move between cal = 1 and cal = 0 in a
 front end like the lane's, vupe/frontend.py); and the slicer's lag is taken for each polarity (the
-aperture deck's rising and falling steps). The lane deck's own neighbours are still NRZ bench sources
-at one lag (signoff/pending: lane-pw-neighbours); its agreement figure compares the model's eye of
-those same NRZ bits.
+aperture deck's rising and falling steps). The lane deck's neighbours are bench sources (kit buffer
+-> vupe_txdrv) with the same shaping: each bit for the block runs' pw_s at the lane's code, then its
+complement, each neighbour at the model's worst lag for that code; the agreement figure compares the
+model's eye of the same bits with the same shaped neighbours at the same lags.
 
 The forwarded clock's transmitter has its own pulse-width code, vupe_link's register FC_PW (reset 8),
 which nothing moves; the data lanes' PW is the code chosen from the eye. With one register for both,
@@ -57,18 +58,18 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 |---|---|---|---|---|
 | Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 49, 22 / 23 | 4, 28, 18 / 21 | 4, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
 | PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.663 UI | 0.713 UI | 0.801 UI | schematic, lane bench; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 619 mV | 485 mV | 482 mV | schematic, lane bench |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.686 UI | 0.633 UI | 0.733 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (730 to 925 ps against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 634 mV | 570 mV | 672 mV | schematic, lane bench |
 | Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.60 pJ/bit (stretch missed) | 5.60 pJ/bit | 7.61 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.486 UI (code 6) | 0.378 UI (code 4; stretch missed) | 0.545 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal, 2.39 / 2.64 mV at tt and 3.93 / 1.43 mV at slow, both neighbours pulse-width shaped at their worst lag, no voltage noise), bench model on the block runs it shares with the lane bench, CI run |
-| Model agreement: eye width, model (jitter off, same bits and codes) against transistors (<= 20 %) | 3.7 % (0.687 / 0.663 UI) | 2.1 % (0.728 / 0.713 UI) | 4.7 % (0.838 / 0.801 UI) | model and schematic, lane bench |
-| cke duty; cke rising to cko rising | 50.2 %; 496 ps | 48.0 %; 473 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.486 UI (code 6) | 0.381 UI (code 4; stretch missed) | 0.545 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal, 2.39 / 2.64 mV at tt and 3.93 / 1.43 mV at slow, both neighbours pulse-width shaped at their worst lag, no voltage noise), bench model on the block runs it shares with the lane bench, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.0 % (0.713 / 0.686 UI) | 7.2 % (0.678 / 0.633 UI) | 4.6 % (0.767 / 0.733 UI) | model and schematic, lane bench |
+| cke duty; cke rising to cko rising | 50.2 %; 497 ps | 47.6 %; 470 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench, CI run |
-| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.41 UI, 11.8 ps, 9.9 ps | 1.87 UI, 15.8 ps, 13.6 ps | 1.11 UI, 9.4 ps, 7.7 ps | schematic, deskew bench, loaded by two slicers, CI run |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met | not met | not met | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator (runs/pwgen-dll-20261220) meets them at tt on its bench, not at fast (code 15 at 70.6 %) or slow (edges lost), and is not yet in the slice; a fifth attempt traced slow's failure to the generator's mux (docs/failures/pwgen-bank-mux-slew.md; signoff/pending). At the driver's input in the block runs the present generator's notch is lost from code 9 at tt and code 6 at slow |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: the block runs' deck deskew, both edges, loaded by two slicers, CI run |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner: 53.11 / 75.93 / 3.21 / 1.27 % at tt, 52.30 / 75.60 / 3.94 / 1.26 % at slow, 53.34 / 75.04 / 2.14 / 1.00 % at fast (pw_min / pw_max / largest / smallest step; signoff sim of its bench, schematic, 2026-12-20), by 0.04 % and 0.06 % at its tightest; not yet in the slice (its lock deck and the bias in the lane's and block runs' decks come first; signoff/pending). At the driver's input in the block runs the present generator's notch is lost from code 9 at tt and code 6 at slow |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
 | Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow, 0.0480 UI against 0.3776 (a patched copy of ef4c4d2 through signoff sim at slow; in the CI run of 9d47aac its model bench stopped at the block runs' pulse-width order check, which refused one width at every code, so signoff counted no catch; the check now refuses only widths that shrink with the code); the third: not caught as signoff counts it | | signoff's fault check, CI run; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
@@ -78,9 +79,9 @@ Energy at tt is 6.60 pJ/bit against 3.08 in the runs of 2026-12-19: vupe_txdrv's
 4.4 times and its last stage doubled to hold the kit's rppd current density (its supply current with a
 55 % pulse-width stand-in rose from 4.99 to 8.15 mA at tt, scratch runs of the driver alone), and the
 model picks code 6, whose shorter pulse leaves a longer complement that swings the line further
-every UI (the stretch row is printed and gates nothing). At tt the even slicer's clock edge is 93.4 ps
-before the transistor eye's centre and, with its aperture lag of 85.8 ps, it decides 7.7 ps before
-it; q settles at most 283 ps after its clock edge (setup margin 517 ps, hold 110 ps at the kit's
+every UI (the stretch row is printed and gates nothing). At tt the even slicer's clock edge is 88.6 ps
+before the transistor eye's centre and, with its aperture lag of 85.8 ps, it decides 2.8 ps before
+it; q settles at most 283 ps after its clock edge (setup margin 517 ps, hold 111 ps at the kit's
 flop, CI run). The lanes' trims moved from 15 / 15 to 22 / 23 at tt: the training now starts from the
 front end's own thresholds under cal (-9.45 / -9.85 mV at trim code 16), where the slicer bench's lone
 slicer gives +1.64 mV.
@@ -103,10 +104,9 @@ into the open receiver, with 150 fF at each end, it is -1.3 dB at 0.5 GHz, -3.5 
 near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18.9 dB at 1 GHz.
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
-(vupe/eyeplot.py on a lane bench run at tt, `signoff sim signoff/vupe.toml lane --corner tt`, on the
-same netlists as the CI run, 2026-12-20, schematic, 283 bits: the same 0.663 UI and 619 mV as the
-CI run). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py on the parameter file of a model
-bench run at slow on those netlists, 2026-12-20, the CI run's 0.3776 UI; model estimate: both
+(vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
+shaped at their worst lags: 0.686 UI and 634 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py on the parameter file of the CI run's
+model bench at slow, 0.3808 UI; model estimate: both
 slicers against the lane's deskew instant, neighbours pulse-width shaped at their worst lag). The channel's loss: docs/channel_loss.png (`make channel`,
 bench model).
 
@@ -145,7 +145,10 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 - spice/: one leaf block a file (vupe_txmux, vupe_pwgen, vupe_txdrv, vupe_pad, vupe_clkrx,
   vupe_deskew, vupe_slicer, vupe_refdiv, vupe_rxsw). The levels vupe_tx, vupe_rx and vupe_fcrx are included by
   the lane's deck.
-- bench/: the block benches (plain ngspice decks) and the channel model (channel.spice).
+- bench/: the block benches (plain ngspice decks) and the channel model (channel.spice). The deskew
+  line's bench is the block runs' deck deskew (vupe/blocks.py, `python3 -m vupe.blocks --deskew`):
+  its rising edges give the model's sampling instants and both edges the deskew rows, so the line is
+  simulated once a corner.
 - vupe/: the lane (lane.py), the PRBS and the measurements (prbs.py,
   measure.py; timing.py: clock edges, duty, when q settles against the flop that takes it), the channel's S21 and vector fit (channel.py), and the statistical-eye model
   (model.py: exact amplitude distribution over all patterns, crossing-time jitter, both UIs of the
@@ -165,7 +168,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   codes before the training logic did; vupe/sweep.py, which made them, is retired with its codes
   file and stays in the history; runs/pwgen-dll-20261220/: the pulse-width generator referenced to the
   clock period and its delay-locked bias vupe_pwdll, with their bench, as run on it at the three
-  corners: met at tt, not yet at fast and slow, and not yet in the slice).
+  corners: met at tt, not at fast and slow; runs/pwgen-dll-nand-20261220/: that generator with a
+  NAND-tree mux, which meets the four pulse-width rows on its bench at every corner, by thin margins;
+  neither is in the slice yet).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.

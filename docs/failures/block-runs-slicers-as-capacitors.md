@@ -31,4 +31,5 @@ not by the largest step: 15 ps saves 6 % of the points and moves the records by 
 
 So: the pulse decks keep the whole receive side, clocked. Looser error tolerances (trtol, reltol) save 8 %
 of the time points for 0.36 % of the record; not taken. The cost went instead into shorter schedules for the
-codes whose responses allow them (PULSE_SCHEDULE_CODES at slow and fast, vupe/blocks.py).
+codes whose responses allow them (PULSE_SCHEDULE_CODES at fast, vupe/blocks.py; slow's was taken back,
+docs/failures/fault-short-schedule-crash.md).
