@@ -26,7 +26,7 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-e6f0025 (2026-12-20, "CI run" below).
+5e3c3de (2026-12-20, "CI run" below).
 
 The lane bench (vupe/lane.py) at each corner: the model's block runs and the statistical eye pick the
 pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
@@ -58,11 +58,11 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 |---|---|---|---|---|
 | Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 49, 22 / 23 | 4, 28, 18 / 21 | 4, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
 | PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.686 UI | 0.633 UI | 0.733 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (730 to 925 ps against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 634 mV | 570 mV | 672 mV | schematic, lane bench |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.686 UI | 0.632 UI | 0.733 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (730 to 925 ps against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 634 mV | 569 mV | 672 mV | schematic, lane bench |
 | Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.60 pJ/bit (stretch missed) | 5.60 pJ/bit | 7.61 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.486 UI (code 6) | 0.381 UI (code 4; stretch missed) | 0.545 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal, 2.39 / 2.64 mV at tt and 3.93 / 1.43 mV at slow, both neighbours pulse-width shaped at their worst lag, no voltage noise), bench model on the block runs it shares with the lane bench, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.0 % (0.713 / 0.686 UI) | 7.2 % (0.678 / 0.633 UI) | 4.6 % (0.767 / 0.733 UI) | model and schematic, lane bench |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.486 UI (code 6) | 0.378 UI (code 4; stretch missed) | 0.545 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal, 2.39 / 2.64 mV at tt and 3.93 / 1.43 mV at slow, both neighbours pulse-width shaped at their worst lag, no voltage noise), bench model on the block runs it shares with the lane bench, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.0 % (0.713 / 0.686 UI) | 6.5 % (0.673 / 0.632 UI) | 4.6 % (0.767 / 0.733 UI) | model and schematic, lane bench |
 | cke duty; cke rising to cko rising | 50.2 %; 497 ps | 47.6 %; 470 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
@@ -72,7 +72,7 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner: 53.11 / 75.93 / 3.21 / 1.27 % at tt, 52.30 / 75.60 / 3.94 / 1.26 % at slow, 53.34 / 75.04 / 2.14 / 1.00 % at fast (pw_min / pw_max / largest / smallest step; signoff sim of its bench, schematic, 2026-12-20), by 0.04 % and 0.06 % at its tightest; not yet in the slice (its lock deck and the bias in the lane's and block runs' decks come first; signoff/pending). At the driver's input in the block runs the present generator's notch is lost from code 9 at tt and code 6 at slow |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow, 0.0480 UI against 0.3776 (a patched copy of ef4c4d2 through signoff sim at slow; in the CI run of 9d47aac its model bench stopped at the block runs' pulse-width order check, which refused one width at every code, so signoff counted no catch; the check now refuses only widths that shrink with the code); the third: not caught as signoff counts it | | signoff's fault check, CI run; the third stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow, 0.0480 UI against 0.3776; the third: pad_cap at tt, 195.5 fF against 157.1 | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md). In the CI run of e6f0025 the second stopped the faulted model bench at slow at the pulse records' check of a shorter schedule, and was not counted; slow keeps one schedule since (docs/failures/fault-short-schedule-crash.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 Energy at tt is 6.60 pJ/bit against 3.08 in the runs of 2026-12-19: vupe_txdrv's resistors were widened
@@ -106,7 +106,7 @@ near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
 shaped at their worst lags: 0.686 UI and 634 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py on the parameter file of the CI run's
-model bench at slow, 0.3808 UI; model estimate: both
+model bench at slow, 0.3776 UI; model estimate: both
 slicers against the lane's deskew instant, neighbours pulse-width shaped at their worst lag). The channel's loss: docs/channel_loss.png (`make channel`,
 bench model).
 
@@ -182,21 +182,29 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of 9d47aac on eight cores, 2026-12-20; a lane bench at fast ran
-  beside it for its first 40 minutes): tests 3.1 minutes; the spec rows 62.8 minutes of wall time, where
-  the run of 141b0e5 took 103. The benches lane and model at a corner share one set of block runs
-  (vupe/blocks.py, shared_model): the first of the two to start runs them and the other waits on a lock
-  and takes their files; the set is named by a hash of what the runs read (the header, the netlist's
+- Cost, from the CI run (a clean clone of 5e3c3de on eight cores, 2026-12-20, nothing else running):
+  tests 3.0 minutes; the spec rows 56.4 minutes of wall time (62.8 in the run of 9d47aac); the fault
+  check 18.6 minutes. The benches lane, model and deskew at a corner share one set of block runs
+  (vupe/blocks.py, shared_model): the first of them to start runs them and the others wait on a lock
+  and take their files; the set is named by a hash of what the runs read (the header, the netlist's
   device lines, every file of spice/, bench/ and vupe/, the corner), so a changed netlist, level, deck
-  source or corner, or a fault's patched copy, runs them afresh. Before, they ran twice a corner (48.5
-  and 48.7 CPU minutes at tt in the run of 141b0e5). Per bench in the CI run: bench lane at tt block runs
-  41.5 CPU minutes (24.6 minutes of wall time, four decks side by side, the machine loaded 12 to 18) and
-  lane deck 24.6, 52 minutes of wall time in all; at slow 48.7 and 21.9, 51 minutes; at fast 49.4 and
-  32.4, 62 minutes (the longest bench, over the 40 minutes the budget allows it); bench model 1 to 3
-  minutes a corner (it waited up to 2.4 minutes for the lane's block runs, then ran the model); bench
-  slicer 48 runs in 27 minutes of wall time; bench deskew three runs in 14 minutes; bench logic 2
-  minutes; channel and pad under a minute; the fault check's rerun of the model bench at slow (its
-  patched vupe_tx runs the block runs afresh) 14 minutes of wall time. The whole run: 353 CPU minutes (bash's
-  account of every process the run waited for, printed by `.ci/run`), 80 minutes of wall time: still over its budget
-  of 200 CPU minutes (signoff/pending: ci-budget). In each pulse deck vupe_pwgen is 296 of vupe_tx's
-  378 MOS (docs/failures/model-block-runs.md): the lean generator is the lever left.
+  source or corner, or a fault's patched copy, runs them afresh. The deskew rows come from the block
+  runs' deck deskew, which measures both edges of every code: the line is simulated once a corner,
+  where bench/deskew.sp simulated it a second time (6.5 to 8.3 CPU minutes a corner). Per bench in the
+  CI run: block runs 40.1 / 46.8 / 46.3 CPU minutes at tt / slow / fast (18.3 / 21.0 / 20.5 minutes of
+  wall time, four decks side by side; run by bench deskew at tt and fast and by bench lane at slow),
+  lane deck 27.8 / 23.1 / 33.3 CPU minutes; bench lane 48 / 47 / 56 minutes of wall time (the longest,
+  over the 40 the budget allows it), bench deskew 20 to 23, bench model under 2 minutes a corner (it
+  takes the shared runs); bench slicer 48 runs of 1 to 3 minutes each; bench logic 2.5 minutes;
+  channel and pad under a minute; the fault check's rerun of the model bench at slow (its patched
+  vupe_tx runs the block runs afresh) most of the fault check's 18.6 minutes. The whole run: 344.8 CPU
+  minutes (bash's account of every process the run waited for, printed by `.ci/run`), 78 minutes of
+  wall time, against 353 and 80 for 9d47aac: still over its budget of 200 CPU minutes (signoff/pending:
+  ci-budget). What moved: the deskew bench's second simulation of the line gone; fast's and tt's codes
+  8 to 15 on shorter pulse schedules (fast's pulse decks 279.0 against 292.1 thousand Newton
+  iterations); the lane deck's pulse-width-shaped neighbours, an edge in most UIs, added 8 % of its
+  Newton iterations at tt (114.0 against 105.4 thousand). Tried and not taken: the slicers in the
+  pulse decks replaced by a capacitor (40 % less time, records 5 to 10 % off) and looser time steps
+  (docs/failures/block-runs-slicers-as-capacitors.md). In each pulse deck vupe_pwgen is 296 of
+  vupe_tx's 378 MOS (docs/failures/model-block-runs.md): the lean generator, now designed
+  (runs/pwgen-dll-nand-20261220, 143 MOS) but not yet in the slice, is the lever left.
