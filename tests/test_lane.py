@@ -201,7 +201,7 @@ def test_shaped_source_is_the_bit_then_its_complement():
         assert level(t1 + n * UI + pw + lane.T_EDGE + 10 * PS) == pytest.approx(1.2 * (1 - b))
     # a whole UI is the NRZ source; widths that leave no room for an edge are refused
     assert lane.pwl_shaped("vn1", "n1raw", bits, t1, UI, 1.2) == lane.pwl("vn1", "n1raw", bits, t1, UI, 1.2)
-    for bad in (UI - lane.T_EDGE / 2, lane.T_EDGE / 2, 0.0):
+    for bad in (UI - lane.T_EDGE / 2, UI - lane.T_EDGE, lane.T_EDGE, lane.T_EDGE / 2, 0.0):
         with pytest.raises(ValueError):
             lane.pwl_shaped("vn1", "n1raw", bits, t1, bad, 1.2)
 

@@ -219,9 +219,9 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
     b = np.asarray(bits, dtype=int)
     if abs(pw - UI) < 1e-15:
         return pwl(name, node, b, t_first, UI, vdd)
-    if not T_EDGE <= pw <= UI - T_EDGE:
-        raise ValueError(f"pulse width {pw!r} s: the shaped source needs {T_EDGE:.1e} to {UI - T_EDGE:.3e} s "
-                         "(an edge's length from each UI boundary)")
+    if not T_EDGE < pw < UI - T_EDGE:
+        raise ValueError(f"pulse width {pw!r} s: the shaped source needs more than {T_EDGE:.1e} and less than "
+                         f"{UI - T_EDGE:.3e} s (an edge's length from each UI boundary, so that its PWL times rise)")
     level = int(b[0])
     pts = [(0.0, level * vdd)]
     for n, bit in enumerate(b):
