@@ -199,6 +199,12 @@ def test_shaped_source_is_the_bit_then_its_complement():
     for n, b in enumerate(bits):                                 # the bit after its UI's start, then not bit
         assert level(t1 + n * UI + pw - 10 * PS) == pytest.approx(1.2 * b)
         assert level(t1 + n * UI + pw + lane.T_EDGE + 10 * PS) == pytest.approx(1.2 * (1 - b))
+    # late in a deck (120 ns) and off any grid (358.7 ps): the PWL's times keep their 0.1 ps (the lane deck's
+    # neighbours run to 150 ns, where four significant digits rounded them to 10 ps)
+    late = lane.pwl_shaped("vn1", "n1raw", bits, 120e-9 + 0.3 * PS, 358.7 * PS, 1.2)
+    want = sorted([120e-9 + 0.3 * PS + n * UI + 358.7 * PS for n in range(6)] +
+                  [120e-9 + 0.3 * PS + n * UI for n in (1, 3)])
+    assert np.allclose(_crossings(late, 0.6) - lane.T_EDGE / 2, want, rtol=0, atol=0.05 * PS)
     # a whole UI is the NRZ source; widths that leave no room for an edge are refused
     assert lane.pwl_shaped("vn1", "n1raw", bits, t1, UI, 1.2) == lane.pwl("vn1", "n1raw", bits, t1, UI, 1.2)
     for bad in (UI - lane.T_EDGE / 2, UI - lane.T_EDGE, lane.T_EDGE, lane.T_EDGE / 2, 0.0):
@@ -237,3 +243,9 @@ def test_width_error_with_shaped_neighbours():
     assert m["width_ui"] != m0["width_ui"]                 # the shaped neighbours are not the NRZ records
     with pytest.raises(ValueError, match="not the same neighbours"):
         lane.model_width_error_pct(p2, 8, r, dict(pw_s=310 * PS, lags_s=(800 * PS, 800 * PS)))
+
+
+def test_neighbour_lag_is_the_block_runs():
+    # the deck's nominal neighbour lag and the parameter file's xtalk_lag_s (vupe/blocks.py) are one number
+    from vupe import blocks
+    assert lane.NEIGHBOUR_LAG_S == pytest.approx(blocks.XTALK_LAG_S, abs=1e-18)

@@ -207,7 +207,7 @@ def pwl(name: str, node: str, levels: np.ndarray, t_first: float, period: float,
             t = t_first + n * period
             pts.append((t, levels[n - 1] * vdd))
             pts.append((t + T_EDGE, levels[n] * vdd))
-    body = " ".join(f"{t:.4e} {v:.4f}" for t, v in pts)
+    body = " ".join(f"{t:.7e} {v:.4f}" for t, v in pts)
     return f"{name} {node} 0 pwl({body})"
 
 
@@ -230,7 +230,7 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
             if new != level:
                 pts += [(t_edge, level * vdd), (t_edge + T_EDGE, new * vdd)]
                 level = new
-    body = " ".join(f"{t:.4e} {v:.4f}" for t, v in pts)
+    body = " ".join(f"{t:.7e} {v:.4f}" for t, v in pts)
     return f"{name} {node} 0 pwl({body})"
 
 
