@@ -377,6 +377,15 @@ def _response(r, dt, times, t0=0.0):
     return np.interp(times, t0 + np.arange(r.size) * dt, r, left=0.0, right=0.0)
 
 
+def lag_pair(lags_s) -> tuple:
+    """The neighbours' lags (n1, n2), s, from a number (both) or a pair; ValueError for anything else or a
+    lag that is not finite."""
+    pair = (lags_s, lags_s) if np.ndim(lags_s) == 0 else tuple(lags_s)
+    if len(pair) != 2 or not all(math.isfinite(float(x)) for x in pair):
+        raise ValueError(f"lags_s = {lags_s!r} must be a number or two (n1, n2), s")
+    return float(pair[0]), float(pair[1])
+
+
 def neighbour_response(p, j, pw_code):
     """Neighbour j's bit response with the lane's pulse-width shaping at pw_code, V: the bit for PW of
     the UI, then its complement (an edge in most UIs), formed by superposition from the neighbour's step
@@ -495,10 +504,7 @@ class StatEye:
         elif lags_s is None:
             shifts = self._worst_shifts(search_thresholds_v)
         else:
-            pair = (lags_s, lags_s) if np.ndim(lags_s) == 0 else tuple(lags_s)
-            if len(pair) != 2 or not all(math.isfinite(float(x)) for x in pair):
-                raise ValueError(f"lags_s = {lags_s!r} must be a number or two (n1, n2), s")
-            shifts = tuple(int(round((float(x) - self.lag0_s) / self.step_s)) for x in pair)
+            shifts = tuple(int(round((x - self.lag0_s) / self.step_s)) for x in lag_pair(lags_s))
         self.shifts = shifts
         self.lags_s = tuple(self.lag0_s + d * self.step_s for d in shifts) if self.xtalk else None
         self._half = [self._build(u, shifts) for u in (0, 1)]
@@ -997,12 +1003,7 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
     p_len = p_t0 + pulses["ui0"].size * dt                    # response end, s
     if neighbours not in ("nrz", "pw"):
         raise ValueError(f"neighbours must be 'nrz' or 'pw', got {neighbours!r}")
-    if lags_s is None:
-        lags_s = p["xtalk_lag_s"]
-    pair = (lags_s, lags_s) if np.ndim(lags_s) == 0 else tuple(lags_s)
-    if len(pair) != 2 or not all(math.isfinite(float(x)) for x in pair):
-        raise ValueError(f"lags_s = {lags_s!r} must be a number or two (n1, n2), s")
-    lag_of = {"n1": float(pair[0]), "n2": float(pair[1])}
+    lag_of = dict(zip(("n1", "n2"), lag_pair(p["xtalk_lag_s"] if lags_s is None else lags_s)))
     resp = {j: (neighbour_response(p, j, pw_code) if neighbours == "pw" else p["xtalk"][j]) for j in agg}
     t0 = max([p_len] + [lag_of[j] + resp[j].size * dt for j in agg])
     t1 = min([vb.size * ui + p_t0] + [lag_of[j] + b.size * ui for j, b in agg.items()])
