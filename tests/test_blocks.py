@@ -1006,7 +1006,7 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
             "xtalk": dict(xtalk={"n1": S1(tau - tau[0]) - S1(tau - tau[0] - UI), "n2": S2(ts[:1500]) - S2(ts[:1500] - UI)},
                           step={"n1": S1(ts), "n2": S2(ts)}, margins={})}
     done["xtalk"]["xtalk"]["n1"] = done["xtalk"]["xtalk"]["n1"][:1500]
-    monkeypatch.setattr(blocks, "run_jobs", lambda jobs, workers: done)
+    monkeypatch.setattr(blocks, "run_jobs", lambda jobs, workers, given=None: done)
     p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)
     assert p["params_version"] == 2 and p["pw_s"] == {3: 207e-12, 4: 216e-12}
     assert p["offset_cal_v"] == {"even": pytest.approx(1.90e-3), "odd": pytest.approx(2.20e-3)}
@@ -1024,3 +1024,125 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
     done["pulse0"]["pw"] = {3: 216e-12, 4: 207e-12}           # widths that shrink with the code: refused
     with pytest.raises(ValueError, match="shorter than code"):
         blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)
+
+
+def _common_done():
+    """The non-pulse decks' results as run() takes them from run_jobs (no ngspice), as in the test above."""
+    tau = blocks.PULSE_T0_S + np.arange(3500) * DT
+    ts = np.arange(2000) * DT
+    fe = frontend.reduce_frontend(FE_LOG, log=lambda s: None)
+    fe["cpu_s"] = 300.0
+    d64 = 700 * PS + 11 * PS * np.arange(64)
+    edges = _edges64(d64, d64 - 10 * PS)
+    xt = {"n1": (S1(tau - tau[0]) - S1(tau - tau[0] - UI))[:1500], "n2": S2(ts[:1500]) - S2(ts[:1500] - UI)}
+    return {"fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=490 * PS),
+            "dskpilot": {k: v[[0, 63]] for k, v in edges.items()}, "deskew": edges, "clkcal": {},
+            "slicer": (blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3}), 1.6e-3),
+            "aperture": dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12), "frontend": fe,
+            "xtalk": dict(xtalk=xt, step={"n1": S1(ts), "n2": S2(ts)}, margins={})}
+
+
+def _searching(monkeypatch, widths_of):
+    """run(search=True) on the common decks' results and a pulse deck per code whose records are the
+    synthetic P0/P1 scaled by the code (no ngspice); the pulse jobs themselves run, through stand-ins for
+    the deck writer, ngspice and the reduction. Returns (the codes of every pulse deck in the order run,
+    the opening function, the calls' job names)."""
+    tau = blocks.PULSE_T0_S + np.arange(3500) * DT
+    decks, calls = [], []
+    monkeypatch.setattr(blocks, "write_pulse_deck", lambda path, h, n, vdd, part, *a, **k: {"codes": list(part)})
+    monkeypatch.setattr(blocks._Deck, "run", lambda self: self)
+
+    def reduce(d, s, sched, fc, vdd, levels, log=print):
+        decks.append(list(s["codes"]))
+        (c,) = s["codes"]
+        assert sched is blocks.pulse_schedule_of("tt", c)              # each code on its own schedule
+        return dict(pulses={c: {"ui0": (1 + c / 30) * P0(tau), "ui1": (1 + c / 30) * P1(tau)}},
+                    table=[(c, u, 1.0, 0.01) for u in (0, 1)], pw={c: (200 + c) * PS},
+                    pw_table=[(c, (200 + c) * PS, (199 + c) * PS, (201 + c) * PS, 4e-12)])
+    monkeypatch.setattr(blocks, "reduce_pulse_deck", reduce)
+    common = _common_done()
+
+    def fake_run_jobs(jobs, workers, given=None):
+        calls.append(sorted(jobs))
+        got = {}
+        for name, (deps, f) in jobs.items():
+            got[name] = f({**common, **(given or {})}) if name.startswith("pulse") else common[name]
+        return got
+    monkeypatch.setattr(blocks, "run_jobs", fake_run_jobs)
+
+    def opening(p, c):
+        assert c in p["pulse"] and p["pw_s"][c] == pytest.approx((200 + c) * PS)   # the code's own records
+        return widths_of(c)
+    return decks, opening, calls
+
+
+@pytest.mark.parametrize("peak, simulated", [
+    (7, [[0], [5], [10], [15], [4], [6], [7], [8]]),            # climbs 5 -> 6 -> 7, then 8 is lower
+    (12, [[0], [5], [10], [15], [9], [11], [12], [13]]),        # the mirror: climbs 10 -> 11 -> 12
+    (15, [[0], [5], [10], [15], [14]]),                         # an end: one neighbour only
+    (0, [[0], [5], [10], [15], [1]]),
+])
+def test_code_search_climbs_to_the_one_maximum(tmp_path, monkeypatch, peak, simulated):
+    decks, opening, calls = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - peak) ** 2)
+    p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, log=lambda s: None)
+    assert decks == simulated                                   # one code a deck, in the search's order
+    got = p["search"]["widths"]
+    assert sorted(got) == sorted(c for d in simulated for c in d)
+    assert model._widest(got) == peak
+    assert all(got[peak] >= got[c] for c in (peak - 1, peak + 1) if 0 <= c <= 15)
+    assert all(c in got for c in (peak - 1, peak + 1) if 0 <= c <= 15)   # the chosen code's neighbours run
+    assert calls[0][:1] == ["aperture"] and len(calls) == len(p["search"]["stages"])
+    f = json.loads((tmp_path / "pw_search.json").read_text())
+    assert f["code"] == peak and f["stages"][0] == [0, 5, 10, 15]
+    assert sorted(json.loads((tmp_path / "model_params.json").read_text())["pulse"], key=int) == \
+        [str(c) for c in sorted(got)]
+
+
+def test_code_search_ties_go_to_the_lower_code_and_stop(tmp_path, monkeypatch):
+    # every code alike (a transmitter whose code pins do nothing): the grid, then code 1, and code 0 is kept
+    decks, opening, _ = _searching(monkeypatch, lambda c: 0.05)
+    p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, log=lambda s: None)
+    assert decks == [[0], [5], [10], [15], [1]] and model._widest(p["search"]["widths"]) == 0
+
+
+def test_search_next():
+    assert blocks.search_next({0: 0.1, 5: 0.3, 10: 0.2, 15: 0.0}) == [4, 6]
+    assert blocks.search_next({0: 0.1, 5: 0.3, 10: 0.2, 15: 0.0, 4: 0.25, 6: 0.31}) == [7]
+    assert blocks.search_next({0: 0.1, 5: 0.3, 10: 0.2, 15: 0.0, 4: 0.25, 6: 0.29}) == []
+    assert blocks.search_next({15: 0.4, 10: 0.1}) == [14]
+    assert blocks.search_next({0: 0.4, 5: 0.1}) == [1]
+    with pytest.raises(ValueError):
+        blocks.search_next({})
+
+
+def test_run_model_returns_the_searched_code(tmp_path, monkeypatch):
+    decks, opening, _ = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - 7) ** 2)
+    monkeypatch.setattr(model, "eye_opening_ui", opening)
+    p, code, widths = blocks.run_model(tmp_path, "h.spice", "n.spice", 1.2, "tt", log=lambda s: None)
+    assert code == 7 and sorted(widths) == [0, 4, 5, 6, 7, 8, 10, 15] and "search" not in p
+
+
+def test_run_jobs_takes_given_results():
+    got = blocks.run_jobs({"b": (("a",), lambda done: done["a"] + 1)}, 2, given={"a": 41})
+    assert got == {"b": 42}
+    with pytest.raises(ValueError, match="unknown"):
+        blocks.run_jobs({"b": (("z",), lambda done: 0)}, 2, given={"a": 41})
+    with pytest.raises(ValueError, match="already done"):
+        blocks.run_jobs({"a": ((), lambda done: 0)}, 2, given={"a": 41})
+
+
+def test_run_deskew_runs_its_own_two_decks_and_writes_its_file(tmp_path, monkeypatch):
+    d64 = 700 * PS + 11 * PS * np.arange(64)
+    edges = _edges64(d64, d64 - 10 * PS)
+    seen = []
+
+    def fake_run_jobs(jobs, workers, given=None):
+        seen.append(sorted(jobs))
+        return {"dskpilot": {k: v[[0, 63]] for k, v in edges.items()}, "deskew": edges}
+    monkeypatch.setattr(blocks, "run_jobs", fake_run_jobs)
+    fig = blocks.run_deskew(tmp_path, "h.spice", "n.spice", 1.2, "tt", log=lambda s: None)
+    assert seen == [["deskew", "dskpilot"]]                    # no other deck: the bench's own runs only
+    assert fig == blocks.deskew_figures(edges)
+    out = []
+    assert blocks.print_deskew(tmp_path / "deskew.json", out=out.append) == 0
+    assert out[0] == f"range_ui = {fig['range_ui']:.6g}"

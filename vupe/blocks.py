@@ -3,8 +3,8 @@ parameter file of vupe/model.py, then the model on that file (signoff's command 
 
 Usage:   python3 -m vupe.blocks      (as signoff's command bench `model`: reads SIGNOFF_HEADER,
                                       SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER)
-         python3 -m vupe.blocks --deskew   (bench `deskew`: the same block runs, shared, then the deskew
-                                      line's figures from their deck deskew)
+         python3 -m vupe.blocks --deskew   (bench `deskew`: the decks dskpilot and deskew alone, run
+                                      by this bench, then the deskew line's figures: run_deskew)
          from vupe import blocks
          p, code, widths = blocks.run_model(folder, header, netlist, vdd, corner)   # the lane's call
          (p as model.load_params returns it, the widest code, {code: eye_opening_ui}); blocks.run(...)
@@ -12,10 +12,10 @@ Usage:   python3 -m vupe.blocks      (as signoff's command bench `model`: reads 
          python3 -m vupe.blocks --copy-case RUN/model_params.json tests/cases/model_tt.json
                                      (`make model-tt`: the tests' copy of a run, saying it is generated)
 Purpose: every number of the parameter file from a simulation of these netlists, written to
-         FOLDER/model_params.json (the benches lane and model at one corner share one set of block runs:
-         shared_model, below); then the statistical eye of every
-         pulse-width code and the figures eye_opening_ui (the widest code's opening at 1e-12, an
-         estimate) and pw_code. Everything is schematic: the kit's junction areas and the levels' estimated
+         FOLDER/model_params.json; then the statistical eye of the pulse-width codes the code search
+         simulated (search_next) and the figures eye_opening_ui (the widest code's opening at 1e-12, an
+         estimate) and pw_code. The benches share nothing: bench model and bench lane each run their own
+         block runs in their own folders, and bench deskew its own deskew decks. Everything is schematic: the kit's junction areas and the levels' estimated
          wire loads, no layout.
 
 Time base (the contract's): t = 0 is the start of a UI at the transmitter's clock source, the source's
@@ -75,9 +75,9 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           1 GHz); the next code steps once cke's falling edge and cko's rising edge are out. The pilot (codes
           0 and 63, generous slots) sizes the sweep's slots; the sweep steps all 64 codes in one transient.
           Both edges of every code are measured (deskew_edges): the rising ones give sample_s, and both
-          give bench deskew's figures (deskew_figures), written to FOLDER/deskew.json, which
-          `python3 -m vupe.blocks --deskew` (signoff's bench deskew) prints after shared_model: the deskew
-          rows come from this deck, not from a second simulation of the same line.
+          give the deskew rows' figures (deskew_figures), written to FOLDER/deskew.json. Bench deskew
+          (`python3 -m vupe.blocks --deskew`, run_deskew) runs these two decks alone and prints that file;
+          the benches model and lane run them again among their block runs, for sample_s.
   slicer  a vupe_slicer, in = vdd/2 + vd through the lane's source impedance (the slicer bench's kit rppd
           and kit MIM, about 50 ohm and 150 fF: the driver and the pad), ref from vupe_refdiv; the
           threshold by bisection on vd at trim codes 0, 16 and 31 (no mismatch in this run), one transient
@@ -140,10 +140,16 @@ The pulse records start PULSE_T0_S (-200 ps) before their bit's UI at the source
 bit's effect before its UI (an odd-UI bit's, at tt, from vupe_tx) is in its record; a record not at rest
 at its first sample fails the run, and the log gives each deck's largest level before the UI start.
 
-Cost: the pulse decks are about 75 % of it, 1.3 to 2.5 CPU s a simulated UI (702 MOS instances evaluated at
-each of about 62 time points a UI, about 4 Newton iterations each), 48 to 69 UI a code; their schedules
-(PULSE_SCHEDULE, PULSE_SCHEDULE_CODES) are set per corner, and per code where read, from the responses'
-latency and length. Of a pulse deck, the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
+Cost: the pulse decks were about 75 % of it with every code simulated, 1.3 to 2.5 CPU s a simulated UI (702
+MOS instances evaluated at each of about 62 time points a UI, about 4 Newton iterations each), 48 to 69 UI a
+code; their schedules (PULSE_SCHEDULE, PULSE_SCHEDULE_CODES) are set per corner, and per code where read, from
+the responses' latency and length. The code search (search_next) simulates 5 to 9 of the 16 codes, one a
+deck: at tt 7 codes (0, 5, 10, 15, then 4 and 6, then 7; code 6 kept, 0.4854 UI against 0.4720 at 5 and
+0.4538 at 7), 111.8 thousand Newton iterations in the pulse decks against about 226 with every code, the
+whole set 281 against about 396 thousand (signoff sim signoff/vupe.toml model --corner tt, 2026-12-21:
+34.4 CPU min on a machine loaded by other runs, 10 ms a Newton iteration against the 6 to 7 of a quiet one).
+Of that set the deskew sweep is 65 thousand iterations, the slicer and aperture decks 37 and 29, the
+crosstalk deck 25. Of a pulse deck, the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
 thirds of the CPU time and sets the time steps, the receive side (the slicers, their flops and clocks) a third
 (a code-8 deck without the receive side: 88 against 131 CPU s, 3474 against 3539 time points, scratch). The log gives
 each deck's CPU time (the operating system's count for its ngspice process), its Newton iterations (which
@@ -159,8 +165,6 @@ way). The block runs took 40.5 CPU min before (machine load 7 to 9) and 39.0 aft
 from __future__ import annotations
 
 import concurrent.futures as cf
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -1531,13 +1535,16 @@ class _Deck:
         return measure.read_wrdata(self.dir / self.wr, names)
 
 
-def run_jobs(jobs: dict, workers: int) -> dict:
+def run_jobs(jobs: dict, workers: int, given: dict = None) -> dict:
     """Run jobs = {name: (deps, f)}, each f(done) once every job named in deps is done (done: name ->
-    result), `workers` at a time, the ready ones in the order given; returns name -> result. After the first
-    failure no job starts; the running ones finish, then that failure is raised."""
+    result, with the results `given` from an earlier call), `workers` at a time, the ready ones in the order
+    given; returns name -> result of these jobs. After the first failure no job starts; the running ones
+    finish, then that failure is raised."""
+    given = dict(given or {})
     for name, (deps, _) in jobs.items():
-        if set(deps) - set(jobs) or name in deps:
-            raise ValueError(f"job {name}: unknown dependencies {sorted(set(deps) - set(jobs))}")
+        if set(deps) - set(jobs) - set(given) or name in deps or name in given:
+            raise ValueError(f"job {name}: unknown dependencies {sorted(set(deps) - set(jobs) - set(given))}"
+                             + (" (or a name already done)" if name in given else ""))
     done, running, failed = {}, {}, None
     with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         while len(done) < len(jobs):
@@ -1545,8 +1552,9 @@ def run_jobs(jobs: dict, workers: int) -> dict:
                 for name, (deps, f) in jobs.items():
                     if len(running) >= workers:
                         break
-                    if name not in done and name not in running.values() and all(d in done for d in deps):
-                        running[ex.submit(f, dict(done))] = name
+                    if name not in done and name not in running.values() and all(d in done or d in given
+                                                                                 for d in deps):
+                        running[ex.submit(f, {**given, **done})] = name
             if not running:
                 break
             finished, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
@@ -1607,22 +1615,45 @@ def pulse_plan(corner: str, codes: list[int], groups: int) -> list[tuple[list[in
     return out
 
 
+SEARCH_GRID = (0, 5, 10, 15)  # the code search's first codes (search_next): every fifth code and both ends
+
+
+def search_next(widths: dict, lo: int = 0, hi: int = 15) -> list[int]:
+    """The code search's next codes: the neighbours (code - 1, code + 1, within lo..hi) of the widest code
+    simulated so far (model's rule: a tie goes to the lower code) that are not simulated yet; [] when both of
+    its neighbours are in `widths`, so that the chosen code is simulated and at least as wide as each of them.
+    The search assumes that the opening against the code has one maximum (it rises to one code and falls
+    after it): started from SEARCH_GRID, it then climbs one code a stage towards that maximum, at most four
+    stages, 6 to 9 codes of 16 in all."""
+    if not widths:
+        raise ValueError("code search: no code simulated yet")
+    best = model._widest(widths)
+    return [c for c in (best - 1, best + 1) if lo <= c <= hi and c not in widths]
+
+
 def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
         workers: int = DECKS_AT_ONCE, codes: list[int] = None, groups: int = PULSE_GROUPS, fc_pw: int = None,
-        log=print) -> dict:
+        search: bool = False, opening=None, log=print) -> dict:
     """The block runs at one corner in `folder` (one sub-folder a deck, every deck simulated here);
     writes folder/model_params.json and returns the parameters as model.load_params returns them. A
     failed simulation, or a reduction that finds a record unclean, raises. workers: decks run side by side;
-    groups: pulse decks the codes are split into (pulse_plan: by schedule, then by UIs); fc_pw: the forwarded
-    clock's pulse-width code (FC_PW)."""
+    fc_pw: the forwarded clock's pulse-width code (FC_PW).
+    The pulse-width codes simulated: `codes` (default every code), split into `groups` pulse decks
+    (pulse_plan: by schedule, then by UIs); or, with search=True, the code search: SEARCH_GRID, one code a
+    pulse deck beside the other decks, then stage by stage the codes search_next names from the openings so
+    far (opening(p, code), default model.eye_opening_ui on the parameters of every code simulated so far),
+    one code a deck, until the widest code's neighbours are simulated. The openings of the search are
+    written to folder/pw_search.json and kept in the returned parameters' "search" (dict(widths, stages))."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     levels = list(levels or lane.LEVELS)
-    codes = list(PW_CODES if codes is None else codes)
     fc_pw = FC_PW if fc_pw is None else int(fc_pw)
     k_lane = K_FC
-    plan = pulse_plan(corner, codes, groups)
-    parts = [p for p, _ in plan]
+    if search:
+        first = list(SEARCH_GRID if codes is None else codes)
+        plan = [([c], pulse_schedule_of(corner, c)) for c in first]
+    else:
+        plan = pulse_plan(corner, list(PW_CODES if codes is None else codes), groups)
     xsched = XTALK_SCHEDULE.get(corner, XTALK_SCHEDULE["slow"])
     decks = {}
     t_start = time.monotonic()
@@ -1635,25 +1666,6 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         d = deck("fclane")
         write_fclane_deck(d.deck, header, netlist, vdd, fc_pw, k_lane, levels, d.wr, fc_settle(corner))
         return reduce_fclane(d.run(), vdd, levels, k_lane, fc_settle(corner), log)
-
-    def pilot(done):
-        d = deck("dskpilot")
-        write_deskew_deck(d.deck, header, netlist, vdd, [0, 63], PILOT_STARTS, d.wr, rx_level(levels)["ck_wire"])
-        w = d.run().waves(["v(in)", "v(cke)", "v(cko)"])
-        return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, PILOT_STARTS)
-
-    def sweep(done):
-        # a slot: the code step, in's rise T_DSK_RISE later and its fall UI after that, the later of cke's
-        # fall and cko's rise (straight between the pilot's codes 0 and 63), DESKEW_MARGIN
-        e = done["dskpilot"]
-        late = np.maximum(e["fall"], e["cko_rise"])
-        starts = deskew_slots(list(range(N_DESKEW)),
-                              lambda c: T_DSK_RISE + UI + late[0] + (late[1] - late[0]) * c / 63 + DESKEW_MARGIN)
-        d = deck("deskew")
-        write_deskew_deck(d.deck, header, netlist, vdd, list(range(N_DESKEW)), starts, d.wr,
-                          rx_level(levels)["ck_wire"])
-        w = d.run().waves(["v(in)", "v(cke)", "v(cko)"])
-        return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, starts)
 
     def slicer(done):
         d = deck("slicer")
@@ -1700,8 +1712,8 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         s = write_xtalk_deck(d.deck, header, netlist, vdd, fc["clocks"], chains, levels, xsched, d.wr)
         return reduce_xtalk_deck(d.run(), s, xsched, fc, vdd, levels, log)
 
-    jobs = {"fclane": ((), fclane), "dskpilot": ((), pilot), "slicer": ((), slicer),
-            "deskew": (("dskpilot",), sweep), "aperture": ((), aperture)}
+    jobs = {"fclane": ((), fclane), "slicer": ((), slicer), "aperture": ((), aperture)}
+    jobs.update(deskew_jobs(folder, header, netlist, vdd, levels, deck))
     jobs["clkcal"] = (("fclane",), clkcal)
     jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part, sched)) for g, (part, sched) in enumerate(plan)})
     jobs["frontend"] = ((), front_end)                        # after the pulse decks in the order: it takes a
@@ -1709,64 +1721,133 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     jobs["xtalk"] = (("fclane", "clkcal"), xtalk)             # after clkcal only so that the pulse decks, the
                                                               # longest, take the free places first
     done = run_jobs(jobs, workers)
+    n_pulse = len(plan)
+    if not search:
+        return _finish(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, t_start, workers, log)
+    p = _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log)
+    opening = opening or model.eye_opening_ui
+    widths = {c: float(opening(p, c)) for c in sorted(p["pulse"])}
+    stages = [sorted(widths)]
+    log("code search, stage 1: openings " + ", ".join(f"{c}: {w:.4f}" for c, w in sorted(widths.items())) + " UI")
+    while True:
+        nxt = search_next(widths)
+        if not nxt:
+            break
+        more = {f"pulse{n_pulse + i}": ((), pulse(n_pulse + i, [c], pulse_schedule_of(corner, c)))
+                for i, c in enumerate(nxt)}
+        done.update(run_jobs(more, workers, given=done))
+        n_pulse += len(nxt)
+        p = _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log)
+        widths.update({c: float(opening(p, c)) for c in nxt})
+        stages.append(sorted(nxt))
+        log(f"code search, stage {len(stages)}: openings " + ", ".join(f"{c}: {widths[c]:.4f}" for c in nxt) + " UI")
+    best = model._widest(widths)
+    nb = ", ".join(f"{c} {widths[c]:.4f}" for c in (best - 1, best + 1) if c in widths)
+    log(f"code search: code {best} ({widths[best]:.4f} UI) is the widest of the {len(widths)} codes simulated "
+        f"({sorted(widths)}) in {len(stages)} stages, at least as wide as its neighbours ({nb} UI)")
+    (folder / "pw_search.json").write_text(json.dumps({"widths": {str(c): w for c, w in sorted(widths.items())},
+                                                       "stages": stages, "code": best}, indent=1) + "\n")
+    p = _finish(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, t_start, workers, log)
+    p["search"] = dict(widths=widths, stages=stages)
+    return p
 
-    fc = done["fclane"]
-    pulses, table, pw_s, pw_table = {}, [], {}, []
-    for g in range(len(parts)):
-        pulses.update(done[f"pulse{g}"]["pulses"])
-        table += done[f"pulse{g}"]["table"]
-        pw_s.update(done[f"pulse{g}"]["pw"])
-        pw_table += done[f"pulse{g}"]["pw_table"]
-    for code, u, peak, asym in table:
-        log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
-    check_pw_order(pw_s)
-    for code, w, w0, w1, reach in sorted(pw_table):
-        log(f"pulse width code {code:2d}: {w * 1e12:6.1f} ps ({w / UI:.1%} UI) at the driver's input; in zeros "
-            f"{w0 * 1e12:.1f}, in ones {w1 * 1e12:.1f} ps; the complement reaches {reach:.0%} of vdd"
-            + (" (below vdd/2: an equivalent width)" if 0.01 <= reach < 0.5 else "")
-            + (" (no notch: NRZ)" if reach < 0.01 else ""))
-    xt, xstep = done["xtalk"]["xtalk"], done["xtalk"]["step"]
-    log("crosstalk: " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV" for j, q in xt.items())
-        + "; steps " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV, {q[-1] * 1e3:+.2f} mV at "
-                                 "the end" for j, q in xstep.items()))
-    edges = done["deskew"]
-    delays = edges["rise"]
+
+def deskew_jobs(folder, header: str, netlist: str, vdd: float, levels: list[str], deck) -> dict:
+    """The jobs dskpilot and deskew of run_jobs (module docstring: dskpilot, deskew), deck(name) giving each
+    its _Deck: the pilot's codes 0 and 63 size the sweep's slots; each returns deskew_edges of its deck."""
+    def pilot(done):
+        d = deck("dskpilot")
+        write_deskew_deck(d.deck, header, netlist, vdd, [0, 63], PILOT_STARTS, d.wr, rx_level(levels)["ck_wire"])
+        w = d.run().waves(["v(in)", "v(cke)", "v(cko)"])
+        return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, PILOT_STARTS)
+
+    def sweep(done):
+        # a slot: the code step, in's rise T_DSK_RISE later and its fall UI after that, the later of cke's
+        # fall and cko's rise (straight between the pilot's codes 0 and 63), DESKEW_MARGIN
+        e = done["dskpilot"]
+        late = np.maximum(e["fall"], e["cko_rise"])
+        starts = deskew_slots(list(range(N_DESKEW)),
+                              lambda c: T_DSK_RISE + UI + late[0] + (late[1] - late[0]) * c / 63 + DESKEW_MARGIN)
+        d = deck("deskew")
+        write_deskew_deck(d.deck, header, netlist, vdd, list(range(N_DESKEW)), starts, d.wr,
+                          rx_level(levels)["ck_wire"])
+        w = d.run().waves(["v(in)", "v(cke)", "v(cko)"])
+        return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, starts)
+
+    return {"dskpilot": ((), pilot), "deskew": (("dskpilot",), sweep)}
+
+
+def write_deskew_file(folder, edges: dict, corner: str, vdd: float) -> dict:
+    """folder/deskew.json from the deck deskew's edges: bench deskew's figures (deskew_figures) and both
+    edges' delays of every code; returns the figures."""
     dsk = deskew_figures(edges)
-    (folder / "deskew.json").write_text(json.dumps({
+    (pathlib.Path(folder) / "deskew.json").write_text(json.dumps({
         "figures": dsk, "rise_ps": [float(x * 1e12) for x in edges["rise"]],
         "fall_ps": [float(x * 1e12) for x in edges["fall"]],
         "provenance": f"vupe/blocks.py, deck deskew (vupe_deskew from kit inverters, each output on one vupe_slicer's "
                       f"clock pin and its wire, 64 codes in one transient, both edges) at corner {corner}, {vdd} V, "
                       f"{time.strftime('%Y-%m-%d', time.gmtime())}, schematic"}, indent=1) + "\n")
+    return dsk
+
+
+def run_deskew(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
+               log=print) -> dict:
+    """Bench deskew's own runs: the decks dskpilot and deskew alone (side by side where they can be: the
+    sweep waits for the pilot), folder/deskew.json written (write_deskew_file); returns its figures."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = list(levels or lane.LEVELS)
+    decks = {}
+
+    def deck(name):
+        decks[name] = _Deck(folder, name)
+        return decks[name]
+
+    done = run_jobs(deskew_jobs(folder, header, netlist, vdd, levels, deck), 1)
+    log("decks, CPU s (wall s, thousands of Newton iterations): "
+        + ", ".join(f"{d.name} {d.cpu_s:.0f} ({d.wall_s:.0f}, {d.iterations / 1e3:.1f})" for d in decks.values()))
+    return write_deskew_file(folder, done["deskew"], corner, vdd)
+
+
+def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, final=False) -> dict:
+    """The parameters of the decks done so far (the pulse decks pulse0 .. pulse{n_pulse - 1}), as
+    model.check_params returns them; with final=True also the log's tables and the version 2 file's
+    dict (returned under "raw")."""
+    fc = done["fclane"]
+    pulses, table, pw_s, pw_table = {}, [], {}, []
+    for g in range(n_pulse):
+        pulses.update(done[f"pulse{g}"]["pulses"])
+        table += done[f"pulse{g}"]["table"]
+        pw_s.update(done[f"pulse{g}"]["pw"])
+        pw_table += done[f"pulse{g}"]["pw_table"]
+    if final:
+        for code, u, peak, asym in sorted(table):
+            log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
+    check_pw_order(pw_s)
+    if final:
+        for code, w, w0, w1, reach in sorted(pw_table):
+            log(f"pulse width code {code:2d}: {w * 1e12:6.1f} ps ({w / UI:.1%} UI) at the driver's input; in zeros "
+                f"{w0 * 1e12:.1f}, in ones {w1 * 1e12:.1f} ps; the complement reaches {reach:.0%} of vdd"
+                + (" (below vdd/2: an equivalent width)" if 0.01 <= reach < 0.5 else "")
+                + (" (no notch: NRZ)" if reach < 0.01 else ""))
+    xt, xstep = done["xtalk"]["xtalk"], done["xtalk"]["step"]
+    edges = done["deskew"]
+    delays = edges["rise"]
     lags = done["aperture"]
     lag = lags["mean"]
     fe = done["frontend"]
     offset_cal, offset_mission = frontend_offsets(fe)
     sample_s = sample_instants(fc["s_k"], k_lane, delays) + lag
-    steps = np.diff(delays)
-    d_pilot = done["dskpilot"]["rise"]
-    log(f"deskew: in -> cke {delays[0] * 1e12:.1f} ps at code 0, {delays[-1] * 1e12:.1f} ps at 63 (pilot "
-        f"{d_pilot[0] * 1e12:.1f}, {d_pilot[1] * 1e12:.1f}); falling {edges['fall'][0] * 1e12:.1f} / "
-        f"{edges['fall'][-1] * 1e12:.1f} ps; bench deskew's figures " + ", ".join(f"{k} {v:.4g}" for k, v in dsk.items())
-        + f"; rising edge: range {(delays[-1] - delays[0]) / UI:.3f} UI, steps "
-        f"{np.min(steps) * 1e12:.2f} .. {np.max(steps) * 1e12:.2f} ps; sample_s (with the slicer's {lag * 1e12:.1f} "
-        f"ps lag) {sample_s[0] * 1e12:.1f} ps at code 0, {sample_s[k_lane] * 1e12:.1f} ps at the fclane's code "
-        f"{k_lane}")
     trim, offset_v = done["slicer"]
     cpu = sum(d.cpu_s for d in decks.values())
-    wall = time.monotonic() - t_start
-    log("decks, CPU s (wall s, thousands of Newton iterations): "
-        + ", ".join(f"{d.name} {d.cpu_s:.0f} ({d.wall_s:.0f}, {d.iterations / 1e3:.1f})" for d in decks.values()))
-    log(f"block runs: {cpu / 60:.1f} CPU min in {len(decks)} decks, {wall / 60:.1f} min of wall time with "
-        f"{workers} side by side")
     offset = OFFSET_SIGMA_V.get(corner, max(OFFSET_SIGMA_V.values()))
     stamp = time.strftime("%Y-%m-%d", time.gmtime())
-    names = ", ".join(f"pulse{g}" for g in range(len(parts)))
-    prov = (f"vupe/blocks.py (bench model) at corner {corner}, {vdd} V, {stamp}, schematic netlists with the "
+    names = ", ".join(f"pulse{g}" for g in range(n_pulse))
+    prov = (f"vupe/blocks.py (bench model or lane) at corner {corner}, {vdd} V, {stamp}, schematic netlists with the "
             f"kit's junction areas and estimated wire loads, no layout. pulse: decks {names} (vupe_tx -> "
             f"channel_15mm, quiet neighbours -> vupe_rx without its deskew line: vupe_pad, vupe_refdiv, "
             f"vupe_rxsw, both vupe_slicer; slicer clocks from sine sources through kit inverters at the instants "
-            f"of deck fclane, trapezoids in deck xtalk), "
+            f"of deck fclane, trapezoids in deck xtalk), codes {sorted(pulses)}, "
             f"one minus zero = (isolated one in zeros - isolated zero in ones) / 2, each against its background, "
             f"records from {PULSE_T0_S * 1e12:.0f} ps after their bit's UI start (pulse_t0_s); pw_s: the same decks, "
             f"each code's bit parts at vupe_tx's driver input at vdd/2 over the backgrounds (zeros and ones, both "
@@ -1787,14 +1868,48 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov, offset_v, lag,
                       pw_s=pw_s, xtalk_step=xstep, offset_cal_v=offset_cal, offset_mission_v=offset_mission,
                       slicer_lags=lags)
+    p = model.check_params(json.loads(json.dumps(raw)), "block runs")
+    if final:
+        p["raw"] = raw
+    return p
+
+
+def _finish(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, t_start, workers, log) -> dict:
+    """The log's tables and cost lines, folder's model_params.json, deskew.json and fclane.json; returns the
+    parameters as model.load_params reads the file."""
+    p = _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, final=True)
+    raw = p.pop("raw")
+    fc = done["fclane"]
+    xt, xstep = done["xtalk"]["xtalk"], done["xtalk"]["step"]
+    log("crosstalk: " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV" for j, q in xt.items())
+        + "; steps " + ", ".join(f"{j} {np.max(q) * 1e3:+.1f} / {np.min(q) * 1e3:+.1f} mV, {q[-1] * 1e3:+.2f} mV at "
+                                 "the end" for j, q in xstep.items()))
+    edges = done["deskew"]
+    delays = edges["rise"]
+    dsk = write_deskew_file(folder, edges, corner, vdd)
+    lag = done["aperture"]["mean"]
+    sample_s = p["sample_s"]
+    steps = np.diff(delays)
+    d_pilot = done["dskpilot"]["rise"]
+    log(f"deskew: in -> cke {delays[0] * 1e12:.1f} ps at code 0, {delays[-1] * 1e12:.1f} ps at 63 (pilot "
+        f"{d_pilot[0] * 1e12:.1f}, {d_pilot[1] * 1e12:.1f}); falling {edges['fall'][0] * 1e12:.1f} / "
+        f"{edges['fall'][-1] * 1e12:.1f} ps; the deskew rows' figures from this deck " + ", ".join(f"{k} {v:.4g}" for k, v in dsk.items())
+        + f"; rising edge: range {(delays[-1] - delays[0]) / UI:.3f} UI, steps "
+        f"{np.min(steps) * 1e12:.2f} .. {np.max(steps) * 1e12:.2f} ps; sample_s (with the slicer's {lag * 1e12:.1f} "
+        f"ps lag) {sample_s[0] * 1e12:.1f} ps at code 0, {sample_s[k_lane] * 1e12:.1f} ps at the fclane's code "
+        f"{k_lane}")
+    cpu = sum(d.cpu_s for d in decks.values())
+    wall = time.monotonic() - t_start
+    log("decks, CPU s (wall s, thousands of Newton iterations): "
+        + ", ".join(f"{d.name} {d.cpu_s:.0f} ({d.wall_s:.0f}, {d.iterations / 1e3:.1f})" for d in decks.values()))
+    log(f"block runs: {cpu / 60:.1f} CPU min in {len(decks)} decks, {wall / 60:.1f} min of wall time with "
+        f"{workers} side by side")
     res = model.residual_offsets_v(model.check_params(json.loads(json.dumps(raw)), "block runs"))
-    log(f"slicer residual offsets in mission mode (the model's: one trim LSB + |mission - cal| at code 16): even "
-        f"{res[0] * 1e3:.2f} mV, odd {res[1] * 1e3:.2f} mV")
-    path = folder / "model_params.json"
+    log(f"slicer residual offsets in mission mode (the model's): even {res[0] * 1e3:.2f} mV, odd {res[1] * 1e3:.2f} mV")
+    path = pathlib.Path(folder) / "model_params.json"
     path.write_text(json.dumps(raw, indent=1) + "\n")
-    # what run_model needs to move sample_s to another code's forwarded clock (this run's own record)
-    (folder / "fclane.json").write_text(json.dumps({"pw": fc_pw, "deskew": k_lane, "s_k": fc["s_k"],
-                                                    "duty": fc["duty"], "cpu_s": cpu}) + "\n")
+    (pathlib.Path(folder) / "fclane.json").write_text(json.dumps({"pw": fc_pw, "deskew": k_lane, "s_k": fc["s_k"],
+                                                                  "duty": fc["duty"], "cpu_s": cpu}) + "\n")
     log(f"parameter file: {path}")
     return model.load_params(path)
 
@@ -1932,93 +2047,15 @@ def frontend_offsets(fe: dict) -> tuple[dict, dict]:
 
 
 def run_model(folder, header: str, netlist: str, vdd: float, corner: str, log=print, **kw):
-    """The block runs in `folder`, then the model: returns (params, pw_code, {code: opening_ui}), the
-    opening the figure eye_opening_ui of each code (model.eye_opening_ui: 1e-12, the specification's
-    jitter, the slicer's residual offset), every code on the forwarded clock at its own code FC_PW, as
-    the lane has it."""
+    """The block runs in `folder` with the code search (run, search=True), then the model: returns (params,
+    pw_code, {code: opening_ui}) over the codes the search simulated, the opening the figure eye_opening_ui
+    of each (model.eye_opening_ui: 1e-12, the specification's jitter, the slicer's residual offset), every
+    code on the forwarded clock at its own code FC_PW, as the lane has it. Each bench that calls it (model,
+    lane) runs its own block runs: nothing is taken from another bench's folder."""
     folder = pathlib.Path(folder)
-    p = run(folder, header, netlist, vdd, corner, log=log, **kw)
-    code, widths = model.best_pw_code(p)
-    return p, code, widths
-
-
-# The benches lane and model run the same block runs at a corner (the lane trains its logic on them,
-# the model bench reduces them to its figure). shared_model runs them once: the first bench to take the
-# folder's lock runs them, the other waits on the lock and takes their files. The folder is named by a
-# hash of everything the runs read (source_key), so a changed netlist, level, deck source or corner, or a
-# fault's patched copy, runs them afresh.
-SHARED = pathlib.Path("build") / "blockruns"
-KEY_FOLDERS = ("spice", "bench", "vupe")          # the levels, the benches' sources, the code of the decks
-KEY_ENV_SKIP = {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"}
-
-
-def source_key(header, netlist, corner: str, vdd: float, root=ROOT, env=None, extra: str = "") -> str:
-    """sha256 (hex) of what the block runs read: the header's text (models, temperature, seed, vdd), the
-    netlist's lines that are not comments (signoff heads each bench's copy with its own name), every file
-    under root's spice/, bench/ and vupe/ (path and bytes; __pycache__ left out), the corner, vdd, the
-    SIGNOFF_ variables but the three paths, and `extra` (the runs' options). A missing file raises."""
-    h = hashlib.sha256()
-    def put(tag, data: bytes):
-        h.update(f"{tag}\0{len(data)}\0".encode()); h.update(data)
-    put("header", pathlib.Path(header).read_bytes())
-    lines = pathlib.Path(netlist).read_text().splitlines()
-    put("netlist", "\n".join(l for l in lines if not l.lstrip().startswith("*")).encode())
-    root = pathlib.Path(root)
-    for folder in KEY_FOLDERS:
-        if not (root / folder).is_dir():
-            raise FileNotFoundError(f"{root / folder}: no such folder to key the block runs on")
-        for f in sorted((root / folder).rglob("*")):
-            if f.is_file() and "__pycache__" not in f.parts:
-                put(str(f.relative_to(root)), f.read_bytes())
-    env = os.environ if env is None else env
-    put("env", json.dumps(sorted((k, v) for k, v in env.items()
-                                 if k.startswith("SIGNOFF_") and k not in KEY_ENV_SKIP)).encode())
-    put("corner", f"{corner} {float(vdd)!r} {extra}".encode())
-    return h.hexdigest()
-
-
-def shared_model(folder, header: str, netlist: str, vdd: float, corner: str, log=print, root=ROOT,
-                 runner=None, **kw):
-    """run_model(folder, ...) once for both benches at a corner: returns what run_model returns, with
-    folder holding the parameter file (and the runs' other top-level .json files) either way. Under
-    root/build/blockruns/CORNER-KEY (source_key) it takes a lock; if the folder holds done.json, the
-    files it lists are copied into `folder` and its code and openings returned; else runner (default
-    run_model) runs in `folder`, and its .json files and done.json are written there. A done.json that
-    does not parse or lists a missing file raises; a failed run leaves no done.json, so the next bench
-    runs them again. The log says which it was."""
-    runner = runner or run_model
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    key = source_key(header, netlist, corner, vdd, root=root, extra=json.dumps(kw, sort_keys=True, default=str))
-    cache = pathlib.Path(root) / SHARED / f"{corner}-{key[:24]}"
-    cache.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
-    with open(cache / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)               # held until the runs are done, released on exit
-        waited = time.monotonic() - t0
-        done = cache / "done.json"
-        if done.exists():
-            d = json.loads(done.read_text())
-            for name in d["files"]:
-                (folder / name).write_bytes((cache / name).read_bytes())
-            p = model.load_params(folder / "model_params.json")
-            widths = {int(c): float(w) for c, w in d["widths"].items()}
-            log(f"block runs shared: taken from {cache} (run by {d['by']}, {d['cpu_min']:.1f} CPU min; "
-                f"waited {waited / 60:.1f} min for them), not run again")
-            return p, int(d["code"]), widths
-        log(f"block runs: run here, for both benches at {corner} ({cache})")
-        p, code, widths = runner(folder, header, netlist, vdd, corner, log=log, **kw)
-        files = sorted(f.name for f in folder.glob("*.json"))
-        if "model_params.json" not in files:
-            raise FileNotFoundError(f"{folder}: the block runs wrote no model_params.json")
-        for name in files:
-            (cache / name).write_bytes((folder / name).read_bytes())
-        cpu = sum(float(json.loads((folder / n).read_text()).get("cpu_s", 0.0)) for n in ("fclane.json",)
-                  if (folder / n).exists())
-        done.write_text(json.dumps({"by": str(folder), "files": files, "code": int(code),
-                                    "widths": {str(c): float(w) for c, w in widths.items()},
-                                    "cpu_min": cpu / 60}, indent=1) + "\n")
-        return p, code, widths
+    p = run(folder, header, netlist, vdd, corner, log=log, search=True, **kw)
+    widths = dict(p.pop("search")["widths"])
+    return p, model._widest(widths), widths
 
 
 CASE_NOTE = ("generated by `make model-tt` (signoff sim signoff/vupe.toml model --corner tt, then this copy of "
@@ -2053,14 +2090,15 @@ def main(argv=None) -> int:
               "--copy-case SRC DST", file=sys.stderr)
         return 2
     header, netlist, workdir, vdd, corner = lane.signoff_env()
+    say = lambda s: print(s, flush=True)                                   # noqa: E731
     if argv == ["--deskew"]:
-        print(f"deskew line at {corner}: vdd {vdd} V, from the block runs' deck deskew (schematic)", flush=True)
-        shared_model(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
+        print(f"deskew line at {corner}: vdd {vdd} V, its own decks dskpilot and deskew (schematic)", flush=True)
+        run_deskew(workdir, header, netlist, vdd, corner, log=say)
         return print_deskew(pathlib.Path(workdir) / "deskew.json")
     load = os.getloadavg()[0]
     print(f"model block runs at {corner}: vdd {vdd} V, folder {workdir} (schematic; machine load {load:.1f} on "
           f"{os.cpu_count()} cores)", flush=True)
-    shared_model(workdir, header, netlist, vdd, corner, log=lambda s: print(s, flush=True))
+    run_model(workdir, header, netlist, vdd, corner, log=say)
     print(f"machine load at the end {os.getloadavg()[0]:.1f}", flush=True)
     return model.main([str(pathlib.Path(workdir) / "model_params.json")])
 

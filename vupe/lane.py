@@ -3,11 +3,11 @@ both slicers, at one corner, in ngspice.
 
 Usage:   python3 -m vupe.lane                 (as signoff's command bench `lane`: reads SIGNOFF_HEADER,
                                                SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_CORNER)
-Purpose: at one corner, in this order (everything below is simulated for these netlists; the block
-         runs of step 1 are the bench `model`'s own at the same corner, run once for both benches by
-         vupe/blocks.py's shared_model: the first of the two to start runs them, the other takes them):
-         1. the model's block runs and the statistical eye (vupe/blocks.py, as the bench `model`): the
-            pulse-width code with the widest opening at 1e-12 (the register setting);
+Purpose: at one corner, in this order (everything below is simulated for these netlists by this bench, in
+         its own folder; it reads nothing that another bench wrote):
+         1. the model's block runs and the statistical eye (vupe/blocks.py's run_model, as the bench
+            `model` runs them for itself): the code search's pulse-width code with the widest opening at
+            1e-12 (the register setting);
          2. the real training logic (vupe_link in Icarus, vupe/train.py) trains lane 0 on this corner's
             model, its slicers' untrimmed offsets the block runs' (offset_cal_v of a version 2 parameter file,
             offset_v of a version 1 file: training_offsets), and gives the deskew and
@@ -486,7 +486,7 @@ def main() -> int:
     workdir = workdir.resolve()
     say = lambda s: print(s, flush=True)                                   # noqa: E731
     say(f"lane at {corner}: vdd {vdd} V; 1. the model's block runs (schematic)")
-    p, pw, widths = blocks.shared_model(workdir / "model", header, netlist, vdd, corner, log=say)
+    p, pw, widths = blocks.run_model(workdir / "model", header, netlist, vdd, corner, log=say)
     return on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say)
 
 
