@@ -1,7 +1,9 @@
 """Known answers for vupe.model, the statistical eye: each pulse here is built so that its eye can be
 worked out by hand (or by a seeded bit-by-bit Monte Carlo), and the tolerances are set so that a factor
 of 2 in the jitter, jitter summed instead of in quadrature, a swapped sign of the threshold offset, a
-wrong UI or a wrong crosstalk amplitude would miss them. Whole file: about 60 s on this machine (the
+wrong UI or a wrong crosstalk amplitude would miss them; the lane's figure is held to the pairing of cke with
+the even or the odd UI that the deskew line reaches and the logic trains to, each slicer at the worse end of
+its residual range, and pinned on the committed tt case. Whole file: about 105 s on this machine (the
 neighbours' worst-phase searches).
 
 Conventions (vupe.model's docstring): a bit response p is one minus zero, so a bit contributes
@@ -37,15 +39,24 @@ def trap(t, t0, edge, a):
     return 2 * a * (r(t - t0) - r(t - t0 - UI))
 
 
-PW_S = 0.6 * UI                      # every code's pulse width in the synthetic files, s
+PW_S = 0.6 * UI                      # code 8's pulse width in the synthetic files, s
+PW_STEP = 20 * PS                    # each code's own: PW_S + (code - 8) PW_STEP (140 ps at 0, 440 ps at 15)
+S0 = 20 * PS                         # the synthetic deskew line's first instant: codes at S0 + 10 ps k
+
+
+def pw_of(code):
+    """A synthetic file's pulse width of a code, s: each code its own."""
+    return PW_S + (int(code) - 8) * PW_STEP
 
 
 def raw(pulses, q1=None, q2=None, lag=0.0, n_t=4000, duty=0.48, version=2, cal=1.5e-3, mission=1.5e-3,
-        lsb=2e-3):
+        lsb=2e-3, s0=S0):
     """A parameter file's contents (JSON types) for pulses {code: (ui0, ui1)}; quiet-ish neighbours by
-    default (a 1 mV bump: the file needs settled, non-zero responses). Version 2 (the default) adds every
-    code's pulse width PW_S and the slicers' thresholds under cal and in mission mode (cal, mission: one
-    for both slicers, or (even, odd)), the records starting at the bit's UI start."""
+    default (a 1 mV bump: the file needs settled, non-zero responses). Version 2 (the default) adds each
+    code's own pulse width (pw_of) and the slicers' thresholds under cal and in mission mode (cal, mission:
+    one for both slicers, or (even, odd)), the records starting at the bit's UI start. The deskew line
+    reaches s0 .. s0 + 630 ps (1.26 UI): from S0 it holds the whole even eye of a pulse whose first crossing
+    lies between 40 and 150 ps (the logic trains to pairing 0, cke on the even UI) and the odd eye's start."""
     tq = np.arange(n_t) * DT
     bump = trap(tq, 100 * PS, 50 * PS, 0.5e-3)
     q1 = bump if q1 is None else q1
@@ -54,13 +65,13 @@ def raw(pulses, q1=None, q2=None, lag=0.0, n_t=4000, duty=0.48, version=2, cal=1
          "pulse": {str(c): {"ui0": list(map(float, a)), "ui1": list(map(float, b))}
                    for c, (a, b) in pulses.items()},
          "xtalk": {"n1": list(map(float, q1)), "n2": list(map(float, q2))}, "xtalk_lag_s": lag,
-         "sample_s": list(800 * PS + 10 * PS * np.arange(64)), "cke_duty": duty,
+         "sample_s": list(s0 + 10 * PS * np.arange(64)), "cke_duty": duty,
          "trim_lsb_v": lsb, "trim_min_v": -31e-3, "trim_max_v": 29e-3, "offset_sigma_v": 8e-3,
          "noise_sigma_v": 1e-3, "offset_v": 1.5e-3, "slicer_lag_s": 60e-12,
          "provenance": "tests/test_model.py: synthetic pulses, not corner data"}
     if version >= 2:
         pair = lambda x: dict(zip(("even", "odd"), (x, x) if np.ndim(x) == 0 else x))   # noqa: E731
-        d.update(params_version=version, pw_s={str(c): PW_S for c in pulses}, pulse_t0_s=0.0,
+        d.update(params_version=version, pw_s={str(c): pw_of(c) for c in pulses}, pulse_t0_s=0.0,
                  offset_cal_v=pair(cal), offset_mission_v=pair(mission),
                  xtalk_step={j: list(map(float, step_of(q))) for j, q in (("n1", q1), ("n2", q2))})
     return d
@@ -564,6 +575,7 @@ def test_missing_empty_or_unreadable_file_fails(tmp_path):
     p = model.load_params(good)
     assert sorted(p["pulse"]) == [8] and p["pulse"][8]["ui0"].dtype == np.float64
     assert p["params_version"] == 2 and p["pw_s"] == {8: PW_S}
+    assert params({3: (IDEAL, IDEAL), 9: (IDEAL, IDEAL)})["pw_s"] == {3: PW_S - 5 * PW_STEP, 9: PW_S + PW_STEP}
     # a version 1 file: the version 2 keys are not asked for, and a record is checked at its end only
     d = raw({8: (IDEAL, IDEAL)}, version=1)
     d["pulse"]["8"]["ui1"][0] = 0.05
@@ -588,7 +600,7 @@ def test_stat_eye_refuses_bad_arguments():
 
 
 def test_sampling_instants():
-    p = params({8: (IDEAL, IDEAL)})
+    p = params({8: (IDEAL, IDEAL)}, s0=800 * PS)
     assert model.sampling_instants(p, 0) == (800 * PS, 800 * PS + 0.48 * 2 * UI)
     even, odd = model.sampling_instants(p, 63)
     assert abs(even - (800 + 630) * PS) < 1e-18 and abs(odd - even - 480 * PS) < 1e-18
@@ -603,7 +615,9 @@ def test_command_prints_estimates(tmp_path, capsys):
     assert model.main([str(path)]) == 0
     out = capsys.readouterr().out
     assert "estimate" in out and "RJ 4 ps rms on data and 4 ps rms on clock" in out
-    assert "DJ 20 ps pp dual Dirac" in out and "residual offsets 2.00 / 2.00 mV" in out and "no voltage noise" in out
+    assert "DJ 20 ps pp dual Dirac" in out and "no voltage noise" in out
+    assert "residual offsets -2.00..+2.00 / -2.00..+2.00 mV (even / odd, the worse end of each)" in out
+    assert "cke on the even UI (deskew " in out and "over the line: " in out
     assert "each UI on its own: even" in out and "neighbours' worst lags" in out   # the extras
     assert "pulse-width shaped" in out
     lines = dict(ln.split(" = ") for ln in out.splitlines() if " = " in ln)
@@ -800,8 +814,9 @@ def test_worst_phase_is_found_both_orders():
         assert abs(nominal_eye.joint_opening_ui() - quiet) < 0.001
         # the scan holds both lags alike and each alone
         assert any(l1 != l2 for l1, l2, _ in eye.lag_scan)
-        assert min(w for _, _, w in eye.lag_scan) == pytest.approx(
-            eye.joint_opening_ui(thresholds_v=model.residual_offsets_v(eye.p)), abs=1e-6)
+        # the search judges the figure (the lane's opening in the pairing the logic trains to, the slicers'
+        # worse thresholds): its narrowest is the built eye's figure
+        assert min(w for _, _, w in eye.lag_scan) == pytest.approx(eye.lane_opening()["opening_ui"], abs=1e-6)
 
 
 def test_worst_phase_stays_within_the_lane_to_lane_skew():
@@ -940,3 +955,202 @@ def test_the_committed_tt_run_still_loads():
     assert p["params_version"] == 2 and sorted(p["pw_s"]) == list(range(16))
     assert -p["ui_s"] < p["pulse_t0_s"] < 0.0 and set(p["offset_cal_v"]) == set(p["offset_mission_v"]) == {"even", "odd"}
     assert p["slicer_lag_rise_s"] > p["slicer_lag_fall_s"] > 0.0          # the slicer's polarity lag (rise later)
+
+
+# ---------------------------------------------------------------------------------------------------
+# The lane's figure: the deskew line's instants, the pairing the logic trains to, each slicer's worse end
+
+
+def runs(*spans):
+    """64 truths: codes lo..hi of each span open."""
+    o = [False] * 64
+    for lo, hi in spans:
+        for k in range(lo, hi + 1):
+            o[k] = True
+    return o
+
+
+@pytest.mark.parametrize("spans, ui, k", [
+    # the sequencer's own cases (tests/test_rtl.py, test_seq_deskew): the same picks
+    (((10, 40),), 45, 25), (((11, 40),), 45, 25),
+    (((0, 28), (41, 63)), 45, 57),                 # wrap into the tail: floor((41 + 28 + 45) / 2)
+    (((0, 40), (52, 63)), 45, 23),                 # 68 > 63: 68 - 45 in the head
+    (((0, 28), (41, 63)), 30, 49),                 # P = 30 does not fit: c in the tail still
+    (((0, 8), (20, 50), (63, 63)), 45, 35),        # a whole eye beside a cut one and a tail
+    (((0, 28), (34, 34), (41, 63)), 45, 57),       # one code is narrower than P / 4: ignored
+    (((3, 20), (30, 60)), 45, 45), (((3, 33), (40, 60)), 45, 18),   # the wider bounded run, both orders
+    (((3, 20), (30, 47)), 45, 11),                 # a tie: the first
+    (((0, 20),), 45, 10), (((40, 63),), 45, 51), (((0, 63),), 45, 31),
+    (((0, 5), (30, 63)), 20, 46), (((0, 33), (58, 63)), 20, 16),     # head and tail that P does not join
+    ((), 45, None),
+])
+def test_deskew_pick_is_the_sequencers(spans, ui, k):
+    assert model.deskew_pick(runs(*spans), ui) == k
+
+
+def test_deskew_pick_refuses_garbled_input():
+    for bad in (runs((3, 20))[:63], ["x"] * 64, [2] * 64):
+        with pytest.raises(ValueError):
+            model.deskew_pick(bad, 45)
+    for ui in (0, 128, True, 4.5):
+        with pytest.raises(ValueError):
+            model.deskew_pick(runs((3, 20)), ui)
+
+
+def test_scan_rate_is_the_logics_reset_count():
+    # the model's scan takes M = 2^DsLog2Reset words a code, open at no error (open_max's reset 0)
+    import re
+    rtl = pathlib.Path(__file__).parent.parent / "rtl"
+    pkg = (rtl / "vupe_link_pkg.sv").read_text()
+    m = re.search(r"DsLog2Reset\s*=\s*4'd(\d+)", pkg)
+    assert m and model.SCAN_WORDS == 2 ** int(m.group(1))
+    assert "open_max_o  <= '0;" in (rtl / "vupe_link_regs.sv").read_text()
+    assert model.SCAN_BER == pytest.approx(math.log(2) / (8 * 64))
+
+
+def test_ui_codes_from_the_deskew_line():
+    assert model.ui_codes(params({8: (IDEAL, IDEAL)})) == 50           # 63 x 500 / 630 ps
+    d = raw({8: (IDEAL, IDEAL)})
+    d["sample_s"] = [800 * PS + 11 * PS * k for k in range(64)]
+    assert model.ui_codes(model.check_params(d)) == 45                 # 63 x 500 / 693 ps
+    d["sample_s"] = d["sample_s"][::-1]                                 # a line that falls
+    with pytest.raises(ValueError):
+        model.ui_codes(model.check_params(d))
+
+
+X0, X2 = edge_x([0.0], [1.0]), edge_x([-S_TAIL, S_TAIL], [0.5, 0.5])
+DUTY_ALIGNED = 0.5 + (X2 - X0) / (2 * UI)       # cko on the odd eye that follows the even one (pairing 0)
+
+
+@pytest.mark.parametrize("s0, pairing, want", [
+    (S0, 0, (UI - X0 - X2) / UI),               # the line holds the even eye: the lane trains to pairing 0
+    (520 * PS, 1, (UI - 3 * X2 + X0) / UI),     # it holds the odd eye: pairing 1, cko 2 (X2 - X0) off its eye
+])
+def test_the_figure_is_the_pairing_the_line_reaches(s0, pairing, want):
+    # The odd bit's tail makes the odd eye lie X2 - X0 (4.2 ps) late; the duty puts cko that much later too,
+    # so with cke on the even UI both slicers sit in their eyes' middles (each eye UI - X0 - X2 wide), and with
+    # cke on the odd UI cko lands 2 (X2 - X0) off the next even eye (test_joint_opening_follows_the_measured_
+    # duty). The line (630 ps) holds one of the two whole: the logic's scan finds it bounded and trains to it.
+    p = params({8: (IDEAL, IDEAL + TAIL)}, duty=DUTY_ALIGNED, s0=s0)
+    f = model.figures(p, 8, xtalk=False)
+    assert f["pairing"] == pairing and abs(f["joint"] - want) < 0.001, (f["pairing"], f["joint"], want)
+    assert f["openings"][1 - pairing] < f["joint"] - 0.2                # the other is cut by the line
+    assert s0 <= f["interval_s"][0] < f["interval_s"][1] <= s0 + 630 * PS
+    k = f["deskew"]
+    assert f["codes"][0] <= k <= f["codes"][1]                          # the logic's code lies inside
+    assert f["interval_s"][0] <= p["sample_s"][k] <= f["interval_s"][1]
+    # the eye over every instant says the same for that pairing, and the other pairing differs by 2 (X2 - X0)
+    eye = f["eye"]
+    thr = f["thresholds_v"]
+    assert abs(eye.joint_opening_ui(thresholds_v=thr, pairing=pairing) - want) < 0.001
+    other = eye.joint_opening_ui(thresholds_v=thr, pairing=1 - pairing)
+    assert abs(abs(other - want) - 2 * (X2 - X0) / UI) < 0.001
+
+
+def test_the_figure_is_cut_where_the_line_ends():
+    # The line from 200 ps holds the even eye's right part (a head) and the odd eye's left part (a tail): the
+    # logic takes them as one eye one UI apart and picks in the tail, the odd eye's; the figure is the part of
+    # that pairing's interval the line reaches.
+    s0 = 200 * PS
+    p = params({8: (IDEAL, IDEAL)}, duty=0.5, s0=s0)
+    f = model.figures(p, 8, xtalk=False)
+    assert f["pairing"] == 1 and f["deskew"] >= 40
+    left, right = f["eye"].joint_interval(thresholds_v=f["thresholds_v"], pairing=1)
+    left, right = (left, right) if left > s0 else (left + 2 * UI, right + 2 * UI)
+    assert right > s0 + 630 * PS                                        # the eye goes on past code 63
+    assert abs(f["joint"] - (s0 + 630 * PS - left) / UI) < 0.001
+    assert abs(f["interval_s"][1] - (s0 + 630 * PS)) < 1e-15
+
+
+SLOW_LAGS = dict(slicer_lag_rise_s=60e-12 + 10 * PS, slicer_lag_fall_s=60e-12 - 10 * PS)
+
+
+@pytest.mark.parametrize("cal, mission, worse, shift_ps", [
+    (0.0, 4.5e-3, 3.0e-3, 9 * PS),              # range 3..6 mV: 3 mV cancels less of the 10 ps lag
+    (4.5e-3, 0.0, -6.0e-3, 12 * PS),            # cal and mission swapped: -6..-3 mV, -6 mV adds to it
+])
+def test_each_slicer_at_the_worse_end_of_its_range(cal, mission, worse, shift_ps):
+    # The slow edge: a threshold vt moves rising crossings by +s and falling ones by -s, s = EDGE_L vt / (2 A)
+    # (1 ps a 3 mV); the slicer deciding a rising input 10 ps later and a falling one 10 ps earlier moves
+    # them by -10 and +10 ps at both edges (test_lag_per_polarity_closes_both_edges_by_the_difference): two
+    # Diracs at +-(10 ps - s). The residual range is mission - cal +- one LSB (1.5 mV): the figure takes the
+    # end that leaves them furthest apart. With abs(mission - cal) both orders would give 6 mV (+-8 ps).
+    d = raw({8: (SLOW, SLOW)}, duty=0.5, cal=cal, mission=mission, lsb=1.5e-3)
+    d.update(SLOW_LAGS)
+    p = model.check_params(d)
+    lo, hi = sorted((mission - cal - 1.5e-3, mission - cal + 1.5e-3))
+    assert model.residual_ranges_v(p) == (pytest.approx((lo, hi)),) * 2
+    assert model.residual_offsets_v(p) == pytest.approx((6e-3, 6e-3))     # the magnitude printed
+    f = model.figures(p, 8, xtalk=False)
+    assert f["thresholds_v"] == pytest.approx((worse, worse)) and f["pairing"] == 0
+    assert abs(f["joint"] - crossing_opening([-shift_ps, shift_ps], [0.5, 0.5])) < 0.001, f["joint"]
+    # each end on its own, to show the sign matters: the other end is wider by 2 ps (0.004 UI)
+    other = lo if worse == hi else hi
+    assert model.eye_opening_ui(p, 8, offset_v=other, xtalk=False) > f["joint"] + 0.003
+
+
+def test_the_worse_end_of_each_slicer_apart_both_orders():
+    # Even slicer 3..6 mV, odd -6..-3 mV (and swapped): the slicer whose range lies below vref at its -6 mV
+    # end, and the lane at its opening (+-12 ps; the other slicer's eye, +-9 ps at its worse end, lies inside).
+    for cal, mission, low in (((0.0, 4.5e-3), (4.5e-3, 0.0), 1), ((4.5e-3, 0.0), (0.0, 4.5e-3), 0)):
+        d = raw({8: (SLOW, SLOW)}, duty=0.5, cal=cal, mission=mission, lsb=1.5e-3)
+        d.update(SLOW_LAGS)
+        f = model.figures(model.check_params(d), 8, xtalk=False)
+        assert f["thresholds_v"][low] == pytest.approx(-6.0e-3)
+        assert abs(f["joint"] - crossing_opening([-12 * PS, 12 * PS], [0.5, 0.5])) < 0.001
+        assert abs(f[("even", "odd")[1 - low]] - crossing_opening([-9 * PS, 9 * PS], [0.5, 0.5])) < 0.001
+
+
+def test_each_code_takes_its_own_pulse_width():
+    # Codes 8 and 11 in one file, 300 and 360 ps wide: at the lag that puts code 8's shaped edge (pw after each
+    # neighbour UI's start) on the victim's crossings, code 8's eye is narrowed by both neighbours (-6, 0, +6
+    # ps) and code 11's, its edge 60 ps off the bump, is the quiet one.
+    d = raw({8: (IDEAL, IDEAL), 11: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, n_t=TQ.size, duty=0.5)
+    d["xtalk_step"] = {j: list(map(float, flat_bump(TQ, T_B, B))) for j in ("n1", "n2")}
+    p = model.check_params(d)
+    assert p["pw_s"] == {8: PW_S, 11: PW_S + 3 * PW_STEP}
+    h = model.neighbour_response(p, "n1", 11)
+    t = np.arange(h.size) * DT
+    want_h = flat_bump(t, T_B, B) - 2 * flat_bump(t - pw_of(11), T_B, B) + flat_bump(t, T_B + UI, B)
+    assert np.max(np.abs(h - want_h)) < 1e-4 * B
+    lag = LAG_W - PW_S
+    narrow = crossing_opening([-2 * D_B, 0.0, 2 * D_B], [0.25, 0.5, 0.25])
+    quiet = crossing_opening([0.0], [1.0])
+    assert abs(model.eye_opening_ui(p, 8, lags_s=lag) - narrow) < 0.001
+    assert abs(model.eye_opening_ui(p, 11, lags_s=lag) - quiet) < 0.001
+    # and the other way: the lag that puts code 11's edge on the crossings narrows 11 and leaves 8
+    lag11 = LAG_W - pw_of(11)
+    assert abs(model.eye_opening_ui(p, 11, lags_s=lag11) - narrow) < 0.001
+    assert abs(model.eye_opening_ui(p, 8, lags_s=lag11) - quiet) < 0.001
+
+
+def test_the_lane_to_lane_skew_is_a_quarter_ui():
+    # The search reaches +-0.25 UI about the file's lag: the bumps' worst lag 0.22 UI away is found (BOTH),
+    # 0.34 UI away it is not (the nearest lag searched, 0.25 UI, puts the bumps 45 ps off the crossings:
+    # quiet). A reach of half or twice as much would fail one of the two.
+    assert model.LANE_SKEW_UI == 0.25
+    near = bump_eye(LAG_W - 0.22 * UI)
+    assert all(abs(x - LAG_W) < 10.5 * PS for x in near.lags_s), near.lags_s
+    assert abs(near.lane_opening()["opening_ui"] - BOTH) < 0.001
+    far = bump_eye(LAG_W + 0.34 * UI)
+    assert all(abs(x - (LAG_W + 0.34 * UI)) <= 0.25 * UI + 1e-15 for x in far.lags_s)
+    assert abs(far.lane_opening()["opening_ui"] - crossing_opening([0.0], [1.0])) < 0.001
+
+
+def test_the_committed_tt_figure():
+    # tests/cases/model_tt.json (`make model-tt` of 2026-12-20), code 6: the line (638.6 .. 1346.2 ps) holds the
+    # eye of cke on the odd UI whole and that of cke on the even UI for 0.34 UI; the logic's scan picks
+    # deskew code 49 (the code the logic bench found at tt), so the figure is cke on the odd UI: 0.4731 UI.
+    # Each slicer at the worse end of its residual range: mission - cal - LSB, -0.49 / -0.24 mV (the + ends
+    # give 0.477 UI there, the other pairing 0.337, both ends at -2.39 / -2.64 mV 0.470).
+    p = model.load_params(pathlib.Path(__file__).parent / "cases" / "model_tt.json")
+    f = model.figures(p, 6)
+    assert f["pairing"] == 1 and f["deskew"] == 49
+    lsb = p["trim_lsb_v"]
+    want_thr = tuple(p["offset_mission_v"][s] - p["offset_cal_v"][s] - lsb for s in ("even", "odd"))
+    assert f["thresholds_v"] == pytest.approx(want_thr)
+    assert abs(f["joint"] - 0.4731) < 0.001, f["joint"]
+    assert abs(f["openings"][0] - 0.3366) < 0.002
+    assert f["lags_s"] == pytest.approx((925e-12, 925e-12))
+    assert abs(model.eye_opening_ui(p, 6, lags_s=f["lags_s"], offset_v=tuple(x + 2 * lsb for x in want_thr))
+               - 0.4771) < 0.001                                       # the + ends: narrower than the figure's

@@ -7,16 +7,20 @@ Usage:   python3 -m vupe.model PARAMS.json      prints the corner's estimates (`
     eye = model.StatEye(p, pw_code, rj_data_s=4e-12, rj_clock_s=4e-12, dj_pp_s=20e-12, xtalk=True)
                                          # neighbours at their worst phase (lags_s= fixes them)
     eye.ber(t_s, threshold_v, ui)        # P(one slicer's decision is wrong), sampling at t_s (mod 2 ui_s)
-    eye.joint_interval(ber, (thr_even, thr_odd))    # the lane's open interval of even-slicer instants, s
-    eye.joint_opening_ui(ber, (thr_even, thr_odd))  # its width, UI: the lane's opening
+    eye.lane_opening(ber=1e-12)          # the lane's figure: both pairings over the deskew line's instants,
+                                         # the one the logic's scan trains to, each slicer's worse threshold
+    eye.joint_interval(ber, (thr_even, thr_odd), pairing=0)  # one pairing's open interval over every instant
+    eye.joint_opening_ui(ber, (thr_even, thr_odd), pairing=0)  # its width, UI
     eye.opening_ui(ber=1e-12, threshold_v=0.0)      # the worse UI's own opening, UI (an extra)
     eye.centre_s(ui, ber=1e-12)          # middle of one UI's open interval at that rate, s (mod 2 ui_s)
     model.pattern_eye(p, pw_code, victim_bits, n1_bits, n2_bits)   # jitter-off eye of a finite pattern
     model.eye_opening_ui(p, pw_code)     # the figure: the lane's opening at 1e-12 (version 2 files)
-    model.figures(p, pw_code)            # the figure and its extras (each UI's own, the worst lags)
-    model.best_pw_code(p)                # the pulse-width code with the widest opening
-    model.residual_offsets_v(p)          # (even, odd) residual offsets in mission mode after trim, V
+    model.figures(p, pw_code)            # the figure and its extras (pairing, deskew code, thresholds, lags)
+    model.best_pw_code(p, codes=None)    # the pulse-width code with the widest opening
+    model.residual_ranges_v(p)           # ((lo, hi) even, (lo, hi) odd): residual offsets after trim, V
+    model.residual_offsets_v(p)          # (even, odd) their largest magnitudes, V (to print)
     model.sampling_instants(p, deskew_code)      # (even, odd) slicers' sampling instants, s
+    model.deskew_pick(open_codes, ui_codes)      # the deskew code the logic's scan picks (rtl/, in Python)
 
 What the model is (the specification's model paragraph; blocks.md, bench `model`):
 
@@ -70,26 +74,37 @@ What the model is (the specification's model paragraph; blocks.md, bench `model`
   with BER_0 the straight line between its grid samples and w the weight that J puts on the hat
   function of one grid step (_jitter_weights). Their tails at the eye's edges set the opening.
 
-  Opening (the specification's model row). The lane has one deskew code for both slicers: the even
-  slicer samples at t (sample_s[code], its clock edge plus its aperture lag), the odd one at
-  t + cke_duty 2 ui (cke's measured duty; cko is its complement). The lane's open interval at a rate r
-  is the widest run of even-slicer instants t with
-      BER_even(t) <= r  and  BER_odd(t + cke_duty 2 ui) <= r,
-  each slicer at its threshold (joint_interval); the opening, the figure, is its width in UI. Each UI's
-  own open interval (the widest run of its phases with BER <= r) and width are printed as extras.
-  Thresholds: each slicer's residual offset in mission mode after the trim found under cal
-  (residual_offsets_v): one trim step plus the difference between its thresholds with cal = 0 and with
-  cal = 1 (version 2 files).
+  Opening (the specification's model row; blocks.md, bench model). The lane has one deskew code for both
+  slicers: the even slicer, on cke, samples at t (sample_s[code], its clock edge plus its aperture lag), the
+  odd one, on cko, at t + cke_duty 2 ui (cke's measured duty; cko is its complement). The deskew line reaches
+  the instants t from sample_s[0] to sample_s[63] (reach_s), more than one UI but less than two, so cke can
+  sit in either UI's eye: pairing 0, the even slicer deciding the even UI's bits and the odd slicer the odd
+  UI's, or pairing 1, the even slicer deciding the odd UI's bits and the odd slicer the next even UI's (the
+  received stream slips one bit, which the logic's PRBS checker takes). For each pairing the open interval
+  at a rate r is the widest run of instants t within the line's reach with
+      BER_(UI of cke)(t) <= r  and  BER_(other UI)(t + cke_duty 2 ui) <= r,
+  each slicer at its own threshold, whichever UI it decides (lane_opening). The logic's deskew scan picks one
+  code (rtl/vupe_lane_seq.sv at its reset registers: a code open when each slicer's BER is at most SCAN_BER;
+  deskew_pick, the same rule in Python, with UI_CODES from the line, ui_codes); the pairing in which that code
+  is open is the one the lane trains to, and its opening, in UI, is the figure. Each pairing's opening and
+  each UI's own (the widest run of its phases with BER <= r) are printed as extras; joint_interval gives one
+  pairing's interval over every instant, not bounded by the line.
+  Thresholds: each slicer's residual offset in mission mode after the trim found under cal lies in
+  (shift - LSB, shift + LSB), shift the difference between its thresholds with cal = 0 and with cal = 1
+  (version 2 files; residual_ranges_v): the trim leaves the threshold under cal within one LSB of vref, of
+  either sign. With the slicer's lag per polarity the eye is not even in the threshold, so each slicer is
+  taken at the worse end of its range: of the four pairs of ends, the one that narrows the pairing's opening
+  most (and at each code of the scan each slicer at the worse of its two ends).
 
   Neighbours. Lanes of the same slice on the same forwarded clock: PRBS with the same pulse-width
   shaping as the victim at the lane's code (the bit for PW, then its complement), formed from each
   neighbour's recorded step response by superposition (neighbour_response: an approximation, a linear
   driver and channel; a version 1 file, which records neither PW nor the step, gives its NRZ records as
   they are); their UIs start within the slice's lane-to-lane skew of the victim's, LANE_SKEW_UI either
-  side of the file's lag xtalk_lag_s. The figure takes the worst phase there: the narrowest lane opening
-  over the neighbours' lags on a grid of LAG_STEP_UI, both at one lag first, then each on its own with the
-  other held (coordinate rounds), since the two lanes' skews need not be equal: each alone can only make
-  it narrower or leave it. The phase enters only through the crosstalk cursors,
+  side of the file's lag xtalk_lag_s. The figure takes the worst phase there: the narrowest figure (the
+  pairing the logic trains to at those lags, its worse thresholds) over the neighbours' lags on a grid of
+  LAG_STEP_UI, both at one lag first, then each on its own with the other held (coordinate rounds), since
+  the two lanes' skews need not be equal: each alone can only make it narrower or leave it. The phase enters only through the crosstalk cursors,
       g_jk(tau) = h_j(u ui + tau - lag_j - k ui) / 2,
   whose set repeats every UI in (tau - lag_j) (full-rate bits), so each neighbour's product spectrum is
   built once over one UI of arguments and every lag on the phase grid is a shift of it.
@@ -135,6 +150,14 @@ LAG_STEP_UI = 0.02       # UI, a multiple of the phase grid (ui / PHASES_PER_UI)
 LAG_ROUNDS = 3           # coordinate rounds of the independent search after the same-lag scan, at most
 LAG_NEAR = 3             # each round tries each neighbour's lag within this many grid steps of its last
 PARAMS_VERSION = 2       # the newest parameter-file version this model reads (check_params: what each needs)
+# The logic's deskew scan, which decides the pairing the lane trains to (rtl/vupe_lane_seq.sv, its registers at
+# their reset values in rtl/vupe_link_pkg.sv and vupe_link_regs.sv): M = 2^DsLog2Reset = 64 words a code, a code
+# open when its count of checker errors is 0 (open_max's reset value). The model calls a code open when each
+# slicer's BER there is at most ln 2 / (8 M): its 8 M decisions then hold no error with probability 1/2 (the
+# scan's edge rate, as vupe/train.py takes it).
+SCAN_WORDS = 64          # words a deskew code in the scan, M
+SCAN_BER = math.log(2) / (8 * SCAN_WORDS)
+PAIRINGS = {0: "cke on the even UI", 1: "cke on the odd UI"}   # the slicer on cke decides that UI's bits
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -442,17 +465,21 @@ class StatEye:
     On construction: each UI's victim cursors and each neighbour's cursors (their product spectra:
     the victim's at every phase of a 2 ui window centred on the UI's pulse peak, a neighbour's at every
     phase of one UI, since its bits are full-rate, the set of its cursors repeats every UI); then, unless
-    lags_s is given, the neighbours' worst phase (_worst_shifts); then both UIs' amplitude distributions at
+    lags_s is given, the neighbours' worst phase for the lane's figure (_worst_shifts: lane_opening at each
+    lag pair tried, the slicers' thresholds search_thresholds_v); then both UIs' amplitude distributions at
     those lags (2 x 1000 phases x M voltage bins in single precision, about 16 MB for M = 2048; the
     spectra, about 32 MB then, are dropped once the distributions are built).
-    ber(), opening_ui(), joint_interval() and centre_s() then cost a convolution over the phases.
+    ber(), opening_ui(), joint_interval(), lane_opening() and centre_s() then cost a convolution over the
+    phases.
 
     Options: xtalk=False leaves the neighbours out; neighbours "pw" (pulse-width shaped at this code,
     neighbour_response; the default for a version 2 file) or "nrz" (the file's records as they are; the
     only choice for a version 1 file, which records no pulse width); lags_s a number (both neighbours) or
     a pair (n1, n2), s on the file's time base, taken to the phase grid, else the worst phase;
     polarity_lags_s (rise, fall): the slicer's aperture lag for a rising and for a falling input step, s
-    (default the file's slicer_lag_rise_s and slicer_lag_fall_s when it has them, else one lag).
+    (default the file's slicer_lag_rise_s and slicer_lag_fall_s when it has them, else one lag);
+    search_thresholds_v: the slicers' thresholds the worst-phase search judges the figure at, each slicer's
+    candidates ((even...), (odd...)), a pair or one number (default the ends of residual_ranges_v).
     """
 
     def __init__(self, p, pw_code, rj_data_s=4e-12, rj_clock_s=4e-12, dj_pp_s=20e-12, xtalk=True,
@@ -720,9 +747,10 @@ class StatEye:
         b = np.exp(np.interp(tau, h["tau"], log_b))
         return float(b) if np.ndim(b) == 0 else b
 
-    def _widest_run(self, x, lb):
-        """(left, right) of the widest run of x (a grid of step_s) with lb <= 0, edges where lb crosses 0
-        on the straight line between a closed and an open point; None if none is open."""
+    @staticmethod
+    def _widest_run(x, lb):
+        """(left, right) of the widest run of x (a rising grid) with lb <= 0, edges where lb crosses 0 on the
+        straight line between a closed and an open point, or at the grid's end; None if none is open."""
         is_open = lb <= 0
         if not np.any(is_open):
             return None
@@ -730,8 +758,8 @@ class StatEye:
         starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1   # runs [a, b]
         lefts, rights = [], []
         for a, b in zip(starts, stops):
-            left = x[a] if a == 0 else x[a - 1] + self.step_s * lb[a - 1] / (lb[a - 1] - lb[a])
-            right = x[b] if b == x.size - 1 else x[b] + self.step_s * lb[b] / (lb[b] - lb[b + 1])
+            left = x[a] if a == 0 else x[a - 1] + (x[a] - x[a - 1]) * lb[a - 1] / (lb[a - 1] - lb[a])
+            right = x[b] if b == x.size - 1 else x[b] + (x[b + 1] - x[b]) * lb[b] / (lb[b] - lb[b + 1])
             lefts.append(left)
             rights.append(right)
         i = int(np.argmax(np.array(rights) - np.array(lefts)))   # the widest (a tie: the earliest)
@@ -760,35 +788,116 @@ class StatEye:
         lane's figure is joint_opening_ui)."""
         return min(self.width_ui(0, ber, threshold_v), self.width_ui(1, ber, threshold_v))
 
-    def _joint_lb(self, curves, ber, duty):
-        """log BER - log ber of the worse slicer at each even-slicer instant of UI 0's grid: the even one
-        at t, the odd one at t + duty 2 ui (log BER a straight line between its grid phases)."""
-        t = self._tab[0]["tau"]                               # even instants, s (UI 0 starts at 0)
-        log_e = np.log(np.maximum(curves[0], 1e-300))
-        tau1 = self._tau_of(t + duty * 2 * self.ui_s, 1)
-        log_o = np.interp(tau1, self._tab[1]["tau"], np.log(np.maximum(curves[1], 1e-300)))
-        return t, np.maximum(log_e, log_o) - math.log(ber)
+    def _log_ber_at(self, curve, u, t_s):
+        """log BER of UI u's curve (on its phase grid) at the instants t_s (the file's time base, mod 2 ui_s),
+        a straight line between grid phases."""
+        return np.interp(self._tau_of(t_s, u), self._tab[u]["tau"], np.log(np.maximum(curve, 1e-300)))
 
-    def joint_interval(self, ber=BER_TARGET, thresholds_v=(0.0, 0.0), duty=None):
-        """The lane's open interval at that rate: (t_left, t_right), s on the file's time base (t_left in
-        [0, 2 ui_s)), the widest run of even-slicer instants t at which both slicers reach ber, the even
-        one sampling at t with its threshold thresholds_v[0], the odd one at t + duty 2 ui_s (duty: cke's
-        measured duty, the file's cke_duty unless given) with thresholds_v[1]; None if closed."""
+    def _joint_lb(self, curves, ber, duty, pairing=0):
+        """log BER - log ber of the worse slicer at each cke instant on the grid of the UI that cke's slicer
+        decides (pairing 0: the even UI, 1: the odd UI), the file's time base: the slicer on cke at t, the one
+        on cko at t + duty 2 ui, deciding the other UI. curves: {UI: BER curve of that UI at the threshold of
+        the slicer that decides it}."""
+        uc, uo = pairing, 1 - pairing
+        t = uc * self.ui_s + self._tab[uc]["tau"]            # cke instants, s (UI u starts at u ui)
+        log_c = np.log(np.maximum(curves[uc], 1e-300))
+        log_o = self._log_ber_at(curves[uo], uo, t + duty * 2 * self.ui_s)
+        return t, np.maximum(log_c, log_o) - math.log(ber)
+
+    def joint_interval(self, ber=BER_TARGET, thresholds_v=(0.0, 0.0), duty=None, pairing=0):
+        """The lane's open interval at that rate over every instant (not bounded by the deskew line; the
+        figure's is lane_opening): (t_left, t_right), s on the file's time base (t_left in [0, 2 ui_s)), the
+        widest run of cke instants t at which both slicers reach ber, the one on cke (the even slicer)
+        sampling at t with its threshold thresholds_v[0], the one on cko (the odd slicer) at t + duty 2 ui_s
+        (duty: cke's measured duty, the file's cke_duty unless given) with thresholds_v[1]; pairing 0: the
+        even slicer decides the even UI's bits, 1: the odd UI's (and the odd slicer the even UI's). None if
+        closed."""
         if not 0 < ber < 0.5:
             raise ValueError(f"ber must be in (0, 0.5), got {ber!r}")
+        if pairing not in (0, 1):
+            raise ValueError(f"pairing must be 0 or 1, got {pairing!r}")
         duty = self.p["cke_duty"] if duty is None else float(duty)
-        curves = [self._curve(u, thresholds_v[u]) for u in (0, 1)]
-        t, lb = self._joint_lb(curves, ber, duty)
+        curves = {pairing: self._curve(pairing, thresholds_v[0]),
+                  1 - pairing: self._curve(1 - pairing, thresholds_v[1])}
+        t, lb = self._joint_lb(curves, ber, duty, pairing)
         run = self._widest_run(t, lb)
         if run is None:
             return None
         t_left = float(np.mod(run[0], 2 * self.ui_s))
         return t_left, t_left + (run[1] - run[0])
 
-    def joint_opening_ui(self, ber=BER_TARGET, thresholds_v=(0.0, 0.0), duty=None):
-        """The lane's opening at that rate, UI: the width of joint_interval (0 if closed)."""
-        iv = self.joint_interval(ber, thresholds_v, duty)
+    def joint_opening_ui(self, ber=BER_TARGET, thresholds_v=(0.0, 0.0), duty=None, pairing=0):
+        """The lane's opening at that rate over every instant, UI: the width of joint_interval (0 if closed)."""
+        iv = self.joint_interval(ber, thresholds_v, duty, pairing)
         return 0.0 if iv is None else (iv[1] - iv[0]) / self.ui_s
+
+    # -- the lane's figure: the deskew line's instants, both pairings, the pairing the logic trains to ------
+
+    def reach_s(self):
+        """The cke instants the deskew line reaches, s on the file's time base: a grid from sample_s[0] to
+        sample_s[63] (both ends held) no coarser than the phase grid."""
+        s0, s1 = float(self.p["sample_s"][0]), float(self.p["sample_s"][N_DESKEW - 1])
+        return np.linspace(s0, s1, max(2, int(math.ceil((s1 - s0) / self.step_s)) + 1))
+
+    def _lane(self, curves, cands, ber):
+        """The lane's figure from BER curves {(UI, threshold): curve on that UI's grid} that hold every UI at
+        every candidate threshold of both slicers (cands: ((even...), (odd...))): lane_opening's dict."""
+        duty_s = self.p["cke_duty"] * 2 * self.ui_s
+        x = self.reach_s()
+        s = np.asarray(self.p["sample_s"], dtype=float)
+        log_r, log_scan = math.log(ber), math.log(SCAN_BER)
+        per, open_at = {}, {}
+        for q in (0, 1):
+            uc, uo = q, 1 - q                                  # the UIs the even (cke) and odd (cko) slicers decide
+            le = {v: self._log_ber_at(curves[(uc, v)], uc, x) for v in cands[0]}
+            lo = {v: self._log_ber_at(curves[(uo, v)], uo, x + duty_s) for v in cands[1]}
+            worst = None
+            for ve in cands[0]:
+                for vo in cands[1]:
+                    run = self._widest_run(x, np.maximum(le[ve], lo[vo]) - log_r)
+                    w = 0.0 if run is None else (run[1] - run[0]) / self.ui_s
+                    if worst is None or w < worst[0]:          # a tie keeps the first pair
+                        worst = (w, (ve, vo), run)
+            per[q] = dict(opening_ui=worst[0], thresholds_v=worst[1], interval_s=worst[2])
+            # the scan: each slicer at its worse candidate at each code's instants
+            ke = np.max([self._log_ber_at(curves[(uc, v)], uc, s) for v in cands[0]], axis=0)
+            ko = np.max([self._log_ber_at(curves[(uo, v)], uo, s + duty_s) for v in cands[1]], axis=0)
+            open_at[q] = np.maximum(ke, ko) <= log_scan
+        k = deskew_pick(open_at[0] | open_at[1], ui_codes(self.p))
+        pairing = None if k is None else (0 if open_at[0][k] else 1)
+        fig = per[0 if pairing is None else pairing]
+        iv = fig["interval_s"] if pairing is not None else None
+        codes = None
+        if iv is not None:
+            inside = np.flatnonzero((s >= iv[0]) & (s <= iv[1]))
+            codes = (int(inside[0]), int(inside[-1])) if inside.size else None
+        return dict(opening_ui=fig["opening_ui"] if pairing is not None else 0.0, pairing=pairing, deskew=k,
+                    interval_s=None if iv is None else (float(iv[0]), float(iv[1])), codes=codes,
+                    thresholds_v=fig["thresholds_v"], pairings=per,
+                    open_codes={q: [int(c) for c in np.flatnonzero(open_at[q])] for q in (0, 1)})
+
+    def lane_opening(self, ber=BER_TARGET, thresholds_v=None):
+        """The lane's figure at that rate (blocks.md, bench model), a dict:
+          pairings    {q: dict(opening_ui, thresholds_v, interval_s)} for both pairings q (0: cke on the even
+                      UI, the even slicer deciding the even bits and the odd slicer the odd ones; 1: cke on the
+                      odd UI, the even slicer deciding the odd bits, the odd slicer the even ones): the widest
+                      run of cke instants within the deskew line's reach (sample_s[0] .. sample_s[63]; reach_s)
+                      at which both slicers reach ber, the one on cke at t, the one on cko at t + cke_duty 2 ui,
+                      UI, for the pair of the slicers' candidate thresholds that narrows it most (and that pair)
+          open_codes  {q: the deskew codes open at the scan's rate SCAN_BER in pairing q}, each slicer at its worse
+                      candidate threshold
+          deskew      the code the logic's scan picks from them (deskew_pick, UI_CODES as ui_codes), or None
+          pairing     the pairing in which that code is open: the one the logic trains to, or None
+          opening_ui, thresholds_v, interval_s   that pairing's (0.0 and None when no code is open)
+          codes       (first, last) deskew code whose instant lies in interval_s, or None.
+        thresholds_v: each slicer's candidates ((even...), (odd...)), a pair or one number (_candidates); default
+        the ends of residual_ranges_v."""
+        if not 0 < ber < 0.5:
+            raise ValueError(f"ber must be in (0, 0.5), got {ber!r}")
+        cands = _candidates(residual_ranges_v(self.p) if thresholds_v is None else thresholds_v)
+        every = sorted(set(cands[0]) | set(cands[1]))
+        curves = {(u, v): self._curve(u, v) for u in (0, 1) for v in every}
+        return self._lane(curves, cands, ber)
 
     def centre_s(self, ui, ber=BER_TARGET, threshold_v=0.0):
         """Middle of UI ui's open interval at that rate, s on the file's time base, in [0, 2 ui_s).
@@ -801,30 +910,31 @@ class StatEye:
 
     # -- the neighbours' worst phase ------------------------------------------------------------------
 
-    def _joint_at(self, shifts, thresholds_v, ber):
-        """Joint opening (UI) with the neighbours at lag0 + shifts phase steps (the search's evaluation:
-        the distributions are not kept)."""
-        curves = []
+    def _figure_at(self, shifts, cands, ber):
+        """The lane's figure (UI, lane_opening's opening_ui) with the neighbours at lag0 + shifts phase steps
+        (the search's evaluation: the distributions are not kept)."""
+        every = sorted(set(cands[0]) | set(cands[1]))
+        curves = {}
         for u in (0, 1):
             t = self._tab[u]
             n = t["tau"].size
-            miss = [np.empty(n), np.empty(n)]
+            miss = {v: [np.empty(n), np.empty(n)] for v in every}
             for rows in np.array_split(np.arange(n), max(1, n // 200)):
                 cdf, slack = self._cdf_rows(u, shifts, rows)
                 h = dict(cdf=cdf, c0=t["c0"][rows], slack=slack, dv=t["dv"], x0=t["x0"])
-                miss[0][rows], miss[1][rows] = self._misses(h, float(thresholds_v[u]))
-            curves.append(self._jittered(miss[0], miss[1], None, t["tau"], t["split"]))
-        t, lb = self._joint_lb(curves, ber, self.p["cke_duty"])
-        run = self._widest_run(t, lb)
-        return 0.0 if run is None else (run[1] - run[0]) / self.ui_s
+                for v in every:
+                    miss[v][0][rows], miss[v][1][rows] = self._misses(h, v)
+            for v in every:
+                curves[(u, v)] = self._jittered(miss[v][0], miss[v][1], None, t["tau"], t["split"])
+        return self._lane(curves, cands, ber)["opening_ui"]
 
     def _worst_shifts(self, thresholds_v=None, ber=BER_TARGET):
-        """The neighbours' lags (in phase steps from lag0) with the narrowest joint opening, each within
-        +-LANE_SKEW_UI of lag0 on a grid of LAG_STEP_UI: first both at one lag (the whole grid), then each
-        on its own with the other held (the whole grid again), for up to LAG_ROUNDS rounds while the
-        opening still narrows; a tie keeps the lag found first. thresholds_v: the figure's (each slicer's
-        residual offset, residual_offsets_v). Records every lag pair tried in lag_scan."""
-        thr = residual_offsets_v(self.p) if thresholds_v is None else thresholds_v
+        """The neighbours' lags (in phase steps from lag0) with the narrowest figure (lane_opening), each within
+        +-LANE_SKEW_UI of lag0 on a grid of LAG_STEP_UI: first both at one lag (the whole grid), then each on
+        its own with the other held (the whole grid again), for up to LAG_ROUNDS rounds while the figure still
+        narrows; a tie keeps the lag found first. thresholds_v: the figure's candidates for each slicer (the
+        ends of residual_ranges_v unless given; _candidates). Records every lag pair tried in lag_scan."""
+        cands = _candidates(residual_ranges_v(self.p) if thresholds_v is None else thresholds_v)
         P = PHASES_PER_UI
         reach, step = int(round(LANE_SKEW_UI * P)), int(round(LAG_STEP_UI * P))
         grid = sorted({0, reach, -reach} | {s * d for d in range(step, reach + 1, step) for s in (1, -1)})
@@ -832,7 +942,7 @@ class StatEye:
 
         def f(d1, d2):
             if (d1, d2) not in seen:
-                seen[(d1, d2)] = self._joint_at((d1, d2), thr, ber)
+                seen[(d1, d2)] = self._figure_at((d1, d2), cands, ber)
                 self.lag_scan.append((self.lag0_s + d1 * self.step_s, self.lag0_s + d2 * self.step_s,
                                       seen[(d1, d2)]))
             return seen[(d1, d2)]
@@ -853,13 +963,18 @@ class StatEye:
         return d1, d2
 
     def assumes(self, offset_v=None):
-        """The noise and jitter an estimate of this eye assumes, in words."""
+        """The noise and jitter an estimate of this eye assumes, in words; offset_v: a residual offset (one
+        number), a pair (even, odd), or each slicer's range ((lo, hi), (lo, hi)), V, or None."""
         if offset_v is None:
             off = ""
         elif np.ndim(offset_v) == 0:
             off = f", slicer residual offset {offset_v * 1e3:.2f} mV"
-        else:
+        elif np.ndim(offset_v) == 1:
             off = f", slicer residual offsets {offset_v[0] * 1e3:.2f} / {offset_v[1] * 1e3:.2f} mV (even / odd)"
+        else:
+            off = (", slicer residual offsets "
+                   + " / ".join(f"{lo * 1e3:+.2f}..{hi * 1e3:+.2f}" for lo, hi in offset_v)
+                   + " mV (even / odd, the worse end of each)")
         if not self.xtalk:
             nb = "no crosstalk"
         else:
@@ -891,67 +1006,175 @@ def sampling_instants(p, deskew_code):
     return even, even + p["cke_duty"] * 2 * p["ui_s"]
 
 
-def residual_offsets_v(p):
-    """(even, odd) slicers' residual offsets in mission mode after the trim found under cal, V:
-        version 2:  trim_lsb_v + |offset_mission_v[s] - offset_cal_v[s]|
-    The calibration sees the sign of decisions at in = ref with cal = 1 and stops at the code where it
-    changes, so the threshold under cal lies inside that step (one LSB is the worst it leaves inside the
-    trim range); in mission mode (cal = 0) the same trim code leaves the threshold the mission-mode
-    offset minus the calibration's away from that, either sign; the eye is even in the threshold (X is
-    symmetric), so the magnitudes add. Version 1 records one threshold for both modes (offset_v): one
-    LSB each."""
+def residual_ranges_v(p):
+    """((even_lo, even_hi), (odd_lo, odd_hi)): the range each slicer's residual offset in mission mode can take
+    after the trim found under cal, V against vref (the slicer decides 1 when in - vref is above it):
+        version 2:  (shift - trim_lsb_v, shift + trim_lsb_v),   shift = offset_mission_v[s] - offset_cal_v[s]
+    The calibration sees the sign of decisions at in = ref with cal = 1 and stops at the code where it changes,
+    so the threshold under cal lies within one LSB of vref, of either sign (one LSB is the worst it leaves
+    inside the trim range); in mission mode (cal = 0) the same trim code moves it by the mission-mode
+    threshold minus the calibration's, whose sign the front-end deck gives. The eye is not even in the
+    threshold once the slicer's lag differs between polarities, so the sign matters: the figure takes each
+    slicer at the worse end of its range (figures). Version 1 records one threshold for both modes (offset_v):
+    (-trim_lsb_v, +trim_lsb_v) each."""
+    lsb = p["trim_lsb_v"]
     if p.get("params_version", 1) < 2:
-        return p["trim_lsb_v"], p["trim_lsb_v"]
-    return tuple(p["trim_lsb_v"] + abs(p["offset_mission_v"][s] - p["offset_cal_v"][s]) for s in ("even", "odd"))
+        return (-lsb, lsb), (-lsb, lsb)
+    shift = [p["offset_mission_v"][s] - p["offset_cal_v"][s] for s in ("even", "odd")]
+    return tuple((d - lsb, d + lsb) for d in shift)
+
+
+def residual_offsets_v(p):
+    """(even, odd): the largest magnitude each slicer's residual offset reaches in mission mode after the trim
+    found under cal, V: trim_lsb_v + |offset_mission_v[s] - offset_cal_v[s]| (version 2), trim_lsb_v
+    (version 1); the larger end of residual_ranges_v in magnitude. A figure to print: the eye itself takes the
+    signed ends (residual_ranges_v)."""
+    return tuple(max(abs(lo), abs(hi)) for lo, hi in residual_ranges_v(p))
 
 
 def residual_offset_v(p):
-    """The larger of the two slicers' residual offsets, V (residual_offsets_v): one figure to print."""
+    """The larger of the two slicers' residual offsets in magnitude, V (residual_offsets_v): one figure to print."""
     return max(residual_offsets_v(p))
 
 
+def ui_codes(p) -> int:
+    """Deskew codes in one UI as firmware programs UI_CODES from the corner's deskew line:
+    round(63 ui_s / (sample_s[63] - sample_s[0])), within the register's 1..127."""
+    span = float(p["sample_s"][N_DESKEW - 1] - p["sample_s"][0])
+    if not span > 0:
+        raise ValueError(f"sample_s does not rise from code 0 to code {N_DESKEW - 1}: no deskew codes a UI")
+    return int(min(127, max(1, round((N_DESKEW - 1) * p["ui_s"] / span))))
+
+
+def deskew_pick(open_codes, ui_codes_):
+    """The deskew code the logic's scan settles on (rtl/vupe_lane_seq.sv, DsNext and DsPick, written again in
+    Python), from which of the 64 codes are open (a sequence of 64 truths) and UI_CODES (P): runs of open codes
+    from code 0 up; a run that starts at code 0 is the head, one that ends at 63 the tail, any other is bounded
+    and counts when it holds at least P // 4 codes. The pick: the middle (floor) of the widest bounded run (the
+    first on a tie); else 31 when all are open; else, with a head [0, hs] and a tail [ts, 63], c = floor((ts +
+    hs + P) / 2) if it lies in the tail, c - P if that lies in the head, else the middle of the longer (the head
+    on a tie); else the middle of the head or of the tail alone. None when no code is open (the lane goes down).
+    ValueError for anything but 64 truths or a P outside 1..127."""
+    o = [bool(x) for x in open_codes]
+    if len(o) != N_DESKEW or not all(isinstance(x, (bool, np.bool_)) or x in (0, 1) for x in open_codes):
+        raise ValueError(f"open_codes must be {N_DESKEW} truths, got {len(o)} values")
+    if isinstance(ui_codes_, bool) or int(ui_codes_) != ui_codes_ or not 1 <= int(ui_codes_) <= 127:
+        raise ValueError(f"ui_codes {ui_codes_!r} is not an integer in 1..127")
+    big_p, min_run = int(ui_codes_), int(ui_codes_) >> 2
+    best = None                                        # (lo, hi, length) of the widest bounded run
+    head_hi = tail_lo = None
+    all_open = False
+    prev, run_lo = False, 0
+    for k, now in enumerate(o):
+        lo_eff = k if (now and not prev) else run_lo
+        if now and k == N_DESKEW - 1:
+            if lo_eff == 0:
+                all_open = True
+            else:
+                tail_lo = lo_eff
+        if not now and prev:                           # a run ended at k - 1
+            length = k - run_lo
+            if run_lo == 0:
+                head_hi = k - 1
+            elif length >= min_run and (best is None or length > best[2]):
+                best = (run_lo, k - 1, length)
+        if now:
+            run_lo = lo_eff
+        prev = now
+    if best is not None:
+        return (best[0] + best[1]) >> 1
+    if all_open:
+        return 31
+    if head_hi is not None and tail_lo is not None:
+        c1 = (tail_lo + head_hi + big_p) >> 1
+        if tail_lo <= c1 <= N_DESKEW - 1:
+            return c1
+        if c1 >= big_p and c1 - big_p <= head_hi:
+            return c1 - big_p
+        return (tail_lo + 63) >> 1 if (64 - tail_lo) > (head_hi + 1) else head_hi >> 1
+    if head_hi is not None:
+        return head_hi >> 1
+    if tail_lo is not None:
+        return (tail_lo + 63) >> 1
+    return None
+
+
 V1_SHORT = ("note: a version 1 parameter file: the neighbours are NRZ bits as recorded, not pulse-width shaped, "
-            "and each slicer's residual offset is one trim step, with no mission-mode threshold; the opening is "
-            "the lane's (both slicers on one deskew code, neighbours at their worst lag), short of the "
-            "specification's definition in those two terms")
+            "and each slicer's residual offset is one trim step of either sign, with no mission-mode threshold; "
+            "the opening is the lane's (both slicers on one deskew code, the pairing the logic trains to, over the "
+            "deskew line's instants, neighbours at their worst lag), short of the specification's definition in "
+            "those two terms")
+
+
+def _candidates(thresholds_v):
+    """((even slicer's thresholds), (odd slicer's thresholds)) from a number (one for both), a pair of numbers,
+    or a pair of sequences of numbers (each slicer's candidates, of which the figure takes the worse), V."""
+    if np.ndim(thresholds_v) == 0:
+        thresholds_v = (thresholds_v, thresholds_v)
+    pair = tuple(thresholds_v)
+    if len(pair) != 2:
+        raise ValueError(f"thresholds {thresholds_v!r}: give one, a pair (even, odd), or a pair of sequences")
+    out = []
+    for x in pair:
+        c = tuple(float(v) for v in ((x,) if np.ndim(x) == 0 else x))
+        if not c or not all(math.isfinite(v) for v in c):
+            raise ValueError(f"thresholds {thresholds_v!r}: each slicer needs finite thresholds")
+        out.append(tuple(dict.fromkeys(c)))                     # each once, in the order given
+    return tuple(out)
 
 
 def _figure_inputs(p, offset_v, kw):
-    """The thresholds (even, odd) and StatEye keywords of the figure: the neighbours pulse-width shaped
-    unless the caller says otherwise. A version 1 file records neither the pulse width nor the step nor
-    the mission-mode threshold: its figure takes the neighbours' NRZ records as they are and one trim
-    step of residual offset on each slicer (residual_offsets_v), short of the definition, which main
-    says (V1_SHORT)."""
+    """The slicers' candidate thresholds ((even...), (odd...)) and the StatEye keywords of the figure: the
+    neighbours pulse-width shaped unless the caller says otherwise; the thresholds the ends of each slicer's
+    residual range (residual_ranges_v), or offset_v as given (one for both or a pair, nothing searched). A
+    version 1 file records neither the pulse width nor the step nor the mission-mode threshold: its figure
+    takes the neighbours' NRZ records as they are and one trim step of either sign on each slicer, short of the
+    definition, which main says (V1_SHORT)."""
     kw = dict(kw)
     v1 = p.get("params_version", 1) < 2
     kw.setdefault("neighbours", "nrz" if v1 else "pw")
-    if offset_v is None:
-        thr = residual_offsets_v(p)
-    else:
-        thr = (offset_v, offset_v) if np.ndim(offset_v) == 0 else tuple(offset_v)
-    kw.setdefault("search_thresholds_v", thr)
-    return thr, kw
+    cands = _candidates(residual_ranges_v(p) if offset_v is None else offset_v)
+    kw.setdefault("search_thresholds_v", cands)
+    return cands, kw
 
 
 def figures(p, pw_code, ber=BER_TARGET, offset_v=None, **kw):
-    """The figure of one code and its extras (estimates): dict(joint (the lane's opening at ber, UI), even,
-    odd (each UI's own opening at its slicer's threshold, UI), lags_s (the neighbours' worst lags, or
-    None), nominal (the joint opening with both at the file's lag, UI, or None), eye (the StatEye)).
-    The thresholds are residual_offsets_v (offset_v: one for both, or a pair); kw: StatEye's keywords."""
-    thr, kw = _figure_inputs(p, offset_v, kw)
+    """The figure of one code and its extras (estimates), a dict:
+      joint        the figure eye_opening_ui, UI: the lane's opening (StatEye.lane_opening) at ber, for the
+                   pairing the logic trains to, over the deskew line's instants, each slicer at the worse end of
+                   its residual range, the neighbours at their worst phase
+      pairing      0 (cke on the even UI) or 1 (cke on the odd UI), the pairing the logic trains to; None when no
+                   deskew code is open at the scan's rate (then joint is 0)
+      deskew       the deskew code the logic's scan picks (deskew_pick), or None
+      codes        (first, last) deskew code whose instant lies in the figure's open interval, or None
+      interval_s   (left, right), s: the figure's open interval of cke instants (within sample_s), or None
+      thresholds_v (even, odd), V: the ends of the slicers' ranges that give the figure
+      openings     {0: UI, 1: UI}: each pairing's opening over the line's instants at its own worse ends
+      even, odd    each UI's own opening at the worse threshold of the slicer that decides it, UI
+      lags_s, nominal, eye   the neighbours' worst lags (or None), the figure with both at the file's lag (UI, or
+                   None when not searched), the StatEye.
+    offset_v: one threshold for both slicers or a pair, taken as given (no sign searched); kw: StatEye's."""
+    cands, kw = _figure_inputs(p, offset_v, kw)
     eye = StatEye(p, pw_code, **kw)
     nominal = [w for l1, l2, w in eye.lag_scan if l1 == l2 == eye.lag0_s]
-    return dict(joint=eye.joint_opening_ui(ber, thr), even=eye.width_ui(0, ber, thr[0]),
-                odd=eye.width_ui(1, ber, thr[1]), lags_s=eye.lags_s, nominal=nominal[0] if nominal else None,
-                eye=eye)
+    lane = eye.lane_opening(ber, cands)
+    pairing = 0 if lane["pairing"] is None else lane["pairing"]
+    ui_of = {pairing: 0, 1 - pairing: 1}                        # UI u is decided by slicer ui_of[u]
+    own = {u: min(eye.width_ui(u, ber, thr) for thr in cands[ui_of[u]]) for u in (0, 1)}
+    return dict(joint=lane["opening_ui"], pairing=lane["pairing"], deskew=lane["deskew"], codes=lane["codes"],
+                interval_s=lane["interval_s"], thresholds_v=lane["thresholds_v"],
+                openings={q: lane["pairings"][q]["opening_ui"] for q in (0, 1)},
+                even=own[0], odd=own[1], lags_s=eye.lags_s, nominal=nominal[0] if nominal else None, eye=eye)
 
 
 def eye_opening_ui(p, pw_code, ber=BER_TARGET, offset_v=None, **kw):
-    """The figure eye_opening_ui (estimate): the lane's opening at ber, both slicers on one deskew code
-    (joint_opening_ui: the odd one cke_duty 2 ui after the even one), each slicer's threshold at its
-    residual offset (residual_offsets_v unless offset_v is given), the neighbours pulse-width shaped at
-    this code and at their worst phase within the lane-to-lane skew (StatEye). kw: StatEye's keywords
-    (rj_data_s, rj_clock_s, dj_pp_s, xtalk, neighbours, lags_s, polarity_lags_s)."""
+    """The figure eye_opening_ui (estimate; blocks.md, bench model): the lane's opening at ber (figures:
+    StatEye.lane_opening), both slicers on one deskew code (the odd one cke_duty 2 ui after the even one), over
+    the instants the deskew line reaches, for the pairing of cke with the even or the odd UI that the logic's
+    scan trains to, each slicer's threshold at the worse end of its residual range (residual_ranges_v unless
+    offset_v is given), the neighbours pulse-width shaped at this code and at their worst phase within the
+    lane-to-lane skew (StatEye). kw: StatEye's keywords (rj_data_s, rj_clock_s, dj_pp_s, xtalk, neighbours,
+    lags_s, polarity_lags_s)."""
     return figures(p, pw_code, ber, offset_v, **kw)["joint"]
 
 
@@ -1046,27 +1269,40 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
 
 
 def main(argv=None) -> int:
-    """Print the corner's estimates: every code's joint opening, each UI's own and the neighbours' worst
-    lags (extras), the widest code and its opening (the figure)."""
+    """Print the corner's estimates: every code's figure (the lane's opening for the pairing the logic trains
+    to) with its extras (that pairing, the logic's deskew code and the codes in the open interval, the slicers'
+    thresholds that give it, both pairings' openings over the deskew line, each UI's own, the neighbours' worst
+    lags), then the widest code and its opening (the figure)."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: python3 -m vupe.model PARAMS.json", file=sys.stderr)
         return 2
     p = load_params(argv[0])
-    thr = residual_offsets_v(p)
+    ranges = residual_ranges_v(p)
     if p.get("params_version", 1) < 2:
         print(V1_SHORT)
+    s = p["sample_s"]
     widths = {}
     for code in sorted(p["pulse"]):
         f = figures(p, code)
         if not widths:
-            print(f["eye"].assumes(thr) + f"; BER {BER_TARGET:g}; lags searched over +-{LANE_SKEW_UI:g} UI of "
-                  f"{p['xtalk_lag_s'] * 1e12:.0f} ps in steps of {LAG_STEP_UI:g} UI; from: {p['provenance']}")
+            print(f["eye"].assumes(ranges) + f"; BER {BER_TARGET:g}; lags searched over +-{LANE_SKEW_UI:g} UI of "
+                  f"{p['xtalk_lag_s'] * 1e12:.0f} ps in steps of {LAG_STEP_UI:g} UI; the deskew line's instants "
+                  f"{s[0] * 1e12:.1f} to {s[N_DESKEW - 1] * 1e12:.1f} ps ({(s[N_DESKEW - 1] - s[0]) / p['ui_s']:.3f} "
+                  f"UI, UI_CODES {ui_codes(p)}); the pairing the logic's scan trains to at {SCAN_BER:.2e} "
+                  f"({SCAN_WORDS} words a code); from: {p['provenance']}")
         widths[code] = f["joint"]
         nominal = "" if f["nominal"] is None else f", {f['nominal']:.4f} UI at the nominal lag"
-        print(f"  pw code {code:2d}: opening {f['joint']:.4f} UI, both slicers on one deskew code (each UI on its "
-              f"own: even {f['even']:.4f}, odd {f['odd']:.4f} UI); neighbours' worst lags "
-              f"{f['lags_s'][0] * 1e12:.0f} / {f['lags_s'][1] * 1e12:.0f} ps{nominal}; estimate")
+        if f["pairing"] is None:
+            trained = "no deskew code open at the scan's rate: the logic leaves the lane down"
+        else:
+            codes = "no code" if f["codes"] is None else f"codes {f['codes'][0]}..{f['codes'][1]}"
+            trained = (f"{PAIRINGS[f['pairing']]} (deskew {f['deskew']}; {codes} inside), thresholds "
+                       f"{f['thresholds_v'][0] * 1e3:+.2f} / {f['thresholds_v'][1] * 1e3:+.2f} mV")
+        print(f"  pw code {code:2d}: opening {f['joint']:.4f} UI, both slicers on one deskew code, {trained}; "
+              f"over the line: {f['openings'][0]:.4f} UI with cke on the even UI, {f['openings'][1]:.4f} on "
+              f"the odd (each UI on its own: even {f['even']:.4f}, odd {f['odd']:.4f} UI); neighbours' worst "
+              f"lags {f['lags_s'][0] * 1e12:.0f} / {f['lags_s'][1] * 1e12:.0f} ps{nominal}; estimate")
     best = _widest(widths)
     print(f"pw_code = {best}")
     print(f"eye_opening_ui = {widths[best]:.4f}")
