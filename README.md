@@ -35,14 +35,19 @@ lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the mode
 bits (jitter and noise off) is compared with the transistors'.
 
 The model's figure is the lane's opening: both slicers on one deskew code, the odd one cke's measured
-duty after the even one, the range of deskew instants at which both reach 1e-12. The slice's lanes
+duty after the even one, the range of deskew instants at which both reach 1e-12, within the instants the
+deskew line reaches (its 64 codes' sampling instants, 1.42 UI at tt), for the pairing of cke with the even
+or the odd UI that the logic's deskew scan trains to (the model evaluates both and picks as the sequencer
+does, vupe/model.py deskew_pick; at tt the line holds cke on the odd UI whole and cke on the even UI for
+0.34 UI only, and the logic trains to the odd one, deskew code 49). The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
 lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of the
 bench's nominal 800 ps. The block runs write a parameter file of version 2: the neighbours carry the
 lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
-neighbour's step response, xtalk_step); each slicer's residual offset is the mission-mode one after
-the trim found under cal (one trim step plus the threshold's move between cal = 1 and cal = 0 in a
-front end like the lane's, vupe/frontend.py); and the slicer's lag is taken for each polarity (the
+neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
+found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
+in a front end like the lane's (vupe/frontend.py), and the figure takes each slicer at the worse end of that
+range (with the slicer's lag per polarity the eye is not even in the threshold); and the slicer's lag is taken for each polarity (the
 aperture deck's rising and falling steps). The lane deck's neighbours are bench sources (kit buffer
 -> vupe_txdrv) with the same shaping: each bit for the block runs' pw_s at the lane's code, then its
 complement, each neighbour at the model's worst lag for that code; the agreement figure compares the
@@ -61,7 +66,7 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 | Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.686 UI | 0.632 UI | 0.733 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (730 to 925 ps against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
 | Eye height at the slicer input (>= 180 mV, slow, extracted) | 634 mV | 569 mV | 672 mV | schematic, lane bench |
 | Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.60 pJ/bit (stretch missed) | 5.60 pJ/bit | 7.61 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.486 UI (code 6) | 0.378 UI (code 4; stretch missed) | 0.545 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal, 2.39 / 2.64 mV at tt and 3.93 / 1.43 mV at slow, both neighbours pulse-width shaped at their worst lag, no voltage noise), bench model on the block runs it shares with the lane bench, CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.473 UI (code 6; cke on the odd UI, deskew codes 39..59, the logic's 49) | 0.378 UI (code 4; stretch missed; not yet by the present definition) | 0.545 UI (code 4; not yet by the present definition) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt (the low ends the worse), both neighbours pulse-width shaped at their worst lag, no voltage noise). tt: `python3 -m vupe.model tests/cases/model_tt.json` (the block runs of 2026-12-20), the figure over the deskew line's instants in the pairing the logic trains to; the CI run printed 0.486 UI there by the earlier definition (cke on the even UI over every instant, each residual at +(one trim step + abs(mission - cal))). Slow and fast: the CI run, by that earlier definition (residual magnitudes 3.93 / 1.43 mV at slow); the next CI run gives them by the present one. Bench model on the block runs it shares with the lane bench |
 | Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.0 % (0.713 / 0.686 UI) | 6.5 % (0.673 / 0.632 UI) | 4.6 % (0.767 / 0.733 UI) | model and schematic, lane bench |
 | cke duty; cke rising to cko rising | 50.2 %; 497 ps | 47.6 %; 470 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
@@ -106,8 +111,10 @@ near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
 shaped at their worst lags: 0.686 UI and 634 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py on the parameter file of the CI run's
-model bench at slow, 0.3776 UI; model estimate: both
-slicers against the lane's deskew instant, neighbours pulse-width shaped at their worst lag). The channel's loss: docs/channel_loss.png (`make channel`,
+model bench at slow, 0.3776 UI, drawn by the earlier definition of the figure: cke on the even UI over every
+instant; model estimate: both
+slicers against the lane's deskew instant, neighbours pulse-width shaped at their worst lag; `make bathtub`
+now draws the pairing the logic trains to, with the deskew line's ends). The channel's loss: docs/channel_loss.png (`make channel`,
 bench model).
 
 The model's figures are estimates: the rate 1e-12 is far below what any simulation here counts, and
