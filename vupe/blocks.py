@@ -115,8 +115,8 @@ Reductions (the formulas are beside the code below):
     once and every pulse-width code of the data is judged on that clock, as the lane has it;
   offset_v: v_t(16) of the slicer deck, the slicer's own threshold against ref at trim code 16;
   offset_cal_v, offset_mission_v: the frontend deck's thresholds of each slicer at trim code 16 with cal = 1
-    and with cal = 0 (frontend_offsets); the model's residual offset of a slicer is then trim_lsb_v +
-    |mission - cal| (model.residual_offsets_v), logged;
+    and with cal = 0 (frontend_offsets); the model's residual offset of a slicer is then the range
+    (mission - cal) +- trim_lsb_v (model.residual_ranges_v), the figure taken at each slicer's worse end, logged;
   pw_s: at the driver's input over each code's background windows (repeated zeros and repeated ones, a
     whole number of UIs): UI (1 - mean |v - v_bit| / vdd), the complement's share of the UI taken from the
     UI (reduce_pw: the crossing-to-crossing width of a full-swing notch, the equivalent width of a notch that
@@ -1904,8 +1904,10 @@ def _finish(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, t_start, w
         + ", ".join(f"{d.name} {d.cpu_s:.0f} ({d.wall_s:.0f}, {d.iterations / 1e3:.1f})" for d in decks.values()))
     log(f"block runs: {cpu / 60:.1f} CPU min in {len(decks)} decks, {wall / 60:.1f} min of wall time with "
         f"{workers} side by side")
-    res = model.residual_offsets_v(model.check_params(json.loads(json.dumps(raw)), "block runs"))
-    log(f"slicer residual offsets in mission mode (the model's): even {res[0] * 1e3:.2f} mV, odd {res[1] * 1e3:.2f} mV")
+    res = model.residual_ranges_v(model.check_params(json.loads(json.dumps(raw)), "block runs"))
+    log("slicer residual offsets in mission mode (the model's range, (mission - cal) +- one trim LSB; the figure "
+        "takes each slicer's worse end): " + ", ".join(f"{n} {lo * 1e3:+.2f} .. {hi * 1e3:+.2f} mV"
+                                                        for n, (lo, hi) in zip(("even", "odd"), res)))
     path = pathlib.Path(folder) / "model_params.json"
     path.write_text(json.dumps(raw, indent=1) + "\n")
     (pathlib.Path(folder) / "fclane.json").write_text(json.dumps({"pw": fc_pw, "deskew": k_lane, "s_k": fc["s_k"],

@@ -508,13 +508,13 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
     from vupe import model, train
     workdir = pathlib.Path(workdir)
     eye = model.StatEye(p, pw)
-    say(f"model: pulse-width code {pw}, opening {widths[pw]:.4f} UI at 1e-12 ({eye.assumes(model.residual_offset_v(p))}); "
+    say(f"model: pulse-width code {pw}, opening {widths[pw]:.4f} UI at 1e-12 ({eye.assumes(model.residual_ranges_v(p))}); "
         "openings " + ", ".join(f"{c}: {w:.3f}" for c, w in sorted(widths.items())))
     offsets, where = training_offsets(p)
     say(f"2. vupe_link (Icarus) trains lane 0 on this model, its slicers' untrimmed offsets {offsets[0] * 1e3:+.2f} / "
         f"{offsets[1] * 1e3:+.2f} mV (even / odd; {where})")
     # UI_CODES, the deskew codes in one UI, as firmware programs it from the corner's deskew line
-    ui_codes = int(round(63 * p["ui_s"] / (p["sample_s"][63] - p["sample_s"][0])))
+    ui_codes = model.ui_codes(p)
     t = train.train_lane(workdir / "model" / "model_params.json", pw, offsets, workdir / "train",
                          ui_codes=ui_codes)
     for msg in t["findings"]:
