@@ -83,7 +83,8 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           threshold by bisection on vd at trim codes 0, 16 and 31 (no mismatch in this run), one transient
           a trial, q read after its second decision as the slicer bench reads it.
   aperture  the same slicer and source at trim code 16: in steps by +-APERTURE_STEP_V about ref (a rising
-          and a falling step) near the second clock edge; the step's time by bisection to where the second
+          and a falling step, each a ramp of APERTURE_EDGE shaped like the received signal at tt) near the
+          second clock edge; the step's time by bisection to where the second
           decision flips, one transient a trial. The slicer's aperture lag is the time from its clock
           pin's vdd/2 crossing to in's crossing of ref at that flip (the instant it decides on; in the lane
           about 60 ps at fast, docs/failures/lane-fast-one-error-receive-redesign.md): each step's
@@ -938,12 +939,21 @@ def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float)
     path.write_text("\n".join(L) + "\n")
 
 
-APERTURE_STEP_V = 0.10        # V: in steps from ref - 100 mV to ref + 100 mV (and back): about the lane's
-                              # rxin a UI after a transition at slow (the eye's half height is 230 mV there)
-APERTURE_SEARCH = (1.0e-9, 1.5e-9)     # s: the step's start (source) bracket about the second clock edge
-                              # (clk crosses vdd/2 at 1.18 ns at tt; in crossed ref at the flip at 1.25 to 1.28 ns)
+# The aperture deck's step is shaped like the received signal at the slicer's input, not like a bench step:
+# at tt the lane's step response at code 6 (the one-minus-zero pulse of tests/cases/model_tt.json summed over
+# its UIs) settles 0.39 V either side of vref and crosses it at 4.3 V/ns (5.4 at most), so in ramps from ref -
+# 400 mV to ref + 400 mV (and back) in 180 ps (4.4 V/ns). The polarity lags depend on the step: at tt (scratch
+# runs of this deck, 2026-12-21, schematic) rise / fall 98.2 / 73.3 ps with the earlier 10 ps steps of +-100
+# mV, 103.5 / 72.2 ps with 100 ps steps of +-200 mV, 105.8 / 69.8 ps with this step, 119.5 / 44.2 ps with 10 ps
+# steps of +-400 mV: the split grows with the swing and shrinks with the edge's time, and the received step
+# gives 36.0 ps where the bench step gave 24.9 (the mean moves 2.1 ps). The slope is tt's; slow's and fast's
+# received edges are not measured for this (the deck runs beside the pulse decks, before their records exist).
+APERTURE_STEP_V = 0.40        # V: in steps from ref - 400 mV to ref + 400 mV (and back)
+APERTURE_SEARCH = (0.9e-9, 1.5e-9)     # s: the step's start (source) bracket about the second clock edge
+                              # (clk crosses vdd/2 at 1.18 ns at tt; in crossed ref at the flip at 1.25 to 1.28 ns,
+                              # the ramp's middle 90 ps after its start)
 APERTURE_RES = 1e-12          # s: bisection stops when the bracket is narrower
-APERTURE_EDGE = 10e-12        # s: the step source's 0-100 % edge (in, behind the source's RC, is slower)
+APERTURE_EDGE = 180e-12       # s: the step source's 0-100 % ramp (in, behind the source's RC of about 8 ps, follows it)
 
 
 def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: float) -> None:
@@ -1011,7 +1021,8 @@ def reduce_aperture(text: str, log=print) -> dict:
     lag = dict(rise=a["ap_rise_s"], fall=a["ap_fall_s"], mean=(a["ap_rise_s"] + a["ap_fall_s"]) / 2)
     log(f"aperture: the slicer decides on in {lag['rise'] * 1e12:.1f} ps (rising step) and "
         f"{lag['fall'] * 1e12:.1f} ps (falling) after its clock pin's vdd/2 crossing (steps of "
-        f"+-{APERTURE_STEP_V * 1e3:.0f} mV about ref); mean lag {lag['mean'] * 1e12:.1f} ps")
+        f"+-{APERTURE_STEP_V * 1e3:.0f} mV about ref in {APERTURE_EDGE * 1e12:.0f} ps, shaped like the received "
+        f"signal); mean lag {lag['mean'] * 1e12:.1f} ps")
     return lag
 
 
