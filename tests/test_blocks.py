@@ -1002,9 +1002,11 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
             "pulse0": dict(pulses={c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)},
                            table=[(c, u, 1.0, 0.01) for c in (3, 4) for u in (0, 1)],
                            pw={3: 207e-12, 4: 216e-12}, pw_table=[(3, 207e-12, 205e-12, 209e-12, 4e-12),
-                                                                   (4, 216e-12, 214e-12, 218e-12, 4e-12)]),
+                                                                   (4, 216e-12, 214e-12, 218e-12, 4e-12)],
+                           phase={3: dict(rise=310 * PS, fall=320 * PS), 4: dict(rise=312 * PS, fall=322 * PS)}),
             "xtalk": dict(xtalk={"n1": S1(tau - tau[0]) - S1(tau - tau[0] - UI), "n2": S2(ts[:1500]) - S2(ts[:1500] - UI)},
-                          step={"n1": S1(ts), "n2": S2(ts)}, margins={})}
+                          step={"n1": S1(ts), "n2": S2(ts)}, margins={},
+                          delay={nb: dict(rise=60 * PS, fall=70 * PS) for nb in ("n1", "n2")})}
     done["xtalk"]["xtalk"]["n1"] = done["xtalk"]["xtalk"]["n1"][:1500]
     monkeypatch.setattr(blocks, "run_jobs", lambda jobs, workers, given=None: done)
     p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)
@@ -1015,6 +1017,9 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
     assert p["sample_s"][0] == pytest.approx(0.4e-9 - 32 * 11 * PS + 85.75e-12)   # the mean lag in the instants
     np.testing.assert_allclose(p["xtalk_step"]["n1"], S1(ts), atol=1e-7)
     assert p["pulse_t0_s"] == blocks.PULSE_T0_S and p["offset_v"] == 1.6e-3
+    # the alignment: code 3's edges at 310 / 320 ps into the UI, the neighbours' 60 / 70 ps after their UI
+    # starts: they meet at a lag of 250 ps mod UI, the one within half a UI of the launch lag 800 ps is 750
+    assert p["xtalk_centre_s"] == {3: pytest.approx(750 * PS), 4: pytest.approx(752 * PS)}
     assert json.loads((tmp_path / "model_params.json").read_text())["params_version"] == 2
     # bench deskew's file from the same deck: both edges' delays, the figures of deskew_figures
     dsk = json.loads((tmp_path / "deskew.json").read_text())
@@ -1039,7 +1044,8 @@ def _common_done():
             "dskpilot": {k: v[[0, 63]] for k, v in edges.items()}, "deskew": edges, "clkcal": {},
             "slicer": (blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3}), 1.6e-3),
             "aperture": dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12), "frontend": fe,
-            "xtalk": dict(xtalk=xt, step={"n1": S1(ts), "n2": S2(ts)}, margins={})}
+            "xtalk": dict(xtalk=xt, step={"n1": S1(ts), "n2": S2(ts)}, margins={},
+                          delay={nb: dict(rise=60 * PS, fall=70 * PS) for nb in ("n1", "n2")})}
 
 
 def _searching(monkeypatch, widths_of):
@@ -1058,7 +1064,8 @@ def _searching(monkeypatch, widths_of):
         assert sched is blocks.pulse_schedule_of("tt", c)              # each code on its own schedule
         return dict(pulses={c: {"ui0": (1 + c / 30) * P0(tau), "ui1": (1 + c / 30) * P1(tau)}},
                     table=[(c, u, 1.0, 0.01) for u in (0, 1)], pw={c: (200 + c) * PS},
-                    pw_table=[(c, (200 + c) * PS, (199 + c) * PS, (201 + c) * PS, 4e-12)])
+                    pw_table=[(c, (200 + c) * PS, (199 + c) * PS, (201 + c) * PS, 4e-12)],
+                    phase={c: dict(rise=330 * PS, fall=330 * PS)})
     monkeypatch.setattr(blocks, "reduce_pulse_deck", reduce)
     common = _common_done()
 
@@ -1146,3 +1153,82 @@ def test_run_deskew_runs_its_own_two_decks_and_writes_its_file(tmp_path, monkeyp
     out = []
     assert blocks.print_deskew(tmp_path / "deskew.json", out=out.append) == 0
     assert out[0] == f"range_ui = {fig['range_ui']:.6g}"
+
+
+def test_circular_mean_across_the_wrap():
+    assert blocks.circular_mean([10 * PS, 20 * PS], UI) == pytest.approx(15 * PS)
+    assert blocks.circular_mean([495 * PS, 5 * PS], UI) == pytest.approx(0.0, abs=1e-15) or \
+        blocks.circular_mean([495 * PS, 5 * PS], UI) == pytest.approx(UI)
+    assert blocks.circular_mean([490 * PS, 4 * PS], UI) == pytest.approx(497 * PS)
+    with pytest.raises(ValueError):
+        blocks.circular_mean([], UI)
+    with pytest.raises(ValueError):
+        blocks.circular_mean([0, UI / 2], UI)                   # opposite: no one phase
+
+
+def _driver_wave(sched, pw, d_v, vdd=1.2, dt=1 * PS, edge=20 * PS, notch=True):
+    """The driver's input for a pulse schedule: each UI the bit for pw, then its complement (notch) or the bit
+    alone (NRZ), its data edges d_v after each UI start (t_bit), ramps of `edge`."""
+    t = np.arange(0, float(blocks.t_bit(sched["n"] + 2)), dt)
+    v = np.zeros_like(t)
+    for k, b in enumerate(sched["bits"]):
+        t0 = float(blocks.t_bit(k)) + d_v
+        lvl = np.where((t >= t0) & (t < t0 + UI), 1.0, 0.0)
+        part = np.where((t >= t0) & (t < t0 + pw), 1.0, 0.0)
+        v += vdd * (lvl * (part * b + (1 - part) * ((1 - b) if notch else b)))
+    k = max(1, int(round(edge / dt)))
+    return t, np.convolve(v, np.ones(k) / k, mode="same")
+
+
+@pytest.mark.parametrize("notch", [True, False])
+def test_victim_edge_phase_known_answer(notch):
+    s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
+    t, v = _driver_wave(s, 330 * PS, 1030 * PS, notch=notch)
+    got = blocks.victim_edge_phase(t, v, s, 1.2)
+    assert set(got) == {3, 4}
+    for c in (3, 4):                                           # 1030 ps = 2 UI + 30 ps
+        assert got[c]["rise"] == pytest.approx(30 * PS, abs=1.5 * PS)
+        assert got[c]["fall"] == pytest.approx(30 * PS, abs=1.5 * PS)
+    t2, v2 = _driver_wave(s, 330 * PS, 1130 * PS, notch=notch)   # 100 ps later: caught
+    assert blocks.victim_edge_phase(t2, v2, s, 1.2)[3]["rise"] == pytest.approx(130 * PS, abs=1.5 * PS)
+
+
+def test_victim_edge_phase_fails_without_edges():
+    s = blocks.pulse_schedule([3], **dict(SCHED, rec=7))
+    t = np.arange(0, float(blocks.t_bit(s["n"] + 2)), 1 * PS)
+    with pytest.raises(ValueError, match="never crosses"):
+        blocks.victim_edge_phase(t, np.zeros_like(t), s, 1.2)
+
+
+def test_neighbour_edge_delay_and_the_centres():
+    x = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE["tt"])
+    t = np.arange(0, float(blocks.t_neighbour(x["n"] + 2)), 1 * PS)
+
+    def wave(bits, d):
+        v = np.zeros_like(t)
+        for j, b in enumerate(bits):
+            t0 = float(blocks.t_neighbour(j)) + d
+            v[(t >= t0) & (t < t0 + UI)] = 1.2 * b
+        return v
+    got = blocks.neighbour_edge_delay(t, {"n1": wave(x["n1"], 61 * PS), "n2": wave(x["n2"], 83 * PS)}, x, 1.2)
+    assert got["n1"]["rise"] == pytest.approx(61 * PS, abs=1 * PS) and got["n1"]["fall"] == pytest.approx(61 * PS, abs=1 * PS)
+    assert got["n2"]["rise"] == pytest.approx(83 * PS, abs=1 * PS)
+    with pytest.raises(ValueError):
+        blocks.neighbour_edge_delay(t, {"n1": np.zeros_like(t), "n2": wave(x["n2"], 83 * PS)}, x, 1.2)
+    # centres: victim edges 330 ps into the UI, neighbours 60 ps after theirs: meet at 270 ps mod UI -> 770
+    d_n = {nb: dict(rise=60 * PS, fall=60 * PS) for nb in ("n1", "n2")}
+    c = blocks.xtalk_centres({6: dict(rise=330 * PS, fall=330 * PS)}, d_n)
+    assert c[6] == pytest.approx(770 * PS)
+    c = blocks.xtalk_centres({6: dict(rise=100 * PS, fall=100 * PS)}, d_n)
+    assert c[6] == pytest.approx(1040 * PS)                    # 40 ps mod UI, the one nearest 800 ps: 1040
+    with pytest.raises(ValueError, match="quarter"):
+        blocks.xtalk_centres({6: dict(rise=330 * PS, fall=100 * PS)}, d_n)
+
+
+def test_code_search_also_runs_the_codes_asked_for(tmp_path, monkeypatch):
+    # the lane bench asks for PW's reset code 8 whatever the search finds: in the first stage, and counted
+    decks, opening, _ = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - 7) ** 2)
+    p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, also=(8,),
+                   log=lambda s: None)
+    assert decks[:5] == [[0], [5], [8], [10], [15]] and p["search"]["stages"][0] == [0, 5, 8, 10, 15]
+    assert model._widest(p["search"]["widths"]) == 7 and 8 in p["pulse"]

@@ -1154,3 +1154,39 @@ def test_the_committed_tt_figure():
     assert f["lags_s"] == pytest.approx((925e-12, 925e-12))
     assert abs(model.eye_opening_ui(p, 6, lags_s=f["lags_s"], offset_v=tuple(x + 2 * lsb for x in want_thr))
                - 0.4771) < 0.001                                       # the + ends: narrower than the figure's
+
+
+def test_the_skew_is_centred_on_the_neighbours_alignment():
+    # The file's lag stays the records' base; xtalk_centre_s moves the +-0.25 UI searched. With the nominal lag
+    # 0.34 UI from the bumps' worst (LAG_W), the search about the nominal misses it (quiet); centred 0.1 UI from
+    # LAG_W it finds it (BOTH); centred the other way, 0.44 UI from it, it misses it again. A centre given for
+    # another code only does nothing.
+    nominal = LAG_W + 0.34 * UI
+    quiet = crossing_opening([0.0], [1.0])
+
+    def eye_at(centre, code=8):
+        p = params({8: (IDEAL, IDEAL)}, BUMP_Q, BUMP_Q, lag=nominal, n_t=TQ.size, duty=0.5)
+        p["xtalk_centre_s"] = {code: centre}
+        return model.StatEye(p, 8, neighbours="nrz")
+    near = eye_at(LAG_W + 0.1 * UI)
+    assert abs(near.skew_centre_s - (LAG_W + 0.1 * UI)) < 1e-15
+    assert all(abs(x - LAG_W) < 10.5 * PS for x in near.lags_s), near.lags_s
+    assert abs(near.lane_opening()["opening_ui"] - BOTH) < 0.001
+    far = eye_at(nominal + 0.1 * UI)
+    assert all(abs(x - (nominal + 0.1 * UI)) <= 0.25 * UI + 1e-15 for x in far.lags_s)
+    assert abs(far.lane_opening()["opening_ui"] - quiet) < 0.001
+    other = eye_at(LAG_W + 0.1 * UI, code=9)
+    assert other.skew_centre_s == nominal
+
+
+def test_xtalk_centre_s_is_checked():
+    d = json.loads((pathlib.Path(__file__).parent / "cases" / "model_tt.json").read_text())
+    d["xtalk_centre_s"] = {c: d["xtalk_lag_s"] + 10e-12 for c in d["pulse"]}
+    p = model.check_params(json.loads(json.dumps(d)), "centre")
+    assert p["xtalk_centre_s"][6] == pytest.approx(d["xtalk_lag_s"] + 10e-12)
+    for bad in ({"6": d["xtalk_lag_s"]},                                   # not every pulse code
+                {c: d["xtalk_lag_s"] + 0.6 * d["ui_s"] for c in d["pulse"]},  # beyond half a UI of the base
+                {c: "x" for c in d["pulse"]}, {}):
+        e = dict(d, xtalk_centre_s=bad)
+        with pytest.raises(ValueError, match="xtalk_centre_s"):
+            model.check_params(json.loads(json.dumps(e)), "centre")

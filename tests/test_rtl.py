@@ -374,3 +374,5 @@ def test_forwarded_clock_code_is_the_same_everywhere():
     assert _localparam("AddrFcPw") == apb.A_FC_PW == 0x02C
     assert _localparam("FcPwReset") == apb.FC_PW_RESET == blocks.FC_PW
     assert _localparam("AddrPw") == apb.A_PW != apb.A_FC_PW
+    from vupe import train
+    assert _localparam("PwReset") == train.PW_RESET      # the code the lane bench's block runs always simulate

@@ -771,7 +771,7 @@ def write_xtalk_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
           *tx["lines"], "xtxq padtx vddl 0 vupe_tx_quiet",
           "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
           *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "pulse")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"], TMAX_X)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"], TMAX_X)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -1309,6 +1309,113 @@ def crossings(t, v, vth, direction):
     return t[k] + (vth - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+
+# The neighbours' alignment (the model's xtalk_centre_s): the lane-to-lane skew of +-LANE_SKEW_UI that the model
+# searches is centred where the neighbours' UI-start edges coincide with the victim's, measured at the drivers'
+# inputs (vupe_txdrv in every lane and neighbour, on like loads: the victim's from vupe_pwgen, the neighbours'
+# from their kit buffers), where the edges swing rail to rail and vdd/2 is their middle; at the pads the source
+# termination leaves a plateau near vdd/2 that makes a crossing there ill-defined.
+#   victim:    in a pulse deck's background windows the bit's own edge starts each UI (repeated zeros: falling,
+#              the complement ending; repeated ones: rising), so its phase on the UI grid of the time base,
+#                  phi_v = (t_x - T_REF) mod UI,   the circular mean over the window's edges of each kind;
+#   neighbour: in the crosstalk deck each neighbour's step up and step down at its bit j's UI start,
+#                  d_n = t_x - t_neighbour(j)      (its launch to its driver's input, each kind);
+#   centre:    the lag (neighbour bit k's UI start after victim bit k's, the model's xtalk_lag_s base) at which
+#              the two meet:  lag = phi_v - d_n (mod UI), each kind apart, then their mean, taken within half a
+#              UI of XTALK_LAG_S.
+def circular_mean(x, period):
+    """The circular mean of the values x on a circle of `period`, in [0, period); ValueError for no values or
+    values spread so evenly that no mean direction exists."""
+    x = np.asarray(x, dtype=float)
+    if x.size == 0 or not np.all(np.isfinite(x)):
+        raise ValueError("circular mean of no values or of values not finite")
+    z = np.mean(np.exp(2j * np.pi * x / period))
+    if abs(z) < 0.5:
+        raise ValueError(f"phases spread over the circle (resultant {abs(z):.2f}): no one phase")
+    return float((np.angle(z) / (2 * np.pi) * period) % period)
+
+
+def victim_edge_phase(t, v, sched, vdd, dt=DT_S) -> dict:
+    """The victim's UI-start (data) edge phases at its driver's input v (V) in a pulse deck's schedule: {code:
+    {"rise": phi, "fall": phi}}, s in [0, UI), each the circular mean of that kind's crossings of vdd/2 (module
+    comment above). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
+    falling in repeated zeros (the complement ending), rising in repeated ones; the other direction there is
+    the complement's edge, not used. A window with no such crossing (a notch that never reaches vdd/2, or NRZ)
+    gives its segment's isolated bit instead: its first crossing of vdd/2 after t_bit(k) - UI/2 and the next
+    one the other way, both data edges then (the UI start of the bit and of the one after it). ValueError for a
+    code without both kinds."""
+    got = {}
+    for e in sched["events"]:
+        if e["prev"] is not None:
+            continue
+        t_b = float(t_bit(e["bg_k"])) - BG_END_S
+        t_a = t_b - BG_PERIODS * T_CK
+        zeros = e["kind"] == "one"                                # an isolated one sits in zeros
+        m = (t >= t_a) & (t <= t_b)
+        x = crossings(t[m], v[m], vdd / 2, -1 if zeros else +1) if np.count_nonzero(m) > 1 else np.array([])
+        kinds = got.setdefault(e["code"], {"rise": [], "fall": []})
+        if len(x):
+            kinds["fall" if zeros else "rise"].extend((x - T_REF) % UI)
+            continue
+        t0 = float(t_bit(e["k"])) - UI / 2
+        m = (t >= t0) & (t <= t0 + 8 * UI)
+        first, second = (+1, -1) if zeros else (-1, +1)
+        x1 = crossings(t[m], v[m], vdd / 2, first) if np.count_nonzero(m) > 1 else np.array([])
+        if not len(x1):
+            raise ValueError(f"victim edge phase, code {e['code']}: its isolated {e['kind']} (stream bit {e['k']}) "
+                             "never crosses vdd/2 at the driver's input")
+        x2 = crossings(t[m], v[m], vdd / 2, second)
+        x2 = x2[x2 > x1[0]]
+        if not len(x2):
+            raise ValueError(f"victim edge phase, code {e['code']}: its isolated {e['kind']} has no edge back")
+        kinds["rise" if zeros else "fall"].append((x1[0] - T_REF) % UI)
+        kinds["fall" if zeros else "rise"].append((x2[0] - T_REF) % UI)
+    out = {}
+    for code, kinds in got.items():
+        if not (kinds["rise"] and kinds["fall"]):
+            raise ValueError(f"victim edge phase, code {code}: no {'rising' if not kinds['rise'] else 'falling'} "
+                             "data edge at the driver's input")
+        out[code] = {k: circular_mean(x, UI) for k, x in kinds.items()}
+    return out
+
+
+def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
+    """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its driver input's vdd/2 crossing at
+    its steps in the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v,
+    "n2": v} (V). The crossing is the first of its direction within a UI of the step's UI start. ValueError for
+    a step without one, or a delay outside 0..UI."""
+    out = {}
+    for e in sched["steps"]:
+        t0 = float(t_neighbour(e["j"]))
+        m = (t >= t0 - UI / 2) & (t <= t0 + UI)
+        x = crossings(t[m], waves[e["nb"]][m], vdd / 2, +1 if e["kind"] == "rise" else -1) if np.count_nonzero(m) > 1 \
+            else []
+        if len(x) == 0:
+            raise ValueError(f"neighbour {e['nb']}: no {e['kind']}ing edge at its driver's input near bit {e['j']}")
+        d = float(x[0] - t0)
+        if not 0.0 < d < UI:
+            raise ValueError(f"neighbour {e['nb']}: its driver's input crosses vdd/2 {d * 1e12:.1f} ps after bit "
+                             f"{e['j']}'s UI start, outside 0..{UI * 1e12:.0f} ps")
+        out.setdefault(e["nb"], {})[e["kind"]] = d
+    if set(out) != {"n1", "n2"} or any(set(v) != {"rise", "fall"} for v in out.values()):
+        raise ValueError(f"neighbour edge delays: the schedule lacks a step ({sorted(out)})")
+    return out
+
+
+def xtalk_centres(phi_v: dict, d_n: dict) -> dict:
+    """The model's xtalk_centre_s of each code: {code: lag (s)}, the mean over both neighbours and both edge
+    kinds of  lag = XTALK_LAG_S + wrap(phi_v[kind] - d_n[nb][kind] - XTALK_LAG_S),  wrap to [-UI/2, UI/2)."""
+    wrap = lambda x: (x + UI / 2) % UI - UI / 2                  # noqa: E731
+    out = {}
+    for code, ph in phi_v.items():
+        lags = [XTALK_LAG_S + wrap(ph[k] - d_n[nb][k] - XTALK_LAG_S) for nb in ("n1", "n2") for k in ("rise", "fall")]
+        if max(lags) - min(lags) > UI / 4:
+            raise ValueError(f"code {code}: the neighbours' aligned lags {[f'{x * 1e12:.1f}' for x in lags]} ps "
+                             "differ by more than a quarter UI: the edges measured are not one alignment")
+        out[code] = float(np.mean(lags))
+    return out
+
+
 def duty_and_spacing(t, ck, ckn, vth, t_from):
     """cke's duty, mean(fall - rise) / mean period, and the mean delay from its rising edge to the next
     rising edge of its complement ckn (s), over the edges after t_from; ValueError for fewer than four."""
@@ -1644,14 +1751,15 @@ def search_next(widths: dict, lo: int = 0, hi: int = 15) -> list[int]:
 
 def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
         workers: int = DECKS_AT_ONCE, codes: list[int] = None, groups: int = PULSE_GROUPS, fc_pw: int = None,
-        search: bool = False, opening=None, log=print) -> dict:
+        search: bool = False, opening=None, also=(), log=print) -> dict:
     """The block runs at one corner in `folder` (one sub-folder a deck, every deck simulated here);
     writes folder/model_params.json and returns the parameters as model.load_params returns them. A
     failed simulation, or a reduction that finds a record unclean, raises. workers: decks run side by side;
     fc_pw: the forwarded clock's pulse-width code (FC_PW).
     The pulse-width codes simulated: `codes` (default every code), split into `groups` pulse decks
     (pulse_plan: by schedule, then by UIs); or, with search=True, the code search: SEARCH_GRID, one code a
-    pulse deck beside the other decks, then stage by stage the codes search_next names from the openings so
+    pulse deck beside the other decks (with the codes `also`, which a caller needs whatever the search finds),
+    then stage by stage the codes search_next names from the openings so
     far (opening(p, code), default model.eye_opening_ui on the parameters of every code simulated so far),
     one code a deck, until the widest code's neighbours are simulated. The openings of the search are
     written to folder/pw_search.json and kept in the returned parameters' "search" (dict(widths, stages))."""
@@ -1661,7 +1769,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     fc_pw = FC_PW if fc_pw is None else int(fc_pw)
     k_lane = K_FC
     if search:
-        first = list(SEARCH_GRID if codes is None else codes)
+        first = sorted(set(SEARCH_GRID if codes is None else codes) | {int(c) for c in also})
         plan = [([c], pulse_schedule_of(corner, c)) for c in first]
     else:
         plan = pulse_plan(corner, list(PW_CODES if codes is None else codes), groups)
@@ -1825,17 +1933,23 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
     model.check_params returns them; with final=True also the log's tables and the version 2 file's
     dict (returned under "raw")."""
     fc = done["fclane"]
-    pulses, table, pw_s, pw_table = {}, [], {}, []
+    pulses, table, pw_s, pw_table, phase = {}, [], {}, [], {}
     for g in range(n_pulse):
         pulses.update(done[f"pulse{g}"]["pulses"])
         table += done[f"pulse{g}"]["table"]
         pw_s.update(done[f"pulse{g}"]["pw"])
         pw_table += done[f"pulse{g}"]["pw_table"]
+        phase.update(done[f"pulse{g}"]["phase"])
+    centres = xtalk_centres(phase, done["xtalk"]["delay"])
     if final:
         for code, u, peak, asym in sorted(table):
             log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
     check_pw_order(pw_s)
     if final:
+        log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its driver's input " + ", ".join(
+            f"code {c} {phase[c]['rise'] * 1e12:.1f} / {phase[c]['fall'] * 1e12:.1f}" for c in sorted(phase))
+            + " ps into the UI (rising / falling); the neighbours' edges meet them at lags " + ", ".join(
+            f"{c} {centres[c] * 1e12:.1f}" for c in sorted(centres)) + f" ps (the launch lag {XTALK_LAG_S * 1e12:.0f} ps)")
         for code, w, w0, w1, reach in sorted(pw_table):
             log(f"pulse width code {code:2d}: {w * 1e12:6.1f} ps ({w / UI:.1%} UI) at the driver's input; in zeros "
                 f"{w0 * 1e12:.1f}, in ones {w1 * 1e12:.1f} ps; the complement reaches {reach:.0%} of vdd"
@@ -1871,6 +1985,8 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"of a rising and a falling step; slicer_lag_rise_s and slicer_lag_fall_s each step's); "
             f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
             f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
+            f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's, at the drivers' "
+            f"inputs (each pulse deck's vupe_tx driver input against deck xtalk's neighbours' kit buffers, vdd/2); "
             f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
             f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
             f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
@@ -1878,7 +1994,7 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"{cpu / 60:.1f} CPU min.")
     raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov, offset_v, lag,
                       pw_s=pw_s, xtalk_step=xstep, offset_cal_v=offset_cal, offset_mission_v=offset_mission,
-                      slicer_lags=lags)
+                      slicer_lags=lags, xtalk_centre_s=centres)
     p = model.check_params(json.loads(json.dumps(raw)), "block runs")
     if final:
         p["raw"] = raw
@@ -1962,31 +2078,38 @@ def _clock_check(d: _Deck, w: dict, t_from: float, fc: dict, vdd: float, log) ->
 
 def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
     """A pulse deck's records: the bit responses (reduce_pulses, from PULSE_T0_S) and the pulse width of each
-    code at the driver's input (reduce_pw). Returns dict(pulses, table, margins, pw, pw_table)."""
+    code at the driver's input (reduce_pw) and its data edges' phases there (victim_edge_phase). Returns
+    dict(pulses, table, margins, pw, pw_table, phase)."""
     rx = rx_data_level(levels)
     drv = tx_driver_input(levels)
     w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     p, table, m = reduce_pulses(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, sched["rec"])
     pw, pw_table = reduce_pw(w["time"], w[drv], s, vdd)
+    phase = victim_edge_phase(w["time"], w[drv], s, vdd)
     log(f"{d.name}: codes {sorted(p)}, {s['n']} bits; records' last UI within {m['last_ui']:.2%} of their "
         f"peaks, background repeats within {m['bg']:.2%}; records from {PULSE_T0_S * 1e12:.0f} ps reach "
         f"{m['pre_v'] * 1e3:.1f} mV before their UI starts and {m['first']:.2%} of their peaks at their first "
         f"sample; slicer clocks within {err * 1e12:.2f} ps of the fclane's")
-    return dict(pulses=p, table=table, margins=m, pw=pw, pw_table=pw_table)
+    return dict(pulses=p, table=table, margins=m, pw=pw, pw_table=pw_table, phase=phase)
 
 
 def reduce_xtalk_deck(d: _Deck, s: dict, xsched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
-    """The crosstalk deck's bit and step records (reduce_xtalk). Returns dict(xtalk, step, margins)."""
+    """The crosstalk deck's bit and step records (reduce_xtalk) and each neighbour's delay from its bit's UI
+    start to its driver's input (neighbour_edge_delay). Returns dict(xtalk, step, margins, delay)."""
     rx = rx_data_level(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)"])
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     xt, st, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, xsched["rec"], xsched["step"])
     log(f"{d.name}: {s['n']} neighbour bits; bit records' last UI within {m['last_ui']:.2%} of their peaks; step "
         f"records ({xsched['step']} UI) settled within {m['step_last_ui']:.2%} over their last UI, S(t) - S(t - UI) "
         f"within {m['step_vs_bit']:.2%} of the bit records' peaks of them; slicer clocks within {err * 1e12:.2f} ps "
         "of the fclane's")
-    return dict(xtalk=xt, step=st, margins=m)
+    delay = neighbour_edge_delay(w["time"], {"n1": w["v(n1in)"], "n2": w["v(n2in)"]}, s, vdd)
+    log(f"{d.name}: the neighbours' driver inputs cross vdd/2 " + ", ".join(
+        f"{nb} {x['rise'] * 1e12:.1f} / {x['fall'] * 1e12:.1f} ps" for nb, x in delay.items())
+        + " (rising / falling) after their bits' UI starts")
+    return dict(xtalk=xt, step=st, margins=m, delay=delay)
 
 
 def reduce_slicer(text: str, log=print) -> tuple[dict, float]:
@@ -2007,10 +2130,11 @@ def reduce_slicer(text: str, log=print) -> tuple[dict, float]:
 
 def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sigma_v, provenance, offset_v,
                 slicer_lag_s, *, pw_s, xtalk_step, offset_cal_v, offset_mission_v, slicer_lags,
-                pulse_t0_s=PULSE_T0_S):
+                pulse_t0_s=PULSE_T0_S, xtalk_centre_s=None):
     """The parameter file's contents, version 2 (JSON types; the contract's keys and "generated_by"):
     pw_s {code: s}, xtalk_step {"n1", "n2"}: V, offset_cal_v and offset_mission_v {"even", "odd"}: V,
-    slicer_lags dict(rise, fall) (s) and pulse_t0_s (s) besides the version 1 keys (model.check_params)."""
+    slicer_lags dict(rise, fall) (s) and pulse_t0_s (s) besides the version 1 keys (model.check_params);
+    xtalk_centre_s {code: s}, the neighbours' alignment (xtalk_centres), where given."""
     r7 = lambda a: [round(float(x), 7) for x in a]             # noqa: E731  (0.1 uV, 0.1 fs)
     if not isinstance(xtalk_step, dict) or set(xtalk_step) != {"n1", "n2"}:
         raise ValueError(f"xtalk_step must hold exactly 'n1' and 'n2', got {sorted(xtalk_step or ())}")
@@ -2030,6 +2154,8 @@ def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sig
          "offset_mission_v": _slicer_pair(offset_mission_v, "offset_mission_v"),
          "slicer_lag_s": float(slicer_lag_s), "slicer_lag_rise_s": _lag(slicer_lags, "rise"),
          "slicer_lag_fall_s": _lag(slicer_lags, "fall"), "provenance": provenance}
+    if xtalk_centre_s is not None:
+        d["xtalk_centre_s"] = {str(c): float(x) for c, x in sorted(xtalk_centre_s.items())}
     model.check_params(json.loads(json.dumps(d)), "block runs")
     return d
 

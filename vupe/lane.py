@@ -7,7 +7,8 @@ Purpose: at one corner, in this order (everything below is simulated for these n
          its own folder; it reads nothing that another bench wrote):
          1. the model's block runs and the statistical eye (vupe/blocks.py's run_model, as the bench
             `model` runs them for itself): the code search's pulse-width code with the widest opening at
-            1e-12 (the register setting);
+            1e-12 (the register setting), PW's reset code 8 simulated as well (the lane sends at it until
+            PW is written, and the training's stimulus takes its eye);
          2. the real training logic (vupe_link in Icarus, vupe/train.py) trains lane 0 on this corner's
             model, its slicers' untrimmed offsets the block runs' (offset_cal_v of a version 2 parameter file,
             offset_v of a version 1 file: training_offsets), and gives the deskew and
@@ -486,7 +487,10 @@ def main() -> int:
     workdir = workdir.resolve()
     say = lambda s: print(s, flush=True)                                   # noqa: E731
     say(f"lane at {corner}: vdd {vdd} V; 1. the model's block runs (schematic)")
-    p, pw, widths = blocks.run_model(workdir / "model", header, netlist, vdd, corner, log=say)
+    # the code search's codes and PW's reset code, at which the lane sends until PW is written (the training's
+    # stimulus takes that code's eye too)
+    from vupe import train
+    p, pw, widths = blocks.run_model(workdir / "model", header, netlist, vdd, corner, log=say, also=(train.PW_RESET,))
     return on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say)
 
 

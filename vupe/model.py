@@ -101,7 +101,9 @@ What the model is (the specification's model paragraph; blocks.md, bench `model`
   neighbour's recorded step response by superposition (neighbour_response: an approximation, a linear
   driver and channel; a version 1 file, which records neither PW nor the step, gives its NRZ records as
   they are); their UIs start within the slice's lane-to-lane skew of the victim's, LANE_SKEW_UI either
-  side of the file's lag xtalk_lag_s. The figure takes the worst phase there: the narrowest figure (the
+  side of their measured alignment with the victim at the drivers (the file's xtalk_centre_s at the code:
+  the lag at which their UI-start edges meet the victim's; the nominal xtalk_lag_s where the file has none).
+  The figure takes the worst phase there: the narrowest figure (the
   pairing the logic trains to at those lags, its worse thresholds) over the neighbours' lags on a grid of
   LAG_STEP_UI, both at one lag first, then each on its own with the other held (coordinate rounds), since
   the two lanes' skews need not be equal: each alone can only make it narrower or leave it. The phase enters only through the crosstalk cursors,
@@ -145,7 +147,7 @@ PW_CODES = range(16)     # pulse-width codes 0..15
 # that range, searched on a grid of LAG_STEP_UI (0.02 UI = 10 ps at 2 Gb/s; on the tt block runs of
 # 2026-12-19, codes 9 and 10, the figure at 0.04 and at 0.01 UI was the same to 0.0001 UI, and a full grid of
 # both neighbours' lags apart found none narrower than both at one lag; scratch runs)
-LANE_SKEW_UI = 0.25      # +- UI about the file's nominal lag xtalk_lag_s
+LANE_SKEW_UI = 0.25      # +- UI about the neighbours' alignment (xtalk_centre_s, else the nominal xtalk_lag_s)
 LAG_STEP_UI = 0.02       # UI, a multiple of the phase grid (ui / PHASES_PER_UI)
 LAG_ROUNDS = 3           # coordinate rounds of the independent search after the same-lag scan, at most
 LAG_NEAR = 3             # each round tries each neighbour's lag within this many grid steps of its last
@@ -265,6 +267,18 @@ def check_params(d: dict, where: str = "params") -> dict:
     p["ui_s"] = _number(d, "ui_s", where, 0.0, low_open=True)
     p["dt_s"] = _number(d, "dt_s", where, 0.0, p["ui_s"] / 10, low_open=True)   # >= 10 samples a UI
     p["xtalk_lag_s"] = _number(d, "xtalk_lag_s", where)
+    # optional: the lag at which the neighbours' UI-start edges meet the victim's at the drivers, {code: s},
+    # the centre of the lane-to-lane skew searched (StatEye); without it the skew is centred on xtalk_lag_s
+    if "xtalk_centre_s" in d:
+        xc = d["xtalk_centre_s"]
+        if not isinstance(xc, dict) or not xc:
+            raise ValueError(f"{where}: 'xtalk_centre_s' must be a non-empty object {{code: s}}")
+        p["xtalk_centre_s"] = {}
+        for c in xc:
+            if not (isinstance(c, str) and c.isdigit() and int(c) in PW_CODES):
+                raise ValueError(f"{where}: xtalk_centre_s code {c!r} is not 0..15")
+            p["xtalk_centre_s"][int(c)] = _number(xc, c, f"{where}: xtalk_centre_s", p["xtalk_lag_s"] - p["ui_s"] / 2,
+                                                  p["xtalk_lag_s"] + p["ui_s"] / 2)
     p["cke_duty"] = _number(d, "cke_duty", where, 0.0, 1.0, low_open=True)
     p["trim_lsb_v"] = _number(d, "trim_lsb_v", where, 0.0, low_open=True)
     p["trim_min_v"] = _number(d, "trim_min_v", where)
@@ -303,6 +317,8 @@ def check_params(d: dict, where: str = "params") -> dict:
         if not isinstance(both, dict) or set(both) != {"ui0", "ui1"}:
             raise ValueError(f"{where}: pulse {code} must hold exactly 'ui0' and 'ui1'")
         p["pulse"][int(code)] = {u: _series(both[u], f"{where}: pulse {code} {u}") for u in ("ui0", "ui1")}
+    if "xtalk_centre_s" in p and set(p["xtalk_centre_s"]) != set(p["pulse"]):
+        raise ValueError(f"{where}: 'xtalk_centre_s' must hold exactly the pulse codes {sorted(p['pulse'])}")
     if version >= 2:
         pw = d.get("pw_s")
         if not isinstance(pw, dict) or set(pw) != {str(c) for c in p["pulse"]}:
@@ -519,7 +535,12 @@ class StatEye:
             self.polarity_lags_s = (rise, fall)
             # the sampling instants (sample_s) hold slicer_lag_s: each polarity decides this much after
             self._d_rise, self._d_fall = rise - p["slicer_lag_s"], fall - p["slicer_lag_s"]
-        self.lag0_s = float(p["xtalk_lag_s"])               # the file's nominal neighbour lag, s
+        self.lag0_s = float(p["xtalk_lag_s"])               # the file's nominal neighbour lag, s: the records' base
+        # the centre of the lane-to-lane skew searched: the neighbours' measured alignment at this code where the
+        # file gives it (xtalk_centre_s), else the nominal lag; in phase steps from lag0, on the phase grid
+        centre = p.get("xtalk_centre_s", {}).get(pw_code, self.lag0_s)
+        self.skew_centre_steps = int(round((centre - self.lag0_s) / self.step_s))
+        self.skew_centre_s = self.lag0_s + self.skew_centre_steps * self.step_s
         self._q = {}
         if self.xtalk:
             self._q = {j: (neighbour_response(p, j, self.pw_code) if neighbours == "pw" else p["xtalk"][j])
@@ -930,14 +951,15 @@ class StatEye:
 
     def _worst_shifts(self, thresholds_v=None, ber=BER_TARGET):
         """The neighbours' lags (in phase steps from lag0) with the narrowest figure (lane_opening), each within
-        +-LANE_SKEW_UI of lag0 on a grid of LAG_STEP_UI: first both at one lag (the whole grid), then each on
+        +-LANE_SKEW_UI of the skew's centre (skew_centre_steps: xtalk_centre_s, else lag0) on a grid of LAG_STEP_UI: first both at one lag (the whole grid), then each on
         its own with the other held (the whole grid again), for up to LAG_ROUNDS rounds while the figure still
         narrows; a tie keeps the lag found first. thresholds_v: the figure's candidates for each slicer (the
         ends of residual_ranges_v unless given; _candidates). Records every lag pair tried in lag_scan."""
         cands = _candidates(residual_ranges_v(self.p) if thresholds_v is None else thresholds_v)
         P = PHASES_PER_UI
         reach, step = int(round(LANE_SKEW_UI * P)), int(round(LAG_STEP_UI * P))
-        grid = sorted({0, reach, -reach} | {s * d for d in range(step, reach + 1, step) for s in (1, -1)})
+        c = self.skew_centre_steps
+        grid = sorted({c, c + reach, c - reach} | {c + s * d for d in range(step, reach + 1, step) for s in (1, -1)})
         seen = {}
 
         def f(d1, d2):
@@ -1156,7 +1178,7 @@ def figures(p, pw_code, ber=BER_TARGET, offset_v=None, **kw):
     offset_v: one threshold for both slicers or a pair, taken as given (no sign searched); kw: StatEye's."""
     cands, kw = _figure_inputs(p, offset_v, kw)
     eye = StatEye(p, pw_code, **kw)
-    nominal = [w for l1, l2, w in eye.lag_scan if l1 == l2 == eye.lag0_s]
+    nominal = [w for l1, l2, w in eye.lag_scan if l1 == l2 == eye.skew_centre_s]
     lane = eye.lane_opening(ber, cands)
     pairing = 0 if lane["pairing"] is None else lane["pairing"]
     ui_of = {pairing: 0, 1 - pairing: 1}                        # UI u is decided by slicer ui_of[u]
@@ -1287,12 +1309,15 @@ def main(argv=None) -> int:
         f = figures(p, code)
         if not widths:
             print(f["eye"].assumes(ranges) + f"; BER {BER_TARGET:g}; lags searched over +-{LANE_SKEW_UI:g} UI of "
-                  f"{p['xtalk_lag_s'] * 1e12:.0f} ps in steps of {LAG_STEP_UI:g} UI; the deskew line's instants "
+                  + ("the neighbours' alignment at each code (xtalk_centre_s, printed with each code)"
+                     if "xtalk_centre_s" in p else f"the nominal {p['xtalk_lag_s'] * 1e12:.0f} ps")
+                  + f" in steps of {LAG_STEP_UI:g} UI; the deskew line's instants "
                   f"{s[0] * 1e12:.1f} to {s[N_DESKEW - 1] * 1e12:.1f} ps ({(s[N_DESKEW - 1] - s[0]) / p['ui_s']:.3f} "
                   f"UI, UI_CODES {ui_codes(p)}); the pairing the logic's scan trains to at {SCAN_BER:.2e} "
                   f"({SCAN_WORDS} words a code); from: {p['provenance']}")
         widths[code] = f["joint"]
-        nominal = "" if f["nominal"] is None else f", {f['nominal']:.4f} UI at the nominal lag"
+        nominal = "" if f["nominal"] is None else (
+            f", {f['nominal']:.4f} UI with both at the skew's centre {f['eye'].skew_centre_s * 1e12:.1f} ps")
         if f["pairing"] is None:
             trained = "no deskew code open at the scan's rate: the logic leaves the lane down"
         else:

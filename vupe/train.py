@@ -49,6 +49,8 @@ import sys
 from vupe import model, rtl
 
 LANE = 0                     # the lane trained
+PW_RESET = 8                 # PW's reset value (vupe_link_pkg's PwReset): the lane sends at this code from
+                             # reset until PW is written, so its training needs this code's eye too
 TRAIN_SEED = 1219            # lane 0's decisions: numpy default_rng(seed)
 MAX_WORDS = 25000            # 200 us: twice the specification's training time
 POLL_WORDS = 128             # words between reads of SUMMARY

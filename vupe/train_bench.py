@@ -41,9 +41,7 @@ from vupe import model
 from vupe.apb import (A_COUNTS, A_CTRL, A_PW, A_SUMMARY, A_UI_CODES, CAUSE_NONE, CLK_NS, R_CODES, R_ERRCNT, R_STATUS,
                       R_TIME, ST_UP, Bus, ctrl_start, field, lane_reg, reset_and_release, PinLoop)
 from vupe.lanestim import LaneStimulus, trim_step_v
-from vupe.train import BER_LINK, CENTRE_TOL_STEPS, LANE, MAX_WORDS, POLL_WORDS
-
-PW_RESET = 8                 # PW's reset value (vupe_link_pkg's PwReset)
+from vupe.train import BER_LINK, CENTRE_TOL_STEPS, LANE, MAX_WORDS, POLL_WORDS, PW_RESET
 
 
 class OneLane(PinLoop):
