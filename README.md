@@ -41,14 +41,21 @@ or the odd UI that the logic's deskew scan trains to (the model evaluates both a
 does, vupe/model.py deskew_pick; at tt the line holds cke on the odd UI whole and cke on the even UI for
 0.34 UI only, and the logic trains to the odd one, deskew code 49). The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
-lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of the
-bench's nominal 800 ps. The block runs write a parameter file of version 2: the neighbours carry the
+lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of their
+measured alignment: the lag at which their UI-start edges meet the victim's at the drivers' inputs (the
+block runs' xtalk_centre_s, each code's own, from the pulse decks' driver input and the crosstalk deck's
+neighbour buffers), where the bench launches them at a nominal 800 ps. The block runs write a parameter file of version 2: the neighbours carry the
 lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
 found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
 in a front end like the lane's (vupe/frontend.py), and the figure takes each slicer at the worse end of that
 range (with the slicer's lag per polarity the eye is not even in the threshold); and the slicer's lag is taken for each polarity (the
-aperture deck's rising and falling steps). The lane deck's neighbours are bench sources (kit buffer
+aperture deck's rising and falling steps, each shaped like the received signal at tt: +-400 mV about vref
+in 180 ps, where steps of +-100 mV in 10 ps gave a split of 24.9 ps against 36.0 at tt, scratch runs of
+that deck, 2026-12-21). The pulse-width code is chosen by a search that simulates some of the 16 codes:
+0, 5, 10 and 15, then the neighbours of the widest so far until it is at least as wide as both (it assumes
+the opening has one maximum against the code); the lane bench adds PW's reset code 8, at which the lane
+sends until PW is written. The lane deck's neighbours are bench sources (kit buffer
 -> vupe_txdrv) with the same shaping: each bit for the block runs' pw_s at the lane's code, then its
 complement, each neighbour at the model's worst lag for that code; the agreement figure compares the
 model's eye of the same bits with the same shaped neighbours at the same lags.
