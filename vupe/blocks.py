@@ -2237,7 +2237,10 @@ def main(argv=None) -> int:
     load = os.getloadavg()[0]
     print(f"model block runs at {corner}: vdd {vdd} V, folder {workdir} (schematic; machine load {load:.1f} on "
           f"{os.cpu_count()} cores)", flush=True)
-    run_model(workdir, header, netlist, vdd, corner, log=say)
+    from vupe import train
+    # PW's reset code as well: the slice sends at it until PW is written, and the logic's benches, which take
+    # this bench's tt file as their case (make model-tt), need its eye
+    run_model(workdir, header, netlist, vdd, corner, log=say, also=(train.PW_RESET,))
     print(f"machine load at the end {os.getloadavg()[0]:.1f}", flush=True)
     return model.main([str(pathlib.Path(workdir) / "model_params.json")])
 

@@ -11,4 +11,5 @@ in the parameter file; the search simulates it only where the climb passes it.
 
 Fix: the lane bench asks the block runs for PW's reset code as well (blocks.run's `also`, train.PW_RESET, tied
 to the RTL's PwReset by tests/test_rtl.py): it is simulated in the search's first stage beside 0, 5, 10 and 15
-and takes part in the search like them. The model bench, which trains nothing, does not add it.
+and takes part in the search like them. The model bench adds it too: `make model-tt` copies its tt file to
+tests/cases/model_tt.json, the logic bench's case, whose lanes also send at code 8 until PW is written.
