@@ -2214,6 +2214,15 @@ def copy_case(src, dst) -> dict:
     return d
 
 
+def cpu_line(what: str) -> str:
+    """The CPU time this process and every child it waited for (ngspice, Icarus) took so far, in words (the
+    operating system's count, user + system): the README's cost per bench comes from these lines."""
+    import resource
+    t = sum(getattr(resource.getrusage(w), f) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+            for f in ("ru_utime", "ru_stime"))
+    return f"{what}: {t / 60:.1f} CPU minutes (this process and the simulators it ran)"
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["--copy-case"]:
@@ -2233,7 +2242,9 @@ def main(argv=None) -> int:
     if argv == ["--deskew"]:
         print(f"deskew line at {corner}: vdd {vdd} V, its own decks dskpilot and deskew (schematic)", flush=True)
         run_deskew(workdir, header, netlist, vdd, corner, log=say)
-        return print_deskew(pathlib.Path(workdir) / "deskew.json")
+        rc = print_deskew(pathlib.Path(workdir) / "deskew.json")
+        say(cpu_line(f"bench deskew at {corner}"))
+        return rc
     load = os.getloadavg()[0]
     print(f"model block runs at {corner}: vdd {vdd} V, folder {workdir} (schematic; machine load {load:.1f} on "
           f"{os.cpu_count()} cores)", flush=True)
@@ -2242,7 +2253,9 @@ def main(argv=None) -> int:
     # this bench's tt file as their case (make model-tt), need its eye
     run_model(workdir, header, netlist, vdd, corner, log=say, also=(train.PW_RESET,))
     print(f"machine load at the end {os.getloadavg()[0]:.1f}", flush=True)
-    return model.main([str(pathlib.Path(workdir) / "model_params.json")])
+    rc = model.main([str(pathlib.Path(workdir) / "model_params.json")])
+    say(cpu_line(f"bench model at {corner}"))
+    return rc
 
 
 if __name__ == "__main__":

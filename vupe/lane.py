@@ -565,6 +565,8 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
           f"{m['width_ui']:.4f} UI, height {m['height_mv']:.1f} mV over {(m['t1_s'] - m['t0_s']) / UI:.0f} UI; "
           f"the transistors' {r['eye_width_ui']:.4f} UI, {r['eye_height_mv']:.1f} mV")
     print(f"eye_width_error_pct = {err:.4g}")
+    from vupe import blocks
+    print(blocks.cpu_line(f"bench lane at {corner}"), flush=True)
     return 0
 
 
