@@ -1232,3 +1232,15 @@ def test_code_search_also_runs_the_codes_asked_for(tmp_path, monkeypatch):
                    log=lambda s: None)
     assert decks[:5] == [[0], [5], [8], [10], [15]] and p["search"]["stages"][0] == [0, 5, 8, 10, 15]
     assert model._widest(p["search"]["widths"]) == 7 and 8 in p["pulse"]
+
+
+def test_cpu_line_counts_the_children_waited_for():
+    import subprocess
+    import sys
+    before = float(re.search(r": ([0-9.]+) CPU minutes", blocks.cpu_line("x")).group(1))
+    subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 6.5: pass"],
+                   check=True)
+    after = blocks.cpu_line("bench x at tt")
+    assert after.startswith("bench x at tt: ") and after.endswith("(this process and the simulators it ran)")
+    got = float(re.search(r": ([0-9.]+) CPU minutes", after).group(1)) - before
+    assert 0.1 - 0.051 <= got <= 0.1 + 0.051 + 0.05               # 6.5 s of a child: 0.1 minute, rounded
