@@ -1244,3 +1244,39 @@ def test_cpu_line_counts_the_children_waited_for():
     assert after.startswith("bench x at tt: ") and after.endswith("(this process and the simulators it ran)")
     got = float(re.search(r": ([0-9.]+) CPU minutes", after).group(1)) - before
     assert 0.1 - 0.051 <= got <= 0.1 + 0.051 + 0.05               # 6.5 s of a child: 0.1 minute, rounded
+
+
+def test_steepest_instant_of_a_two_step_edge():
+    # a source-terminated edge: half the swing in a 20 ps ramp at 1.000 ns, a plateau, the rest 200 ps later in a
+    # slower 60 ps ramp; the steepest instant is the first ramp's middle, rising or falling
+    t = np.arange(0, 3e-9, 2 * PS)
+    up = 0.6 * np.clip((t - 1.0e-9) / 20e-12, 0, 1) + 0.6 * np.clip((t - 1.2e-9) / 60e-12, 0, 1)
+    up = np.convolve(up, np.ones(5) / 5, mode="same")
+    assert blocks.steepest(t, up, 0.95e-9, +1) == pytest.approx(1.010e-9, abs=2 * PS)
+    assert blocks.steepest(t, 1.2 - up, 0.95e-9, -1) == pytest.approx(1.010e-9, abs=2 * PS)
+    assert 1.19e-9 <= blocks.steepest(t, up, 1.05e-9, +1) <= 1.27e-9   # past the first ramp: in the second
+    with pytest.raises(ValueError):
+        blocks.steepest(t, up, 0.95e-9, -1)                        # it never falls
+
+
+def test_victim_and_neighbour_edges_at_the_pads():
+    s = blocks.pulse_schedule([3], **dict(SCHED, rec=7))
+    t, v = _driver_wave(s, 330 * PS, 1030 * PS)
+    g = np.exp(-0.5 * (np.arange(-25, 26) / 6.0) ** 2)
+    pad = np.convolve(np.interp(t - 47 * PS, t, v, left=0.0), g / g.sum(), mode="same")   # the driver: 47 ps later
+    got = blocks.victim_edge_phase(t, v, s, 1.2, pad)
+    assert got[3]["rise"] == pytest.approx(77 * PS, abs=2 * PS) and got[3]["fall"] == pytest.approx(77 * PS, abs=2 * PS)
+    x = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE["tt"])
+    t = np.arange(0, float(blocks.t_neighbour(x["n"] + 2)), 1 * PS)
+
+    def wave(bits, d):
+        w = np.zeros_like(t)
+        for j, b in enumerate(bits):
+            t0 = float(blocks.t_neighbour(j)) + d
+            w[(t >= t0) & (t < t0 + UI)] = 1.2 * b
+        k = np.exp(-0.5 * (np.arange(-25, 26) / 6.0) ** 2)       # a smooth edge: one steepest instant
+        return np.convolve(w, k / k.sum(), mode="same")
+    ins = {"n1": wave(x["n1"], 61 * PS), "n2": wave(x["n2"], 61 * PS)}
+    outs = {"n1": wave(x["n1"], 61 * PS + 40 * PS), "n2": wave(x["n2"], 61 * PS + 52 * PS)}
+    d = blocks.neighbour_edge_delay(t, ins, x, 1.2, outs)
+    assert d["n1"]["rise"] == pytest.approx(101 * PS, abs=2 * PS) and d["n2"]["fall"] == pytest.approx(113 * PS, abs=2 * PS)

@@ -679,7 +679,8 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
          "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
          *_quiet_neighbours("n", [("n1tx", "n1rx"), ("n2tx", "n2rx")]),
          *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "sine")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels)], tmax)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels),
+                                    "v(padtx)"], tmax)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -771,7 +772,8 @@ def write_xtalk_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
           *tx["lines"], "xtxq padtx vddl 0 vupe_tx_quiet",
           "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
           *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "pulse")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"], TMAX_X)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)",
+                                    "v(n1tx)", "v(n2tx)"], TMAX_X)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -1311,18 +1313,42 @@ def crossings(t, v, vth, direction):
 
 
 # The neighbours' alignment (the model's xtalk_centre_s): the lane-to-lane skew of +-LANE_SKEW_UI that the model
-# searches is centred where the neighbours' UI-start edges coincide with the victim's, measured at the drivers'
-# inputs (vupe_txdrv in every lane and neighbour, on like loads: the victim's from vupe_pwgen, the neighbours'
-# from their kit buffers), where the edges swing rail to rail and vdd/2 is their middle; at the pads the source
-# termination leaves a plateau near vdd/2 that makes a crossing there ill-defined.
+# searches is centred where the neighbours' UI-start edges at their drivers' outputs (the pads) coincide with the
+# victim's. A pad's edge is a source-terminated one: a first step of about half the swing, then a plateau until
+# the line's far end answers, so no one threshold marks it; its time is taken as its steepest instant (the
+# largest |dv/dt| of its direction, on a 1 ps grid) within OUT_SEARCH_S after the same edge at the driver's
+# input, where edges swing rail to rail and are found at vdd/2 (vupe_txdrv in every lane and neighbour:
+# the victim's input from vupe_pwgen, the neighbours' from their kit buffers).
 #   victim:    in a pulse deck's background windows the bit's own edge starts each UI (repeated zeros: falling,
 #              the complement ending; repeated ones: rising), so its phase on the UI grid of the time base,
-#                  phi_v = (t_x - T_REF) mod UI,   the circular mean over the window's edges of each kind;
+#                  phi_v = (t_pad - T_REF) mod UI,   the circular mean over the edges of each kind;
 #   neighbour: in the crosstalk deck each neighbour's step up and step down at its bit j's UI start,
-#                  d_n = t_x - t_neighbour(j)      (its launch to its driver's input, each kind);
+#                  d_n = t_pad - t_neighbour(j)      (its launch to its pad, each kind);
 #   centre:    the lag (neighbour bit k's UI start after victim bit k's, the model's xtalk_lag_s base) at which
 #              the two meet:  lag = phi_v - d_n (mod UI), each kind apart, then their mean, taken within half a
 #              UI of XTALK_LAG_S.
+OUT_SEARCH_S = 150e-12        # s: a pad's edge is looked for this long after its driver input's vdd/2 crossing
+
+
+def steepest(t, v, t0, direction, span=OUT_SEARCH_S, dt=1e-12) -> float:
+    """The instant of v's steepest slope of the given direction (+1 rising, -1 falling) in [t0, t0 + span]:
+    v sampled every dt (linear between time points), its slope by central differences, the largest
+    direction * dv/dt, refined by a parabola through it and its two neighbours (s). ValueError where v does not
+    move that way there."""
+    x = t0 + dt * np.arange(int(round(span / dt)) + 1)
+    y = direction * measure.sample(t, v, x)
+    g = np.gradient(y, dt)
+    i = int(np.argmax(g))
+    if not g[i] > 0:
+        raise ValueError(f"no {'rising' if direction > 0 else 'falling'} edge within {span * 1e12:.0f} ps of "
+                         f"{t0 * 1e9:.4f} ns")
+    if 0 < i < len(g) - 1:
+        den = g[i - 1] - 2 * g[i] + g[i + 1]
+        if den < 0:
+            return float(x[i] + dt * 0.5 * (g[i - 1] - g[i + 1]) / den)
+    return float(x[i])
+
+
 def circular_mean(x, period):
     """The circular mean of the values x on a circle of `period`, in [0, period); ValueError for no values or
     values spread so evenly that no mean direction exists."""
@@ -1335,10 +1361,11 @@ def circular_mean(x, period):
     return float((np.angle(z) / (2 * np.pi) * period) % period)
 
 
-def victim_edge_phase(t, v, sched, vdd, dt=DT_S) -> dict:
-    """The victim's UI-start (data) edge phases at its driver's input v (V) in a pulse deck's schedule: {code:
-    {"rise": phi, "fall": phi}}, s in [0, UI), each the circular mean of that kind's crossings of vdd/2 (module
-    comment above). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
+def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
+    """The victim's UI-start (data) edge phases at its driver's output v_out (its pad, V; at the input v itself
+    where v_out is None) in a pulse deck's schedule: {code: {"rise": phi, "fall": phi}}, s in [0, UI), each the
+    circular mean of that kind's edges (the comment above: each edge found at the input v's vdd/2 crossing, at
+    the output at its steepest instant after it). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
     falling in repeated zeros (the complement ending), rising in repeated ones; the other direction there is
     the complement's edge, not used. A window with no such crossing (a notch that never reaches vdd/2, or NRZ)
     gives its segment's isolated bit instead: its first crossing of vdd/2 after t_bit(k) - UI/2 and the next
@@ -1354,8 +1381,9 @@ def victim_edge_phase(t, v, sched, vdd, dt=DT_S) -> dict:
         m = (t >= t_a) & (t <= t_b)
         x = crossings(t[m], v[m], vdd / 2, -1 if zeros else +1) if np.count_nonzero(m) > 1 else np.array([])
         kinds = got.setdefault(e["code"], {"rise": [], "fall": []})
+        at = (lambda x, d: x) if v_out is None else (lambda x, d: steepest(t, v_out, x, d))   # noqa: E731
         if len(x):
-            kinds["fall" if zeros else "rise"].extend((x - T_REF) % UI)
+            kinds["fall" if zeros else "rise"].extend((np.array([at(x_, -1 if zeros else +1) for x_ in x]) - T_REF) % UI)
             continue
         t0 = float(t_bit(e["k"])) - UI / 2
         m = (t >= t0) & (t <= t0 + 8 * UI)
@@ -1368,8 +1396,8 @@ def victim_edge_phase(t, v, sched, vdd, dt=DT_S) -> dict:
         x2 = x2[x2 > x1[0]]
         if not len(x2):
             raise ValueError(f"victim edge phase, code {e['code']}: its isolated {e['kind']} has no edge back")
-        kinds["rise" if zeros else "fall"].append((x1[0] - T_REF) % UI)
-        kinds["fall" if zeros else "rise"].append((x2[0] - T_REF) % UI)
+        kinds["rise" if zeros else "fall"].append((at(x1[0], first) - T_REF) % UI)
+        kinds["fall" if zeros else "rise"].append((at(x2[0], second) - T_REF) % UI)
     out = {}
     for code, kinds in got.items():
         if not (kinds["rise"] and kinds["fall"]):
@@ -1379,11 +1407,12 @@ def victim_edge_phase(t, v, sched, vdd, dt=DT_S) -> dict:
     return out
 
 
-def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
-    """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its driver input's vdd/2 crossing at
-    its steps in the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v,
-    "n2": v} (V). The crossing is the first of its direction within a UI of the step's UI start. ValueError for
-    a step without one, or a delay outside 0..UI."""
+def neighbour_edge_delay(t, waves: dict, sched, vdd, pads: dict = None) -> dict:
+    """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its pad's edge (pads {"n1": v, "n2": v},
+    V, at its steepest instant after the input's edge; to the input's own edge where pads is None) at its steps in
+    the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v, "n2": v} (V) the
+    drivers' inputs, whose edge is the first vdd/2 crossing of its direction within a UI of the step's UI
+    start. ValueError for a step without one, or a delay outside 0..UI."""
     out = {}
     for e in sched["steps"]:
         t0 = float(t_neighbour(e["j"]))
@@ -1392,10 +1421,11 @@ def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
             else []
         if len(x) == 0:
             raise ValueError(f"neighbour {e['nb']}: no {e['kind']}ing edge at its driver's input near bit {e['j']}")
-        d = float(x[0] - t0)
+        d = float((x[0] if pads is None else steepest(t, pads[e["nb"]], float(x[0]),
+                                                      +1 if e["kind"] == "rise" else -1)) - t0)
         if not 0.0 < d < UI:
-            raise ValueError(f"neighbour {e['nb']}: its driver's input crosses vdd/2 {d * 1e12:.1f} ps after bit "
-                             f"{e['j']}'s UI start, outside 0..{UI * 1e12:.0f} ps")
+            raise ValueError(f"neighbour {e['nb']}: its edge comes {d * 1e12:.1f} ps after bit {e['j']}'s UI start, "
+                             f"outside 0..{UI * 1e12:.0f} ps")
         out.setdefault(e["nb"], {})[e["kind"]] = d
     if set(out) != {"n1", "n2"} or any(set(v) != {"rise", "fall"} for v in out.values()):
         raise ValueError(f"neighbour edge delays: the schedule lacks a step ({sorted(out)})")
@@ -1946,7 +1976,7 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
     check_pw_order(pw_s)
     if final:
-        log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its driver's input " + ", ".join(
+        log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its pad " + ", ".join(
             f"code {c} {phase[c]['rise'] * 1e12:.1f} / {phase[c]['fall'] * 1e12:.1f}" for c in sorted(phase))
             + " ps into the UI (rising / falling); the neighbours' edges meet them at lags " + ", ".join(
             f"{c} {centres[c] * 1e12:.1f}" for c in sorted(centres)) + f" ps (the launch lag {XTALK_LAG_S * 1e12:.0f} ps)")
@@ -1985,8 +2015,9 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"of a rising and a falling step; slicer_lag_rise_s and slicer_lag_fall_s each step's); "
             f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
             f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
-            f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's, at the drivers' "
-            f"inputs (each pulse deck's vupe_tx driver input against deck xtalk's neighbours' kit buffers, vdd/2); "
+            f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's at the drivers' "
+            f"outputs (each pulse deck's vupe_tx pad against deck xtalk's neighbours' pads, each edge at its "
+            f"steepest instant after its driver input's vdd/2 crossing); "
             f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
             f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
             f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
@@ -2082,11 +2113,11 @@ def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, leve
     dict(pulses, table, margins, pw, pw_table, phase)."""
     rx = rx_data_level(levels)
     drv = tx_driver_input(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv])
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv, "v(padtx)"])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     p, table, m = reduce_pulses(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, sched["rec"])
     pw, pw_table = reduce_pw(w["time"], w[drv], s, vdd)
-    phase = victim_edge_phase(w["time"], w[drv], s, vdd)
+    phase = victim_edge_phase(w["time"], w[drv], s, vdd, w["v(padtx)"])
     log(f"{d.name}: codes {sorted(p)}, {s['n']} bits; records' last UI within {m['last_ui']:.2%} of their "
         f"peaks, background repeats within {m['bg']:.2%}; records from {PULSE_T0_S * 1e12:.0f} ps reach "
         f"{m['pre_v'] * 1e3:.1f} mV before their UI starts and {m['first']:.2%} of their peaks at their first "
@@ -2098,15 +2129,16 @@ def reduce_xtalk_deck(d: _Deck, s: dict, xsched: dict, fc: dict, vdd: float, lev
     """The crosstalk deck's bit and step records (reduce_xtalk) and each neighbour's delay from its bit's UI
     start to its driver's input (neighbour_edge_delay). Returns dict(xtalk, step, margins, delay)."""
     rx = rx_data_level(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"])
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)", "v(n1tx)", "v(n2tx)"])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     xt, st, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, xsched["rec"], xsched["step"])
     log(f"{d.name}: {s['n']} neighbour bits; bit records' last UI within {m['last_ui']:.2%} of their peaks; step "
         f"records ({xsched['step']} UI) settled within {m['step_last_ui']:.2%} over their last UI, S(t) - S(t - UI) "
         f"within {m['step_vs_bit']:.2%} of the bit records' peaks of them; slicer clocks within {err * 1e12:.2f} ps "
         "of the fclane's")
-    delay = neighbour_edge_delay(w["time"], {"n1": w["v(n1in)"], "n2": w["v(n2in)"]}, s, vdd)
-    log(f"{d.name}: the neighbours' driver inputs cross vdd/2 " + ", ".join(
+    delay = neighbour_edge_delay(w["time"], {"n1": w["v(n1in)"], "n2": w["v(n2in)"]}, s, vdd,
+                                 {"n1": w["v(n1tx)"], "n2": w["v(n2tx)"]})
+    log(f"{d.name}: the neighbours' pads switch " + ", ".join(
         f"{nb} {x['rise'] * 1e12:.1f} / {x['fall'] * 1e12:.1f} ps" for nb, x in delay.items())
         + " (rising / falling) after their bits' UI starts")
     return dict(xtalk=xt, step=st, margins=m, delay=delay)
