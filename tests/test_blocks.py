@@ -1068,18 +1068,28 @@ def _searching(monkeypatch, widths_of):
                     phase={c: dict(rise=330 * PS, fall=330 * PS)})
     monkeypatch.setattr(blocks, "reduce_pulse_deck", reduce)
     common = _common_done()
+    # the aperture decks on a code's received step: the step from that code's records, fixed lags
+    steps = []           # the codes whose received step the aperture decks took (read back from the records' scale)
+    monkeypatch.setattr(blocks, "received_step", lambda rec, dt, t0: (None, None, float(np.max(rec["ui0"]))))
+    monkeypatch.setattr(blocks, "write_aperture_deck", lambda path, h, n, vdd, step, edge:
+                        steps.append((int(round(30 * (step[2] - 1))), edge)))
+    monkeypatch.setattr(blocks._Deck, "text", property(lambda self: ""))
+    monkeypatch.setattr(blocks, "reduce_aperture", lambda text, log=print, shape=None, amp=None:
+                        dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12))
 
     def fake_run_jobs(jobs, workers, given=None):
         calls.append(sorted(jobs))
         got = {}
         for name, (deps, f) in jobs.items():
-            got[name] = f({**common, **(given or {})}) if name.startswith("pulse") else common[name]
+            run_it = name.startswith("pulse") or name.startswith("aperture")
+            got[name] = f({**common, **(given or {}), **got}) if run_it else common[name]
         return got
     monkeypatch.setattr(blocks, "run_jobs", fake_run_jobs)
 
     def opening(p, c):
         assert c in p["pulse"] and p["pw_s"][c] == pytest.approx((200 + c) * PS)   # the code's own records
         return widths_of(c)
+    _searching.steps = steps
     return decks, opening, calls
 
 
@@ -1098,11 +1108,16 @@ def test_code_search_climbs_to_the_one_maximum(tmp_path, monkeypatch, peak, simu
     assert model._widest(got) == peak
     assert all(got[peak] >= got[c] for c in (peak - 1, peak + 1) if 0 <= c <= 15)
     assert all(c in got for c in (peak - 1, peak + 1) if 0 <= c <= 15)   # the chosen code's neighbours run
-    assert calls[0][:1] == ["aperture"] and len(calls) == len(p["search"]["stages"])
+    assert calls[0][:1] == ["aperture"] and len([c for c in calls if c[0].startswith("pulse")]) == \
+        len(p["search"]["stages"]) - 1
     f = json.loads((tmp_path / "pw_search.json").read_text())
     assert f["code"] == peak and f["stages"][0] == [0, 5, 10, 15]
     assert sorted(json.loads((tmp_path / "model_params.json").read_text())["pulse"], key=int) == \
         [str(c) for c in sorted(got)]
+    # the slicer's lags: first on the first stage's middle code's received step (no code 8 here), then on the
+    # chosen code's, where they differ
+    codes = [c for c, e in _searching.steps if e == "rise"]
+    assert codes[0] == 10 and codes[-1] == peak and len(codes) == (1 if peak == 10 else 2)
 
 
 def test_code_search_ties_go_to_the_lower_code_and_stop(tmp_path, monkeypatch):
@@ -1280,3 +1295,21 @@ def test_victim_and_neighbour_edges_at_the_pads():
     outs = {"n1": wave(x["n1"], 61 * PS + 40 * PS), "n2": wave(x["n2"], 61 * PS + 52 * PS)}
     d = blocks.neighbour_edge_delay(t, ins, x, 1.2, outs)
     assert d["n1"]["rise"] == pytest.approx(101 * PS, abs=2 * PS) and d["n2"]["fall"] == pytest.approx(113 * PS, abs=2 * PS)
+
+
+def test_received_step_known_answer():
+    # a bit's record: a 1 UI flat pulse of 0.8 V with a 20 % tail over the next UI; a run of ones then settles
+    # at 0.8 + 0.16 = 0.96 V over the zeros' level: the step from -0.48 to +0.48 V about vref, crossing at the
+    # first pulse's half-height instant; an even/odd swap gives the other UI's record
+    dt, t0 = 2 * PS, -0.2e-9
+    tau = t0 + dt * np.arange(3000)
+    ramp = lambda x: np.clip(x / 40e-12, 0, 1)                          # noqa: E731
+    p0 = 0.8 * (ramp(tau - 0.3e-9) - ramp(tau - 0.3e-9 - UI)) + 0.16 * (ramp(tau - 0.3e-9 - UI) - ramp(tau - 0.3e-9 - 2 * UI))
+    t, v, a = blocks.received_step({"ui0": p0, "ui1": p0}, dt, t0)
+    assert a == pytest.approx(0.48, abs=1e-3)
+    assert v[0] == pytest.approx(-0.48, abs=1e-3) and v[-1] == pytest.approx(0.48, abs=1e-3)
+    # v = 0 where the first ramp reaches 0.48 / 0.8 of its 40 ps: 0.3 ns + 24 ps, the zero of tau
+    assert np.interp(0.0, t, v) == pytest.approx(0.0, abs=1e-3)
+    assert (0.3e-9 + 24e-12) - t0 == pytest.approx(-t[0], abs=1 * PS)
+    with pytest.raises(ValueError, match="not above"):
+        blocks.received_step({"ui0": -p0, "ui1": -p0}, dt, t0)

@@ -82,8 +82,9 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           and kit MIM, about 50 ohm and 150 fF: the driver and the pad), ref from vupe_refdiv; the
           threshold by bisection on vd at trim codes 0, 16 and 31 (no mismatch in this run), one transient
           a trial, q read after its second decision as the slicer bench reads it.
-  aperture  the same slicer and source at trim code 16: in steps by +-APERTURE_STEP_V about ref (a rising
-          and a falling step, each a ramp of APERTURE_EDGE shaped like the received signal at tt) near the
+  aperture  the same slicer and source at trim code 16: in follows the corner's received step about ref (two
+          decks, a rising and a falling step: received_step from the pulse deck of code 8, PW's reset code, or
+          the middle code of the first stage where 8 is not run), the clock's delay bisected near the
           second clock edge; the step's time by bisection to where the second
           decision flips, one transient a trial. The slicer's aperture lag is the time from its clock
           pin's vdd/2 crossing to in's crossing of ref at that flip (the instant it decides on; in the lane
@@ -941,38 +942,79 @@ def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float)
     path.write_text("\n".join(L) + "\n")
 
 
-# The aperture deck's step is shaped like the received signal at the slicer's input, not like a bench step:
-# at tt the lane's step response at code 6 (the one-minus-zero pulse of tests/cases/model_tt.json summed over
-# its UIs) settles 0.39 V either side of vref and crosses it at 4.3 V/ns (5.4 at most), so in ramps from ref -
-# 400 mV to ref + 400 mV (and back) in 180 ps (4.4 V/ns). The polarity lags depend on the step: at tt (scratch
-# runs of this deck, 2026-12-21, schematic) rise / fall 98.2 / 73.3 ps with the earlier 10 ps steps of +-100
-# mV, 103.5 / 72.2 ps with 100 ps steps of +-200 mV, 105.8 / 69.8 ps with this step, 119.5 / 44.2 ps with 10 ps
-# steps of +-400 mV: the split grows with the swing and shrinks with the edge's time, and the received step
-# gives 36.0 ps where the bench step gave 24.9 (the mean moves 2.1 ps). The slope is tt's; slow's and fast's
-# received edges are not measured for this (the deck runs beside the pulse decks, before their records exist).
-APERTURE_STEP_V = 0.40        # V: in steps from ref - 400 mV to ref + 400 mV (and back)
-APERTURE_SEARCH = (0.9e-9, 1.5e-9)     # s: the step's start (source) bracket about the second clock edge
-                              # (clk crosses vdd/2 at 1.18 ns at tt; in crossed ref at the flip at 1.25 to 1.28 ns,
-                              # the ramp's middle 90 ps after its start)
+# The aperture deck's input is the received signal's own step, not a bench step: the lane's step response at the
+# slicer's input at this corner (received_step: the pulse decks' one-minus-zero records of one code summed over a
+# run of ones, from -A to +A about vref, A its settled level), rising and mirrored falling, as a PWL source behind
+# the slicer bench's source impedance; the clock's delay is bisected to where the second decision flips. The
+# polarity lags depend on the step (scratch runs of the earlier deck at tt, 2026-12-21, schematic, rise / fall):
+# 98.2 / 73.3 ps with 10 ps steps of +-100 mV, 103.5 / 72.2 ps with 100 ps ramps of +-200 mV, 105.8 / 69.8 ps with
+# 180 ps ramps of +-400 mV, 119.5 / 44.2 ps with 10 ps steps of +-400 mV: the split grows with the swing and
+# shrinks with the edge's time, so the step of the corner's own received signal is the one to measure it with.
+APERTURE_T_X = 1.6e-9         # s: the input step's crossing of vref (after the first clock edge, before the third)
+APERTURE_SEARCH = (-0.30e-9, 0.05e-9)   # s: the second clock edge's source crossing against APERTURE_T_X, bracket
+                              # (the flip came 70 to 160 ps after the clock pin's crossing at tt and slow)
 APERTURE_RES = 1e-12          # s: bisection stops when the bracket is narrower
-APERTURE_EDGE = 180e-12       # s: the step source's 0-100 % ramp (in, behind the source's RC of about 8 ps, follows it)
+APERTURE_PRE_S = 0.4e-9       # s: the step's record kept before its crossing (flat at -A before it, within 2 %)
+APERTURE_POST_S = 1.5e-9      # s: and after it (the deck reads the decision 1 ns after the crossing at most)
+APERTURE_DT = 5e-12           # s: the PWL's point spacing
 
 
-def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: float) -> None:
-    """vupe_slicer's aperture lag: in steps through the lane's source impedance by +-APERTURE_STEP_V about
-    ref near the second clock edge; bisection on the step's time to where the second decision flips, for
-    a rising and a falling step; prints ap_rise_s and ap_fall_s (in's crossing of ref at the flip after
-    clk's second rising vdd/2 crossing, s) and ap_rise_in_range, ap_fall_in_range (0/1)."""
+def received_step(pulse: dict, dt: float, t0: float) -> tuple[np.ndarray, np.ndarray, float]:
+    """The lane's received step at the slicer's input from one code's one-minus-zero records pulse = {"ui0": p0,
+    "ui1": p1} (V, every dt from t0 after their bit's UI start; a record is one bit's whole deviation from its
+    background, so a run of ones settles S_end above the zeros' level):
+        S(t) = sum_k p_(k mod 2)(t - k UI)   (a run of ones from an even UI),   A = S_end / 2,
+        v(t) = S(t) - A                      (from -A, the zeros' level, to +A about vref, with the emphasis's
+                                              overshoot between)
+    Returns (tau, v, A): tau (s) against v's first rising crossing of 0 (the main edge; the records' precursors are
+    within a few % of A), v (V), A (V). ValueError for a run of ones that does not settle above the zeros' level
+    (a code whose notch outweighs its bit at DC) or records that never cross."""
+    p0, p1 = (np.asarray(pulse[u], dtype=float) for u in ("ui0", "ui1"))
+    n = min(p0.size, p1.size)
+    ui = int(round(UI / dt))
+    S = np.zeros(n)
+    for k in range(int(math.ceil(n / ui)) + 1):
+        sh = k * ui
+        if sh >= n:
+            break
+        S[sh:] += (p0 if k % 2 == 0 else p1)[:n - sh]
+    A = float(S[-1]) / 2
+    if not A > 0:
+        raise ValueError(f"received step: a run of ones settles {2 * A * 1e3:.1f} mV from the zeros' level, not above it")
+    v = S - A
+    up = np.flatnonzero((v[:-1] <= 0) & (v[1:] > 0))
+    if not up.size:
+        raise ValueError("received step: it never crosses vref")
+    i = int(up[0])
+    t_x = t0 + dt * (i + (0 - v[i]) / (v[i + 1] - v[i]))
+    return t0 + dt * np.arange(n) - t_x, v, A
+
+
+def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, step: tuple, edge: str) -> None:
+    """vupe_slicer's aperture lag for one polarity (edge "rise" or "fall"): in follows the received step (tau, v)
+    of received_step (mirrored for "fall") about ref through the lane's source impedance, crossing ref at
+    APERTURE_T_X; bisection on the clock's delay to where the second decision flips; prints ap_EDGE_s (in's
+    crossing of ref at the flip after clk's second rising vdd/2 crossing, s) and ap_EDGE_in_range (0/1)."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    tau, v = np.asarray(step[0], dtype=float), np.asarray(step[1], dtype=float)
+    sign = 1.0 if edge == "rise" else -1.0
+    keep = (tau >= -APERTURE_PRE_S) & (tau <= APERTURE_POST_S)
+    grid = np.arange(-APERTURE_PRE_S, min(APERTURE_POST_S, float(tau[keep][-1])), APERTURE_DT)
+    dv = sign * np.interp(grid, tau, v)
+    pts = [(0.0, sign * -abs(np.interp(-APERTURE_PRE_S, tau, v)))] + list(zip(APERTURE_T_X + grid, dv))
+    pwl = " ".join(f"{t:.5e} {x:.5f}" for t, x in pts)
     src = _slicer_bench_source()
-    lo, hi = APERTURE_SEARCH
-    L = ["* Vupe model block run: vupe_slicer aperture lag (decision instant after its clock pin's crossing)",
-         *_includes(header, netlist, []), SOLVER,
-         ".param tper = 1n tdck = 100p tck_r = 40p tck_hi = 500p tstep = 5p tpre = 50p nbis = 2",
-         ".csparam tper = {tper}", ".csparam tdck = {tdck}", ".csparam tstep = {tstep}",
+    lo, hi = (APERTURE_T_X + x for x in APERTURE_SEARCH)
+    early_q = 1 if edge == "rise" else 0      # a clock late enough sees the step (q = early_q); an early one not
+    L = [f"* Vupe model block run: vupe_slicer aperture lag, {edge} of the received step (decision instant after its "
+         "clock pin's crossing)", *_includes(header, netlist, []), SOLVER,
+         ".param tper = 1n tck_r = 40p tck_hi = 500p tstep = 5p tpre = 50p nbis = 2",
+         ".csparam tper = {tper}", ".csparam tck_r = {tck_r}", ".csparam tck_hi = {tck_hi}", ".csparam tstep = {tstep}",
          ".csparam tpre = {tpre}", ".csparam nbis = {nbis}", ".option interp",
-         "", "* ---- Sources ----", f"vdd vdd 0 {vdd}",
-         f"vin vin_s 0 pulse({vdd / 2} {vdd / 2} 1n {APERTURE_EDGE} {APERTURE_EDGE} 3n 10n)",
-         "vck ck_s 0 pulse(0 {vdd} {tdck} {tck_r} {tck_r} {tck_hi - tck_r} {tper})",
+         "", "* ---- Sources: in = ref's level + the received step (two sources in series) ----", f"vdd vdd 0 {vdd}",
+         f"vcmsrc vin_m 0 dc {vdd / 2}", f"vin vin_s vin_m pwl({pwl})",
+         f"vck ck_s 0 pulse(0 {vdd} 0.1n {{tck_r}} {{tck_r}} {{tck_hi - tck_r}} {{tper}})",
          "", "* ---- Circuit (as the slicer deck, trim code 16 from kit tie cells) ----",
          f"xrin vin_s in 0 rppd w={src['rin_w']} l={src['rin_l']}",
          f"xcin in 0 cap_cmim w={src['cin_w']} l={src['cin_l']}",
@@ -983,33 +1025,35 @@ def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: floa
          "xff q_r ck_b q vdd vdd 0 sg13g2_dfrbpq_1", "xlqb qb_l qb vdd 0 sg13g2_inv_1",
          "", "* ---- Analysis ----", ".control", "op", "let vcm0 = v(ref)", "set s_vcm = \"$&vcm0\"",
          "destroy all", "setplot const", f"let vddv = {vdd}", "let vcm = $s_vcm", "let vh = vddv/2",
-         f"let vlo = vcm - {APERTURE_STEP_V}", f"let vhi = vcm + {APERTURE_STEP_V}",
-         "let tstop_ap = tdck + nbis*tper"]
-    for name, v1, v2, early_q in (("rise", "vlo", "vhi", 1), ("fall", "vhi", "vlo", 0)):
-        # a step early enough reaches the second decision (q = early_q); a late one does not
-        L += [f"let lo = {lo}", f"let hi = {hi}", f"while hi - lo gt {APERTURE_RES}",
-              "  let mid = (lo + hi)/2",
-              f"  alter @vin[pulse] = [ $&{v1} $&{v2} $&mid {APERTURE_EDGE} {APERTURE_EDGE} 3n 10n ]",
-              "  tran $&tstep $&tstop_ap",
-              "  let ts = tdck + nbis*tper - tpre",
-              "  let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)",
-              "  let qhi = vecmax((v(q) gt vh)*win)", "  set s_qhi = \"$&qhi\"", "  destroy all",
-              "  setplot const", "  let qhic = $s_qhi",
-              f"  if qhic eq {early_q}", "    let lo = mid", "  else", "    let hi = mid", "  end", "end",
-              f"let inr_{name} = (lo gt {lo + 2 * APERTURE_RES})*(hi lt {hi - 2 * APERTURE_RES})",
-              "let mid = (lo + hi)/2",
-              f"alter @vin[pulse] = [ $&{v1} $&{v2} $&mid {APERTURE_EDGE} {APERTURE_EDGE} 3n 10n ]",
-              "tran $&tstep $&tstop_ap",
-              "meas tran tck2 when v(clk)=$&vh rise=2",
-              f"meas tran tin when v(in)=$&vcm {name}=1",
-              f"let ap_{name} = tin - tck2", f"set s_ap = \"$&ap_{name}\"", "destroy all", "setplot const",
-              f"let ap_{name} = $s_ap",
-              f"echo \"ap_{name}_s = $&ap_{name}\"", f"echo \"ap_{name}_in_range = $&inr_{name}\""]
-    L += ["rusage", "rusage totiter", "quit", ".endc", ".end"]
+         "alter vcmsrc dc = $&vcm",
+         # the source edge that starts the second clock period crosses at tdck + tck_r/2 + tper
+         f"let lo = {lo:.6e} - tper - tck_r/2", f"let hi = {hi:.6e} - tper - tck_r/2",
+         "let lo0 = lo", "let hi0 = hi",
+         f"while hi - lo gt {APERTURE_RES}",
+         "  let mid = (lo + hi)/2",
+         "  alter @vck[pulse] = [ 0 $&vddv $&mid $&tck_r $&tck_r $&tck_hi $&tper ]",
+         "  let tstop_ap = mid + nbis*tper",
+         "  tran $&tstep $&tstop_ap",
+         "  let ts = mid + nbis*tper - tpre",
+         "  let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)",
+         "  let qhi = vecmax((v(q) gt vh)*win)", "  set s_qhi = \"$&qhi\"", "  destroy all",
+         "  setplot const", "  let qhic = $s_qhi",
+         f"  if qhic eq {early_q}", "    let hi = mid", "  else", "    let lo = mid", "  end", "end",
+         f"let inr_{edge} = (lo gt lo0 + {2 * APERTURE_RES})*(hi lt hi0 - {2 * APERTURE_RES})",
+         "let mid = (lo + hi)/2",
+         "alter @vck[pulse] = [ 0 $&vddv $&mid $&tck_r $&tck_r $&tck_hi $&tper ]",
+         "let tstop_ap = mid + nbis*tper",
+         "tran $&tstep $&tstop_ap",
+         "meas tran tck2 when v(clk)=$&vh rise=2",
+         f"meas tran tin when v(in)=$&vcm {edge}=1",
+         f"let ap_{edge} = tin - tck2", f"set s_ap = \"$&ap_{edge}\"", "destroy all", "setplot const",
+         f"let ap_{edge} = $s_ap",
+         f"echo \"ap_{edge}_s = $&ap_{edge}\"", f"echo \"ap_{edge}_in_range = $&inr_{edge}\"",
+         "rusage", "rusage totiter", "quit", ".endc", ".end"]
     path.write_text("\n".join(L) + "\n")
 
 
-def reduce_aperture(text: str, log=print) -> dict:
+def reduce_aperture(text: str, log=print, shape: int = None, amp: float = float("nan")) -> dict:
     """The slicer's aperture lags (s): dict(rise, the rising step's (in crossing ref upwards at the flip,
     after the clock pin's vdd/2 crossing), fall, the falling step's, mean, their mean); ValueError for a flip
     at the edge of the bracket or a lag outside 0..250 ps."""
@@ -1023,8 +1067,7 @@ def reduce_aperture(text: str, log=print) -> dict:
     lag = dict(rise=a["ap_rise_s"], fall=a["ap_fall_s"], mean=(a["ap_rise_s"] + a["ap_fall_s"]) / 2)
     log(f"aperture: the slicer decides on in {lag['rise'] * 1e12:.1f} ps (rising step) and "
         f"{lag['fall'] * 1e12:.1f} ps (falling) after its clock pin's vdd/2 crossing (steps of "
-        f"+-{APERTURE_STEP_V * 1e3:.0f} mV about ref in {APERTURE_EDGE * 1e12:.0f} ps, shaped like the received "
-        f"signal); mean lag {lag['mean'] * 1e12:.1f} ps")
+        f"the received step of code {shape}, +-{amp * 1e3:.0f} mV about ref); mean lag {lag['mean'] * 1e12:.1f} ps")
     return lag
 
 
@@ -1821,10 +1864,24 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         write_slicer_deck(d.deck, header, netlist, vdd)
         return reduce_slicer(d.run().text, log)
 
-    def aperture(done):
-        d = deck("aperture")
-        write_aperture_deck(d.deck, header, netlist, vdd)
-        return reduce_aperture(d.run().text, log)
+    first_codes = [c for part, _ in plan for c in part]
+    from vupe import train                                    # noqa: E402  (train imports no deck code)
+    shape = train.PW_RESET if train.PW_RESET in first_codes else sorted(first_codes)[len(first_codes) // 2]
+    shape_deck = f"pulse{next(g for g, (part, _) in enumerate(plan) if shape in part)}"
+
+    def aperture_on(code, tag=""):
+        def job(done):
+            rec = next(r["pulses"][code] for k, r in done.items() if k.startswith("pulse") and code in r["pulses"])
+            step = received_step(rec, DT_S, PULSE_T0_S)
+            text = ""
+            for edge in ("rise", "fall"):
+                d = deck(f"aperture{tag}_{edge}")
+                write_aperture_deck(d.deck, header, netlist, vdd, step, edge)
+                text += d.run().text
+            r = reduce_aperture(text, log, shape=code, amp=step[2])
+            r["code"] = code
+            return r
+        return job
 
     def clkcal(done):
         fc = done["fclane"]
@@ -1861,7 +1918,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         s = write_xtalk_deck(d.deck, header, netlist, vdd, fc["clocks"], chains, levels, xsched, d.wr)
         return reduce_xtalk_deck(d.run(), s, xsched, fc, vdd, levels, log)
 
-    jobs = {"fclane": ((), fclane), "slicer": ((), slicer), "aperture": ((), aperture)}
+    jobs = {"fclane": ((), fclane), "slicer": ((), slicer)}
     jobs.update(deskew_jobs(folder, header, netlist, vdd, levels, deck))
     jobs["clkcal"] = (("fclane",), clkcal)
     jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part, sched)) for g, (part, sched) in enumerate(plan)})
@@ -1869,6 +1926,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
                                                               # place that no pulse deck is ready for
     jobs["xtalk"] = (("fclane", "clkcal"), xtalk)             # after clkcal only so that the pulse decks, the
                                                               # longest, take the free places first
+    jobs["aperture"] = ((shape_deck,), aperture_on(shape))    # on the received step of the shape code's deck
     done = run_jobs(jobs, workers)
     n_pulse = len(plan)
     if not search:
@@ -1878,19 +1936,34 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     widths = {c: float(opening(p, c)) for c in sorted(p["pulse"])}
     stages = [sorted(widths)]
     log("code search, stage 1: openings " + ", ".join(f"{c}: {w:.4f}" for c, w in sorted(widths.items())) + " UI")
+    n_final = 0
     while True:
         nxt = search_next(widths)
-        if not nxt:
+        if nxt:
+            more = {f"pulse{n_pulse + i}": ((), pulse(n_pulse + i, [c], pulse_schedule_of(corner, c)))
+                    for i, c in enumerate(nxt)}
+            done.update(run_jobs(more, workers, given=done))
+            n_pulse += len(nxt)
+            p = _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log)
+            widths.update({c: float(opening(p, c)) for c in nxt})
+            stages.append(sorted(nxt))
+            log(f"code search, stage {len(stages)}: openings " + ", ".join(f"{c}: {widths[c]:.4f}" for c in nxt) + " UI")
+            continue
+        best = model._widest(widths)
+        if done["aperture"]["code"] == best or n_final >= 2:
             break
-        more = {f"pulse{n_pulse + i}": ((), pulse(n_pulse + i, [c], pulse_schedule_of(corner, c)))
-                for i, c in enumerate(nxt)}
-        done.update(run_jobs(more, workers, given=done))
-        n_pulse += len(nxt)
+        # the slicer's lags again, on the received step of the code chosen so far; every code's opening on them
+        n_final += 1
+        done["aperture"] = run_jobs({f"aperture{n_final}": ((), aperture_on(best, str(n_final)))}, workers,
+                                    given=done)[f"aperture{n_final}"]
         p = _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log)
-        widths.update({c: float(opening(p, c)) for c in nxt})
-        stages.append(sorted(nxt))
-        log(f"code search, stage {len(stages)}: openings " + ", ".join(f"{c}: {widths[c]:.4f}" for c in nxt) + " UI")
+        widths = {c: float(opening(p, c)) for c in sorted(p["pulse"])}
+        log(f"code search: the slicer's lags on code {best}'s received step; openings again " + ", ".join(
+            f"{c}: {w:.4f}" for c, w in sorted(widths.items())) + " UI")
     best = model._widest(widths)
+    if done["aperture"]["code"] != best:
+        log(f"code search: code {best} chosen on the lags of code {done['aperture']['code']}'s received step (the "
+            "lags were measured on the chosen code twice more and the choice still moved)")
     nb = ", ".join(f"{c} {widths[c]:.4f}" for c in (best - 1, best + 1) if c in widths)
     log(f"code search: code {best} ({widths[best]:.4f} UI) is the widest of the {len(widths)} codes simulated "
         f"({sorted(widths)}) in {len(stages)} stages, at least as wide as its neighbours ({nb} UI)")
@@ -2012,7 +2085,8 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"pulse-width code {fc_pw} into "
             f"vupe_rx at deskew code {k_lane}) plus deck deskew (vupe_deskew from kit inverters, slicer loads, 64 "
             f"codes in one transient) plus deck aperture (the slicer's lag after its clock pin's crossing, the mean "
-            f"of a rising and a falling step; slicer_lag_rise_s and slicer_lag_fall_s each step's); "
+            f"of a rising and a falling step of the received signal, code {lags.get('code')}'s step response at the "
+            f"slicer's input; slicer_lag_rise_s and slicer_lag_fall_s each step's); "
             f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
             f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
             f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's at the drivers' "
