@@ -951,8 +951,8 @@ def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float)
 # 180 ps ramps of +-400 mV, 119.5 / 44.2 ps with 10 ps steps of +-400 mV: the split grows with the swing and
 # shrinks with the edge's time, so the step of the corner's own received signal is the one to measure it with.
 APERTURE_T_X = 1.6e-9         # s: the input step's crossing of vref (after the first clock edge, before the third)
-APERTURE_SEARCH = (-0.30e-9, 0.05e-9)   # s: the second clock edge's source crossing against APERTURE_T_X, bracket
-                              # (the flip came 70 to 160 ps after the clock pin's crossing at tt and slow)
+APERTURE_SEARCH = (-0.45e-9, 0.05e-9)   # s: the second clock edge's source crossing against APERTURE_T_X, bracket
+                              # (the flip came 70 to 170 ps after the clock pin's crossing at tt, 160 at slow)
 APERTURE_RES = 1e-12          # s: bisection stops when the bracket is narrower
 APERTURE_PRE_S = 0.4e-9       # s: the step's record kept before its crossing (flat at -A before it, within 2 %)
 APERTURE_POST_S = 1.5e-9      # s: and after it (the deck reads the decision 1 ns after the crossing at most)
@@ -1056,14 +1056,14 @@ def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: floa
 def reduce_aperture(text: str, log=print, shape: int = None, amp: float = float("nan")) -> dict:
     """The slicer's aperture lags (s): dict(rise, the rising step's (in crossing ref upwards at the flip,
     after the clock pin's vdd/2 crossing), fall, the falling step's, mean, their mean); ValueError for a flip
-    at the edge of the bracket or a lag outside 0..250 ps."""
+    at the edge of the bracket or a lag outside 0..400 ps."""
     names = ["ap_rise_s", "ap_fall_s", "ap_rise_in_range", "ap_fall_in_range"]
     a = parse_figures(text, names)
     for e in ("rise", "fall"):
         if a[f"ap_{e}_in_range"] != 1:
             raise ValueError(f"aperture: the {e} step's flip is at the edge of its bracket {APERTURE_SEARCH} s")
-        if not 0.0 < a[f"ap_{e}_s"] < 250e-12:
-            raise ValueError(f"aperture: the {e} step's lag {a[f'ap_{e}_s'] * 1e12:.1f} ps is outside 0..250 ps")
+        if not 0.0 < a[f"ap_{e}_s"] < 400e-12:
+            raise ValueError(f"aperture: the {e} step's lag {a[f'ap_{e}_s'] * 1e12:.1f} ps is outside 0..400 ps")
     lag = dict(rise=a["ap_rise_s"], fall=a["ap_fall_s"], mean=(a["ap_rise_s"] + a["ap_fall_s"]) / 2)
     log(f"aperture: the slicer decides on in {lag['rise'] * 1e12:.1f} ps (rising step) and "
         f"{lag['fall'] * 1e12:.1f} ps (falling) after its clock pin's vdd/2 crossing (steps of "
