@@ -1370,7 +1370,10 @@ def crossings(t, v, vth, direction):
 #   centre:    the lag (neighbour bit k's UI start after victim bit k's, the model's xtalk_lag_s base) at which
 #              the two meet:  lag = phi_v - d_n (mod UI), each kind apart, then their mean, taken within half a
 #              UI of XTALK_LAG_S.
-OUT_SEARCH_S = 150e-12        # s: a pad's edge is looked for this long after its driver input's vdd/2 crossing
+OUT_SEARCH_S = 350e-12        # s: a pad's edge is looked for this long after its driver input's vdd/2 crossing: the
+                              # driver's delay (the neighbours' pads switched 197 to 211 ps after their UI starts at
+                              # tt, their kit buffer's delay included: the lane bench, 2026-12-21) and less than a
+                              # UI, so that the next edge of that direction stays out
 
 
 def steepest(t, v, t0, direction, span=OUT_SEARCH_S, dt=1e-12) -> float:
