@@ -49,13 +49,17 @@ lane's pulse-width shaping (each code's width measured at the driver's input, pw
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
 found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
 in a front end like the lane's (vupe/frontend.py), and the figure takes each slicer at the worse end of that
-range (with the slicer's lag per polarity the eye is not even in the threshold); and the slicer's lag is taken for each polarity (the
-aperture deck's rising and falling steps, each shaped like the received signal at tt: +-400 mV about vref
-in 180 ps, where steps of +-100 mV in 10 ps gave a split of 24.9 ps against 36.0 at tt, scratch runs of
-that deck, 2026-12-21). The pulse-width code is chosen by a search that simulates some of the 16 codes:
-0, 5, 10 and 15, then the neighbours of the widest so far until it is at least as wide as both (it assumes
-the opening has one maximum against the code); the lane bench adds PW's reset code 8, at which the lane
-sends until PW is written. The lane deck's neighbours are bench sources (kit buffer
+range (with the slicer's lag per polarity the eye is not even in the threshold); and the slicer's lag is taken for each polarity, from
+aperture decks whose input is the corner's own received step at the slicer's input (the pulse records of
+one code summed over a run of ones, rising and mirrored falling): first PW's reset code 8, then, once the
+search has chosen a code, that code's step, and every opening again on those lags. The lags depend on the
+step: at tt rise / fall 98.2 / 73.3 ps with the earlier bench steps of +-100 mV in 10 ps, 105.8 / 69.8 ps
+with ramps of +-400 mV in 180 ps, 99.4 / 167.7 ps on code 8's received step of the 2026-12-20 tt file
+(+-593 mV at 2.6 V/ns: that generator's code 8 has lost its notch at the driver's input; scratch runs of
+the decks, 2026-12-21, schematic). The pulse-width code is chosen by a search that simulates some of the
+16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
+both (it assumes the opening has one maximum against the code); code 8, PW's reset code, is in it because
+the lane sends at it until PW is written and the logic's benches take its eye. The lane deck's neighbours are bench sources (kit buffer
 -> vupe_txdrv) with the same shaping: each bit for the block runs' pw_s at the lane's code, then its
 complement, each neighbour at the model's worst lag for that code; the agreement figure compares the
 model's eye of the same bits with the same shaped neighbours at the same lags.
