@@ -1261,17 +1261,18 @@ def test_cpu_line_counts_the_children_waited_for():
     assert 0.1 - 0.051 <= got <= 0.1 + 0.051 + 0.05               # 6.5 s of a child: 0.1 minute, rounded
 
 
-def test_steepest_instant_of_a_two_step_edge():
-    # a source-terminated edge: half the swing in a 20 ps ramp at 1.000 ns, a plateau, the rest 200 ps later in a
-    # slower 60 ps ramp; the steepest instant is the first ramp's middle, rising or falling
+def test_first_step_of_a_source_terminated_edge():
+    # half the swing in a 20 ps ramp from 1.000 ns, a plateau, the rest 200 ps later in a steeper 10 ps ramp: the
+    # edge's instant is the first ramp's middle (a quarter of the swing), rising or falling, not the steeper second
     t = np.arange(0, 3e-9, 2 * PS)
-    up = 0.6 * np.clip((t - 1.0e-9) / 20e-12, 0, 1) + 0.6 * np.clip((t - 1.2e-9) / 60e-12, 0, 1)
-    up = np.convolve(up, np.ones(5) / 5, mode="same")
-    assert blocks.steepest(t, up, 0.95e-9, +1) == pytest.approx(1.010e-9, abs=2 * PS)
-    assert blocks.steepest(t, 1.2 - up, 0.95e-9, -1) == pytest.approx(1.010e-9, abs=2 * PS)
-    assert 1.19e-9 <= blocks.steepest(t, up, 1.05e-9, +1) <= 1.27e-9   # past the first ramp: in the second
+    up = 0.6 * np.clip((t - 1.0e-9) / 20e-12, 0, 1) + 0.6 * np.clip((t - 1.2e-9) / 10e-12, 0, 1)
+    assert blocks.first_step(t, up, 0.95e-9, +1) == pytest.approx(1.010e-9, abs=1 * PS)
+    assert blocks.first_step(t, 1.2 - up, 0.95e-9, -1) == pytest.approx(1.010e-9, abs=1 * PS)
+    assert blocks.first_step(t, 0.3 + up, 0.95e-9, +1) == pytest.approx(1.010e-9, abs=1 * PS)   # from any level
     with pytest.raises(ValueError):
-        blocks.steepest(t, up, 0.95e-9, -1)                        # it never falls
+        blocks.first_step(t, up, 0.95e-9, -1)                      # it never falls
+    with pytest.raises(ValueError):
+        blocks.first_step(t, up, 2.0e-9, +1)                       # settled: no edge there
 
 
 def test_victim_and_neighbour_edges_at_the_pads():
@@ -1280,7 +1281,11 @@ def test_victim_and_neighbour_edges_at_the_pads():
     g = np.exp(-0.5 * (np.arange(-25, 26) / 6.0) ** 2)
     pad = np.convolve(np.interp(t - 47 * PS, t, v, left=0.0), g / g.sum(), mode="same")   # the driver: 47 ps later
     got = blocks.victim_edge_phase(t, v, s, 1.2, pad)
-    assert got[3]["rise"] == pytest.approx(77 * PS, abs=2 * PS) and got[3]["fall"] == pytest.approx(77 * PS, abs=2 * PS)
+    # a quarter of a one-step edge's swing: 5 ps before its middle for these 20 ps ramps
+    assert got[3]["rise"] == pytest.approx(72 * PS, abs=2 * PS) and got[3]["fall"] == pytest.approx(72 * PS, abs=2 * PS)
+    t2, v2 = _driver_wave(s, 330 * PS, 1130 * PS)
+    pad2 = np.convolve(np.interp(t2 - 47 * PS, t2, v2, left=0.0), g / g.sum(), mode="same")
+    assert blocks.victim_edge_phase(t2, v2, s, 1.2, pad2)[3]["fall"] == pytest.approx(172 * PS, abs=2 * PS)
     x = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE["tt"])
     t = np.arange(0, float(blocks.t_neighbour(x["n"] + 2)), 1 * PS)
 
@@ -1292,7 +1297,9 @@ def test_victim_and_neighbour_edges_at_the_pads():
         k = np.exp(-0.5 * (np.arange(-25, 26) / 6.0) ** 2)       # a smooth edge: one steepest instant
         return np.convolve(w, k / k.sum(), mode="same")
     ins = {"n1": wave(x["n1"], 61 * PS), "n2": wave(x["n2"], 61 * PS)}
-    outs = {"n1": wave(x["n1"], 61 * PS + 40 * PS), "n2": wave(x["n2"], 61 * PS + 52 * PS)}
+    # the pads: the driver's first step (half the swing) 40 / 52 ps after the input, the line's answer 200 ps later
+    outs = {nb: 0.5 * wave(x[nb], 61 * PS + dly) + 0.5 * wave(x[nb], 61 * PS + dly + 200 * PS)
+            for nb, dly in (("n1", 40 * PS), ("n2", 52 * PS))}
     d = blocks.neighbour_edge_delay(t, ins, x, 1.2, outs)
     assert d["n1"]["rise"] == pytest.approx(101 * PS, abs=2 * PS) and d["n2"]["fall"] == pytest.approx(113 * PS, abs=2 * PS)
 

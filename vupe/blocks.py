@@ -1358,10 +1358,12 @@ def crossings(t, v, vth, direction):
 # The neighbours' alignment (the model's xtalk_centre_s): the lane-to-lane skew of +-LANE_SKEW_UI that the model
 # searches is centred where the neighbours' UI-start edges at their drivers' outputs (the pads) coincide with the
 # victim's. A pad's edge is a source-terminated one: a first step of about half the swing, then a plateau until
-# the line's far end answers, so no one threshold marks it; its time is taken as its steepest instant (the
-# largest |dv/dt| of its direction, on a 1 ps grid) within OUT_SEARCH_S after the same edge at the driver's
-# input, where edges swing rail to rail and are found at vdd/2 (vupe_txdrv in every lane and neighbour:
-# the victim's input from vupe_pwgen, the neighbours' from their kit buffers).
+# the line's far end answers with the rest (about 200 ps later, and it can be the steeper of the two: at tt the
+# steepest instant of the neighbours' pads came 345 to 357 ps after their UI starts, the first step 197 to 211,
+# the lane bench, 2026-12-21), so its time is taken as the middle of that first step (first_step: a quarter of the
+# swing over OUT_SEARCH_S), after the same edge at the driver's input, where edges swing rail to rail and are
+# found at vdd/2 (vupe_txdrv in every lane and neighbour: the victim's input from vupe_pwgen, the neighbours' from
+# their kit buffers).
 #   victim:    in a pulse deck's background windows the bit's own edge starts each UI (repeated zeros: falling,
 #              the complement ending; repeated ones: rising), so its phase on the UI grid of the time base,
 #                  phi_v = (t_pad - T_REF) mod UI,   the circular mean over the edges of each kind;
@@ -1376,23 +1378,25 @@ OUT_SEARCH_S = 350e-12        # s: a pad's edge is looked for this long after it
                               # UI, so that the next edge of that direction stays out
 
 
-def steepest(t, v, t0, direction, span=OUT_SEARCH_S, dt=1e-12) -> float:
-    """The instant of v's steepest slope of the given direction (+1 rising, -1 falling) in [t0, t0 + span]:
-    v sampled every dt (linear between time points), its slope by central differences, the largest
-    direction * dv/dt, refined by a parabola through it and its two neighbours (s). ValueError where v does not
-    move that way there."""
-    x = t0 + dt * np.arange(int(round(span / dt)) + 1)
-    y = direction * measure.sample(t, v, x)
-    g = np.gradient(y, dt)
-    i = int(np.argmax(g))
-    if not g[i] > 0:
+def first_step(t, v, t0, direction, span=OUT_SEARCH_S) -> float:
+    """The instant of a pad's source-terminated edge after t0 (its driver input's crossing, before the pad
+    moves): the first crossing of the given direction (+1 rising, -1 falling) of
+        v(t0) + (v_end - v(t0)) / 4,   v_end the extreme of that direction over [t0, t0 + span],
+    the middle of the driver's first step, which carries about half the swing (the line's answer brings the
+    rest later and may be the steeper of the two). ValueError where v does not move that way by 10 % of its
+    level there."""
+    m = (t >= t0) & (t <= t0 + span)
+    if np.count_nonzero(m) < 2:
+        raise ValueError(f"no samples within {span * 1e12:.0f} ps of {t0 * 1e9:.4f} ns")
+    v0 = float(measure.sample(t, v, np.array([t0]))[0])
+    end = float(np.max(v[m]) if direction > 0 else np.min(v[m]))
+    if not direction * (end - v0) > 0.1 * max(abs(v0), abs(end), 1e-3):
         raise ValueError(f"no {'rising' if direction > 0 else 'falling'} edge within {span * 1e12:.0f} ps of "
                          f"{t0 * 1e9:.4f} ns")
-    if 0 < i < len(g) - 1:
-        den = g[i - 1] - 2 * g[i] + g[i + 1]
-        if den < 0:
-            return float(x[i] + dt * 0.5 * (g[i - 1] - g[i + 1]) / den)
-    return float(x[i])
+    x = crossings(t[m], v[m], v0 + (end - v0) / 4, direction)
+    if not len(x):
+        raise ValueError(f"no crossing of the first step's middle within {span * 1e12:.0f} ps of {t0 * 1e9:.4f} ns")
+    return float(x[0])
 
 
 def circular_mean(x, period):
@@ -1411,7 +1415,7 @@ def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
     """The victim's UI-start (data) edge phases at its driver's output v_out (its pad, V; at the input v itself
     where v_out is None) in a pulse deck's schedule: {code: {"rise": phi, "fall": phi}}, s in [0, UI), each the
     circular mean of that kind's edges (the comment above: each edge found at the input v's vdd/2 crossing, at
-    the output at its steepest instant after it). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
+    the output at the middle of its first step after it: first_step). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
     falling in repeated zeros (the complement ending), rising in repeated ones; the other direction there is
     the complement's edge, not used. A window with no such crossing (a notch that never reaches vdd/2, or NRZ)
     gives its segment's isolated bit instead: its first crossing of vdd/2 after t_bit(k) - UI/2 and the next
@@ -1427,7 +1431,7 @@ def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
         m = (t >= t_a) & (t <= t_b)
         x = crossings(t[m], v[m], vdd / 2, -1 if zeros else +1) if np.count_nonzero(m) > 1 else np.array([])
         kinds = got.setdefault(e["code"], {"rise": [], "fall": []})
-        at = (lambda x, d: x) if v_out is None else (lambda x, d: steepest(t, v_out, x, d))   # noqa: E731
+        at = (lambda x, d: x) if v_out is None else (lambda x, d: first_step(t, v_out, x, d))   # noqa: E731
         if len(x):
             kinds["fall" if zeros else "rise"].extend((np.array([at(x_, -1 if zeros else +1) for x_ in x]) - T_REF) % UI)
             continue
@@ -1455,7 +1459,8 @@ def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
 
 def neighbour_edge_delay(t, waves: dict, sched, vdd, pads: dict = None) -> dict:
     """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its pad's edge (pads {"n1": v, "n2": v},
-    V, at its steepest instant after the input's edge; to the input's own edge where pads is None) at its steps in
+    V, at the middle of its first step after the input's edge: first_step; to the input's own edge where pads is
+    None) at its steps in
     the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v, "n2": v} (V) the
     drivers' inputs, whose edge is the first vdd/2 crossing of its direction within a UI of the step's UI
     start. ValueError for a step without one, or a delay outside 0..UI."""
@@ -1467,7 +1472,7 @@ def neighbour_edge_delay(t, waves: dict, sched, vdd, pads: dict = None) -> dict:
             else []
         if len(x) == 0:
             raise ValueError(f"neighbour {e['nb']}: no {e['kind']}ing edge at its driver's input near bit {e['j']}")
-        d = float((x[0] if pads is None else steepest(t, pads[e["nb"]], float(x[0]),
+        d = float((x[0] if pads is None else first_step(t, pads[e["nb"]], float(x[0]),
                                                       +1 if e["kind"] == "rise" else -1)) - t0)
         if not 0.0 < d < UI:
             raise ValueError(f"neighbour {e['nb']}: its edge comes {d * 1e12:.1f} ps after bit {e['j']}'s UI start, "
@@ -2093,8 +2098,8 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
             f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
             f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's at the drivers' "
-            f"outputs (each pulse deck's vupe_tx pad against deck xtalk's neighbours' pads, each edge at its "
-            f"steepest instant after its driver input's vdd/2 crossing); "
+            f"outputs (each pulse deck's vupe_tx pad against deck xtalk's neighbours' pads, each edge at the middle "
+            f"of its first step after its driver input's vdd/2 crossing); "
             f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
             f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
             f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
