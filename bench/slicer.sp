@@ -11,10 +11,12 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *          printed for the log (no row holds them): trim_code_sar (the successive approximation's
 *          code), ones_sar / ones_next (ones-counts of that code and the next in the comparison),
 *          trim_code (the code kept), untrimmed_offset_mv (signed, code 16),
-*          trimmed_offset_signed_mv, sar_offset_signed_mv (at trim_code_sar), and clk-to-q at the
-*          code kept: tcq_r20_ps / tcq_f20_ps (q rising / falling, in - ref = +-20 mV alternating),
-*          tcq_r200_ps / tcq_f200_ps (+-200 mV), clk 50 % to q 50 %; q_tr20_ps / q_tf20_ps, q's
-*          20-80 % rise and fall times at 20 mV (the D-pin transition for the flip-flop's tables).
+*          trimmed_offset_signed_mv, sar_offset_signed_mv (at trim_code_sar), trimmed_in_range /
+*          untrimmed_in_range (1 when both ends of the last bracket are trials' vd, see Brackets),
+*          and clk-to-q at the code kept: tcq_r20_ps / tcq_f20_ps (q rising / falling, in - ref =
+*          +-20 mV alternating), tcq_r200_ps / tcq_f200_ps (+-200 mV), clk 50 % to q 50 %;
+*          q_tr20_ps / q_tf20_ps, q's 20-80 % rise and fall times at 20 mV (the D-pin transition
+*          for the flip-flop's tables).
 *          Offset sign: q flips from 0 to 1 at in - ref = offset.
 * Stimulus, in words:
 *   in  - a DC source (vcm + vd), a seeded noise source and a toggle source in series, behind a
@@ -47,14 +49,38 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   clocks: the code steps from c to c+1 tsw before the (ncyc+1)th edge, in the low phase, as
 *   the logic steps it between two trials while the slicer keeps clocking.
 *   Offset: bisection on vd, noise off, nbis clocks a trial, q of the last clock, until the
-*   bracket is narrower than res: at the code kept (bracket +-span_trim), at code 16 (+-span_raw)
-*   and at the successive approximation's code when the comparison moved it (+-span_trim). The
-*   three bisections run side by side: a transient holds one trial of each still open, one after
-*   the other, each a window of nbis clocks at its own code and vd (both step tsw before the
-*   window's first edge). The read decision follows a decision at the same code and vd, as in a
-*   transient of its own; the window's first decision follows the previous window's last one
-*   instead of the operating point. The brackets are half the earlier ones (40 and 160 mV) and
-*   end on the same grid (0.078 and 0.31 mV): one trial fewer at the code kept, two at code 16.
+*   bracket is narrower than res: at the code kept (pass 1), at code 16 (pass 2) and at the
+*   successive approximation's code when the comparison moved it (pass 3). The three bisections
+*   run side by side: a transient holds one trial of each still open, one after the other, each a
+*   window of nbis clocks at its own code and vd (both step tsw before the window's first edge).
+*   The read decision follows a decision at the same code and vd, as in a transient of its own;
+*   the window's first decision follows the previous window's last one instead of the operating
+*   point (pass 1, always the first window while open, follows the operating point).
+* Brackets: each bisection starts from the part of its wide bracket (+-span_trim = 20 mV at a
+*   searched code, +-span_raw = 40 mV at code 16, the brackets before) that the search leaves:
+*   - passes 1 and 3, when c is inside 1..30: +-span_res = 5 mV. The search stopped between a code
+*     whose votes gave 1 and the next, whose votes gave 0, one step apart (LSB 1.24 / 1.44 / 1.80 mV
+*     at slow / tt / fast, vupe_slicer's header); a vote errs only where the threshold is within the
+*     noise (0.2 mV rms) or, at slow, within the band of about 2 mV that does not resolve and the
+*     decision memory (up to 2.5 mV): one step and that band, under 5 mV. The worst residuals of the
+*     runs before this bracket (signoff sim, 16 samples, 2026-12-21) were 1.29 / 1.60 / 1.45 mV at
+*     the code kept and 1.52 / 1.60 / 1.45 mV at c, tt / slow / fast. The 10 mV bracket lies on the
+*     40 mV one's grid, so it ends on the same 0.078 mV in 7 trials, not 9. At c = 0 or 31 the
+*     residual is unbounded: the wide bracket.
+*   - pass 2: the search's first vote was code 16 at vd = 0, which bounds the sign of the threshold
+*     there: the side it excludes is cut to span_raw_near = 10 mV ([-40, +10] mV when the vote set
+*     t4, else [-10, +40] mV; the vote cannot err by 10 mV). 50 mV ends within res_raw = 0.5 mV in
+*     7 trials (0.39 mV), one fewer than +-40 mV (8 trials, 0.31 mV).
+*   So the three end together after 7 transients, not 9. None of this is taken on trust: a bisection
+*   closes only when both ends of its bracket are trials' vd (q = 0 at the low end, 1 at the high
+*   end), so the bracket holds the threshold. An end that no trial has set moves out to the wide
+*   bracket's end and the bisection goes on; where that end is still no trial's, the threshold lies
+*   beyond the wide bracket, trimmed_in_range = 0 and trimmed_offset_mv is not printed, so the row
+*   fails (printing the midpoint, as before, gives about 20 mV; under a narrowed bracket it would
+*   give about 5 mV and pass). Scratch runs of tt sample 1 (ngspice on the bench's deck, 2026-12-21):
+*   with span_res = 0.15 mV and code 16's bracket [+0.5, +40] mV, the three excluded ends moved out
+*   and the code kept's offset came out at -0.192 mV (-0.195 mV with the wide brackets); with
+*   span_trim = 0.15 mV its threshold lay outside, trimmed_in_range = 0 and the figure was withheld.
 * Time steps: the largest step is tmax = 20 ps in the search (votes), tmax_bis = 10 ps in the
 *   offset bisections and tmax_tcq = 5 ps in the clk-to-q transients (it was 5 ps everywhere: the
 *   print step, as ngspice caps the step at it when no largest step is given). q is read as its
@@ -78,10 +104,20 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   latch's own noise. A noise set too low makes the comparison tie more often (the plain
 *   search); the comparison can only choose between c and c+1.
 * Cost: 16 samples at tt took 46.2 CPU min with one transient a trial and every step capped at
-*   5 ps, 19.1 CPU min as now (signoff sim, 2026-12-20, the machine shared, so within some 10 %);
-*   slow 17.3, fast 16.3 CPU min as now. Where it goes: about 0.5 CPU s an operating point and
-*   0.7 / 0.95 / 1.6 CPU s a simulated ns at 20 / 10 / 5 ps (tt, scratch); the search's 56 clocks,
-*   the offsets' 34 to 52 and clk-to-q's 10. A ramp of vd through the threshold instead of a
+*   5 ps, 19.1 CPU min with the steps by phase and the wide brackets (signoff sim, 2026-12-20, the
+*   machine shared, so within some 10 %); slow 17.3, fast 16.3 CPU min then. Narrowed brackets: 7
+*   offset transients a sample, not 9, and the offsets' 28 to 42 clocks, not 34 to 52. signoff sim
+*   signoff/vupe.toml slicer --corner C, 16 samples, 2026-12-21, CPU min (user + system of signoff
+*   and its ngspice runs, /usr/bin/time around `taskset -c 6,7 signoff sim ... -j 2`; the other
+*   cores busy with other work, so two runs of one deck differ by up to 12 %):
+*          wide brackets   narrowed     time points of all analyses (no load moves them)
+*   tt     21.3, 21.6      19.5, 18.0   179315 -> 164843 (-8.1 %)
+*   slow   19.4            19.0, 16.9   174944 -> 161452 (-7.7 %)
+*   fast   19.9            18.6, 18.1   176057 -> 162565 (-7.7 %)
+*   Where it goes: about 0.5 CPU s an operating point and 0.7 / 0.95 / 1.6 CPU s a simulated ns at
+*   20 / 10 / 5 ps (tt, scratch); the search's 56 clocks, the offsets' 28 to 42 and clk-to-q's 10
+*   (a sample's time points at tt: search 4073, offsets 3605 to 5299, 4387 to 6571 with the wide
+*   brackets, clk-to-q 2200). A ramp of vd through the threshold instead of a
 *   bisection was not taken: at the bisection's 0.078 mV it needs 512 clocks over +-20 mV, the
 *   bisection 18 (two a trial).
 * Limits of the method: the trial history moves the threshold (decision memory, up to 2.5 mV
@@ -89,6 +125,14 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   does not resolve within a high phase, so the latch keeps the previous decision: near its
 *   threshold a code's ones-count then follows the history, not only the noise. tstep 2p and
 *   5p gave the same thresholds (hand runs before the wiring was added; not repeated).
+*   Passes 2 and 3 (code 16 and c, printed for the log) follow another pass's window, so their
+*   thresholds carry that window's decisions. With the narrowed brackets, whose trials are others,
+*   code 16's offset moved by up to 0.51 / 0.82 / 0.51 mV and c's by up to 0.23 / 1.95 / 0.08 mV at
+*   tt / slow / fast (the two bisections' grids alone allow 0.35 and 0.08 mV), while the code
+*   kept's (the first window; the row's figure) came out the same in every sample but one at slow
+*   (0.273 -> 0.195 mV, one step of 0.078 mV), and so did every code, ones-count and clk-to-q (the
+*   runs in the table under Cost). At slow c's figure is more the history's than the threshold's:
+*   with the wide brackets, sample 6's c (15) read +0.508 mV, the same as the code kept (16).
 
 .param vcm = {vdd/2}
 .param tper = 1n tck_r = 40p tck_hi = 500p tdck = 100p tin = 700p tsw = 450p
@@ -98,6 +142,7 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 .param ncyc = 8 nbis = 2
 .param signoise = 0.2m
 .param span_trim = 20m res_trim = 0.1m span_raw = 40m res_raw = 0.5m
+.param span_res = 5m span_raw_near = 10m
 .param vd_small = 20m vd_large = 200m
 
 * Settings that the .control block reads as vectors
@@ -117,6 +162,8 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 .csparam res_trim = {res_trim}
 .csparam span_raw = {span_raw}
 .csparam res_raw = {res_raw}
+.csparam span_res = {span_res}
+.csparam span_raw_near = {span_raw_near}
 .csparam vd_small = {vd_small}
 .csparam vd_large = {vd_large}
 
@@ -270,15 +317,43 @@ alter @vnz[trrandom] = [ 2 $&tper 0 0 0 ]
 let ucode1 = code
 let ucode2 = 16
 let ucode3 = code_sar
-let lo1 = -span_trim
-let hi1 = span_trim
-let lo2 = -span_raw
-let hi2 = span_raw
-let lo3 = -span_trim
-let hi3 = span_trim
+* brackets: the wide ones (lw, hw: +-span_trim, +-span_raw) and, where the search bounds the threshold,
+* the narrowed ones that the bisections start from. Codes kept (passes 1 and 3) strictly inside 1..30:
+* +-span_res, the residual of a search that stopped between two codes (one step and the votes'
+* uncertain band, see the header); at 0 or 31 the residual is unbounded, so the wide bracket.
+* Code 16 (pass 2): the search's first vote was this very trial at vd = 0, so the side it excludes is
+* cut to span_raw_near
+let lw1 = -span_trim
+let hw1 = span_trim
+let lw2 = -span_raw
+let hw2 = span_raw
+let lw3 = -span_trim
+let hw3 = span_trim
+let lo1 = lw1
+let hi1 = hw1
+if (code_sar gt 0) and (code_sar lt 31)
+  let lo1 = -span_res
+  let hi1 = span_res
+end
+let lo3 = lo1
+let hi3 = hi1
+if code_sar ge 16
+  let lo2 = lw2
+  let hi2 = span_raw_near
+else
+  let lo2 = -span_raw_near
+  let hi2 = hw2
+end
 let res1 = res_trim
 let res2 = res_raw
 let res3 = res_trim
+* lt, ht: the bracket's low / high end is a trial's vd (q was 0 there / 1 there), not a starting end
+let lt1 = 0
+let lt2 = 0
+let lt3 = 0
+let ht1 = 0
+let ht2 = 0
+let ht3 = 0
 let open1 = 1
 let open2 = 1
 let open3 = code_sar ne code
@@ -383,11 +458,24 @@ while open1 + open2 + open3 gt 0
         let mid = (lo$p + hi$p)/2
         if qv$w gt 0.5
           let hi$p = mid
+          let ht$p = 1
         else
           let lo$p = mid
+          let lt$p = 1
         end
+        * narrow enough: closed if both ends are trials' vd (the threshold lies between them); an end
+        * that no trial set moves out to the wide bracket's end and the bisection goes on; an end
+        * already there stays (the threshold is outside the wide bracket: see the Measures)
         if hi$p - lo$p le res$p
-          let open$p = 0
+          if (lt$p eq 0) and (lo$p gt lw$p)
+            let lo$p = lw$p
+          else
+            if (ht$p eq 0) and (hi$p lt hw$p)
+              let hi$p = hw$p
+            else
+              let open$p = 0
+            end
+          end
         end
       end
     end
@@ -475,13 +563,15 @@ foreach pass 1 2
 end
 
 * ---- Measures ----
-* offset = midpoint of the last bracket, within res; a bracket pinned at +-span means out of range
+* offset = midpoint of the last bracket, within res. In range: both ends of that bracket are trials'
+* vd (q = 0 at the low end, 1 at the high end), so it holds the threshold; else the threshold lies
+* beyond the wide bracket (+-span_trim, +-span_raw) and trimmed_offset_mv is not printed (the row fails)
 let trimmed_offset_mv = abs(off_trim)*1e3
 let trimmed_offset_signed_mv = off_trim*1e3
 let sar_offset_signed_mv = off_sar*1e3
 let untrimmed_offset_mv = off_raw*1e3
-let trim_in_range = abs(off_trim) lt (span_trim - 2*res_trim)
-let raw_in_range = abs(off_raw) lt (span_raw - 2*res_raw)
+let trim_in_range = lt1*ht1
+let raw_in_range = lt2*ht2
 echo "trim_code_sar = $&code_sar"
 echo "ones_sar = $&ones_sar"
 echo "ones_next = $&ones_next"
@@ -492,7 +582,11 @@ echo "sar_offset_signed_mv = $&sar_offset_signed_mv"
 echo "trimmed_offset_signed_mv = $&trimmed_offset_signed_mv"
 echo "trimmed_in_range = $&trim_in_range"
 if rdok eq 1
-  echo "trimmed_offset_mv = $&trimmed_offset_mv"
+  if trim_in_range eq 1
+    echo "trimmed_offset_mv = $&trimmed_offset_mv"
+  else
+    echo "slicer bench: the threshold at the code kept lies outside +-span_trim; trimmed_offset_mv not printed"
+  end
 else
   echo "slicer bench: a q reading window held no time point; trimmed_offset_mv not printed"
 end
