@@ -1320,3 +1320,23 @@ def test_received_step_known_answer():
     assert (0.3e-9 + 24e-12) - t0 == pytest.approx(-t[0], abs=1 * PS)
     with pytest.raises(ValueError, match="not above"):
         blocks.received_step({"ui0": -p0, "ui1": -p0}, dt, t0)
+
+
+def test_driver_delay_from_the_full_swing_edges_only():
+    # full transitions every 2 ns and, between them, 150 ps notches; the pad follows 60 ps later in two steps (half
+    # the swing, the rest 200 ps on) but passes the notches at a third of their height: they are left out
+    dt = 1 * PS
+    t = np.arange(0, 20e-9, dt)
+    level = (np.floor(t / 2e-9) % 2).astype(float)
+    notch = ((t % 2e-9) > 1.0e-9) & ((t % 2e-9) < 1.15e-9)
+    v_in = 1.2 * np.where(notch, 1 - level, level)
+    k = np.exp(-0.5 * (np.arange(-20, 21) / 5.0) ** 2)
+    v_in = np.convolve(v_in, k / k.sum(), mode="same")
+    full = np.convolve(1.2 * level, k / k.sum(), mode="same")
+    runt = np.convolve(1.2 * np.where(notch, (1 - level) - level, 0.0) / 3, k / k.sum(), mode="same")
+    sh = lambda x, d: np.interp(t - d, t, x, left=x[0])                 # noqa: E731
+    v_out = 0.5 * sh(full, 60 * PS) + 0.5 * sh(full, 260 * PS) + sh(runt, 60 * PS)
+    d = blocks.driver_delay(t, v_in, v_out, 1.2)
+    assert d["rise"] == pytest.approx(60 * PS, abs=2 * PS) and d["fall"] == pytest.approx(60 * PS, abs=2 * PS)
+    with pytest.raises(ValueError, match="full-swing"):
+        blocks.driver_delay(t, v_in, 0.3 * v_out, 1.2)              # nothing passes whole

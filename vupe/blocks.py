@@ -1366,7 +1366,9 @@ def crossings(t, v, vth, direction):
 # their kit buffers).
 #   victim:    in a pulse deck's background windows the bit's own edge starts each UI (repeated zeros: falling,
 #              the complement ending; repeated ones: rising), so its phase on the UI grid of the time base,
-#                  phi_v = (t_pad - T_REF) mod UI,   the circular mean over the edges of each kind;
+#                  phi_v = (t_in - T_REF) mod UI + d_drv,   the circular mean over the edges of each kind at the
+#              driver's input, plus the driver's delay d_drv of that direction from the deck's full-swing edges
+#              (driver_delay: the pad passes a short notch only as a runt, whose first step has no clean middle);
 #   neighbour: in the crosstalk deck each neighbour's step up and step down at its bit j's UI start,
 #                  d_n = t_pad - t_neighbour(j)      (its launch to its pad, each kind);
 #   centre:    the lag (neighbour bit k's UI start after victim bit k's, the model's xtalk_lag_s base) at which
@@ -1414,8 +1416,9 @@ def circular_mean(x, period):
 def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
     """The victim's UI-start (data) edge phases at its driver's output v_out (its pad, V; at the input v itself
     where v_out is None) in a pulse deck's schedule: {code: {"rise": phi, "fall": phi}}, s in [0, UI), each the
-    circular mean of that kind's edges (the comment above: each edge found at the input v's vdd/2 crossing, at
-    the output at the middle of its first step after it: first_step). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
+    circular mean of that kind's edges at the input v's vdd/2 crossings plus the driver's delay of that direction
+    (driver_delay, from the deck's full-swing edges: the pad passes a short notch as a runt, whose edge no
+    threshold marks). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
     falling in repeated zeros (the complement ending), rising in repeated ones; the other direction there is
     the complement's edge, not used. A window with no such crossing (a notch that never reaches vdd/2, or NRZ)
     gives its segment's isolated bit instead: its first crossing of vdd/2 after t_bit(k) - UI/2 and the next
@@ -1431,9 +1434,8 @@ def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
         m = (t >= t_a) & (t <= t_b)
         x = crossings(t[m], v[m], vdd / 2, -1 if zeros else +1) if np.count_nonzero(m) > 1 else np.array([])
         kinds = got.setdefault(e["code"], {"rise": [], "fall": []})
-        at = (lambda x, d: x) if v_out is None else (lambda x, d: first_step(t, v_out, x, d))   # noqa: E731
         if len(x):
-            kinds["fall" if zeros else "rise"].extend((np.array([at(x_, -1 if zeros else +1) for x_ in x]) - T_REF) % UI)
+            kinds["fall" if zeros else "rise"].extend((x - T_REF) % UI)
             continue
         t0 = float(t_bit(e["k"])) - UI / 2
         m = (t >= t0) & (t <= t0 + 8 * UI)
@@ -1446,14 +1448,37 @@ def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
         x2 = x2[x2 > x1[0]]
         if not len(x2):
             raise ValueError(f"victim edge phase, code {e['code']}: its isolated {e['kind']} has no edge back")
-        kinds["rise" if zeros else "fall"].append((at(x1[0], first) - T_REF) % UI)
-        kinds["fall" if zeros else "rise"].append((at(x2[0], second) - T_REF) % UI)
+        kinds["rise" if zeros else "fall"].append((x1[0] - T_REF) % UI)
+        kinds["fall" if zeros else "rise"].append((x2[0] - T_REF) % UI)
+    delay = {"rise": 0.0, "fall": 0.0} if v_out is None else driver_delay(t, v, v_out, vdd)
     out = {}
     for code, kinds in got.items():
         if not (kinds["rise"] and kinds["fall"]):
             raise ValueError(f"victim edge phase, code {code}: no {'rising' if not kinds['rise'] else 'falling'} "
                              "data edge at the driver's input")
-        out[code] = {k: circular_mean(x, UI) for k, x in kinds.items()}
+        out[code] = {k: (circular_mean(x, UI) + delay[k]) % UI for k, x in kinds.items()}
+    return out
+
+
+def driver_delay(t, v_in, v_out, vdd, span=OUT_SEARCH_S) -> dict:
+    """The driver's delay from its input's vdd/2 crossing to its pad's edge (first_step), each direction: the
+    median over the deck's full-swing edges, those after which the pad moves by at least 40 % of vdd within
+    span (a notch the driver does not pass whole is left out: its pad edge is a runt). Returns {"rise": s,
+    "fall": s}; ValueError for a direction without such an edge."""
+    out = {}
+    for direction, kind in ((+1, "rise"), (-1, "fall")):
+        got = []
+        for x in crossings(t, v_in, vdd / 2, direction):
+            if x + span > t[-1]:
+                break
+            m = (t >= x) & (t <= x + span)
+            v0 = float(np.interp(x, t, v_out))
+            end = float(np.max(v_out[m]) if direction > 0 else np.min(v_out[m]))
+            if direction * (end - v0) >= 0.4 * vdd:
+                got.append(first_step(t, v_out, float(x), direction, span) - float(x))
+        if not got:
+            raise ValueError(f"driver delay: no full-swing {kind} edge at the pad after the driver's input")
+        out[kind] = float(np.median(got))
     return out
 
 
