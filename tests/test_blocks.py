@@ -1261,47 +1261,6 @@ def test_cpu_line_counts_the_children_waited_for():
     assert 0.1 - 0.051 <= got <= 0.1 + 0.051 + 0.05               # 6.5 s of a child: 0.1 minute, rounded
 
 
-def test_first_step_of_a_source_terminated_edge():
-    # half the swing in a 20 ps ramp from 1.000 ns, a plateau, the rest 200 ps later in a steeper 10 ps ramp: the
-    # edge's instant is the first ramp's middle (a quarter of the swing), rising or falling, not the steeper second
-    t = np.arange(0, 3e-9, 2 * PS)
-    up = 0.6 * np.clip((t - 1.0e-9) / 20e-12, 0, 1) + 0.6 * np.clip((t - 1.2e-9) / 10e-12, 0, 1)
-    assert blocks.first_step(t, up, 0.95e-9, +1) == pytest.approx(1.010e-9, abs=1 * PS)
-    assert blocks.first_step(t, 1.2 - up, 0.95e-9, -1) == pytest.approx(1.010e-9, abs=1 * PS)
-    assert blocks.first_step(t, 0.3 + up, 0.95e-9, +1) == pytest.approx(1.010e-9, abs=1 * PS)   # from any level
-    with pytest.raises(ValueError):
-        blocks.first_step(t, up, 0.95e-9, -1)                      # it never falls
-    with pytest.raises(ValueError):
-        blocks.first_step(t, up, 2.0e-9, +1)                       # settled: no edge there
-
-
-def test_victim_and_neighbour_edges_at_the_pads():
-    s = blocks.pulse_schedule([3], **dict(SCHED, rec=7))
-    t, v = _driver_wave(s, 330 * PS, 1030 * PS)
-    g = np.exp(-0.5 * (np.arange(-25, 26) / 6.0) ** 2)
-    pad = np.convolve(np.interp(t - 47 * PS, t, v, left=0.0), g / g.sum(), mode="same")   # the driver: 47 ps later
-    got = blocks.victim_edge_phase(t, v, s, 1.2, pad)
-    # a quarter of a one-step edge's swing: 5 ps before its middle for these 20 ps ramps
-    assert got[3]["rise"] == pytest.approx(72 * PS, abs=2 * PS) and got[3]["fall"] == pytest.approx(72 * PS, abs=2 * PS)
-    t2, v2 = _driver_wave(s, 330 * PS, 1130 * PS)
-    pad2 = np.convolve(np.interp(t2 - 47 * PS, t2, v2, left=0.0), g / g.sum(), mode="same")
-    assert blocks.victim_edge_phase(t2, v2, s, 1.2, pad2)[3]["fall"] == pytest.approx(172 * PS, abs=2 * PS)
-    x = blocks.xtalk_schedule(**blocks.XTALK_SCHEDULE["tt"])
-    t = np.arange(0, float(blocks.t_neighbour(x["n"] + 2)), 1 * PS)
-
-    def wave(bits, d):
-        w = np.zeros_like(t)
-        for j, b in enumerate(bits):
-            t0 = float(blocks.t_neighbour(j)) + d
-            w[(t >= t0) & (t < t0 + UI)] = 1.2 * b
-        k = np.exp(-0.5 * (np.arange(-25, 26) / 6.0) ** 2)       # a smooth edge: one steepest instant
-        return np.convolve(w, k / k.sum(), mode="same")
-    ins = {"n1": wave(x["n1"], 61 * PS), "n2": wave(x["n2"], 61 * PS)}
-    # the pads: the driver's first step (half the swing) 40 / 52 ps after the input, the line's answer 200 ps later
-    outs = {nb: 0.5 * wave(x[nb], 61 * PS + dly) + 0.5 * wave(x[nb], 61 * PS + dly + 200 * PS)
-            for nb, dly in (("n1", 40 * PS), ("n2", 52 * PS))}
-    d = blocks.neighbour_edge_delay(t, ins, x, 1.2, outs)
-    assert d["n1"]["rise"] == pytest.approx(101 * PS, abs=2 * PS) and d["n2"]["fall"] == pytest.approx(113 * PS, abs=2 * PS)
 
 
 def test_received_step_known_answer():
@@ -1320,23 +1279,3 @@ def test_received_step_known_answer():
     assert (0.3e-9 + 24e-12) - t0 == pytest.approx(-t[0], abs=1 * PS)
     with pytest.raises(ValueError, match="not above"):
         blocks.received_step({"ui0": -p0, "ui1": -p0}, dt, t0)
-
-
-def test_driver_delay_from_the_full_swing_edges_only():
-    # full transitions every 2 ns and, between them, 150 ps notches; the pad follows 60 ps later in two steps (half
-    # the swing, the rest 200 ps on) but passes the notches at a third of their height: they are left out
-    dt = 1 * PS
-    t = np.arange(0, 20e-9, dt)
-    level = (np.floor(t / 2e-9) % 2).astype(float)
-    notch = ((t % 2e-9) > 1.0e-9) & ((t % 2e-9) < 1.15e-9)
-    v_in = 1.2 * np.where(notch, 1 - level, level)
-    k = np.exp(-0.5 * (np.arange(-20, 21) / 5.0) ** 2)
-    v_in = np.convolve(v_in, k / k.sum(), mode="same")
-    full = np.convolve(1.2 * level, k / k.sum(), mode="same")
-    runt = np.convolve(1.2 * np.where(notch, (1 - level) - level, 0.0) / 3, k / k.sum(), mode="same")
-    sh = lambda x, d: np.interp(t - d, t, x, left=x[0])                 # noqa: E731
-    v_out = 0.5 * sh(full, 60 * PS) + 0.5 * sh(full, 260 * PS) + sh(runt, 60 * PS)
-    d = blocks.driver_delay(t, v_in, v_out, 1.2)
-    assert d["rise"] == pytest.approx(60 * PS, abs=2 * PS) and d["fall"] == pytest.approx(60 * PS, abs=2 * PS)
-    with pytest.raises(ValueError, match="full-swing"):
-        blocks.driver_delay(t, v_in, 0.3 * v_out, 1.2)              # nothing passes whole

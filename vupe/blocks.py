@@ -680,8 +680,7 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
          "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
          *_quiet_neighbours("n", [("n1tx", "n1rx"), ("n2tx", "n2rx")]),
          *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "sine")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels),
-                                    "v(padtx)"], tmax)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels)], tmax)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -773,8 +772,7 @@ def write_xtalk_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
           *tx["lines"], "xtxq padtx vddl 0 vupe_tx_quiet",
           "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
           *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "pulse")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)",
-                                    "v(n1tx)", "v(n2tx)"], TMAX_X)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"], TMAX_X)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -1356,51 +1354,21 @@ def crossings(t, v, vth, direction):
 
 
 # The neighbours' alignment (the model's xtalk_centre_s): the lane-to-lane skew of +-LANE_SKEW_UI that the model
-# searches is centred where the neighbours' UI-start edges at their drivers' outputs (the pads) coincide with the
-# victim's. A pad's edge is a source-terminated one: a first step of about half the swing, then a plateau until
-# the line's far end answers with the rest (about 200 ps later, and it can be the steeper of the two: at tt the
-# steepest instant of the neighbours' pads came 345 to 357 ps after their UI starts, the first step 197 to 211,
-# the lane bench, 2026-12-21), so its time is taken as the middle of that first step (first_step: a quarter of the
-# swing over OUT_SEARCH_S), after the same edge at the driver's input, where edges swing rail to rail and are
-# found at vdd/2 (vupe_txdrv in every lane and neighbour: the victim's input from vupe_pwgen, the neighbours' from
-# their kit buffers).
+# searches is centred where the neighbours' UI-start edges coincide with the victim's. They are measured at the
+# drivers' inputs (vupe_txdrv in every lane and neighbour, on like loads: the victim's input from vupe_pwgen, the
+# neighbours' from their kit buffers), where the edges swing rail to rail and vdd/2 is their middle; the same
+# driver then delays both alike (about 300 ps at tt, input to the middle of the pad's first step), so the
+# alignment at the pads is this one but for the two inputs' edge rates. At the pads themselves no threshold marks
+# an edge: the source termination leaves a first step of about half the swing and the line's answer brings the
+# rest about 200 ps later, and a short notch reaches the pad only as a runt whose edges overlap the next ones.
 #   victim:    in a pulse deck's background windows the bit's own edge starts each UI (repeated zeros: falling,
 #              the complement ending; repeated ones: rising), so its phase on the UI grid of the time base,
-#                  phi_v = (t_in - T_REF) mod UI + d_drv,   the circular mean over the edges of each kind at the
-#              driver's input, plus the driver's delay d_drv of that direction from the deck's full-swing edges
-#              (driver_delay: the pad passes a short notch only as a runt, whose first step has no clean middle);
+#                  phi_v = (t_x - T_REF) mod UI,   the circular mean over the edges of each kind;
 #   neighbour: in the crosstalk deck each neighbour's step up and step down at its bit j's UI start,
-#                  d_n = t_pad - t_neighbour(j)      (its launch to its pad, each kind);
+#                  d_n = t_x - t_neighbour(j)      (its launch to its driver's input, each kind);
 #   centre:    the lag (neighbour bit k's UI start after victim bit k's, the model's xtalk_lag_s base) at which
 #              the two meet:  lag = phi_v - d_n (mod UI), each kind apart, then their mean, taken within half a
 #              UI of XTALK_LAG_S.
-OUT_SEARCH_S = 350e-12        # s: a pad's edge is looked for this long after its driver input's vdd/2 crossing: the
-                              # driver's delay (the neighbours' pads switched 197 to 211 ps after their UI starts at
-                              # tt, their kit buffer's delay included: the lane bench, 2026-12-21) and less than a
-                              # UI, so that the next edge of that direction stays out
-
-
-def first_step(t, v, t0, direction, span=OUT_SEARCH_S) -> float:
-    """The instant of a pad's source-terminated edge after t0 (its driver input's crossing, before the pad
-    moves): the first crossing of the given direction (+1 rising, -1 falling) of
-        v(t0) + (v_end - v(t0)) / 4,   v_end the extreme of that direction over [t0, t0 + span],
-    the middle of the driver's first step, which carries about half the swing (the line's answer brings the
-    rest later and may be the steeper of the two). ValueError where v does not move that way by 10 % of its
-    level there."""
-    m = (t >= t0) & (t <= t0 + span)
-    if np.count_nonzero(m) < 2:
-        raise ValueError(f"no samples within {span * 1e12:.0f} ps of {t0 * 1e9:.4f} ns")
-    v0 = float(measure.sample(t, v, np.array([t0]))[0])
-    end = float(np.max(v[m]) if direction > 0 else np.min(v[m]))
-    if not direction * (end - v0) > 0.1 * max(abs(v0), abs(end), 1e-3):
-        raise ValueError(f"no {'rising' if direction > 0 else 'falling'} edge within {span * 1e12:.0f} ps of "
-                         f"{t0 * 1e9:.4f} ns")
-    x = crossings(t[m], v[m], v0 + (end - v0) / 4, direction)
-    if not len(x):
-        raise ValueError(f"no crossing of the first step's middle within {span * 1e12:.0f} ps of {t0 * 1e9:.4f} ns")
-    return float(x[0])
-
-
 def circular_mean(x, period):
     """The circular mean of the values x on a circle of `period`, in [0, period); ValueError for no values or
     values spread so evenly that no mean direction exists."""
@@ -1413,12 +1381,10 @@ def circular_mean(x, period):
     return float((np.angle(z) / (2 * np.pi) * period) % period)
 
 
-def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
-    """The victim's UI-start (data) edge phases at its driver's output v_out (its pad, V; at the input v itself
-    where v_out is None) in a pulse deck's schedule: {code: {"rise": phi, "fall": phi}}, s in [0, UI), each the
-    circular mean of that kind's edges at the input v's vdd/2 crossings plus the driver's delay of that direction
-    (driver_delay, from the deck's full-swing edges: the pad passes a short notch as a runt, whose edge no
-    threshold marks). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
+def victim_edge_phase(t, v, sched, vdd) -> dict:
+    """The victim's UI-start (data) edge phases at its driver's input v (V) in a pulse deck's schedule: {code:
+    {"rise": phi, "fall": phi}}, s in [0, UI), each the circular mean of that kind's crossings of vdd/2 (the
+    comment above). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
     falling in repeated zeros (the complement ending), rising in repeated ones; the other direction there is
     the complement's edge, not used. A window with no such crossing (a notch that never reaches vdd/2, or NRZ)
     gives its segment's isolated bit instead: its first crossing of vdd/2 after t_bit(k) - UI/2 and the next
@@ -1450,43 +1416,18 @@ def victim_edge_phase(t, v, sched, vdd, v_out=None) -> dict:
             raise ValueError(f"victim edge phase, code {e['code']}: its isolated {e['kind']} has no edge back")
         kinds["rise" if zeros else "fall"].append((x1[0] - T_REF) % UI)
         kinds["fall" if zeros else "rise"].append((x2[0] - T_REF) % UI)
-    delay = {"rise": 0.0, "fall": 0.0} if v_out is None else driver_delay(t, v, v_out, vdd)
     out = {}
     for code, kinds in got.items():
         if not (kinds["rise"] and kinds["fall"]):
             raise ValueError(f"victim edge phase, code {code}: no {'rising' if not kinds['rise'] else 'falling'} "
                              "data edge at the driver's input")
-        out[code] = {k: (circular_mean(x, UI) + delay[k]) % UI for k, x in kinds.items()}
+        out[code] = {k: circular_mean(x, UI) for k, x in kinds.items()}
     return out
 
 
-def driver_delay(t, v_in, v_out, vdd, span=OUT_SEARCH_S) -> dict:
-    """The driver's delay from its input's vdd/2 crossing to its pad's edge (first_step), each direction: the
-    median over the deck's full-swing edges, those after which the pad moves by at least 40 % of vdd within
-    span (a notch the driver does not pass whole is left out: its pad edge is a runt). Returns {"rise": s,
-    "fall": s}; ValueError for a direction without such an edge."""
-    out = {}
-    for direction, kind in ((+1, "rise"), (-1, "fall")):
-        got = []
-        for x in crossings(t, v_in, vdd / 2, direction):
-            if x + span > t[-1]:
-                break
-            m = (t >= x) & (t <= x + span)
-            v0 = float(np.interp(x, t, v_out))
-            end = float(np.max(v_out[m]) if direction > 0 else np.min(v_out[m]))
-            if direction * (end - v0) >= 0.4 * vdd:
-                got.append(first_step(t, v_out, float(x), direction, span) - float(x))
-        if not got:
-            raise ValueError(f"driver delay: no full-swing {kind} edge at the pad after the driver's input")
-        out[kind] = float(np.median(got))
-    return out
-
-
-def neighbour_edge_delay(t, waves: dict, sched, vdd, pads: dict = None) -> dict:
-    """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its pad's edge (pads {"n1": v, "n2": v},
-    V, at the middle of its first step after the input's edge: first_step; to the input's own edge where pads is
-    None) at its steps in
-    the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v, "n2": v} (V) the
+def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
+    """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its driver input's vdd/2 crossing at its
+    steps in the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v, "n2": v} (V) the
     drivers' inputs, whose edge is the first vdd/2 crossing of its direction within a UI of the step's UI
     start. ValueError for a step without one, or a delay outside 0..UI."""
     out = {}
@@ -1497,8 +1438,7 @@ def neighbour_edge_delay(t, waves: dict, sched, vdd, pads: dict = None) -> dict:
             else []
         if len(x) == 0:
             raise ValueError(f"neighbour {e['nb']}: no {e['kind']}ing edge at its driver's input near bit {e['j']}")
-        d = float((x[0] if pads is None else first_step(t, pads[e["nb"]], float(x[0]),
-                                                      +1 if e["kind"] == "rise" else -1)) - t0)
+        d = float(x[0] - t0)
         if not 0.0 < d < UI:
             raise ValueError(f"neighbour {e['nb']}: its edge comes {d * 1e12:.1f} ps after bit {e['j']}'s UI start, "
                              f"outside 0..{UI * 1e12:.0f} ps")
@@ -2082,7 +2022,7 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
     check_pw_order(pw_s)
     if final:
-        log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its pad " + ", ".join(
+        log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its driver's input " + ", ".join(
             f"code {c} {phase[c]['rise'] * 1e12:.1f} / {phase[c]['fall'] * 1e12:.1f}" for c in sorted(phase))
             + " ps into the UI (rising / falling); the neighbours' edges meet them at lags " + ", ".join(
             f"{c} {centres[c] * 1e12:.1f}" for c in sorted(centres)) + f" ps (the launch lag {XTALK_LAG_S * 1e12:.0f} ps)")
@@ -2123,8 +2063,8 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
             f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
             f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's at the drivers' "
-            f"outputs (each pulse deck's vupe_tx pad against deck xtalk's neighbours' pads, each edge at the middle "
-            f"of its first step after its driver input's vdd/2 crossing); "
+            f"inputs (each pulse deck's vupe_tx driver input against deck xtalk's neighbours' kit buffers, vdd/2; "
+            f"the drivers alike, the alignment at their outputs but for the inputs' edge rates); "
             f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
             f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
             f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
@@ -2220,11 +2160,11 @@ def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, leve
     dict(pulses, table, margins, pw, pw_table, phase)."""
     rx = rx_data_level(levels)
     drv = tx_driver_input(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv, "v(padtx)"])
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     p, table, m = reduce_pulses(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, sched["rec"])
     pw, pw_table = reduce_pw(w["time"], w[drv], s, vdd)
-    phase = victim_edge_phase(w["time"], w[drv], s, vdd, w["v(padtx)"])
+    phase = victim_edge_phase(w["time"], w[drv], s, vdd)
     log(f"{d.name}: codes {sorted(p)}, {s['n']} bits; records' last UI within {m['last_ui']:.2%} of their "
         f"peaks, background repeats within {m['bg']:.2%}; records from {PULSE_T0_S * 1e12:.0f} ps reach "
         f"{m['pre_v'] * 1e3:.1f} mV before their UI starts and {m['first']:.2%} of their peaks at their first "
@@ -2236,16 +2176,15 @@ def reduce_xtalk_deck(d: _Deck, s: dict, xsched: dict, fc: dict, vdd: float, lev
     """The crosstalk deck's bit and step records (reduce_xtalk) and each neighbour's delay from its bit's UI
     start to its driver's input (neighbour_edge_delay). Returns dict(xtalk, step, margins, delay)."""
     rx = rx_data_level(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)", "v(n1tx)", "v(n2tx)"])
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     xt, st, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, xsched["rec"], xsched["step"])
     log(f"{d.name}: {s['n']} neighbour bits; bit records' last UI within {m['last_ui']:.2%} of their peaks; step "
         f"records ({xsched['step']} UI) settled within {m['step_last_ui']:.2%} over their last UI, S(t) - S(t - UI) "
         f"within {m['step_vs_bit']:.2%} of the bit records' peaks of them; slicer clocks within {err * 1e12:.2f} ps "
         "of the fclane's")
-    delay = neighbour_edge_delay(w["time"], {"n1": w["v(n1in)"], "n2": w["v(n2in)"]}, s, vdd,
-                                 {"n1": w["v(n1tx)"], "n2": w["v(n2tx)"]})
-    log(f"{d.name}: the neighbours' pads switch " + ", ".join(
+    delay = neighbour_edge_delay(w["time"], {"n1": w["v(n1in)"], "n2": w["v(n2in)"]}, s, vdd)
+    log(f"{d.name}: the neighbours' driver inputs cross vdd/2 " + ", ".join(
         f"{nb} {x['rise'] * 1e12:.1f} / {x['fall'] * 1e12:.1f} ps" for nb, x in delay.items())
         + " (rising / falling) after their bits' UI starts")
     return dict(xtalk=xt, step=st, margins=m, delay=delay)

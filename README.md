@@ -42,9 +42,11 @@ does, vupe/model.py deskew_pick; at tt the line holds cke on the odd UI whole an
 0.34 UI only, and the logic trains to the odd one, deskew code 49). The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
 lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of their
-measured alignment: the lag at which their UI-start edges meet the victim's at the drivers' outputs (the
-block runs' xtalk_centre_s, each code's own, from the pulse decks' pad and the crosstalk deck's neighbour
-pads, each edge at the middle of its first step), where the bench launches them at a nominal 800 ps. The block runs write a parameter file of version 2: the neighbours carry the
+measured alignment: the lag at which their UI-start edges meet the victim's (the block runs'
+xtalk_centre_s, each code's own), measured at the drivers' inputs: every lane and neighbour has the same
+vupe_txdrv on like loads, so the alignment at the pads is this one but for the inputs' edge rates (the pads
+themselves give no clean edge instant: a first step of half the swing, the line's answer about 200 ps
+later, a short notch passed as a runt); the bench launches the neighbours at a nominal 800 ps. The block runs write a parameter file of version 2: the neighbours carry the
 lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
 found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
