@@ -19,6 +19,6 @@ The recorded tree's sizes (NAND3 3u / 3u, NAND2 1u / 3u, inverters 2u / 4u, outp
 the pulse at slow code 15 altogether (window 115 to 125 ps).
 
 What is left: the loop's static error at slow (+8.7 % before this round) used to lengthen slow's delta
-by about 21 ps, which kept slow's top windows near 135 to 150 ps; with the error at +0.3 % they are 120
-to 125 ps, under what this tree passes. A tree of fewer stages whose select loads do not depend on the
+by about 21 ps, which kept slow's top windows near 135 to 150 ps; with the error at +0.4 % they are 120
+to 125 ps, under what this tree passes (bench runs of that generator: note pwgen-margin-bench-runs.md). A tree of fewer stages whose select loads do not depend on the
 data, or faster stages at the same select load, is the next step.
