@@ -991,23 +991,14 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
     # the decks' results as run() takes them from run_jobs (no ngspice): the file carries each deck's own
     tau = blocks.PULSE_T0_S + np.arange(3500) * DT
     ts = np.arange(2000) * DT
-    fe = frontend.reduce_frontend(FE_LOG, log=lambda s: None)
-    fe["cpu_s"] = 300.0
     d64 = 700 * PS + 11 * PS * np.arange(64)
     edges = _edges64(d64, d64 - 10 * PS)
-    done = {"fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=490 * PS),
-            "dskpilot": {k: v[[0, 63]] for k, v in edges.items()}, "deskew": edges, "clkcal": {},
-            "slicer": (blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3}), 1.6e-3),
-            "aperture": dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12), "frontend": fe,
-            "pulse0": dict(pulses={c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)},
-                           table=[(c, u, 1.0, 0.01) for c in (3, 4) for u in (0, 1)],
-                           pw={3: 207e-12, 4: 216e-12}, pw_table=[(3, 207e-12, 205e-12, 209e-12, 4e-12),
-                                                                   (4, 216e-12, 214e-12, 218e-12, 4e-12)],
-                           phase={3: dict(rise=310 * PS, fall=320 * PS), 4: dict(rise=312 * PS, fall=322 * PS)}),
-            "xtalk": dict(xtalk={"n1": S1(tau - tau[0]) - S1(tau - tau[0] - UI), "n2": S2(ts[:1500]) - S2(ts[:1500] - UI)},
-                          step={"n1": S1(ts), "n2": S2(ts)}, margins={},
-                          delay={nb: dict(rise=60 * PS, fall=70 * PS) for nb in ("n1", "n2")})}
-    done["xtalk"]["xtalk"]["n1"] = done["xtalk"]["xtalk"]["n1"][:1500]
+    done = _common_done()
+    done["pulse0"] = dict(pulses={c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)},
+                          table=[(c, u, 1.0, 0.01) for c in (3, 4) for u in (0, 1)],
+                          pw={3: 207e-12, 4: 216e-12}, pw_table=[(3, 207e-12, 205e-12, 209e-12, 4e-12),
+                                                                  (4, 216e-12, 214e-12, 218e-12, 4e-12)],
+                          phase={3: dict(rise=310 * PS, fall=320 * PS), 4: dict(rise=312 * PS, fall=322 * PS)})
     monkeypatch.setattr(blocks, "run_jobs", lambda jobs, workers, given=None: done)
     p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)
     assert p["params_version"] == 2 and p["pw_s"] == {3: 207e-12, 4: 216e-12}
