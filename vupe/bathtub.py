@@ -72,15 +72,15 @@ def main(argv: list[str]) -> int:
     ax.set_ylim(FLOOR, 1)
     ax.set_xlim(-p["ui_s"] * 1e12, p["ui_s"] * 1e12)
     ax.set_xlabel(f"even slicer's instant from the lane's middle at 1e-12 (ps); odd slicer "
-                  f"{p['cke_duty'] * 2 * p['ui_s'] * 1e12:.0f} ps later; dotted: deskew codes 0 and 63")
+                  f"{p['cke_duty'] * 2 * p['ui_s'] * 1e12:.0f} ps later;\ndotted: deskew codes 0 and 63", fontsize=8)
     ax.set_ylabel("BER (estimate)")
     ax.legend(fontsize=7, loc="center")
     lags = "/".join(f"{x * 1e12:.0f}" for x in eye.lags_s)
     ax.set_title(f"statistical eye at {p['corner']} (model of schematic block runs): pulse-width code {code}, "
-                 f"{model.PAIRINGS[q]} (deskew {f['deskew']}), lane opening {widths[code]:.3f} UI at 1e-12\n"
-                 f"RJ 4 + 4 ps rms, DJ 20 ps pp; both neighbours "
+                 f"{model.PAIRINGS[q]} (deskew {f['deskew']})\nlane opening {widths[code]:.3f} UI at 1e-12; "
+                 f"RJ 4 + 4 ps rms, DJ 20 ps pp;\nboth neighbours "
                  f"{'pulse-width shaped' if eye.neighbours == 'pw' else 'NRZ'} at their worst lags ({lags} ps)",
-                 fontsize=7.5)
+                 fontsize=7.0)
     fig.text(0.99, 0.005, "made by `make bathtub` (vupe/bathtub.py)", ha="right", fontsize=7, color="0.4")
     fig.tight_layout()
     out = pathlib.Path(argv[2])

@@ -26,45 +26,47 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-5e3c3de (2026-12-20, "CI run" below).
+d73cf95 (2026-12-21, "CI run" below; the commits after it change tests, records under runs/ and docs only).
 
-The lane bench (vupe/lane.py) at each corner: the model's block runs and the statistical eye pick the
+Each bench simulates what its own figures rest on and reads nothing another bench wrote. The lane bench
+(vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
 pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
 offsets the block runs' own, no mismatch; UI_CODES from the block runs' deskew line); the transistor
 lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the model's eye of the same
-bits (jitter and noise off) is compared with the transistors'.
+bits (jitter and noise off) is compared with the transistors'. Bench model runs its own block runs at
+slow, the corner of its rows; bench deskew runs the deskew decks alone.
 
 The model's figure is the lane's opening: both slicers on one deskew code, the odd one cke's measured
 duty after the even one, the range of deskew instants at which both reach 1e-12, within the instants the
 deskew line reaches (its 64 codes' sampling instants, 1.42 UI at tt), for the pairing of cke with the even
 or the odd UI that the logic's deskew scan trains to (the model evaluates both and picks as the sequencer
-does, vupe/model.py deskew_pick; at tt the line holds cke on the odd UI whole and cke on the even UI for
-0.34 UI only, and the logic trains to the odd one, deskew code 49). The slice's lanes
+does, vupe/model.py deskew_pick). The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
 lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of their
-measured alignment: the lag at which their UI-start edges meet the victim's (the block runs'
-xtalk_centre_s, each code's own), measured at the drivers' inputs: every lane and neighbour has the same
-vupe_txdrv on like loads, so the alignment at the pads is this one but for the inputs' edge rates (the pads
-themselves give no clean edge instant: a first step of half the swing, the line's answer about 200 ps
-later, a short notch passed as a runt); the bench launches the neighbours at a nominal 800 ps. The block runs write a parameter file of version 2: the neighbours carry the
-lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
+measured alignment: the lag at which their UI-start edges meet the victim's (the block runs' xtalk_centre_s,
+each code's own), measured at the drivers' inputs: every lane and neighbour has the same vupe_txdrv on like
+loads, so the alignment at the pads is this one but for the inputs' edge rates (signoff/pending:
+model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and the alignment came out at
+633 to 739 ps at slow (698 ps at code 4). The block runs write a parameter file of version 2: the neighbours
+carry the lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
 found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
 in a front end like the lane's (vupe/frontend.py), and the figure takes each slicer at the worse end of that
-range (with the slicer's lag per polarity the eye is not even in the threshold); and the slicer's lag is taken for each polarity, from
-aperture decks whose input is the corner's own received step at the slicer's input (the pulse records of
-one code summed over a run of ones, rising and mirrored falling): first PW's reset code 8, then, once the
-search has chosen a code, that code's step, and every opening again on those lags. The lags depend on the
-step: at tt rise / fall 98.2 / 73.3 ps with the earlier bench steps of +-100 mV in 10 ps, 105.8 / 69.8 ps
-with ramps of +-400 mV in 180 ps, 99.4 / 167.7 ps on code 8's received step of the 2026-12-20 tt file
-(+-593 mV at 2.6 V/ns: that generator's code 8 has lost its notch at the driver's input; scratch runs of
-the decks, 2026-12-21, schematic). The pulse-width code is chosen by a search that simulates some of the
-16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
-both (it assumes the opening has one maximum against the code); code 8, PW's reset code, is in it because
-the lane sends at it until PW is written and the logic's benches take its eye. The lane deck's neighbours are bench sources (kit buffer
--> vupe_txdrv) with the same shaping: each bit for the block runs' pw_s at the lane's code, then its
-complement, each neighbour at the model's worst lag for that code; the agreement figure compares the
-model's eye of the same bits with the same shaped neighbours at the same lags.
+range (with the slicer's lag per polarity the eye is not even in the threshold); and the slicer's lag is
+taken for each polarity, from aperture decks whose input is the corner's own received step at the slicer's
+input (the pulse records of one code summed over a run of ones, rising and mirrored falling): first PW's
+reset code 8, then, once the search has chosen a code, that code's step, and every opening again on those
+lags. The lags depend on the step: at tt rise / fall 98.2 / 73.3 ps with the earlier bench steps of +-100 mV
+in 10 ps, 86.1 / 86.3 ps on code 6's received step; at slow 143.0 / 97.7 ps with the bench steps, 139.3 / 107.4
+on code 8's step and 157.5 / 89.3 on code 4's (CI run). At slow the split on code 4's own step takes the figure
+from 0.396 UI (on code 8's lags) to 0.324. The pulse-width code is chosen by a search that simulates some of
+the 16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
+both (it assumes the opening has one maximum against the code; 8 of 16 codes at every corner in the CI run);
+code 8, PW's reset code, is in it because the lane sends at it until PW is written and the logic's benches
+take its eye. The lane deck's neighbours are bench sources (kit buffer -> vupe_txdrv) with the same shaping:
+each bit for the block runs' pw_s at the lane's code, then its complement, each neighbour at the model's worst
+lag for that code; the agreement figure compares the model's eye of the same bits with the same shaped
+neighbours at the same lags.
 
 The forwarded clock's transmitter has its own pulse-width code, vupe_link's register FC_PW (reset 8),
 which nothing moves; the data lanes' PW is the code chosen from the eye. With one register for both,
@@ -74,42 +76,43 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 49, 22 / 23 | 4, 28, 18 / 21 | 4, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 49, 22 / 23 | 4, 28, 18 / 21 | 4, 42, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
 | PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.686 UI | 0.632 UI | 0.733 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (730 to 925 ps against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 634 mV | 569 mV | 672 mV | schematic, lane bench |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.60 pJ/bit (stretch missed) | 5.60 pJ/bit | 7.61 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply) |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.473 UI (code 6; cke on the odd UI, deskew codes 39..59, the logic's 49) | 0.378 UI (code 4; stretch missed; not yet by the present definition) | 0.545 UI (code 4; not yet by the present definition) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt (the low ends the worse), both neighbours pulse-width shaped at their worst lag, no voltage noise). tt: `python3 -m vupe.model tests/cases/model_tt.json` (the block runs of 2026-12-20), the figure over the deskew line's instants in the pairing the logic trains to; the CI run printed 0.486 UI there by the earlier definition (cke on the even UI over every instant, each residual at +(one trim step + abs(mission - cal))). Slow and fast: the CI run, by that earlier definition (residual magnitudes 3.93 / 1.43 mV at slow); the next CI run gives them by the present one. Bench model on the block runs it shares with the lane bench |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.0 % (0.713 / 0.686 UI) | 6.5 % (0.673 / 0.632 UI) | 4.6 % (0.767 / 0.733 UI) | model and schematic, lane bench |
-| cke duty; cke rising to cko rising | 50.2 %; 497 ps | 47.6 %; 470 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.630 UI | 0.733 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (926 / 668 / 725 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 634 mV | 569 mV | 710 mV | schematic, lane bench, CI run |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.60 pJ/bit (stretch missed) | 5.61 pJ/bit | 7.59 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.519 UI (code 6) | 0.324 UI (code 4; cke on the even UI, deskew codes 24..33, the logic's 28; stretch missed) | 0.491 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.0 % (0.713 / 0.685 UI) | 6.8 % (0.673 / 0.630 UI) | 4.7 % (0.768 / 0.733 UI) | model and schematic, lane bench, CI run |
+| cke duty; cke rising to cko rising | 50.2 %; 496 ps | 47.3 %; 467 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
-| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench, CI run |
-| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: the block runs' deck deskew, both edges, loaded by two slicers, CI run |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner: 53.11 / 75.93 / 3.21 / 1.27 % at tt, 52.30 / 75.60 / 3.94 / 1.26 % at slow, 53.34 / 75.04 / 2.14 / 1.00 % at fast (pw_min / pw_max / largest / smallest step; signoff sim of its bench, schematic, 2026-12-20), by 0.04 % and 0.06 % at its tightest; not yet in the slice (its lock deck and the bias in the lane's and block runs' decks come first; signoff/pending). At the driver's input in the block runs the present generator's notch is lost from code 9 at tt and code 6 at slow |
+| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench (offset bisections from the brackets the trim search leaves, 7 transients a sample where 9 were), CI run; untrimmed rms 4.11 / 3.95 / 4.75 mV |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); not yet in the slice (signoff/pending) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | caught by reset_known | the second: eye_opening_1e12 at slow, 0.0480 UI against 0.3776; the third: pad_cap at tt, 195.5 fF against 157.1 | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md). In the CI run of e6f0025 the second stopped the faulted model bench at slow at the pulse records' check of a shorter schedule, and was not counted; slow keeps one schedule since (docs/failures/fault-short-schedule-crash.md) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | FAULTS_TT | FAULTS_SLOW | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
-Energy at tt is 6.60 pJ/bit against 3.08 in the runs of 2026-12-19: vupe_txdrv's resistors were widened
-4.4 times and its last stage doubled to hold the kit's rppd current density (its supply current with a
-55 % pulse-width stand-in rose from 4.99 to 8.15 mA at tt, scratch runs of the driver alone), and the
-model picks code 6, whose shorter pulse leaves a longer complement that swings the line further
-every UI (the stretch row is printed and gates nothing). At tt the even slicer's clock edge is 88.6 ps
-before the transistor eye's centre and, with its aperture lag of 85.8 ps, it decides 2.8 ps before
-it; q settles at most 283 ps after its clock edge (setup margin 517 ps, hold 111 ps at the kit's
-flop, CI run). The lanes' trims moved from 15 / 15 to 22 / 23 at tt: the training now starts from the
-front end's own thresholds under cal (-9.45 / -9.85 mV at trim code 16), where the slicer bench's lone
-slicer gives +1.64 mV.
+Energy at tt is 6.60 pJ/bit: of the 2.0 pJ/bit above the earlier driver's 4.55 on the same code 6, the
+4.4 times wider resistors of vupe_txdrv cost about 0.06 and its doubled last stage with the nine-stage
+pre-driver the rest; the code matters too, since a shorter pulse leaves a longer complement that swings
+the line further every UI (the stretch row is printed and gates nothing). A driver sized by the
+resistors' RMS current (runs/txdrv-energy-20261221: one rppd of 5 um a side, last stage 240u / 86u, seven
+stages) takes 3.11 against 4.71 pJ/bit for the driver alone at tt on code 6's shaping, and 5.00 pJ/bit for
+the data lane on a scratch lane deck at tt (scratch runs, 2026-12-21); it is not yet the slice's (the lane
+bench has not run it). At tt the even slicer's clock edge is 88.9 ps before the transistor eye's centre
+and, with its aperture lag of 86.2 ps, it decides 2.6 ps before it; q settles at most 283 ps after its
+clock edge (setup margin 517 ps, hold 111 ps at the kit's flop, CI run). The lanes' trims are 22 / 23 at
+tt: the training starts from the front end's own thresholds under cal (-9.45 / -9.85 mV at trim code 16),
+where the slicer bench's lone slicer gives +1.64 mV.
 
-The slicer decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's vdd/2
-crossing at tt, 143.0 / 97.7 ps at slow, steps of +-100 mV; 84.4 / 88.0 ps at tt for +-20 mV): the
-input pair's current rises faster than linearly in a swing against a ref held at DC, so the split
-grows with the swing; the loads and the latch are symmetric, and swapping q's and qb's loads changed
-nothing (docs/failures/slicer-polarity-lag.md). The block runs record both lags and the model takes
-each polarity's own. The calibration path now presents the kick as
+The slicer's lag per polarity depends on the input's step (the paragraph above): with bench steps of
++-100 mV in 10 ps it decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's
+vdd/2 crossing at tt, 143.0 / 97.7 ps at slow; docs/failures/slicer-polarity-lag.md); on the received
+steps the split at tt nearly vanishes (86.1 / 86.3 ps on code 6's) and at slow grows (157.5 / 89.3 ps on
+code 4's). The calibration path presents the kick as
 mission mode does: with gate B of vupe_rxsw at N 0.5u / P 1u the slicers' kick left the inputs 110 mV
 below vref under cal, and in the lane's front end the search ran both trims to code 0 at tt; with gate
 B at N 4u / P 6u the thresholds move by at most 1.2 mV between the modes at tt and fast and 3.1 mV at
@@ -123,12 +126,10 @@ near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
-shaped at their worst lags: 0.686 UI and 634 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py on the parameter file of the CI run's
-model bench at slow, 0.3776 UI, drawn by the earlier definition of the figure: cke on the even UI over every
-instant; model estimate: both
-slicers against the lane's deskew instant, neighbours pulse-width shaped at their worst lag; `make bathtub`
-now draws the pairing the logic trains to, with the deskew line's ends). The channel's loss: docs/channel_loss.png (`make channel`,
-bench model).
+shaped at their worst lags: 0.685 UI and 634 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
+on the parameter file of the CI run's model bench at slow, 0.324 UI; model estimate: the pairing the logic
+trains to, with the deskew line's ends, neighbours pulse-width shaped at their worst lag). The channel's loss:
+docs/channel_loss.png (`make channel`, bench model).
 
 The model's figures are estimates: the rate 1e-12 is far below what any simulation here counts, and
 they rest on the jitter and offset named in the table. The lane's bits are few: a few hundred bits in ngspice prove no low error
