@@ -167,9 +167,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_deskew, vupe_slicer, vupe_refdiv, vupe_rxsw). The levels vupe_tx, vupe_rx and vupe_fcrx are included by
   the lane's deck.
 - bench/: the block benches (plain ngspice decks) and the channel model (channel.spice). The deskew
-  line's bench is the block runs' deck deskew (vupe/blocks.py, `python3 -m vupe.blocks --deskew`):
-  its rising edges give the model's sampling instants and both edges the deskew rows, so the line is
-  simulated once a corner.
+  line's bench runs the block runs' decks dskpilot and deskew alone (vupe/blocks.py, `python3 -m
+  vupe.blocks --deskew`, run_deskew); the benches lane and model run the same two decks among their own
+  block runs for the model's sampling instants.
 - vupe/: the lane (lane.py), the PRBS and the measurements (prbs.py,
   measure.py; timing.py: clock edges, duty, when q settles against the flop that takes it), the channel's S21 and vector fit (channel.py), and the statistical-eye model
   (model.py: exact amplitude distribution over all patterns, crossing-time jitter, both UIs of the
@@ -191,7 +191,8 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   clock period and its delay-locked bias vupe_pwdll, with their bench, as run on it at the three
   corners: met at tt, not at fast and slow; runs/pwgen-dll-nand-20261220/: that generator with a
   NAND-tree mux, which meets the four pulse-width rows on its bench at every corner, by thin margins;
-  neither is in the slice yet).
+  runs/pwgen-margin-20261221/: a round for 1 % of margin with both generators on one loop, met at tt only;
+  runs/txdrv-energy-20261221/: the driver sized by its resistors' RMS current; none is in the slice yet).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.
@@ -203,29 +204,28 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of 5e3c3de on eight cores, 2026-12-20, nothing else running):
-  tests 3.0 minutes; the spec rows 56.4 minutes of wall time (62.8 in the run of 9d47aac); the fault
-  check 18.6 minutes. The benches lane, model and deskew at a corner share one set of block runs
-  (vupe/blocks.py, shared_model): the first of them to start runs them and the others wait on a lock
-  and take their files; the set is named by a hash of what the runs read (the header, the netlist's
-  device lines, every file of spice/, bench/ and vupe/, the corner), so a changed netlist, level, deck
-  source or corner, or a fault's patched copy, runs them afresh. The deskew rows come from the block
-  runs' deck deskew, which measures both edges of every code: the line is simulated once a corner,
-  where bench/deskew.sp simulated it a second time (6.5 to 8.3 CPU minutes a corner). Per bench in the
-  CI run: block runs 40.1 / 46.8 / 46.3 CPU minutes at tt / slow / fast (18.3 / 21.0 / 20.5 minutes of
-  wall time, four decks side by side; run by bench deskew at tt and fast and by bench lane at slow),
-  lane deck 27.8 / 23.1 / 33.3 CPU minutes; bench lane 48 / 47 / 56 minutes of wall time (the longest,
-  over the 40 the budget allows it), bench deskew 20 to 23, bench model under 2 minutes a corner (it
-  takes the shared runs); bench slicer 48 runs of 1 to 3 minutes each; bench logic 2.5 minutes;
-  channel and pad under a minute; the fault check's rerun of the model bench at slow (its patched
-  vupe_tx runs the block runs afresh) most of the fault check's 18.6 minutes. The whole run: 344.8 CPU
-  minutes (bash's account of every process the run waited for, printed by `.ci/run`), 78 minutes of
-  wall time, against 353 and 80 for 9d47aac: still over its budget of 200 CPU minutes (signoff/pending:
-  ci-budget). What moved: the deskew bench's second simulation of the line gone; fast's and tt's codes
-  8 to 15 on shorter pulse schedules (fast's pulse decks 279.0 against 292.1 thousand Newton
-  iterations); the lane deck's pulse-width-shaped neighbours, an edge in most UIs, added 8 % of its
-  Newton iterations at tt (114.0 against 105.4 thousand). Tried and not taken: the slicers in the
-  pulse decks replaced by a capacitor (40 % less time, records 5 to 10 % off) and looser time steps
-  (docs/failures/block-runs-slicers-as-capacitors.md). In each pulse deck vupe_pwgen is 296 of
-  vupe_tx's 378 MOS (docs/failures/model-block-runs.md): the lean generator, now designed
-  (runs/pwgen-dll-nand-20261220, 143 MOS) but not yet in the slice, is the lever left.
+- Cost, from the CI run (a clean clone of d73cf95 on eight cores, 2026-12-21; other runs of this project
+  loaded the machine during its first hour, which raises the CPU time a Newton iteration takes, so its
+  CPU minutes are high against a quiet machine's): tests 4.0 minutes (363 tests); the spec rows 76.9
+  minutes of wall time; the fault check FAULT_MIN minutes. Each bench prints its own CPU minutes (the
+  process and every simulator it ran): bench lane 76.3 / 76.0 / 87.6 at tt / slow / fast (its block runs
+  39.7 / 43.6 / 43.6 CPU minutes in 32 to 35 minutes of wall time, four decks side by side; its lane deck
+  33.8 / 29.6 / 41.2), bench model at slow 42.4 (block runs 39.4 in 18.4 minutes of wall time), bench
+  deskew 5.8 / 6.6 / 5.1, the fault check's rerun of bench model at slow about as much as bench model.
+  The deck benches print no CPU time: bench slicer 48 runs (16 samples a corner, about 18 to 19 CPU
+  minutes a corner on a loaded machine with the narrower brackets, 8 % fewer time points than before),
+  channel and pad under a minute, logic about 2 minutes. The whole run: TOTAL_CPU CPU minutes (bash's
+  account of every process the run waited for, printed by `.ci/run`), TOTAL_WALL minutes of wall time,
+  against 344.8 and 78 for 5e3c3de: over its budget of 200 CPU minutes (signoff/pending: ci-budget).
+  What moved, in Newton iterations (which the machine's load does not move): the benches share nothing
+  now, so the three lane benches and bench model each run a set of block runs (four sets where there
+  were three and bench model ran on the lane's); the code search simulates 8 of the 16 codes (pulse decks
+  136 thousand iterations at tt against about 226 with every code); the aperture decks on the received
+  steps, four decks of about 40 thousand iterations each (their PWL inputs of a point every 5 ps hold
+  the time step down; 29 thousand for the two bench steps before), 160 thousand a set; bench deskew's
+  own two decks (68 thousand at tt) where it took the shared set's. A set at tt: pulse 136, deskew 65,
+  aperture 163, slicer 37, xtalk 25, fclane 7 thousand iterations. Not taken, measured: the slicer's trim
+  cells as m = 2^K instances (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length
+  draws are per instance). Levers left: the lean generator in every deck (runs/pwgen-dll-nand-20261220,
+  143 MOS against vupe_pwgen's 296), the aperture decks' PWL at a coarser step, quiet neighbours as a
+  kit resistor and vupe_pad instead of vupe_txdrv copies.
