@@ -92,7 +92,7 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 | Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); not yet in the slice (signoff/pending) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | FAULTS_TT | FAULTS_SLOW | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0.0000 UI against 0.3236 (every code it simulated alike; it kept code 0) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 Energy at tt is 6.60 pJ/bit: of the 2.0 pJ/bit above the earlier driver's 4.55 on the same code 6, the
@@ -207,15 +207,15 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 - Cost, from the CI run (a clean clone of d73cf95 on eight cores, 2026-12-21; other runs of this project
   loaded the machine during its first hour, which raises the CPU time a Newton iteration takes, so its
   CPU minutes are high against a quiet machine's): tests 4.0 minutes (363 tests); the spec rows 76.9
-  minutes of wall time; the fault check FAULT_MIN minutes. Each bench prints its own CPU minutes (the
+  minutes of wall time; the fault check 15.7 minutes (3 of 3 caught). Each bench prints its own CPU minutes (the
   process and every simulator it ran): bench lane 76.3 / 76.0 / 87.6 at tt / slow / fast (its block runs
   39.7 / 43.6 / 43.6 CPU minutes in 32 to 35 minutes of wall time, four decks side by side; its lane deck
   33.8 / 29.6 / 41.2), bench model at slow 42.4 (block runs 39.4 in 18.4 minutes of wall time), bench
   deskew 5.8 / 6.6 / 5.1, the fault check's rerun of bench model at slow about as much as bench model.
   The deck benches print no CPU time: bench slicer 48 runs (16 samples a corner, about 18 to 19 CPU
   minutes a corner on a loaded machine with the narrower brackets, 8 % fewer time points than before),
-  channel and pad under a minute, logic about 2 minutes. The whole run: TOTAL_CPU CPU minutes (bash's
-  account of every process the run waited for, printed by `.ci/run`), TOTAL_WALL minutes of wall time,
+  channel and pad under a minute, logic about 2 minutes. The whole run: 404.9 CPU minutes (bash's
+  account of every process the run waited for, printed by `.ci/run`), 96 minutes of wall time,
   against 344.8 and 78 for 5e3c3de: over its budget of 200 CPU minutes (signoff/pending: ci-budget).
   What moved, in Newton iterations (which the machine's load does not move): the benches share nothing
   now, so the three lane benches and bench model each run a set of block runs (four sets where there
