@@ -210,8 +210,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   minutes of wall time; the fault check 15.7 minutes (3 of 3 caught). Each bench prints its own CPU minutes (the
   process and every simulator it ran): bench lane 76.3 / 76.0 / 87.6 at tt / slow / fast (its block runs
   39.7 / 43.6 / 43.6 CPU minutes in 32 to 35 minutes of wall time, four decks side by side; its lane deck
-  33.8 / 29.6 / 41.2), bench model at slow 42.4 (block runs 39.4 in 18.4 minutes of wall time), bench
-  deskew 5.8 / 6.6 / 5.1, the fault check's rerun of bench model at slow about as much as bench model.
+  33.8 / 29.6 / 41.2) and about 66 / 63 / 76 minutes of wall time (its log's last write against the
+  spec rows' start; over the 40 the budget allows), bench model at slow 42.4 (block runs 39.4 in 18.4
+  minutes of wall time), bench deskew 5.8 / 6.6 / 5.1 (11 to 15 minutes of wall time), the fault check's rerun of bench model at slow about as much as bench model.
   The deck benches print no CPU time: bench slicer 48 runs (16 samples a corner, about 18 to 19 CPU
   minutes a corner on a loaded machine with the narrower brackets, 8 % fewer time points than before),
   channel and pad under a minute, logic about 2 minutes. The whole run: 404.9 CPU minutes (bash's
@@ -221,8 +222,8 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   now, so the three lane benches and bench model each run a set of block runs (four sets where there
   were three and bench model ran on the lane's); the code search simulates 8 of the 16 codes (pulse decks
   136 thousand iterations at tt against about 226 with every code); the aperture decks on the received
-  steps, four decks of about 40 thousand iterations each (their PWL inputs of a point every 5 ps hold
-  the time step down; 29 thousand for the two bench steps before), 160 thousand a set; bench deskew's
+  steps, four decks of about 40 thousand iterations each (29 thousand for the two bench steps before; their PWL
+  inputs carry a breakpoint every 5 ps, which the simulator steps on: the likely cause, not measured apart), 160 thousand a set; bench deskew's
   own two decks (68 thousand at tt) where it took the shared set's. A set at tt: pulse 136, deskew 65,
   aperture 163, slicer 37, xtalk 25, fclane 7 thousand iterations. Not taken, measured: the slicer's trim
   cells as m = 2^K instances (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length
