@@ -1838,7 +1838,8 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         return reduce_slicer(d.run().text, log)
 
     first_codes = [c for part, _ in plan for c in part]
-    from vupe import train                                    # noqa: E402  (train imports no deck code)
+    from vupe import train                                    # here, not at the top: train is light, and this keeps the
+                                                              # module import order as it was
     shape = train.PW_RESET if train.PW_RESET in first_codes else sorted(first_codes)[len(first_codes) // 2]
     shape_deck = f"pulse{next(g for g, (part, _) in enumerate(plan) if shape in part)}"
 
