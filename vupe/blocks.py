@@ -1838,8 +1838,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         return reduce_slicer(d.run().text, log)
 
     first_codes = [c for part, _ in plan for c in part]
-    from vupe import train                                    # here, not at the top: train is light, and this keeps the
-                                                              # module import order as it was
+    from vupe import train                                    # for PW's reset code, train.PW_RESET
     shape = train.PW_RESET if train.PW_RESET in first_codes else sorted(first_codes)[len(first_codes) // 2]
     shape_deck = f"pulse{next(g for g, (part, _) in enumerate(plan) if shape in part)}"
 
