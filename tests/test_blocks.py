@@ -915,9 +915,11 @@ def test_clkcal_deck(tmp_path, monkeypatch):
 
 APERTURE_LOG = """tck2                =  1.179645e-09
 ap_rise_s = 9.8234E-11
+ap_rise_flip_s = -1.3125E-10
 ap_rise_in_range = 1
 tin                 =  1.277640e-09
 ap_fall_s = 7.332E-11
+ap_fall_flip_s = -1.0917E-10
 ap_fall_in_range = 1
 """
 
@@ -927,6 +929,7 @@ def test_aperture_lags_per_polarity_and_their_mean():
     assert got["rise"] == pytest.approx(98.234e-12, abs=1e-16)
     assert got["fall"] == pytest.approx(73.32e-12, abs=1e-16)
     assert got["mean"] == pytest.approx(85.777e-12, abs=1e-16)
+    assert got["flip"] == dict(rise=pytest.approx(-131.25e-12), fall=pytest.approx(-109.17e-12))
     swapped = APERTURE_LOG.replace("9.8234E-11", "X").replace("7.332E-11", "9.8234E-11").replace("X", "7.332E-11")
     got = blocks.reduce_aperture(swapped, log=lambda s: None)
     assert (got["rise"], got["fall"]) == (pytest.approx(73.32e-12), pytest.approx(98.234e-12))   # each its own
@@ -935,7 +938,10 @@ def test_aperture_lags_per_polarity_and_their_mean():
                 APERTURE_LOG.replace("ap_rise_s = 9.8234E-11\n", ""),                  # a figure missing
                 APERTURE_LOG.replace("9.8234E-11", "nan"),                             # garbled
                 APERTURE_LOG.replace("7.332E-11", "-7.332E-11"),                       # one polarity's sign
-                APERTURE_LOG.replace("9.8234E-11", "-9.8234E-11").replace("7.332E-11", "-7.332E-11")):  # sign
+                APERTURE_LOG.replace("9.8234E-11", "-9.8234E-11").replace("7.332E-11", "-7.332E-11"),  # sign
+                APERTURE_LOG.replace("ap_fall_flip_s = -1.0917E-10\n", ""),          # a flip missing
+                APERTURE_LOG.replace("-1.3125E-10", "1.3125E-10"),                     # a flip past the bracket
+                APERTURE_LOG.replace("9.8234E-11", "-1")):                             # not measured (-1 s)
         with pytest.raises(ValueError):
             blocks.reduce_aperture(bad, log=lambda s: None)
 
@@ -1062,11 +1068,13 @@ def _searching(monkeypatch, widths_of):
     # the aperture decks on a code's received step: the step from that code's records, fixed lags
     steps = []           # the codes whose received step the aperture decks took (read back from the records' scale)
     monkeypatch.setattr(blocks, "received_step", lambda rec, dt, t0: (None, None, float(np.max(rec["ui0"]))))
-    monkeypatch.setattr(blocks, "write_aperture_deck", lambda path, h, n, vdd, step, edge:
-                        steps.append((int(round(30 * (step[2] - 1))), edge)))
+    brackets = []        # each aperture deck's bracket, in the order written
+    monkeypatch.setattr(blocks, "write_aperture_deck", lambda path, h, n, vdd, step, edge, search=None:
+                        (steps.append((int(round(30 * (step[2] - 1))), edge)), brackets.append((edge, search))))
     monkeypatch.setattr(blocks._Deck, "text", property(lambda self: ""))
+    monkeypatch.setattr(blocks, "edge_in_range", lambda text, edge: _searching.in_range)
     monkeypatch.setattr(blocks, "reduce_aperture", lambda text, log=print, shape=None, amp=None:
-                        dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12))
+                        dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12, flip=dict(rise=-150e-12, fall=-120e-12)))
 
     def fake_run_jobs(jobs, workers, given=None):
         calls.append(sorted(jobs))
@@ -1081,6 +1089,8 @@ def _searching(monkeypatch, widths_of):
         assert c in p["pulse"] and p["pw_s"][c] == pytest.approx((200 + c) * PS)   # the code's own records
         return widths_of(c)
     _searching.steps = steps
+    _searching.brackets = brackets
+    _searching.in_range = True
     return decks, opening, calls
 
 
@@ -1109,6 +1119,114 @@ def test_code_search_climbs_to_the_one_maximum(tmp_path, monkeypatch, peak, simu
     # chosen code's, where they differ
     codes = [c for c, e in _searching.steps if e == "rise"]
     assert codes[0] == 10 and codes[-1] == peak and len(codes) == (1 if peak == 10 else 2)
+    # the first lags on the whole bracket; a repeat on another code's step about the first's flips
+    full = blocks.APERTURE_SEARCH
+    want = [("rise", full), ("fall", full)]
+    if peak != 10:
+        want += [("rise", (-200e-12, -75e-12)), ("fall", (-168.75e-12, -43.75e-12))]
+    assert [(e, pytest.approx(b, abs=1e-16)) for e, b in _searching.brackets] == want
+
+
+def test_code_search_repeats_the_whole_bracket_for_a_flip_at_the_edge(tmp_path, monkeypatch):
+    decks, opening, _ = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - 7) ** 2)
+    _searching.in_range = False                       # each narrow bracket's flip at its edge
+    log = []
+    blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, log=log.append)
+    full = blocks.APERTURE_SEARCH
+    assert [(e, b == full) for e, b in _searching.brackets] == [
+        ("rise", True), ("fall", True), ("rise", False), ("rise", True), ("fall", False), ("fall", True)]
+    assert sum("the whole bracket again" in s for s in log) == 2
+
+
+def test_pwl_knots_known_answer():
+    t = np.arange(11) * 1e-12
+    assert list(blocks.pwl_knots(t, 0.3 * t / 1e-12, 1e-4)) == [0, 10]                   # a line: its ends
+    tri = np.minimum(t, 6e-12 - (t - 6e-12)) / 1e-12                                     # apex at sample 6
+    assert list(blocks.pwl_knots(t, tri, 1e-4)) == [0, 6, 10]
+    # a curve: the PWL through the knots within tol of every sample, and not more knots than it needs
+    tt_ = np.arange(2001) * 1e-12
+    v = 0.4 * np.tanh((tt_ - 1e-9) / 60e-12)
+    for tol in (0.1e-3, 0.5e-3):
+        k = blocks.pwl_knots(tt_, v, tol)
+        assert k[0] == 0 and k[-1] == tt_.size - 1
+        err = np.max(np.abs(np.interp(tt_, tt_[k], v[k]) - v))
+        assert tol / 2 < err <= tol                   # a tolerance taken at half or twice its value fails
+    assert blocks.pwl_knots(tt_, v, 0.5e-3).size < blocks.pwl_knots(tt_, v, 0.1e-3).size
+    for bad_t, bad_v, tol in ((t, np.where(t > 5e-12, np.nan, 0.0), 1e-4),             # garbled record
+                              (t[::-1], 0 * t, 1e-4), (t[:1], t[:1], 1e-4), (t, 0 * t, 0.0)):
+        with pytest.raises(ValueError):
+            blocks.pwl_knots(bad_t, bad_v, tol)
+
+
+def test_aperture_bracket():
+    s0, s1 = blocks.APERTURE_SEARCH
+    u = (s1 - s0) / 16                                               # 31.25 ps: the whole bisection's 4th level
+    lo, hi = blocks.aperture_bracket(-150e-12)                       # 9.6 u from s0: round 10, k = 8
+    assert (lo, hi) == (pytest.approx(s0 + 8 * u), pytest.approx(s0 + 12 * u)) and hi - lo == pytest.approx(125e-12)
+    for flip in np.linspace(s0 + 1e-12, s1 - 1e-12, 97):             # the flip inside, 1.5 u from an edge or
+        lo, hi = blocks.aperture_bracket(flip)                       # the whole bracket's edge
+        assert lo <= flip <= hi and hi - lo == pytest.approx(4 * u)
+        assert min(flip - lo, hi - flip) >= 1.5 * u - 1e-15 or lo == s0 or hi == pytest.approx(s1)
+        assert ((lo - s0) / u) == pytest.approx(round((lo - s0) / u), abs=1e-9)   # on the whole bracket's grid
+    assert blocks.aperture_bracket(s0 + 1e-12)[0] == s0 and blocks.aperture_bracket(s1 - 1e-12)[1] == pytest.approx(s1)
+    for bad in (dict(flip_s=0.2e-9), dict(flip_s=-0.5e-9), dict(flip_s=-150e-12, width=100e-12)):
+        with pytest.raises(ValueError):
+            blocks.aperture_bracket(**bad)
+
+
+def test_a_repeat_bisection_ends_where_the_whole_one_does():
+    # the deck's bisection in Python: the same final interval from the whole bracket and from the repeat's,
+    # for flips anywhere (decisions monotone)
+    def bisect(lo, hi, flip):
+        while hi - lo > blocks.APERTURE_RES:
+            mid = (lo + hi) / 2
+            lo, hi = (lo, mid) if mid > flip else (mid, hi)
+        return lo, hi
+    for flip in np.linspace(-0.44e-9, 0.04e-9, 53) + 0.123e-12:
+        whole = bisect(*blocks.APERTURE_SEARCH, flip)
+        for near in (flip - 40e-12, flip, flip + 40e-12):
+            b = blocks.aperture_bracket(min(max(near, -0.449e-9), 0.049e-9))
+            if b[0] < flip < b[1]:
+                assert bisect(*b, flip) == (pytest.approx(whole[0], abs=1e-18), pytest.approx(whole[1], abs=1e-18))
+
+
+def _aperture_step():
+    dt = 2 * PS
+    tau = -0.6e-9 + dt * np.arange(1200)
+    return tau, 0.3 * np.tanh(tau / 50e-12) + 0.01 * np.sin(tau / 37e-12) * (tau > 0)
+
+
+def test_aperture_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    tau, v = _aperture_step()
+    decks = {}
+    for edge in ("rise", "fall"):
+        blocks.write_aperture_deck(tmp_path / f"{edge}.sp", "h.spice", "n.spice", 1.2, (tau, v, 0.3), edge,
+                                   search=(-200e-12, -100e-12))
+        decks[edge] = (tmp_path / f"{edge}.sp").read_text()
+    for edge, sign in (("rise", 1), ("fall", -1)):
+        text = decks[edge]
+        pwl = [float(x) for x in text[text.index("pwl(") + 4:].split(")")[0].split()]
+        pt, pv = np.array(pwl[0::2]), np.array(pwl[1::2])
+        assert pt[0] == 0 and pv[0] == pytest.approx(-sign * 0.3, abs=1e-3)            # flat at -A (mirrored)
+        assert np.all(np.diff(pt) > 0) and pt[-1] <= blocks.APERTURE_T_X + blocks.APERTURE_POST_S + 1e-15
+        # within the tolerance (and the 10 uV print) of the record, crossing ref at APERTURE_T_X
+        x = tau[(tau > -blocks.APERTURE_PRE_S) & (tau < pt[-1] - blocks.APERTURE_T_X)]
+        err = np.interp(blocks.APERTURE_T_X + x, pt, pv) - sign * np.interp(x, tau, v)
+        assert np.max(np.abs(err)) <= blocks.APERTURE_PWL_TOL + 1e-5
+        assert np.interp(blocks.APERTURE_T_X, pt, pv) == pytest.approx(0.0, abs=blocks.APERTURE_PWL_TOL + 1e-5)
+        assert pt.size < 300                                        # knots, not the record's 2 ps samples
+        # the bracket (source crossing against APERTURE_T_X): lo and hi of the pulse's delay
+        assert "let lo = 1.400000e-09 - tper - tck_r/2" in text and "let hi = 1.500000e-09 - tper - tck_r/2" in text
+        assert f"tpre = {blocks.APERTURE_READ_S * 1e12:.0f}p nbis = 2" in text and "let ts = mid + nbis*tper - tpre" in text
+        assert "meas tran qts find v(q) at=$&ts" in text
+        assert f"if qhic eq {1 if edge == 'rise' else 0}" in text and f"v(in)=$&vcm {edge}=1" in text
+        assert f'echo "ap_{edge}_flip_s = $&flip_{edge}"' in text
+    for bad in (dict(edge="up"), dict(search=(-0.5e-9, 0.0)), dict(search=(-0.1e-9, -0.2e-9))):
+        args = dict(edge="rise", search=blocks.APERTURE_SEARCH) | bad
+        with pytest.raises(ValueError):
+            blocks.write_aperture_deck(tmp_path / "x.sp", "h.spice", "n.spice", 1.2, (tau, v, 0.3), args["edge"],
+                                       search=args["search"])
 
 
 def test_code_search_ties_go_to_the_lower_code_and_stop(tmp_path, monkeypatch):

@@ -86,7 +86,10 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           decks, a rising and a falling step: received_step from the pulse deck of code 8, PW's reset code, or
           the middle code of the first stage where 8 is not run), the clock's delay bisected near the
           second clock edge; the step's time by bisection to where the second
-          decision flips, one transient a trial. The slicer's aperture lag is the time from its clock
+          decision flips, one transient a trial (q interpolated at its read instant; the step a PWL on
+          the record's knots, within APERTURE_PWL_TOL; the lag measured in the last trial). The repeat on
+          the chosen code's step bisects a bracket of +-APERTURE_REFINE_S about the first flips (6
+          trials, not 9), and the whole bracket again for a flip at its edge. The slicer's aperture lag is the time from its clock
           pin's vdd/2 crossing to in's crossing of ref at that flip (the instant it decides on; in the lane
           about 60 ps at fast, docs/failures/lane-fast-one-error-receive-redesign.md): each step's
           (slicer_lag_rise_s, slicer_lag_fall_s) and their mean (slicer_lag_s, which sample_s holds).
@@ -948,13 +951,25 @@ def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float)
 # 98.2 / 73.3 ps with 10 ps steps of +-100 mV, 103.5 / 72.2 ps with 100 ps ramps of +-200 mV, 105.8 / 69.8 ps with
 # 180 ps ramps of +-400 mV, 119.5 / 44.2 ps with 10 ps steps of +-400 mV: the split grows with the swing and
 # shrinks with the edge's time, so the step of the corner's own received signal is the one to measure it with.
+# (Those runs, and the CI run of d73cf95, read q from a window of output points that the 5 ps grid could leave
+# empty: docs/failures/aperture-read-window.md, with the lags read again.) Cost of one deck (9 trials, scratch
+# runs on the CI run's steps, 2026-12-21, Newton iterations): about 40 thousand with a PWL point every 5 ps
+# and a tenth transient for the lag; 22 thousand with the knots and the lag from the last trial, its lags
+# within 0.12 ps of the first's (read interpolated in both) at slow, tt and fast.
 APERTURE_T_X = 1.6e-9         # s: the input step's crossing of vref (after the first clock edge, before the third)
 APERTURE_SEARCH = (-0.45e-9, 0.05e-9)   # s: the second clock edge's source crossing against APERTURE_T_X, bracket
                               # (the flip came 70 to 170 ps after the clock pin's crossing at tt, 160 at slow)
+APERTURE_REFINE_S = 125e-12   # s: the bracket of a repeat on another code's step about the earlier flip
+                              # (aperture_bracket: 7 trials, not 9, on the whole bracket's own grid; the flip
+                              # moved 13 / 17 ps at slow from code 8's step to code 4's, 7 / 11 at tt to code 6's,
+                              # 3 / 1 at fast to code 4's, rise / fall); a flip at its edge runs the whole again
 APERTURE_RES = 1e-12          # s: bisection stops when the bracket is narrower
 APERTURE_PRE_S = 0.4e-9       # s: the step's record kept before its crossing (flat at -A before it, within 2 %)
 APERTURE_POST_S = 1.5e-9      # s: and after it (the deck reads the decision 1 ns after the crossing at most)
-APERTURE_DT = 5e-12           # s: the PWL's point spacing
+APERTURE_PWL_TOL = 0.5e-3     # V: the PWL's knots (pwl_knots) stay within this of the record's every sample
+APERTURE_READ_S = 50e-12      # s: a trial's decision read this long before its third clock edge starts, and
+                              # its transient stopped two steps after (near the flip q settles only after the
+                              # clock's fall: at slow 700 to 800 ps after its second rising edge, scratch)
 
 
 def received_step(pulse: dict, dt: float, t0: float) -> tuple[np.ndarray, np.ndarray, float]:
@@ -988,26 +1003,77 @@ def received_step(pulse: dict, dt: float, t0: float) -> tuple[np.ndarray, np.nda
     return t0 + dt * np.arange(n) - t_x, v, A
 
 
-def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, step: tuple, edge: str) -> None:
+def pwl_knots(t, v, tol: float) -> np.ndarray:
+    """Indices of the samples (t, v) kept as a PWL's knots: the first, the last, and greedily the farthest
+    sample from the last knot whose straight line to it stays within tol (V) of every sample between. The
+    record is straight between its samples, so the PWL through the knots is within tol of it everywhere."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size or not np.all(np.diff(t) > 0) or not np.all(np.isfinite(v)):
+        raise ValueError("pwl_knots: needs two or more finite samples on rising times")
+    if not tol > 0:
+        raise ValueError(f"pwl_knots: tolerance must be positive, got {tol!r}")
+    knots, i, n = [0], 0, t.size
+    while i < n - 1:
+        j = i + 1
+        while j + 1 < n:
+            k = j + 1
+            line = v[i] + (v[k] - v[i]) * (t[i + 1:k] - t[i]) / (t[k] - t[i])
+            if np.max(np.abs(v[i + 1:k] - line)) > tol:
+                break
+            j = k
+        knots.append(j)
+        i = j
+    return np.array(knots)
+
+
+def aperture_bracket(flip_s: float, width: float = APERTURE_REFINE_S) -> tuple[float, float]:
+    """The bracket (against APERTURE_T_X, s) of a repeat whose flip is expected near an earlier one's
+    (flip_s, reduce_aperture's "flip"): `width` wide (the whole bracket over a power of 2), its ends on
+    multiples of width / 4 from the whole bracket's start, the flip within width / 8 of its middle, inside
+    APERTURE_SEARCH. Its bisection ends on the whole bracket's own final interval, so a flip inside it
+    gives the lag the whole bracket gives."""
+    s0, s1 = APERTURE_SEARCH
+    n = (s1 - s0) / width
+    if not (n >= 1 and abs(n - 2 ** round(math.log2(n))) < 1e-9):
+        raise ValueError(f"aperture: a repeat's bracket {width} s is not the whole {s1 - s0} s over a power of 2")
+    if not s0 < flip_s < s1:
+        raise ValueError(f"aperture: the earlier flip {flip_s * 1e12:.1f} ps is outside the bracket {APERTURE_SEARCH} s")
+    u = width / 4
+    k = min(max(round((flip_s - s0) / u) - 2, 0), round((s1 - s0 - width) / u))
+    return s0 + k * u, s0 + k * u + width
+
+
+def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, step: tuple, edge: str,
+                        search: tuple = APERTURE_SEARCH) -> None:
     """vupe_slicer's aperture lag for one polarity (edge "rise" or "fall"): in follows the received step (tau, v)
     of received_step (mirrored for "fall") about ref through the lane's source impedance, crossing ref at
-    APERTURE_T_X; bisection on the clock's delay to where the second decision flips; prints ap_EDGE_s (in's
-    crossing of ref at the flip after clk's second rising vdd/2 crossing, s) and ap_EDGE_in_range (0/1)."""
+    APERTURE_T_X, a PWL on the record's knots (pwl_knots, APERTURE_PWL_TOL); bisection on the clock's delay,
+    within `search` (the second clock edge's source crossing against APERTURE_T_X, s), to where the second
+    decision flips (q read APERTURE_READ_S before the third clock edge, interpolated: not a window of
+    output points, which the 5 ps output grid can leave empty); prints ap_EDGE_s (in's crossing
+    of ref at the flip after clk's second rising vdd/2 crossing, s; measured in the last trial, which is
+    within APERTURE_RES / 2 of the flip, and moved to the flip by the clock's shift), ap_EDGE_flip_s (the
+    flip's source crossing against APERTURE_T_X, s) and ap_EDGE_in_range (0/1)."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    if not APERTURE_SEARCH[0] <= search[0] < search[1] <= APERTURE_SEARCH[1]:
+        raise ValueError(f"aperture: bracket {search} s is not within {APERTURE_SEARCH} s")
     tau, v = np.asarray(step[0], dtype=float), np.asarray(step[1], dtype=float)
     sign = 1.0 if edge == "rise" else -1.0
-    keep = (tau >= -APERTURE_PRE_S) & (tau <= APERTURE_POST_S)
-    grid = np.arange(-APERTURE_PRE_S, min(APERTURE_POST_S, float(tau[keep][-1])), APERTURE_DT)
-    dv = sign * np.interp(grid, tau, v)
-    pts = [(0.0, sign * -abs(np.interp(-APERTURE_PRE_S, tau, v)))] + list(zip(APERTURE_T_X + grid, dv))
+    keep = (tau > -APERTURE_PRE_S) & (tau < APERTURE_POST_S)
+    t_rec = np.concatenate([[-APERTURE_PRE_S], tau[keep]])
+    v_rec = sign * np.concatenate([[np.interp(-APERTURE_PRE_S, tau, v)], v[keep]])
+    k = pwl_knots(t_rec, v_rec, APERTURE_PWL_TOL)
+    pts = [(0.0, -abs(v_rec[0]) if edge == "rise" else abs(v_rec[0]))] + \
+        list(zip(APERTURE_T_X + t_rec[k], v_rec[k]))
     pwl = " ".join(f"{t:.5e} {x:.5f}" for t, x in pts)
     src = _slicer_bench_source()
-    lo, hi = (APERTURE_T_X + x for x in APERTURE_SEARCH)
+    lo, hi = (APERTURE_T_X + x for x in search)
     early_q = 1 if edge == "rise" else 0      # a clock late enough sees the step (q = early_q); an early one not
     L = [f"* Vupe model block run: vupe_slicer aperture lag, {edge} of the received step (decision instant after its "
-         "clock pin's crossing)", *_includes(header, netlist, []), SOLVER,
-         ".param tper = 1n tck_r = 40p tck_hi = 500p tstep = 5p tpre = 50p nbis = 2",
+         f"clock pin's crossing); {len(pts)} PWL knots within {APERTURE_PWL_TOL * 1e3:.2f} mV of the record",
+         *_includes(header, netlist, []), SOLVER,
+         f".param tper = 1n tck_r = 40p tck_hi = 500p tstep = 5p tpre = {APERTURE_READ_S * 1e12:.0f}p nbis = 2",
          ".csparam tper = {tper}", ".csparam tck_r = {tck_r}", ".csparam tck_hi = {tck_hi}", ".csparam tstep = {tstep}",
          ".csparam tpre = {tpre}", ".csparam nbis = {nbis}", ".option interp",
          "", "* ---- Sources: in = ref's level + the received step (two sources in series) ----", f"vdd vdd 0 {vdd}",
@@ -1026,47 +1092,60 @@ def write_aperture_deck(path: pathlib.Path, header: str, netlist: str, vdd: floa
          "alter vcmsrc dc = $&vcm",
          # the source edge that starts the second clock period crosses at tdck + tck_r/2 + tper
          f"let lo = {lo:.6e} - tper - tck_r/2", f"let hi = {hi:.6e} - tper - tck_r/2",
-         "let lo0 = lo", "let hi0 = hi",
+         "let lo0 = lo", "let hi0 = hi", "set s_ap = \"-1\"",   # -1 s unless measured
          f"while hi - lo gt {APERTURE_RES}",
          "  let mid = (lo + hi)/2",
+         f"  let last = (hi - lo) le {2 * APERTURE_RES}",     # this trial halves the bracket below APERTURE_RES
          "  alter @vck[pulse] = [ 0 $&vddv $&mid $&tck_r $&tck_r $&tck_hi $&tper ]",
-         "  let tstop_ap = mid + nbis*tper",
-         "  tran $&tstep $&tstop_ap",
          "  let ts = mid + nbis*tper - tpre",
-         "  let win = (time gt ts - 0.4*tstep)*(time lt ts + 0.4*tstep)",
-         "  let qhi = vecmax((v(q) gt vh)*win)", "  set s_qhi = \"$&qhi\"", "  destroy all",
+         "  let tstop_ap = ts + 2*tstep",
+         "  tran $&tstep $&tstop_ap",
+         "  meas tran qts find v(q) at=$&ts",
+         "  let qhi = qts gt vh", "  set s_qhi = \"$&qhi\"",
+         "  if last gt 0.5",
+         "    meas tran tck2 when v(clk)=$&vh rise=2",
+         f"    meas tran tin when v(in)=$&vcm {edge}=1",
+         "    let apt = tin - tck2", "    set s_ap = \"$&apt\"",
+         "  end",
+         "  destroy all",
          "  setplot const", "  let qhic = $s_qhi",
          f"  if qhic eq {early_q}", "    let hi = mid", "  else", "    let lo = mid", "  end", "end",
          f"let inr_{edge} = (lo gt lo0 + {2 * APERTURE_RES})*(hi lt hi0 - {2 * APERTURE_RES})",
-         "let mid = (lo + hi)/2",
-         "alter @vck[pulse] = [ 0 $&vddv $&mid $&tck_r $&tck_r $&tck_hi $&tper ]",
-         "let tstop_ap = mid + nbis*tper",
-         "tran $&tstep $&tstop_ap",
-         "meas tran tck2 when v(clk)=$&vh rise=2",
-         f"meas tran tin when v(in)=$&vcm {edge}=1",
-         f"let ap_{edge} = tin - tck2", f"set s_ap = \"$&ap_{edge}\"", "destroy all", "setplot const",
-         f"let ap_{edge} = $s_ap",
-         f"echo \"ap_{edge}_s = $&ap_{edge}\"", f"echo \"ap_{edge}_in_range = $&inr_{edge}\"",
+         # the last trial's clock was mid; the flip's is (lo + hi)/2, its clock pin that much later
+         f"let ap_{edge} = $s_ap - ((lo + hi)/2 - mid)",
+         f"let flip_{edge} = (lo + hi)/2 + tper + tck_r/2 - {APERTURE_T_X:.6e}",
+         f"echo \"ap_{edge}_s = $&ap_{edge}\"", f"echo \"ap_{edge}_flip_s = $&flip_{edge}\"",
+         f"echo \"ap_{edge}_in_range = $&inr_{edge}\"",
          "rusage", "rusage totiter", "quit", ".endc", ".end"]
     path.write_text("\n".join(L) + "\n")
 
 
 def reduce_aperture(text: str, log=print, shape: int = None, amp: float = float("nan")) -> dict:
     """The slicer's aperture lags (s): dict(rise, the rising step's (in crossing ref upwards at the flip,
-    after the clock pin's vdd/2 crossing), fall, the falling step's, mean, their mean); ValueError for a flip
-    at the edge of the bracket or a lag outside 0..400 ps."""
-    names = ["ap_rise_s", "ap_fall_s", "ap_rise_in_range", "ap_fall_in_range"]
+    after the clock pin's vdd/2 crossing), fall, the falling step's, mean, their mean, flip, dict(rise, fall)
+    of each flip's source crossing against APERTURE_T_X (s)); ValueError for a flip at the edge of its
+    bracket or a lag outside 0..400 ps."""
+    names = ["ap_rise_s", "ap_fall_s", "ap_rise_in_range", "ap_fall_in_range", "ap_rise_flip_s", "ap_fall_flip_s"]
     a = parse_figures(text, names)
     for e in ("rise", "fall"):
         if a[f"ap_{e}_in_range"] != 1:
-            raise ValueError(f"aperture: the {e} step's flip is at the edge of its bracket {APERTURE_SEARCH} s")
+            raise ValueError(f"aperture: the {e} step's flip is at the edge of its bracket")
         if not 0.0 < a[f"ap_{e}_s"] < 400e-12:
             raise ValueError(f"aperture: the {e} step's lag {a[f'ap_{e}_s'] * 1e12:.1f} ps is outside 0..400 ps")
-    lag = dict(rise=a["ap_rise_s"], fall=a["ap_fall_s"], mean=(a["ap_rise_s"] + a["ap_fall_s"]) / 2)
+        if not APERTURE_SEARCH[0] < a[f"ap_{e}_flip_s"] < APERTURE_SEARCH[1]:
+            raise ValueError(f"aperture: the {e} step's flip {a[f'ap_{e}_flip_s'] * 1e12:.1f} ps is outside "
+                             f"{APERTURE_SEARCH} s")
+    lag = dict(rise=a["ap_rise_s"], fall=a["ap_fall_s"], mean=(a["ap_rise_s"] + a["ap_fall_s"]) / 2,
+               flip=dict(rise=a["ap_rise_flip_s"], fall=a["ap_fall_flip_s"]))
     log(f"aperture: the slicer decides on in {lag['rise'] * 1e12:.1f} ps (rising step) and "
         f"{lag['fall'] * 1e12:.1f} ps (falling) after its clock pin's vdd/2 crossing (steps of "
         f"the received step of code {shape}, +-{amp * 1e3:.0f} mV about ref); mean lag {lag['mean'] * 1e12:.1f} ps")
     return lag
+
+
+def edge_in_range(text: str, edge: str) -> bool:
+    """Whether one aperture deck's log (edge "rise" or "fall") has its flip inside its bracket."""
+    return parse_figures(text, [f"ap_{edge}_in_range"])[f"ap_{edge}_in_range"] == 1
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -1842,15 +1921,24 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     shape = train.PW_RESET if train.PW_RESET in first_codes else sorted(first_codes)[len(first_codes) // 2]
     shape_deck = f"pulse{next(g for g, (part, _) in enumerate(plan) if shape in part)}"
 
-    def aperture_on(code, tag=""):
+    def aperture_on(code, tag="", near=None):
+        # near: an earlier aperture result, whose flips narrow each edge's bracket (aperture_bracket); a flip
+        # at the edge of the narrow bracket runs the whole bracket again (deck apertureTAG_EDGE_wide)
         def job(done):
             rec = next(r["pulses"][code] for k, r in done.items() if k.startswith("pulse") and code in r["pulses"])
             step = received_step(rec, DT_S, PULSE_T0_S)
             text = ""
             for edge in ("rise", "fall"):
+                search = APERTURE_SEARCH if near is None else aperture_bracket(near["flip"][edge])
                 d = deck(f"aperture{tag}_{edge}")
-                write_aperture_deck(d.deck, header, netlist, vdd, step, edge)
-                text += d.run().text
+                write_aperture_deck(d.deck, header, netlist, vdd, step, edge, search=search)
+                t = d.run().text
+                if search != APERTURE_SEARCH and not edge_in_range(t, edge):
+                    log(f"aperture: the {edge} step's flip is at the edge of {search} s; the whole bracket again")
+                    d = deck(f"aperture{tag}_{edge}_wide")
+                    write_aperture_deck(d.deck, header, netlist, vdd, step, edge, search=APERTURE_SEARCH)
+                    t = d.run().text
+                text += t
             r = reduce_aperture(text, log, shape=code, amp=step[2])
             r["code"] = code
             return r
@@ -1927,8 +2015,8 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
             break
         # the slicer's lags again, on the received step of the code chosen so far; every code's opening on them
         n_final += 1
-        done["aperture"] = run_jobs({f"aperture{n_final}": ((), aperture_on(best, str(n_final)))}, workers,
-                                    given=done)[f"aperture{n_final}"]
+        done["aperture"] = run_jobs({f"aperture{n_final}": ((), aperture_on(best, str(n_final), done["aperture"]))},
+                                    workers, given=done)[f"aperture{n_final}"]
         p = _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log)
         widths = {c: float(opening(p, c)) for c in sorted(p["pulse"])}
         log(f"code search: the slicer's lags on code {best}'s received step; openings again " + ", ".join(
