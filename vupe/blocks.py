@@ -955,7 +955,10 @@ def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float)
 # empty: docs/failures/aperture-read-window.md, with the lags read again.) Cost of one deck (9 trials, scratch
 # runs on the CI run's steps, 2026-12-21, Newton iterations): about 40 thousand with a PWL point every 5 ps
 # and a tenth transient for the lag; 22 thousand with the knots and the lag from the last trial, its lags
-# within 0.12 ps of the first's (read interpolated in both) at slow, tt and fast.
+# within 0.12 ps of the first's (read interpolated in both) at slow, tt and fast; the repeat on 7 trials, 20 to
+# 23 thousand on the chosen code's step (more knots), its lags within 0.11 ps of the whole bracket's but at tt's
+# falling step, 0.92 ps: one bisection step, the flip on a trial's clock (q 2.8 mV there, not decided). A set at
+# slow (bench model, build/cost-model-slow): the four decks 87.0 thousand against 161.1, the set 385 against 459.
 APERTURE_T_X = 1.6e-9         # s: the input step's crossing of vref (after the first clock edge, before the third)
 APERTURE_SEARCH = (-0.45e-9, 0.05e-9)   # s: the second clock edge's source crossing against APERTURE_T_X, bracket
                               # (the flip came 70 to 170 ps after the clock pin's crossing at tt, 160 at slow)

@@ -32,3 +32,9 @@ source crossing, to stop each trial's transient there (half the decks' Newton it
 moved nothing): at slow the flip moved by 130 ps, since near the flip q settles only after the clock falls
 (700 to 800 ps after its second rising edge, a scratch transient 1 ps after the flip); the read stays 50 ps
 before the third clock edge.
+
+At slow the chosen code's lags did not move (157.5 / 89.3 ps): bench model at slow with the fix and the
+cheaper decks (signoff sim, build/cost-model-slow, 2026-12-21, schematic) chose code 4 again, eye opening
+0.3237 UI against the CI run's 0.3236, slicer_lag_s 123.38 against 123.40 ps, the first stage's openings
+0.01 UI narrower on code 8's lags (144.2 / 106.4 ps against 139.3 / 107.4). At tt and fast the lane
+benches' lags move with the table above; they were not rerun here.
