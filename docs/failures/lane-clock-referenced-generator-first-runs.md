@@ -1,6 +1,6 @@
 # lane: the first lane runs with the clock-referenced generator and the leaner driver in the slice
 
-The build these runs used is not the slice's: its lock deck and the decks' `.ic` of the loop (vupe/lane.py write_lock_deck, reduce_lock, tx_bias with the `.ic`) and the generator's netlists were kept on a side line of the history and not merged; this tree still holds the RC generator (signoff/pending pwgen-clock-referenced).
+The build these runs used is not the slice's: its lock deck and the decks' `.ic` of the loop (vupe/lane.py write_lock_deck, reduce_lock, tx_bias with the `.ic`) and the generator's netlists were not merged into this tree; this tree still holds the RC generator (signoff/pending pwgen-clock-referenced).
 
 Tried: the lane bench (`signoff sim signoff/vupe.toml lane`) at tt and slow with the slice holding
 the clock-referenced pulse-width generator (spice/vupe_pwgen.spice from runs/pwgen-dll-nand-20261220,
