@@ -26,7 +26,7 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-d73cf95 (2026-12-21, "CI run" below; the commits after it change tests, records under runs/ and docs only).
+1f9dd23 (2026-12-21, "CI run" below; the commits after it change records under runs/, the plots and docs only).
 
 Each bench simulates what its own figures rest on and reads nothing another bench wrote. The lane bench
 (vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
@@ -56,12 +56,17 @@ range (with the slicer's lag per polarity the eye is not even in the threshold);
 taken for each polarity, from aperture decks whose input is the corner's own received step at the slicer's
 input (the pulse records of one code summed over a run of ones, rising and mirrored falling): first PW's
 reset code 8, then, once the search has chosen a code, that code's step, and every opening again on those
-lags. The lags depend on the step: at tt rise / fall 98.2 / 73.3 ps with the earlier bench steps of +-100 mV
-in 10 ps, 86.1 / 86.3 ps on code 6's received step; at slow 143.0 / 97.7 ps with the bench steps, 139.3 / 107.4
-on code 8's step and 157.5 / 89.3 on code 4's (CI run). At slow the split on code 4's own step takes the figure
-from 0.396 UI (on code 8's lags) to 0.324. The pulse-width code is chosen by a search that simulates some of
+lags. The lags depend on the step (CI run, rise / fall): at tt 99.7 / 81.9 ps on code 8's received step and
+107.5 / 68.5 on code 6's; at slow 141.5 / 101.8 on code 8's and 157.4 / 90.2 on code 4's; at fast 62.8 / 58.6 on
+code 8's and 61.2 / 49.7 on code 5's (98.2 / 73.3 ps at tt with the earlier bench steps of +-100 mV in 10 ps).
+At slow the split on code 4's own step takes code 4's opening from 0.391 UI (on code 8's lags) to 0.335. Each
+aperture deck reads the slicer's decision by interpolating q at its instant; up to and in the CI run of d73cf95 it
+took q in a window that could hold no output point and then read a decision as low
+(docs/failures/aperture-read-window.md): that run's lags at tt (86.1 / 86.3 ps on code 6's step) and fast
+were wrong, and with them its openings there (0.519 / 0.491 UI with the wide driver; 0.445 / 0.546 in the
+CI run, with the corrected read and the leaner driver). The pulse-width code is chosen by a search that simulates some of
 the 16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
-both (it assumes the opening has one maximum against the code; 8 of 16 codes at every corner in the CI run);
+both (it assumes the opening has one maximum against the code; 8 / 8 / 7 of 16 codes at tt / slow / fast in the CI run);
 code 8, PW's reset code, is in it because the lane sends at it until PW is written and the logic's benches
 take its eye. The lane deck's neighbours are bench sources (kit buffer -> vupe_txdrv) with the same shaping:
 each bit for the block runs' pw_s at the lane's code, then its complement, each neighbour at the model's worst
@@ -76,43 +81,47 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 49, 22 / 23 | 4, 28, 18 / 21 | 4, 42, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 48, 22 / 23 | 4, 28, 18 / 21 | 5, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
 | PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.630 UI | 0.733 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (926 / 668 / 725 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 634 mV | 569 mV | 710 mV | schematic, lane bench, CI run |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 6.60 pJ/bit (stretch missed) | 5.61 pJ/bit | 7.59 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), CI run |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.519 UI (code 6) | 0.324 UI (code 4; cke on the even UI, deskew codes 24..33, the logic's 28; stretch missed) | 0.491 UI (code 4) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.0 % (0.713 / 0.685 UI) | 6.8 % (0.673 / 0.630 UI) | 4.7 % (0.768 / 0.733 UI) | model and schematic, lane bench, CI run |
-| cke duty; cke rising to cko rising | 50.2 %; 496 ps | 47.3 %; 467 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.616 UI | 0.729 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (926 / 668 / 733 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 658 mV | 579 mV | 705 mV | schematic, lane bench, CI run |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.00 pJ/bit (stretch met) | 4.21 pJ/bit | 5.75 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.445 UI (code 6) | 0.335 UI (code 4; cke on the even UI, deskew codes 23..34, the logic's 28; stretch missed) | 0.546 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.3 % (0.714 / 0.685 UI) | 10.5 % (0.680 / 0.616 UI) | 4.9 % (0.765 / 0.729 UI) | model and schematic, lane bench, CI run |
+| cke duty; cke rising to cko rising | 50.1 %; 496 ps | 47.7 %; 471 ps | 51.0 %; 507 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench (offset bisections from the brackets the trim search leaves, 7 transients a sample where 9 were), CI run; untrimmed rms 4.11 / 3.95 / 4.75 mV |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); not yet in the slice (signoff/pending) |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); on the bench with both generators on one loop the NAND-tree design misses pw_longest at tt (74.74 %) and pw_step at slow (4.85 %) (runs/pwgen-bench-20261221); not yet in the slice, and its first lane decks failed (signoff/pending, docs/failures/lane-clock-referenced-generator-first-runs.md) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
-| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0.0000 UI against 0.3236 (every code it simulated alike; it kept code 0) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file, its slicer lags from the aperture decks' read before its fix of docs/failures/aperture-read-window.md; not made again since), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0.0000 UI against 0.3352 (every code it simulated alike; it kept code 0) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
-Energy at tt is 6.60 pJ/bit: of the 2.0 pJ/bit above the earlier driver's 4.55 on the same code 6, the
-4.4 times wider resistors of vupe_txdrv cost about 0.06 and its doubled last stage with the nine-stage
-pre-driver the rest; the code matters too, since a shorter pulse leaves a longer complement that swings
-the line further every UI (the stretch row is printed and gates nothing). A driver sized by the
-resistors' RMS current (runs/txdrv-energy-20261221: one rppd of 5 um a side, last stage 240u / 86u, seven
-stages) takes 3.11 against 4.71 pJ/bit for the driver alone at tt on code 6's shaping, and 5.00 pJ/bit for
-the data lane on a scratch lane deck at tt (scratch runs, 2026-12-21); it is not yet the slice's (the lane
-bench has not run it). At tt the even slicer's clock edge is 88.9 ps before the transistor eye's centre
-and, with its aperture lag of 86.2 ps, it decides 2.6 ps before it; q settles at most 283 ps after its
-clock edge (setup margin 517 ps, hold 111 ps at the kit's flop, CI run). The lanes' trims are 22 / 23 at
+Energy at tt is 5.00 pJ/bit with the driver sized by its resistors' RMS current (spice/vupe_txdrv.spice,
+from runs/txdrv-energy-20261221: one rppd of 5 um a side, last stage 240u / 86u, seven stages), against
+6.60 pJ/bit for the wide build on the same code 6 in the CI run of d73cf95. The wide build's resistors were
+sized by the kit's peak current density (IMRPPD), which the SG13G2 process specification states with no
+measurement condition; the kit's rppd model gives the body a thermal time constant of about 41 ns (80 UI),
+so a 50 ps peak cannot heat it: the body is judged by its RMS current and the contacts by the mean of |i|
+(the driver's header). Of the wide build's 2.0 pJ/bit above the earlier driver's 4.55 on code 6, its
+doubled last stage with the nine-stage pre-driver took nearly all and its 4.4 times wider resistors about
+0.06; the code matters too, since a shorter pulse leaves a longer complement that swings the line further
+every UI (the stretch row is printed and gates nothing). The leaner driver's impedance spreads wider over
+the corners (11.9 against 8.5 ohm small-signal; its header gives the MOS and resistor shares and the contact
+heads, which the kit does not bound). At tt the even slicer's clock edge is 99.1 ps before the transistor
+eye's centre and, with its aperture lag of 88.0 ps, it decides 11.1 ps before it; q settles at most 283 ps
+after its clock edge (setup margin 517 ps, hold 111 ps at the kit's flop, CI run). The lanes' trims are 22 / 23 at
 tt: the training starts from the front end's own thresholds under cal (-9.45 / -9.85 mV at trim code 16),
 where the slicer bench's lone slicer gives +1.64 mV.
 
 The slicer's lag per polarity depends on the input's step (the paragraph above): with bench steps of
 +-100 mV in 10 ps it decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's
 vdd/2 crossing at tt, 143.0 / 97.7 ps at slow; docs/failures/slicer-polarity-lag.md); on the received
-steps the split at tt nearly vanishes (86.1 / 86.3 ps on code 6's) and at slow grows (157.5 / 89.3 ps on
-code 4's). The calibration path presents the kick as
+steps it is 107.5 / 68.5 ps at tt on code 6's, 157.4 / 90.2 ps at slow on code 4's and 61.2 / 49.7 ps at
+fast on code 5's (CI run). The calibration path presents the kick as
 mission mode does: with gate B of vupe_rxsw at N 0.5u / P 1u the slicers' kick left the inputs 110 mV
 below vref under cal, and in the lane's front end the search ran both trims to code 0 at tt; with gate
 B at N 4u / P 6u the thresholds move by at most 1.2 mV between the modes at tt and fast and 3.1 mV at
@@ -126,8 +135,8 @@ near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
-shaped at their worst lags: 0.685 UI and 634 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
-on the parameter file of the CI run's model bench at slow, 0.324 UI; model estimate: the pairing the logic
+shaped at their worst lags: 0.685 UI and 658 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
+on the parameter file of the CI run's model bench at slow, 0.335 UI; model estimate: the pairing the logic
 trains to, with the deskew line's ends, neighbours pulse-width shaped at their worst lag). The channel's loss:
 docs/channel_loss.png (`make channel`, bench model).
 
@@ -192,7 +201,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   corners: met at tt, not at fast and slow; runs/pwgen-dll-nand-20261220/: that generator with a
   NAND-tree mux, which meets the four pulse-width rows on its bench at every corner, by thin margins;
   runs/pwgen-margin-20261221/: a round for 1 % of margin with both generators on one loop, met at tt only;
-  runs/txdrv-energy-20261221/: the driver sized by its resistors' RMS current; none is in the slice yet).
+  runs/pwgen-bench-20261221/: the pulse-width bench with both generators on one loop, run on the NAND-tree
+  design; none of these generators is in the slice yet; runs/txdrv-energy-20261221/: the driver sized by its
+  resistors' RMS current, the slice's vupe_txdrv since 2026-12-21).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.
@@ -204,29 +215,26 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of d73cf95 on eight cores, 2026-12-21; other runs of this project
-  loaded the machine during its first hour, which raises the CPU time a Newton iteration takes, so its
-  CPU minutes are high against a quiet machine's): tests 4.0 minutes (363 tests); the spec rows 76.9
-  minutes of wall time; the fault check 15.7 minutes (3 of 3 caught). Each bench prints its own CPU minutes (the
-  process and every simulator it ran): bench lane 76.3 / 76.0 / 87.6 at tt / slow / fast (its block runs
-  39.7 / 43.6 / 43.6 CPU minutes in 32 to 35 minutes of wall time, four decks side by side; its lane deck
-  33.8 / 29.6 / 41.2) and about 66 / 63 / 76 minutes of wall time (its log's last write against the
-  spec rows' start; over the 40 the budget allows), bench model at slow 42.4 (block runs 39.4 in 18.4
-  minutes of wall time), bench deskew 5.8 / 6.6 / 5.1 (11 to 15 minutes of wall time), the fault check's rerun of bench model at slow about as much as bench model.
-  The deck benches print no CPU time: bench slicer 48 runs (16 samples a corner, about 18 to 19 CPU
-  minutes a corner on a loaded machine with the narrower brackets, 8 % fewer time points than before),
-  channel and pad under a minute, logic about 2 minutes. The whole run: 404.9 CPU minutes (bash's
-  account of every process the run waited for, printed by `.ci/run`), 96 minutes of wall time,
-  against 344.8 and 78 for 5e3c3de: over its budget of 200 CPU minutes (signoff/pending: ci-budget).
-  What moved, in Newton iterations (which the machine's load does not move): the benches share nothing
-  now, so the three lane benches and bench model each run a set of block runs (four sets where there
-  were three and bench model ran on the lane's); the code search simulates 8 of the 16 codes (pulse decks
-  136 thousand iterations at tt against about 226 with every code); the aperture decks on the received
-  steps, four decks of about 40 thousand iterations each (29 thousand for the two bench steps before; their PWL
-  inputs carry a breakpoint every 5 ps, which the simulator steps on: the likely cause, not measured apart), 160 thousand a set; bench deskew's
-  own two decks (68 thousand at tt) where it took the shared set's. A set at tt: pulse 136, deskew 65,
-  aperture 163, slicer 37, xtalk 25, fclane 7 thousand iterations. Not taken, measured: the slicer's trim
-  cells as m = 2^K instances (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length
-  draws are per instance). Levers left: the lean generator in every deck (runs/pwgen-dll-nand-20261220,
-  143 MOS against vupe_pwgen's 296), the aperture decks' PWL at a coarser step, quiet neighbours as a
-  kit resistor and vupe_pad instead of vupe_txdrv copies.
+- Cost, from the CI run (a clean clone of 1f9dd23 on eight cores, 2026-12-21; during its first 30 minutes
+  three other lane runs of this project shared the machine, and from its 40th minute a scratch run on one
+  core, which raises the CPU time a Newton iteration takes, so its CPU minutes are high against a quiet
+  machine's): tests 4.7 minutes (368 tests); the spec rows 73.3 minutes of wall time; the fault check 13.1
+  minutes (3 of 3 caught). Each bench prints its own CPU minutes (the process and every simulator it ran):
+  bench lane 74.1 / 78.5 / 80.7 at tt / slow / fast (its block runs 36.4 / 42.7 / 36.4 CPU minutes in 28 to
+  34 minutes of wall time, four decks side by side; its lane deck 34.2 / 32.1 / 41.1) and 68 / 68 / 73
+  minutes of wall time (its log's first and last writes; over the 40 the budget allows), bench model at
+  slow 49.2 (block runs 46.0 in 22.0 minutes of wall time), bench deskew 6.0 / 6.9 / 5.3. The deck benches
+  print no CPU time: bench slicer 48 runs (16 samples a corner), channel and pad under a minute, logic
+  about 2 minutes. The whole run: 408.4 CPU minutes (bash's account of every process the run waited for,
+  printed by `.ci/run`) and 91 minutes of wall time, against 404.9 and 96 for d73cf95: over its budget of
+  200 CPU minutes (signoff/pending: ci-budget). In Newton iterations, which the machine's load does not
+  move, a set of block runs took 344 / 388 / 341 thousand at tt / slow / fast (459 thousand at slow in
+  the CI run of d73cf95): the aperture decks 88 / 92 / 88 thousand against about 161, from their PWL input
+  on the received step's knots within 0.5 mV instead of a point every 5 ps, the lag read in the last
+  bisection's transient, and the repeat on the chosen code's step on a 125 ps bracket instead of 500 ps
+  (docs/failures/aperture-read-window.md gives the fix of their read found on the way). A set at tt:
+  pulse decks 115 (the code search's 8 codes), deskew 65, slicer 37, xtalk 25, fclane 6 thousand iterations. The lane deck
+  (290 bits) 94 to 120 thousand. Not taken, measured: the slicer's trim cells as m = 2^K instances
+  (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length draws are per instance).
+  Levers left: the lean generator in every deck (pending pwgen-clock-referenced), quiet neighbours as a
+  kit resistor and vupe_pad instead of vupe_txdrv copies, the deskew and slicer decks of the block runs.
