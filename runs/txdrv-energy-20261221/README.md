@@ -1,9 +1,10 @@
 # The transmit driver sized by its RMS current: the design as run on scratch decks, 2026-12-21
 
-Not yet the slice's: spice/vupe_txdrv.spice is still the wide build (five rppd segments of 22u/0.5u a side,
-last stage 400u/144u, nine pre-driver stages). This folder's vupe_txdrv.spice is the leaner driver; its header
-gives the sizes, the runs and their figures. It is held back until the lane bench has run it at the three
-corners through signoff (only scratch lane decks at tt and slow, NRZ neighbours, 130 bits, were run).
+The slice's driver since 2026-12-21: this folder's vupe_txdrv.spice was copied to spice/vupe_txdrv.spice after
+the lane bench ran it at the three corners through signoff (the CI run of 1f9dd23: 0 errors at every corner,
+5.00 pJ/bit at tt; the README's table). Before it, spice/vupe_txdrv.spice was the wide build (five rppd segments
+of 22u/0.5u a side, last stage 400u/144u, nine pre-driver stages). Its header gives the sizes, the runs and their
+figures; the runs below were scratch decks (lane decks at tt and slow, NRZ neighbours, 130 bits).
 
 Why the wide build was wide: its resistors were sized so that the peak current stayed under the kit's rppd
 current density (SG13G2 Process Specification, Section 2.8 Rppd, IMRPPD 1.2 mA/um), which the document gives
