@@ -43,7 +43,7 @@
 *      125 ps pulse (and at slow also 140 ps) of each sense after a long run.
 *   C: in driven by a 40 ps ramp from an ideal source (charge over the swing / vdd) and at 1 MHz.
 *   L: the lane deck of vupe/lane.py (write_deck) with this netlist in every vupe_txdrv, at tt and
-*      slow on the CI run's codes in README.md (pulse width 6, deskew 49, trims 22 / 23 at tt; 4,
+*      slow on the codes of the CI run of d73cf95 (pulse width 6, deskew 49, trims 22 / 23 at tt; 4,
 *      28, 18 / 21 at slow), the neighbours NRZ (not the model's shaped ones at their worst lags),
 *      130 bits sent, 123 compared, 0 errors in each; eye at the slicer input, the data lane's
 *      energy over the compared bits.
@@ -145,8 +145,9 @@
 *     T275 (55 %): tt 3.30 (4.90), slow 2.84 (4.23), fast 3.80 (5.62).
 *     At tt on code 6 the driver takes 1.60 pJ a bit less than the previous build. The data lane
 *     (vupe_tx and vupe_rx; the specification's stretch limit 6 pJ a bit at tt), run L: 5.00 pJ a
-*     bit at tt (the previous build 6.59; the CI run's lane bench 6.60), 4.20 at slow (5.58). The
-*     lane bench gives the figure.
+*     bit at tt (the previous build 6.59; the lane bench of the CI run of d73cf95 6.60), 4.20 at slow
+*     (5.58). The lane bench gives the figure: 5.00 / 4.21 / 5.75 at tt / slow / fast with this build
+*     (the CI run of 1f9dd23, README.md).
 *   Estimated wiring (Metal2 at 0.169 fF/um, the kit's OpenROAD platform's setRC.tcl), from a
 *     floorplan of the last stage as one PMOS row of 48 fingers and one NMOS row of 22, at about
 *     1.25 um a finger, the pre-driver beside it and the two resistors between the last stage and
