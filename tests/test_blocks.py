@@ -633,7 +633,9 @@ def test_pulse_deck_sends_its_schedule(tmp_path, monkeypatch):
     assert text.count(" sin(") == 2 and "vscke " in text and "vscko " in text   # the slicers' clocks: sines
     # the driver's input (vupe_tx's net between vupe_pwgen and vupe_txdrv) is written for the pulse widths
     assert blocks.tx_driver_input(lane.LEVELS) == "v(xtxd.out)"
-    assert "wrdata pulse.wr v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(xtxd.out)" in text.replace(
+    # and its last-stage gate for the data edges' phases (the neighbours' alignment)
+    assert blocks.tx_driver_gate(lane.LEVELS) == "v(xtxd.xdrv.n7)"
+    assert "wrdata pulse.wr v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(xtxd.out) v(xtxd.xdrv.n7)" in text.replace(
         blocks.rx_data_level(lane.LEVELS)["vin"], "v(xrx.rxin)")
 
 
@@ -847,6 +849,10 @@ def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
     text = (tmp_path / "x.sp").read_text()
     assert "vupe_tx_quiet" in text and "vupe_rx_data" in text and "vupe_pwgen" not in text
     assert " sin(" not in text and "vscke sckes 0 pulse(" in text            # trapezoid slicer clocks here
+    # the neighbours' drivers' last-stage gates are written, the instances the deck names
+    assert blocks.neighbour_gates() == {"n1": "v(xn1drv.n7)", "n2": "v(xn2drv.n7)"}
+    assert " v(n1in) v(n2in) v(xn1drv.n7) v(xn2drv.n7)" in text
+    assert "xn1drv n1in n1tx vddb 0 vupe_txdrv" in text and "xn2drv n2in n2tx vddb 0 vupe_txdrv" in text
     for k in (1, 2):                                          # each neighbour's stream from T_NEIGHBOUR
         tt, vv = _pwl(text, f"vn{k}")
         mid = blocks.T_NEIGHBOUR + (np.arange(s["n"]) + 0.5) * UI
@@ -1315,6 +1321,35 @@ def test_victim_edge_phase_known_answer(notch):
         assert got[c]["fall"] == pytest.approx(30 * PS, abs=1.5 * PS)
     t2, v2 = _driver_wave(s, 330 * PS, 1130 * PS, notch=notch)   # 100 ps later: caught
     assert blocks.victim_edge_phase(t2, v2, s, 1.2)[3]["rise"] == pytest.approx(130 * PS, abs=1.5 * PS)
+
+
+def test_driver_gate_node_is_the_last_stages_gate():
+    # xpo and xno (drains dp and dn, behind xru and xrd) share the gate n7, seven inversions after in
+    assert blocks.driver_gate_node() == "n7"
+
+
+def test_inverse_delay_known_answer_and_refusals():
+    s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
+    t, v = _driver_wave(s, 330 * PS, 1030 * PS)
+    for d in (40 * PS, 110 * PS):                              # the gate: the inverse of v, d later
+        g = 1.2 - np.interp(t - d, t, v)
+        assert blocks.inverse_delay(t, v, g, 1.2, "x") == pytest.approx(d, abs=2 * PS)
+    with pytest.raises(ValueError, match="not the inverse"):   # the same polarity: a wrong node or sign
+        blocks.inverse_delay(t, v, np.interp(t - 110 * PS, t, v), 1.2, "x")
+    with pytest.raises(ValueError, match="rail to rail"):      # a gate that does not move
+        blocks.inverse_delay(t, v, np.full_like(t, 0.6), 1.2, "x")
+    with pytest.raises(ValueError, match="rail to rail"):      # a garbled input
+        blocks.inverse_delay(t, np.where(t > 5e-9, np.nan, v), 1.2 - v, 1.2, "x")
+
+
+def test_victim_edge_phase_at_the_gate_keeps_the_input_s_phase_plus_the_delay():
+    # what reduce_pulse_deck hands victim_edge_phase: vdd - the gate, the input delayed by the driver
+    s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
+    t, v = _driver_wave(s, 330 * PS, 1030 * PS)
+    g = 1.2 - np.interp(t - 95 * PS, t, v)
+    got = blocks.victim_edge_phase(t, 1.2 - g, s, 1.2)
+    assert got[3]["rise"] == pytest.approx(125 * PS, abs=1.5 * PS)
+    assert got[4]["fall"] == pytest.approx(125 * PS, abs=1.5 * PS)
 
 
 def test_victim_edge_phase_fails_without_edges():

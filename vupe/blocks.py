@@ -57,7 +57,9 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           and d0/d1 are the lane's (pulse and PWL sources, kit inverters and buffers). The code pins are stepped
           by PWL sources through kit inverters; for each code an isolated one in zeros and an isolated
           zero in ones, in the even and in the odd UI (pulse_schedule). The deck also writes vupe_tx's
-          driver input (v(xtxd.out), vupe_pwgen's out), whose backgrounds give each code's pulse width.
+          driver input (v(xtxd.out), vupe_pwgen's out), whose backgrounds give each code's pulse width, and
+          its driver's last-stage gate (v(xtxd.xdrv.n7)), where its data edges are timed for the neighbours'
+          alignment (as the crosstalk deck's neighbours' gates, v(xn1drv.n7) and v(xn2drv.n7)).
   xtalk   each neighbour alone sends an isolated one (in zeros) and an isolated zero (in ones) through its
           bench driver as in the lane (kit buffer -> vupe_txdrv -> vupe_pad), launched as the lane launches
           its neighbours; the victim quiet: vupe_tx's output network with its driver's input tied low
@@ -503,6 +505,61 @@ def tx_driver_input(levels: list[str], inst: str = "xtxd") -> str:
     return f"v({inst}.{drv.group(1)})"
 
 
+def driver_gate_node() -> str:
+    """The node of vupe_txdrv (spice/vupe_txdrv.spice) that drives its last stage's gates: the gate of the
+    MOS whose drain is the far end of the resistor xru from pad. It is the last node of the driver that swings
+    rail to rail, seven inversions after in (so the inverse of in), where the neighbours' alignment is measured
+    (the comment above circular_mean). ValueError if the netlist has no such chain."""
+    text = (ROOT / "spice" / "vupe_txdrv.spice").read_text()
+    body = [ln.split() for ln in text.splitlines() if ln and ln[0] in "xX"]
+    ru = [f for f in body if f[0].lower() == "xru"]
+    if len(ru) != 1:
+        raise ValueError("vupe_txdrv has no one resistor xru")
+    dp = ru[0][1] if ru[0][2].lower() == "pad" else ru[0][2]
+    gates = {f[2] for f in body if len(f) > 5 and f[5].lower().startswith("sg13_lv_") and f[1] == dp}
+    if len(gates) != 1:
+        raise ValueError(f"vupe_txdrv: the devices on {dp} have the gates {sorted(gates)}, not one")
+    return gates.pop()
+
+
+def tx_driver_gate(levels: list[str], inst: str = "xtxd") -> str:
+    """The vector of vupe_tx's driver's last-stage gate (driver_gate_node) in a deck whose vupe_tx instance
+    is `inst`: where the victim's data edges are timed for the neighbours' alignment (victim_edge_phase)."""
+    path = _level_path(levels, "vupe_tx.spice")
+    drv = re.search(r"^(x\w+)\s+\S+\s+\S+\s+vdd\s+vss\s+vupe_txdrv", path.read_text(), re.M | re.I)
+    if not drv:
+        raise ValueError(f"{path}: vupe_tx has no vupe_txdrv")
+    return f"v({inst}.{drv.group(1)}.{driver_gate_node()})"
+
+
+def neighbour_gates() -> dict:
+    """The vectors of the crosstalk deck's neighbours' driver gates (its instances xn1drv, xn2drv)."""
+    g = driver_gate_node()
+    return {nb: f"v(x{nb}drv.{g})" for nb in ("n1", "n2")}
+
+
+def inverse_delay(t, v_in, v_gate, vdd, what, dt=DT_S):
+    """The delay (s) at which v_gate best follows the inverse of v_in: the lag in 0..UI/2, on a dt grid, of
+    the most negative correlation of v_in(t) with v_gate(t + lag). The check that a driver's gate vector is
+    the inverse of its input before its edges are timed: ValueError if that correlation is not below -0.8
+    (a vector of the wrong node or sign) or either input is flat or not finite."""
+    t = np.asarray(t, dtype=float)
+    g = np.arange(t[0], t[-1], dt)
+    a, b = np.interp(g, t, v_in), np.interp(g, t, v_gate)
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or np.ptp(a) < vdd / 2 or np.ptp(b) < vdd / 2:
+        raise ValueError(f"{what}: the driver's input or its gate does not swing rail to rail")
+    n = int(round(UI / 2 / dt))
+    best, lag = 1.0, 0
+    for k in range(n + 1):
+        x, y = a[:a.size - k], b[k:]
+        c = float(np.corrcoef(x, y)[0, 1])
+        if c < best:
+            best, lag = c, k
+    if best > -0.8:
+        raise ValueError(f"{what}: the gate is not the inverse of the driver's input (correlation {best:.2f})")
+    return lag * dt
+
+
 def rx_level(levels: list[str]) -> dict:
     """The whole vupe_rx as the levels define it (the fclane's receiving lane): its ports (the .subckt line),
     the net its slicers sample (their first pin) and the wire estimate on cke. Returns dict(ports, vin, cke,
@@ -683,7 +740,8 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
          "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
          *_quiet_neighbours("n", [("n1tx", "n1rx"), ("n2tx", "n2rx")]),
          *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "sine")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels)], tmax)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels),
+                                    tx_driver_gate(levels)], tmax)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -775,7 +833,8 @@ def write_xtalk_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
           *tx["lines"], "xtxq padtx vddl 0 vupe_tx_quiet",
           "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm",
           *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "pulse")]
-    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"], TMAX_X)
+    L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)",
+                                    *neighbour_gates().values()], TMAX_X)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -1437,17 +1496,21 @@ def crossings(t, v, vth, direction):
 
 # The neighbours' alignment (the model's xtalk_centre_s): the lane-to-lane skew of +-LANE_SKEW_UI that the model
 # searches is centred where the neighbours' UI-start edges coincide with the victim's. They are measured at the
-# drivers' inputs (vupe_txdrv in every lane and neighbour, on like loads: the victim's input from vupe_pwgen, the
-# neighbours' from their kit buffers), where the edges swing rail to rail and vdd/2 is their middle; the same
-# driver then delays both alike (about 300 ps at tt, input to the middle of the pad's first step), so the
-# alignment at the pads is this one but for the two inputs' edge rates. At the pads themselves no threshold marks
-# an edge: the source termination leaves a first step of about half the swing and the line's answer brings the
-# rest about 200 ps later, and a short notch reaches the pad only as a runt whose edges overlap the next ones.
+# drivers' last-stage gates (driver_gate_node: n7 of vupe_txdrv, seven inversions after its input, the last
+# node that swings rail to rail, so vdd/2 is its edges' middle): in every lane and neighbour the same
+# vupe_txdrv, whose seven pre-driver stages carry the difference of the two inputs' edge rates (the victim's
+# input from vupe_pwgen, the neighbours' from their kit buffers); past the gate each lane has the same last
+# stage, the same two resistors and vupe_pad into a line of the one channel_15mm, so the alignment at the pads
+# is this one but for the lines' loads on the last stage (the victim's line couples to both neighbours, each
+# neighbour's to the victim alone). At the pads themselves no threshold marks an edge: the source termination
+# leaves a first step of about half the swing and the line's answer brings the rest about 200 ps later, and a
+# short notch reaches the pad only as a runt whose edges overlap the next ones. Each gate is checked to be the
+# inverse of its driver's input (inverse_delay) and is timed as vdd - v(gate), the input's polarity.
 #   victim:    in a pulse deck's background windows the bit's own edge starts each UI (repeated zeros: falling,
 #              the complement ending; repeated ones: rising), so its phase on the UI grid of the time base,
 #                  phi_v = (t_x - T_REF) mod UI,   the circular mean over the edges of each kind;
 #   neighbour: in the crosstalk deck each neighbour's step up and step down at its bit j's UI start,
-#                  d_n = t_x - t_neighbour(j)      (its launch to its driver's input, each kind);
+#                  d_n = t_x - t_neighbour(j)      (its launch to its driver's gate, each kind);
 #   centre:    the lag (neighbour bit k's UI start after victim bit k's, the model's xtalk_lag_s base) at which
 #              the two meet:  lag = phi_v - d_n (mod UI), each kind apart, then their mean, taken within half a
 #              UI of XTALK_LAG_S.
@@ -1464,7 +1527,8 @@ def circular_mean(x, period):
 
 
 def victim_edge_phase(t, v, sched, vdd) -> dict:
-    """The victim's UI-start (data) edge phases at its driver's input v (V) in a pulse deck's schedule: {code:
+    """The victim's UI-start (data) edge phases in v (V; its driver's input, or vdd - its last-stage gate, which
+    reduce_pulse_deck gives) in a pulse deck's schedule: {code:
     {"rise": phi, "fall": phi}}, s in [0, UI), each the circular mean of that kind's crossings of vdd/2 (the
     comment above). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
     falling in repeated zeros (the complement ending), rising in repeated ones; the other direction there is
@@ -1508,9 +1572,9 @@ def victim_edge_phase(t, v, sched, vdd) -> dict:
 
 
 def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
-    """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its driver input's vdd/2 crossing at its
-    steps in the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v, "n2": v} (V) the
-    drivers' inputs, whose edge is the first vdd/2 crossing of its direction within a UI of the step's UI
+    """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its driver's vdd/2 crossing at its
+    steps in the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v, "n2": v} (V) in
+    the inputs' polarity (reduce_xtalk_deck gives vdd - each driver's last-stage gate), whose edge is the first vdd/2 crossing of its direction within a UI of the step's UI
     start. ValueError for a step without one, or a delay outside 0..UI."""
     out = {}
     for e in sched["steps"]:
@@ -2113,7 +2177,7 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             log(f"pulse code {code:2d} ui{u}: peak {peak * 1e3:7.1f} mV, one and zero differ by {asym:.2%} of it")
     check_pw_order(pw_s)
     if final:
-        log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its driver's input " + ", ".join(
+        log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its driver's last-stage gate " + ", ".join(
             f"code {c} {phase[c]['rise'] * 1e12:.1f} / {phase[c]['fall'] * 1e12:.1f}" for c in sorted(phase))
             + " ps into the UI (rising / falling); the neighbours' edges meet them at lags " + ", ".join(
             f"{c} {centres[c] * 1e12:.1f}" for c in sorted(centres)) + f" ps (the launch lag {XTALK_LAG_S * 1e12:.0f} ps)")
@@ -2154,8 +2218,8 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
             f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
             f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's at the drivers' "
-            f"inputs (each pulse deck's vupe_tx driver input against deck xtalk's neighbours' kit buffers, vdd/2; "
-            f"the drivers alike, the alignment at their outputs but for the inputs' edge rates); "
+            f"last-stage gates (vupe_txdrv's n7 in each pulse deck's vupe_tx and in deck xtalk's neighbours, vdd/2; "
+            f"past them the drivers alike, the alignment at their outputs but for the lines' loads); "
             f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
             f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
             f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
@@ -2247,15 +2311,16 @@ def _clock_check(d: _Deck, w: dict, t_from: float, fc: dict, vdd: float, log) ->
 
 def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
     """A pulse deck's records: the bit responses (reduce_pulses, from PULSE_T0_S) and the pulse width of each
-    code at the driver's input (reduce_pw) and its data edges' phases there (victim_edge_phase). Returns
-    dict(pulses, table, margins, pw, pw_table, phase)."""
+    code at the driver's input (reduce_pw) and its data edges' phases at the driver's last-stage gate
+    (victim_edge_phase). Returns dict(pulses, table, margins, pw, pw_table, phase)."""
     rx = rx_data_level(levels)
-    drv = tx_driver_input(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv])
+    drv, gate = tx_driver_input(levels), tx_driver_gate(levels)
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", drv, gate])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     p, table, m = reduce_pulses(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, sched["rec"])
     pw, pw_table = reduce_pw(w["time"], w[drv], s, vdd)
-    phase = victim_edge_phase(w["time"], w[drv], s, vdd)
+    inverse_delay(w["time"], w[drv], w[gate], vdd, f"{d.name}: {gate}")
+    phase = victim_edge_phase(w["time"], vdd - w[gate], s, vdd)
     log(f"{d.name}: codes {sorted(p)}, {s['n']} bits; records' last UI within {m['last_ui']:.2%} of their "
         f"peaks, background repeats within {m['bg']:.2%}; records from {PULSE_T0_S * 1e12:.0f} ps reach "
         f"{m['pre_v'] * 1e3:.1f} mV before their UI starts and {m['first']:.2%} of their peaks at their first "
@@ -2265,17 +2330,20 @@ def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, leve
 
 def reduce_xtalk_deck(d: _Deck, s: dict, xsched: dict, fc: dict, vdd: float, levels: list[str], log=print) -> dict:
     """The crosstalk deck's bit and step records (reduce_xtalk) and each neighbour's delay from its bit's UI
-    start to its driver's input (neighbour_edge_delay). Returns dict(xtalk, step, margins, delay)."""
+    start to its driver's last-stage gate (neighbour_edge_delay). Returns dict(xtalk, step, margins, delay)."""
     rx = rx_data_level(levels)
-    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)"])
+    gates = neighbour_gates()
+    w = d.waves([rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", "v(n1in)", "v(n2in)", *gates.values()])
     err = _clock_check(d, w, 2e-9, fc, vdd, log)
     xt, st, m = reduce_xtalk(w["time"], w[rx["vin"]] - w["v(xrx.vref)"], s, xsched["rec"], xsched["step"])
     log(f"{d.name}: {s['n']} neighbour bits; bit records' last UI within {m['last_ui']:.2%} of their peaks; step "
         f"records ({xsched['step']} UI) settled within {m['step_last_ui']:.2%} over their last UI, S(t) - S(t - UI) "
         f"within {m['step_vs_bit']:.2%} of the bit records' peaks of them; slicer clocks within {err * 1e12:.2f} ps "
         "of the fclane's")
-    delay = neighbour_edge_delay(w["time"], {"n1": w["v(n1in)"], "n2": w["v(n2in)"]}, s, vdd)
-    log(f"{d.name}: the neighbours' driver inputs cross vdd/2 " + ", ".join(
+    for nb, g in gates.items():
+        inverse_delay(w["time"], w[f"v({nb}in)"], w[g], vdd, f"{d.name}: {g}")
+    delay = neighbour_edge_delay(w["time"], {nb: vdd - w[g] for nb, g in gates.items()}, s, vdd)
+    log(f"{d.name}: the neighbours' driver gates cross vdd/2 " + ", ".join(
         f"{nb} {x['rise'] * 1e12:.1f} / {x['fall'] * 1e12:.1f} ps" for nb, x in delay.items())
         + " (rising / falling) after their bits' UI starts")
     return dict(xtalk=xt, step=st, margins=m, delay=delay)
