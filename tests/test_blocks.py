@@ -408,13 +408,15 @@ def test_clock_phase_across_the_wrap():
         blocks.clock_phase(t, np.zeros_like(t), 0.6, 2e-9, "flat")
 
 
-def _deskew_waves(starts, rise, fall, cko_lag=15 * PS, step=1 * PS):
-    """in, cke and cko of a sweep: in high for UI from T_DSK_RISE after each slot's start, cke rising rise[c]
-    after in and falling fall[c] after in's fall, cko = not cke, its rise cko_lag after cke's fall."""
+def _deskew_waves(starts, rise, fall, cko_lag=15 * PS, step=1 * PS, rises=None):
+    """in, cke and cko of a sweep: in high for UI from rises[i] (T_DSK_RISE where not given) after each slot's
+    start, cke rising rise[i] after in and falling fall[i] after in's fall, cko = not cke, its rise cko_lag
+    after cke's fall."""
     t = np.arange(0, starts[-1] + 0.5e-9, step)
     vin, cke, cko = (np.zeros_like(t) for _ in range(3))
-    for a, r_, f_ in zip(starts[:-1], rise, fall):
-        r = a + blocks.T_DSK_RISE
+    rises = [blocks.T_DSK_RISE] * len(rise) if rises is None else rises
+    for a, d, r_, f_ in zip(starts[:-1], rises, rise, fall):
+        r = a + d
         vin += 1.2 * ((t > r) & (t < r + UI))
         cke += 1.2 * ((t > r + r_) & (t < r + UI + f_))
         cko += 1.2 * ((t > r + r_ + 20 * PS) & (t < r + UI + f_ + cko_lag))
@@ -442,6 +444,83 @@ def test_deskew_edges_and_sample_instants():
         blocks.deskew_edges(t, np.where((t > starts[2]) & (t < starts[3]), 0.0, vin), cke, cko, 1.2, starts)
     with pytest.raises(ValueError, match="cko"):                # cko stuck low: no rising edge
         blocks.deskew_edges(t, vin, cke, np.zeros_like(t), 1.2, starts)
+
+
+def test_deskew_rises_known_answer():
+    # the short settle only after a step that flips bits 0 and 1 alone; the first slot's code holds from t = 0
+    lo, hi = blocks.T_DSK_RISE_LOW, blocks.T_DSK_RISE
+    assert lo < hi
+    assert blocks.deskew_rises([0, 1, 2, 3, 4, 5, 6, 7, 8]) == [hi, lo, lo, lo, hi, lo, lo, lo, hi]
+    assert blocks.deskew_rises([5, 4]) == [hi, lo]
+    assert blocks.deskew_rises([0, 32, 33, 35, 31]) == [hi, hi, lo, lo, hi]   # bit 5; 0, 1; 0; 2, 3, 4, 5
+    assert blocks.deskew_rises([3, 3]) == [hi, lo]           # no bit: nothing to settle
+    r = blocks.deskew_rises(list(range(64)))
+    assert r.count(lo) == 48 and [c for c in range(64) if r[c] == hi] == list(range(0, 64, 4))
+
+
+def test_deskew_sweep_plan_slots():
+    late = (0.80e-9, 1.43e-9)                                # the pilot's codes 0 and 63
+    codes, rises, starts = blocks.deskew_sweep_plan(late)
+    assert codes == list(range(64)) and rises == blocks.deskew_rises(codes) and len(starts) == 65
+    slot = np.diff(starts)
+    for c in codes:
+        want = rises[c] + UI + late[0] + (late[1] - late[0]) * c / 63 + blocks.DESKEW_MARGIN
+        assert slot[c] == pytest.approx(want, abs=1e-15)
+    assert starts[0] == blocks.T_CK0
+    # code 0, then code 1 (bit 0): 500 ps and 200 ps of settle, 800 ps and 810 ps of delay, 100 ps of margin
+    assert slot[0] == pytest.approx(0.5e-9 + UI + 0.80e-9 + 0.1e-9, abs=1e-15)
+    assert slot[1] == pytest.approx(0.2e-9 + UI + 0.81e-9 + 0.1e-9, abs=1e-15)
+    assert slot[4] == pytest.approx(0.5e-9 + UI + 0.84e-9 + 0.1e-9, abs=1e-15)     # 3 -> 4: bits 0, 1, 2
+    # against 500 ps after every step and the 200 ps margin: 48 * 300 ps + 64 * 100 ps shorter
+    before = blocks.deskew_slots(codes, lambda c: 0.5e-9 + UI + late[0] + (late[1] - late[0]) * c / 63 + 0.2e-9)
+    assert before[-1] - starts[-1] == pytest.approx(48 * 0.3e-9 + 64 * 0.1e-9, abs=1e-13)
+
+
+def test_sweep_plan_edges_known_answer():
+    # delays set by code, in the plan's slots with their own settles: deskew_edges gives each code's back
+    rise = (700 + 11.3 * np.arange(64)) * PS
+    fall = rise - 6 * PS
+    codes, rises, starts = blocks.deskew_sweep_plan((fall[0] + 15 * PS, fall[63] + 15 * PS))
+    t, vin, cke, cko = _deskew_waves(starts, rise, fall, rises=rises)
+    e = blocks.deskew_edges(t, vin, cke, cko, 1.2, starts)
+    np.testing.assert_allclose(e["rise"], rise, atol=1.5 * PS)
+    np.testing.assert_allclose(e["fall"], fall, atol=1.5 * PS)
+    np.testing.assert_allclose(e["in_high"], UI, atol=1.5 * PS)
+    f = blocks.deskew_figures(e)
+    assert f["max_step_ps"] == pytest.approx(11.3, abs=2) and f["range_ui"] == pytest.approx(63 * 11.3 / 500, abs=0.01)
+    # read with 500 ps in every slot, in's edges are missed where the plan has 200 ps
+    with pytest.raises(ValueError, match="slot"):
+        blocks.deskew_edges(*_deskew_waves(starts, rise, fall), 1.2, starts)
+
+
+def test_write_deskew_deck_rises_and_codes(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    codes, rises = [0, 1, 3, 2], [0.5e-9, 0.2e-9, 0.2e-9, 0.2e-9]
+    starts = [1e-9, 3e-9, 5e-9, 7e-9, 9e-9]
+    deck = tmp_path / "d.sp"
+    blocks.write_deskew_deck(deck, "h.spice", "n.spice", 1.2, codes, starts, "d.wr", "7f", rises)
+    text = deck.read_text()
+    assert text.splitlines()[0].startswith("* Vupe model block run: deskew delay of codes 0 1 3 2 (4 codes)")
+    src = np.array(re.search(r"^vsrc src 0 pwl\(([^)]*)\)", text, re.M).group(1).split(), float).reshape(-1, 2)
+    ramps = src[1:].reshape(-1, 4, 2)                         # a slot: low, high, high, low
+    np.testing.assert_allclose(ramps[:, 0, 0], np.array(starts[:-1]) + rises, atol=1e-16)
+    np.testing.assert_allclose(ramps[:, 2, 0] - ramps[:, 0, 0], UI, atol=1e-16)
+    # bit 0's source (the complement, through a kit inverter) steps where code 1 and code 2 start
+    ck0 = np.array(re.search(r"^vck0 ck0s 0 pwl\(([^)]*)\)", text, re.M).group(1).split(), float).reshape(-1, 2)
+    np.testing.assert_allclose(ck0[1::2, 0], [3e-9, 7e-9], atol=1e-16)
+    np.testing.assert_allclose(ck0[:, 1], [1.2, 1.2, 0.0, 0.0, 1.2], atol=1e-9)
+    ck1 = re.search(r"^vck1 ck1s 0 pwl\(([^)]*)\)", text, re.M).group(1).split()
+    assert float(ck1[2]) == pytest.approx(5e-9)               # bit 1 steps in where code 3 starts
+    assert "tran 5p 9.00000e-09 0 8.000e-12" in text
+    # no rises: T_DSK_RISE in every slot, as the pilot has it
+    blocks.write_deskew_deck(deck, "h.spice", "n.spice", 1.2, [0, 63], starts[:3], "d.wr", "7f")
+    src = np.array(re.search(r"^vsrc src 0 pwl\(([^)]*)\)", deck.read_text(), re.M).group(1).split(), float)
+    np.testing.assert_allclose(src.reshape(-1, 2)[1::4, 0], np.array(starts[:2]) + blocks.T_DSK_RISE, atol=1e-16)
+    assert "codes 0..63 (2 codes)" not in deck.read_text() and "codes 0 63 (2 codes)" in deck.read_text()
+    with pytest.raises(ValueError, match="rises"):
+        blocks.write_deskew_deck(deck, "h.spice", "n.spice", 1.2, codes, starts, "d.wr", "7f", rises[:3])
+    with pytest.raises(ValueError, match="starts"):
+        blocks.write_deskew_deck(deck, "h.spice", "n.spice", 1.2, codes, starts[:4], "d.wr", "7f", rises)
 
 
 def _edges64(rise, fall, high=None, cko=None):
@@ -1388,3 +1467,28 @@ def test_received_step_known_answer():
     assert (0.3e-9 + 24e-12) - t0 == pytest.approx(-t[0], abs=1 * PS)
     with pytest.raises(ValueError, match="not above"):
         blocks.received_step({"ui0": -p0, "ui1": -p0}, dt, t0)
+
+
+def test_slicer_deck_step_and_read_instant(tmp_path, monkeypatch):
+    # the trial's output step (also its largest step) is 10 ps and divides the first clock edge and the read
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    deck = tmp_path / "slicer.sp"
+    blocks.write_slicer_deck(deck, "h.spice", "n.spice", 1.2)
+    text = deck.read_text()
+    par = dict(re.findall(r"(\w+) = (\S+)", re.search(r"^\.param (.*)$", text, re.M).group(1)))
+    assert par["tstep"] == "10p" and par["tper"] == "1000p" and par["tdck"] == "100p" and par["tpre"] == "50p"
+    assert par["nbis"] == "2" and par["tck_r"] == "40p" and par["tck_hi"] == "500p"
+    assert ".option interp" in text and "  tran $&tstep $&tstop_bis" in text.splitlines()
+    assert not re.search(r"^\s*tran \S+ \S+ \S+", text, re.M)      # no largest step beside tstep (interp)
+    assert text.count("  tran $&tstep $&tstop_bis") == 3 and text.count("while hi - lo gt") == 3   # a code each
+    read = 100 + 2 * 1000 - 50                                      # ps: q read tpre before the third edge
+    assert read % int(par["tstep"][:-1]) == 0
+    # a step that does not divide the read instant (2050 ps) or the first edge is refused
+    monkeypatch.setattr(blocks, "SLICER_TSTEP_PS", 20)
+    with pytest.raises(ValueError, match="20 ps"):
+        blocks.slicer_params()
+    monkeypatch.setattr(blocks, "SLICER_TSTEP_PS", 25)
+    assert "tstep = 25p" in blocks.slicer_params()                   # 2050 and 100 are multiples of 25
+    monkeypatch.setattr(blocks, "SLICER_TSTEP_PS", 30)
+    with pytest.raises(ValueError, match="tdck"):
+        blocks.slicer_params()

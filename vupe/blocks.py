@@ -71,9 +71,12 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           bisections would double its trials).
   dskpilot, deskew  a vupe_deskew driven by kit inverters (in) and kit inverters on its code pins, loaded as
           in vupe_rx (cke and cko each on one vupe_slicer's clock pin and the level's wire estimate, 10 fF on
-          in). A code a slot: the code steps, in rises T_DSK_RISE later and falls 500 ps after that (as at
-          1 GHz); the next code steps once cke's falling edge and cko's rising edge are out. The pilot (codes
-          0 and 63, generous slots) sizes the sweep's slots; the sweep steps all 64 codes in one transient.
+          in). A code a slot: the code steps, in rises T_DSK_RISE later (T_DSK_RISE_LOW after a step that
+          flips only bits 0 and 1, whose lines settle sooner) and falls 500 ps after that (as at 1 GHz); the next
+          code steps once cke's falling edge and cko's rising edge are out. The pilot (codes 0 and 63,
+          generous slots) sizes the sweep's slots; the sweep steps all 64 codes in one transient
+          (deskew_sweep_plan). Its time points are nearly all at its largest step (TMAX_DSK: 91 % at 8 ps,
+          CI run of 1f9dd23 at tt), so they follow its length.
           Both edges of every code are measured (deskew_edges): the rising ones give sample_s, and both
           give the deskew rows' figures (deskew_figures), written to FOLDER/deskew.json. Bench deskew
           (`python3 -m vupe.blocks --deskew`, run_deskew) runs these two decks alone and prints that file;
@@ -154,7 +157,11 @@ deck: at tt 7 codes (0, 5, 10, 15, then 4 and 6, then 7; code 6 kept, 0.4854 UI 
 whole set 281 against about 396 thousand (signoff sim signoff/vupe.toml model --corner tt, 2026-12-21:
 34.4 CPU min on a machine loaded by other runs, 10 ms a Newton iteration against the 6 to 7 of a quiet one).
 Of that set the deskew sweep is 65 thousand iterations, the slicer and aperture decks 37 and 29, the
-crosstalk deck 25. Of a pulse deck, the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
+crosstalk deck 25. Since, the sweep's shorter settle after a step of bits 0 and 1 alone and its 100 ps margin
+(T_DSK_RISE_LOW, DESKEW_MARGIN) took it to 57.7 / 65.9 / 51.1 thousand at tt / slow / fast (65.2 / 73.7 / 57.9
+before), and the slicer deck's 10 ps step (SLICER_TSTEP_PS) to 23.5 / 26.0 / 23.0 (36.7 / 39.6 / 36.0), each
+code's delays within 0.01 ps, UI_CODES the same, and the same thresholds (scratch runs on the decks of the CI
+run of 1f9dd23, schematic; docs/failures/model-block-runs.md, the last section). Of a pulse deck, the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
 thirds of the CPU time and sets the time steps, the receive side (the slicers, their flops and clocks) a third
 (a code-8 deck without the receive side: 88 against 131 CPU s, 3474 against 3539 time points, scratch). The log gives
 each deck's CPU time (the operating system's count for its ngspice process), its Newton iterations (which
@@ -846,24 +853,63 @@ def deskew_slots(codes: list[int], slot) -> list[float]:
 T_DSK_RISE = 500e-12          # s: in's rising edge this long after the code step, the fall 500 ps later: the
                               # code lines settle (code 63 at tt: 1317 ps at 100 ps, 1434.78 at 400 ps, 1434.85
                               # at 1.2 ns, scratch runs; 500 ps leaves margin for the slow corner)
+T_DSK_RISE_LOW = 200e-12      # s: the same after a code step that flips only bits 0 and 1 (DESKEW_LOW_BITS), 48
+                              # of the sweep's 63: their lines settle sooner. Sweeps in Gray order with 200 ps after
+                              # every step, against the natural order with 500 ps (CI run of 1f9dd23, scratch runs,
+                              # rising delays): after a step of bit 0 or 1 alone 0.006 ps at tt and 0.017 at slow at
+                              # most; of bit 2 up to 0.5 ps at tt and 7.6 at slow, of bit 5 21 ps at tt and 53 at
+                              # slow. The sweep keeps the natural order: in Gray order with 500 ps after the other
+                              # steps code 48 (after 16) moved 0.22 ps and code 32 (after 33) 0.18 at slow, where
+                              # 500 ps after a step of several high bits is not quite settled. In the natural order
+                              # with 200 ps after the 48 steps of bits 0 and 1 alone and the 100 ps margin, every
+                              # code's delays within 0.006 ps of the run before at tt, slow and fast
+DESKEW_LOW_BITS = 0b000011    # the code bits whose step alone takes T_DSK_RISE_LOW
 TMAX_DSK = 8e-12              # s: against 5 ps the deskew line's delays moved 0.7..0.9 ps; at 20 ps they moved
                               # 4.2..7.7 ps and the steps spread from 10.3..11.8 to 8.7..12.2 ps (scratch runs, tt)
 DESKEW_PILOT_SLOT = 3.2e-9    # s a code in the pilot: longer than 500 ps + the slowest delay (2 ns, slow) + 500 ps
-DESKEW_MARGIN = 0.2e-9        # s added to each sweep slot beyond T_DSK_RISE + the pilot's delay (the delay's
-                              # bow against code)
+DESKEW_MARGIN = 0.1e-9        # s added to each sweep slot beyond T_DSK_RISE + the pilot's delay (the delay's
+                              # bow against code: within 1 ps of the straight line). in's crossing comes 58 / 70 /
+                              # 87 ps (fast / tt / slow) after its source's edge starts, so the last output edge is
+                              # out 42 / 30 / 12.5 ps before the next code step (130 / 130 / 113 with 200 ps), which
+                              # cannot move an edge already out; an edge that leaves its slot fails the run
+                              # (deskew_edges)
+
+
+def deskew_rises(codes: list[int]) -> list[float]:
+    """in's rise after each slot's code step, s: T_DSK_RISE_LOW where the step from the code before flips only
+    bits of DESKEW_LOW_BITS, else (and in the first slot, whose code holds from t = 0) T_DSK_RISE."""
+    return [T_DSK_RISE if i == 0 or (codes[i - 1] ^ c) & ~DESKEW_LOW_BITS else T_DSK_RISE_LOW
+            for i, c in enumerate(codes)]
+
+
+def deskew_sweep_plan(late) -> tuple[list[int], list[float], list[float]]:
+    """The sweep's slots from the pilot's late = (code 0, code 63) of the later of cke's fall and cko's rise after
+    in's fall, s: (codes 0..N_DESKEW-1, in's rise in each slot after its start (deskew_rises), the slots' starts
+    and the end). A slot: the code step, in's rise, its fall UI after that, late straight between the pilot's
+    codes, DESKEW_MARGIN."""
+    codes = list(range(N_DESKEW))
+    rises = deskew_rises(codes)
+    starts = deskew_slots(codes, lambda c: rises[c] + UI + late[0] + (late[1] - late[0]) * c / 63 + DESKEW_MARGIN)
+    return codes, rises, starts
 
 
 def write_deskew_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: list[int],
-                      starts: list[float], wrfile: str, ck_wire: str) -> None:
-    """vupe_deskew through kit inverters, loaded as in vupe_rx, one clock pulse a code: the code steps at
-    starts[i] (kit inverters on the code pins), in rises T_DSK_RISE later and falls UI after that; the next
-    slot starts once both edges are out at cke and cko (run's sweep sizes the slots from the pilot)."""
+                      starts: list[float], wrfile: str, ck_wire: str, rises: list[float] = None) -> None:
+    """vupe_deskew through kit inverters, loaded as in vupe_rx, one clock pulse a code: codes[i] steps in at
+    starts[i] (kit inverters on the code pins), in rises rises[i] later (T_DSK_RISE each where not given)
+    and falls UI after that; the next slot starts once both edges are out at cke and cko (run's sweep
+    sizes the slots from the pilot, deskew_sweep_plan)."""
+    rises = [T_DSK_RISE] * len(codes) if rises is None else list(rises)
+    if len(rises) != len(codes) or len(starts) != len(codes) + 1:
+        raise ValueError(f"{len(codes)} codes, {len(rises)} rises and {len(starts)} starts (codes + 1)")
     pts = [(0.0, 0.0)]
-    for t in starts[:-1]:
-        r = t + T_DSK_RISE
+    for t, d in zip(starts[:-1], rises):
+        r = t + d
         pts += [(r, 0.0), (r + T_EDGE, vdd), (r + UI, vdd), (r + UI + T_EDGE, 0.0)]
     body = " ".join(f"{t:.5e} {v:.4f}" for t, v in pts)
-    L = [f"* Vupe model block run: deskew delay of codes {codes[0]}..{codes[-1]} ({len(codes)} codes), "
+    natural = list(codes) == list(range(codes[0], codes[0] + len(codes)))
+    what = f"codes {codes[0]}..{codes[-1]}" if natural else f"codes {' '.join(map(str, codes))}"
+    L = [f"* Vupe model block run: deskew delay of {what} ({len(codes)} codes), "
          "one clock pulse a code", *_includes(header, netlist, []),
          "", "* ---- Sources ----", f"vdd vdd 0 {vdd}", f"vsrc src 0 pwl({body})",
          *code_sources("k", starts[:-1], codes, 6, vdd, "vdd", "ck"),
@@ -885,6 +931,15 @@ SLICER_SEARCH = {0: (-80e-3, -5e-3), 16: (-10e-3, 10e-3), 31: (5e-3, 80e-3)}   #
 # header, no mismatch: codes 0 / 16 / 31 at -20.8 / +1.7 / +23.9 mV tt, -18.9 / +1.8 / +19.6 slow,
 # -25.0 / +2.9 / +30.8 fast); a threshold at a bracket's edge fails the run
 SLICER_RES = 0.2e-3           # V: bisection stops when the bracket is narrower (each threshold to 0.1 mV)
+SLICER_TSTEP_PS = 10          # ps: each trial's output step, which is also its largest step (ngspice takes tstep
+                              # where .tran gives none; .option interp writes points only up to about 0.66 ns when
+                              # a larger one is given, scratch run). 10 ps against 5: the same 25 decisions, every
+                              # threshold the same to the printed digit at tt, slow and fast, 23.5 against 36.7
+                              # thousand Newton iterations at tt (CI run of 1f9dd23's decks, scratch runs); 25 ps
+                              # moved the thresholds of codes 16 and 31 at tt by one bisection step (0.16 mV). It
+                              # must divide tdck and the read instant tdck + nbis tper - tpre (20 ps does not)
+SLICER_TIMES_PS = dict(tper=1000, tdck=100, tck_r=40, tck_hi=500, tpre=50)   # the trial's clock and read, ps
+SLICER_NBIS = 2               # the decision read is the second
 
 
 def _slicer_bench_source():
@@ -896,13 +951,25 @@ def _slicer_bench_source():
     return {k: m.group(1) for k, m in got.items()}
 
 
+def slicer_params() -> str:
+    """The slicer deck's .param line: the trial's times (SLICER_TIMES_PS) and its output step SLICER_TSTEP_PS.
+    ValueError where the step does not divide the first clock edge or the read instant (q is read at the one
+    output point within 0.4 tstep of it)."""
+    t, h = SLICER_TIMES_PS, SLICER_TSTEP_PS
+    read = t["tdck"] + SLICER_NBIS * t["tper"] - t["tpre"]
+    if t["tdck"] % h or read % h:
+        raise ValueError(f"slicer deck: a {h} ps step does not divide tdck {t['tdck']} ps or the read at {read} ps")
+    return (f".param tper = {t['tper']}p tdck = {t['tdck']}p tck_r = {t['tck_r']}p tck_hi = {t['tck_hi']}p "
+            f"tstep = {h}p tpre = {t['tpre']}p nbis = {SLICER_NBIS}")
+
+
 def write_slicer_deck(path: pathlib.Path, header: str, netlist: str, vdd: float) -> None:
     """vupe_slicer thresholds at trim codes 0, 16, 31 by bisection on vd (in = vdd/2 + vd); prints
     thr_cC_v (V) and thr_cC_in_range (0/1) for each code."""
     src = _slicer_bench_source()
     L = [f"* Vupe model block run: vupe_slicer threshold at trim codes {list(TRIM_CODES)} by bisection",
          *_includes(header, netlist, []), SOLVER,
-         ".param tper = 1n tdck = 100p tck_r = 40p tck_hi = 500p tstep = 5p tpre = 50p nbis = 2",
+         slicer_params(),
          ".csparam tper = {tper}", ".csparam tdck = {tdck}", ".csparam tstep = {tstep}",
          ".csparam tpre = {tpre}", ".csparam nbis = {nbis}",
          "* output points at multiples of tstep, so that q is read at exactly tpre before a clock edge",
@@ -2048,15 +2115,11 @@ def deskew_jobs(folder, header: str, netlist: str, vdd: float, levels: list[str]
         return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, PILOT_STARTS)
 
     def sweep(done):
-        # a slot: the code step, in's rise T_DSK_RISE later and its fall UI after that, the later of cke's
-        # fall and cko's rise (straight between the pilot's codes 0 and 63), DESKEW_MARGIN
+        # the slots of deskew_sweep_plan from the pilot's later of cke's fall and cko's rise
         e = done["dskpilot"]
-        late = np.maximum(e["fall"], e["cko_rise"])
-        starts = deskew_slots(list(range(N_DESKEW)),
-                              lambda c: T_DSK_RISE + UI + late[0] + (late[1] - late[0]) * c / 63 + DESKEW_MARGIN)
+        codes, rises, starts = deskew_sweep_plan(np.maximum(e["fall"], e["cko_rise"]))
         d = deck("deskew")
-        write_deskew_deck(d.deck, header, netlist, vdd, list(range(N_DESKEW)), starts, d.wr,
-                          rx_level(levels)["ck_wire"])
+        write_deskew_deck(d.deck, header, netlist, vdd, codes, starts, d.wr, rx_level(levels)["ck_wire"], rises)
         w = d.run().waves(["v(in)", "v(cke)", "v(cko)"])
         return deskew_edges(w["time"], w["v(in)"], w["v(cke)"], w["v(cko)"], vdd, starts)
 

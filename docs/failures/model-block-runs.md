@@ -200,3 +200,63 @@ First fix, codes 4 to 7 alone on records of 11 UI: the parameter file refused re
 length (the model takes the responses of one length), so the run stopped (bench lane at slow, commit
 34c191b). Fix: every code at slow on records of 11 UI, gap 13, tail 12 (the corner's margins kept),
 305 UI for four codes against 273.
+
+
+## The deskew sweep's slots and the slicer deck's step (scratch runs on the decks of the CI run of 1f9dd23)
+
+Aim: fewer Newton iterations in the block runs' large decks without moving their figures (each code's delay
+by less than 0.2 ps at every corner; the same slicer thresholds). Every run below is a scratch ngspice run
+(one thread, header and cells of that CI run's block-run folders, SPICE_USERINIT_DIR on its spice folder), its
+waveforms reduced by vupe/blocks.py's own deskew_edges and deskew_figures; ngspice gave the CI run's
+waveforms again to the last digit where the deck was the same (codes 0 to 7 of the sweep at tt), so the CI
+run's deskew.json is the "before" of each corner. Schematic. The decks of spec/model/slow are those of
+spec/lane/slow (the same text but the cells file's title line), so the slow figures hold for both benches.
+
+What the sweep spends its points on (tt): 19776 time points over 149.5 ns, 91 % of them at the largest step
+(TMAX_DSK, 8 ps: 17982 steps, 143.9 ns), 1793 shorter ones after the PWL corners of in and of the code pins
+(394 below 1 ps, the smallest 0.05 ps); 3.3 Newton iterations a point. So its points follow its length, and
+30 % of them (5875) fell where the line is still: the 500 ps after each code step and the 200 ps margin.
+- Margin 200 -> 100 ps: in's crossing comes 58 / 70 / 87 ps (fast / tt / slow) after its source's edge
+  starts, so with 100 ps the last output edge is out 42 / 30 / 12.5 ps (at least, over the 64 slots) before
+  the next code step; a later code step cannot move an edge already out, and an edge that leaves its slot
+  fails the run. Kept (with the settle below; no run of the margin alone). At slow 12.5 ps is all that is
+  left for a bow of the delay against code beyond the straight line (now within 1 ps).
+- Settle 500 -> 300 ps after every step: code 56 after 7 (all six bits) rose 4.3 ps early; at 200 ps 42 ps,
+  code 4 after 3 (bits 0, 1, 2) 0.5 ps. Not kept as such.
+- Gray order (one bit a step) with 200 ps after every step (whole sweeps, tt and slow): after a step of bit
+  0 or 1 alone within 0.006 ps (tt) and 0.017 ps (slow); of bit 2 up to 0.5 / 7.6 ps, bit 3 9.0 / 17.1, bit
+  4 9.4 / 24.1, bit 5 21 / 53 ps. With 500 ps after the steps of bits 2 to 5 (the rest at 200): 0.008 ps at
+  tt, but 0.22 ps at slow (code 48 after 16, where the natural order has it after 47) and 0.18 (code 32 after
+  33, the natural order after 31): 500 ps after a step of several high bits is not quite settled at slow,
+  and the order changes which step each code follows. Not kept.
+- Kept: the natural order, 200 ps after the 48 steps that flip only bits 0 and 1 (T_DSK_RISE_LOW), 500 ps
+  after the other 15 and in the first slot, margin 100 ps (deskew_rises, deskew_sweep_plan). The pilot keeps
+  its slots and 500 ps.
+
+| corner | Newton iterations (thousand) | time points | CPU s, this machine | largest move of a code's rising / falling delay, of a step | range_ui, UI_CODES |
+|---|---|---|---|---|---|
+| tt   | 65.2 -> 57.7 (-11.4 %) | 19776 -> 17198 | 311 -> 274 | 0.003 / 0.001 ps, 0.004 ps | 1.4152, 45 both |
+| slow | 73.7 -> 65.9 (-10.5 %) | 23299 -> 20721 | not run before -> 300 | 0.005 / 0.001 ps, 0.006 ps | 1.8731, 34 both |
+| fast | 57.9 -> 51.1 (-11.8 %) | 17439 -> 14860 | 278 -> 243 | 0.006 / 0.005 ps, 0.005 ps | 1.1133, 57 both |
+
+The log's figures: the same within 0.003 ps and 0.002 % at tt and slow; at fast cke_cko_dev_worst_ps 0.940 ->
+0.870 ps and its code 50 -> 56, cke_duty_worst_pct 50.375 -> 50.360 %: in the CI run code 50's in pulse was
+0.40 ps longer than its neighbours' (time points about in's fall), in this run it is as theirs; the delays
+of code 50 moved 0.001 ps.
+
+The slicer deck: 25 trials (bisections at trim codes 0, 16, 31), each a 2.1 ns transient whose output step
+tstep (5 ps) was also its largest step (ngspice takes tstep where .tran gives none). A largest step given
+beside tstep (20 ps) left .option interp's output at about 0.66 ns, so q was never read and every threshold
+went to its bracket's edge; the output step itself then: 20 ps does not divide the read instant (2.05 ns);
+25 ps moved the thresholds of codes 16 and 31 at tt by one bisection step (1.64 -> 1.80 mV, 23.82 -> 23.97
+mV). Kept: 10 ps (SLICER_TSTEP_PS), every threshold the same to the printed digit at the three corners (tt
+-20.7471 / 1.64063 / 23.8232 mV, slow -17.6709 / 0.546875 / 18.8428, fast -25.4346 / 2.89062 / 30.8545).
+Newton iterations 36.7 -> 23.5 thousand at tt (-36 %), 39.6 -> 26.0 at slow, 36.0 -> 23.0 at fast; CPU at
+tt 60.5 -> 31.4 s (both on this machine), 54.9 s at slow and 50.5 s at fast after.
+
+Not done: the pulse decks (115 thousand iterations at tt): in pulse0 at tt 52 % of the points at its 10 ps
+largest step, 26 % between 7 and 10 ps, 22 % shorter (not traced further); no lever was tried on them, nor on
+the aperture decks (read through .option interp as the slicer deck is). Solver tolerances on codes 0 to 7 and
+56 to 63 of the sweep at tt, not kept: reltol 3e-3 4 % fewer iterations (delays within 0.013 ps), vntol 1e-5
+with abstol 1e-10 8 % (0.07 ps).
+Not run: bench model and bench lane with these changes.
