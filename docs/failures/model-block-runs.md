@@ -260,3 +260,23 @@ the aperture decks (read through .option interp as the slicer deck is). Solver t
 56 to 63 of the sweep at tt, not kept: reltol 3e-3 4 % fewer iterations (delays within 0.013 ps), vntol 1e-5
 with abstol 1e-10 8 % (0.07 ps).
 Not run: bench model and bench lane with these changes.
+
+## Quiet neighbours as a resistor, and oversubscribed cores (2026-12-21)
+
+Tried: the pulse decks' quiet neighbours (vupe_txdrv held low by a kit tie cell, vupe_pad at both ends) as a
+kit rppd of the held-low driver's pull-down instead (w=5u l=0.655u, 48.1 ohm at tt, the driver's xrd plus its
+last stage's on-resistance; vupe_pad kept). Scratch copies of the tt pulse deck of code 0 (the block run of
+the clean-clone CI run of 1a707a8, schematic), each alone on a core of this machine: 14965 -> 14968 Newton
+iterations, 117.9 -> 115.4 CPU s (-2 %); the victim's record (rxin - vref) moved by up to 3.6 mV (0.7 % of its
+510 mV peak), 0.32 mV rms. The review's estimate was -5 %: the two drivers held low switch nothing, so they
+cost their 32 devices' evaluation only, not time points. Not kept: 2 % for a record that moves by 0.7 %.
+
+Seen on the way: the same deck took 301 CPU s in that CI run's block run (four decks a bench side by side,
+the three lane benches and the others at once on eight cores), 135 s beside the other work of this machine
+(load about 4) and 118 s nearly alone: a deck's CPU time grows with the machine's load. Part of it is cores
+shared by more simulators than they can run: a 2 ns deck on a core shared with about four other ngspice runs
+took 13.4 CPU s (3605 involuntary context switches), the same deck with that core to itself (nice -20) 10.7 s
+(361). So every ngspice run of a tree now takes a core slot first (vupe/lane.py core_slot: one lock file a
+core of the process's affinity under build/slots), and the benches that signoff runs side by side start no
+more simulators than there are cores; the rest of the load's cost (every core of the machine busy) is the
+machine's.
