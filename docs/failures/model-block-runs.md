@@ -265,8 +265,9 @@ Not run: bench model and bench lane with these changes.
 
 Tried: the pulse decks' quiet neighbours (vupe_txdrv held low by a kit tie cell, vupe_pad at both ends) as a
 kit rppd of the held-low driver's pull-down instead (w=5u l=0.655u, 48.1 ohm at tt, the driver's xrd plus its
-last stage's on-resistance; vupe_pad kept). Scratch copies of the tt pulse deck of code 0 (the block run of
-the clean-clone CI run of 1a707a8, schematic), each alone on a core of this machine: 14965 -> 14968 Newton
+last stage's on-resistance; vupe_pad kept). Scratch copies of the tt pulse deck of code 0 (from the block runs
+of a clean-clone CI run of 1a707a8, which was stopped before its end; its tt block runs had finished;
+schematic), each alone on a core of this machine: 14965 -> 14968 Newton
 iterations, 117.9 -> 115.4 CPU s (-2 %); the victim's record (rxin - vref) moved by up to 3.6 mV (0.7 % of its
 510 mV peak), 0.32 mV rms. The review's estimate was -5 %: the two drivers held low switch nothing, so they
 cost their 32 devices' evaluation only, not time points. Not kept: 2 % for a record that moves by 0.7 %.
