@@ -272,12 +272,12 @@ iterations, 117.9 -> 115.4 CPU s (-2 %); the victim's record (rxin - vref) moved
 510 mV peak), 0.32 mV rms. The review's estimate was -5 %: the two drivers held low switch nothing, so they
 cost their 32 devices' evaluation only, not time points. Not kept: 2 % for a record that moves by 0.7 %.
 
-Seen on the way: the same deck took 301 CPU s in that CI run's block run (four decks a bench side by side,
-the three lane benches and the others at once on eight cores), 135 s beside the other work of this machine
-(load about 4) and 118 s nearly alone: a deck's CPU time grows with the machine's load. Part of it is cores
-shared by more simulators than they can run: a 2 ns deck on a core shared with about four other ngspice runs
-took 13.4 CPU s (3605 involuntary context switches), the same deck with that core to itself (nice -20) 10.7 s
-(361). So every ngspice run of a tree now takes a core slot first (vupe/lane.py core_slot: one lock file a
+Seen on the way: the same deck took 147 CPU s (307 s of wall time) in that CI run's block run (four decks a
+bench side by side, the three lane benches and the others at once on eight cores), against the 118 CPU s it
+took here with a core to itself: cores shared by more simulators than they can run cost CPU time as well as
+wall time. A 2 ns deck on a core shared with about four other ngspice runs took 13.4 CPU s (3605 involuntary
+context switches), the same deck with that core to itself (nice -20) 10.7 s (361); both user time of the
+process (/usr/bin/time). ngspice's own "Total analysis time" is not that count when the core is shared (the
+crosstalk deck printed 400 s on a shared core, where the CI run's block run took 123 CPU s). So every ngspice run of a tree now takes a core slot first (vupe/lane.py core_slot: one lock file a
 core of the process's affinity under build/slots), and the benches that signoff runs side by side start no
-more simulators than there are cores; the rest of the load's cost (every core of the machine busy) is the
-machine's.
+more simulators than there are cores.
