@@ -267,10 +267,10 @@ Tried: the pulse decks' quiet neighbours (vupe_txdrv held low by a kit tie cell,
 kit rppd of the held-low driver's pull-down instead (w=5u l=0.655u, 48.1 ohm at tt, the driver's xrd plus its
 last stage's on-resistance; vupe_pad kept). Scratch copies of the tt pulse deck of code 0 (from the block runs
 of a clean-clone CI run of 1a707a8, which was stopped before its end; its tt block runs had finished;
-schematic), each alone on a core of this machine: 14965 -> 14968 Newton
-iterations, 117.9 -> 115.4 CPU s (-2 %); the victim's record (rxin - vref) moved by up to 3.6 mV (0.7 % of its
-510 mV peak), 0.32 mV rms. The review's estimate was -5 %: the two drivers held low switch nothing, so they
-cost their 32 devices' evaluation only, not time points. Not kept: 2 % for a record that moves by 0.7 %.
+schematic), each alone on a core of this machine: 14965 -> 14968 Newton iterations, 117.9 -> 115.4 CPU s (-2
+%); the victim's record (rxin - vref) moved by up to 3.6 mV (0.7 % of its 510 mV peak), 0.32 mV rms. The
+review's estimate was -5 %: the two drivers held low switch nothing, so they cost their 32 devices' evaluation
+only, not time points. Not kept: 2 % for a record that moves by 0.7 %.
 
 Seen on the way: the same deck took 147 CPU s (307 s of wall time) in that CI run's block run (four decks a
 bench side by side, the three lane benches and the others at once on eight cores), against the 118 CPU s it
@@ -278,6 +278,7 @@ took here with a core to itself: cores shared by more simulators than they can r
 wall time. A 2 ns deck on a core shared with about four other ngspice runs took 13.4 CPU s (3605 involuntary
 context switches), the same deck with that core to itself (nice -20) 10.7 s (361); both user time of the
 process (/usr/bin/time). ngspice's own "Total analysis time" is not that count when the core is shared (the
-crosstalk deck printed 400 s on a shared core, where the CI run's block run took 123 CPU s). So every ngspice run of a tree now takes a core slot first (vupe/lane.py core_slot: one lock file a
-core of the process's affinity under build/slots), and the benches that signoff runs side by side start no
-more simulators than there are cores.
+crosstalk deck printed 400 s on a shared core, where the CI run's block run took 123 CPU s). So every ngspice
+run of a tree now takes a core slot first (vupe/lane.py core_slot: one lock file a core of the process's
+affinity under build/slots), and the benches that signoff runs side by side start no more simulators than
+there are cores.
