@@ -1,6 +1,6 @@
 # lane: the first lane runs with the clock-referenced generator and the leaner driver in the slice
 
-The build these runs used is not the slice's: its lock deck and the decks' `.ic` of the loop and of the generator's latches (vupe/lane.py write_lock_deck, reduce_lock, tx_bias with the `.ic`) and the generator's netlists were not merged into this tree; this tree still holds the RC generator (signoff/pending pwgen-clock-referenced).
+The build these runs used is not the slice's: its lock deck and the decks' `.ic` of the loop and of the generator's latches (vupe/lane.py write_lock_deck, reduce_lock, tx_bias with the `.ic`, bank_ic, drive_ic) and the generator's netlists were not merged into this tree; this tree still holds the RC generator (signoff/pending pwgen-clock-referenced).
 
 Tried: the lane bench (`signoff sim signoff/vupe.toml lane`) at tt and slow with the slice holding
 the clock-referenced pulse-width generator (spice/vupe_pwgen.spice from runs/pwgen-dll-nand-20261220,
@@ -300,3 +300,279 @@ smaller residual in section 3); (2) the fast corner's operating point of the fcl
 the held bits do not give; (3) tt's zeros background, still moving 2 mV a ns at the background window
 (5 ns from the start): the loop's start-up step (vbn +1.8 mV in the first 2 ns at slow from either lock
 state) or the stacks' creep, not measured apart at tt.
+
+## What carries the isolated one's state: the generator's out, read by a driver at its runt edge
+
+Tried (scratch decks, schematic, 2026-12-21; one ngspice thread a run on cores 4 and 5, two at a time; the
+decks, raw files and scripts lie under build/, none of them product): copies of the block runs' pulse decks
+of runs int3-lane-slow (pulse2, code 8) and int3-lane-tt (pulse3, code 10) with those runs' header and
+cells, every node saved, each stopped after its zeros segment (19.5 ns at slow, 15 ns at tt, plus any
+pre-roll). Their records were reduced as reduce_pulses forms them (blocks.event_records on the same schedule,
+background window and subtraction), which gives the block runs' figures to the digit (slow code 8 ui0 one /
+ui1 one 21.64 / 4.48 %, tt code 10 ui1 one / ui0 one 2.99 / 8.72 %). Diagnostic variants: a pre-roll (the
+stream shifted by N clock periods of zeros, "preN"), `.ic` starts, and copies in which a PWL source of a
+recorded generator out drives vupe_txdrv directly (generator, mux and loop removed: an ideal source between
+blocks, for the diagnosis only).
+
+The answer, in short: every residual comes from the generator's out, and the driver makes it large.
+- (c) The driver, pad, line and receiver hold no state of their own, but at these codes the even UI's
+  complement pulse in zeros (UI0's short high at the driver's input, vdd/2 to vdd/2: 126 to 134 ps at slow
+  code 8, 92 to 101 ps at tt code 10; UI1's is 241 ps at slow) is at the driver's runt edge: at slow its
+  level at the tx pad moves by about 300 mV a ps at 130.4 ps, 180 mV a ps at 131.3 ps, 40 mV a ps at 133.3
+  ps. So a width that moves by tenths of a ps moves the record's tail by tens of mV.
+- (a) The decks' start moves that width by picoseconds over tens of ns: the bank plates of the generator's
+  off bits on e2 start 0.4 to 0.5 V off their clocked level and take hundreds of ns to come back (fixed in
+  the decks, below), and, at tt as much again, the loop's start: vbn and vbp are started at their means, not
+  at their values at t = 0's clock phase, and vbp comes back over tens of ns (point 3b; proposed, not done).
+- (b) The generator's own history moves it by tenths of a ps for nanoseconds after each isolated one: the
+  NAND3 stack of the window whose held bit the one sets is discharged and comes back slowly, and with it
+  the load of the select that closes the even UI's complement. A design property: not fixed here.
+- (d) The reduction is not at fault: fed a periodic out around the one the same reduction gives 0.02 %.
+
+Correction to the sections above: the short complement in zeros is the even UI's (UI0, where the ui0 one
+sits), not UI1's. In s8pre30 zeros have out high from x.283 to x.525 ns and from x.825 to x.958 ns (data
+edges, the UI starts, at x.525 and x.958); the ui0 one (stream bit 12) holds out high from 38.288 to 38.845
+ns, in the UI from 38.525 ns whose complement is the short one, and the ui1 one (bit 25) from 44.829 to
+45.292 ns, in the UI from 44.958 ns. So "UI1's short high" and "UI0's 240 ps" above are UI0's and UI1's.
+
+| deck (slow code 8) | start | ui0 one | ui1 one | UI0 complement in the background window | CPU |
+|---|---|---|---|---|---|
+| s8base | the block run's deck | 21.64 % | 4.48 % | 127.4 to 129.0 ps, still growing | 68 s |
+| s8pre30 | 30 ns of zeros before the stream | 2.10 % | 0.32 % | 132.9 ps | 179 s |
+| s8state | `.ic` of 204 nodes (generator, mux, loop, q, qb, out) from s8pre30 at 30 ns, same clock phase | 2.10 % | 0.29 % | 132.9 ps | 76 s |
+| s8bk | `.ic` of the two floating plates bk1e2, bk2e2 at 0.943 V | 1.83 % | 0.41 % | 133.2 to 133.3 ps | 74 s |
+| s8bk0.90 / s8bk0.99 | the same at 0.90 / 0.99 V | 1.80 / 2.47 % | 0.43 / 0.43 % | - | 74 / 70 s |
+| fix-slow-p2 | the block run's whole deck with the plates' `.ic` the code now writes (0.935 V) | 1.90 % | 0.41 % | - | 130 s |
+| s8fixpre30 | that `.ic` and 30 ns of zeros before the stream | 1.18 % | 0.11 % | 133.7 ps | 221 s |
+| s8p0 | PWL: s8pre30's out replayed into the driver | 1.94 % | 0.25 % | 132.9 ps | 380 s |
+| s8p1 | PWL: s8pre30's out period at 35.7 ns repeated, the recording kept only over 37.7 to 40.7 and 43.7 to 47.7 ns (each one and the UI0 complements beside it) | 0.02 % | 0.02 % | 132.9 ps | 384 s |
+| s8w10 / s8w25 | PWL: s8fixpre30's out with every UI0 complement's falling edge 10 / 25 ps later (its history kept) | 0.34 / 0.27 % | 0.15 / 0.17 % | 143.7 / 158.7 ps | 345 / 349 s |
+
+| deck (tt code 10) | start | ui1 one | ui0 one | UI0 complement in the background window | CPU |
+|---|---|---|---|---|---|
+| t10base | the block run's deck | 2.99 % | 8.72 % | 95.8 to 96.8 ps, still growing | 70 s |
+| t10bk | `.ic` of the floating plate bk2e2 at 0.996 V | 1.12 % | 4.21 % | 98.5 to 99.1 ps, still growing | 57 s |
+| t10pre30 | 30 ns of zeros before the stream | 0.13 % | 1.07 % | - | 170 s |
+| t10fixpre10 | the code's `.ic` (0.984 V) and 10 ns before the stream | 0.33 % | 1.74 % | - | 123 s |
+| t10fixpre30 | the code's `.ic` and 30 ns before the stream | 0.17 % | 1.02 % | 100.33 to 100.38 ps | 199 s |
+
+The check is 1 %. No change to the decks' start brings both under it: the best, the plates' `.ic` with 30 ns
+of pre-roll, leaves slow code 8 at 1.18 % and tt code 10 at 1.02 %. Only an out whose even complement does not
+move (s8p1) or is 10 ps longer (s8w10) does, or a generator copy whose window stacks leave the selects alone
+(s8swap / t10swap, point 3a).
+
+Evidence, by part:
+
+1. The runt (s8base, UI0's short pulse along the driver, each stage's extremum): at 3.8 ns (126.0 ps at the
+   input) n5's low is 381 mV, n6's high 260 mV, n7's low 1122 mV and the tx pad's peak 111 mV; at 6.8 ns
+   (129.0 ps) n7 754 mV, pad 124 mV; at 7.8 ns (129.9 ps) 522 / 269 mV; at 9.8 ns, after the one (130.9
+   ps), 362 / 550 mV; at 13.8 ns (131.7 ps) 245 / 709 mV; s8pre30 at 35.8 ns (132.9 ps) 130 / 790 mV. The
+   step of the pad's UI0 low level seen across the one in run int3-lane-slow's copy falls where this width
+   crosses the steepest part (129.9 ps before the one, 130.9 ps after it), and the one itself leaves no
+   state in the driver (point 4): inference, that the step is this pulse's tail growing with its width. At
+   tt (t10base) the pad's peak is 791 mV at 94.1 ps, 846 mV at 95.8, 864 at 96.8 and 886 at 99.1 ps (n7
+   reaches ground from about 100 ps on): 10 to 30 mV a ps, less steep than at slow, on a record whose tail
+   is as sensitive.
+2. The start (a). At t = 0 ck is low, so c0 is high, e1 low and e2 high; the plates of the bits that are off
+   sit at 0 V in the operating point, which on e2 puts the whole vdd across their caps. At slow (s8base,
+   code 8: bits 1 and 2 on e2) bk1e2's mean over a clock period is -180 mV at 0 to 1 ns, 58 mV at 3 ns, 147 at
+   6, 199 at 10, 249 at 18 and (s8pre30) 283 at 30 and 310 at 48 ns; its lowest level -387 mV at 2 ns, -185 at
+   30, -166 at 45 ns. The plates on e1 are at their 505 mV mean from 1 ns on. tt's bk2e2 (code 10) goes the
+   same way (-183 mV at 0 to 1 ns, 232 mV at 14 ns, 275 mV at 30 ns). Started by `.ic` near the clocked level
+   they stay (s8bk: mean 422 mV, lowest level -60 mV, from 2 to 18 ns; fix-slow-p2's start: 414 mV over 5 to
+   45 ns in s8fixpre30). The UI0 complement at slow: 123.2 ps at 2.8 ns, 126.0, 127.4, 128.3, 129.0, 129.9 ps
+   at 7.8 ns and 131.8 ps at 18.8 ns from the default start; 131.3, 132.8, 133.2 ps at 4.8 ns and 133.2 to
+   133.3 ps up to the one with the plates' `.ic`. Other nodes creep from the start too, by 1 to 2 mV a ns at
+   20 to 30 ns: the NAND3 stacks of the windows whose held bit is 0 (w0_1, w0_2, w2_1, w2_2), the retiming's
+   stack nodes (ae_t2, be_t1, ao_t2, bo_t1) and vupe_txmux's latch stacks; at tt they still moved the UI0
+   complement from 97.4 to 100.5 ps over 3.7 to 13.7 ns with the plates held (t10bk), which a pre-roll
+   takes out (t10fixpre30: 100.33 to 100.38 ps from 28.7 to 34.7 ns). s8state shows that a start from a
+   settled state does what the pre-roll does, at no cost, but it needs the long run to take it from.
+3. The history (b), s8fixpre30 (slow, plates held, 30 ns before): UI0's complement is 133.64 to 133.73 ps
+   from 28.8 to 36.8 ns, 134.05 ps in the clock period before the one's (while de takes the one), then
+   134.35, 134.11, 133.97 and 133.88 ps in the four clock periods after it (+0.63, +0.39, +0.25, +0.16 ps);
+   the tx pad's peak 812 mV before, 832, 822, 818, 815 mV after. tt (t10fixpre30): 100.36 ps before, +0.4
+   and +0.6 ps in the two periods after the ui0 one. The node: W0's NAND3 stack (xmnw0a gate lp, source
+   w0_1; xmnw0b gate ep, source w0_2; xmnw0c gate de). In s8pre30 w0_1's mean over a clock period is 771 mV
+   before the one, 175 mV in its period, then 481, 632, 669, 686, 697 and 706 mV; w0_2 658, 6, then 394,
+   525, 561, 576, 586 mV. The edges in s8pre30 in the four periods after the one, against the period before
+   it: l5's rising edge +0.06 to +0.11 ps, lp's falling edge (three stages later, the splitter) +0.27,
+   +0.22, +0.20, +0.17 ps, nw1's rise +0.33 to +0.20, ha's rise +0.55 to +0.27, out's UI0 complement fall
+   +0.60, +0.44, +0.34, +0.30 ps. So lp, whose fall closes W1 (the even UI's complement in zeros: deb = 1),
+   drives xmnw0a, whose channel charge depends on w0_1; the one discharges W0's stack through de and the
+   stack comes back by leakage over more than 10 ns. Inference: the path through lp's load is read from
+   edge shifts of 0.1 to 0.3 ps, near what these runs resolve (ck's own edges, a pulse source through kit
+   inverters, move by 0.0 to 0.3 ps from one clock period to the next); the width's shift itself (0.6 ps,
+   repeated in every run) is resolved.
+3a. The node, shown by changing it (a diagnostic copy of the cells, not a design: W0's and W2's NAND3 NMOS
+   stacks reordered, the held bit's device on top and the late select's at the bottom, so that the select's
+   device no longer sits on the node the held bit discharges; same function). With the plates' `.ic` and 30
+   ns of pre-roll (s8swap, t10swap): slow code 8 ui0 one / ui1 one 0.23 / 0.14 %, tt code 10 ui1 one / ui0
+   one 0.13 / 0.62 %; UI0's complement at slow 136.51 to 136.54 ps before the one (2.8 ps longer than with
+   the netlist's order), +0.16, +0.07, +0.06, +0.06 ps in the four periods after it (against +0.63, +0.39,
+   +0.25, +0.16). With the plates' `.ic` and no pre-roll (s8swap0, t10swap0, the block runs' decks to the end
+   of their zeros segment): slow code 8 0.58 / 0.40 % (passes), tt code 10 1.04 / 3.20 %, its UI0 complement
+   still growing from 98.1 ps at 2.7 ns to 102.2 ps at 13.7 ns (t10bk, the netlist's order: 95.2 to 100.5
+   ps). So the history (b) is the select devices' source node, as point 3 reads it. CPU 177 / 187 / 77 / 70 s.
+3b. tt's start drift after the plates, by parts (the block run's tt code 10 deck with the plates' `.ic` to
+   15 ns, plus an `.ic` of one group from t10pre30 at 30 ns, the same clock phase; ui1 one / ui0 one): the
+   window stacks (w0_1 .. w3_2) 1.13 / 4.21 %, the retiming's stacks (ae_t1 .. bo_t2) 1.13 / 4.21 %, the mux's
+   latch stacks (20 nodes) 1.08 / 4.06 %, against 1.13 / 4.21 % with the plates alone: none of them. The loop
+   (vupe_pwdll's 68 nodes with vbn and vbp, in place of the lock deck's `.ic`): 0.55 / 2.76 %, UI0's
+   complement 98.9 ps at 2.7 ns against 95.2, and still 99.9 ps at 6.7 ns. The lock deck's `.ic` starts vbn
+   and vbp at their means (678.6 / 478.6 mV) where the loop at that clock phase has 680.0 / 482.6 mV (ripple
+   2.4 / 12.4 mV pp); vbp's mean over the first ns is then 473.0 mV and comes back to 477.7 mV at 14 ns and
+   478.3 mV at 35 ns (t10pre30); at slow 314.7 mV over the first ns against 318.6, 318.2 mV at 18 ns. All 99
+   of the generator's nodes from the settled run (the plates among them) with the lock deck's loop start:
+   0.59 / 2.70 %, UI0's complement 96.6 ps at 2.7 ns, 99.7 at 6.7 ns; the generator's and the loop's 167
+   nodes together: 0.17 / 1.00 % (9.72 mV against a peak of 974.8 mV: within the check by 0.03 mV), UI0's
+   complement 100.0 ps from 2.7 ns on, as t10pre30 (0.13 / 1.07 %). So tt's start drift is the plates and the
+   loop's start together, each about half of it, and what is left is the history (b). CPU 82 / 81 / 69 / 63 /
+   60 / 65 s.
+   Proposed, not done: the lock deck to write the loop's whole state at the clock phase of t = 0 (a period's
+   start near its end) for the decks' `.ic`, in place of vbn's and vbp's means; it would take tt code 10 to
+   the history's 1.0 %, and slow code 8 stays at 1.18 % (s8fixpre30) without the generator's change.
+4. The driver holds nothing (c): s8p0 replays the generator's out and gives 1.94 / 0.25 % against the
+   generator's 2.10 / 0.32 %; s8p1, the same out made periodic except around the two ones, gives 0.02 % on
+   both: the record's tail in s8pre30 is made by the UI0 complements after the one, none of it by the driver,
+   the pad diodes, the line or the receiver's vref.
+5. The reduction (d): the background window (2 clock periods ending 0.4 ns before the first event) is steady
+   once the start is (s8p1). What the records do assume is that a bit's effect ends with its record: at tt the
+   ui0 one comes 7 UI after the ui1 one and its tail carries both ones' history (t10fixpre30: ui1 one 0.17 %,
+   ui0 one 1.02 %). That is the lane's own long tail, not an error of the reduction.
+
+Done (commit 65c9b24): every deck that holds a vupe_tx starts the bank plates of the bits that are off at
+t = 0 on e2 at 0.82 vdd by `.ic` (lane.bank_ic on the bank that lane.pwgen_bank reads from the netlist,
+lane.PWGEN_HIGH_AT_0, lane.PWGEN_PLATE_HIGH; tx_bias takes the instances' codes at t = 0 beside their held
+bits and refuses a deck without them): the pulse decks from their first code, the fclane deck from FC_PW,
+the lane deck from PW and FC_PW, the lock decks' load generators from their codes. Tests: the lines for codes
+8, 7, 5, 10, 0 and 15 (a swapped bit order or a lost bit fails), the refusals (a code of 16, -1, 8.0, "8",
+True, None; no vdd; codes missing or for other instances), the bank read from the netlist (bit 0 on e1
+alone, bits 1 to 3 on e1 and e2, each plate on its own NMOS on pw<B>; a cap without its switch and a netlist
+without a bank refused), e2 three inversions from ck (so high at t = 0), and the pulse, fclane, lane and
+lock decks' lines. Its cost: none (the same Newton iterations within 1 %: below).
+
+The block run's pulse decks (runs int3-lane-tt and int3-lane-slow) rerun whole with that one line added
+(fix-tt-p0..3, fix-slow-p0..3; last UI against the peak, in the schedule's order; the check is 1 %):
+
+| deck | records | block run | with the plates' `.ic` | Newton iterations | CPU (block run, 4 decks at once / alone) |
+|---|---|---|---|---|---|
+| tt code 0 | ui1 one / ui0 one / ui1 zero / ui0 zero | 1.70 / 2.28 / 0.43 / 0.47 % | 1.13 / 1.48 / 0.42 / 0.38 % | 14997 / 15038 | 158 / 106 s |
+| tt code 5 | the same | 1.47 / 2.24 / 0.36 / 0.32 % | 0.97 / 1.29 / 0.35 / 0.31 % | 14908 / 14920 | 158 / 114 s |
+| tt code 8 | the same | 1.09 / 2.27 / 0.23 / 0.45 % | 0.93 / 1.46 / 0.24 / 0.44 % | 13584 / 13562 | 133 / 98 s |
+| tt code 10 | the same | 2.99 / 8.72 / 0.20 / 0.43 % | 1.13 / 4.21 / 0.23 / 0.31 % | 13865 / 13879 | 145 / 96 s |
+| slow code 0 | ui0 one / ui1 one / ui1 zero / ui0 zero | 2.77 / 2.91 / 0.18 / 0.48 % | 0.26 / 0.43 / 0.17 / 0.27 % (passes) | 16807 / 16737 | 178 / 128 s |
+| slow code 5 | the same | 2.25 / 0.94 / 0.13 / 0.44 % | 0.21 / 0.33 / 0.10 / 0.24 % (passes) | 16897 / 16915 | 192 / 121 s |
+| slow code 8 | the same | 21.64 / 4.48 / 0.18 / 0.98 % | 1.90 / 0.41 / 0.09 / 0.28 % | 17652 / 17479 | 146 / 130 s |
+| slow code 10 | the same | 0.10 / 0.37 / 0.08 / 0.05 % | 0.05 / 0.29 / 0.08 / 0.05 % (passes) | 17399 / 17326 | 143 / 112 s |
+
+(The block runs' CPU seconds were taken with four decks at once beside the other corner's run; the
+iterations, which the load does not move, are the cost's measure.) So the lane bench would still stop at
+the pulse decks at both corners: tt's four codes at 1.29 to 4.21 % on their isolated ones, slow's code 8 at
+1.90 %.
+
+Proposed, not done (the generator's design, on the branch that works on it): the even UI's complement in zeros
+at slow code 8 (134 ps at the driver's input, against 241 ps for UI1's; the even UI itself lasts 433 ps there
+and the odd one 567 ps, data edges at x.525 and x.958 ns in s8pre30, against 500 ps each at the clock source)
+sits where the leaner driver passes it as a runt (about 40 mV a ps at the tx pad at 133 ps and steeper below),
+and W0's / W2's NAND3 stack, discharged by each isolated one through de / do, moves that pulse by +0.6 ps for
+several ns through the load of the select lp (ln, ep, en alike for the other windows, not measured apart).
+With that history kept and the pulse 10 ps longer (s8w10, 143.7 ps) the isolated ones are at 0.34 / 0.15 %: a
+generator whose even UI's complement is some 10 ps longer at slow code 8 (or a driver that passes 134 ps at
+full swing: a copy with the wide driver gave a smaller residual: the first section, point 3) meets the check
+with its history as it is. The floating bank plates' own drift (the bit's plate off behind its switch, back
+over hundreds of ns) is also the generator's: in the lane every code change would leave the same slow drift
+behind it. A deck pre-roll (+30 ns of zeros: 13.2 thousand Newton iterations more at slow, 15.2 at tt, +76 %
+and +110 % on a whole pulse deck) was measured and not adopted: with the plates' `.ic` it still leaves slow
+code 8 at 1.18 % and tt code 10 at 1.02 %. The diagnostic reorder of W0's and W2's stacks (point 3a) is
+evidence for the node, not a design: it moved UI0's complement by 2.8 ps, which the generator's bench would
+have to measure.
+
+Not covered by the `.ic`: a code step inside a deck (the model bench's decks of more than one code), where a
+bit's plate is let go at whatever e2 holds then; PWGEN_PLATE_HIGH at fast (measured at slow and tt only).
+
+Seen on the way (not a check of its own): at the driver's input the two UIs are far from equal. In zeros the
+data edges (out's falls, the UI starts) come at x.525 and x.958 ns at slow code 8 (s8pre30: the even UI 433 ps,
+the odd 567 ps) and at x.341 and x.779 ns at tt code 10 (t10base: 438 / 562 ps), where the clock source's
+half periods are 500 ps each; the late line's selects toggle at x.265 and x.722 ns at slow (lp and ln,
+457 / 543 ps apart), against x.479 and x.994 ns (515 / 485 ps) at its last cell l5. The lane deck's eye and
+the pwgen bench's evenodd row (7.38 % at slow) were not compared with it here.
+
+What was not run: the lane bench with the plates' `.ic` (its pulse decks still fail at both corners, above);
+the fclane and lock decks with it (cke's duty and the lock state not remeasured; their lines are written
+and tested); the model bench; a lock deck that writes the loop's state at t = 0's clock phase (proposed in point 3b).
+
+## Fast's operating point: the clock lane's pad and its driver's last stage
+
+Tried (scratch decks, schematic, 2026-12-21, 100 ps each; cores 4 and 5): the failing fast fclane deck of
+the scratch runs above (the fast lock deck's vbn 591.6 mV / vbp 610.3 mV, the held bits, fast's header,
+the cells of run int3-lane-tt, which are every corner's), with the bank plates' `.ic` added and then an
+`.ic` of parts of the deck from the values of that deck's transient op (`optran`, in which the clock lane's
+nodes all sit at a rail or in a stack). Each row is one run; "none" is: dynamic and true gmin stepping,
+source stepping and the transient op all failed (ngspice: trouble with the clock lane's pad diode, or an
+r3_cmc warning on a pad resistor before it).
+
+| `.ic` beside the held bits and the bank plates | operating point | CPU |
+|---|---|---|
+| nothing more | none | 39 s |
+| the clock lane's mux (34 nodes) | none | 59 s |
+| the clock lane's generator (97 nodes) | none | 52 s |
+| out, q, qb, every driver node and the pad's capacitor's inner node (15) | source stepping | 51 s |
+| out alone | none | 44 s |
+| every driver node (n1..n7, dp, dn, the resistors' thermal nodes) | none | 59 s |
+| the pad (with its capacitor's inner node) | none | 27 s |
+| q, qb | none | 52 s |
+| out and every driver node | none | 65 s |
+| out, every driver node and the pad | source stepping | 39 s |
+| the pad and every driver node | none | 49 s |
+| the pad, dp, dn and the resistors' thermal nodes | source stepping | 30 s |
+| the same as a `.nodeset` | none | 61 s |
+| dp, dn | none | 45 s |
+| dp, dn and the thermal nodes | none | 40 s |
+| the pad and the thermal nodes | none | 28 s |
+| the pad, dp and dn | source stepping | 36 s |
+
+So the node the default start gets wrong is the clock lane's pad together with its driver's last stage
+(dp and dn, which the kit resistors join to the pad): held there, source stepping finds the rest; held
+anywhere else, or only in part, no step does. Which Newton path fails inside (the pad diodes' exponential
+against the 240u / 86u last stage, the r3_cmc pad resistors' warnings) was not traced, and one run (the
+pad with every driver node but not out) failed where a smaller set passed: the search by parts is not
+monotonic, and the rows above are single runs. The fast lane deck (the scratch copy of the same start) with
+both lanes' pad, dp and dn held: source stepping.
+
+Done (commit 371d1ff): every deck that holds a vupe_tx holds its pad and its driver's two last-stage drains
+at vdd * d1 through the operating point (lane.drive_ic, tx_bias pads; the drains read from vupe_txdrv's
+netlist by lane.txdrv_output, the driver's instance by lane.txdrv_in_tx): at t = 0 ck is low, so ep is low,
+en high, lp low and ln high, W2 is on and out is do = d1 (PWGEN_HELD), and the driver does not invert; in
+the project's decks d1 is 0 at t = 0 (zeros first, PRBS7's first bits, the clock lane's d1 tie), so the
+three nodes are at 0 V, where the operating point has them (the transient op above: the pad at 20 uV).
+tx_line refuses an instance on another pad net than tx_bias held. Tests: the lines for d1 = 0 and 1 (d0 does
+not count), the refusals (no pads, a pad net "0", "", "pad tx", another instance, a list), the two drains
+read from the netlist (each on one MOS drain and a kit resistor to pad, the chain from them to in of even
+length), a driver netlist with one pad resistor refused, and the pulse, fclane and lane decks' lines.
+
+Checked, decks written by this code (fclane at FC_PW 8 and deskew 32, pulse code 8, lane at PW 8), 100 ps
+each unless said, the lock states above:
+
+| deck | fast | tt | slow |
+|---|---|---|---|
+| fclane | source stepping; the whole 11.8 ns run: cke rises 224.3 ps and falls 793.7 ps (spread 1.91 ps), cke duty 56.92 %, cke -> cko 566.7 ps, 135 CPU s, 8775 Newton iterations | dynamic gmin stepping | dynamic gmin stepping |
+| pulse code 8 | dynamic gmin stepping | - | dynamic gmin stepping; the block run's whole deck with the three nodes held (fix2-slow-p2): records 1.90 / 0.41 / 0.09 / 0.28 %, as without them, 17467 Newton iterations against 17479 |
+| lane | source stepping | dynamic gmin stepping | - |
+
+Fast's cke duty, 56.92 %, lies as far off signoff/pending cke-duty's row as tt's and slow's do (section
+"The lane bench with both fixes"): seen, not a check of its own here.
+
+Two whole pulse decks at fast written by this code (codes 8 and 0, fast's schedules, the same lock state;
+the slicer clocks at guessed instants, not from a fast fclane and clkcal), dynamic gmin stepping: code 8
+ui0 one / ui1 one / ui0 zero / ui1 zero 2.63 / 2.34 / 0.20 / 0.30 % (174 CPU s, 17567 Newton iterations),
+code 0 3.20 / 2.85 / 0.22 / 0.20 % (185 CPU s, 19024). So fast's isolated ones fail the 1 % check as well.
+Their tails are flat (code 8's ui0 one: 26.5, 22.3, 19.0, 26.5 mV over its last four UIs) rather than
+alternating, and the start still moves: the even UI's complement at code 8 is 121.8 ps at 2.55 ns, 124.8 at
+4.55, 126.0 at 6.55 and 126.5 to 127.0 ps from 7.5 ns on; the zeros background at the receiver -199.0,
+-192.0, -189.9, -188.5 mV over the clock periods from 3.2 to 6.2 ns. Not separated into its parts (the
+window and latch stacks, the lock state, which came from a lock deck without the plates' `.ic`, and the loop's
+start step) at fast.
+
+What was not run at fast: a lock deck with the plates' `.ic`, a pulse deck with a pre-roll, the lane deck's
+transient, the lane bench; PWGEN_PLATE_HIGH was not measured at fast (0.82 vdd from slow and tt).
