@@ -24,6 +24,14 @@ codes 12 -> 13 and 14 -> 15: 0.6 to 1.0 %); a larger unit moves pw_max and the l
 The bank splits and trip points tried against it (note pwgen-r8-bank-split-trip.md) and the tree
 resizes (note pwgen-r8-tree-resize.md) lost more than they gained.
 
+Also tried (scratch copies of the bench, codes 0 and 13 to 15): the cells' pull-up against their
+pull-down through vupe_pwdll's vbp mirror (xmnbp 6u -> 6.6u, 5.4u, 4.8u; the loop relocks, vbn moving
+-9 / +10 / +23 mV at slow). 6.6u: slow's UI1 bit 0 stretches further (code 14 85.6 %, code 15 lost).
+5.4u: slow's largest top step 3.59 % (was 3.72) and code 15's UI1 bit 0 84.6 % (was 86.6), but fast's
+UI0 runs 4 % above UI1 at code 13 and fast's code 0 reads 55.7 % (UI0 bit 1 h0): pw_shortest fails.
+4.8u: the same, further (fast code 0 56.6 %). Not taken: the mirror moves slow's two edges together and
+fast's apart.
+
 What is left: the early line's two edge directions given the same bank gain (a cell whose rising and
 falling outputs respond alike to a slow input: its switches against its current sources, in the
 generator and the replica together, or a bank on nodes whose two directions cancel), and a tree that
