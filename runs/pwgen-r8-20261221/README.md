@@ -30,7 +30,7 @@ across an isolated one is at most 0.50 ps at tt, slow and fast, codes 8 and 10 (
 - pwgen.sp: the bench of runs/pwgen-bench-20261221 with one change: vnear, the lock run's start, is the
   recorded loop-alone lock of the loop in use (vupe_pwdll of runs/pwgen-margin-20261221: 690.8 / 557.4 /
   490.3 mV at slow / tt / fast, plus 5 mV); with the older loop's values (863.1 / 679.9 / 592.5 mV) the
-  lock run would start 170 mV off.
+  lock run would start 100 to 170 mV off.
 - pwhist.sp: the history deck (new). A lock run of the loop alone (60 ns from vnear), then one run of 52
   ns with vbn held at the lock run's average (a test condition that keeps the loop's own settling and
   ripple, 1 to 5 mV over a run, out of the figure; vbp from the loop's mirror) and the data lane alone:
@@ -40,7 +40,7 @@ across an isolated one is at most 0.50 ps at tt, slow and fast, codes 8 and 10 (
   zeros before a one), hist_step_ps (first zero after against last zero before, same UI) and
   hist_after_ps (the spread over the 24 zeros after). Its known-answer check: the same routine on a
   source of known widths (drift 2.0, step 1.0, after 1.0 ps; a factor of 2 or a swapped index fails it)
-  sets hist_ok; a missing pulse or a lost one clears it. The runs below used this deck with the same
+  sets hist_ok; a one not found, or a zero's pulse merged into its neighbour's, clears it. The runs below used this deck with the same
   lines except comments.
 - vupe_pwdll.spice and vupe_tx.spice are those of runs/pwgen-margin-20261221, unchanged (not copied).
 
@@ -150,9 +150,10 @@ to the bits after it:
   four UIs before each one, the spread before the second one is 0.24 / 0.36 ps (codes 8 / 10).
 
 An earlier variant with the held bit on top of the stacks (no clamp) stepped 5.41 ps at slow, code 8
-(docs/failures/pwgen-bit-on-top-stack.md). The window stack nodes are the only floating nodes of the
-recorded generator that moved with the data; the latches are dynamic but refreshed every period, the
-bank's off plates move with the lines, which do not depend on the data.
+(docs/failures/pwgen-bit-on-top-stack.md). Of the recorded generator's floating nodes, the window
+stacks' were the ones seen to move with the data (docs/failures/lane-clock-referenced-generator-first-runs.md,
+last section); the latches are dynamic but rewritten every period, and the bank's off plates follow the
+lines, which do not depend on the data (they may carry the first run's start-up settling; not traced).
 
 ## Device count
 
@@ -162,9 +163,10 @@ second input inverter, e_x, ckb's dummy and the four clamps; nothing of that net
 ## What was run and what was not
 
 - run: the pwgen bench at tt, slow and fast on this netlist and on two variants (bank unit 1.63u; ckb's
-  dummy half size); the history deck at slow and tt, codes 8 and 10, and on the recorded generator at
-  slow, code 8, and at fast, codes 8 and 10; scratch copies of the bench with a few codes and the select, tree and line nodes written
-  out (not committed) for the variants of the failure notes below;
+  dummy half size); the history deck on this netlist at tt, slow and fast, codes 8 and 10, and on the
+  recorded generator at slow, code 8; scratch copies of the bench with a few codes and the select, tree
+  and line nodes written out (not committed) for the variants of the failure notes below (among them vupe_pwdll's vbp mirror
+  at 6.6u, 5.4u and 4.8u: note pwgen-r8-margin.md);
 - not run: the lane and model benches (their decks have no vupe_pwdll); mismatch; extraction
   (schematic only); a lock run with the generators on the bias from power-up;
   the forwarded clock through its receiver to cke;
