@@ -44,9 +44,10 @@ does, vupe/model.py deskew_pick). The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
 lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of their
 measured alignment: the lag at which their UI-start edges meet the victim's (the block runs' xtalk_centre_s,
-each code's own), measured at the drivers' inputs: every lane and neighbour has the same vupe_txdrv on like
-loads, so the alignment at the pads is this one but for the inputs' edge rates (signoff/pending:
-model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and the alignment came out at
+each code's own), measured at the drivers' last-stage gates (vupe_txdrv's n7, the last node that swings rail
+to rail, seven stages after the input, where the inputs' edge rates have had their effect): past them every
+lane has the same last stage, resistors and pad into a line of the one channel, so the alignment at the pads
+is this one but for the lines' loads on the last stage (signoff/pending: model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and the alignment came out at
 633 to 739 ps at slow (698 ps at code 4). The block runs write a parameter file of version 2: the neighbours
 carry the lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
