@@ -95,7 +95,7 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench (offset bisections from the brackets the trim search leaves, 7 transients a sample where 9 were), CI run; untrimmed rms 4.11 / 3.95 / 4.75 mV |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); on the bench with both generators on one loop the NAND-tree design misses pw_longest at tt (74.74 %) and pw_step at slow (4.85 %) (runs/pwgen-bench-20261221); not yet in the slice, and its first lane decks failed (signoff/pending, docs/failures/lane-clock-referenced-generator-first-runs.md) |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); on the bench with both generators on one loop the NAND-tree design misses pw_longest at tt (74.74 %) and pw_step at slow (4.85 %) (runs/pwgen-bench-20261221); an eighth round on that bench (runs/pwgen-r8-20261221: each bit's two edges from one splitter branch, window stacks clamped before every opening) meets the four at every corner, 53.62 / 77.13 / 3.29 / 0.75 % tt, 52.32 / 75.64 / 3.72 / 1.03 % slow, 54.84 / 77.80 / 2.66 / 0.59 % fast (pw_min / pw_max / largest / smallest step; signoff sim, schematic, 2026-12-21), 1 % of the UI to spare in 5 of the 12 row-corner pairs; not yet in the slice, and its first lane decks failed (signoff/pending, docs/failures/lane-clock-referenced-generator-first-runs.md) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file, its slicer lags from the aperture decks' read before its fix of docs/failures/aperture-read-window.md; not made again since), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
 | Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0.0000 UI against 0.3352 (every code it simulated alike; it kept code 0) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
