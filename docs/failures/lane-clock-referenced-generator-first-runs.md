@@ -576,3 +576,117 @@ start step) at fast.
 
 What was not run at fast: a lock deck with the plates' `.ic`, a pulse deck with a pre-roll, the lane deck's
 transient, the lane bench; PWGEN_PLATE_HIGH was not measured at fast (0.82 vdd from slow and tt).
+
+## The eighth-round generator in the decks (runs r8-lane-tt, r8-lane-slow, r8b-lane-slow)
+
+What changed in the build (schematic throughout): spice/vupe_pwgen.spice is the netlist of
+runs/pwgen-r8-20261221 (each bit timed by one splitter branch, clamped window stacks, 161 MOS; that
+folder's README, "What is here"), spice/vupe_pwdll.spice the loop of runs/pwgen-margin-20261221 (its
+static error within 1.2 %), vupe_tx.spice unchanged (its ports and instances are those of
+runs/pwgen-margin-20261221's copy). What the decks write, against the new netlist:
+- the held latch nodes (lane.PWGEN_HELD: de = d0, xao = not d1) are the same nodes; the retiming is
+  unchanged, and its tap cxp still follows ck, now from ck through the late line's two input inverters
+  (ck, c0i, c0d, l1, l2, t_a, cxp: six inversions; it was ckb through one, five); the test reads that chain;
+- the bank: bit 0 sits on e2 alone (it was on e1 alone), bits 1 to 3 on e1 and e2 (units 1 / 1, 1 / 3,
+  3 / 5 of 1.60u), so the plates of off bits on e2 that lane.bank_ic starts at 0.82 vdd now include
+  bk0e2 (code 8: bk0e2, bk1e2, bk2e2; code 10: bk0e2, bk2e2). lane.pwgen_bank reads the bank from the
+  netlist, so only the tests' expected lines changed. PWGEN_PLATE_HIGH (0.82) was measured on the margin
+  round's bank (unit 1.455u) and not remeasured on this one;
+- at t = 0 (ck low) e2 is still high, and ep, en, lp, ln (now e_p, e_i, l_p, l_i) still low, high, low,
+  high: W2 is on, out = do = d1, so lane.drive_ic's pad and drains at d1's level still hold;
+- the lock deck starts from the fast end (vbn at vdd), not from a recorded lock value, so no start value
+  of the lane's decks is per design. Its length is: see the slow lock below.
+Tests: `python3 -m pytest -q tests -x` 380 passed with the netlists and the new expected lines, and 380
+again after the lock deck's change below (its known-answer test is part of an existing one).
+
+Runs: `signoff sim signoff/vupe.toml lane --corner tt --out build/r8-lane-tt` (cores 2, 3) and the same at
+slow (cores 0, 1, build/r8-lane-slow), at once, schematic, 2026-12-21, on commit 3eb32c7 (the netlists and
+the tests' lines); then, after the lock deck's change below, `... lane --corner slow --out
+build/r8b-lane-slow` alone on cores 0 to 3 (commit f5f5287). None reached the lane deck.
+
+| | r8-lane-tt | r8-lane-slow | r8b-lane-slow |
+|---|---|---|---|
+| lock (one generator, code 8; 200 / 200 / 300 ns) | 74.0 ns, vbn 556.9 mV (3.43 mV pp), vbp 473.2 mV, 259 CPU s | 166.0 ns, vbn 693.2 mV (4.95 mV pp), vbp 290.6 mV, 246 CPU s | 188.0 ns, vbn 686.2 mV (3.07 mV pp), vbp 297.0 mV, 432 CPU s |
+| lock_lane (two, codes 8 and 8) | 83.0 ns, vbn 556.7 mV (3.74 mV pp), vbp 473.4 mV, 452 CPU s | refused: vbn's mean still moved 3.2 mV between the last two 10 ns (697.4 mV at the end) | 203.0 ns, vbn 686.8 mV (3.71 mV pp), vbp 296.4 mV, 676 CPU s |
+| fclane (deskew code 32) | cke 844.1 / 424.7 ps, spread 2.11 ps, cke duty 58.06 %, cke -> cko 575.6 ps | cke 760.2 / 303.4 ps, spread 0.61 ps, cke duty 54.32 %, cke -> cko 536.6 ps | cke 763.3 / 307.5 ps, spread 0.30 ps, cke duty 54.42 %, cke -> cko 537.6 ps |
+| stopped at | pulse code 8 ui1 isolated one: 11.98 mV over its last UI against a peak of 938.2 mV | the lock_lane deck (above), after pulse decks 0 to 2 had run | pulse code 0 ui0 isolated one: 11.18 mV against 817.1 mV |
+| CPU, wall | about 27 CPU min (estimated, below), 17.8 min | about 26 CPU min (estimated), 17.0 min | 42.1 CPU min (measured), 13.9 min |
+
+The slow lock. In r8-lane-slow's lock deck vbn's mean over 10 ns fell 5.0, 4.0, 3.1, 2.4 mV from one 10 ns
+to the next over 150 to 190 ns (the loop alone locks in 156 ns at slow: runs/pwgen-r8-20261221, "The
+loop"); the 3 mV gate passed it at 693.2 mV, and the pulse decks started from a loop still 7 mV off (686.2
+mV in the 300 ns run). The lock deck is now 300 ns and its drift gate 1 mV (lane.T_LOCK, lane.LOCK_DRIFT_V,
+with a test of a creep of 1.5 mV a 10 ns refused and 0.5 mV passed); tt's vbn is within 0.3 mV of its end
+value from 100 ns on (557.13 mV at 100 ns, 556.87 mV from 140 ns), so r8-lane-tt's lock state is the one the
+new deck would give (not rerun).
+
+Each pulse deck's four records (reduced from the run folders' waveforms as reduce_pulses forms them, the
+bench's own stop reproduced to the digit; last UI against the peak, the check is 1 %). tt: ui1 one / ui0 one
+/ ui1 zero / ui0 zero; slow: ui0 one / ui1 one / ui1 zero / ui0 zero. The previous build's figures are the
+block runs' decks with the plates' `.ic` (fix-tt-p*, fix-slow-p*: the section on what carries the
+isolated one's state).
+
+| code | tt, r8-lane-tt | tt, previous build | slow, r8-lane-slow (200 ns lock) | slow, r8b-lane-slow (300 ns lock) | slow, previous build |
+|---|---|---|---|---|---|
+| 0 | 1.89 / 1.88 / 0.56 / 0.40 % | 1.13 / 1.48 / 0.42 / 0.38 % | 1.01 / 1.44 / 0.45 / 0.45 % | 1.37 / 1.32 / 0.11 / 0.12 % | 0.26 / 0.43 / 0.17 / 0.27 % |
+| 5 | 1.64 / 2.14 / 0.39 / 0.42 % | 0.97 / 1.29 / 0.35 / 0.31 % | 1.59 / 1.40 / 0.24 / 0.43 % | 1.96 / 1.29 / 0.12 / 0.23 % | 0.21 / 0.33 / 0.10 / 0.24 % |
+| 8 | 1.28 / 1.94 / 0.37 / 0.49 % | 0.93 / 1.46 / 0.24 / 0.44 % | 2.45 / 1.62 / 0.29 / 0.45 % | 2.78 / 1.36 / 0.20 / 0.24 % | 1.90 / 0.41 / 0.09 / 0.28 % |
+| 10 | 1.52 / 2.38 / 0.32 / 0.53 % | 1.13 / 4.21 / 0.23 / 0.31 % | not run (the bench stopped) | 35.41 / 8.54 / 0.10 / 0.27 % | 0.05 / 0.29 / 0.08 / 0.05 % |
+
+So with the eighth-round generator every isolated one fails the check at both corners (tt 1.28 to 2.38 %,
+slow 1.29 to 2.78 % and code 10's 35.41 / 8.54 %); the isolated zeros pass (at most 0.56 %). Against the
+previous build tt's code 10 ui0 one improved (4.21 to 2.38 %) and every other isolated one got worse.
+
+What the waveforms show (the same run folders, v(xtxd.out): the high pulses at the driver's input,
+vdd/2 to vdd/2, linear between samples; the records' per-UI levels from the same reduction): in zeros the
+generator's short complement pulse, the one at x.87 to x.89 ns at slow and x.70 to x.72 ns at tt, shrinks
+over the whole deck and does not settle; the other complement pulse moves by 1 to 3 ps over the same time
+(slow code 10: 167.8 to 164.4 ps; tt code 10: 172.0 to 175.2 ps, longer):
+- slow code 10 (r8b): 133.7, 130.4, 128.3, 126.7, 125.5, 124.6 ps over 2.9 to 7.9 ns, the isolated one,
+  then 123.4, 123.1, 122.5, 122.2, 121.9 ps over 9.9 to 13.9 ns (the other complement 164.4 to 167.8 ps);
+  the receiver's extremum in every other UI window of the zeros goes with it, -474, -481, -490, -498,
+  -508, -517 mV over 3 to 8 ns, then -536, -543, -552 mV after the one (the windows between: -467 to
+  -476 mV, then -471 to -493 mV), so the ui0 one's record alternates and grows (largest |r| a UI: 79,
+  17, 130, 836, 945, 80, 242, 49, 283, 57, 335 mV): the pulse is at the driver's runt edge and still moving;
+- slow code 8 (r8b): 156.4 ps at 2.9 ns to 149.8 ps at 7.9 ns, 148.0 ps at 13.9 ns; code 5: 185.8 to
+  178.6 ps; code 0: 238.8 to 232.4 ps;
+- tt code 10 (r8-lane-tt): 109.0 ps at 2.7 ns to 102.8 ps at 6.7 ns and 100.9 ps at 13.7 ns; code 8:
+  131.4 to 125.7 ps; code 0: 224.1 to 220.3 ps.
+This is a drift of 6 to 12 ps over the first 12 ns, shortening the short complement (the previous build's
+grew, 126 to 133 ps at slow code 8, the bank plates' start), where the generator's history deck of
+runs/pwgen-r8-20261221 (vbn held at the lock's mean, the loop open) saw the first run settle by at most
+1.07 ps. The isolated one's own step in this width is not resolved against the drift (slow code 10: 124.6 ps
+before, 123.4 ps two periods after). The drift's cause was not traced: candidates are the loop's start from its
+means (point 3b above: half of tt's drift in the previous build), the bank plates (PWGEN_PLATE_HIGH not
+measured on this bank; bk0e2 is new on e2, and the off plates on e1 start at the operating point's 0 V)
+and the clamped stacks' start; no scratch deck separated them. One scratch copy of r8b-lane-slow's code-10
+deck (its header and cells, one ngspice thread on core 0, stopped at 14 ns, vbn, vbp, the off plates and
+two stack nodes saved; 63 CPU s): vbp's mean over a ns is 291.6 mV at 1 to 2 ns against its `.ic` of 297.0
+mV, then 295.1, 295.4, 295.6, 295.7, 295.8, 295.9 mV at 3, 5, .., 13 ns; vbn 688.2 mV at 1 ns (`.ic` 686.2)
+falling to 687.5 mV; bk0e2 and bk2e2 394 to 419 mV and bk2e1 469 to 514 mV without a trend; w0_1 and w2_1
+steady from 3 ns (325 to 372 mV); the short complement 137.1, 133.8, 131.7, 130.1, 128.9, 128.1 ps over 2.9
+to 7.9 ns, 126.8 to 125.6 ps over 9.9 to 12.9 ns (vdd/2 fixed at 570 mV). A second copy without vbp's
+`.ic` gave the same figures to the digit (the operating point puts vbp at 296.9 mV from vbn's `.ic`). So vbp's
+step at the start and its slow return come with the drift, and the plates and stacks show none; that the
+drift is vbp's return was not shown by changing it (inference). Slow code 10's short complement (122 to
+134 ps against 148 to 156 ps at code 8) sits lower on the driver's runt edge, which is why its residual is
+ten times the others'.
+
+CPU: r8b-lane-slow's is the process tree's count (user + system of the bench and its ngspice runs, sampled
+every 5 s by a scratch script). r8-lane-tt's and r8-lane-slow's were not counted; their estimate is the sum
+of their ngspice analysis times (3413 and 3289 s) times the lock decks' CPU against analysis time (259 /
+554 s), with the two benches and a test run sharing cores 0 to 3; each is bounded by 2 cores times its
+wall time (35.6 and 34.0 CPU min).
+
+What was not run: the lane deck at any corner, so no lane figure on this build (codes, PRBS errors, eye
+width and height, energy, model opening and agreement, the lane deck's cke duty); the model bench; the fast
+corner; r8-lane-tt with the 300 ns lock deck (its lock settled by 80 ns); a scratch deck that changes the loop's
+start (the loop's whole state at t = 0's clock phase from a settled run) to show the drift is vbp's return; PWGEN_PLATE_HIGH on the new bank.
+The pwgen bench (bench/pwgen.sp) of this branch still starts its lock run as before; runs/pwgen-r8-20261221's
+bench starts it at this loop's recorded lock (vnear) and was not brought here.
+
+Next: (1) trace the short complement's drift in a pulse deck of this build (the loop's whole state at t =
+0's clock phase from a settled run, as point 3b proposed, then the plates, then the stacks); (2) the
+generator's short complement at slow code 10 (122 ps) against the leaner driver's runt edge: either
+longer at slow or a driver that passes it at full swing, as the section on what carries the isolated
+one's state proposed for code 8.
