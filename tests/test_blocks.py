@@ -1410,7 +1410,7 @@ def test_driver_gate_node_is_the_last_stages_gate():
 def test_inverse_delay_known_answer_and_refusals():
     s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
     t, v = _driver_wave(s, 330 * PS, 1030 * PS)
-    for d in (40 * PS, 110 * PS):                              # the gate: the inverse of v, d later
+    for d in (40 * PS, 110 * PS, 310 * PS, 480 * PS):          # the gate: the inverse of v, d later (310: slow's)
         g = 1.2 - np.interp(t - d, t, v)
         assert blocks.inverse_delay(t, v, g, 1.2, "x") == pytest.approx(d, abs=2 * PS)
     with pytest.raises(ValueError, match="not the inverse"):   # the same polarity: a wrong node or sign

@@ -546,7 +546,7 @@ def neighbour_gates() -> dict:
 
 
 def inverse_delay(t, v_in, v_gate, vdd, what, dt=DT_S):
-    """The delay (s) at which v_gate best follows the inverse of v_in: the lag in 0..UI/2, on a dt grid, of
+    """The delay (s) at which v_gate best follows the inverse of v_in: the lag in 0..UI, on a dt grid, of
     the most negative correlation of v_in(t) with v_gate(t + lag). The check that a driver's gate vector is
     the inverse of its input before its edges are timed: ValueError if that correlation is not below -0.8
     (a vector of the wrong node or sign) or either input is flat or not finite."""
@@ -555,7 +555,9 @@ def inverse_delay(t, v_in, v_gate, vdd, what, dt=DT_S):
     a, b = np.interp(g, t, v_in), np.interp(g, t, v_gate)
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or np.ptp(a) < vdd / 2 or np.ptp(b) < vdd / 2:
         raise ValueError(f"{what}: the driver's input or its gate does not swing rail to rail")
-    n = int(round(UI / 2 / dt))
+    # the driver's seven stages take 226 ps at tt and 310 ps at slow from its input to this gate (block runs,
+    # 2026-12-21): the search spans a UI; the next minimum of these patterns lies a UI further (-0.65 there)
+    n = int(round(UI / dt))
     best, lag = 1.0, 0
     for k in range(n + 1):
         x, y = a[:a.size - k], b[k:]
