@@ -26,7 +26,7 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-1f9dd23 (2026-12-21, "CI run" below; the commits after it change records under runs/, the plots and docs only).
+cb8f856 (2026-12-21, "CI run" below; the commits after it change the README and signoff/pending only).
 
 Each bench simulates what its own figures rest on and reads nothing another bench wrote. The lane bench
 (vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
@@ -48,7 +48,8 @@ each code's own), measured at the drivers' last-stage gates (vupe_txdrv's n7, th
 to rail, seven stages after the input, where the inputs' edge rates have had their effect): past them every
 lane has the same last stage, resistors and pad into a line of the one channel, so the alignment at the pads
 is this one but for the lines' loads on the last stage (signoff/pending: model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and the alignment came out at
-633 to 739 ps at slow (698 ps at code 4). The block runs write a parameter file of version 2: the neighbours
+589 to 740 ps at slow (685.5 ps at code 4; 698 ps at the drivers' inputs in the CI run of 1f9dd23) and 955.4
+ps at tt's code 6 (956.3 ps at the inputs of the same decks). The block runs write a parameter file of version 2: the neighbours
 carry the lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
 found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
@@ -84,12 +85,12 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 |---|---|---|---|---|
 | Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 48, 22 / 23 | 4, 28, 18 / 21 | 5, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
 | PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.616 UI | 0.729 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (926 / 668 / 733 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.616 UI | 0.729 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (925 / 665 / 733 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
 | Eye height at the slicer input (>= 180 mV, slow, extracted) | 658 mV | 579 mV | 705 mV | schematic, lane bench, CI run |
 | Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.00 pJ/bit (stretch met) | 4.21 pJ/bit | 5.75 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), CI run |
 | Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.445 UI (code 6) | 0.335 UI (code 4; cke on the even UI, deskew codes 23..34, the logic's 28; stretch missed) | 0.546 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
 | Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.3 % (0.714 / 0.685 UI) | 10.5 % (0.680 / 0.616 UI) | 4.9 % (0.765 / 0.729 UI) | model and schematic, lane bench, CI run |
-| cke duty; cke rising to cko rising | 50.1 %; 496 ps | 47.7 %; 471 ps | 51.0 %; 507 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
+| cke duty; cke rising to cko rising | 50.1 %; 496 ps | 47.6 %; 470 ps | 51.0 %; 507 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
@@ -216,26 +217,31 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of 1f9dd23 on eight cores, 2026-12-21; during its first 30 minutes
-  three other lane runs of this project shared the machine, and from its 40th minute a scratch run on one
-  core, which raises the CPU time a Newton iteration takes, so its CPU minutes are high against a quiet
-  machine's): tests 4.7 minutes (368 tests); the spec rows 73.3 minutes of wall time; the fault check 13.1
-  minutes (3 of 3 caught). Each bench prints its own CPU minutes (the process and every simulator it ran):
-  bench lane 74.1 / 78.5 / 80.7 at tt / slow / fast (its block runs 36.4 / 42.7 / 36.4 CPU minutes in 28 to
-  34 minutes of wall time, four decks side by side; its lane deck 34.2 / 32.1 / 41.1) and 68 / 68 / 73
-  minutes of wall time (its log's first and last writes; over the 40 the budget allows), bench model at
-  slow 49.2 (block runs 46.0 in 22.0 minutes of wall time), bench deskew 6.0 / 6.9 / 5.3. The deck benches
-  print no CPU time: bench slicer 48 runs (16 samples a corner), channel and pad under a minute, logic
-  about 2 minutes. The whole run: 408.4 CPU minutes (bash's account of every process the run waited for,
-  printed by `.ci/run`) and 91 minutes of wall time, against 404.9 and 96 for d73cf95: over its budget of
-  200 CPU minutes (signoff/pending: ci-budget). In Newton iterations, which the machine's load does not
-  move, a set of block runs took 344 / 388 / 341 thousand at tt / slow / fast (459 thousand at slow in
-  the CI run of d73cf95): the aperture decks 88 / 92 / 88 thousand against about 161, from their PWL input
-  on the received step's knots within 0.5 mV instead of a point every 5 ps, the lag read in the last
-  bisection's transient, and the repeat on the chosen code's step on a 125 ps bracket instead of 500 ps
-  (docs/failures/aperture-read-window.md gives the fix of their read found on the way). A set at tt:
-  pulse decks 115 (the code search's 8 codes), deskew 65, slicer 37, xtalk 25, fclane 6 thousand iterations. The lane deck
-  (290 bits) 94 to 120 thousand. Not taken, measured: the slicer's trim cells as m = 2^K instances
-  (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length draws are per instance).
-  Levers left: the lean generator in every deck (pending pwgen-clock-referenced), quiet neighbours as a
-  kit resistor and vupe_pad instead of vupe_txdrv copies, the deskew and slicer decks of the block runs.
+- Cost, from the CI run (a clean clone of cb8f856 on eight cores, 2026-12-21, nothing else running): tests
+  3.9 minutes (378 tests); the spec rows 53.8 minutes of wall time; the fault check 11.9 minutes (3 of 3
+  caught). Each bench prints its own CPU minutes (the process and every simulator it ran): bench lane 58.5 /
+  60.5 / 63.8 at tt / slow / fast (its block runs 27.8 / 32.0 / 27.7 CPU minutes in 19 to 23 minutes of wall
+  time, four decks side by side; its lane deck 27.9 / 25.5 / 33.4) and 52 / 50 / 54 minutes of wall time
+  (its log's first and last writes; over the 40 the budget allows), bench model at slow 36.3 (block runs
+  33.6 in 15.4 minutes of wall time), bench deskew 4.2 / 4.7 / 3.8. The deck benches print no CPU time:
+  bench slicer 48 runs (16 samples a corner), channel and pad under a minute, logic about 2 minutes. The
+  whole run: 317.4 CPU minutes (bash's account of every process the run waited for, printed by `.ci/run`)
+  and 69 minutes of wall time, against 408.4 and 91 for 1f9dd23, whose block runs took 36.4 / 42.7 / 36.4
+  and 46.0 CPU minutes: over its budget of 200 CPU minutes (signoff/pending: ci-budget). What moved: every
+  ngspice run of a tree now holds one of as many core slots as the process has cores (vupe/lane.py
+  core_slot), so the benches side by side start no more simulators than cores (a deck on a shared core
+  took 25 % more CPU time than alone, docs/failures/model-block-runs.md); the deskew sweep settles 200 ps
+  instead of 500 after its 48 code steps that flip only bits 0 and 1 (57.7 against 65.2 thousand Newton
+  iterations at tt), and the block runs' slicer deck reads on a 10 ps output step (23.5 against 36.7
+  thousand), each with the same figures. In Newton iterations a set at tt: pulse decks 115 (the code
+  search's 8 codes), deskew 58, aperture 88, xtalk 25, slicer 24, fclane 6 thousand; the lane deck (290
+  bits) 93 to 120 thousand. On two cores (a clean clone of 1a707a8 under `taskset -c 6,7`, 2026-12-21, the
+  other six cores busy with other work of this project) the run passed CI's 120 minutes with bench model,
+  three slicer runs and the fault check still to run, and was stopped at 139 minutes: the lane benches
+  63.0 / 65.8 / 73.0 CPU minutes (tt and slow side by side, 67 and 66 minutes of wall time each), bench
+  deskew 6.0 / 6.5 / 4.5. Not taken, measured: the slicer's trim cells as m = 2^K instances
+  (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length draws are per instance);
+  the quiet neighbours as a kit resistor instead of a held-low vupe_txdrv (2 % of a pulse deck's CPU, its
+  record moved by 0.7 % of its peak; docs/failures/model-block-runs.md). Lever left: the lean generator in
+  every deck (pending pwgen-clock-referenced: its vupe_tx holds 296 of a pulse deck's 766 MOS), the lane
+  deck itself.
