@@ -26,7 +26,7 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-cb8f856 (2026-12-21, "CI run" below; the commits after it change the README and signoff/pending only).
+cb8f856 (2026-12-21, "CI run" below; the commits after it change the README, signoff/pending and the two plots only).
 
 Each bench simulates what its own figures rest on and reads nothing another bench wrote. The lane bench
 (vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
