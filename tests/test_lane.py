@@ -250,35 +250,3 @@ def test_neighbour_lag_is_the_block_runs():
     from vupe import blocks
     assert lane.NEIGHBOUR_LAG_S == pytest.approx(blocks.XTALK_LAG_S, abs=1e-18)
 
-
-def test_core_slot_holds_no_more_runs_than_slots(tmp_path):
-    import threading
-    import time as _time
-    now, most, seen, lock = [0], [0], set(), threading.Lock()
-
-    def run():
-        with lane.core_slot(tmp_path, 2) as i:
-            with lock:
-                now[0] += 1
-                most[0] = max(most[0], now[0])
-                seen.add(i)
-            _time.sleep(0.3)
-            with lock:
-                now[0] -= 1
-    threads = [threading.Thread(target=run) for _ in range(5)]
-    for th in threads:
-        th.start()
-    for th in threads:
-        th.join()
-    assert most[0] == 2 and seen == {0, 1}
-    # a slot is free again once its run is done: both can be held at once
-    with lane.core_slot(tmp_path, 2) as a, lane.core_slot(tmp_path, 2) as b:
-        assert {a, b} == {0, 1}
-    with pytest.raises(ValueError):
-        with lane.core_slot(tmp_path, 0):
-            pass
-
-
-def test_core_count_is_the_affinity():
-    import os
-    assert lane.core_count() == len(os.sched_getaffinity(0))

@@ -502,14 +502,19 @@ def tx_quiet_level(levels: list[str]) -> dict:
     return lvl
 
 
+def _tx_driver(levels: list[str]) -> tuple[str, str]:
+    """vupe_tx's vupe_txdrv instance line: (its instance name, its input net)."""
+    path = _level_path(levels, "vupe_tx.spice")
+    drv = re.search(r"^(x\w+)\s+(\S+)\s+\S+\s+vdd\s+vss\s+vupe_txdrv", path.read_text(), re.M | re.I)
+    if not drv:
+        raise ValueError(f"{path}: vupe_tx has no vupe_txdrv")
+    return drv.group(1), drv.group(2)
+
+
 def tx_driver_input(levels: list[str], inst: str = "xtxd") -> str:
     """The vector of vupe_tx's driver input (vupe_txdrv's in, the pulse-width generator's out) in a deck
     whose vupe_tx instance is `inst`: where the pulse width is measured (reduce_pw)."""
-    path = _level_path(levels, "vupe_tx.spice")
-    drv = re.search(r"^x\w+\s+(\S+)\s+\S+\s+vdd\s+vss\s+vupe_txdrv", path.read_text(), re.M | re.I)
-    if not drv:
-        raise ValueError(f"{path}: vupe_tx has no vupe_txdrv")
-    return f"v({inst}.{drv.group(1)})"
+    return f"v({inst}.{_tx_driver(levels)[1]})"
 
 
 def driver_gate_node() -> str:
@@ -532,11 +537,7 @@ def driver_gate_node() -> str:
 def tx_driver_gate(levels: list[str], inst: str = "xtxd") -> str:
     """The vector of vupe_tx's driver's last-stage gate (driver_gate_node) in a deck whose vupe_tx instance
     is `inst`: where the victim's data edges are timed for the neighbours' alignment (victim_edge_phase)."""
-    path = _level_path(levels, "vupe_tx.spice")
-    drv = re.search(r"^(x\w+)\s+\S+\s+\S+\s+vdd\s+vss\s+vupe_txdrv", path.read_text(), re.M | re.I)
-    if not drv:
-        raise ValueError(f"{path}: vupe_tx has no vupe_txdrv")
-    return f"v({inst}.{drv.group(1)}.{driver_gate_node()})"
+    return f"v({inst}.{_tx_driver(levels)[0]}.{driver_gate_node()})"
 
 
 def neighbour_gates() -> dict:

@@ -51,14 +51,11 @@ tx_bias), which the block runs share.
 
 from __future__ import annotations
 
-import contextlib
-import fcntl
 import os
 import pathlib
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -323,52 +320,10 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     return sent
 
 
-# Core slots: every ngspice run of this tree (the block runs, the lane and lock decks, the deskew bench's
-# decks, whichever bench started them) first takes one of N lock files under SLOTS, N the cores this process
-# may run on (os.sched_getaffinity), and holds it while it runs, so that the benches that run side by side
-# start no more simulators than there are cores. Oversubscribed cores cost CPU time as well as wall time: a
-# short deck sharing its core with four others took 13.4 CPU s against 10.7 s with the core to itself
-# (scratch run, 2026-12-21). A slot is a lock held by an open file (flock), so a process that dies frees
-# it; no result passes through it, and the order in which the runs get their slots moves no figure.
-SLOTS = ROOT / "build" / "slots"
-SLOT_POLL_S = 0.2            # how often a run waiting for a slot tries the slots again
-
-
-def core_count() -> int:
-    """The cores this process may run on."""
-    return max(1, len(os.sched_getaffinity(0)))
-
-
-@contextlib.contextmanager
-def core_slot(folder: pathlib.Path = None, cores: int = None):
-    """Hold one of `cores` (core_count()) slots under `folder` (SLOTS) for the body; waits while all are held.
-    Yields the slot's number."""
-    folder = pathlib.Path(SLOTS if folder is None else folder)
-    n = core_count() if cores is None else int(cores)
-    if n < 1:
-        raise ValueError(f"core slots: {n} slots")
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for i in range(n):
-            fh = open(folder / f"slot{i}", "a")
-            try:
-                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                fh.close()
-                continue
-            try:
-                yield i
-            finally:
-                fcntl.flock(fh, fcntl.LOCK_UN)
-                fh.close()
-            return
-        time.sleep(SLOT_POLL_S)
-
-
 def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> float:
-    """Run ngspice in batch mode in the deck's folder, holding a core slot (core_slot); fail on a non-zero exit
-    or an error line. Returns the process's CPU time (user + system, the operating system's count), s."""
-    with core_slot(), log.open("w") as fh:
+    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line. Returns the
+    process's CPU time (user + system, the operating system's count), s."""
+    with log.open("w") as fh:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = rc = os.waitstatus_to_exitcode(status)

@@ -26,7 +26,7 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-cb8f856 (2026-12-21, "CI run" below; the commits after it change the README, signoff/pending and the two plots only).
+cb8f856 (2026-12-21, "CI run" below; the commits after it change the README, signoff/pending and the two plots, take the core slots out of vupe/lane.py and fold one repeated pattern of vupe/blocks.py).
 
 Each bench simulates what its own figures rest on and reads nothing another bench wrote. The lane bench
 (vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
@@ -227,10 +227,12 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   bench slicer 48 runs (16 samples a corner), channel and pad under a minute, logic about 2 minutes. The
   whole run: 317.4 CPU minutes (bash's account of every process the run waited for, printed by `.ci/run`)
   and 69 minutes of wall time, against 408.4 and 91 for 1f9dd23, whose block runs took 36.4 / 42.7 / 36.4
-  and 46.0 CPU minutes: over its budget of 200 CPU minutes (signoff/pending: ci-budget). What moved: every
-  ngspice run of a tree now holds one of as many core slots as the process has cores (vupe/lane.py
-  core_slot), so the benches side by side start no more simulators than cores (a deck on a shared core
-  took 25 % more CPU time than alone, docs/failures/model-block-runs.md); the deskew sweep settles 200 ps
+  and 46.0 CPU minutes: over its budget of 200 CPU minutes (signoff/pending: ci-budget). What moved: the machine was not shared this time (1f9dd23's run had other lane runs beside it); that run
+  also had every ngspice run wait for one of as many core slots as cores (lock files shared by the benches),
+  which is taken out again after it, since a lock one bench holds for another is shared state between
+  benches (a deck on a shared core took 25 % more CPU time than alone, docs/failures/model-block-runs.md; a
+  lane bench at tt on two cores took 64.2 CPU minutes with the slots and 63.0 without, so their own share
+  is not shown); the deskew sweep settles 200 ps
   instead of 500 after its 48 code steps that flip only bits 0 and 1 (57.7 against 65.2 thousand Newton
   iterations at tt), and the block runs' slicer deck reads on a 10 ps output step (23.5 against 36.7
   thousand), each with the same figures. In Newton iterations a set at tt: pulse decks 115 (the code

@@ -279,6 +279,7 @@ wall time. A 2 ns deck on a core shared with about four other ngspice runs took 
 context switches), the same deck with that core to itself (nice -20) 10.7 s (361); both user time of the
 process (/usr/bin/time). ngspice's own "Total analysis time" is not that count when the core is shared (the
 crosstalk deck printed 400 s on a shared core, where the CI run's block run took 123 CPU s). So every ngspice
-run of a tree now takes a core slot first (vupe/lane.py core_slot: one lock file a core of the process's
-affinity under build/slots), and the benches that signoff runs side by side start no more simulators than
-there are cores.
+run of a tree took a core slot first for one CI run (cb8f856: one lock file a core under build/slots,
+held while the run lasts). Taken out after it: the lock files are state one bench holds for another, and the
+project's benches share none; a lane bench at tt on two cores took 64.2 CPU minutes with the slots against
+63.0 without (another run's, oversubscribed), so their gain was not shown either.
