@@ -631,14 +631,17 @@ def test_params_dict_is_the_models_file():
     pulses = {c: {"ui0": P0(tau), "ui1": P1(tau)} for c in range(16)}
     xt = {"n1": bump(tau - tau[0], 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau - tau[0], 0.4e-9, 0.3e-9, 0.02)}
     trim = blocks.trim_figures({0: -34.6e-3, 16: 0.6e-3, 31: 37.0e-3})
-    args = ("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 4.7e-3, "test", 1.5e-3, 85.75e-12)
+    args = ("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.49, trim, 483e-12, "test", 1.5e-3, 85.75e-12)
     d = blocks.params_dict(*args, **v2_keys(range(16)))
     p = model.check_params(json.loads(json.dumps(d)))
     np.testing.assert_allclose(p["pulse"][7]["ui1"], P1(tau), atol=1e-7)
     assert p["offset_v"] == 1.5e-3 and p["slicer_lag_s"] == 85.75e-12
     assert p["xtalk_lag_s"] == blocks.XTALK_LAG_S and "generated" in d["generated_by"]
     # version 2: the width per code, the steps, the records' start, both modes' thresholds, each polarity's lag
-    assert p["params_version"] == 2 and p["pulse_t0_s"] == blocks.PULSE_T0_S == -0.2e-9
+    assert p["params_version"] == 3 and p["pulse_t0_s"] == blocks.PULSE_T0_S == -0.2e-9
+    # version 3: the odd slicer at cko's measured edge (483 ps), not at cke's duty (0.49 of 1 ns = 490 ps)
+    assert p["cke_cko_s"] == 483e-12 and p["cke_duty"] == 0.49 and "offset_sigma_v" not in d
+    assert model.sampling_instants(p, 5)[1] - model.sampling_instants(p, 5)[0] == pytest.approx(483e-12)
     assert p["pw_s"][0] == pytest.approx(200e-12) and p["pw_s"][15] == pytest.approx(350e-12)
     np.testing.assert_allclose(p["xtalk_step"]["n2"], S2(np.arange(2000) * DT), atol=1e-7)
     assert p["offset_cal_v"] == {"even": -9.45e-3, "odd": -9.85e-3}
@@ -891,7 +894,7 @@ def test_copy_case_says_it_is_generated(tmp_path):
     pulses = {c: {"ui0": P0(tau), "ui1": P1(tau)} for c in (3, 4)}
     xt = {"n1": bump(tau, 0.4e-9, 0.3e-9, 0.03), "n2": bump(tau, 0.4e-9, 0.3e-9, 0.02)}
     trim = blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3})
-    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.508, trim, 4.14e-3, "the run",
+    d = blocks.params_dict("tt", 1.2, pulses, xt, 0.4e-9 + 11 * PS * np.arange(64), 0.508, trim, 1.013e-9 * 0.49, "the run",
                            1.6e-3, 85e-12, **v2_keys((3, 4)))
     src, dst = tmp_path / "model_params.json", tmp_path / "cases" / "model_tt.json"
     src.write_text(json.dumps(d))
@@ -1078,7 +1081,7 @@ def test_pulse_reduction_on_the_short_schedule_overlapping_records():
     assert m["last_ui"] < 1e-3
 
 
-def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
+def test_run_writes_a_version_3_file_from_its_decks(tmp_path, monkeypatch):
     # the decks' results as run() takes them from run_jobs (no ngspice): the file carries each deck's own
     tau = blocks.PULSE_T0_S + np.arange(3500) * DT
     ts = np.arange(2000) * DT
@@ -1092,7 +1095,9 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
                           phase={3: dict(rise=310 * PS, fall=320 * PS), 4: dict(rise=312 * PS, fall=322 * PS)})
     monkeypatch.setattr(blocks, "run_jobs", lambda jobs, workers, given=None: done)
     p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None)
-    assert p["params_version"] == 2 and p["pw_s"] == {3: 207e-12, 4: 216e-12}
+    assert p["params_version"] == 3 and p["pw_s"] == {3: 207e-12, 4: 216e-12}
+    # the odd slicer's instant after the even one's: the fclane's cko edge after cke's (483 ps), not its duty (0.49)
+    assert p["cke_cko_s"] == pytest.approx(483 * PS) and p["cke_duty"] == 0.49
     assert p["offset_cal_v"] == {"even": pytest.approx(1.90e-3), "odd": pytest.approx(2.20e-3)}
     assert p["offset_mission_v"] == {"even": pytest.approx(-5.70e-3), "odd": pytest.approx(-4.90e-3)}
     assert (p["slicer_lag_rise_s"], p["slicer_lag_fall_s"], p["slicer_lag_s"]) == (98.2e-12, 73.3e-12, 85.75e-12)
@@ -1102,7 +1107,7 @@ def test_run_writes_a_version_2_file_from_its_decks(tmp_path, monkeypatch):
     # the alignment: code 3's edges at 310 / 320 ps into the UI, the neighbours' 60 / 70 ps after their UI
     # starts: they meet at a lag of 250 ps mod UI, the one within half a UI of the launch lag 800 ps is 750
     assert p["xtalk_centre_s"] == {3: pytest.approx(750 * PS), 4: pytest.approx(752 * PS)}
-    assert json.loads((tmp_path / "model_params.json").read_text())["params_version"] == 2
+    assert json.loads((tmp_path / "model_params.json").read_text())["params_version"] == 3
     # bench deskew's file from the same deck: both edges' delays, the figures of deskew_figures
     dsk = json.loads((tmp_path / "deskew.json").read_text())
     assert dsk["figures"] == blocks.deskew_figures(edges) and dsk["figures"]["range_ui"] == pytest.approx(693 / 500)
@@ -1122,7 +1127,7 @@ def _common_done():
     d64 = 700 * PS + 11 * PS * np.arange(64)
     edges = _edges64(d64, d64 - 10 * PS)
     xt = {"n1": (S1(tau - tau[0]) - S1(tau - tau[0] - UI))[:1500], "n2": S2(ts[:1500]) - S2(ts[:1500] - UI)}
-    return {"fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=490 * PS),
+    return {"fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=483 * PS),
             "dskpilot": {k: v[[0, 63]] for k, v in edges.items()}, "deskew": edges, "clkcal": {},
             "slicer": (blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3}), 1.6e-3),
             "aperture": dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12), "frontend": fe,

@@ -250,3 +250,34 @@ def test_neighbour_lag_is_the_block_runs():
     from vupe import blocks
     assert lane.NEIGHBOUR_LAG_S == pytest.approx(blocks.XTALK_LAG_S, abs=1e-18)
 
+
+
+def test_logic_figures_are_the_benchs_own_under_the_lanes_names():
+    res = {"failures": 2, "lanes_up": 15, "bad_lane_down": 1, "train_time_us": 73.6, "findings": ["lane 3 off", "x"]}
+    lines = lane.logic_figures(res)
+    assert lines[:2] == ["logic bench: FAILED: lane 3 off", "logic bench: FAILED: x"]
+    assert lines[2:] == ["logic_failures = 2", "logic_lanes_up = 15", "logic_bad_lane_down = 1",
+                         "logic_train_time_us = 73.6"]
+    swapped = dict(res, lanes_up=1, bad_lane_down=15)               # each figure from its own key
+    assert lane.logic_figures(swapped)[3:5] == ["logic_lanes_up = 1", "logic_bad_lane_down = 15"]
+    for bad in ({k: v for k, v in res.items() if k != "lanes_up"}, dict(res, failures=None),
+                dict(res, train_time_us=float("nan")), dict(res, bad_lane_down="1"), dict(res, failures=True)):
+        with pytest.raises(ValueError):
+            lane.logic_figures(bad)
+
+
+def test_the_logic_bench_needs_this_runs_own_model(tmp_path):
+    with pytest.raises(RuntimeError, match="no parameter file"):
+        lane.start_logic_bench(tmp_path)
+
+
+def test_a_logic_bench_that_fails_or_writes_nothing_fails_the_lane(tmp_path):
+    import subprocess
+    import sys
+    log = tmp_path / "logic" / "logic_bench.log"
+    log.parent.mkdir()
+    log.write_text("it broke\n")
+    for code in ("import sys; sys.exit(1)", "pass"):                 # non-zero exit; exit 0 with no result
+        proc = subprocess.Popen([sys.executable, "-c", code])
+        with pytest.raises(RuntimeError, match="the logic bench failed"):
+            lane.finish_logic_bench(proc, log)

@@ -50,11 +50,12 @@ def pw_of(code):
 
 
 def raw(pulses, q1=None, q2=None, lag=0.0, n_t=4000, duty=0.48, version=2, cal=1.5e-3, mission=1.5e-3,
-        lsb=2e-3, s0=S0):
+        lsb=2e-3, s0=S0, cke_cko=None):
     """A parameter file's contents (JSON types) for pulses {code: (ui0, ui1)}; quiet-ish neighbours by
     default (a 1 mV bump: the file needs settled, non-zero responses). Version 2 (the default) adds each
     code's own pulse width (pw_of) and the slicers' thresholds under cal and in mission mode (cal, mission:
-    one for both slicers, or (even, odd)), the records starting at the bit's UI start. The deskew line
+    one for both slicers, or (even, odd)), the records starting at the bit's UI start; version 3 also cko's
+    edge after cke's (cke_cko, s; default duty 2 UI) and no offset spread. The deskew line
     reaches s0 .. s0 + 630 ps (1.26 UI): from S0 it holds the whole even eye of a pulse whose first crossing
     lies between 40 and 150 ps (the logic trains to pairing 0, cke on the even UI) and the odd eye's start."""
     tq = np.arange(n_t) * DT
@@ -74,6 +75,9 @@ def raw(pulses, q1=None, q2=None, lag=0.0, n_t=4000, duty=0.48, version=2, cal=1
         d.update(params_version=version, pw_s={str(c): pw_of(c) for c in pulses}, pulse_t0_s=0.0,
                  offset_cal_v=pair(cal), offset_mission_v=pair(mission),
                  xtalk_step={j: list(map(float, step_of(q))) for j, q in (("n1", q1), ("n2", q2))})
+    if version >= 3:
+        d["cke_cko_s"] = float(duty * 2 * UI if cke_cko is None else cke_cko)
+        del d["offset_sigma_v"]
     return d
 
 
@@ -521,7 +525,12 @@ def _mutations():
                                        for u in ("ui0", "ui1")],
         "all-zero n1": lambda d: d["xtalk"].__setitem__("n1", [0.0] * len(d["xtalk"]["n1"])),
         # version 2 and the keys it needs
-        "params_version 3": setp(["params_version"], 3),
+        "params_version 4": setp(["params_version"], 4),
+        "version 3 without cke_cko_s": lambda d: d.update(params_version=3),
+        "cke_cko_s of 0": lambda d: d.update(params_version=3, cke_cko_s=0.0),
+        "cke_cko_s of 2 UI": lambda d: d.update(params_version=3, cke_cko_s=2 * UI),
+        "cke_cko_s NaN": lambda d: d.update(params_version=3, cke_cko_s=float("nan")),
+        "cke_cko_s text": lambda d: d.update(params_version=3, cke_cko_s="490e-12"),
         "params_version text": setp(["params_version"], "2"),
         "params_version bool": setp(["params_version"], True),
         "missing pw_s": drop("pw_s"),
@@ -688,6 +697,21 @@ def test_joint_opening_follows_the_measured_duty():
     for duty, want in ((0.5 + e, UI - x0 - x2), (0.5 - e, UI - 3 * x2 + x0)):
         eye = model.StatEye(params({8: (IDEAL, IDEAL + TAIL)}, duty=duty), 8, xtalk=False)
         assert abs(eye.joint_opening_ui() - want / UI) < 0.001, (duty, eye.joint_opening_ui(), want / UI)
+
+
+def test_version_3_puts_the_odd_slicer_at_ckos_measured_edge_not_the_duty():
+    # Both pulses ideal: the odd slicer 0.04 UI off its eye costs 0.04 UI of the overlap. A version 3 file
+    # places it at cke_cko_s whatever the duty says: duty 0.5 with cko 20 ps late (or early) loses 0.04 UI,
+    # duty 0.52 with cko at exactly one UI loses nothing; a version 2 file of the same duty loses 0.04.
+    for duty, cke_cko, want in ((0.5, UI + 20 * PS, W_IDEAL - 0.04), (0.5, UI - 20 * PS, W_IDEAL - 0.04),
+                                (0.52, UI, W_IDEAL), (0.48, UI, W_IDEAL)):
+        p = params({8: (IDEAL, IDEAL)}, duty=duty, version=3, cke_cko=cke_cko)
+        assert p["cke_cko_s"] == cke_cko and model.sampling_instants(p, 0)[1] - p["sample_s"][0] == cke_cko
+        eye = model.StatEye(p, 8, xtalk=False)
+        assert abs(eye.joint_opening_ui() - want) < 0.001, (duty, cke_cko, eye.joint_opening_ui(), want)
+    p2 = params({8: (IDEAL, IDEAL)}, duty=0.52, version=2)
+    assert p2["cke_cko_s"] == pytest.approx(0.52 * 2 * UI)
+    assert abs(model.StatEye(p2, 8, xtalk=False).joint_opening_ui() - (W_IDEAL - 0.04)) < 0.001
 
 
 def test_the_figure_is_the_joint_opening_and_picks_by_it():
@@ -1190,3 +1214,19 @@ def test_xtalk_centre_s_is_checked():
         e = dict(d, xtalk_centre_s=bad)
         with pytest.raises(ValueError, match="xtalk_centre_s"):
             model.check_params(json.loads(json.dumps(e)), "centre")
+
+
+def test_the_scan_counts_both_slicers_errors_in_one_window():
+    # The logic's scan counts both slicers' errors of a code in one window: a code is open where their BERs add
+    # up to at most SCAN_BER. Flat curves: each slicer at 0.6 SCAN_BER (each alone open) closes every code;
+    # 0.4 each opens every code; unequal 0.9 / 0.05 opens it, 0.05 / 0.96 (either order) closes it.
+    eye = model.StatEye(params({8: (IDEAL, IDEAL)}, duty=0.5), 8, xtalk=False)
+    n = {u: eye._tab[u]["tau"].size for u in (0, 1)}
+
+    def open_codes(b_even_ui, b_odd_ui):
+        curves = {(0, 0.0): np.full(n[0], b_even_ui * model.SCAN_BER), (1, 0.0): np.full(n[1], b_odd_ui * model.SCAN_BER)}
+        return eye._lane(curves, ((0.0,), (0.0,)), 1e-12)["open_codes"]
+    for be, bo, want in ((0.6, 0.6, 0), (0.4, 0.4, 64), (0.9, 0.05, 64), (0.05, 0.9, 64), (0.05, 0.96, 0),
+                         (0.96, 0.05, 0)):
+        got = open_codes(be, bo)
+        assert len(got[0]) == len(got[1]) == want, (be, bo, {q: len(c) for q, c in got.items()})

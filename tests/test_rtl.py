@@ -335,10 +335,13 @@ def math_tail(y, sigma=math.hypot(4 * PS, 4 * PS), dj=20 * PS):
 
 
 def test_stim_open_interval_closed_form(stim_eye):
-    # ideal pulse: BER at x inside the crossing = 1/2 P(J > x); open at r where that equals r
+    # ideal pulse: each slicer's BER at x inside the crossing = 1/2 P(J > x), both slicers at the same phase of
+    # their UIs (duty 0.5); the scan counts both in one window, so the code is open at r where twice that,
+    # P(J > x), equals r (one slicer alone would give 1/2 P(J > x) = r: 1.7 ps a side wider at 1e-3)
     st = make_stim(stim_eye)
     r = 1e-3
-    x = brentq(lambda y: 0.5 * math_tail(y) - r, 0, 100 * PS)
+    x = brentq(lambda y: math_tail(y) - r, 0, 100 * PS)
+    assert x - brentq(lambda y: 0.5 * math_tail(y) - r, 0, 100 * PS) > 1.5 * PS   # wider than the tolerance below
     left, right = st.open_interval_s(8, K_CENTRE, 16, 16, r)
     assert right - left == pytest.approx(UI - 2 * x, abs=1.5 * PS)
     assert 0.5 * (left + right) == pytest.approx(CENTRE, abs=1 * PS)

@@ -32,8 +32,8 @@ FLOOR = 1e-18          # the plot's lowest BER
 def bathtub(p, code, n=401, thresholds_v=None, **kw):
     """(x_s, ber_even, ber_odd, eye, centre_s, fig): n even-slicer instants from one UI before to one UI after
     the middle of the figure's open interval at 1e-12 (x from it, s), each slicer's BER there in the pairing
-    the logic trains to (fig["pairing"]: the even slicer on the UI cke samples, the odd one at x + cke_duty
-    2 ui on the other UI), each at the thresholds that give the figure (fig["thresholds_v"]), the figure's
+    the logic trains to (fig["pairing"]: the even slicer on the UI cke samples, the odd one at x + cke_cko_s
+    on the other UI), each at the thresholds that give the figure (fig["thresholds_v"]), the figure's
     StatEye, that middle (s, the file's time base) and model.figures' dict. thresholds_v: (even, odd) taken
     as given (default each slicer's worse end of residual_ranges_v); kw: StatEye's keywords. ValueError when
     the lane is closed at 1e-12 within the deskew line's instants."""
@@ -44,7 +44,7 @@ def bathtub(p, code, n=401, thresholds_v=None, **kw):
     eye, q, thr = f["eye"], f["pairing"], f["thresholds_v"]
     c = (f["interval_s"][0] + f["interval_s"][1]) / 2
     x = np.linspace(-p["ui_s"], p["ui_s"], n)
-    odd = c + x + p["cke_duty"] * 2 * p["ui_s"]
+    odd = c + x + p["cke_cko_s"]
     return (x, np.maximum(eye.ber(c + x, thr[0], q), FLOOR), np.maximum(eye.ber(odd, thr[1], 1 - q), FLOOR),
             eye, c, f)
 
@@ -72,7 +72,7 @@ def main(argv: list[str]) -> int:
     ax.set_ylim(FLOOR, 1)
     ax.set_xlim(-p["ui_s"] * 1e12, p["ui_s"] * 1e12)
     ax.set_xlabel(f"even slicer's instant from the lane's middle at 1e-12 (ps); odd slicer "
-                  f"{p['cke_duty'] * 2 * p['ui_s'] * 1e12:.0f} ps later;\ndotted: deskew codes 0 and 63", fontsize=8)
+                  f"{p['cke_cko_s'] * 1e12:.0f} ps later;\ndotted: deskew codes 0 and 63", fontsize=8)
     ax.set_ylabel("BER (estimate)")
     ax.legend(fontsize=7, loc="center")
     lags = "/".join(f"{x * 1e12:.0f}" for x in eye.lags_s)

@@ -222,10 +222,6 @@ SOLVER = ".options klu"       # the linear solver of every deck (module docstrin
 # Input-referred noise for decisions at in = ref: an assumption, 1 mV (ngspice's devices are silent in
 # transient, and no bench of this run measures it)
 NOISE_SIGMA_V = 1e-3
-# The untrimmed offset's mismatch sigma is a figure of the slicer bench's 16-sample mismatch run, which this
-# run does not repeat (the block runs draw no mismatch): typed in from
-# vupe_slicer's header (bench slicer, 16 mismatch samples, schematic: sigma 4.14 mV tt, 4.17 slow, 4.16 fast)
-OFFSET_SIGMA_V = {"tt": 4.14e-3, "slow": 4.17e-3, "fast": 4.16e-3}
 
 QUIET_FRACTION = 0.01         # a record's last UI must stay within 1 % of its peak (the model's own check)
 BG_FRACTION = 0.02            # the 150 ps after a background window must repeat it within 2 % of the event's
@@ -2262,7 +2258,6 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
     sample_s = sample_instants(fc["s_k"], k_lane, delays) + lag
     trim, offset_v = done["slicer"]
     cpu = sum(d.cpu_s for d in decks.values())
-    offset = OFFSET_SIGMA_V.get(corner, max(OFFSET_SIGMA_V.values()))
     stamp = time.strftime("%Y-%m-%d", time.gmtime())
     names = ", ".join(f"pulse{g}" for g in range(n_pulse))
     prov = (f"vupe/blocks.py (bench model or lane) at corner {corner}, {vdd} V, {stamp}, schematic netlists with the "
@@ -2286,12 +2281,12 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's at the drivers' "
             f"last-stage gates (vupe_txdrv's n7 in each pulse deck's vupe_tx and in deck xtalk's neighbours, vdd/2; "
             f"past them the drivers alike, the alignment at their outputs but for the lines' loads); "
-            f"cke_duty: deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
-            f"offset_sigma_v: typed in, not simulated in this run: the slicer bench's 16-sample mismatch run "
-            f"(untrimmed sigma 4.14 mV tt, 4.17 slow, 4.16 fast; vupe_slicer's header); noise_sigma_v: an "
+            f"cke_duty and cke_cko_s (cko's rising edge after cke's, the odd slicer's instant after the even "
+            f"one's): deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "
+            f"noise_sigma_v: an "
             f"assumption of {NOISE_SIGMA_V * 1e3:g} mV (ngspice's devices are silent in transient). Block runs "
             f"{cpu / 60:.1f} CPU min.")
-    raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, offset, prov, offset_v, lag,
+    raw = params_dict(corner, vdd, pulses, xt, sample_s, fc["duty"], trim, fc["spacing"], prov, offset_v, lag,
                       pw_s=pw_s, xtalk_step=xstep, offset_cal_v=offset_cal, offset_mission_v=offset_mission,
                       slicer_lags=lags, xtalk_centre_s=centres)
     p = model.check_params(json.loads(json.dumps(raw)), "block runs")
@@ -2431,28 +2426,30 @@ def reduce_slicer(text: str, log=print) -> tuple[dict, float]:
     return trim, float(thr["thr_c16_v"])
 
 
-def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, offset_sigma_v, provenance, offset_v,
+def params_dict(corner, vdd, pulses, xtalk, sample_s, cke_duty, trim, cke_cko_s, provenance, offset_v,
                 slicer_lag_s, *, pw_s, xtalk_step, offset_cal_v, offset_mission_v, slicer_lags,
                 pulse_t0_s=PULSE_T0_S, xtalk_centre_s=None):
-    """The parameter file's contents, version 2 (JSON types; the contract's keys and "generated_by"):
+    """The parameter file's contents, version 3 (JSON types; the contract's keys and "generated_by"):
     pw_s {code: s}, xtalk_step {"n1", "n2"}: V, offset_cal_v and offset_mission_v {"even", "odd"}: V,
-    slicer_lags dict(rise, fall) (s) and pulse_t0_s (s) besides the version 1 keys (model.check_params);
+    slicer_lags dict(rise, fall) (s) and pulse_t0_s (s) besides the version 1 keys, and cke_cko_s (s, cko's
+    measured rising edge after cke's: the odd slicer's instant after the even one's) in place of version 1's
+    offset_sigma_v (model.check_params);
     xtalk_centre_s {code: s}, the neighbours' alignment (xtalk_centres), where given."""
     r7 = lambda a: [round(float(x), 7) for x in a]             # noqa: E731  (0.1 uV, 0.1 fs)
     if not isinstance(xtalk_step, dict) or set(xtalk_step) != {"n1", "n2"}:
         raise ValueError(f"xtalk_step must hold exactly 'n1' and 'n2', got {sorted(xtalk_step or ())}")
     d = {"generated_by": "vupe/blocks.py (signoff's bench model; `make model-tt` copies the tt run to "
                          "tests/cases/model_tt.json): generated, do not edit",
-         "params_version": 2,
+         "params_version": 3,
          "corner": corner, "vdd": float(vdd), "ui_s": UI, "dt_s": DT_S,
          "pulse": {str(c): {u: r7(v[u]) for u in ("ui0", "ui1")} for c, v in sorted(pulses.items())},
          "pulse_t0_s": float(pulse_t0_s),
          "pw_s": {str(c): float(w) for c, w in sorted(pw_s.items())},
          "xtalk": {j: r7(xtalk[j]) for j in ("n1", "n2")}, "xtalk_lag_s": XTALK_LAG_S,
          "xtalk_step": {j: r7(xtalk_step[j]) for j in ("n1", "n2")},
-         "sample_s": [float(x) for x in sample_s], "cke_duty": float(cke_duty),
+         "sample_s": [float(x) for x in sample_s], "cke_duty": float(cke_duty), "cke_cko_s": float(cke_cko_s),
          "trim_lsb_v": trim["trim_lsb_v"], "trim_min_v": trim["trim_min_v"], "trim_max_v": trim["trim_max_v"],
-         "offset_sigma_v": float(offset_sigma_v), "noise_sigma_v": NOISE_SIGMA_V, "offset_v": float(offset_v),
+         "noise_sigma_v": NOISE_SIGMA_V, "offset_v": float(offset_v),
          "offset_cal_v": _slicer_pair(offset_cal_v, "offset_cal_v"),
          "offset_mission_v": _slicer_pair(offset_mission_v, "offset_mission_v"),
          "slicer_lag_s": float(slicer_lag_s), "slicer_lag_rise_s": _lag(slicer_lags, "rise"),

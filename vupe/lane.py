@@ -19,7 +19,11 @@ Purpose: at one corner, in this order (everything below is simulated for these n
          4. eye_width_error_pct: the model's eye width of the same victim and neighbour bits (jitter and
             noise off, the same pulse-width code, the neighbours pulse-width shaped at it and at the same
             lags as the deck's, over the same span of bits) against the transistors',
-            |model - transistor| / transistor in %.
+            |model - transistor| / transistor in %;
+         5. at tt, the corner of the logic rows, the 16-lane logic bench (tests/logic/logic_bench.py:
+            vupe_link in Icarus around this run's own parameter file, side by side with the transistor
+            deck on a core of its own): logic_failures, logic_lanes_up, logic_bad_lane_down,
+            logic_train_time_us. No bench reads a model file another run made.
 
 The deck (every block of the data path and of the forwarded-clock path is a transistor subcircuit):
   - supplies: vddl (the data lane: vupe_tx and vupe_rx, measured for energy), vddc (the clock lane:
@@ -494,6 +498,50 @@ def main() -> int:
     return on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say)
 
 
+# The logic rows (lane.logic_*) are at tt alone: the bench runs the 16-lane logic bench at that corner.
+LOGIC_CORNERS = ("tt",)
+LOGIC_FIGURES = ("failures", "lanes_up", "bad_lane_down", "train_time_us")
+
+
+def start_logic_bench(workdir: pathlib.Path):
+    """Start tests/logic/logic_bench.py on this run's own parameter file (workdir/model/model_params.json) in
+    workdir/logic, its output to workdir/logic/logic_bench.log: (the process, the log)."""
+    params = workdir / "model" / "model_params.json"
+    if not params.is_file():
+        raise RuntimeError(f"no parameter file at {params}: the block runs have not written this run's model")
+    folder = workdir / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "logic_bench.log"
+    with open(log, "w") as fh:
+        proc = subprocess.Popen([sys.executable, str(ROOT / "tests" / "logic" / "logic_bench.py"), str(params),
+                                 "--workdir", str(folder)], stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT)
+    return proc, log
+
+
+def finish_logic_bench(proc, log: pathlib.Path) -> dict:
+    """Wait for the logic bench; its result (DIR/bench/logic_result.json). RuntimeError when it exited
+    non-zero or wrote no result."""
+    rc = proc.wait()
+    result = log.parent / "bench" / "logic_result.json"
+    if rc != 0 or not result.is_file():
+        tail = log.read_text(errors="replace").splitlines()[-5:] if log.is_file() else []
+        raise RuntimeError(f"the logic bench failed (exit {rc}; {log}): {tail}")
+    import json
+    return json.loads(result.read_text())
+
+
+def logic_figures(res: dict) -> list[str]:
+    """The logic rows' lines of bench lane (lane.logic_NAME = value) from the logic bench's result, after its
+    findings; ValueError when a figure is missing or not a number."""
+    lines = [f"logic bench: FAILED: {msg}" for msg in res.get("findings", [])]
+    for name in LOGIC_FIGURES:
+        v = res.get(name)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v):
+            raise ValueError(f"the logic bench's result has no number {name}: {v!r}")
+        lines.append(f"logic_{name} = {v:.6g}" if isinstance(v, float) else f"logic_{name} = {v}")
+    return lines
+
+
 def training_offsets(p: dict) -> tuple[tuple[float, float], str]:
     """The slicers' untrimmed offsets (even, odd) the training takes, V, and where they come from: for a
     version 2 parameter file the thresholds under cal at trim code 16 (offset_cal_v: what the calibration
@@ -553,7 +601,15 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
         print(f"errors = {r['errors']}")
         print(f"bits = {r['bits']}", flush=True)
 
-    r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report, neighbours=neighbours)
+    logic = start_logic_bench(workdir) if corner in LOGIC_CORNERS else None
+    try:
+        r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report,
+                     neighbours=neighbours)
+    except BaseException:
+        if logic is not None:
+            logic[0].kill()
+            logic[0].wait()
+        raise
     lag = p["slicer_lag_s"] * 1e12
     print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre; with the slicer's "
           f"aperture lag ({lag:.1f} ps, block runs) it decides {r['clock_from_centre_ps'] + lag:+.1f} ps from it")
@@ -565,6 +621,10 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
           f"{m['width_ui']:.4f} UI, height {m['height_mv']:.1f} mV over {(m['t1_s'] - m['t0_s']) / UI:.0f} UI; "
           f"the transistors' {r['eye_width_ui']:.4f} UI, {r['eye_height_mv']:.1f} mV")
     print(f"eye_width_error_pct = {err:.4g}")
+    if logic is not None:
+        say(f"5. the 16-lane logic bench around this run's model (tests/logic/logic_bench.py, log {logic[1]})")
+        for line in logic_figures(finish_logic_bench(*logic)):
+            print(line)
     from vupe import blocks
     print(blocks.cpu_line(f"bench lane at {corner}"), flush=True)
     return 0

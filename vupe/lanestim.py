@@ -11,7 +11,7 @@ pw) into the lane's rx_word, the way the slice would decide it according to the 
   linear from trim_min_v at code 0 to 0 at code 16 and from 0 to trim_max_v at code 31 (a larger code
   raises the threshold).
 - cal = 0 (PRBS through the link): the even slicer samples at t = sample_s[k], the odd one at
-  t + cke_duty * 2 * ui_s (the model's time base, t = 0 = start of the even UI at the transmitter's
+  t + cke_cko_s (the model's time base, t = 0 = start of the even UI at the transmitter's
   clock source): one deskew code moves both, the odd one cke's measured duty after the even one, as
   the model's lane opening (joint_interval) has them. Each slicer decides against its mission-mode
   threshold, thr + mission shift (the file's offset_mission_v - offset_cal_v of that slicer, version 2;
@@ -120,7 +120,14 @@ class LaneStimulus:
         self.sample_s = np.asarray(params["sample_s"], dtype=float)
         if self.sample_s.shape != (64,):
             raise ValueError(f"sample_s must hold 64 instants, got {self.sample_s.shape}")
-        self.dt_odd = float(params["cke_duty"]) * 2.0 * self.ui   # odd slicer after the even one, s
+        # the odd slicer's instant after the even one's, s: cko's measured rising edge after cke's (the model's
+        # cke_cko_s, which check_params gives every version of the file)
+        if "cke_cko_s" not in params:
+            raise ValueError("the parameters hold no cke_cko_s (the odd slicer's instant after the even one's): "
+                             "take them from model.check_params or load_params")
+        self.dt_odd = float(params["cke_cko_s"])
+        if not 0 < self.dt_odd < 2 * self.ui:
+            raise ValueError(f"cke_cko_s = {self.dt_odd!r} s is not within (0, 2 ui)")
         self.noise_v = float(params["noise_sigma_v"])
         self._centres = {}    # pw -> (c0, c1)
         self._ber = {}        # (pw, k, slicer, trim) -> (bit offset, ber)
@@ -218,8 +225,8 @@ class LaneStimulus:
     def open_interval_s(self, pw: int, k: int, te: int, to: int, ber_edge: float,
                         res_s: float = 0.25e-12) -> tuple[float, float] | None:
         """The interval of even-slicer instants around sample_s[k] in which both slicers (the odd one
-        cke_duty * 2 * ui_s later, each at its mission-mode threshold) decide with a BER at most
-        ber_edge: (left, right), s, to res_s (the model's joint_interval, taken about k);
+        cke_cko_s later, each at its mission-mode threshold) decide with BERs that add up to at most
+        ber_edge (the logic's scan counts both slicers' errors in one window): (left, right), s, to res_s (the model's joint_interval, taken about k);
         None when sample_s[k] itself is outside. ValueError when the interval reaches a UI either side
         (no edge found)."""
         t0 = float(self.sample_s[k])
@@ -227,7 +234,7 @@ class LaneStimulus:
         t = t0 + res_s * np.arange(-n, n + 1)
         _, be = self.decide(pw, t, self.mission_threshold_v(0, te))
         _, bo = self.decide(pw, t + self.dt_odd, self.mission_threshold_v(1, to))
-        ok = np.maximum(be, bo) <= ber_edge
+        ok = be + bo <= ber_edge           # the scan counts both slicers' errors in one window
         if not ok[n]:
             return None
         closed = np.flatnonzero(~ok)

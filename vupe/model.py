@@ -76,15 +76,17 @@ What the model is (the specification's model paragraph; blocks.md, bench `model`
 
   Opening (the specification's model row; blocks.md, bench model). The lane has one deskew code for both
   slicers: the even slicer, on cke, samples at t (sample_s[code], its clock edge plus its aperture lag), the
-  odd one, on cko, at t + cke_duty 2 ui (cke's measured duty; cko is its complement). The deskew line reaches
+  odd one, on cko, at t + cke_cko_s (cko's measured rising edge after cke's, the clock its slicer takes; files
+  before version 3 give cke's duty, and the instant cke_duty 2 ui). The deskew line reaches
   the instants t from sample_s[0] to sample_s[63] (reach_s), more than one UI but less than two, so cke can
   sit in either UI's eye: pairing 0, the even slicer deciding the even UI's bits and the odd slicer the odd
   UI's, or pairing 1, the even slicer deciding the odd UI's bits and the odd slicer the next even UI's (the
   received stream slips one bit, which the logic's PRBS checker takes). For each pairing the open interval
   at a rate r is the widest run of instants t within the line's reach with
-      BER_(UI of cke)(t) <= r  and  BER_(other UI)(t + cke_duty 2 ui) <= r,
+      BER_(UI of cke)(t) <= r  and  BER_(other UI)(t + cke_cko_s) <= r,
   each slicer at its own threshold, whichever UI it decides (lane_opening). The logic's deskew scan picks one
-  code (rtl/vupe_lane_seq.sv at its reset registers: a code open when each slicer's BER is at most SCAN_BER;
+  code (rtl/vupe_lane_seq.sv at its reset registers: a code open when the two slicers' BERs, counted in one
+  window, add up to at most SCAN_BER;
   deskew_pick, the same rule in Python, with UI_CODES from the line, ui_codes); the pairing in which that code
   is open is the one the lane trains to, and its opening, in UI, is the figure. Each pairing's opening and
   each UI's own (the widest run of its phases with BER <= r) are printed as extras; joint_interval gives one
@@ -151,12 +153,13 @@ LANE_SKEW_UI = 0.25      # +- UI about the neighbours' alignment (xtalk_centre_s
 LAG_STEP_UI = 0.02       # UI, a multiple of the phase grid (ui / PHASES_PER_UI)
 LAG_ROUNDS = 3           # coordinate rounds of the independent search after the same-lag scan, at most
 LAG_NEAR = 3             # each round tries each neighbour's lag within this many grid steps of its last
-PARAMS_VERSION = 2       # the newest parameter-file version this model reads (check_params: what each needs)
+PARAMS_VERSION = 3       # the newest parameter-file version this model reads (check_params: what each needs)
 # The logic's deskew scan, which decides the pairing the lane trains to (rtl/vupe_lane_seq.sv, its registers at
 # their reset values in rtl/vupe_link_pkg.sv and vupe_link_regs.sv): M = 2^DsLog2Reset = 64 words a code, a code
-# open when its count of checker errors is 0 (open_max's reset value). The model calls a code open when each
-# slicer's BER there is at most ln 2 / (8 M): its 8 M decisions then hold no error with probability 1/2 (the
-# scan's edge rate, as vupe/train.py takes it).
+# open when its count of checker errors is 0 (open_max's reset value). The count is one window over both
+# slicers' bits (the checker's errors of each 16-bit word, 8 bits a slicer): the model calls a code open when
+# the two slicers' BERs there add up to at most ln 2 / (8 M), at which the window's 8 M decisions of each
+# slicer hold no error with probability 1/2 (the scan's edge rate, as vupe/train.py takes it).
 SCAN_WORDS = 64          # words a deskew code in the scan, M
 SCAN_BER = math.log(2) / (8 * SCAN_WORDS)
 PAIRINGS = {0: "cke on the even UI", 1: "cke on the odd UI"}   # the slicer on cke decides that UI's bits
@@ -250,8 +253,14 @@ def check_params(d: dict, where: str = "params") -> dict:
                              lane decides
          and every response must start from rest (|r(0)| <= SETTLED of its peak; version 1 files are
          checked at their end only, as they were written).
+      3  also "cke_cko_s", s in (0, 2 ui_s): cko's measured rising edge after cke's at the slicers' clock
+         pins (the forwarded-clock lane's deck), the odd slicer's sampling instant after the even one's;
+         "offset_sigma_v" is no longer required (an offset spread is the logic bench's stimulus, not a
+         figure of the block runs). Versions 1 and 2 place cko's edge at cke's duty, cke_duty 2 ui_s.
       any  optionally "slicer_lag_rise_s" and "slicer_lag_fall_s", both or neither: the slicer's aperture
-           lag for a rising and for a falling input step (StatEye: a lag per polarity)."""
+           lag for a rising and for a falling input step (StatEye: a lag per polarity).
+    Every version's p["cke_cko_s"] is the odd slicer's instant after the even one's, s (cke_duty 2 ui_s
+    before version 3)."""
     if not isinstance(d, dict):
         raise ValueError(f"{where}: not a JSON object")
     p = {}
@@ -283,7 +292,16 @@ def check_params(d: dict, where: str = "params") -> dict:
     p["trim_lsb_v"] = _number(d, "trim_lsb_v", where, 0.0, low_open=True)
     p["trim_min_v"] = _number(d, "trim_min_v", where)
     p["trim_max_v"] = _number(d, "trim_max_v", where)
-    p["offset_sigma_v"] = _number(d, "offset_sigma_v", where, 0.0)
+    if version < 3 or "offset_sigma_v" in d:
+        p["offset_sigma_v"] = _number(d, "offset_sigma_v", where, 0.0)
+    # the odd slicer's instant after the even one's: cko's measured rising edge after cke's (version 3), cke's
+    # duty before it
+    if version >= 3:
+        p["cke_cko_s"] = _number(d, "cke_cko_s", where, 0.0, 2 * p["ui_s"], low_open=True)
+        if not p["cke_cko_s"] < 2 * p["ui_s"]:
+            raise ValueError(f"{where}: cke_cko_s = {p['cke_cko_s']!r} must be below 2 ui_s")
+    else:
+        p["cke_cko_s"] = p["cke_duty"] * 2 * p["ui_s"]
     p["noise_sigma_v"] = _number(d, "noise_sigma_v", where, 0.0)
     # the slicer's own threshold at trim code 16 against vref (no mismatch), V, and its aperture lag: the
     # instant it decides on, after its clock's vdd/2 crossing, s (sample_s already holds it)
@@ -814,33 +832,33 @@ class StatEye:
         a straight line between grid phases."""
         return np.interp(self._tau_of(t_s, u), self._tab[u]["tau"], np.log(np.maximum(curve, 1e-300)))
 
-    def _joint_lb(self, curves, ber, duty, pairing=0):
+    def _joint_lb(self, curves, ber, odd_s, pairing=0):
         """log BER - log ber of the worse slicer at each cke instant on the grid of the UI that cke's slicer
         decides (pairing 0: the even UI, 1: the odd UI), the file's time base: the slicer on cke at t, the one
-        on cko at t + duty 2 ui, deciding the other UI. curves: {UI: BER curve of that UI at the threshold of
+        on cko at t + odd_s, deciding the other UI. curves: {UI: BER curve of that UI at the threshold of
         the slicer that decides it}."""
         uc, uo = pairing, 1 - pairing
         t = uc * self.ui_s + self._tab[uc]["tau"]            # cke instants, s (UI u starts at u ui)
         log_c = np.log(np.maximum(curves[uc], 1e-300))
-        log_o = self._log_ber_at(curves[uo], uo, t + duty * 2 * self.ui_s)
+        log_o = self._log_ber_at(curves[uo], uo, t + odd_s)
         return t, np.maximum(log_c, log_o) - math.log(ber)
 
     def joint_interval(self, ber=BER_TARGET, thresholds_v=(0.0, 0.0), duty=None, pairing=0):
         """The lane's open interval at that rate over every instant (not bounded by the deskew line; the
         figure's is lane_opening): (t_left, t_right), s on the file's time base (t_left in [0, 2 ui_s)), the
         widest run of cke instants t at which both slicers reach ber, the one on cke (the even slicer)
-        sampling at t with its threshold thresholds_v[0], the one on cko (the odd slicer) at t + duty 2 ui_s
-        (duty: cke's measured duty, the file's cke_duty unless given) with thresholds_v[1]; pairing 0: the
+        sampling at t with its threshold thresholds_v[0], the one on cko (the odd slicer) at t + cke_cko_s
+        (the file's; duty, if given, places it at duty 2 ui_s instead) with thresholds_v[1]; pairing 0: the
         even slicer decides the even UI's bits, 1: the odd UI's (and the odd slicer the even UI's). None if
         closed."""
         if not 0 < ber < 0.5:
             raise ValueError(f"ber must be in (0, 0.5), got {ber!r}")
         if pairing not in (0, 1):
             raise ValueError(f"pairing must be 0 or 1, got {pairing!r}")
-        duty = self.p["cke_duty"] if duty is None else float(duty)
+        odd_s = self.p["cke_cko_s"] if duty is None else float(duty) * 2 * self.ui_s
         curves = {pairing: self._curve(pairing, thresholds_v[0]),
                   1 - pairing: self._curve(1 - pairing, thresholds_v[1])}
-        t, lb = self._joint_lb(curves, ber, duty, pairing)
+        t, lb = self._joint_lb(curves, ber, odd_s, pairing)
         run = self._widest_run(t, lb)
         if run is None:
             return None
@@ -863,7 +881,7 @@ class StatEye:
     def _lane(self, curves, cands, ber):
         """The lane's figure from BER curves {(UI, threshold): curve on that UI's grid} that hold every UI at
         every candidate threshold of both slicers (cands: ((even...), (odd...))): lane_opening's dict."""
-        duty_s = self.p["cke_duty"] * 2 * self.ui_s
+        duty_s = self.p["cke_cko_s"]                          # the odd slicer's instant after the even one's
         x = self.reach_s()
         s = np.asarray(self.p["sample_s"], dtype=float)
         log_r, log_scan = math.log(ber), math.log(SCAN_BER)
@@ -880,10 +898,11 @@ class StatEye:
                     if worst is None or w < worst[0]:          # a tie keeps the first pair
                         worst = (w, (ve, vo), run)
             per[q] = dict(opening_ui=worst[0], thresholds_v=worst[1], interval_s=worst[2])
-            # the scan: each slicer at its worse candidate at each code's instants
+            # the scan: each slicer at its worse candidate at each code's instants; the logic counts both
+            # slicers' errors in one window, so a code is open where their BERs add up to at most SCAN_BER
             ke = np.max([self._log_ber_at(curves[(uc, v)], uc, s) for v in cands[0]], axis=0)
             ko = np.max([self._log_ber_at(curves[(uo, v)], uo, s + duty_s) for v in cands[1]], axis=0)
-            open_at[q] = np.maximum(ke, ko) <= log_scan
+            open_at[q] = np.logaddexp(ke, ko) <= log_scan
         k = deskew_pick(open_at[0] | open_at[1], ui_codes(self.p))
         pairing = None if k is None else (0 if open_at[0][k] else 1)
         fig = per[0 if pairing is None else pairing]
@@ -903,9 +922,10 @@ class StatEye:
                       UI, the even slicer deciding the even bits and the odd slicer the odd ones; 1: cke on the
                       odd UI, the even slicer deciding the odd bits, the odd slicer the even ones): the widest
                       run of cke instants within the deskew line's reach (sample_s[0] .. sample_s[63]; reach_s)
-                      at which both slicers reach ber, the one on cke at t, the one on cko at t + cke_duty 2 ui,
+                      at which both slicers reach ber, the one on cke at t, the one on cko at t + cke_cko_s,
                       UI, for the pair of the slicers' candidate thresholds that narrows it most (and that pair)
-          open_codes  {q: the deskew codes open at the scan's rate SCAN_BER in pairing q}, each slicer at its worse
+          open_codes  {q: the deskew codes open at the scan's rate in pairing q: the two slicers' BERs add up
+                      to at most SCAN_BER}, each slicer at its worse
                       candidate threshold
           deskew      the code the logic's scan picks from them (deskew_pick, UI_CODES as ui_codes), or None
           pairing     the pairing in which that code is open: the one the logic trains to, or None
@@ -951,9 +971,10 @@ class StatEye:
 
     def _worst_shifts(self, thresholds_v=None, ber=BER_TARGET):
         """The neighbours' lags (in phase steps from lag0) with the narrowest figure (lane_opening), each within
-        +-LANE_SKEW_UI of the skew's centre (skew_centre_steps: xtalk_centre_s, else lag0) on a grid of LAG_STEP_UI: first both at one lag (the whole grid), then each on
-        its own with the other held (the whole grid again), for up to LAG_ROUNDS rounds while the figure still
-        narrows; a tie keeps the lag found first. thresholds_v: the figure's candidates for each slicer (the
+        +-LANE_SKEW_UI of the skew's centre (skew_centre_steps: xtalk_centre_s, else lag0) on a grid of
+        LAG_STEP_UI: first both at one lag (the whole grid), then each on its own with the other held, over the
+        grid points within LAG_NEAR steps either side of its last lag (not the whole grid), for up to LAG_ROUNDS
+        rounds while the lags still move; a tie keeps the lag found first. thresholds_v: the figure's candidates for each slicer (the
         ends of residual_ranges_v unless given; _candidates). Records every lag pair tried in lag_scan."""
         cands = _candidates(residual_ranges_v(self.p) if thresholds_v is None else thresholds_v)
         P = PHASES_PER_UI
@@ -1020,12 +1041,13 @@ class StatEye:
 def sampling_instants(p, deskew_code):
     """(even, odd) slicers' sampling instants for a deskew code, s on the file's time base:
     even = sample_s[code] (cke's rising edge at the slicer's clock pin plus the slicer's aperture lag,
-    slicer_lag_s), odd = even + cke_duty * 2 ui_s (cko's rising edge, the same lag)."""
+    slicer_lag_s), odd = even + cke_cko_s (cko's measured rising edge after cke's, the same lag; cke_duty 2 ui_s
+    in files before version 3)."""
     if isinstance(deskew_code, bool) or not isinstance(deskew_code, (int, np.integer)) \
             or not 0 <= deskew_code < N_DESKEW:
         raise ValueError(f"deskew code {deskew_code!r} is not 0..{N_DESKEW - 1}")
     even = float(p["sample_s"][deskew_code])
-    return even, even + p["cke_duty"] * 2 * p["ui_s"]
+    return even, even + p["cke_cko_s"]
 
 
 def residual_ranges_v(p):
@@ -1191,7 +1213,7 @@ def figures(p, pw_code, ber=BER_TARGET, offset_v=None, **kw):
 
 def eye_opening_ui(p, pw_code, ber=BER_TARGET, offset_v=None, **kw):
     """The figure eye_opening_ui (estimate; blocks.md, bench model): the lane's opening at ber (figures:
-    StatEye.lane_opening), both slicers on one deskew code (the odd one cke_duty 2 ui after the even one), over
+    StatEye.lane_opening), both slicers on one deskew code (the odd one cke_cko_s after the even one), over
     the instants the deskew line reaches, for the pairing of cke with the even or the odd UI that the logic's
     scan trains to, each slicer's threshold at the worse end of its residual range (residual_ranges_v unless
     offset_v is given), the neighbours pulse-width shaped at this code and at their worst phase within the

@@ -10,10 +10,13 @@ What the test does:
   1. Eyes: one StatEye for each pulse-width code of the run (RJ 4 ps rms data and clock, DJ 20 ps pp,
      neighbours on); the code with the widest opening at 1e-12 with the threshold one trim step off
      (the residual offset after trim; the lower code on a tie) is written to PW.
-  2. Slicer offsets: 32 draws of N(0, offset_sigma_v) (the slicer bench's untrimmed sigma, from the
-     run) under the fixed seed OFFSET_SEED; the even slicer of lane BAD_LANE gets
-     -(trim_max_v + max(2 offset_sigma_v, 5 noise_sigma_v)), beyond the trim range: even at code 31
-     its threshold stays below ref, so calibration must leave that lane down.
+  2. Slicer offsets, the bench's stimulus: each slicer's untrimmed offset under cal is the run's own
+     front-end threshold at trim code 16 with cal = 1 (offset_cal_v, even and odd: the systematic part;
+     offset_v on both for a version 1 file) plus a draw of N(0, OFFSET_SPREAD_V), 32 draws under the
+     fixed seed OFFSET_SEED; the mission-mode shift of the run (offset_mission_v - offset_cal_v) applies
+     after the trim as the lane has it (vupe/lanestim.py). The even slicer of lane BAD_LANE is a case set
+     beyond the trim range: -(trim_max_v + max(2 OFFSET_SPREAD_V, 5 noise_sigma_v)); even at code 31 its
+     threshold stays below ref, so calibration must leave that lane down.
   3. Reset: rst_n asserted with no clock, every output checked for X/Z; released; checked again.
   4. APB: PW, then CTRL start on all lanes; every clock each lane's LaneStimulus turns the logic's
      tx_word, cal, k, te, to, pw into rx_word (vupe/lanestim.py). SUMMARY is read every 128 words until
@@ -54,6 +57,10 @@ from vupe.lanestim import LaneStimulus, trim_shift_v, trim_step_v
 from vupe.prbs import prbs7
 
 OFFSET_SEED = 20261219       # the slicer offsets' draw
+# The spread of the lanes' untrimmed offsets about the front end's systematic threshold: a stimulus of this
+# bench, not a figure of a run. 5 mV rms lies above the slicer bench's untrimmed spreads over its 16 mismatch
+# samples (4.11 / 3.95 / 4.75 mV at tt / slow / fast, schematic, its CI runs of 2026-12-21).
+OFFSET_SPREAD_V = 5e-3
 NOISE_SEED = 1219            # each lane's decisions: default_rng([NOISE_SEED, lane])
 BAD_LANE = 5                 # the lane whose even slicer's offset lies beyond the trim range
 MAX_WORDS = 25000            # 200 us: twice the specification's training time
@@ -73,6 +80,10 @@ def prbs_words(seed: int, nwords: int) -> list[int]:
 def pget(p, key):
     """A field of the model's parameters (a mapping, or an object with attributes)."""
     return p[key] if isinstance(p, dict) else getattr(p, key)
+
+
+def _has(p, key):
+    return key in p if isinstance(p, dict) else hasattr(p, key)
 
 
 class Link(PinLoop):
@@ -132,16 +143,23 @@ async def link_bench(dut):
     lsb = float(pget(p, "trim_lsb_v"))   # the residual offset after trim is at most about one step
     openings = {c: float(eyes[c].opening_ui(ber=1e-12, threshold_v=lsb)) for c in codes}
     pw_best = max(codes, key=lambda c: (openings[c], -c))
-    pdict = {key: pget(p, key) for key in ("ui_s", "sample_s", "cke_duty", "trim_lsb_v", "trim_min_v",
-                                           "trim_max_v", "offset_sigma_v", "noise_sigma_v")}
+    pdict = {key: pget(p, key) for key in ("ui_s", "sample_s", "cke_duty", "cke_cko_s", "trim_lsb_v",
+                                           "trim_min_v", "trim_max_v", "noise_sigma_v", "offset_v")}
+    version = int(pget(p, "params_version")) if _has(p, "params_version") else 1
+    pdict["params_version"] = version
+    if version >= 2:            # the front end's thresholds: the systematic offset and the mission-mode shift
+        pdict["offset_cal_v"] = dict(pget(p, "offset_cal_v"))
+        pdict["offset_mission_v"] = dict(pget(p, "offset_mission_v"))
     if not (pdict["trim_min_v"] < 0 < pdict["trim_max_v"]):
         raise ValueError("trim_min_v must be below 0 and trim_max_v above it (a larger code raises "
                          "the threshold)")
 
     # ---- 2. slicer offsets ----
-    sigma = float(pdict["offset_sigma_v"])
-    offsets = np.random.default_rng(OFFSET_SEED).normal(0.0, sigma, size=(NUM_LANES, 2))
-    margin = max(2.0 * sigma, 5.0 * float(pdict["noise_sigma_v"]))
+    systematic = ((pdict["offset_cal_v"]["even"], pdict["offset_cal_v"]["odd"]) if version >= 2
+                  else (pdict["offset_v"], pdict["offset_v"]))
+    offsets = np.asarray(systematic, dtype=float) + np.random.default_rng(OFFSET_SEED).normal(
+        0.0, OFFSET_SPREAD_V, size=(NUM_LANES, 2))
+    margin = max(2.0 * OFFSET_SPREAD_V, 5.0 * float(pdict["noise_sigma_v"]))
     offsets[BAD_LANE, 0] = -(float(pdict["trim_max_v"]) + margin)
     stims = [LaneStimulus(pdict, eyes, tuple(offsets[l]),
                           np.random.default_rng([NOISE_SEED, l])) for l in range(NUM_LANES)]
@@ -290,6 +308,8 @@ async def link_bench(dut):
         "lanes": lanes,
         "unknown_bits_cocotb": unknown_during + unknown_after,
         "offset_seed": OFFSET_SEED,
+        "offset_spread_v": OFFSET_SPREAD_V,
+        "offset_systematic_v": [float(x) for x in systematic],
         "bad_lane": BAD_LANE,
         "trace_columns": ["words", "k", "te", "to", "cal", "up"],
         "trace": {str(l): link.trace[l] for l in TRACE_LANES},

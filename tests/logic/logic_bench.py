@@ -1,18 +1,20 @@
-"""The logic bench: vupe_link in Icarus, closed around the model, and its reset test.
+"""The logic bench: vupe_link in Icarus, 16 lanes closed around one corner's model.
 
 Usage:   python3 tests/logic/logic_bench.py PARAMS [--model MODULE] [--workdir DIR]
-           PARAMS  one corner's model run (JSON, the model's interface), e.g. the committed tt run in
-                   tests/cases/
+           PARAMS  one corner's model run (JSON, the model's interface): bench lane at tt passes the
+                   parameter file its own block runs have just written; `make logic` the committed tt
+                   case in tests/cases/ (a unit test's input, for the training trace)
            MODULE  the module serving load_params and StatEye (default vupe.model)
            DIR     build and run folder (default $SIGNOFF_DIR, else build/logic/bench)
-Purpose: figures of blocks.md's logic row, printed as `name = value`:
+Purpose: the figures of blocks.md's logic row, printed as `name = value` (bench lane at tt prints them as
+         lane.logic_NAME from the result file, DIR/bench/logic_result.json):
            failures            failed checks of the self-checking bench (tests/logic/link_bench.py)
            lanes_up            lanes trained and checked, of 16
            bad_lane_down       1 when the lane with its offset beyond the trim range ended down
            train_time_us       reset release to the last lane done, us (words of 8 ns)
-           reset_unknown_bits  output bits X or Z after reset (tests/logic/tb_reset.sv)
-         and a table of each lane's codes and margins. Exits non-zero when a compile, the reset test or
-         the simulation fails to run (a failed check is counted in `failures`, not an exit code).
+         and a table of each lane's codes and margins. Exits non-zero when a compile or the simulation
+         fails to run (a failed check is counted in `failures`, not an exit code). The reset test is
+         bench logic's (tests/logic/reset_bench.py).
 """
 
 from __future__ import annotations
@@ -26,11 +28,9 @@ import time
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-for _path in (str(HERE), str(ROOT)):      # reset_bench and link_bench here, the package vupe at the root
+for _path in (str(HERE), str(ROOT)):      # link_bench here, the package vupe at the root
     if _path not in sys.path:
         sys.path.insert(0, _path)
-import reset_bench  # noqa: E402
-
 from vupe import rtl  # noqa: E402
 
 
@@ -75,14 +75,15 @@ def main(argv=None) -> int:
         return 1
     t0 = time.time()
     try:
-        n_unknown, _, _ = reset_bench.run(workdir / "reset")
         res = run_bench(a.params, a.model, workdir / "bench")
     except (rtl.ToolError, ValueError, OSError) as exc:
         print(f"logic bench failed to run: {exc}", file=sys.stderr)
         return 1
     print(f"model run: {a.params}; pulse-width code {res['pw_code']} (openings at 1e-12, UI: "
           + ", ".join(f"{c}: {float(v):.3f}" for c, v in sorted(res["openings_ui"].items(), key=lambda x: int(x[0])))
-          + f"); offsets drawn with seed {res['offset_seed']}, lane {res['bad_lane']} beyond the trim range")
+          + f"); offsets: the front end's {res['offset_systematic_v'][0] * 1e3:+.2f} / "
+          f"{res['offset_systematic_v'][1] * 1e3:+.2f} mV (even / odd) plus N(0, {res['offset_spread_v'] * 1e3:g} mV) "
+          f"drawn with seed {res['offset_seed']}, lane {res['bad_lane']} beyond the trim range")
     print(lane_table(res))
     for msg in res["findings"]:
         print(f"FAILED: {msg}")
@@ -91,7 +92,6 @@ def main(argv=None) -> int:
     print(f"lanes_up = {res['lanes_up']}")
     print(f"bad_lane_down = {res['bad_lane_down']}")
     print(f"train_time_us = {res['train_time_us']:.3f}")
-    print(f"reset_unknown_bits = {n_unknown}")
     return 0
 
 
