@@ -1,10 +1,11 @@
 # The transmit driver sized by its RMS current: the design as run on scratch decks, 2026-12-21
 
-The slice's driver since 2026-12-21: this folder's vupe_txdrv.spice was copied to spice/vupe_txdrv.spice after
-the lane bench ran it at the three corners through signoff (the CI run of 1f9dd23: 0 errors at every corner,
-5.00 pJ/bit at tt; the README's table). Before it, spice/vupe_txdrv.spice was the wide build (five rppd segments
-of 22u/0.5u a side, last stage 400u/144u, nine pre-driver stages). Its header gives the sizes, the runs and their
-figures; the runs below were scratch decks (lane decks at tt and slow, NRZ neighbours, 130 bits).
+The slice's driver since 2026-12-21: this folder's vupe_txdrv.spice was copied to spice/vupe_txdrv.spice in
+commit 4727e32, when only the scratch decks below had run it; the lane bench then ran it at the three corners through
+signoff in the CI run of 1f9dd23, a later commit that holds the copy (0 errors at every corner, 5.00 pJ/bit at
+tt; the README's table). Before it, spice/vupe_txdrv.spice was the wide build (five rppd segments of 22u/0.5u a
+side, last stage 400u/144u, nine pre-driver stages). Its header gives the sizes, the runs and their figures; the
+runs below were scratch decks (lane decks at tt and slow, NRZ neighbours, 130 bits).
 
 Why the wide build was wide: its resistors were sized so that the peak current stayed under the kit's rppd
 current density (SG13G2 Process Specification, Section 2.8 Rppd, IMRPPD 1.2 mA/um), which the document gives
@@ -37,6 +38,7 @@ schematic):
   and 0.705 / 501 at slow, against 0.664 / 623 and 0.713 / 487 for the wide build; unskewed 0.675 / 642 and
   0.717 / 501, but then run T's slow eye drops to 0.923 (docs/failures/txdrv-stage7-skew-lane.md).
 Worse than the wide build: a 125 ps pulse at slow reaches 0.83 / 0.91 of the swing against 0.94 / 0.94 (140 ps
-still 0.98 / 0.97); the impedance's spread. Not run: the lane bench through signoff at any corner, fast lane
-decks, mismatch, layout. Failure notes of this round: docs/failures/txdrv-seven-stage-rise-fall.md,
-txdrv-seven-stage-skew.md, txdrv-stage7-skew-lane.md.
+still 0.98 / 0.97); the impedance's spread. Not run before the copy: the lane bench through signoff (its first
+run of this driver is the CI run of 1f9dd23, above), scratch lane decks at fast. Not run: mismatch, layout.
+Failure notes of this round: docs/failures/txdrv-seven-stage-rise-fall.md, txdrv-seven-stage-skew.md,
+txdrv-stage7-skew-lane.md.
