@@ -1407,6 +1407,66 @@ def test_driver_gate_node_is_the_last_stages_gate():
     assert blocks.driver_gate_node() == "n7"
 
 
+def _txdrv_variant(monkeypatch, tmp_path, edit):
+    # the slice's vupe_txdrv netlist through edit (text -> text), as the netlist driver_gate_node reads
+    text = (lane.ROOT / "spice" / "vupe_txdrv.spice").read_text()            # lane.ROOT: not the one patched
+    (tmp_path / "spice").mkdir(exist_ok=True)
+    (tmp_path / "spice" / "vupe_txdrv.spice").write_text(edit(text))
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+
+
+def _drop(*names):
+    return lambda text: "\n".join(ln for ln in text.splitlines() if ln.split()[:1] not in [[n] for n in names])
+
+
+def test_driver_gate_node_known_answers(monkeypatch, tmp_path):
+    _txdrv_variant(monkeypatch, tmp_path, lambda t: re.sub(r"\bn7\b", "g9", t))
+    assert blocks.driver_gate_node() == "g9"                    # read from the netlist, not a fixed name
+    _txdrv_variant(monkeypatch, tmp_path, lambda t: t.replace("xru dp pad", "xru pad dp"))
+    assert blocks.driver_gate_node() == "n7"                    # xru's pins in the other order
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda t: "", "no one resistor xru"),                                       # an empty netlist
+    (lambda t: "xp1 n1 in vdd vdd sg13_lv_pmos\ngarbage ( ]\n", "no one resistor xru"),  # garbled
+    (_drop("xru"), "no one resistor xru"),                                       # the resistor missing
+    (lambda t: t + "xru dp pad vss rppd w=5u l=0.5u\n", "no one resistor xru"),  # two of it
+    (lambda t: re.sub(r"^xru .*$", "xru dp", t, flags=re.M), "not between pad"),  # a garbled xru line
+    (lambda t: t.replace("xru dp pad", "xru dp out"), "not between pad"),        # xru off the pad
+    (_drop("xpo"), "gates \\[\\], not one"),                                    # no MOS on dp: the node missing
+    (lambda t: t.replace(".ends", "xpx dp n6 vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends"), "not one"),  # two gates on dp
+    (_drop("xp3", "xn3"), "no inverter chain"),                                  # the chain broken at n2
+    (lambda t: re.sub(r"^(x[pn]7) n7 n6", r"\1 n7 n5", t, flags=re.M), "no inverter chain"),  # n6 drives nothing
+    # stage 7 left out (xpo / xno on n6): the gate six inversions after in, in phase with in
+    (lambda t: re.sub(r"^x[pn]o (d[pn]) n7", r"xq \1 n6", _drop("xp7", "xn7")(t), flags=re.M), "6 inversions"),
+])
+def test_driver_gate_node_refuses_a_netlist_without_the_chain(monkeypatch, tmp_path, edit, match):
+    _txdrv_variant(monkeypatch, tmp_path, edit)
+    with pytest.raises(ValueError, match=match):
+        blocks.driver_gate_node()
+
+
+def test_driver_gate_node_without_its_netlist(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    with pytest.raises(OSError):
+        blocks.driver_gate_node()
+
+
+def test_edge_in_range_reads_each_edge_and_refuses_a_garbled_log():
+    both = "ap_rise_in_range = 1\nap_fall_in_range = 0\n"
+    assert blocks.edge_in_range(both, "rise") is True and blocks.edge_in_range(both, "fall") is False
+    other = "ap_rise_in_range = 0\nap_fall_in_range = 1\n"                # the other order
+    assert blocks.edge_in_range(other, "rise") is False and blocks.edge_in_range(other, "fall") is True
+    assert blocks.edge_in_range("ap_fall_in_range = 1\nap_fall_in_range = 0\n", "fall") is False  # the last
+    for text in ("", "ap_fall_in_range = 1", "ap_rise_in_range = nan", "ap_rise_in_range = x",
+                 "ap_rise_in_range =", "ap_rise_in_range = 0.5", "ap_rise_in_range = 2", "ap_rise_in_range = -1"):
+        with pytest.raises(ValueError):
+            blocks.edge_in_range(text, "rise")
+    for edge in ("up", "Rise", ""):
+        with pytest.raises(ValueError, match="not rise or fall"):
+            blocks.edge_in_range(f"ap_{edge}_in_range = 1", edge)
+
+
 def test_inverse_delay_known_answer_and_refusals():
     s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
     t, v = _driver_wave(s, 330 * PS, 1030 * PS)
@@ -1419,6 +1479,12 @@ def test_inverse_delay_known_answer_and_refusals():
         blocks.inverse_delay(t, v, np.full_like(t, 0.6), 1.2, "x")
     with pytest.raises(ValueError, match="rail to rail"):      # a garbled input
         blocks.inverse_delay(t, np.where(t > 5e-9, np.nan, v), 1.2 - v, 1.2, "x")
+    with pytest.raises(ValueError, match="rail to rail"):      # a gate of NaN alone
+        blocks.inverse_delay(t, v, np.full_like(t, np.nan), 1.2, "x")
+    with pytest.raises(ValueError, match="empty"):             # empty waveforms
+        blocks.inverse_delay(np.array([]), np.array([]), np.array([]), 1.2, "x")
+    with pytest.raises(ValueError, match="empty"):             # a gate cut short: not on the input's times
+        blocks.inverse_delay(t, v, (1.2 - v)[:-10], 1.2, "x")
 
 
 def test_victim_edge_phase_at_the_gate_keeps_the_input_s_phase_plus_the_delay():
@@ -1481,7 +1547,17 @@ def test_cpu_line_counts_the_children_waited_for():
     after = blocks.cpu_line("bench x at tt")
     assert after.startswith("bench x at tt: ") and after.endswith("(this process and the simulators it ran)")
     got = float(re.search(r": ([0-9.]+) CPU minutes", after).group(1)) - before
-    assert 0.1 - 0.051 <= got <= 0.1 + 0.051 + 0.05               # 6.5 s of a child: 0.1 minute, rounded
+    assert got == pytest.approx(6.5 / 60, rel=0.25)            # 6.5 s of a child: 0.108 minute, to 0.01
+
+
+def test_cpu_line_known_answer(monkeypatch):
+    # user + system of this process and of its children: 12 + 3 + 90 + 9 = 114 s = 1.90 minutes; any one
+    # of the four left out or counted twice moves it by 0.05 minute or more
+    import resource
+    import types
+    use = {resource.RUSAGE_SELF: (12.0, 3.0), resource.RUSAGE_CHILDREN: (90.0, 9.0)}
+    monkeypatch.setattr(resource, "getrusage", lambda w: types.SimpleNamespace(ru_utime=use[w][0], ru_stime=use[w][1]))
+    assert blocks.cpu_line("bench x at tt") == "bench x at tt: 1.90 CPU minutes (this process and the simulators it ran)"
 
 
 

@@ -521,17 +521,31 @@ def driver_gate_node() -> str:
     """The node of vupe_txdrv (spice/vupe_txdrv.spice) that drives its last stage's gates: the gate of the
     MOS whose drain is the far end of the resistor xru from pad. It is the last node of the driver that swings
     rail to rail, seven inversions after in (so the inverse of in), where the neighbours' alignment is measured
-    (the comment above circular_mean). ValueError if the netlist has no such chain."""
+    (the comment above circular_mean). ValueError if the netlist has no such chain: no one xru between pad and
+    another net, not one gate on that net's MOS, or no chain of inverters (each stage's MOS on one gate net
+    and one drain net) of odd length from in to that gate."""
     text = (ROOT / "spice" / "vupe_txdrv.spice").read_text()
     body = [ln.split() for ln in text.splitlines() if ln and ln[0] in "xX"]
     ru = [f for f in body if f[0].lower() == "xru"]
     if len(ru) != 1:
         raise ValueError("vupe_txdrv has no one resistor xru")
+    if len(ru[0]) < 3 or [n.lower() for n in ru[0][1:3]].count("pad") != 1:
+        raise ValueError(f"vupe_txdrv: xru is not between pad and another net ({' '.join(ru[0])})")
     dp = ru[0][1] if ru[0][2].lower() == "pad" else ru[0][2]
-    gates = {f[2] for f in body if len(f) > 5 and f[5].lower().startswith("sg13_lv_") and f[1] == dp}
+    mos = [f for f in body if len(f) > 5 and f[5].lower().startswith("sg13_lv_")]
+    gates = {f[2] for f in mos if f[1] == dp}
     if len(gates) != 1:
         raise ValueError(f"vupe_txdrv: the devices on {dp} have the gates {sorted(gates)}, not one")
-    return gates.pop()
+    gate = gates.pop()
+    node, stages = "in", 0
+    while node != gate:                                        # in -> n1 -> .. -> gate, one drain net a stage
+        drains = {f[1] for f in mos if f[2] == node}
+        if len(drains) != 1 or stages > len(mos):
+            raise ValueError(f"vupe_txdrv: no inverter chain from in to {gate} (after {node}: {sorted(drains)})")
+        node, stages = drains.pop(), stages + 1
+    if stages % 2 == 0:
+        raise ValueError(f"vupe_txdrv: {gate} is {stages} inversions after in, not the inverse of in")
+    return gate
 
 
 def tx_driver_gate(levels: list[str], inst: str = "xtxd") -> str:
@@ -552,6 +566,8 @@ def inverse_delay(t, v_in, v_gate, vdd, what, dt=DT_S):
     the inverse of its input before its edges are timed: ValueError if that correlation is not below -0.8
     (a vector of the wrong node or sign) or either input is flat or not finite."""
     t = np.asarray(t, dtype=float)
+    if t.size < 2 or np.shape(v_in) != t.shape or np.shape(v_gate) != t.shape:
+        raise ValueError(f"{what}: the driver's input and gate waveforms are empty or not on the times given")
     g = np.arange(t[0], t[-1], dt)
     a, b = np.interp(g, t, v_in), np.interp(g, t, v_gate)
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or np.ptp(a) < vdd / 2 or np.ptp(b) < vdd / 2:
@@ -1276,8 +1292,15 @@ def reduce_aperture(text: str, log=print, shape: int = None, amp: float = float(
 
 
 def edge_in_range(text: str, edge: str) -> bool:
-    """Whether one aperture deck's log (edge "rise" or "fall") has its flip inside its bracket."""
-    return parse_figures(text, [f"ap_{edge}_in_range"])[f"ap_{edge}_in_range"] == 1
+    """Whether one aperture deck's log (edge "rise" or "fall") has its flip inside its bracket: the deck's
+    ap_EDGE_in_range, 1 inside and 0 at an edge. ValueError for another edge, a missing or garbled figure, or
+    one other than 0 or 1."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"aperture: edge {edge!r} is not rise or fall")
+    got = parse_figures(text, [f"ap_{edge}_in_range"])[f"ap_{edge}_in_range"]
+    if got not in (0.0, 1.0):
+        raise ValueError(f"aperture: ap_{edge}_in_range = {got} is neither 0 nor 1")
+    return got == 1.0
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -2523,7 +2546,7 @@ def cpu_line(what: str) -> str:
     import resource
     t = sum(getattr(resource.getrusage(w), f) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
             for f in ("ru_utime", "ru_stime"))
-    return f"{what}: {t / 60:.1f} CPU minutes (this process and the simulators it ran)"
+    return f"{what}: {t / 60:.2f} CPU minutes (this process and the simulators it ran)"
 
 
 def main(argv=None) -> int:
