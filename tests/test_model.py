@@ -1153,7 +1153,7 @@ def test_the_committed_tt_figure():
     assert abs(f["openings"][0] - 0.3366) < 0.002
     assert f["lags_s"] == pytest.approx((925e-12, 925e-12))
     assert abs(model.eye_opening_ui(p, 6, lags_s=f["lags_s"], offset_v=tuple(x + 2 * lsb for x in want_thr))
-               - 0.4771) < 0.001                                       # the + ends: narrower than the figure's
+               - 0.4771) < 0.001                                       # the + ends: wider than the figure's
 
 
 def test_the_skew_is_centred_on_the_neighbours_alignment():
