@@ -108,7 +108,7 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   machine shared, so within some 10 %); slow 17.3, fast 16.3 CPU min then. Narrowed brackets: 7
 *   offset transients a sample, not 9, and the offsets' 28 to 42 clocks, not 34 to 52. signoff sim
 *   signoff/vupe.toml slicer --corner C, 16 samples, 2026-12-21, CPU min (user + system of signoff
-*   and its ngspice runs, /usr/bin/time around `taskset -c 6,7 signoff sim ... -j 2`; the other
+*   and its ngspice runs, `time` around `taskset -c 6,7 signoff sim ... -j 2`; the other
 *   cores busy with other work, so two runs of one deck differ by up to 12 %):
 *          wide brackets   narrowed     time points of all analyses (no load moves them)
 *   tt     21.3, 21.6      19.5, 18.0   179315 -> 164843 (-8.1 %)

@@ -60,7 +60,7 @@ both generators: pw_shortest met at the three corners; pw_longest missed at tt b
 met at the three corners. (This generator met the four rows on its own bench with one generator on
 the loop: runs/pwgen-dll-nand-20261220.) Nothing of the generator was changed here.
 
-CPU: user time of each signoff sim from /usr/bin/time, ngspice included, one ngspice a core, but the
+CPU: user time of each signoff sim from the time command, ngspice included, one ngspice a core, but the
 cores shared with scratch decks or the tests for part of several runs (pwb-slow-3 with the test run the
 whole time), so the figures carry some 10 % of noise: the bench saves about 3 to 17 % a corner.
 

@@ -52,7 +52,7 @@ cores), pw_min / pw_max / largest step / smallest step in % of the UI:
 | fast | 55.16 / 77.18 / 2.47 / 0.70: pw_shortest missed by 0.16 | 1.96 / 3.03 / 0.97 | 0 | 39.4 ns | 3.5 mV (4.3 ps) | -1.17 % | 5.2 mV | 51.90 to 51.97 % | 19.3 min |
 | slow | no figures: codes 0..13 52.43 (code 0) / 73.23 (code 13) / 2.98 / 1.15 | 1.81 / 3.98 / 1.22 (codes 0..13) | 1 (code 14: 26 edges; code 15: three cases lost) | 156.0 ns | 3.7 mV (1.1 ps) | +0.41 % | 1.4 mV | 48.53 to 48.54 % | 15.0 min |
 
-(CPU: user time of each signoff sim from /usr/bin/time, ngspice included, on a machine loaded by other
+(CPU: user time of each signoff sim from the time command, ngspice included, on a machine loaded by other
 work; the earlier bench, one generator and 4 ps steps, took about 11 minutes a corner.) Latency ck to
 out 1012 / 911 ps at tt / fast. The slow corner's figures for codes 0..13 are read from its log's PW
 table, not printed by the bench. The loop against the recorded one (runs/pwgen-dll-20261220): static
