@@ -1,14 +1,14 @@
 # aperture decks: a trial's decision was read from a window of output points that the 5 ps grid could leave empty
 
-Seen (review of the aperture deck's writer while cutting its cost, 2026-12-21): each bisection trial read q as
-`vecmax((v(q) gt vh)*win)`, win the output points within 0.4 tstep (2 ps) of the read instant ts = clock delay
-+ 2 ns - 50 ps. Under `.option interp` the output points lie on a 5 ps grid from 0, and the clock delay moves
-by 250, 125, 62.5, ... ps from trial to trial: from the third trial on, ts falls more than 2 ps from every
-grid point in about a fifth of the trials, the window is empty and the trial reads q low whatever the slicer
-decided (a scratch deck: ts 2.2675 ns, grid points 2.265 and 2.270 ns, vecmax of the window 0). A rising
-step's trial so read is taken as a clock too early, a falling step's as one late enough; the bisection then
-closes on a wrong flip, still inside its bracket, so no check saw it. The slicer deck's read instant is fixed
-on the grid (2.05 ns) and not affected.
+Seen in the aperture deck's writer (vupe/blocks.py write_aperture_deck, read while its cost was cut,
+2026-12-21): each bisection trial read q as `vecmax((v(q) gt vh)*win)`, win the output points within 0.4 tstep
+(2 ps) of the read instant ts = clock delay + 2 ns - 50 ps. Under `.option interp` the output points lie on a 5
+ps grid from 0, and the clock delay moves by 250, 125, 62.5, ... ps from trial to trial: from the third trial
+on, ts falls more than 2 ps from every grid point in about a fifth of the trials, the window is empty and the
+trial reads q low whatever the slicer decided (a scratch deck: ts 2.2675 ns, grid points 2.265 and 2.270 ns,
+vecmax of the window 0). A rising step's trial so read is taken as a clock too early, a falling step's as one
+late enough; the bisection then closes on a wrong flip, still inside its bracket, so no check saw it. The slicer
+deck's read instant is fixed on the grid (2.05 ns) and not affected.
 
 What it moved (scratch runs of the CI run's own aperture decks of d73cf95, schematic; the same decks with
 only the read changed to `meas tran qts find v(q) at=ts`, interpolated; rise / fall, ps):

@@ -1,6 +1,6 @@
 # lane: the shaped neighbours' PWL times were rounded to 10 ps after 100 ns
 
-Seen (review of the lane deck's writer, 2026-12-20): pwl() and pwl_shaped() wrote each time with four
+Seen in the lane deck's writer (vupe/lane.py, read 2026-12-20): pwl() and pwl_shaped() wrote each time with four
 decimals of mantissa (`{t:.4e}`): 5 significant digits, so 1 ps of resolution from 10 to 100 ns and 10 ps from
 100 ns on, where the lane deck runs to about 151 ns. The victim's d0/d1 and the NRZ neighbours change on a
 grid of whole 10 ps, which that format keeps exactly; the pulse-width-shaped neighbours (edges at pw_s after
