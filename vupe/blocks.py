@@ -163,7 +163,7 @@ crosstalk deck 25. Since, the sweep's shorter settle after a step of bits 0 and 
 (T_DSK_RISE_LOW, DESKEW_MARGIN) took it to 57.7 / 65.9 / 51.1 thousand at tt / slow / fast (65.2 / 73.7 / 57.9
 before), and the slicer deck's 10 ps step (SLICER_TSTEP_PS) to 23.5 / 26.0 / 23.0 (36.7 / 39.6 / 36.0), each
 code's delays within 0.01 ps, UI_CODES the same, and the same thresholds (scratch runs on the decks of the CI
-run of 1f9dd23, schematic; docs/failures/model-block-runs.md, the last section). Of a pulse deck, the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
+run of 1f9dd23, schematic; docs/failures/model-block-runs.md, the deskew sweep and the slicer deck). Of a pulse deck, the transmitter side (vupe_tx, 378 MOS, of which vupe_pwgen 296) is two
 thirds of the CPU time and sets the time steps, the receive side (the slicers, their flops and clocks) a third
 (a code-8 deck without the receive side: 88 against 131 CPU s, 3474 against 3539 time points, scratch). The log gives
 each deck's CPU time (the operating system's count for its ngspice process), its Newton iterations (which
