@@ -152,7 +152,7 @@ to the bits after it:
 An earlier variant with the held bit on top of the stacks (no clamp) stepped 5.41 ps at slow, code 8
 (docs/failures/pwgen-bit-on-top-stack.md). Of the recorded generator's floating nodes, the window
 stacks' were the ones seen to move with the data (docs/failures/lane-clock-referenced-generator-first-runs.md,
-last section); the latches are dynamic but rewritten every period, and the bank's off plates follow the
+its cause: the stacks' history); the latches are dynamic but rewritten every period, and the bank's off plates follow the
 lines, which do not depend on the data (they may carry the first run's start-up settling; not traced).
 
 ## Device count
