@@ -1,15 +1,12 @@
 # pwgen: at the lines the bank moves 1.05 to 1.21 times from fast to slow; the mux cuts the short complement pulses
 
 Tried (2026-12-20, schematic, the generator and loop of runs/pwgen-dll-20261220; scratch decks run with
-ngspice directly, one process each, plus the pwgen bench through signoff sim):
-
-1. Line deck: the generator with q held, its lines on a forced vbn (the bench's locked 592.5 / 679.9 /
-   863.1 mV at fast / tt / slow) and vbp from the loop's own mirror; E = ck edge to ep at vdd/2, L = ck
-   edge to lp. A replica line on a forced vbn gave 1045.4 ps at 678.7 mV at tt (the loop: 679.9 mV).
-2. Code runs of the bench (lane in, loop closed) started from the locked vbn at slow, codes 0, 6, 12,
-   15, with the mux's inner nodes saved, each edge at out traced back to ep or lp.
-3. Mux variants on those code runs, then one bench run of a bank variant at the three corners. The
-   recorded netlists' tt bench run in scratch gave the recorded 48.0 / 76.0 / 2.67 / 1.30.
+ngspice directly, one process each, plus the pwgen bench through signoff sim): (1) a line deck, the generator
+with q held and its lines on a forced vbn (the bench's locked 592.5 / 679.9 / 863.1 mV at fast / tt / slow),
+E = ck edge to ep at vdd/2, L = ck edge to lp (a replica line gave 1045.4 ps at 678.7 mV at tt, the loop
+679.9 mV); (2) code runs of the bench at slow, codes 0, 6, 12, 15, from the locked vbn, each edge at out traced
+back to ep or lp; (3) mux variants on those runs, then one bench run of a bank variant at the three corners
+(the recorded netlists' tt bench run gave the recorded 48.0 / 76.0 / 2.67 / 1.30 again).
 
 Seen at the lines (recorded netlist; code 0 -> 15, ps and % of the 500 ps UI):
 
@@ -49,13 +46,10 @@ Mux variants at slow, code 12 (the four cases, % UI; code 15 lost edges in each)
 | restoring chain and splitter doubled, level 1 and matching 2.25u / 4.5u | 79.6 / 88.5 / 75.6 / 77.2 |
 | recorded mux, out loaded by 8 fF instead of vupe_txdrv | 124 / 74.6 / 96.8 / 95.0 |
 
-Two other muxes (the generator at 115 and 141 MOS, against 139): both levels as transmission gates (no
-matching stage): at tt code 0 bit 1 and bit 0 12 % apart, at slow code 0 three cases not measurable
-and 12 edges at code 12 (mx to out about 100 ps); a window mux (two AOI22 make w = ep xor lp and its
-complement, out driven by two tristates selected by w, the held bits behind ep- and lp-selected
-tristates): all 20 edges at fast codes 0 and 15 (48.9 / 43.9 / 48.2 / 45.8 -> 75.7 / 71.3 / 74.0 /
-73.1), 18 edges at tt code 15, 14 at slow codes 12 and 15: w and its complement arrive 30 to 40 ps
-apart on one clock edge and the final stage takes 80 to 120 ps at slow.
+Two other muxes (the generator at 115 and 141 MOS, against 139): both levels as transmission gates: at tt
+code 0 bit 1 and bit 0 12 % apart, at slow 12 edges at code 12 (mx to out about 100 ps); a window mux (w = ep
+xor lp from two AOI22, out from two tristates on w): all 20 edges at fast codes 0 and 15, 18 at tt code 15, 14
+at slow codes 12 and 15 (w and its complement 30 to 40 ps apart, the last stage 80 to 120 ps at slow).
 
 Bench run (signoff sim, pwgen, schematic, the three corners at once, 14.1 / 13.6 / 13.1 minutes of
 one process each at fast / tt / slow): the recorded generator with the late line's fixed caps 1.35u
