@@ -1,5 +1,5 @@
-"""Known answers for vupe.prbs and vupe.measure: each signal is built so that its answer can be
-worked out by hand, and the numbers are set so that a factor of 2, a swapped edge or a swapped
+"""Known answers for vupe.prbs and vupe.measure: each signal is built so that its answer follows in
+closed form, and the numbers are set so that a factor of 2, a swapped edge or a swapped
 sign would miss them."""
 
 import numpy as np

@@ -1,5 +1,5 @@
-"""Known answers for vupe.model, the statistical eye: each pulse here is built so that its eye can be
-worked out by hand (or by a seeded bit-by-bit Monte Carlo), and the tolerances are set so that a factor
+"""Known answers for vupe.model, the statistical eye: each pulse here is built so that its eye follows
+in closed form (or from a seeded bit-by-bit Monte Carlo), and the tolerances are set so that a factor
 of 2 in the jitter, jitter summed instead of in quadrature, a swapped sign of the threshold offset, a
 wrong UI or a wrong crosstalk amplitude would miss them; the lane's figure is held to the pairing of cke with
 the even or the odd UI that the deskew line reaches and the logic trains to, each slicer at the worse end of

@@ -1,4 +1,4 @@
-"""Fast checks of the link logic (rtl/) in Icarus and Yosys, with answers worked out by hand.
+"""Fast checks of the link logic (rtl/) in Icarus and Yosys, against known answers.
 
 - the PRBS7 generator against vupe.prbs (bit order: bit 0 of a word the first in time);
 - the checker's exact error counts for injected errors (one, two, bursts, a stuck lane, saturation);
