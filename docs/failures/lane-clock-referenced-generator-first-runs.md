@@ -4,11 +4,11 @@ Runs: `signoff sim signoff/vupe.toml lane --corner C --out build/NAME`, schemati
 (runs/txdrv-energy-20261221): int-lane-tt / -slow and int3-lane-tt / -slow with the NAND-tree generator of
 runs/pwgen-dll-nand-20261220, r8-lane-tt, r8-lane-slow and r8b-lane-slow with the eighth round's
 (runs/pwgen-r8-20261221); scratch copies of their decks (header and cells of the run, every node saved). Their
-build is the generator's integration build, not merged (its vupe/lane.py write_lock_deck, tx_bias, bank_ic,
-drive_ic); this tree holds the RC generator (signoff/pending pwgen-clock-referenced). None reached the lane
-deck, so no lane figure exists on this build: int-lane-tt stopped at the fclane deck's operating point,
-r8-lane-slow at a lock deck's drift gate, the others at a pulse deck's record check (a last UI over 1 % of its
-peak, reduce_pulses).
+build is the generator's integration build, not merged (its vupe/lane.py lock deck, write_lock_deck, and the
+decks' `.ic` from tx_bias, bank_ic and drive_ic); this tree holds the RC generator (signoff/pending
+pwgen-clock-referenced). None reached the lane deck, so no lane figure exists on this build: int-lane-tt stopped
+at the fclane deck's operating point, r8-lane-slow at a lock deck's drift gate, the others at a pulse deck's
+record check (a last UI over 1 % of its peak, reduce_pulses).
 
 Operating points, fixed on the way: two C2MOS latch nodes of the clock lane's generator (de, xao) float at t =
 0, so the tt fclane deck had none until their held bits were set by `.ic` (de = d0, xao = not d1); fast also
