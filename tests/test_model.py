@@ -1,5 +1,5 @@
-"""Known answers for vupe.model, the statistical eye: each pulse here is built so that its eye can be
-worked out by hand (or by a seeded bit-by-bit Monte Carlo), and the tolerances are set so that a factor
+"""Known answers for vupe.model, the statistical eye: each pulse here is built so that its eye follows
+in closed form (or from a seeded bit-by-bit Monte Carlo), and the tolerances are set so that a factor
 of 2 in the jitter, jitter summed instead of in quadrature, a swapped sign of the threshold offset, a
 wrong UI or a wrong crosstalk amplitude would miss them; the lane's figure is held to the pairing of cke with
 the even or the odd UI that the deskew line reaches and the logic trains to, each slicer at the worse end of
@@ -1177,7 +1177,7 @@ def test_the_committed_tt_figure():
     assert abs(f["openings"][0] - 0.3366) < 0.002
     assert f["lags_s"] == pytest.approx((925e-12, 925e-12))
     assert abs(model.eye_opening_ui(p, 6, lags_s=f["lags_s"], offset_v=tuple(x + 2 * lsb for x in want_thr))
-               - 0.4771) < 0.001                                       # the + ends: narrower than the figure's
+               - 0.4771) < 0.001                                       # the + ends: wider than the figure's
 
 
 def test_the_skew_is_centred_on_the_neighbours_alignment():
