@@ -17,7 +17,7 @@ help:
 	@echo "make rtl-test  the logic's fast checks: PRBS, checker, sequencer, Yosys read_slang and synth, reset test"
 	@echo "make reset-test  the reset test of vupe_link in Icarus (prints reset_unknown_bits)"
 	@echo "make model-tt  the model bench at tt (block runs and statistical eye), its parameters to tests/cases/model_tt.json"
-	@echo "make logic     the logic bench: vupe_link in Icarus around the tt model run, 16 lanes, and the reset test"
+	@echo "make logic     the 16-lane logic bench around the committed tt case (tests/cases/model_tt.json), for the trace"
 	@echo "make training-trace  the logic bench, then its training trace to docs/training_trace.png"
 	@echo "make bathtub   the model bench at slow, then its bathtub (BER against phase) to docs/bathtub_slow.png"
 

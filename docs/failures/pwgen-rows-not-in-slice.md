@@ -1,0 +1,31 @@
+# The pulse-width rows: no generator that meets them is in the slice yet
+
+Cause. The slice's vupe_pwgen is still the RC design (delta as R times C), which misses the four
+pulse-width rows on its bench (bench/pwgen.sp, signoff sim at tt, slow and fast, schematic, 2026-12-19:
+code 0 at 52.7 / 37.8 / 63.7 % of the UI at tt / slow / fast; largest step 6.1 / 4.55 / 5.1 %; the
+complement lost from code 14 at tt and from code 11 at fast). Bench pwgen is therefore not in the
+configuration and the rows have no figure. Three redesigns of the RC generator are recorded
+(pwgen-single-restore.md, pwgen-restore-lag.md, pwgen-half-period.md).
+
+The clock-referenced generator (vupe_pwgen on the bias vbn/vbp of a delay-locked vupe_pwdll), each round
+on its own bench, schematic, signoff sim; pw_min / pw_max / largest step / smallest step in % of the UI:
+
+| round | record | tt | slow | fast |
+|---|---|---|---|---|
+| 4 | runs/pwgen-dll-20261220 | met | missed (mux slew, pwgen-bank-mux-slew.md) | missed |
+| 6, NAND-tree mux, 143 MOS, one generator | runs/pwgen-dll-nand-20261220 | 53.11 / 75.93 / 3.21 / 1.27 | 52.30 / 75.60 / 3.94 / 1.26 | 53.34 / 75.04 / 2.14 / 1.00 |
+| 6, both generators on one loop | runs/pwgen-bench-20261221 | pw_max 74.74 | pw_step 4.85 | |
+| 7, 151 MOS | runs/pwgen-margin-20261221 | 53.61 / 77.78 / 3.01 / 1.07 | codes 14, 15 lost | pw_min 55.16 |
+| 8, 161 MOS | runs/pwgen-r8-20261221 | 53.62 / 77.13 / 3.29 / 0.75 | 52.32 / 75.64 / 3.72 / 1.03 | 54.84 / 77.80 / 2.66 / 0.59 |
+
+The eighth round meets the four rows at every corner on the bench with both of the slice's generators on
+one loop, with 1 % of the UI to spare in 5 of the 12 row-corner pairs, but its two UIs are not timed
+alike: each UI's complement runs between edges of opposite directions, so the two complements of one
+code differ by twice the cells' rise-fall difference and the bank's direction difference (at tt code 10
+about 101 ps against 172 to 175 ps at the driver's input), and in the lane's pulse decks every isolated
+one in zeros left more than 1 % of its peak over its last UI (lane-clock-referenced-generator-first-runs.md).
+
+Fix (under way). A generator in which both UIs are timed by edges of one direction through copies of the
+same devices: two copies of the line, one launched by ck for UI0 and one by ckb for UI1, each UI's data
+and complement edges from two taps of its own line's rising wave, the bank between the taps only; a bank
+with no floating node; static latches for the held bits.
