@@ -28,6 +28,31 @@ All figures are from the schematic: transistor netlists on the kit's devices wit
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
 cb8f856 (2026-12-21, "CI run" below; the commits after it change the README, signoff/pending and the two plots, take the core slots out of vupe/lane.py and fold one repeated pattern of vupe/blocks.py).
 
+| Figure (specification's limit) | tt | slow | fast | Source, run |
+|---|---|---|---|---|
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 48, 22 / 23 | 4, 28, 18 / 21 | 5, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.616 UI | 0.729 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (925 / 665 / 733 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 658 mV | 579 mV | 705 mV | schematic, lane bench, CI run |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.00 pJ/bit (stretch met) | 4.21 pJ/bit | 5.75 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.445 UI (code 6) | 0.335 UI (code 4; cke on the even UI, deskew codes 23..34, the logic's 28; stretch missed) | 0.546 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.3 % (0.714 / 0.685 UI) | 10.5 % (0.680 / 0.616 UI) | 4.9 % (0.765 / 0.729 UI) | model and schematic, lane bench, CI run |
+| cke duty; cke rising to cko rising | 50.1 %; 496 ps | 47.6 %; 470 ps | 51.0 %; 507 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
+| Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
+| Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
+| Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
+| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench (offset bisections from the brackets the trim search leaves, 7 transients a sample where 9 were), CI run; untrimmed rms 4.11 / 3.95 / 4.75 mV |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); on the bench with both generators on one loop the NAND-tree design misses pw_longest at tt (74.74 %) and pw_step at slow (4.85 %) (runs/pwgen-bench-20261221); an eighth round on that bench (runs/pwgen-r8-20261221: each bit's two edges from one splitter branch, window stacks clamped before every opening) meets the four at every corner, 53.62 / 77.13 / 3.29 / 0.75 % tt, 52.32 / 75.64 / 3.72 / 1.03 % slow, 54.84 / 77.80 / 2.66 / 0.59 % fast (pw_min / pw_max / largest / smallest step; signoff sim, schematic, 2026-12-21), 1 % of the UI to spare in 5 of the 12 row-corner pairs; not yet in the slice, and its first lane decks failed (signoff/pending, docs/failures/lane-clock-referenced-generator-first-runs.md) |
+| Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
+| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file, its slicer lags from the aperture decks' read before its fix of docs/failures/aperture-read-window.md; not made again since), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0.0000 UI against 0.3352 (every code it simulated alike; it kept code 0) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| OpenROAD flow rows, margin scan | not built | | | |
+
+Not met or not built, with reasons: signoff/pending.
+
+## How the figures are made
+
 Each bench simulates what its own figures rest on and reads nothing another bench wrote. The lane bench
 (vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
 pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
@@ -68,7 +93,10 @@ took q in a window that could hold no output point and then read a decision as l
 were wrong, and with them its openings there (0.519 / 0.491 UI with the wide driver; 0.445 / 0.546 in the
 CI run, with the corrected read and the leaner driver). The pulse-width code is chosen by a search that simulates some of
 the 16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
-both (it assumes the opening has one maximum against the code; 8 / 8 / 7 of 16 codes at tt / slow / fast in the CI run);
+both (8 / 8 / 7 of 16 codes at tt / slow / fast in the CI run). It assumes the opening has one maximum
+against the code, which the runs do not bear out: at tt (the lane bench of 5d4aea9, 2026-12-22, schematic
+block runs) code 7 (0.395 UI) lies below both 6 (0.435) and 8 (0.412), two maxima; the search kept 6, the
+widest it simulated, and did not simulate codes 1 to 3, 9 and 11 to 14;
 code 8, PW's reset code, is in it because the lane sends at it until PW is written and the logic's benches
 take its eye. The lane deck's neighbours are bench sources (kit buffer -> vupe_txdrv) with the same shaping:
 each bit for the block runs' pw_s at the lane's code, then its complement, each neighbour at the model's worst
@@ -81,26 +109,6 @@ cke's duty moved with the data's code (at slow 41.9 % at code 6 against 51.0 % a
 runs of 2026-12-20) and took the slow opening from 0.455 to 0.325 UI; the block runs now measure the
 clock once, at FC_PW, and judge every data code on it, as the lane has it.
 
-| Figure (specification's limit) | tt | slow | fast | Source, run |
-|---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 48, 22 / 23 | 4, 28, 18 / 21 | 5, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.616 UI | 0.729 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (925 / 665 / 733 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 658 mV | 579 mV | 705 mV | schematic, lane bench, CI run |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.00 pJ/bit (stretch met) | 4.21 pJ/bit | 5.75 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), CI run |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.445 UI (code 6) | 0.335 UI (code 4; cke on the even UI, deskew codes 23..34, the logic's 28; stretch missed) | 0.546 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.3 % (0.714 / 0.685 UI) | 10.5 % (0.680 / 0.616 UI) | 4.9 % (0.765 / 0.729 UI) | model and schematic, lane bench, CI run |
-| cke duty; cke rising to cko rising | 50.1 %; 496 ps | 47.6 %; 470 ps | 51.0 %; 507 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
-| Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
-| Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
-| Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
-| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench (offset bisections from the brackets the trim search leaves, 7 transients a sample where 9 were), CI run; untrimmed rms 4.11 / 3.95 / 4.75 mV |
-| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); on the bench with both generators on one loop the NAND-tree design misses pw_longest at tt (74.74 %) and pw_step at slow (4.85 %) (runs/pwgen-bench-20261221); an eighth round on that bench (runs/pwgen-r8-20261221: each bit's two edges from one splitter branch, window stacks clamped before every opening) meets the four at every corner, 53.62 / 77.13 / 3.29 / 0.75 % tt, 52.32 / 75.64 / 3.72 / 1.03 % slow, 54.84 / 77.80 / 2.66 / 0.59 % fast (pw_min / pw_max / largest / smallest step; signoff sim, schematic, 2026-12-21), 1 % of the UI to spare in 5 of the 12 row-corner pairs; not yet in the slice, and its first lane decks failed (signoff/pending, docs/failures/lane-clock-referenced-generator-first-runs.md) |
-| Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
-| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file, its slicer lags from the aperture decks' read before its fix of docs/failures/aperture-read-window.md; not made again since), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0.0000 UI against 0.3352 (every code it simulated alike; it kept code 0) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
-| OpenROAD flow rows, margin scan | not built | | | |
 
 Energy at tt is 5.00 pJ/bit with the driver sized by its resistors' RMS current (spice/vupe_txdrv.spice,
 from runs/txdrv-energy-20261221: one rppd of 5 um a side, last stage 240u / 86u, seven stages), against
@@ -108,10 +116,8 @@ from runs/txdrv-energy-20261221: one rppd of 5 um a side, last stage 240u / 86u,
 sized by the kit's peak current density (IMRPPD), which the SG13G2 process specification states with no
 measurement condition; the kit's rppd model gives the body a thermal time constant of about 41 ns (80 UI),
 so a 50 ps peak cannot heat it: the body is judged by its RMS current and the contacts by the mean of |i|
-(the driver's header). Of the wide build's 2.0 pJ/bit above the earlier driver's 4.55 on code 6, its
-doubled last stage with the nine-stage pre-driver took nearly all and its 4.4 times wider resistors about
-0.06; the code matters too, since a shorter pulse leaves a longer complement that swings the line further
-every UI (the stretch row is printed and gates nothing). The leaner driver's impedance spreads wider over
+(the driver's header). The code matters too, since a shorter pulse leaves a longer complement that swings
+the line further every UI (the stretch row is printed and gates nothing). The leaner driver's impedance spreads wider over
 the corners (11.9 against 8.5 ohm small-signal; its header gives the MOS and resistor shares and the contact
 heads, which the kit does not bound). At tt the even slicer's clock edge is 99.1 ps before the transistor
 eye's centre and, with its aperture lag of 88.0 ps, it decides 11.1 ps before it; q settles at most 283 ps
@@ -190,7 +196,7 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   model's analog side of a lane that both logic benches use (lanestim.py), the APB master and register
   map of those benches (apb.py) and the RTL file list and tool runs (rtl.py); the receive front end's
   offset thresholds with cal = 1 and cal = 0 (frontend.py: channel, pad, vupe_rxsw and both slicers on
-  complementary clocks; not yet run by a bench of the configuration).
+  complementary clocks; run by the block runs of benches lane and model, vupe/blocks.py).
 - rtl/: the training logic vupe_link for 16 lanes (SystemVerilog; its header holds the register map
   and the training-time arithmetic: 9,196 words, 73.6 us, at the reset settings).
 - tests/: pytest tests of the measurements, the channel, the model and the logic; tests/logic/ the
