@@ -713,8 +713,8 @@ def test_pulse_deck_sends_its_schedule(tmp_path, monkeypatch):
     # the driver's input (vupe_tx's net between vupe_pwgen and vupe_txdrv) is written for the pulse widths
     assert blocks.tx_driver_input(lane.LEVELS) == "v(xtxd.out)"
     # and its last-stage gate for the data edges' phases (the neighbours' alignment)
-    assert blocks.tx_driver_gate(lane.LEVELS) == "v(xtxd.xdrv.n7)"
-    assert "wrdata pulse.wr v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(xtxd.out) v(xtxd.xdrv.n7)" in text.replace(
+    assert blocks.tx_driver_gate(lane.LEVELS) == "v(xtxd.xdrv.n9)"
+    assert "wrdata pulse.wr v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(xtxd.out) v(xtxd.xdrv.n9)" in text.replace(
         blocks.rx_data_level(lane.LEVELS)["vin"], "v(xrx.rxin)")
 
 
@@ -929,8 +929,8 @@ def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
     assert "vupe_tx_quiet" in text and "vupe_rx_data" in text and "vupe_pwgen" not in text
     assert " sin(" not in text and "vscke sckes 0 pulse(" in text            # trapezoid slicer clocks here
     # the neighbours' drivers' last-stage gates are written, the instances the deck names
-    assert blocks.neighbour_gates() == {"n1": "v(xn1drv.n7)", "n2": "v(xn2drv.n7)"}
-    assert " v(n1in) v(n2in) v(xn1drv.n7) v(xn2drv.n7)" in text
+    assert blocks.neighbour_gates() == {"n1": "v(xn1drv.n9)", "n2": "v(xn2drv.n9)"}
+    assert " v(n1in) v(n2in) v(xn1drv.n9) v(xn2drv.n9)" in text
     assert "xn1drv n1in n1tx vddb 0 vupe_txdrv" in text and "xn2drv n2in n2tx vddb 0 vupe_txdrv" in text
     for k in (1, 2):                                          # each neighbour's stream from T_NEIGHBOUR
         tt, vv = _pwl(text, f"vn{k}")
@@ -1403,8 +1403,8 @@ def test_victim_edge_phase_known_answer(notch):
 
 
 def test_driver_gate_node_is_the_last_stages_gate():
-    # xpo and xno (drains dp and dn, behind xru and xrd) share the gate n7, seven inversions after in
-    assert blocks.driver_gate_node() == "n7"
+    # xpo and xno (drains dp and dn, behind xru and xrd) share the gate n9, nine inversions after in
+    assert blocks.driver_gate_node() == "n9"
 
 
 def test_inverse_delay_known_answer_and_refusals():

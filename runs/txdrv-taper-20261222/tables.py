@@ -1,7 +1,7 @@
-"""Markdown tables of this folder's runs from their result.json files (the run folders given on the command line,
-named P-<corner>, Z-<corner>, E-tt as txdrv.py wrote them).
+"""Markdown tables of this folder's runs from their result files: a folder of run folders P-<corner>, Z-<corner>,
+E-tt as txdrv.py wrote them (each with result.json), or this folder's results/ (P-<corner>.json, ...).
 
-Usage: python3 tables.py BUILD_DIR
+Usage: python3 tables.py results
 """
 import json
 import pathlib
@@ -12,8 +12,10 @@ WIDTHS = (110, 120, 125, 130, 140, 200)
 
 
 def load(d, name):
-    p = pathlib.Path(d) / name / "result.json"
-    return json.loads(p.read_text()) if p.exists() else None
+    for p in (pathlib.Path(d) / name / "result.json", pathlib.Path(d) / f"{name}.json"):
+        if p.exists():
+            return json.loads(p.read_text())
+    return None
 
 
 def shortest(pulses, sense, key, bar=0.95):
@@ -55,7 +57,7 @@ def main(d):
                 for sense in ("hi", "lo"):
                     ps = [p for p in v["pulses"] if p["sense"] == sense]
                     cells = " | ".join(f"{p[key]:.3f}" for p in ps)
-                    s = shortest(v["pulses"], sense, key)
+                    s = shortest(v["pulses"], sense, key) if key != "pass" else "-"
                     out.append(f"| {c} | {drv} | {'high' if sense == 'hi' else 'low'} | {cells} | {s} |")
     out.append("\n### Gate of the last stage (n7 cur, n9 new): excursion / vdd, into the channel\n")
     out.append("| corner | driver | sense | " + " | ".join(f"{w} ps" for w in WIDTHS) + " |")
