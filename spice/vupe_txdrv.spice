@@ -42,6 +42,11 @@
 *      excursion at every node from in to pad. Z2, C2: runs Z and C below on this netlist. T2: run T
 *      (NRZ) below on this netlist (no sense sources). E2: run T375 below on this netlist (energy
 *      only).
+*   L2: the lane bench at tt through signoff (signoff sim signoff/vupe.toml lane --corner tt, one
+*      core; its block runs, model, logic and the transistor lane of 290 bits, all on this netlist):
+*      codes 6, 48, 22 / 23 (the same as the CI run of cb8f856 with the seven-stage build, README.md),
+*      the model's opening 0.447 UI at 1e-12 (0.445), 0 errors of 283 bits, eye at the slicer input
+*      0.687 UI / 657 mV (0.685 / 658), model agreement 3.7 % (4.3), data lane 5.40 pJ a bit (5.00).
 * Runs of 2026-12-21 (scratch ngspice decks, the same corners; made on the seven-stage build, whose
 *   last stage, resistors and impedance this cell keeps; the wide build in the same decks):
 *   Z: in held at vdd (pull-up) or 0 (pull-down), pad forced by a DC source; large-signal
@@ -198,9 +203,9 @@
 *   Energy: the driver's own supply, vdd times its mean current over 2 Gb/s, pJ a bit:
 *     run E2 (T375, code 6) at tt 3.511, the seven-stage build 3.103 in the same deck: +0.41 pJ a bit;
 *     run T2 (NRZ): tt 1.496 (1.366), slow 1.319 (1.206), fast 1.687 (1.537). T375 at slow and
-*     fast, T275 and run L not rerun. The data lane at tt would be about 5.00 + 0.41 = 5.41 pJ a bit
-*     (the lane bench of the CI run of 1f9dd23 gave 5.00 with the seven-stage build; the
-*     specification's stretch limit 6), not run. Run T on the seven-stage build against the wide build:
+*     fast and T275 not rerun. The data lane (vupe_tx and vupe_rx), run L2 at tt: 5.40 pJ a bit
+*     against 5.00 with the seven-stage build (the CI runs of cb8f856 and 1f9dd23; the specification's
+*     stretch limit 6); slow and fast not run. Run T on the seven-stage build against the wide build:
 *     T375 (code 6): tt 3.11 (4.71), slow 1.95 (2.91), fast 3.59 (5.42);
 *     T (NRZ): tt 1.37 (1.91), slow 1.21 (1.68), fast 1.54 (2.16);
 *     T275 (55 %): tt 3.30 (4.90), slow 2.84 (4.23), fast 3.80 (5.62).

@@ -66,7 +66,8 @@ tree's; both are in every deck (decks/drivers.spice).
 - The seven-stage build's earlier figure at 125 ps (run P of its header, 0.83 / 0.91 at slow) was at a source
   width of 125 ps: 126.3 / 121.8 ps at in; cal-slow gives 0.839 / 0.910 there, P-slow 0.721 / 0.933 at 125 ps
   at in.
-- Impedance unchanged (Z2, to 0.1 ohm); energy at tt on T375 +0.41 pJ/bit (E2); delay in -> pad +35 ps at slow,
+- Impedance unchanged (Z2, to 0.1 ohm); energy at tt on T375 +0.41 pJ/bit (E2), the data lane 5.40 pJ/bit at
+  tt in the lane bench (L2, against 5.00); delay in -> pad +35 ps at slow,
   +26 tt, +19 fast (p50, rising), its rise - fall within 0.7 ps of the seven-stage build's at every corner on
   both loads.
 
@@ -241,13 +242,31 @@ about 2 ps a stage along the chain (d4, t9s95: 121 -> 104 ps high, 120 -> 105 ps
 that is what a lower taper buys, slowly (the sum of the two senses 1.87 to 1.91 for every nine- and eleven-stage taper with the balanced first
 stage).
 
+## The lane at tt (L2)
+
+`taskset -c 7 signoff sim signoff/vupe.toml lane --corner tt -j 1 --out build/lane-tt` (48.2 CPU minutes), the
+schematic, every block on this netlist, against the CI run of cb8f856 (README.md, the seven-stage build):
+
+| figure | this driver | CI run |
+|---|---|---|
+| codes: pulse width, deskew, trims even / odd | 6, 48, 22 / 23 | 6, 48, 22 / 23 |
+| model opening at 1e-12 (code 6) | 0.447 UI | 0.445 UI |
+| PRBS7 errors | 0 of 283 bits | 0 of 283 bits |
+| eye at the slicer input | 0.687 UI / 657 mV | 0.685 UI / 658 mV |
+| model agreement (eye width) | 3.7 % | 4.3 % |
+| energy per bit, data lane | 5.40 pJ/bit | 5.00 pJ/bit |
+
+signoff exited 1 on the row scan_match alone (no scan_error_steps printed: the margin scan is not built,
+signoff/pending). Its block runs measured code 6 at 375.0 ps at the driver's input and its complement at 100 %
+of vdd, and found every driver's last-stage gate (now n9) the inverse of its input within the UI they search
+(the neighbours' gates 321.1 / 313.6 ps after their bits' UI starts, rising / falling).
+
 ## Not run
 
-The lane deck and the lane bench (the data lane's energy with this driver is estimated as 5.00 + 0.41 = 5.41
-pJ/bit at tt, not simulated; the spec's stretch limit is 6); the model bench and the block runs; T375 at slow and
+The lane bench at slow and fast; the model bench; T375 at slow and
 fast, T275, T-ones and T-hot (the resistors' currents are the seven-stage build's, the pad's edges being the same:
 20-80 % 246.2 / 245.5 ps at slow into the channel against 246.4 / 245.6); mismatch; layout and extraction. The
 pulse decks drive in from kit inv_2 cells, not from vupe_pwgen's output stage: stage 1's balance depends on in's
 edges. A side run with in driven by an inv_2 into an inverter of vupe_pwgen's output size (8u / 4u) did not hold
-the widths at in near nominal (the inv_2 is too weak for that load at slow) and is not used for any figure here;
+the widths at in near nominal (the inv_2 is too weak for that load at slow) and is not used in the tables above;
 in it the two builds' in -> pad rise - fall moved alike (-3.6 to -7.6 ps new, -3.1 to -7.7 cur, channel load).
