@@ -69,8 +69,8 @@ does, vupe/model.py deskew_pick). The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
 lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of their
 measured alignment: the lag at which their UI-start edges meet the victim's (the block runs' xtalk_centre_s,
-each code's own), measured at the drivers' last-stage gates (vupe_txdrv's n7, the last node that swings rail
-to rail, seven stages after the input, where the inputs' edge rates have had their effect): past them every
+each code's own), measured at the drivers' last-stage gates (vupe_txdrv's n9, the last node that swings rail
+to rail, nine stages after the input, where the inputs' edge rates have had their effect): past them every
 lane has the same last stage, resistors and pad into a line of the one channel, so the alignment at the pads
 is this one but for the lines' loads on the last stage (signoff/pending: model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and the alignment came out at
 589 to 740 ps at slow (685.5 ps at code 4; 698 ps at the drivers' inputs in the CI run of 1f9dd23) and 955.4
