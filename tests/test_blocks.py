@@ -1425,10 +1425,10 @@ def _drop(*names):
 
 
 def test_driver_gate_node_known_answers(monkeypatch, tmp_path):
-    _txdrv_variant(monkeypatch, tmp_path, lambda t: re.sub(r"\bn7\b", "g9", t))
-    assert blocks.driver_gate_node() == "g9"                    # read from the netlist, not a fixed name
+    _txdrv_variant(monkeypatch, tmp_path, lambda t: re.sub(r"\bn9\b", "g7", t))
+    assert blocks.driver_gate_node() == "g7"                    # read from the netlist, not a fixed name
     _txdrv_variant(monkeypatch, tmp_path, lambda t: t.replace("xru dp pad", "xru pad dp"))
-    assert blocks.driver_gate_node() == "n7"                    # xru's pins in the other order
+    assert blocks.driver_gate_node() == "n9"                    # xru's pins in the other order
 
 
 @pytest.mark.parametrize("edit, match", [
@@ -1439,11 +1439,11 @@ def test_driver_gate_node_known_answers(monkeypatch, tmp_path):
     (lambda t: re.sub(r"^xru .*$", "xru dp", t, flags=re.M), "not between pad"),  # a garbled xru line
     (lambda t: t.replace("xru dp pad", "xru dp out"), "not between pad"),        # xru off the pad
     (_drop("xpo"), "gates \\[\\], not one"),                                    # no MOS on dp: the node missing
-    (lambda t: t.replace(".ends", "xpx dp n6 vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends"), "not one"),  # two gates on dp
+    (lambda t: t.replace(".ends", "xpx dp n8 vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends"), "not one"),  # two gates on dp
     (_drop("xp3", "xn3"), "no inverter chain"),                                  # the chain broken at n2
-    (lambda t: re.sub(r"^(x[pn]7) n7 n6", r"\1 n7 n5", t, flags=re.M), "no inverter chain"),  # n6 drives nothing
-    # stage 7 left out (xpo / xno on n6): the gate six inversions after in, in phase with in
-    (lambda t: re.sub(r"^x[pn]o (d[pn]) n7", r"xq \1 n6", _drop("xp7", "xn7")(t), flags=re.M), "6 inversions"),
+    (lambda t: re.sub(r"^(x[pn]9) n9 n8", r"\1 n9 n7", t, flags=re.M), "no inverter chain"),  # n8 drives nothing
+    # stage 9 left out (xpo / xno on n8): the gate eight inversions after in, in phase with in
+    (lambda t: re.sub(r"^x[pn]o (d[pn]) n9", r"xq \1 n8", _drop("xp9", "xn9")(t), flags=re.M), "8 inversions"),
 ])
 def test_driver_gate_node_refuses_a_netlist_without_the_chain(monkeypatch, tmp_path, edit, match):
     _txdrv_variant(monkeypatch, tmp_path, edit)
