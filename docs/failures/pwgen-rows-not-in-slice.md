@@ -17,6 +17,7 @@ on its own bench, schematic, signoff sim; pw_min / pw_max / largest step / small
 | 6, both generators on one loop | runs/pwgen-bench-20261221 | pw_max 74.74 | pw_step 4.85 | |
 | 7, 151 MOS | runs/pwgen-margin-20261221 | 53.61 / 77.78 / 3.01 / 1.07 | codes 14, 15 lost | pw_min 55.16 |
 | 8, 161 MOS | runs/pwgen-r8-20261221 | 53.62 / 77.13 / 3.29 / 0.75 | 52.32 / 75.64 / 3.72 / 1.03 | 54.84 / 77.80 / 2.66 / 0.59 |
+| 9, two lines, 220 MOS | runs/pwgen-r9-20261222 (runs r9c) | 51.81 / 81.36 / 3.18 / 1.13 | codes 12 to 15 lost (pwgen-r9-slow-select-stage.md) | 52.45 / 75.14 / 2.44 / 0.70 |
 
 The eighth round meets the four rows at every corner on the bench with both of the slice's generators on
 one loop, with 1 % of the UI to spare in 5 of the 12 row-corner pairs, but its two UIs are not timed
@@ -24,6 +25,11 @@ alike: each UI's complement runs between edges of opposite directions, so the tw
 code differ by twice the cells' rise-fall difference and the bank's direction difference (at tt code 10
 about 101 ps against 172 to 175 ps at the driver's input), and in the lane's pulse decks every isolated
 one in zeros left more than 1 % of its peak over its last UI (lane-clock-referenced-generator-first-runs.md).
+
+The ninth round takes that way (runs/pwgen-r9-20261222): its two UIs' complements of one code lie within
+about 15 ps of each other (against 70 ps) and evenodd is 1.12 / 0.79 % at tt / fast, but at slow its AOI33
+select stage loses complement windows shorter than about 150 ps, so codes 12 to 15 are gone, and bit 1
+against bit 0 (4.81 % at tt) grows with the code.
 
 Fix (under way). A generator in which both UIs are timed by edges of one direction through copies of the
 same devices: two copies of the line, one launched by ck for UI0 and one by ckb for UI1, each UI's data
