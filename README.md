@@ -61,8 +61,8 @@ lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the mode
 bits (jitter and noise off) is compared with the transistors'. Bench model runs its own block runs at
 slow, the corner of its rows; bench deskew runs the deskew decks alone.
 
-The model's figure is the lane's opening: both slicers on one deskew code, the odd one cke's measured
-duty after the even one, the range of deskew instants at which both reach 1e-12, within the instants the
+The model's figure is the lane's opening: both slicers on one deskew code, the odd one at cko's measured
+rising edge after cke's (the forwarded-clock lane's deck, cke_cko_s of the parameter file), the range of deskew instants at which both reach 1e-12, within the instants the
 deskew line reaches (its 64 codes' sampling instants, 1.42 UI at tt), for the pairing of cke with the even
 or the odd UI that the logic's deskew scan trains to (the model evaluates both and picks as the sequencer
 does, vupe/model.py deskew_pick). The slice's lanes
@@ -74,7 +74,7 @@ to rail, nine stages after the input, where the inputs' edge rates have had thei
 lane has the same last stage, resistors and pad into a line of the one channel, so the alignment at the pads
 is this one but for the lines' loads on the last stage (signoff/pending: model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and the alignment came out at
 589 to 740 ps at slow (685.5 ps at code 4; 698 ps at the drivers' inputs in the CI run of 1f9dd23) and 955.4
-ps at tt's code 6 (956.3 ps at the inputs of the same decks). The block runs write a parameter file of version 2: the neighbours
+ps at tt's code 6 (956.3 ps at the inputs of the same decks). The block runs write a parameter file of version 3: the neighbours
 carry the lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
 found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
@@ -110,9 +110,14 @@ runs of 2026-12-20) and took the slow opening from 0.455 to 0.325 UI; the block 
 clock once, at FC_PW, and judge every data code on it, as the lane has it.
 
 
-Energy at tt is 5.00 pJ/bit with the driver sized by its resistors' RMS current (spice/vupe_txdrv.spice,
-from runs/txdrv-energy-20261221: one rppd of 5 um a side, last stage 240u / 86u, seven stages), against
-6.60 pJ/bit for the wide build on the same code 6 in the CI run of d73cf95. The wide build's resistors were
+The driver (spice/vupe_txdrv.spice) has one rppd of 5 um a side and a last stage of 240u / 86u, sized by
+its resistors' RMS current (runs/txdrv-energy-20261221), behind a nine-stage pre-driver (taper 1.59, its
+first stage balanced for both pulse senses; runs/txdrv-taper-20261222): at slow it passes a 120 ps pulse
+at 0.951 / 0.942 of its swing (high / low, into 50 ohm to vdd/2 and 1 pF; the seven-stage pre-driver
+0.003 / 0.892) and reaches 0.95 from 120.5 / 121.8 ps, for +0.41 pJ/bit at tt on a PRBS7 shaped at code 6
+(scratch decks of that record, schematic, 2026-12-22); the low pulse's 0.008 short of 0.95 is
+docs/failures/txdrv-nine-stage-120ps.md. The wide build of the CI run of d73cf95 (five rppd a side, last
+stage 400u / 144u) took 6.60 pJ/bit on the same code 6. The wide build's resistors were
 sized by the kit's peak current density (IMRPPD), which the SG13G2 process specification states with no
 measurement condition; the kit's rppd model gives the body a thermal time constant of about 41 ns (80 UI),
 so a 50 ps peak cannot heat it: the body is judged by its RMS current and the contacts by the mean of |i|
