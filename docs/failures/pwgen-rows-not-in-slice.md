@@ -18,6 +18,7 @@ on its own bench, schematic, signoff sim; pw_min / pw_max / largest step / small
 | 7, 151 MOS | runs/pwgen-margin-20261221 | 53.61 / 77.78 / 3.01 / 1.07 | codes 14, 15 lost | pw_min 55.16 |
 | 8, 161 MOS | runs/pwgen-r8-20261221 | 53.62 / 77.13 / 3.29 / 0.75 | 52.32 / 75.64 / 3.72 / 1.03 | 54.84 / 77.80 / 2.66 / 0.59 |
 | 9, two lines, 220 MOS | runs/pwgen-r9-20261222 (runs r9c) | 51.81 / 81.36 / 3.18 / 1.13 | codes 12 to 15 lost (pwgen-r9-slow-select-stage.md) | 52.45 / 75.14 / 2.44 / 0.70 |
+| 10, NAND2 windows and held-bit selects, 212 MOS | runs/pwgen-r10-20261222 (runs r10c) | code 15 lost | codes 10 to 15 lost (pwgen-r10-slow-high-pulse.md) | 52.39 / 75.82 / 2.53 / 0.53 |
 
 The eighth round meets the four rows at every corner on the bench with both of the slice's generators on
 one loop, with 1 % of the UI to spare in 5 of the 12 row-corner pairs, but its two UIs are not timed
