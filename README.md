@@ -205,7 +205,7 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 - rtl/: the training logic vupe_link for 16 lanes (SystemVerilog; its header holds the register map
   and the training-time arithmetic: 9,196 words, 73.6 us, at the reset settings).
 - tests/: pytest tests of the measurements, the channel, the model and the logic; tests/logic/ the
-  logic's benches (reset test, RTL checks, the bench around the model); tests/faults/ the planted
+  logic's benches (reset test, RTL checks, the 16-lane bench around the model that bench lane runs at tt); tests/faults/ the planted
   faults. tests/cases/ holds inputs the project writes; tests/fixtures/ holds files from elsewhere.
 - runs/: records of longer runs (runs/sweep/: the code sweeps on the transistor lane that chose the
   codes before the training logic did; vupe/sweep.py, which made them, is retired with its codes
@@ -215,8 +215,13 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   NAND-tree mux, which meets the four pulse-width rows on its bench at every corner, by thin margins;
   runs/pwgen-margin-20261221/: a round for 1 % of margin with both generators on one loop, met at tt only;
   runs/pwgen-bench-20261221/: the pulse-width bench with both generators on one loop, run on the NAND-tree
-  design; none of these generators is in the slice yet; runs/txdrv-energy-20261221/: the driver sized by its
-  resistors' RMS current, the slice's vupe_txdrv since 2026-12-21).
+  design; runs/pwgen-r8-20261221/, pwgen-r9-20261222/ and pwgen-r10-20261222/: the eighth round (each bit
+  timed by one splitter branch), the ninth (two copies of one line, each UI timed by its own line's rising
+  wave) and the tenth (its select stage of 2-input gates); none of these generators is in the slice yet
+  (docs/failures/pwgen-rows-not-in-slice.md); runs/txdrv-energy-20261221/: the driver sized by its
+  resistors' RMS current, the slice's last stage since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage
+  pre-driver, the slice's since 2026-12-22; runs/clkrx-duty-20261222/: a clock receiver that slices its
+  amplifier's output about its own mean, on an exact 50 % clock, not in the slice).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.
