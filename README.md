@@ -26,27 +26,29 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-cb8f856 (2026-12-21, "CI run" below; the commits after it change the README, signoff/pending and the two plots, take the core slots out of vupe/lane.py and fold one repeated pattern of vupe/blocks.py).
+4e37065 (2026-12-22, eight unshared cores, "CI run" below: SIGNOFF OPEN, 20 of 32 binding rows met, faults
+3 of 3 caught, 401 tests; the commits after it change the README, the reasons of signoff/pending and the eye
+and bathtub plots, made from that run).
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 48, 22 / 23 | 4, 28, 18 / 21 | 5, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 48, 22 / 23 | 4, 29, 18 / 21 | 5, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
 | PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.685 UI | 0.616 UI | 0.729 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (925 / 665 / 733 ps at tt / slow / fast against the nominal 800); the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 658 mV | 579 mV | 705 mV | schematic, lane bench, CI run |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.00 pJ/bit (stretch met) | 4.21 pJ/bit | 5.75 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), CI run |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.445 UI (code 6) | 0.335 UI (code 4; cke on the even UI, deskew codes 23..34, the logic's 28; stretch missed) | 0.546 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 4.3 % (0.714 / 0.685 UI) | 10.5 % (0.680 / 0.616 UI) | 4.9 % (0.765 / 0.729 UI) | model and schematic, lane bench, CI run |
-| cke duty; cke rising to cko rising | 50.1 %; 496 ps | 47.6 %; 470 ps | 51.0 %; 507 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (no limit: the model's input; signoff/pending: cke-duty) |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.687 UI | 0.626 UI | 0.728 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (928 / 665 / 733 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 657 mV | 565 mV | 706 mV | schematic, lane bench, CI run |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.40 pJ/bit (stretch met) | 4.59 pJ/bit | 6.20 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), the nine-stage driver, CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.436 UI (code 6) | 0.307 UI (code 4; cke on the even UI, deskew codes 24..33, the logic's 29; stretch missed) | 0.551 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 3.7 % (0.713 / 0.687 UI) | 9.3 % (0.684 / 0.626 UI) | 5.3 % (0.766 / 0.728 UI) | model and schematic, lane bench, CI run |
+| cke duty; cke rising to cko rising | 50.2 %; 497 ps | 47.2 %; 465 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8, CI run (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
-| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | 1.29 mV | 1.60 mV | 1.45 mV | schematic, slicer bench (offset bisections from the brackets the trim search leaves, 7 transients a sample where 9 were), CI run; untrimmed rms 4.11 / 3.95 / 4.75 mV |
-| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | 1.42 UI, 11.8 ps, 10.2 ps | 1.87 UI, 15.8 ps, 13.8 ps | 1.11 UI, 9.4 ps, 8.0 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the RC generator in the slice misses the rows on its bench (three redesigns recorded); the clock-referenced generator with a NAND-tree mux (runs/pwgen-dll-nand-20261220) meets all four on its bench at every corner by 0.04 % and 0.06 % at its tightest (one generator on the loop); the round for 1 % of margin with both generators on one loop (runs/pwgen-margin-20261221: the loop's static error -0.50 / +0.41 / -1.17 % at tt / slow / fast, the forwarded clock's duty at out 50.4 / 48.5 / 51.9 %) meets the four at tt only: 53.61 / 77.78 / 3.01 / 1.07 %, fast misses pw_shortest (55.16 %), slow loses codes 14 and 15 (signoff sim of its bench, schematic, 2026-12-21); on the bench with both generators on one loop the NAND-tree design misses pw_longest at tt (74.74 %) and pw_step at slow (4.85 %) (runs/pwgen-bench-20261221); an eighth round on that bench (runs/pwgen-r8-20261221: each bit's two edges from one splitter branch, window stacks clamped before every opening) meets the four at every corner, 53.62 / 77.13 / 3.29 / 0.75 % tt, 52.32 / 75.64 / 3.72 / 1.03 % slow, 54.84 / 77.80 / 2.66 / 0.59 % fast (pw_min / pw_max / largest / smallest step; signoff sim, schematic, 2026-12-21), 1 % of the UI to spare in 5 of the 12 row-corner pairs; not yet in the slice, and its first lane decks failed (signoff/pending, docs/failures/lane-clock-referenced-generator-first-runs.md) |
+| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (the worst of the 48 samples, slow sample 11) | | schematic, slicer bench, CI run; the CI run of cb8f856 gave 1.29 / 1.60 / 1.45 mV at tt / slow / fast, untrimmed rms 4.11 / 3.95 / 4.75 mV, on the same slicer |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | largest step 15.8 ps | range 1.11 UI, smallest step 7.96 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row; ranges 1.11 to 1.87 UI) |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the slice's RC generator misses the rows (bench pwgen not in the configuration); of the clock-referenced rounds on their own bench, the eighth meets the four at every corner with its two UIs timed unlike, the ninth (two lines, both UIs alike) at tt and fast with slow's codes 12 to 15 lost, the tenth at fast alone (docs/failures/pwgen-rows-not-in-slice.md; runs/pwgen-r9-20261222, runs/pwgen-r10-20261222) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
-| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb) on the tt model run tests/cases/model_tt.json (`make model-tt`, 2026-12-20, a version 2 file, its slicer lags from the aperture decks' read before its fix of docs/failures/aperture-read-window.md; not made again since), bench logic, CI run; training trace docs/training_trace.png (`make training-trace`, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0.0000 UI against 0.3352 (every code it simulated alike; it kept code 0) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0 UI against 0.3067 | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 Not met or not built, with reasons: signoff/pending.
@@ -72,9 +74,10 @@ measured alignment: the lag at which their UI-start edges meet the victim's (the
 each code's own), measured at the drivers' last-stage gates (vupe_txdrv's n9, the last node that swings rail
 to rail, nine stages after the input, where the inputs' edge rates have had their effect): past them every
 lane has the same last stage, resistors and pad into a line of the one channel, so the alignment at the pads
-is this one but for the lines' loads on the last stage (signoff/pending: model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and the alignment came out at
-589 to 740 ps at slow (685.5 ps at code 4; 698 ps at the drivers' inputs in the CI run of 1f9dd23) and 955.4
-ps at tt's code 6 (956.3 ps at the inputs of the same decks). The block runs write a parameter file of version 3: the neighbours
+is this one but for the lines' loads on the last stage (signoff/pending: model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and in the CI run of cb8f856 (the seven-stage
+driver) the alignment came out at 589 to 740 ps at slow (685.5 ps at code 4; 698 ps at the drivers' inputs in
+the CI run of 1f9dd23) and 955.4 ps at tt's code 6 (956.3 ps at the inputs of the same decks); in the CI run
+the neighbours' worst lags about it are 928 / 665 / 733 ps at tt / slow / fast. The block runs write a parameter file of version 3: the neighbours
 carry the lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
 found under cal lies within one trim step either side of the threshold's move between cal = 1 and cal = 0
@@ -83,20 +86,22 @@ range (with the slicer's lag per polarity the eye is not even in the threshold);
 taken for each polarity, from aperture decks whose input is the corner's own received step at the slicer's
 input (the pulse records of one code summed over a run of ones, rising and mirrored falling): first PW's
 reset code 8, then, once the search has chosen a code, that code's step, and every opening again on those
-lags. The lags depend on the step (CI run, rise / fall): at tt 99.7 / 81.9 ps on code 8's received step and
-107.5 / 68.5 on code 6's; at slow 141.5 / 101.8 on code 8's and 157.4 / 90.2 on code 4's; at fast 62.8 / 58.6 on
-code 8's and 61.2 / 49.7 on code 5's (98.2 / 73.3 ps at tt with the earlier bench steps of +-100 mV in 10 ps).
-At slow the split on code 4's own step takes code 4's opening from 0.391 UI (on code 8's lags) to 0.335. Each
+lags. The lags depend on the step (rise / fall): in the CI run 106.8 / 68.7 ps at tt on code 6's received
+step, 157.5 / 88.3 at slow on code 4's and 65.2 / 56.3 at fast on code 5's; in the CI run of cb8f856 at tt
+99.7 / 81.9 ps on code 8's and 107.5 / 68.5 on code 6's, at slow 141.5 / 101.8 on code 8's and 157.4 / 90.2
+on code 4's, at fast 62.8 / 58.6 on code 8's and 61.2 / 49.7 on code 5's (98.2 / 73.3 ps at tt with the
+earlier bench steps of +-100 mV in 10 ps). At slow in that run the split on code 4's own step took code 4's
+opening from 0.391 UI (on code 8's lags) to 0.335. Each
 aperture deck reads the slicer's decision by interpolating q at its instant; up to and in the CI run of d73cf95 it
 took q in a window that could hold no output point and then read a decision as low
 (docs/failures/aperture-read-window.md): that run's lags at tt (86.1 / 86.3 ps on code 6's step) and fast
 were wrong, and with them its openings there (0.519 / 0.491 UI with the wide driver; 0.445 / 0.546 in the
-CI run, with the corrected read and the leaner driver). The pulse-width code is chosen by a search that simulates some of
+CI run of cb8f856, with the corrected read and the leaner driver). The pulse-width code is chosen by a search that simulates some of
 the 16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
 both (8 / 8 / 7 of 16 codes at tt / slow / fast in the CI run). It assumes the opening has one maximum
-against the code, which the runs do not bear out: at tt (the lane bench of 5d4aea9, 2026-12-22, schematic
-block runs) code 7 (0.395 UI) lies below both 6 (0.435) and 8 (0.412), two maxima; the search kept 6, the
-widest it simulated, and did not simulate codes 1 to 3, 9 and 11 to 14;
+against the code, which the runs do not bear out: at tt in the CI run code 7 (0.4132 UI) lies below both 6
+(0.4362) and 8 (0.4155), two maxima; the search kept 6, the widest it simulated, and did not simulate codes
+1 to 3, 9 and 11 to 14;
 code 8, PW's reset code, is in it because the lane sends at it until PW is written and the logic's benches
 take its eye. The lane deck's neighbours are bench sources (kit buffer -> vupe_txdrv) with the same shaping:
 each bit for the block runs' pw_s at the lane's code, then its complement, each neighbour at the model's worst
@@ -124,8 +129,8 @@ so a 50 ps peak cannot heat it: the body is judged by its RMS current and the co
 (the driver's header). The code matters too, since a shorter pulse leaves a longer complement that swings
 the line further every UI (the stretch row is printed and gates nothing). The leaner driver's impedance spreads wider over
 the corners (11.9 against 8.5 ohm small-signal; its header gives the MOS and resistor shares and the contact
-heads, which the kit does not bound). At tt the even slicer's clock edge is 99.1 ps before the transistor
-eye's centre and, with its aperture lag of 88.0 ps, it decides 11.1 ps before it; q settles at most 283 ps
+heads, which the kit does not bound). At tt the even slicer's clock edge is 99.9 ps before the transistor
+eye's centre and, with its aperture lag of 87.7 ps, it decides 12.2 ps before it; q settles at most 283 ps
 after its clock edge (setup margin 517 ps, hold 111 ps at the kit's flop, CI run). The lanes' trims are 22 / 23 at
 tt: the training starts from the front end's own thresholds under cal (-9.45 / -9.85 mV at trim code 16),
 where the slicer bench's lone slicer gives +1.64 mV.
@@ -133,7 +138,7 @@ where the slicer bench's lone slicer gives +1.64 mV.
 The slicer's lag per polarity depends on the input's step (the paragraph above): with bench steps of
 +-100 mV in 10 ps it decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's
 vdd/2 crossing at tt, 143.0 / 97.7 ps at slow; docs/failures/slicer-polarity-lag.md); on the received
-steps it is 107.5 / 68.5 ps at tt on code 6's, 157.4 / 90.2 ps at slow on code 4's and 61.2 / 49.7 ps at
+steps it is 106.8 / 68.7 ps at tt on code 6's, 157.5 / 88.3 ps at slow on code 4's and 65.2 / 56.3 ps at
 fast on code 5's (CI run). The calibration path presents the kick as
 mission mode does: with gate B of vupe_rxsw at N 0.5u / P 1u the slicers' kick left the inputs 110 mV
 below vref under cal, and in the lane's front end the search ran both trims to code 0 at tt; with gate
@@ -148,8 +153,8 @@ near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
-shaped at their worst lags: 0.685 UI and 658 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
-on the parameter file of the CI run's model bench at slow, 0.335 UI; model estimate: the pairing the logic
+shaped at their worst lags: 0.687 UI and 657 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
+on the parameter file of the CI run's model bench at slow, 0.307 UI; model estimate: the pairing the logic
 trains to, with the deskew line's ends, neighbours pulse-width shaped at their worst lag). The channel's loss:
 docs/channel_loss.png (`make channel`, bench model).
 
@@ -233,33 +238,29 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of cb8f856 on eight cores, 2026-12-21, nothing else running): tests
-  3.9 minutes (378 tests); the spec rows 53.8 minutes of wall time; the fault check 11.9 minutes (3 of 3
-  caught). Each bench prints its own CPU minutes (the process and every simulator it ran): bench lane 58.5 /
-  60.5 / 63.8 at tt / slow / fast (its block runs 27.8 / 32.0 / 27.7 CPU minutes in 19 to 23 minutes of wall
-  time, four decks side by side; its lane deck 27.9 / 25.5 / 33.4) and 52 / 50 / 54 minutes of wall time
-  (its log's first and last writes; over the 40 the budget allows), bench model at slow 36.3 (block runs
-  33.6 in 15.4 minutes of wall time), bench deskew 4.2 / 4.7 / 3.8. The deck benches print no CPU time:
-  bench slicer 48 runs (16 samples a corner), channel and pad under a minute, logic about 2 minutes. The
-  whole run: 317.4 CPU minutes (bash's account of every process the run waited for, printed by `.ci/run`)
-  and 69 minutes of wall time, against 408.4 and 91 for 1f9dd23, whose block runs took 36.4 / 42.7 / 36.4
-  and 46.0 CPU minutes: over its budget of 200 CPU minutes (signoff/pending: ci-budget). What moved: the machine was not shared this time (1f9dd23's run had other lane runs beside it); that run
-  also had every ngspice run wait for one of as many core slots as cores (lock files shared by the benches),
-  which is taken out again after it, since a lock one bench holds for another is shared state between
-  benches (a deck on a shared core took 25 % more CPU time than alone, docs/failures/model-block-runs.md; a
-  lane bench at tt on two cores took 64.2 CPU minutes with the slots and 63.0 without, so their own share
-  is not shown); the deskew sweep settles 200 ps
-  instead of 500 after its 48 code steps that flip only bits 0 and 1 (57.7 against 65.2 thousand Newton
-  iterations at tt), and the block runs' slicer deck reads on a 10 ps output step (23.5 against 36.7
-  thousand), each with the same figures. In Newton iterations a set at tt: pulse decks 115 (the code
-  search's 8 codes), deskew 58, aperture 88, xtalk 25, slicer 24, fclane 6 thousand; the lane deck (290
-  bits) 93 to 120 thousand. On two cores (a clean clone of 1a707a8 under `taskset -c 6,7`, 2026-12-21, the
-  other six cores busy with other work of this project) the run passed CI's 120 minutes with bench model,
-  three slicer runs and the fault check still to run, and was stopped at 139 minutes: the lane benches
-  63.0 / 65.8 / 73.0 CPU minutes (tt and slow side by side, 67 and 66 minutes of wall time each), bench
-  deskew 6.0 / 6.5 / 4.5. Not taken, measured: the slicer's trim cells as m = 2^K instances
+- Cost, from the CI run (a clean clone of 4e37065 on eight cores, 2026-12-22, nothing else running): tests
+  2.3 minutes (401 tests); the spec rows 41.7 minutes of wall time; the fault check 7.2 minutes (3 of 3
+  caught). Each bench prints its own CPU minutes (the process and every simulator it ran): bench lane 47.5 /
+  46.7 / 50.5 at tt / slow / fast (its block runs 21.8 / 24.6 / 22.2 CPU minutes in 14 to 16 minutes of wall
+  time, four decks side by side; its lane deck 22.7 / 20.5 / 26.8; at tt also the 16-lane logic bench beside
+  the lane deck) and 38 / 37 / 42 minutes of wall time (its log's first and last writes; fast over the 40 the
+  budget allows), bench model at slow 25.3 (11 minutes of wall time), bench deskew 3.1 / 3.5 / 2.7. The deck
+  benches print no CPU time: bench slicer 48 runs (16 samples a corner), channel and pad under a minute,
+  logic (the reset test) seconds. The whole run: 230.0 CPU minutes (bash's account of every process the run
+  waited for, printed by `.ci/run`) and 51 minutes of wall time, against 317.4 and 69 for the CI run of
+  cb8f856, over the budget of 200 CPU minutes (signoff/pending: ci-budget). That run held every ngspice run of
+  a bench to one of as many core slots as cores (lock files shared by the benches, in from 9df323f and taken
+  out at f761675, since a lock one bench holds for another is shared state between benches); the runs of
+  1f9dd23 and 1a707a8 had no slots. A deck on a shared core took 25 % more CPU time than alone
+  (docs/failures/model-block-runs.md), and the machine was not shared in either of the two last runs; the
+  nine-stage driver adds two inverters to each vupe_txdrv. The deskew sweep settles 200 ps instead of 500 after its
+  48 code steps that flip only bits 0 and 1, and the block runs' slicer deck reads on a 10 ps output step,
+  each with the same figures. In Newton iterations the lane deck (290 bits) takes 95 to 128 thousand (CI
+  run). On two cores (a clean clone of 1a707a8 under `taskset -c 6,7`, 2026-12-21, the other six cores busy
+  with other work of this project) the run passed CI's 120 minutes and was stopped at 139 minutes; a
+  two-core run of this tree was not made. Not taken, measured: the slicer's trim cells as m = 2^K instances
   (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length draws are per instance);
   the quiet neighbours as a kit resistor instead of a held-low vupe_txdrv (2 % of a pulse deck's CPU, its
   record moved by 0.7 % of its peak; docs/failures/model-block-runs.md). Lever left: the lean generator in
-  every deck (pending pwgen-clock-referenced: its vupe_tx holds 296 of a pulse deck's 766 MOS), the lane
-  deck itself.
+  every deck (pending pwgen-clock-referenced: the RC design's vupe_tx holds 296 of a pulse deck's 766 MOS),
+  the lane deck itself.
