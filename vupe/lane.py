@@ -21,8 +21,8 @@ Purpose: at one corner, in this order (everything below is simulated for these n
             lags as the deck's, over the same span of bits) against the transistors',
             |model - transistor| / transistor in %;
          5. at tt, the corner of the logic rows, the 16-lane logic bench (tests/logic/logic_bench.py:
-            vupe_link in Icarus around this run's own parameter file, side by side with the transistor
-            deck on a core of its own): logic_failures, logic_lanes_up, logic_bad_lane_down,
+            vupe_link in Icarus around this run's own parameter file, a process of its own started before
+            the transistor deck and waited for after it; no core is set aside for it): logic_failures, logic_lanes_up, logic_bad_lane_down,
             logic_train_time_us. No bench reads a model file another run made.
 
 The deck (every block of the data path and of the forwarded-clock path is a transistor subcircuit):
