@@ -1,390 +1,385 @@
-* vupe_pwgen: pulse-width pre-emphasis: each UI carries its bit for PW, then the complement
-* Function: out = q for the first PW of each UI, then qb until the UI ends; PW = UI - delta, where delta
-*   is the time by which the complement edge leads the clock edge that ends the UI. delta is the
-*   difference of two clock paths from the same ck/ckb edges: a late path with fixed loads and an early
-*   path whose first RC stage carries a 4-bit switched-capacitor bank (code pw3..pw0, pw3 the MSB). A
-*   larger code loads the early path more, so delta shrinks and PW grows (Schinkel et al., "A 3-Gb/s/ch
-*   Transceiver for 10-mm Uninterrupted RC-Limited Global On-Chip Interconnects", Section IV, Fig. 9:
-*   a clock with the chosen duty cycle selects data or not(data); here at half rate, one window a UI).
-* Operation:
-*   - four clock paths: ea (from ck) and eb (from ckb) are early, la (ck) and lb (ckb) late. Each is
-*     three stages of inverter -> kit rppd resistor -> node with cap_cmim load (an RC delay, which the
-*     corners move less than gate delays: the common parts of the two paths cancel in delta), then a
-*     restoring inverter and three inverters to its output (e, ebar, l, lbar);
-*   - window: the AOI22 wb0 = not(e.lbar + ebar.l) is low from an early edge to the late edge of the
-*     same clock edge, i.e. for delta before each UI boundary; a phase splitter makes w (three
-*     inverters) and wb (pass gate and two inverters) with equal last stages;
-*   - data: q and qb are retimed by double-edge flip-flops (two latches and a mux each) clocked by taps
-*     c2/c2b and c3/c3b of the late paths, so qd changes just before w falls (the UI boundary at out)
-*     and qbd (six inverters later) just after: the mux never selects an input that is changing, and
-*     every out edge is timed by w alone. For repeated bits out has an edge at the UI start and one
-*     at PW; for alternating bits only the one at PW (qb of the last bit equals the next bit);
-*   - output: a tristate mux (branch A passes not qd while w = 0, branch B not qbd while w = 1) into
-*     mx, then two inverters to out.
-* Topology (instance prefixes): xmncb*/xmpcb*: code inverters (pwb = not pw) for the switches;
-*   *ea*/*eb*: early paths (xre*: resistors, xmns*/xmps*: CMOS switches, xcb*: switched cap_cmim);
-*   *la*/*lb*: late paths (the same switches held off, fixed cap_cmim xcl*, taps *t0/*t1 and their
-*   buffers *tb* to the flip-flops); *fa*..*fd*: the four double-edge flip-flops (fa/fb: qb -> q1 ->
-*   qd, fc/fd: q -> qb1 -> qbd0); *qdl*: the six-inverter delay to qbd; *awb*: the AOI22; *sa*/*sb*/
-*   *spg*: phase splitter; *ta*/*tb*: the tristate mux; *o1*/*o2*: output inverters.
-* Sizes (schematic with the kit's junction areas; no extraction; first cut):
-*   - RC stage: driver N 2u / P 3u, rppd w=0.5u l=10u (20 squares of the kit's poly resistor), cap
-*     unit cap_cmim 1.2u x 1.2u (about 2.2 fF of area capacitance): the unit step of the switched
-*     bank is set by that resistor and one unit. The premise that the RC stages move about +-5 % was
-*     wrong: 20 squares of rppd move about +11 / -10 % (rsh 286 wcs / 234 bcs against 260, +170 ppm/K;
-*     the heads are under 3 % of it) and cap_cmim +-10 % on top, so R times C alone moves about
-*     +22 / -19 %; and delta is not R times C alone: the drivers' on-resistance, the restoring
-*     inverters' thresholds and their lag on a slow node (50 to 190 ps a stage, growing with the RC
-*     and with the corner's gate delay, docs/failures/pwgen-restore-lag.md) do not cancel between the
-*     two paths. Measured delta at code 0 moves 1.72 times from fast (181-195 ps) to slow (311-337 ps);
-*   - early bank 1, 2, 4, 8 units behind CMOS switches N 0.5u / P 0.75u (m = the units), so the
-*     switch's resistance scales with its capacitance and each unit's step is alike;
-*   - late paths carry 10, 6, 6 fixed units on their three stages and the same switches, held off,
-*     so both paths have the same junction load: delta at code 0 is the late path's fixed RC;
-*   - restoring and tap inverters N 1u / P 1.5u; flip-flop latches N 0.5u / P 0.75u, feedback 0.3u;
-*   - AOI22 3u (pull-up split in two halves so either input pair sees the same stack); splitter
-*     last stages N 4u / P 6u; mux N 2.5u / P 7.5u; output N 1.5u / P 4.5u then N 4u / P 8u, which
-*     drives vupe_txdrv's input (about 10 fF) and 3 fF of wire.
-* Measured: through the lane (vupe/lane.py): at code 8 the lane had no error in 283 bits at tt and 284
-*   at slow, with the eye at the slicer input 0.728 / 0.769 UI wide. On its bench (bench/pwgen.sp,
-*   schematic, the lane's loads) it misses the pulse-width rows: code 0 at 52.7 % (tt), 63.7 % (fast,
-*   over 55), 37.8 % (slow); the '0' notch lost from code 14 at tt and from code 11 at fast; codes 14
-*   and 15 not measurable at slow; largest step 6.1 % (tt), 4.55 % (fast), 5.1 % (slow); a '1' pulse
-*   2.9 to 5.1 % UI longer than a '0' at code 0 (signoff/pending). A redesign with delta as R times C
-*   (one ramp a phase, switched bottom-plate bank, window gated by an early path through the same
-*   restoring chain, two window-clocked latches in place of the four flip-flops, 108 devices) met the
-*   fast corner's shape but not slow: docs/failures/pwgen-*.md.
-* Ports: q qb (data and complement from vupe_txmux), ck ckb (1 GHz half-rate clock), pw0..pw3 (code,
-*   static), out (to vupe_txdrv), vdd vss
-.subckt vupe_pwgen q qb ck ckb pw0 pw1 pw2 pw3 out vdd vss
-xmncb0 pwb0 pw0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmpcb0 pwb0 pw0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmncb1 pwb1 pw1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmpcb1 pwb1 pw1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmncb2 pwb2 pw2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmpcb2 pwb2 pw2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmncb3 pwb3 pw3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmpcb3 pwb3 pw3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnead1 ea_n1 ck vss vss sg13_lv_nmos w=2u l=0.13u
-xmpead1 ea_n1 ck vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrea1 ea_n1 ea_x1 vss rppd w=0.5u l=10u
-xmnsea0 ea_x1 pw0 ea_c0 vss sg13_lv_nmos w=0.5u l=0.13u
-xmpsea0 ea_x1 pwb0 ea_c0 vdd sg13_lv_pmos w=0.75u l=0.13u
-xcbea0 ea_c0 vss cap_cmim w=1.2u l=1.2u m=1
-xmnsea1 ea_x1 pw1 ea_c1 vss sg13_lv_nmos w=0.5u l=0.13u m=2
-xmpsea1 ea_x1 pwb1 ea_c1 vdd sg13_lv_pmos w=0.75u l=0.13u m=2
-xcbea1 ea_c1 vss cap_cmim w=1.2u l=1.2u m=2
-xmnsea2 ea_x1 pw2 ea_c2 vss sg13_lv_nmos w=0.5u l=0.13u m=4
-xmpsea2 ea_x1 pwb2 ea_c2 vdd sg13_lv_pmos w=0.75u l=0.13u m=4
-xcbea2 ea_c2 vss cap_cmim w=1.2u l=1.2u m=4
-xmnsea3 ea_x1 pw3 ea_c3 vss sg13_lv_nmos w=0.5u l=0.13u m=8
-xmpsea3 ea_x1 pwb3 ea_c3 vdd sg13_lv_pmos w=0.75u l=0.13u m=8
-xcbea3 ea_c3 vss cap_cmim w=1.2u l=1.2u m=8
-xmnead2 ea_n2 ea_x1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpead2 ea_n2 ea_x1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrea2 ea_n2 ea_x2 vss rppd w=0.5u l=10u
-xmnead3 ea_n3 ea_x2 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpead3 ea_n3 ea_x2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrea3 ea_n3 ea_x3 vss rppd w=0.5u l=10u
-xmnear ea_y ea_x3 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpear ea_y ea_x3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmneaz0 ea_z0 ea_y vss vss sg13_lv_nmos w=1u l=0.13u
-xmpeaz0 ea_z0 ea_y vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmneaz1 ea_z1 ea_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpeaz1 ea_z1 ea_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmneao e ea_z1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpeao e ea_z1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmneat0 ea_tp0 ea_x1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpeat0 ea_tp0 ea_x1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmneatb0 ea_d2 ea_tp0 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpeatb0 ea_d2 ea_tp0 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmneat1 ea_tp1 ea_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpeat1 ea_tp1 ea_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmneatb1 ea_d3 ea_tp1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpeatb1 ea_d3 ea_tp1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnebd1 eb_n1 ckb vss vss sg13_lv_nmos w=2u l=0.13u
-xmpebd1 eb_n1 ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xreb1 eb_n1 eb_x1 vss rppd w=0.5u l=10u
-xmnseb0 eb_x1 pw0 eb_c0 vss sg13_lv_nmos w=0.5u l=0.13u
-xmpseb0 eb_x1 pwb0 eb_c0 vdd sg13_lv_pmos w=0.75u l=0.13u
-xcbeb0 eb_c0 vss cap_cmim w=1.2u l=1.2u m=1
-xmnseb1 eb_x1 pw1 eb_c1 vss sg13_lv_nmos w=0.5u l=0.13u m=2
-xmpseb1 eb_x1 pwb1 eb_c1 vdd sg13_lv_pmos w=0.75u l=0.13u m=2
-xcbeb1 eb_c1 vss cap_cmim w=1.2u l=1.2u m=2
-xmnseb2 eb_x1 pw2 eb_c2 vss sg13_lv_nmos w=0.5u l=0.13u m=4
-xmpseb2 eb_x1 pwb2 eb_c2 vdd sg13_lv_pmos w=0.75u l=0.13u m=4
-xcbeb2 eb_c2 vss cap_cmim w=1.2u l=1.2u m=4
-xmnseb3 eb_x1 pw3 eb_c3 vss sg13_lv_nmos w=0.5u l=0.13u m=8
-xmpseb3 eb_x1 pwb3 eb_c3 vdd sg13_lv_pmos w=0.75u l=0.13u m=8
-xcbeb3 eb_c3 vss cap_cmim w=1.2u l=1.2u m=8
-xmnebd2 eb_n2 eb_x1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpebd2 eb_n2 eb_x1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xreb2 eb_n2 eb_x2 vss rppd w=0.5u l=10u
-xmnebd3 eb_n3 eb_x2 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpebd3 eb_n3 eb_x2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xreb3 eb_n3 eb_x3 vss rppd w=0.5u l=10u
-xmnebr eb_y eb_x3 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpebr eb_y eb_x3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnebz0 eb_z0 eb_y vss vss sg13_lv_nmos w=1u l=0.13u
-xmpebz0 eb_z0 eb_y vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnebz1 eb_z1 eb_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpebz1 eb_z1 eb_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnebo ebar eb_z1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpebo ebar eb_z1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnebt0 eb_tp0 eb_x1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpebt0 eb_tp0 eb_x1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnebtb0 eb_d2 eb_tp0 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpebtb0 eb_d2 eb_tp0 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnebt1 eb_tp1 eb_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpebt1 eb_tp1 eb_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnebtb1 eb_d3 eb_tp1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpebtb1 eb_d3 eb_tp1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnlad1 la_n1 ck vss vss sg13_lv_nmos w=2u l=0.13u
-xmplad1 la_n1 ck vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrla1 la_n1 la_x1 vss rppd w=0.5u l=10u
-xcla1 la_x1 vss cap_cmim w=1.2u l=1.2u m=10
-xmnsla0 la_x1 vss la_c0 vss sg13_lv_nmos w=0.5u l=0.13u
-xmpsla0 la_x1 vdd la_c0 vdd sg13_lv_pmos w=0.75u l=0.13u
-xcbla0 la_c0 vss cap_cmim w=1.2u l=1.2u m=1
-xmnsla1 la_x1 vss la_c1 vss sg13_lv_nmos w=0.5u l=0.13u m=2
-xmpsla1 la_x1 vdd la_c1 vdd sg13_lv_pmos w=0.75u l=0.13u m=2
-xcbla1 la_c1 vss cap_cmim w=1.2u l=1.2u m=2
-xmnsla2 la_x1 vss la_c2 vss sg13_lv_nmos w=0.5u l=0.13u m=4
-xmpsla2 la_x1 vdd la_c2 vdd sg13_lv_pmos w=0.75u l=0.13u m=4
-xcbla2 la_c2 vss cap_cmim w=1.2u l=1.2u m=4
-xmnsla3 la_x1 vss la_c3 vss sg13_lv_nmos w=0.5u l=0.13u m=8
-xmpsla3 la_x1 vdd la_c3 vdd sg13_lv_pmos w=0.75u l=0.13u m=8
-xcbla3 la_c3 vss cap_cmim w=1.2u l=1.2u m=8
-xmnlad2 la_n2 la_x1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplad2 la_n2 la_x1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrla2 la_n2 la_x2 vss rppd w=0.5u l=10u
-xcla2 la_x2 vss cap_cmim w=1.2u l=1.2u m=6
-xmnlad3 la_n3 la_x2 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplad3 la_n3 la_x2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrla3 la_n3 la_x3 vss rppd w=0.5u l=10u
-xcla3 la_x3 vss cap_cmim w=1.2u l=1.2u m=6
-xmnlar la_y la_x3 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplar la_y la_x3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlaz0 la_z0 la_y vss vss sg13_lv_nmos w=1u l=0.13u
-xmplaz0 la_z0 la_y vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlaz1 la_z1 la_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplaz1 la_z1 la_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlao l la_z1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplao l la_z1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnlat0 la_tp0 la_x1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplat0 la_tp0 la_x1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlatb0 c2 la_tp0 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplatb0 c2 la_tp0 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnlat1 la_tp1 la_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplat1 la_tp1 la_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlatb1 c3 la_tp1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplatb1 c3 la_tp1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnlbd1 lb_n1 ckb vss vss sg13_lv_nmos w=2u l=0.13u
-xmplbd1 lb_n1 ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrlb1 lb_n1 lb_x1 vss rppd w=0.5u l=10u
-xclb1 lb_x1 vss cap_cmim w=1.2u l=1.2u m=10
-xmnslb0 lb_x1 vss lb_c0 vss sg13_lv_nmos w=0.5u l=0.13u
-xmpslb0 lb_x1 vdd lb_c0 vdd sg13_lv_pmos w=0.75u l=0.13u
-xcblb0 lb_c0 vss cap_cmim w=1.2u l=1.2u m=1
-xmnslb1 lb_x1 vss lb_c1 vss sg13_lv_nmos w=0.5u l=0.13u m=2
-xmpslb1 lb_x1 vdd lb_c1 vdd sg13_lv_pmos w=0.75u l=0.13u m=2
-xcblb1 lb_c1 vss cap_cmim w=1.2u l=1.2u m=2
-xmnslb2 lb_x1 vss lb_c2 vss sg13_lv_nmos w=0.5u l=0.13u m=4
-xmpslb2 lb_x1 vdd lb_c2 vdd sg13_lv_pmos w=0.75u l=0.13u m=4
-xcblb2 lb_c2 vss cap_cmim w=1.2u l=1.2u m=4
-xmnslb3 lb_x1 vss lb_c3 vss sg13_lv_nmos w=0.5u l=0.13u m=8
-xmpslb3 lb_x1 vdd lb_c3 vdd sg13_lv_pmos w=0.75u l=0.13u m=8
-xcblb3 lb_c3 vss cap_cmim w=1.2u l=1.2u m=8
-xmnlbd2 lb_n2 lb_x1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplbd2 lb_n2 lb_x1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrlb2 lb_n2 lb_x2 vss rppd w=0.5u l=10u
-xclb2 lb_x2 vss cap_cmim w=1.2u l=1.2u m=6
-xmnlbd3 lb_n3 lb_x2 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplbd3 lb_n3 lb_x2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xrlb3 lb_n3 lb_x3 vss rppd w=0.5u l=10u
-xclb3 lb_x3 vss cap_cmim w=1.2u l=1.2u m=6
-xmnlbr lb_y lb_x3 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplbr lb_y lb_x3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlbz0 lb_z0 lb_y vss vss sg13_lv_nmos w=1u l=0.13u
-xmplbz0 lb_z0 lb_y vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlbz1 lb_z1 lb_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplbz1 lb_z1 lb_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlbo lbar lb_z1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplbo lbar lb_z1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnlbt0 lb_tp0 lb_x1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplbt0 lb_tp0 lb_x1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlbtb0 c2b lb_tp0 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplbtb0 c2b lb_tp0 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnlbt1 lb_tp1 lb_z0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmplbt1 lb_tp1 lb_z0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnlbtb1 c3b lb_tp1 vss vss sg13_lv_nmos w=2u l=0.13u
-xmplbtb1 c3b lb_tp1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmpfah1 fah_t1 qb vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfah2 fah_x c2b fah_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfah2 fah_x c2 fah_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfah1 fah_t2 qb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfah3 fa_h fah_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfah3 fa_h fah_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfah4 fah_t3 fa_h vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfah5 fah_x c2 fah_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfah5 fah_x c2b fah_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfah4 fah_t4 fa_h vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmpfal1 fal_t1 qb vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfal2 fal_x c2 fal_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfal2 fal_x c2b fal_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfal1 fal_t2 qb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfal3 fa_l fal_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfal3 fa_l fal_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfal4 fal_t3 fa_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfal5 fal_x c2b fal_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfal5 fal_x c2 fal_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfal4 fal_t4 fa_l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfahi fa_hb fa_h vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfahi fa_hb fa_h vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfali fa_lb fa_l vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfali fa_lb fa_l vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfam1 fa_m c2 fa_lb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfam1 fa_m c2b fa_lb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfam2 fa_m c2b fa_hb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfam2 fa_m c2 fa_hb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfao q1 fa_m vss vss sg13_lv_nmos w=1u l=0.13u
-xmpfao q1 fa_m vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmpfbh1 fbh_t1 q1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfbh2 fbh_x c3b fbh_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfbh2 fbh_x c3 fbh_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfbh1 fbh_t2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfbh3 fb_h fbh_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfbh3 fb_h fbh_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfbh4 fbh_t3 fb_h vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfbh5 fbh_x c3 fbh_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfbh5 fbh_x c3b fbh_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfbh4 fbh_t4 fb_h vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmpfbl1 fbl_t1 q1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfbl2 fbl_x c3 fbl_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfbl2 fbl_x c3b fbl_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfbl1 fbl_t2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfbl3 fb_l fbl_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfbl3 fb_l fbl_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfbl4 fbl_t3 fb_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfbl5 fbl_x c3b fbl_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfbl5 fbl_x c3 fbl_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfbl4 fbl_t4 fb_l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfbhi fb_hb fb_h vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfbhi fb_hb fb_h vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfbli fb_lb fb_l vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfbli fb_lb fb_l vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfbm1 fb_m c3 fb_lb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfbm1 fb_m c3b fb_lb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfbm2 fb_m c3b fb_hb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfbm2 fb_m c3 fb_hb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfbo qd fb_m vss vss sg13_lv_nmos w=1u l=0.13u
-xmpfbo qd fb_m vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmpfch1 fch_t1 q vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfch2 fch_x c2b fch_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfch2 fch_x c2 fch_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfch1 fch_t2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfch3 fc_h fch_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfch3 fc_h fch_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfch4 fch_t3 fc_h vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfch5 fch_x c2 fch_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfch5 fch_x c2b fch_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfch4 fch_t4 fc_h vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmpfcl1 fcl_t1 q vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfcl2 fcl_x c2 fcl_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfcl2 fcl_x c2b fcl_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfcl1 fcl_t2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfcl3 fc_l fcl_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfcl3 fc_l fcl_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfcl4 fcl_t3 fc_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfcl5 fcl_x c2b fcl_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfcl5 fcl_x c2 fcl_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfcl4 fcl_t4 fc_l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfchi fc_hb fc_h vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfchi fc_hb fc_h vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfcli fc_lb fc_l vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfcli fc_lb fc_l vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfcm1 fc_m c2 fc_lb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfcm1 fc_m c2b fc_lb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfcm2 fc_m c2b fc_hb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfcm2 fc_m c2 fc_hb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfco qb1 fc_m vss vss sg13_lv_nmos w=1u l=0.13u
-xmpfco qb1 fc_m vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmpfdh1 fdh_t1 qb1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfdh2 fdh_x c3b fdh_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfdh2 fdh_x c3 fdh_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfdh1 fdh_t2 qb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfdh3 fd_h fdh_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfdh3 fd_h fdh_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfdh4 fdh_t3 fd_h vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfdh5 fdh_x c3 fdh_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfdh5 fdh_x c3b fdh_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfdh4 fdh_t4 fd_h vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmpfdl1 fdl_t1 qb1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-xmpfdl2 fdl_x c3 fdl_t1 vdd sg13_lv_pmos w=0.75u l=0.13u
-xmnfdl2 fdl_x c3b fdl_t2 vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfdl1 fdl_t2 qb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmnfdl3 fd_l fdl_x vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfdl3 fd_l fdl_x vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmpfdl4 fdl_t3 fd_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpfdl5 fdl_x c3b fdl_t3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnfdl5 fdl_x c3 fdl_t4 vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfdl4 fdl_t4 fd_l vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnfdhi fd_hb fd_h vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfdhi fd_hb fd_h vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfdli fd_lb fd_l vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfdli fd_lb fd_l vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfdm1 fd_m c3 fd_lb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfdm1 fd_m c3b fd_lb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfdm2 fd_m c3b fd_hb vss sg13_lv_nmos w=0.6u l=0.13u
-xmpfdm2 fd_m c3 fd_hb vdd sg13_lv_pmos w=0.9u l=0.13u
-xmnfdo qbd0 fd_m vss vss sg13_lv_nmos w=1u l=0.13u
-xmpfdo qbd0 fd_m vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnqdl0 qbd_0 qbd0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpqdl0 qbd_0 qbd0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnqdl1 qbd_1 qbd_0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpqdl1 qbd_1 qbd_0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnqdl2 qbd_2 qbd_1 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpqdl2 qbd_2 qbd_1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnqdl3 qbd_3 qbd_2 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpqdl3 qbd_3 qbd_2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnqdl4 qbd_4 qbd_3 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpqdl4 qbd_4 qbd_3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnqdl5 qbd qbd_4 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpqdl5 qbd qbd_4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnawb1 wb0 e awb_n1 vss sg13_lv_nmos w=3u l=0.13u
-xmnawb2 awb_n1 lbar vss vss sg13_lv_nmos w=3u l=0.13u
-xmnawb3 wb0 ebar awb_n2 vss sg13_lv_nmos w=3u l=0.13u
-xmnawb4 awb_n2 l vss vss sg13_lv_nmos w=3u l=0.13u
-xmpawb1 awb_p e vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmpawb2 awb_p lbar vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmpawb3 wb0 ebar awb_p vdd sg13_lv_pmos w=3u l=0.13u
-xmpawb4 wb0 l awb_p vdd sg13_lv_pmos w=3u l=0.13u
-xmpawb5 awb_q ebar vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmpawb6 awb_q l vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmpawb7 wb0 e awb_q vdd sg13_lv_pmos w=3u l=0.13u
-xmpawb8 wb0 lbar awb_q vdd sg13_lv_pmos w=3u l=0.13u
-xmnsa0 sp_a0 wb0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpsa0 sp_a0 wb0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmnspg wb0 vdd sp_t vss sg13_lv_nmos w=1u l=0.13u
-xmpspg wb0 vss sp_t vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnsa1 sp_a1 sp_a0 vss vss sg13_lv_nmos w=2u l=0.13u
-xmpsa1 sp_a1 sp_a0 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnsa2 w sp_a1 vss vss sg13_lv_nmos w=4u l=0.13u
-xmpsa2 w sp_a1 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xmnsb1 sp_b1 sp_t vss vss sg13_lv_nmos w=2u l=0.13u
-xmpsb1 sp_b1 sp_t vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnsb2 wb sp_b1 vss vss sg13_lv_nmos w=4u l=0.13u
-xmpsb2 wb sp_b1 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xmpta1 ma_p w vdd vdd sg13_lv_pmos w=7.5u l=0.13u
-xmpta2 mx qd ma_p vdd sg13_lv_pmos w=7.5u l=0.13u
-xmnta2 mx qd ma_n vss sg13_lv_nmos w=2.5u l=0.13u
-xmnta1 ma_n wb vss vss sg13_lv_nmos w=2.5u l=0.13u
-xmptb1 mb_p wb vdd vdd sg13_lv_pmos w=7.5u l=0.13u
-xmptb2 mx qbd mb_p vdd sg13_lv_pmos w=7.5u l=0.13u
-xmntb2 mx qbd mb_n vss sg13_lv_nmos w=2.5u l=0.13u
-xmntb1 mb_n w vss vss sg13_lv_nmos w=2.5u l=0.13u
-xmno1 o1 mx vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmpo1 o1 mx vdd vdd sg13_lv_pmos w=4.5u l=0.13u
-xmno2 out o1 vss vss sg13_lv_nmos w=4u l=0.13u
-xmpo2 out o1 vdd vdd sg13_lv_pmos w=8u l=0.13u
+* vupe_pwgen: pulse-width pre-emphasis, ninth round: two copies of one delay line, each UI timed by its own
+*   line's rising-clock wave
+* Function: out = q for the first PW of each UI, then not q until the UI ends, for both UIs of the
+*   half-rate clock (UI0 while ck is high, UI1 while ck is low). PW is set by a 4-bit switched-capacitor
+*   bank (pw3 the MSB, a larger code a longer PW) in current-starved delay cells biased by vbn/vbp from
+*   vupe_pwdll, which locks eight such cells to the 1 ns clock period.
+* Topology (line X = a on ck for UI0, b on ckb for UI1; the two lines are copies):
+*   - ck (ckb) -> input inverter Xc0 -> cell Xn0 (the split point) -> side cell Xs (tap 1) and
+*     Xn0 -> Xn2 -> Xn3 (both banked) -> Xn4 (tap 2). On the rising edge of the line's own clock
+*     Xc0 falls, Xn0 rises, Xs falls; Xn2 falls, Xn3 rises, Xn4 falls: both taps fall, so
+*     PW = t(Xn4) - t(Xs) = fall(Xn2) + rise(Xn3) + [fall(Xn4) - fall(Xs)] + the bank's share, about
+*     one rise plus one fall of a locked cell (a quarter period, 250 ps = 50 % of the UI) at code 0;
+*   - each tap -> two restoring inverters (_r, _a) -> splitter (inverter branch to tXki, falling at the
+*     tap's edge; pass gate and inverter to tXkp, rising; weak cross-coupled inverters between them);
+*   - windows: UI0's bit W0 = ta1p.ta2i (opened by ta1p rising, closed by ta2i falling), UI0's
+*     complement W1 = ta2p.tb1i, UI1's bit W2 = tb1p.tb2i, UI1's complement W3 = tb2p.ta1i. Every
+*     window opens and closes on edges of the rising clock wave of one line: W0 and W1 meet at line a's
+*     tap 2, W1 and W2 at line b's tap 1, W2 and W3 at line b's tap 2, W3 and W0 at line a's tap 1;
+*   - select: x0 = not(ta1p.ta2i.d0 + ta2p.tb1i.d0b) (AOI33: UI0's held bit during W0, its complement
+*     during W1), x1 the same for UI1 (tb1p.tb2i.d1 + tb2p.ta1i.d1b); out = nand(x0, x1). Two stages
+*     from the selects to out. Each NMOS product has the opening select on top, the closing select in
+*     the middle and the held bit (or its complement) at the bottom, and a clamp (0.5u NMOS) from its
+*     top node to vss gated by the complement of its opening select, so that both stack nodes are at
+*     vss before every opening whatever the held bit. The pull-up is the AOI's dual in two legs with
+*     the groups in the opposite order (u: the first product's group at vdd; v: the second's), so that a
+*     rising x crosses one leg with its switching device at vdd and one with it at x, whichever edge
+*     it is; the output NAND2 has its NMOS stack in two legs, one with each input on top;
+*   - held bits: static transmission-gate latches (input gate, two inverters, feedback gate): d0 is
+*     transparent while tb1p is high (from UI1's start to about the next UI0 start), so it changes only
+*     while UI1 is selected and is settled before ta1p opens W0; d1 the same on ta1p. d0b/d1b are the
+*     latches' first inverters. No held bit is a dynamic node: none needs an .ic;
+*   - bank (on Xn2 and Xn3 of both lines): each group of m units is a cap_cmim from the node to a
+*     bottom plate, an NMOS switch 0.5u/3u (x m) from that plate to vss (gate pwN) and a transmission
+*     gate 0.3u/0.3u from that plate to the node (gates pwNb, pwN). A bit 1 grounds the plate; a bit 0
+*     shorts it to the node, so an off unit holds no charge, its plate is never floating, and it adds
+*     only the plate's junctions (switch drain, the gate's junctions) to the node. Groups: bit 0 1 unit
+*     on n3; bit 1 1 / 1; bit 2 1 / 3; bit 3 3 / 4 (n2 / n3).
+*     pw0b..pw3b from four small inverters.
+* Which edges time which window, and why the two UIs are alike: UI0 is timed from ck's rising edge
+*   alone (ta1p/ta1i: its data edge, ta2p/ta2i: its complement edge), UI1 from ckb's rising edge alone
+*   (tb1*, tb2*). Both edges of a UI cross the same input inverter and the same cell Xn0 in the same
+*   direction and differ by Xn2 (fall), Xn3 (rise) with the bank, Xn4 (fall) against Xs (fall), then
+*   copies of one restoring chain and splitter. UI1's path is a copy of UI0's, with the same edge
+*   directions at every node, so PW(UI0) and PW(UI1) differ by mismatch only; the UIs' lengths
+*   (ta1 -> tb1 -> ta1) are set by the clock's duty and the copies' mismatch, not by the code (on the
+*   schematic they also carry the loop's ripple, which reaches the two lines at different phases, and
+*   the difference grows at the top codes as the select stage stretches short windows: README of
+*   runs/pwgen-r9-20261222). The
+*   lines' falling waves (from the other clock edge) time nothing: W0..W3 are written so that each
+*   line's falling-wave edges fall where the window they touch is already closed.
+*   Bit 1 against bit 0: bit 1 opens on ta1p rising through x0's NMOS and closes on ta2i falling
+*   through x0's pull-up; bit 0's data edge is UI1's complement window W3 closing (ta1i falling,
+*   x1's pull-up) and its complement edge W1 opening (ta2p rising, x0's NMOS): the same devices in
+*   the other order, so bit 1 minus bit 0 is twice the splitter's, the AOI's and the NAND2's
+*   rise-fall differences (measured: the select stage's edges also differ between its two products,
+*   and at the top codes short windows shorten bit 1's low complement and lengthen bit 0's high one).
+* Sizes (schematic with the kit's junction areas and estimated wire loads; no extraction):
+*   - input inverters ac0/bc0 N 2u / P 4u (vupe_pwdll's); each drives the split cell Xn0 only;
+*   - delay cells: vupe_pwdll's replica cell (NMOS source 6u/0.3u on vbn, PMOS source 12u/0.3u on vbp,
+*     switches N 2u / P 4u at 0.13u) with cap_cmim 2.6u x 2.6u on Xn0 and Xn4 (the replica's), 3.0u on
+*     the side cell Xs (its delay is subtracted from PW: 3.0u against 2.6u moved code 0 about 17 ps
+*     down at tt) and
+*     2.0u on the banked cells Xn2/Xn3 (they carry the next cell and the bank's off-load; with 2.6u the
+*     taps were 300 ps apart at code 0 and PW 62 % of the UI, note pwgen-r9-banked-cell-load.md);
+*   - bank unit cap_cmim 1.96u x 1.96u for bits 2 and 3 and 2.1u x 2.1u for bits 0 and 1, switch NMOS
+*     0.5u / 3u (x m), plate-shorting gate N 0.3u / P 0.3u at 0.13u (it only holds the plate at the
+*     node's DC level: the plate follows the node through the cap); 5 units on Xn2, 9 on Xn3. A group of
+*     m units on one node acts about as m^1.2 units: with 8 units in bit 3 (3 / 5) and one unit size the
+*     step 7 -> 8 was 4.6 % of the UI (note pwgen-r9-bank-msb-dnl.md); bit 3 has 7 units and bits 0
+*     and 1 the larger unit. The unit sets fast's code 15 (75.1 % with 1.96u, 74.5 % with 1.87u) against
+*     tt's largest step (3.18 % against 2.98 %); switches 0.5u / 8u and 5u widened the range's corner
+*     gap instead of closing it (note pwgen-r9-bank-range-corners.md); pw0b..pw3b from inverters N 0.5u /
+*     P 1u;
+*   - taps: restoring inverters N 1.25u / P 1.75u then N 2u / P 4u, splitter: inverter branch N 2u /
+*     P 5u then N 3u / P 6u, pass gate N 2.4u / P 4.8u then N 3u / P 6u, cross-coupling N 0.6u / P
+*     1.2u (runs/pwgen-r8-20261221's, for the same loads: each select drives one AOI input pair and a
+*     clamp or a latch gate);
+*   - latches: gates N 0.5u / P 0.5u, inverters N 0.6u / P 1.2u;
+*   - select stage x0/x1 (AOI33): NMOS 4u in each three-high product, clamps 0.5u, PMOS 3u in each
+*     leg: bit 1 minus bit 0 is twice the difference between this stage's rise-fall skew and the
+*     output NAND2's, which cancel at tt with PMOS 3u (4u gave bit 0 11 % of the UI longer, note
+*     pwgen-r9-select-pullup-balance.md);
+*   - output NAND2: NMOS 2.5u in each leg, PMOS 5u; it drives vupe_txdrv's input and the wires.
+* What an off bank unit adds: its plate's junctions (the switch's drain, 0.5u x m, and the shorting
+*   gate's two 0.3u junctions) and the gate's channel, charged with the node; the cap itself holds no
+*   charge. With the replica's cap on every cell the banked cells ran 150 ps against 119 ps for the tap
+*   cells at tt, code 0 (they also drive a cell where the tap cells drive a restoring inverter).
+* Device count: 220 MOS (lines 2 x 20, bank 2 x 21 and 8 for the code complements, taps 4 x 16, latches
+*   2 x 8, select stage 2 x 20, output 6, input inverters 4), 24 cap_cmim, 17 wire estimates.
+* Measured (the pwgen bench of runs/pwgen-r9-20261222 through signoff sim, schematic, 2026-12-22, runs
+*   r9c-tt / r9c-slow / r9c-fast: both generators of the slice on one vupe_pwdll, the data lane's code
+*   swept, each out loaded by vupe_txdrv, vupe_pad and 1 pF; pw_min / pw_max / largest / smallest step
+*   in % of the UI):
+*   - tt 51.81 / 81.36 / 3.18 / 1.13; asym_10 4.81, evenodd 1.12, history 0.19; UIs 503.3..509.3 and
+*     490.2..496.7 ps; complement error 3.67 %, shortest complement at code 15 62.3 ps;
+*   - fast 52.45 / 75.14 / 2.44 / 0.70; asym_10 2.13, evenodd 0.79, history 1.12; UIs 503.1..505.3 and
+*     494.5..496.5 ps; complement error 2.48 %, shortest complement at code 15 108.2 ps;
+*   - slow: codes 0 to 11 as designed (PW 52.2 .. 53.0 % at code 0, 77.5 .. 84.5 % at code 11), codes 12
+*     to 15 lose pulses (28, 30, 14 edges and none against 24): the select stage cannot pass
+*     complement windows under about 150 ps at slow (note pwgen-r9-slow-select-stage.md); no
+*     pulse-width figure printed;
+*   - the forwarded clock's duty at its out (code 8) 51.85 / - / 50.27 to 50.31 % at tt / slow / fast;
+*     latency ck to out 629.9 / - / 550.1 ps.
+* Ports: q qb (data and complement from vupe_txmux; qb is not used, the held bits' complements come
+*   from the latches, and qb stays in the port list of the block list), ck ckb (1 GHz half-rate clock:
+*   ck starts line a, ckb line b), pw0..pw3 (code, static), vbn vbp (delay-cell bias from vupe_pwdll),
+*   out (to vupe_txdrv), vdd vss
+.subckt vupe_pwgen q qb ck ckb pw0 pw1 pw2 pw3 vbn vbp out vdd vss
+* code complements (the bank's plate-shorting gates)
+xmnpw0 pw0b pw0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmppw0 pw0b pw0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnpw1 pw1b pw1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmppw1 pw1b pw1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnpw2 pw2b pw2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmppw2 pw2b pw2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnpw3 pw3b pw3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmppw3 pw3b pw3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+* line a (from ck)
+xmnac0 ac0 ck vss vss sg13_lv_nmos w=2u l=0.13u
+xmpac0 ac0 ck vdd vdd sg13_lv_pmos w=4u l=0.13u
+xman0ps an0_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman0pw an0 ac0 an0_pa vdd sg13_lv_pmos w=4u l=0.13u
+xman0nw an0 ac0 an0_na vss sg13_lv_nmos w=2u l=0.13u
+xman0ns an0_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcan0 an0 vss cap_cmim w=2.6u l=2.6u
+xmasps as_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmaspw as an0 as_pa vdd sg13_lv_pmos w=4u l=0.13u
+xmasnw as an0 as_na vss sg13_lv_nmos w=2u l=0.13u
+xmasns as_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcas as vss cap_cmim w=3.0u l=3.0u
+xman2ps an2_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman2pw an2 an0 an2_pa vdd sg13_lv_pmos w=4u l=0.13u
+xman2nw an2 an0 an2_na vss sg13_lv_nmos w=2u l=0.13u
+xman2ns an2_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcan2 an2 vss cap_cmim w=2.0u l=2.0u
+xman3ps an3_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman3pw an3 an2 an3_pa vdd sg13_lv_pmos w=4u l=0.13u
+xman3nw an3 an2 an3_na vss sg13_lv_nmos w=2u l=0.13u
+xman3ns an3_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcan3 an3 vss cap_cmim w=2.0u l=2.0u
+xman4ps an4_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman4pw an4 an3 an4_pa vdd sg13_lv_pmos w=4u l=0.13u
+xman4nw an4 an3 an4_na vss sg13_lv_nmos w=2u l=0.13u
+xman4ns an4_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcan4 an4 vss cap_cmim w=2.6u l=2.6u
+* bank of line a: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
+xmasw1n2 abk1n2 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcab1n2 an2 abk1n2 cap_cmim w=2.1u l=2.1u m=1
+xmatn1n2 abk1n2 pw1b an2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp1n2 abk1n2 pw1 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasw2n2 abk2n2 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcab2n2 an2 abk2n2 cap_cmim w=1.96u l=1.96u m=1
+xmatn2n2 abk2n2 pw2b an2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp2n2 abk2n2 pw2 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasw3n2 abk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=3
+xcab3n2 an2 abk3n2 cap_cmim w=1.96u l=1.96u m=3
+xmatn3n2 abk3n2 pw3b an2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp3n2 abk3n2 pw3 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasw0n3 abk0n3 pw0 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcab0n3 an3 abk0n3 cap_cmim w=2.1u l=2.1u m=1
+xmatn0n3 abk0n3 pw0b an3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp0n3 abk0n3 pw0 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasw1n3 abk1n3 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcab1n3 an3 abk1n3 cap_cmim w=2.1u l=2.1u m=1
+xmatn1n3 abk1n3 pw1b an3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp1n3 abk1n3 pw1 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasw2n3 abk2n3 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=3
+xcab2n3 an3 abk2n3 cap_cmim w=1.96u l=1.96u m=3
+xmatn2n3 abk2n3 pw2b an3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp2n3 abk2n3 pw2 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasw3n3 abk3n3 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
+xcab3n3 an3 abk3n3 cap_cmim w=1.96u l=1.96u m=4
+xmatn3n3 abk3n3 pw3b an3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp3n3 abk3n3 pw3 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
+* tap ta1: restoring inverters and splitter (ta1p rises at the tap's edge, ta1i falls)
+xmnta1r ta1_r as vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmpta1r ta1_r as vdd vdd sg13_lv_pmos w=1.75u l=0.13u
+xmnta1a ta1_a ta1_r vss vss sg13_lv_nmos w=2u l=0.13u
+xmpta1a ta1_a ta1_r vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmnta1b ta1_b1 ta1_a vss vss sg13_lv_nmos w=2u l=0.13u
+xmpta1b ta1_b1 ta1_a vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmnta1g ta1_a vdd ta1_b2 vss sg13_lv_nmos w=2.4u l=0.13u
+xmpta1g ta1_a vss ta1_b2 vdd sg13_lv_pmos w=4.8u l=0.13u
+xmnta1c ta1i ta1_b1 vss vss sg13_lv_nmos w=3u l=0.13u
+xmpta1c ta1i ta1_b1 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmnta1d ta1p ta1_b2 vss vss sg13_lv_nmos w=3u l=0.13u
+xmpta1d ta1p ta1_b2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmnta1xa ta1i ta1p vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpta1xa ta1i ta1p vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnta1xb ta1p ta1i vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpta1xb ta1p ta1i vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* tap ta2: restoring inverters and splitter (ta2p rises at the tap's edge, ta2i falls)
+xmnta2r ta2_r an4 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmpta2r ta2_r an4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u
+xmnta2a ta2_a ta2_r vss vss sg13_lv_nmos w=2u l=0.13u
+xmpta2a ta2_a ta2_r vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmnta2b ta2_b1 ta2_a vss vss sg13_lv_nmos w=2u l=0.13u
+xmpta2b ta2_b1 ta2_a vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmnta2g ta2_a vdd ta2_b2 vss sg13_lv_nmos w=2.4u l=0.13u
+xmpta2g ta2_a vss ta2_b2 vdd sg13_lv_pmos w=4.8u l=0.13u
+xmnta2c ta2i ta2_b1 vss vss sg13_lv_nmos w=3u l=0.13u
+xmpta2c ta2i ta2_b1 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmnta2d ta2p ta2_b2 vss vss sg13_lv_nmos w=3u l=0.13u
+xmpta2d ta2p ta2_b2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmnta2xa ta2i ta2p vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpta2xa ta2i ta2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnta2xb ta2p ta2i vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpta2xb ta2p ta2i vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* line b (from ckb)
+xmnbc0 bc0 ckb vss vss sg13_lv_nmos w=2u l=0.13u
+xmpbc0 bc0 ckb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmbn0ps bn0_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn0pw bn0 bc0 bn0_pa vdd sg13_lv_pmos w=4u l=0.13u
+xmbn0nw bn0 bc0 bn0_na vss sg13_lv_nmos w=2u l=0.13u
+xmbn0ns bn0_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcbn0 bn0 vss cap_cmim w=2.6u l=2.6u
+xmbsps bs_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbspw bs bn0 bs_pa vdd sg13_lv_pmos w=4u l=0.13u
+xmbsnw bs bn0 bs_na vss sg13_lv_nmos w=2u l=0.13u
+xmbsns bs_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcbs bs vss cap_cmim w=3.0u l=3.0u
+xmbn2ps bn2_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn2pw bn2 bn0 bn2_pa vdd sg13_lv_pmos w=4u l=0.13u
+xmbn2nw bn2 bn0 bn2_na vss sg13_lv_nmos w=2u l=0.13u
+xmbn2ns bn2_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcbn2 bn2 vss cap_cmim w=2.0u l=2.0u
+xmbn3ps bn3_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn3pw bn3 bn2 bn3_pa vdd sg13_lv_pmos w=4u l=0.13u
+xmbn3nw bn3 bn2 bn3_na vss sg13_lv_nmos w=2u l=0.13u
+xmbn3ns bn3_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcbn3 bn3 vss cap_cmim w=2.0u l=2.0u
+xmbn4ps bn4_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn4pw bn4 bn3 bn4_pa vdd sg13_lv_pmos w=4u l=0.13u
+xmbn4nw bn4 bn3 bn4_na vss sg13_lv_nmos w=2u l=0.13u
+xmbn4ns bn4_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xcbn4 bn4 vss cap_cmim w=2.6u l=2.6u
+* bank of line b: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
+xmbsw1n2 bbk1n2 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcbb1n2 bn2 bbk1n2 cap_cmim w=2.1u l=2.1u m=1
+xmbtn1n2 bbk1n2 pw1b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp1n2 bbk1n2 pw1 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmbsw2n2 bbk2n2 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcbb2n2 bn2 bbk2n2 cap_cmim w=1.96u l=1.96u m=1
+xmbtn2n2 bbk2n2 pw2b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp2n2 bbk2n2 pw2 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmbsw3n2 bbk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=3
+xcbb3n2 bn2 bbk3n2 cap_cmim w=1.96u l=1.96u m=3
+xmbtn3n2 bbk3n2 pw3b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp3n2 bbk3n2 pw3 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmbsw0n3 bbk0n3 pw0 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcbb0n3 bn3 bbk0n3 cap_cmim w=2.1u l=2.1u m=1
+xmbtn0n3 bbk0n3 pw0b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp0n3 bbk0n3 pw0 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmbsw1n3 bbk1n3 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
+xcbb1n3 bn3 bbk1n3 cap_cmim w=2.1u l=2.1u m=1
+xmbtn1n3 bbk1n3 pw1b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp1n3 bbk1n3 pw1 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmbsw2n3 bbk2n3 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=3
+xcbb2n3 bn3 bbk2n3 cap_cmim w=1.96u l=1.96u m=3
+xmbtn2n3 bbk2n3 pw2b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp2n3 bbk2n3 pw2 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmbsw3n3 bbk3n3 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
+xcbb3n3 bn3 bbk3n3 cap_cmim w=1.96u l=1.96u m=4
+xmbtn3n3 bbk3n3 pw3b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp3n3 bbk3n3 pw3 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
+* tap tb1: restoring inverters and splitter (tb1p rises at the tap's edge, tb1i falls)
+xmntb1r tb1_r bs vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmptb1r tb1_r bs vdd vdd sg13_lv_pmos w=1.75u l=0.13u
+xmntb1a tb1_a tb1_r vss vss sg13_lv_nmos w=2u l=0.13u
+xmptb1a tb1_a tb1_r vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmntb1b tb1_b1 tb1_a vss vss sg13_lv_nmos w=2u l=0.13u
+xmptb1b tb1_b1 tb1_a vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmntb1g tb1_a vdd tb1_b2 vss sg13_lv_nmos w=2.4u l=0.13u
+xmptb1g tb1_a vss tb1_b2 vdd sg13_lv_pmos w=4.8u l=0.13u
+xmntb1c tb1i tb1_b1 vss vss sg13_lv_nmos w=3u l=0.13u
+xmptb1c tb1i tb1_b1 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmntb1d tb1p tb1_b2 vss vss sg13_lv_nmos w=3u l=0.13u
+xmptb1d tb1p tb1_b2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmntb1xa tb1i tb1p vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmptb1xa tb1i tb1p vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmntb1xb tb1p tb1i vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmptb1xb tb1p tb1i vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* tap tb2: restoring inverters and splitter (tb2p rises at the tap's edge, tb2i falls)
+xmntb2r tb2_r bn4 vss vss sg13_lv_nmos w=1.25u l=0.13u
+xmptb2r tb2_r bn4 vdd vdd sg13_lv_pmos w=1.75u l=0.13u
+xmntb2a tb2_a tb2_r vss vss sg13_lv_nmos w=2u l=0.13u
+xmptb2a tb2_a tb2_r vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmntb2b tb2_b1 tb2_a vss vss sg13_lv_nmos w=2u l=0.13u
+xmptb2b tb2_b1 tb2_a vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmntb2g tb2_a vdd tb2_b2 vss sg13_lv_nmos w=2.4u l=0.13u
+xmptb2g tb2_a vss tb2_b2 vdd sg13_lv_pmos w=4.8u l=0.13u
+xmntb2c tb2i tb2_b1 vss vss sg13_lv_nmos w=3u l=0.13u
+xmptb2c tb2i tb2_b1 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmntb2d tb2p tb2_b2 vss vss sg13_lv_nmos w=3u l=0.13u
+xmptb2d tb2p tb2_b2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmntb2xa tb2i tb2p vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmptb2xa tb2i tb2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmntb2xb tb2p tb2i vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmptb2xb tb2p tb2i vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* static latch d0: transparent while tb1p is high
+xmnd0i d0_s tb1p q vss sg13_lv_nmos w=0.5u l=0.13u
+xmpd0i d0_s tb1i q vdd sg13_lv_pmos w=0.5u l=0.13u
+xmnd0a d0b d0_s vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpd0a d0b d0_s vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnd0b d0 d0b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpd0b d0 d0b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnd0f d0_s tb1i d0 vss sg13_lv_nmos w=0.5u l=0.13u
+xmpd0f d0_s tb1p d0 vdd sg13_lv_pmos w=0.5u l=0.13u
+* static latch d1: transparent while ta1p is high
+xmnd1i d1_s ta1p q vss sg13_lv_nmos w=0.5u l=0.13u
+xmpd1i d1_s ta1i q vdd sg13_lv_pmos w=0.5u l=0.13u
+xmnd1a d1b d1_s vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpd1a d1b d1_s vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnd1b d1 d1b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpd1b d1 d1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnd1f d1_s ta1i d1 vss sg13_lv_nmos w=0.5u l=0.13u
+xmpd1f d1_s ta1p d1 vdd sg13_lv_pmos w=0.5u l=0.13u
+* x0: not(ta1p.ta2i.d0 + ta2p.tb1i.d0b)
+xmnx01a x0 ta1p x0_11 vss sg13_lv_nmos w=4u l=0.13u
+xmnx01b x0_11 ta2i x0_12 vss sg13_lv_nmos w=4u l=0.13u
+xmnx01c x0_12 d0 vss vss sg13_lv_nmos w=4u l=0.13u
+xmnx01d x0_11 ta1i vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmnx02a x0 ta2p x0_21 vss sg13_lv_nmos w=4u l=0.13u
+xmnx02b x0_21 tb1i x0_22 vss sg13_lv_nmos w=4u l=0.13u
+xmnx02c x0_22 d0b vss vss sg13_lv_nmos w=4u l=0.13u
+xmnx02d x0_21 ta2i vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpx0u0h x0_mu ta1p vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0u1h x0_mu ta2i vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0u2h x0_mu d0 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0u0l x0 ta2p x0_mu vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0u1l x0 tb1i x0_mu vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0u2l x0 d0b x0_mu vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0v0h x0_mv ta2p vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0v1h x0_mv tb1i vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0v2h x0_mv d0b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0v0l x0 ta1p x0_mv vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0v1l x0 ta2i x0_mv vdd sg13_lv_pmos w=3u l=0.13u
+xmpx0v2l x0 d0 x0_mv vdd sg13_lv_pmos w=3u l=0.13u
+* x1: not(tb1p.tb2i.d1 + tb2p.ta1i.d1b)
+xmnx11a x1 tb1p x1_11 vss sg13_lv_nmos w=4u l=0.13u
+xmnx11b x1_11 tb2i x1_12 vss sg13_lv_nmos w=4u l=0.13u
+xmnx11c x1_12 d1 vss vss sg13_lv_nmos w=4u l=0.13u
+xmnx11d x1_11 tb1i vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmnx12a x1 tb2p x1_21 vss sg13_lv_nmos w=4u l=0.13u
+xmnx12b x1_21 ta1i x1_22 vss sg13_lv_nmos w=4u l=0.13u
+xmnx12c x1_22 d1b vss vss sg13_lv_nmos w=4u l=0.13u
+xmnx12d x1_21 tb2i vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpx1u0h x1_mu tb1p vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1u1h x1_mu tb2i vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1u2h x1_mu d1 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1u0l x1 tb2p x1_mu vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1u1l x1 ta1i x1_mu vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1u2l x1 d1b x1_mu vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1v0h x1_mv tb2p vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1v1h x1_mv ta1i vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1v2h x1_mv d1b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1v0l x1 tb1p x1_mv vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1v1l x1 tb2i x1_mv vdd sg13_lv_pmos w=3u l=0.13u
+xmpx1v2l x1 d1 x1_mv vdd sg13_lv_pmos w=3u l=0.13u
+* out = nand(x0, x1), NMOS in two legs
+xmnouta out x0 out_1 vss sg13_lv_nmos w=2.5u l=0.13u
+xmnoutb out_1 x1 vss vss sg13_lv_nmos w=2.5u l=0.13u
+xmnoutc out x1 out_2 vss sg13_lv_nmos w=2.5u l=0.13u
+xmnoutd out_2 x0 vss vss sg13_lv_nmos w=2.5u l=0.13u
+xmpouta out x0 vdd vdd sg13_lv_pmos w=5u l=0.13u
+xmpoutb out x1 vdd vdd sg13_lv_pmos w=5u l=0.13u
+* estimated wire loads
+cwac0 ac0 vss c={5f*cap_cpara}
+cwbc0 bc0 vss c={5f*cap_cpara}
+cwta1i ta1i vss c={3f*cap_cpara}
+cwta1p ta1p vss c={3f*cap_cpara}
+cwta2i ta2i vss c={3f*cap_cpara}
+cwta2p ta2p vss c={3f*cap_cpara}
+cwtb1i tb1i vss c={3f*cap_cpara}
+cwtb1p tb1p vss c={3f*cap_cpara}
+cwtb2i tb2i vss c={3f*cap_cpara}
+cwtb2p tb2p vss c={3f*cap_cpara}
+cwd0 d0 vss c={1.5f*cap_cpara}
+cwd0b d0b vss c={1.5f*cap_cpara}
+cwd1 d1 vss c={1.5f*cap_cpara}
+cwd1b d1b vss c={1.5f*cap_cpara}
+cwx0 x0 vss c={1.5f*cap_cpara}
+cwx1 x1 vss c={1.5f*cap_cpara}
+cwout out vss c={2f*cap_cpara}
 .ends vupe_pwgen

@@ -24,6 +24,8 @@ FE_LOG = "\n".join(["fe_code_e = 21", "fe_code_o = 20", "fe_reads_ok = 1", "fe_d
     }.items() for k, v in (("v", mv * 1e-3), ("in_range", 1))]) + "\n"
 DT = blocks.DT_S
 T_CK = blocks.T_CK
+LOCK = {"loop": {"vbn": 0.5579, "vbp": 0.4713, "r1": 0.61},   # a lock deck's state as lane.LoopLock.state gives it
+        "generators": {"xtxd": {"x0": 1.2}, "xtxc": {"x0": 0.0}}}
 
 
 def bump(tau, start, width, height, undershoot=0.0):
@@ -381,7 +383,8 @@ def test_xtalk_lag_is_the_lanes_launch(tmp_path, monkeypatch):
     # the lane's deck: neighbour 1's PWL changes first at t_first + n UI, n its first change of level
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     deck = tmp_path / "lane.sp"
-    lane.write_deck(deck, "h.spice", "n.spice", 1.2, dict(pw=8, deskew=12, trim_even=16, trim_odd=16), 40, "x.wr")
+    lane.write_deck(deck, "h.spice", "n.spice", 1.2, dict(pw=8, deskew=12, trim_even=16, trim_odd=16), 40, "x.wr",
+                    lock=LOCK)
     line = next(ln for ln in deck.read_text().splitlines() if ln.startswith("vn1 "))
     t1 = float(line.split("pwl(")[1].split()[2])                # the first point after t = 0
     agg = prbs.prbs7(40, seed=lane.AGGRESSOR_SEEDS[0])
@@ -691,8 +694,17 @@ def test_pulse_deck_sends_its_schedule(tmp_path, monkeypatch):
     sched = blocks.PULSE_SCHEDULE["tt"]
     clocks = dict(cke_rise=0.60e-9, cke_fall=0.11e-9, cko_rise=0.10e-9, cko_fall=0.61e-9)
     chains = {"cke": dict(rise=122e-12, fall=127e-12), "cko": dict(rise=121e-12, fall=128e-12)}
-    s = blocks.write_pulse_deck(deck, "h.spice", "n.spice", 1.2, [6, 7], clocks, chains, lane.LEVELS, sched)
+    with pytest.raises(ValueError, match="lock deck"):         # vupe_tx takes vbn vbp: no deck without the lock
+        blocks.write_pulse_deck(deck, "h.spice", "n.spice", 1.2, [6, 7], clocks, chains, lane.LEVELS, sched)
+    s = blocks.write_pulse_deck(deck, "h.spice", "n.spice", 1.2, [6, 7], clocks, chains, lane.LEVELS, sched,
+                                lock=LOCK)
     text = deck.read_text()
+    # one loop on the transmit clock, started from the lock deck's state, biasing the deck's vupe_tx
+    assert [ln for ln in text.splitlines() if "vupe_pwdll" in ln] == ["xpwdll ck ckb vbn vbp vddl 0 vupe_pwdll"]
+    assert ".ic v(vbn)=0.557900 v(vbp)=0.471300 v(xpwdll.r1)=0.610000" in text
+    assert ".ic v(xtxd.xpw.x0)=1.200000" in text and "xtxc" not in text      # the data lane's generator's state
+    assert next(ln for ln in text.splitlines() if ln.startswith("xtxd ")).split()[9:11] == ["vbn", "vbp"]
+    assert next(ln for ln in text.splitlines() if ln.startswith("wrdata ")).endswith(" v(vbn)")
     bits = s["bits"] if s["n"] % 2 == 0 else np.append(s["bits"], s["bits"][-1])
     # d0 carries the even stream bits, d1 the odd ones, each held from T_CK0 + T_LAUNCH + n T_CK
     for src, part in (("vd0", bits[0::2]), ("vd1", bits[1::2])):
@@ -930,6 +942,8 @@ def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
                                 blocks.XTALK_SCHEDULE["slow"])
     text = (tmp_path / "x.sp").read_text()
     assert "vupe_tx_quiet" in text and "vupe_rx_data" in text and "vupe_pwgen" not in text
+    # the quiet victim has no generator, so no bias pins and no loop (tx_quiet_level's ports are pad vdd vss)
+    assert "vupe_pwdll" not in text and "vbn" not in text
     assert " sin(" not in text and "vscke sckes 0 pulse(" in text            # trapezoid slicer clocks here
     # the neighbours' drivers' last-stage gates are written, the instances the deck names
     assert blocks.neighbour_gates() == {"n1": "v(xn1drv.n9)", "n2": "v(xn2drv.n9)"}
@@ -939,8 +953,11 @@ def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
         tt, vv = _pwl(text, f"vn{k}")
         mid = blocks.T_NEIGHBOUR + (np.arange(s["n"]) + 0.5) * UI
         np.testing.assert_allclose(np.interp(mid, tt, vv), 1.2 * s[f"n{k}"])
-    blocks.write_fclane_deck(tmp_path / "f.sp", "h.spice", "n.spice", 1.2, 6, 18, lane.LEVELS)
+    blocks.write_fclane_deck(tmp_path / "f.sp", "h.spice", "n.spice", 1.2, 6, 18, lane.LEVELS, lock=LOCK)
     text = (tmp_path / "f.sp").read_text()
+    assert [ln for ln in text.splitlines() if "vupe_pwdll" in ln] == ["xpwdll ck ckb vbn vbp vddc 0 vupe_pwdll"]
+    assert ".ic v(vbn)=0.557900 v(vbp)=0.471300 v(xpwdll.r1)=0.610000" in text and " v(vbn)" in text
+    assert ".ic v(xtxc.xpw.x0)=0.000000" in text and "xtxd" not in text      # the clock lane's generator's state
     assert "vupe_fcrx" in text and " vupe_rx" in text and "vsckp_sine sckp_sines 0 sin(" in text
     assert "vsckp_pulse sckp_pulses 0 pulse(" in text and sum(ln.endswith(" vupe_slicer") for ln in text.splitlines()) == 2
     # the deskew code 18 and the trims 16 on the receiving lane's pins, each from its own kit tie cell
@@ -1127,7 +1144,7 @@ def _common_done():
     d64 = 700 * PS + 11 * PS * np.arange(64)
     edges = _edges64(d64, d64 - 10 * PS)
     xt = {"n1": (S1(tau - tau[0]) - S1(tau - tau[0] - UI))[:1500], "n2": S2(ts[:1500]) - S2(ts[:1500] - UI)}
-    return {"fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=483 * PS),
+    return {"lock": dict(LOCK), "fclane": dict(clocks={}, chain={}, s_k=0.4e-9, duty=0.49, spacing=483 * PS),
             "dskpilot": {k: v[[0, 63]] for k, v in edges.items()}, "deskew": edges, "clkcal": {},
             "slicer": (blocks.trim_figures({0: -20.8e-3, 16: 1.6e-3, 31: 23.8e-3}), 1.6e-3),
             "aperture": dict(rise=98.2e-12, fall=73.3e-12, mean=85.75e-12), "frontend": fe,
@@ -1608,3 +1625,38 @@ def test_slicer_deck_step_and_read_instant(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "SLICER_TSTEP_PS", 30)
     with pytest.raises(ValueError, match="tdck"):
         blocks.slicer_params()
+
+
+def test_the_lock_deck_runs_first_and_feeds_the_decks_that_hold_a_vupe_tx(tmp_path, monkeypatch):
+    seen = {}
+
+    class FakeLock:
+        name, cpu_s, wall_s, iterations = "lock", 1.0, 1.0, 0
+
+        def state(self):
+            return dict(LOCK)
+
+    def capture(jobs, workers, given=None):
+        seen.update(jobs=jobs, workers=workers)
+        raise RuntimeError("captured")
+    monkeypatch.setattr(blocks, "run_jobs", capture)
+    with pytest.raises(RuntimeError, match="captured"):
+        blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", codes=[3, 4], groups=1, log=lambda s: None,
+                   lock=FakeLock())
+    jobs = seen["jobs"]
+    assert list(jobs)[0] == "lock" and jobs["lock"][0] == () and jobs["fclane"][0] == ("lock",)
+    assert jobs["slicer"][0] == () and jobs["dskpilot"][0] == ()            # the decks without a vupe_tx do not wait
+    assert jobs["lock"][1]({}) == LOCK
+    # the fclane deck takes the lock's state (its deck written, then stopped before ngspice)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(blocks._Deck, "run", lambda self: (_ for _ in ()).throw(RuntimeError("no ngspice")))
+    with pytest.raises(RuntimeError, match="no ngspice"):
+        jobs["fclane"][1]({"lock": dict(LOCK)})
+    assert "v(xpwdll.r1)=0.610000" in (tmp_path / "fclane" / "fclane.sp").read_text()
+
+
+def test_decks_at_once_follows_the_cores_the_process_may_use(monkeypatch):
+    monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: {4, 5, 6})
+    assert blocks.decks_at_once() == 3
+    monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert blocks.decks_at_once() == blocks.DECKS_AT_ONCE == 4

@@ -106,24 +106,229 @@ def _tx_level(tmp_path, ports):
     return [str(f)]
 
 
+# a lock deck's state as LoopLock.state gives it: the loop's nodes, and each lane's generator
+LOCK = {"loop": {"vbn": 0.5579, "vbp": 0.4713, "r1": 0.61, "enb": 0.02},
+        "generators": {"xtxd": {"x0": 1.2, "d0": 0.0}, "xtxc": {"x0": 0.0, "d0": 1.2}}}
 TX_NETS = dict(d0="a0", d1="a1", ck="ck", ckb="ckb", pw0="p0", pw1="p1", pw2="p2", pw3="p3", pad="padtx", vdd="vddl")
 
 
 def test_tx_line_follows_the_levels_ports(tmp_path):
-    bias, lines = lane.tx_bias("vddl")                       # the project's vupe_tx: no bias pins yet
-    assert (bias, lines) == ({}, [])
-    assert lane.tx_line("xtxd", TX_NETS, bias) == "xtxd a0 a1 ck ckb p0 p1 p2 p3 padtx vddl 0 vupe_tx"
+    old = _tx_level(tmp_path, lane.TX_PINS)                   # a vupe_tx without bias pins: no loop
+    bias, lines = lane.tx_bias("vddl", levels=old)
+    assert (bias, lines) == ({}, []) and not lane.tx_has_bias(old)
+    assert lane.tx_line("xtxd", TX_NETS, bias, old) == "xtxd a0 a1 ck ckb p0 p1 p2 p3 padtx vddl 0 vupe_tx"
     with pytest.raises(ValueError):
-        lane.tx_line("xtxd", {k: v for k, v in TX_NETS.items() if k != "pw2"}, bias)     # a port without a net
-    # the level with vbn vbp after pw3 (vupe_pwdll's bias): the bias block and the pins, in the level's order
-    lv = _tx_level(tmp_path, lane.TX_PINS[:8] + ["vbn", "vbp"] + lane.TX_PINS[8:])
+        lane.tx_line("xtxd", {k: v for k, v in TX_NETS.items() if k != "pw2"}, bias, old)   # a port without a net
+    # the project's vupe_tx: vbn vbp after pw3 (vupe_pwdll's bias): the bias block and the pins, in the level's order
+    assert lane.level_ports("vupe_tx") == lane.TX_PINS[:8] + ["vbn", "vbp"] + lane.TX_PINS[8:]
+    assert lane.tx_has_bias()
     with pytest.raises(ValueError, match="lock deck"):
-        lane.tx_bias("vddl", levels=lv)                       # no long deck waits for the loop to lock
-    bias, lines = lane.tx_bias("vddl", levels=lv, ic={"vbn": 0.512, "vbp": 0.634})
+        lane.tx_bias("vddl")                                  # no long deck waits for the loop to lock
+    with pytest.raises(ValueError, match="lock deck"):
+        lane.tx_bias("vddl", ic={"vbp": 0.634})               # no vbn: not a start of the loop
+    with pytest.raises(ValueError, match="not numbers"):
+        lane.tx_bias("vddl", ic={"vbn": 0.512, "vbp": float("nan")})
+    bias, lines = lane.tx_bias("vddl", ic={"vbn": 0.512, "vbp": 0.634})
     assert lines == ["xpwdll ck ckb vbn vbp vddl 0 vupe_pwdll", ".ic v(vbn)=0.512000 v(vbp)=0.634000"]
-    assert lane.tx_line("xtxd", TX_NETS, bias, lv) == "xtxd a0 a1 ck ckb p0 p1 p2 p3 vbn vbp padtx vddl 0 vupe_tx"
+    assert lane.tx_line("xtxd", TX_NETS, bias) == "xtxd a0 a1 ck ckb p0 p1 p2 p3 vbn vbp padtx vddl 0 vupe_tx"
+    # the loop's other state nodes by their names inside the loop, six a line
+    state = {"vbn": 0.5, "vbp": 0.6, **{f"r{k}": 0.1 * k for k in range(1, 10)}}
+    _, lines = lane.tx_bias("vddc", ic=state)
+    assert lines[1] == ".ic v(vbn)=0.500000 v(vbp)=0.600000 v(xpwdll.r1)=0.100000 v(xpwdll.r2)=0.200000 " \
+                       "v(xpwdll.r3)=0.300000 v(xpwdll.r4)=0.400000"
+    assert lines[2] == "+ v(xpwdll.r5)=0.500000 v(xpwdll.r6)=0.600000 v(xpwdll.r7)=0.700000 v(xpwdll.r8)=0.800000 " \
+                       "v(xpwdll.r9)=0.900000" and len(lines) == 3 and lines[0].split()[5] == "vddc"
     with pytest.raises(ValueError):
         lane.tx_bias("vddl", levels=_tx_level(tmp_path, lane.TX_PINS[:8] + ["vb"] + lane.TX_PINS[8:]))
+
+
+# bench/pwgen.sp's (runs/pwgen-r9-20261222) list of the loop's nodes that its code runs start from: a known answer
+R9_LOOP_NODES = ("af ar c0 c0d en enb f_a f_d f_m fin nref od1 otl pd pref pu qbf qbr qbr2 qf qr r1 r1_na r1_pa r2 "
+                 "r2_na r2_pa r3 r3_na r3_pa r4 r4_na r4_pa r5 r5_na r5_pa r6 r6_na r6_pa r7 r7_na r7_pa r8 r8_na "
+                 "r8_pa r9 r9_na r9_pa r_a r_m r_t rin rst rst_t vdum").split()
+
+
+def test_loop_nodes_are_the_loops_internal_nets(tmp_path):
+    nodes = lane.loop_nodes(lane.ROOT / "spice" / "vupe_pwdll.spice")
+    assert sorted(nodes) == sorted(R9_LOOP_NODES) and len(nodes) == 55
+    assert not {"vbn", "vbp", "ck", "ckb", "vdd", "vss", "0"} & set(nodes)
+    # continuation lines, M, R and C elements, parameters; a port or ground is no state node
+    text = (".subckt vupe_pwdll ck ckb vbn vbp\n+ vdd vss\nxm1 a ck vss vss sg13_lv_nmos w=1u\n+ l=0.13u\n"
+            "m2 b a vss vss nmos\nc1 b vss c={5f*cap_cpara}\nr1 vbn a 1k\nxff en enb ar af qbr qbf vdd vss sub\n"
+            "* a comment n9\n.ends vupe_pwdll\n")
+    f = tmp_path / "n.spice"
+    f.write_text(text)
+    assert lane.loop_nodes(f) == ["a", "b", "en", "enb", "ar", "af", "qbr", "qbf"]
+    f.write_text(text.replace("xff en enb", "xff en enx"))       # no start flag node enb: refused
+    with pytest.raises(ValueError, match="power-up"):
+        lane.loop_nodes(f)
+    f.write_text(text.replace("ck ckb vbn vbp", "ck ckb vbp vbn"))
+    with pytest.raises(ValueError, match="ports"):
+        lane.loop_nodes(f)
+    f.write_text(text.replace("vupe_pwdll", "vupe_other"))
+    with pytest.raises(ValueError, match="no .subckt"):
+        lane.loop_nodes(f)
+    f.write_text(text.replace("m2 b a", "q2 b a"))               # an element the reader does not know
+    with pytest.raises(ValueError, match="not an element"):
+        lane.loop_nodes(f)
+
+
+T_LOCK = lane.LOCK_T_S["tt"]
+
+
+def _lock_record(path, nodes, vbn, t_end=T_LOCK, n=6001, gen=()):
+    """A wrdata file as the lock deck writes it: vbn(t) from the function vbn, vbp = 1.1 - vbn, loop node k at
+    0.01 k, generator node k at 0.1 + 0.01 k in xtxd and 0.2 + 0.01 k in xtxc."""
+    t = np.linspace(0.0, t_end, n)
+    cols = {"v(vbn)": vbn(t), "v(vbp)": 1.1 - vbn(t), **{f"v(xpwdll.{x})": 0.01 * (k + 1) + 0 * t
+                                                         for k, x in enumerate(nodes)},
+            **{f"v({tx}.xpw.{x})": base + 0.01 * k + 0 * t for tx, base in (("xtxd", 0.1), ("xtxc", 0.2))
+               for k, x in enumerate(gen)}}
+    rows = ["time " + " ".join(cols)] + [" ".join(f"{v:.9e}" for v in [t[i], *(c[i] for c in cols.values())])
+                                         for i in range(n)]
+    pathlib.Path(path).write_text("\n".join(rows) + "\n")
+
+
+def test_read_lock_known_answer(tmp_path):
+    nodes = ["r1", "enb", "vdum"]
+    f = tmp_path / "lock.wr"
+    # a loop that settles from 5 mV above 0.5574 V with 20 ns, plus a 3 mV pp ripple at the clock period
+    settle = lambda t: 0.5574 + 5e-3 * np.exp(-t / 4e-9) + 1.5e-3 * np.sin(2 * np.pi * t / lane.T_CK)  # noqa: E731
+    _lock_record(f, nodes, settle, gen=["x0", "out_1"])
+    r = lane.read_lock(f, nodes, T_LOCK, gen=["x0", "out_1"])
+    assert r["vbn_mean_v"] == pytest.approx(0.5574, abs=2e-6)          # the ripple averages out over whole periods
+    assert r["ripple_v"] == pytest.approx(3e-3, rel=1e-3) and abs(r["creep_v"]) < 1e-6
+    assert r["vbn_start_v"] == pytest.approx(0.5624)
+    # on each period's mean (the ripple out) vbn is last 2.5 mV off (5 e^(-t/4) >= 2.5 mV) at t = 4 ln 2 ns
+    # = 2.77 ns: the end of that period, 3 ns
+    assert r["relock_s"] == pytest.approx(3e-9)
+    assert r["generators"] == {"xtxd": {"x0": pytest.approx(0.1), "out_1": pytest.approx(0.11)},
+                               "xtxc": {"x0": pytest.approx(0.2), "out_1": pytest.approx(0.21)}}
+    want = {"vbn": pytest.approx(settle(T_LOCK)), "vbp": pytest.approx(1.1 - settle(T_LOCK)),
+            "r1": pytest.approx(0.01), "enb": pytest.approx(0.02), "vdum": pytest.approx(0.03)}
+    assert r["state"] == want
+    # the state is tx_bias's ic: every node of the loop in the .ic
+    _, lines = lane.tx_bias("vddc", ic=r["state"])
+    assert "v(xpwdll.vdum)=0.030000" in " ".join(lines)
+
+
+def test_read_lock_refuses_an_unlocked_missing_or_garbled_record(tmp_path):
+    nodes = ["r1", "enb"]
+    f = tmp_path / "lock.wr"
+    with pytest.raises(FileNotFoundError):
+        lane.read_lock(f, nodes, T_LOCK)                                # no file
+    _lock_record(f, nodes, lambda t: 0.5574 + 40e-3 * np.exp(-t / 30e-9))   # still 3.6 mV off at 55 ns
+    with pytest.raises(RuntimeError, match="has not locked"):
+        lane.read_lock(f, nodes, T_LOCK)
+    _lock_record(f, nodes, lambda t: 0.5574 + 1.2e-3 * t / T_LOCK * 6)     # creeps 1.2 mV a window
+    with pytest.raises(RuntimeError, match="creep"):
+        lane.read_lock(f, nodes, T_LOCK)
+    # a ripple of 5 mV pp (its crest 2.5 mV off the mean every period) is locked
+    _lock_record(f, nodes, lambda t: 0.5574 + 2.6e-3 * np.sin(2 * np.pi * t / lane.T_CK))
+    assert lane.read_lock(f, nodes, T_LOCK)["relock_s"] == 0.0
+    with pytest.raises(ValueError):
+        lane.read_lock(f, nodes + ["qbf"], T_LOCK)                      # a node the deck did not write
+    with pytest.raises(ValueError):
+        lane.read_lock(f, nodes, T_LOCK, gen=["x0"])                    # generator nodes it did not write
+    _lock_record(f, nodes, lambda t: 0.5574 + 0 * t, t_end=59e-9)
+    with pytest.raises(ValueError, match="not at the lock deck's end"):
+        lane.read_lock(f, nodes, T_LOCK)
+    _lock_record(f, nodes, lambda t: 0.5574 + 0 * t)
+    f.write_text(f.read_text().replace("5.574000000e-01", "nan", 1))      # a field that is not a number
+    with pytest.raises(ValueError):
+        lane.read_lock(f, nodes, T_LOCK)
+    text = f.read_text().splitlines()
+    f.write_text("\n".join(text[:1000]) + "\n")                         # cut short (the run died)
+    with pytest.raises(ValueError):
+        lane.read_lock(f, nodes, T_LOCK)
+
+
+def test_bias_drift_known_answer():
+    t = np.linspace(0, 40e-9, 40001)
+    ripple = 2e-3 * np.sin(2 * np.pi * t / lane.T_CK)
+    x = lane.bias_drift(t, 0.55 + 1e-3 * t / 40e-9 + ripple)             # 1 mV over 40 ns, 10 ns windows
+    assert x["window_s"] == pytest.approx(10e-9)
+    assert x["first_v"] == pytest.approx(0.55 + 0.125e-3, abs=1e-7) and x["drift_v"] == pytest.approx(0.75e-3, abs=1e-7)
+    short = t <= 12e-9                                                   # a short deck: quarters of whole periods
+    assert lane.bias_drift(t[short], 0.55 + ripple[short])["window_s"] == pytest.approx(3e-9)
+    with pytest.raises(ValueError):
+        lane.bias_drift(t[t <= 1.5e-9], 0.55 + ripple[t <= 1.5e-9])
+
+
+def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cells = tmp_path / "cells.spice"                                    # the loop and the generator, as signoff's
+    cells.write_text((lane.ROOT / "spice" / "vupe_pwdll.spice").read_text()
+                     + (lane.ROOT / "spice" / "vupe_pwgen.spice").read_text())
+    nodes, gen = lane.write_lock_deck(tmp_path / "lock.sp", "h.spice", cells, 1.14, "slow", "lock.wr")
+    assert sorted(nodes) == sorted(R9_LOOP_NODES)
+    assert gen == lane.generator_nodes(cells) and "x0" in gen and "vbn" not in gen
+    lines = (tmp_path / "lock.sp").read_text().splitlines()
+    text = "\n".join(lines)
+    assert lines.count("xpwdll ck ckb vbn vbp vddc 0 vupe_pwdll") == 1          # one loop, on the clock lane's supply
+    tx = {ln.split()[0]: ln.split() for ln in lines if ln.endswith(" vupe_tx")}
+    assert sorted(tx) == ["xtxc", "xtxd"] and all(x[9:11] == ["vbn", "vbp"] for x in tx.values())
+    # the start the writer states: vbn 5 mV above slow's loop-alone lock, the detector at power-up
+    ic = " ".join(ln for ln in lines if ln.startswith((".ic", "+ ")))
+    assert "v(vbn)=0.695800" in ic and "v(xpwdll.enb)=1.140000" in ic and "v(xpwdll.en)=0.000000" in ic
+    assert "v(vbp)" not in ic                                               # vbp from the operating point
+    # whole clock periods (80 at slow), every node of the loop and of both generators written
+    assert "tran 5p 8.0000e-08 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(80e-9)
+    assert lane.lock_time("tt") == lane.lock_time("fast") == pytest.approx(60e-9)
+    wr = next(ln for ln in lines if ln.startswith("wrdata lock.wr "))
+    assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 57 + 2 * len(gen)
+    assert "v(xtxc.xpw.x0)" in wr and "v(xtxd.xpw.x0)" in wr
+    # the data lane on PW's reset code (8 = 1000), the clock lane on FC_PW, each from its tie cells
+    from vupe import train
+    tie = {ln.split()[1]: ln.split()[-1] for ln in lines if ln.split()[-1:] in (["sg13g2_tiehi"], ["sg13g2_tielo"])}
+    for name, code in (("xtxd", train.PW_RESET), ("xtxc", lane.FC_PW)):
+        assert [tie[n] for n in tx[name][5:9]] == ["sg13g2_tiehi" if code >> b & 1 else "sg13g2_tielo" for b in range(4)]
+    assert "channel_15mm" in text and " ideal" not in text
+    with pytest.raises(ValueError, match="corner"):
+        lane.write_lock_deck(tmp_path / "x.sp", "h.spice", cells, 1.2, "ff", "x.wr")
+
+
+def test_loop_lock_runs_its_deck_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    runs = []
+
+    cells = tmp_path / "cells.spice"
+    cells.write_text((lane.ROOT / "spice" / "vupe_pwdll.spice").read_text()
+                     + (lane.ROOT / "spice" / "vupe_pwgen.spice").read_text())
+
+    def fake_ngspice(deck, log):
+        runs.append(deck.name)
+        _lock_record(deck.parent / "lock.wr", lane.loop_nodes(cells), lambda t: 0.5574 + 0 * t,
+                     gen=lane.generator_nodes(cells))
+        log.write_text("Total iterations = 1234\n")
+        return 60.0
+    monkeypatch.setattr(lane, "run_ngspice", fake_ngspice)
+    logs = []
+    lk = lane.LoopLock(tmp_path / "lock", "h.spice", cells, 1.2, "tt", log=logs.append)
+    a = lk.state()
+    a["loop"]["vbn"] = 0.0                                               # a caller's copy, not the lock's
+    a["generators"]["xtxc"]["x0"] = 0.0
+    b = lk.state()
+    assert runs == ["lock.sp"] and b["loop"]["vbn"] == pytest.approx(0.5574) and len(b["loop"]) == 57
+    assert lk.cpu_s == 60.0 and lk.iterations == 1234 and len(logs) == 1 and "lock deck at tt" in logs[0]
+    assert b["generators"]["xtxc"]["x0"] == pytest.approx(0.2 + 0.01 * lane.generator_nodes(cells).index("x0"))
+    assert sorted(b["generators"]) == ["xtxc", "xtxd"] and len(b["generators"]["xtxd"]) == 96
+    # tx_bias's arguments for a deck's lanes: the loop, and each lane's own generator
+    kw = lane.lock_ic(b, ["xtxc"])
+    assert kw["ic"] == b["loop"] and list(kw["gen"]) == ["xtxc"] and lane.lock_ic(None, ["xtxd"]) == {}
+    with pytest.raises(ValueError, match="no lane"):
+        lane.lock_ic(b, ["xtxq"])
+    assert lane.tx_state("xtxc", {"x0": 0.5, "d0": 1.0}) == [".ic v(xtxc.xpw.x0)=0.500000 v(xtxc.xpw.d0)=1.000000"]
+    with pytest.raises(ValueError):
+        lane.tx_state("xtxc", {})
+    # a lock deck that fails fails every caller, and is not run again
+    bad = lane.LoopLock(tmp_path / "bad", "h.spice", cells, 1.2, "tt", log=logs.append)
+    monkeypatch.setattr(lane, "run_ngspice", lambda deck, log: (runs.append("bad"), 1.0)[1])
+    with pytest.raises(FileNotFoundError):
+        bad.state()
+    with pytest.raises(RuntimeError, match="lock deck failed"):
+        bad.state()
+    assert runs.count("bad") == 1
 
 
 def test_ngspice_counts(tmp_path):
@@ -138,7 +343,7 @@ def test_ngspice_counts(tmp_path):
 def test_lane_deck_codes_and_ties(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     codes = {"pw": 10, "deskew": 57, "trim_even": 15, "trim_odd": 17}
-    lane.write_deck(tmp_path / "l.sp", "h.spice", "n.spice", 1.2, codes, 40, "l.wr")
+    lane.write_deck(tmp_path / "l.sp", "h.spice", "n.spice", 1.2, codes, 40, "l.wr", lock=LOCK)
     text = (tmp_path / "l.sp").read_text()
     lines = text.splitlines()
     assert lane.SOLVER in lines
@@ -159,6 +364,20 @@ def test_lane_deck_codes_and_ties(tmp_path, monkeypatch):
                                               for b in range(4)]
         if d:
             assert tuple(cells[n][1] for n in t[1:3]) == d        # the clock lane sends 1010
+        assert t[9:11] == ["vbn", "vbp"]                          # both on the one loop's bias
+    # one loop, on the clock lane's supply through the 0 V source whose current is its share (not vddl's energy),
+    # started from the lock deck's state at every node it gives
+    assert [ln for ln in lines if "vupe_pwdll" in ln] == ["xpwdll ck ckb vbn vbp vddc_dll 0 vupe_pwdll"]
+    assert "vidll vddc_dll vddc 0" in lines
+    assert ".ic v(vbn)=0.557900 v(vbp)=0.471300 v(xpwdll.r1)=0.610000 v(xpwdll.enb)=0.020000" in lines
+    # each lane's generator from the lock deck's generator of the same lane
+    assert lane.GENERATOR_IC
+    assert ".ic v(xtxd.xpw.x0)=1.200000 v(xtxd.xpw.d0)=0.000000" in lines
+    assert ".ic v(xtxc.xpw.x0)=0.000000 v(xtxc.xpw.d0)=1.200000" in lines
+    wr = next(ln for ln in lines if ln.startswith("wrdata "))
+    assert wr.endswith(" v(vbn) i(vidll)") and " i(vddl)" in wr
+    with pytest.raises(ValueError, match="lock deck"):
+        lane.write_deck(tmp_path / "l.sp", "h.spice", "n.spice", 1.2, codes, 40, "l.wr")   # no lock, no deck
 
 
 def test_training_takes_the_thresholds_under_cal_of_a_version_2_file():
@@ -218,14 +437,14 @@ def test_lane_deck_neighbours_at_their_lags(tmp_path, monkeypatch):
     # their first crossing at pw
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     codes = {"pw": 10, "deskew": 57, "trim_even": 15, "trim_odd": 17}
-    lane.write_deck(tmp_path / "a.sp", "h.spice", "n.spice", 1.2, codes, 40, "a.wr")
+    lane.write_deck(tmp_path / "a.sp", "h.spice", "n.spice", 1.2, codes, 40, "a.wr", lock=LOCK)
     src = {ln.split()[0]: ln for ln in (tmp_path / "a.sp").read_text().splitlines() if ln.startswith("vn")}
     agg = prbs7(40, seed=lane.AGGRESSOR_SEEDS[0])
     first = int(np.argmax(agg[1:] != agg[:-1])) + 1                         # n1's first bit change
     assert _crossings(src["vn1"], 0.6)[0] == pytest.approx(lane.T_BIT0 + 800 * PS + first * UI)
     pw = 330 * PS
     lane.write_deck(tmp_path / "b.sp", "h.spice", "n.spice", 1.2, codes, 40, "b.wr",
-                    neighbours=dict(pw_s=pw, lags_s=(900 * PS, 700 * PS)))
+                    neighbours=dict(pw_s=pw, lags_s=(900 * PS, 700 * PS)), lock=LOCK)
     src = {ln.split()[0]: ln for ln in (tmp_path / "b.sp").read_text().splitlines() if ln.startswith("vn")}
     for name, lag in (("vn1", 900 * PS), ("vn2", 700 * PS)):
         assert _crossings(src[name], 0.6)[0] == pytest.approx(lane.T_BIT0 + lag + pw)

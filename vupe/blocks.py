@@ -28,11 +28,19 @@ n + 1, d1 while it is low). Every pulse response is sampled from t_bit(k) of its
 
 The decks. Bench sources reach the IP only through kit cells (buffers, inverters, tie cells); every deck
 is one ngspice process on one thread (one transient; the slicer deck one a trial), DECKS_AT_ONCE of them
-side by side, with the lane's 10 ps largest step (8 ps in the deskew decks)
+side by side (fewer where the process may run on fewer cores: decks_at_once), with the lane's 10 ps largest step (8 ps in the deskew decks)
 and KLU as the linear solver (the same equations as ngspice's default solver: identical iteration and
 time-point counts, identical records to 0.01 mV, 14 % less time, scratch runs at tt). The transmitters' clock, the vupe_tx instance lines and
 their bias block are written in one place each (lane.clock_sources, lane.tx_line, lane.tx_bias), and the static
 pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
+  lock    the loop's lock deck (vupe/lane.py: write_lock_deck, read_lock, LoopLock): vupe_pwdll on the transmit
+          clock with both of the slice's generators on its bias (the data lane's vupe_tx on PW's reset code, the
+          forwarded clock's on FC_PW, each into its channel), from the start its writer states; it must end
+          locked. Where vupe_tx takes vbn vbp it runs first (one a bench process: bench lane shares it with its
+          lane deck), beside the decks that hold no vupe_tx, and the fclane and pulse decks start (.ic) from its
+          last instant at every state node of the loop and of their lane's generator, the loop closed in them;
+          each logs how far vbn moved over it. The crosstalk deck's victim (vupe_tx_quiet) has no generator
+          and no bias pins, so it holds no loop.
   fclane  the forwarded-clock lane as the lane has it: vupe_tx sending 1010 (d0 tied high, d1 low) ->
           channel_15mm (neighbours held low through vupe_txdrv, padded) -> vupe_fcrx -> ckin of a whole
           vupe_rx at deskew code K_FC (its pad held low by a vupe_txdrv), the clock's transmitter at
@@ -739,17 +747,18 @@ def xtalk_schedule(settle, tail, rec, step):
 
 def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: list[int],
                      clocks: dict, chains: dict, levels: list[str], sched: dict, wrfile: str = "pulse.wr",
-                     tmax: float = TMAX) -> dict:
+                     tmax: float = TMAX, lock: dict = None) -> dict:
     """The pulse deck for the given pulse-width codes (one transient; module docstring); returns its
     schedule. clocks: the slicers' instants (s after T_REF, mod T_CK: cke_rise, cke_fall, cko_rise,
-    cko_fall), chains: the sine chains' delays for cke and cko (clkcal)."""
+    cko_fall), chains: the sine chains' delays for cke and cko (clkcal); lock: the loop's start state
+    (lane.LoopLock.state) where vupe_tx takes vbn vbp, the deck then also writing v(vbn)."""
     s = pulse_schedule(codes, **sched)
     bits = s["bits"] if s["n"] % 2 == 0 else np.append(s["bits"], s["bits"][-1])
     t_data = T_CK0 + T_LAUNCH
     times = [0.0] + [float(t_bit(k)) for k in s["steps"][1:]]
     t_stop = float(t_bit(s["n"]))
     rx = rx_data_level(levels)
-    bias, bias_lines = lane.tx_bias("vddl", levels=levels)
+    bias, bias_lines = lane.tx_bias("vddl", levels=levels, **lane.lock_ic(lock, ["xtxd"]))
     L = [f"* Vupe model block run: pulse responses of pulse-width codes {codes}, {s['n']} bits at 2 Gb/s",
          *_includes(header, netlist, [f for f in levels if pathlib.Path(f).name != "vupe_rx.spice"]),
          "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddb vddb 0 {vdd}", *_clock_sources(vdd),
@@ -765,7 +774,7 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
          *_quiet_neighbours("n", [("n1tx", "n1rx"), ("n2tx", "n2rx")]),
          *_rx_data("padrx", "vddl", vdd, rx, clocks, chains, "sine")]
     L += _analysis(t_stop, wrfile, [rx["vin"], "v(xrx.vref)", "v(cke)", "v(cko)", tx_driver_input(levels),
-                                    tx_driver_gate(levels)], tmax)
+                                    tx_driver_gate(levels), *(["v(vbn)"] if bias else [])], tmax)
     path.write_text("\n".join(L) + "\n")
     return s
 
@@ -796,13 +805,15 @@ def fc_settle(corner: str) -> float:
 
 
 def write_fclane_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, pw: int, deskew: int,
-                      levels: list[str], wrfile: str = "fclane.wr", settle: float = T_SETTLE_FC["tt"]) -> None:
+                      levels: list[str], wrfile: str = "fclane.wr", settle: float = T_SETTLE_FC["tt"],
+                      lock: dict = None) -> None:
     """The forwarded-clock lane into a whole vupe_rx at deskew code `deskew`, and the probe of the bench's
-    slicer-clock chain (module docstring)."""
+    slicer-clock chain (module docstring); lock: the loop's start state (lane.LoopLock.state) where vupe_tx
+    takes vbn vbp, the loop on the clock lane's supply, the deck then also writing v(vbn)."""
     t_stop = settle + T_FC_LINE + (N_FC_CYCLES + 0.6) * T_CK
     rx = rx_level(levels)
     ties = lane.Ties()
-    bias, bias_lines = lane.tx_bias("vddc", levels=levels)
+    bias, bias_lines = lane.tx_bias("vddc", levels=levels, **lane.lock_ic(lock, ["xtxc"]))
     L = [f"* Vupe model block run: forwarded-clock lane (1010, pulse-width code {pw}) into vupe_rx at "
          f"deskew code {deskew}; the probes of the slicer-clock chains", *_includes(header, netlist, levels),
          "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}",
@@ -825,7 +836,7 @@ def write_fclane_deck(path: pathlib.Path, header: str, netlist: str, vdd: float,
         L += [*slicer_clock(n, vdd, 0.0, T_CK / 2, PROBE, f"s{n}", shape), *_clock_load(n, rx, n)]
     L += ["", "* ---- static pins (kit tie cells, one a pin) ----", *ties.lines()]
     L += _analysis(t_stop, wrfile, ["v(ckin)", rx["cke"], rx["cko"], *(f"v(ckp_{x})" for x in PROBE_SHAPES),
-                                    "v(padrxc)"])
+                                    "v(padrxc)", *(["v(vbn)"] if bias else [])])
     path.write_text("\n".join(L) + "\n")
 
 
@@ -2032,9 +2043,15 @@ def search_next(widths: dict, lo: int = 0, hi: int = 15) -> list[int]:
     return [c for c in (best - 1, best + 1) if lo <= c <= hi and c not in widths]
 
 
+def decks_at_once() -> int:
+    """Decks run side by side: DECKS_AT_ONCE, or the cores this process may run on where they are fewer (taskset),
+    so that a pinned bench runs no more ngspice processes than its cores."""
+    return max(1, min(DECKS_AT_ONCE, len(os.sched_getaffinity(0))))
+
+
 def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
-        workers: int = DECKS_AT_ONCE, codes: list[int] = None, groups: int = PULSE_GROUPS, fc_pw: int = None,
-        search: bool = False, opening=None, also=(), log=print) -> dict:
+        workers: int = None, codes: list[int] = None, groups: int = PULSE_GROUPS, fc_pw: int = None,
+        search: bool = False, opening=None, also=(), log=print, lock: "lane.LoopLock" = None) -> dict:
     """The block runs at one corner in `folder` (one sub-folder a deck, every deck simulated here);
     writes folder/model_params.json and returns the parameters as model.load_params returns them. A
     failed simulation, or a reduction that finds a record unclean, raises. workers: decks run side by side;
@@ -2045,10 +2062,17 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     then stage by stage the codes search_next names from the openings so
     far (opening(p, code), default model.eye_opening_ui on the parameters of every code simulated so far),
     one code a deck, until the widest code's neighbours are simulated. The openings of the search are
-    written to folder/pw_search.json and kept in the returned parameters' "search" (dict(widths, stages))."""
+    written to folder/pw_search.json and kept in the returned parameters' "search" (dict(widths, stages)).
+    Where vupe_tx takes vbn vbp, the decks that hold it (fclane, pulse) start from the loop's lock deck (lock: a
+    lane.LoopLock of this process, which the caller may share with its own decks; default one in folder/lock),
+    which runs first, beside the decks that need no loop. workers: default decks_at_once()."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     levels = list(levels or lane.LEVELS)
+    workers = decks_at_once() if workers is None else int(workers)
+    biased = lane.tx_has_bias(levels)
+    if biased and lock is None:
+        lock = lane.LoopLock(folder / "lock", header, netlist, vdd, corner, levels, log)
     fc_pw = FC_PW if fc_pw is None else int(fc_pw)
     k_lane = K_FC
     if search:
@@ -2064,9 +2088,15 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         decks[name] = _Deck(folder, name)
         return decks[name]
 
+    def loop(done):
+        state = lock.state()
+        decks["lock"] = lock                                  # its cost in the cost lines
+        return state
+
     def fclane(done):
         d = deck("fclane")
-        write_fclane_deck(d.deck, header, netlist, vdd, fc_pw, k_lane, levels, d.wr, fc_settle(corner))
+        write_fclane_deck(d.deck, header, netlist, vdd, fc_pw, k_lane, levels, d.wr, fc_settle(corner),
+                          lock=done.get("lock"))
         return reduce_fclane(d.run(), vdd, levels, k_lane, fc_settle(corner), log)
 
     def slicer(done):
@@ -2118,7 +2148,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
             fc = done["fclane"]
             d = deck(f"pulse{g}")
             s = write_pulse_deck(d.deck, header, netlist, vdd, part, fc["clocks"], done["clkcal"], levels, sched,
-                                 d.wr)
+                                 d.wr, lock=done.get("lock"))
             return reduce_pulse_deck(d.run(), s, sched, fc, vdd, levels, log)
         return job
 
@@ -2137,7 +2167,9 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         s = write_xtalk_deck(d.deck, header, netlist, vdd, fc["clocks"], chains, levels, xsched, d.wr)
         return reduce_xtalk_deck(d.run(), s, xsched, fc, vdd, levels, log)
 
-    jobs = {"fclane": ((), fclane), "slicer": ((), slicer)}
+    # the lock deck first where the transmitters take the loop's bias: the fclane and pulse decks start from it
+    jobs = {"lock": ((), loop)} if biased else {}
+    jobs.update({"fclane": (("lock",) if biased else (), fclane), "slicer": ((), slicer)})
     jobs.update(deskew_jobs(folder, header, netlist, vdd, levels, deck))
     jobs["clkcal"] = (("fclane",), clkcal)
     jobs.update({f"pulse{g}": (("fclane", "clkcal"), pulse(g, part, sched)) for g, (part, sched) in enumerate(plan)})
@@ -2362,6 +2394,19 @@ def _finish(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, t_start, w
     return model.load_params(path)
 
 
+def loop_drift(d: _Deck, levels: list[str], log=print):
+    """Where the deck holds the loop (vupe_tx with vbn vbp): how far vbn moved over it (lane.bias_drift), logged;
+    the drift in V, else None."""
+    if not lane.tx_has_bias(levels):
+        return None
+    w = d.waves(["v(vbn)"])
+    x = lane.bias_drift(w["time"], w["v(vbn)"])
+    log(f"{d.name}: the loop from the lock deck's state: vbn {x['start_v'] * 1e3:.2f} mV at t = 0, "
+        f"{x['first_v'] * 1e3:.2f} mV over the first {x['window_s'] * 1e9:.0f} ns, {x['last_v'] * 1e3:.2f} mV over the "
+        f"last (drift {x['drift_v'] * 1e3:+.2f} mV)")
+    return x["drift_v"]
+
+
 def reduce_fclane(d: _Deck, vdd: float, levels: list[str], k_lane: int, settle: float, log=print) -> dict:
     """The forwarded-clock lane's instants (cke and cko rising and falling at its deskew code), cke's
     duty and the probe's chain delays. Returns dict(clocks, chain, s_k, duty, spacing)."""
@@ -2376,6 +2421,7 @@ def reduce_fclane(d: _Deck, vdd: float, levels: list[str], k_lane: int, settle: 
                          f"phases spread {ckin_spread * 1e12:.1f} ps at ckin, {spread * 1e12:.1f} at cke/cko)")
     duty, spacing = duty_and_spacing(w["time"], w[rx["cke"]], w[rx["cko"]], vh, settle + T_FC_LINE)
     chain = {x: chain_delays(w["time"], w[f"v(ckp_{x})"], vh) for x in PROBE_SHAPES}
+    loop_drift(d, levels, log)
     log(f"fclane at deskew code {k_lane}: cke rises {clocks['cke_rise'] * 1e12:.1f} ps and falls "
         f"{clocks['cke_fall'] * 1e12:.1f} ps, cko {clocks['cko_rise'] * 1e12:.1f} / {clocks['cko_fall'] * 1e12:.1f} ps "
         f"after a source UI start (mod 2 UI; spread {spread * 1e12:.2f} ps); cke duty {duty:.4f}, cke -> cko "
@@ -2407,6 +2453,7 @@ def reduce_pulse_deck(d: _Deck, s: dict, sched: dict, fc: dict, vdd: float, leve
     pw, pw_table = reduce_pw(w["time"], w[drv], s, vdd)
     inverse_delay(w["time"], w[drv], w[gate], vdd, f"{d.name}: {gate}")
     phase = victim_edge_phase(w["time"], vdd - w[gate], s, vdd)
+    loop_drift(d, levels, log)
     log(f"{d.name}: codes {sorted(p)}, {s['n']} bits; records' last UI within {m['last_ui']:.2%} of their "
         f"peaks, background repeats within {m['bg']:.2%}; records from {PULSE_T0_S * 1e12:.0f} ps reach "
         f"{m['pre_v'] * 1e3:.1f} mV before their UI starts and {m['first']:.2%} of their peaks at their first "

@@ -27,7 +27,12 @@ Purpose: at one corner, in this order (everything below is simulated for these n
 
 The deck (every block of the data path and of the forwarded-clock path is a transistor subcircuit):
   - supplies: vddl (the data lane: vupe_tx and vupe_rx, measured for energy), vddc (the clock lane:
-    its vupe_tx and vupe_fcrx), vddb (bench drivers and neighbours);
+    its vupe_tx and vupe_fcrx, and the slice's vupe_pwdll through the 0 V source vidll, whose current is the
+    loop's share, printed as pwdll_power_uw), vddb (bench drivers and neighbours);
+  - the transmitters' bias: one vupe_pwdll on ck/ckb biasing both vupe_tx (tx_bias), started (.ic) from the
+    last instant of this bench process's lock deck (LoopLock: the loop with both generators on its bias, run
+    once before the block runs' decks that hold a vupe_tx), at every state node of the loop and of each
+    lane's generator, the loop closed; how far vbn moves over the deck is printed (vbn_drift_mv);
   - the 1 GHz half-rate clock: two complementary pulse sources with 40 ps edges, each through a chain
     of kit inverters (sg13g2_inv_4 -> sg13g2_inv_16), which is the source impedance ck/ckb see;
   - d0/d1: the PRBS7 split into even (d0) and odd (d1) bits, PWL edges of 40 ps launched 100 ps after
@@ -50,7 +55,8 @@ Cost (the deck is the bench's longest single run): ngspice with KLU as its linea
 time points and waveforms to 0.2 uV, 15 % less CPU time (scratch runs at tt); the log gives the deck's CPU time, time
 points and Newton iterations (docs/failures/model-block-runs.md: the runs and their costs). The transmitters'
 clock, the vupe_tx instance lines and their bias block are written in one place each (clock_sources, tx_line,
-tx_bias), which the block runs share.
+tx_bias), which the block runs share; so is the loop's lock deck (write_lock_deck, read_lock, LoopLock), one
+a bench process and corner, whose state the block runs' decks and the lane deck start from.
 """
 
 from __future__ import annotations
@@ -60,6 +66,8 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
+import time
 
 import numpy as np
 
@@ -150,6 +158,8 @@ class Ties:
 
 
 TX_PINS = ["d0", "d1", "ck", "ckb", "pw0", "pw1", "pw2", "pw3", "pad", "vdd", "vss"]
+LOOP = "xpwdll"              # the vupe_pwdll instance of every deck that holds a vupe_tx (tx_bias)
+DLL_SUPPLY = "vddc_dll"      # the lane deck's loop supply pin: vddc, the clock lane's, through the 0 V source vidll
 
 
 def level_ports(name: str, levels: list[str] = None) -> list[str]:
@@ -164,22 +174,54 @@ def level_ports(name: str, levels: list[str] = None) -> list[str]:
     raise ValueError(f"no level {name} among {levels or LEVELS}")
 
 
-def tx_bias(supply: str, ck: str = "ck", ckb: str = "ckb", levels: list[str] = None, ic: dict = None):
-    """The transmitters' bias block of a deck, the one place it is written: (nets for tx_line, lines). vupe_tx
-    has no bias pins today: ({}, []). When it gains vbn vbp after pw3 (blocks.md: one vupe_pwdll a slice, on the
-    transmit clock, biasing every vupe_tx), this writes one vupe_pwdll on ck/ckb and, with ic = {"vbn": V,
-    "vbp": V} from a short lock deck of the loop, a .ic of its bias nodes (the loop stays closed in the long
-    deck, which shows it stays locked); without ic it fails: no long deck waits for the loop to lock."""
+def tx_bias(supply: str, ck: str = "ck", ckb: str = "ckb", levels: list[str] = None, ic: dict = None,
+            gen: dict = None):
+    """The transmitters' bias block of a deck, the one place it is written: (nets for tx_line, lines). A vupe_tx
+    without bias pins: ({}, []). With vbn vbp after pw3 (blocks.md: one vupe_pwdll a slice, on the transmit
+    clock, biasing every vupe_tx), one vupe_pwdll (instance LOOP) on ck/ckb with its supply pin on `supply`, and
+    a .ic of the loop's state ic: {"vbn": V, "vbp": V, NODE: V, ...}, vbn and vbp the deck's bias nets, every
+    other key a node of the loop (v(LOOP.NODE)); gen {INST: {NODE: V}}: a .ic of every node of the generator of
+    the deck's vupe_tx instance INST as well (tx_state). A long deck takes both from the lock deck (lock_ic on
+    LoopLock.state: vbn, vbp and every state node of the loop, and the generator of the same lane, at the lock
+    run's last instant; the loop stays closed, so the deck shows it stays locked), the lock deck its start
+    (write_lock_deck: vbn and the detector's power-up state). Without vbn in ic it fails: no long deck waits
+    for the loop to lock."""
     ports = level_ports("vupe_tx", levels)
     if ports == TX_PINS:
         return {}, []
     if ports != TX_PINS[:8] + ["vbn", "vbp"] + TX_PINS[8:]:
         raise ValueError(f"vupe_tx has the ports {ports}: tx_bias knows {TX_PINS} and that with vbn vbp after pw3")
-    if not ic or set(ic) != {"vbn", "vbp"}:
+    if not ic or "vbn" not in ic:
         raise ValueError("vupe_tx takes vbn vbp from vupe_pwdll: a long deck needs the loop's lock deck first "
-                         "(tx_bias ic = its bias voltages), which is not written yet")
-    return {"vbn": "vbn", "vbp": "vbp"}, [f"xpwdll {ck} {ckb} vbn vbp {supply} 0 vupe_pwdll",
-                                          f".ic v(vbn)={ic['vbn']:.6f} v(vbp)={ic['vbp']:.6f}"]
+                         "(tx_bias ic = lock_ic(LoopLock.state()), vbn, vbp and the loop's nodes at its last instant)")
+    bad = {k: v for k, v in ic.items() if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v)}
+    if bad:
+        raise ValueError(f"the loop's start state has values that are not numbers: {bad}")
+    terms = [f"v({k})={ic[k]:.6f}" for k in ("vbn", "vbp") if k in ic] + \
+        [f"v({LOOP}.{k})={v:.6f}" for k, v in ic.items() if k not in ("vbn", "vbp")]
+    ic_lines = [".ic " + " ".join(terms[:6])] + ["+ " + " ".join(terms[i:i + 6]) for i in range(6, len(terms), 6)]
+    for inst, state in (gen or {}).items():
+        ic_lines += tx_state(inst, state, levels)
+    return {"vbn": "vbn", "vbp": "vbp"}, [f"{LOOP} {ck} {ckb} vbn vbp {supply} 0 vupe_pwdll", *ic_lines]
+
+
+def lock_ic(lock: dict, insts: list[str]) -> dict:
+    """tx_bias's ic and gen from the lock deck's state (LoopLock.state: dict(loop, generators)) for a deck whose
+    vupe_tx instances are insts, each a lane of the lock deck (LOCK_TX: xtxd the data lane's, xtxc the forwarded
+    clock's); the generators' state only where GENERATOR_IC. {} without a lock (tx_bias then refuses a vupe_tx
+    that takes vbn vbp)."""
+    if lock is None:
+        return {}
+    unknown = sorted(set(insts) - set(LOCK_TX))
+    if unknown:
+        raise ValueError(f"vupe_tx instances {unknown} are no lane of the lock deck ({LOCK_TX})")
+    gen = {i: lock["generators"][i] for i in insts} if GENERATOR_IC else None
+    return dict(ic=lock["loop"], gen=gen)
+
+
+def tx_has_bias(levels: list[str] = None) -> bool:
+    """Whether the level vupe_tx takes vbn vbp (so that a deck that holds it needs the loop and its lock)."""
+    return "vbn" in level_ports("vupe_tx", levels)
 
 
 def tx_line(name: str, nets: dict, bias: dict, levels: list[str] = None) -> str:
@@ -239,17 +281,341 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
     return f"{name} {node} 0 pwl({body})"
 
 
+# ---------------------------------------------------------------------------------------------------
+# The loop's lock deck. vupe_pwdll takes tens of ns to lock (runs/pwgen-r9-20261222: 12.8 / 22.8 / 39.9 ns at
+# fast / tt / slow from 5 mV off its lock; 39.4 / 66.0 / 156.0 ns from the fast end at power-up, the loop alone),
+# so no long deck waits for it: each bench process runs one short lock deck of the loop a corner (LoopLock),
+# and every deck of that process that holds a vupe_tx starts from the lock deck's last instant (tx_bias: a
+# .ic of vbn, vbp and every state node of the loop), the loop closed. Both decks are the same bench's runs.
+#
+# The lock deck: the loop with the load of both of the slice's generators, as the lane has them (the data
+# lane's vupe_tx sending the lane's PRBS7 on PW's reset code PW_RESET, at which the lane sends from power-up,
+# and the forwarded clock's vupe_tx sending 1010 on FC_PW; each pad into its channel_15mm, the far end on a
+# vupe_pad, the neighbour lines held low through vupe_txdrv and padded at both ends; static pins from kit tie
+# cells), the loop on the clock lane's supply vddc, the transmit clock of clock_sources. Its start is the one
+# that this header states, not the power-up lock from the fast end: vbn LOCK_START_STEP_V above the loop-alone
+# locked value of the corner (LOCK_START_V: vupe_pwdll's header, the lock runs of runs/pwgen-margin-20261221),
+# on the fast side as at power-up, the detector's start flag and both detector sides in their power-up state
+# (LOCK_POWER_UP, as bench/pwgen.sp's lock run), the rest of the loop from its operating point. The power-up
+# lock would take 200 to 250 ns at slow (156 ns for the loop alone) against 80 ns (lock_time), about 10 CPU
+# minutes more in each bench process at this deck's 3.1 to 4.3 CPU s a simulated ns, and bench lane is already
+# over its share of CI's budget (signoff/pending ci-budget). The lock deck must end locked (read_lock): vbn's
+# mean over each clock period within LOCK_BAND_V of its mean over the last LOCK_AVG_S from LOCK_AVG_S before
+# its end on, and that mean within LOCK_CREEP_V of the one over the LOCK_AVG_S before; else the bench stops.
+# Its length is a whole number of clock periods, so its last instant has the clock phase of t = 0 of every
+# deck (the same clock_sources): a long deck continues the lock run's cycle. The deck also writes every node
+# of both generators (generator_nodes), which a long deck's .ic takes where GENERATOR_IC says so.
+LOCK_T_S = {"tt": 60 * T_CK, "fast": 60 * T_CK, "slow": 80 * T_CK}   # the lock deck's length, s, by corner: at slow
+                              # 60 ns ended with a creep of -0.99 mV (scratch lock decks of the r9 generator,
+                              # 2026-12-22: relock 42.9 ns; tt -0.08 mV, 28.9 ns), within LOCK_CREEP_V by 0.01 mV
+LOCK_AVG_S = 10 * T_CK        # the end stretch over which vbn is averaged, and the stretch before it, s
+LOCK_BAND_V = 2.5e-3          # relock: vbn's mean over each period within this of its final mean from then on
+LOCK_CREEP_V = 1e-3           # the last mean against the one before (slow: 0.53 mV at 60 ns, 0.29 at 80 ns)
+LOCK_TMAX = 10e-12            # the lock deck's largest step, s (the lane's; bench/pwgen.sp's lock run's)
+LOCK_START_V = {"tt": 0.5574, "slow": 0.6908, "fast": 0.4903}   # V, the loop-alone locked vbn (vupe_pwdll's header)
+LOCK_START_STEP_V = 5e-3      # V above it, the fast side (the loop capacitor hangs from vdd: power-up is vbn high)
+LOCK_POWER_UP = {"enb": 1, "en": 0, "ar": 0, "af": 0, "qbr": 1, "qbf": 1}   # loop nodes at power-up, in vdd
+
+
+def _joined(text: str) -> str:
+    """A netlist's text with its continuation lines (+) joined to the lines they continue."""
+    return re.sub(r"\n[ \t]*\+", " ", text)
+
+
+def subckt_nets(text: str, name: str) -> tuple[list[str], list[str]]:
+    """(ports, internal nets) of the .subckt `name` in a netlist's text: the internal nets are every net of its
+    instance lines (X: the tokens between the name and the cell; M: four; R, C, L, D, V, I: two) that is not a
+    port or ground, in the order they first appear, lower case (as ngspice names them). ValueError when the
+    subcircuit is not there or a line is not an element this reads."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", _joined(text), re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {name}")
+    ports = [x.lower() for x in m.group(1).split() if "=" not in x]
+    nets: list[str] = []
+    for line in m.group(2).splitlines():
+        toks = line.split()
+        if not toks or toks[0].startswith(("*", ".", "$")):
+            continue
+        plain = [x.lower() for x in toks if "=" not in x and not x.startswith("{")]
+        kind = plain[0][0]
+        if kind == "x":
+            here = plain[1:-1]
+        elif kind == "m":
+            here = plain[1:5]
+        elif kind in "rcldvi":
+            here = plain[1:3]
+        else:
+            raise ValueError(f".subckt {name}: the line {line.strip()!r} is not an element this reads")
+        for n in here:
+            if n not in ports and n not in ("0", "gnd") and n not in nets:
+                nets.append(n)
+    return ports, nets
+
+
+def loop_nodes(netlist: str) -> list[str]:
+    """The state nodes of vupe_pwdll other than vbn and vbp: every internal net of its .subckt in the netlist
+    file that the deck includes (signoff's $SIGNOFF_NETLIST), which a long deck's .ic sets. ValueError when the
+    loop's ports are not `ck ckb vbn vbp vdd vss` or a power-up node (LOCK_POWER_UP) is not among its nets."""
+    ports, nets = subckt_nets(pathlib.Path(netlist).read_text(), "vupe_pwdll")
+    if ports != ["ck", "ckb", "vbn", "vbp", "vdd", "vss"]:
+        raise ValueError(f"{netlist}: vupe_pwdll has the ports {ports}, not ck ckb vbn vbp vdd vss")
+    missing = sorted(set(LOCK_POWER_UP) - set(nets))
+    if missing:
+        raise ValueError(f"{netlist}: vupe_pwdll has no nodes {missing}, the lock deck's power-up state")
+    return nets
+
+
+def lock_start(corner: str, vdd: float) -> dict:
+    """The lock deck's start (tx_bias ic): vbn LOCK_START_STEP_V above the corner's LOCK_START_V, the detector in
+    its power-up state (LOCK_POWER_UP times vdd); vbp and the other nodes from the operating point."""
+    if corner not in LOCK_START_V:
+        raise ValueError(f"no lock start for the corner {corner!r} (LOCK_START_V has {sorted(LOCK_START_V)})")
+    return {"vbn": LOCK_START_V[corner] + LOCK_START_STEP_V, **{k: v * vdd for k, v in LOCK_POWER_UP.items()}}
+
+
+def lock_time(corner: str) -> float:
+    """The lock deck's length at the corner, s (LOCK_T_S)."""
+    if corner not in LOCK_T_S:
+        raise ValueError(f"no lock deck length for the corner {corner!r} (LOCK_T_S has {sorted(LOCK_T_S)})")
+    return LOCK_T_S[corner]
+
+
+def generator_nodes(netlist: str) -> list[str]:
+    """Every internal net of vupe_pwgen in the netlist file the deck includes (its state, a long deck's .ic)."""
+    ports, nets = subckt_nets(pathlib.Path(netlist).read_text(), "vupe_pwgen")
+    if not {"vbn", "vbp", "out"} <= set(ports):
+        raise ValueError(f"{netlist}: vupe_pwgen has the ports {ports}, without vbn vbp out")
+    return nets
+
+
+def tx_generator(levels: list[str] = None) -> str:
+    """The vupe_pwgen instance's name inside the level vupe_tx (xpw)."""
+    for f in levels or LEVELS:
+        p = pathlib.Path(f) if pathlib.Path(f).is_absolute() else ROOT / f
+        if p.name == "vupe_tx.spice":
+            found = [ln.split()[0] for ln in _joined(p.read_text()).splitlines()
+                     if ln.split()[:1] and ln.split()[0].lower().startswith("x") and ln.split()[-1].lower() == "vupe_pwgen"]
+            if len(found) != 1:
+                raise ValueError(f"{p}: {len(found)} instances of vupe_pwgen in vupe_tx, not one")
+            return found[0].lower()
+    raise ValueError(f"no vupe_tx.spice among the levels {levels or LEVELS}")
+
+
+LOCK_TX = ("xtxd", "xtxc")   # the lock deck's vupe_tx instances: the data lane's and the forwarded clock's
+# A long deck starts its generators, too, from the lock deck's last instant (tx_bias gen, lock_ic): continuations of
+# the lock deck from its last instant, 20 ns (scratch decks, r9 generator, 2026-12-22), moved vbn's 1 ns means by
+# +3.7 / +1.2 / +2.1 mV at tt / slow / fast above the lock deck's mean within 2 ns with the loop's nodes alone
+# set (the generators' cells from their operating point, coupling a charge into the bias that the loop takes
+# tens of ns back), and by -0.02 / -0.6 / -0.01 mV (slow's the creep its lock deck still had) with the generators'
+# nodes set as well
+GENERATOR_IC = True
+
+
+def lock_vectors(nodes: list[str], gen: list[str] = (), pwgen: str = "xpw") -> list[str]:
+    """The lock deck's vectors: vbn, vbp, each state node of the loop (instance LOOP), and each node of the
+    generator (instance pwgen) of both vupe_tx (LOCK_TX)."""
+    return ["v(vbn)", "v(vbp)", *(f"v({LOOP}.{n})" for n in nodes),
+            *(f"v({tx}.{pwgen}.{n})" for tx in LOCK_TX for n in gen)]
+
+
+def tx_state(inst: str, gen_state: dict, levels: list[str] = None) -> list[str]:
+    """A .ic of every node of the vupe_tx instance inst's generator from gen_state {NODE: V} (the lock deck's
+    generator of the same lane, LoopLock.generator)."""
+    if not gen_state:
+        raise ValueError(f"{inst}: no generator state")
+    pwgen = tx_generator(levels)
+    terms = [f"v({inst}.{pwgen}.{k})={v:.6f}" for k, v in gen_state.items()]
+    return [".ic " + " ".join(terms[:6])] + ["+ " + " ".join(terms[i:i + 6]) for i in range(6, len(terms), 6)]
+
+
+def write_lock_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, corner: str, wrfile: str,
+                    levels: list[str] = None) -> list[str]:
+    """Write the lock deck (the comment above LOCK_T_S); return (the loop's state nodes it writes besides vbn
+    and vbp (loop_nodes), the generator's nodes it writes of both vupe_tx (generator_nodes))."""
+    from vupe import train
+    levels = list(levels or LEVELS)
+    tx_levels = [f for f in levels if pathlib.Path(f).name in ("vupe_tx.spice", "channel.spice")]
+    if len(tx_levels) != 2:
+        raise ValueError(f"the lock deck needs vupe_tx.spice and channel.spice among the levels {levels}")
+    nodes = loop_nodes(netlist)
+    gen = generator_nodes(netlist)
+    t_lock = lock_time(corner)
+    ncyc = int(round(t_lock / T_CK))
+    if abs(ncyc * T_CK - t_lock) > 1e-15:
+        raise ValueError(f"the lock deck's {t_lock!r} s at {corner} are not a whole number of clock periods")
+    sent = prbs.prbs7(2 * ncyc, seed=VICTIM_SEED)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed for the bench drivers")
+    stdcells = pathlib.Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    start = lock_start(corner, vdd)
+    ties = Ties()
+    bias, bias_lines = tx_bias("vddc", levels=levels, ic=start)
+    pw = {f"pw{b}": n for b, n in enumerate(ties.code(train.PW_RESET, 4, "vddl"))}
+    cpw = {f"pw{b}": n for b, n in enumerate(ties.code(FC_PW, 4, "vddc"))}
+    L = [f"* Vupe lock deck: vupe_pwdll on the transmit clock with both of the slice's generators on its bias, "
+         f"{t_lock * 1e9:.0f} ns at {corner} from vbn = {start['vbn'] * 1e3:.1f} mV (vupe/lane.py, LOCK_T_S)",
+         f".include {header}", f".include {netlist}", f".include {stdcells}",
+         *(f".include {pathlib.Path(f) if pathlib.Path(f).is_absolute() else ROOT / f}" for f in tx_levels),
+         "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}",
+         *clock_sources(vdd),
+         pwl("vd0", "d0raw", sent[0::2], T_CK0 + T_LAUNCH, T_CK, vdd),
+         pwl("vd1", "d1raw", sent[1::2], T_CK0 + T_LAUNCH, T_CK, vdd),
+         "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4",
+         "", "* ---- Circuit: the loop, from the start this deck's writer states ----", *bias_lines,
+         "", "* ---- Circuit: the data lane's transmitter on PW's reset code, into its channel ----",
+         tx_line("xtxd", dict(d0="d0", d1="d1", ck="ck", ckb="ckb", pad="padtx", vdd="vddl", **pw), bias, levels),
+         "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm", "xprx padrx vddl 0 vupe_pad",
+         "", "* ---- Circuit: the forwarded clock's transmitter (1010) on FC_PW, into its channel ----",
+         tx_line("xtxc", dict(d0=ties.net(1, "vddc"), d1=ties.net(0, "vddc"), ck="ck", ckb="ckb", pad="padtxc",
+                              vdd="vddc", **cpw), bias, levels),
+         "xchc padtxc padrxc c1tx c1rx c2tx c2rx 0 channel_15mm", "xprxc padrxc vddc 0 vupe_pad",
+         "", "* ---- the neighbour lines held low through vupe_txdrv, padded at both ends ----"]
+    lo = ties.net(0, "vddb")
+    for near, far in (("n1tx", "n1rx"), ("n2tx", "n2rx"), ("c1tx", "c1rx"), ("c2tx", "c2rx")):
+        L += [f"x{near}drv {lo} {near} vddb 0 vupe_txdrv", f"x{near}p {near} vddb 0 vupe_pad",
+              f"x{far}p {far} vddb 0 vupe_pad"]
+    vec = lock_vectors(nodes, gen, tx_generator(levels))
+    L += ["", "* ---- static pins (kit tie cells, one a pin) ----", *ties.lines(),
+          "", "* ---- Analysis ----", ".save " + " ".join(vec), SOLVER, ".control",
+          f"tran 5p {t_lock:.4e} 0 {LOCK_TMAX:.3e}", "set wr_singlescale", "set wr_vecnames",
+          f"wrdata {wrfile} " + " ".join(vec), "rusage totiter traniter tranpoints", "quit", ".endc", ".end"]
+    pathlib.Path(path).write_text("\n".join(L) + "\n")
+    return nodes, gen
+
+
+def window_mean(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float:
+    """The time average of v over [t0, t1] (trapezoids on the samples, v interpolated at both ends)."""
+    if not t[0] - 1e-15 <= t0 < t1 <= t[-1] + 1e-15:
+        raise ValueError(f"window {t0!r} .. {t1!r} s is not inside the record {t[0]!r} .. {t[-1]!r} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    vv = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    return float(np.sum((vv[1:] + vv[:-1]) / 2 * np.diff(tt)) / (t1 - t0))
+
+
+def read_lock(wrfile, nodes: list[str], t_lock: float, gen: list[str] = (), pwgen: str = "xpw") -> dict:
+    """The lock deck's result from its wrdata file: dict(state = {"vbn", "vbp", NODE: V at the last instant}
+    (tx_bias's ic), generators = {"xtxd": {NODE: V}, "xtxc": ...} (gen's nodes of both generators at the last
+    instant, tx_state's), vbn_mean_v (over the last LOCK_AVG_S), creep_v (that mean minus the one over the
+    LOCK_AVG_S before), relock_s (the end of the last clock period whose mean of vbn lies outside LOCK_BAND_V of
+    that mean), ripple_v (peak to peak over
+    the last LOCK_AVG_S), vbn_start_v). FileNotFoundError / ValueError for a missing or garbled file
+    (measure.read_wrdata), a node missing, a record that does not end at t_lock; RuntimeError when the loop has
+    not locked."""
+    w = measure.read_wrdata(wrfile, lock_vectors(nodes, gen, pwgen))
+    t, vbn = w["time"], w["v(vbn)"]
+    if abs(t[-1] - t_lock) > 1e-13:
+        raise ValueError(f"{wrfile}: the record ends at {t[-1]!r} s, not at the lock deck's end {t_lock!r} s")
+    if t[0] > 1e-15 or t_lock < 2 * LOCK_AVG_S:
+        raise ValueError(f"{wrfile}: the record {t[0]!r} .. {t[-1]!r} s is shorter than two windows of {LOCK_AVG_S!r} s")
+    t_avg = t_lock - LOCK_AVG_S
+    mean = window_mean(t, vbn, t_avg, t_lock)
+    creep = mean - window_mean(t, vbn, t_avg - LOCK_AVG_S, t_avg)
+    # relock on vbn's mean over each clock period: the ripple repeats every period (its crest left fast's samples
+    # 2.5 mV above the mean at 59.96 ns of a locked 60 ns deck, creep +0.03 mV: scratch lock deck, 2026-12-22)
+    n_per = int(round(t_lock / T_CK))
+    per = np.array([window_mean(t, vbn, k * T_CK, (k + 1) * T_CK) for k in range(n_per)])
+    outside = np.nonzero(np.abs(per - mean) > LOCK_BAND_V)[0]
+    relock = float((outside[-1] + 1) * T_CK) if outside.size else 0.0
+    last = t >= t_avg
+    r = dict(vbn_mean_v=mean, creep_v=creep, relock_s=relock, ripple_v=float(np.ptp(vbn[last])),
+             vbn_start_v=float(vbn[0]), t_lock=t_lock,
+             state={"vbn": float(vbn[-1]), "vbp": float(w["v(vbp)"][-1]),
+                    **{n: float(w[f"v({LOOP}.{n})"][-1]) for n in nodes}},
+             generators={tx: {n: float(w[f"v({tx}.{pwgen}.{n})"][-1]) for n in gen} for tx in LOCK_TX} if gen else {})
+    if relock > t_avg or abs(creep) > LOCK_CREEP_V:
+        raise RuntimeError(f"{wrfile}: the loop has not locked: vbn last {LOCK_BAND_V * 1e3:.1f} mV off its final mean "
+                           f"{mean * 1e3:.2f} mV at {relock * 1e9:.2f} ns (at most {t_avg * 1e9:.0f}), creep "
+                           f"{creep * 1e3:+.3f} mV (at most {LOCK_CREEP_V * 1e3:.1f})")
+    return r
+
+
+def bias_drift(t: np.ndarray, vbn: np.ndarray, t_from: float = 0.0) -> dict:
+    """How far the loop moves over a long deck: vbn's means over the first and the last stretch of the deck
+    from t_from (LOCK_AVG_S each, or a quarter of the record where that is shorter, in whole clock periods
+    so that the ripple averages out): dict(first_v, last_v, drift_v = last - first, start_v (vbn at t_from))."""
+    span = t[-1] - t_from
+    n = max(1, min(int(round(LOCK_AVG_S / T_CK)), int(span / 4 / T_CK)))
+    win = n * T_CK
+    if span < 2 * win:
+        raise ValueError(f"a record of {span!r} s from {t_from!r} s holds no two windows of {win!r} s")
+    first = window_mean(t, vbn, t_from, t_from + win)
+    last = window_mean(t, vbn, t[-1] - win, t[-1])
+    return dict(first_v=first, last_v=last, drift_v=last - first, window_s=win,
+                start_v=float(np.interp(t_from, t, vbn)))
+
+
+class LoopLock:
+    """The lock deck of one bench process at one corner, run once: state() runs it the first time (the other
+    callers, threads of the same process, wait for it) and gives every later caller the same state, dict(loop =
+    the loop's state {"vbn", "vbp", NODE: V}, generators = {"xtxd": {NODE: V}, "xtxc": ...}, each lane's generator)
+    at the lock deck's last instant, a copy each (lock_ic makes tx_bias's arguments of it); a failed
+    lock deck fails every caller. Folder: the deck lock.sp, its log and wrdata file. For the block runs' cost
+    lines it has a deck's name, cpu_s, wall_s and iterations."""
+
+    name = "lock"
+
+    def __init__(self, folder, header: str, netlist: str, vdd: float, corner: str, levels: list[str] = None,
+                 log=print):
+        self.dir = pathlib.Path(folder)
+        self.header, self.netlist, self.vdd, self.corner = header, netlist, vdd, corner
+        self.levels = list(levels or LEVELS)
+        self.log = log
+        self.cpu_s = float("nan")
+        self.wall_s = float("nan")
+        self.result = None
+        self._error = None
+        self._mutex = threading.Lock()
+
+    @property
+    def iterations(self) -> int:
+        f = self.dir / "lock.log"
+        return ngspice_counts(f).get("iterations", 0) if f.is_file() else 0
+
+    def state(self) -> dict:
+        with self._mutex:
+            if self._error is not None:
+                raise RuntimeError(f"the lock deck failed: {self._error}")
+            if self.result is None:
+                try:
+                    self.result = self._run()
+                except Exception as err:           # noqa: BLE001  (kept for every later caller, then raised)
+                    self._error = err
+                    raise
+            return dict(loop=dict(self.result["state"]),
+                        generators={k: dict(v) for k, v in self.result["generators"].items()})
+
+    def _run(self) -> dict:
+        self.dir.mkdir(parents=True, exist_ok=True)
+        deck = self.dir / "lock.sp"
+        nodes, gen = write_lock_deck(deck, self.header, self.netlist, self.vdd, self.corner, "lock.wr", self.levels)
+        t0 = time.monotonic()
+        self.cpu_s = run_ngspice(deck, self.dir / "lock.log")
+        self.wall_s = time.monotonic() - t0
+        r = read_lock(self.dir / "lock.wr", nodes, lock_time(self.corner), gen, tx_generator(self.levels))
+        self.log(f"lock deck at {self.corner}: vupe_pwdll with both generators on its bias, {r['t_lock'] * 1e9:.0f} ns "
+                 f"from vbn = {r['vbn_start_v'] * 1e3:.2f} mV; vbn {r['vbn_mean_v'] * 1e3:.2f} mV (mean over the last "
+                 f"{LOCK_AVG_S * 1e9:.0f} ns), ripple {r['ripple_v'] * 1e3:.2f} mV pp, relock at {r['relock_s'] * 1e9:.1f} "
+                 f"ns, creep {r['creep_v'] * 1e3:+.3f} mV; at its last instant vbn {r['state']['vbn'] * 1e3:.2f} mV, vbp "
+                 f"{r['state']['vbp'] * 1e3:.2f} mV and {len(nodes)} other nodes of the loop, every long deck's .ic; "
+                 f"{self.cpu_s / 60:.1f} CPU min")
+        return r
+
+
 # The neighbours' nominal lag on the model's time base (vupe/blocks.py's XTALK_LAG_S, the parameter file's
 # xtalk_lag_s): neighbour bit k's UI starts this long after victim bit k's (T_BIT0 + k UI in this deck).
 NEIGHBOUR_LAG_S = UI + 300e-12
 
 
 def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: dict,
-               nbits: int, wrfile: str, neighbours: dict = None) -> np.ndarray:
+               nbits: int, wrfile: str, neighbours: dict = None, lock: dict = None) -> np.ndarray:
     """Write the lane deck; return the bits sent (bit 2n on d0 and bit 2n+1 on d1 in clock cycle n).
     neighbours: dict(pw_s, lags_s=(n1, n2)), the neighbours' pulse width at their drivers' inputs and each
     one's lag on the model's time base (the model's worst phase at the lane's code, on_model); None: NRZ
-    neighbours at NEIGHBOUR_LAG_S."""
+    neighbours at NEIGHBOUR_LAG_S. lock: the loop's start state (LoopLock.state, tx_bias's ic) where vupe_tx
+    takes vbn vbp. The loop is on the clock lane's supply vddc, through the 0 V source vidll, whose current
+    gives its share (DLL_SUPPLY): not in the data lane's energy."""
     ncyc = nbits // 2
     sent = prbs.prbs7(2 * ncyc, seed=VICTIM_SEED)
     t_data = T_CK0 + T_LAUNCH                       # first d0/d1 launch, s
@@ -283,7 +649,9 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
               f"xn{k}drv n{k}in n{k}tx vddb 0 vupe_txdrv", f"xn{k}ptx n{k}tx vddb 0 vupe_pad",
               f"xn{k}prx n{k}rx vddb 0 vupe_pad"]
     ties = Ties()
-    bias, bias_lines = tx_bias("vddl")
+    bias, bias_lines = tx_bias(DLL_SUPPLY, levels=LEVELS, **lock_ic(lock, ["xtxd", "xtxc"]))
+    if bias_lines:
+        bias_lines = [f"vidll {DLL_SUPPLY} vddc 0", *bias_lines]
     pw = {f"pw{b}": n for b, n in enumerate(ties.code(codes["pw"], 4, "vddl"))}
     cpw = {f"pw{b}": n for b, n in enumerate(ties.code(FC_PW, 4, "vddc"))}      # FC_PW, not PW
     k = ties.code(codes["deskew"], 6, "vddl")
@@ -311,14 +679,14 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     L += ["", "* ---- Circuit: static pins (kit tie cells, one a pin) ----", *ties.lines()]
     L += ["", "* ---- Analysis ----",
           ".save v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) v(ckin) "
-          "v(padtx) v(ck)",
+          "v(padtx) v(ck)" + (" v(vbn) i(vidll)" if bias_lines else ""),
           SOLVER, ".control",
           # 10 ps largest step: the truncation-error control shortens it on every edge; against a 4 ps
           # cap it halved the steps and moved the eye's width and height by under 1 % (64-bit run, tt).
           f"tran 5p {t_stop:.4e} 0 10p",
           "set wr_singlescale", "set wr_vecnames",
           f"wrdata {wrfile} v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) "
-          "v(ckin) v(padtx)",
+          "v(ckin) v(padtx)" + (" v(vbn) i(vidll)" if bias_lines else ""),
           "rusage totiter traniter tranpoints", "quit", ".endc", ".end"]
     path.write_text("\n".join(L) + "\n")
     return sent
@@ -417,22 +785,35 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, corner: str, report=None) -> 
 
 
 def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corner: str, codes: dict,
-             nbits: int, tag: str = "lane", report=None, neighbours: dict = None) -> dict:
-    """Write and run one lane deck in workdir (neighbours as write_deck takes them); return the analysed
-    figures."""
+             nbits: int, tag: str = "lane", report=None, neighbours: dict = None, lock: dict = None) -> dict:
+    """Write and run one lane deck in workdir (neighbours and lock as write_deck takes them); return the
+    analysed figures. With the loop in the deck, also (printed at once, before the eye is measured) how far
+    vbn moved over the deck (bias_drift: vbn_drift_mv) and the loop's supply power over the compared bits
+    (pwdll_power_uw, its share of the clock lane's supply vddc)."""
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{tag}.sp"
     wr = f"{tag}.wr"
-    sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr, neighbours)
+    sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr, neighbours, lock)
     cpu = run_ngspice(deck, workdir / f"{tag}.log")
     n = ngspice_counts(workdir / f"{tag}.log")
     print(f"lane deck: {cpu / 60:.1f} CPU min, {n.get('timepoints', 0)} time points, "
           f"{n.get('iterations', 0)} Newton iterations", flush=True)
     names = ["v(xrx.rxin)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)",
              "i(vddl)"]
-    w = measure.read_wrdata(workdir / wr, names)
+    loop = "vupe_pwdll" in deck.read_text()
+    w = measure.read_wrdata(workdir / wr, names + (["v(vbn)", "i(vidll)"] if loop else []))
+    drift = bias_drift(w["time"], w["v(vbn)"]) if loop else None
+    if drift:
+        print(f"the loop over the lane deck: vbn {drift['start_v'] * 1e3:.2f} mV at t = 0 (the lock deck's last "
+              f"instant {lock['loop']['vbn'] * 1e3:.2f} mV), {drift['first_v'] * 1e3:.2f} mV over its first "
+              f"{drift['window_s'] * 1e9:.0f} ns and {drift['last_v'] * 1e3:.2f} mV over its last", flush=True)
+        print(f"vbn_drift_mv = {drift['drift_v'] * 1e3:.4g}", flush=True)
     r = analyse(w, sent, vdd, corner, report)
     r["sent_bits"] = sent
+    if drift:
+        # the loop's supply current through vidll (negative where it delivers, as a supply's), over the compared bits
+        power = -vdd * window_mean(w["time"], w["i(vidll)"], r["t0"], r["t1"])
+        r.update(vbn_drift_mv=drift["drift_v"] * 1e3, pwdll_power_uw=power * 1e6)
     return r
 
 
@@ -494,8 +875,12 @@ def main() -> int:
     # the code search's codes and PW's reset code, at which the lane sends until PW is written (the training's
     # stimulus takes that code's eye too)
     from vupe import train
-    p, pw, widths = blocks.run_model(workdir / "model", header, netlist, vdd, corner, log=say, also=(train.PW_RESET,))
-    return on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say)
+    # the loop's lock deck, once for this process: the block runs' decks and the lane deck start from it
+    lock = LoopLock(workdir / "lock", header, netlist, vdd, corner, log=say)
+    p, pw, widths = blocks.run_model(workdir / "model", header, netlist, vdd, corner, log=say, also=(train.PW_RESET,),
+                                     lock=lock)
+    return on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say,
+                    lock=lock.state() if tx_has_bias() else None)
 
 
 # The logic rows (lane.logic_*) are at tt alone: the bench runs the 16-lane logic bench at that corner.
@@ -553,10 +938,11 @@ def training_offsets(p: dict) -> tuple[tuple[float, float], str]:
     return (float(p["offset_v"]), float(p["offset_v"])), "the block runs' slicer at trim code 16, no mismatch"
 
 
-def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) -> int:
+def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print, lock: dict = None) -> int:
     """Steps 2 to 4 of the bench on the block runs' parameters p (their file in workdir/model) and the
     pulse-width code pw they picked: the training, the transistor deck on its codes, the model's eye of
-    the same bits. Prints the figures."""
+    the same bits. Prints the figures. lock: the loop's start state (LoopLock.state) where vupe_tx takes
+    vbn vbp."""
     from vupe import model, train
     workdir = pathlib.Path(workdir)
     eye = model.StatEye(p, pw)
@@ -604,7 +990,7 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
     logic = start_logic_bench(workdir) if corner in LOGIC_CORNERS else None
     try:
         r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report,
-                     neighbours=neighbours)
+                     neighbours=neighbours, lock=lock)
     except BaseException:
         if logic is not None:
             logic[0].kill()
@@ -615,6 +1001,11 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print) ->
           f"aperture lag ({lag:.1f} ps, block runs) it decides {r['clock_from_centre_ps'] + lag:+.1f} ps from it")
     for k in ("eye_width_ui", "eye_height_mv", "energy_pj_per_bit"):
         print(f"{k} = {r[k]:.6g}")
+    if "pwdll_power_uw" in r:
+        print(f"the loop's supply power (vupe_pwdll on the clock lane's supply vddc, not in the data lane's energy) "
+              f"over the compared bits: {r['pwdll_power_uw']:.1f} uW, {r['pwdll_power_uw'] * 1e-6 * UI * 1e12:.3f} "
+              "pJ a bit")
+        print(f"pwdll_power_uw = {r['pwdll_power_uw']:.6g}")
     err, m = model_width_error_pct(p, codes["pw"], r, neighbours)
     print(f"4. the model's eye of the same bits (jitter and noise off, code {codes['pw']}, the same shaped "
           f"neighbours at the same lags): width "
