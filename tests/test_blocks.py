@@ -1062,8 +1062,12 @@ def test_pulse_plan_gives_each_code_its_schedule_once():
     # the codes' schedule takes fewer UIs (48 a code against 58), the others keep the corner's
     n = {id(s): blocks.pulse_schedule(p, **s)["n"] / len(p) for p, s in tt}
     assert n[id(short)] < n[id(blocks.PULSE_SCHEDULE["tt"])] - 7
-    # fast: codes 8..15 on their own schedule (gap 7, tail 6), 0..7 keep the corner's; slow one schedule for every
-    # code (the fault check's bench); a corner without entries takes slow's schedule for every code
+    # fast: codes 8..15 on their own schedule (gap 7, tail 8), 0..7 keep the corner's; slow one schedule for every
+    # code (the fault check's bench); a corner without entries takes slow's schedule for every code. fast's
+    # responses begin in their UI 1 with the clock-referenced generator (latency 1): the tail leaves the next
+    # step's first UI out of the second record, and a UI more
+    fast = blocks.PULSE_SCHEDULE_CODES["fast"][0][1]
+    assert fast["tail"] >= fast["rec"] - 1 + 1 and fast["gap"] >= fast["rec"] - 1
     assert "slow" not in blocks.PULSE_SCHEDULE_CODES
     for corner, first_short in (("fast", 8),):
         own = blocks.PULSE_SCHEDULE_CODES[corner][0][1]
@@ -1660,3 +1664,14 @@ def test_decks_at_once_follows_the_cores_the_process_may_use(monkeypatch):
     assert blocks.decks_at_once() == 3
     monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: set(range(8)))
     assert blocks.decks_at_once() == blocks.DECKS_AT_ONCE == 4
+
+
+def test_pulse_schedule_start_delays_the_first_segment_only():
+    sched = blocks.PULSE_SCHEDULE["fast"]
+    a = blocks.pulse_schedule([3, 15], **sched)
+    b = blocks.pulse_schedule([3, 15], **sched, start=16)
+    assert b["n"] == a["n"] + 16 and b["steps"][1:] == [k + 16 for k in a["steps"][1:]]
+    assert [e["k"] for e in b["events"]] == [e["k"] + 16 for e in a["events"]]
+    assert list(b["bits"][16:]) == list(a["bits"]) and not b["bits"][:16].any()   # 16 more UIs of the zeros first
+    # the pulse deck holds the loop, so it takes the start (its generator from the lock deck's state)
+    assert blocks.PULSE_START_UI == 16 and lane.tx_has_bias(lane.LEVELS)

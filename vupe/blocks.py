@@ -296,7 +296,15 @@ PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, 
 #   fast  codes 8 to 15: at most 0.05 % in UIs -3 to 1, 96 to 99 % in UI 2 (latency 2), 0.8 to 1.2 % in UI 5
 #         and at most 0.09 % from UI 6; codes 0 to 7 reach up to 0.83 % in UIs -1 and 1 and keep the corner's
 #         schedule. For 8 to 15, with rec 8: gap >= 8 - 2 = 6 (odd: 7), tail >= 6 (tt's short schedule): 50 UI
-#         a code against 60.
+#         a code against 60. With the clock-referenced generator (runs/pwgen-r9-20261222) the response comes a
+#         UI sooner at fast: codes 0, 5 and 8 at 0.09 to 0.36 % in UIs -3 to 0, 50 to 60 % in UI 1 (latency
+#         1), 0.3 to 0.5 % from UI 5 (bench lane, fast, build/int-lane-r9-fast, 2026-12-22), and tail 6 put the
+#         next step's first UI into code 8's second record (588 mV of a 1041 mV peak over its last UI), so the
+#         short schedule's tail is 8: tail >= rec - latency = 7, and one UI more so that the record's last UI
+#         carries its own tail and the step's UI before its own (0.3 to 0.5 % and 0.16 to 0.29 %) apart; the
+#         gap 7 still keeps the second event's response (from its UI 1) out of the first's record: 54 UI a code.
+#         At tt (latency 2) and slow (latency 2) that generator's records keep the schedules above (the lane
+#         benches at tt and slow, same runs, every record's last UI within 0.77 %).
 # slow keeps the corner's schedule for every code, though its codes 5 to 15 would allow gap 9 and tail 8 (60 UI
 # a code against 76; the model bench at slow gave 0.3808 UI against 0.3776 with it): the model bench at slow is
 # the one the fault check reruns (eye_opening_1e12 is slow's row), and a patched copy whose every code behaves as
@@ -305,7 +313,7 @@ PULSE_SCHEDULE = {"fast": dict(settle=12, settle_code=12, gap=9, tail=9, rec=8, 
 # docs/failures/fault-short-schedule-crash.md). The settles stay the corner's: they are set by the steps.
 PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code=12, gap=7, tail=6, rec=8,
                                                             first=(1, 1)))],
-                        "fast": [(tuple(range(8, 16)), dict(settle=12, settle_code=12, gap=7, tail=6, rec=8,
+                        "fast": [(tuple(range(8, 16)), dict(settle=12, settle_code=12, gap=7, tail=8, rec=8,
                                                               first=(0, 0)))]}
 # The background window: BG_PERIODS clock periods that end BG_END_S before t_bit of the segment's first
 # event, and the stretch after it up to BG_CHECK_S before t_bit, which must repeat it within BG_FRACTION of
@@ -313,6 +321,13 @@ PULSE_SCHEDULE_CODES = {"tt": [(tuple(range(8, 16)), dict(settle=10, settle_code
 # from about 0.2 ns before its t_bit at tt, so the window ends before that.
 BG_PERIODS = 2
 BG_END_S = 0.4e-9
+# A pulse deck's generator starts from the lock deck's state (vupe/lane.py: the data lane at PW's reset code 8),
+# not from its own code's: its first segment waits PULSE_START_UI more. At fast, code 15 (the ninth round's
+# generator, bench lane, build/int-lane-r9-fast, 2026-12-22) UI0's complement at the driver's input grew 148 ->
+# 159 -> 164 -> 167 -> 168 -> 169 ps over the first 6 ns (UI1's steady at 145 ps), and the first isolated one's
+# record held 1.12 % of its peak over its last UI; the same deck with its stimulus 4 / 8 ns later (scratch
+# copies): 169.1 / 169.5 ps by then, 0.90 / 0.83 %. Without the generators' .ic the complement started at 67 ps.
+PULSE_START_UI = 16
 BG_CHECK_S = 0.25e-9
 PULSE_T0_S = -0.2e-9          # s: each pulse record's first sample against its bit's UI start (the parameter
                               # file's pulse_t0_s): an odd-UI bit reaches rxin from about 0.2 ns before its t_bit
@@ -649,7 +664,7 @@ def _analysis(t_stop: float, wrfile: str, vectors: list[str], tmax: float = TMAX
 # Schedules
 
 
-def pulse_schedule(codes, settle, settle_code, gap, tail, rec, first=(0, 1)):
+def pulse_schedule(codes, settle, settle_code, gap, tail, rec, first=(0, 1), start=0):
     """The pulse deck's bit stream, code steps and events, in stream bits (UIs).
 
     For each code two segments, one in each background (zeros, ones); the order alternates from code to
@@ -659,7 +674,8 @@ def pulse_schedule(codes, settle, settle_code, gap, tail, rec, first=(0, 1)):
         e2 .. `tail` UIs .. the next step
     with e1 in the UI first[0] (0 even, 1 odd) in the zeros background and in first[1] in the ones
     background, e2 in the other UI, so that each UI has one record of each kind; after a code step
-    `settle_code` UIs instead of `settle` (and one more where the parity asks for it). An event flips one
+    `settle_code` UIs instead of `settle` (and one more where the parity asks for it); the first segment waits
+    `start` UIs more (PULSE_START_UI: a deck whose generator starts from another code's state). An event flips one
     bit against its background: an isolated one in zeros, an isolated zero in ones. Its record is `rec` UIs
     from t_bit; both events of a segment are measured against the background that ends BG_END_S before
     e1's t_bit (PULSE_SCHEDULE: what sets the numbers). Where e2's record still overlaps e1's, reduce_pulses
@@ -686,11 +702,11 @@ def pulse_schedule(codes, settle, settle_code, gap, tail, rec, first=(0, 1)):
             if seg:
                 bg = 1 - bg                                   # the background step inside a code
             first_ui = first[bg]
-            start = len(bits)
-            wait = settle_code if (n and not seg) else settle
-            k1 = start + wait + ((start + wait) % 2 != first_ui)
+            at = len(bits)
+            wait = (settle_code if (n and not seg) else settle) + (start if not (n or seg) else 0)
+            k1 = at + wait + ((at + wait) % 2 != first_ui)
             k2 = k1 + gap
-            bits += [bg] * (k2 + tail - start)
+            bits += [bg] * (k2 + tail - at)
             bits[k1] = bits[k2] = 1 - bg
             kind = "one" if bg == 0 else "zero"
             events.append(dict(code=code, ui=k1 % 2, kind=kind, k=k1, prev=None, bg_k=k1))
@@ -752,7 +768,7 @@ def write_pulse_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, 
     schedule. clocks: the slicers' instants (s after T_REF, mod T_CK: cke_rise, cke_fall, cko_rise,
     cko_fall), chains: the sine chains' delays for cke and cko (clkcal); lock: the loop's start state
     (lane.LoopLock.state) where vupe_tx takes vbn vbp, the deck then also writing v(vbn)."""
-    s = pulse_schedule(codes, **sched)
+    s = pulse_schedule(codes, **sched, start=PULSE_START_UI if lane.tx_has_bias(levels) else 0)
     bits = s["bits"] if s["n"] % 2 == 0 else np.append(s["bits"], s["bits"][-1])
     t_data = T_CK0 + T_LAUNCH
     times = [0.0] + [float(t_bit(k)) for k in s["steps"][1:]]
