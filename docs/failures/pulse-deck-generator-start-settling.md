@@ -10,9 +10,9 @@ UI against a peak of 1046.2 mV (> 1%)"; codes 0, 5, 8 and 10 passed (last UI wit
 zeros before the first event UI0's complement at the driver's input grew 148 -> 159 -> 164 -> 167 -> 168 -> 169
 ps over the first 6 ns, UI1's steady at 145 ps; vbn moved 0.4 mV over the deck.
 
-Scratch copies of that deck (its header and cells): without the data lane's bank plates in the .ic, 1.7 % (2.5
-% over the background's window check: UI0's complement from 104 ps); without any of the generator's nodes, the
-record's head 5.7 % off (UI0's complement from 67 ps); the deck's stimulus 4 and 8 ns later (the generator held
+Scratch copies of that deck (its header and cells): without the data lane's bank plates in the .ic, 2.5 % over
+the record's last UI (UI0's complement from 104 ps); without any of the generator's nodes, the record's head
+5.7 % off (UI0's complement from 67 ps); the deck's stimulus 4 and 8 ns later (the generator held
 at code 15 in zeros that much longer): 169.1 and 169.5 ps by the first event, 0.90 and 0.83 %.
 
 Cause: the generator's nodes at code 15 take about 5 ns to leave code 8's state (line a's, UI0's complement
