@@ -1553,6 +1553,15 @@ def test_neighbour_edge_delay_and_the_centres():
     assert c[6] == pytest.approx(1040 * PS)                    # 40 ps mod UI, the one nearest 800 ps: 1040
     with pytest.raises(ValueError, match="quarter"):
         blocks.xtalk_centres({6: dict(rise=330 * PS, fall=100 * PS)}, d_n)
+    # one alignment whose lags straddle XTALK_LAG_S - UI/2 (548 / 560 ps, each kind's own): one centre, 554 ps,
+    # not a mean of 560 and 1048
+    d_n = {nb: dict(rise=60 * PS, fall=72 * PS) for nb in ("n1", "n2")}
+    c = blocks.xtalk_centres({0: dict(rise=108 * PS, fall=132 * PS)}, d_n)
+    assert c[0] == pytest.approx(554 * PS)
+    c = blocks.xtalk_centres({0: dict(rise=120 * PS, fall=120 * PS)}, d_n)     # 560 and 548 ps
+    assert c[0] == pytest.approx(554 * PS)
+    with pytest.raises(ValueError, match="quarter"):                           # 200 ps apart across the wrap
+        blocks.xtalk_centres({0: dict(rise=20 * PS, fall=232 * PS)}, d_n)
 
 
 def test_code_search_also_runs_the_codes_asked_for(tmp_path, monkeypatch):

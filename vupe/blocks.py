@@ -1714,15 +1714,26 @@ def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
 
 def xtalk_centres(phi_v: dict, d_n: dict) -> dict:
     """The model's xtalk_centre_s of each code: {code: lag (s)}, the mean over both neighbours and both edge
-    kinds of  lag = XTALK_LAG_S + wrap(phi_v[kind] - d_n[nb][kind] - XTALK_LAG_S),  wrap to [-UI/2, UI/2)."""
+    kinds of the lags  x = phi_v[kind] - d_n[nb][kind]  on the circle of one UI (a lag and the lag a UI later are
+    one alignment of independent bit streams), taken as  c = circular_mean(x, UI), each lag's offset from it
+    wrap(x - c) (wrap to [-UI/2, UI/2)), their range at most a quarter UI, and the centre
+        XTALK_LAG_S + wrap(c + mean(offsets) - XTALK_LAG_S)
+    the one within half a UI of the launch lag. (A plain mean of lags each wrapped about XTALK_LAG_S split one
+    alignment near XTALK_LAG_S - UI/2 into 554 and 1041 ps: fast, code 0, the clock-referenced generator.)"""
     wrap = lambda x: (x + UI / 2) % UI - UI / 2                  # noqa: E731
     out = {}
     for code, ph in phi_v.items():
-        lags = [XTALK_LAG_S + wrap(ph[k] - d_n[nb][k] - XTALK_LAG_S) for nb in ("n1", "n2") for k in ("rise", "fall")]
-        if max(lags) - min(lags) > UI / 4:
-            raise ValueError(f"code {code}: the neighbours' aligned lags {[f'{x * 1e12:.1f}' for x in lags]} ps "
+        x = [ph[k] - d_n[nb][k] for nb in ("n1", "n2") for k in ("rise", "fall")]
+        try:
+            c = circular_mean(x, UI)
+        except ValueError:                                    # lags about half a UI apart: no one direction
+            c = x[0]
+        off = [wrap(v - c) for v in x]
+        if max(off) - min(off) > UI / 4:
+            lags = [XTALK_LAG_S + wrap(v - XTALK_LAG_S) for v in x]
+            raise ValueError(f"code {code}: the neighbours' aligned lags {[f'{v * 1e12:.1f}' for v in lags]} ps "
                              "differ by more than a quarter UI: the edges measured are not one alignment")
-        out[code] = float(np.mean(lags))
+        out[code] = float(XTALK_LAG_S + wrap(c + float(np.mean(off)) - XTALK_LAG_S))
     return out
 
 
