@@ -76,7 +76,21 @@
 *     the ripple reaches the two generator lines at different phases of the clock (line b's first cell
 *     about 2 ps slower than line a's at tt), one part of the 7 to 19 ps between the two UIs' lengths
 *     in that bench;
-*   Not measured: mismatch; the loop with the generators on it from power-up.
+*   - in the slice's decks (vupe/lane.py's lock deck: both generators on the bias, the data lane's on PW's
+*     reset code 8 sending PRBS7, the forwarded clock's on FC_PW = 8, each pad into its channel; 60 ns at tt
+*     and fast, 80 ns at slow from vbn 5 mV above the values above; bench lane, signoff sim, schematic,
+*     2026-12-22, runs int-lane-tt2 / int-lane-r9-slow / int-lane-r9-fast): vbn 556.94 / 688.17 / 490.13 mV
+*     (mean over the last 10 ns), each period's mean within 2.5 mV of it from 15.0 / 44.0 / 8.0 ns, creep
+*     -0.08 / -0.61 / +0.03 mV, ripple 4.14 / 3.74 / 5.00 mV pp; the long decks started from the lock deck's
+*     last instant at every node of the loop and of their lane's generator: vbn moved -0.05 mV over the lane
+*     deck at tt (151 ns), -0.2 to -0.4 mV over each pulse deck at tt and fast, -0.6 to -1.2 mV at slow (the
+*     loop's own creep, as in its lock deck); from the loop's nodes alone (scratch continuations of the lock
+*     deck) vbn's mean rose 3.7 / 1.2 / 2.1 mV at tt / slow / fast within 2 ns;
+*   - from the fast end (vbn at vdd, as at power-up) with both generators on the bias, at slow (scratch copy
+*     of the lock deck, 300 ns): each period's mean within 2.5 mV of the final 687.17 mV from 250 ns on
+*     (the loop alone: 156 ns), 14.5 CPU minutes;
+*   - supply power at tt over the lane deck's compared bits (on the clock lane's supply): 1307 uW.
+*   Not measured: mismatch.
 *   Device count: 92 MOS, 11 cap_cmim, 1 rppd, 5 wire estimates (runs/pwgen-dll-20261220: 90 MOS).
 * Ports: ck ckb (1 GHz half-rate clock; ckb feeds a dummy of ck's input load), vbn vbp (bias to every
 *   vupe_pwgen of the slice), vdd vss

@@ -15,8 +15,8 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
    |      pw[3:0]                      (bench: RLGC, 2 neighbours)     [refdiv]--+-------------+
    v         v                                                                   v             v
  [txmux]--q,qb-->[pwgen]--out-->[txdrv]-->[pad]=================[pad]-[rxsw]--rxin-->[slicer E] [slicer O]--> qe, qo
-   ^ ck,ckb         ^ ck,ckb                                                          ^ cke      ^ cko   ^ te/to[4:0]
- 1 GHz ------------+--------------------------------+                                 |          |
+   ^ ck,ckb         ^ ck,ckb ^ vbn,vbp (to every pwgen)                               ^ cke      ^ cko   ^ te/to[4:0]
+ 1 GHz ------------+------[pwdll]-------------------+                                 |          |
                                                     v                          k[5:0] |          |
  1,0 -->[txmux]-->[pwgen]-->[txdrv]-->[pad]=========================[pad]-->[clkrx]-->[deskew]---+
         forwarded clock lane: the same build as a data lane, sending 1010 (a 1 GHz clock)
@@ -45,13 +45,50 @@ and bathtub plots, made from that run).
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (the worst of the 48 samples, slow sample 11) | | schematic, slicer bench, CI run; the CI run of cb8f856 gave 1.29 / 1.60 / 1.45 mV at tt / slow / fast, untrimmed rms 4.11 / 3.95 / 4.75 mV, on the same slicer |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | largest step 15.8 ps | range 1.11 UI, smallest step 7.96 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row; ranges 1.11 to 1.87 UI) |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the slice's RC generator misses the rows (bench pwgen not in the configuration); of the clock-referenced rounds on their own bench, the eighth meets the four at every corner with its two UIs timed unlike, the ninth (two lines, both UIs alike) at tt and fast with slow's codes 12 to 15 lost, the tenth at fast alone (docs/failures/pwgen-rows-not-in-slice.md; runs/pwgen-r9-20261222, runs/pwgen-r10-20261222) |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | 51.86 / 81.21 / 3.18 / 1.13 % (met) | no figure: codes 12 to 15 lose pulses (4 edge errors) | 52.40 / 75.15 / 2.44 / 0.70 % (met) | schematic, bench pwgen in the configuration on the slice's generator since 2026-12-22, the ninth round's (runs int-pwgen-r9-tt / -slow / -fast, 2026-12-22; the section below); the eighth round met the four at every corner with its two UIs timed unlike, the tenth at fast alone (docs/failures/pwgen-rows-not-in-slice.md) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
 | Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0 UI against 0.3067 | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 Not met or not built, with reasons: signoff/pending.
+
+## The clock-referenced generator in the slice (2026-12-22)
+
+The table above but for its pulse-width row is the CI run of 4e37065, on the RC generator. Since 2026-12-22 the
+slice's vupe_pwgen is the ninth round's (two copies of one delay line, runs/pwgen-r9-20261222) on the bias of one
+vupe_pwdll on the transmit clock, vupe_tx takes vbn vbp after pw3, and bench pwgen is in the configuration. The
+loop takes tens of ns to lock, so each bench process runs one lock deck of it a corner first (vupe/lane.py:
+write_lock_deck, read_lock, LoopLock): the loop with both of the slice's generators on its bias, as the lane has
+them, 60 ns at tt and fast and 80 ns at slow from vbn 5 mV above the loop-alone lock (the power-up lock from the
+fast end took 250 ns at slow with both generators, 14.5 CPU minutes, a scratch copy of the lock deck); it must
+end locked. Every deck that holds a vupe_tx (the lane deck, the block runs' fclane and pulse decks) then starts
+with a .ic of vbn, vbp, the loop's 55 other nodes and its lane's generator's 96 nodes at the lock deck's last
+instant, read from its output, the loop closed; the node lists come from the netlists, so another generator
+with the same ports drops in. With the loop's nodes alone vbn rose 1.2 to 3.7 mV within 2 ns (the generators'
+cells starting from their operating point); with the generators' nodes too it moves -0.05 / -0.09 mV over the
+lane deck at tt / fast. The loop is on the clock lane's supply, out of the data lane's energy.
+
+Bench lane on this generator (signoff sim, schematic, 2026-12-22; CPU minutes as the bench prints them):
+
+| Figure | tt (run int-lane-tt2) | slow (run int-lane-r9-slow) | fast (run int-lane-r9-fast) |
+|---|---|---|---|
+| Codes: pulse width, deskew, trims | 14, 54, 22 / 23 | - | 14, 55, 22 / 22 |
+| PRBS7 errors | 0 of 282 bits | no figure: the block runs stop at code 9's neighbour alignment (docs/failures/lane-slow-alignment-lost-ones-notch.md) | 0 of 282 bits |
+| Eye width / height at the slicer input | 0.654 UI / 637 mV | - | 0.660 UI / 618 mV |
+| Model: the lane's opening at 1e-12 | 0.429 UI (code 14) | - | 0.341 UI (code 14) |
+| Model agreement | 10.8 % | - | 1.4 % |
+| Energy per bit, data lane | 5.42 pJ/bit | - | 6.34 pJ/bit |
+| cke duty | 52.9 % | (fclane deck 55.0 %) | 51.1 % |
+| vbn over the lane deck; the loop's supply | -0.05 mV; 1307 uW | - | -0.09 mV; 1483 uW |
+| Logic bench: failures, lanes up, bad lane down, training time | 0, 15, 1, 73.7 us | | |
+| CPU minutes (wall, cores) | 39.8 (29 min, 2) | - | 42.1 (34 min, 2) |
+
+What the block runs needed for this generator: at fast its responses begin a UI sooner, so the short pulse
+schedule of codes 8 to 15 takes tail 8 (lane-fast-short-schedule-clock-referenced.md); a pulse deck waits 16
+UIs before its first segment, its generator starting from the lock deck's code-8 state
+(pulse-deck-generator-start-settling.md); the neighbours' alignment is centred on the circle of one UI
+(xtalk-centre-wrap.md). Bench pwgen: the table's row; the four rows met at tt and fast, none measured at slow.
 
 ## How the figures are made
 
@@ -190,9 +227,10 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 
 ## Layout of the repository
 
-- spice/: one leaf block a file (vupe_txmux, vupe_pwgen, vupe_txdrv, vupe_pad, vupe_clkrx,
-  vupe_deskew, vupe_slicer, vupe_refdiv, vupe_rxsw). The levels vupe_tx, vupe_rx and vupe_fcrx are included by
-  the lane's deck.
+- spice/: one leaf block a file (vupe_txmux, vupe_pwgen, vupe_pwdll, vupe_txdrv, vupe_pad, vupe_clkrx,
+  vupe_deskew, vupe_slicer, vupe_refdiv, vupe_rxsw). The levels vupe_tx (vbn vbp after pw3), vupe_rx and
+  vupe_fcrx are included by the lane's deck. vupe_pwgen, vupe_pwdll and vupe_tx are the ninth generator round's
+  (runs/pwgen-r9-20261222) since 2026-12-22.
 - bench/: the block benches (plain ngspice decks) and the channel model (channel.spice). The deskew
   line's bench runs the block runs' decks dskpilot and deskew alone (vupe/blocks.py, `python3 -m
   vupe.blocks --deskew`, run_deskew); the benches lane and model run the same two decks among their own
@@ -222,8 +260,8 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   runs/pwgen-bench-20261221/: the pulse-width bench with both generators on one loop, run on the NAND-tree
   design; runs/pwgen-r8-20261221/, pwgen-r9-20261222/ and pwgen-r10-20261222/: the eighth round (each bit
   timed by one splitter branch), the ninth (two copies of one line, each UI timed by its own line's rising
-  wave) and the tenth (its select stage of 2-input gates); none of these generators is in the slice yet
-  (docs/failures/pwgen-rows-not-in-slice.md); runs/txdrv-energy-20261221/: the driver sized by its
+  wave) and the tenth (its select stage of 2-input gates); the ninth is the slice's since 2026-12-22 (its
+  netlists in spice/, its bench bench/pwgen.sp); runs/txdrv-energy-20261221/: the driver sized by its
   resistors' RMS current, the slice's last stage since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage
   pre-driver, the slice's since 2026-12-22; runs/clkrx-duty-20261222/: a clock receiver that slices its
   amplifier's output about its own mean, on an exact 50 % clock, not in the slice).
@@ -261,6 +299,7 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   two-core run of this tree was not made. Not taken, measured: the slicer's trim cells as m = 2^K instances
   (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length draws are per instance);
   the quiet neighbours as a kit resistor instead of a held-low vupe_txdrv (2 % of a pulse deck's CPU, its
-  record moved by 0.7 % of its peak; docs/failures/model-block-runs.md). Lever left: the lean generator in
-  every deck (pending pwgen-clock-referenced: the RC design's vupe_tx holds 296 of a pulse deck's 766 MOS),
-  the lane deck itself.
+  record moved by 0.7 % of its peak; docs/failures/model-block-runs.md). Lever left: the lane deck itself
+  (with the ninth round's generator a pulse deck holds 782 MOS, its generator 220 and the loop 92, against the
+  RC design's 296 of 766; bench lane took 39.8 / 42.1 CPU minutes at tt / fast, each with its lock deck of 2.8
+  to 4.0, runs int-lane-tt2 / int-lane-r9-fast, 2026-12-22).
