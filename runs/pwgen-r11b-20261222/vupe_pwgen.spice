@@ -12,8 +12,8 @@
 *     falling at the tap's edge); d0 held by a static latch transparent while tb1p is high, d1 one
 *     transparent while ta1p is high;
 *   - pulse chain on each tap: tXc1 (long NMOS, short PMOS), tXc2, tXc3 from tXp; after the tap's rising
-*     edge tXc2 rises and tXc3 falls some 200 to 350 ps later (the enable ends), after its falling edge
-*     (500 ps later) they are restored within about 60 ps;
+*     edge tXc2 rises and tXc3 falls some 300 to 400 ps later at slow (the enables end), after its falling
+*     edge (500 ps later) they are restored within about 60 ps;
 *   - two edge-set latches, each a node pair held by weak cross-coupled inverters: P (sp, spb) and Q
 *     (sq, sqb). A tap's branch is, for each node of the pair, an NMOS stack (tXp on top, the written bit's
 *     complement, a tail on tXc3 shared by the pair) and a PMOS stack (tXi on top, the bit, a tail on tXc2
@@ -61,8 +61,8 @@
 *     fast's code 15 then 76.4 % (run s14-fast);
 *   - held-bit latches: gates N 0.8u / P 0.8u, inverters N 1.5u / P 3u (round 9: 0.5u, 0.6u / 1.2u):
 *     d0, d0b, d1, d1b each drive a 2u NMOS and a 4u PMOS gate of the P latch's stacks;
-*   - pulse chain: tXc1 NMOS 0.3u / 1u (it sets how long the enable lasts: 200 to 350 ps, longer than
-*     a latch flip at slow, 90 ps) and PMOS 1u / 0.13u (the restore after the falling edge within 60 ps:
+*   - pulse chain: tXc1 NMOS 0.3u / 1u (it sets how long the enable lasts: 300 to 400 ps at slow, longer
+*     than a latch flip there, 90 ps) and PMOS 1u / 0.13u (the restore after the falling edge within 60 ps:
 *     with both devices at L 1u the tails were still off when the next edge came at slow, note
 *     pwgen-r11b-latch-history.md), tXc2 and tXc3 N 1u / P 2u (they drive the 6u PMOS and 3u NMOS tails);
 *   - latch stacks: NMOS 2u / 2u / tail 3u, PMOS 4u / 4u / tail 6u (the PMOS stack about as fast as the

@@ -20,8 +20,8 @@ swing, and out's complements there come out 20 to 50 ps short. Figures in the ta
   - round 9's two lines (line a on ck for UI0, line b on ckb for UI1), taps and splitters, bank and
     static held-bit latches, with the side cell at 2.6u (3.0u) and the bank unit 1.91u / 2.05u (1.96u /
     2.1u);
-  - a pulse chain on each tap (three inverters, the first with a long NMOS): an enable of 200 to 350 ps
-    from the tap's rising-wave edge, restored within 60 ps after its falling-wave edge;
+  - a pulse chain on each tap (three inverters, the first with a long NMOS): enables of 300 to 400 ps at
+    slow from the tap's rising-wave edge, restored within 60 ps after its falling-wave edge;
   - two edge-set latches, P (sp, spb) and Q (sq, sqb), each a node pair with weak cross-coupled
     keepers, written by one branch per tap: for each node an NMOS stack (tap device on top, the bit's
     complement, a tail on the chain shared by the pair) and a PMOS stack, with a clamp on each stack node
@@ -71,7 +71,7 @@ Against the round's targets:
 | pw_min <= 54 | met (53.54) | met (53.65) | not met (54.13) |
 | pw_max >= 76 | met (79.93) | met (85.68) | met (76.44) |
 | every step <= 3 and >= 0.1 | met (2.48 / 1.16) | not met (6.42; 3.03 over codes 0..12) | met (2.34 / 0.58) |
-| UIs within 5 ps of 500 | met (4.5) | not met (10.2, code 15; 502.1 / 497.7 at code 0) | met (4.0) |
+| UIs within 5 ps of 500 | met (4.5) | not met (10.2: 502.1 .. 508.0, 489.8 .. 497.7) | met (4.1) |
 | UI0 against UI1 within 1 % | met (0.28) | not met (3.72; 0.48 over codes 0..12) | not met (1.12) |
 | bit 1 against bit 0 within 1.5 % | not met (1.51) | not met (3.51; 1.95 over codes 0..12) | not met (1.65) |
 | complement within 2 % of (100 - pw) | met (1.57) | not met (4.67) | met (1.95) |
@@ -80,23 +80,38 @@ Against the round's targets:
 
 Against round 9 (r9c): slow now keeps codes 12 to 15; bit 1 against bit 0 3.2 times smaller at tt
 (1.51 against 4.81), the complement error 1.57 / 1.95 against 3.67 / 2.48, UIs within 4.5 ps of 500 at
-tt against 9.8; the price is 68 MOS and 75 to 250 ps more latency.
+tt against 9.8; the price is 68 MOS and more latency (705.5 against 629.9 ps at tt, 597.0 against 550.1 at fast).
+
+## History
+
+pwhist.sp (round 9's deck, unchanged), `signoff sim signoff/vupe.toml pwhist --corner C --out
+build/h11b-C`, schematic, 2026-12-22, this netlist, code 8; the figures it prints (ps, the largest over
+the two isolated ones and both UIs): spread of one UI's widths over the 24 zeros before a one, step
+across the one, spread over the zeros after. hist_ok = 1 (the known-answer source read 2.0 / 1.0 / 1.0
+ps).
+
+| corner | hist_drift / step / after (ps) | round 9 (r9c) | CPU |
+|---|---|---|---|
+| tt | 0.34 / 0.28 / 0.53 | 0.34 / 0.24 / 0.39 | about 5 min |
+| slow | 0.30 / 0.36 / 0.42 | 0.45 / 0.18 / 0.24 | about 5 min |
+| fast | 0.59 / 0.34 / 0.60 | 0.73 / 0.34 / 0.69 | about 5 min |
 
 ## Where slow's top codes go
 
-At slow the bank's range at the taps is 28.4 % of the UI against 23.6 % at fast (taps 263.8 -> 406.5 ps
+At slow the bank's range at the taps is 28.5 % of the UI against 23.6 % at fast (taps 263.8 -> 406.5 ps
 at slow, 267.3 -> 385.4 ps at fast, scratch runs s14-*; note pwgen-r9-bank-range-corners.md): fast's
 pw_max sets the bank, and slow's code 15 then opens a complement of about 94 ps at the taps. Both latches
 keep it (they flip 80 to 95 ps after their taps at slow, 500 ps apart), the buffers keep it, and it is
 shortened only at xn, where its two edges (from two inputs) are 60 ps each 10-90 %: out's complements at
-slow's code 15 are 40 to 74 ps, those after the UI with the shorter history the shortest, which is what
+slow's code 15 are 40 to 74 ps, bit 1's (low pulses at out) the shortest, which is what
 slow's asym_10, evenodd, history and complement error show (codes 13 to 15 only). Code 0 is PW at the
 taps within 0.2 % of the UI at slow and fast (the output adds no offset); fast's code 15 likewise.
 
 ## What was run and what was not
 
 - run: the pwgen bench at tt, slow and fast on this netlist (r11b-*); the history deck (pwhist.sp, code
-  8) on this netlist at slow and tt (h11b-slow, h11b-tt; figures below if they finished); scratch copies
+  8) on this netlist at tt, slow and fast (h11b-*, table above; every history step under 0.5 ps, the
+  drift and the spread after a one under 0.6 ps); scratch copies
   of the bench (codes 0 and 15, or 13 to 15, a 30 ns lock run, node probes written per code run, through
   scratch configurations of signoff sim; runs s1 to s17, not kept) for the variants of the failure notes;
 - not run: the lane and model benches (their decks hold no vupe_pwdll); mismatch; extraction; a lock
