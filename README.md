@@ -45,7 +45,7 @@ and bathtub plots, made from that run).
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (the worst of the 48 samples, slow sample 11) | | schematic, slicer bench, CI run; the CI run of cb8f856 gave 1.29 / 1.60 / 1.45 mV at tt / slow / fast, untrimmed rms 4.11 / 3.95 / 4.75 mV, on the same slicer |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | largest step 15.8 ps | range 1.11 UI, smallest step 7.96 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row; ranges 1.11 to 1.87 UI) |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the slice's RC generator misses the rows (bench pwgen not in the configuration); of the clock-referenced rounds on their own bench, the eighth meets the four at every corner with its two UIs timed unlike, the ninth (two lines, both UIs alike) at tt and fast with slow's codes 12 to 15 lost, the tenth at fast alone (docs/failures/pwgen-rows-not-in-slice.md; runs/pwgen-r9-20261222, runs/pwgen-r10-20261222) |
+| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the slice's RC generator misses the rows (bench pwgen not in the configuration); of the clock-referenced rounds on their own bench, the eighth meets the four at every corner with its two UIs timed unlike, the ninth (two lines, both UIs alike) at tt and fast with slow's codes 12 to 15 lost, the tenth at fast alone, the eleventh (two variants, 11a and 11b) keeps every code at slow and meets the four rows at tt and fast and three at slow, slow's largest step 4.91 / 6.42 % (docs/failures/pwgen-rows-not-in-slice.md, pwgen-slow-top-step.md; runs/pwgen-r9-20261222, runs/pwgen-r10-20261222, runs/pwgen-r11a-20261222, runs/pwgen-r11b-20261222) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
 | Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0 UI against 0.3067 | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
@@ -220,9 +220,11 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   NAND-tree mux, which meets the four pulse-width rows on its bench at every corner, by thin margins;
   runs/pwgen-margin-20261221/: a round for 1 % of margin with both generators on one loop, met at tt only;
   runs/pwgen-bench-20261221/: the pulse-width bench with both generators on one loop, run on the NAND-tree
-  design; runs/pwgen-r8-20261221/, pwgen-r9-20261222/ and pwgen-r10-20261222/: the eighth round (each bit
-  timed by one splitter branch), the ninth (two copies of one line, each UI timed by its own line's rising
-  wave) and the tenth (its select stage of 2-input gates); none of these generators is in the slice yet
+  design; runs/pwgen-r8-20261221/, pwgen-r9-20261222/, pwgen-r10-20261222/, pwgen-r11a-20261222/ and
+  pwgen-r11b-20261222/: the eighth round (each bit timed by one splitter branch), the ninth (two copies of
+  one line, each UI timed by its own line's rising wave), the tenth (its select stage of 2-input gates) and
+  the eleventh's two variants (the held bits in the taps' last gates; edge-set latches and out = P xor Q);
+  none of these generators is in the slice yet
   (docs/failures/pwgen-rows-not-in-slice.md); runs/txdrv-energy-20261221/: the driver sized by its
   resistors' RMS current, the slice's last stage since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage
   pre-driver, the slice's since 2026-12-22; runs/clkrx-duty-20261222/: a clock receiver that slices its

@@ -19,6 +19,8 @@ on its own bench, schematic, signoff sim; pw_min / pw_max / largest step / small
 | 8, 161 MOS | runs/pwgen-r8-20261221 | 53.62 / 77.13 / 3.29 / 0.75 | 52.32 / 75.64 / 3.72 / 1.03 | 54.84 / 77.80 / 2.66 / 0.59 |
 | 9, two lines, 220 MOS | runs/pwgen-r9-20261222 (runs r9c) | 51.81 / 81.36 / 3.18 / 1.13 | codes 12 to 15 lost (pwgen-r9-slow-select-stage.md) | 52.45 / 75.14 / 2.44 / 0.70 |
 | 10, NAND2 windows and held-bit selects, 212 MOS | runs/pwgen-r10-20261222 (runs r10c) | code 15 lost | codes 10 to 15 lost (pwgen-r10-slow-high-pulse.md) | 52.39 / 75.82 / 2.53 / 0.53 |
+| 11a, held bits in the taps' last gates, 232 MOS | runs/pwgen-r11a-20261222 (runs r11a) | 52.83 / 79.20 / 2.46 / 1.13 | 53.06 / 80.62 / 4.91 / 0.88 | 53.35 / 75.76 / 2.22 / 0.67 |
+| 11b, edge-set latches, out = P xor Q, 288 MOS | runs/pwgen-r11b-20261222 (runs r11b) | 53.54 / 79.93 / 2.48 / 1.16 | 53.65 / 85.68 / 6.42 / 0.93 | 54.13 / 76.44 / 2.34 / 0.58 |
 
 The eighth round meets the four rows at every corner on the bench with both of the slice's generators on
 one loop, with 1 % of the UI to spare in 5 of the 12 row-corner pairs, but its two UIs are not timed
@@ -32,7 +34,10 @@ about 15 ps of each other (against 70 ps) and evenodd is 1.12 / 0.79 % at tt / f
 select stage loses complement windows shorter than about 150 ps, so codes 12 to 15 are gone, and bit 1
 against bit 0 (4.81 % at tt) grows with the code.
 
-Fix (under way). A generator in which both UIs are timed by edges of one direction through copies of the
-same devices: two copies of the line, one launched by ck for UI0 and one by ckb for UI1, each UI's data
-and complement edges from two taps of its own line's rising wave, the bank between the taps only; a bank
-with no floating node; static latches for the held bits.
+The eleventh round's two variants keep every code at slow and meet the four rows at tt and fast; at slow
+they miss the largest step alone (4.91 / 6.42 %, code 14 -> 15), because the bank's range at slow is 1.14
+to 1.2 times fast's (note pwgen-slow-top-step.md): the third recorded attempt on the two-line family.
+
+Fix (under way). The two-line generator into the slice: vupe_pwdll in every deck that holds a vupe_tx,
+each deck started from a lock deck of the loop run in the same bench process, bench pwgen in the
+configuration; then, for slow's step, a bank whose range at slow is no larger than at fast.
