@@ -56,7 +56,9 @@ round 9's. Changed:
   following this netlist (216 generator nodes, 108 a lane: the select stage's nodes o0..o3, o*_m,
   c0..c3, c*_m, x0_1 .. x1_h2); nothing else changed. The lists were written from the netlist by a
   script that takes every non-port node of vupe_pwgen in the order of first appearance (the same script
-  gives round 9's lists from round 9's netlist unchanged); the script is not kept.
+  gives round 9's lists from round 9's netlist unchanged); that script is not kept; runs/pwgen-r11b-20261222/nodes.py writes
+  the same 216 node names in the same order from this netlist (line breaks differ), so it is the lists'
+  generator from here on: `python3 runs/pwgen-r11b-20261222/nodes.py NETLIST BENCH_IN BENCH_OUT`.
 - vupe_pwdll.spice, vupe_tx.spice and pwhist.sp: round 9's, unchanged (runs/pwgen-r9-20261222); pwhist.sp
   needs no node list.
 
