@@ -28,7 +28,8 @@ All figures are from the schematic: transistor netlists on the kit's devices wit
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
 4e37065 (2026-12-22, eight unshared cores, "CI run" below: SIGNOFF OPEN, 20 of 32 binding rows met, faults
 3 of 3 caught, 401 tests; the commits after it change the README, the reasons of signoff/pending and the eye
-and bathtub plots, made from that run).
+and bathtub plots, made from that run, and add records; a clean clone of 1cdd88f gave every figure of the
+table the same, SIGNOFF OPEN 20 of 32, faults 3 of 3, 401 tests).
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
@@ -250,7 +251,13 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   benches print no CPU time: bench slicer 48 runs (16 samples a corner), channel and pad under a minute,
   logic (the reset test) seconds. The whole run: 230.0 CPU minutes (bash's account of every process the run
   waited for, printed by `.ci/run`) and 51 minutes of wall time, against 317.4 and 69 for the CI run of
-  cb8f856, over the budget of 200 CPU minutes (signoff/pending: ci-budget). That run held every ngspice run of
+  cb8f856, over the budget of 200 CPU minutes (signoff/pending: ci-budget). A clean clone of 1cdd88f
+  (2026-12-22, eight cores, four of them running other lane benches of this project for the run's first
+  34 minutes; every figure of the table the same) took 177.4 CPU minutes and 41 minutes of wall time:
+  tests 2.1 minutes, the spec rows 33.5 and the fault check 5.7 minutes of wall time, bench lane 35.9 /
+  35.4 / 38.4 CPU minutes in 30.5 / 29.9 / 33.5 minutes of wall time, bench model 19.1, bench deskew
+  2.6 / 2.9 / 2.3. The same work took 23 % less CPU time than in the run of 4e37065, so the machine's
+  speed differs between runs, and one run under 200 does not show the budget met. The run of cb8f856 held every ngspice run of
   a bench to one of as many core slots as cores (lock files shared by the benches, in from 9df323f and taken
   out at f761675, since a lock one bench holds for another is shared state between benches); the runs of
   1f9dd23 and 1a707a8 had no slots. A deck on a shared core took 25 % more CPU time than alone
