@@ -26,4 +26,7 @@ Runs: the pwgen bench through signoff sim, schematic, 2026-12-22 (runs r9c-*, r1
 and the notes of each round (pwgen-r9-*, pwgen-r10-*, pwgen-r11a-*, pwgen-r11b-*).
 
 What is left: a bank whose range at slow is no larger than at fast (longer switches widened the gap,
-note pwgen-r9-bank-range-corners.md), or an output node with fewer drains than four gates'.
+note pwgen-r9-bank-range-corners.md; on one line of round 11b's cells, a bank spread over four cells
+or the banked cells without their fixed caps took the slow / fast ratio from 1.125 to 0.96 .. 1.06, and
+code 0 then needs other cells before tap 1: note pwgen-bank-spread.md), or an output node with fewer
+drains than four gates'.
