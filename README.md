@@ -225,7 +225,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   pwgen-r11b-20261222/: the eighth round (each bit timed by one splitter branch), the ninth (two copies of
   one line, each UI timed by its own line's rising wave), the tenth (its select stage of 2-input gates) and
   the eleventh's two variants (the held bits in the taps' last gates; edge-set latches and out = P xor Q);
-  none of these generators is in the slice yet
+  none of these generators is in the slice yet; runs/slice-pwgen-20261222/: the ninth and eleventh rounds
+  in the slice on branches slice-pwgen and slice-r11b-try, with the loop's lock deck in every deck that holds
+  a vupe_tx: bench lane error-free at tt and fast on round 11b, stopped at slow
   (docs/failures/pwgen-rows-not-in-slice.md); runs/txdrv-energy-20261221/: the driver sized by its
   resistors' RMS current, the slice's last stage since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage
   pre-driver, the slice's since 2026-12-22; runs/clkrx-duty-20261222/: a clock receiver that slices its
