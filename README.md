@@ -259,7 +259,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   tests 2.1 minutes, the spec rows 33.5 and the fault check 5.7 minutes of wall time, bench lane 35.9 /
   35.4 / 38.4 CPU minutes in 30.5 / 29.9 / 33.5 minutes of wall time, bench model 19.1, bench deskew
   2.6 / 2.9 / 2.3. The same work took 23 % less CPU time than in the run of 4e37065, so the machine's
-  speed differs between runs, and one run under 200 does not show the budget met. The run of cb8f856 held every ngspice run of
+  speed differs between runs, and one run under 200 does not show the budget met. A clean clone of
+  1247c82 on eight unshared cores (2026-12-22, the same figures) took 152.7 CPU minutes and 33 minutes of
+  wall time, bench lane 30.4 / 30.0 / 32.7 CPU minutes in 24.3 / 23.5 / 27.0 minutes, bench model 16.2. The run of cb8f856 held every ngspice run of
   a bench to one of as many core slots as cores (lock files shared by the benches, in from 9df323f and taken
   out at f761675, since a lock one bench holds for another is shared state between benches); the runs of
   1f9dd23 and 1a707a8 had no slots. A deck on a shared core took 25 % more CPU time than alone
