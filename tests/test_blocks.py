@@ -1401,31 +1401,52 @@ def test_circular_mean_across_the_wrap():
         blocks.circular_mean([0, UI / 2], UI)                   # opposite: no one phase
 
 
-def _driver_wave(sched, pw, d_v, vdd=1.2, dt=1 * PS, edge=20 * PS, notch=True):
-    """The driver's input for a pulse schedule: each UI the bit for pw, then its complement (notch) or the bit
-    alone (NRZ), its data edges d_v after each UI start (t_bit), ramps of `edge`."""
+def _driver_wave(sched, pw, d_v, vdd=1.2, dt=1 * PS, edge=20 * PS, notch=True, pw_one=None):
+    """The driver's input for a pulse schedule: each UI the bit for pw (pw_one for a one, when given), then its
+    complement (notch) or the bit alone (NRZ), its data edges d_v after each UI start (t_bit), ramps of `edge`."""
     t = np.arange(0, float(blocks.t_bit(sched["n"] + 2)), dt)
     v = np.zeros_like(t)
     for k, b in enumerate(sched["bits"]):
         t0 = float(blocks.t_bit(k)) + d_v
         lvl = np.where((t >= t0) & (t < t0 + UI), 1.0, 0.0)
-        part = np.where((t >= t0) & (t < t0 + pw), 1.0, 0.0)
+        part = np.where((t >= t0) & (t < t0 + (pw_one if b and pw_one is not None else pw)), 1.0, 0.0)
         v += vdd * (lvl * (part * b + (1 - part) * ((1 - b) if notch else b)))
     k = max(1, int(round(edge / dt)))
     return t, np.convolve(v, np.ones(k) / k, mode="same")
 
 
-@pytest.mark.parametrize("notch", [True, False])
-def test_victim_edge_phase_known_answer(notch):
+def test_victim_edge_phase_known_answer():
     s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
-    t, v = _driver_wave(s, 330 * PS, 1030 * PS, notch=notch)
+    t, v = _driver_wave(s, 330 * PS, 1030 * PS)
     got = blocks.victim_edge_phase(t, v, s, 1.2)
     assert set(got) == {3, 4}
     for c in (3, 4):                                           # 1030 ps = 2 UI + 30 ps
         assert got[c]["rise"] == pytest.approx(30 * PS, abs=1.5 * PS)
         assert got[c]["fall"] == pytest.approx(30 * PS, abs=1.5 * PS)
-    t2, v2 = _driver_wave(s, 330 * PS, 1130 * PS, notch=notch)   # 100 ps later: caught
+    t2, v2 = _driver_wave(s, 330 * PS, 1130 * PS)               # 100 ps later: caught
     assert blocks.victim_edge_phase(t2, v2, s, 1.2)[3]["rise"] == pytest.approx(130 * PS, abs=1.5 * PS)
+
+
+@pytest.mark.parametrize("swallowed", ["low", "high"])
+def test_victim_edge_phase_with_one_polarity_of_notch_swallowed(swallowed):
+    # ones' low notch 15 ps (or zeros' high notch) under 40 ps edges: it never reaches vdd/2, so that direction has
+    # no UI-start edge; the other kind alone, at its true phase (an isolated bit's edges would be 15 ps or PW off)
+    s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
+    pw, pw_one = (330 * PS, 485 * PS) if swallowed == "low" else (485 * PS, 330 * PS)
+    t, v = _driver_wave(s, pw, 1030 * PS, edge=40 * PS, pw_one=pw_one)
+    got = blocks.victim_edge_phase(t, v, s, 1.2)
+    kept = "fall" if swallowed == "low" else "rise"
+    for c in (3, 4):
+        assert set(got[c]) == {kept}
+        assert got[c][kept] == pytest.approx(30 * PS, abs=1.5 * PS)
+
+
+def test_victim_edge_phase_refuses_nrz():
+    # no notch at all: no UI-start edge of either kind (an isolated bit's edges are not read in their place)
+    s = blocks.pulse_schedule([3], **dict(SCHED, rec=7))
+    t, v = _driver_wave(s, 330 * PS, 1030 * PS, notch=False)
+    with pytest.raises(ValueError, match="either kind"):
+        blocks.victim_edge_phase(t, v, s, 1.2)
 
 
 def test_driver_gate_node_is_the_last_stages_gate():
@@ -1526,7 +1547,7 @@ def test_victim_edge_phase_at_the_gate_keeps_the_input_s_phase_plus_the_delay():
 def test_victim_edge_phase_fails_without_edges():
     s = blocks.pulse_schedule([3], **dict(SCHED, rec=7))
     t = np.arange(0, float(blocks.t_bit(s["n"] + 2)), 1 * PS)
-    with pytest.raises(ValueError, match="never crosses"):
+    with pytest.raises(ValueError, match="either kind"):
         blocks.victim_edge_phase(t, np.zeros_like(t), s, 1.2)
 
 
@@ -1562,6 +1583,13 @@ def test_neighbour_edge_delay_and_the_centres():
     assert c[0] == pytest.approx(554 * PS)
     with pytest.raises(ValueError, match="quarter"):                           # 200 ps apart across the wrap
         blocks.xtalk_centres({0: dict(rise=20 * PS, fall=232 * PS)}, d_n)
+    # one kind alone (the other without a UI-start edge): that kind's lags alone, each order of the two
+    d_n = {nb: dict(rise=60 * PS, fall=90 * PS) for nb in ("n1", "n2")}
+    assert blocks.xtalk_centres({5: dict(fall=330 * PS)}, d_n)[5] == pytest.approx(740 * PS)
+    assert blocks.xtalk_centres({5: dict(rise=330 * PS)}, d_n)[5] == pytest.approx(770 * PS)
+    for bad in ({}, dict(up=330 * PS)):
+        with pytest.raises(ValueError, match="not rise"):
+            blocks.xtalk_centres({5: bad}, d_n)
 
 
 def test_code_search_also_runs_the_codes_asked_for(tmp_path, monkeypatch):

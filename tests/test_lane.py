@@ -500,3 +500,45 @@ def test_a_logic_bench_that_fails_or_writes_nothing_fails_the_lane(tmp_path):
         proc = subprocess.Popen([sys.executable, "-c", code])
         with pytest.raises(RuntimeError, match="the logic bench failed"):
             lane.finish_logic_bench(proc, log)
+
+
+@pytest.mark.parametrize("where", ["simulate", "model"])
+def test_the_logic_bench_is_stopped_when_the_lane_bench_stops(tmp_path, monkeypatch, where):
+    # the lane deck (simulate) or a step after it (the model's eye of the same bits) fails: the logic bench
+    # started beside it does not outlive the bench
+    import subprocess
+    import sys
+    from vupe import model, train
+    procs = []
+
+    def fake_start(workdir):
+        procs.append(subprocess.Popen([sys.executable, "-c", "import time; time.sleep(60)"]))
+        return procs[-1], tmp_path / "logic.log"
+
+    class FakeEye:
+        lags_s = (800e-12, 800e-12)
+
+        def __init__(self, p, pw):
+            pass
+
+        def assumes(self, r):
+            return "no noise"
+
+    def fail(*a, **k):
+        raise RuntimeError("stopped here")
+    codes = dict(pw=8, deskew=20, trim_even=16, trim_odd=16)
+    monkeypatch.setattr(lane, "start_logic_bench", fake_start)
+    monkeypatch.setattr(model, "StatEye", FakeEye)
+    monkeypatch.setattr(model, "residual_ranges_v", lambda p: {})
+    monkeypatch.setattr(model, "ui_codes", lambda p: 35)
+    monkeypatch.setattr(train, "train_lane", lambda *a, **k: dict(codes, findings=[], up=True, train_words=1,
+                                                                  train_us=1.0, ber_even=0, ber_odd=0,
+                                                                  centre_error_steps=0.0))
+    monkeypatch.setattr(lane, "simulate", fail if where == "simulate" else
+                        lambda *a, **k: dict(clock_from_centre_ps=0.0, eye_width_ui=0.7, eye_height_mv=600.0,
+                                             energy_pj_per_bit=5.0))
+    monkeypatch.setattr(lane, "model_width_error_pct", fail)
+    p = dict(params_version=1, offset_v=0.0, pw_s={8: 330e-12}, slicer_lag_s=10e-12)
+    with pytest.raises(RuntimeError, match="stopped here"):
+        lane.on_model(tmp_path, "h", "n", 1.2, "tt", p, 8, {8: 0.4}, say=lambda s: None)
+    assert len(procs) == 1 and procs[0].poll() is not None

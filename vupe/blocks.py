@@ -1646,14 +1646,15 @@ def circular_mean(x, period):
 
 def victim_edge_phase(t, v, sched, vdd) -> dict:
     """The victim's UI-start (data) edge phases in v (V; its driver's input, or vdd - its last-stage gate, which
-    reduce_pulse_deck gives) in a pulse deck's schedule: {code:
-    {"rise": phi, "fall": phi}}, s in [0, UI), each the circular mean of that kind's crossings of vdd/2 (the
-    comment above). In a segment's background window a bit's own edge starts each UI whose notch reaches vdd/2:
-    falling in repeated zeros (the complement ending), rising in repeated ones; the other direction there is
-    the complement's edge, not used. A window with no such crossing (a notch that never reaches vdd/2, or NRZ)
-    gives its segment's isolated bit instead: its first crossing of vdd/2 after t_bit(k) - UI/2 and the next
-    one the other way, both data edges then (the UI start of the bit and of the one after it). ValueError for a
-    code without both kinds."""
+    reduce_pulse_deck gives) in a pulse deck's schedule: {code: {"rise": phi, "fall": phi}}, s in [0, UI), each
+    the circular mean of that kind's crossings of vdd/2 (the comment above). In a segment's background window a
+    bit's own edge starts each UI whose notch reaches vdd/2: falling in repeated zeros (the complement ending),
+    rising in repeated ones; the other direction there is the complement's edge, not used. Only those windows
+    give a phase: a UI-start edge exists only between two equal bits, after the first one's complement. Where a
+    code's notches of one polarity never reach vdd/2 (a complement the driver swallows), that direction has no
+    UI-start edge at all, and the code's dict holds the other kind alone: an isolated bit's edges are then
+    complement edges (the rise of an isolated one starts at the complement of the zero before it, UI - PW early;
+    the edge after it is its own complement, PW late), not data edges. ValueError for a code with neither kind."""
     got = {}
     for e in sched["events"]:
         if e["prev"] is not None:
@@ -1663,29 +1664,13 @@ def victim_edge_phase(t, v, sched, vdd) -> dict:
         zeros = e["kind"] == "one"                                # an isolated one sits in zeros
         m = (t >= t_a) & (t <= t_b)
         x = crossings(t[m], v[m], vdd / 2, -1 if zeros else +1) if np.count_nonzero(m) > 1 else np.array([])
-        kinds = got.setdefault(e["code"], {"rise": [], "fall": []})
-        if len(x):
-            kinds["fall" if zeros else "rise"].extend((x - T_REF) % UI)
-            continue
-        t0 = float(t_bit(e["k"])) - UI / 2
-        m = (t >= t0) & (t <= t0 + 8 * UI)
-        first, second = (+1, -1) if zeros else (-1, +1)
-        x1 = crossings(t[m], v[m], vdd / 2, first) if np.count_nonzero(m) > 1 else np.array([])
-        if not len(x1):
-            raise ValueError(f"victim edge phase, code {e['code']}: its isolated {e['kind']} (stream bit {e['k']}) "
-                             "never crosses vdd/2 at the driver's input")
-        x2 = crossings(t[m], v[m], vdd / 2, second)
-        x2 = x2[x2 > x1[0]]
-        if not len(x2):
-            raise ValueError(f"victim edge phase, code {e['code']}: its isolated {e['kind']} has no edge back")
-        kinds["rise" if zeros else "fall"].append((x1[0] - T_REF) % UI)
-        kinds["fall" if zeros else "rise"].append((x2[0] - T_REF) % UI)
+        got.setdefault(e["code"], {"rise": [], "fall": []})["fall" if zeros else "rise"].extend((x - T_REF) % UI)
     out = {}
     for code, kinds in got.items():
-        if not (kinds["rise"] and kinds["fall"]):
-            raise ValueError(f"victim edge phase, code {code}: no {'rising' if not kinds['rise'] else 'falling'} "
-                             "data edge at the driver's input")
-        out[code] = {k: circular_mean(x, UI) for k, x in kinds.items()}
+        if not (kinds["rise"] or kinds["fall"]):
+            raise ValueError(f"victim edge phase, code {code}: no UI-start edge of either kind at the driver's "
+                             "input (in repeated bits no notch reaches vdd/2)")
+        out[code] = {k: circular_mean(x, UI) for k, x in kinds.items() if x}
     return out
 
 
@@ -1714,7 +1699,8 @@ def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
 
 def xtalk_centres(phi_v: dict, d_n: dict) -> dict:
     """The model's xtalk_centre_s of each code: {code: lag (s)}, the mean over both neighbours and both edge
-    kinds of the lags  x = phi_v[kind] - d_n[nb][kind]  on the circle of one UI (a lag and the lag a UI later are
+    kinds the code has (victim_edge_phase gives one kind alone where the other has no UI-start edge) of the
+    lags  x = phi_v[kind] - d_n[nb][kind]  on the circle of one UI (a lag and the lag a UI later are
     one alignment of independent bit streams), taken as  c = circular_mean(x, UI), each lag's offset from it
     wrap(x - c) (wrap to [-UI/2, UI/2)), their range at most a quarter UI, and the centre
         XTALK_LAG_S + wrap(c + mean(offsets) - XTALK_LAG_S)
@@ -1723,7 +1709,9 @@ def xtalk_centres(phi_v: dict, d_n: dict) -> dict:
     wrap = lambda x: (x + UI / 2) % UI - UI / 2                  # noqa: E731
     out = {}
     for code, ph in phi_v.items():
-        x = [ph[k] - d_n[nb][k] for nb in ("n1", "n2") for k in ("rise", "fall")]
+        if not ph or set(ph) - {"rise", "fall"}:
+            raise ValueError(f"code {code}: victim phases {sorted(ph)}, not rise and / or fall")
+        x = [ph[k] - d_n[nb][k] for nb in ("n1", "n2") for k in ("rise", "fall") if k in ph]
         try:
             c = circular_mean(x, UI)
         except ValueError:                                    # lags about half a UI apart: no one direction
@@ -2324,7 +2312,8 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
     check_pw_order(pw_s)
     if final:
         log("neighbours' alignment (xtalk_centre_s): the victim's data edges at its driver's last-stage gate " + ", ".join(
-            f"code {c} {phase[c]['rise'] * 1e12:.1f} / {phase[c]['fall'] * 1e12:.1f}" for c in sorted(phase))
+            f"code {c} " + " / ".join(f"{phase[c][k] * 1e12:.1f}" if k in phase[c] else "none" for k in ("rise", "fall"))
+            for c in sorted(phase))
             + " ps into the UI (rising / falling); the neighbours' edges meet them at lags " + ", ".join(
             f"{c} {centres[c] * 1e12:.1f}" for c in sorted(centres)) + f" ps (the launch lag {XTALK_LAG_S * 1e12:.0f} ps)")
         for code, w, w0, w1, reach in sorted(pw_table):

@@ -988,34 +988,33 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print, lo
         print(f"bits = {r['bits']}", flush=True)
 
     logic = start_logic_bench(workdir) if corner in LOGIC_CORNERS else None
-    try:
+    try:                                          # the logic bench ends with the bench, whatever stops it
         r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report,
                      neighbours=neighbours, lock=lock)
-    except BaseException:
+        lag = p["slicer_lag_s"] * 1e12
+        print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre; with the slicer's "
+              f"aperture lag ({lag:.1f} ps, block runs) it decides {r['clock_from_centre_ps'] + lag:+.1f} ps from it")
+        for k in ("eye_width_ui", "eye_height_mv", "energy_pj_per_bit"):
+            print(f"{k} = {r[k]:.6g}")
+        if "pwdll_power_uw" in r:
+            print(f"the loop's supply power (vupe_pwdll on the clock lane's supply vddc, not in the data lane's energy) "
+                  f"over the compared bits: {r['pwdll_power_uw']:.1f} uW, {r['pwdll_power_uw'] * 1e-6 * UI * 1e12:.3f} "
+                  "pJ a bit")
+            print(f"pwdll_power_uw = {r['pwdll_power_uw']:.6g}")
+        err, m = model_width_error_pct(p, codes["pw"], r, neighbours)
+        print(f"4. the model's eye of the same bits (jitter and noise off, code {codes['pw']}, the same shaped "
+              f"neighbours at the same lags): width "
+              f"{m['width_ui']:.4f} UI, height {m['height_mv']:.1f} mV over {(m['t1_s'] - m['t0_s']) / UI:.0f} UI; "
+              f"the transistors' {r['eye_width_ui']:.4f} UI, {r['eye_height_mv']:.1f} mV")
+        print(f"eye_width_error_pct = {err:.4g}")
         if logic is not None:
+            say(f"5. the 16-lane logic bench around this run's model (tests/logic/logic_bench.py, log {logic[1]})")
+            for line in logic_figures(finish_logic_bench(*logic)):
+                print(line)
+    finally:
+        if logic is not None and logic[0].poll() is None:
             logic[0].kill()
             logic[0].wait()
-        raise
-    lag = p["slicer_lag_s"] * 1e12
-    print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre; with the slicer's "
-          f"aperture lag ({lag:.1f} ps, block runs) it decides {r['clock_from_centre_ps'] + lag:+.1f} ps from it")
-    for k in ("eye_width_ui", "eye_height_mv", "energy_pj_per_bit"):
-        print(f"{k} = {r[k]:.6g}")
-    if "pwdll_power_uw" in r:
-        print(f"the loop's supply power (vupe_pwdll on the clock lane's supply vddc, not in the data lane's energy) "
-              f"over the compared bits: {r['pwdll_power_uw']:.1f} uW, {r['pwdll_power_uw'] * 1e-6 * UI * 1e12:.3f} "
-              "pJ a bit")
-        print(f"pwdll_power_uw = {r['pwdll_power_uw']:.6g}")
-    err, m = model_width_error_pct(p, codes["pw"], r, neighbours)
-    print(f"4. the model's eye of the same bits (jitter and noise off, code {codes['pw']}, the same shaped "
-          f"neighbours at the same lags): width "
-          f"{m['width_ui']:.4f} UI, height {m['height_mv']:.1f} mV over {(m['t1_s'] - m['t0_s']) / UI:.0f} UI; "
-          f"the transistors' {r['eye_width_ui']:.4f} UI, {r['eye_height_mv']:.1f} mV")
-    print(f"eye_width_error_pct = {err:.4g}")
-    if logic is not None:
-        say(f"5. the 16-lane logic bench around this run's model (tests/logic/logic_bench.py, log {logic[1]})")
-        for line in logic_figures(finish_logic_bench(*logic)):
-            print(line)
     from vupe import blocks
     print(blocks.cpu_line(f"bench lane at {corner}"), flush=True)
     return 0

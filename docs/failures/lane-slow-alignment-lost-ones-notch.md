@@ -18,5 +18,12 @@ as a data edge: 118 ps off the falling data edges (125 ps), which the check refu
 complement of this generator (runs/pwgen-r9-20261222: bit 1's low complement shortened by the select stage)
 meeting the driver's runt region below about 120 ps at slow (txdrv-nine-stage-120ps.md).
 
-Fix: not taken here; the generator's round 11 aims at complements of about 120 ps at code 15 at every corner.
+Fix (two parts): the generator's rounds 11 and 12 aim at complements of about 120 ps at code 15 at every
+corner; and the alignment no longer reads an isolated bit's edges in place of a missing background edge
+(blocks.victim_edge_phase): a UI-start edge exists only between two equal bits, and an isolated bit's edges
+are complement edges (UI - PW early, or PW late), so a code whose notches of one polarity never reach the gate
+keeps the other kind alone, and xtalk_centres averages the lags of the kinds the code has (tests in
+tests/test_blocks.py: one polarity swallowed in each order, NRZ refused). That fall-back had also let codes 10
+and 15 pass at slow on round 11b's generator with a rising phase taken from a complement edge (run
+try-lane-r11b-slow).
 Not run on this generator: bench model at slow (the same block runs, the same code search: the same stop).
