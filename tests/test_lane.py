@@ -262,7 +262,7 @@ def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
                      + (lane.ROOT / "spice" / "vupe_pwgen.spice").read_text())
     nodes, gen = lane.write_lock_deck(tmp_path / "lock.sp", "h.spice", cells, 1.14, "slow", "lock.wr")
     assert sorted(nodes) == sorted(R9_LOOP_NODES)
-    assert gen == lane.generator_nodes(cells) and "x0" in gen and "vbn" not in gen
+    assert gen == lane.generator_nodes(cells) and "an0" in gen and "vbn" not in gen
     lines = (tmp_path / "lock.sp").read_text().splitlines()
     text = "\n".join(lines)
     assert lines.count("xpwdll ck ckb vbn vbp vddc 0 vupe_pwdll") == 1          # one loop, on the clock lane's supply
@@ -277,7 +277,7 @@ def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
     assert lane.lock_time("tt") == lane.lock_time("fast") == pytest.approx(60e-9)
     wr = next(ln for ln in lines if ln.startswith("wrdata lock.wr "))
     assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 57 + 2 * len(gen)
-    assert "v(xtxc.xpw.x0)" in wr and "v(xtxd.xpw.x0)" in wr
+    assert "v(xtxc.xpw.an0)" in wr and "v(xtxd.xpw.an0)" in wr
     # the data lane on PW's reset code (8 = 1000), the clock lane on FC_PW, each from its tie cells
     from vupe import train
     tie = {ln.split()[1]: ln.split()[-1] for ln in lines if ln.split()[-1:] in (["sg13g2_tiehi"], ["sg13g2_tielo"])}
@@ -307,12 +307,12 @@ def test_loop_lock_runs_its_deck_once(tmp_path, monkeypatch):
     lk = lane.LoopLock(tmp_path / "lock", "h.spice", cells, 1.2, "tt", log=logs.append)
     a = lk.state()
     a["loop"]["vbn"] = 0.0                                               # a caller's copy, not the lock's
-    a["generators"]["xtxc"]["x0"] = 0.0
+    a["generators"]["xtxc"]["an0"] = 0.0
     b = lk.state()
     assert runs == ["lock.sp"] and b["loop"]["vbn"] == pytest.approx(0.5574) and len(b["loop"]) == 57
     assert lk.cpu_s == 60.0 and lk.iterations == 1234 and len(logs) == 1 and "lock deck at tt" in logs[0]
-    assert b["generators"]["xtxc"]["x0"] == pytest.approx(0.2 + 0.01 * lane.generator_nodes(cells).index("x0"))
-    assert sorted(b["generators"]) == ["xtxc", "xtxd"] and len(b["generators"]["xtxd"]) == 96
+    assert b["generators"]["xtxc"]["an0"] == pytest.approx(0.2 + 0.01 * lane.generator_nodes(cells).index("an0"))
+    assert sorted(b["generators"]) == ["xtxc", "xtxd"] and len(b["generators"]["xtxd"]) == len(lane.generator_nodes(cells)) > 50
     # tx_bias's arguments for a deck's lanes: the loop, and each lane's own generator
     kw = lane.lock_ic(b, ["xtxc"])
     assert kw["ic"] == b["loop"] and list(kw["gen"]) == ["xtxc"] and lane.lock_ic(None, ["xtxd"]) == {}
