@@ -1,5 +1,5 @@
-* vupe_pwgen: pulse-width pre-emphasis, eleventh round (r11b): round 9's two lines and taps, each out edge
-*   written by one tap edge into an edge-set latch, out = P xor Q
+* vupe_pwgen: pulse-width pre-emphasis, twelfth round (r12c): round 11b's lines, taps and edge-set latches (out = P xor Q),
+*   with the bank split evenly between the two banked cells and no fixed cap on them
 * Function: out = q for the first PW of each UI, then not q until the UI ends, for both UIs of the
 *   half-rate clock (UI0 while ck is high, UI1 while ck is low). PW is set by a 4-bit switched-capacitor
 *   bank (pw3 the MSB, a larger code a longer PW) in current-starved delay cells biased by vbn/vbp from
@@ -121,49 +121,51 @@ xmasps as_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xmaspw as an0 as_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmasnw as an0 as_na vss sg13_lv_nmos w=2u l=0.13u
 xmasns as_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcas as vss cap_cmim w=2.6u l=2.6u
+xcas as vss cap_cmim w=1.3u l=1.3u
 xman2ps an2_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xman2pw an2 an0 an2_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman2nw an2 an0 an2_na vss sg13_lv_nmos w=2u l=0.13u
 xman2ns an2_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcan2 an2 vss cap_cmim w=2.0u l=2.0u
 xman3ps an3_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xman3pw an3 an2 an3_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman3nw an3 an2 an3_na vss sg13_lv_nmos w=2u l=0.13u
 xman3ns an3_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcan3 an3 vss cap_cmim w=2.0u l=2.0u
 xman4ps an4_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xman4pw an4 an3 an4_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman4nw an4 an3 an4_na vss sg13_lv_nmos w=2u l=0.13u
 xman4ns an4_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
 xcan4 an4 vss cap_cmim w=2.6u l=2.6u
 * bank of line a: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
-xmasw1n2 abk1n2 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcab1n2 an2 abk1n2 cap_cmim w=2.05u l=2.05u m=1
+xmasw0n2 abk0n2 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
+xcab0n2 an2 abk0n2 cap_cmim w=1.48u l=1.48u m=1
+xmatn0n2 abk0n2 pw0b an2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmatp0n2 abk0n2 pw0 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmasw1n2 abk1n2 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
+xcab1n2 an2 abk1n2 cap_cmim w=1.696u l=1.696u m=1
 xmatn1n2 abk1n2 pw1b an2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp1n2 abk1n2 pw1 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw2n2 abk2n2 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcab2n2 an2 abk2n2 cap_cmim w=1.91u l=1.91u m=1
+xmasw2n2 abk2n2 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
+xcab2n2 an2 abk2n2 cap_cmim w=1.607u l=1.607u m=2
 xmatn2n2 abk2n2 pw2b an2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp2n2 abk2n2 pw2 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw3n2 abk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=3
-xcab3n2 an2 abk3n2 cap_cmim w=1.91u l=1.91u m=3
+xmasw3n2 abk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
+xcab3n2 an2 abk3n2 cap_cmim w=1.557u l=1.557u m=4
 xmatn3n2 abk3n2 pw3b an2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp3n2 abk3n2 pw3 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw0n3 abk0n3 pw0 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcab0n3 an3 abk0n3 cap_cmim w=2.05u l=2.05u m=1
+xmasw0n3 abk0n3 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
+xcab0n3 an3 abk0n3 cap_cmim w=1.48u l=1.48u m=1
 xmatn0n3 abk0n3 pw0b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp0n3 abk0n3 pw0 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw1n3 abk1n3 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcab1n3 an3 abk1n3 cap_cmim w=2.05u l=2.05u m=1
+xmasw1n3 abk1n3 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
+xcab1n3 an3 abk1n3 cap_cmim w=1.696u l=1.696u m=1
 xmatn1n3 abk1n3 pw1b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp1n3 abk1n3 pw1 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw2n3 abk2n3 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=3
-xcab2n3 an3 abk2n3 cap_cmim w=1.91u l=1.91u m=3
+xmasw2n3 abk2n3 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
+xcab2n3 an3 abk2n3 cap_cmim w=1.607u l=1.607u m=2
 xmatn2n3 abk2n3 pw2b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp2n3 abk2n3 pw2 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
 xmasw3n3 abk3n3 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
-xcab3n3 an3 abk3n3 cap_cmim w=1.91u l=1.91u m=4
+xcab3n3 an3 abk3n3 cap_cmim w=1.557u l=1.557u m=4
 xmatn3n3 abk3n3 pw3b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp3n3 abk3n3 pw3 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
 * tap ta1: restoring inverters and splitter (ta1p rises at the tap's edge, ta1i falls)
@@ -212,49 +214,51 @@ xmbsps bs_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xmbspw bs bn0 bs_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbsnw bs bn0 bs_na vss sg13_lv_nmos w=2u l=0.13u
 xmbsns bs_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcbs bs vss cap_cmim w=2.6u l=2.6u
+xcbs bs vss cap_cmim w=1.3u l=1.3u
 xmbn2ps bn2_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xmbn2pw bn2 bn0 bn2_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn2nw bn2 bn0 bn2_na vss sg13_lv_nmos w=2u l=0.13u
 xmbn2ns bn2_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcbn2 bn2 vss cap_cmim w=2.0u l=2.0u
 xmbn3ps bn3_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xmbn3pw bn3 bn2 bn3_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn3nw bn3 bn2 bn3_na vss sg13_lv_nmos w=2u l=0.13u
 xmbn3ns bn3_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcbn3 bn3 vss cap_cmim w=2.0u l=2.0u
 xmbn4ps bn4_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
 xmbn4pw bn4 bn3 bn4_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn4nw bn4 bn3 bn4_na vss sg13_lv_nmos w=2u l=0.13u
 xmbn4ns bn4_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
 xcbn4 bn4 vss cap_cmim w=2.6u l=2.6u
 * bank of line b: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
-xmbsw1n2 bbk1n2 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcbb1n2 bn2 bbk1n2 cap_cmim w=2.05u l=2.05u m=1
+xmbsw0n2 bbk0n2 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
+xcbb0n2 bn2 bbk0n2 cap_cmim w=1.48u l=1.48u m=1
+xmbtn0n2 bbk0n2 pw0b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmbtp0n2 bbk0n2 pw0 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xmbsw1n2 bbk1n2 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
+xcbb1n2 bn2 bbk1n2 cap_cmim w=1.696u l=1.696u m=1
 xmbtn1n2 bbk1n2 pw1b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp1n2 bbk1n2 pw1 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw2n2 bbk2n2 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcbb2n2 bn2 bbk2n2 cap_cmim w=1.91u l=1.91u m=1
+xmbsw2n2 bbk2n2 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
+xcbb2n2 bn2 bbk2n2 cap_cmim w=1.607u l=1.607u m=2
 xmbtn2n2 bbk2n2 pw2b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp2n2 bbk2n2 pw2 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw3n2 bbk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=3
-xcbb3n2 bn2 bbk3n2 cap_cmim w=1.91u l=1.91u m=3
+xmbsw3n2 bbk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
+xcbb3n2 bn2 bbk3n2 cap_cmim w=1.557u l=1.557u m=4
 xmbtn3n2 bbk3n2 pw3b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp3n2 bbk3n2 pw3 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw0n3 bbk0n3 pw0 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcbb0n3 bn3 bbk0n3 cap_cmim w=2.05u l=2.05u m=1
+xmbsw0n3 bbk0n3 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
+xcbb0n3 bn3 bbk0n3 cap_cmim w=1.48u l=1.48u m=1
 xmbtn0n3 bbk0n3 pw0b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp0n3 bbk0n3 pw0 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw1n3 bbk1n3 pw1 vss vss sg13_lv_nmos w=0.5u l=3u m=1
-xcbb1n3 bn3 bbk1n3 cap_cmim w=2.05u l=2.05u m=1
+xmbsw1n3 bbk1n3 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
+xcbb1n3 bn3 bbk1n3 cap_cmim w=1.696u l=1.696u m=1
 xmbtn1n3 bbk1n3 pw1b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp1n3 bbk1n3 pw1 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw2n3 bbk2n3 pw2 vss vss sg13_lv_nmos w=0.5u l=3u m=3
-xcbb2n3 bn3 bbk2n3 cap_cmim w=1.91u l=1.91u m=3
+xmbsw2n3 bbk2n3 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
+xcbb2n3 bn3 bbk2n3 cap_cmim w=1.607u l=1.607u m=2
 xmbtn2n3 bbk2n3 pw2b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp2n3 bbk2n3 pw2 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
 xmbsw3n3 bbk3n3 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
-xcbb3n3 bn3 bbk3n3 cap_cmim w=1.91u l=1.91u m=4
+xcbb3n3 bn3 bbk3n3 cap_cmim w=1.557u l=1.557u m=4
 xmbtn3n3 bbk3n3 pw3b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp3n3 bbk3n3 pw3 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
 * tap tb1: restoring inverters and splitter (tb1p rises at the tap's edge, tb1i falls)
