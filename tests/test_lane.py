@@ -272,8 +272,8 @@ def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
     ic = " ".join(ln for ln in lines if ln.startswith((".ic", "+ ")))
     assert "v(vbn)=0.695800" in ic and "v(xpwdll.enb)=1.140000" in ic and "v(xpwdll.en)=0.000000" in ic
     assert "v(vbp)" not in ic                                               # vbp from the operating point
-    # whole clock periods (80 at slow), every node of the loop and of both generators written
-    assert "tran 5p 8.0000e-08 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(80e-9)
+    # whole clock periods (160 at slow), every node of the loop and of both generators written
+    assert "tran 5p 1.6000e-07 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(160e-9)
     assert lane.lock_time("tt") == lane.lock_time("fast") == pytest.approx(60e-9)
     wr = next(ln for ln in lines if ln.startswith("wrdata lock.wr "))
     assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 57 + 2 * len(gen)
@@ -329,6 +329,62 @@ def test_loop_lock_runs_its_deck_once(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="lock deck failed"):
         bad.state()
     assert runs.count("bad") == 1
+
+
+def _fake_runs(monkeypatch, outcomes):
+    """lane._ngspice_once replaced: each call takes the next (exit code, log text) of outcomes and records the
+    deck it ran with its text."""
+    ran = []
+
+    def once(deck, log):
+        rc, text = outcomes[len(ran)]
+        ran.append((deck.name, deck.read_text()))
+        log.write_text(text)
+        return rc, 2.0
+
+    monkeypatch.setattr(lane, "_ngspice_once", once)
+    return ran
+
+
+OP_FAIL_LOG = ("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+               "Error: The operating point could not be simulated successfully.\n")
+
+
+def test_run_ngspice_reruns_on_the_default_solver_when_klu_finds_no_operating_point(tmp_path, monkeypatch, capsys):
+    deck, log = tmp_path / "lane.sp", tmp_path / "lane.log"
+    deck.write_text(f"* a deck\nr1 a 0 1k\n{lane.SOLVER}\n.control\ntran 1p 1n\n.endc\n.end\n")
+    ran = _fake_runs(monkeypatch, [(0, OP_FAIL_LOG), (0, "Total iterations = 12\n")])
+    assert lane.run_ngspice(deck, log) == pytest.approx(4.0)                     # both runs' CPU time
+    assert [name for name, _ in ran] == ["lane.sp", "lane_sparse.sp"]
+    assert lane.SOLVER in ran[0][1].splitlines() and lane.SOLVER not in ran[1][1].splitlines()
+    assert "tran 1p 1n" in ran[1][1] and "r1 a 0 1k" in ran[1][1]                 # the same deck otherwise
+    assert log.read_text() == "Total iterations = 12\n"                        # the log is the run that passed
+    assert "could not be simulated" in (tmp_path / "lane_klu.log").read_text()
+    assert "KLU found no operating point" in capsys.readouterr().out
+    # the default solver fails as well: the run fails, once more only
+    ran = _fake_runs(monkeypatch, [(0, OP_FAIL_LOG), (0, OP_FAIL_LOG)])
+    with pytest.raises(RuntimeError, match="lane_sparse.sp"):
+        lane.run_ngspice(deck, log)
+    assert len(ran) == 2
+
+
+def test_run_ngspice_does_not_rerun_other_failures(tmp_path, monkeypatch):
+    deck, log = tmp_path / "d.sp", tmp_path / "d.log"
+    deck.write_text(f"* a deck\n{lane.SOLVER}\n.end\n")
+    ran = _fake_runs(monkeypatch, [(0, "doAnalyses: TRAN:  Timestep too small; trouble with m1\n")])
+    with pytest.raises(RuntimeError, match="d.sp"):
+        lane.run_ngspice(deck, log)                                              # a transient failure is not rerun
+    ran = _fake_runs(monkeypatch, [(1, "")])
+    with pytest.raises(RuntimeError, match="exit 1"):
+        lane.run_ngspice(deck, log)
+    assert len(ran) == 1
+    deck.write_text("* a deck on the default solver\n.end\n")                  # no KLU: nothing to fall back to
+    ran = _fake_runs(monkeypatch, [(0, OP_FAIL_LOG)])
+    with pytest.raises(RuntimeError, match="could not be simulated"):
+        lane.run_ngspice(deck, log)
+    assert len(ran) == 1
+    ran = _fake_runs(monkeypatch, [(0, "Total iterations = 3\n")])
+    assert lane.run_ngspice(deck, log) == pytest.approx(2.0) and len(ran) == 1
 
 
 def test_ngspice_counts(tmp_path):

@@ -297,7 +297,7 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
 # locked value of the corner (LOCK_START_V: vupe_pwdll's header, the lock runs of runs/pwgen-margin-20261221),
 # on the fast side as at power-up, the detector's start flag and both detector sides in their power-up state
 # (LOCK_POWER_UP, as bench/pwgen.sp's lock run), the rest of the loop from its operating point. The power-up
-# lock would take 200 to 250 ns at slow (156 ns for the loop alone) against 80 ns (lock_time), about 10 CPU
+# lock would take 200 to 250 ns at slow (156 ns for the loop alone) against 160 ns (lock_time), about 5 CPU
 # minutes more in each bench process at this deck's 3.1 to 4.3 CPU s a simulated ns, and bench lane is already
 # over its share of CI's budget (signoff/pending ci-budget). The lock deck must end locked (read_lock): vbn's
 # mean over each clock period within LOCK_BAND_V of its mean over the last LOCK_AVG_S from LOCK_AVG_S before
@@ -305,9 +305,16 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
 # Its length is a whole number of clock periods, so its last instant has the clock phase of t = 0 of every
 # deck (the same clock_sources): a long deck continues the lock run's cycle. The deck also writes every node
 # of both generators (generator_nodes), which a long deck's .ic takes where GENERATOR_IC says so.
-LOCK_T_S = {"tt": 60 * T_CK, "fast": 60 * T_CK, "slow": 80 * T_CK}   # the lock deck's length, s, by corner: at slow
+LOCK_T_S = {"tt": 60 * T_CK, "fast": 60 * T_CK, "slow": 160 * T_CK}  # the lock deck's length, s, by corner: at slow
                               # 60 ns ended with a creep of -0.99 mV (scratch lock decks of the r9 generator,
-                              # 2026-12-22: relock 42.9 ns; tt -0.08 mV, 28.9 ns), within LOCK_CREEP_V by 0.01 mV
+                              # 2026-12-22: relock 42.9 ns; tt -0.08 mV, 28.9 ns), within LOCK_CREEP_V by 0.01 mV;
+                              # 80 ns with round 12c's generator (creep -0.58 mV) left vbn settling by about 0.05
+                              # mV a ns, and in the pulse deck of code 15, whose 111 ps complements sit where the
+                              # driver's swing moves with their width, the zeros background at rxin fell 0.9 mV a
+                              # ns, so that an isolated one's record was 1.6 % of its peak off over its last UI;
+                              # 120 ns (creep -0.21 mV, the pulse decks' vbn drift -0.5 to -0.7 mV against -1.1 to
+                              # -1.3) put it at 0.98 % (lane bench, slow, 2026-12-22;
+                              # docs/failures/lane-slow-code15-lock-creep.md): 160 ns
 LOCK_AVG_S = 10 * T_CK        # the end stretch over which vbn is averaged, and the stretch before it, s
 LOCK_BAND_V = 2.5e-3          # relock: vbn's mean over each period within this of its final mean from then on
 LOCK_CREEP_V = 1e-3           # the last mean against the one before (slow: 0.53 mV at 60 ns, 0.29 at 80 ns)
@@ -692,15 +699,45 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     return sent
 
 
-def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> float:
-    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line. Returns the
-    process's CPU time (user + system, the operating system's count), s."""
+# KLU found no operating point for the lane deck at fast (round 12c's generator, codes 15 / 54 / 22 / 22, bench
+# lane, run r12c2-lane-fast, 2026-12-22: gmin and source stepping failed, "trouble with" a pad's ESD diode), with
+# or without the .ic and on code 14 or round 11b's generator alike, where ngspice's default solver (Sparse) found
+# it in its dynamic gmin stepping (scratch copies of that deck; docs/failures/lane-fast-klu-operating-point.md).
+# The two solve the same equations; a deck whose operating point KLU does not find runs once more on the default
+# solver, and the run says so.
+OP_FAILED = "the operating point could not be simulated"
+
+
+def _ngspice_once(deck: pathlib.Path, log: pathlib.Path) -> tuple[int, float]:
+    """One ngspice batch run of deck in its folder, its output to log: (exit code, CPU time in s, user + system,
+    the operating system's count)."""
     with log.open("w") as fh:
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    return rc, usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> float:
+    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line. Returns the
+    processes' CPU time (user + system, the operating system's count), s. A deck on KLU (SOLVER) whose log says
+    that the operating point could not be found runs once more on ngspice's default solver (OP_FAILED, the note
+    above it): the copy NAME_sparse.sp without the SOLVER line, its output in log (the KLU run's log kept as
+    LOG_klu.log); that run must pass check_ngspice itself."""
+    rc, cpu = _ngspice_once(deck, log)
+    text = deck.read_text()
+    if OP_FAILED in log.read_text(errors="replace").lower() and SOLVER in text.splitlines():
+        log.replace(log.with_name(log.stem + "_klu" + log.suffix))
+        sparse = deck.with_name(deck.stem + "_sparse" + deck.suffix)
+        sparse.write_text("\n".join(f"* {SOLVER[1:]} left out: no operating point on it ({log.stem}_klu{log.suffix})"
+                                     if ln == SOLVER else ln for ln in text.splitlines()) + "\n")
+        print(f"{deck.name}: KLU found no operating point; run again on ngspice's default solver ({sparse.name})",
+              flush=True)
+        rc, cpu2 = _ngspice_once(sparse, log)
+        check_ngspice(sparse, rc, log)
+        return cpu + cpu2
     check_ngspice(deck, rc, log)
-    return usage.ru_utime + usage.ru_stime
+    return cpu
 
 
 def ngspice_counts(log: pathlib.Path) -> dict:
