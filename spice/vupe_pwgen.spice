@@ -50,15 +50,25 @@
 *   reverse, through the same devices, so PW(bit 1) - PW(bit 0) is twice the difference of the out-fall
 *   and out-rise delays from a latch's flip (measured below).
 * Sizes (schematic with the kit's junction areas and estimated wire loads; no extraction):
-*   - lines, taps (restoring inverters and splitters) and bank switches as round 9's, for the same
-*     reasons (header of runs/pwgen-r9-20261222/vupe_pwgen.spice); side cell Xs's cap_cmim 2.6u x 2.6u
-*     (round 9: 3.0u): this output adds no offset of its own (at code 0 PW at out, averaged over the
-*     cases, is the taps' difference within 0.2 % of the UI at slow and fast, runs s14-*), so code 0 is
-*     set on the cell: 2.5u gave 54.96 % at fast code 0 (run s11-fast), 2.6u 54.13 (run s14-fast);
-*   - bank unit cap_cmim 1.91u x 1.91u for bits 2 and 3 and 2.05u x 2.05u for bits 0 and 1 (round 9:
-*     1.96u / 2.1u): with round 9's units slow's code 15 opened a 92 ps complement at the taps and lost
-*     out's pulses (run s12-slow, 16 edges of 24), with these 96.5 ps and every pulse (run s14-slow),
-*     fast's code 15 then 76.4 % (run s14-fast);
+*   - lines, taps (restoring inverters and splitters) and the bank's switch style as round 9's, for the
+*     same reasons (header of runs/pwgen-r9-20261222/vupe_pwgen.spice);
+*   - the bank (round 12c): each bit's units split evenly between the two banked cells Xn2 and Xn3, bit 0
+*     1 + 1 units, bit 1 1 + 1, bit 2 2 + 2, bit 3 4 + 4, and no fixed cap on Xn2 / Xn3 (round 11b: 2.0u
+*     each, and the units 1 / 3 and 3 / 4 on the two nodes). With round 11b's uneven bank and fixed caps
+*     the bank's range between the taps at slow was 1.14 to 1.2 times fast's, so that slow's code 15
+*     opened 94 ps complements at the taps while fast's sat at its row (slow's largest step 6.42 %, note
+*     pwgen-slow-top-step.md); the even split with no fixed cap puts the ratio at 1.03 at the taps (scratch
+*     runs s-c1-*, note pwgen-r12c-slope-insensitive-cells.md), what is left being mostly the kit's MIM,
+*     1.1 times typical at slow and 0.9 at fast on the bank against a replica node only partly of MIM;
+*   - bank units cap_cmim 1.48u (bit 0), 1.696u (bit 1), 1.607u (bit 2, m = 2) and 1.557u (bit 3, m = 4)
+*     square on each node, switches NMOS 0.35u / 0.45u / 0.47u / 0.5u at L 3u (x m): a group of m units
+*     on one node acts about as m^1.2 units (round 9's header) and every unit's switch and shorting gate
+*     add a load of their own when off, so the units are not binary in area; this is the round's second
+*     set (run r12c2): the first (run r12c1) left fast's largest step at 3.02 %, this one 2.70 %, with
+*     code 15 at 76.5 to 76.6 % at tt, slow and fast;
+*   - side cell Xs's cap_cmim 1.3u x 1.3u (round 11b: 2.6u): with the fixed caps off the banked cells tap
+*     2 comes earlier, and a lighter side cell brings tap 1 earlier with it, so that code 0 stays at 52
+*     to 54 % of the UI (slow's about 1.7 % below fast's);
 *   - held-bit latches: gates N 0.8u / P 0.8u, inverters N 1.5u / P 3u (round 9: 0.5u, 0.6u / 1.2u):
 *     d0, d0b, d1, d1b each drive a 2u NMOS and a 4u PMOS gate of the P latch's stacks;
 *   - pulse chain: tXc1 NMOS 0.3u / 1u (it sets how long the enable lasts: 300 to 400 ps at slow, longer
@@ -70,31 +80,33 @@
 *     (weaker than either stack by about 2, they only hold the pair for the 500 ps between writes);
 *   - buffers: N 1.5u / P 3u (a light load on the latch node), then N 5u / P 10u (they drive xn through
 *     the XOR's gates): with N 3u / P 6u and gates N 1.5u / P 3u xn fell in 90 ps at slow and slow's code
-*     15 left 14 edges of 24 (run s11-slow); with these sizes 60 ps;
+*     15 left 14 edges of 24 (round 11b, run s11-slow); with these sizes 60 ps;
 *   - XOR transmission gates N 2.5u / P 5u; out inverter N 2u / P 3u (with N 1.5u / P 3u bit 1 was 2.2 %
-*     longer than bit 0 at slow and its complement was lost at code 15, run s13-slow; with 2u bit 0 is
-*     1.8 % longer at slow, 0.9 % at fast, runs s14-*).
-* What an off bank unit adds: as in round 9, its plate's junctions (the switch's drain, 0.5u x m, and the
-*   shorting gate's two 0.3u junctions) and the gate's channel, charged with the node; the cap itself
-*   holds no charge.
-* Device count: 288 MOS (lines 2 x 20, bank 2 x 21 and 8 for the code complements, taps 4 x 16,
-*   held-bit latches 2 x 8, input inverters 4, pulse chains 4 x 6, latch branches 4 x 10, clamps 4 x 4,
-*   keepers 2 x 4, buffers 4 x 4, XOR 8, out inverter 2), 24 cap_cmim, 24 wire estimates.
-* Measured (the pwgen bench of runs/pwgen-r11b-20261222 through signoff sim, schematic, 2026-12-22, runs
-*   r11b-tt / r11b-slow / r11b-fast: both generators of the slice on one vupe_pwdll, the data lane's code
-*   swept, each out loaded by vupe_txdrv, vupe_pad and 1 pF; pw_min / pw_max / largest / smallest step in
-*   % of the UI):
-*   - tt 53.54 / 79.93 / 2.48 / 1.16; asym_10 1.51, evenodd 0.28, history 0.30; UIs 503.4..504.5 and
-*     495.5..496.6 ps; complement error 1.57 %, shortest complement at code 15 88.3 ps;
-*   - slow 53.65 / 85.68 / 6.42 / 0.93: every code keeps its edges (edge_errors 0), but codes 12 to 15
-*     are stretched: the complement at slow's code 15 opens about 94 ps at the taps and out's is 40 to
-*     74 ps, so code 14 -> 15 steps 3.2 to 6.4 % (the row's 4 missed) and asym_10 3.51, evenodd 3.72,
-*     history 4.06, complement error 4.67 % come from codes 13 to 15; over codes 0 to 12 the largest step
-*     is 3.03 %, asym_10 1.95, evenodd 0.48, history 0.30; UIs 502.1..508.0 and 489.8..497.7 ps;
-*   - fast 54.13 / 76.44 / 2.34 / 0.58; asym_10 1.65, evenodd 1.12, history 0.88; UIs 503.5..504.1 and
-*     496.0..496.5 ps; complement error 1.95 %, shortest complement at code 15 105.6 ps;
-*   - the forwarded clock's duty at its out (code 8) 49.23 / 49.27 / 49.15 to 49.20 % at tt / slow /
-*     fast; latency ck to out 705.5 / 877.2 / 597.0 ps.
+*     longer than bit 0 at slow and its complement was lost at code 15, round 11b, run s13-slow).
+* What an off bank unit adds: as in round 9, its plate's junctions (the switch's drain, its width x m,
+*   and the shorting gate's two 0.3u junctions) and the gate's channel, charged with the node; the cap
+*   itself holds no charge.
+* Device count: 294 MOS (310 with m; lines 2 x 20, bank 2 x 24 and 8 for the code complements, taps
+*   4 x 16, held-bit latches 2 x 8, input inverters 4, pulse chains 4 x 6, latch branches 4 x 10, clamps
+*   4 x 4, keepers 2 x 4, buffers 4 x 4, XOR 8, out inverter 2), 22 cap_cmim (38 with m), 24 wire
+*   estimates.
+* Measured (bench pwgen through signoff sim, schematic, 2026-12-22, runs r12c2-tt / r12c2-slow /
+*   r12c2-fast of runs/pwgen-r12c-20261222: both generators of the slice on one vupe_pwdll, the data
+*   lane's code swept, each out loaded by vupe_txdrv, vupe_pad and 1 pF; pw_min / pw_max / largest /
+*   smallest step in % of the UI; edge_errors 0 and known_answer_ok 1 at every corner):
+*   - tt 52.47 / 76.46 / 2.69 / 0.82; asym_10 1.36, evenodd 0.30, history 0.13; UIs 503.4..503.9 and
+*     496.2..496.6 ps; complement error 1.50 %, shortest complement at code 15 106.3 ps;
+*   - slow 51.83 / 76.54 / 2.68 / 0.90; asym_10 1.95, evenodd 0.48, history 0.44; UIs 502.1..504.3 and
+*     495.5..497.8 ps; complement error 1.55 %, shortest complement at code 15 105.2 ps;
+*   - fast 53.55 / 76.64 / 2.70 / 0.78; asym_10 1.02, evenodd 0.40, history 0.06; UIs 504.1..504.6 and
+*     495.6..496.0 ps; complement error 1.54 %, shortest complement at code 15 105.8 ps;
+*   - the forwarded clock's duty at its out (code 8) 49.25 / 49.28 / 49.23 to 49.25 % at tt / slow /
+*     fast; latency ck to out 665.1 / 836.5 / 558.2 ps; the loop: relock 21.8 / 38.9 / 12.8 ns, creep
+*     -0.03 / -0.85 / -0.00 mV, ripple 3.35 / 3.42 / 3.55 mV pp, static error -0.47 / +0.55 / -1.12 %.
+*   In the lane (bench lane, runs r12c2-lane-*, schematic): at slow the driver's input sees complements of
+*   110 to 111 ps at code 15 (the zeros' high complement of the shorter UI), where vupe_txdrv's pass ratio
+*   at slow still rises by about 1 % a ps, and the lane's pulse records at code 15 are not time-invariant
+*   to 1 % (docs/failures/lane-slow-code15-short-complement.md).
 * Ports: q qb (data and complement from vupe_txmux; qb is not used, the held bits' complements come
 *   from the latches, and qb stays in the port list of the block list), ck ckb (1 GHz half-rate clock:
 *   ck starts line a, ckb line b), pw0..pw3 (code, static), vbn vbp (delay-cell bias from vupe_pwdll),

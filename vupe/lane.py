@@ -312,9 +312,10 @@ LOCK_T_S = {"tt": 60 * T_CK, "fast": 60 * T_CK, "slow": 160 * T_CK}  # the lock 
                               # mV a ns, and in the pulse deck of code 15, whose 111 ps complements sit where the
                               # driver's swing moves with their width, the zeros background at rxin fell 0.9 mV a
                               # ns, so that an isolated one's record was 1.6 % of its peak off over its last UI;
-                              # 120 ns (creep -0.21 mV, the pulse decks' vbn drift -0.5 to -0.7 mV against -1.1 to
-                              # -1.3) put it at 0.98 % (lane bench, slow, 2026-12-22;
-                              # docs/failures/lane-slow-code15-lock-creep.md): 160 ns
+                              # 160 ns (creep -0.06 mV, the pulse decks' vbn drift -0.3 to -0.5 mV against -1.1 to
+                              # -1.3) takes the drift out; that record still holds 1.08 % from the driver's
+                              # steep pass ratio at 110 ps (lane bench, slow, run r12c2-lane-slow, 2026-12-22;
+                              # docs/failures/lane-slow-code15-short-complement.md)
 LOCK_AVG_S = 10 * T_CK        # the end stretch over which vbn is averaged, and the stretch before it, s
 LOCK_BAND_V = 2.5e-3          # relock: vbn's mean over each period within this of its final mean from then on
 LOCK_CREEP_V = 1e-3           # the last mean against the one before (slow: 0.53 mV at 60 ns, 0.29 at 80 ns)

@@ -1,0 +1,34 @@
+# Lane at slow: code 15's pulse records are not time-invariant to 1 %
+
+Seen (bench lane at slow, schematic, round 12c's generator, 2026-12-22): the block runs stop at the pulse
+deck of code 15, "pulse code 15 ui1 isolated one (stream bit 41): ... mV over its last UI against a peak
+of ... mV (> 1%)", where codes 0, 5, 8, 10 and 14 stay within 0.30 %. The same deck stops bench model at
+slow.
+
+| lock deck at slow | its creep | pulse decks' vbn drift | code 15, worst last UI | run |
+|---|---|---|---|---|
+| 80 ns | -0.58 mV | -1.1 .. -1.3 mV | 1.60 % | r12c2-lane-slow-80ns |
+| 120 ns | -0.21 mV | -0.5 .. -0.7 mV | 0.98 % | lane bench at slow, stopped after its block runs |
+| 160 ns | -0.06 mV | -0.3 .. -0.5 mV | 1.08 % | r12c2-lane-slow, r12c2-model-slow |
+
+Where it comes from (the decks' waveforms): at code 15 the generator's complements at the driver's input
+are 110.3 and 114.8 ps in zeros (high) and 117.5 and 122.5 ps in ones (low), the shorter of each pair in
+the UI that the generator makes about 9 ps shorter than the other (bench pwgen at slow: UIs 495.5 against
+504.3 ps) and the zeros' shorter again by bit 1 against bit 0 (asym_10 1.95 %). At slow vupe_txdrv's
+pass ratio into the channel rises about 1 % a ps between 110 and 120 ps (0.852 / 0.901 at 110 ps, high /
+low, runs/txdrv-taper-20261222), so rxin follows the width of those complements with a gain far above
+a linear lane's: with the 80 ns lock the zeros background at a fixed phase fell 0.9 mV a ns while the
+complements shortened by about 1 ps over 25 ns; with 160 ns the drift is gone, but the background still
+differs by 2 to 11 mV from one clock period to another (the loop's ripple and the generator's sub-ps
+spread, amplified), and the isolated one's record, taken against a background 12 to 24 UI before, keeps
+about 1 % of its peak in alternate UIs to its end instead of decaying. A longer lock removed the drift,
+not the cause; the check is unchanged.
+
+Cause: at slow, code 15's shortest complement (110 ps) lies where the driver does not yet pass a pulse
+whole; code 14's (about 118 ps) does not.
+
+What would fix it: a driver that passes 110 ps at slow at 0.95 of its long-pulse value (a faster
+pre-driver), or a generator whose code-15 complements cluster near its pw_max case (about 117 ps at 76.5 %):
+the UI lengths alike (8.8 ps apart today) and bit 1 against bit 0 within a few tenths of a %.
+
+Runs: signoff sim signoff/vupe.toml lane / model --corner slow, branch slice-r12, 2026-12-22 (table).
