@@ -1,27 +1,63 @@
 * vupe_txdrv: single-ended source-terminated (about 50 ohm) pad driver for the 15 mm trace
-* Function: pad follows in (ten inversions, non-inverting). The output impedance, about 50 ohm in
+* Function: pad follows in (twelve inversions, non-inverting). The output impedance, about 50 ohm in
 *   both states, is set by kit poly resistors in series with the last stage's drains: at tt they
 *   carry 40.0 of the 49.0 ohm pulling up and of the 48.1 ohm pulling down (82 and 83 %), the last
 *   stage's on-resistance 9.1 / 8.1 ohm (run Z below). The driver back-terminates the unterminated
 *   trace.
 * Operation: in (a full-swing CMOS signal from the pulse-width generator) runs through a tapered
-*   chain of nine inverters into the last stage. With pad high, xpo is on and pad sees
+*   chain of eleven inverters into the last stage. With pad high, xpo is on and pad sees
 *   xru + Ron(xpo) to vdd; with pad low, xno is on and pad sees xrd + Ron(xno) to vss. During an
 *   edge both halves conduct for a moment; xru + xrd (80 ohm at tt) hold that crowbar current under
 *   vdd / 80 ohm = 15 mA.
 * Topology:
-*   xp1/xn1 .. xp9/xn9: pre-driver, nine inverters tapered by about 1.59 a stage (n1 .. n9), P/N 2.0
-*     from the second stage, the first stage's ratio set so that it and the second pass a pulse
-*     of either sense at its width (below); every MOS of the pre-driver in an even number of fingers.
-*   xpo, xno: last stage, pull-up and pull-down switches, gates together on n9.
+*   xp1/xn1 .. xp11/xn11: pre-driver, eleven inverters (n1 .. n11): six steps of about 1.36 from a
+*     first stage of 3.25u / 1.75u, then the nine-stage build's last five stages (steps of 1.59),
+*     P/N 2.0 from the second stage, the first stage's ratio set so that it and the second pass a
+*     pulse of either sense at its width (below); every MOS of the pre-driver in an even number of
+*     fingers.
+*   xpo, xno: last stage, pull-up and pull-down switches, gates together on n11.
 *   xru (dp to pad), xrd (dn to pad): one rppd a side, the series resistors that set the impedance.
 *   cw*: estimated wiring (below), written as the kit's parasitic-capacitance model is (a capacitor
 *     times the corner's cap_cpara), since signoff's cell reader does not take the kit's cparasitic
 *     subcircuit inside a cell.
-* Builds named below: "the seven-stage build" is this cell as it stood before this one (the same
+* Builds named below: "the nine-stage build" is this cell as it stood before this one (nine stages
+*   of 1.59 from 3.29u / 1.71u behind the same last stage, resistors and wiring of the big end;
+*   commit a76f1fc); "the seven-stage build" the one before that (the same
 *   last stage and resistors behind seven stages tapered 1.83 from 3.5u / 1.5u, P/N 2.33, stage 7
 *   skewed by 1.08, odd finger counts in its small stages; commit f761675); "the wide build" the
 *   one before it (five rppd w=22u l=0.5u a side, last stage 400u / 144u, nine pre-driver stages).
+* The eleven-stage pre-driver (runs/txdrv-fast-20261222: scratch decks of 2026-12-22 on the same
+*   corner headers, the schematic, the nine-stage build in the same decks; its pulse deck P is run P2
+*   below with pulses of 105 to 200 ps; pass ratio into the channel over the same driver's 200 ps value):
+*   - why: the clock-referenced pulse-width generator's top code at slow sends complements of 110 to
+*     111 ps to in, where the nine-stage build's pass ratio rose 2 % a ps (0.820 / 0.906 at 110 ps,
+*     high / low), and the lane's pulse records at code 15 were not time-invariant to 1 % (lane bench
+*     at slow: docs/failures/lane-slow-code15-short-complement.md). A pulse near the chain's edge
+*     time loses about 1.1 ps of its width a stage at a fanout of 1.2 to 1.36 and 2.5 to 4 ps at 1.59
+*     (node decks d0 to d3), so the small end takes more, lower steps and the big end, which sets the
+*     impedance and the energy, stays;
+*   - run P-slow, 105 / 110 / 115 / 120 ps at in (high / low): 0.852 / 0.857, 0.925 / 0.915, 0.950 /
+*     0.938, 0.962 / 0.951 (the nine-stage build 0.023 / 0.803, 0.820 / 0.906, 0.926 / 0.937, 0.952 /
+*     0.951); at tt and fast (P-tt, P-fast) 0.982 or more and 0.995 or more at 110 ps, within 0.003
+*     of the nine-stage build. 0.95 for both senses at 110 ps was not reached by any pre-driver tried
+*     within +0.25 pJ a bit (docs/failures/txdrv-110ps-slow.md); at code 15 in the lane at slow the
+*     pulse records' last UI is 0.56 % of their peaks with this build (bench lane, run t11f-lane-slow)
+*     against 1.08 % with the nine-stage build (run r12c2-lane-slow);
+*   - energy, run E2 (T375 at tt): 3.591 pJ a bit against 3.511 (+0.08); impedance, runs Z-slow /
+*     Z-tt / Z-fast: the nine-stage build's to 0.01 ohm (the pre-driver only sets the gate n11 to a
+*     rail); input capacitance 8.98 fF at tt (C-tt, the same); delay in -> pad into the channel at
+*     slow 453.5 / 459.4 ps rising / falling (398.0 / 401.6);
+*   - sizes: xp1/xn1 3.25u / 1.75u (two fingers each), then 4.54 / 2.27, 6.18 / 3.09, 8.42 / 4.21,
+*     11.47 / 5.74, 15.62 / 7.81 (4 / 2 fingers), 21.28 / 10.64 (4 / 2) for the six steps of 1.36,
+*     then 33.82 / 16.91 (6 / 4), 53.76 / 26.88 (10 / 6), 85.45 / 42.72 (18 / 10), xp11/xn11 135.82 /
+*     67.91 (28 / 16): stages 7 to 11 are the nine-stage build's 5 to 9 to within 1 %; fingers by the even rule
+*     below (PMOS 2 * round(w / 10u), NMOS 2 * round(w / 8u), at least 2);
+*   - wiring by the rule below: n11 15.6 fF (the last stage's gates), n10 10.1 fF (stage 11, 44
+*     fingers), n9 6.8 fF (stage 10, 28 fingers), dp 11.8 and dn 6.3 fF.
+*   The nine-stage build's figures below (runs of 2026-12-22 and 2026-12-21) are kept for what they
+*   show of the last stage, the resistors and the impedance, which this cell keeps; where they say
+*   "this build", "this netlist" or "nine stages" they mean the nine-stage build, and its gate n9 is
+*   this cell's n11.
 * Runs of 2026-12-22 (runs/txdrv-taper-20261222, scratch ngspice decks on the corner headers that
 *   signoff writes, the schematic; this netlist and the seven-stage build in the same deck; tt =
 *   mos_tt res_typ cap_typ 1.2 V 25 C, slow = mos_ss res_wcs cap_wcs 1.14 V 105 C, fast = mos_ff
@@ -219,31 +255,35 @@
 * Ports: in (CMOS in, about 9 fF), pad (to vupe_pad and the trace: about 50 ohm source),
 *   vdd, vss. pad swing into the unterminated trace is rail to rail after the trace settles.
 .subckt vupe_txdrv in pad vdd vss
-xp1 n1 in vdd vdd sg13_lv_pmos w=3.29u l=0.13u ng=2
-xn1 n1 in vss vss sg13_lv_nmos w=1.71u l=0.13u ng=2
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=5.31u l=0.13u ng=2
-xn2 n2 n1 vss vss sg13_lv_nmos w=2.65u l=0.13u ng=2
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=8.44u l=0.13u ng=2
-xn3 n3 n2 vss vss sg13_lv_nmos w=4.22u l=0.13u ng=2
-xp4 n4 n3 vdd vdd sg13_lv_pmos w=13.42u l=0.13u ng=2
-xn4 n4 n3 vss vss sg13_lv_nmos w=6.71u l=0.13u ng=2
-xp5 n5 n4 vdd vdd sg13_lv_pmos w=21.34u l=0.13u ng=4
-xn5 n5 n4 vss vss sg13_lv_nmos w=10.67u l=0.13u ng=2
-xp6 n6 n5 vdd vdd sg13_lv_pmos w=33.95u l=0.13u ng=6
-xn6 n6 n5 vss vss sg13_lv_nmos w=16.97u l=0.13u ng=4
-xp7 n7 n6 vdd vdd sg13_lv_pmos w=54.0u l=0.13u ng=10
-xn7 n7 n6 vss vss sg13_lv_nmos w=27.0u l=0.13u ng=6
-xp8 n8 n7 vdd vdd sg13_lv_pmos w=85.89u l=0.13u ng=18
-xn8 n8 n7 vss vss sg13_lv_nmos w=42.95u l=0.13u ng=10
-xp9 n9 n8 vdd vdd sg13_lv_pmos w=136.63u l=0.13u ng=28
-xn9 n9 n8 vss vss sg13_lv_nmos w=68.31u l=0.13u ng=18
-xpo dp n9 vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48
-xno dn n9 vss vss sg13_lv_nmos w=86u l=0.13u ng=22
-xru dp pad vss rppd w=5u l=0.5u
-xrd dn pad vss rppd w=5u l=0.5u
-cwn7 n7 vss c={6.8f*cap_cpara}
-cwn8 n8 vss c={10.6f*cap_cpara}
-cwn9 n9 vss c={15.6f*cap_cpara}
+xp1 n1 in vdd vdd sg13_lv_pmos w=3.25u l=0.13u ng=2
+xn1 n1 in vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2
+xp2 n2 n1 vdd vdd sg13_lv_pmos w=4.54u l=0.13u ng=2
+xn2 n2 n1 vss vss sg13_lv_nmos w=2.27u l=0.13u ng=2
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=6.18u l=0.13u ng=2
+xn3 n3 n2 vss vss sg13_lv_nmos w=3.09u l=0.13u ng=2
+xp4 n4 n3 vdd vdd sg13_lv_pmos w=8.42u l=0.13u ng=2
+xn4 n4 n3 vss vss sg13_lv_nmos w=4.21u l=0.13u ng=2
+xp5 n5 n4 vdd vdd sg13_lv_pmos w=11.47u l=0.13u ng=2
+xn5 n5 n4 vss vss sg13_lv_nmos w=5.74u l=0.13u ng=2
+xp6 n6 n5 vdd vdd sg13_lv_pmos w=15.62u l=0.13u ng=4
+xn6 n6 n5 vss vss sg13_lv_nmos w=7.81u l=0.13u ng=2
+xp7 n7 n6 vdd vdd sg13_lv_pmos w=21.28u l=0.13u ng=4
+xn7 n7 n6 vss vss sg13_lv_nmos w=10.64u l=0.13u ng=2
+xp8 n8 n7 vdd vdd sg13_lv_pmos w=33.82u l=0.13u ng=6
+xn8 n8 n7 vss vss sg13_lv_nmos w=16.91u l=0.13u ng=4
+xp9 n9 n8 vdd vdd sg13_lv_pmos w=53.76u l=0.13u ng=10
+xn9 n9 n8 vss vss sg13_lv_nmos w=26.88u l=0.13u ng=6
+xp10 n10 n9 vdd vdd sg13_lv_pmos w=85.45u l=0.13u ng=18
+xn10 n10 n9 vss vss sg13_lv_nmos w=42.72u l=0.13u ng=10
+xp11 n11 n10 vdd vdd sg13_lv_pmos w=135.82u l=0.13u ng=28
+xn11 n11 n10 vss vss sg13_lv_nmos w=67.91u l=0.13u ng=16
+xpo dp n11 vdd vdd sg13_lv_pmos w=240.0u l=0.13u ng=48
+xno dn n11 vss vss sg13_lv_nmos w=86.0u l=0.13u ng=22
+xru dp pad vss rppd w=5.0u l=0.5u
+xrd dn pad vss rppd w=5.0u l=0.5u
+cwn9 n9 vss c={6.8f*cap_cpara}
+cwn10 n10 vss c={10.1f*cap_cpara}
+cwn11 n11 vss c={15.6f*cap_cpara}
 cwdp dp vss c={11.8f*cap_cpara}
 cwdn dn vss c={6.3f*cap_cpara}
 .ends vupe_txdrv

@@ -728,8 +728,8 @@ def test_pulse_deck_sends_its_schedule(tmp_path, monkeypatch):
     # the driver's input (vupe_tx's net between vupe_pwgen and vupe_txdrv) is written for the pulse widths
     assert blocks.tx_driver_input(lane.LEVELS) == "v(xtxd.out)"
     # and its last-stage gate for the data edges' phases (the neighbours' alignment)
-    assert blocks.tx_driver_gate(lane.LEVELS) == "v(xtxd.xdrv.n9)"
-    assert "wrdata pulse.wr v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(xtxd.out) v(xtxd.xdrv.n9)" in text.replace(
+    assert blocks.tx_driver_gate(lane.LEVELS) == "v(xtxd.xdrv.n11)"
+    assert "wrdata pulse.wr v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(xtxd.out) v(xtxd.xdrv.n11)" in text.replace(
         blocks.rx_data_level(lane.LEVELS)["vin"], "v(xrx.rxin)")
 
 
@@ -946,8 +946,8 @@ def test_xtalk_and_fclane_decks(tmp_path, monkeypatch):
     assert "vupe_pwdll" not in text and "vbn" not in text
     assert " sin(" not in text and "vscke sckes 0 pulse(" in text            # trapezoid slicer clocks here
     # the neighbours' drivers' last-stage gates are written, the instances the deck names
-    assert blocks.neighbour_gates() == {"n1": "v(xn1drv.n9)", "n2": "v(xn2drv.n9)"}
-    assert " v(n1in) v(n2in) v(xn1drv.n9) v(xn2drv.n9)" in text
+    assert blocks.neighbour_gates() == {"n1": "v(xn1drv.n11)", "n2": "v(xn2drv.n11)"}
+    assert " v(n1in) v(n2in) v(xn1drv.n11) v(xn2drv.n11)" in text
     assert "xn1drv n1in n1tx vddb 0 vupe_txdrv" in text and "xn2drv n2in n2tx vddb 0 vupe_txdrv" in text
     for k in (1, 2):                                          # each neighbour's stream from T_NEIGHBOUR
         tt, vv = _pwl(text, f"vn{k}")
@@ -1450,8 +1450,8 @@ def test_victim_edge_phase_refuses_nrz():
 
 
 def test_driver_gate_node_is_the_last_stages_gate():
-    # xpo and xno (drains dp and dn, behind xru and xrd) share the gate n9, nine inversions after in
-    assert blocks.driver_gate_node() == "n9"
+    # xpo and xno (drains dp and dn, behind xru and xrd) share the gate n11, eleven inversions after in
+    assert blocks.driver_gate_node() == "n11"
 
 
 def _txdrv_variant(monkeypatch, tmp_path, edit):
@@ -1467,10 +1467,10 @@ def _drop(*names):
 
 
 def test_driver_gate_node_known_answers(monkeypatch, tmp_path):
-    _txdrv_variant(monkeypatch, tmp_path, lambda t: re.sub(r"\bn9\b", "g7", t))
+    _txdrv_variant(monkeypatch, tmp_path, lambda t: re.sub(r"\bn11\b", "g7", t))
     assert blocks.driver_gate_node() == "g7"                    # read from the netlist, not a fixed name
     _txdrv_variant(monkeypatch, tmp_path, lambda t: t.replace("xru dp pad", "xru pad dp"))
-    assert blocks.driver_gate_node() == "n9"                    # xru's pins in the other order
+    assert blocks.driver_gate_node() == "n11"                   # xru's pins in the other order
 
 
 @pytest.mark.parametrize("edit, match", [
@@ -1481,11 +1481,11 @@ def test_driver_gate_node_known_answers(monkeypatch, tmp_path):
     (lambda t: re.sub(r"^xru .*$", "xru dp", t, flags=re.M), "not between pad"),  # a garbled xru line
     (lambda t: t.replace("xru dp pad", "xru dp out"), "not between pad"),        # xru off the pad
     (_drop("xpo"), "gates \\[\\], not one"),                                    # no MOS on dp: the node missing
-    (lambda t: t.replace(".ends", "xpx dp n8 vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends"), "not one"),  # two gates on dp
+    (lambda t: t.replace(".ends", "xpx dp n10 vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends"), "not one"),  # two gates on dp
     (_drop("xp3", "xn3"), "no inverter chain"),                                  # the chain broken at n2
-    (lambda t: re.sub(r"^(x[pn]9) n9 n8", r"\1 n9 n7", t, flags=re.M), "no inverter chain"),  # n8 drives nothing
-    # stage 9 left out (xpo / xno on n8): the gate eight inversions after in, in phase with in
-    (lambda t: re.sub(r"^x[pn]o (d[pn]) n9", r"xq \1 n8", _drop("xp9", "xn9")(t), flags=re.M), "8 inversions"),
+    (lambda t: re.sub(r"^(x[pn]11) n11 n10", r"\1 n11 n9", t, flags=re.M), "no inverter chain"),  # n10 drives nothing
+    # stage 11 left out (xpo / xno on n10): the gate ten inversions after in, in phase with in
+    (lambda t: re.sub(r"^x[pn]o (d[pn]) n11", r"xq \1 n10", _drop("xp11", "xn11")(t), flags=re.M), "10 inversions"),
 ])
 def test_driver_gate_node_refuses_a_netlist_without_the_chain(monkeypatch, tmp_path, edit, match):
     _txdrv_variant(monkeypatch, tmp_path, edit)

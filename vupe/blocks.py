@@ -66,8 +66,8 @@ pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
           by PWL sources through kit inverters; for each code an isolated one in zeros and an isolated
           zero in ones, in the even and in the odd UI (pulse_schedule). The deck also writes vupe_tx's
           driver input (v(xtxd.out), vupe_pwgen's out), whose backgrounds give each code's pulse width, and
-          its driver's last-stage gate (v(xtxd.xdrv.n9), driver_gate_node), where its data edges are timed for the
-          neighbours' alignment (as the crosstalk deck's neighbours' gates, v(xn1drv.n9) and v(xn2drv.n9)).
+          its driver's last-stage gate (v(xtxd.xdrv.n11), driver_gate_node), where its data edges are timed for the
+          neighbours' alignment (as the crosstalk deck's neighbours' gates, v(xn1drv.n11) and v(xn2drv.n11)).
   xtalk   each neighbour alone sends an isolated one (in zeros) and an isolated zero (in ones) through its
           bench driver as in the lane (kit buffer -> vupe_txdrv -> vupe_pad), launched as the lane launches
           its neighbours; the victim quiet: vupe_tx's output network with its driver's input tied low
@@ -539,7 +539,7 @@ def tx_driver_input(levels: list[str], inst: str = "xtxd") -> str:
 def driver_gate_node() -> str:
     """The node of vupe_txdrv (spice/vupe_txdrv.spice) that drives its last stage's gates: the gate of the
     MOS whose drain is the far end of the resistor xru from pad. It is the last node of the driver that swings
-    rail to rail, an odd number of inversions after in (nine today: the inverse of in), where the neighbours'
+    rail to rail, an odd number of inversions after in (eleven today: the inverse of in), where the neighbours'
     alignment is measured
     (the comment above circular_mean). ValueError if the netlist has no such chain: no one xru between pad and
     another net, not one gate on that net's MOS, or no chain of inverters (each stage's MOS on one gate net
@@ -1614,9 +1614,9 @@ def crossings(t, v, vth, direction):
 
 # The neighbours' alignment (the model's xtalk_centre_s): the lane-to-lane skew of +-LANE_SKEW_UI that the model
 # searches is centred where the neighbours' UI-start edges coincide with the victim's. They are measured at the
-# drivers' last-stage gates (driver_gate_node: n9 of vupe_txdrv, nine inversions after its input, the last
+# drivers' last-stage gates (driver_gate_node: n11 of vupe_txdrv, eleven inversions after its input, the last
 # node that swings rail to rail, so vdd/2 is its edges' middle): in every lane and neighbour the same
-# vupe_txdrv, whose nine pre-driver stages carry the difference of the two inputs' edge rates (the victim's
+# vupe_txdrv, whose eleven pre-driver stages carry the difference of the two inputs' edge rates (the victim's
 # input from vupe_pwgen, the neighbours' from their kit buffers); past the gate each lane has the same last
 # stage, the same two resistors and vupe_pad into a line of the one channel_15mm, so the alignment at the pads
 # is this one but for the lines' loads on the last stage (the victim's line couples to both neighbours, each
@@ -2352,7 +2352,7 @@ def _assemble(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, log, fin
             f"offset_cal_v and offset_mission_v: deck frontend (vupe/frontend.py: channel, pads, vupe_rx without "
             f"its deskew line; each slicer's threshold at trim code 16 with cal = 1 and cal = 0, no mismatch); "
             f"xtalk_centre_s: the lag at which the neighbours' UI-start edges meet the victim's at the drivers' "
-            f"last-stage gates (vupe_txdrv's n9 in each pulse deck's vupe_tx and in deck xtalk's neighbours, vdd/2; "
+            f"last-stage gates (vupe_txdrv's n11 in each pulse deck's vupe_tx and in deck xtalk's neighbours, vdd/2; "
             f"past them the drivers alike, the alignment at their outputs but for the lines' loads); "
             f"cke_duty and cke_cko_s (cko's rising edge after cke's, the odd slicer's instant after the even "
             f"one's): deck fclane; trim and offset_v: deck slicer (bisection at codes 0, 16, 31, no mismatch); "

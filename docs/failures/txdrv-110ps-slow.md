@@ -34,7 +34,9 @@ about 1.84, then stays there for any eleven- or thirteen-stage taper shape or P/
 stage (fewer stages for the same fanout) moved it further, to 1.87 at twice the input capacitance; 1.90 (0.95
 for both) was not reached by any variant, even at +0.61 pJ a bit.
 
-Fix: none within the limits; spice/vupe_txdrv.spice is unchanged. The cheapest gain seen is the eleven-stage
-chain with the nine-stage build's big end (+0.08 pJ a bit, the same impedance and input): 0.95 from about
-115 ps high and 120 ps low at slow (0.925 / 0.915 at 110). Not tried: a last stage whose PMOS and NMOS have
+Fix: none within the limits. Taken instead, as the cheapest gain seen: the eleven-stage chain with the
+nine-stage build's big end (+0.08 pJ a bit, the same impedance and input): 0.95 from about 115 ps high and
+120 ps low at slow (0.925 / 0.915 at 110), now spice/vupe_txdrv.spice; with it the lane's pulse records at
+code 15 at slow are time-invariant to 0.56 % of their peaks (bench lane at slow, run t11f-lane-slow,
+docs/failures/lane-slow-code15-short-complement.md), against 1.08 % with the nine-stage build. Not tried: a last stage whose PMOS and NMOS have
 separate gates (vupe/blocks.py reads one gate, driver_gate_node).

@@ -4,8 +4,10 @@ Aim of these runs: a vupe_txdrv (same ports) whose pad, into the channel at slow
 in, of either sense, at 0.95 or more of its 200 ps value (the pass ratio of runs/txdrv-taper-20261222/README.md,
 "channel", divided by the same driver's 200 ps value); tt and fast not worse; the output impedance within 1 ohm
 of the nine-stage build's (spice/vupe_txdrv.spice of commit a76f1fc) at each corner; the driver's energy at tt
-on the T375 deck at most 0.25 pJ a bit above it. **No variant met the aim; spice/vupe_txdrv.spice is
-unchanged** (docs/failures/txdrv-110ps-slow.md).
+on the T375 deck at most 0.25 pJ a bit above it. **No variant met the aim** (docs/failures/txdrv-110ps-slow.md).
+Taken into spice/vupe_txdrv.spice after these runs: variant t11f (eleven stages, the nine-stage build's big
+end), the cheapest gain at 110 ps, which takes the lane's pulse records at slow's code 15 from 1.08 to
+0.56 % of their peaks (bench lane at slow, runs r12c2-lane-slow and t11f-lane-slow).
 
 All figures are from the schematic: kit MOS with the kit's pre_layout junction areas, estimated wire loads
 (`c={X*cap_cpara}`), no layout, no extraction, no mismatch. One ngspice thread a run (cores 2 and 3).
