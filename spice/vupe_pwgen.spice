@@ -103,10 +103,11 @@
 *   - the forwarded clock's duty at its out (code 8) 49.25 / 49.28 / 49.23 to 49.25 % at tt / slow /
 *     fast; latency ck to out 665.1 / 836.5 / 558.2 ps; the loop: relock 21.8 / 38.9 / 12.8 ns, creep
 *     -0.03 / -0.85 / -0.00 mV, ripple 3.35 / 3.42 / 3.55 mV pp, static error -0.47 / +0.55 / -1.12 %.
-*   In the lane (bench lane, runs r12c2-lane-*, schematic): at slow the driver's input sees complements of
-*   110 to 111 ps at code 15 (the zeros' high complement of the shorter UI), where vupe_txdrv's pass ratio
-*   at slow still rises by about 1 % a ps, and the lane's pulse records at code 15 are not time-invariant
-*   to 1 % (docs/failures/lane-slow-code15-short-complement.md).
+*   In the lane (bench lane at slow, schematic): the driver's input sees complements of 110 to 111 ps at
+*   code 15 (the zeros' high complement of the shorter UI); behind the nine-stage driver, whose pass ratio
+*   there rose 2 % a ps, the lane's pulse records at code 15 were 1.08 % off over their last UI (run
+*   r12c2-lane-slow), behind the eleven-stage driver 0.56 % (run t11f-lane-slow;
+*   docs/failures/lane-slow-code15-short-complement.md).
 * Ports: q qb (data and complement from vupe_txmux; qb is not used, the held bits' complements come
 *   from the latches, and qb stays in the port list of the block list), ck ckb (1 GHz half-rate clock:
 *   ck starts line a, ckb line b), pw0..pw3 (code, static), vbn vbp (delay-cell bias from vupe_pwdll),

@@ -26,30 +26,30 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-4e37065 (2026-12-22, eight unshared cores, "CI run" below: SIGNOFF OPEN, 20 of 32 binding rows met, faults
-3 of 3 caught, 401 tests; the commits after it change the README, the reasons of signoff/pending and the eye
-and bathtub plots, made from that run, and add records; a clean clone of 1cdd88f gave every figure of the
-table the same, SIGNOFF OPEN 20 of 32, faults 3 of 3, 401 tests).
+84fcadc (2026-12-22, eight cores, "CI run" below: SIGNOFF FAIL, 24 of 32 binding rows met, faults 2 of 3
+caught, 420 tests). The commit after it changes the README, the records and comments made from that run
+and adds the uncaught fault to signoff/pending, which makes the verdict SIGNOFF OPEN; that commit's CI
+run was not made here.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 6, 48, 22 / 23 | 4, 29, 18 / 21 | 5, 45, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal (-9.45 / -9.85 mV at tt); CI run |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 284 bits | 0 of 283 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.687 UI | 0.626 UI | 0.728 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (928 / 665 / 733 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 657 mV | 565 mV | 706 mV | schematic, lane bench, CI run |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.40 pJ/bit (stretch met) | 4.59 pJ/bit | 6.20 pJ/bit | schematic, lane bench: vupe_tx and vupe_rx of the data lane (the deserialiser's flops on the bench supply), the nine-stage driver, CI run |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.436 UI (code 6) | 0.307 UI (code 4; cke on the even UI, deskew codes 24..33, the logic's 29; stretch missed) | 0.551 UI (code 5) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, -0.49..+2.39 / -0.24..+2.64 mV at tt and -3.93..-1.58 / -1.43..+0.92 mV at slow, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 3.7 % (0.713 / 0.687 UI) | 9.3 % (0.684 / 0.626 UI) | 5.3 % (0.766 / 0.728 UI) | model and schematic, lane bench, CI run |
-| cke duty; cke rising to cko rising | 50.2 %; 497 ps | 47.2 %; 465 ps | 51.1 %; 508 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8, CI run (no limit: the model's input; signoff/pending: cke-duty) |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 13, 55, 22 / 23 | 12, 38, 18 / 21 | 15, 54, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal; CI run |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 283 bits | 0 of 282 bits | schematic, lane bench on those codes, CI run |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.734 UI | 0.690 UI | 0.759 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (660 / 786 / 544 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 628 mV | 593 mV | 672 mV | schematic, lane bench, CI run |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.74 pJ/bit (stretch met) | 4.88 pJ/bit | 6.56 pJ/bit | schematic, lane bench: vupe_tx (generator, eleven-stage driver) and vupe_rx of the data lane (the deserialiser's flops on the bench supply; the loop vupe_pwdll, one a slice, on the clock lane's supply: about 1.3 mW at tt), CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.424 UI (code 13) | 0.352 UI (code 12; bench model) (stretch missed) | 0.424 UI (code 15) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 0.8 % (0.740 / 0.734 UI) | 6.0 % (0.731 / 0.690 UI) | 0.5 % (0.755 / 0.759 UI) | model and schematic, lane bench, CI run |
+| cke duty; cke rising to cko rising | 50.0 %; 495 ps | 47.2 %; 466 ps | 50.1 %; 498 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (its generator's out 49.2 to 49.3 % at every corner, bench pwgen), CI run (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
-| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (the worst of the 48 samples, slow sample 11) | | schematic, slicer bench, CI run; the CI run of cb8f856 gave 1.29 / 1.60 / 1.45 mV at tt / slow / fast, untrimmed rms 4.11 / 3.95 / 4.75 mV, on the same slicer |
-| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | largest step 15.8 ps | range 1.11 UI, smallest step 7.96 ps | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row; ranges 1.11 to 1.87 UI) |
-| Pulse width 55..75 % of the UI, steps <= 4 %, monotonic | not met in the slice | not met in the slice | not met in the slice | the slice's RC generator misses the rows (bench pwgen not in the configuration); of the clock-referenced rounds on their own bench, the eighth meets the four at every corner with its two UIs timed unlike, the ninth (two lines, both UIs alike) at tt and fast with slow's codes 12 to 15 lost, the tenth at fast alone, the eleventh (two variants, 11a and 11b) keeps every code at slow and meets the four rows at tt and fast and three at slow, slow's largest step 4.91 / 6.42 % (docs/failures/pwgen-rows-not-in-slice.md, pwgen-slow-top-step.md; runs/pwgen-r9-20261222, runs/pwgen-r10-20261222, runs/pwgen-r11a-20261222, runs/pwgen-r11b-20261222) |
+| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (slow sample 11) | | schematic, slicer bench, CI run (the worst of the 48 samples at the three corners) |
+| Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | range 1.11 UI (fast), largest step 15.8 ps (slow), smallest 7.96 ps (fast) | | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row) |
+| Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 52.45, 76.45, 2.69, 0.82 | 51.82, 76.56, 2.70, 0.90 | 53.57, 76.66, 2.71, 0.77 | schematic, bench pwgen: both of the slice's generators (round 12c) on one vupe_pwdll locked at the corner, the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; UI lengths 495.4 to 504.5 ps, UI0 against UI1 within 0.49 %, bit 1 against bit 0 1.34 / 1.94 / 0.99 %, complements within 1.54 % of (100 - pw) % of the UI, the shortest at code 15 105.2 ps (slow); CI run (runs/pwgen-r12c-20261222) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, 16 output bits unknown after reset against 0; the third: pad_cap at tt, 195.5 fF against 157.1 | the second: eye_opening_1e12 at slow, 0 UI against 0.3067 | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, output bits unknown after reset; the third: pad_cap at tt | the second not caught: the model bench at slow stopped at its received-step check on the patched copy, so eye_opening_1e12 had no figure (signoff/pending vupe:faults:tx_pw_pins_tied_low, docs/failures/fault-pw-pins-received-step.md) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 Not met or not built, with reasons: signoff/pending.
@@ -64,6 +64,17 @@ lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the mode
 bits (jitter and noise off) is compared with the transistors'. Bench model runs its own block runs at
 slow, the corner of its rows; bench deskew runs the deskew decks alone.
 
+The pulse-width generator (spice/vupe_pwgen.spice) times each UI from its own copy of a current-starved
+delay line, line a on ck's rising edge for UI0 and line b on ckb's for UI1, its width set by a 4-bit bank
+between two taps; the lines' bias vbn / vbp comes from vupe_pwdll, one a slice, which locks eight such
+cells to the 1 ns clock period. Every deck that holds a vupe_tx starts from the loop's lock deck, run once
+in each bench process and corner with both of the slice's generators on the bias (60 ns at tt and fast,
+160 ns at slow from 5 mV above the loop-alone lock; it must end locked): a .ic of the loop's and both
+generators' nodes at its last instant (vupe/lane.py, write_lock_deck, read_lock). Bench pwgen sweeps the
+data lane's code with the forwarded clock's generator on the same loop (bench/pwgen.sp). A deck whose
+operating point ngspice's KLU solver does not find runs once more on its default solver and says so
+(the lane deck at fast: docs/failures/lane-fast-klu-operating-point.md).
+
 The model's figure is the lane's opening: both slicers on one deskew code, the odd one at cko's measured
 rising edge after cke's (the forwarded-clock lane's deck, cke_cko_s of the parameter file), the range of deskew instants at which both reach 1e-12, within the instants the
 deskew line reaches (its 64 codes' sampling instants, 1.42 UI at tt), for the pairing of cke with the even
@@ -72,12 +83,12 @@ does, vupe/model.py deskew_pick). The slice's lanes
 share the forwarded clock; their edges at the drivers are aligned within +-0.25 UI (the slice's stated
 lane-to-lane skew), and the model takes both neighbours at their worst lag within that range of their
 measured alignment: the lag at which their UI-start edges meet the victim's (the block runs' xtalk_centre_s,
-each code's own), measured at the drivers' last-stage gates (vupe_txdrv's n9, the last node that swings rail
-to rail, nine stages after the input, where the inputs' edge rates have had their effect): past them every
+each code's own), measured at the drivers' last-stage gates (vupe_txdrv's n11, the last node that swings rail
+to rail, eleven stages after the input, where the inputs' edge rates have had their effect): past them every
 lane has the same last stage, resistors and pad into a line of the one channel, so the alignment at the pads
 is this one but for the lines' loads on the last stage (signoff/pending: model-alignment-inputs); the bench launches the neighbours at a nominal 800 ps, and in the CI run of cb8f856 (the seven-stage
 driver) the alignment came out at 589 to 740 ps at slow (685.5 ps at code 4; 698 ps at the drivers' inputs in
-the CI run of 1f9dd23) and 955.4 ps at tt's code 6 (956.3 ps at the inputs of the same decks); in the CI run
+the CI run of 1f9dd23) and 955.4 ps at tt's code 6 (956.3 ps at the inputs of the same decks); in the CI run of 4e37065
 the neighbours' worst lags about it are 928 / 665 / 733 ps at tt / slow / fast. The block runs write a parameter file of version 3: the neighbours
 carry the lane's pulse-width shaping (each code's width measured at the driver's input, pw_s, and each
 neighbour's step response, xtalk_step); each slicer's residual offset in mission mode after the trim
@@ -87,7 +98,7 @@ range (with the slicer's lag per polarity the eye is not even in the threshold);
 taken for each polarity, from aperture decks whose input is the corner's own received step at the slicer's
 input (the pulse records of one code summed over a run of ones, rising and mirrored falling): first PW's
 reset code 8, then, once the search has chosen a code, that code's step, and every opening again on those
-lags. The lags depend on the step (rise / fall): in the CI run 106.8 / 68.7 ps at tt on code 6's received
+lags. The lags depend on the step (rise / fall): in the CI run of 4e37065 (the RC generator) 106.8 / 68.7 ps at tt on code 6's received
 step, 157.5 / 88.3 at slow on code 4's and 65.2 / 56.3 at fast on code 5's; in the CI run of cb8f856 at tt
 99.7 / 81.9 ps on code 8's and 107.5 / 68.5 on code 6's, at slow 141.5 / 101.8 on code 8's and 157.4 / 90.2
 on code 4's, at fast 62.8 / 58.6 on code 8's and 61.2 / 49.7 on code 5's (98.2 / 73.3 ps at tt with the
@@ -99,8 +110,8 @@ took q in a window that could hold no output point and then read a decision as l
 were wrong, and with them its openings there (0.519 / 0.491 UI with the wide driver; 0.445 / 0.546 in the
 CI run of cb8f856, with the corrected read and the leaner driver). The pulse-width code is chosen by a search that simulates some of
 the 16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
-both (8 / 8 / 7 of 16 codes at tt / slow / fast in the CI run). It assumes the opening has one maximum
-against the code, which the runs do not bear out: at tt in the CI run code 7 (0.4132 UI) lies below both 6
+both (8 / 8 / 7 of 16 codes at tt / slow / fast in the CI run of 4e37065). It assumes the opening has one maximum
+against the code, which the runs do not bear out: at tt in the CI run of 4e37065 code 7 (0.4132 UI) lies below both 6
 (0.4362) and 8 (0.4155), two maxima; the search kept 6, the widest it simulated, and did not simulate codes
 1 to 3, 9 and 11 to 14;
 code 8, PW's reset code, is in it because the lane sends at it until PW is written and the logic's benches
@@ -117,12 +128,15 @@ clock once, at FC_PW, and judge every data code on it, as the lane has it.
 
 
 The driver (spice/vupe_txdrv.spice) has one rppd of 5 um a side and a last stage of 240u / 86u, sized by
-its resistors' RMS current (runs/txdrv-energy-20261221), behind a nine-stage pre-driver (taper 1.59, its
-first stage balanced for both pulse senses; runs/txdrv-taper-20261222): at slow it passes a 120 ps pulse
-at 0.951 / 0.942 of its swing (high / low, into 50 ohm to vdd/2 and 1 pF; the seven-stage pre-driver
-0.003 / 0.892) and reaches 0.95 from 120.5 / 121.8 ps, for +0.41 pJ/bit at tt on a PRBS7 shaped at code 6
-(scratch decks of that record, schematic, 2026-12-22); the low pulse's 0.008 short of 0.95 is
-docs/failures/txdrv-nine-stage-120ps.md. The wide build of the CI run of d73cf95 (five rppd a side, last
+its resistors' RMS current (runs/txdrv-energy-20261221), behind an eleven-stage pre-driver (six steps of
+1.36 from a first stage balanced for both pulse senses, then four of 1.59; runs/txdrv-fast-20261222): into
+the channel at slow it passes a 110 ps pulse at 0.925 / 0.915 of its 200 ps value (high / low) and reaches
+0.95 from about 115 / 120 ps, for +0.08 pJ/bit at tt on a PRBS7 shaped at 375 ps against the nine-stage
+pre-driver (runs/txdrv-taper-20261222: 0.820 / 0.906 at 110 ps), and +0.49 against the seven-stage one
+(scratch decks of those records, schematic, 2026-12-22). The generator's top code at slow sends complements
+of 110 ps, and behind the nine-stage pre-driver the lane's pulse records at code 15 were not time-invariant
+to 1 % (docs/failures/lane-slow-code15-short-complement.md); 0.95 at 110 ps was not reached within +0.25
+pJ/bit (docs/failures/txdrv-110ps-slow.md). The wide build of the CI run of d73cf95 (five rppd a side, last
 stage 400u / 144u) took 6.60 pJ/bit on the same code 6. The wide build's resistors were
 sized by the kit's peak current density (IMRPPD), which the SG13G2 process specification states with no
 measurement condition; the kit's rppd model gives the body a thermal time constant of about 41 ns (80 UI),
@@ -132,7 +146,7 @@ the line further every UI (the stretch row is printed and gates nothing). The le
 the corners (11.9 against 8.5 ohm small-signal; its header gives the MOS and resistor shares and the contact
 heads, which the kit does not bound). At tt the even slicer's clock edge is 99.9 ps before the transistor
 eye's centre and, with its aperture lag of 87.7 ps, it decides 12.2 ps before it; q settles at most 283 ps
-after its clock edge (setup margin 517 ps, hold 111 ps at the kit's flop, CI run). The lanes' trims are 22 / 23 at
+after its clock edge (setup margin 517 ps, hold 111 ps at the kit's flop; CI run of 4e37065). The lanes' trims were 22 / 23 at
 tt: the training starts from the front end's own thresholds under cal (-9.45 / -9.85 mV at trim code 16),
 where the slicer bench's lone slicer gives +1.64 mV.
 
@@ -140,7 +154,7 @@ The slicer's lag per polarity depends on the input's step (the paragraph above):
 +-100 mV in 10 ps it decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's
 vdd/2 crossing at tt, 143.0 / 97.7 ps at slow; docs/failures/slicer-polarity-lag.md); on the received
 steps it is 106.8 / 68.7 ps at tt on code 6's, 157.5 / 88.3 ps at slow on code 4's and 65.2 / 56.3 ps at
-fast on code 5's (CI run). The calibration path presents the kick as
+fast on code 5's (CI run of 4e37065). The calibration path presents the kick as
 mission mode does: with gate B of vupe_rxsw at N 0.5u / P 1u the slicers' kick left the inputs 110 mV
 below vref under cal, and in the lane's front end the search ran both trims to code 0 at tt; with gate
 B at N 4u / P 6u the thresholds move by at most 1.2 mV between the modes at tt and fast and 3.1 mV at
@@ -154,8 +168,8 @@ near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
-shaped at their worst lags: 0.687 UI and 657 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
-on the parameter file of the CI run's model bench at slow, 0.307 UI; model estimate: the pairing the logic
+shaped at their worst lags: 0.734 UI and 628 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
+on the parameter file of the CI run's model bench at slow, 0.352 UI; model estimate: the pairing the logic
 trains to, with the deskew line's ends, neighbours pulse-width shaped at their worst lag). The channel's loss:
 docs/channel_loss.png (`make channel`, bench model).
 
@@ -191,7 +205,7 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 
 ## Layout of the repository
 
-- spice/: one leaf block a file (vupe_txmux, vupe_pwgen, vupe_txdrv, vupe_pad, vupe_clkrx,
+- spice/: one leaf block a file (vupe_txmux, vupe_pwgen, vupe_pwdll, vupe_txdrv, vupe_pad, vupe_clkrx,
   vupe_deskew, vupe_slicer, vupe_refdiv, vupe_rxsw). The levels vupe_tx, vupe_rx and vupe_fcrx are included by
   the lane's deck.
 - bench/: the block benches (plain ngspice decks) and the channel model (channel.spice). The deskew
@@ -225,13 +239,15 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   pwgen-r11b-20261222/: the eighth round (each bit timed by one splitter branch), the ninth (two copies of
   one line, each UI timed by its own line's rising wave), the tenth (its select stage of 2-input gates) and
   the eleventh's two variants (the held bits in the taps' last gates; edge-set latches and out = P xor Q);
-  none of these generators is in the slice yet; runs/slice-pwgen-20261222/: the ninth and eleventh rounds
-  in the slice on branches slice-pwgen and slice-r11b-try, with the loop's lock deck in every deck that holds
-  a vupe_tx: bench lane error-free at tt and fast on round 11b, stopped at slow
-  (docs/failures/pwgen-rows-not-in-slice.md); runs/txdrv-energy-20261221/: the driver sized by its
-  resistors' RMS current, the slice's last stage since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage
-  pre-driver, the slice's since 2026-12-22; runs/clkrx-duty-20261222/: a clock receiver that slices its
-  amplifier's output about its own mean, on an exact 50 % clock, not in the slice).
+  runs/pwgen-r12c-20261222/: the twelfth round (round 11b with the bank split evenly between its two
+  banked cells), the slice's generator since 2026-12-22, with its bench figures and the lane benches run
+  on it; runs/slice-pwgen-20261222/: the ninth and eleventh rounds in the slice on branches slice-pwgen
+  and slice-r11b-try, with the loop's lock deck in every deck that holds a vupe_tx, before the twelfth;
+  runs/txdrv-energy-20261221/: the driver sized by its resistors' RMS current, the slice's last stage
+  since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage pre-driver; runs/txdrv-fast-20261222/: the
+  eleven-stage pre-driver, the slice's since 2026-12-22, and the variants tried for 110 ps at slow;
+  runs/clkrx-duty-20261222/: a clock receiver that slices its amplifier's output about its own mean, on
+  an exact 50 % clock, not in the slice).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.
@@ -243,37 +259,28 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of 4e37065 on eight cores, 2026-12-22, nothing else running): tests
-  2.3 minutes (401 tests); the spec rows 41.7 minutes of wall time; the fault check 7.2 minutes (3 of 3
-  caught). Each bench prints its own CPU minutes (the process and every simulator it ran): bench lane 47.5 /
-  46.7 / 50.5 at tt / slow / fast (its block runs 21.8 / 24.6 / 22.2 CPU minutes in 14 to 16 minutes of wall
-  time, four decks side by side; its lane deck 22.7 / 20.5 / 26.8; at tt also the 16-lane logic bench beside
-  the lane deck) and 38 / 37 / 42 minutes of wall time (its log's first and last writes; fast over the 40 the
-  budget allows), bench model at slow 25.3 (11 minutes of wall time), bench deskew 3.1 / 3.5 / 2.7. The deck
-  benches print no CPU time: bench slicer 48 runs (16 samples a corner), channel and pad under a minute,
-  logic (the reset test) seconds. The whole run: 230.0 CPU minutes (bash's account of every process the run
-  waited for, printed by `.ci/run`) and 51 minutes of wall time, against 317.4 and 69 for the CI run of
-  cb8f856, over the budget of 200 CPU minutes (signoff/pending: ci-budget). A clean clone of 1cdd88f
-  (2026-12-22, eight cores, four of them running other lane benches of this project for the run's first
-  34 minutes; every figure of the table the same) took 177.4 CPU minutes and 41 minutes of wall time:
-  tests 2.1 minutes, the spec rows 33.5 and the fault check 5.7 minutes of wall time, bench lane 35.9 /
-  35.4 / 38.4 CPU minutes in 30.5 / 29.9 / 33.5 minutes of wall time, bench model 19.1, bench deskew
-  2.6 / 2.9 / 2.3. The same work took 23 % less CPU time than in the run of 4e37065, so the machine's
-  speed differs between runs, and one run under 200 does not show the budget met. A clean clone of
-  1247c82 on eight unshared cores (2026-12-22, the same figures) took 152.7 CPU minutes and 33 minutes of
-  wall time, bench lane 30.4 / 30.0 / 32.7 CPU minutes in 24.3 / 23.5 / 27.0 minutes, bench model 16.2. The run of cb8f856 held every ngspice run of
-  a bench to one of as many core slots as cores (lock files shared by the benches, in from 9df323f and taken
-  out at f761675, since a lock one bench holds for another is shared state between benches); the runs of
-  1f9dd23 and 1a707a8 had no slots. A deck on a shared core took 25 % more CPU time than alone
-  (docs/failures/model-block-runs.md), and the machine was not shared in either of the two last runs; the
-  nine-stage driver adds two inverters to each vupe_txdrv. The deskew sweep settles 200 ps instead of 500 after its
-  48 code steps that flip only bits 0 and 1, and the block runs' slicer deck reads on a 10 ps output step,
-  each with the same figures. In Newton iterations the lane deck (290 bits) takes 95 to 128 thousand (CI
-  run). On two cores (a clean clone of 1a707a8 under `taskset -c 6,7`, 2026-12-21, the other six cores busy
-  with other work of this project) the run passed CI's 120 minutes and was stopped at 139 minutes; a
-  two-core run of this tree was not made. Not taken, measured: the slicer's trim cells as m = 2^K instances
-  (docs/failures/slicer-trim-cells-as-m.md: the kit's absolute width and length draws are per instance);
-  the quiet neighbours as a kit resistor instead of a held-low vupe_txdrv (2 % of a pulse deck's CPU, its
-  record moved by 0.7 % of its peak; docs/failures/model-block-runs.md). Lever left: the lean generator in
-  every deck (pending pwgen-clock-referenced: the RC design's vupe_tx holds 296 of a pulse deck's 766 MOS),
-  the lane deck itself.
+- Cost, from the CI run (a clean clone of 84fcadc on eight cores, 2026-12-22, nothing else running): tests
+  3.2 minutes (420 tests); the spec rows 79 minutes of wall time (4,747 s); the fault check 22 minutes
+  (2 of 3 caught). Each bench prints its own CPU minutes (the process and every simulator it ran), here with
+  up to 16 decks wanting the eight cores at once: bench lane 85.3 / 93.1 / 94.0 at tt / slow / fast (its
+  block runs 49.5 / 65.6 / 52.3 CPU minutes in 36 / 52 / 40 minutes of wall time, four decks side by side;
+  at fast the lane deck ran twice, KLU finding no operating point) and 68 / 77 / 79 minutes of wall time
+  (its log's first and last writes; over the 40 the budget allows), bench model at slow 61.2 (38 minutes),
+  bench pwgen 37 to 40 minutes of wall time each, bench deskew 4.5 / 5.0 / 3.9. The deck benches print
+  no CPU time: bench slicer 48 runs (16 samples a corner), channel and pad under a minute, logic (the
+  reset test) seconds. The whole run: 532.3 CPU minutes (bash's account of every process the run
+  waited for, printed by `.ci/run`) and 104 minutes of wall time, over the budget of 200 CPU
+  minutes and 40 minutes for the longest bench (signoff/pending: ci-budget).
+  The benches that hold a vupe_tx now run the loop's lock deck first (5 to 6 CPU minutes at tt and fast,
+  11 at slow's 160 ns; shared cores) and carry the loop (vupe_pwdll) beside each vupe_tx, whose generator
+  has 294 MOS (the RC design's vupe_tx held 296 MOS of a pulse deck's 766); bench pwgen (16 code runs a
+  corner) is new in the configuration. Earlier runs with the RC generator (no bench pwgen): 230.0 CPU minutes and
+  51 minutes of wall time (4e37065), 177.4 and 41 (1cdd88f, four cores shared for 34 minutes), 152.7
+  and 33 (1247c82, eight unshared cores): the machine's speed differs between runs by up to 1.5, so one
+  run under 200 would not show the budget met. A deck on a shared core took 25 % more CPU time than
+  alone (docs/failures/model-block-runs.md). Not taken, measured: the slicer's trim cells as m = 2^K
+  instances (docs/failures/slicer-trim-cells-as-m.md); the quiet neighbours as a kit resistor instead of a
+  held-low vupe_txdrv (2 % of a pulse deck's CPU, its record moved by 0.7 % of its peak;
+  docs/failures/model-block-runs.md). Levers left: the lane deck itself (290 bits of the whole slice
+  front to back), the pulse decks' length at slow, the lock deck's start (from 5 mV above the loop-alone
+  lock, where the loaded loop settles about 4 mV lower).

@@ -24,11 +24,18 @@ spread, amplified), and the isolated one's record, taken against a background 12
 about 1 % of its peak in alternate UIs to its end instead of decaying. A longer lock removed the drift,
 not the cause; the check is unchanged.
 
-Cause: at slow, code 15's shortest complement (110 ps) lies where the driver does not yet pass a pulse
-whole; code 14's (about 118 ps) does not.
+Cause: at slow, code 15's shortest complement (110 ps) lies where the nine-stage driver does not yet pass
+a pulse whole; code 14's (about 118 ps) does not.
 
-What would fix it: a driver that passes 110 ps at slow at 0.95 of its long-pulse value (a faster
-pre-driver), or a generator whose code-15 complements cluster near its pw_max case (about 117 ps at 76.5 %):
-the UI lengths alike (8.8 ps apart today) and bit 1 against bit 0 within a few tenths of a %.
+Fix: a faster pre-driver. vupe_txdrv's eleven-stage chain (runs/txdrv-fast-20261222, variant t11f: six
+steps of 1.36, then the nine-stage build's big end; +0.08 pJ a bit at tt) passes 110 ps at slow at 0.925 /
+0.915 of its 200 ps value, where its pass ratio rises about 0.5 % a ps, as the nine-stage build's did near
+code 14's 118 ps. With it (lock deck 160 ns) code 15's records at slow are within 0.56 % of their peaks
+over their last UI, and bench lane at slow runs to its end: 0 errors of 283 bits, eye 0.690 UI / 593 mV
+(run t11f-lane-slow); bench model at slow 0.352 UI at 1e-12 (run t11f-model-slow). The aim of 0.95 at 110 ps
+was not reached (docs/failures/txdrv-110ps-slow.md). Left as it is: the generator's code-15 complements
+could cluster nearer its pw_max case (about 117 ps at 76.5 %) with the two UI lengths alike (8.8 ps apart
+at slow) and bit 1 against bit 0 within a few tenths of a %.
 
-Runs: signoff sim signoff/vupe.toml lane / model --corner slow, branch slice-r12, 2026-12-22 (table).
+Runs: signoff sim signoff/vupe.toml lane / model --corner slow, branches slice-r12 and slice-r12-t11f,
+2026-12-22 (table, and runs t11f-lane-slow, t11f-model-slow).

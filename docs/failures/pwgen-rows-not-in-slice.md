@@ -38,6 +38,10 @@ The eleventh round's two variants keep every code at slow and meet the four rows
 they miss the largest step alone (4.91 / 6.42 %, code 14 -> 15), because the bank's range at slow is 1.14
 to 1.2 times fast's (note pwgen-slow-top-step.md): the third recorded attempt on the two-line family.
 
-Fix (under way). The two-line generator into the slice: vupe_pwdll in every deck that holds a vupe_tx,
-each deck started from a lock deck of the loop run in the same bench process, bench pwgen in the
-configuration; then, for slow's step, a bank whose range at slow is no larger than at fast.
+Fix. The twelfth round (runs/pwgen-r12c-20261222: round 11b with the bank split evenly between the two
+banked cells and no fixed cap on them) meets the four rows at tt, slow and fast with 1 % of the UI to spare
+(52.47 / 51.83 / 53.55 % at code 0, 76.46 / 76.54 / 76.64 % at code 15, largest steps 2.69 / 2.68 / 2.70 %;
+bench pwgen, runs r12c2-*), and it is the slice's generator: vupe_pwdll in every deck that holds a
+vupe_tx, each deck started from a lock deck of the loop run in the same bench process, bench pwgen in the
+configuration, the lane error-free at every corner on it with the eleven-stage driver (branch
+slice-r12-t11f, 2026-12-22; docs/failures/lane-slow-code15-short-complement.md).

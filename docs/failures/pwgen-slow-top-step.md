@@ -20,13 +20,15 @@ Three recorded attempts on the two-line generator (both UIs timed by their own l
 Of the two variants of round 11, 11b's two UIs, histories and UI lengths are alike within a few tenths
 of a % of the UI wherever the complement is longer than about 110 ps (history deck at slow, code 8: step
 0.36 ps across an isolated one against 11a's 7.0 ps); 11a has fewer devices (232 MOS against 288) and
-the smaller step. Neither is in the slice yet (note pwgen-rows-not-in-slice.md).
+the smaller step. Neither went into the slice (note pwgen-rows-not-in-slice.md).
 
 Runs: the pwgen bench through signoff sim, schematic, 2026-12-22 (runs r9c-*, r10c-*, r11a-*, r11b-*),
 and the notes of each round (pwgen-r9-*, pwgen-r10-*, pwgen-r11a-*, pwgen-r11b-*).
 
-What is left: a bank whose range at slow is no larger than at fast (longer switches widened the gap,
-note pwgen-r9-bank-range-corners.md; on one line of round 11b's cells, a bank spread over four cells
-or the banked cells without their fixed caps took the slow / fast ratio from 1.125 to 0.96 .. 1.06, and
-code 0 then needs other cells before tap 1: note pwgen-bank-spread.md), or an output node with fewer
-drains than four gates'.
+Fix (the fourth attempt, round 12c, runs/pwgen-r12c-20261222): round 11b's generator with each bit's
+units split evenly between the two banked cells, no fixed cap on them and the side cell's cap halved (on
+one line of round 11b's cells a bank spread over more cells or the banked cells without their fixed caps
+had taken the slow / fast ratio from 1.125 to 0.96 .. 1.06: note pwgen-bank-spread.md; the ratio left,
+about 1.03 at the taps, is mostly the kit's MIM corner on the bank: note
+pwgen-r12c-slope-insensitive-cells.md). Code 15 lands at 76.5 to 76.6 % at every corner and the largest
+step at slow is 2.68 % (bench pwgen, run r12c2-slow; tt 2.69, fast 2.70).

@@ -9,8 +9,9 @@ between the two banked cells, no fixed cap on them, the side cell's cap 1.3u (2.
 
 Result (schematic): the four rows are met at tt, slow and fast with 1 % of the UI to spare (pw_min at most
 53.55 %, pw_max at least 76.46 %, every step 0.78 to 2.70 %), code 15 at 76.5 to 76.6 % at all three
-corners. In the slice (branch slice-r12) the lane is error-free at tt; at slow bench lane and bench model
-stop at code 15's pulse records (below).
+corners. In the slice with the nine-stage driver (branch slice-r12) the lane is error-free at tt and fast;
+at slow bench lane and bench model stop at code 15's pulse records; with the eleven-stage driver (branch
+slice-r12-t11f, runs/txdrv-fast-20261222) bench lane at slow runs to its end (below).
 
 ## What is here
 
@@ -18,8 +19,9 @@ stop at code 15's pulse records (below).
   header gives the topology, which edges time which window, why the two UIs are alike, each size's reason
   and the figures. It is spice/vupe_pwgen.spice of branch slice-r12.
 - pwgen.sp: bench/pwgen.sp as run: its two `lane state` / `lane record` blocks list this generator's 131
-  nodes (262 in all) and are written by nodes.py; nothing else changed from round 11b's bench.
-- nodes.py: the generator of those node lists (`python3 nodes.py NETLIST BENCH_IN BENCH_OUT`).
+  nodes (262 in all) and are written by runs/pwgen-r11b-20261222/nodes.py (`python3 nodes.py NETLIST
+  BENCH_IN BENCH_OUT`, the generator of those node lists, unchanged); nothing else changed from round
+  11b's bench.
 - Failure note of the round: docs/failures/pwgen-r12c-slope-insensitive-cells.md (what else was tried on
   the slow / fast range ratio: wider switching devices after the banked nodes, a higher tap-2 trip point).
 
@@ -67,15 +69,27 @@ cores each, shared as above.
 | r12c2-lane-fast (70.6 CPU minutes, 57 minutes of wall time) | the lane deck on the default solver after KLU found no operating point: 0 errors of 282 bits; eye 0.762 UI / 669 mV; codes 15 / 54 / 22 / 22, opening 0.421 UI at 1e-12; agreement 0.85 %; 6.47 pJ/bit; cke duty 49.97 %, cke to cko 496.7 ps |
 | r12c2-lane-slow-80ns, r12c2-lane-slow (lock deck 80 / 160 ns), r12c2-model-slow | codes 0, 5, 8, 10 passed; code 15's pulse records 1.60 / 1.08 % off over their last UI (> 1 %), the bench stops (docs/failures/lane-slow-code15-short-complement.md) |
 
-cke's duty in the fclane deck at deskew code 32: 49.86 / 46.84 / 49.93 % at tt / slow / fast (the clock
+With the eleven-stage driver (spice/vupe_txdrv.spice of branch slice-r12-t11f), the same command, runs
+t11f-*:
+
+| run | result |
+|---|---|
+| t11f-lane-tt (66.5 CPU minutes) | every lane row met: 0 errors of 283 bits; eye 0.734 UI / 628 mV; codes 13 / 55 / 22 / 23; model opening 0.424 UI at 1e-12; agreement 0.85 %; 5.74 pJ/bit; cke duty 50.03 %, cke to cko 495.2 ps; logic 0 / 15 / 1 / 73.7 us |
+| t11f-lane-slow (72.7 CPU minutes) | code 15's pulse records within 0.56 % over their last UI; 0 errors of 283 bits; eye 0.690 UI / 593 mV; codes 12 / 38 / 18 / 21; model opening 0.352 UI at 1e-12 (code 12); agreement 6.0 %; 4.88 pJ/bit; cke duty 47.19 %, cke to cko 465.6 ps |
+| t11f-model-slow (52.4 CPU minutes) | eye_opening_1e12 0.3521 UI at slow (code 12; the row 0.30, its stretch 0.40) |
+| t11f-lane-fast | block runs passed (code 15, opening 0.424 UI at 1e-12; the logic's codes 15 / 54 / 22 / 22); stopped in its lane deck (after KLU found no operating point, on the default solver) to free the cores for the CI run, which runs it |
+
+cke's duty in the fclane deck at deskew code 32 (nine-stage driver): 49.86 / 46.84 / 49.93 % at tt / slow / fast (the clock
 lane's generator gives 49.25 to 49.28 % at its out at every corner; the clock receiver takes 2.4 % off at
 slow: signoff/pending cke-duty).
 
 ## What was run and what was not
 
 - run: bench pwgen at tt, slow and fast on this netlist (r12c2-*); bench lane at tt, slow and fast and bench
-  model at slow on branch slice-r12 (table above); scratch decks of the failure note
-  (pwgen-r12c-slope-insensitive-cells.md, runs s-*, not kept);
-- not run: the history deck (pwhist.sp) on this netlist; mismatch; extraction; the lane at slow past code
-  15's pulse deck;
-- not met: bit 1 against bit 0 within 1.5 % at slow (1.95); the lane at slow (code 15's records).
+  model at slow on branch slice-r12, and bench lane at tt and slow and bench model at slow on branch
+  slice-r12-t11f (tables above); scratch decks of the failure note (pwgen-r12c-slope-insensitive-cells.md,
+  runs s-*, not kept);
+- not run: the history deck (pwhist.sp) on this netlist; mismatch; extraction; bench lane at fast with the
+  eleven-stage driver to its end (the CI run does);
+- not met: bit 1 against bit 0 within 1.5 % at slow (1.95); the lane at slow with the nine-stage driver
+  (code 15's records, docs/failures/lane-slow-code15-short-complement.md).

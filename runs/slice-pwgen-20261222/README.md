@@ -1,8 +1,10 @@
 # The clock-referenced generator in the slice: branches slice-pwgen and slice-r11b-try, 2026-12-22
 
-Not in main. Branch slice-pwgen (commits 881e8a7 to 0f88287 after 382c094) puts the ninth round's
+In main since round 12c (runs/pwgen-r12c-20261222), which replaced round 11b's generator on these branches'
+decks and carries the lane at slow with the eleven-stage driver; this record is the branches' state before
+it. Branch slice-pwgen (commits 881e8a7 to 0f88287 after 382c094) puts the ninth round's
 generator (runs/pwgen-r9-20261222) into the slice; branch slice-r11b-try (b0cb30f, on slice-pwgen)
-swaps in round 11b's (runs/pwgen-r11b-20261222). Neither carries the lane at slow, so neither is merged:
+swaps in round 11b's (runs/pwgen-r11b-20261222). Neither carries the lane at slow, so neither was merged on its own:
 bench lane and bench model at slow stop in their block runs on both. On round 11b bench lane at tt and
 fast is error-free with a wider eye than the slice's RC generator gives (0.743 / 0.748 UI against 0.687 /
 0.728 in the CI run of 4e37065), model agreement under 1 % and cke's duty within 50 +- 0.3 %.

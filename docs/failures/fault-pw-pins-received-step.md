@@ -1,0 +1,21 @@
+# Fault check: vupe_tx's pulse-width pins tied low stop the model bench instead of failing its row
+
+Seen (CI run of 84fcadc on a clean clone, 2026-12-22): the planted fault tests/faults/tx_pw_pins_tied_low.patch
+(a deliberate test bug: vupe_tx's code pins on vss, so every code sends code 0) was not counted as caught:
+bench model at slow on the patched copy stopped with "ValueError: received step: a run of ones settles
+-236.9 mV from the zeros' level, not above it", so eye_opening_1e12 had no figure, and signoff's fault check
+asks for the row to go from pass to fail ("no item of spec:eye_opening_1e12 went from pass to fail").
+The same fault was caught in the CI runs with the RC generator (0 UI against 0.307).
+
+Cause: with round 12c's generator and the eleven-stage driver every code of the patched copy is code 0 at
+slow (about 52 % of the UI: the bit for 52 % and its complement for 48 %), whose received step, the pulse
+records of one code summed over a run of ones, settles below the zeros' level; the aperture decks' step
+check (vupe/blocks.py) then raises before the opening is computed. A lane that cannot send a step has a
+closed eye, so the row should read a failing figure there, not stop.
+
+Fix (not made yet): the code search and the aperture decks to report a code whose run of ones does not
+settle above its zeros as closed (opening 0) rather than stop the bench, with a test of that case; then
+the fault is caught again. Until then the fault stays in the configuration and is run in every CI run,
+listed in signoff/pending (vupe:faults:tx_pw_pins_tied_low).
+
+Runs: the CI run of 84fcadc (its fault check, 1,323 s).
