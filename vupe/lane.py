@@ -313,8 +313,9 @@ LOCK_T_S = {"tt": 60 * T_CK, "fast": 60 * T_CK, "slow": 160 * T_CK}  # the lock 
                               # driver's swing moves with their width, the zeros background at rxin fell 0.9 mV a
                               # ns, so that an isolated one's record was 1.6 % of its peak off over its last UI;
                               # 160 ns (creep -0.06 mV, the pulse decks' vbn drift -0.3 to -0.5 mV against -1.1 to
-                              # -1.3) takes the drift out; that record still holds 1.08 % from the driver's
-                              # steep pass ratio at 110 ps (lane bench, slow, run r12c2-lane-slow, 2026-12-22;
+                              # -1.3) takes the drift out; that record still held 1.08 % behind the nine-stage
+                              # driver, from its steep pass ratio at 110 ps (run r12c2-lane-slow), and holds 0.56 %
+                              # behind the eleven-stage one (run t11f-lane-slow, 2026-12-22;
                               # docs/failures/lane-slow-code15-short-complement.md)
 LOCK_AVG_S = 10 * T_CK        # the end stretch over which vbn is averaged, and the stretch before it, s
 LOCK_BAND_V = 2.5e-3          # relock: vbn's mean over each period within this of its final mean from then on

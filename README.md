@@ -255,7 +255,7 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
 ## Notes on the tools
 
 - signoff's reader of the cells' netlists does not take the kit's `cparasitic` subcircuit inside a listed
-  cell (it stops with "has no .subckt cparasitic"). Inside vupe_txdrv, vupe_slicer, vupe_rxsw, vupe_deskew,
+  cell (it stops with "has no .subckt cparasitic"). Inside vupe_txdrv, vupe_slicer, vupe_rxsw, vupe_deskew, vupe_pwgen, vupe_pwdll,
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
