@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help lane test channel signoff eye-plot bench-% rtl-test reset-test model-tt training-trace logic bathtub
+.PHONY: help lane test channel signoff eye-plot bench-% rtl-test reset-test model-tt training-trace logic bathtub pwdll-crossings
 
 help:
 	@echo "make lane      the lane at tt: block runs and model, training logic, PRBS7 through the transistors on its codes"
@@ -20,6 +20,7 @@ help:
 	@echo "make logic     the 16-lane logic bench around the committed tt case (tests/cases/model_tt.json), for the trace"
 	@echo "make training-trace  the logic bench, then its training trace to docs/training_trace.png"
 	@echo "make bathtub   the model bench at slow, then its bathtub (BER against phase) to docs/bathtub_slow.png"
+	@echo "make pwdll-crossings  bench pwdll at the crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices"
 
 lane:
 	$(SIGNOFF) sim signoff/vupe.toml lane --corner tt
@@ -62,3 +63,8 @@ rtl-test:
 
 reset-test:
 	$(PYTHON) tests/logic/reset_bench.py
+
+# The loop's start at the crossings of the supply and temperature range with each corner's devices (36 runs, about
+# 4 CPU hours; its record: runs/pwdll-start-20261223/README.md). signoff sim exits non-zero where a row is missed.
+pwdll-crossings:
+	$(SIGNOFF) sim signoff/vupe.toml pwdll --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-20,105 --out build/pwdll-crossings

@@ -4,29 +4,46 @@
 *   own cell on its own load, delay a rising edge by one period of ck (1 ns): each cell's delay is then
 *   a fixed fraction of the period at every corner, and the generators' delta, a difference of such
 *   cells, with it. vbp is made from vbn by a mirror (not by the loop).
-* Changes from runs/pwgen-dll-20261220: (1) the replica cells' and the vbp mirror's NMOS 6u (were 3u),
-*   as in the generator: vbn locks at 0.69 V at slow (was 0.86 V), 0.45 V under vdd for the up source
-*   and inside the follower's range; (2) the up side's switch to vbn driven by qbr2 (an inverter after
-*   qr), so that each side opens its dump path one inverter before its vbn path and closes it one
-*   inverter after (the recorded steering did that on the down side and the opposite on the up side,
-*   which left the line 2.7 / 4.5 / 8.7 % long: note pwdll-steering-and-headroom.md); (3) PMOS
-*   steering switches 1u (were 2u) and the sink 4.3u/1u (was 4u/1u), which set the steered charges
-*   equal; (4) the input inverters the generator's (N 2u / P 4u, 5 fF of wire on c0 and on c0d; were
-*   1u / 2u with 3 fF on c0).
+* Start (the state the circuit sets, whatever the supply and clock did before): while ck has not run for
+*   about ten periods, and from the supply's rise, the start flag st is high; it holds the detector cleared
+*   (ar, af low, so qr and qf low and no pump current into vbn), the reference side blocked (enb high) and
+*   vbn on the preset of a kit-resistor divider, 0.70 of vdd (0.844 / 0.797 / 0.893 V at tt / slow /
+*   fast), on the fast side of the lock at every corner and crossing run (the highest locked vbn, ss at
+*   1.14 V, about 0.69 V; the line at the preset about 420 to 905 ps). Once ck runs, st falls and the loop starts
+*   from that state: the first reference edge is blocked, so the line's first output edge is paired with
+*   the next reference edge and the loop slows the line towards one period; it cannot lock to two, nor
+*   park at either end. A stopped clock raises st again and the loop restarts from the preset when the
+*   clock returns (the loop alone at tt, ck held high for 300 ns after 80 ns of clock, scratch deck
+*   stop.sp: vbn ran down on the last dn pulse, st rose 53 ns after the clock stopped and held vbn on the
+*   preset, and 70 ns after the clock returned vbn was within 1 mV of its lock again). Bench pwdll (schematic, both generators of the slice
+*   on the bias, no .ic: the settled supply with ck held low or held high until 5 ns, and a 1 ns supply
+*   ramp from 0 V with ck running; run pwdll-r1, signoff sim, 2026-12-23): the line within 2 % of the
+*   period from 72 / 67 / 51 ns after the clock starts at tt / slow / fast (85 ns for the ramp at slow),
+*   and 120 ns after it within 0.43 / 0.59 / 1.17 % (the loop's static error); at the crossings of 1.14 /
+*   1.26 V and -20 / 105 C with tt, ss and ff devices (36 runs, pwdll-x1 and pwdll-x1b) within 2 % from 51
+*   to 104 ns after the clock starts (the latest ss at 1.26 V, 105 C) and 120 ns after it within 0.08 to
+*   1.29 % (runs/pwdll-start-20261223).
 * Operation:
 *   - ck -> input inverter (the generator's) -> c0 -> nine cells r1..r9; the detector compares the rising
 *     edges of r1 (reference) and r9 (eight cells later), both cell outputs of the same load and slope,
 *     each through the same two inverters (rin, fin);
 *   - detector: one dynamic edge-triggered stage a side (precharged node a, evaluated by the input's
 *     rising edge into qb, inverter to q); qr = up (r1 edge first: the line is slow), qf = dn (r9 first:
-*     the line is fast); rst = nor(qbr, qbf) clears both once both have fired;
-*   - start: the reference side's precharge goes through xmpre, gated by enb, which is high from
-*     power-up until the first reference edge has passed (rin clears the weak flag latch ena/enb
-*     through xmnset while that edge, blocked, finds its side unprecharged). The line's first output
-*     edge, eight cells after that reference edge, is therefore paired with the next reference edge:
-*     a line started short (the fast end) is slowed towards one period and cannot lock to two, and a
-*     line started at its locked bias pairs its edges as in lock;
-*   - the loop capacitor hangs from vdd, so at power-up vbn rises with the supply to the fast end;
+*     the line is fast); rst = nor(qbr, qbf) clears both once both have fired. Each side's precharge has
+*     a series PMOS (the reference side's xmpre on enb, at its node; the line side's xmpfe on st, at the
+*     supply, so that af carries the same drain as before the start circuit and the sides' reset
+*     charges, which set the static error, stay as they were);
+*   - start flag: the weak latch en / enb; xmpenf holds enb high while st is high, and after that the
+*     first rising edge of rin clears it (xmnset, enabled by xmnsetg on stn): that edge, blocked, finds
+*     its side unprecharged, and the reference side precharges from then on;
+*   - start detector: s is pulled up by xmpsup (a 0.3u / 1u mirror, 1/80, of the pump's PMOS reference)
+*     and lifted with vdd by xcs (about 100 fF to vdd) as the supply rises; each clock period the bucket
+*     xck (about 10 fF), filled from s while ck is high (xmnk1) and emptied to vss while ckb is high
+*     (xmnk2), takes a tenth of s's charge, so s steps down to its threshold in about ten periods and
+*     settles near 0.1 V while the clock runs (tt); with the clock stopped either way one switch is open
+*     and s rises to vdd (about 9 mV a ns at tt). Two inverters give stn and st;
+*   - preset: xmppre (on stn) -> xrpt (rppd 0.5u x 5u) -> vbn -> xrpb (rppd 0.5u x 14u) -> xmnpre (on st):
+*     only while st is high; once st falls both switches are open and the resistors hang on vbn alone;
 *   - pump: a PMOS source (xmpup) and an NMOS sink (xmndn) from one rppd reference; each current is
 *     steered either to vbn (up: xmpsu on qbr2 low; dn: xmnsu on qf high) or to vdum (up: xmpsd on qr
 *     low; dn: xmnsd on qbf high), which the unity follower (xmnot, xmnoa/xmnob, xmpoa/xmpob: a
@@ -38,14 +55,26 @@
 *   the replica cells (ps: PMOS source on vbp, pw/nw: switches, ns: NMOS source on vbn, c: cap_cmim);
 *   xmfa/xmfb, xmra/xmrb: detector input inverters, xmfd: r9's dummy load (r1 also drives r2);
 *   xmpr*/xmnr*, xmpf*/xmnf*: detector sides; xmnrq2/xmprq2: the up side's vbn-switch driver;
-*   xmnrs*/xmprs*: the reset NOR; xmena/xmenb/xmnset: start flag; xrref, xmnref: reference;
-*   xmnpm/xmppm: PMOS mirror; xmpup/xmpsu/xmpsd, xmndn/xmnsu/xmnsd: pump; xmno*/xmpo*: follower;
-*   xcloop: loop capacitor; xmnbp/xmpbp/xcbp: vbp mirror.
+*   xmnrs*/xmprs*: the reset NOR; xmena/xmenb/xmnset/xmnsetg: start flag; xmpsup, xcs, xmnk1/xmnk2, xck,
+*   xmnst*/xmpst*: start detector; xmpenf, xmnarf, xmnaff: its holds on the flag and the detector;
+*   xmppre/xrpt/xrpb/xmnpre: preset; xrref, xmnref: reference; xmnpm/xmppm: PMOS mirror;
+*   xmpup/xmpsu/xmpsd, xmndn/xmnsu/xmnsd: pump; xmno*/xmpo*: follower; xcloop: loop capacitor;
+*   xmnbp/xmpbp/xcbp: vbp mirror.
 * Sizes (schematic with the kit's junction areas and estimated wire loads; no extraction):
 *   - replica cells: vupe_pwgen's delay cell (NMOS source 6u/0.3u, PMOS 12u/0.3u, switches 2u/4u at
 *     0.13u, cap_cmim 2.6u x 2.6u); r9 carries a dummy inverter so that r1 and r9 see the same load;
-*   - detector: N 2u / P 2u..4u at 0.13u; flag latch 0.3u / 0.3u, set device 1u, so that rin
-*     overwrites it;
+*   - detector: N 2u / P 2u..4u at 0.13u; flag latch 0.3u / 0.3u, set devices 1u in series, so that rin
+*     overwrites it; the holds 1u (enb's PMOS beats the latch's 0.3u NMOS; ar and af each get the same
+*     1u NMOS, so the two sides stay alike); xmpfe 4u, twice xmpf1, so the line side still precharges
+*     well inside the 500 ps that fin is low;
+*   - start detector: bucket and pull-up set the count: xck / xcs about 1 / 10 (ten periods to the
+*     threshold), xmpsup's current against xck's 10 fF a period (s about 0.1 V with the clock running,
+*     far under the inverter's threshold); switches 0.5u (xck fills and empties within a clock phase); st's
+*     inverter 1u / 2u for its five gate loads;
+*   - preset: 0.70 of vdd less the switches' drops, about 10 kohm in all (about 110 uA, only while st is
+*     high), so that it pulls vbn from the supply ramp's lift (about 1.0 V) onto the preset within the
+*     start (about 4 kohm into 1.6 pF: 6 ns); with 20 kohm the ramp left vbn 90 mV above it at slow and
+*     the lock 12 ns later;
 *   - reference rppd 0.5u x 29u (about 15 kohm) into NMOS 4u/1u: about 35 uA; pump source PMOS 24u/1u,
 *     sink NMOS 4.3u/1u; steering switches P 1u / N 1u (with P 2u / N 1u the line was -1.7 / -3.7 %
 *     at fast / slow, with the sink 4.6u +0.4 / +1.2 % and vdum 26 mV under vbn at slow);
@@ -53,45 +82,24 @@
 *     offset 1 to 10 mV over 0.45 to 0.75 V at every corner, the pump's own imbalance into its output);
 *   - loop capacitor cap_cmim 31.6u x 31.6u (about 1.5 pF); vbp decoupled by cap_cmim 10u x 10u (about
 *     150 fF) to vdd.
-* Measured (the pwgen bench's lock run, schematic, this loop alone from the fast end as at power-up,
-*   200 ns; its code runs then start from the found vbn with both generators of the slice on the bias,
-*   the loop closed; pwgen bench runs pw-tt-2 / pw-fast-2 / pw-slow-2 through signoff sim, 2026-12-21):
-*   - locked vbn 557.4 / 490.3 / 690.8 mV at tt / fast / slow; lock (vbn within 10 mV of its final
-*     value from then on) at 66.0 / 39.4 / 156.0 ns; ripple 3.0 / 3.5 / 3.7 mV peak-to-peak over the
-*     last 10 ns, which moves delta by about 2.5 / 4.3 / 1.1 ps;
-*   - the locked line r1 -> r9 is 995.0 / 988.3 / 1004.1 ps against the 1000 ps period: a static error
-*     of -0.50 / -1.17 / +0.41 % (the recorded loop: +4.5 / +2.7 / +8.7 %), which moves delta at code 0
-*     by about -1.2 / -2.9 / +1.0 ps;
-*   - with the two generators on the bias vbn moved 2.7 / 5.2 / 1.4 mV over each code run (11 ns)
-*     after a restart at the lock run's value, about the same at every code: the loaded loop settles
-*     at a bias a few mV from the unloaded lock run's (not measured further).
-*   - with both generators of the slice on the bias (the pwgen bench of runs/pwgen-r9-20261222, its lock
-*     run of 60 ns from 5 mV above the values above, the data lane on code 0 and the forwarded clock's on
-*     8, signoff sim, schematic, 2026-12-22, runs r9c-tt / r9c-slow / r9c-fast): vbn 557.9 / 690.6 / 490.8
-*     mV at tt / slow / fast; relock (within 2.5 mV of the final value from then on) at 22.8 / 39.9 / 12.8
-*     ns; creep over the last 10 ns -0.03 / -0.87 / +0.002 mV; ripple 3.74 / 3.72 / 3.67 mV peak-to-peak
-*     (delta about 4.4 / 1.6 / 5.7 ps); the locked line 995.4 / 1005.4 / 988.6 ps, a static error of
-*     -0.46 / +0.54 / -1.14 %; vbn moves at most 0.48 / 0.70 / 0.73 mV over a code run started from the
-*     lock run's last instant;
-*     the ripple reaches the two generator lines at different phases of the clock (line b's first cell
-*     about 2 ps slower than line a's at tt), one part of the 7 to 19 ps between the two UIs' lengths
-*     in that bench;
-*   - in the slice's decks (vupe/lane.py's lock deck: both generators on the bias, the data lane's on PW's
-*     reset code 8 sending PRBS7, the forwarded clock's on FC_PW = 8, each pad into its channel; 60 ns at tt
-*     and fast, 80 ns at slow from vbn 5 mV above the values above; bench lane, signoff sim, schematic,
-*     2026-12-22, runs int-lane-tt2 / int-lane-r9-slow / int-lane-r9-fast): vbn 556.94 / 688.17 / 490.13 mV
-*     (mean over the last 10 ns), each period's mean within 2.5 mV of it from 15.0 / 44.0 / 8.0 ns, creep
-*     -0.08 / -0.61 / +0.03 mV, ripple 4.14 / 3.74 / 5.00 mV pp; the long decks started from the lock deck's
-*     last instant at every node of the loop and of their lane's generator: vbn moved -0.05 mV over the lane
-*     deck at tt (151 ns), -0.2 to -0.4 mV over each pulse deck at tt and fast, -0.6 to -1.2 mV at slow (the
-*     loop's own creep, as in its lock deck); from the loop's nodes alone (scratch continuations of the lock
-*     deck) vbn's mean rose 3.7 / 1.2 / 2.1 mV at tt / slow / fast within 2 ns;
-*   - from the fast end (vbn at vdd, as at power-up) with both generators on the bias, at slow (scratch copy
-*     of the lock deck, 300 ns): each period's mean within 2.5 mV of the final 687.17 mV from 250 ns on
-*     (the loop alone: 156 ns), 14.5 CPU minutes;
-*   - supply power at tt over the lane deck's compared bits (on the clock lane's supply): 1307 uW.
+* Measured (schematic, signoff sim, 2026-12-23):
+*   - the loop alone (ck from kit inv_8, started as above, 300 ns; scratch decks of runs/pwdll-start-20261223):
+*     the settled line r1 -> r9 996.3 / 1010.9 / 992.4 ps at tt / slow / fast (the loop before the start
+*     circuit, started by .ic 5 mV above its lock: 995.9 / 1009.8 / 991.1 ps), vbn 557.3 / 686.0 / 489.9 mV;
+*   - bench pwgen's lock run (both generators on the bias, each out into vupe_txdrv, vupe_pad and 1 pF; from
+*     the operating point, the clock held low until 0.2 ns; 120 / 200 / 80 ns; runs pwgen-tt / -slow / -fast):
+*     vbn 557.9 / 687.6 / 490.6 mV at tt / slow / fast (its mean over the last 10 ns), the line 995.7 /
+*     1009.5 / 989.6 ps (static error -0.43 / +0.95 / -1.04 %), relock (within 2.5 mV from then on) at 83.8 /
+*     157.9 / 53.8 ns, creep over the last 10 ns -0.03 / -0.28 / -0.02 mV, ripple 3.36 / 2.90 / 3.55 mV
+*     peak-to-peak (delta about 3.3 / 1.0 / 5.0 ps); vbn moves at most 0.49 / 0.31 / 0.52 mV over a code
+*     run started from the lock run's last instant;
+*   - the lane's lock deck (vupe/lane.py: both generators, each pad into its channel, the loop on the clock
+*     lane's supply; started the same way, run 200 / 320 / 200 ns and read as if it ended at each 20 ns;
+*     runs/pwdll-start-20261223): at 120 / 260 / 80 ns (LOCK_T_S) vbn 556.6 / 685.8 / 490.0 mV, creep -0.09 /
+*     -0.08 / -0.12 mV, relock at 75 / 163 / 49 ns, ripple 4.1 / 3.0 / 4.4 mV peak-to-peak; its CPU time 2.7
+*     to 3.8 s a simulated ns;
 *   Not measured: mismatch.
-*   Device count: 92 MOS, 11 cap_cmim, 1 rppd, 5 wire estimates (runs/pwgen-dll-20261220: 90 MOS).
+*   Device count: 106 MOS, 13 cap_cmim, 3 rppd, 5 wire estimates (before the start circuit: 92 MOS).
 * Ports: ck ckb (1 GHz half-rate clock; ckb feeds a dummy of ck's input load), vbn vbp (bias to every
 *   vupe_pwgen of the slice), vdd vss
 .subckt vupe_pwdll ck ckb vbn vbp vdd vss
@@ -162,7 +170,8 @@ xmnr2 qbr rin r_m vss sg13_lv_nmos w=4u l=0.13u
 xmnr3 r_m ar vss vss sg13_lv_nmos w=4u l=0.13u
 xmnrq qr qbr vss vss sg13_lv_nmos w=2u l=0.13u
 xmprq qr qbr vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmpf1 af fin vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpfe f_t st vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmpf1 af fin f_t vdd sg13_lv_pmos w=2u l=0.13u
 xmnf1 af rst vss vss sg13_lv_nmos w=2u l=0.13u
 xmpf2 qbf af vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmnf2 qbf fin f_m vss sg13_lv_nmos w=4u l=0.13u
@@ -177,7 +186,24 @@ xmnena en enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpena en enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmnenb enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpenb enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnset enb rin vss vss sg13_lv_nmos w=1u l=0.13u
+xmnset enb rin set_m vss sg13_lv_nmos w=1u l=0.13u
+xmnsetg set_m stn vss vss sg13_lv_nmos w=1u l=0.13u
+xmpsup s pref vdd vdd sg13_lv_pmos w=0.3u l=1u
+xcs s vdd cap_cmim w=8.2u l=8.2u
+xmnk1 s ck k_m vss sg13_lv_nmos w=0.5u l=0.13u
+xmnk2 k_m ckb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xck k_m vss cap_cmim w=2.6u l=2.6u
+xmnst1 stn s vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpst1 stn s vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnst2 st stn vss vss sg13_lv_nmos w=1u l=0.13u
+xmpst2 st stn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpenf enb stn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmnarf ar st vss vss sg13_lv_nmos w=1u l=0.13u
+xmnaff af st vss vss sg13_lv_nmos w=1u l=0.13u
+xmppre p_t stn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xrpt p_t vbn vss rppd w=0.5u l=5u
+xrpb vbn p_b vss rppd w=0.5u l=14u
+xmnpre p_b st vss vss sg13_lv_nmos w=2u l=0.13u
 xrref vdd nref vss rppd w=0.5u l=29u
 xmnref nref nref vss vss sg13_lv_nmos w=4u l=1u
 xmnpm pref nref vss vss sg13_lv_nmos w=4u l=1u

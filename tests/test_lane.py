@@ -130,6 +130,12 @@ def test_tx_line_follows_the_levels_ports(tmp_path):
         lane.tx_bias("vddl", ic={"vbn": 0.512, "vbp": float("nan")})
     bias, lines = lane.tx_bias("vddl", ic={"vbn": 0.512, "vbp": 0.634})
     assert lines == ["xpwdll ck ckb vbn vbp vddl 0 vupe_pwdll", ".ic v(vbn)=0.512000 v(vbp)=0.634000"]
+    # the lock deck starts the loop as the chip does: the loop and no .ic; an imposed state with it is refused
+    assert lane.tx_bias("vddc", power_up=True) == (bias, ["xpwdll ck ckb vbn vbp vddc 0 vupe_pwdll"])
+    with pytest.raises(ValueError, match="operating point"):
+        lane.tx_bias("vddc", ic={"vbn": 0.512}, power_up=True)
+    with pytest.raises(ValueError, match="operating point"):
+        lane.tx_bias("vddc", gen={"xtxd": {"an0": 0.1}}, power_up=True)
     assert lane.tx_line("xtxd", TX_NETS, bias) == "xtxd a0 a1 ck ckb p0 p1 p2 p3 vbn vbp padtx vddl 0 vupe_tx"
     # the loop's other state nodes by their names inside the loop, six a line
     state = {"vbn": 0.5, "vbp": 0.6, **{f"r{k}": 0.1 * k for k in range(1, 10)}}
@@ -142,15 +148,24 @@ def test_tx_line_follows_the_levels_ports(tmp_path):
         lane.tx_bias("vddl", levels=_tx_level(tmp_path, lane.TX_PINS[:8] + ["vb"] + lane.TX_PINS[8:]))
 
 
-# bench/pwgen.sp's (runs/pwgen-r9-20261222) list of the loop's nodes that its code runs start from: a known answer
-R9_LOOP_NODES = ("af ar c0 c0d en enb f_a f_d f_m fin nref od1 otl pd pref pu qbf qbr qbr2 qf qr r1 r1_na r1_pa r2 "
-                 "r2_na r2_pa r3 r3_na r3_pa r4 r4_na r4_pa r5 r5_na r5_pa r6 r6_na r6_pa r7 r7_na r7_pa r8 r8_na "
-                 "r8_pa r9 r9_na r9_pa r_a r_m r_t rin rst rst_t vdum").split()
+# bench/pwgen.sp's list of the loop's nodes that its code runs start from (the loop with its start circuit): a
+# known answer
+LOOP_NODES = ("af ar c0 c0d en enb f_a f_d f_m f_t fin k_m nref od1 otl p_b p_t pd pref pu qbf qbr qbr2 qf qr r1 "
+              "r1_na r1_pa r2 r2_na r2_pa r3 r3_na r3_pa r4 r4_na r4_pa r5 r5_na r5_pa r6 r6_na r6_pa r7 r7_na "
+              "r7_pa r8 r8_na r8_pa r9 r9_na r9_pa r_a r_m r_t rin rst rst_t s set_m st stn vdum").split()
+
+
+def test_pwgen_bench_lists_the_loops_nodes():
+    text = (lane.ROOT / "bench" / "pwgen.sp").read_text()
+    listed = next(ln for ln in text.splitlines() if ln.startswith("foreach nd af ar ")).split()[2:]
+    assert listed == LOOP_NODES
+    ic = " ".join(ln for ln in lane._joined(text).splitlines() if ln.startswith(".ic v(vbn)={vstart}"))
+    assert [f"v(xdll.{n})={{ic{k + 1}}}" in ic for k, n in enumerate(LOOP_NODES)] == [True] * len(LOOP_NODES)
 
 
 def test_loop_nodes_are_the_loops_internal_nets(tmp_path):
     nodes = lane.loop_nodes(lane.ROOT / "spice" / "vupe_pwdll.spice")
-    assert sorted(nodes) == sorted(R9_LOOP_NODES) and len(nodes) == 55
+    assert sorted(nodes) == LOOP_NODES and len(nodes) == 63
     assert not {"vbn", "vbp", "ck", "ckb", "vdd", "vss", "0"} & set(nodes)
     # continuation lines, M, R and C elements, parameters; a port or ground is no state node
     text = (".subckt vupe_pwdll ck ckb vbn vbp\n+ vdd vss\nxm1 a ck vss vss sg13_lv_nmos w=1u\n+ l=0.13u\n"
@@ -159,9 +174,6 @@ def test_loop_nodes_are_the_loops_internal_nets(tmp_path):
     f = tmp_path / "n.spice"
     f.write_text(text)
     assert lane.loop_nodes(f) == ["a", "b", "en", "enb", "ar", "af", "qbr", "qbf"]
-    f.write_text(text.replace("xff en enb", "xff en enx"))       # no start flag node enb: refused
-    with pytest.raises(ValueError, match="power-up"):
-        lane.loop_nodes(f)
     f.write_text(text.replace("ck ckb vbn vbp", "ck ckb vbp vbn"))
     with pytest.raises(ValueError, match="ports"):
         lane.loop_nodes(f)
@@ -173,7 +185,7 @@ def test_loop_nodes_are_the_loops_internal_nets(tmp_path):
         lane.loop_nodes(f)
 
 
-T_LOCK = lane.LOCK_T_S["tt"]
+T_LOCK = 60e-9          # the known answers' record length (whole periods; read_lock takes any)
 
 
 def _lock_record(path, nodes, vbn, t_end=T_LOCK, n=6001, gen=()):
@@ -261,22 +273,20 @@ def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
     cells.write_text((lane.ROOT / "spice" / "vupe_pwdll.spice").read_text()
                      + (lane.ROOT / "spice" / "vupe_pwgen.spice").read_text())
     nodes, gen = lane.write_lock_deck(tmp_path / "lock.sp", "h.spice", cells, 1.14, "slow", "lock.wr")
-    assert sorted(nodes) == sorted(R9_LOOP_NODES)
+    assert sorted(nodes) == LOOP_NODES
     assert gen == lane.generator_nodes(cells) and "an0" in gen and "vbn" not in gen
     lines = (tmp_path / "lock.sp").read_text().splitlines()
     text = "\n".join(lines)
     assert lines.count("xpwdll ck ckb vbn vbp vddc 0 vupe_pwdll") == 1          # one loop, on the clock lane's supply
     tx = {ln.split()[0]: ln.split() for ln in lines if ln.endswith(" vupe_tx")}
     assert sorted(tx) == ["xtxc", "xtxd"] and all(x[9:11] == ["vbn", "vbp"] for x in tx.values())
-    # the start the writer states: vbn 5 mV above slow's loop-alone lock, the detector at power-up
-    ic = " ".join(ln for ln in lines if ln.startswith((".ic", "+ ")))
-    assert "v(vbn)=0.695800" in ic and "v(xpwdll.enb)=1.140000" in ic and "v(xpwdll.en)=0.000000" in ic
-    assert "v(vbp)" not in ic                                               # vbp from the operating point
-    # whole clock periods (160 at slow), every node of the loop and of both generators written
-    assert "tran 5p 1.6000e-07 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(160e-9)
-    assert lane.lock_time("tt") == lane.lock_time("fast") == pytest.approx(60e-9)
+    # the chip's start: no .ic and no uic, the transient from the operating point with the clock held until T_CK0
+    assert not [ln for ln in lines if ln.lower().startswith((".ic", "+ v(", ".nodeset"))] and " uic" not in text
+    # whole clock periods (260 at slow), every node of the loop and of both generators written
+    assert "tran 5p 2.6000e-07 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(260e-9)
+    assert lane.lock_time("tt") == pytest.approx(120e-9) and lane.lock_time("fast") == pytest.approx(80e-9)
     wr = next(ln for ln in lines if ln.startswith("wrdata lock.wr "))
-    assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 57 + 2 * len(gen)
+    assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 65 + 2 * len(gen)
     assert "v(xtxc.xpw.an0)" in wr and "v(xtxd.xpw.an0)" in wr
     # the data lane on PW's reset code (8 = 1000), the clock lane on FC_PW, each from its tie cells
     from vupe import train
@@ -299,7 +309,7 @@ def test_loop_lock_runs_its_deck_once(tmp_path, monkeypatch):
     def fake_ngspice(deck, log):
         runs.append(deck.name)
         _lock_record(deck.parent / "lock.wr", lane.loop_nodes(cells), lambda t: 0.5574 + 0 * t,
-                     gen=lane.generator_nodes(cells))
+                     t_end=lane.lock_time("tt"), gen=lane.generator_nodes(cells))
         log.write_text("Total iterations = 1234\n")
         return 60.0
     monkeypatch.setattr(lane, "run_ngspice", fake_ngspice)
@@ -309,7 +319,7 @@ def test_loop_lock_runs_its_deck_once(tmp_path, monkeypatch):
     a["loop"]["vbn"] = 0.0                                               # a caller's copy, not the lock's
     a["generators"]["xtxc"]["an0"] = 0.0
     b = lk.state()
-    assert runs == ["lock.sp"] and b["loop"]["vbn"] == pytest.approx(0.5574) and len(b["loop"]) == 57
+    assert runs == ["lock.sp"] and b["loop"]["vbn"] == pytest.approx(0.5574) and len(b["loop"]) == 65
     assert lk.cpu_s == 60.0 and lk.iterations == 1234 and len(logs) == 1 and "lock deck at tt" in logs[0]
     assert b["generators"]["xtxc"]["an0"] == pytest.approx(0.2 + 0.01 * lane.generator_nodes(cells).index("an0"))
     assert sorted(b["generators"]) == ["xtxc", "xtxd"] and len(b["generators"]["xtxd"]) == len(lane.generator_nodes(cells)) > 50

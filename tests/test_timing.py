@@ -104,3 +104,60 @@ def test_decision_timing_no_edges_or_short_waveform_fails():
         timing.decision_timing(t, q, 0.5, np.array([]), 1e-9)
     with pytest.raises(ValueError):
         timing.decision_timing(t, q, 0.5, np.array([2.5e-9]), 1e-9)
+
+
+# ---- the loop's replica line and start figures (bench pwdll: timing.line_per_period, timing.loop_start)
+NS = 1e-9
+
+
+def clock30(t, delay, v=1.0, edge=20 * PS, high=300 * PS):
+    """A 1 ns clock `high` high (mid to mid, under 480 ps) rising at delay + n ns, linear edges of `edge`."""
+    ph = np.mod(t - delay + NS / 2, NS) - NS / 2             # -0.5 .. 0.5 ns about each rise
+    return v * (np.clip(ph / edge + 0.5, 0, 1) - np.clip((ph - high) / edge + 0.5, 0, 1))
+
+
+def _line(delay_s, t0=5 * NS, n=20):
+    """r1, r3, r9 of a line of delay_s (r3 a quarter of it in), 1 ns clocks, r9 high 100 ps longer than r1 and
+    r3 (so that falling edges would read the line 100 ps long), from before t0."""
+    t = np.arange(0, t0 + (n + 5) * NS, 1.7 * PS)
+    first = t0 + 0.3 * NS
+    return t, clock30(t, first), clock30(t, first + delay_s / 4), clock30(t, first + delay_s, high=400 * PS)
+
+
+@pytest.mark.parametrize("delay_ps", [610.0, 1020.0, 1980.0, 2500.0])
+def test_line_per_period_known_answers(delay_ps):
+    # a line of almost two periods reads 1980 ps, not its remainder 980; the rises, not the falls
+    t, r1, r3, r9 = _line(delay_ps * PS)
+    line = timing.line_per_period(t, r1, r3, r9, 0.5, 5 * NS, NS, 20)
+    assert np.allclose(line, delay_ps * PS, atol=0.05 * PS)
+
+
+def test_line_per_period_a_period_without_edges_is_nan():
+    t, r1, r3, r9 = _line(1000 * PS)
+    r9 = np.where(t > 15.1 * NS, 0.0, r9)                  # the line's output stops: no r9 rise after 15.1 ns
+    line = timing.line_per_period(t, r1, r3, r9, 0.5, 5 * NS, NS, 20)
+    assert np.all(np.isnan(line[10:])) and np.allclose(line[:9], 1000 * PS, atol=0.05 * PS)
+    with pytest.raises(ValueError):
+        timing.line_per_period(t, r1, r3, r9, 0.5, 5 * NS, NS, 0)
+    with pytest.raises(ValueError):
+        timing.line_per_period(t, r1, r3[:-1], r9, 0.5, 5 * NS, NS, 5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_start_worst_of_the_last_periods_in_both_orders(order):
+    tail = [1000, 1010, 985, 1000, 1000][::order]           # 1.0 % above, 1.5 % below: the larger, by its size
+    line = np.array([600, 700, 975, 1000, 1000] + tail, dtype=float) * PS
+    err, lock = timing.loop_start(line, NS, 5)
+    assert err == pytest.approx(0.015) and lock == 3          # periods 0 .. 2 lie outside 2 % (975 ps: 2.5 %)
+    assert timing.loop_start(np.full(8, 1000 * PS), NS, 5) == (pytest.approx(0.0), 0)
+
+
+def test_loop_start_missing_line_fails_or_counts_as_unlocked():
+    line = np.full(10, 1000 * PS)
+    line[3] = np.nan                                          # a period without edges before the figure's
+    assert timing.loop_start(line, NS, 5)[1] == 4
+    line[8] = np.nan                                          # one inside the figure's periods: no figure
+    with pytest.raises(ValueError):
+        timing.loop_start(line, NS, 5)
+    with pytest.raises(ValueError):
+        timing.loop_start(line, NS, 11)

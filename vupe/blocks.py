@@ -35,8 +35,8 @@ their bias block are written in one place each (lane.clock_sources, lane.tx_line
 pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
   lock    the loop's lock deck (vupe/lane.py: write_lock_deck, read_lock, LoopLock): vupe_pwdll on the transmit
           clock with both of the slice's generators on its bias (the data lane's vupe_tx on PW's reset code, the
-          forwarded clock's on FC_PW, each into its channel), from the start its writer states; it must end
-          locked. Where vupe_tx takes vbn vbp it runs first (one a bench process: bench lane shares it with its
+          forwarded clock's on FC_PW, each into its channel), from its operating point as the chip starts the
+          loop (no .ic); it must end locked. Where vupe_tx takes vbn vbp it runs first (one a bench process: bench lane shares it with its
           lane deck), beside the decks that hold no vupe_tx, and the fclane and pulse decks start (.ic) from its
           last instant at every state node of the loop and of their lane's generator, the loop closed in them;
           each logs how far vbn moved over it. The crosstalk deck's victim (vupe_tx_quiet) has no generator

@@ -175,7 +175,7 @@ def level_ports(name: str, levels: list[str] = None) -> list[str]:
 
 
 def tx_bias(supply: str, ck: str = "ck", ckb: str = "ckb", levels: list[str] = None, ic: dict = None,
-            gen: dict = None):
+            gen: dict = None, power_up: bool = False):
     """The transmitters' bias block of a deck, the one place it is written: (nets for tx_line, lines). A vupe_tx
     without bias pins: ({}, []). With vbn vbp after pw3 (blocks.md: one vupe_pwdll a slice, on the transmit
     clock, biasing every vupe_tx), one vupe_pwdll (instance LOOP) on ck/ckb with its supply pin on `supply`, and
@@ -183,14 +183,20 @@ def tx_bias(supply: str, ck: str = "ck", ckb: str = "ckb", levels: list[str] = N
     other key a node of the loop (v(LOOP.NODE)); gen {INST: {NODE: V}}: a .ic of every node of the generator of
     the deck's vupe_tx instance INST as well (tx_state). A long deck takes both from the lock deck (lock_ic on
     LoopLock.state: vbn, vbp and every state node of the loop, and the generator of the same lane, at the lock
-    run's last instant; the loop stays closed, so the deck shows it stays locked), the lock deck its start
-    (write_lock_deck: vbn and the detector's power-up state). Without vbn in ic it fails: no long deck waits
-    for the loop to lock."""
+    run's last instant; the loop stays closed, so the deck shows it stays locked). Without vbn in ic it fails:
+    no long deck waits for the loop to lock. power_up (the lock deck, write_lock_deck): no .ic at all, the loop
+    starts from the deck's operating point as the chip starts it (its start circuit holds it until the clock
+    runs); an ic or gen with it fails."""
     ports = level_ports("vupe_tx", levels)
     if ports == TX_PINS:
         return {}, []
     if ports != TX_PINS[:8] + ["vbn", "vbp"] + TX_PINS[8:]:
         raise ValueError(f"vupe_tx has the ports {ports}: tx_bias knows {TX_PINS} and that with vbn vbp after pw3")
+    loop_line = f"{LOOP} {ck} {ckb} vbn vbp {supply} 0 vupe_pwdll"
+    if power_up:
+        if ic or gen:
+            raise ValueError("the lock deck starts the loop from its operating point: no .ic of the loop or the generators")
+        return {"vbn": "vbn", "vbp": "vbp"}, [loop_line]
     if not ic or "vbn" not in ic:
         raise ValueError("vupe_tx takes vbn vbp from vupe_pwdll: a long deck needs the loop's lock deck first "
                          "(tx_bias ic = lock_ic(LoopLock.state()), vbn, vbp and the loop's nodes at its last instant)")
@@ -202,7 +208,7 @@ def tx_bias(supply: str, ck: str = "ck", ckb: str = "ckb", levels: list[str] = N
     ic_lines = [".ic " + " ".join(terms[:6])] + ["+ " + " ".join(terms[i:i + 6]) for i in range(6, len(terms), 6)]
     for inst, state in (gen or {}).items():
         ic_lines += tx_state(inst, state, levels)
-    return {"vbn": "vbn", "vbp": "vbp"}, [f"{LOOP} {ck} {ckb} vbn vbp {supply} 0 vupe_pwdll", *ic_lines]
+    return {"vbn": "vbn", "vbp": "vbp"}, [loop_line, *ic_lines]
 
 
 def lock_ic(lock: dict, insts: list[str]) -> dict:
@@ -282,48 +288,39 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
 
 
 # ---------------------------------------------------------------------------------------------------
-# The loop's lock deck. vupe_pwdll takes tens of ns to lock (runs/pwgen-r9-20261222: 12.8 / 22.8 / 39.9 ns at
-# fast / tt / slow from 5 mV off its lock; 39.4 / 66.0 / 156.0 ns from the fast end at power-up, the loop alone),
-# so no long deck waits for it: each bench process runs one short lock deck of the loop a corner (LoopLock),
-# and every deck of that process that holds a vupe_tx starts from the lock deck's last instant (tx_bias: a
-# .ic of vbn, vbp and every state node of the loop), the loop closed. Both decks are the same bench's runs.
+# The loop's lock deck. vupe_pwdll takes tens of ns to lock (bench pwdll: within 2 % of the period 50 to 85 ns
+# after the clock starts, from a settled supply or a supply ramp), so no long deck waits for it: each bench
+# process runs one lock deck of the loop a corner (LoopLock), and every deck of that process that holds a
+# vupe_tx starts from the lock deck's last instant (tx_bias: a .ic of vbn, vbp and every state node of the
+# loop), the loop closed. Both decks are the same bench's runs.
 #
 # The lock deck: the loop with the load of both of the slice's generators, as the lane has them (the data
 # lane's vupe_tx sending the lane's PRBS7 on PW's reset code PW_RESET, at which the lane sends from power-up,
 # and the forwarded clock's vupe_tx sending 1010 on FC_PW; each pad into its channel_15mm, the far end on a
 # vupe_pad, the neighbour lines held low through vupe_txdrv and padded at both ends; static pins from kit tie
-# cells), the loop on the clock lane's supply vddc, the transmit clock of clock_sources. Its start is the one
-# that this header states, not the power-up lock from the fast end: vbn LOCK_START_STEP_V above the loop-alone
-# locked value of the corner (LOCK_START_V: vupe_pwdll's header, the lock runs of runs/pwgen-margin-20261221),
-# on the fast side as at power-up, the detector's start flag and both detector sides in their power-up state
-# (LOCK_POWER_UP, as bench/pwgen.sp's lock run), the rest of the loop from its operating point. The power-up
-# lock would take 200 to 250 ns at slow (156 ns for the loop alone) against 160 ns (lock_time), about 5 CPU
-# minutes more in each bench process at this deck's 3.1 to 4.3 CPU s a simulated ns, and bench lane is already
-# over its share of CI's budget (signoff/pending ci-budget). The lock deck must end locked (read_lock): vbn's
-# mean over each clock period within LOCK_BAND_V of its mean over the last LOCK_AVG_S from LOCK_AVG_S before
-# its end on, and that mean within LOCK_CREEP_V of the one over the LOCK_AVG_S before; else the bench stops.
+# cells), the loop on the clock lane's supply vddc, the transmit clock of clock_sources. It starts as the chip
+# does: no .ic (tx_bias power_up), the operating point of the settled supply with the clock held low until
+# T_CK0, where the loop's start circuit holds vbn at its preset and the detector cleared until the clock has
+# run about ten periods. The lock deck must end locked (read_lock): vbn's mean over each clock period within
+# LOCK_BAND_V of its mean over the last LOCK_AVG_S from LOCK_AVG_S before its end on, and that mean within
+# LOCK_CREEP_V of the one over the LOCK_AVG_S before; else the bench stops.
 # Its length is a whole number of clock periods, so its last instant has the clock phase of t = 0 of every
 # deck (the same clock_sources): a long deck continues the lock run's cycle. The deck also writes every node
 # of both generators (generator_nodes), which a long deck's .ic takes where GENERATOR_IC says so.
-LOCK_T_S = {"tt": 60 * T_CK, "fast": 60 * T_CK, "slow": 160 * T_CK}  # the lock deck's length, s, by corner: at slow
-                              # 60 ns ended with a creep of -0.99 mV (scratch lock decks of the r9 generator,
-                              # 2026-12-22: relock 42.9 ns; tt -0.08 mV, 28.9 ns), within LOCK_CREEP_V by 0.01 mV;
-                              # 80 ns with round 12c's generator (creep -0.58 mV) left vbn settling by about 0.05
-                              # mV a ns, and in the pulse deck of code 15, whose 111 ps complements sit where the
-                              # driver's swing moves with their width, the zeros background at rxin fell 0.9 mV a
-                              # ns, so that an isolated one's record was 1.6 % of its peak off over its last UI;
-                              # 160 ns (creep -0.06 mV, the pulse decks' vbn drift -0.3 to -0.5 mV against -1.1 to
-                              # -1.3) takes the drift out; that record still held 1.08 % behind the nine-stage
-                              # driver, from its steep pass ratio at 110 ps (run r12c2-lane-slow), and holds 0.56 %
-                              # behind the eleven-stage one (run t11f-lane-slow, 2026-12-22;
-                              # docs/failures/lane-slow-code15-short-complement.md)
+LOCK_T_S = {"tt": 120 * T_CK, "fast": 80 * T_CK, "slow": 260 * T_CK}  # the lock deck's length, s, by corner:
+                              # a lock deck of 200 / 320 / 200 ns at tt / slow / fast (scratch command bench of
+                              # runs/pwdll-start-20261223, 2026-12-23) read as if it ended earlier: creep -0.09 /
+                              # -0.08 / -0.12 mV at these lengths (relock 75 / 163 / 49 ns), -0.59 / -0.36 / -7.1
+                              # mV at 100 / 200 / 60 ns. Slow's is set by the pulse deck of code 15, whose 111 ps
+                              # complements sit where the driver's swing moves with their width: a lock deck that
+                              # left vbn settling by 0.05 mV a ns (creep -0.58 mV) took an isolated one's record at
+                              # rxin 1.6 % of its peak off over its last UI behind the nine-stage driver, and with
+                              # a creep of -0.06 mV the record held 0.56 % behind the eleven-stage one (run
+                              # t11f-lane-slow, 2026-12-22; docs/failures/lane-slow-code15-short-complement.md)
 LOCK_AVG_S = 10 * T_CK        # the end stretch over which vbn is averaged, and the stretch before it, s
 LOCK_BAND_V = 2.5e-3          # relock: vbn's mean over each period within this of its final mean from then on
-LOCK_CREEP_V = 1e-3           # the last mean against the one before (slow: 0.53 mV at 60 ns, 0.29 at 80 ns)
+LOCK_CREEP_V = 1e-3           # the last mean against the one before (slow: -0.99 mV at 160 ns, -0.36 at 200)
 LOCK_TMAX = 10e-12            # the lock deck's largest step, s (the lane's; bench/pwgen.sp's lock run's)
-LOCK_START_V = {"tt": 0.5574, "slow": 0.6908, "fast": 0.4903}   # V, the loop-alone locked vbn (vupe_pwdll's header)
-LOCK_START_STEP_V = 5e-3      # V above it, the fast side (the loop capacitor hangs from vdd: power-up is vbn high)
-LOCK_POWER_UP = {"enb": 1, "en": 0, "ar": 0, "af": 0, "qbr": 1, "qbf": 1}   # loop nodes at power-up, in vdd
 
 
 def _joined(text: str) -> str:
@@ -364,22 +361,11 @@ def subckt_nets(text: str, name: str) -> tuple[list[str], list[str]]:
 def loop_nodes(netlist: str) -> list[str]:
     """The state nodes of vupe_pwdll other than vbn and vbp: every internal net of its .subckt in the netlist
     file that the deck includes (signoff's $SIGNOFF_NETLIST), which a long deck's .ic sets. ValueError when the
-    loop's ports are not `ck ckb vbn vbp vdd vss` or a power-up node (LOCK_POWER_UP) is not among its nets."""
+    loop's ports are not `ck ckb vbn vbp vdd vss`."""
     ports, nets = subckt_nets(pathlib.Path(netlist).read_text(), "vupe_pwdll")
     if ports != ["ck", "ckb", "vbn", "vbp", "vdd", "vss"]:
         raise ValueError(f"{netlist}: vupe_pwdll has the ports {ports}, not ck ckb vbn vbp vdd vss")
-    missing = sorted(set(LOCK_POWER_UP) - set(nets))
-    if missing:
-        raise ValueError(f"{netlist}: vupe_pwdll has no nodes {missing}, the lock deck's power-up state")
     return nets
-
-
-def lock_start(corner: str, vdd: float) -> dict:
-    """The lock deck's start (tx_bias ic): vbn LOCK_START_STEP_V above the corner's LOCK_START_V, the detector in
-    its power-up state (LOCK_POWER_UP times vdd); vbp and the other nodes from the operating point."""
-    if corner not in LOCK_START_V:
-        raise ValueError(f"no lock start for the corner {corner!r} (LOCK_START_V has {sorted(LOCK_START_V)})")
-    return {"vbn": LOCK_START_V[corner] + LOCK_START_STEP_V, **{k: v * vdd for k, v in LOCK_POWER_UP.items()}}
 
 
 def lock_time(corner: str) -> float:
@@ -457,13 +443,13 @@ def write_lock_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, c
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed for the bench drivers")
     stdcells = pathlib.Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    start = lock_start(corner, vdd)
     ties = Ties()
-    bias, bias_lines = tx_bias("vddc", levels=levels, ic=start)
+    bias, bias_lines = tx_bias("vddc", levels=levels, power_up=True)
     pw = {f"pw{b}": n for b, n in enumerate(ties.code(train.PW_RESET, 4, "vddl"))}
     cpw = {f"pw{b}": n for b, n in enumerate(ties.code(FC_PW, 4, "vddc"))}
     L = [f"* Vupe lock deck: vupe_pwdll on the transmit clock with both of the slice's generators on its bias, "
-         f"{t_lock * 1e9:.0f} ns at {corner} from vbn = {start['vbn'] * 1e3:.1f} mV (vupe/lane.py, LOCK_T_S)",
+         f"{t_lock * 1e9:.0f} ns at {corner} from the operating point, the clock held low until it starts (vupe/lane.py, "
+         f"LOCK_T_S)",
          f".include {header}", f".include {netlist}", f".include {stdcells}",
          *(f".include {pathlib.Path(f) if pathlib.Path(f).is_absolute() else ROOT / f}" for f in tx_levels),
          "", "* ---- Sources ----", f"vddl vddl 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddb vddb 0 {vdd}",
@@ -471,7 +457,7 @@ def write_lock_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, c
          pwl("vd0", "d0raw", sent[0::2], T_CK0 + T_LAUNCH, T_CK, vdd),
          pwl("vd1", "d1raw", sent[1::2], T_CK0 + T_LAUNCH, T_CK, vdd),
          "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4",
-         "", "* ---- Circuit: the loop, from the start this deck's writer states ----", *bias_lines,
+         "", "* ---- Circuit: the loop, started as the chip starts it (no .ic) ----", *bias_lines,
          "", "* ---- Circuit: the data lane's transmitter on PW's reset code, into its channel ----",
          tx_line("xtxd", dict(d0="d0", d1="d1", ck="ck", ckb="ckb", pad="padtx", vdd="vddl", **pw), bias, levels),
          "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm", "xprx padrx vddl 0 vupe_pad",

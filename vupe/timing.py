@@ -85,3 +85,47 @@ def decision_timing(t, q, vth, edges, period):
     if not np.isfinite(latest):
         latest = 0.0  # q never changed: it was settled at every edge
     return float(latest), float(earliest)
+
+
+def line_per_period(t, r1, r3, r9, vth, t0, period, n):
+    """The delay of a line of eight like cells, r1 rising to r9 rising eight cells later, for each of the n
+    clock periods from t0 (bench pwdll: vupe_pwdll's replica line r1 .. r9, r3 two cells after r1), s.
+
+    Period k takes r1's first rise in [t0 + k period, t0 + (k+1) period) and the next rises of r3 and r9
+    after it. r9's next rise lies (line modulo the period) after r1's; r3's, two of the eight cells, lies a
+    quarter of the line after it, which gives the whole periods to add: line = d19 + round((4 d13 - d19) /
+    period) period, for a line of 0 to 4 periods, so that a line of almost two periods reads as two, not as
+    its remainder. Returns an array of n values, NaN for a period without those rises. ValueError as
+    crossings, or for n < 1 or period <= 0."""
+    if n < 1 or not period > 0:
+        raise ValueError(f"line_per_period: n = {n!r} periods of {period!r} s")
+    e1, e3, e9 = (crossings(t, v, vth, +1) for v in (r1, r3, r9))
+    out = np.full(n, np.nan)
+    for k in range(n):
+        a = t0 + k * period
+        c1 = e1[(e1 >= a) & (e1 < a + period)]
+        if not c1.size:
+            continue
+        t1 = c1[0]
+        c3, c9 = e3[e3 > t1], e9[e9 > t1]
+        if not (c3.size and c9.size):
+            continue
+        d19, d13 = c9[0] - t1, c3[0] - t1
+        out[k] = d19 + np.floor((4 * d13 - d19) / period + 0.5) * period
+    return out
+
+
+def loop_start(line, period, nmeas, band=0.02):
+    """The loop's start figures from line_per_period's values: (error, lock_index). error = the largest
+    abs(line - period) / period over the last nmeas values (a fraction); lock_index = the number of periods
+    up to and including the last one whose line is missing or lies outside band of the period (0 when none
+    does). ValueError when a value of the last nmeas is missing (NaN), or nmeas is not 1 .. len(line)."""
+    line = np.asarray(line, dtype=float)
+    if line.ndim != 1 or not 1 <= nmeas <= len(line):
+        raise ValueError(f"loop_start: {nmeas!r} periods of {len(line)} measured")
+    last = line[-nmeas:]
+    if np.any(np.isnan(last)):
+        raise ValueError(f"loop_start: {int(np.sum(np.isnan(last)))} of the last {nmeas} periods have no line")
+    err = float(np.max(np.abs(last - period)) / period)
+    off = np.nonzero(np.isnan(line) | (np.abs(line - period) > band * period))[0]
+    return err, int(off[-1] + 1) if off.size else 0

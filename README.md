@@ -67,11 +67,17 @@ slow, the corner of its rows; bench deskew runs the deskew decks alone.
 The pulse-width generator (spice/vupe_pwgen.spice) times each UI from its own copy of a current-starved
 delay line, line a on ck's rising edge for UI0 and line b on ckb's for UI1, its width set by a 4-bit bank
 between two taps; the lines' bias vbn / vbp comes from vupe_pwdll, one a slice, which locks eight such
-cells to the 1 ns clock period. Every deck that holds a vupe_tx starts from the loop's lock deck, run once
-in each bench process and corner with both of the slice's generators on the bias (60 ns at tt and fast,
-160 ns at slow from 5 mV above the loop-alone lock; it must end locked): a .ic of the loop's and both
-generators' nodes at its last instant (vupe/lane.py, write_lock_deck, read_lock). Bench pwgen sweeps the
-data lane's code with the forwarded clock's generator on the same loop (bench/pwgen.sp). A deck whose
+cells to the 1 ns clock period. The loop sets its own start: a start circuit holds its detector cleared
+and vbn on a preset on the fast side of the lock while the clock is stopped or the supply has just risen,
+and lets the loop go about ten clock periods after the clock runs, so that it locks to one period from
+any order of supply and clock; bench pwdll starts it from a settled supply with the clock held low or held
+high, and from a supply ramp with the clock running, and holds the line to the period 120 ns after the
+clock starts. Every deck that holds a vupe_tx starts from the loop's lock deck, run once in each bench
+process and corner with both of the slice's generators on the bias and started as the chip starts it (no
+.ic: the settled supply with the clock held low until it starts; 120 / 260 / 80 ns at tt / slow / fast;
+it must end locked): a .ic of the loop's and both generators' nodes at its last instant (vupe/lane.py,
+write_lock_deck, read_lock). Bench pwgen sweeps the data lane's code with the forwarded clock's
+generator on the same loop, whose lock run starts the same way (bench/pwgen.sp). A deck whose
 operating point ngspice's KLU solver does not find runs once more on its default solver and says so
 (the lane deck at fast: docs/failures/lane-fast-klu-operating-point.md).
 
@@ -213,7 +219,8 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe.blocks --deskew`, run_deskew); the benches lane and model run the same two decks among their own
   block runs for the model's sampling instants.
 - vupe/: the lane (lane.py), the PRBS and the measurements (prbs.py,
-  measure.py; timing.py: clock edges, duty, when q settles against the flop that takes it), the channel's S21 and vector fit (channel.py), and the statistical-eye model
+  measure.py; timing.py: clock edges, duty, when q settles against the flop that takes it, the loop's replica line
+  period by period; loopstart.py: bench pwdll's figures from its record), the channel's S21 and vector fit (channel.py), and the statistical-eye model
   (model.py: exact amplitude distribution over all patterns, crossing-time jitter, both UIs of the
   half-rate clock, two aggressors), its block runs at a corner (blocks.py: short transistor decks
   reduced to the model's parameter file) and the bathtub plot (bathtub.py); the training logic's run
@@ -247,7 +254,9 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage pre-driver; runs/txdrv-fast-20261222/: the
   eleven-stage pre-driver, the slice's since 2026-12-22, and the variants tried for 110 ps at slow;
   runs/clkrx-duty-20261222/: a clock receiver that slices its amplifier's output about its own mean, on
-  an exact 50 % clock, not in the slice).
+  an exact 50 % clock, not in the slice; runs/pwdll-start-20261223/: the loop's start circuit, its bench
+  at the corners and at the crossings of supply and temperature (`make pwdll-crossings`), and the scratch
+  decks that sized it).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.
@@ -282,5 +291,4 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   instances (docs/failures/slicer-trim-cells-as-m.md); the quiet neighbours as a kit resistor instead of a
   held-low vupe_txdrv (2 % of a pulse deck's CPU, its record moved by 0.7 % of its peak;
   docs/failures/model-block-runs.md). Levers left: the lane deck itself (290 bits of the whole slice
-  front to back), the pulse decks' length at slow, the lock deck's start (from 5 mV above the loop-alone
-  lock, where the loaded loop settles about 4 mV lower).
+  front to back), the pulse decks' length at slow.
