@@ -1566,6 +1566,23 @@ def test_neighbour_edge_delay_and_the_centres():
     assert got["n2"]["rise"] == pytest.approx(83 * PS, abs=1 * PS)
     with pytest.raises(ValueError):
         blocks.neighbour_edge_delay(t, {"n1": np.zeros_like(t), "n2": wave(x["n2"], 83 * PS)}, x, 1.2)
+    # an edge 2 ps inside the span's end (497.9 ps after the UI start), its next sample past the end (a 10 ps grid
+    # offset by 5 ps, an edge ramping 492 .. 502 ps): found, not lost with the sample (the slow corner's n11,
+    # CI run of d1e6b4e); one 3 ps past the end (503 ps) is no edge of that UI
+    tg = np.arange(0, float(blocks.t_neighbour(x["n"] + 2)), 10 * PS) + 5 * PS
+
+    def ramp(bits, d):
+        pts, level = [(0.0, 0.0)], 0                          # low until bit 0, then 10 ps ramps where a bit changes
+        for j, b in enumerate(bits):
+            if b != level:
+                tb = float(blocks.t_neighbour(j)) + d
+                pts += [(tb - 5 * PS, 1.2 * level), (tb + 5 * PS, 1.2 * b)]
+                level = b
+        return np.interp(tg, *zip(*pts))
+    got = blocks.neighbour_edge_delay(tg, {"n1": ramp(x["n1"], 497 * PS), "n2": ramp(x["n2"], 83 * PS)}, x, 1.2)
+    assert got["n1"]["rise"] == pytest.approx(497.9 * PS, abs=0.2 * PS)
+    with pytest.raises(ValueError):
+        blocks.neighbour_edge_delay(tg, {"n1": ramp(x["n1"], 503 * PS), "n2": ramp(x["n2"], 83 * PS)}, x, 1.2)
     # centres: victim edges 330 ps into the UI, neighbours 60 ps after theirs: meet at 270 ps mod UI -> 770
     d_n = {nb: dict(rise=60 * PS, fall=60 * PS) for nb in ("n1", "n2")}
     c = blocks.xtalk_centres({6: dict(rise=330 * PS, fall=330 * PS)}, d_n)

@@ -1677,14 +1677,19 @@ def victim_edge_phase(t, v, sched, vdd) -> dict:
 def neighbour_edge_delay(t, waves: dict, sched, vdd) -> dict:
     """Each neighbour's delay from its bit's UI start (t_neighbour(j)) to its driver's vdd/2 crossing at its
     steps in the crosstalk deck's schedule: {"n1": {"rise": s, "fall": s}, "n2": ...}; waves {"n1": v, "n2": v} (V) in
-    the inputs' polarity (reduce_xtalk_deck gives vdd - each driver's last-stage gate), whose edge is the first vdd/2 crossing of its direction within a UI of the step's UI
-    start. ValueError for a step without one, or a delay outside 0..UI."""
+    the inputs' polarity (reduce_xtalk_deck gives vdd - each driver's last-stage gate), whose edge is the first
+    vdd/2 crossing of its direction from UI/2 before the step's UI start to a UI after it. A crossing is
+    interpolated between the samples either side of it, so the samples searched reach one past each end of that
+    span, and a crossing found outside it is dropped. ValueError for a step without one, or a delay outside 0..UI."""
     out = {}
     for e in sched["steps"]:
         t0 = float(t_neighbour(e["j"]))
-        m = (t >= t0 - UI / 2) & (t <= t0 + UI)
-        x = crossings(t[m], waves[e["nb"]][m], vdd / 2, +1 if e["kind"] == "rise" else -1) if np.count_nonzero(m) > 1 \
-            else []
+        a, b = t0 - UI / 2, t0 + UI
+        i0 = max(int(np.searchsorted(t, a, side="left")) - 1, 0)
+        i1 = min(int(np.searchsorted(t, b, side="right")) + 1, len(t))
+        x = crossings(t[i0:i1], waves[e["nb"]][i0:i1], vdd / 2, +1 if e["kind"] == "rise" else -1) if i1 - i0 > 1 \
+            else np.array([])
+        x = x[(x >= a) & (x <= b)]
         if len(x) == 0:
             raise ValueError(f"neighbour {e['nb']}: no {e['kind']}ing edge at its driver's input near bit {e['j']}")
         d = float(x[0] - t0)
