@@ -26,27 +26,27 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-84fcadc (2026-12-22, eight cores, "CI run" below: SIGNOFF FAIL, 24 of 32 binding rows met, faults 2 of 3
-caught, 420 tests). The commit after it changes the README, the records and comments made from that run
-and adds the uncaught fault to signoff/pending, which makes the verdict SIGNOFF OPEN; that commit's CI
-run was not made here.
+aefb07e (2026-12-23, eight cores, "CI run" below: SIGNOFF OPEN, 25 of 33 binding rows met, faults 2 of 3
+caught, 431 tests). The commits after it change the README, signoff/pending, the records and comments
+made from that run; their CI run was not made here.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
 | Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 13, 55, 22 / 23 | 12, 38, 18 / 21 | 15, 54, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal; CI run |
 | PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 283 bits | 0 of 282 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.734 UI | 0.690 UI | 0.759 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (660 / 786 / 544 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 628 mV | 593 mV | 672 mV | schematic, lane bench, CI run |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.734 UI | 0.689 UI | 0.759 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (660 / 796 / 544 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 628 mV | 589 mV | 672 mV | schematic, lane bench, CI run |
 | Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.74 pJ/bit (stretch met) | 4.88 pJ/bit | 6.56 pJ/bit | schematic, lane bench: vupe_tx (generator, eleven-stage driver) and vupe_rx of the data lane (the deserialiser's flops on the bench supply; the loop vupe_pwdll, one a slice, on the clock lane's supply: about 1.3 mW at tt), CI run |
 | Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.424 UI (code 13) | 0.352 UI (code 12; bench model) (stretch missed) | 0.424 UI (code 15) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 0.8 % (0.740 / 0.734 UI) | 6.0 % (0.731 / 0.690 UI) | 0.5 % (0.755 / 0.759 UI) | model and schematic, lane bench, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 0.7 % (0.739 / 0.734 UI) | 5.9 % (0.730 / 0.689 UI) | 0.5 % (0.755 / 0.759 UI) | model and schematic, lane bench, CI run |
 | cke duty; cke rising to cko rising | 50.0 %; 495 ps | 47.2 %; 466 ps | 50.1 %; 498 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (its generator's out 49.2 to 49.3 % at every corner, bench pwgen), CI run (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
 | Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (slow sample 11) | | schematic, slicer bench, CI run (the worst of the 48 samples at the three corners) |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | range 1.11 UI (fast), largest step 15.8 ps (slow), smallest 7.96 ps (fast) | | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row) |
-| Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 52.45, 76.45, 2.69, 0.82 | 51.82, 76.56, 2.70, 0.90 | 53.57, 76.66, 2.71, 0.77 | schematic, bench pwgen: both of the slice's generators (round 12c) on one vupe_pwdll locked at the corner, the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; UI lengths 495.4 to 504.5 ps, UI0 against UI1 within 0.49 %, bit 1 against bit 0 1.34 / 1.94 / 0.99 %, complements within 1.54 % of (100 - pw) % of the UI, the shortest at code 15 105.2 ps (slow); CI run (runs/pwgen-r12c-20261222) |
+| Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 52.48, 76.49, 2.69, 0.82 | 52.01, 76.90, 2.79, 0.90 | 53.61, 76.70, 2.69, 0.76 | schematic, bench pwgen: both of the slice's generators (round 12c) on one vupe_pwdll locked at the corner (its lock run started as the chip starts the loop), the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; UI lengths 495.2 to 504.5 ps, UI0 against UI1 within 0.59 %, bit 1 against bit 0 1.34 / 1.92 / 0.99 %, complements within 1.54 % of (100 - pw) % of the UI, the shortest at code 15 103.5 ps (slow); CI run |
+| The loop's start: its replica line against the 1 ns period 120 ns after the clock starts (the project's row, <= 2 %) | 0.43 % | 0.55 % | 1.09 % | schematic, bench pwdll: vupe_pwdll with both generators on its bias, from a settled supply with the clock held low or high until it starts and from a supply ramp with the clock running (no .ic), the worst of the three; within 2 % from 72 / 85 / 51 ns after the clock starts; CI run. At the 12 crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices 0.08 to 1.29 % (`make pwdll-crossings`, runs pwdll-x1 and pwdll-x1b of runs/pwdll-start-20261223) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
 | Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, output bits unknown after reset; the third: pad_cap at tt | the second not caught: the model bench at slow stopped at its received-step check on the patched copy, so eye_opening_1e12 had no figure (signoff/pending vupe:faults:tx_pw_pins_tied_low, docs/failures/fault-pw-pins-received-step.md) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
@@ -268,22 +268,25 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of 84fcadc on eight cores, 2026-12-22, nothing else running): tests
-  3.2 minutes (420 tests); the spec rows 79 minutes of wall time (4,747 s); the fault check 22 minutes
-  (2 of 3 caught). Each bench prints its own CPU minutes (the process and every simulator it ran), here with
-  up to 16 decks wanting the eight cores at once: bench lane 85.3 / 93.1 / 94.0 at tt / slow / fast (its
-  block runs 49.5 / 65.6 / 52.3 CPU minutes in 36 / 52 / 40 minutes of wall time, four decks side by side;
-  at fast the lane deck ran twice, KLU finding no operating point) and 68 / 77 / 79 minutes of wall time
-  (its log's first and last writes; over the 40 the budget allows), bench model at slow 61.2 (38 minutes),
-  bench pwgen 37 to 40 minutes of wall time each, bench deskew 4.5 / 5.0 / 3.9. The deck benches print
-  no CPU time: bench slicer 48 runs (16 samples a corner), channel and pad under a minute, logic (the
-  reset test) seconds. The whole run: 532.3 CPU minutes (bash's account of every process the run
-  waited for, printed by `.ci/run`) and 104 minutes of wall time, over the budget of 200 CPU
-  minutes and 40 minutes for the longest bench (signoff/pending: ci-budget).
-  The benches that hold a vupe_tx now run the loop's lock deck first (5 to 6 CPU minutes at tt and fast,
-  11 at slow's 160 ns; shared cores) and carry the loop (vupe_pwdll) beside each vupe_tx, whose generator
-  has 294 MOS (the RC design's vupe_tx held 296 MOS of a pulse deck's 766); bench pwgen (16 code runs a
-  corner) is new in the configuration. Earlier runs with the RC generator (no bench pwgen): 230.0 CPU minutes and
+- Cost, from the CI run (a clean clone of aefb07e on eight cores, 2026-12-23, beside it only two niced
+  scratch runs of about 4 CPU minutes in all): tests 1.7 minutes (431 tests); the spec rows 52 minutes of
+  wall time (3,118 s); the fault check 20 minutes (2 of 3 caught). Each bench prints its own CPU minutes
+  (the process and every simulator it ran): bench lane 45.1 / 58.8 / 44.8 at tt / slow / fast (its block
+  runs 24.4 / 40.6 / 22.2 CPU minutes in 20 / 35 / 15 minutes of wall time, four decks side by side; its
+  lane deck 18.5 / 16.7 / 21.5) and 40 / 51 / 39 minutes of wall time (its log's first and last writes;
+  slow's over the 40 the budget allows), bench model at slow 43.9 (33 minutes), bench pwgen 21 / 24 / 20
+  minutes of wall time, bench deskew 1.9 / 2.1 / 1.8. The deck benches print no CPU time: bench pwdll 9
+  runs of 4 to 8 minutes (55 CPU minutes in the scratch run pwdll-r1), bench slicer 48 runs (16 samples a
+  corner), channel and pad under a minute, logic (the reset test) seconds. The whole run: 361.2 CPU
+  minutes (bash's account of every process the run waited for, printed by `.ci/run`) and 74 minutes of
+  wall time, over the budget of 200 CPU minutes and 40 minutes for the longest bench (signoff/pending:
+  ci-budget). The CI run of 84fcadc (2026-12-22, the loop started by .ic near its lock, no bench pwdll)
+  took 532.3 CPU minutes and 104 minutes, with up to 16 decks wanting the eight cores at once and bench
+  lane at 85 to 94 CPU minutes a corner.
+  The benches that hold a vupe_tx run the loop's lock deck first (5.6 / 11.7 / 4.8 CPU minutes at tt /
+  slow / fast for 120 / 260 / 80 ns from the operating point) and carry the loop (vupe_pwdll) beside each
+  vupe_tx, whose generator has 294 MOS (the RC design's vupe_tx held 296 MOS of a pulse deck's 766).
+  Earlier runs with the RC generator (no bench pwgen): 230.0 CPU minutes and
   51 minutes of wall time (4e37065), 177.4 and 41 (1cdd88f, four cores shared for 34 minutes), 152.7
   and 33 (1247c82, eight unshared cores): the machine's speed differs between runs by up to 1.5, so one
   run under 200 would not show the budget met. A deck on a shared core took 25 % more CPU time than
