@@ -7,9 +7,14 @@
 *   Complementary Self-Biased CMOS Differential Amplifiers", IEEE J. Solid-State Circuits, 1991)
 *   compares in with vref; its tail devices take their gate bias from the amplifier's own bias node
 *   nba, so the bias current follows the process without a reference current, and the NMOS and
-*   PMOS pairs together keep it working over the whole input common mode. A CMOS inverter restores
-*   the output oa to full swing, a splitter makes two complementary phases with aligned crossings,
-*   and two inverters drive ck and ckb.
+*   PMOS pairs together keep it working over the lane's input common mode at the corners its runs
+*   below cover (tt at 25 C, ss at 1.14 V and 105 C, ff at 1.26 V and -20 C). At ss, 1.14 V, -20 C it
+*   gives no clock: with the pad swinging 0.10 to 1.06 V, oa swings only 0.20 to 0.60 V and ck stays
+*   at 0 V (the lane's path from kit inverters through vupe_txdrv, vupe_pad and channel_15mm into
+*   vupe_fcrx, 15 to 30 ns of a scratch deck of runs/slow-cold-20261223, run fcrx-cold, 2026-12-23; the
+*   same deck at slow and at tt, -20 C: oa 0.04 to 1.09 V and 0.01 to 1.19 V, ck up to 1.16 and 1.22
+*   V). A CMOS inverter restores the output oa to full swing, a splitter makes two complementary
+*   phases with aligned crossings, and two inverters drive ck and ckb.
 * Topology:
 *   - xpta (PMOS tail, vdd to spa) and xnta (NMOS tail, sna to vss), gates on nba;
 *     xp1a/xn1a: PMOS and NMOS devices on in, drains together at nba (the bias side);

@@ -7,22 +7,22 @@
 * Start (the state the circuit sets, whatever the supply and clock did before): while ck has not run for
 *   about ten periods, and from the supply's rise, the start flag st is high; it holds the detector cleared
 *   (ar, af low, so qr and qf low and no pump current into vbn), the reference side blocked (enb high) and
-*   vbn on the preset of a kit-resistor divider, 0.70 of vdd (0.844 / 0.797 / 0.893 V at tt / slow /
-*   fast), on the fast side of the lock at every corner and crossing run (the highest locked vbn, ss at
-*   1.14 V, about 0.69 V; the line at the preset about 420 to 905 ps). Once ck runs, st falls and the loop starts
-*   from that state: the first reference edge is blocked, so the line's first output edge is paired with
-*   the next reference edge and the loop slows the line towards one period; it cannot lock to two, nor
-*   park at either end. A stopped clock raises st again and the loop restarts from the preset when the
-*   clock returns (the loop alone at tt, ck held high for 300 ns after 80 ns of clock, scratch deck
-*   stop.sp: vbn ran down on the last dn pulse, st rose 53 ns after the clock stopped and held vbn on the
-*   preset, and 70 ns after the clock returned vbn was within 1 mV of its lock again). Bench pwdll (schematic, both generators of the slice
-*   on the bias, no .ic: the settled supply with ck held low or held high until 5 ns, and a 1 ns supply
-*   ramp from 0 V with ck running; run pwdll-r1, signoff sim, 2026-12-23): the line within 2 % of the
-*   period from 72 / 67 / 51 ns after the clock starts at tt / slow / fast (85 ns for the ramp at slow),
-*   and 120 ns after it within 0.43 / 0.59 / 1.17 % (the loop's static error); at the crossings of 1.14 /
-*   1.26 V and -20 / 105 C with tt, ss and ff devices (36 runs, pwdll-x1 and pwdll-x1b) within 2 % from 51
-*   to 104 ns after the clock starts (the latest ss at 1.26 V, 105 C) and 120 ns after it within 0.08 to
-*   1.29 % (runs/pwdll-start-20261223).
+*   vbn on the preset of a kit-resistor divider, 0.70 of vdd (0.844 / 0.797 / 0.893 V at tt / slow / fast),
+*   on the fast side of the lock at every corner and crossing run (the highest locked vbn, ss at 1.14 V,
+*   about 0.69 V; the line at the preset about 420 to 905 ps). Once ck runs, st falls and the loop starts
+*   from that state: the first reference edge is blocked, so the line's first output edge, under one period,
+*   is paired with the next reference edge, and the loop slows the line to one period (not two). A stopped
+*   clock raises st again and the loop restarts from the preset when the clock returns (the loop alone at
+*   tt, ck held high for 300 ns after 80 ns of clock, scratch deck stop.sp: vbn ran down on the last dn
+*   pulse, st rose 53 ns after the clock stopped and held vbn on the preset, and 70 ns after the clock
+*   returned vbn was within 1 mV of its lock again). Bench pwdll (schematic, both generators of the slice on
+*   the bias, no .ic: the settled supply with ck held low or held high until 5 ns, and a 1 ns supply ramp
+*   from 0 V with ck running; run pwdll-r1, signoff sim, 2026-12-23): the line within 2 % of the period from
+*   72 / 67 / 51 ns after the clock starts at tt / slow / fast (85 ns for the ramp at slow), and 120 ns
+*   after it within 0.43 / 0.59 / 1.17 % (the loop's static error); at the crossings of 1.14 / 1.26 V and
+*   -20 / 105 C with tt, ss and ff devices (36 runs, pwdll-x1 and pwdll-x1b) within 2 % from 51 to 104 ns
+*   after the clock starts (the latest ss at 1.26 V, 105 C) and 120 ns after it within 0.08 to 1.29 %
+*   (runs/pwdll-start-20261223).
 * Operation:
 *   - ck -> input inverter (the generator's) -> c0 -> nine cells r1..r9; the detector compares the rising
 *     edges of r1 (reference) and r9 (eight cells later), both cell outputs of the same load and slope,

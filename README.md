@@ -25,10 +25,20 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 ## Results
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
-areas and estimated wire loads, no layout. The run: the whole `.ci/run` on a clean clone of commit
-aefb07e (2026-12-23, eight cores, "CI run" below: SIGNOFF OPEN, 25 of 33 binding rows met, faults 2 of 3
-caught, 431 tests). The commits after it change the README, signoff/pending, the records and comments
-made from that run; their CI run was not made here.
+areas and estimated wire loads, no layout. The corners run are tt at 25 C, ss at 1.14 V and 105 C
+(slow) and ff at 1.26 V and -20 C (fast), each with its own passives; the loop's start alone is also run
+at the crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices. Outside those corners the
+slice fails where it was run (runs/slow-cold-20261223): at ss, 1.14 V, -20 C the forwarded-clock
+receiver gives no clock (ck stays at 0 V), so no bit is received; there the slicer bench finds no edge of
+q for its clock-to-q measure at +-20 mV in either of two mismatch samples, and under cal = 1 the even
+slicer's threshold at trim code 16 lies outside the front end deck's +-12.8 mV bracket
+(docs/failures/slow-cold-receive.md). With ff devices at 1.14 V and 105 C code 15's pulse width is
+72.83 % of the UI, under the specification's 75 % (docs/failures/pwgen-ff-hot-code15.md).
+signoff/pending carries both (slow-cold-receive, ff-hot-pw15). The run: the whole `.ci/run` on a clean
+clone of commit aefb07e (2026-12-23, eight cores, "CI run" below: SIGNOFF OPEN, 25 of 33 binding rows
+met, faults 2 of 3 caught, 431 tests). The commits after it change the README, signoff/pending, the
+records, failure notes and comments made from that run and from the runs above; their CI run was not
+made here.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
