@@ -70,11 +70,12 @@
 *   - start detector: bucket and pull-up set the count: xck / xcs about 1 / 10 (ten periods to the
 *     threshold), xmpsup's current against xck's 10 fF a period (s about 0.1 V with the clock running,
 *     far under the inverter's threshold); switches 0.5u (xck fills and empties within a clock phase); st's
-*     inverter 1u / 2u for its five gate loads;
+*     inverter 1u / 2u for its four gate loads;
 *   - preset: 0.70 of vdd less the switches' drops, about 10 kohm in all (about 110 uA, only while st is
 *     high), so that it pulls vbn from the supply ramp's lift (about 1.0 V) onto the preset within the
-*     start (about 4 kohm into 1.6 pF: 6 ns); with 20 kohm the ramp left vbn 90 mV above it at slow and
-*     the lock 12 ns later;
+*     start (about 2.5 kohm into 1.6 pF: 4 ns); with twice the resistance the ramp left vbn about 80 mV
+*     above the preset when st fell (the loop alone at slow) and the line within 2 % 12 ns later (bench
+*     pwdll at slow: 97 against 85 ns);
 *   - reference rppd 0.5u x 29u (about 15 kohm) into NMOS 4u/1u: about 35 uA; pump source PMOS 24u/1u,
 *     sink NMOS 4.3u/1u; steering switches P 1u / N 1u (with P 2u / N 1u the line was -1.7 / -3.7 %
 *     at fast / slow, with the sink 4.6u +0.4 / +1.2 % and vdum 26 mV under vbn at slow);

@@ -5,7 +5,7 @@ cells='"vupe_pwdll"'
 [ "$deck" = pwdll ] && cells='"vupe_txmux", "vupe_pwgen", "vupe_pwdll", "vupe_txdrv", "vupe_pad"'
 deckpath=runs/pwdll-start-20261223/$deck.sp
 case $deck in pwdll*|pwdll_q) cells='"vupe_txmux", "vupe_pwgen", "vupe_pwdll", "vupe_txdrv", "vupe_pad"';; esac
-cd /work/main
+cd "$(dirname "$0")/../.."
 d=build/var/$n
 cat > $d/cfg_${deck}_$c$SUF.toml <<EOT
 include = "signoff/vupe.limits.toml"

@@ -25,12 +25,13 @@ current) and vbn on a divider preset of 0.70 vdd, on the fast side of the lock a
 then starts as it was meant to: the first reference edge blocked, the line slowed towards one period.
 
 On the way: the first build put the line side's precharge gate (on st) between xmpf1 and af, with both
-4u. The loop's settled line moved from 1009.8 to 1019.1 ps at slow (996.3 at tt; loop alone, 300 ns,
-scratch decks of runs/pwdll-start-20261223): af's extra drain capacitance lengthens qf's pulse, the dn
+4u. The loop's settled line moved from 1009.8 to 1019.1 ps at slow and from 995.9 to 1000.6 ps at tt
+(loop alone, 300 ns, scratch decks of runs/pwdll-start-20261223): af's extra drain capacitance lengthens qf's pulse, the dn
 side's charge. With the gate at the supply side and xmpf1 2u as before (af carries the same drain), the
 line settles at 996.3 / 1010.9 / 992.4 ps at tt / slow / fast, within 1.3 ps of the loop before the start
-circuit. A divider of 20 kohm left the supply-ramp case 90 mV above the preset at the release (lock 12 ns
-later at slow); 10 kohm pulls it onto the preset within the start. At ss, 1.14 V, -20 C with the clock
+circuit. A divider of 20 kohm left the supply-ramp case about 80 mV above the preset when st fell (the loop
+alone at slow), and the line came within 2 % 12 ns later than with 10 kohm (bench pwdll at slow: 97
+against 85 ns), which pulls it onto the preset within the start. At ss, 1.14 V, -20 C with the clock
 held high ngspice's default solver found no operating point for the bench's deck (run pwdll-x1); the
 bench runs on KLU, as the lane's decks do, which found it at every corner and crossing (run pwdll-opqx).
 
