@@ -37,8 +37,9 @@ slicer's threshold at trim code 16 lies outside the front end deck's +-12.8 mV b
 signoff/pending carries both (slow-cold-receive, ff-hot-pw15). The run: the whole `.ci/run` on a clean
 clone of commit aefb07e (2026-12-23, eight cores, "CI run" below: SIGNOFF OPEN, 25 of 33 binding rows
 met, faults 2 of 3 caught, 431 tests). The commits after it change the README, signoff/pending, the
-records, failure notes and comments made from that run and from the runs above; their CI run was not
-made here.
+records, failure notes and comments made from that run and from the runs above; the CI run of the last
+of them, 4e9864b (clean clone, eight cores), ended the same: SIGNOFF OPEN, 25 of 33 binding rows met,
+faults 2 of 3, 431 tests, 395.2 CPU minutes and 75 minutes of wall time.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
