@@ -16,7 +16,11 @@ signoff sim, 2026-12-23; decks and records in runs/slow-cold-20261223):
   trim code 16 lies outside the deck's +-12.8 mV bracket, and the run stops; at slow (105 C) it gives
   every figure.
 
-No bench or row of the configuration runs this crossing: the corners are tt at 25 C, ss at 1.14 V and
-105 C, ff at 1.26 V and -20 C.
+Rows of signoff/vupe.toml now run it (the slow corner with `at = {temp = [-20]}`): bench fcrx (bench/fcrx.sp:
+the clock sent by vupe_txdrv through channel_15mm into vupe_fcrx, ck into a vupe_rx) gives ck and cke 0 of 20
+full-swing periods at ss, 1.14 V, -20 C and 20 of 20 at tt, slow and fast and at tt and ff, -20 and 105 C
+(signoff sim, 2026-12-23, the netlists of fe40ef3); bench slicer (2 samples) no figure, as above; bench lane
+stops in its block runs ("the threshold at trim code 0 is at the edge of its search bracket (-0.08, -0.005) V",
+13 minutes of wall time).
 
-Cause: not analysed here. Fix: none yet (signoff/pending: slow-cold-receive).
+Cause: not analysed here. Fix: none yet (signoff/pending: the rows *_slow_cold).
