@@ -6,14 +6,15 @@ vupe fcrx bench: the forwarded-clock receiver at the far end of the package trac
 * Purpose: the forwarded clock as the slice receives it: a 1 GHz clock sent by vupe_txdrv through vupe_pad
 *   and channel_15mm into vupe_fcrx, whose ck drives a data lane's vupe_rx (its deskew line at code 32 and
 *   both slicers). Figures, over the window twin (twin0 to twin0 + twin, 20 clock periods):
-*     ck_periods  = the smaller of the number of rising crossings of 0.9 vdd and of falling crossings of
-*                   0.1 vdd by ck (vupe_fcrx's output): 20 when ck swings through both every period, fewer
-*                   when a period is lost or ck does not reach the rails' 10 %;
+*     ck_periods  = the number of the window's 20 periods (1 ns slices from twin0) in which ck (vupe_fcrx's
+*                   output) rises above 0.9 vdd and falls below 0.1 vdd: 20 when ck swings through both
+*                   every period, fewer when a period is lost or ck does not reach the rails' 10 %;
 *     cke_periods = the same for cke (the deskew line's output, the even slicer's clock pin);
 *     ck_duty_pct, cke_duty_pct = the share of the window that ck, cke spend above vdd / 2 (for the log);
 *     pad_min_v, pad_max_v = the received clock's extremes at vupe_fcrx's pad (for the log).
-*   The counts are taken on the transient put on the even grid of its output step tlin (linearize): a
-*   crossing is a step of the thresholded waveform from one grid point to the next.
+*   The figures are taken on the transient put on the even grid of its output step tlin (linearize); a
+*   1 ns slice holds one whole cycle of the 1 GHz clock whatever its phase, so no edge is lost or counted
+*   twice at a slice's ends.
 * Stimulus: a 1 GHz pulse source with 40 ps edges through kit inverters (inv_2, then inv_8) into the
 *   clock lane's vupe_txdrv: the transmitter's pulse-width shaping of 1010 is a 50 % square wave at any
 *   code (each UI's bit for PW, then its complement, which is the next UI's bit), so kit inverters stand
@@ -36,6 +37,7 @@ vupe fcrx bench: the forwarded-clock receiver at the far end of the package trac
 .csparam twin = {twin}
 .csparam tlin = {tlin}
 .csparam tmaxs = {tmaxs}
+.csparam tper = {tper}
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/vupe_fcrx.spice
@@ -80,6 +82,7 @@ let vh = v(vdd)[0] / 2
 let v90 = 0.9 * v(vdd)[0]
 let v10 = 0.1 * v(vdd)[0]
 let t1 = twin0 + twin
+let nper = twin / tper
 meas tran pad_min_v min v(padrx) from=$&twin0 to=$&t1
 meas tran pad_max_v max v(padrx) from=$&twin0 to=$&t1
 * linearize makes a new plot: the window's and thresholds' values go along as shell variables
@@ -88,33 +91,38 @@ set sw1 = "$&t1"
 set svh = "$&vh"
 set sv90 = "$&v90"
 set sv10 = "$&v10"
+set stp = "$&tper"
+set snp = "$&nper"
 linearize v(ck) v(cke)
 let n = length(time)
 let tk = time[1,n-1]
 let win = (tk ge $sw0) and (tk lt $sw1)
-* ck: rising crossings of 0.9 vdd, falling crossings of 0.1 vdd, share above vdd / 2
-let hcur = v(ck)[1,n-1] gt $sv90
-let hprev = v(ck)[0,n-2] gt $sv90
-let lcur = v(ck)[1,n-1] lt $sv10
-let lprev = v(ck)[0,n-2] lt $sv10
-let nr = mean((hcur gt hprev) and win) * length(win)
-let nf = mean((lcur gt lprev) and win) * length(win)
-let ck_periods = nr
-if nf lt nr
-  let ck_periods = nf
+* a period counts when the signal rises above 0.9 vdd and falls below 0.1 vdd within it: each 1 ns slice
+* [twin0 + k tper, twin0 + (k + 1) tper) holds one whole cycle of a 1 GHz clock whatever its phase; hi1 and
+* lo1 start each slice at failing values, so a waveform that cannot be read counts no period
+let ck_periods = 0
+let cke_periods = 0
+let k = 0
+while k lt $snp
+  let ta = $sw0 + k * $stp
+  let m = (tk ge ta) and (tk lt (ta + $stp))
+  let hi1 = 0
+  let lo1 = 10
+  let hi1 = vecmax(v(ck)[1,n-1] * m - 10 * (1 - m))
+  let lo1 = vecmin(v(ck)[1,n-1] * m + 10 * (1 - m))
+  if (hi1 gt $sv90) and (lo1 lt $sv10)
+    let ck_periods = ck_periods + 1
+  end
+  let hi1 = 0
+  let lo1 = 10
+  let hi1 = vecmax(v(cke)[1,n-1] * m - 10 * (1 - m))
+  let lo1 = vecmin(v(cke)[1,n-1] * m + 10 * (1 - m))
+  if (hi1 gt $sv90) and (lo1 lt $sv10)
+    let cke_periods = cke_periods + 1
+  end
+  let k = k + 1
 end
 let ck_duty_pct = 100 * mean((v(ck)[1,n-1] gt $svh) and win) / mean(win)
-* cke: the same
-let hcur = v(cke)[1,n-1] gt $sv90
-let hprev = v(cke)[0,n-2] gt $sv90
-let lcur = v(cke)[1,n-1] lt $sv10
-let lprev = v(cke)[0,n-2] lt $sv10
-let nr = mean((hcur gt hprev) and win) * length(win)
-let nf = mean((lcur gt lprev) and win) * length(win)
-let cke_periods = nr
-if nf lt nr
-  let cke_periods = nf
-end
 let cke_duty_pct = 100 * mean((v(cke)[1,n-1] gt $svh) and win) / mean(win)
 echo "ck_periods = $&ck_periods"
 echo "cke_periods = $&cke_periods"

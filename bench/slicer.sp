@@ -30,8 +30,11 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *         and the comparison, off for the offset bisections and clk-to-q.
 *         The toggle source is 0 except in the clk-to-q transients, where it alternates -vd, +vd
 *         each clock (changing 700 ps after the source's rising edge, in the low phase).
-*   ref - a DC source vcm behind 8 kohm of kit poly resistor with 7.8 pF of kit MIM decoupling:
-*         the Thevenin resistance and the decoupling of the lane's mid-supply divider.
+*   ref - a DC source vcm behind the same 50 ohm kit rppd and 150 fF of kit MIM as in: vupe_rx gives
+*         the slicers' ref a path matched to in's (a second vupe_rxsw from the mid-supply divider), so
+*         that the slicer's kickback meets equal impedances on both inputs; behind 8 kohm and 7.8 pF (the
+*         divider alone, as before that path) the kick left +7 to +12 mV of offset at code 16 with the
+*         24u pair (scratch runs, 2026-12-23; the failure note "Receive side at ss, 1.14 V, -20 C").
 *   clk - a 1 GHz pulse, 40 ps edges, high 500 ps at mid-swing, through two kit inverters.
 *   t0..t4 - DC levels (0 or vdd) through kit buffers; t4 is the MSB.
 *   q, qb - q drives the D input of a kit flip-flop (sg13g2_dfrbpq_1) clocked by the slicer's own
@@ -59,12 +62,15 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 * Brackets: each bisection starts from the part of its wide bracket (+-span_trim = 20 mV at a
 *   searched code, +-span_raw = 40 mV at code 16, the brackets before) that the search leaves:
 *   - passes 1 and 3, when c is inside 1..30: +-span_res = 5 mV. The search stopped between a code
-*     whose votes gave 1 and the next, whose votes gave 0, one step apart (LSB 1.24 / 1.44 / 1.80 mV
-*     at slow / tt / fast, vupe_slicer's header); a vote errs only where the threshold is within the
-*     noise (0.2 mV rms) or, at slow, within the band of about 2 mV that does not resolve and the
-*     decision memory (up to 2.5 mV): one step and that band, under 5 mV. The worst residuals of the
-*     runs before this bracket (signoff sim, 16 samples, 2026-12-21) were 1.29 / 1.60 / 1.45 mV at
-*     the code kept and 1.52 / 1.60 / 1.45 mV at c, tt / slow / fast. The 10 mV bracket lies on the
+*     whose votes gave 1 and the next, whose votes gave 0, one step apart (mean LSB 1.2 / 1.7 / 2.2 /
+*     0.9 mV at slow / tt / fast / ss, -20 C: vupe_slicer's trim range over 31 steps); a vote errs only
+*     where the threshold is within the noise (0.2 mV rms), the band that does not resolve in the high
+*     phase, or the decision's memory (the staircases' hysteresis in vupe_slicer's header, 1 mV at tt,
+*     slow and fast and 6 mV at ss, -20 C): one step and that band, under 5 mV but for the memory at
+*     -20 C, where the bracket's check below still holds (16 samples, every one in range, 2026-12-23).
+*     The worst residuals of the runs before this bracket (signoff sim, 16 samples, 2026-12-21, the
+*     16u pair) were 1.29 / 1.60 / 1.45 mV at the code kept and 1.52 / 1.60 / 1.45 mV at c, tt / slow /
+*     fast. The 10 mV bracket lies on the
 *     40 mV one's grid, so it ends on the same 0.078 mV in 7 trials, not 9. At c = 0 or 31 the
 *     residual is unbounded: the wide bracket.
 *   - pass 2: the search's first vote was code 16 at vd = 0, which bounds the sign of the threshold
@@ -101,7 +107,8 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   90 % of vdd with in - ref = 20 mV, where the cross-coupled pairs take over. Scratch runs
 *   of the schematic, code 16: tt S = 3.36 nV/rtHz, T = 133 ps: 0.21 mV; slow 4.51, 190 ps:
 *   0.23 mV; fast 2.54, 91 ps: 0.19 mV. One value serves the three corners; it leaves out the
-*   latch's own noise. A noise set too low makes the comparison tie more often (the plain
+*   latch's own noise. These runs were of the 16u pair (the size before the 24u pair of 2026-12-23)
+*   and were not repeated on it. A noise set too low makes the comparison tie more often (the plain
 *   search); the comparison can only choose between c and c+1.
 * Cost: 16 samples at tt took 46.2 CPU min with one transient a trial and every step capped at
 *   5 ps, 19.1 CPU min with the steps by phase and the wide brackets (signoff sim, 2026-12-20, the
@@ -137,7 +144,7 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 .param vcm = {vdd/2}
 .param tper = 1n tck_r = 40p tck_hi = 500p tdck = 100p tin = 700p tsw = 450p
 .param rin_w = 5u rin_l = 0.7u cin_w = 10u cin_l = 10u
-.param rref_w = 0.5u rref_l = 15.4u cref_w = 72u cref_l = 72u
+.param rref_w = 5u rref_l = 0.7u cref_w = 10u cref_l = 10u
 .param tstep = 5p tmax = 20p tmax_bis = 10p tmax_tcq = 5p tpre = 50p
 .param ncyc = 8 nbis = 2
 .param signoise = 0.2m

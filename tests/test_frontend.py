@@ -77,13 +77,37 @@ def test_missing_garbled_or_unbracketed_figures_fail():
 def test_fe_level_puts_rxsw_ref_on_its_own_port():
     fe = frontend.fe_level(lane.LEVELS)
     body = fe["lines"][1:-1]
-    sw = [ln for ln in body if ln.split()[-1] == "vupe_rxsw"]
-    assert len(sw) == 1 and sw[0].split()[2] == "vrefc"
+    sw = [ln.split() for ln in body if ln.split()[-1] == "vupe_rxsw"]
+    data = [t for t in sw if t[4] == "rxin"]
+    refp = [t for t in sw if t[4] == "refs"]
+    # the data switch's ref moves to vrefc; the reference path (in and ref on the level's vref, cal low) stays
+    assert len(sw) == 2 and len(data) == 1 and data[0][2] == "vrefc" and data[0][1] == "pad"
+    assert len(refp) == 1 and refp[0][1:4] == ["vref", "vref", "vss"]
     slicers = [ln.split() for ln in body if ln.split()[-1] == "vupe_slicer"]
-    assert len(slicers) == 2 and all(s[2] == "vref" and s[1] == sw[0].split()[4] for s in slicers)
+    assert len(slicers) == 2 and all(s[1] == "rxin" and s[2] == "refs" for s in slicers)
     assert not any("vupe_deskew" in ln for ln in body)
     assert fe["lines"][0].startswith(".subckt vupe_fe ") and "vrefc" in fe["ports"]
-    assert fe["rxin"] == "v(xfe.rxin)" and fe["vref"] == "v(xfe.vref)"
+    assert fe["rxin"] == "v(xfe.rxin)" and fe["vref"] == "v(xfe.refs)"
+
+
+def test_fe_level_takes_a_level_whose_slicers_sit_on_vref(tmp_path):
+    # the level before the reference path: the slicers' ref on vref itself, one switch
+    src = (lane.ROOT / "spice" / "vupe_rx.spice").read_text()
+    old = "\n".join(ln for ln in src.splitlines() if not ln.startswith(("xswr ", "xcwrefs ")))
+    old = old.replace("rxin refs cke", "rxin vref cke").replace("rxin refs cko", "rxin vref cko")
+    p = tmp_path / "vupe_rx.spice"
+    p.write_text(old + "\n")
+    fe = frontend.fe_level([str(p), "bench/channel.spice"])
+    sw = [ln.split() for ln in fe["lines"] if ln.split()[-1] == "vupe_rxsw"]
+    assert len(sw) == 1 and sw[0][2] == "vrefc" and fe["vref"] == "v(xfe.vref)"
+
+
+def test_fe_level_refuses_slicers_on_a_ref_of_no_switch(tmp_path):
+    src = (lane.ROOT / "spice" / "vupe_rx.spice").read_text()
+    p = tmp_path / "vupe_rx.spice"
+    p.write_text(src.replace("xswr vref vref vss refs", "xswr vref vref vss refz") + "\n")
+    with pytest.raises(ValueError, match="neither"):
+        frontend.fe_level([str(p), "bench/channel.spice"])
 
 
 def test_fe_level_refuses_a_level_without_its_switch(tmp_path):

@@ -370,9 +370,27 @@ def test_run_ngspice_reruns_on_the_default_solver_when_klu_finds_no_operating_po
     assert "tran 1p 1n" in ran[1][1] and "r1 a 0 1k" in ran[1][1]                 # the same deck otherwise
     assert log.read_text() == "Total iterations = 12\n"                        # the log is the run that passed
     assert "could not be simulated" in (tmp_path / "lane_klu.log").read_text()
-    assert "KLU found no operating point" in capsys.readouterr().out
+    assert "the run on KLU found no operating point" in capsys.readouterr().out
     # the default solver fails as well: the run fails, once more only
     ran = _fake_runs(monkeypatch, [(0, OP_FAIL_LOG), (0, OP_FAIL_LOG)])
+    with pytest.raises(RuntimeError, match="lane_sparse.sp"):
+        lane.run_ngspice(deck, log)
+    assert len(ran) == 2
+
+
+STEP_FAIL_LOG = 'doAnalyses: TRAN:  Timestep too small; time = 1.282e-08, timestep = 1.25e-23: trouble with node "vbn"\n'
+
+
+def test_run_ngspice_reruns_on_the_default_solver_when_the_klu_transient_stops(tmp_path, monkeypatch, capsys):
+    deck, log = tmp_path / "lane.sp", tmp_path / "lane.log"
+    deck.write_text(f"* a deck\nr1 a 0 1k\n{lane.SOLVER}\n.control\ntran 1p 1n\n.endc\n.end\n")
+    ran = _fake_runs(monkeypatch, [(0, STEP_FAIL_LOG), (0, "Total iterations = 9\n")])
+    assert lane.run_ngspice(deck, log) == pytest.approx(4.0)
+    assert [name for name, _ in ran] == ["lane.sp", "lane_sparse.sp"] and lane.SOLVER not in ran[1][1].splitlines()
+    assert "time step too small" in ran[1][1] and "Timestep too small" in (tmp_path / "lane_klu.log").read_text()
+    assert "stopped with its time step too small" in capsys.readouterr().out
+    # on the default solver it stops as well: the run fails, after one more run only
+    ran = _fake_runs(monkeypatch, [(0, STEP_FAIL_LOG), (0, STEP_FAIL_LOG)])
     with pytest.raises(RuntimeError, match="lane_sparse.sp"):
         lane.run_ngspice(deck, log)
     assert len(ran) == 2
@@ -381,9 +399,16 @@ def test_run_ngspice_reruns_on_the_default_solver_when_klu_finds_no_operating_po
 def test_run_ngspice_does_not_rerun_other_failures(tmp_path, monkeypatch):
     deck, log = tmp_path / "d.sp", tmp_path / "d.log"
     deck.write_text(f"* a deck\n{lane.SOLVER}\n.end\n")
-    ran = _fake_runs(monkeypatch, [(0, "doAnalyses: TRAN:  Timestep too small; trouble with m1\n")])
+    ran = _fake_runs(monkeypatch, [(0, "Error: no such vector v(x)\n")])
     with pytest.raises(RuntimeError, match="d.sp"):
-        lane.run_ngspice(deck, log)                                              # a transient failure is not rerun
+        lane.run_ngspice(deck, log)                                              # another error is not rerun
+    assert len(ran) == 1
+    deck.write_text("* a deck on the default solver\n.end\n")
+    ran = _fake_runs(monkeypatch, [(0, STEP_FAIL_LOG)])
+    with pytest.raises(RuntimeError, match="d.sp"):
+        lane.run_ngspice(deck, log)                                              # no KLU: nothing to fall back to
+    assert len(ran) == 1
+    deck.write_text(f"* a deck\n{lane.SOLVER}\n.end\n")
     ran = _fake_runs(monkeypatch, [(1, "")])
     with pytest.raises(RuntimeError, match="exit 1"):
         lane.run_ngspice(deck, log)

@@ -86,23 +86,30 @@ def fe_level(levels: list[str]) -> dict:
     body = lvl["lines"][1:-1]
     sw = [i for i, ln in enumerate(body) if ln.split()[-1].lower() == "vupe_rxsw"]
     sl = [ln.split() for ln in body if [x for x in ln.split() if "=" not in x][-1].lower() == "vupe_slicer"]
-    if len(sw) != 1 or len(sl) != 2:
-        raise ValueError(f"{path}: vupe_rx has {len(sw)} vupe_rxsw and {len(sl)} vupe_slicer, not 1 and 2")
-    toks = body[sw[0]].split()                 # xsw in ref cal out vdd vss vupe_rxsw
-    if len(toks) != 8:
-        raise ValueError(f"{path}: vupe_rxsw's instance {body[sw[0]]!r} is not 'name in ref cal out vdd vss cell'")
-    rxin, vref = toks[4], toks[2]
-    if any(s[1] != rxin or s[2] != vref for s in sl):
-        raise ValueError(f"{path}: the slicers' in/ref are not rxsw's out ({rxin}) and ref ({vref})")
+    if len(sl) != 2 or any(len(body[i].split()) != 8 for i in sw):
+        raise ValueError(f"{path}: vupe_rx has {len(sl)} vupe_slicer (not 2), or a vupe_rxsw instance that is not "
+                         "'name in ref cal out vdd vss cell'")
+    rxin, refs = sl[0][1], sl[0][2]
+    if any(s[1] != rxin or s[2] != refs for s in sl):
+        raise ValueError(f"{path}: the two slicers do not share their in and ref")
+    # the data switch drives the slicers' in; a second vupe_rxsw (the reference path, its in on vref) may
+    # drive their ref: it stays on the level's vref
+    data = [i for i in sw if body[i].split()[4] == rxin]
+    if len(data) != 1:
+        raise ValueError(f"{path}: {len(data)} vupe_rxsw drive the slicers' input {rxin}, not 1")
+    toks = body[data[0]].split()                 # xsw in ref cal out vdd vss vupe_rxsw
+    vref = toks[2]
+    if refs != vref and not any(body[i].split()[4] == refs and body[i].split()[1] == vref for i in sw):
+        raise ValueError(f"{path}: the slicers' ref {refs} is neither rxsw's ref ({vref}) nor a vupe_rxsw's out from it")
     toks[2] = "vrefc"
-    body[sw[0]] = " ".join(toks)
+    body[data[0]] = " ".join(toks)
     ports = lvl["ports"] + ["vrefc"]
     need = ["pad", "cal", *(f"te{b}" for b in range(5)), *(f"to{b}" for b in range(5)), "qe", "qo", "cke", "cko",
             "vdd", "vss", "vrefc"]
     if sorted(ports) != sorted(need):
         raise ValueError(f"{path}: vupe_fe would have the ports {ports}, not {need}")
     lines = [f".subckt vupe_fe {' '.join(ports)}", *body, ".ends vupe_fe"]
-    return dict(lvl, lines=lines, ports=ports, rxin=f"v(xfe.{rxin})", vref=f"v(xfe.{vref})")
+    return dict(lvl, lines=lines, ports=ports, rxin=f"v(xfe.{rxin})", vref=f"v(xfe.{refs})")
 
 
 def _set_codes(var_e: str, var_o: str) -> list[str]:

@@ -692,8 +692,13 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
 # or without the .ic and on code 14 or round 11b's generator alike, where ngspice's default solver (Sparse) found
 # it in its dynamic gmin stepping (scratch copies of that deck; docs/failures/lane-fast-klu-operating-point.md).
 # The two solve the same equations; a deck whose operating point KLU does not find runs once more on the default
-# solver, and the run says so.
+# solver, and the run says so. So does a deck whose transient stops on KLU with its time step too small: the lane
+# deck at tt with the 24u-pair slicers and the reference path stopped at 12.82 ns on KLU ("trouble with node vbn"),
+# and the same deck to 20 ns passed on the default solver, on KLU with Gear's method and on KLU with an 8 ps
+# largest step (scratch copies, 2026-12-23; docs/failures/lane-klu-timestep.md).
 OP_FAILED = "the operating point could not be simulated"
+STEP_FAILED = "timestep too small"
+KLU_FAILURES = {OP_FAILED: "found no operating point", STEP_FAILED: "stopped with its time step too small"}
 
 
 def _ngspice_once(deck: pathlib.Path, log: pathlib.Path) -> tuple[int, float]:
@@ -709,17 +714,20 @@ def _ngspice_once(deck: pathlib.Path, log: pathlib.Path) -> tuple[int, float]:
 def run_ngspice(deck: pathlib.Path, log: pathlib.Path) -> float:
     """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line. Returns the
     processes' CPU time (user + system, the operating system's count), s. A deck on KLU (SOLVER) whose log says
-    that the operating point could not be found runs once more on ngspice's default solver (OP_FAILED, the note
-    above it): the copy NAME_sparse.sp without the SOLVER line, its output in log (the KLU run's log kept as
-    LOG_klu.log); that run must pass check_ngspice itself."""
+    that the operating point could not be found (OP_FAILED) or that the transient's time step became too small
+    (STEP_FAILED) runs once more on ngspice's default solver (the note above OP_FAILED): the copy NAME_sparse.sp
+    without the SOLVER line, its output in log (the KLU run's log kept as LOG_klu.log); that run must pass
+    check_ngspice itself."""
     rc, cpu = _ngspice_once(deck, log)
     text = deck.read_text()
-    if OP_FAILED in log.read_text(errors="replace").lower() and SOLVER in text.splitlines():
+    seen = log.read_text(errors="replace").lower()
+    why = next((w for key, w in KLU_FAILURES.items() if key in seen), None)
+    if why and SOLVER in text.splitlines():
         log.replace(log.with_name(log.stem + "_klu" + log.suffix))
         sparse = deck.with_name(deck.stem + "_sparse" + deck.suffix)
-        sparse.write_text("\n".join(f"* {SOLVER[1:]} left out: no operating point on it ({log.stem}_klu{log.suffix})"
+        sparse.write_text("\n".join(f"* {SOLVER[1:]} left out: on it the run {why} ({log.stem}_klu{log.suffix})"
                                      if ln == SOLVER else ln for ln in text.splitlines()) + "\n")
-        print(f"{deck.name}: KLU found no operating point; run again on ngspice's default solver ({sparse.name})",
+        print(f"{deck.name}: the run on KLU {why}; run again on ngspice's default solver ({sparse.name})",
               flush=True)
         rc, cpu2 = _ngspice_once(sparse, log)
         check_ngspice(sparse, rc, log)

@@ -6,14 +6,15 @@ a 1 GHz half-rate clock. It shapes each bit by pulse-width pre-emphasis: the bit
 fraction of the UI, then its complement. A source-terminated driver of about 50 ohm sends the result.
 At the far end the line is unterminated: two StrongARM slicers with offset trim sample it, one on each
 edge of the forwarded clock, against a mid-supply reference; an input switch (rxsw) puts both slicers'
-inputs on that reference while cal = 1, for the offset calibration. Each lane has its own deskew line.
+inputs on that reference while cal = 1, for the offset calibration, and a second one of the same build
+gives the slicers' reference the same path as their input. Each lane has its own deskew line.
 Everything is hand-written SPICE on the kit's devices. The channel is the bench's own RLGC model.
 
 ```
  TX die                                                              RX die
- d0,d1 (1 Gb/s each)                        15 mm trace                        vref
-   |      pw[3:0]                      (bench: RLGC, 2 neighbours)     [refdiv]--+-------------+
-   v         v                                                                   v             v
+ d0,d1 (1 Gb/s each)                        15 mm trace                       vref        refs
+   |      pw[3:0]                      (bench: RLGC, 2 neighbours)     [refdiv]--[rxsw]--+-------------+
+   v         v                                                              |            v             v
  [txmux]--q,qb-->[pwgen]--out-->[txdrv]-->[pad]=================[pad]-[rxsw]--rxin-->[slicer E] [slicer O]--> qe, qo
    ^ ck,ckb         ^ ck,ckb                                                          ^ cke      ^ cko   ^ te/to[4:0]
  1 GHz ------------+--------------------------------+                                 |          |
@@ -89,8 +90,9 @@ process and corner with both of the slice's generators on the bias and started a
 it must end locked): a .ic of the loop's and both generators' nodes at its last instant (vupe/lane.py,
 write_lock_deck, read_lock). Bench pwgen sweeps the data lane's code with the forwarded clock's
 generator on the same loop, whose lock run starts the same way (bench/pwgen.sp). A deck whose
-operating point ngspice's KLU solver does not find runs once more on its default solver and says so
-(the lane deck at fast: docs/failures/lane-fast-klu-operating-point.md).
+operating point ngspice's KLU solver does not find, or whose transient stops on KLU with its time step
+too small, runs once more on its default solver and says so (the lane deck at fast:
+docs/failures/lane-fast-klu-operating-point.md; at tt: docs/failures/lane-klu-timestep.md).
 
 The model's figure is the lane's opening: both slicers on one deskew code, the odd one at cko's measured
 rising edge after cke's (the forwarded-clock lane's deck, cke_cko_s of the parameter file), the range of deskew instants at which both reach 1e-12, within the instants the
@@ -171,11 +173,13 @@ The slicer's lag per polarity depends on the input's step (the paragraph above):
 +-100 mV in 10 ps it decides a rising input later than a falling one (98.2 / 73.3 ps after its clock's
 vdd/2 crossing at tt, 143.0 / 97.7 ps at slow; docs/failures/slicer-polarity-lag.md); on the received
 steps it is 106.8 / 68.7 ps at tt on code 6's, 157.5 / 88.3 ps at slow on code 4's and 65.2 / 56.3 ps at
-fast on code 5's (CI run of 4e37065). The calibration path presents the kick as
-mission mode does: with gate B of vupe_rxsw at N 0.5u / P 1u the slicers' kick left the inputs 110 mV
-below vref under cal, and in the lane's front end the search ran both trims to code 0 at tt; with gate
-B at N 4u / P 6u the thresholds move by at most 1.2 mV between the modes at tt and fast and 3.1 mV at
-slow (vupe/frontend.py, scratch runs of 2026-12-20; vupe_rxsw's header has the table).
+fast on code 5's (CI run of 4e37065). The calibration path presents the kick as mission mode does: the
+slicers' ref reaches them through a second vupe_rxsw from the divider (vupe_rx's reference path), the same
+switch as in's, so that the kick of their input pairs meets equal impedances on both inputs; in the lane's
+front end (vupe/frontend.py, scratch runs of 2026-12-23) the thresholds at trim code 16 lie within -1.6 ..
++1.3 mV in both modes at tt, slow, fast and ss, 1.14 V, -20 C. With ref straight on the divider, the 24u
+slicer pair left +35 mV under cal and +22 mV in mission mode at tt, -20 C (vupe_rx's and vupe_rxsw's
+headers).
 
 What the lane sees of the channel (vupe/channel.py's NumPy cascade of bench/channel.spice, `make
 channel`, bench model): between 50 ohm ports the trace loses 8.25 dB at 1 GHz, of which 7.5 dB is the
