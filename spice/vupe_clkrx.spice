@@ -52,7 +52,8 @@
 *   clock at ss, 1.14 V, -20 C (the failure note "Receive side at ss, 1.14 V, -20 C").
 * Loads presented: in about 75 fF through xcc onto g; vref only xrb (no DC current).
 * Ports: in (clock from the pad), vref (mid-supply reference, the coupling's DC level), ck ckb
-*   (full-swing clock out), vdd vss. ckb must see the same load as ck (the level above gives it a dummy).
+*   (full-swing clock out; ckb follows ck by an inverter's delay and drives the dummy that vupe_fcrx gives
+*   it), vdd vss.
 .subckt vupe_clkrx in vref ck ckb vdd vss
 xcc g in cap_cmim w=7u l=7u
 xrb g vref vss rhigh w=1u l=3.5u

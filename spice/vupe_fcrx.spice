@@ -1,8 +1,8 @@
 * vupe_fcrx: the forwarded-clock receiver lane (a level, .included by benches, never a listed cell)
-* Function: pad -> clock receiver against a mid-supply reference -> full-swing ck, ckb.
+* Function: pad -> clock receiver (its swing AC-coupled onto a mid-supply reference) -> full-swing ck, ckb.
 * Topology: xpad vupe_pad, xref vupe_refdiv (its own vref, so clock kickback stays off the data lanes'),
 *   xck vupe_clkrx; xdbn/xdbp: a dummy inverter on ckb (N 2u / P 4u, ng=2, the size of the deskew line's
-*   input inverter that ck drives), so ck and ckb see the same load, as vupe_clkrx's header requires.
+*   input inverter that ck drives), the load ckb drives, as ck drives the lanes' deskew inputs.
 * Wire loads (estimated, cparasitic, Metal3 at 0.18 fF/um, the kit's OpenROAD platform's setRC.tcl):
 *   pad 10 fF (about 55 um), vref 5 fF (about 28 um), ckb 10 fF (the same as ck's run to the lanes'
 *   deskew lines, which the lane level carries on its ckin pin).

@@ -26,36 +26,40 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 ## Results
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
-areas and estimated wire loads, no layout. The corners run are tt at 25 C, ss at 1.14 V and 105 C
-(slow) and ff at 1.26 V and -20 C (fast), each with its own passives; the loop's start alone is also run
-at the crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices. Outside those corners the
-slice fails where it was run (runs/slow-cold-20261223): at ss, 1.14 V, -20 C the forwarded-clock
-receiver gives no clock (ck stays at 0 V), so no bit is received; there the slicer bench finds no edge of
-q for its clock-to-q measure at +-20 mV in either of two mismatch samples, and under cal = 1 the even
-slicer's threshold at trim code 16 lies outside the front end deck's +-12.8 mV bracket
-(docs/failures/slow-cold-receive.md). With ff devices at 1.14 V and 105 C code 15's pulse width is
-72.83 % of the UI, under the specification's 75 % (docs/failures/pwgen-ff-hot-code15.md).
-signoff/pending carries both (slow-cold-receive, ff-hot-pw15). The run: the whole `.ci/run` on a clean
-clone of commit aefb07e (2026-12-23, eight cores, "CI run" below: SIGNOFF OPEN, 25 of 33 binding rows
-met, faults 2 of 3 caught, 431 tests). The commits after it change the README, signoff/pending, the
-records, failure notes and comments made from that run and from the runs above; the CI run of the last
-of them, 4e9864b (clean clone, eight cores), ended the same: SIGNOFF OPEN, 25 of 33 binding rows met,
-faults 2 of 3, 431 tests, 395.2 CPU minutes and 75 minutes of wall time.
+areas and estimated wire loads, no layout. The corners run are tt at 25 C, ss at 1.14 V and 105 C (slow)
+and ff at 1.26 V and -20 C (fast), each with its own passives; the receive side's rows (the forwarded
+clock, the slicer, the lane's PRBS7) are also run at ss, 1.14 V, -20 C (the slow corner at the range's
+cold end, `at = {temp = [-20]}`), and the loop's start (bench pwdll) and the receive side's benches
+fcrx, slicer and deskew at the crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices,
+where every row they print is met (`make pwdll-crossings` and `make receive-crossings`, whose lane part
+was not run: runs/pwdll-start-20261223 and runs/receive-cold-20261223). At ss, 1.14 V, -20 C the
+forwarded clock, the slicers and their calibration meet their rows, but the lane bench stops on the
+transmitter: vupe_txdrv's pre-driver there swallows code 15's 100 ps complement, and the block runs'
+alignment of the neighbours needs it (docs/failures/txdrv-cold-code15-complement.md), so that crossing
+has no PRBS figure. With ff devices at 1.14 V and 105 C code 15's pulse width is 72.83 % of the UI,
+under the specification's 75 % (docs/failures/pwgen-ff-hot-code15.md). signoff/pending carries both. The
+run: the whole `.ci/run` on a clean clone of commit 5f42ce6 (2026-12-23, eight cores, "CI run" below:
+SIGNOFF OPEN, 34 of 44 spec items met, faults 2 of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of
+wall time); the commit after it adds the README's and the pending list's figures from that run, the eye
+and bathtub plots made from its folders, and the corners of the slicer's decision rows (tt alone in that
+run).
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 13, 55, 22 / 23 | 12, 38, 18 / 21 | 15, 54, 22 / 22 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal; CI run |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 283 bits | 0 of 282 bits | schematic, lane bench on those codes, CI run |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.734 UI | 0.689 UI | 0.759 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (660 / 796 / 544 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 628 mV | 589 mV | 672 mV | schematic, lane bench, CI run |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.74 pJ/bit (stretch met) | 4.88 pJ/bit | 6.56 pJ/bit | schematic, lane bench: vupe_tx (generator, eleven-stage driver) and vupe_rx of the data lane (the deserialiser's flops on the bench supply; the loop vupe_pwdll, one a slice, on the clock lane's supply: about 1.3 mW at tt), CI run |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.424 UI (code 13) | 0.352 UI (code 12; bench model) (stretch missed) | 0.424 UI (code 15) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 0.7 % (0.739 / 0.734 UI) | 5.9 % (0.730 / 0.689 UI) | 0.5 % (0.755 / 0.759 UI) | model and schematic, lane bench, CI run |
-| cke duty; cke rising to cko rising | 50.0 %; 495 ps | 47.2 %; 466 ps | 50.1 %; 498 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (its generator's out 49.2 to 49.3 % at every corner, bench pwgen), CI run (no limit: the model's input; signoff/pending: cke-duty) |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 13, 34, 17 / 17 | 11, 31, 17 / 16 | 13, 18, 16 / 16 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal; CI run |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 283 bits | 0 of 282 bits | schematic, lane bench on those codes, CI run; at ss, 1.14 V, -20 C no figure: the lane bench stops on the transmitter (signoff/pending: prbs_errors_slow_cold) |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.745 UI | 0.736 UI | 0.761 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (620 / 788 / 515 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 578 mV | 525 mV | 620 mV | schematic, lane bench, CI run |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.71 pJ/bit (stretch met) | 4.95 pJ/bit | 6.45 pJ/bit | schematic, lane bench: vupe_tx (generator, eleven-stage driver) and vupe_rx of the data lane (the deserialiser's flops on the bench supply; the loop vupe_pwdll, one a slice, on the clock lane's supply: about 1.3 mW at tt), CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.528 UI (code 13) | 0.487 UI (code 11; bench model) (stretch met) | 0.553 UI (code 13) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 0.02 % (0.745 / 0.745 UI) | 1.4 % (0.726 / 0.736 UI) | 0.35 % (0.759 / 0.761 UI) | model and schematic, lane bench, CI run |
+| cke duty; cke rising to cko rising | 50.8 %; 495 ps | 51.6 %; 498 ps | 50.0 %; 490 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (its generator's out 49.2 to 49.3 % at every corner, bench pwgen), CI run (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
-| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (slow sample 11) | | schematic, slicer bench, CI run (the worst of the 48 samples at the three corners) |
+| Slicer offset after trim, worst of 16 mismatch samples (<= 12 mV) | | 1.60 mV (fast sample 16) | | schematic, slicer bench, CI run (the worst of the 48 samples at the three corners); at ss, 1.14 V, -20 C 1.13 mV (the project's row slicer_offset_slow_cold) |
+| Slicer decision, clk to q at +-20 mV, q rising / falling, worst of 16 samples (the project's rows, <= 700 ps) | 247 / 257 ps | 354 / 367 ps | 171 / 175 ps | schematic, slicer bench, CI run; at ss, 1.14 V, -20 C 486 / 580 ps (slicer_decision_*_slow_cold) |
+| Forwarded clock: periods of 20 in which ck, and cke out of a deskew line, swing through 0.9 and 0.1 vdd (the project's rows, 20) | 20, 20 | 20, 20 | 20, 20 | schematic, bench fcrx (vupe_txdrv sending 1 GHz through channel_15mm into vupe_fcrx, ck into a vupe_rx), CI run; 20, 20 at ss, 1.14 V, -20 C and at the 12 crossings (runs/receive-cold-20261223) |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | range 1.11 UI (fast), largest step 15.8 ps (slow), smallest 7.96 ps (fast) | | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row) |
 | Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 52.48, 76.49, 2.69, 0.82 | 52.01, 76.90, 2.79, 0.90 | 53.61, 76.70, 2.69, 0.76 | schematic, bench pwgen: both of the slice's generators (round 12c) on one vupe_pwdll locked at the corner (its lock run started as the chip starts the loop), the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; UI lengths 495.2 to 504.5 ps, UI0 against UI1 within 0.59 %, bit 1 against bit 0 1.34 / 1.92 / 0.99 %, complements within 1.54 % of (100 - pw) % of the UI, the shortest at code 15 103.5 ps (slow); CI run |
 | The loop's start: its replica line against the 1 ns period 120 ns after the clock starts (the project's row, <= 2 %) | 0.43 % | 0.55 % | 1.09 % | schematic, bench pwdll: vupe_pwdll with both generators on its bias, from a settled supply with the clock held low or high until it starts and from a supply ramp with the clock running (no .ic), the worst of the three; within 2 % from 72 / 85 / 51 ns after the clock starts; CI run. At the 12 crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices 0.08 to 1.29 % (`make pwdll-crossings`, runs pwdll-x1 and pwdll-x1b of runs/pwdll-start-20261223) |
@@ -189,8 +193,9 @@ near 0.9 GHz) and -7.1 dB at 2 GHz, and one neighbour's far-end crosstalk is -18
 
 Not met or not built, with reasons: signoff/pending. The eye at the slicer input at tt: docs/eye_tt.png
 (vupe/eyeplot.py on the CI run's lane bench at tt, schematic, 283 bits, the neighbours pulse-width
-shaped at their worst lags: 0.734 UI and 628 mV). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
-on the parameter file of the CI run's model bench at slow, 0.352 UI; model estimate: the pairing the logic
+shaped at their worst lags: 0.745 UI and 578 mV; the dip near the slicer's instant is the slicers' own kick on rxin, measured
+here against vref; the slicers take their ref from refs, behind a switch like rxin's). The bathtub at slow: docs/bathtub_slow.png (vupe/bathtub.py
+on the parameter file of the CI run's model bench at slow, 0.487 UI; model estimate: the pairing the logic
 trains to, with the deskew line's ends, neighbours pulse-width shaped at their worst lag). The channel's loss:
 docs/channel_loss.png (`make channel`, bench model).
 
@@ -271,7 +276,10 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   runs/clkrx-duty-20261222/: a clock receiver that slices its amplifier's output about its own mean, on
   an exact 50 % clock, not in the slice; runs/pwdll-start-20261223/: the loop's start circuit, its bench
   at the corners and at the crossings of supply and temperature (`make pwdll-crossings`), and the scratch
-  decks that sized it).
+  decks that sized it; runs/slow-cold-20261223/: the first runs at ss, 1.14 V, -20 C and at ff, 105 C;
+  runs/receive-cold-20261223/: the scratch decks behind the receive side's resize for ss, 1.14 V, -20 C (the
+  clock receiver, the slicer's decision and trim range, the input switch's bandwidth) and the crossing
+  sweeps of `make receive-crossings`).
 - docs/: plots and docs/failures/, a short note for each design failure met, with its cause and fix.
 - signoff/: the configuration (vupe.toml), the locked limits (vupe.limits.toml, pwgen.limits.toml,
   unchanged) and the pending list.
@@ -283,18 +291,17 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of aefb07e on eight cores, 2026-12-23, beside it only two niced
-  scratch runs of about 4 CPU minutes in all): tests 1.7 minutes (431 tests); the spec rows 52 minutes of
-  wall time (3,118 s); the fault check 20 minutes (2 of 3 caught). Each bench prints its own CPU minutes
-  (the process and every simulator it ran): bench lane 45.1 / 58.8 / 44.8 at tt / slow / fast (its block
-  runs 24.4 / 40.6 / 22.2 CPU minutes in 20 / 35 / 15 minutes of wall time, four decks side by side; its
-  lane deck 18.5 / 16.7 / 21.5) and 40 / 51 / 39 minutes of wall time (its log's first and last writes;
-  slow's over the 40 the budget allows), bench model at slow 43.9 (33 minutes), bench pwgen 21 / 24 / 20
-  minutes of wall time, bench deskew 1.9 / 2.1 / 1.8. The deck benches print no CPU time: bench pwdll 9
-  runs of 4 to 8 minutes (55 CPU minutes in the scratch run pwdll-r1), bench slicer 48 runs (16 samples a
-  corner), channel and pad under a minute, logic (the reset test) seconds. The whole run: 361.2 CPU
-  minutes (bash's account of every process the run waited for, printed by `.ci/run`) and 74 minutes of
-  wall time, over the budget of 200 CPU minutes and 40 minutes for the longest bench (signoff/pending:
+- Cost, from the CI run (a clean clone of 5f42ce6 on eight cores, 2026-12-23, the machine shared for its
+  first 45 minutes or so with scratch sweeps of benches slicer, deskew and fcrx at the crossings): tests 2.4
+  minutes (438 tests); the spec rows 64 minutes of wall time (3,869 s); the fault check 15 minutes (2 of 3
+  caught). Each bench prints its own CPU minutes (the process and every simulator it ran): bench lane 44.5
+  / 49.5 / 46.4 at tt / slow / fast (its block runs 24.9 / 34.7 / 27.3 CPU minutes in 34 / 41 / 35 minutes of
+  wall time, four decks side by side), and at ss, 1.14 V, -20 C its block runs until they stop on the
+  transmitter; bench model at slow 33.4. The deck benches print no CPU time: bench pwdll 9 runs, bench slicer
+  64 runs (16 samples at each corner and at ss, 1.14 V, -20 C), bench fcrx 4 runs, channel and pad under a
+  minute, logic (the reset test) seconds. The whole run: 358.4 CPU minutes (bash's account of every process
+  the run waited for, printed by `.ci/run`) and 82 minutes of wall time, over the budget of 200 CPU minutes
+  and 40 minutes for the longest bench (signoff/pending:
   ci-budget). The CI run of 84fcadc (2026-12-22, the loop started by .ic near its lock, no bench pwdll)
   took 532.3 CPU minutes and 104 minutes, with up to 16 decks wanting the eight cores at once and bench
   lane at 85 to 94 CPU minutes a corner.

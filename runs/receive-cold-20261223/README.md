@@ -19,3 +19,16 @@ command bench); the slicer bench's figures from `signoff sim signoff/vupe.toml s
 
 Sizes tried on the way (the failure note's list) were scratch copies of vupe_slicer.spice and vupe_rxsw.spice,
 not kept; their figures are in the note.
+
+## The crossings (`make receive-crossings`, its first three benches; 2026-12-23, on commit 5f42ce6)
+
+The 12 crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices (signoff sim, schematic):
+
+- bench fcrx: ck and cke 20 of 20 full-swing periods at each crossing; ck's duty 50.4 to 51.4 %, cke's 50.8
+  to 53.2 % (the transmitter here is kit inverters on an exact 50 % clock; the deskew line at code 32).
+- bench slicer, 16 mismatch samples a crossing (192): trimmed offset at most 2.30 mV (ff, 1.26 V, 105 C),
+  trim codes 9 to 23; clk-to-q at +-20 mV at most 486 / 580 ps (q rising / falling, ss, 1.14 V, -20 C).
+- bench deskew: range at least 1.113 UI (ff, 1.26 V, -20 C), largest step 15.85 ps (ss, 1.14 V, 105 C),
+  smallest 7.96 ps.
+- bench lane: not run at the crossings in this session (about 45 CPU minutes each). At ss, 1.14 V, -20 C
+  alone (the row prbs_errors_slow_cold) it stops on the transmitter (docs/failures/txdrv-cold-code15-complement.md).
