@@ -1518,21 +1518,11 @@ def test_edge_in_range_reads_each_edge_and_refuses_a_garbled_log():
 def test_inverse_delay_known_answer_and_refusals():
     s = blocks.pulse_schedule([3, 4], **dict(SCHED, rec=7))
     t, v = _driver_wave(s, 330 * PS, 1030 * PS)
-    for d in (40 * PS, 110 * PS, 310 * PS, 480 * PS, 620 * PS):  # the gate: the inverse of v, d later (310: slow's;
-        #                                                            620: beyond a UI, as at ss, 1.14 V, -20 C)
+    for d in (40 * PS, 110 * PS, 310 * PS, 480 * PS):          # the gate: the inverse of v, d later (310: slow's)
         g = 1.2 - np.interp(t - d, t, v)
         assert blocks.inverse_delay(t, v, g, 1.2, "x") == pytest.approx(d, abs=2 * PS)
     with pytest.raises(ValueError, match="not the inverse"):   # the same polarity: a wrong node or sign
         blocks.inverse_delay(t, v, np.interp(t - 110 * PS, t, v), 1.2, "x")
-    # a gate that has lost the 100 ps complements (code 15's, as the pre-driver at ss, 1.14 V, -20 C loses them):
-    # still the inverse, at its delay or up to a complement later; the same waveform at the input's polarity is
-    # refused
-    t4, v4 = _driver_wave(s, 400 * PS, 1030 * PS)
-    _, nrz = _driver_wave(s, 400 * PS, 1030 * PS, notch=False)
-    lag = blocks.inverse_delay(t4, v4, 1.2 - np.interp(t4 - 620 * PS, t4, nrz), 1.2, "x")
-    assert 610 * PS <= lag <= 730 * PS
-    with pytest.raises(ValueError, match="not the inverse"):
-        blocks.inverse_delay(t4, v4, np.interp(t4 - 620 * PS, t4, nrz), 1.2, "x")
     with pytest.raises(ValueError, match="rail to rail"):      # a gate that does not move
         blocks.inverse_delay(t, v, np.full_like(t, 0.6), 1.2, "x")
     with pytest.raises(ValueError, match="rail to rail"):      # a garbled input

@@ -581,9 +581,9 @@ def neighbour_gates() -> dict:
 
 
 def inverse_delay(t, v_in, v_gate, vdd, what, dt=DT_S):
-    """The delay (s) at which v_gate best follows the inverse of v_in: the lag in 0..2 UI, on a dt grid, of
+    """The delay (s) at which v_gate best follows the inverse of v_in: the lag in 0..UI, on a dt grid, of
     the most negative correlation of v_in(t) with v_gate(t + lag). The check that a driver's gate vector is
-    the inverse of its input before its edges are timed: ValueError if that correlation is not below -0.5
+    the inverse of its input before its edges are timed: ValueError if that correlation is not below -0.8
     (a vector of the wrong node or sign) or either input is flat or not finite."""
     t = np.asarray(t, dtype=float)
     if t.size < 2 or np.shape(v_in) != t.shape or np.shape(v_gate) != t.shape:
@@ -593,20 +593,18 @@ def inverse_delay(t, v_in, v_gate, vdd, what, dt=DT_S):
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or np.ptp(a) < vdd / 2 or np.ptp(b) < vdd / 2:
         raise ValueError(f"{what}: the driver's input or its gate does not swing rail to rail")
     # the driver's pre-driver takes 226 ps at tt and 310 ps at slow from its input to this gate with seven stages
-    # (block runs, 2026-12-21), about 353 ps at slow with nine (runs/txdrv-taper-20261222) and more than a UI at
-    # ss, 1.14 V, -20 C (at a UI the best correlation there was -0.78, bench lane, 2026-12-23): the search spans
-    # two UIs; the next minimum of these patterns lies a UI past the true one (-0.65 there)
-    n = int(round(2 * UI / dt))
+    # (block runs, 2026-12-21) and about 353 ps at slow with nine (runs/txdrv-taper-20261222): the search spans
+    # a UI; the next minimum of these patterns lies a UI further (-0.65 there). At ss, 1.14 V, -20 C the
+    # pre-driver loses code 15's complement and the best correlation is -0.78: the check stops the bench there
+    # (docs/failures/txdrv-cold-code15-complement.md)
+    n = int(round(UI / dt))
     best, lag = 1.0, 0
     for k in range(n + 1):
         x, y = a[:a.size - k], b[k:]
         c = float(np.corrcoef(x, y)[0, 1])
         if c < best:
             best, lag = c, k
-    # a gate that follows the inverse gives about -1; one that loses the shortest complements (code 15's 100 ps at
-    # ss, 1.14 V, -20 C, where the pre-driver does not pass them) about -0.72 to -0.78 (the test's waveform and
-    # bench lane there, 2026-12-23); the wrong polarity about +0.3 to +0.4 and an unrelated node about 0
-    if best > -0.5:
+    if best > -0.8:
         raise ValueError(f"{what}: the gate is not the inverse of the driver's input (correlation {best:.2f})")
     return lag * dt
 

@@ -35,14 +35,15 @@ where every row they print is met (`make pwdll-crossings` and `make receive-cros
 was not run: runs/pwdll-start-20261223 and runs/receive-cold-20261223). At ss, 1.14 V, -20 C the
 forwarded clock, the slicers and their calibration meet their rows, but the lane bench stops on the
 transmitter: vupe_txdrv's pre-driver there swallows code 15's 100 ps complement, and the block runs'
-alignment of the neighbours needs it (docs/failures/txdrv-cold-code15-complement.md), so that crossing
-has no PRBS figure. With ff devices at 1.14 V and 105 C code 15's pulse width is 72.83 % of the UI,
-under the specification's 75 % (docs/failures/pwgen-ff-hot-code15.md). signoff/pending carries both. The
-run: the whole `.ci/run` on a clean clone of commit 5f42ce6 (2026-12-23, eight cores, "CI run" below:
-SIGNOFF OPEN, 34 of 44 spec items met, faults 2 of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of
-wall time); the commit after it adds the README's and the pending list's figures from that run, the eye
-and bathtub plots made from its folders, and the corners of the slicer's decision rows (tt alone in that
-run).
+check that the driver's gate follows its input stops there
+(docs/failures/txdrv-cold-code15-complement.md), so that crossing has no PRBS figure. With ff devices at
+1.14 V and 105 C code 15's pulse width is 72.83 % of the UI, under the specification's 75 %
+(docs/failures/pwgen-ff-hot-code15.md). signoff/pending carries both. The run: the whole `.ci/run` on a
+clean clone of commit 5f42ce6 (2026-12-23, eight cores, "CI run" below: SIGNOFF OPEN, 34 of 44 spec
+items met, faults 2 of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of wall time); the commits
+after it add the README's and the pending list's figures from that run, the eye and bathtub plots made
+from its folders and the corners of the slicer's decision rows (tt alone in that run), and take back a
+change to that check which only moved the stop at ss, 1.14 V, -20 C one step on.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
