@@ -33,8 +33,9 @@ vupe slicer bench: offset-trim search, trimmed input-referred offset and clk-to-
 *   ref - a DC source vcm behind the same 50 ohm kit rppd and 150 fF of kit MIM as in: vupe_rx gives
 *         the slicers' ref a path matched to in's (a second vupe_rxsw from the mid-supply divider), so
 *         that the slicer's kickback meets equal impedances on both inputs; behind 8 kohm and 7.8 pF (the
-*         divider alone, as before that path) the kick left +7 to +12 mV of offset at code 16 with the
-*         24u pair (scratch runs, 2026-12-23; the failure note "Receive side at ss, 1.14 V, -20 C").
+*         divider alone, as before that path) the kick left +7.4 / +12.5 mV of offset at code 16 at tt /
+*         fast with a 40u pair tried on the way (no mismatch; 0.35 mV with this source; scratch runs,
+*         2026-12-23; the failure note "Receive side at ss, 1.14 V, -20 C").
 *   clk - a 1 GHz pulse, 40 ps edges, high 500 ps at mid-swing, through two kit inverters.
 *   t0..t4 - DC levels (0 or vdd) through kit buffers; t4 is the MSB.
 *   q, qb - q drives the D input of a kit flip-flop (sg13g2_dfrbpq_1) clocked by the slicer's own

@@ -24,8 +24,8 @@
 *     thresholds are about 0.48 V: a DC run at vdd / 2 (scratch) gave 0.55 kohm there (0.19 tt, 0.30
 *     slow, 0.11 fast); at N 8u / P 12u, the size before, 2.37 kohm there (0.53 tt, 0.89 slow, 0.29 fast),
 *     and at N 4u / P 6u 6.45 kohm.
-*   - inverter N 0.3u / P 0.6u: drives four gates (120 um, about 0.2 pF), static; calb's wire 8 fF (the
-*     run past both gates).
+*   - inverter N 0.3u / P 0.6u: drives calb, two gates (xna's and xpb's, 60 um, about 0.15 pF), static;
+*     calb's wire 8 fF (the run past both gates).
 * Bandwidth, pad node to out, -3 dB (scratch deck rxswbw.sp of runs/receive-cold-20261223: the pad node
 *   driven through the slicer bench's 50 ohm kit rppd, vupe_pad on it, vupe_refdiv on ref, out loaded by
 *   two vupe_slicer inputs at trim code 16, one clock held high and one low, and 9 fF of wire; 2026-12-23):
