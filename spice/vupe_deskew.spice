@@ -38,8 +38,12 @@
 *     bit loads, plus a 3 um drop into each loaded stage: k5 and k4 27 fF each (103 um + 16 drops),
 *     k3 21 fF (91 um + 8), k2 16.5 fF (79 um + 4), k1 11 fF (55 um + 2), k0 19.6 fF (103 um + 2).
 *     The ports' nets (in, cke, cko, k0..k5) are the level above's (vupe_rx: 7 fF on cke and cko).
-* Sizes (bench deskew: cke and cko on the clock pins of two vupe_slicer, 16.0..18.8 fF each over
-*   the corners in vupe_slicer's header, plus 7 fF of wire; codes 0..63 each corner):
+* Sizes (bench deskew: cke and cko on the clock pins of two vupe_slicer, plus 7 fF of wire; codes
+*   0..63 each corner; the figures below are of the slicers of then, 16.0..18.8 fF a clock pin. Since
+*   2026-12-23 a pin is 40..46 fF (vupe_slicer's header: its 24u tail), and bench deskew gives range
+*   1.41 / 1.87 / 1.11 UI, largest step 11.9 / 15.9 / 9.4 ps, smallest 10.2 / 13.8 / 8.0 ps at tt /
+*   slow / fast and cke's duty 51.6 / 51.8 / 50.8 % from in's 50.2 / 50.2 / 50.1 % at code 0, CI run
+*   of eb9a46b; the edges into the pin and the delays of the table below were not read again):
 *   - stage inverters 2u/4u (ng=2), L 0.13u: with a unit of two 0.53u x 1.0u gates they give a
 *     mean step of 11.2 ps at tt, 8.8 ps at fast (range 1.11 UI >= 1) and 14.9 ps at slow
 *     (largest 15.8 ps <= 20). P:N = 2 keeps the rising and the falling step of each code within
