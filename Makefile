@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help lane test channel signoff eye-plot bench-% rtl-test reset-test model-tt training-trace logic bathtub pwdll-crossings receive-crossings
+.PHONY: help lane test channel signoff eye-plot bench-% rtl-test reset-test model-tt training-trace logic bathtub pwdll-crossings pwgen-crossings receive-crossings
 
 help:
 	@echo "make lane      the lane at tt: block runs and model, training logic, PRBS7 through the transistors on its codes"
@@ -21,6 +21,7 @@ help:
 	@echo "make training-trace  the logic bench, then its training trace to docs/training_trace.png"
 	@echo "make bathtub   the model bench at slow, then its bathtub (BER against phase) to docs/bathtub_slow.png"
 	@echo "make pwdll-crossings  bench pwdll at the crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices"
+	@echo "make pwgen-crossings  bench pwgen at those crossings"
 	@echo "make receive-crossings  benches fcrx, slicer (16 samples), deskew and lane at those crossings"
 
 lane:
@@ -69,6 +70,11 @@ reset-test:
 # 4 CPU hours; its record: runs/pwdll-start-20261223/README.md). signoff sim exits non-zero where a row is missed.
 pwdll-crossings:
 	$(SIGNOFF) sim signoff/vupe.toml pwdll --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-20,105 --out build/pwdll-crossings
+
+# The pulse-width generator at the same crossings (12 runs, about 35 CPU minutes each; its record:
+# runs/pwgen-r13-20261224/README.md, which says which of them have been run).
+pwgen-crossings:
+	$(SIGNOFF) sim signoff/vupe.toml pwgen --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-20,105 --out build/pwgen-crossings
 
 # The receive side and the lane at the same crossings (12 each; the lane about 45 CPU minutes a crossing, the
 # slicer 16 samples a crossing; its record: runs/receive-cold-20261223/README.md). Each bench in its own

@@ -8,11 +8,11 @@ vupe pwdll bench: the pulse-width generators' bias loop started as the chip star
 *            ck held low until tclk, then running;
 *     high : the same with ck held high until tclk;
 *     ramp : the supply ramping from 0 V in tramp, every node from 0 V (uic), the clock running from tck0.
-*   The deck writes vbn and the replica line's r1, r3 and r9 from t = 0 to the stated time tstated after the
+*   The deck writes vbn and the replica line's r1, r3 and r7 from t = 0 to the stated time tstated after the
 *   clock's start (pwdll.wr, with the constant columns t0, tend and vsupc: the clock's start, the deck's end, the supply), from which the post script
 *   (vupe/loopstart.py, its measure timing.line_per_period and timing.loop_start, with tests) prints
 *     start_line_error_pct = the largest abs(line - tper) / tper * 100 over the 5 clock periods that end at
-*                            the stated time; line = r1 rising to r9 rising eight cells later (r3's rise,
+*                            the stated time; line = r1 rising to r7 rising six cells later (r3's rise,
 *                            two cells in, fixes the whole periods, so a line parked at two periods reads
 *                            two); a period with no such edges gives no figure (the row fails)
 *     start_lock_ns        = from the clock's start, the end of the last period whose line is missing or
@@ -88,7 +88,7 @@ xcfpad fpad 0 cparasitic c=1p
 * KLU as the linear solver (the lane's decks': the same equations as ngspice's default solver, whose operating
 * point failed at ss, 1.14 V, -20 C with the clock held high; KLU found it)
 .options klu
-.save v(vbn) v(xdll.r1) v(xdll.r3) v(xdll.r9) v(xdll.st) v(vdd)
+.save v(vbn) v(xdll.r1) v(xdll.r3) v(xdll.r7) v(xdll.st) v(vdd)
 .control
 * one case a run: signoff sets case (the row's at); 0 low, 1 high, 2 ramp
 let kc = case_v
@@ -113,7 +113,7 @@ let tendc = 0*time + tend
 let vsupc = 0*time + v(vdd)[length(time) - 1]
 set wr_singlescale
 set wr_vecnames
-wrdata pwdll.wr v(xdll.r1) v(xdll.r3) v(xdll.r9) v(vbn) t0c tendc vsupc
+wrdata pwdll.wr v(xdll.r1) v(xdll.r3) v(xdll.r7) v(vbn) t0c tendc vsupc
 rusage totiter traniter tranpoints
 quit
 .endc

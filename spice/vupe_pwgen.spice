@@ -1,11 +1,12 @@
-* vupe_pwgen: pulse-width pre-emphasis, twelfth round (r12c): round 11b's lines, taps and edge-set latches (out = P xor Q),
-*   with the bank split evenly between the two banked cells and no fixed cap on them
+* vupe_pwgen: pulse-width pre-emphasis, thirteenth round (r13): round 12c's lines, taps and edge-set latches
+*   (out = P xor Q), the bank behind short switches and locked at code 15 by vupe_pwdll's replica
 * Function: out = q for the first PW of each UI, then not q until the UI ends, for both UIs of the
 *   half-rate clock (UI0 while ck is high, UI1 while ck is low). PW is set by a 4-bit switched-capacitor
 *   bank (pw3 the MSB, a larger code a longer PW) in current-starved delay cells biased by vbn/vbp from
-*   vupe_pwdll, which locks eight such cells to the 1 ns clock period.
+*   vupe_pwdll, which locks six copies of the banked cell at code 15 to the 1 ns clock period: Xn2 + Xn3
+*   at code 15 are a third of the period at every corner, and the codes below step down from there.
 * Topology (line X = a on ck for UI0, b on ckb for UI1; the two lines are copies):
-*   - lines, taps, bank and held-bit latches as round 9's (runs/pwgen-r9-20261222): ck (ckb) -> input
+*   - lines, taps and held-bit latches as round 9's (runs/pwgen-r9-20261222): ck (ckb) -> input
 *     inverter Xc0 -> cell Xn0 -> side cell Xs (tap 1) and Xn0 -> Xn2 -> Xn3 (banked) -> Xn4 (tap 2); on
 *     the line's own rising clock edge both taps fall, so ta2 - ta1 = fall(Xn2) + rise(Xn3) + [fall(Xn4)
 *     - fall(Xs)] + the bank's share; each tap -> two restoring inverters -> splitter (tXp rising, tXi
@@ -30,7 +31,7 @@
 *   edge at ta1 (present when d0 = d1 of the UI before), its complement edge Q's rise at ta2; UI1's data
 *   edge is P's edge at tb1, its complement edge Q's fall at tb2. Every out edge is one tap's rising-wave
 *   edge through one latch, its buffers and the XOR: no window of any length passes a gate, and the
-*   shortest complement (ta2 to tb1, about 90 ps at slow's code 15) exists only at xn and out, as two
+*   shortest complement (ta2 to tb1, about 105 ps at code 15) exists only at xn and out, as two
 *   edges of two different inputs. The lines' falling waves only end the enables and restore the chains.
 * Why the two UIs are alike: UI1's edges cross the copies of UI0's in the same directions: line b, its
 *   taps and chains are copies of line a's; the tb1 branch is the ta1 branch with sp and spb exchanged (a
@@ -50,25 +51,30 @@
 *   reverse, through the same devices, so PW(bit 1) - PW(bit 0) is twice the difference of the out-fall
 *   and out-rise delays from a latch's flip (measured below).
 * Sizes (schematic with the kit's junction areas and estimated wire loads; no extraction):
-*   - lines, taps (restoring inverters and splitters) and the bank's switch style as round 9's, for the
-*     same reasons (header of runs/pwgen-r9-20261222/vupe_pwgen.spice);
-*   - the bank (round 12c): each bit's units split evenly between the two banked cells Xn2 and Xn3, bit 0
-*     1 + 1 units, bit 1 1 + 1, bit 2 2 + 2, bit 3 4 + 4, and no fixed cap on Xn2 / Xn3 (round 11b: 2.0u
-*     each, and the units 1 / 3 and 3 / 4 on the two nodes). With round 11b's uneven bank and fixed caps
-*     the bank's range between the taps at slow was 1.14 to 1.2 times fast's, so that slow's code 15
-*     opened 94 ps complements at the taps while fast's sat at its row (slow's largest step 6.42 %, note
-*     pwgen-slow-top-step.md); the even split with no fixed cap puts the ratio at 1.03 at the taps (scratch
-*     runs s-c1-*, note pwgen-r12c-slope-insensitive-cells.md), what is left being mostly the kit's MIM,
-*     1.1 times typical at slow and 0.9 at fast on the bank against a replica node only partly of MIM;
-*   - bank units cap_cmim 1.48u (bit 0), 1.696u (bit 1), 1.607u (bit 2, m = 2) and 1.557u (bit 3, m = 4)
-*     square on each node, switches NMOS 0.35u / 0.45u / 0.47u / 0.5u at L 3u (x m): a group of m units
-*     on one node acts about as m^1.2 units (round 9's header) and every unit's switch and shorting gate
-*     add a load of their own when off, so the units are not binary in area; this is the round's second
-*     set (run r12c2): the first (run r12c1) left fast's largest step at 3.02 %, this one 2.70 %, with
-*     code 15 at 76.5 to 76.6 % at tt, slow and fast;
-*   - side cell Xs's cap_cmim 1.3u x 1.3u (round 11b: 2.6u): with the fixed caps off the banked cells tap
-*     2 comes earlier, and a lighter side cell brings tap 1 earlier with it, so that code 0 stays at 52
-*     to 54 % of the UI (slow's about 1.7 % below fast's);
+*   - lines, taps (restoring inverters and splitters) as round 9's, for the same reasons (header of
+*     runs/pwgen-r9-20261222/vupe_pwgen.spice); every delay cell is vupe_pwdll's replica cell: NMOS source
+*     9u / 0.3u on vbn, PMOS source 18u / 0.3u on vbp, switches N 2u / P 4u at 0.13u (the sources' widths
+*     in vupe_pwdll's header); cap_cmim 2.6u on Xn0, 1.3u on the side cell Xs, 3.38u on Xn4, none on the
+*     banked cells Xn2 / Xn3;
+*   - the bank (round 13): each bit's units split evenly between Xn2 and Xn3, each unit a cap_cmim behind
+*     its own bottom-plate switch NMOS 0.3u / 0.13u (x m) and each bit's plates shorted to the node by one
+*     transmission gate N 0.3u / P 0.3u when the bit is 0. With the 3u-long switches of round 12c the
+*     switch's resistance against its unit (tens of kohm into a few fF) hid part of the bank, by an amount
+*     that moved with the corner and temperature as the replica's fixed cap did not: code 15 ran from 72.8 %
+*     of the UI with ff devices at 105 C to about 83 % with ss devices at -20 C while the loop held its line
+*     (docs/failures/pwgen-ff-hot-code15.md). At 0.13u the switch is a few ps against its unit, and
+*     vupe_pwdll's replica carries the same bank at code 15, so the lock holds Xn2 + Xn3 at code 15 to a
+*     third of the period. Unit sides bit 0 1.26u (m = 1), bit 1 1.128u (m = 2), bit 2 1.055u (m = 4), bit
+*     3 1.017u (m = 8) on each node, 16.9 um2 a node as round 12c's: with one unit size (1.06u, m = 1, 2, 4,
+*     8) the bits' steps at fast were 0.97 / 3.34 / 8.01 / 16.95 % of the UI, each group about 2.3 units'
+*     worth a unit less some 1.3 (its shorting gate's and switches' junctions when off, and the next cell's
+*     slope), and the step from code 7 to 8 4.8 %; these areas solve w = 2.3 A - 1.3 for binary steps with
+*     the total area unchanged (a larger total raised the lock's vbn at slow toward the preset);
+*   - Xn4's cap_cmim 3.38u (round 12c: 2.6u): the locked pair is two thirds of the UI, so the rest of code
+*     15's width, tap 2's cell against tap 1's and the taps' paths, is about a tenth of it. With 2.6u, on
+*     the first build of the banked replica (round 12c's bank and switches, runs a-*), code 15 sat at 69.4
+*     to 70.6 % at tt, slow, fast and ff at 1.14 V and 105 C, within 1.2 % of each other; 3.38u puts it at
+*     the figures below. Xs's 1.3u as round 12c's;
 *   - held-bit latches: gates N 0.8u / P 0.8u, inverters N 1.5u / P 3u (round 9: 0.5u, 0.6u / 1.2u):
 *     d0, d0b, d1, d1b each drive a 2u NMOS and a 4u PMOS gate of the P latch's stacks;
 *   - pulse chain: tXc1 NMOS 0.3u / 1u (it sets how long the enable lasts: 300 to 400 ps at slow, longer
@@ -78,36 +84,41 @@
 *   - latch stacks: NMOS 2u / 2u / tail 3u, PMOS 4u / 4u / tail 6u (the PMOS stack about as fast as the
 *     NMOS one, so that the two nodes of a pair cross together); clamps 0.5u; keepers N 0.3u / P 0.6u
 *     (weaker than either stack by about 2, they only hold the pair for the 500 ps between writes);
-*   - buffers: N 1.5u / P 3u (a light load on the latch node), then N 5u / P 10u (they drive xn through
-*     the XOR's gates): with N 3u / P 6u and gates N 1.5u / P 3u xn fell in 90 ps at slow and slow's code
-*     15 left 14 edges of 24 (round 11b, run s11-slow); with these sizes 60 ps;
-*   - XOR transmission gates N 2.5u / P 5u; out inverter N 2u / P 3u (with N 1.5u / P 3u bit 1 was 2.2 %
-*     longer than bit 0 at slow and its complement was lost at code 15, round 11b, run s13-slow).
+*   - buffers: N 1.5u / P 3u (a light load on the latch node), then N 5u / P 10u in two fingers (ng = 2,
+*     the output on the shared diffusion), which drive xn through the XOR's gates;
+*   - XOR transmission gates N 2.5u / P 5u and out inverter N 2.5u / P 4.25u, all in two fingers with xn
+*     and out on the shared diffusion (round 12c: one finger, out inverter N 2u / P 3u). xn carries the
+*     drains of all four gates; at ss devices a 100 ps complement did not reach the far rail there (out
+*     turned 0.11 V short of it at 1.14 V and 105 C: swing 90.6 %, and code 15's width at out 8 to 12 ps
+*     under the taps' at slow against within 3 ps at tt; DC-biased scratch decks, run r13h-diag), and the
+*     top step at slow and at ss, 1.14 V, -20 C was 4.5 % (runs r13h-slow, r13h-slow-cold; note
+*     pwgen-ss-cold-code15-runt.md). Two fingers take about 40 % of the junctions off xn and out; the out
+*     inverter's P / N ratio sets bit 1 against bit 0 (at 1.5 bit 0's complement came out about 6 ps
+*     narrower than bit 1's at tt, at 2.0 about 6 ps wider; 1.7 lies between).
 * What an off bank unit adds: as in round 9, its plate's junctions (the switch's drain, its width x m,
 *   and the shorting gate's two 0.3u junctions) and the gate's channel, charged with the node; the cap
 *   itself holds no charge.
-* Device count: 294 MOS (310 with m; lines 2 x 20, bank 2 x 24 and 8 for the code complements, taps
+* Device count: 294 MOS (338 with m; lines 2 x 20, bank 2 x 24 and 8 for the code complements, taps
 *   4 x 16, held-bit latches 2 x 8, input inverters 4, pulse chains 4 x 6, latch branches 4 x 10, clamps
-*   4 x 4, keepers 2 x 4, buffers 4 x 4, XOR 8, out inverter 2), 22 cap_cmim (38 with m), 24 wire
+*   4 x 4, keepers 2 x 4, buffers 4 x 4, XOR 8, out inverter 2), 22 cap_cmim (66 with m), 24 wire
 *   estimates.
-* Measured (bench pwgen through signoff sim, schematic, 2026-12-22, runs r12c2-tt / r12c2-slow /
-*   r12c2-fast of runs/pwgen-r12c-20261222: both generators of the slice on one vupe_pwdll, the data
-*   lane's code swept, each out loaded by vupe_txdrv, vupe_pad and 1 pF; pw_min / pw_max / largest /
-*   smallest step in % of the UI; edge_errors 0 and known_answer_ok 1 at every corner):
-*   - tt 52.47 / 76.46 / 2.69 / 0.82; asym_10 1.36, evenodd 0.30, history 0.13; UIs 503.4..503.9 and
-*     496.2..496.6 ps; complement error 1.50 %, shortest complement at code 15 106.3 ps;
-*   - slow 51.83 / 76.54 / 2.68 / 0.90; asym_10 1.95, evenodd 0.48, history 0.44; UIs 502.1..504.3 and
-*     495.5..497.8 ps; complement error 1.55 %, shortest complement at code 15 105.2 ps;
-*   - fast 53.55 / 76.64 / 2.70 / 0.78; asym_10 1.02, evenodd 0.40, history 0.06; UIs 504.1..504.6 and
-*     495.6..496.0 ps; complement error 1.54 %, shortest complement at code 15 105.8 ps;
-*   - the forwarded clock's duty at its out (code 8) 49.25 / 49.28 / 49.23 to 49.25 % at tt / slow /
-*     fast; latency ck to out 665.1 / 836.5 / 558.2 ps; the loop: relock 21.8 / 38.9 / 12.8 ns, creep
-*     -0.03 / -0.85 / -0.00 mV, ripple 3.35 / 3.42 / 3.55 mV pp, static error -0.47 / +0.55 / -1.12 %.
-*   In the lane (bench lane at slow, schematic): the driver's input sees complements of 110 to 111 ps at
-*   code 15 (the zeros' high complement of the shorter UI); behind the nine-stage driver, whose pass ratio
-*   there rose 2 % a ps, the lane's pulse records at code 15 were 1.08 % off over their last UI (run
-*   r12c2-lane-slow), behind the eleven-stage driver 0.56 % (run t11f-lane-slow;
-*   docs/failures/lane-slow-code15-short-complement.md).
+* Measured (bench pwgen through signoff sim, schematic: both generators of the slice on one vupe_pwdll, the
+*   data lane's code swept, each out loaded by vupe_txdrv, vupe_pad and 1 pF; pw_min / pw_max / largest /
+*   smallest step in % of the UI; code 15's smallest complement swing in % of vdd):
+*   runs g3b-* of runs/pwgen-r13-20261224, signoff sim, 2026-12-24; edge_errors 0 and known_answer_ok 1 in
+*   each):
+*   - tt 48.26 / 76.98 / 2.21 / 1.50, swing 102.5; asym_10 0.23, evenodd 0.20, history 0.08; complement
+*     error 0.65 %, shortest complement at code 15 111.0 ps;
+*   - slow 46.98 / 77.98 / 2.62 / 1.30, swing 99.0; asym_10 0.31, evenodd 0.21; shortest complement 106.4 ps;
+*   - fast 50.87 / 77.73 / 2.00 / 1.59, swing 103.2; asym_10 0.18, evenodd 0.20; shortest complement 107.8 ps;
+*   - ff, 105 C at 1.14 V 50.39 / 76.29 / 1.88 / 1.51, swing 102.5; at 1.26 V 51.73 / 77.78 / 1.98 / 1.48,
+*     swing 102.3;
+*   - ss, 1.14 V, -20 C 46.21 / 77.29 / 2.64 / 1.21, swing 101.5; asym_10 0.32; shortest complement 109.1 ps;
+*   - UIs 501.5..503.0 and 497.1..498.3 ps at all six; the forwarded clock's duty at its out (code 8) 49.69 to
+*     49.78 %; the loop: vbn 529.8 / 710.6 / 457.1 mV at tt / slow / fast, static error -0.21 / +1.26 / -0.89 %,
+*     relock 98 / 193 / 59 ns, creep -0.03 / -0.49 / -0.01 mV, ripple 4.37 / 3.40 / 4.50 mV pp.
+*   Not run: the other crossings of 1.14 / 1.26 V and -20 / 105 C (make pwgen-crossings); the lane's own
+*   figures on this generator: the README (CI run).
 * Ports: q qb (data and complement from vupe_txmux; qb is not used, the held bits' complements come
 *   from the latches, and qb stays in the port list of the block list), ck ckb (1 GHz half-rate clock:
 *   ck starts line a, ckb line b), pw0..pw3 (code, static), vbn vbp (delay-cell bias from vupe_pwdll),
@@ -125,60 +136,60 @@ xmppw3 pw3b pw3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * line a (from ck)
 xmnac0 ac0 ck vss vss sg13_lv_nmos w=2u l=0.13u
 xmpac0 ac0 ck vdd vdd sg13_lv_pmos w=4u l=0.13u
-xman0ps an0_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman0ps an0_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xman0pw an0 ac0 an0_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman0nw an0 ac0 an0_na vss sg13_lv_nmos w=2u l=0.13u
-xman0ns an0_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xman0ns an0_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
 xcan0 an0 vss cap_cmim w=2.6u l=2.6u
-xmasps as_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmasps as_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmaspw as an0 as_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmasnw as an0 as_na vss sg13_lv_nmos w=2u l=0.13u
-xmasns as_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xmasns as_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
 xcas as vss cap_cmim w=1.3u l=1.3u
-xman2ps an2_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman2ps an2_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xman2pw an2 an0 an2_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman2nw an2 an0 an2_na vss sg13_lv_nmos w=2u l=0.13u
-xman2ns an2_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xman3ps an3_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman2ns an2_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
+xman3ps an3_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xman3pw an3 an2 an3_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman3nw an3 an2 an3_na vss sg13_lv_nmos w=2u l=0.13u
-xman3ns an3_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xman4ps an4_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xman3ns an3_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
+xman4ps an4_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xman4pw an4 an3 an4_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman4nw an4 an3 an4_na vss sg13_lv_nmos w=2u l=0.13u
-xman4ns an4_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcan4 an4 vss cap_cmim w=2.6u l=2.6u
+xman4ns an4_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
+xcan4 an4 vss cap_cmim w=3.38u l=3.38u
 * bank of line a: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
-xmasw0n2 abk0n2 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
-xcab0n2 an2 abk0n2 cap_cmim w=1.48u l=1.48u m=1
+xmasw0n2 abk0n2 pw0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xcab0n2 an2 abk0n2 cap_cmim w=1.26u l=1.26u m=1
 xmatn0n2 abk0n2 pw0b an2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp0n2 abk0n2 pw0 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw1n2 abk1n2 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
-xcab1n2 an2 abk1n2 cap_cmim w=1.696u l=1.696u m=1
+xmasw1n2 abk1n2 pw1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xcab1n2 an2 abk1n2 cap_cmim w=1.128u l=1.128u m=2
 xmatn1n2 abk1n2 pw1b an2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp1n2 abk1n2 pw1 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw2n2 abk2n2 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
-xcab2n2 an2 abk2n2 cap_cmim w=1.607u l=1.607u m=2
+xmasw2n2 abk2n2 pw2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xcab2n2 an2 abk2n2 cap_cmim w=1.055u l=1.055u m=4
 xmatn2n2 abk2n2 pw2b an2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp2n2 abk2n2 pw2 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw3n2 abk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
-xcab3n2 an2 abk3n2 cap_cmim w=1.557u l=1.557u m=4
+xmasw3n2 abk3n2 pw3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xcab3n2 an2 abk3n2 cap_cmim w=1.017u l=1.017u m=8
 xmatn3n2 abk3n2 pw3b an2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp3n2 abk3n2 pw3 an2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw0n3 abk0n3 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
-xcab0n3 an3 abk0n3 cap_cmim w=1.48u l=1.48u m=1
+xmasw0n3 abk0n3 pw0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xcab0n3 an3 abk0n3 cap_cmim w=1.26u l=1.26u m=1
 xmatn0n3 abk0n3 pw0b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp0n3 abk0n3 pw0 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw1n3 abk1n3 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
-xcab1n3 an3 abk1n3 cap_cmim w=1.696u l=1.696u m=1
+xmasw1n3 abk1n3 pw1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xcab1n3 an3 abk1n3 cap_cmim w=1.128u l=1.128u m=2
 xmatn1n3 abk1n3 pw1b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp1n3 abk1n3 pw1 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw2n3 abk2n3 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
-xcab2n3 an3 abk2n3 cap_cmim w=1.607u l=1.607u m=2
+xmasw2n3 abk2n3 pw2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xcab2n3 an3 abk2n3 cap_cmim w=1.055u l=1.055u m=4
 xmatn2n3 abk2n3 pw2b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp2n3 abk2n3 pw2 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmasw3n3 abk3n3 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
-xcab3n3 an3 abk3n3 cap_cmim w=1.557u l=1.557u m=4
+xmasw3n3 abk3n3 pw3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xcab3n3 an3 abk3n3 cap_cmim w=1.017u l=1.017u m=8
 xmatn3n3 abk3n3 pw3b an3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmatp3n3 abk3n3 pw3 an3 vdd sg13_lv_pmos w=0.3u l=0.13u
 * tap ta1: restoring inverters and splitter (ta1p rises at the tap's edge, ta1i falls)
@@ -218,60 +229,60 @@ xmpta2xb ta2p ta2i vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 * line b (from ckb)
 xmnbc0 bc0 ckb vss vss sg13_lv_nmos w=2u l=0.13u
 xmpbc0 bc0 ckb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmbn0ps bn0_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn0ps bn0_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbn0pw bn0 bc0 bn0_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn0nw bn0 bc0 bn0_na vss sg13_lv_nmos w=2u l=0.13u
-xmbn0ns bn0_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xmbn0ns bn0_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
 xcbn0 bn0 vss cap_cmim w=2.6u l=2.6u
-xmbsps bs_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbsps bs_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbspw bs bn0 bs_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbsnw bs bn0 bs_na vss sg13_lv_nmos w=2u l=0.13u
-xmbsns bs_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
+xmbsns bs_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
 xcbs bs vss cap_cmim w=1.3u l=1.3u
-xmbn2ps bn2_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn2ps bn2_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbn2pw bn2 bn0 bn2_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn2nw bn2 bn0 bn2_na vss sg13_lv_nmos w=2u l=0.13u
-xmbn2ns bn2_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xmbn3ps bn3_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn2ns bn2_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
+xmbn3ps bn3_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbn3pw bn3 bn2 bn3_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn3nw bn3 bn2 bn3_na vss sg13_lv_nmos w=2u l=0.13u
-xmbn3ns bn3_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xmbn4ps bn4_pa vbp vdd vdd sg13_lv_pmos w=12u l=0.3u
+xmbn3ns bn3_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
+xmbn4ps bn4_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbn4pw bn4 bn3 bn4_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn4nw bn4 bn3 bn4_na vss sg13_lv_nmos w=2u l=0.13u
-xmbn4ns bn4_na vbn vss vss sg13_lv_nmos w=6u l=0.3u
-xcbn4 bn4 vss cap_cmim w=2.6u l=2.6u
+xmbn4ns bn4_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
+xcbn4 bn4 vss cap_cmim w=3.38u l=3.38u
 * bank of line b: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
-xmbsw0n2 bbk0n2 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
-xcbb0n2 bn2 bbk0n2 cap_cmim w=1.48u l=1.48u m=1
+xmbsw0n2 bbk0n2 pw0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xcbb0n2 bn2 bbk0n2 cap_cmim w=1.26u l=1.26u m=1
 xmbtn0n2 bbk0n2 pw0b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp0n2 bbk0n2 pw0 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw1n2 bbk1n2 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
-xcbb1n2 bn2 bbk1n2 cap_cmim w=1.696u l=1.696u m=1
+xmbsw1n2 bbk1n2 pw1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xcbb1n2 bn2 bbk1n2 cap_cmim w=1.128u l=1.128u m=2
 xmbtn1n2 bbk1n2 pw1b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp1n2 bbk1n2 pw1 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw2n2 bbk2n2 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
-xcbb2n2 bn2 bbk2n2 cap_cmim w=1.607u l=1.607u m=2
+xmbsw2n2 bbk2n2 pw2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xcbb2n2 bn2 bbk2n2 cap_cmim w=1.055u l=1.055u m=4
 xmbtn2n2 bbk2n2 pw2b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp2n2 bbk2n2 pw2 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw3n2 bbk3n2 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
-xcbb3n2 bn2 bbk3n2 cap_cmim w=1.557u l=1.557u m=4
+xmbsw3n2 bbk3n2 pw3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xcbb3n2 bn2 bbk3n2 cap_cmim w=1.017u l=1.017u m=8
 xmbtn3n2 bbk3n2 pw3b bn2 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp3n2 bbk3n2 pw3 bn2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw0n3 bbk0n3 pw0 vss vss sg13_lv_nmos w=0.35u l=3u m=1
-xcbb0n3 bn3 bbk0n3 cap_cmim w=1.48u l=1.48u m=1
+xmbsw0n3 bbk0n3 pw0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xcbb0n3 bn3 bbk0n3 cap_cmim w=1.26u l=1.26u m=1
 xmbtn0n3 bbk0n3 pw0b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp0n3 bbk0n3 pw0 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw1n3 bbk1n3 pw1 vss vss sg13_lv_nmos w=0.45u l=3u m=1
-xcbb1n3 bn3 bbk1n3 cap_cmim w=1.696u l=1.696u m=1
+xmbsw1n3 bbk1n3 pw1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xcbb1n3 bn3 bbk1n3 cap_cmim w=1.128u l=1.128u m=2
 xmbtn1n3 bbk1n3 pw1b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp1n3 bbk1n3 pw1 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw2n3 bbk2n3 pw2 vss vss sg13_lv_nmos w=0.47u l=3u m=2
-xcbb2n3 bn3 bbk2n3 cap_cmim w=1.607u l=1.607u m=2
+xmbsw2n3 bbk2n3 pw2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xcbb2n3 bn3 bbk2n3 cap_cmim w=1.055u l=1.055u m=4
 xmbtn2n3 bbk2n3 pw2b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp2n3 bbk2n3 pw2 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xmbsw3n3 bbk3n3 pw3 vss vss sg13_lv_nmos w=0.5u l=3u m=4
-xcbb3n3 bn3 bbk3n3 cap_cmim w=1.557u l=1.557u m=4
+xmbsw3n3 bbk3n3 pw3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xcbb3n3 bn3 bbk3n3 cap_cmim w=1.017u l=1.017u m=8
 xmbtn3n3 bbk3n3 pw3b bn3 vss sg13_lv_nmos w=0.3u l=0.13u
 xmbtp3n3 bbk3n3 pw3 bn3 vdd sg13_lv_pmos w=0.3u l=0.13u
 * tap tb1: restoring inverters and splitter (tb1p rises at the tap's edge, tb1i falls)
@@ -427,33 +438,33 @@ xmpksqb sqb sq vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * two-inverter buffers: xp = P, xpb = not P, xq = Q, xqb = not Q
 xmnbxp1 xp_1 sp vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmpbxp1 xp_1 sp vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnbxp xp xp_1 vss vss sg13_lv_nmos w=5u l=0.13u
-xmpbxp xp xp_1 vdd vdd sg13_lv_pmos w=10u l=0.13u
+xmnbxp xp xp_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmpbxp xp xp_1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xmnbxpb1 xpb_1 spb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmpbxpb1 xpb_1 spb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnbxpb xpb xpb_1 vss vss sg13_lv_nmos w=5u l=0.13u
-xmpbxpb xpb xpb_1 vdd vdd sg13_lv_pmos w=10u l=0.13u
+xmnbxpb xpb xpb_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmpbxpb xpb xpb_1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xmnbxq1 xq_1 sq vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmpbxq1 xq_1 sq vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnbxq xq xq_1 vss vss sg13_lv_nmos w=5u l=0.13u
-xmpbxq xq xq_1 vdd vdd sg13_lv_pmos w=10u l=0.13u
+xmnbxq xq xq_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmpbxq xq xq_1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xmnbxqb1 xqb_1 sqb vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmpbxqb1 xqb_1 sqb vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmnbxqb xqb xqb_1 vss vss sg13_lv_nmos w=5u l=0.13u
-xmpbxqb xqb xqb_1 vdd vdd sg13_lv_pmos w=10u l=0.13u
+xmnbxqb xqb xqb_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmpbxqb xqb xqb_1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 * xn = not(P xor Q) by four transmission gates: Q passed while P is high, Qb while Pb is high, P while Q is
 * high, Pb while Qb is high (each input is once a pass input and once a gate pair)
-xmntg0 xn xp xq vss sg13_lv_nmos w=2.5u l=0.13u
-xmptg0 xn xpb xq vdd sg13_lv_pmos w=5u l=0.13u
-xmntg1 xn xpb xqb vss sg13_lv_nmos w=2.5u l=0.13u
-xmptg1 xn xp xqb vdd sg13_lv_pmos w=5u l=0.13u
-xmntg2 xn xq xp vss sg13_lv_nmos w=2.5u l=0.13u
-xmptg2 xn xqb xp vdd sg13_lv_pmos w=5u l=0.13u
-xmntg3 xn xqb xpb vss sg13_lv_nmos w=2.5u l=0.13u
-xmptg3 xn xq xpb vdd sg13_lv_pmos w=5u l=0.13u
+xmntg0 xn xp xq vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmptg0 xn xpb xq vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xmntg1 xn xpb xqb vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmptg1 xn xp xqb vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xmntg2 xn xq xp vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmptg2 xn xqb xp vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xmntg3 xn xqb xpb vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmptg3 xn xq xpb vdd sg13_lv_pmos w=5u l=0.13u ng=2
 * out = not xn
-xmnout out xn vss vss sg13_lv_nmos w=2u l=0.13u
-xmpout out xn vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmnout out xn vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
+xmpout out xn vdd vdd sg13_lv_pmos w=4.25u l=0.13u ng=2
 * estimated wire loads
 cwac0 ac0 vss c={5f*cap_cpara}
 cwbc0 bc0 vss c={5f*cap_cpara}

@@ -150,9 +150,11 @@ def test_tx_line_follows_the_levels_ports(tmp_path):
 
 # bench/pwgen.sp's list of the loop's nodes that its code runs start from (the loop with its start circuit): a
 # known answer
-LOOP_NODES = ("af ar c0 c0d en enb f_a f_d f_m f_t fin k_m nref od1 otl p_b p_t pd pref pu qbf qbr qbr2 qf qr r1 "
-              "r1_na r1_pa r2 r2_na r2_pa r3 r3_na r3_pa r4 r4_na r4_pa r5 r5_na r5_pa r6 r6_na r6_pa r7 r7_na "
-              "r7_pa r8 r8_na r8_pa r9 r9_na r9_pa r_a r_m r_t rin rst rst_t s set_m st stn vdum").split()
+LOOP_NODES = ("af ar c0 c0d en enb f_a f_d f_m f_t fin k_m nref od1 otl p_b p_t pd pref pu qbf qbr qbr2 qf qr "
+              "r1 r1_na r1_pa r1k0 r1k1 r1k2 r1k3 r2 r2_na r2_pa r2k0 r2k1 r2k2 r2k3 r3 r3_na r3_pa r3k0 r3k1 "
+              "r3k2 r3k3 r4 r4_na r4_pa r4k0 r4k1 r4k2 r4k3 r5 r5_na r5_pa r5k0 r5k1 r5k2 r5k3 r6 r6_na r6_pa "
+              "r6k0 r6k1 r6k2 r6k3 r7 r7_na r7_pa r7k0 r7k1 r7k2 r7k3 r_a r_m r_t rin rst rst_t s set_m st stn "
+              "vdum").split()
 
 
 def test_pwgen_bench_lists_the_loops_nodes():
@@ -165,7 +167,7 @@ def test_pwgen_bench_lists_the_loops_nodes():
 
 def test_loop_nodes_are_the_loops_internal_nets(tmp_path):
     nodes = lane.loop_nodes(lane.ROOT / "spice" / "vupe_pwdll.spice")
-    assert sorted(nodes) == LOOP_NODES and len(nodes) == 63
+    assert sorted(nodes) == LOOP_NODES and len(nodes) == 85
     assert not {"vbn", "vbp", "ck", "ckb", "vdd", "vss", "0"} & set(nodes)
     # continuation lines, M, R and C elements, parameters; a port or ground is no state node
     text = (".subckt vupe_pwdll ck ckb vbn vbp\n+ vdd vss\nxm1 a ck vss vss sg13_lv_nmos w=1u\n+ l=0.13u\n"
@@ -284,9 +286,9 @@ def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
     assert not [ln for ln in lines if ln.lower().startswith((".ic", "+ v(", ".nodeset"))] and " uic" not in text
     # whole clock periods (260 at slow), every node of the loop and of both generators written
     assert "tran 5p 2.6000e-07 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(260e-9)
-    assert lane.lock_time("tt") == pytest.approx(120e-9) and lane.lock_time("fast") == pytest.approx(80e-9)
+    assert lane.lock_time("tt") == pytest.approx(160e-9) and lane.lock_time("fast") == pytest.approx(80e-9)
     wr = next(ln for ln in lines if ln.startswith("wrdata lock.wr "))
-    assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 65 + 2 * len(gen)
+    assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 87 + 2 * len(gen)
     assert "v(xtxc.xpw.an0)" in wr and "v(xtxd.xpw.an0)" in wr
     # the data lane on PW's reset code (8 = 1000), the clock lane on FC_PW, each from its tie cells
     from vupe import train
@@ -319,7 +321,7 @@ def test_loop_lock_runs_its_deck_once(tmp_path, monkeypatch):
     a["loop"]["vbn"] = 0.0                                               # a caller's copy, not the lock's
     a["generators"]["xtxc"]["an0"] = 0.0
     b = lk.state()
-    assert runs == ["lock.sp"] and b["loop"]["vbn"] == pytest.approx(0.5574) and len(b["loop"]) == 65
+    assert runs == ["lock.sp"] and b["loop"]["vbn"] == pytest.approx(0.5574) and len(b["loop"]) == 87
     assert lk.cpu_s == 60.0 and lk.iterations == 1234 and len(logs) == 1 and "lock deck at tt" in logs[0]
     assert b["generators"]["xtxc"]["an0"] == pytest.approx(0.2 + 0.01 * lane.generator_nodes(cells).index("an0"))
     assert sorted(b["generators"]) == ["xtxc", "xtxd"] and len(b["generators"]["xtxd"]) == len(lane.generator_nodes(cells)) > 50

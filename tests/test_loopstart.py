@@ -7,15 +7,15 @@ from vupe import loopstart
 from test_timing import NS, PS, clock30
 
 
-def _record(path, delay_s, t0=5 * NS, tend=30 * NS, vdd=1.2, stop_r9=None):
+def _record(path, delay_s, t0=5 * NS, tend=30 * NS, vdd=1.2, stop_r7=None):
     t = np.linspace(0, tend, int(round(tend / (3.3 * PS))) + 1)
     first = t0 + 0.3 * NS
-    r1, r3, r9 = (clock30(t, first + d, v=vdd) for d in (0, delay_s / 4, delay_s))
-    if stop_r9 is not None:
-        r9 = np.where(t > stop_r9, 0.0, r9)
+    r1, r3, r7 = (clock30(t, first + d, v=vdd) for d in (0, delay_s / 3, delay_s))   # six cells, r3 two in
+    if stop_r7 is not None:
+        r7 = np.where(t > stop_r7, 0.0, r7)
     vbn = 0.8 - 0.01 * t / NS
-    cols = [t, r1, r3, r9, vbn, 0 * t + t0, 0 * t + tend, 0 * t + vdd]
-    head = "time v(xdll.r1) v(xdll.r3) v(xdll.r9) v(vbn) t0c tendc vsupc"
+    cols = [t, r1, r3, r7, vbn, 0 * t + t0, 0 * t + tend, 0 * t + vdd]
+    head = "time v(xdll.r1) v(xdll.r3) v(xdll.r7) v(vbn) t0c tendc vsupc"
     path.write_text(head + "\n" + "\n".join(" ".join(f"{c[i]:.9e}" for c in cols) for i in range(len(t))) + "\n")
 
 
@@ -33,7 +33,7 @@ def test_figures_missing_garbled_or_stopped_record_fails(tmp_path):
     f = tmp_path / "pwdll.wr"
     with pytest.raises(FileNotFoundError):
         loopstart.figures(f)
-    _record(f, 1000 * PS, stop_r9=20 * NS)                    # the line's output stops: no figure
+    _record(f, 1000 * PS, stop_r7=20 * NS)                    # the line's output stops: no figure
     with pytest.raises(ValueError):
         loopstart.figures(f)
     _record(f, 1000 * PS)

@@ -117,30 +117,36 @@ def clock30(t, delay, v=1.0, edge=20 * PS, high=300 * PS):
 
 
 def _line(delay_s, t0=5 * NS, n=20):
-    """r1, r3, r9 of a line of delay_s (r3 a quarter of it in), 1 ns clocks, r9 high 100 ps longer than r1 and
-    r3 (so that falling edges would read the line 100 ps long), from before t0."""
+    """r1, r3, r7 of a line of six cells of delay_s (r3 a third of it in), 1 ns clocks, r7 high 100 ps longer
+    than r1 and r3 (so that falling edges would read the line 100 ps long), from before t0."""
     t = np.arange(0, t0 + (n + 5) * NS, 1.7 * PS)
     first = t0 + 0.3 * NS
-    return t, clock30(t, first), clock30(t, first + delay_s / 4), clock30(t, first + delay_s, high=400 * PS)
+    return t, clock30(t, first), clock30(t, first + delay_s / 3), clock30(t, first + delay_s, high=400 * PS)
 
 
 @pytest.mark.parametrize("delay_ps", [610.0, 1020.0, 1980.0, 2500.0])
 def test_line_per_period_known_answers(delay_ps):
     # a line of almost two periods reads 1980 ps, not its remainder 980; the rises, not the falls
-    t, r1, r3, r9 = _line(delay_ps * PS)
-    line = timing.line_per_period(t, r1, r3, r9, 0.5, 5 * NS, NS, 20)
+    t, r1, r3, r7 = _line(delay_ps * PS)
+    line = timing.line_per_period(t, r1, r3, r7, 0.5, 5 * NS, NS, 20, 1 / 3)
     assert np.allclose(line, delay_ps * PS, atol=0.05 * PS)
+    # the share is the line's own: read as a quarter, the 1980 ps line would be taken for 980 + 0 or + 1000
+    if delay_ps == 1980.0:
+        assert not np.allclose(timing.line_per_period(t, r1, r3, r7, 0.5, 5 * NS, NS, 20, 1 / 4), 1980 * PS, atol=1 * PS)
 
 
 def test_line_per_period_a_period_without_edges_is_nan():
-    t, r1, r3, r9 = _line(1000 * PS)
-    r9 = np.where(t > 15.1 * NS, 0.0, r9)                  # the line's output stops: no r9 rise after 15.1 ns
-    line = timing.line_per_period(t, r1, r3, r9, 0.5, 5 * NS, NS, 20)
+    t, r1, r3, r7 = _line(1000 * PS)
+    r7 = np.where(t > 15.1 * NS, 0.0, r7)                  # the line's output stops: no r7 rise after 15.1 ns
+    line = timing.line_per_period(t, r1, r3, r7, 0.5, 5 * NS, NS, 20, 1 / 3)
     assert np.all(np.isnan(line[10:])) and np.allclose(line[:9], 1000 * PS, atol=0.05 * PS)
     with pytest.raises(ValueError):
-        timing.line_per_period(t, r1, r3, r9, 0.5, 5 * NS, NS, 0)
+        timing.line_per_period(t, r1, r3, r7, 0.5, 5 * NS, NS, 0, 1 / 3)
     with pytest.raises(ValueError):
-        timing.line_per_period(t, r1, r3[:-1], r9, 0.5, 5 * NS, NS, 5)
+        timing.line_per_period(t, r1, r3[:-1], r7, 0.5, 5 * NS, NS, 5, 1 / 3)
+    for share in (0, 1, -0.5):
+        with pytest.raises(ValueError):
+            timing.line_per_period(t, r1, r3, r7, 0.5, 5 * NS, NS, 5, share)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -1,7 +1,7 @@
 """Bench pwdll's figures from its deck's record (signoff's post script of bench/pwdll.sp).
 
 Usage:   python3 -m vupe.loopstart        (post = of bench pwdll: reads $SIGNOFF_DIR/pwdll.wr)
-Purpose: the replica line of vupe_pwdll, r1 rising to r9 rising, in each clock period from the clock's
+Purpose: the replica line of vupe_pwdll, r1 rising to r7 rising, in each clock period from the clock's
          start (timing.line_per_period), and from it (timing.loop_start):
            start_line_error_pct = the largest abs(line - period) / period * 100 over the NMEAS periods that
                                   end at the deck's end (the stated time after the clock starts);
@@ -23,7 +23,8 @@ from vupe import measure, timing
 
 PERIOD_S = 1e-9      # the transmit clock's period (1 GHz)
 NMEAS = 5            # periods before the stated time that the figure takes
-VECTORS = ["v(xdll.r1)", "v(xdll.r3)", "v(xdll.r9)", "v(vbn)", "t0c", "tendc", "vsupc"]
+VECTORS = ["v(xdll.r1)", "v(xdll.r3)", "v(xdll.r7)", "v(vbn)", "t0c", "tendc", "vsupc"]
+SHARE = 2 / 6        # r3 lies two of the line's six cells after r1
 
 
 def figures(path) -> dict:
@@ -35,7 +36,7 @@ def figures(path) -> dict:
     if not 0 <= t0 < tend or abs(t[-1] - tend) > 1e-12:
         raise ValueError(f"{path}: the record ends at {t[-1]!r} s, not at its stated end {tend!r} s, or starts after it")
     n = int(np.floor((tend - t0) / PERIOD_S + 1e-9)) - 1
-    line = timing.line_per_period(t, w["v(xdll.r1)"], w["v(xdll.r3)"], w["v(xdll.r9)"], vdd / 2, t0, PERIOD_S, n)
+    line = timing.line_per_period(t, w["v(xdll.r1)"], w["v(xdll.r3)"], w["v(xdll.r7)"], vdd / 2, t0, PERIOD_S, n, SHARE)
     err, lock = timing.loop_start(line, PERIOD_S, NMEAS)
     return dict(start_line_error_pct=err * 100, start_lock_ns=lock * PERIOD_S * 1e9,
                 start_vbn_mv=float(w["v(vbn)"][-1]) * 1e3, last_line_ps=float(line[-1]) * 1e12)

@@ -87,19 +87,22 @@ def decision_timing(t, q, vth, edges, period):
     return float(latest), float(earliest)
 
 
-def line_per_period(t, r1, r3, r9, vth, t0, period, n):
-    """The delay of a line of eight like cells, r1 rising to r9 rising eight cells later, for each of the n
-    clock periods from t0 (bench pwdll: vupe_pwdll's replica line r1 .. r9, r3 two cells after r1), s.
+def line_per_period(t, r1, rq, rend, vth, t0, period, n, share):
+    """The delay of a line of like cells, r1 rising to rend rising at the line's end, for each of the n clock
+    periods from t0 (bench pwdll: vupe_pwdll's replica line r1 .. r7 of six cells, rq = r3 two cells after r1,
+    share = 2 / 6), s.
 
-    Period k takes r1's first rise in [t0 + k period, t0 + (k+1) period) and the next rises of r3 and r9
-    after it. r9's next rise lies (line modulo the period) after r1's; r3's, two of the eight cells, lies a
-    quarter of the line after it, which gives the whole periods to add: line = d19 + round((4 d13 - d19) /
-    period) period, for a line of 0 to 4 periods, so that a line of almost two periods reads as two, not as
-    its remainder. Returns an array of n values, NaN for a period without those rises. ValueError as
-    crossings, or for n < 1 or period <= 0."""
+    Period k takes r1's first rise in [t0 + k period, t0 + (k+1) period) and the next rises of rq and rend
+    after it. rend's next rise lies (line modulo the period) after r1's; rq's, share of the line's cells in,
+    lies that share of the line after it, which gives the whole periods to add: line = d1e + round((d1q /
+    share - d1e) / period) period, for a line shorter than period / share (three periods at 2 / 6), so that a
+    line of almost two periods reads as two, not as its remainder. Returns an array of n values, NaN for a period without those
+    rises. ValueError as crossings, or for n < 1, period <= 0 or share outside (0, 1)."""
     if n < 1 or not period > 0:
         raise ValueError(f"line_per_period: n = {n!r} periods of {period!r} s")
-    e1, e3, e9 = (crossings(t, v, vth, +1) for v in (r1, r3, r9))
+    if not 0 < share < 1:
+        raise ValueError(f"line_per_period: share {share!r} of the line at rq, not between 0 and 1")
+    e1, eq, ee = (crossings(t, v, vth, +1) for v in (r1, rq, rend))
     out = np.full(n, np.nan)
     for k in range(n):
         a = t0 + k * period
@@ -107,11 +110,11 @@ def line_per_period(t, r1, r3, r9, vth, t0, period, n):
         if not c1.size:
             continue
         t1 = c1[0]
-        c3, c9 = e3[e3 > t1], e9[e9 > t1]
-        if not (c3.size and c9.size):
+        cq, ce = eq[eq > t1], ee[ee > t1]
+        if not (cq.size and ce.size):
             continue
-        d19, d13 = c9[0] - t1, c3[0] - t1
-        out[k] = d19 + np.floor((4 * d13 - d19) / period + 0.5) * period
+        d1e, d1q = ce[0] - t1, cq[0] - t1
+        out[k] = d1e + np.floor((d1q / share - d1e) / period + 0.5) * period
     return out
 
 

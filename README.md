@@ -32,23 +32,23 @@ clock, the slicer, the lane's PRBS7) are also run at ss, 1.14 V, -20 C (the slow
 cold end, `at = {temp = [-20]}`), and the loop's start (bench pwdll) and the receive side's benches
 fcrx, slicer and deskew at the crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices,
 where every row they print is met (`make pwdll-crossings` and `make receive-crossings`, whose lane part
-was not run: runs/pwdll-start-20261223 and runs/receive-cold-20261223). At ss, 1.14 V, -20 C the
-forwarded clock, the slicers and their calibration meet their rows, but the lane bench stops on the
-transmitter: vupe_txdrv's pre-driver there swallows code 15's 100 ps complement, and the block runs'
-check that the driver's gate follows its input stops there
-(docs/failures/txdrv-cold-code15-complement.md), so that crossing has no PRBS figure. With ff devices at
-1.14 V and 105 C code 15's pulse width is 72.83 % of the UI, under the specification's 75 %
-(docs/failures/pwgen-ff-hot-code15.md). signoff/pending carries both. The run: the whole `.ci/run` on a
-clean clone of commit 5f42ce6 (2026-12-23, eight cores, "CI run" below: SIGNOFF OPEN, 34 of 44 spec
-items met, faults 2 of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of wall time); the commits
-after it add the README's and the pending list's figures from that run, the eye and bathtub plots made
-from its folders and the corners of the slicer's decision rows (tt alone in that run), and take back a
-change to that check which only moved the stop at ss, 1.14 V, -20 C one step on.
+was not run: runs/pwdll-start-20261223 and runs/receive-cold-20261223). The pulse-width rows are also run
+with ff devices at 105 C at both supplies and at ss, 1.14 V, -20 C (the rows pw_*_fast_hot and
+pw_*_slow_cold), where the round-13 generator meets them; its bank is locked at code 15 by vupe_pwdll's
+replica of the banked cell (docs/failures/pwgen-ff-hot-code15.md, pwgen-ss-cold-code15-runt.md; the other
+seven crossings of `make pwgen-crossings` were not run). At ss, 1.14 V, -20 C the forwarded clock, the
+slicers and their calibration meet their rows; the lane there had stopped on the transmitter, whose
+pre-driver swallowed round 12c's 90 to 100 ps code-15 complements (docs/failures/txdrv-cold-code15-complement.md):
+on round 13 its complements there are 109 ps and wider. The table's lane, model, loop-start and fault rows
+are the CI run of commit 5f42ce6 (2026-12-23, eight cores: SIGNOFF OPEN, 34 of 44 spec items met, faults 2
+of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of wall time), on round 12c's generator and its
+eight-cell replica line; the pulse-width row is round 13's (runs g3b-* of runs/pwgen-r13-20261224,
+2026-12-24). The CI run of round 13 is not in this table.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
 | Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 13, 34, 17 / 17 | 11, 31, 17 / 16 | 13, 18, 16 / 16 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal; CI run |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 283 bits | 0 of 282 bits | schematic, lane bench on those codes, CI run; at ss, 1.14 V, -20 C no figure: the lane bench stops on the transmitter (signoff/pending: prbs_errors_slow_cold) |
+| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 283 bits | 0 of 282 bits | schematic, lane bench on those codes, CI run; at ss, 1.14 V, -20 C no figure in that run: the lane bench stopped on the transmitter (round 12c's generator) |
 | Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.745 UI | 0.736 UI | 0.761 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (620 / 788 / 515 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
 | Eye height at the slicer input (>= 180 mV, slow, extracted) | 578 mV | 525 mV | 620 mV | schematic, lane bench, CI run |
 | Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.71 pJ/bit (stretch met) | 4.95 pJ/bit | 6.45 pJ/bit | schematic, lane bench: vupe_tx (generator, eleven-stage driver) and vupe_rx of the data lane (the deserialiser's flops on the bench supply; the loop vupe_pwdll, one a slice, on the clock lane's supply: about 1.3 mW at tt), CI run |
@@ -62,7 +62,7 @@ change to that check which only moved the stop at ss, 1.14 V, -20 C one step on.
 | Slicer decision, clk to q at +-20 mV, q rising / falling, worst of 16 samples (the project's rows, <= 700 ps) | 247 / 257 ps | 354 / 367 ps | 171 / 175 ps | schematic, slicer bench, CI run; at ss, 1.14 V, -20 C 486 / 580 ps (slicer_decision_*_slow_cold) |
 | Forwarded clock: periods of 20 in which ck, and cke out of a deskew line, swing through 0.9 and 0.1 vdd (the project's rows, 20) | 20, 20 | 20, 20 | 20, 20 | schematic, bench fcrx (vupe_txdrv sending 1 GHz through channel_15mm into vupe_fcrx, ck into a vupe_rx), CI run; 20, 20 at ss, 1.14 V, -20 C and at the 12 crossings (runs/receive-cold-20261223) |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | range 1.11 UI (fast), largest step 15.8 ps (slow), smallest 7.96 ps (fast) | | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row) |
-| Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 52.48, 76.49, 2.69, 0.82 | 52.01, 76.90, 2.79, 0.90 | 53.61, 76.70, 2.69, 0.76 | schematic, bench pwgen: both of the slice's generators (round 12c) on one vupe_pwdll locked at the corner (its lock run started as the chip starts the loop), the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; UI lengths 495.2 to 504.5 ps, UI0 against UI1 within 0.59 %, bit 1 against bit 0 1.34 / 1.92 / 0.99 %, complements within 1.54 % of (100 - pw) % of the UI, the shortest at code 15 103.5 ps (slow); CI run |
+| Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 48.26, 76.98, 2.21, 1.50 | 46.98, 77.98, 2.62, 1.30 | 50.87, 77.73, 2.00, 1.59 | schematic, bench pwgen: both of the slice's generators (round 13) on one vupe_pwdll locked at the corner (its lock run started as the chip starts the loop), the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; ff at 105 C: 50.39, 76.29, 1.88, 1.51 (1.14 V) and 51.73, 77.78, 1.98, 1.48 (1.26 V); ss, 1.14 V, -20 C: 46.21, 77.29, 2.64, 1.21; UI lengths 497.1 to 503.0 ps, bit 1 against bit 0 within 0.32 %, UI0 against UI1 within 0.25 %, complements within 0.78 % of (100 - pw) % of the UI, the shortest at code 15 106.4 ps (slow), code 15's smallest swing 99.0 % of vdd (slow); runs g3b-* of runs/pwgen-r13-20261224 |
 | The loop's start: its replica line against the 1 ns period 120 ns after the clock starts (the project's row, <= 2 %) | 0.43 % | 0.55 % | 1.09 % | schematic, bench pwdll: vupe_pwdll with both generators on its bias, from a settled supply with the clock held low or high until it starts and from a supply ramp with the clock running (no .ic), the worst of the three; within 2 % from 72 / 85 / 51 ns after the clock starts; CI run. At the 12 crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices 0.08 to 1.29 % (`make pwdll-crossings`, runs pwdll-x1 and pwdll-x1b of runs/pwdll-start-20261223) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
@@ -83,18 +83,19 @@ slow, the corner of its rows; bench deskew runs the deskew decks alone.
 
 The pulse-width generator (spice/vupe_pwgen.spice) times each UI from its own copy of a current-starved
 delay line, line a on ck's rising edge for UI0 and line b on ckb's for UI1, its width set by a 4-bit bank
-between two taps; the lines' bias vbn / vbp comes from vupe_pwdll, one a slice, which locks eight such
-cells to the 1 ns clock period. The loop sets its own start: a start circuit holds its detector cleared
+between two taps; the lines' bias vbn / vbp comes from vupe_pwdll, one a slice, which locks six copies of
+the banked cell as it stands at code 15 (its bank switched in) to the 1 ns clock period, so that the bank's
+two cells at code 15 are a third of the period at every corner. The loop sets its own start: a start circuit holds its detector cleared
 and vbn on a preset on the fast side of the lock while the clock is stopped or the supply has just risen,
 and lets the loop go about ten clock periods after the clock runs, so that it locks to one period from
 any order of supply and clock; bench pwdll starts it from a settled supply with the clock held low or held
 high, and from a supply ramp with the clock running, and holds the line to the period 120 ns after the
 clock starts. Every deck that holds a vupe_tx starts from the loop's lock deck, run once in each bench
 process and corner with both of the slice's generators on the bias and started as the chip starts it (no
-.ic: the settled supply with the clock held low until it starts; 120 / 260 / 80 ns at tt / slow / fast;
+.ic: the settled supply with the clock held low until it starts; 160 / 260 / 80 ns at tt / slow / fast;
 it must end locked): a .ic of the loop's and both generators' nodes at its last instant (vupe/lane.py,
 write_lock_deck, read_lock). Bench pwgen sweeps the data lane's code with the forwarded clock's
-generator on the same loop, whose lock run starts the same way (bench/pwgen.sp). A deck whose
+generator on the same loop, whose lock run starts the same way (bench/pwgen.sp, on KLU). A deck whose
 operating point ngspice's KLU solver does not find, or whose transient stops on KLU with its time step
 too small, runs once more on its default solver and says so (the lane deck at fast:
 docs/failures/lane-fast-klu-operating-point.md; at tt: docs/failures/lane-klu-timestep.md).
@@ -268,8 +269,10 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   one line, each UI timed by its own line's rising wave), the tenth (its select stage of 2-input gates) and
   the eleventh's two variants (the held bits in the taps' last gates; edge-set latches and out = P xor Q);
   runs/pwgen-r12c-20261222/: the twelfth round (round 11b with the bank split evenly between its two
-  banked cells), the slice's generator since 2026-12-22, with its bench figures and the lane benches run
-  on it; runs/slice-pwgen-20261222/: the ninth and eleventh rounds in the slice on branches slice-pwgen
+  banked cells), the slice's generator from 2026-12-22, with its bench figures and the lane benches run
+  on it; runs/pwgen-r13-20261224/: the thirteenth round, the slice's generator since 2026-12-24 (the bank
+  behind short switches, locked at code 15 by vupe_pwdll's six banked replica cells), the variants tried
+  on the way and the scratch decks that sized it; runs/slice-pwgen-20261222/: the ninth and eleventh rounds in the slice on branches slice-pwgen
   and slice-r11b-try, with the loop's lock deck in every deck that holds a vupe_tx, before the twelfth;
   runs/txdrv-energy-20261221/: the driver sized by its resistors' RMS current, the slice's last stage
   since 2026-12-21; runs/txdrv-taper-20261222/: its nine-stage pre-driver; runs/txdrv-fast-20261222/: the

@@ -1,20 +1,42 @@
 # pwgen: code 15's pulse width under 75 % of the UI with ff devices at 105 C
 
-Seen (bench pwgen as committed on 2026-12-23, schematic, both generators on one vupe_pwdll, ff devices
-with the fast corner's passives (res, cap, hbt bcs) at 105 C; run pwgen-ff105, signoff sim, 2026-12-23):
+Seen (bench pwgen, schematic, both generators on one vupe_pwdll, ff devices with the fast corner's passives
+at 105 C; run pwgen-ff105 of runs/slow-cold-20261223, round 12c's generator on the eight-cell replica line):
 
 | supply | code 0 (at most 55 %) | code 15 (at least 75 %) | largest / smallest step | loop |
 |---|---|---|---|---|
 | 1.14 V | 53.21 % | 72.83 % | 2.67 / 0.68 % | locked: line 989.7 ps (-1.03 %), creep -0.0005 mV |
 | 1.26 V | no figure | no figure | no figure | the lock run of 80 ns had not settled (creep -1.81 mV) |
 
-The same bench at fast (ff, 1.26 V, -20 C) gives code 15 at 76.70 % (run pwgen-fast of
-runs/pwdll-start-20261223). At 1.14 V and 105 C the loop holds the replica line within 1.03 % of the
-period, as at fast: the shortfall does not come from the loop's lock.
+The same bench at fast (ff, 1.26 V, -20 C) gave code 15 at 76.70 %, and at ss, 1.14 V, -20 C code 15 ran to
+about 83 % with a top step of 4.9 % (the failure note "code 15's runt at ss, 1.14 V, -20 C"): with the loop
+locked at every one of them, code 15 spread over about 10 % of the UI.
 
-Cause: not analysed here. Fix: none yet; the four pulse-width rows are held at tt, slow and fast only
-(signoff/pending: ff-hot-pw15).
+Cause: the loop locked eight replica cells, each with a fixed 2.6u cap_cmim, to the period, while the bank sat
+on Xn2 / Xn3 behind bottom-plate switches 3u long. Their resistance against each unit (tens of kohm into a
+few fF) hid part of the bank, by an amount that fell with temperature (mobility) and moved with the devices'
+corner, and the next cell's delay followed its input's ramp differently from the replica's: the lock held a
+cell that was not the one carrying the bank, so the bank's share of the period was not held.
 
-Bench note: bench pwgen picks its lock run's length by the supply (80 ns at 1.26 V, sized on the fast
-corner at -20 C); at 105 C the loop takes longer to settle, so a run at ff, 1.26 V, 105 C needs a longer
-lock run before it prints any figure.
+Fix (round 13, runs/pwgen-r13-20261224): the replica is the banked cell itself at code 15. vupe_pwdll's line
+is six cells r1 -> r7, each a starved inverter with the full bank (every unit's switch on, the shorting gates
+off) and the next cell's input as its load; the generator's Xn2 + Xn3 at code 15 are two of those six cells,
+a third of the period. The bank's switches are 0.13u long (a few ps against a unit). First build (round 12c's
+bank and cells, runs a-*): code 15 at 69.4 to 70.6 % at tt, slow, fast and ff at 1.14 V, 105 C, within 1.2 %
+of each other, where round 12c spread 72.8 to 83 %. What the build then needed, each tried on the bench:
+
+| trial (runs) | change | what it showed |
+|---|---|---|
+| r13c | switches 0.5u / 0.13u, sources 6u / 12u | the unshielded bank needs more current: vbn 646 mV at tt, 901 mV at ss, -20 C with the line still 6.5 % long |
+| r13a | and sources 9u / 18u | vbn 550 mV at tt; at slow the line still 3.8 % long at the preset |
+| r13d, r13e | bank areas x 0.72, preset 0.78 of vdd, Xn4 3.6u / 4.4u | code 15 at 79 to 86 %: Xn4 moves code 15 about 5 ps a fF; the raised preset slowed the lock at slow (creep -2.5 mV at 200 ns) |
+| r13h | bank areas x 0.85, preset back at 0.70, Xn4 3.38u | the four rows met at tt, fast, ff at 1.14 / 1.26 V and 105 C; at slow and ss, -20 C the top step 4.48 % and code 15's swing 88.9 % (the runt note) |
+| f338 | sources 12u / 24u, one unit size 1.06u, short switches, two-finger output stage | at ff, 1.26 V, 105 C the lock sat at 0.37 V where the line's delay stopped rising as vbn fell (bench pwdll 9.7 % at 120 ns); at fast the step from code 7 to 8 4.89 % |
+| g2 | sources 9u / 18u, the unit areas of the header, pump reference 1.5 times | locks within 45 to 71 ns, but the static error at slow rose past +1.5 % and still grew at 120 ns; Sparse found no operating point at ss, -20 C |
+
+Kept: g3 (g2 with the pump as before): the sizes in the headers of vupe_pwgen and vupe_pwdll, bench pwgen on
+KLU (which found the operating point at all six corners and crossings), the lock run 240 / 160 / 120 ns at
+1.14 / 1.2 / 1.26 V. Its figures: the README's table (CI run) and runs/pwgen-r13-20261224.
+
+Rows: pw_shortest_fast_hot, pw_longest_fast_hot, pw_step_fast_hot, pw_monotonic_fast_hot and
+pw_complement_swing_fast_hot in signoff/vupe.toml (fast corner at 105 C, 1.14 and 1.26 V).

@@ -25,3 +25,9 @@ Runs: bench lane at slow with `--at temp=-20` (scratch configuration without the
 first and the second (the check's window at two UIs) stopped at the check, the third (two UIs and -0.5) at the
 alignment; and the CI run of 5f42ce6, which carried the third form and stopped at the alignment; run folders
 not kept.
+
+Since (round 13 of the generator, 2026-12-24): the loop holds code 15 at 77.3 % there (bench pwgen, run
+g3b-slow-cold of runs/pwgen-r13-20261224), its complements 109 ps and wider at out with full swing; the lane
+bench at ss, 1.14 V, -20 C gets through its block runs, the pulse deck of code 15 within 0.35 % of its peaks
+over the last UI (run g3b-lane-sscold, signoff sim). The pre-driver is unchanged.
+

@@ -1,0 +1,70 @@
+# Round 13 of the pulse-width generator: the bank locked at code 15 (2026-12-24)
+
+Schematic runs through `signoff sim`, one bench run a core, run folders not kept. Bench pwgen as committed with
+this round (both generators of the slice on one vupe_pwdll, the data lane's 16 codes, eight cases a code),
+except where a run says "codes 0, 14, 15" (a scratch copy of the bench that runs those three codes only, with
+the lock run 140 / 200 ns at 1.2-1.26 / 1.14 V). Corners: tt; slow = ss, 1.14 V, 105 C, wcs passives; fast = ff,
+1.26 V, -20 C, bcs passives; "ff hot" = ff with bcs passives at 105 C; "ss cold" = ss with wcs passives at
+1.14 V and -20 C. Figures in % of the UI: code 0's longest case / code 15's shortest case / largest step.
+
+## The variants
+
+| run | replica line | bank switches; unit areas | cell sources | Xn4 | other |
+|---|---|---|---|---|---|
+| a-* | six banked cells at code 15 | 0.35..0.5u / 3u; round 12c's | 6u / 12u | 2.6u | the rest as round 12c |
+| r13a-*, r13c-* (codes 0, 14, 15) | as a | 0.5u / 0.13u; round 12c's | 9u / 18u (a), 6u / 12u (c) | 2.6u | |
+| r13d-*, r13e-* (codes 0, 14, 15) | as a | 0.5u / 0.13u; round 12c's sides x 0.85 | 9u / 18u | 3.6u / 4.4u | preset 0.78 of vdd |
+| r13f-*, r13g-* (codes 0, 14, 15) | as a | 0.5u / 0.13u; sides x 0.92 | 9u / 18u | 3.38u / 3.2u | preset 0.78 of vdd |
+| r13h-* | as a | 0.5u / 0.13u; sides x 0.92 | 9u / 18u | 3.38u | bench with the per-period relock and comp15_swing_pct |
+| f338-* | as a | 0.3u / 0.13u per unit; one unit 1.06u, m = 1, 2, 4, 8 | 12u / 24u | 3.38u | XOR gates, buffers and out inverter in two fingers, out N 2.5u / P 4.25u |
+| g2-* | as a | 0.3u / 0.13u per unit; bit 0 1.26u, bit 1 2 x 1.128u, bit 2 4 x 1.055u, bit 3 8 x 1.017u | 9u / 18u | 3.38u | f338's output stage; the pump's reference rppd 0.5u x 19.3u (1.5 times the current) |
+| g3b-* | as g2, the pump as before (the netlists committed with this round) | | | | bench pwgen on KLU, lock run 160 / 240 / 120 ns |
+
+## Results
+
+| run | tt | slow | fast | ff hot, 1.14 V | ff hot, 1.26 V | ss cold |
+|---|---|---|---|---|---|---|
+| a-* | 46.99 / 69.49 / 2.39 | 48.12 / 70.57 / 2.39 | 47.50 / 69.90 / 2.50 | 50.18 / 69.43 / 2.60 | no figure: lock run (80 ns) not settled, creep -4.76 mV | no figure: the lock run's slope measure (preset 36 mV above the lock) |
+| r13c (locks) | vbn 646 mV | | | vbn 540 mV | | vbn 901 mV, line 1065 ps: not reached |
+| r13a (codes 0, 15, UI0 bit 1) | 37.9 / 70.1 | vbn 795 mV at the preset, line 1038 ps | 39.9 / 70.7 | 40.2 / 69.8 | | 36.7 / 70.5 |
+| r13d (same) | 54.2 / 80.1 | 51.1 / 84.5 | | 56.9 / 79.3 | | 51.2 / 86.5 |
+| r13f (all eight cases) | 48.9 / 76.6; 14 to 15 2.3 | 47.0 / 77.4; 14 to 15 up to 4.0 | 51.5 / 77.7 | 51.1 / 76.0 | 53.0 / 78.1 | 46.4 / 77.3; 14 to 15 up to 4.1 |
+| r13h | 48.84 / 76.60 / 2.71 | 47.46 / 78.43 / 4.49 (missed); swing 88.9 % | 51.51 / 77.66 / 2.45 | 51.12 / 76.03 / 2.32 | 52.92 / 78.04 / 2.36 | 46.66 / 77.87 / 4.48 (missed); swing 90.9 % |
+| f338 | lock: creep -1.13 mV at 120 ns | lock: creep -2.62 mV at 200 ns | 51.67 / 78.84 / 4.89 (code 7 to 8, missed) | | lock: line 940 ps at 120 ns | |
+| g2 | lock: relock 71 ns, creep -0.03 mV | | lock: relock 45 ns | | lock: relock 65 ns | Sparse: no operating point |
+
+Bench pwdll (case 0, the settled supply with the clock held low): r13h at slow 0.25 % at 120 ns (the line at
+the preset 954 ps); r13h at ff hot, 1.26 V 1.58 %; f338 at ff hot, 1.26 V 9.67 % (the line's delay fell as vbn
+fell below about 0.36 V); g2 at tt / slow / fast 0.14 / 1.59 / 0.79 % (at slow the line went on from 1000 to
+1015 ps between 64 and 112 ns: the 1.5 times pump current moved the loop's static error there).
+
+The committed round, g3b-* (bench pwgen as committed; code 0 / code 15 / largest / smallest step, code 15's
+smallest complement swing in % of vdd; the loop's relock and creep):
+
+| run | figures | swing | asym_10 / evenodd | lock: vbn, static error, relock, creep |
+|---|---|---|---|---|
+| g3b-tt | 48.26 / 76.98 / 2.21 / 1.50 | 102.5 | 0.23 / 0.20 | 529.8 mV, -0.21 %, 98 ns, -0.03 mV |
+| g3b-slow | 46.98 / 77.98 / 2.62 / 1.30 | 99.0 | 0.31 / 0.21 | 710.6 mV, +1.26 %, 193 ns, -0.49 mV |
+| g3b-fast | 50.87 / 77.73 / 2.00 / 1.59 | 103.2 | 0.18 / 0.20 | 457.1 mV, -0.89 %, 59 ns, -0.01 mV |
+| g3b-fast at 105 C, 1.14 V | 50.39 / 76.29 / 1.88 / 1.51 | 102.5 | 0.12 / 0.25 | 424.6 mV, -1.00 %, 94 ns, -0.00 mV |
+| g3b-fast at 105 C, 1.26 V | 51.73 / 77.78 / 1.98 / 1.48 | 102.3 | 0.17 / 0.21 | 414.8 mV, -1.35 %, 87 ns, -0.36 mV |
+| g3b-slow at -20 C | 46.21 / 77.29 / 2.64 / 1.21 | 101.5 | 0.32 / 0.25 | 677.1 mV, +0.86 %, 170 ns, -0.19 mV |
+
+Every row met at the six, code 15 within 76.29 to 77.98 % (round 12c: 72.83 to about 83 %). Not run: the
+other seven crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices (tt at all four, ss at
+1.26 V, ff at 1.14 V and -20 C; `make pwgen-crossings`), and bench pwdll at the crossings on this line.
+
+## Scratch decks (not kept)
+
+- The cells alone: a chain of eight banked cells on a fixed vbn (vbp from the loop's mirror), with the bank on
+  and off, swept over vbn at each corner: the vbn at which a cell is 166.7 ps, code 0's cell there, the
+  cell's delay at vbn 0.9 V and its slope. Round 12c's cell with its 2.6u cap at 125 ps: slope at slow
+  0.18 ps a mV a cell; the banked cell with 9u sources: 0.17 (round 12c's areas) and 0.24 to 0.27 (the
+  committed areas, 9u to 12u sources); the cell at 0.9 V 143 ps at slow against 166.7.
+- The generator alone (one vupe_tx) on DC vbn / vbp at each corner's lock, codes 0 and 15: the taps (ta1p,
+  ta2p, tb1p, tb2p) against out (run r13h-diag and its variants): code 15's complement at out against that
+  between the taps 8.5 / 11.4 ps narrower (out low / high) at slow, within 3.2 ps at tt, on r13h's output
+  stage; 2 ps on the committed one. The taps' ta2p - ta1p at code 15 382 to 393 ps over the six corners.
+- The lock run's operating point alone at ss, 1.14 V, -20 C on the g2 netlists: Sparse failed in every
+  stepping (gmin 1e-10, gminsteps / srcsteps 50, gear tried), KLU found it in dynamic gmin stepping at all six
+  corners; `option klu` in the control section does not change the solver of a parsed circuit.
