@@ -66,9 +66,10 @@
 * Sizes (schematic with the kit's junction areas and estimated wire loads; no extraction):
 *   - replica cells: vupe_pwgen's banked cell (NMOS source 9u/0.3u, PMOS 18u/0.3u, switches 2u/4u at
 *     0.13u) with its bank at code 15: bit 0 one cap_cmim 1.26u, bit 1 two of 1.128u, bit 2 four of 1.055u,
-*     bit 3 eight of 1.017u, each unit behind a 0.3u / 0.13u NMOS to vss with its gate at vdd, each bit's
-*     plate-shorting gate (N 0.3u, P 0.3u) off, as the generator's at code 15 (the generator's header
-*     gives the reasons for those sizes); r7 carries a dummy inverter so that r1 and r7 see the same load.
+*     bit 3 eight of 1.017u, each bit's units on one bottom plate held at vss by m NMOS 0.3u / 0.13u with
+*     their gates at vdd, its plate-shorting gate (N 0.3u, P 0.3u) off, as the generator's at code 15 (the
+*     generator's header gives the reasons for those sizes); r7 carries a dummy inverter so that r1 and r7
+*     see the same load.
 *     The sources at 9u / 18u (6u / 12u before the bank moved into the line): with 6u (and round 12c's
 *     bank areas behind short switches) the line at ss, 1.14 V, -20 C was still 6.5 % long at vbn 0.90 V,
 *     and with 12u / 24u the lock at ff, 1.26 V, 105 C sat at 0.37 V, where the line's delay stopped rising

@@ -56,9 +56,9 @@
 *     9u / 0.3u on vbn, PMOS source 18u / 0.3u on vbp, switches N 2u / P 4u at 0.13u (the sources' widths
 *     in vupe_pwdll's header); cap_cmim 2.6u on Xn0, 1.3u on the side cell Xs, 3.38u on Xn4, none on the
 *     banked cells Xn2 / Xn3;
-*   - the bank (round 13): each bit's units split evenly between Xn2 and Xn3, each unit a cap_cmim behind
-*     its own bottom-plate switch NMOS 0.3u / 0.13u (x m) and each bit's plates shorted to the node by one
-*     transmission gate N 0.3u / P 0.3u when the bit is 0. With the 3u-long switches of round 12c the
+*   - the bank (round 13): each bit's units split evenly between Xn2 and Xn3; on each node a bit's m units
+*     (cap_cmim, m) share one bottom plate, switched to vss by m NMOS 0.3u / 0.13u when the bit is 1 and
+*     shorted to the node by one transmission gate N 0.3u / P 0.3u when it is 0. With the 3u-long switches of round 12c the
 *     switch's resistance against its unit (tens of kohm into a few fF) hid part of the bank, by an amount
 *     that moved with the corner and temperature as the replica's fixed cap did not: code 15 ran from 72.8 %
 *     of the UI with ff devices at 105 C to about 83 % with ss devices at -20 C while the loop held its line

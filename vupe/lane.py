@@ -307,12 +307,14 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
 # Its length is a whole number of clock periods, so its last instant has the clock phase of t = 0 of every
 # deck (the same clock_sources): a long deck continues the lock run's cycle. The deck also writes every node
 # of both generators (generator_nodes), which a long deck's .ic takes where GENERATOR_IC says so.
-LOCK_T_S = {"tt": 160 * T_CK, "fast": 80 * T_CK, "slow": 260 * T_CK}  # the lock deck's length, s, by corner:
-                              # fast and slow as on the loop of round 12c (a lock deck of 200 / 320 / 200 ns at tt /
-                              # slow / fast read as if it ended earlier, runs/pwdll-start-20261223: creep -0.09 /
-                              # -0.08 / -0.12 mV at 120 / 260 / 80 ns). On the replica line of round 13 (six banked
-                              # cells) bench pwgen's lock run at tt read a creep of -0.67 mV at 120 ns (relock 94 ns),
-                              # near LOCK_CREEP_V, so tt's deck is 160 ns (runs/pwgen-r13-20261224). Slow's length is
+LOCK_T_S = {"tt": 160 * T_CK, "fast": 120 * T_CK, "slow": 260 * T_CK}  # the lock deck's length, s, by corner:
+                              # slow as on the loop of round 12c (a lock deck of 200 / 320 / 200 ns at tt / slow /
+                              # fast read as if it ended earlier, runs/pwdll-start-20261223: creep -0.09 / -0.08 /
+                              # -0.12 mV at 120 / 260 / 80 ns). On the replica line of round 13 (six banked cells)
+                              # bench pwgen's lock run at tt read a creep of -0.67 mV at 120 ns (relock 94 ns), near
+                              # LOCK_CREEP_V, so tt's deck is 160 ns, and the lane's lock deck at fast had not locked
+                              # at 80 ns (vbn 2.5 mV off its final mean at the end: CI run of 595345d), so fast's is
+                              # 120 ns (runs/pwgen-r13-20261224). Slow's length is
                               # set by the pulse deck of code 15, whose short complements sit where the driver's swing
                               # moves with their width: a lock deck that left vbn settling by 0.05 mV a ns (creep
                               # -0.58 mV) took an isolated one's record at rxin 1.6 % of its peak off over its last UI

@@ -92,7 +92,7 @@ any order of supply and clock; bench pwdll starts it from a settled supply with 
 high, and from a supply ramp with the clock running, and holds the line to the period 120 ns after the
 clock starts. Every deck that holds a vupe_tx starts from the loop's lock deck, run once in each bench
 process and corner with both of the slice's generators on the bias and started as the chip starts it (no
-.ic: the settled supply with the clock held low until it starts; 160 / 260 / 80 ns at tt / slow / fast;
+.ic: the settled supply with the clock held low until it starts; 160 / 260 / 120 ns at tt / slow / fast;
 it must end locked): a .ic of the loop's and both generators' nodes at its last instant (vupe/lane.py,
 write_lock_deck, read_lock). Bench pwgen sweeps the data lane's code with the forwarded clock's
 generator on the same loop, whose lock run starts the same way (bench/pwgen.sp, on KLU). A deck whose
