@@ -39,3 +39,12 @@ at slow) and bit 1 against bit 0 within a few tenths of a %.
 
 Runs: signoff sim signoff/vupe.toml lane / model --corner slow, branches slice-r12 and slice-r12-t11f,
 2026-12-22 (table, and runs t11f-lane-slow, t11f-model-slow).
+
+Again on round 13 (the bank locked at code 15, 2026-12-24): bench pwgen at slow gives code 15's shortest
+complement 106.4 ps (run g3b-slow of runs/pwgen-r13-20261224), and bench lane at slow stopped at the same
+check, "pulse code 15 ui0 isolated zero (stream bit 78): 11.08 mV over its last UI against a peak of 954.1 mV
+(> 1%)" (the CI run of 595345d, clean clone, stopped by hand after that). At ss, 1.14 V, -20 C, where code
+15's complements are 109 ps and wider, the same bench ran to its end (0 errors of 283 bits, run
+g3b-lane-sscold). Not mended here: Xn4's cap at 3.3u (against 3.38u) takes code 15 about 0.8 % of the UI
+down at every corner, toward 110 ps at slow, but leaves ff at 1.14 V and 105 C about 0.5 % above its row's
+75 %; runs g4-* of runs/pwgen-r13-20261224 were started on it.
