@@ -312,9 +312,9 @@ LOCK_T_S = {"tt": 160 * T_CK, "fast": 120 * T_CK, "slow": 260 * T_CK}  # the loc
                               # fast read as if it ended earlier, runs/pwdll-start-20261223: creep -0.09 / -0.08 /
                               # -0.12 mV at 120 / 260 / 80 ns). On the replica line of round 13 (six banked cells)
                               # bench pwgen's lock run at tt read a creep of -0.67 mV at 120 ns (relock 94 ns), near
-                              # LOCK_CREEP_V, so tt's deck is 160 ns, and the lane's lock deck at fast had not locked
-                              # at 80 ns (vbn 2.5 mV off its final mean at the end: CI run of 595345d), so fast's is
-                              # 120 ns (runs/pwgen-r13-20261224). Slow's length is
+                              # LOCK_CREEP_V, so tt's deck is 160 ns. The lane's lock deck at fast had not locked at
+                              # 80 ns (CI run of 595345d) nor at 120 ns (creep -7.0 mV, run g4-lane-fast):
+                              # docs/failures/lane-lock-fast-r13.md. Slow's length is
                               # set by the pulse deck of code 15, whose short complements sit where the driver's swing
                               # moves with their width: a lock deck that left vbn settling by 0.05 mV a ns (creep
                               # -0.58 mV) took an isolated one's record at rxin 1.6 % of its peak off over its last UI
