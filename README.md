@@ -43,7 +43,10 @@ on round 13 its complements there are 109 ps and wider. The table's lane, model,
 are the CI run of commit 5f42ce6 (2026-12-23, eight cores: SIGNOFF OPEN, 34 of 44 spec items met, faults 2
 of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of wall time), on round 12c's generator and its
 eight-cell replica line; the pulse-width row is round 13's (runs g3b-* of runs/pwgen-r13-20261224,
-2026-12-24). The CI run of round 13 is not in this table.
+2026-12-24). On round 13 the lane bench does not run to its end at slow (it stops at code 15's pulse
+records, whose shortest complement is 106 ps there: docs/failures/lane-slow-code15-short-complement.md) nor
+at fast (its lock deck does not lock: docs/failures/lane-lock-fast-r13.md); at ss, 1.14 V, -20 C it ran to
+its end (0 errors of 283 bits, eye 0.636 UI / 570 mV, run g3b-lane-sscold). No CI run of round 13 ended.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
