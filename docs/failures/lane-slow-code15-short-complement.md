@@ -46,5 +46,7 @@ check, "pulse code 15 ui0 isolated zero (stream bit 78): 11.08 mV over its last 
 (> 1%)" (the CI run of 595345d, clean clone, stopped by hand after that). At ss, 1.14 V, -20 C, where code
 15's complements are 109 ps and wider, the same bench ran to its end (0 errors of 283 bits, run
 g3b-lane-sscold). Not mended here: Xn4's cap at 3.3u (against 3.38u) takes code 15 about 0.8 % of the UI
-down at every corner, toward 110 ps at slow, but leaves ff at 1.14 V and 105 C about 0.5 % above its row's
-75 %; runs g4-* of runs/pwgen-r13-20261224 were started on it.
+down at every corner, toward 110 ps at slow, but leaves ff at 1.14 V and 105 C closer to its row's 75 %: bench
+pwgen with 3.3u (runs g4-* of runs/pwgen-r13-20261224) gave slow 46.40 / 77.28 / 2.50 / 1.30 % with the
+shortest complement 110.6 ps and its swing 100.1 %, and ff, 1.14 V, 105 C 49.77 / 75.68 / 1.89 / 1.50 %; the
+lane at slow was not run on it, nor bench pwgen at the other corners.

@@ -54,6 +54,11 @@ Every row met at the six, code 15 within 76.29 to 77.98 % (round 12c: 72.83 to a
 other seven crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices (tt at all four, ss at
 1.26 V, ff at 1.14 V and -20 C; `make pwgen-crossings`), and bench pwdll at the crossings on this line.
 
+Trial after the CI run of 595345d (the lane at slow stopped at code 15's records, shortest complement 106.4 ps):
+Xn4 at 3.3u, runs g4-* (not committed): slow 46.40 / 77.28 / 2.50 / 1.30, swing 100.1 %, shortest complement
+110.6 ps; ff at 105 C, 1.14 V 49.77 / 75.68 / 1.89 / 1.50, swing 102.6 %. Bench lane on it: at fast its lock
+deck did not lock at 120 ns (creep -7.0 mV, run g4-lane-fast); at tt and slow stopped by hand before their ends.
+
 ## Scratch decks (not kept)
 
 - The cells alone: a chain of eight banked cells on a fixed vbn (vbp from the loop's mirror), with the bank on
