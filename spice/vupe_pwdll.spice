@@ -52,7 +52,8 @@
 *     five-transistor OTA) holds at vbn, so that the sources' drains stay near vbn. qr and qf each lie
 *     one inverter after qbr and qbf, qbr2 one after qr: on both sides the dump switch moves one
 *     inverter before the vbn switch, at both ends of a pulse, so the two sides' steering charges match;
-*   - vbp: xmnbp (a cell's NMOS source on vbn) into the diode xmpbp (a cell's PMOS source), decoupled.
+*   - vbp: xmnbp (NMOS on vbn, 0.91 of a cell's NMOS source) into the diode xmpbp (a cell's PMOS source),
+*     decoupled: each cell's PMOS source carries about 0.91 of its NMOS source's current.
 * Topology (instance prefixes): xmib*: input inverters (ckb's a dummy of ck's load); xmr1..xmr7*, xcr*:
 *   the replica cells (ps: PMOS source on vbp, pw/nw: switches, ns: NMOS source on vbn; sN, cNkB, tBn/tBp:
 *   bit B's bottom-plate switch, its units, its plate-shorting gate); xmfa/xmfb, xmra/xmrb: detector input
@@ -75,6 +76,14 @@
 *     and with 12u / 24u the lock at ff, 1.26 V, 105 C sat at 0.37 V, where the line's delay stopped rising
 *     as vbn fell and the loop did not settle (bench pwdll there: 9.7 % at 120 ns;
 *     docs/failures/pwgen-ff-hot-code15.md);
+*   - vbp mirror xmnbp 8.2u / 0.3u against the cells' 9u (round 13: 9u): with equal currents the cells'
+*     falls at ff devices and -20 C took about 20 ps longer than their rises, so the wave of ck's falling
+*     edge ran 65 ps behind that of its rising edge over the six cells, r7's low phase shrank to 435 ps and
+*     r7 stopped swinging as vbn fell: the line peaked at 967 ps and the lane's lock deck at fast never
+*     locked. With 8.2u that difference over the six cells is -17 / -3 / -23 / -33 / -33 ps at fast / ff
+*     1.26 V 105 C / tt / slow / ss 1.14 V -20 C (+65 / +102 / +6 / -27 / -25 with 9u) and the line at
+*     fast still grows at vbn 440 mV (1078 ps; scratch decks of the lane's lock circuit with vbn held;
+*     8u went past the balance at fast, 8.5u left +22 ps there; docs/failures/lane-lock-fast-r13.md);
 *   - detector: N 2u / P 2u..4u at 0.13u; flag latch 0.3u / 0.3u, set devices 1u in series, so that rin
 *     overwrites it; the holds 1u (enb's PMOS beats the latch's 0.3u NMOS; ar and af each get the same
 *     1u NMOS, so the two sides stay alike); xmpfe 4u, twice xmpf1, so the line side still precharges
@@ -85,7 +94,7 @@
 *     inverter 1u / 2u for its four gate loads;
 *   - preset: 0.70 of vdd less the switches' drops, about 10 kohm in all (about 110 uA, only while st is
 *     high), so that it pulls vbn from the supply ramp's lift (about 1.0 V) onto the preset within the
-*     start (about 2.5 kohm into 1.6 pF: 4 ns); with twice the resistance the ramp left vbn about 80 mV
+*     start (about 2.5 kohm into 0.8 pF: 2 ns); with twice the resistance the ramp left vbn about 80 mV
 *     above the preset when st fell (the loop alone at slow) and the line within 2 % 12 ns later (bench
 *     pwdll at slow: 97 against 85 ns);
 *   - reference rppd 0.5u x 29u (about 15 kohm) into NMOS 4u/1u: about 35 uA; pump source PMOS 24u/1u,
@@ -93,11 +102,14 @@
 *     at fast / slow, with the sink 4.6u +0.4 / +1.2 % and vdum 26 mV under vbn at slow);
 *   - follower: tail NMOS 8u/1u (twice the pump current), pair 4u/0.5u, PMOS mirror 8u/0.5u (its DC
 *     offset 1 to 10 mV over 0.45 to 0.75 V at every corner, the pump's own imbalance into its output);
-*   - loop capacitor cap_cmim 31.6u x 31.6u (about 1.5 pF); vbp decoupled by cap_cmim 10u x 10u (about
-*     150 fF) to vdd.
+*   - loop capacitor cap_cmim 22.4u x 22.4u (about 0.75 pF; round 13: 1.5 pF): the loop's gain a period
+*     about 0.15 at tt and 0.3 at fast (about 35 uA for the error's width into the cap, against the line's
+*     3 to 7 ps a mV), so the loop settles about twice as fast as on 1.5 pF (bench pwgen's relock 68 / 114 /
+*     41 ns at tt / slow / fast against 98 / 193 / 59) and the lock decks are shorter; the ripple 4.7 to
+*     8.6 mV peak to peak (bench pwgen's lock runs, runs f-*); vbp decoupled by cap_cmim 10u x 10u (about 150 fF) to vdd (four times that
+*     moved the line by no ps at fast).
 * Measured (schematic, signoff sim): bench pwgen's lock run (both generators on the bias, each out into
-*   vupe_txdrv, vupe_pad and 1 pF, from the operating point; 160 / 240 / 120 ns at tt / slow / fast and 120 /
-*   240 ns at the ff and ss crossings) and bench pwdll: the figures of runs/pwgen-r13-20261224 and of the CI
+*   vupe_txdrv, vupe_pad and 1 pF, from the operating point; 100 / 180 / 80 ns at 1.2 / 1.14 / 1.26 V) and bench pwdll: the figures of runs/pwgen-r13-20261224 and of the CI
 *   run in the README (vbn, the line, relock, creep, ripple). Not measured: mismatch; the loop alone after a
 *   stopped clock (above) on this line.
 *   Device count: 182 MOS (259 with m), 32 cap_cmim (109 with m), 3 rppd, 5 wire estimates.
@@ -317,8 +329,8 @@ xmnoa od1 vbn otl vss sg13_lv_nmos w=4u l=0.5u
 xmnob vdum vdum otl vss sg13_lv_nmos w=4u l=0.5u
 xmpoa od1 od1 vdd vdd sg13_lv_pmos w=8u l=0.5u
 xmpob vdum od1 vdd vdd sg13_lv_pmos w=8u l=0.5u
-xcloop vbn vdd cap_cmim w=31.6u l=31.6u
-xmnbp vbp vbn vss vss sg13_lv_nmos w=9u l=0.3u
+xcloop vbn vdd cap_cmim w=22.4u l=22.4u
+xmnbp vbp vbn vss vss sg13_lv_nmos w=8.2u l=0.3u
 xmpbp vbp vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xcbp vbp vdd cap_cmim w=10u l=10u
 cwc0 c0 vss c={5f*cap_cpara}

@@ -1,4 +1,4 @@
-* vupe_pwgen: pulse-width pre-emphasis, thirteenth round (r13): round 12c's lines, taps and edge-set latches
+* vupe_pwgen: pulse-width pre-emphasis, thirteenth round (r13b): round 12c's lines, taps and edge-set latches
 *   (out = P xor Q), the bank behind short switches and locked at code 15 by vupe_pwdll's replica
 * Function: out = q for the first PW of each UI, then not q until the UI ends, for both UIs of the
 *   half-rate clock (UI0 while ck is high, UI1 while ck is low). PW is set by a 4-bit switched-capacitor
@@ -54,8 +54,8 @@
 *   - lines, taps (restoring inverters and splitters) as round 9's, for the same reasons (header of
 *     runs/pwgen-r9-20261222/vupe_pwgen.spice); every delay cell is vupe_pwdll's replica cell: NMOS source
 *     9u / 0.3u on vbn, PMOS source 18u / 0.3u on vbp, switches N 2u / P 4u at 0.13u (the sources' widths
-*     in vupe_pwdll's header); cap_cmim 2.6u on Xn0, 1.3u on the side cell Xs, 3.38u on Xn4, none on the
-*     banked cells Xn2 / Xn3;
+*     in vupe_pwdll's header); cap_cmim 1.3u on the side cell Xs and 3.42u on Xn4, none on Xn0 and none
+*     on the banked cells Xn2 / Xn3;
 *   - the bank (round 13): each bit's units split evenly between Xn2 and Xn3; on each node a bit's m units
 *     (cap_cmim, m) share one bottom plate, switched to vss by m NMOS 0.3u / 0.13u when the bit is 1 and
 *     shorted to the node by one transmission gate N 0.3u / P 0.3u when it is 0. With the 3u-long switches of round 12c the
@@ -70,11 +70,21 @@
 *     worth a unit less some 1.3 (its shorting gate's and switches' junctions when off, and the next cell's
 *     slope), and the step from code 7 to 8 4.8 %; these areas solve w = 2.3 A - 1.3 for binary steps with
 *     the total area unchanged (a larger total raised the lock's vbn at slow toward the preset);
-*   - Xn4's cap_cmim 3.38u (round 12c: 2.6u): the locked pair is two thirds of the UI, so the rest of code
-*     15's width, tap 2's cell against tap 1's and the taps' paths, is about a tenth of it. With 2.6u, on
-*     the first build of the banked replica (round 12c's bank and switches, runs a-*), code 15 sat at 69.4
-*     to 70.6 % at tt, slow, fast and ff at 1.14 V and 105 C, within 1.2 % of each other; 3.38u puts it at
-*     the figures below. Xs's 1.3u as round 12c's;
+*   - Xn4's cap_cmim 3.42u (round 12c: 2.6u, round 13: 3.38u): the locked pair is two thirds of the UI, so
+*     the rest of code 15's width, tap 2's cell against tap 1's and the taps' paths, is about a tenth of it,
+*     about 0.7 % of the UI for each 0.08u of Xn4's side. Code 15 has a window of about 2.5 % of the UI:
+*     at least 75 % with ff devices at 105 C (the row), and at slow a shortest complement of about 110 ps or
+*     more, where vupe_txdrv's pre-driver still passes it whole (106 ps stopped the lane bench at slow;
+*     docs/failures/lane-slow-code15-short-complement.md); the loop's static error, about -1.2 % of the
+*     period with ff devices at 105 C and +1.6 % at slow, spreads code 15 by about 1.9 % of the UI of that.
+*     Xs's 1.3u as round 12c's;
+*   - no cap on Xn0 (round 13: 2.6u): Xn0's delay is common to both taps, but its edge is Xn2's input, and
+*     with ss devices a starved cell's delay follows its input's edge (a banked cell 119 ps after a sharp
+*     edge against 161 ps after a banked cell's at slow, the same 172 ps either way at fast: vupe_pwdll's
+*     replica on held-vbn decks), so Xn0's cap moved code 15 at slow and not with ff devices. Xn0 at 3.6u /
+*     2.6u / 2.0u / 1.6u gave code 15 at slow 78.40 / 77.40 / 76.95 / 76.68 % against 74.01 / 74.00 / 74.10 /
+*     74.10 % with ff devices at 1.26 V and 105 C (runs k1-, h2-, x1-, x2- of runs/pwgen-r13-20261224), so
+*     without it the window above holds both ends;
 *   - held-bit latches: gates N 0.8u / P 0.8u, inverters N 1.5u / P 3u (round 9: 0.5u, 0.6u / 1.2u):
 *     d0, d0b, d1, d1b each drive a 2u NMOS and a 4u PMOS gate of the P latch's stacks;
 *   - pulse chain: tXc1 NMOS 0.3u / 1u (it sets how long the enable lasts: 300 to 400 ps at slow, longer
@@ -100,23 +110,23 @@
 *   itself holds no charge.
 * Device count: 294 MOS (338 with m; lines 2 x 20, bank 2 x 24 and 8 for the code complements, taps
 *   4 x 16, held-bit latches 2 x 8, input inverters 4, pulse chains 4 x 6, latch branches 4 x 10, clamps
-*   4 x 4, keepers 2 x 4, buffers 4 x 4, XOR 8, out inverter 2), 22 cap_cmim (66 with m), 24 wire
+*   4 x 4, keepers 2 x 4, buffers 4 x 4, XOR 8, out inverter 2), 20 cap_cmim (64 with m), 24 wire
 *   estimates.
 * Measured (bench pwgen through signoff sim, schematic: both generators of the slice on one vupe_pwdll, the
 *   data lane's code swept, each out loaded by vupe_txdrv, vupe_pad and 1 pF; pw_min / pw_max / largest /
 *   smallest step in % of the UI; code 15's smallest complement swing in % of vdd):
-*   runs g3b-* of runs/pwgen-r13-20261224, signoff sim, 2026-12-24; edge_errors 0 and known_answer_ok 1 in
+*   runs f-* of runs/pwgen-r13-20261224, signoff sim, 2026-12-24; edge_errors 0 and known_answer_ok 1 in
 *   each):
-*   - tt 48.26 / 76.98 / 2.21 / 1.50, swing 102.5; asym_10 0.23, evenodd 0.20, history 0.08; complement
-*     error 0.65 %, shortest complement at code 15 111.0 ps;
-*   - slow 46.98 / 77.98 / 2.62 / 1.30, swing 99.0; asym_10 0.31, evenodd 0.21; shortest complement 106.4 ps;
-*   - fast 50.87 / 77.73 / 2.00 / 1.59, swing 103.2; asym_10 0.18, evenodd 0.20; shortest complement 107.8 ps;
-*   - ff, 105 C at 1.14 V 50.39 / 76.29 / 1.88 / 1.51, swing 102.5; at 1.26 V 51.73 / 77.78 / 1.98 / 1.48,
-*     swing 102.3;
-*   - ss, 1.14 V, -20 C 46.21 / 77.29 / 2.64 / 1.21, swing 101.5; asym_10 0.32; shortest complement 109.1 ps;
-*   - UIs 501.5..503.0 and 497.1..498.3 ps at all six; the forwarded clock's duty at its out (code 8) 49.69 to
-*     49.78 %; the loop: vbn 529.8 / 710.6 / 457.1 mV at tt / slow / fast, static error -0.21 / +1.26 / -0.89 %,
-*     relock 98 / 193 / 59 ns, creep -0.03 / -0.49 / -0.01 mV, ripple 4.37 / 3.40 / 4.50 mV pp.
+*   - tt 47.49 / 76.12 / 2.20 / 1.49, swing 103.0; asym_10 0.23, evenodd 0.16, history 0.11; complement
+*     error 0.54 %, shortest complement at code 15 116.5 ps;
+*   - slow 46.89 / 77.33 / 2.48 / 1.30, swing 100.4; asym_10 0.29, evenodd 0.19; shortest complement 110.7 ps;
+*   - fast 48.99 / 75.85 / 1.96 / 1.65, swing 102.6; asym_10 0.25, evenodd 0.21; shortest complement 117.8 ps;
+*   - ff, 105 C at 1.14 V 49.13 / 75.11 / 1.89 / 1.57, swing 102.5; at 1.26 V 49.04 / 75.02 / 1.89 / 1.53,
+*     swing 102.5;
+*   - ss, 1.14 V, -20 C 45.98 / 76.56 / 2.52 / 1.18, swing 102.8; asym_10 0.22; shortest complement 114.0 ps;
+*   - UIs 501.4..502.3 and 497.7..498.5 ps at all six; the forwarded clock's duty at its out (code 8) 49.73 to
+*     49.84 %; the loop: vbn 538.3 / 720.2 / 466.6 mV at tt / slow / fast, static error -0.23 / +1.55 / -0.93 %,
+*     relock 68 / 115 / 41 ns, creep -0.20 / -0.23 / -0.004 mV, ripple 6.9 / 5.2 / 7.6 mV pp.
 *   Not run: the other crossings of 1.14 / 1.26 V and -20 / 105 C (make pwgen-crossings); the lane's own
 *   figures on this generator: the README (CI run).
 * Ports: q qb (data and complement from vupe_txmux; qb is not used, the held bits' complements come
@@ -140,7 +150,6 @@ xman0ps an0_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xman0pw an0 ac0 an0_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman0nw an0 ac0 an0_na vss sg13_lv_nmos w=2u l=0.13u
 xman0ns an0_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
-xcan0 an0 vss cap_cmim w=2.6u l=2.6u
 xmasps as_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmaspw as an0 as_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmasnw as an0 as_na vss sg13_lv_nmos w=2u l=0.13u
@@ -158,7 +167,7 @@ xman4ps an4_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xman4pw an4 an3 an4_pa vdd sg13_lv_pmos w=4u l=0.13u
 xman4nw an4 an3 an4_na vss sg13_lv_nmos w=2u l=0.13u
 xman4ns an4_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
-xcan4 an4 vss cap_cmim w=3.38u l=3.38u
+xcan4 an4 vss cap_cmim w=3.42u l=3.42u
 * bank of line a: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
 xmasw0n2 abk0n2 pw0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
 xcab0n2 an2 abk0n2 cap_cmim w=1.26u l=1.26u m=1
@@ -233,7 +242,6 @@ xmbn0ps bn0_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbn0pw bn0 bc0 bn0_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn0nw bn0 bc0 bn0_na vss sg13_lv_nmos w=2u l=0.13u
 xmbn0ns bn0_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
-xcbn0 bn0 vss cap_cmim w=2.6u l=2.6u
 xmbsps bs_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbspw bs bn0 bs_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbsnw bs bn0 bs_na vss sg13_lv_nmos w=2u l=0.13u
@@ -251,7 +259,7 @@ xmbn4ps bn4_pa vbp vdd vdd sg13_lv_pmos w=18u l=0.3u
 xmbn4pw bn4 bn3 bn4_pa vdd sg13_lv_pmos w=4u l=0.13u
 xmbn4nw bn4 bn3 bn4_na vss sg13_lv_nmos w=2u l=0.13u
 xmbn4ns bn4_na vbn vss vss sg13_lv_nmos w=9u l=0.3u
-xcbn4 bn4 vss cap_cmim w=3.38u l=3.38u
+xcbn4 bn4 vss cap_cmim w=3.42u l=3.42u
 * bank of line b: bottom-plate switch to vss when the bit is 1, plates shorted by a transmission gate when it is 0
 xmbsw0n2 bbk0n2 pw0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
 xcbb0n2 bn2 bbk0n2 cap_cmim w=1.26u l=1.26u m=1

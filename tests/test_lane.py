@@ -284,9 +284,9 @@ def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
     assert sorted(tx) == ["xtxc", "xtxd"] and all(x[9:11] == ["vbn", "vbp"] for x in tx.values())
     # the chip's start: no .ic and no uic, the transient from the operating point with the clock held until T_CK0
     assert not [ln for ln in lines if ln.lower().startswith((".ic", "+ v(", ".nodeset"))] and " uic" not in text
-    # whole clock periods (260 at slow), every node of the loop and of both generators written
-    assert "tran 5p 2.6000e-07 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(260e-9)
-    assert lane.lock_time("tt") == pytest.approx(160e-9) and lane.lock_time("fast") == pytest.approx(120e-9)
+    # whole clock periods (200 at slow), every node of the loop and of both generators written
+    assert "tran 5p 2.0000e-07 0 1.000e-11" in text and lane.lock_time("slow") == pytest.approx(200e-9)
+    assert lane.lock_time("tt") == pytest.approx(100e-9) and lane.lock_time("fast") == pytest.approx(80e-9)
     wr = next(ln for ln in lines if ln.startswith("wrdata lock.wr "))
     assert wr.split()[2:] == lane.lock_vectors(nodes, gen) and len(wr.split()) == 2 + 87 + 2 * len(gen)
     assert "v(xtxc.xpw.an0)" in wr and "v(xtxd.xpw.an0)" in wr

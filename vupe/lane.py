@@ -307,21 +307,18 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
 # Its length is a whole number of clock periods, so its last instant has the clock phase of t = 0 of every
 # deck (the same clock_sources): a long deck continues the lock run's cycle. The deck also writes every node
 # of both generators (generator_nodes), which a long deck's .ic takes where GENERATOR_IC says so.
-LOCK_T_S = {"tt": 160 * T_CK, "fast": 120 * T_CK, "slow": 260 * T_CK}  # the lock deck's length, s, by corner:
-                              # slow as on the loop of round 12c (a lock deck of 200 / 320 / 200 ns at tt / slow /
-                              # fast read as if it ended earlier, runs/pwdll-start-20261223: creep -0.09 / -0.08 /
-                              # -0.12 mV at 120 / 260 / 80 ns). On the replica line of round 13 (six banked cells)
-                              # bench pwgen's lock run at tt read a creep of -0.67 mV at 120 ns (relock 94 ns), near
-                              # LOCK_CREEP_V, so tt's deck is 160 ns. The lane's lock deck at fast had not locked at
-                              # 80 ns (CI run of 595345d) nor at 120 ns (creep -7.0 mV, run g4-lane-fast):
-                              # docs/failures/lane-lock-fast-r13.md. Slow's length is
-                              # set by the pulse deck of code 15, whose short complements sit where the driver's swing
-                              # moves with their width: a lock deck that left vbn settling by 0.05 mV a ns (creep
-                              # -0.58 mV) took an isolated one's record at rxin 1.6 % of its peak off over its last UI
+LOCK_T_S = {"tt": 100 * T_CK, "fast": 80 * T_CK, "slow": 200 * T_CK}  # the lock deck's length, s, by corner,
+                              # on the loop of round 13b (its capacitor 0.75 pF): bench pwgen's lock run relocked at
+                              # 68 / 115 / 41 ns at tt / slow / fast with creeps of -0.20 / -0.23 / -0.004 mV at 100 /
+                              # 180 / 80 ns, and the lane's lock deck at fast relocked at 42 ns (runs f-* and
+                              # h2-lane-fast of runs/pwgen-r13-20261224). Slow's length is set by the pulse deck of
+                              # code 15, whose short complements sit where the driver's swing moves with their width:
+                              # a lock deck that left vbn settling by 0.05 mV a ns (creep -0.58 mV, round 12c) took an
+                              # isolated one's record at rxin 1.6 % of its peak off over its last UI
                               # (docs/failures/lane-slow-code15-short-complement.md)
 LOCK_AVG_S = 10 * T_CK        # the end stretch over which vbn is averaged, and the stretch before it, s
 LOCK_BAND_V = 2.5e-3          # relock: vbn's mean over each period within this of its final mean from then on
-LOCK_CREEP_V = 1e-3           # the last mean against the one before (slow: -0.99 mV at 160 ns, -0.36 at 200)
+LOCK_CREEP_V = 1e-3           # the last mean against the one before (round 12c's loop at slow: -0.99 mV at 160 ns, -0.36 at 200)
 LOCK_TMAX = 10e-12            # the lock deck's largest step, s (the lane's; bench/pwgen.sp's lock run's)
 
 

@@ -34,19 +34,20 @@ fcrx, slicer and deskew at the crossings of 1.14 / 1.26 V and -20 / 105 C with t
 where every row they print is met (`make pwdll-crossings` and `make receive-crossings`, whose lane part
 was not run: runs/pwdll-start-20261223 and runs/receive-cold-20261223). The pulse-width rows are also run
 with ff devices at 105 C at both supplies and at ss, 1.14 V, -20 C (the rows pw_*_fast_hot and
-pw_*_slow_cold), where the round-13 generator meets them; its bank is locked at code 15 by vupe_pwdll's
+pw_*_slow_cold), where the round-13b generator meets them; its bank is locked at code 15 by vupe_pwdll's
 replica of the banked cell (docs/failures/pwgen-ff-hot-code15.md, pwgen-ss-cold-code15-runt.md; the other
 seven crossings of `make pwgen-crossings` were not run). At ss, 1.14 V, -20 C the forwarded clock, the
 slicers and their calibration meet their rows; the lane there had stopped on the transmitter, whose
 pre-driver swallowed round 12c's 90 to 100 ps code-15 complements (docs/failures/txdrv-cold-code15-complement.md):
-on round 13 its complements there are 109 ps and wider. The table's lane, model, loop-start and fault rows
+on round 13b its complements there are 114 ps and wider. The table's lane, model, loop-start and fault rows
 are the CI run of commit 5f42ce6 (2026-12-23, eight cores: SIGNOFF OPEN, 34 of 44 spec items met, faults 2
 of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of wall time), on round 12c's generator and its
-eight-cell replica line; the pulse-width row is round 13's (runs g3b-* of runs/pwgen-r13-20261224,
-2026-12-24). On round 13 the lane bench does not run to its end at slow (it stops at code 15's pulse
-records, whose shortest complement is 106 ps there: docs/failures/lane-slow-code15-short-complement.md) nor
-at fast (its lock deck does not lock: docs/failures/lane-lock-fast-r13.md); at ss, 1.14 V, -20 C it ran to
-its end (0 errors of 283 bits, eye 0.636 UI / 570 mV, run g3b-lane-sscold). No CI run of round 13 ended.
+eight-cell replica line; the pulse-width row is round 13b's (runs f-* of runs/pwgen-r13-20261224,
+2026-12-24). On round 13 the lane bench had stopped at slow (code 15's pulse records, shortest complement
+106 ps: docs/failures/lane-slow-code15-short-complement.md) and at fast (its lock deck did not lock:
+docs/failures/lane-lock-fast-r13.md); on round 13b it ran to its end at fast (0 errors of 282 bits, eye
+0.741 UI / 638 mV, run h2-lane-fast, Xn4 3.3u and Xn0's 2.6u cap as round 13), and at slow it passed code
+15's pulse records (within 0.48 % over their last UI, run f-lane-slow).
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
@@ -65,7 +66,7 @@ its end (0 errors of 283 bits, eye 0.636 UI / 570 mV, run g3b-lane-sscold). No C
 | Slicer decision, clk to q at +-20 mV, q rising / falling, worst of 16 samples (the project's rows, <= 700 ps) | 247 / 257 ps | 354 / 367 ps | 171 / 175 ps | schematic, slicer bench, CI run; at ss, 1.14 V, -20 C 486 / 580 ps (slicer_decision_*_slow_cold) |
 | Forwarded clock: periods of 20 in which ck, and cke out of a deskew line, swing through 0.9 and 0.1 vdd (the project's rows, 20) | 20, 20 | 20, 20 | 20, 20 | schematic, bench fcrx (vupe_txdrv sending 1 GHz through channel_15mm into vupe_fcrx, ck into a vupe_rx), CI run; 20, 20 at ss, 1.14 V, -20 C and at the 12 crossings (runs/receive-cold-20261223) |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | range 1.11 UI (fast), largest step 15.8 ps (slow), smallest 7.96 ps (fast) | | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row) |
-| Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 48.26, 76.98, 2.21, 1.50 | 46.98, 77.98, 2.62, 1.30 | 50.87, 77.73, 2.00, 1.59 | schematic, bench pwgen: both of the slice's generators (round 13) on one vupe_pwdll locked at the corner (its lock run started as the chip starts the loop), the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; ff at 105 C: 50.39, 76.29, 1.88, 1.51 (1.14 V) and 51.73, 77.78, 1.98, 1.48 (1.26 V); ss, 1.14 V, -20 C: 46.21, 77.29, 2.64, 1.21; UI lengths 497.1 to 503.0 ps, bit 1 against bit 0 within 0.32 %, UI0 against UI1 within 0.25 %, complements within 0.78 % of (100 - pw) % of the UI, the shortest at code 15 106.4 ps (slow), code 15's smallest swing 99.0 % of vdd (slow); runs g3b-* of runs/pwgen-r13-20261224 |
+| Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 47.49, 76.12, 2.20, 1.49 | 46.89, 77.33, 2.48, 1.30 | 48.99, 75.85, 1.96, 1.65 | schematic, bench pwgen: both of the slice's generators (round 13b) on one vupe_pwdll locked at the corner (its lock run started as the chip starts the loop), the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; ff at 105 C: 49.13, 75.11, 1.89, 1.57 (1.14 V) and 49.04, 75.02, 1.89, 1.53 (1.26 V); ss, 1.14 V, -20 C: 45.98, 76.56, 2.52, 1.18; UI lengths 497.7 to 502.3 ps, bit 1 against bit 0 within 0.29 %, UI0 against UI1 within 0.25 %, complements within 0.65 % of (100 - pw) % of the UI, the shortest at code 15 110.7 ps (slow), code 15's smallest swing 100.4 % of vdd (slow); runs f-* of runs/pwgen-r13-20261224 |
 | The loop's start: its replica line against the 1 ns period 120 ns after the clock starts (the project's row, <= 2 %) | 0.43 % | 0.55 % | 1.09 % | schematic, bench pwdll: vupe_pwdll with both generators on its bias, from a settled supply with the clock held low or high until it starts and from a supply ramp with the clock running (no .ic), the worst of the three; within 2 % from 72 / 85 / 51 ns after the clock starts; CI run. At the 12 crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices 0.08 to 1.29 % (`make pwdll-crossings`, runs pwdll-x1 and pwdll-x1b of runs/pwdll-start-20261223) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
@@ -95,7 +96,7 @@ any order of supply and clock; bench pwdll starts it from a settled supply with 
 high, and from a supply ramp with the clock running, and holds the line to the period 120 ns after the
 clock starts. Every deck that holds a vupe_tx starts from the loop's lock deck, run once in each bench
 process and corner with both of the slice's generators on the bias and started as the chip starts it (no
-.ic: the settled supply with the clock held low until it starts; 160 / 260 / 120 ns at tt / slow / fast;
+.ic: the settled supply with the clock held low until it starts; 100 / 200 / 80 ns at tt / slow / fast;
 it must end locked): a .ic of the loop's and both generators' nodes at its last instant (vupe/lane.py,
 write_lock_deck, read_lock). Bench pwgen sweeps the data lane's code with the forwarded clock's
 generator on the same loop, whose lock run starts the same way (bench/pwgen.sp, on KLU). A deck whose

@@ -9,8 +9,19 @@ on a machine shared with other runs) against 44.5 to 49.5 a corner on round 12c.
 clean clone (eight cores) was stopped by hand after about 55 minutes of its sign-off part, with the lanes at
 tt still in their code search; it had by then failed at fast (lock deck) and slow (code 15's records).
 
-Cause: not analysed. A suspect: the bank's switches at 0.13u, whose time constants against their units are a
-few ps, against 3u-long switches before; the replica line's 28 more nodes.
+The CI run of 8ca8a43 (round 13): the lane bench at tt had not finished after its 110 minutes, and
+the sign-off's spec checks took 8043 s.
 
-Fix: none yet. Levers: the switches' length (a longer switch with its time constant still well under an edge),
-the lock runs' lengths, the crossings' rows.
+Where it went (2026-12-24): per deck, round 13's generators and loop cost little more than round 12c's (a
+40 ns copy of the lane's lock deck at tt, one core alone: 227 against 205 CPU s, 24,747 against 23,958 Newton
+iterations). The rest: the lock decks twice as long at tt (160 ns) and 1.5 times at fast, run before every
+other deck that holds a vupe_tx; the lane deck at tt stopped on KLU with its time step too small at 141.3 of
+151.2 ns and ran again whole on the default solver (run g3b-lane-tt, 38 minutes of wall time lost); three
+more bench pwgen runs, two with a 240 ns lock run; and runs on a machine shared by more simulators than cores
+(the CPU minutes of g3b-lane-sscold).
+
+Fix so far (round 13b): the loop capacitor halved, so the loop locks in about half the time, and the lock
+runs shortened to match: the lane's lock decks 100 / 200 / 80 ns at tt / slow / fast (were 160 / 260 / 120),
+bench pwgen's lock run 100 / 180 / 80 ns at 1.2 / 1.14 / 1.26 V (were 160 / 240 / 120). Not changed: the
+lane deck's fall-back to the default solver (a stop on KLU still costs the whole deck again), the count of
+benches and corners. The whole run's CPU minutes: the README (CI run).

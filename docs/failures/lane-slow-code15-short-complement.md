@@ -50,3 +50,7 @@ down at every corner, toward 110 ps at slow, but leaves ff at 1.14 V and 105 C c
 pwgen with 3.3u (runs g4-* of runs/pwgen-r13-20261224) gave slow 46.40 / 77.28 / 2.50 / 1.30 % with the
 shortest complement 110.6 ps and its swing 100.1 %, and ff, 1.14 V, 105 C 49.77 / 75.68 / 1.89 / 1.50 %; the
 lane at slow was not run on it, nor bench pwgen at the other corners.
+
+Round 13b (Xn0 without its cap, Xn4 3.42u; pwgen-ff-hot-code15.md): code 15's shortest complement at slow
+110.7 ps (run f-slow of runs/pwgen-r13-20261224), and bench lane at slow passed the same check, code 15's
+records within 0.48 % of their peaks over their last UI (run f-lane-slow).

@@ -40,3 +40,27 @@ KLU (which found the operating point at all six corners and crossings), the lock
 
 Rows: pw_shortest_fast_hot, pw_longest_fast_hot, pw_step_fast_hot, pw_monotonic_fast_hot and
 pw_complement_swing_fast_hot in signoff/vupe.toml (fast corner at 105 C, 1.14 and 1.26 V).
+
+Round 13b (2026-12-24, runs h2-* .. f-* of runs/pwgen-r13-20261224). The lane's lock deck at fast did not lock
+on round 13 (lane-lock-fast-r13.md): the replica's rises and falls were unequal at ff devices, r7's low phase
+shrank, and the line read short there, so the lock held the generator's cells slower than a third of the
+period each and code 15 high with ff devices. With vbp's mirror at 8.2u (that note) code 15 fell at ff,
+1.26 V, 105 C from 77.78 to 74.00 % (with Xn4 3.3u; run h2-ffhot126) while slow stayed at 77.40 %: the honest
+spread, 3.4 % of the UI, of which the loop's static error (-1.24 % of the period there, +1.55 % at slow) is
+about 1.9 %. Tried against that spread, each with code 15 at ff, 1.26 V, 105 C and at slow:
+
+| trial (runs) | change | code 15, ff 105 C 1.26 V / slow | loop's static error there |
+|---|---|---|---|
+| h2 | the mirror 8.2u, loop capacitor 0.75 pF, Xn4 3.3u | 74.00 / 77.40 % | -1.24 / +1.55 % |
+| sym (lock runs) | a banked cell ahead of r1 and one after r7, so both see a cell's edge and load | | -0.71 / +1.37 %; slow not settled at 180 ns |
+| p1 (lock runs) | the pump's sources and mirrors at L 3u | | +0.32 / +4.28 % |
+| s1, s2, s3 (lock runs) | steering switches 2u / 2u, 4u / 4u, 4u / 2u (P / N) | | -1.93 / +0.97, -3.03 / +1.75, -1.75 / +1.82 % |
+| k4 | the pump's sink 4.0u | 73.14 / 75.99 % | -2.41 / +0.10 % |
+| x3 | Xs 1.6u | 72.79 / 75.85 % | |
+| k1, x1, x2 | Xn0 3.6u / 2.0u / 1.6u | 74.01 / 78.40, 74.10 / 76.95, 74.10 / 76.68 % | as h2 |
+
+None narrowed the static error's spread; Xn0's cap moves code 15 at slow alone (with ss devices a starved
+cell's delay follows its input's edge, with ff devices it does not). Kept (f-*): Xn0 without its cap and Xn4
+3.42u: code 15 75.02 % at ff, 1.26 V, 105 C and 77.33 % at slow with a shortest complement of 110.7 ps; every
+row met at the six corners and crossings run (README's table, runs f-*). The static error's spread across the
+corners is left as it is (not analysed further).

@@ -23,7 +23,9 @@ Fix (round 13, runs/pwgen-r13-20261224): the banked replica line (pwgen-ff-hot-c
 switches, made bit 0 about 3 % and bit 1 4.3 % at slow); the XOR's gates, the buffers' output stage and the
 out inverter in two fingers with xn and out on the shared diffusion, the out inverter N 2.5u / P 4.25u. In
 the DC-biased decks this took the narrowing at slow to about 2 ps and code 15's swing at slow and at ss,
--20 C to 100 % and over.
+-20 C to 100 % and over. Round 13b (the loop's vbp mirror and capacitor, Xn0 without its cap, Xn4 3.42u;
+pwgen-ff-hot-code15.md): at ss, 1.14 V, -20 C code 15 76.56 %, largest step 2.52 %, code 15's smallest
+complement swing 102.8 % of vdd and its shortest complement 114.0 ps (run f-sscold).
 
 Rows: pw_shortest_slow_cold, pw_longest_slow_cold, pw_step_slow_cold, pw_monotonic_slow_cold and
 pw_complement_swing_slow_cold in signoff/vupe.toml (slow corner at -20 C); pw_complement_swing at tt, slow

@@ -73,3 +73,45 @@ deck did not lock at 120 ns (creep -7.0 mV, run g4-lane-fast); at tt and slow st
 - The lock run's operating point alone at ss, 1.14 V, -20 C on the g2 netlists: Sparse failed in every
   stepping (gmin 1e-10, gminsteps / srcsteps 50, gear tried), KLU found it in dynamic gmin stepping at all six
   corners; `option klu` in the control section does not change the solver of a parsed circuit.
+
+## Round 13b: the loop's vbp mirror and capacitor, Xn0 and Xn4 (after the lane benches on round 13)
+
+Why: on round 13 the lane's lock deck at fast did not lock (docs/failures/lane-lock-fast-r13.md) and the lane
+at slow stopped at code 15's records (shortest complement 106.4 ps). Scratch decks of the lane's lock circuit
+at fast with vbn held by a source (2026-12-24) found the replica's falls about 20 ps a cell slower than its
+rises there and r7's low phase squeezed; vupe_pwdll's vbp mirror xmnbp 8.2u (against 9u) balances them
+(the note's figures). The loop capacitor was halved at the same time (0.75 pF). Runs as above, one bench
+run a core, the machine shared by up to twelve runs; the lock run 180 / 120 / 100 ns at 1.14 / 1.2 / 1.26 V
+for h2-*, 180 / 100 / 80 ns for f-* (the bench as committed).
+
+| run | change against round 13 (g3b) | tt | slow | fast | ff hot, 1.14 V | ff hot, 1.26 V | ss cold |
+|---|---|---|---|---|---|---|---|
+| h2-* | mirror 8.2u, loop cap 0.75 pF, Xn4 3.3u | 46.84 / 75.52 / 2.24 | 46.41 / 77.40 / 2.52 | 48.18 / 74.83 / 1.94 (missed) | 48.41 / 74.26 / 1.87 (missed) | 48.18 / 74.00 / 1.91 (missed) | 45.52 / 76.57 / 2.53 |
+| k1-*, x1-*, x2-* | h2 with Xn0 3.6u / 2.0u / 1.6u | | 78.40 / 76.95 / 76.68 (code 15) | | x2: 74.22 | 74.01 / 74.10 / 74.10 (code 15) | x2: 76.00 |
+| x3-* | h2 with Xs 1.6u | | 75.85 (code 15) | | | 72.79 (code 15) | |
+| k4-* | h2 with the pump's sink 4.0u | | 75.99 (code 15), static error +0.10 % | | | 73.14 (code 15), static error -2.41 % | |
+| f-* (committed) | h2 without Xn0's cap, Xn4 3.42u | 47.49 / 76.12 / 2.20 | 46.89 / 77.33 / 2.48 | 48.99 / 75.85 / 1.96 | 49.13 / 75.11 / 1.89 | 49.04 / 75.02 / 1.89 | 45.98 / 76.56 / 2.52 |
+
+Lock runs only (bench pwgen killed after its lock run; the loop's static error, % of the period, at ff hot
+1.26 V / tt / slow): h2 -1.24 / -0.21 / +1.55; a banked cell ahead of r1 and after r7 (sym) -0.71 / +0.55 /
++1.37 (slow's creep -1.31 mV at 180 ns); the pump's sources and mirrors at L 3u (p1) +0.32 / +1.59 / +4.28;
+steering switches P / N 2u / 2u (s1) -1.93 / -0.68 / +0.97, 4u / 4u (s2) -3.03 / -1.40 / +1.75, 4u / 2u (s3)
+-1.75 / -0.44 / +1.82. None kept.
+
+The committed round, f-* (code 0 / code 15 / largest / smallest step; code 15's smallest complement swing
+and shortest complement; the loop):
+
+| run | figures | swing, shortest complement | asym_10 / evenodd | lock: vbn, static error, relock, creep |
+|---|---|---|---|---|
+| f-tt | 47.49 / 76.12 / 2.20 / 1.49 | 103.0 %, 116.5 ps | 0.23 / 0.16 | 538.3 mV, -0.23 %, 68 ns, -0.20 mV |
+| f-slow | 46.89 / 77.33 / 2.48 / 1.30 | 100.4 %, 110.7 ps | 0.29 / 0.19 | 720.2 mV, +1.55 %, 115 ns, -0.23 mV |
+| f-fast | 48.99 / 75.85 / 1.96 / 1.65 | 102.6 %, 117.8 ps | 0.25 / 0.21 | 466.6 mV, -0.93 %, 41 ns, -0.004 mV |
+| f-fast at 105 C, 1.14 V | 49.13 / 75.11 / 1.89 / 1.57 | 102.5 %, 121.9 ps | 0.12 / 0.15 | 436.0 mV, -0.88 %, 65 ns, -0.001 mV |
+| f-fast at 105 C, 1.26 V | 49.04 / 75.02 / 1.89 / 1.53 | 102.5 %, 121.6 ps | 0.16 / 0.25 | 430.6 mV, -1.24 %, 54 ns, -0.14 mV |
+| f-slow at -20 C | 45.98 / 76.56 / 2.52 / 1.18 | 102.8 %, 114.0 ps | 0.22 / 0.20 | 686.3 mV, +0.98 %, 108 ns, -0.13 mV |
+
+Every row met at the six; code 15 within 75.02 to 77.33 %, with 0.02 and 0.11 % to spare with ff devices at
+105 C. Bench lane on round 13b: at fast on h2's generator (Xn4 3.3u, Xn0 2.6u; lock deck 100 ns) run
+h2-lane-fast: the lock deck relocked at 42 ns (creep -0.055 mV), 0 errors of 282 bits, eye 0.741 UI / 638
+mV, model agreement 1.9 %, 6.47 pJ/bit, 105.1 CPU minutes; at slow on f's, run f-lane-slow: code 15's pulse
+records within 0.48 % of their peaks over their last UI (the check that stopped round 13 there).
