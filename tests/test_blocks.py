@@ -1659,6 +1659,25 @@ def test_received_step_known_answer():
     assert (0.3e-9 + 24e-12) - t0 == pytest.approx(-t[0], abs=1 * PS)
     with pytest.raises(ValueError, match="not above"):
         blocks.received_step({"ui0": -p0, "ui1": -p0}, dt, t0)
+    with pytest.raises(ValueError, match="no UI"):
+        blocks.received_step({"ui0": p0[:200], "ui1": p0[:200]}, dt, t0)
+
+
+def test_received_step_takes_the_runs_top_where_the_record_ends_in_its_notch():
+    # a pulse-width-shaped bit's record: +0.8 V for 0.7 UI from 0.3 ns, then -0.4 V for the rest of the UI (the
+    # complement): a run of ones repeats 0.8 / -0.4 V every UI. The record ends at 5.7 ns, 0.2 ns into a UI that
+    # starts at 0.3 ns + k UI, inside the dip (0.175 .. 0.25 ns into it): the run's top 0.8 V gives A = 0.4 V, the
+    # last sample -0.4 V - A
+    dt, t0 = 2 * PS, -0.2e-9
+    tau = t0 + dt * np.arange(2950)
+    ramp = lambda x: np.clip(x / 10e-12, 0, 1)                          # noqa: E731
+    on = 0.3e-9 + 0.7 * UI
+    p0 = 0.8 * (ramp(tau - 0.3e-9) - ramp(tau - on)) - 0.4 * (ramp(tau - on) - ramp(tau - 0.3e-9 - UI))
+    t, v, a = blocks.received_step({"ui0": p0, "ui1": p0}, dt, t0)
+    assert a == pytest.approx(0.4, abs=1e-3)
+    assert v[-1] == pytest.approx(-0.8, abs=1e-3) and v[0] == pytest.approx(-0.4, abs=1e-3)
+    # the main edge: v = 0 where the first ramp reaches 0.4 / 0.8 of its 10 ps, 0.3 ns + 5 ps
+    assert (0.3e-9 + 5e-12) - t0 == pytest.approx(-t[0], abs=1 * PS)
 
 
 def test_slicer_deck_step_and_read_instant(tmp_path, monkeypatch):

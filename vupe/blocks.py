@@ -1150,13 +1150,17 @@ APERTURE_READ_S = 50e-12      # s: a trial's decision read this long before its 
 def received_step(pulse: dict, dt: float, t0: float) -> tuple[np.ndarray, np.ndarray, float]:
     """The lane's received step at the slicer's input from one code's one-minus-zero records pulse = {"ui0": p0,
     "ui1": p1} (V, every dt from t0 after their bit's UI start; a record is one bit's whole deviation from its
-    background, so a run of ones settles S_end above the zeros' level):
-        S(t) = sum_k p_(k mod 2)(t - k UI)   (a run of ones from an even UI),   A = S_end / 2,
+    background, so a run of ones settles to a level that repeats every UI above the zeros' level):
+        S(t) = sum_k p_(k mod 2)(t - k UI)   (a run of ones from an even UI),
+        A = max of S over its last UI / 2    (the run's top: a pulse-width-shaped run of ones dips in each UI's
+                                              complement, where S can lie below the zeros' level, and where in
+                                              the UI the record's last sample falls moves with the transmitter's
+                                              latency),
         v(t) = S(t) - A                      (from -A, the zeros' level, to +A about vref, with the emphasis's
                                               overshoot between)
     Returns (tau, v, A): tau (s) against v's first rising crossing of 0 (the main edge; the records' precursors are
-    within a few % of A), v (V), A (V). ValueError for a run of ones that does not settle above the zeros' level
-    (a code whose notch outweighs its bit at DC) or records that never cross."""
+    within a few % of A), v (V), A (V). ValueError for a run of ones whose top does not lie above the zeros'
+    level, records shorter than a UI, or records that never cross."""
     p0, p1 = (np.asarray(pulse[u], dtype=float) for u in ("ui0", "ui1"))
     n = min(p0.size, p1.size)
     ui = int(round(UI / dt))
@@ -1166,9 +1170,11 @@ def received_step(pulse: dict, dt: float, t0: float) -> tuple[np.ndarray, np.nda
         if sh >= n:
             break
         S[sh:] += (p0 if k % 2 == 0 else p1)[:n - sh]
-    A = float(S[-1]) / 2
+    if n < ui:
+        raise ValueError(f"received step: records of {n} samples hold no UI of {ui}")
+    A = float(np.max(S[-ui:])) / 2
     if not A > 0:
-        raise ValueError(f"received step: a run of ones settles {2 * A * 1e3:.1f} mV from the zeros' level, not above it")
+        raise ValueError(f"received step: a run of ones tops out {2 * A * 1e3:.1f} mV from the zeros' level, not above it")
     v = S - A
     up = np.flatnonzero((v[:-1] <= 0) & (v[1:] > 0))
     if not up.size:

@@ -13,9 +13,11 @@ records of one code summed over a run of ones, settles below the zeros' level; t
 check (vupe/blocks.py) then raises before the opening is computed. A lane that cannot send a step has a
 closed eye, so the row should read a failing figure there, not stop.
 
-Fix (not made yet): the code search and the aperture decks to report a code whose run of ones does not
-settle above its zeros as closed (opening 0) rather than stop the bench, with a test of that case; then
-the fault is caught again. Until then the fault stays in the configuration and is run in every CI run,
-listed in signoff/pending (vupe:faults:tx_pw_pins_tied_low).
+Fix (2026-12-24, docs/failures/received-step-notch.md): the received step's half swing A is the run of ones'
+top over its last UI, not its last sample, which for a pulse-width-shaped run can lie in the complement's dip.
+On the block runs of run f-lane-slow (round 13b, re-reduced, the aperture decks run again on code 0's step)
+code 0's step at slow has A = 199 mV and the slicer's aperture lags 98.1 / 71.0 ps (rise / fall), so the
+patched copy, every code sending code 0, now reaches the model's opening; the fault is out of
+signoff/pending, and the CI run says whether it is caught.
 
 Runs: the CI run of 84fcadc (its fault check, 1,323 s).
