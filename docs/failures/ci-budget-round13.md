@@ -24,4 +24,15 @@ Fix so far (round 13b): the loop capacitor halved, so the loop locks in about ha
 runs shortened to match: the lane's lock decks 100 / 200 / 80 ns at tt / slow / fast (were 160 / 260 / 120),
 bench pwgen's lock run 100 / 180 / 80 ns at 1.2 / 1.14 / 1.26 V (were 160 / 240 / 120). Not changed: the
 lane deck's fall-back to the default solver (a stop on KLU still costs the whole deck again), the count of
-benches and corners. The whole run's CPU minutes: the README (CI run).
+benches and corners.
+
+The CI run of cc72ebb (round 13b, clean clone, eight cores, 2026-12-24): tests 439 in about 4 minutes, then the
+sign-off from 15:23. Everything at the three corners started together (three lanes of four decks each, three
+bench pwgen runs, deskew, the slicer's samples): bench pwgen took 41 to 47 minutes of wall time a corner
+(about 25 alone), the lanes at tt / fast / slow ended at about 16:57 / 16:55 / 17:08 (99.1 / 101.9 / 109.2 CPU
+minutes), bench model at slow 17:05 (76.0). The rows' `at` runs came after the corners' own: bench pwgen at
+the three crossings from 16:37, the lane at ss, 1.14 V, -20 C from 17:09, and the faults' reruns after all
+of them. Stopped by hand at 17:11 (108 minutes of sign-off), the slow-cold lane in its front end; nothing
+it had run had failed. So the run needs about 170 minutes here: what is left to cut is the lanes' cost (four
+lane runs of about 100 CPU minutes, each with a 60 to 70 minute chain of decks) and the serial tail of the
+`at` runs and the faults.

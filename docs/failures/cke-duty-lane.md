@@ -5,7 +5,8 @@ generator). The parts of the chain: the forwarded clock's generator at its out 4
 49.7 to 49.8 % on round 13 at the six corners and crossings run (bench pwgen, runs g3b-* of
 runs/pwgen-r13-20261224); the AC-coupled clock receiver keeps ck within 1 % of its input's duty (vupe_clkrx's
 header); the deskew line adds 0.7 to 1.6 % into the slicers' larger clock pins (bench deskew, CI run of
-5f42ce6). The lane was not run to its end at slow on round 13, so cke's duty there is not known.
+5f42ce6). On round 13b (the CI run of cc72ebb, not run to its end) the lane bench read 51.21 / 51.91 / 50.41 % at
+tt / slow / fast.
 
 Cause: mostly the deskew line's rise / fall difference into its load. Earlier receiver variants (restore,
 duty loop): clkrx-restore-slow-corner.md, clkrx-duty-loop-start.md. Fix: none yet.
