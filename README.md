@@ -49,8 +49,9 @@ docs/failures/lane-lock-fast-r13.md); on round 13b it ran to its end at fast (0 
 0.741 UI / 638 mV, run h2-lane-fast, Xn4 3.3u and Xn0's 2.6u cap as round 13), and at slow it passed code
 15's pulse records (within 0.48 % over their last UI, run f-lane-slow). The CI run of cc72ebb (round 13b,
 clean clone, eight cores) was stopped by hand after 108 minutes of its sign-off, the lane at ss, 1.14 V,
--20 C just started and the faults not reached (docs/failures/ci-budget-round13.md); what it had run met
-every row: bench lane at tt / slow / fast 0 errors of 282 / 283 / 282 bits, eye 0.734 / 0.714 / 0.759 UI and
+-20 C just started and the faults not reached (docs/failures/ci-budget-round13.md); of what it had run, the
+lanes, bench model, bench pwgen and bench pwdll (the line within 1.58 % of the period at 120 ns) met their
+rows (its report was not written, so the other benches' rows were not read): bench lane at tt / slow / fast 0 errors of 282 / 283 / 282 bits, eye 0.734 / 0.714 / 0.759 UI and
 585 / 511 / 624 mV, 5.71 / 4.97 / 6.44 pJ/bit, model agreement 2.4 / 2.1 / 1.7 %, at tt the 16-lane logic
 bench 0 failures with 15 lanes up; bench model at slow 0.488 UI at 1e-12; bench pwgen as runs f-* to the last
 digit (schematic).

@@ -32,7 +32,7 @@ bench pwgen runs, deskew, the slicer's samples): bench pwgen took 41 to 47 minut
 (about 25 alone), the lanes at tt / fast / slow ended at about 16:57 / 16:55 / 17:08 (99.1 / 101.9 / 109.2 CPU
 minutes), bench model at slow 17:05 (76.0). The rows' `at` runs came after the corners' own: bench pwgen at
 the three crossings from 16:37, the lane at ss, 1.14 V, -20 C from 17:09, and the faults' reruns after all
-of them. Stopped by hand at 17:11 (108 minutes of sign-off), the slow-cold lane in its front end; nothing
-it had run had failed. So the run needs about 170 minutes here: what is left to cut is the lanes' cost (four
+of them. Stopped by hand at 17:11 (108 minutes of sign-off), the slow-cold lane in its front end; of what
+it had run, the lanes, bench model, bench pwgen and bench pwdll met their rows (the report was not written). So the run needs about 170 minutes here: what is left to cut is the lanes' cost (four
 lane runs of about 100 CPU minutes, each with a 60 to 70 minute chain of decks) and the serial tail of the
 `at` runs and the faults.
