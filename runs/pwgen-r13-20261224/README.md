@@ -115,3 +115,11 @@ Every row met at the six; code 15 within 75.02 to 77.33 %, with 0.02 and 0.11 % 
 h2-lane-fast: the lock deck relocked at 42 ns (creep -0.055 mV), 0 errors of 282 bits, eye 0.741 UI / 638
 mV, model agreement 1.9 %, 6.47 pJ/bit, 105.1 CPU minutes; at slow on f's, run f-lane-slow: code 15's pulse
 records within 0.48 % of their peaks over their last UI (the check that stopped round 13 there).
+
+The other seven crossings on round 13b (runs c-*, bench pwgen as committed, 2026-12-24, stopped by hand in
+their code runs at the session's end, so no pulse-width figure): their lock runs (vbn, the line, relock,
+creep): tt, 1.14 V, -20 C 559.8 mV, 1000.8 ps, 71 ns, -0.001 mV; tt, 1.14 V, 105 C 537.6 mV, 998.9 ps, 102 ns,
+-0.021 mV; tt, 1.26 V, -20 C 541.3 mV, 996.9 ps, 55 ns, -0.38 mV; ff, 1.14 V, -20 C 473.4 mV, 995.3 ps, 49
+ns, -0.001 mV; not settled in the 80 ns that the bench gives 1.26 V: tt, 1.26 V, 105 C (creep -5.9 mV), ss,
+1.26 V, -20 C (-6.4 mV), ss, 1.26 V, 105 C (line 961 ps, creep -13.9 mV). The bench picks its lock run by
+the supply alone; those three need a longer one.
