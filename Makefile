@@ -71,10 +71,10 @@ reset-test:
 pwdll-crossings:
 	$(SIGNOFF) sim signoff/vupe.toml pwdll --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-20,105 --out build/pwdll-crossings
 
-# The pulse-width generator at the same crossings (12 runs, about 35 CPU minutes each; its record:
-# runs/pwgen-r13-20261224/README.md, which says which of them have been run).
+# The pulse-width generator at the same crossings (12 runs, about 35 to 40 CPU minutes each, the lock run 180 ns at
+# each: tlockset; its record: runs/pwgen-r13-20261224/README.md, which says which of them have been run).
 pwgen-crossings:
-	$(SIGNOFF) sim signoff/vupe.toml pwgen --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-20,105 --out build/pwgen-crossings
+	$(SIGNOFF) sim signoff/vupe.toml pwgen --corner tt,slow,fast --at vdd=1.14,1.26 --at temp=-20,105 --at tlockset=1.8e-7 --out build/pwgen-crossings
 
 # The receive side and the lane at the same crossings (12 each; the lane about 45 CPU minutes a crossing, the
 # slicer 16 samples a crossing; its record: runs/receive-cold-20261223/README.md). Each bench in its own

@@ -88,6 +88,10 @@ xcfpad fpad 0 cparasitic c=1p
 * KLU as the linear solver (the lane's decks': the same equations as ngspice's default solver, whose operating
 * point failed at ss, 1.14 V, -20 C with the clock held high; KLU found it)
 .options klu
+* Newton and truncation tolerance reltol 2e-3 (ngspice's default 1e-3), as bench pwgen's lock run: on a 20 ns
+* copy of the lane's lock deck (the same loop and generators) at tt 10 % fewer Newton iterations; the row's
+* figure is a line within 2 % of the period, read to 0.01 %
+.options reltol=2e-3
 .save v(vbn) v(xdll.r1) v(xdll.r3) v(xdll.r7) v(xdll.st) v(vdd)
 .control
 * one case a run: signoff sets case (the row's at); 0 low, 1 high, 2 ramp

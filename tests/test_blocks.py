@@ -1206,35 +1206,41 @@ def _searching(monkeypatch, widths_of):
     return decks, opening, calls
 
 
-@pytest.mark.parametrize("peak, simulated", [
-    (7, [[0], [5], [10], [15], [4], [6], [7], [8]]),            # climbs 5 -> 6 -> 7, then 8 is lower
-    (12, [[0], [5], [10], [15], [9], [11], [12], [13]]),        # the mirror: climbs 10 -> 11 -> 12
-    (15, [[0], [5], [10], [15], [14]]),                         # an end: one neighbour only
-    (0, [[0], [5], [10], [15], [1]]),
+@pytest.mark.parametrize("peak, simulated, chosen", [
+    (12, [[11], [13], [15], [10], [12]], 12),                   # 11 and 13 tie (the lower kept), then 12 above both
+    (14, [[11], [13], [15], [12], [14]], 14),                   # the mirror: 13 and 15 tie, then 14
+    (13, [[11], [13], [15], [12], [14]], 13),                   # on the grid: its neighbours lower
+    (15, [[11], [13], [15], [14]], 15),                         # an end: one neighbour only
+    (7, [[11], [13], [15], [10], [12]], 10),                    # below the grid: one stage climbs to 10 alone
 ])
-def test_code_search_climbs_to_the_one_maximum(tmp_path, monkeypatch, peak, simulated):
+def test_code_search_climbs_to_the_one_maximum(tmp_path, monkeypatch, peak, simulated, chosen):
+    monkeypatch.setattr(blocks, "SEARCH_REFINE", 1)             # one stage after the grid
     decks, opening, calls = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - peak) ** 2)
-    p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, log=lambda s: None)
+    log = []
+    p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, log=log.append)
     assert decks == simulated                                   # one code a deck, in the search's order
     got = p["search"]["widths"]
     assert sorted(got) == sorted(c for d in simulated for c in d)
-    assert model._widest(got) == peak
-    assert all(got[peak] >= got[c] for c in (peak - 1, peak + 1) if 0 <= c <= 15)
-    assert all(c in got for c in (peak - 1, peak + 1) if 0 <= c <= 15)   # the chosen code's neighbours run
-    assert calls[0][:1] == ["aperture"] and len([c for c in calls if c[0].startswith("pulse")]) == \
-        len(p["search"]["stages"]) - 1
+    assert model._widest(got) == chosen
+    assert all(got[chosen] >= got[c] for c in (chosen - 1, chosen + 1) if c in got)
+    missing = [c for c in (chosen - 1, chosen + 1) if 0 <= c <= 15 and c not in got]
+    assert missing == ([9] if peak == 7 else [])                # the chosen code's neighbours run, but below the grid
+    assert any("not simulated (SEARCH_REFINE stages)" in s for s in log) == bool(missing)
+    assert not missing or any(f"its neighbour {missing[0]} not simulated" in s for s in log)
+    assert len(p["search"]["stages"]) == 2 and calls[0][:1] == ["aperture"] and \
+        len([c for c in calls if c[0].startswith("pulse")]) == len(p["search"]["stages"]) - 1
     f = json.loads((tmp_path / "pw_search.json").read_text())
-    assert f["code"] == peak and f["stages"][0] == [0, 5, 10, 15]
+    assert f["code"] == chosen and f["stages"][0] == [11, 13, 15]
     assert sorted(json.loads((tmp_path / "model_params.json").read_text())["pulse"], key=int) == \
         [str(c) for c in sorted(got)]
     # the slicer's lags: first on the first stage's middle code's received step (no code 8 here), then on the
     # chosen code's, where they differ
     codes = [c for c, e in _searching.steps if e == "rise"]
-    assert codes[0] == 10 and codes[-1] == peak and len(codes) == (1 if peak == 10 else 2)
+    assert codes[0] == 13 and codes[-1] == chosen and len(codes) == (1 if chosen == 13 else 2)
     # the first lags on the whole bracket; a repeat on another code's step about the first's flips
     full = blocks.APERTURE_SEARCH
     want = [("rise", full), ("fall", full)]
-    if peak != 10:
+    if chosen != 13:
         want += [("rise", (-200e-12, -75e-12)), ("fall", (-168.75e-12, -43.75e-12))]
     assert [(e, pytest.approx(b, abs=1e-16)) for e, b in _searching.brackets] == want
 
@@ -1342,10 +1348,28 @@ def test_aperture_deck(tmp_path, monkeypatch):
 
 
 def test_code_search_ties_go_to_the_lower_code_and_stop(tmp_path, monkeypatch):
-    # every code alike (a transmitter whose code pins do nothing): the grid, then code 1, and code 0 is kept
+    # every code alike (a transmitter whose code pins do nothing): the grid, then 10 and 12 about the lowest
+    # of it, and 10 is kept, the search's one further stage spent
+    monkeypatch.setattr(blocks, "SEARCH_REFINE", 1)
     decks, opening, _ = _searching(monkeypatch, lambda c: 0.05)
     p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, log=lambda s: None)
-    assert decks == [[0], [5], [10], [15], [1]] and model._widest(p["search"]["widths"]) == 0
+    assert decks == [[11], [13], [15], [10], [12]] and model._widest(p["search"]["widths"]) == 10
+
+
+@pytest.mark.parametrize("peak, chosen", [(13, 13), (12, 11), (14, 13), (7, 11), (15, 15)])
+def test_code_search_is_one_stage_of_the_grid(tmp_path, monkeypatch, peak, chosen):
+    # SEARCH_REFINE = 0: the grid alone, one stage; the widest of it kept (a tie to the lower code: 12 between
+    # 11 and 13, 14 between 13 and 15), its unsimulated neighbours said in the log
+    assert blocks.SEARCH_REFINE == 0
+    decks, opening, calls = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - peak) ** 2)
+    log = []
+    p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, log=log.append)
+    assert decks == [[11], [13], [15]] and p["search"]["stages"] == [[11, 13, 15]]
+    assert model._widest(p["search"]["widths"]) == chosen
+    assert not [c for c in calls if c[0].startswith("pulse")]      # no pulse deck after the first stage
+    # on a grid of step two every chosen code has a neighbour not simulated, and the log says which
+    want = f"its neighbour {', '.join(str(c) for c in (chosen - 1, chosen + 1) if c <= 15)} not simulated"
+    assert any(f"code {chosen} (" in s and want in s for s in log)
 
 
 def test_search_next():
@@ -1359,10 +1383,10 @@ def test_search_next():
 
 
 def test_run_model_returns_the_searched_code(tmp_path, monkeypatch):
-    decks, opening, _ = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - 7) ** 2)
+    decks, opening, _ = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - 12.2) ** 2)
     monkeypatch.setattr(model, "eye_opening_ui", opening)
     p, code, widths = blocks.run_model(tmp_path, "h.spice", "n.spice", 1.2, "tt", log=lambda s: None)
-    assert code == 7 and sorted(widths) == [0, 4, 5, 6, 7, 8, 10, 15] and "search" not in p
+    assert code == 13 and sorted(widths) == [11, 13, 15] and "search" not in p
 
 
 def test_run_jobs_takes_given_results():
@@ -1615,8 +1639,8 @@ def test_code_search_also_runs_the_codes_asked_for(tmp_path, monkeypatch):
     decks, opening, _ = _searching(monkeypatch, lambda c: 0.5 - 0.01 * (c - 7) ** 2)
     p = blocks.run(tmp_path, "h.spice", "n.spice", 1.2, "tt", search=True, opening=opening, also=(8,),
                    log=lambda s: None)
-    assert decks[:5] == [[0], [5], [8], [10], [15]] and p["search"]["stages"][0] == [0, 5, 8, 10, 15]
-    assert model._widest(p["search"]["widths"]) == 7 and 8 in p["pulse"]
+    assert decks == [[8], [11], [13], [15]] and p["search"]["stages"] == [[8, 11, 13, 15]]
+    assert model._widest(p["search"]["widths"]) == 8 and 8 in p["pulse"]
 
 
 def test_cpu_line_counts_the_children_waited_for():
@@ -1675,9 +1699,32 @@ def test_received_step_takes_the_runs_top_where_the_record_ends_in_its_notch():
     p0 = 0.8 * (ramp(tau - 0.3e-9) - ramp(tau - on)) - 0.4 * (ramp(tau - on) - ramp(tau - 0.3e-9 - UI))
     t, v, a = blocks.received_step({"ui0": p0, "ui1": p0}, dt, t0)
     assert a == pytest.approx(0.4, abs=1e-3)
-    assert v[-1] == pytest.approx(-0.8, abs=1e-3) and v[0] == pytest.approx(-0.4, abs=1e-3)
+    assert v[0] == pytest.approx(-0.4, abs=1e-3)
     # the main edge: v = 0 where the first ramp reaches 0.4 / 0.8 of its 10 ps, 0.3 ns + 5 ps
     assert (0.3e-9 + 5e-12) - t0 == pytest.approx(-t[0], abs=1 * PS)
+    # after it the edge is held at its top, 0.8 - A = +0.4 V: the run's dips to -0.4 - A (where the record's
+    # last sample lies) are not followed, so the step crosses vref once
+    assert v[-1] == pytest.approx(0.4, abs=1e-3) and np.all(np.diff(v[t > 0]) >= 0)
+    assert np.count_nonzero((v[:-1] <= 0) & (v[1:] > 0)) == 1 and np.min(v[t > 20 * PS]) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_received_step_holds_its_edge_where_the_run_swings_below_the_zeros_level():
+    # records of ss, 1.14 V, -20 C's code 8 in shape: a bit's 0.84 V pulse over one UI from 1.6 ns, 0.13 V over
+    # the next, then a complement of -0.2 V over the last 150 ps of each UI: a run of ones swings from about
+    # -0.07 V to +0.84 V every UI. The rising step: one crossing of vref, then its top held; mirrored (the
+    # falling step's input) it never comes back above vref
+    dt, t0 = 2 * PS, -0.2e-9
+    tau = t0 + dt * np.arange(2850)
+    i = lambda x: int(round((x - t0) / dt))                             # noqa: E731  (boxes on whole samples)
+    box = lambda a, b: ((np.arange(tau.size) >= i(a)) & (np.arange(tau.size) < i(b))).astype(float)  # noqa: E731
+    p0 = 0.84 * box(1.6e-9, 1.6e-9 + UI) + 0.13 * box(1.6e-9 + UI, 1.6e-9 + 2 * UI) \
+        - 0.2 * box(1.6e-9 + 2 * UI - 150e-12, 1.6e-9 + 2 * UI)
+    t, v, a = blocks.received_step({"ui0": p0, "ui1": p0}, dt, t0)
+    assert a == pytest.approx((0.84 + 0.13) / 2, abs=2e-3)             # the run's top over its last UI, halved
+    assert np.count_nonzero((v[:-1] <= 0) & (v[1:] > 0)) == 1          # one rising crossing
+    assert np.count_nonzero((-v[:-1] >= 0) & (-v[1:] < 0)) == 1        # and the mirror one falling crossing
+    assert np.all(v[t > 0] > 0) and np.all(np.diff(v[t > 0]) >= 0)
+    assert v[-1] == pytest.approx(0.97 - a, abs=2e-3) and v[0] == pytest.approx(-a, abs=1e-3)
 
 
 def test_slicer_deck_step_and_read_instant(tmp_path, monkeypatch):

@@ -295,7 +295,10 @@ def test_lock_deck_holds_both_generators_on_the_loop(tmp_path, monkeypatch):
     tie = {ln.split()[1]: ln.split()[-1] for ln in lines if ln.split()[-1:] in (["sg13g2_tiehi"], ["sg13g2_tielo"])}
     for name, code in (("xtxd", train.PW_RESET), ("xtxc", lane.FC_PW)):
         assert [tie[n] for n in tx[name][5:9]] == ["sg13g2_tiehi" if code >> b & 1 else "sg13g2_tielo" for b in range(4)]
-    assert "channel_15mm" in text and " ideal" not in text
+    # each pad on the trace's estimate, no channel or neighbour line (nothing taken from the deck rests on them)
+    assert "channel_15mm" not in text and "vupe_txdrv" not in text and " ideal" not in text
+    assert {ln.split()[1]: ln.split()[-2:] for ln in lines if ln.startswith("xcpad")} == {
+        "padtx": ["cparasitic", "c=1p"], "padtxc": ["cparasitic", "c=1p"]}
     with pytest.raises(ValueError, match="corner"):
         lane.write_lock_deck(tmp_path / "x.sp", "h.spice", cells, 1.2, "ff", "x.wr")
 

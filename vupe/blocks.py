@@ -35,7 +35,7 @@ their bias block are written in one place each (lane.clock_sources, lane.tx_line
 pins of the fclane deck as the lane's (lane.Ties, a kit tie cell a pin).
   lock    the loop's lock deck (vupe/lane.py: write_lock_deck, read_lock, LoopLock): vupe_pwdll on the transmit
           clock with both of the slice's generators on its bias (the data lane's vupe_tx on PW's reset code, the
-          forwarded clock's on FC_PW, each into its channel), from its operating point as the chip starts the
+          forwarded clock's on FC_PW, each pad on the trace's estimate), from its operating point as the chip starts the
           loop (no .ic); it must end locked. Where vupe_tx takes vbn vbp it runs first (one a bench process: bench lane shares it with its
           lane deck), beside the decks that hold no vupe_tx, and the fclane and pulse decks start (.ic) from its
           last instant at every state node of the loop and of their lane's generator, the loop closed in them;
@@ -161,11 +161,11 @@ at its first sample fails the run, and the log gives each deck's largest level b
 Cost: the pulse decks were about 75 % of it with every code simulated, 1.3 to 2.5 CPU s a simulated UI (702
 MOS instances evaluated at each of about 62 time points a UI, about 4 Newton iterations each), 48 to 69 UI a
 code; their schedules (PULSE_SCHEDULE, PULSE_SCHEDULE_CODES) are set per corner, and per code where read, from
-the responses' latency and length. The code search (search_next) simulates 5 to 9 of the 16 codes, one a
-deck: at tt 7 codes (0, 5, 10, 15, then 4 and 6, then 7; code 6 kept, 0.4854 UI against 0.4720 at 5 and
-0.4538 at 7), 111.8 thousand Newton iterations in the pulse decks against about 226 with every code, the
-whole set 281 against about 396 thousand (signoff sim signoff/vupe.toml model --corner tt, 2026-12-21:
-34.4 CPU min on a machine loaded by other runs, 10 ms a Newton iteration against the 6 to 7 of a quiet one).
+the responses' latency and length. The code search (SEARCH_GRID, search_next) simulates 4 of the 16 codes, one
+a deck, in one stage (on an earlier generator, with a search of 5 to 9 codes: at tt 7 codes, 111.8 thousand
+Newton iterations in the pulse decks against about 226 with every code, the whole set 281 against about 396
+thousand; signoff sim signoff/vupe.toml model --corner tt, 2026-12-21: 34.4 CPU min on a machine loaded by
+other runs, 10 ms a Newton iteration against the 6 to 7 of a quiet one).
 Of that set the deskew sweep is 65 thousand iterations, the slicer and aperture decks 37 and 29, the
 crosstalk deck 25. Since, the sweep's shorter settle after a step of bits 0 and 1 alone and its 100 ps margin
 (T_DSK_RISE_LOW, DESKEW_MARGIN) took it to 57.7 / 65.9 / 51.1 thousand at tt / slow / fast (65.2 / 73.7 / 57.9
@@ -656,7 +656,7 @@ def _rx_data(pad: str, supply: str, vdd: float, rx: dict, clocks: dict, chains: 
 
 
 def _analysis(t_stop: float, wrfile: str, vectors: list[str], tmax: float = TMAX) -> list[str]:
-    return ["", "* ---- Analysis ----", SOLVER, ".save " + " ".join(vectors), ".control",
+    return ["", "* ---- Analysis ----", SOLVER, lane.TRAN_OPTIONS, ".save " + " ".join(vectors), ".control",
             f"tran 5p {t_stop:.5e} 0 {tmax:.3e}", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {wrfile} " + " ".join(vectors), "rusage", "rusage totiter traniter tranpoints", "quit",
             ".endc", ".end"]
@@ -1156,11 +1156,18 @@ def received_step(pulse: dict, dt: float, t0: float) -> tuple[np.ndarray, np.nda
                                               complement, where S can lie below the zeros' level, and where in
                                               the UI the record's last sample falls moves with the transmitter's
                                               latency),
-        v(t) = S(t) - A                      (from -A, the zeros' level, to +A about vref, with the emphasis's
-                                              overshoot between)
-    Returns (tau, v, A): tau (s) against v's first rising crossing of 0 (the main edge; the records' precursors are
-    within a few % of A), v (V), A (V). ValueError for a run of ones whose top does not lie above the zeros'
-    level, records shorter than a UI, or records that never cross."""
+        v(t) = S(t) - A                      (from -A, the zeros' level, up through 0 to the edge's first top)
+                                             up to v's first rising crossing of 0 (the main edge), and after it
+                                             the running maximum of S(t) - A: the edge held at its top.
+    S is the run's deviation from the zeros' background, which has its own complement at the same instants, so S
+    swings once a UI (-244 to +849 mV at tt on code 8, -73 to +843 mV at ss, 1.14 V, -20 C); a step that followed
+    it would cross ref again about 260 ps after its edge, where the slicer at the cold corner is still deciding
+    (its rising step's lag 208 ps there), and the falling step's flip then left its bracket (bench lane at ss,
+    1.14 V, -20 C on 196abb8; docs/failures/received-step-rebound.md). The aperture decks time the
+    decision against one edge, so the step holds the edge's top instead.
+    Returns (tau, v, A): tau (s) against v's first rising crossing of 0 (the records' precursors are within a few %
+    of A), v (V), A (V). ValueError for a run of ones whose top does not lie above the zeros' level, records
+    shorter than a UI, or records that never cross."""
     p0, p1 = (np.asarray(pulse[u], dtype=float) for u in ("ui0", "ui1"))
     n = min(p0.size, p1.size)
     ui = int(round(UI / dt))
@@ -1181,6 +1188,7 @@ def received_step(pulse: dict, dt: float, t0: float) -> tuple[np.ndarray, np.nda
         raise ValueError("received step: it never crosses vref")
     i = int(up[0])
     t_x = t0 + dt * (i + (0 - v[i]) / (v[i + 1] - v[i]))
+    v[i + 1:] = np.maximum.accumulate(v[i + 1:])              # the edge held at its top (docstring)
     return t0 + dt * np.arange(n) - t_x, v, A
 
 
@@ -2055,7 +2063,15 @@ def pulse_plan(corner: str, codes: list[int], groups: int) -> list[tuple[list[in
     return out
 
 
-SEARCH_GRID = (0, 5, 10, 15)  # the code search's first codes (search_next): every fifth code and both ends
+SEARCH_GRID = (11, 13, 15)    # the code search's codes (search_next), beside the caller's (the lane's PW reset code
+                              # 8): every second code of the upper half, where the opening peaks. The full searches
+                              # of round 13b (0, 5, 8, 10 and 15, then one code a stage; the CI run of cc72ebb) rose
+                              # from code 0 (0.00 / 0.00 / 0.12 UI at tt / slow / fast) and 5 (0.26 / 0.23 / 0.28) to
+                              # their widest codes 13 / 11 / 14 (0.5419 / 0.4877 / 0.5658 UI) and fell by at most 0.014
+                              # UI from there to 15; of this grid the widest are 13 / 11 / 15 (0.5617 at fast)
+SEARCH_REFINE = 0             # stages after the first, of the widest code's unsimulated neighbours: none, so that the
+                              # search is one stage of four decks side by side (the CI's time: pending ci-budget); 1 or
+                              # more climbs from the grid's widest code
 
 
 def search_next(widths: dict, lo: int = 0, hi: int = 15) -> list[int]:
@@ -2063,8 +2079,9 @@ def search_next(widths: dict, lo: int = 0, hi: int = 15) -> list[int]:
     simulated so far (model's rule: a tie goes to the lower code) that are not simulated yet; [] when both of
     its neighbours are in `widths`, so that the chosen code is simulated and at least as wide as each of them.
     The search assumes that the opening against the code has one maximum (it rises to one code and falls
-    after it): started from SEARCH_GRID, it then climbs one code a stage towards that maximum, at most four
-    stages, 6 to 9 codes of 16 in all."""
+    after it): from SEARCH_GRID and the caller's codes (the lane's 8: four codes, one stage of four decks side
+    by side) it takes SEARCH_REFINE stages of these neighbours (at most two codes each). With the grid's step of
+    two, one such stage leaves the widest code with both neighbours simulated wherever it lies from 9 to 15."""
     if not widths:
         raise ValueError("code search: no code simulated yet")
     best = model._widest(widths)
@@ -2087,9 +2104,8 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     The pulse-width codes simulated: `codes` (default every code), split into `groups` pulse decks
     (pulse_plan: by schedule, then by UIs); or, with search=True, the code search: SEARCH_GRID, one code a
     pulse deck beside the other decks (with the codes `also`, which a caller needs whatever the search finds),
-    then stage by stage the codes search_next names from the openings so
-    far (opening(p, code), default model.eye_opening_ui on the parameters of every code simulated so far),
-    one code a deck, until the widest code's neighbours are simulated. The openings of the search are
+    then SEARCH_REFINE stages of the codes search_next names from the openings so far (opening(p, code),
+    default model.eye_opening_ui on the parameters of every code simulated so far), one code a deck. The openings of the search are
     written to folder/pw_search.json and kept in the returned parameters' "search" (dict(widths, stages)).
     Where vupe_tx takes vbn vbp, the decks that hold it (fclane, pulse) start from the loop's lock deck (lock: a
     lane.LoopLock of this process, which the caller may share with its own decks; default one in folder/lock),
@@ -2217,7 +2233,7 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     log("code search, stage 1: openings " + ", ".join(f"{c}: {w:.4f}" for c, w in sorted(widths.items())) + " UI")
     n_final = 0
     while True:
-        nxt = search_next(widths)
+        nxt = search_next(widths) if len(stages) <= SEARCH_REFINE else []
         if nxt:
             more = {f"pulse{n_pulse + i}": ((), pulse(n_pulse + i, [c], pulse_schedule_of(corner, c)))
                     for i, c in enumerate(nxt)}
@@ -2244,8 +2260,10 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
         log(f"code search: code {best} chosen on the lags of code {done['aperture']['code']}'s received step (the "
             "lags were measured on the chosen code twice more and the choice still moved)")
     nb = ", ".join(f"{c} {widths[c]:.4f}" for c in (best - 1, best + 1) if c in widths)
+    unrun = [c for c in (best - 1, best + 1) if 0 <= c <= 15 and c not in widths]
     log(f"code search: code {best} ({widths[best]:.4f} UI) is the widest of the {len(widths)} codes simulated "
-        f"({sorted(widths)}) in {len(stages)} stages, at least as wide as its neighbours ({nb} UI)")
+        f"({sorted(widths)}) in {len(stages)} stages, at least as wide as its neighbours simulated ({nb} UI)"
+        + (f"; its neighbour {', '.join(map(str, unrun))} not simulated (SEARCH_REFINE stages)" if unrun else ""))
     (folder / "pw_search.json").write_text(json.dumps({"widths": {str(c): w for c, w in sorted(widths.items())},
                                                        "stages": stages, "code": best}, indent=1) + "\n")
     p = _finish(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, t_start, workers, log)

@@ -98,6 +98,14 @@ AGGRESSOR_SEEDS = (0x2D, 0x5A)   # the neighbours' PRBS7 seeds: other phases of 
 VICTIM_SEED = 0x7F
 # The linear solver of the lane deck: KLU (the same equations as ngspice's default solver; block runs and lane)
 SOLVER = ".options klu"
+# Newton and truncation tolerance of the lock deck, the lane deck and the block runs' pulse, fclane, clkcal,
+# crosstalk and deskew decks: reltol 2e-3 (ngspice's default 1e-3), as bench pwgen's. A 20 ns copy of the lock
+# deck at tt took 10 % fewer Newton iterations (9765 against 10862) and 12 % fewer time points; a pulse deck at
+# tt (code 0) 15 % fewer iterations (18009 against 21123), its records within 10 mV of the default's (1.3 % of
+# their 760 mV peaks; edges moved by at most 3 ps, 0.4 ps in the median), its checks' margins kept (last UI
+# 0.14 % of the peak against 0.20 %). Scratch runs on the decks of the CI run of cc72ebb, 2026-12-24. The
+# slicer, aperture and front-end decks, whose bisections resolve 0.1 mV and 1 ps, keep the default.
+TRAN_OPTIONS = ".options reltol=2e-3"
 LEVELS = ["spice/vupe_tx.spice", "spice/vupe_rx.spice", "spice/vupe_fcrx.spice", "bench/channel.spice"]
 
 
@@ -296,9 +304,13 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
 #
 # The lock deck: the loop with the load of both of the slice's generators, as the lane has them (the data
 # lane's vupe_tx sending the lane's PRBS7 on PW's reset code PW_RESET, at which the lane sends from power-up,
-# and the forwarded clock's vupe_tx sending 1010 on FC_PW; each pad into its channel_15mm, the far end on a
-# vupe_pad, the neighbour lines held low through vupe_txdrv and padded at both ends; static pins from kit tie
-# cells), the loop on the clock lane's supply vddc, the transmit clock of clock_sources. It starts as the chip
+# and the forwarded clock's vupe_tx sending 1010 on FC_PW; each pad on LOCK_PAD_C, the kit's cparasitic, for the
+# trace it drives, as bench pwgen loads its pads; static pins from kit tie cells), the loop on the clock lane's
+# supply vddc, the transmit clock of clock_sources. No deck takes a driver's, pad's or trace's state from it
+# (only the loop's and the generators'), and the pads load nothing of the loop or the generators but through
+# the drivers' inputs: the channels, their far pads and the neighbour lines' drivers, there before, cost a
+# quarter of its time (a 20 ns copy at tt: 104 against 140 CPU s, 10.9 against 11.7 thousand Newton
+# iterations, scratch runs of 2026-12-24 on the CI run of cc72ebb's lock deck). It starts as the chip
 # does: no .ic (tx_bias power_up), the operating point of the settled supply with the clock held low until
 # T_CK0, where the loop's start circuit holds vbn at its preset and the detector cleared until the clock has
 # run about ten periods. The lock deck must end locked (read_lock): vbn's mean over each clock period within
@@ -320,6 +332,7 @@ LOCK_AVG_S = 10 * T_CK        # the end stretch over which vbn is averaged, and 
 LOCK_BAND_V = 2.5e-3          # relock: vbn's mean over each period within this of its final mean from then on
 LOCK_CREEP_V = 1e-3           # the last mean against the one before (round 12c's loop at slow: -0.99 mV at 160 ns, -0.36 at 200)
 LOCK_TMAX = 10e-12            # the lock deck's largest step, s (the lane's; bench/pwgen.sp's lock run's)
+LOCK_PAD_C = "1p"             # each transmitter pad's load in the lock deck (bench/pwgen.sp's cpad)
 
 
 def _joined(text: str) -> str:
@@ -428,9 +441,9 @@ def write_lock_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, c
     and vbp (loop_nodes), the generator's nodes it writes of both vupe_tx (generator_nodes))."""
     from vupe import train
     levels = list(levels or LEVELS)
-    tx_levels = [f for f in levels if pathlib.Path(f).name in ("vupe_tx.spice", "channel.spice")]
-    if len(tx_levels) != 2:
-        raise ValueError(f"the lock deck needs vupe_tx.spice and channel.spice among the levels {levels}")
+    tx_levels = [f for f in levels if pathlib.Path(f).name == "vupe_tx.spice"]
+    if len(tx_levels) != 1:
+        raise ValueError(f"the lock deck needs vupe_tx.spice among the levels {levels}")
     nodes = loop_nodes(netlist)
     gen = generator_nodes(netlist)
     t_lock = lock_time(corner)
@@ -457,21 +470,16 @@ def write_lock_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, c
          pwl("vd1", "d1raw", sent[1::2], T_CK0 + T_LAUNCH, T_CK, vdd),
          "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4",
          "", "* ---- Circuit: the loop, started as the chip starts it (no .ic) ----", *bias_lines,
-         "", "* ---- Circuit: the data lane's transmitter on PW's reset code, into its channel ----",
+         "", "* ---- Circuit: the data lane's transmitter on PW's reset code, its pad on the trace's estimate ----",
          tx_line("xtxd", dict(d0="d0", d1="d1", ck="ck", ckb="ckb", pad="padtx", vdd="vddl", **pw), bias, levels),
-         "xchd padtx padrx n1tx n1rx n2tx n2rx 0 channel_15mm", "xprx padrx vddl 0 vupe_pad",
-         "", "* ---- Circuit: the forwarded clock's transmitter (1010) on FC_PW, into its channel ----",
+         f"xcpadtx padtx 0 cparasitic c={LOCK_PAD_C}",
+         "", "* ---- Circuit: the forwarded clock's transmitter (1010) on FC_PW, its pad the same ----",
          tx_line("xtxc", dict(d0=ties.net(1, "vddc"), d1=ties.net(0, "vddc"), ck="ck", ckb="ckb", pad="padtxc",
                               vdd="vddc", **cpw), bias, levels),
-         "xchc padtxc padrxc c1tx c1rx c2tx c2rx 0 channel_15mm", "xprxc padrxc vddc 0 vupe_pad",
-         "", "* ---- the neighbour lines held low through vupe_txdrv, padded at both ends ----"]
-    lo = ties.net(0, "vddb")
-    for near, far in (("n1tx", "n1rx"), ("n2tx", "n2rx"), ("c1tx", "c1rx"), ("c2tx", "c2rx")):
-        L += [f"x{near}drv {lo} {near} vddb 0 vupe_txdrv", f"x{near}p {near} vddb 0 vupe_pad",
-              f"x{far}p {far} vddb 0 vupe_pad"]
+         f"xcpadtxc padtxc 0 cparasitic c={LOCK_PAD_C}"]
     vec = lock_vectors(nodes, gen, tx_generator(levels))
     L += ["", "* ---- static pins (kit tie cells, one a pin) ----", *ties.lines(),
-          "", "* ---- Analysis ----", ".save " + " ".join(vec), SOLVER, ".control",
+          "", "* ---- Analysis ----", ".save " + " ".join(vec), SOLVER, TRAN_OPTIONS, ".control",
           f"tran 5p {t_lock:.4e} 0 {LOCK_TMAX:.3e}", "set wr_singlescale", "set wr_vecnames",
           f"wrdata {wrfile} " + " ".join(vec), "rusage totiter traniter tranpoints", "quit", ".endc", ".end"]
     pathlib.Path(path).write_text("\n".join(L) + "\n")
@@ -674,7 +682,7 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
     L += ["", "* ---- Analysis ----",
           ".save v(padrx) v(xrx.rxin) v(xrx.vref) v(cke) v(cko) v(qe) v(qo) v(qef) v(qof) i(vddl) v(ckin) "
           "v(padtx) v(ck)" + (" v(vbn) i(vidll)" if bias_lines else ""),
-          SOLVER, ".control",
+          SOLVER, TRAN_OPTIONS, ".control",
           # 10 ps largest step: the truncation-error control shortens it on every edge; against a 4 ps
           # cap it halved the steps and moved the eye's width and height by under 1 % (64-bit run, tt).
           f"tran 5p {t_stop:.4e} 0 10p",
@@ -895,7 +903,9 @@ def signoff_env() -> tuple[str, str, pathlib.Path, float, str]:
             float(e["SIGNOFF_VDD"]), e["SIGNOFF_CORNER"])
 
 
-NBITS = 290   # bits sent; the first ~10 (settling) and the last few (latency) are not compared
+NBITS = 272   # bits sent; the first ~10 (settling) and the last few (latency) are not compared: 290 sent gave 282
+              # compared at tt and fast, 283 at slow (the CI run of cc72ebb), so 272 leave about 264, ten above the
+              # rows' 254 (two periods of PRBS7)
 
 
 def main() -> int:
