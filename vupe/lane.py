@@ -87,8 +87,8 @@ T_READ = 1.5 * T_CK          # a decision is read from its flop this long after 
 # setup_rising / hold_rising between the 18.6 ps and 516 ps transitions of D and CLK): at 100 ps edges the
 # setup is 0.23 ns in the slow Liberty (1.08 V, 125 C), 0.14 ns typical, 0.10 ns fast, rounded up here;
 # the hold is at most 0.095 ns slow, 0.070 typical, 0.057 fast anywhere up to 516 ps transitions.
-T_SETUP = {"tt": 0.20e-9, "slow": 0.30e-9, "fast": 0.15e-9}
-T_HOLD = {"tt": 0.07e-9, "slow": 0.10e-9, "fast": 0.06e-9}
+T_SETUP = {"tt": 0.20e-9, "slow": 0.30e-9, "fast": 0.15e-9, "slow_cold": 0.30e-9}   # slow_cold (ss, 1.14 V,
+T_HOLD = {"tt": 0.07e-9, "slow": 0.10e-9, "fast": 0.06e-9, "slow_cold": 0.10e-9}     # -20 C): the slow Liberty's
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 # The forwarded clock's transmitter's pulse-width code: vupe_link's register FC_PW at its reset value
@@ -319,7 +319,8 @@ def pwl_shaped(name: str, node: str, bits: np.ndarray, t_first: float, pw: float
 # Its length is a whole number of clock periods, so its last instant has the clock phase of t = 0 of every
 # deck (the same clock_sources): a long deck continues the lock run's cycle. The deck also writes every node
 # of both generators (generator_nodes), which a long deck's .ic takes where GENERATOR_IC says so.
-LOCK_T_S = {"tt": 100 * T_CK, "fast": 80 * T_CK, "slow": 200 * T_CK}  # the lock deck's length, s, by corner,
+LOCK_T_S = {"tt": 100 * T_CK, "fast": 80 * T_CK, "slow": 200 * T_CK,   # the lock deck's length, s, by corner
+            "slow_cold": 200 * T_CK}  # (slow_cold: the project's corner ss, 1.14 V, -20 C; slow's length),
                               # on the loop of round 13b (its capacitor 0.75 pF): bench pwgen's lock run relocked at
                               # 68 / 115 / 41 ns at tt / slow / fast with creeps of -0.20 / -0.23 / -0.004 mV at 100 /
                               # 180 / 80 ns, and the lane's lock deck at fast relocked at 42 ns (runs f-* and

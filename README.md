@@ -88,7 +88,7 @@ Each bench simulates what its own figures rest on and reads nothing another benc
 (vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
 pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
 offsets the block runs' own, no mismatch; UI_CODES from the block runs' deskew line); the transistor
-lane then runs on the codes the logic found (PRBS7, 290 bits sent), and the model's eye of the same
+lane then runs on the codes the logic found (PRBS7, 272 bits sent), and the model's eye of the same
 bits (jitter and noise off) is compared with the transistors'. Bench model runs its own block runs at
 slow, the corner of its rows; bench deskew runs the deskew decks alone.
 
@@ -102,14 +102,17 @@ and lets the loop go about ten clock periods after the clock runs, so that it lo
 any order of supply and clock; bench pwdll starts it from a settled supply with the clock held low or held
 high, and from a supply ramp with the clock running, and holds the line to the period 120 ns after the
 clock starts. Every deck that holds a vupe_tx starts from the loop's lock deck, run once in each bench
-process and corner with both of the slice's generators on the bias and started as the chip starts it (no
+process and corner with both of the slice's generators on the bias (each pad on a 1 pF estimate of its trace:
+no deck takes a driver's or a trace's state from it) and started as the chip starts it (no
 .ic: the settled supply with the clock held low until it starts; 100 / 200 / 80 ns at tt / slow / fast;
 it must end locked): a .ic of the loop's and both generators' nodes at its last instant (vupe/lane.py,
 write_lock_deck, read_lock). Bench pwgen sweeps the data lane's code with the forwarded clock's
 generator on the same loop, whose lock run starts the same way (bench/pwgen.sp, on KLU). A deck whose
 operating point ngspice's KLU solver does not find, or whose transient stops on KLU with its time step
 too small, runs once more on its default solver and says so (the lane deck at fast:
-docs/failures/lane-fast-klu-operating-point.md; at tt: docs/failures/lane-klu-timestep.md).
+docs/failures/lane-fast-klu-operating-point.md; at tt: docs/failures/lane-klu-timestep.md). The lock, lane, pulse,
+fclane, clkcal, crosstalk and deskew decks and bench pwdll take ngspice's reltol at 2e-3, as bench pwgen does
+(vupe/lane.py, TRAN_OPTIONS, with the runs that set it); the slicer, aperture and front-end decks keep 1e-3.
 
 The model's figure is the lane's opening: both slicers on one deskew code, the odd one at cko's measured
 rising edge after cke's (the forwarded-clock lane's deck, cke_cko_s of the parameter file), the range of deskew instants at which both reach 1e-12, within the instants the
@@ -132,7 +135,8 @@ found under cal lies within one trim step either side of the threshold's move be
 in a front end like the lane's (vupe/frontend.py), and the figure takes each slicer at the worse end of that
 range (with the slicer's lag per polarity the eye is not even in the threshold); and the slicer's lag is
 taken for each polarity, from aperture decks whose input is the corner's own received step at the slicer's
-input (the pulse records of one code summed over a run of ones, rising and mirrored falling): first PW's
+input (the pulse records of one code summed over a run of ones, held at its edge's top after it crosses
+ref, rising and mirrored falling; docs/failures/received-step-rebound.md): first PW's
 reset code 8, then, once the search has chosen a code, that code's step, and every opening again on those
 lags. The lags depend on the step (rise / fall): in the CI run of 4e37065 (the RC generator) 106.8 / 68.7 ps at tt on code 6's received
 step, 157.5 / 88.3 at slow on code 4's and 65.2 / 56.3 at fast on code 5's; in the CI run of cb8f856 at tt
@@ -144,13 +148,14 @@ aperture deck reads the slicer's decision by interpolating q at its instant; up 
 took q in a window that could hold no output point and then read a decision as low
 (docs/failures/aperture-read-window.md): that run's lags at tt (86.1 / 86.3 ps on code 6's step) and fast
 were wrong, and with them its openings there (0.519 / 0.491 UI with the wide driver; 0.445 / 0.546 in the
-CI run of cb8f856, with the corrected read and the leaner driver). The pulse-width code is chosen by a search that simulates some of
-the 16 codes: 0, 5, 8, 10 and 15, then the neighbours of the widest so far until it is at least as wide as
-both (8 / 8 / 7 of 16 codes at tt / slow / fast in the CI run of 4e37065). It assumes the opening has one maximum
-against the code, which the runs do not bear out: at tt in the CI run of 4e37065 code 7 (0.4132 UI) lies below both 6
-(0.4362) and 8 (0.4155), two maxima; the search kept 6, the widest it simulated, and did not simulate codes
-1 to 3, 9 and 11 to 14;
-code 8, PW's reset code, is in it because the lane sends at it until PW is written and the logic's benches
+CI run of cb8f856, with the corrected read and the leaner driver). The pulse-width code is chosen from four codes in one stage of
+four decks side by side: 8, 11, 13 and 15 (vupe/blocks.py, SEARCH_GRID), every second code of the upper half,
+where the opening peaked at each corner in the fuller searches of round 13b (0, 5, 8, 10 and 15, then the
+widest code's neighbours stage by stage: widest 13 / 11 / 14 at tt / slow / fast, 0.5419 / 0.4877 / 0.5658 UI,
+from 0.00 / 0.00 / 0.12 at code 0; the CI run of cc72ebb); the widest of the four is kept (13 / 11 / 15 on
+those runs' openings). The stages after the first (SEARCH_REFINE) are left out for the CI's time (signoff/pending
+ci-budget); the search then says which neighbour of the chosen code it did not simulate. Code 8, PW's reset code,
+is in it because the lane sends at it until PW is written and the logic's benches
 take its eye. The lane deck's neighbours are bench sources (kit buffer -> vupe_txdrv) with the same shaping:
 each bit for the block runs' pw_s at the lane's code, then its complement, each neighbour at the model's worst
 lag for that code; the agreement figure compares the model's eye of the same bits with the same shaped
