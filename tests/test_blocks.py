@@ -1368,7 +1368,8 @@ def test_code_search_is_one_stage_of_the_grid(tmp_path, monkeypatch, peak, chose
     assert model._widest(p["search"]["widths"]) == chosen
     assert not [c for c in calls if c[0].startswith("pulse")]      # no pulse deck after the first stage
     # on a grid of step two every chosen code has a neighbour not simulated, and the log says which
-    want = f"its neighbour {', '.join(str(c) for c in (chosen - 1, chosen + 1) if c <= 15)} not simulated"
+    nbs = [str(c) for c in (chosen - 1, chosen + 1) if c <= 15]
+    want = f"its neighbour{'s' * (len(nbs) > 1)} {', '.join(nbs)} not simulated"
     assert any(f"code {chosen} (" in s and want in s for s in log)
 
 

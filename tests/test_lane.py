@@ -600,7 +600,7 @@ def test_a_logic_bench_that_fails_or_writes_nothing_fails_the_lane(tmp_path):
 
 @pytest.mark.parametrize("where", ["simulate", "model"])
 def test_the_logic_bench_is_stopped_when_the_lane_bench_stops(tmp_path, monkeypatch, where):
-    # the lane deck (simulate) or a step after it (the model's eye of the same bits) fails: the logic bench
+    # the lane deck's parts (simulate_parts) or a step after them (the model's eye of the same bits) fails: the logic bench
     # started beside it does not outlive the bench
     import subprocess
     import sys
@@ -630,7 +630,7 @@ def test_the_logic_bench_is_stopped_when_the_lane_bench_stops(tmp_path, monkeypa
     monkeypatch.setattr(train, "train_lane", lambda *a, **k: dict(codes, findings=[], up=True, train_words=1,
                                                                   train_us=1.0, ber_even=0, ber_odd=0,
                                                                   centre_error_steps=0.0))
-    monkeypatch.setattr(lane, "simulate", fail if where == "simulate" else
+    monkeypatch.setattr(lane, "simulate_parts", fail if where == "simulate" else
                         lambda *a, **k: dict(clock_from_centre_ps=0.0, eye_width_ui=0.7, eye_height_mv=600.0,
                                              energy_pj_per_bit=5.0))
     monkeypatch.setattr(lane, "model_width_error_pct", fail)
@@ -638,3 +638,75 @@ def test_the_logic_bench_is_stopped_when_the_lane_bench_stops(tmp_path, monkeypa
     with pytest.raises(RuntimeError, match="stopped here"):
         lane.on_model(tmp_path, "h", "n", 1.2, "tt", p, 8, {8: 0.4}, say=lambda s: None)
     assert len(procs) == 1 and procs[0].poll() is not None
+
+
+def test_lane_deck_part_sends_its_slice_of_the_streams(tmp_path, monkeypatch):
+    # part 1 of two: stream bits 144 .. 287 of the victim's and of each neighbour's PRBS7, from the same instants
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    codes = {"pw": 10, "deskew": 57, "trim_even": 15, "trim_odd": 17}
+    whole = lane.write_deck(tmp_path / "a.sp", "h.spice", "n.spice", 1.2, codes, 288, "a.wr", lock=LOCK)
+    part = lane.write_deck(tmp_path / "b.sp", "h.spice", "n.spice", 1.2, codes, 144, "b.wr", lock=LOCK, start=144)
+    first = lane.write_deck(tmp_path / "c.sp", "h.spice", "n.spice", 1.2, codes, 144, "c.wr", lock=LOCK)
+    assert list(part) == list(whole[144:]) and list(first) == list(whole[:144]) and list(part) != list(first)
+    def src(name, f):
+        return next(ln for ln in (tmp_path / f).read_text().splitlines() if ln.startswith(name + " "))
+    b, c = src("vn1", "b.sp"), src("vn1", "c.sp")
+    assert b != c                                                   # the neighbour's own later bits
+    agg = prbs7(288, seed=lane.AGGRESSOR_SEEDS[0])
+    assert b == lane.pwl("vn1", "n1raw", agg[144:], lane.T_BIT0 + lane.NEIGHBOUR_LAG_S - lane.T_EDGE / 2, UI, 1.2)
+    assert list(prbs7(432, seed=lane.AGGRESSOR_SEEDS[0])[:288]) == list(agg)    # a stream's prefix is the stream
+    for bad in (-2, 143):
+        with pytest.raises(ValueError, match="even stream bit"):
+            lane.write_deck(tmp_path / "e.sp", "h.spice", "n.spice", 1.2, codes, 144, "e.wr", lock=LOCK, start=bad)
+
+
+def _part(start, n, errors, bits, settle, change, setup, hold, duty, cko, energy, t, d, t0, t1, drift=None):
+    r = dict(start=start, sent_bits=prbs7(start + n, seed=lane.VICTIM_SEED)[start:], errors=errors, bits=bits,
+             decisions=bits + 5, sent=n, lag=8, q_settle_ps=settle, q_change_ps=change, setup_margin_ps=setup,
+             hold_margin_ps=hold, cke_duty_pct=duty, cke_cko_ps=cko, energy_pj_per_bit=energy, wave=(t, d),
+             t0=t0, t1=t1, te0=t0 + 0.3 * UI)
+    if drift is not None:
+        r.update(vbn_drift_mv=drift, pwdll_power_uw=1000.0 + drift)
+    return r
+
+
+def test_combine_parts_known_answer():
+    # two parts: sums, the worse margins, the mean duty and spacing, the bit-weighted energy (5 pJ over 100 bits
+    # and 8 over 300: 7.25), the union eye (measure.eye_segments), the windows on the stream's time base
+    from tests.test_measure import _clock_like
+    ta, da = _clock_like([0.0, 0.1 * UI], 0.3)
+    tb, db = _clock_like([0.5 * UI], 0.2)
+    a = _part(0, 144, 1, 100, 240.0, 160.0, 500.0, 90.0, 50.0, 500.0, 5.0, ta, da, 1e-9, 11e-9, drift=-0.4)
+    b = _part(144, 144, 2, 300, 250.0, 150.0, 480.0, 95.0, 52.0, 498.0, 8.0, tb, db, 1e-9, 11e-9, drift=0.6)
+    r = lane.combine_parts([a, b])
+    assert (r["errors"], r["bits"], r["decisions"], r["sent"], r["parts"]) == (3, 400, 410, 288, 2)
+    assert (r["q_settle_ps"], r["q_change_ps"], r["setup_margin_ps"], r["hold_margin_ps"]) == (250.0, 150.0, 480.0, 90.0)
+    assert r["cke_duty_pct"] == pytest.approx(51.0) and r["cke_cko_ps"] == pytest.approx(499.0)
+    assert r["energy_pj_per_bit"] == pytest.approx(7.25)
+    assert r["eye_width_ui"] == pytest.approx(0.5, abs=0.01) and r["eye_height_mv"] == pytest.approx(400.0, abs=1.0)
+    assert r["windows"] == [pytest.approx((1e-9, 11e-9)), pytest.approx((1e-9 + 144 * UI, 11e-9 + 144 * UI))]
+    assert list(r["sent_bits"]) == list(prbs7(288, seed=lane.VICTIM_SEED))
+    assert r["vbn_drift_mv"] == pytest.approx(0.6) and r["pwdll_power_uw"] == pytest.approx((999.6 * 100 + 1000.6 * 300) / 400)
+    # the other order of two equal parts' margins gives the same worst; parts out of order or with a gap fail
+    r2 = lane.combine_parts([dict(a, setup_margin_ps=480.0), dict(b, setup_margin_ps=500.0)])
+    assert r2["setup_margin_ps"] == 480.0
+    with pytest.raises(ValueError, match="one after another"):
+        lane.combine_parts([b, a])
+    with pytest.raises(ValueError, match="one after another"):
+        lane.combine_parts([a, dict(b, start=146)])
+    with pytest.raises(ValueError, match="no part"):
+        lane.combine_parts([])
+
+
+def test_width_error_over_the_parts_windows():
+    # two adjacent windows of the stream (the parts') give the model's eye of their union: over one window
+    # spanning both it is the same pattern, so the same width; a window the model cannot fill is cut to its span
+    p = _params()
+    sent = prbs7(290, seed=lane.VICTIM_SEED)
+    t0 = lane.T_BIT0 + 20 * UI
+    one = {"sent_bits": sent, "t0": t0, "t1": t0 + 250 * UI, "eye_width_ui": 0.8}
+    two = dict(one, windows=[(t0, t0 + 125 * UI), (t0 + 125 * UI, t0 + 250 * UI)])
+    e1, m1 = lane.model_width_error_pct(p, 8, one)
+    e2, m2 = lane.model_width_error_pct(p, 8, two)
+    assert m2["width_ui"] == pytest.approx(m1["width_ui"], abs=0.005) and e2 == pytest.approx(e1, abs=1.0)
+    assert m2["windows_s"][0][0] == pytest.approx(20 * UI) and m2["windows_s"][1][1] == pytest.approx(270 * UI)

@@ -439,3 +439,51 @@ def test_align_scores_every_lag_over_the_same_count():
     got[flip] ^= 1
     lag, errors, bits = align(sent, got, 90)
     assert (lag, errors, bits) == (5, 15, 95)
+
+
+def _clock_like(phases, amp, ui=500e-12, edge=2e-12, dt=1e-12):
+    """A waveform that changes sign every UI, UI k's crossing at k ui + phases[k % len(phases)], +-amp between."""
+    n = 24
+    t = np.arange(0, n * ui + dt / 2, dt)
+    d = np.empty_like(t)
+    level = -amp
+    d[:] = level
+    for k in range(1, n):
+        tc = k * ui + phases[k % len(phases)]
+        new = amp if level < 0 else -amp
+        ramp = np.clip((t - (tc - edge / 2)) / edge, 0, 1)
+        d = np.where(t >= tc - edge / 2, level + (new - level) * ramp, d)
+        level = new
+    return t, d
+
+
+def test_eye_segments_is_the_union_of_its_windows():
+    from vupe.measure import eye_segments
+    ui = 500e-12
+    ta, da = _clock_like([0.0, 0.1 * ui], 0.3)                  # alone: crossings at 0 and 0.1 UI, 0.9 UI wide
+    tb, db = _clock_like([0.5 * ui], 0.2)                       # alone: one phase, the whole UI
+    a = (ta, da, 1e-9, 11e-9)
+    b = (tb, db, 1e-9, 11e-9)
+    assert eye_segments([a], ui)["width_ui"] == pytest.approx(0.9, abs=0.01)
+    assert eye_segments([a], ui) == eye(*a[:2], ui, *a[2:])    # one window: eye's figures
+    assert eye_segments([b], ui)["width_ui"] == pytest.approx(1.0, abs=0.01)
+    # together: phases 0, 0.1, 0.5 UI; the widest gap 0.5 to 1.0 UI, its centre 0.75 UI; the height from both
+    # windows' samples there, the smaller swing's: 2 x 0.2 V; either order
+    for segs in ([a, b], [b, a]):
+        e = eye_segments(segs, ui)
+        assert e["width_ui"] == pytest.approx(0.5, abs=0.01)
+        assert e["centre_s"] == pytest.approx(0.75 * ui, abs=2e-12)
+        assert e["height_mv"] == pytest.approx(400.0, abs=1.0)
+
+
+def test_eye_segments_raises():
+    from vupe.measure import eye_segments
+    ui = 500e-12
+    ta, da = _clock_like([0.0], 0.3)
+    with pytest.raises(ValueError, match="no window"):
+        eye_segments([], ui)
+    with pytest.raises(ValueError, match="UI grid"):                 # the second window 100 ps off the grid
+        eye_segments([(ta, da, 1e-9, 11e-9), (ta, da, 1.1e-9, 11e-9)], ui)
+    with pytest.raises(ValueError, match="not inside"):
+        eye_segments([(ta, da, 1e-9, 11e-9), (ta, da, 1e-9, 30e-9)], ui)
+    assert eye_segments([(ta, da, 1e-9, 11e-9), (ta, da, 3e-9, 11e-9)], ui)["width_ui"] == pytest.approx(1.0, abs=0.01)

@@ -2262,8 +2262,10 @@ def run(folder, header: str, netlist: str, vdd: float, corner: str, levels: list
     nb = ", ".join(f"{c} {widths[c]:.4f}" for c in (best - 1, best + 1) if c in widths)
     unrun = [c for c in (best - 1, best + 1) if 0 <= c <= 15 and c not in widths]
     log(f"code search: code {best} ({widths[best]:.4f} UI) is the widest of the {len(widths)} codes simulated "
-        f"({sorted(widths)}) in {len(stages)} stages, at least as wide as its neighbours simulated ({nb} UI)"
-        + (f"; its neighbour {', '.join(map(str, unrun))} not simulated (SEARCH_REFINE stages)" if unrun else ""))
+        f"({sorted(widths)}) in {len(stages)} stage{'s' * (len(stages) > 1)}"
+        + (f", at least as wide as its neighbours simulated ({nb} UI)" if nb else "")
+        + (f"; its neighbour{'s' * (len(unrun) > 1)} {', '.join(map(str, unrun))} not simulated (SEARCH_REFINE "
+           "stages)" if unrun else ""))
     (folder / "pw_search.json").write_text(json.dumps({"widths": {str(c): w for c, w in sorted(widths.items())},
                                                        "stages": stages, "code": best}, indent=1) + "\n")
     p = _finish(folder, corner, vdd, fc_pw, k_lane, done, n_pulse, decks, t_start, workers, log)

@@ -2,8 +2,9 @@
 
 Usage:   make eye-plot      (runs the lane bench at tt, then `python3 -m vupe.eyeplot RUNDIR/lane
                             docs/eye_tt.png`, RUNDIR the bench's corner folder, named after the corner)
-Purpose: the folded eye of v(rxin) - v(vref) over the compared bits (both UIs folded onto one UI),
-         with the eye's width at vref and its height at the centre as the lane measured them, where
+Purpose: the folded eye of v(rxin) - v(vref) over the compared bits of the lane deck's first part
+         (RUNDIR/lane: stream bits 0 to lane.PART_BITS - 1; the lane's own figures take every part), both UIs
+         folded onto one UI, with that part's eye width at vref and height at the centre, where
          the even slicer's clock edge falls and, from the run's block runs (RUNDIR/model), the instant
          it decides on (the edge plus the slicer's aperture lag). The title names the run and its
          source (schematic).
@@ -65,7 +66,7 @@ def main(argv: list[str]) -> int:
     ax.set_xlabel("time in the UI (ps), both UIs folded")
     ax.set_ylabel("v(rxin) - v(vref) (mV)")
     ax.set_title(f"lane eye at the slicer input, {corner}, schematic (transistor lane), "
-                 f"{r['bits']} bits\nwidth {r['eye_width_ui']:.3f} UI at vref, height "
+                 f"{r['bits']} bits of the deck's first part\nwidth {r['eye_width_ui']:.3f} UI at vref, height "
                  f"{r['eye_height_mv']:.0f} mV at the centre (dotted); red: even slicer's clock edge,\n"
                  f"dashed: the instant it decides on ({lag_ps:.0f} ps later, the block runs' aperture lag)",
                  fontsize=8)

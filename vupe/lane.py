@@ -13,9 +13,10 @@ Purpose: at one corner, in this order (everything below is simulated for these n
             model, its slicers' untrimmed offsets the block runs' (offset_cal_v of a version 2 parameter file,
             offset_v of a version 1 file: training_offsets), and gives the deskew and
             trim codes it found;
-         3. the whole transistor deck on those codes: both slicers' decisions against the bits sent after
-            one latency alignment, and the figures of blocks.md (bench `lane`): errors, bits,
-            eye_width_ui, eye_height_mv, energy_pj_per_bit;
+         3. the whole transistor deck on those codes, in LANE_PARTS decks side by side, each a stretch of the
+            same PRBS7 streams (simulate_parts): both slicers' decisions against the bits sent after one
+            latency alignment, and the figures of blocks.md (bench `lane`) of all the parts together
+            (combine_parts): errors, bits, eye_width_ui, eye_height_mv, energy_pj_per_bit;
          4. eye_width_error_pct: the model's eye width of the same victim and neighbour bits (jitter and
             noise off, the same pulse-width code, the neighbours pulse-width shaped at it and at the same
             lags as the deck's, over the same span of bits) against the transistors',
@@ -612,22 +613,27 @@ NEIGHBOUR_LAG_S = UI + 300e-12
 
 
 def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes: dict,
-               nbits: int, wrfile: str, neighbours: dict = None, lock: dict = None) -> np.ndarray:
-    """Write the lane deck; return the bits sent (bit 2n on d0 and bit 2n+1 on d1 in clock cycle n).
+               nbits: int, wrfile: str, neighbours: dict = None, lock: dict = None, start: int = 0) -> np.ndarray:
+    """Write the lane deck; return the bits sent (bit 2n on d0 and bit 2n+1 on d1 in clock cycle n). start: the
+    stream bit the deck's first bit is (a part of the lane deck: simulate_parts), even, so that the deck's bit
+    0 is an even UI; the victim's and the neighbours' bits are their PRBS7 streams from there.
     neighbours: dict(pw_s, lags_s=(n1, n2)), the neighbours' pulse width at their drivers' inputs and each
     one's lag on the model's time base (the model's worst phase at the lane's code, on_model); None: NRZ
     neighbours at NEIGHBOUR_LAG_S. lock: the loop's start state (LoopLock.state, tx_bias's ic) where vupe_tx
     takes vbn vbp. The loop is on the clock lane's supply vddc, through the 0 V source vidll, whose current
     gives its share (DLL_SUPPLY): not in the data lane's energy."""
     ncyc = nbits // 2
-    sent = prbs.prbs7(2 * ncyc, seed=VICTIM_SEED)
+    if start < 0 or start % 2:
+        raise ValueError(f"a lane deck starts at an even stream bit, not {start!r}")
+    sent = prbs.prbs7(start + 2 * ncyc, seed=VICTIM_SEED)[start:]
     t_data = T_CK0 + T_LAUNCH                       # first d0/d1 launch, s
     t_stop = T_CK0 + (ncyc + 6) * T_CK              # room for the path's latency, s
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set: the kit's standard cells are needed for the bench drivers")
     stdcells = pathlib.Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    L = [f"* Vupe lane: PRBS7, {2 * ncyc} bits at 2 Gb/s, codes {codes}, the forwarded clock on code {FC_PW}",
+    L = [f"* Vupe lane: PRBS7, {2 * ncyc} bits at 2 Gb/s from stream bit {start}, codes {codes}, the forwarded "
+         f"clock on code {FC_PW}",
          f".include {header}", f".include {netlist}", f".include {stdcells}"]
     for f in LEVELS:
         L.append(f".include {ROOT / f}")
@@ -638,7 +644,7 @@ def write_deck(path: pathlib.Path, header: str, netlist: str, vdd: float, codes:
           pwl("vd1", "d1raw", sent[1::2], t_data, T_CK, vdd),
           "xd0b d0 d0raw vddb 0 sg13g2_buf_4", "xd1b d1 d1raw vddb 0 sg13g2_buf_4"]
     for k, seed in enumerate(AGGRESSOR_SEEDS, start=1):
-        agg = prbs.prbs7(2 * ncyc, seed=seed)
+        agg = prbs.prbs7(start + 2 * ncyc, seed=seed)[start:]
         # Neighbour bit j's UI starts `lag` after victim bit j's (T_BIT0 + j UI): the source's edge starts
         # T_EDGE/2 before its crossing. At the nominal lag the neighbours' bits change near the victim's UI
         # boundaries at its driver (about 300 ps after the clock edge that launched them).
@@ -821,12 +827,14 @@ def analyse(w: dict, sent: np.ndarray, vdd: float, corner: str, report=None) -> 
     phase = ((te[0] - t0) % UI) - eye["centre_s"]
     phase = (phase + UI / 2) % UI - UI / 2
     r.update(eye_width_ui=eye["width_ui"], eye_height_mv=eye["height_mv"], energy_pj_per_bit=energy,
-             clock_from_centre_ps=phase * 1e12, centre_ps=eye["centre_s"] * 1e12, t0=t0, t1=t1)
+             clock_from_centre_ps=phase * 1e12, centre_ps=eye["centre_s"] * 1e12, t0=t0, t1=t1,
+             wave=(t, d), te0=float(te[0]))
     return r
 
 
 def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corner: str, codes: dict,
-             nbits: int, tag: str = "lane", report=None, neighbours: dict = None, lock: dict = None) -> dict:
+             nbits: int, tag: str = "lane", report=None, neighbours: dict = None, lock: dict = None,
+             start: int = 0) -> dict:
     """Write and run one lane deck in workdir (neighbours and lock as write_deck takes them); return the
     analysed figures. With the loop in the deck, also (printed at once, before the eye is measured) how far
     vbn moved over the deck (bias_drift: vbn_drift_mv) and the loop's supply power over the compared bits
@@ -834,11 +842,11 @@ def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corne
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{tag}.sp"
     wr = f"{tag}.wr"
-    sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr, neighbours, lock)
+    sent = write_deck(deck, header, netlist, vdd, check_codes(codes), nbits, wr, neighbours, lock, start)
     cpu = run_ngspice(deck, workdir / f"{tag}.log")
     n = ngspice_counts(workdir / f"{tag}.log")
-    print(f"lane deck: {cpu / 60:.1f} CPU min, {n.get('timepoints', 0)} time points, "
-          f"{n.get('iterations', 0)} Newton iterations", flush=True)
+    print(f"lane deck{f' from stream bit {start}' if start else ''}: {cpu / 60:.1f} CPU min, "
+          f"{n.get('timepoints', 0)} time points, {n.get('iterations', 0)} Newton iterations", flush=True)
     names = ["v(xrx.rxin)", "v(xrx.vref)", "v(cke)", "v(cko)", "v(qe)", "v(qo)", "v(qef)", "v(qof)",
              "i(vddl)"]
     loop = "vupe_pwdll" in deck.read_text()
@@ -848,13 +856,84 @@ def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corne
         print(f"the loop over the lane deck: vbn {drift['start_v'] * 1e3:.2f} mV at t = 0 (the lock deck's last "
               f"instant {lock['loop']['vbn'] * 1e3:.2f} mV), {drift['first_v'] * 1e3:.2f} mV over its first "
               f"{drift['window_s'] * 1e9:.0f} ns and {drift['last_v'] * 1e3:.2f} mV over its last", flush=True)
-        print(f"vbn_drift_mv = {drift['drift_v'] * 1e3:.4g}", flush=True)
     r = analyse(w, sent, vdd, corner, report)
-    r["sent_bits"] = sent
+    r["sent_bits"], r["start"] = sent, int(start)
     if drift:
         # the loop's supply current through vidll (negative where it delivers, as a supply's), over the compared bits
         power = -vdd * window_mean(w["time"], w["i(vidll)"], r["t0"], r["t1"])
         r.update(vbn_drift_mv=drift["drift_v"] * 1e3, pwdll_power_uw=power * 1e6)
+    return r
+
+
+# The lane deck in LANE_PARTS decks side by side: part k sends stream bits k PART_BITS .. (k + 1) PART_BITS - 1
+# of the same PRBS7 streams (the victim's and the neighbours'), each from the lock deck's state at t = 0 (the
+# clock's phase of every deck), its first T_SETTLE not compared (its line and clock path settle; longer than
+# a bit's response, so that a compared bit's neighbours in time are its own part's bits). The lane's figures are
+# the parts' together (combine_parts): errors and bits their sums, the eye the union of their windows
+# (measure.eye_segments), the energy their bit-weighted mean, the read margins the worst, the clock's duty and
+# spacing their mean. Why: the whole deck was the CI's longest single run (31 to 41 CPU minutes after the block
+# runs, and a KLU stop cost it whole again; docs/failures/ci-budget-round13.md). 144 a part: 290 bits in one
+# deck gave 282 compared, so a part compares about 133, 266 in all (the rows: 254).
+LANE_PARTS = 2
+PART_BITS = 144
+
+
+def part_folder(workdir: pathlib.Path, k: int) -> pathlib.Path:
+    """The folder of the lane deck's part k: lane for the first (vupe/eyeplot.py reads it), lane_pK after."""
+    return pathlib.Path(workdir) / ("lane" if k == 0 else f"lane_p{k}")
+
+
+def combine_parts(rs: list) -> dict:
+    """The lane's figures from its parts' analyse results (simulate's, in stream order; module comment above
+    LANE_PARTS). Adds windows: each part's compared span on the stream's time base (its t0, t1 moved by its
+    start's UIs), sent_bits the stream's bits of every part, t0 / t1 the first window's start and the last one's
+    end. ValueError for no part, parts out of stream order or not one after another."""
+    if not rs:
+        raise ValueError("no part of the lane deck to combine")
+    for a, b in zip(rs, rs[1:]):
+        if b["start"] != a["start"] + len(a["sent_bits"]):
+            raise ValueError(f"lane deck parts from stream bits {a['start']} ({len(a['sent_bits'])} bits) and "
+                             f"{b['start']}: not one after another")
+    if rs[0]["start"] != 0:
+        raise ValueError(f"the lane deck's first part starts at stream bit {rs[0]['start']}, not 0")
+    bits = sum(r["bits"] for r in rs)
+    out = dict(errors=sum(r["errors"] for r in rs), bits=bits, decisions=sum(r["decisions"] for r in rs),
+               sent=sum(r["sent"] for r in rs), lag=rs[0]["lag"], lags=[r["lag"] for r in rs], parts=len(rs),
+               q_settle_ps=max(r["q_settle_ps"] for r in rs), q_change_ps=min(r["q_change_ps"] for r in rs),
+               setup_margin_ps=min(r["setup_margin_ps"] for r in rs),
+               hold_margin_ps=min(r["hold_margin_ps"] for r in rs),
+               cke_duty_pct=float(np.mean([r["cke_duty_pct"] for r in rs])),
+               cke_cko_ps=float(np.mean([r["cke_cko_ps"] for r in rs])))
+    eye = measure.eye_segments([(*r["wave"], r["t0"], r["t1"]) for r in rs], UI)
+    phase = ((rs[0]["te0"] - rs[0]["t0"]) % UI) - eye["centre_s"]
+    phase = (phase + UI / 2) % UI - UI / 2
+    out.update(eye_width_ui=eye["width_ui"], eye_height_mv=eye["height_mv"], centre_ps=eye["centre_s"] * 1e12,
+               clock_from_centre_ps=phase * 1e12,
+               energy_pj_per_bit=sum(r["energy_pj_per_bit"] * r["bits"] for r in rs) / bits,
+               sent_bits=np.concatenate([r["sent_bits"] for r in rs]),
+               windows=[(r["t0"] + r["start"] * UI, r["t1"] + r["start"] * UI) for r in rs])
+    out.update(t0=out["windows"][0][0], t1=out["windows"][-1][1])
+    if all("vbn_drift_mv" in r for r in rs):
+        out["vbn_drift_mv"] = max((r["vbn_drift_mv"] for r in rs), key=abs)
+        out["pwdll_power_uw"] = sum(r["pwdll_power_uw"] * r["bits"] for r in rs) / bits
+    return out
+
+
+def simulate_parts(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corner: str, codes: dict,
+                   parts: int = LANE_PARTS, part_bits: int = PART_BITS, report=None, neighbours: dict = None,
+                   lock: dict = None) -> dict:
+    """The lane deck in `parts` decks side by side (part_folder(workdir, k), simulate's each; module comment
+    above LANE_PARTS), combined (combine_parts); report(r) then sees the lane's errors and bits, once."""
+    import concurrent.futures as cf
+    with cf.ThreadPoolExecutor(parts) as pool:
+        futs = [pool.submit(simulate, part_folder(workdir, k), header, netlist, vdd, corner, codes, part_bits,
+                            neighbours=neighbours, lock=lock, start=k * part_bits) for k in range(parts)]
+        rs = [f.result() for f in futs]
+    r = combine_parts(rs)
+    if "vbn_drift_mv" in r:
+        print(f"vbn_drift_mv = {r['vbn_drift_mv']:.4g}", flush=True)
+    if report:
+        report(r)
     return r
 
 
@@ -874,7 +953,7 @@ def model_width_error_pct(p: dict, pw: int, r: dict, neighbours: dict = None) ->
     the file's at pw; None the file's NRZ records at its lag. Returns (the figure, the model's eye dict)."""
     from vupe import model
     ncyc = len(r["sent_bits"]) // 2
-    agg = [prbs.prbs7(2 * ncyc, seed=s) for s in AGGRESSOR_SEEDS]
+    agg = [prbs.prbs7(2 * ncyc, seed=s) for s in AGGRESSOR_SEEDS]      # the streams from bit 0, as the parts
     if neighbours is None:
         kw = dict(neighbours="nrz")
     else:
@@ -883,9 +962,13 @@ def model_width_error_pct(p: dict, pw: int, r: dict, neighbours: dict = None) ->
                              f"{p['pw_s'][int(pw)]!r} s: not the same neighbours")
         kw = dict(neighbours="pw", lags_s=tuple(neighbours["lags_s"]))
     span = model.pattern_eye(p, pw, r["sent_bits"], *agg, **kw)    # the widest span the model allows
-    t0 = max(r["t0"] - T_BIT0, span["t0_s"])
-    t1 = min(r["t1"] - T_BIT0, span["t1_s"])
-    m = model.pattern_eye(p, pw, r["sent_bits"], *agg, window_s=(t0, t1), **kw)
+    if "windows" in r:                                              # the lane deck's parts (combine_parts)
+        wins = [(max(a - T_BIT0, span["t0_s"]), min(b - T_BIT0, span["t1_s"])) for a, b in r["windows"]]
+        m = model.pattern_eye(p, pw, r["sent_bits"], *agg, windows_s=wins, **kw)
+    else:
+        t0 = max(r["t0"] - T_BIT0, span["t0_s"])
+        t1 = min(r["t1"] - T_BIT0, span["t1_s"])
+        m = model.pattern_eye(p, pw, r["sent_bits"], *agg, window_s=(t0, t1), **kw)
     lane_w = float(r["eye_width_ui"])
     if not lane_w > 0:
         raise ValueError(f"the transistor eye's width is {lane_w!r}: no error to take")
@@ -904,9 +987,7 @@ def signoff_env() -> tuple[str, str, pathlib.Path, float, str]:
             float(e["SIGNOFF_VDD"]), e["SIGNOFF_CORNER"])
 
 
-NBITS = 272   # bits sent; the first ~10 (settling) and the last few (latency) are not compared: 290 sent gave 282
-              # compared at tt and fast, 283 at slow (the CI run of cc72ebb), so 272 leave about 264, ten above the
-              # rows' 254 (two periods of PRBS7)
+NBITS = LANE_PARTS * PART_BITS   # bits sent in all (the parts': LANE_PARTS)
 
 
 def main() -> int:
@@ -1018,8 +1099,9 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print, lo
         f"lags {neighbours['lags_s'][0] * 1e12:.0f} / {neighbours['lags_s'][1] * 1e12:.0f} ps (nominal "
         f"{NEIGHBOUR_LAG_S * 1e12:.0f} ps)")
     def report(r):
-        print(f"bits simulated: {r['sent']} sent, {r['decisions']} decisions after "
-              f"{T_SETTLE * 1e9:.0f} ns of settling, {r['bits']} compared at a latency of {r['lag']} bits")
+        print(f"bits simulated: {r['sent']} sent in {r['parts']} decks side by side, {r['decisions']} decisions "
+              f"after {T_SETTLE * 1e9:.0f} ns of settling in each, {r['bits']} compared at a latency of "
+              f"{' / '.join(map(str, r['lags']))} bits")
         print(f"q is read from the deserialiser's flops (kit sg13g2_dfrbpq_1), which take it on the next "
               f"rising edge of the slicer's own clock; setup {T_SETUP[corner] * 1e12:.0f} ps, hold "
               f"{T_HOLD[corner] * 1e12:.0f} ps (the kit's Liberty, rounded up)")
@@ -1032,8 +1114,8 @@ def on_model(workdir, header, netlist, vdd, corner, p, pw, widths, say=print, lo
 
     logic = start_logic_bench(workdir) if corner in LOGIC_CORNERS else None
     try:                                          # the logic bench ends with the bench, whatever stops it
-        r = simulate(workdir / "lane", header, netlist, vdd, corner, codes, NBITS, report=report,
-                     neighbours=neighbours, lock=lock)
+        r = simulate_parts(workdir, header, netlist, vdd, corner, codes, report=report, neighbours=neighbours,
+                           lock=lock)
         lag = p["slicer_lag_s"] * 1e12
         print(f"even slicer's clock edge {r['clock_from_centre_ps']:+.1f} ps from the eye centre; with the slicer's "
               f"aperture lag ({lag:.1f} ps, block runs) it decides {r['clock_from_centre_ps'] + lag:+.1f} ps from it")

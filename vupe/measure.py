@@ -188,38 +188,66 @@ def eye(t, d, ui, t0, t1):
     outside t, shorter than one ui, d never crosses 0 in it (no data), or the centre samples
     are all on one side of 0 (or exactly 0).
     """
-    t, d = _waveform(t, d)
-    ui, t0, t1 = float(ui), float(t0), float(t1)
+    return eye_segments([(t, d, t0, t1)], ui)
+
+
+# Two windows' folds agree where their starts lie this close on the UI grid (the lane deck's parts: the same
+# clock, so their first decisions' instants differ by whole UIs but for the clock's jitter)
+EYE_GRID_TOL_S = 5e-12
+
+
+def eye_segments(segments, ui):
+    """eye over several windows as one: segments = [(t, d, t0, t1), ...], each a waveform and its window as
+    eye takes them, every t0 on the same UI grid (within EYE_GRID_TOL_S, mod ui) of its own waveform's time
+    base. The crossing phases of every window (each from its own t0) form one fold, and the height takes the
+    centre samples of every window; centre_s is from each window's t0. One segment gives eye's figures.
+    Raises ValueError as eye does for any window, for no segment, or for windows off one UI grid."""
+    ui = float(ui)
     if not ui > 0:
         raise ValueError(f"ui must be > 0 s, got {ui!r}")
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise ValueError(f"window [{t0!r}, {t1!r}] s is not inside the waveform's [{t[0]!r}, {t[-1]!r}] s")
-    if t1 - t0 < ui:
-        raise ValueError(f"window of {t1 - t0!r} s is shorter than one UI of {ui!r} s")
-
-    # the window's time points, with d interpolated at its two ends
-    inside = (t > t0) & (t < t1)
-    tw = np.concatenate(([t0], t[inside], [t1]))  # s
-    dw = np.concatenate(([np.interp(t0, t, d)], d[inside], [np.interp(t1, t, d)]))  # V
-
-    above = dw > 0
-    i = np.flatnonzero(above[:-1] != above[1:])  # a crossing between i and i+1
-    if i.size == 0:
-        raise ValueError("d never crosses 0 in the window: no data in the eye")
-    tc = tw[i] - dw[i] * (tw[i + 1] - tw[i]) / (dw[i + 1] - dw[i])  # zero of the straight line, s
-
-    phi = np.mod(tc - t0, ui)  # crossing phases, s, in [0, ui)
-    phi[phi >= ui] -= ui  # mod rounds a crossing a hair before t0 + n*ui up to ui
-    phi = np.sort(phi)
+    if not segments:
+        raise ValueError("no window to measure an eye on")
+    wins = []
+    for t, d, t0, t1 in segments:
+        t, d = _waveform(t, d)
+        t0, t1 = float(t0), float(t1)
+        if not (t[0] <= t0 < t1 <= t[-1]):
+            raise ValueError(f"window [{t0!r}, {t1!r}] s is not inside the waveform's [{t[0]!r}, {t[-1]!r}] s")
+        if t1 - t0 < ui:
+            raise ValueError(f"window of {t1 - t0!r} s is shorter than one UI of {ui!r} s")
+        wins.append((t, d, t0, t1))
+    ref = wins[0][2]
+    for _, _, t0, _ in wins[1:]:
+        off = np.mod(t0 - ref + ui / 2, ui) - ui / 2
+        if abs(off) > EYE_GRID_TOL_S:
+            raise ValueError(f"windows starting {off * 1e12:.1f} ps apart on the UI grid: not one fold")
+    phis = []
+    for t, d, t0, t1 in wins:
+        # the window's time points, with d interpolated at its two ends
+        inside = (t > t0) & (t < t1)
+        tw = np.concatenate(([t0], t[inside], [t1]))  # s
+        dw = np.concatenate(([np.interp(t0, t, d)], d[inside], [np.interp(t1, t, d)]))  # V
+        above = dw > 0
+        i = np.flatnonzero(above[:-1] != above[1:])  # a crossing between i and i+1
+        if i.size == 0:
+            raise ValueError("d never crosses 0 in the window: no data in the eye")
+        tc = tw[i] - dw[i] * (tw[i + 1] - tw[i]) / (dw[i + 1] - dw[i])  # zero of the straight line, s
+        phi = np.mod(tc - t0, ui)  # crossing phases, s, in [0, ui)
+        phi[phi >= ui] -= ui  # mod rounds a crossing a hair before t0 + n*ui up to ui
+        phis.append(phi)
+    phi = np.sort(np.concatenate(phis))
     gaps = np.append(np.diff(phi), phi[0] + ui - phi[-1])  # s; the last one wraps round the fold
     j = int(np.argmax(gaps))  # first of the widest
     width = gaps[j]  # s
     centre = float(np.mod(phi[j] + width / 2, ui))  # s from t0
 
-    n = np.arange(int(np.floor((t1 - t0 - centre) / ui)) + 1)
-    ts = t0 + centre + n * ui  # s
-    ts = ts[(ts >= t0) & (ts <= t1)]
-    s = np.interp(ts, t, d)  # V
+    samples = []
+    for t, d, t0, t1 in wins:
+        n = np.arange(int(np.floor((t1 - t0 - centre) / ui)) + 1)
+        ts = t0 + centre + n * ui  # s
+        ts = ts[(ts >= t0) & (ts <= t1)]
+        samples.append(np.interp(ts, t, d))  # V
+    s = np.concatenate(samples)
     ones, zeros = s[s > 0], s[s < 0]
     if ones.size == 0 or zeros.size == 0:
         raise ValueError(f"at the eye's centre ({centre!r} s) the {s.size} samples are all on one side of 0")

@@ -1238,7 +1238,7 @@ def _widest(widths):
 
 
 def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=None, neighbours="nrz",
-                lags_s=None):
+                lags_s=None, windows_s=None):
     """Jitter-off eye of a finite pattern at the slicer input (blocks.md, bench lane: at vref, both
     UIs folded, width as a fraction of the UI): the bit responses superposed,
         v(t) - vref = sum_k (b_k - 1/2) p_{k mod 2}(t - k ui)
@@ -1250,7 +1250,9 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
     (n1, n2), s, default the file's xtalk_lag_s. No jitter, no noise, no offset. The eye is measured by
     vupe.measure.eye over window_s = (t0, t1), by default the whole span where every bit that reaches
     v(t) was sent: t0 = max(pulse length, lag_j + q_j's length), t1 = min(n_victim ui, lag_j +
-    n_neighbour ui). Returns measure.eye's dict (width_ui, height_mv, centre_s from t0) with t0_s and t1_s."""
+    n_neighbour ui). windows_s: several windows (t0, t1), each inside that span and 16 UI or longer, measured
+    as one eye (measure.eye_segments; the lane deck's parts), in place of window_s. Returns measure.eye's dict
+    (width_ui, height_mv, centre_s from t0) with t0_s and t1_s (the first window's start, the last one's end)."""
     if int(pw_code) not in p["pulse"]:
         raise ValueError(f"pulse-width code {pw_code!r} is not in the parameters")
     ui, dt = p["ui_s"], p["dt_s"]
@@ -1279,7 +1281,20 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
             raise ValueError(f"window {window_s!r} s is outside the span [{t0!r}, {t1!r}] s where every "
                              "bit that reaches v(t) was sent")
         t0, t1 = float(window_s[0]), float(window_s[1])
-    if t1 - t0 < 16 * ui:
+    if windows_s is not None:
+        if window_s is not None:
+            raise ValueError("window_s and windows_s: one of them")
+        wins = [(float(a), float(b)) for a, b in windows_s]
+        if not wins:
+            raise ValueError("windows_s holds no window")
+        for a, b in wins:
+            if not (t0 <= a < b <= t1):
+                raise ValueError(f"window {(a, b)!r} s is outside the span [{t0!r}, {t1!r}] s where every "
+                                 "bit that reaches v(t) was sent")
+            if b - a < 16 * ui:
+                raise ValueError(f"window {(a, b)!r} s holds {(b - a) / ui:.1f} UI; at least 16 are needed")
+        t1 = max(b for _, b in wins)
+    elif t1 - t0 < 16 * ui:
         raise ValueError(f"the pattern leaves {max(t1 - t0, 0) / ui:.1f} UI where every bit that reaches "
                          "v(t) was sent; at least 16 are needed (send more bits)")
 
@@ -1303,6 +1318,10 @@ def pattern_eye(p, pw_code, victim_bits, n1_bits=None, n2_bits=None, window_s=No
             i = m + k * steps
             inside = (i >= 0) & (i < n)
             v[i[inside]] += (b - 0.5) * qs[inside]
+    if windows_s is not None:
+        r = measure.eye_segments([(t, v, a, b) for a, b in wins], ui)
+        r.update(t0_s=wins[0][0], t1_s=wins[-1][1], windows_s=wins)
+        return r
     r = measure.eye(t, v, ui, t0, t1)
     r.update(t0_s=t0, t1_s=t1)
     return r
