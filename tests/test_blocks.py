@@ -1784,8 +1784,8 @@ def test_the_lock_deck_runs_first_and_feeds_the_decks_that_hold_a_vupe_tx(tmp_pa
 def test_decks_at_once_follows_the_cores_the_process_may_use(monkeypatch):
     monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: {4, 5, 6})
     assert blocks.decks_at_once() == 3
-    monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: set(range(8)))
-    assert blocks.decks_at_once() == blocks.DECKS_AT_ONCE == 4
+    monkeypatch.setattr(blocks.os, "sched_getaffinity", lambda pid: set(range(16)))
+    assert blocks.decks_at_once() == blocks.DECKS_AT_ONCE == 8
 
 
 def test_pulse_schedule_start_delays_the_first_segment_only():

@@ -710,3 +710,18 @@ def test_width_error_over_the_parts_windows():
     e2, m2 = lane.model_width_error_pct(p, 8, two)
     assert m2["width_ui"] == pytest.approx(m1["width_ui"], abs=0.005) and e2 == pytest.approx(e1, abs=1.0)
     assert m2["windows_s"][0][0] == pytest.approx(20 * UI) and m2["windows_s"][1][1] == pytest.approx(270 * UI)
+
+
+def test_width_error_over_windows_cut_to_the_span_and_off_one_another():
+    # the first part's window starting before the model has every bit (cut to the model's span, off the UI grid)
+    # and the second's 44 ps off the first's grid (the CI run of 3e506cc: the fold took each window's own start and
+    # refused them): one fold from the first window's start, the width as over one window
+    p = _params()
+    sent = prbs7(290, seed=lane.VICTIM_SEED)
+    t0 = lane.T_BIT0 + 20 * UI
+    one = {"sent_bits": sent, "t0": t0, "t1": t0 + 250 * UI, "eye_width_ui": 0.8}
+    two = dict(one, windows=[(lane.T_BIT0 + 2 * UI, t0 + 125 * UI), (t0 + 125 * UI + 44 * PS, t0 + 250 * UI)])
+    _, m1 = lane.model_width_error_pct(p, 8, one)
+    _, m2 = lane.model_width_error_pct(p, 8, two)
+    assert m2["windows_s"][0][0] > 2 * UI + 1e-15                   # cut to the span
+    assert m2["width_ui"] == pytest.approx(m1["width_ui"], abs=0.01)

@@ -482,8 +482,14 @@ def test_eye_segments_raises():
     ta, da = _clock_like([0.0], 0.3)
     with pytest.raises(ValueError, match="no window"):
         eye_segments([], ui)
-    with pytest.raises(ValueError, match="UI grid"):                 # the second window 100 ps off the grid
-        eye_segments([(ta, da, 1e-9, 11e-9), (ta, da, 1.1e-9, 11e-9)], ui)
+    # one time base: a window that starts 100 ps later is folded from the first one's start, not its own
+    one = eye_segments([(ta, da, 1e-9, 11e-9)], ui)
+    two = eye_segments([(ta, da, 1e-9, 11e-9), (ta, da, 1.1e-9, 11e-9)], ui)
+    assert two == pytest.approx(one)
+    # ref moves the fold's origin, not the eye: a quarter UI later, the centre a quarter UI earlier (mod UI)
+    shifted = eye_segments([(ta, da, 1e-9, 11e-9)], ui, ref=1e-9 + 0.25 * ui)
+    assert shifted["width_ui"] == pytest.approx(one["width_ui"]) and shifted["height_mv"] == pytest.approx(one["height_mv"])
+    assert shifted["centre_s"] == pytest.approx((one["centre_s"] - 0.25 * ui) % ui, abs=1e-15)
     with pytest.raises(ValueError, match="not inside"):
         eye_segments([(ta, da, 1e-9, 11e-9), (ta, da, 1e-9, 30e-9)], ui)
     assert eye_segments([(ta, da, 1e-9, 11e-9), (ta, da, 3e-9, 11e-9)], ui)["width_ui"] == pytest.approx(1.0, abs=0.01)

@@ -220,11 +220,12 @@ TMAX = 10e-12                 # largest transient step, s (as the lane: 10 ps ag
 PW_CODES = list(range(16))
 N_DESKEW = 64
 TRIM_CODES = (0, 16, 31)
-DECKS_AT_ONCE = 4             # decks (ngspice processes, one thread each) run side by side, one for each pulse
-                              # deck (PULSE_GROUPS), so that a bench that runs alone (the fault's rerun of the
-                              # model bench at slow) does not wait for its last pulse deck; beside the other
-                              # benches in CI the cores are shared either way. The decks are independent of
-                              # each other's order: the figures do not depend on it
+DECKS_AT_ONCE = 8             # decks (ngspice processes, one thread each) run side by side, at most the cores
+                              # (decks_at_once): the code search's four pulse decks with the crosstalk and aperture
+                              # decks beside them, so that a bench that runs alone (the fault's rerun of the model
+                              # bench at slow, the last run of CI) waits for no deck; beside the other benches in
+                              # CI the cores are shared either way. The decks are independent of each other's
+                              # order: the figures do not depend on it
 PULSE_GROUPS = 4              # pulse decks the codes are split into (pulse_plan: by schedule, then by UIs)
 SOLVER = ".options klu"       # the linear solver of every deck (module docstring)
 # Input-referred noise for decisions at in = ref: an assumption, 1 mV (ngspice's devices are silent in

@@ -872,10 +872,11 @@ def simulate(workdir: pathlib.Path, header: str, netlist: str, vdd: float, corne
 # the parts' together (combine_parts): errors and bits their sums, the eye the union of their windows
 # (measure.eye_segments), the energy their bit-weighted mean, the read margins the worst, the clock's duty and
 # spacing their mean. Why: the whole deck was the CI's longest single run (31 to 41 CPU minutes after the block
-# runs, and a KLU stop cost it whole again; docs/failures/ci-budget-round13.md). 144 a part: 290 bits in one
-# deck gave 282 compared, so a part compares about 133, 266 in all (the rows: 254).
-LANE_PARTS = 2
-PART_BITS = 144
+# runs, and a KLU stop cost it whole again; docs/failures/ci-budget-round13.md). A part compares its bits less
+# the latency's 8 (two parts of 144 compared 136 each at tt and fast in the CI run of 3e506cc), so three of 96
+# compare about 264 (the rows: 254).
+LANE_PARTS = 3
+PART_BITS = 96
 
 
 def part_folder(workdir: pathlib.Path, k: int) -> pathlib.Path:

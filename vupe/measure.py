@@ -191,17 +191,13 @@ def eye(t, d, ui, t0, t1):
     return eye_segments([(t, d, t0, t1)], ui)
 
 
-# Two windows' folds agree where their starts lie this close on the UI grid (the lane deck's parts: the same
-# clock, so their first decisions' instants differ by whole UIs but for the clock's jitter)
-EYE_GRID_TOL_S = 5e-12
-
-
-def eye_segments(segments, ui):
+def eye_segments(segments, ui, ref=None):
     """eye over several windows as one: segments = [(t, d, t0, t1), ...], each a waveform and its window as
-    eye takes them, every t0 on the same UI grid (within EYE_GRID_TOL_S, mod ui) of its own waveform's time
-    base. The crossing phases of every window (each from its own t0) form one fold, and the height takes the
-    centre samples of every window; centre_s is from each window's t0. One segment gives eye's figures.
-    Raises ValueError as eye does for any window, for no segment, or for windows off one UI grid."""
+    eye takes them, every waveform on one time base (the lane deck's parts: each from the same clock phase at
+    t = 0; several windows of one waveform). Every crossing's phase is taken from ref (default the first
+    window's t0), so the windows form one fold, and the height takes the centre samples of every window;
+    centre_s is from ref. One segment gives eye's figures. Raises ValueError as eye does for any window, or
+    for no segment."""
     ui = float(ui)
     if not ui > 0:
         raise ValueError(f"ui must be > 0 s, got {ui!r}")
@@ -216,11 +212,7 @@ def eye_segments(segments, ui):
         if t1 - t0 < ui:
             raise ValueError(f"window of {t1 - t0!r} s is shorter than one UI of {ui!r} s")
         wins.append((t, d, t0, t1))
-    ref = wins[0][2]
-    for _, _, t0, _ in wins[1:]:
-        off = np.mod(t0 - ref + ui / 2, ui) - ui / 2
-        if abs(off) > EYE_GRID_TOL_S:
-            raise ValueError(f"windows starting {off * 1e12:.1f} ps apart on the UI grid: not one fold")
+    ref = wins[0][2] if ref is None else float(ref)
     phis = []
     for t, d, t0, t1 in wins:
         # the window's time points, with d interpolated at its two ends
@@ -232,19 +224,19 @@ def eye_segments(segments, ui):
         if i.size == 0:
             raise ValueError("d never crosses 0 in the window: no data in the eye")
         tc = tw[i] - dw[i] * (tw[i + 1] - tw[i]) / (dw[i + 1] - dw[i])  # zero of the straight line, s
-        phi = np.mod(tc - t0, ui)  # crossing phases, s, in [0, ui)
+        phi = np.mod(tc - ref, ui)  # crossing phases, s, in [0, ui)
         phi[phi >= ui] -= ui  # mod rounds a crossing a hair before t0 + n*ui up to ui
         phis.append(phi)
     phi = np.sort(np.concatenate(phis))
     gaps = np.append(np.diff(phi), phi[0] + ui - phi[-1])  # s; the last one wraps round the fold
     j = int(np.argmax(gaps))  # first of the widest
     width = gaps[j]  # s
-    centre = float(np.mod(phi[j] + width / 2, ui))  # s from t0
+    centre = float(np.mod(phi[j] + width / 2, ui))  # s from ref
 
     samples = []
     for t, d, t0, t1 in wins:
-        n = np.arange(int(np.floor((t1 - t0 - centre) / ui)) + 1)
-        ts = t0 + centre + n * ui  # s
+        n = np.arange(int(np.ceil((t0 - ref - centre) / ui)), int(np.floor((t1 - ref - centre) / ui)) + 1)
+        ts = ref + centre + n * ui  # s
         ts = ts[(ts >= t0) & (ts <= t1)]
         samples.append(np.interp(ts, t, d))  # V
     s = np.concatenate(samples)

@@ -88,8 +88,8 @@ Each bench simulates what its own figures rest on and reads nothing another benc
 (vupe/lane.py) at each corner runs its own block runs (vupe/blocks.py) and statistical eye, which pick the
 pulse-width code; vupe_link (the RTL in Icarus) trains lane 0 on that corner's model (the slicers'
 offsets the block runs' own, no mismatch; UI_CODES from the block runs' deskew line); the transistor
-lane then runs on the codes the logic found (PRBS7, 288 bits sent in two decks side by side, each from
-the loop's lock deck, 144 consecutive bits of the same streams a deck), and the model's eye of the same
+lane then runs on the codes the logic found (PRBS7, 288 bits sent in three decks side by side, each from
+the loop's lock deck, 96 consecutive bits of the same streams a deck), and the model's eye of the same
 bits (jitter and noise off) is compared with the transistors'. Bench model runs its own block runs at
 slow, the corner of its rows; bench deskew runs the deskew decks alone.
 

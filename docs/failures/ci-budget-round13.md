@@ -20,24 +20,34 @@ against 6 to 7 alone, 91 % of it the devices' evaluation, OSDI PSP):
 - signoff queues the runs in the order of the rows that need them, eight at a time: the project's rows come
   after the specification's, so the lane at ss, -20 C (the last row) started about 105 minutes in.
 
-Fix (9887b4c), each measured where said:
+Fix (9887b4c, 7cfd33a, 3e506cc), each measured where said:
 - the code search: one stage of four codes (8, 11, 13, 15; vupe/blocks.py SEARCH_GRID, the grid's reasons
   there), 4 pulse decks a corner against 7 to 9 in 3 to 5 stages;
 - the lock deck without the channels, their far pads and the neighbour lines' drivers (each pad on 1 pF, as
   bench pwgen's): a 20 ns copy at tt 104 against 140 CPU s;
 - reltol 2e-3 in the lock, lane, pulse, fclane, clkcal, crosstalk and deskew decks and bench pwdll (vupe/lane.py
   TRAN_OPTIONS: 10 to 15 % fewer Newton iterations);
-- the lane deck 272 bits (290);
-- the project's rows in vupe.toml ordered so that the lane at ss, -20 C queues first of them;
+- the lane deck in two decks side by side of 144 bits each (vupe/lane.py, LANE_PARTS);
+- the corner slow_cold in signoff/vupe.toml for the rows at ss, 1.14 V, -20 C (its lane then queues with the
+  others'), and signoff run with three tool runs a core (.ci/run), so that no run waits behind the slicer's
+  samples;
 - the tests beside the sign-off; each bench's time-out sized for a shared machine.
 Not kept: ngspice's tmax at 20 ps (more time points), Gear (+35 % iterations), abstol 1e-10 and vntol 1e-5
 (no change), sine transmit clocks (9 % fewer iterations, the clock's edges not the lane's).
 
+Seen on the way (clean clones, eight cores, each stopped by hand): the CI run of 9887b4c, 41 minutes in, the model
+not started (eight runs at once: lanes and bench pwgen held six places while 64 slicer samples took the other
+two); the CI run of 7cfd33a (the corner slow_cold, twelve runs at once), 88 minutes in: the block runs 39.2 /
+51.6 / 36.8 / 51.7 CPU minutes at tt / slow / fast / slow_cold (59.2 / 75.2 / 58.7 before), the lock deck 7.4 /
+8.1 CPU minutes at tt / fast (11.6 / 11.9), the lane deck at tt 28.2 (35.1; 0 errors of 264 bits, eye 0.735 UI);
+bench model at slow 0.4892 UI on code 11; the fast lane deck stopped on KLU and ran again whole
+(docs/failures/lane-klu-timestep.md), and the runs of bench pwgen at the corners took over 60 minutes of wall
+time each with 12 to 20 simulators on the eight cores: the run was on course for about 150 minutes.
+
 A rough model of signoff's queue (eight threads over the runs in row order, each run's decks, the machine's
 eight cores shared; its costs those above) put the CI of 196abb8 at about 190 minutes (168 seen, its lane at
--20 C stopping early) and this one at about 113; 200 CPU minutes stay out of reach: the specification's own
-rows alone (three lanes, bench model, bench pwgen at three corners, 48 slicer samples) take about 420 CPU
-minutes at these costs.
+-20 C stopping early); 200 CPU minutes stay out of reach: the specification's own rows alone (three lanes,
+bench model, bench pwgen at three corners, 48 slicer samples) take about 420 CPU minutes at these costs.
 
 Runs: the CI runs named; scratch decks on the CI run of cc72ebb's lock and pulse decks (/usr/bin/time), `signoff
 sim` of benches pwgen, pwdll and slicer at tt on 196abb8, 2026-12-24.

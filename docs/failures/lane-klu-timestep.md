@@ -15,3 +15,7 @@ Fix: vupe/lane.py's run_ngspice, which already ran a deck once more on the defau
 operating point (docs/failures/lane-fast-klu-operating-point.md), does the same when the KLU run's log says the
 time step became too small; the run says so, keeps the KLU log as NAME_klu.log, and the rerun must pass by
 itself. Tests: tests/test_lane.py (both reruns, and no rerun for other errors or a deck not on KLU).
+
+Again (the CI run of 7cfd33a, stopped by hand, 2026-12-24): the lane deck at fast stopped on KLU at 80.3 of about
+144 ns ("trouble with node ck", 13290 time points in), and ran again whole on the default solver. Since
+3e506cc the lane deck is two decks side by side (vupe/lane.py, LANE_PARTS), so such a stop costs one part again.
