@@ -27,45 +27,31 @@ Everything is hand-written SPICE on the kit's devices. The channel is the bench'
 
 All figures are from the schematic: transistor netlists on the kit's devices with the kit's junction
 areas and estimated wire loads, no layout. The corners run are tt at 25 C, ss at 1.14 V and 105 C (slow)
-and ff at 1.26 V and -20 C (fast), each with its own passives; the receive side's rows (the forwarded
-clock, the slicer, the lane's PRBS7) are also run at ss, 1.14 V, -20 C (the slow corner at the range's
-cold end, `at = {temp = [-20]}`), and the loop's start (bench pwdll) and the receive side's benches
-fcrx, slicer and deskew at the crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices,
-where every row they print is met (`make pwdll-crossings` and `make receive-crossings`, whose lane part
-was not run: runs/pwdll-start-20261223 and runs/receive-cold-20261223). The pulse-width rows are also run
-with ff devices at 105 C at both supplies and at ss, 1.14 V, -20 C (the rows pw_*_fast_hot and
-pw_*_slow_cold), where the round-13b generator meets them; its bank is locked at code 15 by vupe_pwdll's
-replica of the banked cell (docs/failures/pwgen-ff-hot-code15.md, pwgen-ss-cold-code15-runt.md; the other
-seven crossings of `make pwgen-crossings` were not run). At ss, 1.14 V, -20 C the forwarded clock, the
-slicers and their calibration meet their rows; the lane there had stopped on the transmitter, whose
-pre-driver swallowed round 12c's 90 to 100 ps code-15 complements (docs/failures/txdrv-cold-code15-complement.md):
-on round 13b its complements there are 114 ps and wider. The table's lane, model, loop-start and fault rows
-are the CI run of commit 5f42ce6 (2026-12-23, eight cores: SIGNOFF OPEN, 34 of 44 spec items met, faults 2
-of 3 caught, 438 tests, 358.4 CPU minutes, 82 minutes of wall time), on round 12c's generator and its
-eight-cell replica line; the pulse-width row is round 13b's (runs f-* of runs/pwgen-r13-20261224,
-2026-12-24). On round 13 the lane bench had stopped at slow (code 15's pulse records, shortest complement
-106 ps: docs/failures/lane-slow-code15-short-complement.md) and at fast (its lock deck did not lock:
-docs/failures/lane-lock-fast-r13.md); on round 13b it ran to its end at fast (0 errors of 282 bits, eye
-0.741 UI / 638 mV, run h2-lane-fast, Xn4 3.3u and Xn0's 2.6u cap as round 13), and at slow it passed code
-15's pulse records (within 0.48 % over their last UI, run f-lane-slow). The CI run of cc72ebb (round 13b,
-clean clone, eight cores) was stopped by hand after 108 minutes of its sign-off, the lane at ss, 1.14 V,
--20 C just started and the faults not reached (docs/failures/ci-budget-round13.md); of what it had run, the
-lanes, bench model, bench pwgen and bench pwdll (the line within 1.58 % of the period at 120 ns) met their
-rows (its report was not written, so the other benches' rows were not read): bench lane at tt / slow / fast 0 errors of 282 / 283 / 282 bits, eye 0.734 / 0.714 / 0.759 UI and
-585 / 511 / 624 mV, 5.71 / 4.97 / 6.44 pJ/bit, model agreement 2.4 / 2.1 / 1.7 %, at tt the 16-lane logic
-bench 0 failures with 15 lanes up; bench model at slow 0.488 UI at 1e-12; bench pwgen as runs f-* to the last
-digit (schematic).
+and ff at 1.26 V and -20 C (fast), each with its own passives, and a corner of the project's own, slow_cold
+(ss, 1.14 V, -20 C, the slow corner's passives), where the specification's rows that name no corner hold
+too and the project's *_slow_cold rows (the forwarded clock, the slicer, the lane's PRBS7, the pulse width)
+are taken. The pulse-width rows are also run with ff devices at 105 C at both supplies (pw_*_fast_hot), and
+at tt, 1.14 V, 105 C (run m-tt); the other six crossings of `make pwgen-crossings` have no figure yet
+(signoff/pending pwgen-crossings). The loop's start (bench pwdll) and the receive side's benches fcrx,
+slicer and deskew were run at the twelve crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff
+devices on earlier rounds (`make pwdll-crossings`, `make receive-crossings`: runs/pwdll-start-20261223,
+runs/receive-cold-20261223). The generator is round 13b (docs/failures/pwgen-ff-hot-code15.md,
+pwgen-ss-cold-code15-runt.md; runs f-* of runs/pwgen-r13-20261224). The table's figures are the CI run of
+859d79a (2026-12-25, clean clone, eight cores: SIGNOFF OPEN, 47 of 55 spec items met and the other 8 pending
+(the margin scan and the flow), faults 3 of 3 caught, 452 tests, 805.6 CPU minutes, 118.7 minutes of wall
+time: within CI's 120 by a minute and a half, over its 200 CPU minutes; signoff/pending ci-budget,
+docs/failures/ci-budget-round13.md).
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|
-| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 13, 34, 17 / 17 | 11, 31, 17 / 16 | 13, 18, 16 / 16 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal; CI run |
-| PRBS7 errors through pads and channel (0) | 0 of 283 bits | 0 of 283 bits | 0 of 282 bits | schematic, lane bench on those codes, CI run; at ss, 1.14 V, -20 C no figure in that run: the lane bench stopped on the transmitter (round 12c's generator) |
-| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.745 UI | 0.736 UI | 0.761 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (620 / 788 / 515 ps at tt / slow / fast against the nominal 800), CI run; the pulse-width generator is not drawn, so not the extracted figure |
-| Eye height at the slicer input (>= 180 mV, slow, extracted) | 578 mV | 525 mV | 620 mV | schematic, lane bench, CI run |
-| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.71 pJ/bit (stretch met) | 4.95 pJ/bit | 6.45 pJ/bit | schematic, lane bench: vupe_tx (generator, eleven-stage driver) and vupe_rx of the data lane (the deserialiser's flops on the bench supply; the loop vupe_pwdll, one a slice, on the clock lane's supply: about 1.3 mW at tt), CI run |
-| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.528 UI (code 13) | 0.487 UI (code 11; bench model) (stretch met) | 0.553 UI (code 13) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise). Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run |
-| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 0.02 % (0.745 / 0.745 UI) | 1.4 % (0.726 / 0.736 UI) | 0.35 % (0.759 / 0.761 UI) | model and schematic, lane bench, CI run |
-| cke duty; cke rising to cko rising | 50.8 %; 495 ps | 51.6 %; 498 ps | 50.0 %; 490 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8 (its generator's out 49.2 to 49.3 % at every corner, bench pwgen), CI run (no limit: the model's input; signoff/pending: cke-duty) |
+| Codes the logic found: pulse width (from the eye), deskew, trims even / odd | 13, 35, 17 / 17 | 11, 32, 17 / 16 | 13, 19, 16 / 16 | logic (vupe_link in Icarus) on the corner's model, 9,198 words (73.6 us) each; UI_CODES 45 / 34 / 57; the slicers' untrimmed offsets the front end's under cal; at slow_cold 11, 33, 17 / 17; CI run |
+| PRBS7 errors through pads and channel (0) | 0 of 264 bits | 0 of 267 bits | 0 of 264 bits | schematic, lane bench on those codes (288 bits sent in three decks side by side), CI run; at slow_cold 0 of 267 bits |
+| Eye width at the slicer input (>= 0.60 UI, slow, extracted) | 0.734 UI | 0.715 UI | 0.737 UI | schematic, lane bench, the neighbours pulse-width shaped at the model's worst lags (519 / 672 / 910 ps at tt / slow / fast against the nominal 800), CI run; at slow_cold 0.628 UI; the pulse-width generator is not drawn, so not the extracted figure |
+| Eye height at the slicer input (>= 180 mV, slow, extracted) | 584 mV | 523 mV | 646 mV | schematic, lane bench, CI run; at slow_cold 585 mV |
+| Energy per bit, data lane (stretch <= 6 pJ/bit, tt) | 5.73 pJ/bit (stretch met) | 4.98 pJ/bit | 6.48 pJ/bit | schematic, lane bench: vupe_tx (generator, eleven-stage driver) and vupe_rx of the data lane (the deserialiser's flops on the bench supply; the loop vupe_pwdll, one a slice, on the clock lane's supply), CI run |
+| Model: the lane's opening at 1e-12 (>= 0.30 UI, slow; stretch >= 0.40) | 0.539 UI (code 13) | 0.489 UI (code 11; bench model) (stretch met) | 0.561 UI (code 13) | model (estimate: RJ 4 ps rms data and 4 ps rms clock, DJ 20 ps pp dual Dirac, each slicer's mission-mode residual offset after the trim found under cal at the worse end of its range, the odd slicer at cko's measured edge after cke's, the slicer's lags on the chosen code's received step, both neighbours pulse-width shaped at their worst lag about their measured alignment, no voltage noise), the widest of codes 8, 11, 13 and 15. Slow: bench model, CI run; tt and fast: the lane benches' own block runs, CI run; at slow_cold 0.221 UI (code 11; no row there: the slicer's lags there are 208 / 78 ps, rise / fall) |
+| Model agreement: eye width, model (jitter off, same bits, codes and shaped neighbours at the same lags) against transistors (<= 20 %) | 2.3 % | 2.0 % | 2.4 % | model and schematic, lane bench, CI run; at slow_cold 6.7 % |
+| cke duty; cke rising to cko rising | 51.1 %; 498 ps | 51.7 %; 499 ps | 50.3 %; 494 ps | schematic, lane bench, the forwarded clock on its own code FC_PW = 8, CI run; at slow_cold 51.7 %, 497 ps (no limit: the model's input; signoff/pending: cke-duty) |
 | Channel loss at 1 GHz (8.0..8.5 dB) | 8.25 dB | | | bench model (RLGC ladder), channel bench, CI run |
 | Channel far-end coupling at 1 GHz (-30..-29 dB) | -29.6 dB | | | bench model, channel bench, CI run |
 | Pad and ESD capacitance (150..165 fF, tt) | 157 fF | | | schematic, pad bench, CI run |
@@ -74,10 +60,10 @@ digit (schematic).
 | Forwarded clock: periods of 20 in which ck, and cke out of a deskew line, swing through 0.9 and 0.1 vdd (the project's rows, 20) | 20, 20 | 20, 20 | 20, 20 | schematic, bench fcrx (vupe_txdrv sending 1 GHz through channel_15mm into vupe_fcrx, ck into a vupe_rx), CI run; 20, 20 at ss, 1.14 V, -20 C and at the 12 crossings (runs/receive-cold-20261223) |
 | Deskew range (>= 1 UI), largest step (<= 20 ps), smallest step (>= 0.5 ps) | | range 1.11 UI (fast), largest step 15.8 ps (slow), smallest 7.96 ps (fast) | | schematic, bench deskew: its own decks dskpilot and deskew, both edges, loaded by two slicers, CI run (the worst corner of each row) |
 | Pulse width: code 0 (<= 55 %), code 15 (>= 75 %), largest step (<= 4 %), smallest step (>= 0.1 %, monotonic), % of the UI | 47.49, 76.12, 2.20, 1.49 | 46.89, 77.33, 2.48, 1.30 | 48.99, 75.85, 1.96, 1.65 | schematic, bench pwgen: both of the slice's generators (round 13b) on one vupe_pwdll locked at the corner (its lock run started as the chip starts the loop), the data lane's 16 codes, eight cases a code (both UIs, both bits, two histories), out into vupe_txdrv, vupe_pad and 1 pF; ff at 105 C: 49.13, 75.11, 1.89, 1.57 (1.14 V) and 49.04, 75.02, 1.89, 1.53 (1.26 V); ss, 1.14 V, -20 C: 45.98, 76.56, 2.52, 1.18; UI lengths 497.7 to 502.3 ps, bit 1 against bit 0 within 0.29 %, UI0 against UI1 within 0.25 %, complements within 0.65 % of (100 - pw) % of the UI, the shortest at code 15 110.7 ps (slow), code 15's smallest swing 100.4 % of vdd (slow); runs f-* of runs/pwgen-r13-20261224 |
-| The loop's start: its replica line against the 1 ns period 120 ns after the clock starts (the project's row, <= 2 %) | 0.43 % | 0.55 % | 1.09 % | schematic, bench pwdll: vupe_pwdll with both generators on its bias, from a settled supply with the clock held low or high until it starts and from a supply ramp with the clock running (no .ic), the worst of the three; within 2 % from 72 / 85 / 51 ns after the clock starts; CI run. At the 12 crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices 0.08 to 1.29 % (`make pwdll-crossings`, runs pwdll-x1 and pwdll-x1b of runs/pwdll-start-20261223) |
+| The loop's start: its replica line against the 1 ns period 120 ns after the clock starts (the project's row, <= 2 %) | 0.23 % | 1.57 % | 0.95 % | schematic, bench pwdll: vupe_pwdll with both generators on its bias, from a settled supply with the clock held low or high until it starts and from a supply ramp with the clock running (no .ic), the worst of the three; CI run. At the 12 crossings on round 12c's line 0.08 to 1.29 % (`make pwdll-crossings`, runs pwdll-x1 and pwdll-x1b of runs/pwdll-start-20261223; not run on round 13b: pending pwdll-crossings-r13) |
 | Reset test: output bits of vupe_link unknown after reset (0) | 0 | | | logic (Icarus), bench logic, CI run |
 | Logic bench around the model: failures (0), lanes up (>= 15 of 16), the lane beyond the trim range down (1), training time (<= 100 us) | 0, 15, 1, 73.7 us | | | logic (Icarus, cocotb), run by bench lane at tt on the parameter file its own block runs have just written (the 16 lanes' offsets the front end's thresholds plus N(0, 5 mV), a stimulus of the bench), CI run; training trace docs/training_trace.png (`make training-trace`, on the committed case, an earlier run) |
-| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, output bits unknown after reset; the third: pad_cap at tt | the second not caught: the model bench at slow stopped at its received-step check on the patched copy, so eye_opening_1e12 had no figure (signoff/pending vupe:faults:tx_pw_pins_tied_low, docs/failures/fault-pw-pins-received-step.md) | | signoff's fault check, CI run; the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending (docs/failures/fault-rxsw-breaks-model-bench.md) |
+| Faults: the sequencer's cal register without its reset value; vupe_tx's pulse-width code pins tied to vss; vupe_pad's pad-to-vdd ESD diode with its first two pins swapped; vupe_rxsw's gate A PMOS on calb | the first: reset_known, output bits unknown after reset; the third: pad_cap at tt | the second: eye_opening_1e12 0 UI at slow (bench model on the patched copy: the four codes alike, code 8 kept) | | signoff's fault check, CI run (3 of 3 caught); the fourth stopped the model bench at slow at its record check on the switch before gate B was resized, so the row had no figure rather than a failing one: a listed miss in signoff/pending, not among the configuration's faults (docs/failures/fault-rxsw-breaks-model-bench.md) |
 | OpenROAD flow rows, margin scan | not built | | | |
 
 Not met or not built, with reasons: signoff/pending.

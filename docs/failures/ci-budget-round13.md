@@ -44,6 +44,19 @@ bench model at slow 0.4892 UI on code 11; the fast lane deck stopped on KLU and 
 (docs/failures/lane-klu-timestep.md), and the runs of bench pwgen at the corners took over 60 minutes of wall
 time each with 12 to 20 simulators on the eight cores: the run was on course for about 150 minutes.
 
+The CI run of 3e506cc (the lane deck in two parts, 24 runs at once): its spec check took 6458 s (107.6 minutes)
+with every row met but the lanes', which stopped at the parts' eye (docs/failures/lane-union-eye-fold.md); the
+block runs 38.4 / 50.0 / 34.9 / 50.1 CPU minutes at tt / slow / fast / slow_cold, bench model's 52.1, each lane
+deck part 18.8 to 19.0; the last runs to end were the slow lanes' parts and bench pwgen at 1.14 V (slow_cold and
+ff at 105 C, over 40 CPU minutes each); stopped by hand in its faults, on course for about 127 minutes.
+
+The CI run of 859d79a (the fold mended, the lane deck in three parts, eight decks at once, 24 runs at once; clean
+clone, eight cores, 2026-12-25): SIGNOFF OPEN, its spec check 5950 s (99.2 minutes), the faults 1167 s (the model
+bench at slow alone, 19.5 minutes), 805.6 CPU minutes and 118.7 minutes of wall time: within the 120 by a minute
+and a half, over the 200 CPU minutes by four times. The last runs of its spec check were bench pwgen at 1.14 V
+(single decks of over 40 CPU minutes each, from the start); what is left to cut is theirs and the fault's
+serial tail (its 200 ns lock deck).
+
 A rough model of signoff's queue (eight threads over the runs in row order, each run's decks, the machine's
 eight cores shared; its costs those above) put the CI of 196abb8 at about 190 minutes (168 seen, its lane at
 -20 C stopping early); 200 CPU minutes stay out of reach: the specification's own rows alone (three lanes,

@@ -123,3 +123,12 @@ creep): tt, 1.14 V, -20 C 559.8 mV, 1000.8 ps, 71 ns, -0.001 mV; tt, 1.14 V, 105
 ns, -0.001 mV; not settled in the 80 ns that the bench gives 1.26 V: tt, 1.26 V, 105 C (creep -5.9 mV), ss,
 1.26 V, -20 C (-6.4 mV), ss, 1.26 V, 105 C (line 961 ps, creep -13.9 mV). The bench picks its lock run by
 the supply alone; those three need a longer one.
+
+Run m-tt (`signoff sim signoff/vupe.toml pwgen --corner tt` on 196abb8, 2026-12-24, which ran the rows' crossings
+at tt too; the same deck as 859d79a's but for its tlockset parameter): tt, 1.14 V, 105 C 47.91 / 75.77 / 2.13 /
+1.51, code 15's smallest swing 102.3 %, shortest complement 118.1 ps, asym_10 / evenodd 0.21 / 0.16, lock 537.6
+mV, -0.11 %, 102 ns, -0.021 mV: every row met at this crossing. tt at 1.2 V reproduced f-tt to the last digit;
+tt, 1.26 V, 105 C did not settle in its 80 ns lock run again (creep -5.9 mV). Four runs side by side took 129 CPU
+minutes (about 32 a run, the machine shared). The other six crossings with a 180 ns lock run (`make
+pwgen-crossings`, tlockset) were started on 3e506cc (its bench as 859d79a's) and stopped by hand after about 18
+minutes for the CI run of 859d79a: no figure.
