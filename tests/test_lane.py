@@ -725,3 +725,18 @@ def test_width_error_over_windows_cut_to_the_span_and_off_one_another():
     _, m2 = lane.model_width_error_pct(p, 8, two)
     assert m2["windows_s"][0][0] > 2 * UI + 1e-15                   # cut to the span
     assert m2["width_ui"] == pytest.approx(m1["width_ui"], abs=0.01)
+
+
+def test_width_error_cuts_each_part_to_its_own_history():
+    # a part that starts at stream bit 144 had no earlier bits in its deck: its model window starts where the
+    # model has every bit of that part, span t0 + 144 UI, not where the stream has them
+    p = _params()
+    sent = prbs7(290, seed=lane.VICTIM_SEED)
+    t0 = lane.T_BIT0 + 2 * UI
+    r = {"sent_bits": sent, "t0": t0, "t1": t0 + 280 * UI, "eye_width_ui": 0.8,
+         "windows": [(t0, t0 + 140 * UI), (t0 + 142 * UI, t0 + 280 * UI)], "starts": [0, 144]}
+    from vupe import model
+    s = model.pattern_eye(p, 8, sent, *[prbs7(290, seed=x) for x in lane.AGGRESSOR_SEEDS])
+    _, m = lane.model_width_error_pct(p, 8, r)
+    assert m["windows_s"][0][0] == pytest.approx(s["t0_s"])
+    assert m["windows_s"][1][0] == pytest.approx(s["t0_s"] + 144 * UI)

@@ -912,7 +912,8 @@ def combine_parts(rs: list) -> dict:
                clock_from_centre_ps=phase * 1e12,
                energy_pj_per_bit=sum(r["energy_pj_per_bit"] * r["bits"] for r in rs) / bits,
                sent_bits=np.concatenate([r["sent_bits"] for r in rs]),
-               windows=[(r["t0"] + r["start"] * UI, r["t1"] + r["start"] * UI) for r in rs])
+               windows=[(r["t0"] + r["start"] * UI, r["t1"] + r["start"] * UI) for r in rs],
+               starts=[r["start"] for r in rs])
     out.update(t0=out["windows"][0][0], t1=out["windows"][-1][1])
     if all("vbn_drift_mv" in r for r in rs):
         out["vbn_drift_mv"] = max((r["vbn_drift_mv"] for r in rs), key=abs)
@@ -964,7 +965,11 @@ def model_width_error_pct(p: dict, pw: int, r: dict, neighbours: dict = None) ->
         kw = dict(neighbours="pw", lags_s=tuple(neighbours["lags_s"]))
     span = model.pattern_eye(p, pw, r["sent_bits"], *agg, **kw)    # the widest span the model allows
     if "windows" in r:                                              # the lane deck's parts (combine_parts)
-        wins = [(max(a - T_BIT0, span["t0_s"]), min(b - T_BIT0, span["t1_s"])) for a, b in r["windows"]]
+        # each part's window from where that part has every bit that reaches v(t) (its deck began from the
+        # lock state, with no earlier bits), as the one deck's window from where the stream has them
+        starts = r.get("starts", [0] * len(r["windows"]))
+        wins = [(max(a - T_BIT0, span["t0_s"] + k * UI), min(b - T_BIT0, span["t1_s"]))
+                for (a, b), k in zip(r["windows"], starts)]
         m = model.pattern_eye(p, pw, r["sent_bits"], *agg, windows_s=wins, **kw)
     else:
         t0 = max(r["t0"] - T_BIT0, span["t0_s"])
