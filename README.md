@@ -298,22 +298,20 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   vupe_clkrx, vupe_txmux and vupe_refdiv the estimated wire loads are
   therefore written as the kit's model writes them, a capacitor times the corner's `cap_cpara`; the
   levels vupe_tx, vupe_rx and vupe_fcrx, which the lane's deck includes directly, use `cparasitic`.
-- Cost, from the CI run (a clean clone of 5f42ce6 on eight cores, 2026-12-23, the machine shared for its
-  first 45 minutes or so with scratch sweeps of benches slicer, deskew and fcrx at the crossings): tests 2.4
-  minutes (438 tests); the spec rows 64 minutes of wall time (3,869 s); the fault check 15 minutes (2 of 3
-  caught). Each bench prints its own CPU minutes (the process and every simulator it ran): bench lane 44.5
-  / 49.5 / 46.4 at tt / slow / fast (its block runs 24.9 / 34.7 / 27.3 CPU minutes in 34 / 41 / 35 minutes of
-  wall time, four decks side by side), and at ss, 1.14 V, -20 C its block runs until they stop on the
-  transmitter; bench model at slow 33.4. The deck benches print no CPU time: bench pwdll 9 runs, bench slicer
-  64 runs (16 samples at each corner and at ss, 1.14 V, -20 C), bench fcrx 4 runs, channel and pad under a
-  minute, logic (the reset test) seconds. The whole run: 358.4 CPU minutes (bash's account of every process
-  the run waited for, printed by `.ci/run`) and 82 minutes of wall time, over the budget of 200 CPU minutes
-  and 40 minutes for the longest bench (signoff/pending:
-  ci-budget). The CI run of 84fcadc (2026-12-22, the loop started by .ic near its lock, no bench pwdll)
-  took 532.3 CPU minutes and 104 minutes, with up to 16 decks wanting the eight cores at once and bench
-  lane at 85 to 94 CPU minutes a corner.
-  The benches that hold a vupe_tx run the loop's lock deck first (5.6 / 11.7 / 4.8 CPU minutes at tt /
-  slow / fast for 120 / 260 / 80 ns from the operating point) and carry the loop (vupe_pwdll) beside each
+- Cost, from the CI run of 859d79a (a clean clone on eight cores, 2026-12-25, signoff with 24 runs at once):
+  805.6 CPU minutes (bash's account of every process the run waited for, printed by `.ci/run`) and 118.7
+  minutes of wall time; the spec rows 99.2 minutes, the fault check 19.5 (bench model at slow alone, for
+  tx_pw_pins_tied_low), the tests beside them. Per bench (CPU minutes as each bench prints them, wall time
+  from its run folder; a run's wall time there is about its CPU time or more, every run sharing the cores):
+  bench lane 74.6 / 82.1 / 75.3 / 80.5 at tt / slow / fast / slow_cold in 86 / 96 / 87 / 96 minutes (the
+  longest runs); bench model at slow 48.0 in 68; bench pwgen 71 to 95 minutes a run, six runs (no CPU
+  printed; about 32 CPU minutes a run at tt, 129 for four runs side by side in run m-tt); bench deskew 4.7 to
+  5.9 in up to 23; bench pwdll nine runs (12.2 CPU minutes for tt, case 0 alone, `signoff sim` on 196abb8);
+  bench slicer 64 runs (about 1.2 CPU minutes a sample); bench fcrx four runs of about 6 minutes; channel,
+  pad and logic under a minute. Over the budget of 200 CPU minutes and of 40 minutes for the longest bench
+  (signoff/pending ci-budget, docs/failures/ci-budget-round13.md).
+  The benches that hold a vupe_tx run the loop's lock deck first (9.3 / 17.0 / 8.0 / 17.5 CPU minutes at tt /
+  slow / fast / slow_cold for 100 / 200 / 80 / 200 ns from the operating point, the CI run of 859d79a) and carry the loop (vupe_pwdll) beside each
   vupe_tx, whose generator has 294 MOS (the RC design's vupe_tx held 296 MOS of a pulse deck's 766).
   Earlier runs with the RC generator (no bench pwgen): 230.0 CPU minutes and
   51 minutes of wall time (4e37065), 177.4 and 41 (1cdd88f, four cores shared for 34 minutes), 152.7
@@ -322,5 +320,6 @@ runs the logic bench on it and `make training-trace` draws docs/training_trace.p
   alone (docs/failures/model-block-runs.md). Not taken, measured: the slicer's trim cells as m = 2^K
   instances (docs/failures/slicer-trim-cells-as-m.md); the quiet neighbours as a kit resistor instead of a
   held-low vupe_txdrv (2 % of a pulse deck's CPU, its record moved by 0.7 % of its peak;
-  docs/failures/model-block-runs.md). Levers left: the lane deck itself (290 bits of the whole slice
-  front to back), the pulse decks' length at slow.
+  docs/failures/model-block-runs.md). Levers left: bench pwgen's single runs at 1.14 V (180 ns of lock and
+  16 code runs in one deck), the loop's 200 ns lock at slow before every slow deck, the pulse decks' length
+  at slow.
