@@ -30,11 +30,13 @@ areas and estimated wire loads, no layout. The corners run are tt at 25 C, ss at
 and ff at 1.26 V and -20 C (fast), each with its own passives, and a corner of the project's own, slow_cold
 (ss, 1.14 V, -20 C, the slow corner's passives), where the specification's rows that name no corner hold
 too and the project's *_slow_cold rows (the forwarded clock, the slicer, the lane's PRBS7, the pulse width)
-are taken. The pulse-width rows are also run with ff devices at 105 C at both supplies (pw_*_fast_hot), and
-at tt, 1.14 V, 105 C (run m-tt); the other six crossings of `make pwgen-crossings` have no figure yet
-(signoff/pending pwgen-crossings). The loop's start (bench pwdll) and the receive side's benches fcrx,
-slicer and deskew were run at the twelve crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff
-devices on earlier rounds (`make pwdll-crossings`, `make receive-crossings`: runs/pwdll-start-20261223,
+are taken. The pulse-width rows are also run with ff devices at 105 C at both supplies (pw_*_fast_hot); at
+all twelve crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices every pulse-width row was met
+(bench pwgen, runs f-*, m-tt and x-* of runs/pwgen-r13-20261224, the x-* runs with the 180 ns lock run of
+`make pwgen-crossings`; code 0 at most 49.13 %, code 15 at least 75.02 %, steps 1.18 to 2.52 % of the UI).
+The loop's start (bench pwdll, `make pwdll-crossings`) met its row at the twelve crossings in each of its
+three starts on this loop (at most 1.57 %, runs/pwdll-start-20261223); the receive side's benches fcrx, slicer
+and deskew were run at the twelve crossings on earlier rounds (`make receive-crossings`:
 runs/receive-cold-20261223). The generator is round 13b (docs/failures/pwgen-ff-hot-code15.md,
 pwgen-ss-cold-code15-runt.md; runs f-* of runs/pwgen-r13-20261224). The table's figures are the CI run of
 859d79a (2026-12-25, clean clone, eight cores: SIGNOFF OPEN, 47 of 55 spec items met and the other 8 pending

@@ -76,3 +76,22 @@ step 52.48 / 76.49 / 2.69 / 0.82 (tt), 52.01 / 76.90 / 2.79 / 0.90 (slow), 53.61
 (fast) % of the UI (the CI run of 84fcadc: 52.45 / 76.45 / 2.69 / 0.82, 51.82 / 76.56 / 2.70 / 0.90, 53.57 /
 76.66 / 2.71 / 0.77); bit 1 against bit 0 1.34 / 1.92 / 0.99 %, UI0 against UI1 0.31 / 0.59 / 0.41 %, the
 shortest complement at code 15 106.2 / 103.5 / 105.5 ps; edge_errors 0 and known_answer_ok 1 at each.
+
+## Bench pwdll at the crossings on round 13b's loop (2026-12-25)
+
+The loop of round 13b (six banked cells in the replica line, vbp mirror 8.2u, 0.75 pF; runs/pwgen-r13-20261224)
+on fcd73c4, whose bench pwdll and netlists are 859d79a's: `make pwdll-crossings` run as `signoff sim
+signoff/vupe.toml pwdll --corner C --at vdd=1.14,1.26 --at temp=-20,105` a corner a folder (tt's cases 0 and 1
+from a first run of the whole target stopped after them, its case 2 with `--at case=2`; its post script read
+their records). start_line_error_pct (%) and start_lock_ns, cases 0 / 1 / 2 (clock held low, held high, the
+supply ramp):
+
+| crossing | tt | ss | ff |
+|---|---|---|---|
+| 1.14 V, -20 C | 0.08 / 0.05 / 0.08 %, 64 / 64 / 62 ns | 0.71 / 0.80 / 0.61 %, 41 / 40 / 50 ns | 0.48 / 0.48 / 0.48 %, 49 / 49 / 48 ns |
+| 1.26 V, -20 C | 0.33 / 0.33 / 0.33 %, 54 / 54 / 53 ns | 0.02 / 0.05 / 0.03 %, 71 / 70 / 68 ns | 0.95 / 0.94 / 0.95 %, 43 / 43 / 42 ns |
+| 1.14 V, 105 C | 0.37 / 0.44 / 0.32 %, 85 / 85 / 81 ns | 1.37 / 1.45 / 1.57 %, 12 / 12 / 11 ns | 0.90 / 0.91 / 0.90 %, 64 / 64 / 62 ns |
+| 1.26 V, 105 C | 0.71 / 0.72 / 0.71 %, 71 / 71 / 67 ns | 0.70 / 0.94 / 0.54 %, 93 / 98 / 88 ns | 1.28 / 1.27 / 1.28 %, 57 / 57 / 56 ns |
+
+Row pwdll_start (at most 2 %) met in all 36 runs, the largest 1.567 % at ss, 1.14 V, 105 C (the slow corner,
+case 2, as in CI). About 10 to 12 minutes of wall time a run, the machine shared by eight runs.

@@ -132,3 +132,23 @@ tt, 1.26 V, 105 C did not settle in its 80 ns lock run again (creep -5.9 mV). Fo
 minutes (about 32 a run, the machine shared). The other six crossings with a 180 ns lock run (`make
 pwgen-crossings`, tlockset) were started on 3e506cc (its bench as 859d79a's) and stopped by hand after about 18
 minutes for the CI run of 859d79a: no figure.
+
+Runs x-* (2026-12-25, on fcd73c4, whose bench pwgen and netlists are 859d79a's): the other six crossings, each
+`signoff sim signoff/vupe.toml pwgen --corner C --at vdd=V --at temp=T --at tlockset=1.8e-7` in its own
+folder, six side by side with bench pwdll on the other two cores; each 35 to 37 CPU minutes (35 to 37 minutes
+of wall time). Code 0 / code 15 / largest / smallest step; code 15's smallest complement swing and shortest
+complement; the loop:
+
+| run | figures | swing, shortest complement | asym_10 / evenodd | lock: vbn, static error, relock, creep |
+|---|---|---|---|---|
+| x-tt, 1.14 V, -20 C | 47.34 / 75.91 / 2.20 / 1.41 | 103.3 %, 117.4 ps | 0.14 / 0.14 | 559.8 mV, +0.08 %, 71 ns, -0.001 mV |
+| x-tt, 1.26 V, -20 C | 47.43 / 76.51 / 2.21 / 1.51 | 103.5 %, 114.8 ps | 0.19 / 0.24 | 541.3 mV, -0.32 %, 55 ns, +0.004 mV |
+| x-tt, 1.26 V, 105 C | 47.67 / 75.90 / 2.14 / 1.59 | 102.1 %, 117.5 ps | 0.24 / 0.16 | 514.1 mV, -0.70 %, 74 ns, -0.001 mV |
+| x-ss, 1.26 V, -20 C | 45.84 / 76.49 / 2.45 / 1.26 | 103.1 %, 115.1 ps | 0.18 / 0.20 | 628.1 mV, +0.03 %, 80 ns, -0.001 mV |
+| x-ss, 1.26 V, 105 C | 46.43 / 76.20 / 2.36 / 1.33 | 102.3 %, 116.1 ps | 0.26 / 0.14 | 626.8 mV, 0.00 %, 120 ns, -0.089 mV |
+| x-ff, 1.14 V, -20 C | 48.94 / 75.78 / 1.96 / 1.66 | 103.4 %, 118.6 ps | 0.15 / 0.19 | 473.4 mV, -0.47 %, 49 ns, -0.001 mV |
+
+Every row met at each of the six, with 0 edge errors and the known-answer checks passed. With runs f-* and
+m-tt that is all twelve crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices (five of them are
+runs f-*: f-slow, f-fast, f-slow at -20 C and f-fast at 105 C at both supplies): code 0 at most 49.13 % (f-fast at
+105 C, 1.14 V), code 15 at least 75.02 % (f-fast at 105 C, 1.26 V), steps 1.18 to 2.52 %, monotonic at each.
