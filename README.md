@@ -42,10 +42,11 @@ pwgen-ss-cold-code15-runt.md; runs f-* of runs/pwgen-r13-20261224). The table's 
 859d79a (2026-12-25, clean clone, eight cores: SIGNOFF OPEN, 47 of 55 spec items met and the other 8 pending
 (the margin scan and the flow), faults 3 of 3 caught, 452 tests, 805.6 CPU minutes, 118.7 minutes of wall
 time: within CI's 120 by a minute and a half, over its 200 CPU minutes; signoff/pending ci-budget,
-docs/failures/ci-budget-round13.md). The CI run of 969c4e8 (the same netlists, each lane deck part's model window
-from 46557f8; 2026-12-25, clean clone, eight cores) gave the same lane figures at the four corners (errors, eye width and height,
-energy, model agreement, cke duty) and the same worst value of each row in the table, to the digits shown; SIGNOFF OPEN with the same 8 pending,
-faults 3 of 3, 453 tests, 737.3 CPU minutes and 109 minutes of wall time.
+docs/failures/ci-budget-round13.md). The CI run of 969c4e8 (the same netlists, each lane deck part's model
+window from 46557f8; 2026-12-25, clean clone, eight cores) gave the same lane figures at the four corners
+(errors, eye width and height, energy, model agreement, cke duty) and the same worst value of each row in the
+table, to the digits shown; SIGNOFF OPEN with the same 8 pending, faults 3 of 3, 453 tests, 737.3 CPU minutes
+and 109 minutes of wall time.
 
 | Figure (specification's limit) | tt | slow | fast | Source, run |
 |---|---|---|---|---|

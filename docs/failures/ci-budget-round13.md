@@ -55,8 +55,8 @@ clone, eight cores, 2026-12-25): SIGNOFF OPEN, its spec check 5950 s (99.2 minut
 bench at slow alone, 19.5 minutes), 805.6 CPU minutes and 118.7 minutes of wall time: within the 120 by a minute
 and a half, over the 200 CPU minutes by four times. The last runs of its spec check were bench pwgen at 1.14 V
 (single decks of over 40 CPU minutes each, from the start); what is left to cut is theirs and the fault's
-serial tail (its 200 ns lock deck). The CI run of 969c4e8 (the same netlists; each lane deck part's model window from 46557f8): spec check 5381 s,
-faults 1170 s, 737.3 CPU minutes and 109 minutes of wall time.
+serial tail (its 200 ns lock deck). The CI run of 969c4e8 (the same netlists; each lane deck part's model
+window from 46557f8): spec check 5381 s, faults 1170 s, 737.3 CPU minutes and 109 minutes of wall time.
 
 A rough model of signoff's queue (eight threads over the runs in row order, each run's decks, the machine's
 eight cores shared; its costs those above) put the CI of 196abb8 at about 190 minutes (168 seen, its lane at

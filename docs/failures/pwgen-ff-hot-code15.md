@@ -62,6 +62,5 @@ about 1.9 %. Tried against that spread, each with code 15 at ff, 1.26 V, 105 C a
 None narrowed the static error's spread; Xn0's cap moves code 15 at slow alone (with ss devices a starved
 cell's delay follows its input's edge, with ff devices it does not). Kept (f-*): Xn0 without its cap and Xn4
 3.42u: code 15 75.02 % at ff, 1.26 V, 105 C and 77.33 % at slow with a shortest complement of 110.7 ps; every
-row met at tt and at all twelve crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices (runs
-f-*, m-tt and x-* of runs/pwgen-r13-20261224; code 15 at least 75.02 %). The static error's spread across the
-corners is left as it is (not analysed further).
+row met at tt and at the twelve crossings of supply and temperature (runs/pwgen-r13-20261224). The static
+error's spread across the corners is left as it is (not analysed further).

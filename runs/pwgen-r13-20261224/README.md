@@ -149,6 +149,7 @@ complement; the loop:
 | x-ff, 1.14 V, -20 C | 48.94 / 75.78 / 1.96 / 1.66 | 103.4 %, 118.6 ps | 0.15 / 0.19 | 473.4 mV, -0.47 %, 49 ns, -0.001 mV |
 
 Every row met at each of the six, with 0 edge errors and the known-answer checks passed. With runs f-* and
-m-tt that is all twelve crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices (five of them are
-runs f-*: f-slow, f-fast, f-slow at -20 C and f-fast at 105 C at both supplies): code 0 at most 49.13 % (f-fast at
-105 C, 1.14 V), code 15 at least 75.02 % (f-fast at 105 C, 1.26 V), steps 1.18 to 2.52 %, monotonic at each.
+m-tt that is all twelve crossings of 1.14 / 1.26 V and -20 / 105 C with tt, ss and ff devices (five of them
+are runs f-*: f-slow, f-fast, f-slow at -20 C and f-fast at 105 C at both supplies): code 0 at most 49.13 %
+(f-fast at 105 C, 1.14 V), code 15 at least 75.02 % (f-fast at 105 C, 1.26 V), steps 1.18 to 2.52 %,
+monotonic at each.
