@@ -58,11 +58,12 @@ and a half, over the 200 CPU minutes by four times. The last runs of its spec ch
 serial tail (its 200 ns lock deck). The CI run of 969c4e8 (the same netlists; each lane deck part's model
 window from 46557f8): spec check 5381 s, faults 1170 s, 737.3 CPU minutes and 109 minutes of wall time. The CI run
 of 0777548 (documents only changed since): spec check 6077 s, faults 1357 s, 830.5 CPU minutes and 124 minutes,
-over the 120; the text of every spec item the same as 969c4e8's, bench lane 79.2 / 86.9 / 81.1 / 85.3 CPU minutes at tt / slow / fast /
-slow_cold (859d79a's 74.6 to 82.1), bench model at slow 51.6. The four lanes and bench pwgen's six settings
-ended between 10:26 and 10:39 (the lanes and four of pwgen's started at 08:58 with the check, pwgen's two at ff,
-105 C and bench model at 09:15), so a reordering of rows wins minutes at most; the same work cost 13 % more CPU
-time than in 969c4e8's run. Not mended: only less CPU time brings CI inside its 120 minutes with margin.
+over the 120; the text of every spec item the same as 969c4e8's, bench lane 79.2 / 86.9 / 81.1 / 85.3 CPU
+minutes at tt / slow / fast / slow_cold (859d79a's 74.6 to 82.1), bench model at slow 51.6. The four lanes and
+bench pwgen's six settings ended between 10:26 and 10:39 (the lanes and four of pwgen's started at 08:58 with
+the check, pwgen's two at ff, 105 C and bench model at 09:15), so a reordering of rows wins minutes at most; the
+same work cost 13 % more CPU time than in 969c4e8's run. Not mended: only less CPU time brings CI inside its 120
+minutes with margin.
 
 A rough model of signoff's queue (eight threads over the runs in row order, each run's decks, the machine's
 eight cores shared; its costs those above) put the CI of 196abb8 at about 190 minutes (168 seen, its lane at
